@@ -1,0 +1,136 @@
+// ---------------------------------------------------------------------------
+// types.h - shared model types of celltiming
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace ct {
+
+// Every reader, writer and measurement throws this on bad input; main prints
+// what() and exits non-zero. No caller turns it into a default value.
+struct Error : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+enum class Edge { rise, fall };
+Edge opposite(Edge edge);
+const char* edge_name(Edge edge);  // "rise" | "fall"
+
+enum class TimingSense { positive_unate, negative_unate, non_unate };
+const char* liberty_name(TimingSense sense);  // "positive_unate" ...
+TimingSense timing_sense_from_liberty(const std::string& name);
+
+// Shipped Liberty header: units, thresholds, derate, driver waveform
+struct LibertyHeader {
+  std::string library_name;
+  std::string delay_model = "table_lookup";
+  std::string time_unit;                 // "1ns"
+  std::string voltage_unit;              // "1V"
+  std::string current_unit;              // "1mA"
+  std::string pulling_resistance_unit;   // "1kohm"
+  std::string leakage_power_unit;        // "1nW"
+  double capacitive_load_unit_value = 0; // 1.0
+  std::string capacitive_load_unit_name; // "pf"
+  double input_threshold_pct_rise = 0;
+  double input_threshold_pct_fall = 0;
+  double output_threshold_pct_rise = 0;
+  double output_threshold_pct_fall = 0;
+  double slew_lower_threshold_pct_rise = 0;
+  double slew_lower_threshold_pct_fall = 0;
+  double slew_upper_threshold_pct_rise = 0;
+  double slew_upper_threshold_pct_fall = 0;
+  double slew_derate_from_library = 0;
+  std::string driver_waveform_name;      // "ramp"
+  double nom_process = 0;
+  double nom_voltage = 0;
+  double nom_temperature = 0;
+};
+
+// NLDM table in library units (ns, pF): index_1 is input_net_transition,
+// index_2 total_output_net_capacitance, values row-major [index_1][index_2].
+struct Table2D {
+  std::vector<double> index_1;
+  std::vector<double> index_2;
+  std::vector<double> values;
+  double at(std::size_t i1, std::size_t i2) const { return values.at(i1 * index_2.size() + i2); }
+  double& at(std::size_t i1, std::size_t i2) { return values.at(i1 * index_2.size() + i2); }
+};
+
+// Index grid of one output pin against one related pin
+struct Grid {
+  std::vector<double> input_transition_ns;  // index_1
+  std::vector<double> output_load_pf;       // index_2
+};
+
+// Levels of the side inputs, in the cell's pin order
+using SideLevels = std::vector<std::pair<std::string, bool>>;
+
+// One sensitising side state of an input -> output pair
+struct ArcState {
+  std::string related_pin;
+  std::string output_pin;
+  TimingSense sense = TimingSense::positive_unate;  // positive or negative in this state
+  SideLevels side;
+  std::string when() const;      // Liberty: "A1&!A2"
+  std::string sdf_cond() const;  // "A1 == 1'b1 && A2 == 1'b0"
+};
+
+// One timing group before measurement: its sense and the states it covers
+struct ArcGroup {
+  std::string related_pin;
+  std::string output_pin;
+  TimingSense sense = TimingSense::positive_unate;
+  std::vector<ArcState> states;
+};
+
+// Liberty timing group after measurement
+struct TimingGroup {
+  std::string related_pin;
+  TimingSense timing_sense = TimingSense::positive_unate;
+  std::string timing_type = "combinational";
+  std::string when;      // empty for the unconditional group
+  std::string sdf_cond;
+  std::map<std::string, Table2D> tables;  // cell_rise, cell_fall, rise_transition, fall_transition
+};
+
+struct PgPin {
+  std::string name;       // VPWR
+  std::string pg_type;    // primary_power | primary_ground | nwell | pwell
+  std::string voltage_name;
+};
+
+struct PinModel {
+  std::string name;
+  std::string direction;   // input | output
+  std::string function;    // outputs only
+  bool clock = false;
+  double max_transition_ns = 0;
+  double max_capacitance_pf = 0;  // outputs: the grid's largest load
+  std::string related_power_pin = "VPWR";
+  std::string related_ground_pin = "VGND";
+  std::vector<TimingGroup> timing;  // outputs only
+};
+
+struct CellModel {
+  std::string name;
+  double area_um2 = 0;
+  std::vector<PgPin> pg_pins;
+  std::vector<PinModel> pins;
+};
+
+// One characterisation corner
+struct Corner {
+  std::string name;        // tt_025C_1v80
+  std::string process;     // tt | ss | ff
+  double vdd_v = 0;
+  double temperature_c = 0;
+  std::string kit_lib;     // shipped Liberty of this corner, or "" when none
+  std::string grid_lib;    // shipped Liberty whose header and grids are used
+};
+
+}  // namespace ct
