@@ -1,0 +1,82 @@
+# ---------------------------------------------------------------------------
+# Makefile - extraction, characterisation, merge and checks
+# ---------------------------------------------------------------------------
+CELLS    ?= sky130_fd_sc_hd__a21oi_2
+CORNERS  ?= tt_025C_1v80
+KINDS    ?= rc plain
+JOBS     ?= $(shell nproc)
+FRESH    ?=
+LAUNCH   ?=
+
+ALL_CELLS   := $(shell grep -v '^\s*\(#\|$$\)' cells.list)
+CMAKE_BUILD := build/cmake
+CELLTIMING  := $(CMAKE_BUILD)/celltiming
+SPEC        := spec/defaults.toml
+
+.PHONY: all binary netlists lib check unit signoff pending test clean
+.DELETE_ON_ERROR:
+
+all: lib
+
+# Build
+binary:
+	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(CMAKE_BUILD) -j$(JOBS)
+
+# Extraction: one cell a run, one netlist a file
+build/netlists/%.rc.spice: extract/extract_rc.tcl extract/extract.sh
+	extract/extract.sh $* rc
+
+build/netlists/%.netlist.json: build/netlists/%.rc.spice | binary
+	$(CELLTIMING) netlist -c $*
+
+netlists: $(foreach cell,$(ALL_CELLS),build/netlists/$(cell).netlist.json)
+
+# Characterisation: one unit a cell, corner and kind
+define unit
+build/lib/$(3)/$(2)/$(1).lib: build/netlists/$(1).netlist.json spec/cells/$(1).toml $(SPEC) corners.toml | binary
+	$(LAUNCH) $(CELLTIMING) -c $(1) --corner $(2) --kind $(3) -j $(JOBS) $(FRESH) $(SPEC) spec/cells/$(1).toml
+endef
+$(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(foreach kind,$(KINDS),\
+  $(eval $(call unit,$(cell),$(corner),$(kind))))))
+
+# Merge per corner and kind, leaving out what signoff/pending marks absent
+define merged
+build/lib/$(2)/$(1).lib: $(foreach cell,$(CELLS),build/lib/$(2)/$(1)/$(cell).lib) signoff/pending | binary
+	$(CELLTIMING) merge --kind $(2) --corner $(1) --pending signoff/pending -o $$@ $$(filter %.lib,$$^)
+endef
+$(foreach corner,$(CORNERS),$(foreach kind,$(KINDS),$(eval $(call merged,$(corner),$(kind)))))
+
+lib: $(foreach corner,$(CORNERS),$(foreach kind,$(KINDS),build/lib/$(kind)/$(corner).lib))
+
+# Own checks
+check: lib
+	sta/check_read.sh $(wildcard $(foreach kind,$(KINDS),$(foreach corner,$(CORNERS),\
+	  build/lib/$(kind)/$(corner).lib build/lib/$(kind)/$(corner)/*.lib)))
+
+unit: binary
+	cd $(CMAKE_BUILD) && ctest --output-on-failure -j$(JOBS)
+
+# Sign-off: both configurations run whole; either failing fails
+signoff:
+	status=0; \
+	for config in signoff/ci_rc.toml signoff/ci_plain.toml; do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending: unmet figures of the statement of work"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+# Unit tests, the CI sample afresh, own checks, sign-off, the pending list
+test:
+	rm -rf build/netlists build/extract build/db build/lib build/reports build/run build/cache
+	$(MAKE) unit
+	$(MAKE) netlists
+	$(MAKE) lib FRESH=--fresh
+	$(MAKE) check
+	$(MAKE) pending
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,183 @@
+// ---------------------------------------------------------------------------
+// database.cpp - per-cell measurement database in JSON
+// ---------------------------------------------------------------------------
+#include "db/database.h"
+
+#include <filesystem>
+#include <fstream>
+
+#include <nlohmann/json.hpp>
+
+namespace ct {
+
+using nlohmann::json;
+
+namespace {
+
+json table_to_json(const Table2D& table) {
+  return {{"index_1", table.index_1}, {"index_2", table.index_2}, {"values", table.values}};
+}
+
+Table2D table_from_json(const json& node) {
+  Table2D table;
+  table.index_1 = node.at("index_1").get<std::vector<double>>();
+  table.index_2 = node.at("index_2").get<std::vector<double>>();
+  table.values = node.at("values").get<std::vector<double>>();
+  if (table.values.size() != table.index_1.size() * table.index_2.size())
+    throw Error("database table holds " + std::to_string(table.values.size()) +
+                " values for a " + std::to_string(table.index_1.size()) + " x " +
+                std::to_string(table.index_2.size()) + " grid");
+  return table;
+}
+
+json tables_to_json(const std::map<std::string, Table2D>& tables) {
+  json node = json::object();
+  for (const auto& [name, table] : tables) node[name] = table_to_json(table);
+  return node;
+}
+
+std::map<std::string, Table2D> tables_from_json(const json& node) {
+  std::map<std::string, Table2D> tables;
+  for (const auto& [name, table] : node.items()) tables[name] = table_from_json(table);
+  return tables;
+}
+
+json timing_to_json(const TimingGroup& group) {
+  return {{"related_pin", group.related_pin},
+          {"timing_sense", liberty_name(group.timing_sense)},
+          {"timing_type", group.timing_type},
+          {"when", group.when},
+          {"sdf_cond", group.sdf_cond},
+          {"tables", tables_to_json(group.tables)}};
+}
+
+TimingGroup timing_from_json(const json& node) {
+  TimingGroup group;
+  group.related_pin = node.at("related_pin").get<std::string>();
+  group.timing_sense = timing_sense_from_liberty(node.at("timing_sense").get<std::string>());
+  group.timing_type = node.at("timing_type").get<std::string>();
+  group.when = node.at("when").get<std::string>();
+  group.sdf_cond = node.at("sdf_cond").get<std::string>();
+  group.tables = tables_from_json(node.at("tables"));
+  return group;
+}
+
+json model_to_json(const CellModel& model) {
+  json pg_pins = json::array();
+  for (const auto& pg : model.pg_pins)
+    pg_pins.push_back({{"name", pg.name}, {"pg_type", pg.pg_type}, {"voltage_name", pg.voltage_name}});
+  json pins = json::array();
+  for (const auto& pin : model.pins) {
+    json timing = json::array();
+    for (const auto& group : pin.timing) timing.push_back(timing_to_json(group));
+    pins.push_back({{"name", pin.name},
+                    {"direction", pin.direction},
+                    {"function", pin.function},
+                    {"clock", pin.clock},
+                    {"max_transition_ns", pin.max_transition_ns},
+                    {"max_capacitance_pf", pin.max_capacitance_pf},
+                    {"related_power_pin", pin.related_power_pin},
+                    {"related_ground_pin", pin.related_ground_pin},
+                    {"timing", timing}});
+  }
+  return {{"name", model.name}, {"area_um2", model.area_um2}, {"pg_pins", pg_pins}, {"pins", pins}};
+}
+
+CellModel model_from_json(const json& node) {
+  CellModel model;
+  model.name = node.at("name").get<std::string>();
+  model.area_um2 = node.at("area_um2").get<double>();
+  for (const auto& pg : node.at("pg_pins"))
+    model.pg_pins.push_back({pg.at("name").get<std::string>(), pg.at("pg_type").get<std::string>(),
+                             pg.at("voltage_name").get<std::string>()});
+  for (const auto& item : node.at("pins")) {
+    PinModel pin;
+    pin.name = item.at("name").get<std::string>();
+    pin.direction = item.at("direction").get<std::string>();
+    pin.function = item.at("function").get<std::string>();
+    pin.clock = item.at("clock").get<bool>();
+    pin.max_transition_ns = item.at("max_transition_ns").get<double>();
+    pin.max_capacitance_pf = item.at("max_capacitance_pf").get<double>();
+    pin.related_power_pin = item.at("related_power_pin").get<std::string>();
+    pin.related_ground_pin = item.at("related_ground_pin").get<std::string>();
+    for (const auto& group : item.at("timing")) pin.timing.push_back(timing_from_json(group));
+    model.pins.push_back(pin);
+  }
+  return model;
+}
+
+}  // namespace
+
+void write_database(const CellRecord& record, const std::string& path) {
+  json states = json::array();
+  for (const auto& state : record.states)
+    states.push_back({{"related_pin", state.related_pin},
+                      {"output_pin", state.output_pin},
+                      {"timing_sense", liberty_name(state.sense)},
+                      {"when", state.when},
+                      {"sdf_cond", state.sdf_cond},
+                      {"deck_hash", state.deck_hash},
+                      {"tables", tables_to_json(state.tables)}});
+  const Corner& corner = record.corner;
+  json root = {{"cell", record.cell},
+               {"kind", record.kind},
+               {"corner", {{"name", corner.name},
+                           {"process", corner.process},
+                           {"vdd_v", corner.vdd_v},
+                           {"temperature_c", corner.temperature_c},
+                           {"kit_lib", corner.kit_lib},
+                           {"grid_lib", corner.grid_lib}}},
+               {"netlist", record.netlist},
+               {"provenance", record.provenance},
+               {"model", model_to_json(record.model)},
+               {"states", states}};
+
+  std::filesystem::create_directories(std::filesystem::path(path).parent_path());
+  // Written beside and renamed, so a failed run never leaves half a file
+  const std::string partial = path + ".partial";
+  {
+    std::ofstream out(partial);
+    if (!out) throw Error("can't write database " + partial);
+    out << root.dump(1) << "\n";
+    if (!out) throw Error("can't write database " + partial);
+  }
+  std::filesystem::rename(partial, path);
+}
+
+CellRecord read_database(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw Error("can't read database " + path);
+  json root;
+  try {
+    root = json::parse(in);
+    CellRecord record;
+    record.cell = root.at("cell").get<std::string>();
+    record.kind = root.at("kind").get<std::string>();
+    const json& corner = root.at("corner");
+    record.corner.name = corner.at("name").get<std::string>();
+    record.corner.process = corner.at("process").get<std::string>();
+    record.corner.vdd_v = corner.at("vdd_v").get<double>();
+    record.corner.temperature_c = corner.at("temperature_c").get<double>();
+    record.corner.kit_lib = corner.at("kit_lib").get<std::string>();
+    record.corner.grid_lib = corner.at("grid_lib").get<std::string>();
+    record.netlist = root.at("netlist").get<std::string>();
+    record.provenance = root.at("provenance").get<std::string>();
+    record.model = model_from_json(root.at("model"));
+    for (const auto& item : root.at("states")) {
+      StateRecord state;
+      state.related_pin = item.at("related_pin").get<std::string>();
+      state.output_pin = item.at("output_pin").get<std::string>();
+      state.sense = timing_sense_from_liberty(item.at("timing_sense").get<std::string>());
+      state.when = item.at("when").get<std::string>();
+      state.sdf_cond = item.at("sdf_cond").get<std::string>();
+      state.deck_hash = item.at("deck_hash").get<std::string>();
+      state.tables = tables_from_json(item.at("tables"));
+      record.states.push_back(state);
+    }
+    return record;
+  } catch (const nlohmann::json::exception& error) {
+    throw Error("database " + path + ": " + error.what());
+  }
+}
+
+}  // namespace ct

@@ -1,0 +1,37 @@
+// ---------------------------------------------------------------------------
+// database.h - per-cell measurement database in JSON
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "core/types.h"
+
+namespace ct {
+
+// One measured side state of a timing group, as the session gave it
+struct StateRecord {
+  std::string related_pin;
+  std::string output_pin;
+  TimingSense sense = TimingSense::positive_unate;
+  std::string when;
+  std::string sdf_cond;
+  std::string deck_hash;
+  std::map<std::string, Table2D> tables;
+};
+
+struct CellRecord {
+  std::string cell;
+  std::string kind;          // rc | plain (or an extraction style of the report)
+  Corner corner;
+  std::string netlist;       // path of the simulated netlist
+  std::string provenance;    // command, commit and date of the run
+  CellModel model;           // what the Liberty writer writes
+  std::vector<StateRecord> states;
+};
+
+void write_database(const CellRecord& record, const std::string& path);
+CellRecord read_database(const std::string& path);
+
+}  // namespace ct

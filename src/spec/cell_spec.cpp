@@ -1,0 +1,104 @@
+// ---------------------------------------------------------------------------
+// cell_spec.cpp - reader of spec/cells/CELL.toml
+// ---------------------------------------------------------------------------
+#include "spec/cell_spec.h"
+
+#include <algorithm>
+#include <set>
+
+#include "core/types.h"
+#include "logic/function.h"
+#include "spec/toml_input.h"
+
+namespace ct {
+
+std::vector<std::string> CellSpec::input_pins() const {
+  std::vector<std::string> inputs;
+  for (const auto& pin : pins)
+    if (pin.direction == "input") inputs.push_back(pin.name);
+  return inputs;
+}
+
+namespace {
+
+PgPinSpec read_pg_pin(SpecTable& table) {
+  PgPinSpec pg_pin;
+  pg_pin.name = table.string("name");
+  pg_pin.pg_type = table.string("pg_type");
+  table.finish();
+  if (pg_pin.name.empty()) table.fail_key("name", "empty name");
+  const std::set<std::string> pg_types = {"primary_power", "primary_ground", "nwell", "pwell"};
+  if (!pg_types.count(pg_pin.pg_type))
+    table.fail_key("pg_type", "\"" + pg_pin.pg_type + "\" is not primary_power, primary_ground, nwell or pwell");
+  return pg_pin;
+}
+
+PinSpec read_pin(SpecTable& table) {
+  PinSpec pin;
+  pin.name = table.string("name");
+  pin.direction = table.string("direction");
+  if (table.has("function")) pin.function = table.string("function");
+  table.finish();
+  if (pin.name.empty()) table.fail_key("name", "empty name");
+  if (pin.direction != "input" && pin.direction != "output")
+    table.fail_key("direction", "\"" + pin.direction + "\" is not input or output");
+  if (pin.direction == "output" && !table.has("function"))
+    table.fail_key("function", "output " + pin.name + " has no function");
+  if (pin.direction == "input" && table.has("function"))
+    table.fail_key("function", "input " + pin.name + " has a function");
+  return pin;
+}
+
+// Functions against the cell's inputs
+void check_functions(const CellSpec& cell, std::vector<SpecTable>& pin_tables) {
+  std::vector<std::string> inputs = cell.input_pins();
+  for (std::size_t i = 0; i < cell.pins.size(); ++i) {
+    const PinSpec& pin = cell.pins[i];
+    if (pin.direction != "output") continue;
+    try {
+      Function function(pin.function);
+      for (const auto& name : function.pins())
+        if (std::find(inputs.begin(), inputs.end(), name) == inputs.end())
+          throw Error("names pin " + name + ", which is not an input of " + cell.name);
+    } catch (const Error& error) {
+      pin_tables[i].fail_key("function", error.what());
+    }
+  }
+}
+
+}  // namespace
+
+CellSpec read_cell_spec(const std::vector<std::string>& paths) {
+  toml::table merged = read_merged_toml(paths);
+  SpecTable top(merged, join_paths(paths), "");
+  CellSpec cell;
+  cell.name = top.string("name");
+  std::vector<SpecTable> pg_tables = top.tables("pg_pin");
+  std::vector<SpecTable> pin_tables = top.tables("pin");
+  top.finish();
+  if (cell.name.empty()) top.fail_key("name", "empty name");
+
+  // Pins in file order, each name once
+  std::set<std::string> names;
+  for (auto& table : pg_tables) {
+    cell.pg_pins.push_back(read_pg_pin(table));
+    if (!names.insert(cell.pg_pins.back().name).second)
+      table.fail_key("name", "pin " + cell.pg_pins.back().name + " given twice");
+  }
+  for (auto& table : pin_tables) {
+    cell.pins.push_back(read_pin(table));
+    if (!names.insert(cell.pins.back().name).second)
+      table.fail_key("name", "pin " + cell.pins.back().name + " given twice");
+  }
+
+  // Supplies every cell needs
+  for (const char* pg_type : {"primary_power", "primary_ground"}) {
+    bool found = false;
+    for (const auto& pg_pin : cell.pg_pins) found = found || pg_pin.pg_type == pg_type;
+    if (!found) top.fail_key("pg_pin", std::string("no pg_pin of pg_type ") + pg_type);
+  }
+  check_functions(cell, pin_tables);
+  return cell;
+}
+
+}  // namespace ct

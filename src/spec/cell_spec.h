@@ -1,0 +1,38 @@
+// ---------------------------------------------------------------------------
+// cell_spec.h - reader of a cell's control file
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace ct {
+
+struct PgPinSpec {
+  std::string name;     // VPWR
+  std::string pg_type;  // primary_power | primary_ground | nwell | pwell
+};
+
+struct PinSpec {
+  std::string name;
+  std::string direction;  // input | output
+  std::string function;   // outputs only
+};
+
+struct CellSpec {
+  std::string name;
+  std::vector<PgPinSpec> pg_pins;  // file order
+  std::vector<PinSpec> pins;       // file order
+  std::vector<std::string> input_pins() const;
+};
+
+// Read spec/cells/CELL.toml (name, [[pg_pin]], [[pin]]), later files
+// overriding earlier ones; a later [[pin]] or [[pg_pin]] list replaces the
+// earlier list whole. Throws ct::Error (file, key) on a missing or unknown
+// key, a wrong type, a repeated pin, a direction other than input/output,
+// an output without function or an input with one, a function that does not
+// parse or names a pin that is not an input, a pg_type outside the four
+// Liberty types, or a cell without primary_power, primary_ground or pins.
+CellSpec read_cell_spec(const std::vector<std::string>& paths);
+
+}  // namespace ct

@@ -1,0 +1,127 @@
+// ---------------------------------------------------------------------------
+// defaults.cpp - reader of spec/defaults.toml
+// ---------------------------------------------------------------------------
+#include "spec/defaults.h"
+
+#include <cctype>
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+
+#include <fmt/format.h>
+
+#include "core/types.h"
+#include "spec/toml_input.h"
+
+namespace ct {
+
+namespace fs = std::filesystem;
+
+std::string KitSettings::kit_path() const { return (fs::path(pdk_root) / pdk).string(); }
+
+std::string KitSettings::library_path() const {
+  return (fs::path(kit_path()) / "libs.ref" / library).string();
+}
+
+std::string KitSettings::liberty_path(const std::string& corner_name) const {
+  return (fs::path(library_path()) / "lib" / (library + "__" + corner_name + ".lib")).string();
+}
+
+std::string KitSettings::model_lib_path() const {
+  fs::path model(model_lib);
+  return model.is_absolute() ? model.string() : (fs::path(kit_path()) / model).string();
+}
+
+namespace {
+
+// $NAME and ${NAME} from the environment
+std::string expand_environment(SpecTable& table, const std::string& key) {
+  std::string text = table.string(key);
+  std::string expanded;
+  for (std::size_t i = 0; i < text.size();) {
+    if (text[i] != '$') {
+      expanded += text[i++];
+      continue;
+    }
+    bool braced = i + 1 < text.size() && text[i + 1] == '{';
+    std::size_t start = i + (braced ? 2 : 1), end = start;
+    while (end < text.size() && (std::isalnum(static_cast<unsigned char>(text[end])) || text[end] == '_')) ++end;
+    if (end == start || (braced && (end >= text.size() || text[end] != '}')))
+      table.fail_key(key, "malformed variable in \"" + text + "\"");
+    std::string name = text.substr(start, end - start);
+    const char* value = std::getenv(name.c_str());
+    if (!value || !*value) table.fail_key(key, "$" + name + " is not set in the environment");
+    expanded += value;
+    i = end + (braced ? 1 : 0);
+  }
+  return expanded;
+}
+
+KitSettings read_kit(SpecTable table) {
+  KitSettings kit;
+  kit.pdk_root = expand_environment(table, "pdk_root");
+  kit.pdk = expand_environment(table, "pdk");
+  kit.library = expand_environment(table, "library");
+  kit.model_lib = expand_environment(table, "model_lib");
+  table.finish();
+  if (!fs::is_directory(kit.pdk_root))
+    table.fail_key("pdk_root", "PDK root " + kit.pdk_root + " is not a folder");
+  if (!fs::is_directory(kit.kit_path()))
+    table.fail_key("pdk", "kit " + kit.pdk + " not found: no folder " + kit.kit_path());
+  if (!fs::is_directory(kit.library_path()))
+    table.fail_key("library", "library " + kit.library + " not found: no folder " + kit.library_path());
+  if (!fs::is_regular_file(kit.model_lib_path()))
+    table.fail_key("model_lib", "no model library file " + kit.model_lib_path());
+  return kit;
+}
+
+SimulatorSettings read_simulator(SpecTable table) {
+  SimulatorSettings simulator;
+  simulator.command = expand_environment(table, "command");
+  table.finish();
+  if (simulator.command.empty()) table.fail_key("command", "empty command");
+  return simulator;
+}
+
+// Range check of one setting
+double bounded(SpecTable& table, const std::string& key, double low, bool low_inclusive, double high,
+               bool high_inclusive) {
+  double value = table.number(key);
+  bool above_low = low_inclusive ? value >= low : value > low;
+  bool below_high = high_inclusive ? value <= high : value < high;
+  if (!above_low || !below_high)
+    table.fail_key(key, fmt::format("must lie in {}{}, {}{}, got {}", low_inclusive ? "[" : "(", low, high,
+                                    high_inclusive ? "]" : ")", value));
+  return value;
+}
+
+LoadDelaySettings read_load_delay(SpecTable table) {
+  constexpr double none = HUGE_VAL;
+  LoadDelaySettings settings;
+  settings.edge_start_ns = bounded(table, "edge_start_ns", 0, false, none, false);
+  settings.half_period_base_ns = bounded(table, "half_period_base_ns", 0, false, none, false);
+  settings.half_period_per_slew = bounded(table, "half_period_per_slew", 0, true, none, false);
+  settings.half_period_ns_per_pf = bounded(table, "half_period_ns_per_pf", 0, true, none, false);
+  settings.max_step_per_slew = bounded(table, "max_step_per_slew", 0, false, 1, true);
+  settings.max_step_ps = bounded(table, "max_step_ps", 0, false, none, false);
+  // Past 50 % a "settled" output could still sit on the far side of the
+  // delay threshold.
+  settings.settle_pct_of_vdd = bounded(table, "settle_pct_of_vdd", 0, false, 50, false);
+  table.finish();
+  return settings;
+}
+
+}  // namespace
+
+Defaults read_defaults(const std::vector<std::string>& paths) {
+  toml::table merged = read_merged_toml(paths);
+  SpecTable top(merged, join_paths(paths), "");
+  Defaults defaults;
+  defaults.kit = read_kit(top.table("kit"));
+  defaults.simulator = read_simulator(top.table("simulator"));
+  defaults.load_delay = read_load_delay(top.table("load_delay"));
+  top.finish();
+  return defaults;
+}
+
+}  // namespace ct

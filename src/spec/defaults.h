@@ -1,0 +1,53 @@
+// ---------------------------------------------------------------------------
+// defaults.h - kit paths and measurement settings
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace ct {
+
+// [kit]: where the PDK and the cell library lie
+struct KitSettings {
+  std::string pdk_root;   // environment variables expanded
+  std::string pdk;        // sky130A
+  std::string library;    // sky130_fd_sc_hd
+  std::string model_lib;  // relative to the kit folder unless absolute
+
+  std::string kit_path() const;                                   // pdk_root/pdk
+  std::string library_path() const;                               // kit/libs.ref/library
+  std::string liberty_path(const std::string& corner_name) const; // library/lib/library__corner.lib
+  std::string model_lib_path() const;
+};
+
+// [simulator]
+struct SimulatorSettings {
+  std::string command;  // ngspice
+};
+
+// [load_delay]: transient of one load-delay point
+struct LoadDelaySettings {
+  double edge_start_ns = 0;
+  double half_period_base_ns = 0;
+  double half_period_per_slew = 0;   // times the full-swing ramp time
+  double half_period_ns_per_pf = 0;  // times the load
+  double max_step_per_slew = 0;      // share of the full-swing ramp
+  double max_step_ps = 0;
+  double settle_pct_of_vdd = 0;
+};
+
+struct Defaults {
+  KitSettings kit;
+  SimulatorSettings simulator;
+  LoadDelaySettings load_delay;
+};
+
+// Read spec/defaults.toml, later files overriding earlier ones. "$NAME" and
+// "${NAME}" in string values are taken from the environment. Throws
+// ct::Error (file, key) on a missing or unknown key, a wrong type, an unset
+// variable, a kit, library or model file that does not exist, or a setting
+// outside its range.
+Defaults read_defaults(const std::vector<std::string>& paths);
+
+}  // namespace ct

@@ -1,0 +1,29 @@
+# ---------------------------------------------------------------------------
+# cell_bad_pg_type.toml - pg pin of a type the reader does not take
+# ---------------------------------------------------------------------------
+
+name = "sky130_fd_sc_hd__inv_1"
+
+[[pg_pin]]
+name     = "VPWR"
+pg_type  = "primary_power"
+[[pg_pin]]
+name     = "VGND"
+pg_type  = "primary_ground"
+[[pg_pin]]
+name     = "VPB"
+pg_type  = "nwell"
+[[pg_pin]]
+name     = "VNB"
+pg_type  = "pwell"
+[[pg_pin]]
+name     = "KAPWR"
+pg_type  = "backup_power"
+
+[[pin]]
+name      = "A"
+direction = "input"
+[[pin]]
+name      = "Y"
+direction = "output"
+function  = "!A"

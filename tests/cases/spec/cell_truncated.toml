@@ -1,0 +1,20 @@
+# ---------------------------------------------------------------------------
+# cell_truncated.toml - cell file cut inside a table header
+# ---------------------------------------------------------------------------
+
+name = "sky130_fd_sc_hd__a21oi_2"
+
+[[pg_pin]]
+name     = "VPWR"
+pg_type  = "primary_power"
+[[pg_pin]]
+name     = "VGND"
+pg_type  = "primary_ground"
+[[pg_pin]]
+name     = "VPB"
+pg_type  = "nwell"
+[[pg_pin]]
+name     = "VNB"
+pg_type  = "pwell"
+
+[[pin

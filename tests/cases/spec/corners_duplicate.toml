@@ -1,0 +1,19 @@
+# ---------------------------------------------------------------------------
+# corners_duplicate.toml - corner set naming one corner twice
+# ---------------------------------------------------------------------------
+
+[[corner]]
+name        = "tt_025C_1v80"
+process     = "tt"
+vdd         = 1.80
+temperature = 25.0
+kit_lib     = "tt_025C_1v80"
+grid_from   = "tt_025C_1v80"
+
+[[corner]]
+name        = "tt_025C_1v80"
+process     = "tt"
+vdd         = 1.80
+temperature = 25.0
+kit_lib     = "none"
+grid_from   = "tt_025C_1v80"

@@ -1,0 +1,4 @@
+# ---------------------------------------------------------------------------
+# corners_none.toml - corner set without corners
+# ---------------------------------------------------------------------------
+# nothing

@@ -1,0 +1,5 @@
+# ---------------------------------------------------------------------------
+# defaults_garbled.toml - defaults with a doubled equals sign
+# ---------------------------------------------------------------------------
+[kit]
+pdk = = "sky130A"

@@ -1,0 +1,5 @@
+# ---------------------------------------------------------------------------
+# defaults_no_library.toml - defaults naming a missing cell library
+# ---------------------------------------------------------------------------
+[kit]
+library = "sky130_fd_sc_nolibrary"

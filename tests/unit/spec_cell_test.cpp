@@ -1,0 +1,97 @@
+// ---------------------------------------------------------------------------
+// spec_cell_test.cpp - reader of spec/cells/CELL.toml
+// ---------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "core/types.h"
+#include "logic/arcs.h"
+#include "spec/cell_spec.h"
+
+namespace {
+
+const std::string a21oi_file = std::string(CT_SOURCE_DIR) + "/spec/cells/sky130_fd_sc_hd__a21oi_2.toml";
+std::string case_file(const std::string& name) { return std::string(CT_SOURCE_DIR) + "/tests/cases/spec/" + name; }
+
+std::string failure_of(const std::function<void()>& action) {
+  try {
+    action();
+  } catch (const ct::Error& error) {
+    return error.what();
+  }
+  return "";
+}
+
+}  // namespace
+
+TEST(SpecCell, ProjectFile) {
+  ct::CellSpec cell = ct::read_cell_spec({a21oi_file});
+  EXPECT_EQ(cell.name, "sky130_fd_sc_hd__a21oi_2");
+  ASSERT_EQ(cell.pg_pins.size(), 4u);
+  EXPECT_EQ(cell.pg_pins[0].name, "VPWR");
+  EXPECT_EQ(cell.pg_pins[0].pg_type, "primary_power");
+  EXPECT_EQ(cell.pg_pins[1].name, "VGND");
+  EXPECT_EQ(cell.pg_pins[1].pg_type, "primary_ground");
+  EXPECT_EQ(cell.pg_pins[2].pg_type, "nwell");
+  EXPECT_EQ(cell.pg_pins[3].pg_type, "pwell");
+  ASSERT_EQ(cell.pins.size(), 4u);
+  EXPECT_EQ(cell.input_pins(), (std::vector<std::string>{"A1", "A2", "B1"}));
+  EXPECT_EQ(cell.pins[3].name, "Y");
+  EXPECT_EQ(cell.pins[3].direction, "output");
+  EXPECT_EQ(cell.pins[3].function, "(!A1&!B1) | (!A2&!B1)");
+  EXPECT_EQ(cell.pins[0].function, "");
+}
+
+TEST(SpecCell, ProjectFileArcs) {
+  ct::CellSpec cell = ct::read_cell_spec({a21oi_file});
+  auto groups = ct::enumerate_arcs("Y", ct::Function(cell.pins[3].function), cell.input_pins());
+  ASSERT_EQ(groups.size(), 3u);
+  EXPECT_EQ(groups[2].states.size(), 3u);
+}
+
+TEST(SpecCell, TwoOutputs) {
+  ct::CellSpec cell = ct::read_cell_spec({case_file("cell_fa_1.toml")});
+  EXPECT_EQ(cell.input_pins(), (std::vector<std::string>{"A", "B", "CIN"}));
+  ASSERT_EQ(cell.pins.size(), 5u);
+  EXPECT_EQ(cell.pins[3].name, "COUT");
+  EXPECT_EQ(cell.pins[4].name, "SUM");
+  ct::CellSpec mux = ct::read_cell_spec({case_file("cell_mux2.toml")});
+  EXPECT_EQ(mux.pins[3].function, "(A0&!S) | (A1&S)");
+}
+
+TEST(SpecCell, LaterFileReplacesPinList) {
+  ct::CellSpec cell = ct::read_cell_spec({a21oi_file, case_file("cell_pins_override.toml")});
+  ASSERT_EQ(cell.pins.size(), 4u);
+  EXPECT_EQ(cell.pins[3].function, "!((A1&A2)|B1)");
+  EXPECT_EQ(cell.pg_pins.size(), 4u);  // kept from the first file
+}
+
+TEST(SpecCell, BadFilesFail) {
+  const std::pair<const char*, const char*> cases[] = {
+      {"cell_garbled.toml", "cell_garbled.toml:5:"},
+      {"cell_truncated.toml", "cell_truncated.toml:"},
+      {"cell_missing_name.toml", "name: missing key"},
+      {"cell_unknown_key.toml", "pin #1.capacitance: unknown key"},
+      {"cell_wrong_type.toml", "pin #1.direction: expected a string, found an integer"},
+      {"cell_bad_direction.toml", "pin #1.direction: \"inout\" is not input or output"},
+      {"cell_output_without_function.toml", "pin #2.function: output Y has no function"},
+      {"cell_input_with_function.toml", "pin #1.function: input A has a function"},
+      {"cell_bad_pg_type.toml", "pg_pin #5.pg_type: \"backup_power\" is not"},
+      {"cell_duplicate_pin.toml", "pin #2.name: pin A given twice"},
+      {"cell_no_ground.toml", "pg_pin: no pg_pin of pg_type primary_ground"},
+      {"cell_function_unknown_pin.toml", "pin #4.function: names pin C1, which is not an input"},
+      {"cell_function_names_output.toml", "pin #4.function: names pin Y, which is not an input"},
+      {"cell_function_garbled.toml", "pin #4.function: Liberty function \"(!A1 && !B1) | (!A2&!B1)\" at position 7"},
+      {"cell_function_truncated.toml", "pin #4.function: Liberty function \"(!A1&!B1) | (!A2&\" at position 18"},
+      {"cell_absent.toml", "cell_absent.toml: no such file"}};
+  for (const auto& [file, expected] : cases) {
+    std::string message = failure_of([&] { ct::read_cell_spec({case_file(file)}); });
+    EXPECT_NE(message.find(expected), std::string::npos) << file << ": " << message;
+    EXPECT_NE(message.find(file), std::string::npos) << file << ": " << message;
+  }
+}
+
+TEST(SpecCell, NoFileFails) { EXPECT_THROW(ct::read_cell_spec({}), ct::Error); }
