@@ -1,0 +1,57 @@
+// ---------------------------------------------------------------------------
+// netlist_command.cpp - the celltiming netlist subcommand
+// ---------------------------------------------------------------------------
+#include "netlist/netlist_command.h"
+
+#include <iostream>
+#include <memory>
+
+#include <fmt/format.h>
+
+#include "netlist/prepare.h"
+
+namespace ct {
+
+namespace {
+
+struct NetlistRequest {
+  std::string cell;
+  std::string kind = "rc";
+  NetlistPaths paths;
+};
+
+}  // namespace
+
+void add_netlist_subcommand(CLI::App& app) {
+  auto request = std::make_shared<NetlistRequest>();
+  CLI::App* netlist =
+      app.add_subcommand("netlist", "Cut the kit's netlist of a cell and check its extraction");
+  netlist->add_option("-c,--cell", request->cell, "Full cell name")->required();
+  netlist->add_option("--kind", request->kind, "Extraction style: rc, c or rc_all")
+      ->capture_default_str();
+  netlist->add_option("--kit-spice", request->paths.kit_spice, "Kit SPICE library");
+  netlist->add_option("--lef", request->paths.lef, "Kit LEF");
+  netlist->add_option("--mag", request->paths.mag, "Magic layout of the cell");
+  netlist->add_option("--netlists", request->paths.netlists_dir, "Netlist folder")
+      ->capture_default_str();
+  netlist->callback([request]() {
+    // Kit defaults
+    NetlistPaths paths = request->paths;
+    if (paths.kit_spice.empty() || paths.lef.empty() || paths.mag.empty()) {
+      const NetlistPaths kit = kit_netlist_paths(request->cell);
+      if (paths.kit_spice.empty()) paths.kit_spice = kit.kit_spice;
+      if (paths.lef.empty()) paths.lef = kit.lef;
+      if (paths.mag.empty()) paths.mag = kit.mag;
+    }
+    const NetlistCheck check = prepare_netlist(request->cell, request->kind, paths);
+    std::cout << fmt::format(
+        "netlist {}: {} transistors (kit {}), {} R, {} C in {}, area {} um2 ({} x {} um)\n"
+        "wrote {} and {}\n",
+        check.cell, check.extracted.transistors, check.plain.transistors,
+        check.extracted.resistors, check.extracted.capacitors, check.kind,
+        netlist_json(check)["area_um2"].get<double>(), check.lef_size.width_um,
+        check.lef_size.height_um, check.plain_path, check.json_path);
+  });
+}
+
+}  // namespace ct

@@ -1,0 +1,124 @@
+// ---------------------------------------------------------------------------
+// prepare.cpp - plain netlist cut and extracted netlist checks
+// ---------------------------------------------------------------------------
+#include "netlist/prepare.h"
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+
+#include "core/types.h"
+
+namespace ct {
+
+namespace {
+
+const char* const kit_name = "sky130A";
+const char* const library_name = "sky130_fd_sc_hd";
+const double area_tolerance_um2 = 1e-6;
+
+std::string joined(const std::vector<std::string>& words) {
+  std::string text;
+  for (const auto& word : words) text += (text.empty() ? "" : " ") + word;
+  return text;
+}
+
+void write_file(const std::string& path, const std::string& text) {
+  std::ofstream file(path);
+  if (!file) throw Error("cannot write " + path);
+  file << text;
+  if (!file.flush()) throw Error("cannot write " + path);
+}
+
+// Rounded to 1e-6 so that 3.22 * 2.72 prints as 8.7584
+double rounded_um2(double value) { return std::round(value * 1e6) / 1e6; }
+
+}  // namespace
+
+NetlistPaths kit_netlist_paths(const std::string& cell) {
+  const char* root = std::getenv("PDK_ROOT");
+  if (root == nullptr || *root == '\0')
+    throw Error("PDK_ROOT is not set: set it or give --kit-spice, --lef and --mag");
+  const std::string library =
+      std::string(root) + "/" + kit_name + "/libs.ref/" + library_name + "/";
+  NetlistPaths paths;
+  paths.kit_spice = library + "spice/" + library_name + ".spice";
+  paths.lef = library + "lef/" + library_name + ".lef";
+  paths.mag = library + "mag/" + cell + ".mag";
+  return paths;
+}
+
+NetlistCheck prepare_netlist(const std::string& cell, const std::string& kind,
+                             const NetlistPaths& paths) {
+  if (kind != "rc" && kind != "c" && kind != "rc_all")
+    throw Error("unknown netlist kind '" + kind + "' (rc, c or rc_all)");
+  namespace fs = std::filesystem;
+  NetlistCheck check;
+  check.cell = cell;
+  check.kind = kind;
+  const std::string base = paths.netlists_dir + "/" + cell;
+  check.plain_path = base + ".plain.spice";
+  check.json_path = kind == "rc" ? base + ".netlist.json" : base + "." + kind + ".netlist.json";
+
+  // No stale result
+  std::error_code ignored;
+  fs::remove(check.json_path, ignored);
+
+  // Plain netlist from the kit
+  const Subckt plain = read_subckt(paths.kit_spice, cell);
+  fs::create_directories(paths.netlists_dir);
+  write_file(check.plain_path,
+             "* " + cell + " cut by celltiming from " + paths.kit_spice + "\n" + subckt_text(plain));
+  check.plain = count_devices(plain);
+
+  // Extracted netlist
+  const std::string extracted_path = base + "." + kind + ".spice";
+  if (!fs::exists(extracted_path))
+    throw Error("no extracted netlist " + extracted_path + " (run extract/extract.sh " + cell +
+                " " + kind + ")");
+  const Subckt extracted = read_subckt(extracted_path, cell);
+  check.extracted = count_devices(extracted);
+
+  // Port order
+  if (extracted.ports != plain.ports)
+    throw Error(cell + ": port order of " + extracted_path + " (" + joined(extracted.ports) +
+                ") differs from the kit's (" + joined(plain.ports) + ")");
+  check.ports = plain.ports;
+
+  // Device count
+  if (check.extracted.transistors != check.plain.transistors)
+    throw Error(cell + ": " + std::to_string(check.extracted.transistors) + " transistors in " +
+                extracted_path + ", " + std::to_string(check.plain.transistors) +
+                " in the kit's netlist " + paths.kit_spice);
+  if (check.plain.transistors == 0) throw Error(cell + ": the kit's netlist has no transistors");
+
+  // Area
+  check.mag_size = read_mag_size(paths.mag);
+  check.lef_size = read_lef_size(paths.lef, cell);
+  const double mag_area_um2 = check.mag_size.area_um2();
+  const double lef_area_um2 = check.lef_size.area_um2();
+  if (std::fabs(mag_area_um2 - lef_area_um2) > area_tolerance_um2)
+    throw Error(cell + ": area from FIXED_BBOX of " + paths.mag + " is " +
+                std::to_string(mag_area_um2) + " um2, LEF SIZE gives " +
+                std::to_string(lef_area_um2) + " um2");
+
+  write_file(check.json_path, netlist_json(check).dump(2) + "\n");
+  return check;
+}
+
+nlohmann::json netlist_json(const NetlistCheck& check) {
+  nlohmann::json json;
+  json["cell"] = check.cell;
+  json["kind"] = check.kind;
+  json["ports"] = check.ports;
+  json["devices_plain"] = check.plain.transistors;
+  json["devices_rc"] = check.extracted.transistors;
+  json["resistors_rc"] = check.extracted.resistors;
+  json["capacitors_rc"] = check.extracted.capacitors;
+  json["area_um2"] = rounded_um2(check.mag_size.area_um2());
+  json["lef_size_um"] = {check.lef_size.width_um, check.lef_size.height_um};
+  return json;
+}
+
+}  // namespace ct
