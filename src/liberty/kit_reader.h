@@ -1,0 +1,56 @@
+// ---------------------------------------------------------------------------
+// kit_reader.h - header, grids and tables of a shipped Liberty
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "core/types.h"
+#include "liberty/parser.h"
+
+namespace ct {
+
+// One shipped cell: pins, index grids, and the kit's tables for comparison only
+struct KitCell {
+  std::string name;
+  double area_um2 = 0;
+  std::vector<PgPin> pg_pins;
+  std::vector<PinModel> pins;  // outputs carry the kit's timing groups and tables
+  // (output pin, related pin) -> grid of its delay tables
+  std::map<std::pair<std::string, std::string>, Grid> grids;
+
+  const PinModel& pin(const std::string& pin_name) const;
+  const Grid& grid(const std::string& output_pin, const std::string& related_pin) const;
+  // The timing group of output_pin keyed by related_pin, timing_sense and when
+  const TimingGroup& timing(const std::string& output_pin, const std::string& related_pin,
+                            TimingSense timing_sense, const std::string& when) const;
+};
+
+// Header of a parsed library; source names the file in errors
+LibertyHeader read_kit_header(const LibertyGroup& library, const std::string& source);
+KitCell read_kit_cell(const LibertyGroup& library, const std::string& cell_name,
+                      const std::string& source);
+
+// A shipped Liberty parsed once, read cell by cell
+class KitLiberty {
+ public:
+  explicit KitLiberty(const std::string& path);
+  const std::string& path() const { return path_; }
+  const LibertyHeader& header() const { return header_; }
+  KitCell cell(const std::string& cell_name) const {
+    return read_kit_cell(library_, cell_name, path_);
+  }
+
+ private:
+  std::string path_;
+  LibertyGroup library_;
+  LibertyHeader header_;
+};
+
+// "1ns" -> checked against Liberty's units of that quantity; throws when unknown
+void check_liberty_unit(const std::string& attribute, const std::string& unit);
+
+}  // namespace ct

@@ -1,0 +1,201 @@
+// ---------------------------------------------------------------------------
+// merge.cpp - one library from one-cell libraries
+// ---------------------------------------------------------------------------
+#include "liberty/merge.h"
+
+#include <map>
+#include <sstream>
+
+#include "core/types.h"
+#include "liberty/pending.h"
+#include "liberty/printer.h"
+
+namespace ct {
+
+namespace {
+
+std::string value_text(const std::vector<LibertyValue>& values) {
+  std::string text;
+  for (const auto& value : values) {
+    if (!text.empty()) text += ", ";
+    text += value.quoted ? "\"" + value.text + "\"" : value.text;
+  }
+  return text;
+}
+
+// Repeated attributes (voltage_map, define) are told apart by their first value
+std::map<std::string, std::string> attribute_table(const LibertyGroup& library) {
+  std::map<std::string, int> counts;
+  for (const auto& attribute : library.attributes) ++counts[attribute.name];
+  std::map<std::string, std::string> table;
+  for (const auto& attribute : library.attributes) {
+    std::string key = attribute.name;
+    if (counts[attribute.name] > 1 && !attribute.values.empty())
+      key += "(" + attribute.values.front().text + ")";
+    if (!table.emplace(key, value_text(attribute.values)).second)
+      throw Error("library attribute " + key + " is given twice");
+  }
+  return table;
+}
+
+std::string group_text(const LibertyGroup& group) {
+  std::ostringstream text;
+  print_liberty_group(text, group);
+  return text.str();
+}
+
+std::string group_key(const LibertyGroup& group) { return group.type + "(" + group.name() + ")"; }
+
+// Library-level groups other than cells and templates, by type and name
+std::map<std::string, std::string> header_groups(const LibertyGroup& library) {
+  std::map<std::string, std::string> table;
+  for (const auto& group : library.groups) {
+    if (group.type == "cell" || group.type == "lu_table_template") continue;
+    if (!table.emplace(group_key(group), group_text(group)).second)
+      throw Error("library group " + group_key(group) + " is given twice");
+  }
+  return table;
+}
+
+void compare_tables(const std::map<std::string, std::string>& first,
+                    const std::map<std::string, std::string>& other, const std::string& what,
+                    const std::string& first_path, const std::string& other_path) {
+  for (const auto& [key, text] : first) {
+    auto found = other.find(key);
+    if (found == other.end())
+      throw Error(what + " " + key + " is in " + first_path + " but not in " + other_path);
+    if (found->second != text)
+      throw Error(what + " " + key + " differs: " + first_path + " has " + text + ", " +
+                  other_path + " has " + found->second);
+  }
+  for (const auto& [key, text] : other)
+    if (!first.count(key))
+      throw Error(what + " " + key + " is in " + other_path + " but not in " + first_path);
+}
+
+std::size_t index_size(const LibertyGroup& group, const char* index, const std::string& path) {
+  const LibertyAttribute* attribute = group.find_attribute(index);
+  if (!attribute) return 0;
+  if (attribute->values.size() != 1)
+    throw Error(path + ":" + std::to_string(attribute->line) + ": " + index + " of " +
+                group_key(group) + " is not one string");
+  return liberty_number_list(attribute->values.front(), path, attribute->line).size();
+}
+
+}  // namespace
+
+LibertyGroup merge_libraries(const std::vector<SourcedLibrary>& inputs,
+                             const std::string& library_name,
+                             const std::set<std::string>& left_out) {
+  if (inputs.empty()) throw Error("merge: no input libraries");
+  const SourcedLibrary& first = inputs.front();
+  auto first_attributes = attribute_table(first.library);
+  auto first_groups = header_groups(first.library);
+
+  LibertyGroup merged;
+  merged.type = "library";
+  merged.args = {{library_name, false}};
+  merged.attributes = first.library.attributes;
+  for (const auto& group : first.library.groups)
+    if (group.type != "cell" && group.type != "lu_table_template") merged.groups.push_back(group);
+
+  // Templates by name, then cells in input order
+  struct Template {
+    const LibertyGroup* group;
+    std::string path;
+    std::size_t rows, columns;
+  };
+  std::vector<std::string> template_order;
+  std::map<std::string, Template> templates;
+  std::vector<LibertyGroup> cells;
+  std::map<std::string, std::string> cell_paths;
+  for (const auto& input : inputs) {
+    if (input.library.type != "library")
+      throw Error(input.path + ": top group is " + input.library.type + ", not library");
+    if (&input != &first) {
+      compare_tables(first_attributes, attribute_table(input.library), "library attribute",
+                     first.path, input.path);
+      compare_tables(first_groups, header_groups(input.library), "library group", first.path,
+                     input.path);
+    }
+    std::size_t cell_count = 0;
+    for (const auto& group : input.library.groups) {
+      if (group.type == "lu_table_template") {
+        Template entry{&group, input.path, index_size(group, "index_1", input.path),
+                       index_size(group, "index_2", input.path)};
+        auto [slot, inserted] = templates.emplace(group.name(), entry);
+        if (inserted) {
+          template_order.push_back(group.name());
+        } else if (slot->second.rows != entry.rows || slot->second.columns != entry.columns) {
+          throw Error("lu_table_template " + group.name() + " is " +
+                      std::to_string(slot->second.rows) + " x " +
+                      std::to_string(slot->second.columns) + " in " + slot->second.path +
+                      " but " + std::to_string(entry.rows) + " x " +
+                      std::to_string(entry.columns) + " in " + input.path);
+        } else if (group_text(*slot->second.group) != group_text(group)) {
+          throw Error("lu_table_template " + group.name() + " differs between " +
+                      slot->second.path + " and " + input.path);
+        }
+      } else if (group.type == "cell") {
+        ++cell_count;
+        auto [slot, inserted] = cell_paths.emplace(group.name(), input.path);
+        if (!inserted)
+          throw Error("cell " + group.name() + " is in both " + slot->second + " and " +
+                      input.path);
+        if (!left_out.count(group.name())) cells.push_back(group);
+      }
+    }
+    if (cell_count == 0) throw Error(input.path + ": library without a cell");
+  }
+  if (cells.empty()) throw Error("merge: every cell is left out");
+
+  for (const auto& name : template_order) merged.groups.push_back(*templates.at(name).group);
+  for (auto& cell : cells) merged.groups.push_back(std::move(cell));
+  return merged;
+}
+
+MergeResult merge_liberty_files(const MergeRequest& request) {
+  if (request.kind.empty()) throw Error("merge: --kind is empty");
+  if (request.corner.empty()) throw Error("merge: --corner is empty");
+  if (request.output_path.empty()) throw Error("merge: no output file");
+  if (request.input_paths.empty()) throw Error("merge: no input libraries");
+
+  MergeResult result;
+  LibertyPending pending;
+  if (!request.pending_path.empty())
+    pending = liberty_pending(read_pending_file(request.pending_path), request.corner,
+                              request.pending_path);
+  if (pending.whole_corner) {
+    result.message = "corner " + request.corner + " is pending (" + pending.corner_reason +
+                     "); " + request.output_path + " not written";
+    return result;
+  }
+
+  std::vector<SourcedLibrary> inputs;
+  for (const auto& path : request.input_paths) inputs.push_back({path, read_liberty_file(path)});
+  std::set<std::string> left_out;
+  for (const auto& [cell, reason] : pending.cells) left_out.insert(cell);
+
+  std::string name = request.library_name.empty()
+                         ? "celltiming_" + request.kind + "_" + request.corner
+                         : request.library_name;
+  LibertyGroup merged = merge_libraries(inputs, name, left_out);
+  write_liberty_file(request.output_path, merged, request.provenance);
+
+  result.written = true;
+  std::size_t cell_count = merged.find_groups("cell").size();
+  result.message = "wrote " + request.output_path + ": library " + name + ", " +
+                   std::to_string(cell_count) + " cells";
+  // Report only the pending cells that an input held
+  for (const auto& [cell, reason] : pending.cells) {
+    bool in_inputs = false;
+    for (const auto& input : inputs)
+      if (input.library.find_group("cell", cell)) in_inputs = true;
+    if (!in_inputs) continue;
+    result.left_out.push_back(cell);
+    result.message += "\nleft out " + cell + " (" + reason + ")";
+  }
+  return result;
+}
+
+}  // namespace ct

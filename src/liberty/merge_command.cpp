@@ -1,0 +1,54 @@
+// ---------------------------------------------------------------------------
+// merge_command.cpp - the celltiming merge subcommand
+// ---------------------------------------------------------------------------
+#include "liberty/merge_command.h"
+
+#include <ctime>
+#include <iostream>
+#include <memory>
+
+#include "liberty/merge.h"
+
+namespace ct {
+
+namespace {
+
+std::string utc_now() {
+  std::time_t now = std::time(nullptr);
+  char text[32];
+  std::strftime(text, sizeof text, "%Y-%m-%dT%H:%M:%SZ", std::gmtime(&now));
+  return text;
+}
+
+// The command as typed, for the provenance comment
+std::string command_text(const MergeRequest& request, bool pending_given) {
+  std::string text = "celltiming merge --kind " + request.kind + " --corner " + request.corner;
+  if (pending_given) text += " --pending " + request.pending_path;
+  if (!request.library_name.empty()) text += " --name " + request.library_name;
+  text += " -o " + request.output_path;
+  for (const auto& path : request.input_paths) text += " " + path;
+  return text;
+}
+
+}  // namespace
+
+void add_merge_subcommand(CLI::App& app) {
+  auto request = std::make_shared<MergeRequest>();
+  CLI::App* merge = app.add_subcommand("merge", "Merge one-cell Liberty files into one library");
+  merge->add_option("--kind", request->kind, "Kind of library, part of the default name")
+      ->required();
+  merge->add_option("--corner", request->corner, "Corner name, e.g. tt_025C_1v80")->required();
+  merge->add_option("--pending", request->pending_path, "Pending file, e.g. signoff/pending");
+  merge->add_option("--name", request->library_name, "Library name");
+  merge->add_option("-o,--output", request->output_path, "Merged Liberty file")->required();
+  merge->add_option("libraries", request->input_paths, "One-cell Liberty files")->required();
+  merge->callback([request, merge]() {
+    bool pending_given = merge->count("--pending") > 0;
+    request->provenance = "command: " + command_text(*request, pending_given) + "\ndate: " +
+                          utc_now();
+    MergeResult result = merge_liberty_files(*request);
+    std::cout << result.message << "\n";
+  });
+}
+
+}  // namespace ct

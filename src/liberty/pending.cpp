@@ -1,0 +1,94 @@
+// ---------------------------------------------------------------------------
+// pending.cpp - rows of the signoff pending file
+// ---------------------------------------------------------------------------
+#include "liberty/pending.h"
+
+#include <fstream>
+#include <sstream>
+
+#include "core/types.h"
+
+namespace ct {
+
+namespace {
+
+std::vector<std::string> split(const std::string& text, char separator) {
+  std::vector<std::string> parts;
+  std::size_t start = 0;
+  while (true) {
+    std::size_t end = text.find(separator, start);
+    parts.push_back(text.substr(start, end == std::string::npos ? end : end - start));
+    if (end == std::string::npos) return parts;
+    start = end + 1;
+  }
+}
+
+std::string trim(const std::string& text) {
+  std::size_t first = text.find_first_not_of(" \t\r");
+  if (first == std::string::npos) return "";
+  std::size_t last = text.find_last_not_of(" \t\r");
+  return text.substr(first, last - first + 1);
+}
+
+}  // namespace
+
+std::vector<PendingRow> parse_pending(const std::string& text, const std::string& source) {
+  std::vector<PendingRow> rows;
+  std::istringstream lines(text);
+  int line_number = 0;
+  for (std::string line; std::getline(lines, line);) {
+    ++line_number;
+    std::string body = trim(line);
+    if (body.empty() || body.front() == '#') continue;
+    auto fail = [&](const std::string& why) {
+      throw Error(source + ":" + std::to_string(line_number) + ": " + why + ": \"" + body + "\"");
+    };
+    PendingRow row;
+    row.line = line_number;
+    std::size_t key_end = body.find_first_of(" \t");
+    row.key = body.substr(0, key_end);
+    row.reason = key_end == std::string::npos ? "" : trim(body.substr(key_end));
+    if (row.reason.empty()) fail("pending row without a reason");
+    std::vector<std::string> parts = split(row.key, ':');
+    if (parts.size() != 3) fail("pending key is not NAME:AREA:PATH");
+    for (const auto& part : parts)
+      if (part.empty()) fail("pending key has an empty part");
+    row.name = parts[0];
+    row.area = parts[1];
+    row.path = parts[2];
+    rows.push_back(std::move(row));
+  }
+  return rows;
+}
+
+std::vector<PendingRow> read_pending_file(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw Error("cannot open pending file " + path);
+  std::ostringstream text;
+  text << in.rdbuf();
+  return parse_pending(text.str(), path);
+}
+
+LibertyPending liberty_pending(const std::vector<PendingRow>& rows, const std::string& corner,
+                               const std::string& source) {
+  LibertyPending pending;
+  for (const auto& row : rows) {
+    if (row.area != "liberty") continue;
+    std::vector<std::string> parts = split(row.path, '/');
+    bool shaped = (parts.size() == 2 || parts.size() == 3) && parts.back() == "present";
+    for (const auto& part : parts)
+      if (part.empty()) shaped = false;
+    if (!shaped)
+      throw Error(source + ":" + std::to_string(row.line) + ": liberty row " + row.key +
+                  " is neither NAME:liberty:CELL/CORNER/present nor NAME:liberty:CORNER/present");
+    if (parts.size() == 2 && parts[0] == corner) {
+      pending.whole_corner = true;
+      pending.corner_reason = row.reason;
+    } else if (parts.size() == 3 && parts[1] == corner) {
+      pending.cells[parts[0]] = row.reason;
+    }
+  }
+  return pending;
+}
+
+}  // namespace ct

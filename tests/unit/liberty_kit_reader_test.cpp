@@ -1,0 +1,256 @@
+// ---------------------------------------------------------------------------
+// liberty_kit_reader_test.cpp - header and grids of the shipped Liberty
+// ---------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <fstream>
+#include <regex>
+#include <sstream>
+
+#include "core/types.h"
+#include "liberty/kit_reader.h"
+
+namespace {
+
+std::string kit_lib(const std::string& corner) {
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root) throw ct::Error("PDK_ROOT is not set");
+  return std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__" + corner +
+         ".lib";
+}
+
+// The kit is parsed once for the suite
+const ct::KitLiberty& typical_kit() {
+  static const ct::KitLiberty kit(kit_lib("tt_025C_1v80"));
+  return kit;
+}
+
+// A complete header of our own making; each test spoils one line
+const char* const header_text = R"(library (made_up) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  driver_model : "ramp";
+  nom_process : 1;
+  nom_voltage : 1.8;
+  nom_temperature : 25;
+}
+)";
+
+ct::LibertyHeader header_of(const std::string& text) {
+  return ct::read_kit_header(ct::parse_liberty(text, "made_up.lib"), "made_up.lib");
+}
+
+std::string replace_line(const std::string& text, const std::string& key,
+                         const std::string& replacement) {
+  std::regex line("  " + key + "[ (][^\n]*\n");
+  std::string result = std::regex_replace(text, line, replacement);
+  if (result == text) throw ct::Error("no line " + key + " in the header text");
+  return result;
+}
+
+// One cell whose cell_fall index disagrees with its cell_rise index
+const char* const disagreeing_cell = R"(
+  cell (two_grids) {
+    area : 1;
+    pin (A) { direction : input; }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (t) { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.01"); values ("1, 2", "3, 4"); }
+        cell_fall (t) { index_1 ("0.01, 0.2"); index_2 ("0.001, 0.01"); values ("1, 2", "3, 4"); }
+      }
+    }
+  }
+)";
+
+// One cell whose cell_rise holds the given index_1 and values
+std::string cell_with_table(const std::string& index_1, const std::string& values) {
+  return R"(
+  cell (sized) {
+    area : 1;
+    pin (A) { direction : input; }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (t) { index_1 (")" + index_1 + R"("); index_2 ("0.001, 0.01"); values ()" +
+         values + R"(); }
+      }
+    }
+  }
+)";
+}
+
+ct::KitCell read_sized(const std::string& index_1, const std::string& values) {
+  std::string text = header_text;
+  text.insert(text.rfind('}'), cell_with_table(index_1, values));
+  return ct::read_kit_cell(ct::parse_liberty(text, "made_up.lib"), "sized", "made_up.lib");
+}
+
+}  // namespace
+
+TEST(LibertyKitReader, HeaderOfTypicalCorner) {
+  const ct::LibertyHeader& header = typical_kit().header();
+  EXPECT_EQ(header.library_name, "sky130_fd_sc_hd__tt_025C_1v80");
+  EXPECT_EQ(header.delay_model, "table_lookup");
+  EXPECT_EQ(header.time_unit, "1ns");
+  EXPECT_EQ(header.voltage_unit, "1V");
+  EXPECT_EQ(header.current_unit, "1mA");
+  EXPECT_EQ(header.pulling_resistance_unit, "1kohm");
+  EXPECT_EQ(header.leakage_power_unit, "1nW");
+  EXPECT_EQ(header.capacitive_load_unit_value, 1.0);
+  EXPECT_EQ(header.capacitive_load_unit_name, "pf");
+  EXPECT_EQ(header.input_threshold_pct_rise, 50.0);
+  EXPECT_EQ(header.input_threshold_pct_fall, 50.0);
+  EXPECT_EQ(header.output_threshold_pct_rise, 50.0);
+  EXPECT_EQ(header.output_threshold_pct_fall, 50.0);
+  EXPECT_EQ(header.slew_lower_threshold_pct_rise, 20.0);
+  EXPECT_EQ(header.slew_lower_threshold_pct_fall, 20.0);
+  EXPECT_EQ(header.slew_upper_threshold_pct_rise, 80.0);
+  EXPECT_EQ(header.slew_upper_threshold_pct_fall, 80.0);
+  EXPECT_EQ(header.slew_derate_from_library, 1.0);
+  EXPECT_EQ(header.driver_waveform_name, "ramp");
+  EXPECT_EQ(header.nom_process, 1.0);
+  EXPECT_EQ(header.nom_voltage, 1.8);
+  EXPECT_EQ(header.nom_temperature, 25.0);
+}
+
+TEST(LibertyKitReader, HeadersOfGridCorners) {
+  // The shipped corners that corners.toml takes grids from
+  const std::vector<std::pair<std::string, double>> corners = {
+      {"ss_100C_1v60", 1.60}, {"ss_n40C_1v60", 1.60}, {"ff_n40C_1v95", 1.95},
+      {"ff_100C_1v95", 1.95}};
+  for (const auto& [corner, volts] : corners) {
+    ct::KitLiberty kit(kit_lib(corner));
+    EXPECT_EQ(kit.header().nom_voltage, volts) << corner;
+    EXPECT_EQ(kit.header().time_unit, "1ns") << corner;
+  }
+}
+
+TEST(LibertyKitReader, GridsOfA21oi2) {
+  ct::KitCell cell = typical_kit().cell("sky130_fd_sc_hd__a21oi_2");
+  EXPECT_EQ(cell.pin("Y").direction, "output");
+  EXPECT_EQ(cell.pin("A1").direction, "input");
+  EXPECT_EQ(cell.pins.size(), 4u);
+  EXPECT_EQ(cell.pg_pins.size(), 4u);
+  EXPECT_EQ(cell.grids.size(), 3u);
+  for (const char* related : {"A1", "A2", "B1"}) {
+    const ct::Grid& grid = cell.grid("Y", related);
+    ASSERT_EQ(grid.input_transition_ns.size(), 7u) << related;
+    ASSERT_EQ(grid.output_load_pf.size(), 7u) << related;
+    EXPECT_DOUBLE_EQ(grid.input_transition_ns.front(), 0.01) << related;
+    EXPECT_DOUBLE_EQ(grid.input_transition_ns.back(), 1.5) << related;
+    EXPECT_DOUBLE_EQ(grid.output_load_pf.front(), 0.0005) << related;
+    EXPECT_DOUBLE_EQ(grid.output_load_pf.back(), 0.128184) << related;
+  }
+  const ct::TimingGroup& timing =
+      cell.timing("Y", "A1", ct::TimingSense::negative_unate, "");
+  EXPECT_EQ(timing.tables.size(), 4u);
+  EXPECT_EQ(timing.tables.at("cell_rise").values.size(), 49u);
+  EXPECT_THROW(cell.timing("Y", "A1", ct::TimingSense::positive_unate, ""), ct::Error);
+  EXPECT_THROW(cell.grid("Y", "C1"), ct::Error);
+}
+
+TEST(LibertyKitReader, ReadsEveryListedCell) {
+  std::ifstream list(CT_SOURCE_DIR "/cells.list");
+  ASSERT_TRUE(list.good());
+  int cells = 0;
+  for (std::string name; std::getline(list, name);) {
+    if (name.empty() || name[0] == '#') continue;
+    ct::KitCell cell = typical_kit().cell(name);
+    EXPECT_FALSE(cell.grids.empty()) << name;
+    ++cells;
+  }
+  EXPECT_EQ(cells, 6);
+}
+
+TEST(LibertyKitReader, CellNotInFileFails) {
+  EXPECT_THROW(typical_kit().cell("sky130_fd_sc_hd__nokit_1"), ct::Error);
+}
+
+TEST(LibertyKitReader, MissingFileFails) {
+  EXPECT_THROW(ct::KitLiberty(CT_SOURCE_DIR "/tests/cases/liberty/nokit.lib"), ct::Error);
+}
+
+TEST(LibertyKitReader, OwnHeaderReads) {
+  ct::LibertyHeader header = header_of(header_text);
+  EXPECT_EQ(header.driver_waveform_name, "ramp");
+  EXPECT_EQ(header.nom_voltage, 1.8);
+}
+
+TEST(LibertyKitReader, MissingHeaderKeyFails) {
+  for (const char* key :
+       {"time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
+        "leakage_power_unit", "capacitive_load_unit", "input_threshold_pct_rise",
+        "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall",
+        "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+        "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+        "slew_derate_from_library", "driver_model", "nom_process", "nom_voltage",
+        "nom_temperature"}) {
+    std::string text = replace_line(header_text, key, "");
+    try {
+      header_of(text);
+      ADD_FAILURE() << "no error without " << key;
+    } catch (const ct::Error& error) {
+      std::string message = error.what();
+      EXPECT_NE(message.find(key), std::string::npos) << message;
+    }
+  }
+}
+
+TEST(LibertyKitReader, UnknownUnitFails) {
+  EXPECT_THROW(header_of(replace_line(header_text, "time_unit", "  time_unit : \"1xs\";\n")),
+               ct::Error);
+  // Just past the largest scale, 100
+  EXPECT_THROW(header_of(replace_line(header_text, "time_unit", "  time_unit : \"1000ns\";\n")),
+               ct::Error);
+  EXPECT_NO_THROW(header_of(replace_line(header_text, "time_unit", "  time_unit : \"100ps\";\n")));
+  EXPECT_THROW(header_of(replace_line(header_text, "voltage_unit", "  voltage_unit : \"V\";\n")),
+               ct::Error);
+  EXPECT_THROW(header_of(replace_line(header_text, "capacitive_load_unit",
+                                      "  capacitive_load_unit (1, nf);\n")),
+               ct::Error);
+  EXPECT_THROW(header_of(replace_line(header_text, "capacitive_load_unit",
+                                      "  capacitive_load_unit (1);\n")),
+               ct::Error);
+  EXPECT_THROW(header_of(replace_line(header_text, "nom_voltage", "  nom_voltage : high;\n")),
+               ct::Error);
+}
+
+TEST(LibertyKitReader, DisagreeingGridsFail) {
+  std::string text = header_text;
+  text.insert(text.rfind('}'), disagreeing_cell);
+  ct::LibertyGroup library = ct::parse_liberty(text, "made_up.lib");
+  EXPECT_THROW(ct::read_kit_cell(library, "two_grids", "made_up.lib"), ct::Error);
+}
+
+TEST(LibertyKitReader, TableSizesMustMatchIndex) {
+  EXPECT_EQ(read_sized("0.01, 0.1", "\"1, 2\", \"3, 4\"").grid("Y", "A").input_transition_ns.size(),
+            2u);
+  // One row past index_1, one row short, one value past index_2, one short
+  EXPECT_THROW(read_sized("0.01, 0.1", "\"1, 2\", \"3, 4\", \"5, 6\""), ct::Error);
+  EXPECT_THROW(read_sized("0.01, 0.1", "\"1, 2\""), ct::Error);
+  EXPECT_THROW(read_sized("0.01, 0.1", "\"1, 2, 9\", \"3, 4\""), ct::Error);
+  EXPECT_THROW(read_sized("0.01, 0.1", "\"1\", \"3, 4\""), ct::Error);
+  EXPECT_THROW(read_sized("0.01, 0.1", "\"1, 2\", \"3, x\""), ct::Error);
+}

@@ -1,0 +1,312 @@
+// ---------------------------------------------------------------------------
+// liberty_merge_test.cpp - merge of one-cell libraries and pending rows
+// ---------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <unistd.h>
+
+#include "core/types.h"
+#include "liberty/merge.h"
+#include "liberty/parser.h"
+#include "liberty/pending.h"
+#include "liberty/writer.h"
+
+namespace fs = std::filesystem;
+
+namespace {
+
+ct::LibertyHeader made_up_header() {
+  ct::LibertyHeader header;
+  header.time_unit = "1ns";
+  header.voltage_unit = "1V";
+  header.current_unit = "1mA";
+  header.pulling_resistance_unit = "1kohm";
+  header.leakage_power_unit = "1nW";
+  header.capacitive_load_unit_value = 1;
+  header.capacitive_load_unit_name = "pf";
+  header.input_threshold_pct_rise = header.input_threshold_pct_fall = 50;
+  header.output_threshold_pct_rise = header.output_threshold_pct_fall = 50;
+  header.slew_lower_threshold_pct_rise = header.slew_lower_threshold_pct_fall = 20;
+  header.slew_upper_threshold_pct_rise = header.slew_upper_threshold_pct_fall = 80;
+  header.slew_derate_from_library = 1;
+  return header;
+}
+
+ct::Corner corner(const std::string& name, double vdd_v, double temperature_c) {
+  ct::Corner result;
+  result.name = name;
+  result.vdd_v = vdd_v;
+  result.temperature_c = temperature_c;
+  return result;
+}
+
+// Inverter-like cell with made-up tables of rows x columns
+ct::CellModel made_up_cell(const std::string& name, std::size_t rows, std::size_t columns) {
+  ct::Table2D table;
+  for (std::size_t i = 0; i < rows; ++i) table.index_1.push_back(0.01 * (i + 1));
+  for (std::size_t j = 0; j < columns; ++j) table.index_2.push_back(0.001 * (j + 1));
+  for (std::size_t i = 0; i < rows * columns; ++i) table.values.push_back(0.02 + 0.001 * i);
+  ct::TimingGroup timing;
+  timing.related_pin = "A";
+  timing.timing_sense = ct::TimingSense::negative_unate;
+  for (const char* table_name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+    timing.tables[table_name] = table;
+  ct::CellModel cell;
+  cell.name = name;
+  cell.area_um2 = 3.75;
+  cell.pg_pins = {{"VPWR", "primary_power", "VPWR"}, {"VGND", "primary_ground", "VGND"}};
+  ct::PinModel input;
+  input.name = "A";
+  input.direction = "input";
+  input.max_transition_ns = 1.5;
+  ct::PinModel output;
+  output.name = "Y";
+  output.direction = "output";
+  output.function = "!A";
+  output.max_transition_ns = 1.5;
+  output.max_capacitance_pf = table.index_2.back();
+  output.timing = {timing};
+  cell.pins = {input, output};
+  return cell;
+}
+
+// Scratch folder of one test, removed afterwards
+class LibertyMerge : public ::testing::Test {
+ protected:
+  fs::path folder;
+  void SetUp() override {
+    folder = fs::temp_directory_path() /
+             ("liberty_merge_test_" + std::to_string(getpid()) + "_" +
+              ::testing::UnitTest::GetInstance()->current_test_info()->name());
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+  }
+  void TearDown() override { fs::remove_all(folder); }
+
+  std::string write_cell(const std::string& file, const ct::CellModel& cell,
+                         const ct::Corner& at = corner("tt_025C_1v80", 1.8, 25)) {
+    std::string path = (folder / file).string();
+    ct::write_cell_liberty(path, "one_" + cell.name, "command: liberty_merge_test",
+                           made_up_header(), at, cell);
+    return path;
+  }
+
+  std::string write_text(const std::string& file, const std::string& text) {
+    std::string path = (folder / file).string();
+    std::ofstream(path) << text;
+    return path;
+  }
+
+  ct::MergeRequest request(std::vector<std::string> inputs, const std::string& pending = "") {
+    ct::MergeRequest merge;
+    merge.kind = "own";
+    merge.corner = "tt_025C_1v80";
+    merge.pending_path = pending;
+    merge.output_path = (folder / "merged.lib").string();
+    merge.input_paths = std::move(inputs);
+    merge.provenance = "command: liberty_merge_test";
+    return merge;
+  }
+
+  std::vector<std::string> merged_cells() {
+    ct::LibertyGroup library = ct::read_liberty_file((folder / "merged.lib").string());
+    std::vector<std::string> names;
+    for (const ct::LibertyGroup* cell : library.find_groups("cell")) names.push_back(cell->name());
+    return names;
+  }
+};
+
+}  // namespace
+
+TEST_F(LibertyMerge, MergesCellsAndTemplates) {
+  std::string a = write_cell("a.lib", made_up_cell("cell_a", 7, 7));
+  std::string b = write_cell("b.lib", made_up_cell("cell_b", 7, 7));
+  std::string c = write_cell("c.lib", made_up_cell("cell_c", 2, 3));
+  ct::MergeResult result = ct::merge_liberty_files(request({a, b, c}));
+  EXPECT_TRUE(result.written);
+  EXPECT_EQ(merged_cells(), (std::vector<std::string>{"cell_a", "cell_b", "cell_c"}));
+  ct::LibertyGroup library = ct::read_liberty_file((folder / "merged.lib").string());
+  EXPECT_EQ(library.name(), "celltiming_own_tt_025C_1v80");
+  EXPECT_EQ(library.find_groups("lu_table_template").size(), 2u);
+  EXPECT_EQ(library.find_groups("operating_conditions").size(), 1u);
+  int maps = 0;
+  for (const auto& attribute : library.attributes) maps += attribute.name == "voltage_map";
+  EXPECT_EQ(maps, 2);
+}
+
+TEST_F(LibertyMerge, NameOptionNamesLibrary) {
+  std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2));
+  ct::MergeRequest merge = request({a});
+  merge.library_name = "sky130_fd_sc_hd_celltiming";
+  ct::merge_liberty_files(merge);
+  EXPECT_EQ(ct::read_liberty_file(merge.output_path).name(), "sky130_fd_sc_hd_celltiming");
+}
+
+TEST_F(LibertyMerge, DisagreeingHeadersFail) {
+  std::string typical = write_cell("a.lib", made_up_cell("cell_a", 2, 2));
+  std::string hot =
+      write_cell("b.lib", made_up_cell("cell_b", 2, 2), corner("tt_025C_1v80", 1.8, 26));
+  // In both orders; the message names the attribute and both files
+  for (const auto& inputs : {std::vector<std::string>{typical, hot},
+                             std::vector<std::string>{hot, typical}}) {
+    try {
+      ct::merge_liberty_files(request(inputs));
+      ADD_FAILURE() << "no error";
+    } catch (const ct::Error& error) {
+      std::string message = error.what();
+      EXPECT_NE(message.find("nom_temperature"), std::string::npos) << message;
+      EXPECT_NE(message.find("a.lib"), std::string::npos) << message;
+      EXPECT_NE(message.find("b.lib"), std::string::npos) << message;
+    }
+  }
+  EXPECT_FALSE(fs::exists(folder / "merged.lib"));
+}
+
+TEST_F(LibertyMerge, MissingVoltageMapFails) {
+  std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2));
+  ct::CellModel with_well = made_up_cell("cell_b", 2, 2);
+  with_well.pg_pins.push_back({"VPB", "nwell", "VPB"});
+  std::string b = write_cell("b.lib", with_well);
+  try {
+    ct::merge_liberty_files(request({a, b}));
+    ADD_FAILURE() << "no error";
+  } catch (const ct::Error& error) {
+    EXPECT_NE(std::string(error.what()).find("voltage_map(VPB)"), std::string::npos)
+        << error.what();
+  }
+}
+
+TEST_F(LibertyMerge, OperatingConditionsDifferFail) {
+  std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2));
+  std::ifstream in(a);
+  std::stringstream buffer;
+  buffer << in.rdbuf();
+  std::string changed = buffer.str();
+  std::size_t at = changed.find("    voltage : 1.8;");
+  ASSERT_NE(at, std::string::npos);
+  changed.replace(at, 18, "    voltage : 1.7;");
+  const std::string old_cell = "cell (\"cell_a\")";
+  changed.replace(changed.find(old_cell), old_cell.size(), "cell (\"cell_b\")");
+  std::string b = write_text("b.lib", changed);
+  for (const auto& inputs : {std::vector<std::string>{a, b}, std::vector<std::string>{b, a}}) {
+    try {
+      ct::merge_liberty_files(request(inputs));
+      ADD_FAILURE() << "no error";
+    } catch (const ct::Error& error) {
+      std::string message = error.what();
+      EXPECT_NE(message.find("operating_conditions(tt_025C_1v80) differs"), std::string::npos)
+          << message;
+    }
+  }
+}
+
+TEST_F(LibertyMerge, TemplateOfOneNameTwoSizesFails) {
+  std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2));
+  std::string b_path = write_cell("b.lib", made_up_cell("cell_b", 2, 3));
+  // Give the 2 x 3 template the name of the 2 x 2 one
+  std::ifstream in(b_path);
+  std::stringstream buffer;
+  buffer << in.rdbuf();
+  std::string text = buffer.str();
+  for (std::size_t at; (at = text.find("delay_template_2x3")) != std::string::npos;)
+    text.replace(at, 18, "delay_template_2x2");
+  std::string b = write_text("b_renamed.lib", text);
+  for (const auto& inputs : {std::vector<std::string>{a, b}, std::vector<std::string>{b, a}}) {
+    try {
+      ct::merge_liberty_files(request(inputs));
+      ADD_FAILURE() << "no error";
+    } catch (const ct::Error& error) {
+      std::string message = error.what();
+      EXPECT_NE(message.find("delay_template_2x2"), std::string::npos) << message;
+      EXPECT_NE(message.find("2 x 3"), std::string::npos) << message;
+    }
+  }
+}
+
+TEST_F(LibertyMerge, SameCellTwiceFails) {
+  std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2));
+  std::string b = write_cell("b.lib", made_up_cell("cell_a", 2, 2));
+  EXPECT_THROW(ct::merge_liberty_files(request({a, b})), ct::Error);
+}
+
+TEST_F(LibertyMerge, PresentRowRemovesExactlyThatCell) {
+  std::string a = write_cell("a.lib", made_up_cell("sky130_fd_sc_hd__a21oi_2", 2, 2));
+  std::string b = write_cell("b.lib", made_up_cell("sky130_fd_sc_hd__a21oi_1", 2, 2));
+  std::string c = write_cell("c.lib", made_up_cell("sky130_fd_sc_hd__mux2_8", 2, 2));
+  std::string pending = write_text("pending",
+                                   "# rows of the lead\n"
+                                   "\n"
+                                   "own:liberty:sky130_fd_sc_hd__a21oi_2/tt_025C_1v80/present  "
+                                   "delay above kit by 30 %\n"
+                                   "*:liberty:sky130_fd_sc_hd__mux2_8/ss_100C_1v60/present  "
+                                   "other corner\n"
+                                   "own:spice:sky130_fd_sc_hd__a21oi_1/tt_025C_1v80/deck  "
+                                   "other area\n");
+  ct::MergeResult result = ct::merge_liberty_files(request({a, b, c}, pending));
+  EXPECT_TRUE(result.written);
+  EXPECT_EQ(merged_cells(),
+            (std::vector<std::string>{"sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__mux2_8"}));
+  EXPECT_EQ(result.left_out, (std::vector<std::string>{"sky130_fd_sc_hd__a21oi_2"}));
+}
+
+TEST_F(LibertyMerge, StarRowRemovesCell) {
+  std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2));
+  std::string b = write_cell("b.lib", made_up_cell("cell_b", 2, 2));
+  std::string pending = write_text("pending", "*:liberty:cell_b/tt_025C_1v80/present  why\n");
+  ct::merge_liberty_files(request({a, b}, pending));
+  EXPECT_EQ(merged_cells(), (std::vector<std::string>{"cell_a"}));
+}
+
+TEST_F(LibertyMerge, CornerRowWritesNothing) {
+  std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2));
+  std::string pending =
+      write_text("pending", "own:liberty:tt_025C_1v80/present  corner not characterised yet\n");
+  ct::MergeResult result = ct::merge_liberty_files(request({a}, pending));
+  EXPECT_FALSE(result.written);
+  EXPECT_NE(result.message.find("tt_025C_1v80"), std::string::npos);
+  EXPECT_NE(result.message.find("not written"), std::string::npos);
+  EXPECT_FALSE(fs::exists(folder / "merged.lib"));
+}
+
+TEST_F(LibertyMerge, UnparsedPendingLineFails) {
+  std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2));
+  for (const char* line : {"no_colons_here  reason\n",
+                           "own:liberty:cell_a/tt_025C_1v80/present\n",
+                           "own::cell_a/tt_025C_1v80/present  empty area\n",
+                           "own:liberty:cell_a/tt_025C_1v80/absent  unknown status\n",
+                           "own:liberty:a/b/c/present  too many parts\n",
+                           "own:liberty:x:y  four parts\n"}) {
+    std::string pending = write_text("pending", line);
+    EXPECT_THROW(ct::merge_liberty_files(request({a}, pending)), ct::Error) << line;
+  }
+  EXPECT_FALSE(fs::exists(folder / "merged.lib"));
+}
+
+TEST_F(LibertyMerge, MissingPendingFileFailsOnlyWhenGiven) {
+  std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2));
+  EXPECT_THROW(ct::merge_liberty_files(request({a}, (folder / "no_pending").string())), ct::Error);
+  EXPECT_TRUE(ct::merge_liberty_files(request({a})).written);
+}
+
+TEST_F(LibertyMerge, MissingOrGarbledInputFails) {
+  std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2));
+  EXPECT_THROW(ct::merge_liberty_files(request({a, (folder / "none.lib").string()})), ct::Error);
+  std::string garbled = write_text("garbled.lib", "library (x) {\n  cell (y) {\n");
+  EXPECT_THROW(ct::merge_liberty_files(request({a, garbled})), ct::Error);
+  std::string empty = write_text("empty.lib", "library (x) {\n}\n");
+  EXPECT_THROW(ct::merge_liberty_files(request({a, empty})), ct::Error);
+}
+
+TEST(LibertyPending, ParsesRows) {
+  std::vector<ct::PendingRow> rows = ct::parse_pending(
+      "# comment\n\n  own:liberty:cell_a/tt_025C_1v80/present   slow   by 3 %  \n", "pending");
+  ASSERT_EQ(rows.size(), 1u);
+  EXPECT_EQ(rows[0].name, "own");
+  EXPECT_EQ(rows[0].area, "liberty");
+  EXPECT_EQ(rows[0].path, "cell_a/tt_025C_1v80/present");
+  EXPECT_EQ(rows[0].reason, "slow   by 3 %");
+  EXPECT_EQ(rows[0].line, 3);
+}
