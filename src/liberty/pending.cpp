@@ -50,12 +50,13 @@ std::vector<PendingRow> parse_pending(const std::string& text, const std::string
     row.reason = key_end == std::string::npos ? "" : trim(body.substr(key_end));
     if (row.reason.empty()) fail("pending row without a reason");
     std::vector<std::string> parts = split(row.key, ':');
-    if (parts.size() != 3) fail("pending key is not NAME:AREA:PATH");
+    // signoff's keys are NAME:CHECK or NAME:CHECK:ITEM; the project's own rows are NAME:ITEM
+    if (parts.size() != 2 && parts.size() != 3) fail("pending key is not NAME:CHECK or NAME:CHECK:ITEM");
     for (const auto& part : parts)
       if (part.empty()) fail("pending key has an empty part");
     row.name = parts[0];
     row.area = parts[1];
-    row.path = parts[2];
+    row.path = parts.size() == 3 ? parts[2] : "";
     rows.push_back(std::move(row));
   }
   return rows;

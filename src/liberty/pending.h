@@ -9,7 +9,7 @@
 
 namespace ct {
 
-// One row `NAME:AREA:PATH  reason text`
+// One row `NAME:CHECK[:ITEM]  reason text`; area is the CHECK part
 struct PendingRow {
   std::string key;
   std::string name;  // configuration name or "*"

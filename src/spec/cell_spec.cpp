@@ -71,11 +71,26 @@ void check_functions(const CellSpec& cell, std::vector<SpecTable>& pin_tables) {
 CellSpec read_cell_spec(const std::vector<std::string>& paths) {
   toml::table merged = read_merged_toml(paths);
   SpecTable top(merged, join_paths(paths), "");
+  CellSpec cell = read_cell_spec_tables(top);
+  top.finish();
+  return cell;
+}
+
+ControlFiles read_control_files(const std::vector<std::string>& paths) {
+  toml::table merged = read_merged_toml(paths);
+  SpecTable top(merged, join_paths(paths), "");
+  ControlFiles control;
+  control.defaults = read_defaults_tables(top);
+  control.cell = read_cell_spec_tables(top);
+  top.finish();
+  return control;
+}
+
+CellSpec read_cell_spec_tables(SpecTable& top) {
   CellSpec cell;
   cell.name = top.string("name");
   std::vector<SpecTable> pg_tables = top.tables("pg_pin");
   std::vector<SpecTable> pin_tables = top.tables("pin");
-  top.finish();
   if (cell.name.empty()) top.fail_key("name", "empty name");
 
   // Pins in file order, each name once

@@ -6,6 +6,8 @@
 #include <string>
 #include <vector>
 
+#include "spec/defaults.h"
+
 namespace ct {
 
 struct PgPinSpec {
@@ -34,5 +36,18 @@ struct CellSpec {
 // parse or names a pin that is not an input, a pg_type outside the four
 // Liberty types, or a cell without primary_power, primary_ground or pins.
 CellSpec read_cell_spec(const std::vector<std::string>& paths);
+
+class SpecTable;
+// The cell keys of merged control files; the caller calls finish()
+CellSpec read_cell_spec_tables(SpecTable& top);
+
+// The command line's input files (spec/defaults.toml, then the cell's file,
+// then any override), merged in order and read whole: a key that neither
+// the defaults nor the cell reader knows fails.
+struct ControlFiles {
+  Defaults defaults;
+  CellSpec cell;
+};
+ControlFiles read_control_files(const std::vector<std::string>& paths);
 
 }  // namespace ct

@@ -113,13 +113,18 @@ LoadDelaySettings read_load_delay(SpecTable table) {
 
 }  // namespace
 
-Defaults read_defaults(const std::vector<std::string>& paths) {
-  toml::table merged = read_merged_toml(paths);
-  SpecTable top(merged, join_paths(paths), "");
+Defaults read_defaults_tables(SpecTable& top) {
   Defaults defaults;
   defaults.kit = read_kit(top.table("kit"));
   defaults.simulator = read_simulator(top.table("simulator"));
   defaults.load_delay = read_load_delay(top.table("load_delay"));
+  return defaults;
+}
+
+Defaults read_defaults(const std::vector<std::string>& paths) {
+  toml::table merged = read_merged_toml(paths);
+  SpecTable top(merged, join_paths(paths), "");
+  Defaults defaults = read_defaults_tables(top);
   top.finish();
   return defaults;
 }

@@ -50,4 +50,9 @@ struct Defaults {
 // outside its range.
 Defaults read_defaults(const std::vector<std::string>& paths);
 
+class SpecTable;
+// The [kit], [simulator] and [load_delay] tables of merged control files;
+// the caller calls finish() once every other key is read.
+Defaults read_defaults_tables(SpecTable& top);
+
 }  // namespace ct

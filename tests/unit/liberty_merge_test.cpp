@@ -285,6 +285,17 @@ TEST_F(LibertyMerge, UnparsedPendingLineFails) {
   EXPECT_FALSE(fs::exists(folder / "merged.lib"));
 }
 
+TEST_F(LibertyMerge, RowsOfOtherChecksAreKeptOut) {
+  std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2));
+  std::string pending = write_text("pending",
+                                   "ci_rc:arcs  capacitance not measured yet\n"
+                                   "sow:cell/cell_a  not characterised at another corner\n"
+                                   "ci_rc:liberty:cell_a/ss_100C_1v60/present  other corner\n");
+  ct::MergeResult result = ct::merge_liberty_files(request({a}, pending));
+  EXPECT_TRUE(result.written);
+  EXPECT_TRUE(result.left_out.empty());
+}
+
 TEST_F(LibertyMerge, MissingPendingFileFailsOnlyWhenGiven) {
   std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2));
   EXPECT_THROW(ct::merge_liberty_files(request({a}, (folder / "no_pending").string())), ct::Error);

@@ -95,3 +95,22 @@ TEST(SpecCell, BadFilesFail) {
 }
 
 TEST(SpecCell, NoFileFails) { EXPECT_THROW(ct::read_cell_spec({}), ct::Error); }
+
+TEST(SpecControlFiles, DefaultsThenCellFile) {
+  const ct::ControlFiles control = ct::read_control_files(
+      {CT_SOURCE_DIR "/spec/defaults.toml", CT_SOURCE_DIR "/spec/cells/sky130_fd_sc_hd__a21oi_2.toml"});
+  EXPECT_EQ(control.cell.name, "sky130_fd_sc_hd__a21oi_2");
+  EXPECT_EQ(control.defaults.kit.pdk, "sky130A");
+  EXPECT_EQ(control.cell.input_pins().size(), 3u);
+}
+
+TEST(SpecControlFiles, CellFileAloneFails) {
+  EXPECT_THROW(ct::read_control_files({CT_SOURCE_DIR "/spec/cells/sky130_fd_sc_hd__a21oi_2.toml"}), ct::Error);
+}
+
+TEST(SpecControlFiles, UnknownKeyInEitherFails) {
+  EXPECT_THROW(ct::read_control_files({CT_SOURCE_DIR "/spec/defaults.toml",
+                                       CT_SOURCE_DIR "/spec/cells/sky130_fd_sc_hd__a21oi_2.toml",
+                                       CT_SOURCE_DIR "/tests/cases/spec/control_unknown_key.toml"}),
+               ct::Error);
+}

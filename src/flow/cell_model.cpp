@@ -1,0 +1,101 @@
+// ---------------------------------------------------------------------------
+// cell_model.cpp - Liberty cell model from measured states
+// ---------------------------------------------------------------------------
+#include "flow/cell_model.h"
+
+#include <algorithm>
+
+#include "measure/slowest.h"
+
+namespace ct {
+
+namespace {
+
+std::string supply_of_type(const CellSpec& spec, const std::string& pg_type) {
+  for (const auto& pg_pin : spec.pg_pins)
+    if (pg_pin.pg_type == pg_type) return pg_pin.name;
+  throw Error(spec.name + " has no pg_pin of pg_type " + pg_type);
+}
+
+}  // namespace
+
+CellModel build_cell_model(const CellSpec& spec, double area_um2, const std::vector<ArcGroup>& groups,
+                           const std::vector<LoadDelayTables>& measured, const KitCell& grid_cell,
+                           std::vector<StateRecord>& states) {
+  CellModel model;
+  model.name = spec.name;
+  model.area_um2 = area_um2;
+  for (const auto& pg_pin : spec.pg_pins) model.pg_pins.push_back({pg_pin.name, pg_pin.pg_type, pg_pin.name});
+  const std::string power = supply_of_type(spec, "primary_power");
+  const std::string ground = supply_of_type(spec, "primary_ground");
+
+  std::size_t state_count = 0;
+  for (const auto& group : groups) state_count += group.states.size();
+  if (measured.size() != state_count)
+    throw Error(spec.name + ": " + std::to_string(measured.size()) + " measured states for " +
+                std::to_string(state_count) + " enumerated");
+
+  // Timing groups of each output
+  std::map<std::string, std::vector<TimingGroup>> timing_of_output;
+  std::map<std::string, Grid> grid_of_output;
+  std::size_t next = 0;
+  for (const auto& group : groups) {
+    std::vector<StateTables> state_tables;
+    std::vector<TimingGroup> conditional;
+    for (const auto& state : group.states) {
+      const LoadDelayTables& result = measured.at(next++);
+      if (result.state.related_pin != state.related_pin || result.state.when() != state.when())
+        throw Error(spec.name + ": measured state " + result.state.related_pin + " " + result.state.when() +
+                    " out of order with " + state.related_pin + " " + state.when());
+      state_tables.push_back(result.tables);
+      states.push_back({state.related_pin, state.output_pin, state.sense, state.when(), state.sdf_cond(),
+                        result.deck_hash, result.tables});
+      TimingGroup timing;
+      timing.related_pin = state.related_pin;
+      timing.timing_sense = state.sense;
+      timing.when = state.when();
+      timing.sdf_cond = state.sdf_cond();
+      timing.tables = result.tables;
+      conditional.push_back(timing);
+    }
+    TimingGroup slowest;
+    slowest.related_pin = group.related_pin;
+    slowest.timing_sense = group.sense;
+    slowest.tables = pick_slowest(state_tables).tables;
+    auto& timing = timing_of_output[group.output_pin];
+    timing.push_back(slowest);
+    // A state with no side input has nothing to condition on
+    for (const auto& group_state : conditional)
+      if (!group_state.when.empty()) timing.push_back(group_state);
+    grid_of_output[group.output_pin] = grid_cell.grid(group.output_pin, group.related_pin);
+  }
+
+  // Pins in the control file's order
+  for (const auto& pin_spec : spec.pins) {
+    PinModel pin;
+    pin.name = pin_spec.name;
+    pin.direction = pin_spec.direction;
+    pin.function = pin_spec.function;
+    pin.related_power_pin = power;
+    pin.related_ground_pin = ground;
+    if (pin.direction == "output") {
+      auto grid = grid_of_output.find(pin.name);
+      if (grid == grid_of_output.end()) throw Error(spec.name + ": output " + pin.name + " has no timing arc");
+      pin.max_transition_ns = grid->second.input_transition_ns.back();
+      pin.max_capacitance_pf = grid->second.output_load_pf.back();
+      pin.timing = timing_of_output[pin.name];
+    } else {
+      // Inputs accept what the grids of their arcs cover
+      double max_transition_ns = 0;
+      for (const auto& group : groups)
+        if (group.related_pin == pin.name)
+          max_transition_ns = std::max(
+              max_transition_ns, grid_cell.grid(group.output_pin, group.related_pin).input_transition_ns.back());
+      pin.max_transition_ns = max_transition_ns;
+    }
+    model.pins.push_back(pin);
+  }
+  return model;
+}
+
+}  // namespace ct

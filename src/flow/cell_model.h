@@ -1,0 +1,25 @@
+// ---------------------------------------------------------------------------
+// cell_model.h - Liberty cell model from measured states
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <vector>
+
+#include "core/types.h"
+#include "db/database.h"
+#include "liberty/kit_reader.h"
+#include "measure/load_delay.h"
+#include "spec/cell_spec.h"
+
+namespace ct {
+
+// Timing groups per output: for each arc group the entry-wise slowest of its
+// states with no `when`, then each state as its own conditional group. Pin
+// limits come from the index grid (its largest slew and load). `states`
+// receives every measured state for the database. `measured` follows the
+// groups' state order.
+CellModel build_cell_model(const CellSpec& spec, double area_um2, const std::vector<ArcGroup>& groups,
+                           const std::vector<LoadDelayTables>& measured, const KitCell& grid_cell,
+                           std::vector<StateRecord>& states);
+
+}  // namespace ct

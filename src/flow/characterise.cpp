@@ -1,0 +1,142 @@
+// ---------------------------------------------------------------------------
+// characterise.cpp - one cell at one corner and netlist kind
+// ---------------------------------------------------------------------------
+#include "flow/characterise.h"
+
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <thread>
+
+#include <nlohmann/json.hpp>
+
+#include "db/database.h"
+#include "flow/cell_model.h"
+#include "flow/provenance.h"
+#include "liberty/kit_reader.h"
+#include "liberty/writer.h"
+#include "logic/arcs.h"
+#include "logic/function.h"
+#include "measure/load_delay.h"
+#include "netlist/subckt_reader.h"
+#include "report/cell_report.h"
+#include "spec/cell_spec.h"
+#include "spec/corners.h"
+
+namespace fs = std::filesystem;
+
+namespace ct {
+
+namespace {
+
+const char* kKinds[] = {"rc", "plain", "c", "rc_all"};
+
+CornerSpec find_corner(const std::vector<CornerSpec>& corners, const std::string& name) {
+  for (const auto& corner : corners)
+    if (corner.corner.name == name) return corner;
+  throw Error("corner " + name + " is not in the corner set");
+}
+
+double extracted_area_um2(const std::string& netlist_json, const std::string& cell) {
+  std::ifstream in(netlist_json);
+  if (!in) throw Error("no netlist check for " + cell + ": " + netlist_json + " is missing (run `celltiming netlist`)");
+  try {
+    return nlohmann::json::parse(in).at("area_um2").get<double>();
+  } catch (const nlohmann::json::exception& error) {
+    throw Error(netlist_json + ": " + error.what());
+  }
+}
+
+}  // namespace
+
+void characterise(const CharacteriseOptions& options) {
+  bool known_kind = false;
+  for (const char* kind : kKinds) known_kind = known_kind || options.kind == kind;
+  if (!known_kind) throw Error("unknown netlist kind " + options.kind + " (rc, plain, c or rc_all)");
+
+  // Control files and corner
+  ControlFiles control = read_control_files(options.control_files);
+  if (control.cell.name != options.cell)
+    throw Error("control files describe " + control.cell.name + ", not " + options.cell);
+  CornerSpec corner = find_corner(read_corners({options.corners_file}, control.defaults.kit), options.corner);
+
+  // Header and grids of the shipped corner that gives them
+  KitLiberty grid_library(corner.corner.grid_lib);
+  KitCell kit_cell = grid_library.cell(options.cell);
+
+  // Netlist of this kind and the area of the extraction run
+  const std::string netlists = options.build_root + "/netlists";
+  const std::string netlist_path = netlists + "/" + options.cell + "." + options.kind + ".spice";
+  Subckt subckt = read_subckt(netlist_path, options.cell);
+  const double area_um2 = extracted_area_um2(netlists + "/" + options.cell + ".netlist.json", options.cell);
+
+  // Arcs from each output's function
+  std::vector<ArcGroup> groups;
+  for (const auto& pin : control.cell.pins) {
+    if (pin.direction != "output") continue;
+    std::vector<ArcGroup> pin_groups = enumerate_arcs(pin.name, Function(pin.function), control.cell.input_pins());
+    groups.insert(groups.end(), pin_groups.begin(), pin_groups.end());
+  }
+  if (groups.empty()) throw Error(options.cell + " has no timing arc");
+
+  LoadDelayCell request;
+  request.cell = options.cell;
+  request.netlist_kind = options.kind;
+  request.netlist_path = netlist_path;
+  request.ports = subckt.ports;
+  request.model_lib_path = control.defaults.kit.model_lib_path();
+  request.template_path = options.deck_template;
+  request.run_root = options.build_root + "/run";
+  request.corner = corner.corner;
+  request.header = grid_library.header();
+  request.settings = control.defaults.load_delay;
+  for (const auto& group : groups)
+    request.grids[{group.related_pin, group.output_pin}] = kit_cell.grid(group.output_pin, group.related_pin);
+
+  Cache cache(options.build_root + "/cache", control.defaults.simulator.command, options.fresh);
+  RunOptions run;
+  run.simulator_command = control.defaults.simulator.command;
+  run.jobs = options.jobs ? options.jobs : std::max(1u, std::thread::hardware_concurrency());
+  std::vector<LoadDelayTables> measured = measure_load_delay(request, groups, cache, run);
+
+  // Database, then the writers read it
+  CellRecord record;
+  record.cell = options.cell;
+  record.kind = options.kind;
+  record.corner = corner.corner;
+  record.netlist = netlist_path;
+  record.provenance = run_provenance(options.command_line);
+  record.model = build_cell_model(control.cell, area_um2, groups, measured, kit_cell, record.states);
+  const std::string tail = options.kind + "/" + options.corner + "/" + options.cell;
+  const std::string database_path = options.build_root + "/db/" + tail + ".json";
+  write_database(record, database_path);
+
+  CellRecord stored = read_database(database_path);
+  const std::string liberty_path = options.build_root + "/lib/" + tail + ".lib";
+  fs::create_directories(fs::path(liberty_path).parent_path());
+  write_cell_liberty(liberty_path, "celltiming_" + options.kind + "_" + options.corner, stored.provenance,
+                     request.header, stored.corner, stored.model);
+
+  const std::string report_path =
+      options.report_path.empty() ? options.build_root + "/reports/" + tail + ".rpt" : options.report_path;
+  write_cell_report(report_path, stored, corner.extrapolates);
+  std::cout << "celltiming: " << options.cell << " " << options.corner << " " << options.kind << ": "
+            << database_path << ", " << liberty_path << ", " << report_path << "\n";
+}
+
+void add_characterise_options(CLI::App& app, CharacteriseOptions& options) {
+  app.add_option("-c,--cell", options.cell, "Cell to characterise (full kit name)");
+  app.add_option("--corner", options.corner, "Corner of corners.toml");
+  app.add_option("--kind", options.kind, "Netlist kind: rc (Magic RC extraction) or plain (kit SPICE)");
+  app.add_option("-o,--report", options.report_path, "Report file (default build/reports/KIND/CORNER/CELL.rpt)");
+  app.add_option("-j,--jobs", options.jobs, "ngspice sessions at once (default: the core count)");
+  app.add_flag("--fresh", options.fresh, "Ignore the cache and run every session");
+  // -s keeps the Autochar meaning: reuse cached outputs, which is already the default
+  app.add_flag("-s,--skip-cached", "Reuse cached results whose deck hash matches (the default)");
+  app.add_option("--corners", options.corners_file, "Corner set");
+  app.add_option("--build", options.build_root, "Build folder");
+  app.add_option("--deck", options.deck_template, "Load-delay deck template");
+  app.add_option("input", options.control_files, "Control files, read in order (later keys override)");
+}
+
+}  // namespace ct

@@ -1,0 +1,62 @@
+// ---------------------------------------------------------------------------
+// cell_report.cpp - text report of one characterised cell
+// ---------------------------------------------------------------------------
+#include "report/cell_report.h"
+
+#include <filesystem>
+#include <fstream>
+
+#include <fmt/format.h>
+
+namespace ct {
+
+namespace {
+
+void print_table(std::ofstream& out, const std::string& name, const Table2D& table) {
+  out << fmt::format("  {} (ns; rows input_net_transition ns, columns total_output_net_capacitance pF)\n", name);
+  out << fmt::format("  {:>10}", "");
+  for (double load_pf : table.index_2) out << fmt::format(" {:>10.7f}", load_pf);
+  out << "\n";
+  for (std::size_t row = 0; row < table.index_1.size(); ++row) {
+    out << fmt::format("  {:>10.7f}", table.index_1[row]);
+    for (std::size_t column = 0; column < table.index_2.size(); ++column)
+      out << fmt::format(" {:>10.6f}", table.at(row, column));
+    out << "\n";
+  }
+}
+
+}  // namespace
+
+void write_cell_report(const std::string& path, const CellRecord& record, bool corner_extrapolates) {
+  std::filesystem::create_directories(std::filesystem::path(path).parent_path());
+  std::ofstream out(path);
+  if (!out) throw Error("can't write report " + path);
+
+  const Corner& corner = record.corner;
+  out << fmt::format("Cell report: {} at {}, netlist kind {}\n\n", record.cell, corner.name, record.kind);
+  out << record.provenance << "\n";
+  out << fmt::format("corner: process {}, vdd {:.2f} V, temperature {:.1f} C\n", corner.process, corner.vdd_v,
+                     corner.temperature_c);
+  if (corner_extrapolates)
+    out << "note: the temperature lies outside -40 C to 125 C, so these tables extrapolate the device models\n";
+  out << fmt::format("header and index grids from: {}\n", corner.grid_lib);
+  out << fmt::format("shipped Liberty of this corner: {}\n", corner.kit_lib.empty() ? "none" : corner.kit_lib);
+  out << fmt::format("netlist: {}\narea: {:.4f} um2 (FIXED_BBOX of the layout)\n\n", record.netlist,
+                     record.model.area_um2);
+
+  out << "Measured side states (load-delay sweep, one ngspice session each)\n";
+  for (const auto& state : record.states) {
+    out << fmt::format("\n{} -> {} {} when \"{}\" (deck hash {})\n", state.related_pin, state.output_pin,
+                       liberty_name(state.sense), state.when, state.deck_hash);
+    for (const auto& [name, table] : state.tables) print_table(out, name, table);
+  }
+
+  out << "\nWritten timing groups (no `when`: entry-wise slowest of the group's states)\n";
+  for (const auto& pin : record.model.pins)
+    for (const auto& timing : pin.timing)
+      out << fmt::format("  {} -> {} {} {} when \"{}\"\n", timing.related_pin, pin.name,
+                         liberty_name(timing.timing_sense), timing.timing_type, timing.when);
+  if (!out) throw Error("can't write report " + path);
+}
+
+}  // namespace ct

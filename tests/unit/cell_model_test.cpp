@@ -1,0 +1,112 @@
+// ---------------------------------------------------------------------------
+// cell_model_test.cpp - timing groups built from measured states
+// ---------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include "flow/cell_model.h"
+#include "logic/arcs.h"
+#include "logic/function.h"
+
+namespace {
+
+ct::CellSpec a21oi_spec() {
+  ct::CellSpec spec;
+  spec.name = "sky130_fd_sc_hd__a21oi_2";
+  spec.pg_pins = {{"VPWR", "primary_power"}, {"VGND", "primary_ground"}, {"VPB", "nwell"}, {"VNB", "pwell"}};
+  spec.pins = {{"A1", "input", ""}, {"A2", "input", ""}, {"B1", "input", ""},
+               {"Y", "output", "(!A1&!B1) | (!A2&!B1)"}};
+  return spec;
+}
+
+ct::Grid small_grid() { return {{0.01, 0.1, 1.5}, {0.0005, 0.01, 0.128}}; }
+
+// Tables whose every entry is `base` plus a distinct offset per entry
+std::map<std::string, ct::Table2D> tables_of(double base) {
+  std::map<std::string, ct::Table2D> tables;
+  const ct::Grid grid = small_grid();
+  for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+    ct::Table2D table{grid.input_transition_ns, grid.output_load_pf, {}};
+    for (std::size_t entry = 0; entry < 9; ++entry) table.values.push_back(base + 0.001 * entry);
+    tables[name] = table;
+  }
+  return tables;
+}
+
+struct Built {
+  std::vector<ct::ArcGroup> groups;
+  std::vector<ct::LoadDelayTables> measured;
+  ct::KitCell grid_cell;
+};
+
+Built a21oi_measured() {
+  Built built;
+  built.groups = ct::enumerate_arcs("Y", ct::Function("(!A1&!B1) | (!A2&!B1)"), {"A1", "A2", "B1"});
+  double base = 0.1;
+  for (const auto& group : built.groups)
+    for (const auto& state : group.states) {
+      built.measured.push_back({state, tables_of(base), "hash", false});
+      base += 0.1;
+    }
+  built.grid_cell.name = "sky130_fd_sc_hd__a21oi_2";
+  for (const char* related : {"A1", "A2", "B1"}) built.grid_cell.grids[{"Y", related}] = small_grid();
+  return built;
+}
+
+const ct::PinModel& pin_named(const ct::CellModel& model, const std::string& name) {
+  for (const auto& pin : model.pins)
+    if (pin.name == name) return pin;
+  throw ct::Error("no pin " + name);
+}
+
+}  // namespace
+
+TEST(CellModel, A21oiGroupsAndConditions) {
+  Built built = a21oi_measured();
+  std::vector<ct::StateRecord> states;
+  const ct::CellModel model =
+      ct::build_cell_model(a21oi_spec(), 8.7584, built.groups, built.measured, built.grid_cell, states);
+  EXPECT_EQ(states.size(), 5u);
+  const ct::PinModel& y = pin_named(model, "Y");
+  // Three unconditional groups and five conditional ones
+  int unconditional = 0, conditional = 0;
+  for (const auto& timing : y.timing) (timing.when.empty() ? unconditional : conditional)++;
+  EXPECT_EQ(unconditional, 3);
+  EXPECT_EQ(conditional, 5);
+  // B1's states were measured at bases 0.3, 0.4, 0.5: its unconditional table is the last
+  for (const auto& timing : y.timing)
+    if (timing.related_pin == "B1" && timing.when.empty())
+      EXPECT_DOUBLE_EQ(timing.tables.at("cell_fall").at(2, 2), 0.5 + 0.008);
+  EXPECT_DOUBLE_EQ(y.max_capacitance_pf, 0.128);
+  EXPECT_DOUBLE_EQ(y.max_transition_ns, 1.5);
+  EXPECT_DOUBLE_EQ(pin_named(model, "B1").max_transition_ns, 1.5);
+  EXPECT_EQ(y.related_power_pin, "VPWR");
+  EXPECT_EQ(y.related_ground_pin, "VGND");
+}
+
+TEST(CellModel, SlowestStateFirstOrLastGivesSameTable) {
+  Built built = a21oi_measured();
+  // Swap B1's first and last measured states: the unconditional table stays the slowest
+  std::swap(built.measured[2].tables, built.measured[4].tables);
+  std::vector<ct::StateRecord> states;
+  const ct::CellModel model =
+      ct::build_cell_model(a21oi_spec(), 8.7584, built.groups, built.measured, built.grid_cell, states);
+  for (const auto& timing : pin_named(model, "Y").timing)
+    if (timing.related_pin == "B1" && timing.when.empty())
+      EXPECT_DOUBLE_EQ(timing.tables.at("cell_fall").at(0, 0), 0.5);
+}
+
+TEST(CellModel, StatesOutOfOrderFail) {
+  Built built = a21oi_measured();
+  std::swap(built.measured[0], built.measured[1]);
+  std::vector<ct::StateRecord> states;
+  EXPECT_THROW(ct::build_cell_model(a21oi_spec(), 8.7584, built.groups, built.measured, built.grid_cell, states),
+               ct::Error);
+}
+
+TEST(CellModel, MissingStateFails) {
+  Built built = a21oi_measured();
+  built.measured.pop_back();
+  std::vector<ct::StateRecord> states;
+  EXPECT_THROW(ct::build_cell_model(a21oi_spec(), 8.7584, built.groups, built.measured, built.grid_cell, states),
+               ct::Error);
+}
