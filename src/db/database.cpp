@@ -118,6 +118,17 @@ void write_database(const CellRecord& record, const std::string& path) {
                       {"sdf_cond", state.sdf_cond},
                       {"deck_hash", state.deck_hash},
                       {"tables", tables_to_json(state.tables)}});
+  json midpoints = json::array();
+  for (const auto& check : record.midpoints)
+    midpoints.push_back({{"related_pin", check.related_pin},
+                         {"when", check.when},
+                         {"table", check.table},
+                         {"slew_ns", check.slew_ns},
+                         {"load_pf", check.load_pf},
+                         {"table_ns", check.table_ns},
+                         {"direct_ns", check.direct_ns},
+                         {"allowed_ns", check.allowed_ns},
+                         {"round", check.round}});
   const Corner& corner = record.corner;
   json root = {{"cell", record.cell},
                {"kind", record.kind},
@@ -130,7 +141,9 @@ void write_database(const CellRecord& record, const std::string& path) {
                {"netlist", record.netlist},
                {"provenance", record.provenance},
                {"model", model_to_json(record.model)},
-               {"states", states}};
+               {"states", states},
+               {"added_points", record.added_points},
+               {"midpoints", midpoints}};
 
   std::filesystem::create_directories(std::filesystem::path(path).parent_path());
   // Written beside and renamed, so a failed run never leaves half a file
@@ -173,6 +186,20 @@ CellRecord read_database(const std::string& path) {
       state.deck_hash = item.at("deck_hash").get<std::string>();
       state.tables = tables_from_json(item.at("tables"));
       record.states.push_back(state);
+    }
+    record.added_points = root.at("added_points").get<std::vector<std::string>>();
+    for (const auto& item : root.at("midpoints")) {
+      MidpointRecord check;
+      check.related_pin = item.at("related_pin").get<std::string>();
+      check.when = item.at("when").get<std::string>();
+      check.table = item.at("table").get<std::string>();
+      check.slew_ns = item.at("slew_ns").get<double>();
+      check.load_pf = item.at("load_pf").get<double>();
+      check.table_ns = item.at("table_ns").get<double>();
+      check.direct_ns = item.at("direct_ns").get<double>();
+      check.allowed_ns = item.at("allowed_ns").get<double>();
+      check.round = item.at("round").get<int>();
+      record.midpoints.push_back(check);
     }
     return record;
   } catch (const nlohmann::json::exception& error) {

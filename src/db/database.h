@@ -21,6 +21,19 @@ struct StateRecord {
   std::map<std::string, Table2D> tables;
 };
 
+// A table entry between grid points against a direct run there
+struct MidpointRecord {
+  std::string related_pin;
+  std::string when;
+  std::string table;
+  double slew_ns = 0;
+  double load_pf = 0;
+  double table_ns = 0;
+  double direct_ns = 0;
+  double allowed_ns = 0;
+  int round = 0;
+};
+
 struct CellRecord {
   std::string cell;
   std::string kind;          // rc | plain (or an extraction style of the report)
@@ -29,6 +42,8 @@ struct CellRecord {
   std::string provenance;    // command, commit and date of the run
   CellModel model;           // what the Liberty writer writes
   std::vector<StateRecord> states;
+  std::vector<std::string> added_points;  // grid points the midpoint check added
+  std::vector<MidpointRecord> midpoints;
 };
 
 void write_database(const CellRecord& record, const std::string& path);

@@ -20,8 +20,14 @@ std::string supply_of_type(const CellSpec& spec, const std::string& pg_type) {
 }  // namespace
 
 CellModel build_cell_model(const CellSpec& spec, double area_um2, const std::vector<ArcGroup>& groups,
-                           const std::vector<LoadDelayTables>& measured, const KitCell& grid_cell,
+                           const std::vector<LoadDelayTables>& measured,
+                           const std::map<std::pair<std::string, std::string>, Grid>& grids,
                            std::vector<StateRecord>& states) {
+  auto grid_of = [&](const std::string& output_pin, const std::string& related_pin) -> const Grid& {
+    auto grid = grids.find({related_pin, output_pin});
+    if (grid == grids.end()) throw Error(spec.name + ": no grid for " + related_pin + " -> " + output_pin);
+    return grid->second;
+  };
   CellModel model;
   model.name = spec.name;
   model.area_um2 = area_um2;
@@ -67,7 +73,7 @@ CellModel build_cell_model(const CellSpec& spec, double area_um2, const std::vec
     // A state with no side input has nothing to condition on
     for (const auto& group_state : conditional)
       if (!group_state.when.empty()) timing.push_back(group_state);
-    grid_of_output[group.output_pin] = grid_cell.grid(group.output_pin, group.related_pin);
+    grid_of_output[group.output_pin] = grid_of(group.output_pin, group.related_pin);
   }
 
   // Pins in the control file's order
@@ -90,7 +96,7 @@ CellModel build_cell_model(const CellSpec& spec, double area_um2, const std::vec
       for (const auto& group : groups)
         if (group.related_pin == pin.name)
           max_transition_ns = std::max(
-              max_transition_ns, grid_cell.grid(group.output_pin, group.related_pin).input_transition_ns.back());
+              max_transition_ns, grid_of(group.output_pin, group.related_pin).input_transition_ns.back());
       pin.max_transition_ns = max_transition_ns;
     }
     model.pins.push_back(pin);

@@ -7,7 +7,6 @@
 
 #include "core/types.h"
 #include "db/database.h"
-#include "liberty/kit_reader.h"
 #include "measure/load_delay.h"
 #include "spec/cell_spec.h"
 
@@ -15,11 +14,13 @@ namespace ct {
 
 // Timing groups per output: for each arc group the entry-wise slowest of its
 // states with no `when`, then each state as its own conditional group. Pin
-// limits come from the index grid (its largest slew and load). `states`
+// limits come from the index grid (its largest slew and load); `grids` is
+// keyed by (related_pin, output_pin). `states`
 // receives every measured state for the database. `measured` follows the
 // groups' state order.
 CellModel build_cell_model(const CellSpec& spec, double area_um2, const std::vector<ArcGroup>& groups,
-                           const std::vector<LoadDelayTables>& measured, const KitCell& grid_cell,
+                           const std::vector<LoadDelayTables>& measured,
+                           const std::map<std::pair<std::string, std::string>, Grid>& grids,
                            std::vector<StateRecord>& states);
 
 }  // namespace ct

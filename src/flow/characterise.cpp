@@ -17,7 +17,7 @@
 #include "liberty/writer.h"
 #include "logic/arcs.h"
 #include "logic/function.h"
-#include "measure/load_delay.h"
+#include "measure/refine.h"
 #include "netlist/subckt_reader.h"
 #include "report/cell_report.h"
 #include "spec/cell_spec.h"
@@ -97,7 +97,7 @@ void characterise(const CharacteriseOptions& options) {
   RunOptions run;
   run.simulator_command = control.defaults.simulator.command;
   run.jobs = options.jobs ? options.jobs : std::max(1u, std::thread::hardware_concurrency());
-  std::vector<LoadDelayTables> measured = measure_load_delay(request, groups, cache, run);
+  RefinedLoadDelay measured = measure_load_delay_refined(request, groups, cache, run, control.defaults.refine);
 
   // Database, then the writers read it
   CellRecord record;
@@ -106,7 +106,11 @@ void characterise(const CharacteriseOptions& options) {
   record.corner = corner.corner;
   record.netlist = netlist_path;
   record.provenance = run_provenance(options.command_line);
-  record.model = build_cell_model(control.cell, area_um2, groups, measured, kit_cell, record.states);
+  record.model = build_cell_model(control.cell, area_um2, groups, measured.states, measured.grids, record.states);
+  record.added_points = measured.added_points;
+  for (const auto& check : measured.checks)
+    record.midpoints.push_back({check.related_pin, check.when, check.table, check.slew_ns, check.load_pf,
+                                check.table_ns, check.direct_ns, check.allowed_ns, check.round});
   const std::string tail = options.kind + "/" + options.corner + "/" + options.cell;
   const std::string database_path = options.build_root + "/db/" + tail + ".json";
   write_database(record, database_path);

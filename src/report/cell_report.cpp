@@ -4,7 +4,9 @@
 #include "report/cell_report.h"
 
 #include <filesystem>
+#include <cmath>
 #include <fstream>
+#include <map>
 
 #include <fmt/format.h>
 
@@ -50,6 +52,28 @@ void write_cell_report(const std::string& path, const CellRecord& record, bool c
                        liberty_name(state.sense), state.when, state.deck_hash);
     for (const auto& [name, table] : state.tables) print_table(out, name, table);
   }
+
+  // Midpoint check and the points it added
+  out << "\nMidpoint check: each grid cell's midpoint run directly against the bilinear value of every table\n";
+  std::map<int, std::pair<std::size_t, std::size_t>> per_round;  // round -> (checked, missed)
+  const MidpointRecord* worst = nullptr;
+  auto share = [](const MidpointRecord& check) { return std::fabs(check.table_ns - check.direct_ns) / check.allowed_ns; };
+  for (const auto& check : record.midpoints) {
+    auto& [checked, missed] = per_round[check.round];
+    ++checked;
+    if (share(check) > 1) ++missed;
+    if (!worst || share(check) > share(*worst)) worst = &check;
+  }
+  for (const auto& [round, counts] : per_round)
+    out << fmt::format("  round {}: {} entries, {} past the refinement threshold\n", round, counts.first,
+                       counts.second);
+  if (worst)
+    out << fmt::format("  largest error: {} -> {} when \"{}\" at slew {:.5g} ns, load {:.5g} pF: table {:.2f} ps, "
+                       "ngspice {:.2f} ps (round {})\n",
+                       worst->related_pin, worst->table, worst->when, worst->slew_ns, worst->load_pf,
+                       1000 * worst->table_ns, 1000 * worst->direct_ns, worst->round);
+  out << "Grid points added:" << (record.added_points.empty() ? " none" : "") << "\n";
+  for (const auto& point : record.added_points) out << "  " << point << "\n";
 
   out << "\nWritten timing groups (no `when`: entry-wise slowest of the group's states)\n";
   for (const auto& pin : record.model.pins)

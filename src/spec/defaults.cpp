@@ -111,6 +111,19 @@ LoadDelaySettings read_load_delay(SpecTable table) {
   return settings;
 }
 
+// The bounds are the specification's and may only be tightened here
+RefineSettings read_refine(SpecTable table) {
+  RefineSettings settings;
+  settings.bound_pct = bounded(table, "bound_pct", 0, false, 5, true);
+  settings.bound_ps = bounded(table, "bound_ps", 0, false, 2, true);
+  settings.share_of_bound = bounded(table, "share_of_bound", 0, false, 1, true);
+  const double rounds = bounded(table, "max_rounds", 0, true, 10, true);
+  if (rounds != std::floor(rounds)) table.fail_key("max_rounds", "must be a whole number");
+  settings.max_rounds = static_cast<int>(rounds);
+  table.finish();
+  return settings;
+}
+
 }  // namespace
 
 Defaults read_defaults_tables(SpecTable& top) {
@@ -118,6 +131,7 @@ Defaults read_defaults_tables(SpecTable& top) {
   defaults.kit = read_kit(top.table("kit"));
   defaults.simulator = read_simulator(top.table("simulator"));
   defaults.load_delay = read_load_delay(top.table("load_delay"));
+  defaults.refine = read_refine(top.table("refine"));
   return defaults;
 }
 

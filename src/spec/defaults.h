@@ -37,10 +37,22 @@ struct LoadDelaySettings {
   double settle_pct_of_vdd = 0;
 };
 
+// [refine]: the check at interval midpoints that adds grid points. A
+// table entry between grid points may miss a direct run by the larger of
+// bound_pct and bound_ps, the specification's 5% or 2 ps; a cell is split
+// where the error passes share_of_bound of that.
+struct RefineSettings {
+  double bound_pct = 5.0;
+  double bound_ps = 2.0;
+  double share_of_bound = 0.8;
+  int max_rounds = 3;
+};
+
 struct Defaults {
   KitSettings kit;
   SimulatorSettings simulator;
   LoadDelaySettings load_delay;
+  RefineSettings refine;
 };
 
 // Read spec/defaults.toml, later files overriding earlier ones. "$NAME" and
@@ -51,7 +63,7 @@ struct Defaults {
 Defaults read_defaults(const std::vector<std::string>& paths);
 
 class SpecTable;
-// The [kit], [simulator] and [load_delay] tables of merged control files;
+// The [kit], [simulator], [load_delay] and [refine] tables of merged control files;
 // the caller calls finish() once every other key is read.
 Defaults read_defaults_tables(SpecTable& top);
 

@@ -35,7 +35,7 @@ std::map<std::string, ct::Table2D> tables_of(double base) {
 struct Built {
   std::vector<ct::ArcGroup> groups;
   std::vector<ct::LoadDelayTables> measured;
-  ct::KitCell grid_cell;
+  std::map<std::pair<std::string, std::string>, ct::Grid> grids;
 };
 
 Built a21oi_measured() {
@@ -47,8 +47,7 @@ Built a21oi_measured() {
       built.measured.push_back({state, tables_of(base), "hash", false});
       base += 0.1;
     }
-  built.grid_cell.name = "sky130_fd_sc_hd__a21oi_2";
-  for (const char* related : {"A1", "A2", "B1"}) built.grid_cell.grids[{"Y", related}] = small_grid();
+  for (const char* related : {"A1", "A2", "B1"}) built.grids[{related, "Y"}] = small_grid();
   return built;
 }
 
@@ -64,7 +63,7 @@ TEST(CellModel, A21oiGroupsAndConditions) {
   Built built = a21oi_measured();
   std::vector<ct::StateRecord> states;
   const ct::CellModel model =
-      ct::build_cell_model(a21oi_spec(), 8.7584, built.groups, built.measured, built.grid_cell, states);
+      ct::build_cell_model(a21oi_spec(), 8.7584, built.groups, built.measured, built.grids, states);
   EXPECT_EQ(states.size(), 5u);
   const ct::PinModel& y = pin_named(model, "Y");
   // Three unconditional groups and five conditional ones
@@ -73,9 +72,11 @@ TEST(CellModel, A21oiGroupsAndConditions) {
   EXPECT_EQ(unconditional, 3);
   EXPECT_EQ(conditional, 5);
   // B1's states were measured at bases 0.3, 0.4, 0.5: its unconditional table is the last
-  for (const auto& timing : y.timing)
-    if (timing.related_pin == "B1" && timing.when.empty())
+  for (const auto& timing : y.timing) {
+    if (timing.related_pin == "B1" && timing.when.empty()) {
       EXPECT_DOUBLE_EQ(timing.tables.at("cell_fall").at(2, 2), 0.5 + 0.008);
+    }
+  }
   EXPECT_DOUBLE_EQ(y.max_capacitance_pf, 0.128);
   EXPECT_DOUBLE_EQ(y.max_transition_ns, 1.5);
   EXPECT_DOUBLE_EQ(pin_named(model, "B1").max_transition_ns, 1.5);
@@ -89,17 +90,19 @@ TEST(CellModel, SlowestStateFirstOrLastGivesSameTable) {
   std::swap(built.measured[2].tables, built.measured[4].tables);
   std::vector<ct::StateRecord> states;
   const ct::CellModel model =
-      ct::build_cell_model(a21oi_spec(), 8.7584, built.groups, built.measured, built.grid_cell, states);
-  for (const auto& timing : pin_named(model, "Y").timing)
-    if (timing.related_pin == "B1" && timing.when.empty())
+      ct::build_cell_model(a21oi_spec(), 8.7584, built.groups, built.measured, built.grids, states);
+  for (const auto& timing : pin_named(model, "Y").timing) {
+    if (timing.related_pin == "B1" && timing.when.empty()) {
       EXPECT_DOUBLE_EQ(timing.tables.at("cell_fall").at(0, 0), 0.5);
+    }
+  }
 }
 
 TEST(CellModel, StatesOutOfOrderFail) {
   Built built = a21oi_measured();
   std::swap(built.measured[0], built.measured[1]);
   std::vector<ct::StateRecord> states;
-  EXPECT_THROW(ct::build_cell_model(a21oi_spec(), 8.7584, built.groups, built.measured, built.grid_cell, states),
+  EXPECT_THROW(ct::build_cell_model(a21oi_spec(), 8.7584, built.groups, built.measured, built.grids, states),
                ct::Error);
 }
 
@@ -107,6 +110,6 @@ TEST(CellModel, MissingStateFails) {
   Built built = a21oi_measured();
   built.measured.pop_back();
   std::vector<ct::StateRecord> states;
-  EXPECT_THROW(ct::build_cell_model(a21oi_spec(), 8.7584, built.groups, built.measured, built.grid_cell, states),
+  EXPECT_THROW(ct::build_cell_model(a21oi_spec(), 8.7584, built.groups, built.measured, built.grids, states),
                ct::Error);
 }

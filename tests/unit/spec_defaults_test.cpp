@@ -61,8 +61,8 @@ TEST(SpecDefaults, ProjectFile) {
   EXPECT_TRUE(std::filesystem::is_regular_file(defaults.kit.liberty_path("tt_025C_1v80")));
   EXPECT_EQ(defaults.simulator.command, "ngspice");
   EXPECT_DOUBLE_EQ(defaults.load_delay.edge_start_ns, 0.2);
-  EXPECT_DOUBLE_EQ(defaults.load_delay.half_period_base_ns, 2.0);
-  EXPECT_DOUBLE_EQ(defaults.load_delay.half_period_per_slew, 4.0);
+  EXPECT_DOUBLE_EQ(defaults.load_delay.half_period_base_ns, 1.0);
+  EXPECT_DOUBLE_EQ(defaults.load_delay.half_period_per_slew, 2.0);
   EXPECT_DOUBLE_EQ(defaults.load_delay.half_period_ns_per_pf, 40.0);
   EXPECT_DOUBLE_EQ(defaults.load_delay.max_step_per_slew, 0.02);
   EXPECT_DOUBLE_EQ(defaults.load_delay.max_step_ps, 2.0);
@@ -85,6 +85,15 @@ TEST(SpecDefaults, AtLimitsAccepted) {
   EXPECT_DOUBLE_EQ(defaults.load_delay.settle_pct_of_vdd, 49.9);
 }
 
+TEST(SpecDefaults, RefineBoundsAreTheSpecifications) {
+  const ct::Defaults defaults = ct::read_defaults({defaults_file});
+  EXPECT_DOUBLE_EQ(defaults.refine.bound_pct, 5.0);
+  EXPECT_DOUBLE_EQ(defaults.refine.bound_ps, 2.0);
+  EXPECT_LE(defaults.refine.share_of_bound, 1.0);
+  const std::string message = defaults_failure("defaults_refine_max_rounds15.toml");
+  EXPECT_NE(message.find("whole number"), std::string::npos) << message;
+}
+
 TEST(SpecDefaults, PastLimitsFail) {
   const std::pair<const char*, const char*> cases[] = {
       {"defaults_edge_start_zero.toml", "load_delay.edge_start_ns"},
@@ -95,7 +104,11 @@ TEST(SpecDefaults, PastLimitsFail) {
       {"defaults_max_step_per_slew_over.toml", "load_delay.max_step_per_slew"},
       {"defaults_max_step_zero.toml", "load_delay.max_step_ps"},
       {"defaults_settle_zero.toml", "load_delay.settle_pct_of_vdd"},
-      {"defaults_settle_fifty.toml", "load_delay.settle_pct_of_vdd"}};
+      {"defaults_settle_fifty.toml", "load_delay.settle_pct_of_vdd"},
+      {"defaults_refine_bound_pct501.toml", "refine.bound_pct"},
+      {"defaults_refine_bound_ps201.toml", "refine.bound_ps"},
+      {"defaults_refine_share_of_bound101.toml", "refine.share_of_bound"},
+      {"defaults_refine_max_rounds11.toml", "refine.max_rounds"}};
   for (const auto& [file, key] : cases) {
     std::string message = defaults_failure(file);
     EXPECT_NE(message.find(key), std::string::npos) << file << ": " << message;

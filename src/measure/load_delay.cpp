@@ -1,0 +1,146 @@
+// ---------------------------------------------------------------------------
+// load_delay.cpp - load-delay tables of a cell's arc states
+// ---------------------------------------------------------------------------
+#include "measure/load_delay.h"
+
+#include <cmath>
+#include <filesystem>
+#include <set>
+
+#include "deck/load_delay_deck.h"
+
+namespace fs = std::filesystem;
+
+namespace ct {
+
+namespace {
+
+// Index of the grid value the deck echoed back; the echo is the writer's
+// shortest round-trip text, so only rounding noise is allowed
+std::size_t grid_index(const std::vector<double>& grid, double value, const char* name) {
+  for (std::size_t index = 0; index < grid.size(); ++index)
+    if (std::fabs(grid[index] - value) <= 1e-9 * std::fabs(grid[index])) return index;
+  throw Error(std::string("CT line ") + name + " = " + std::to_string(value) + " is not on the grid");
+}
+
+}  // namespace
+
+std::string load_delay_session_name(const ArcState& state) {
+  std::string name = "load_delay_" + state.related_pin + "_" + state.output_pin;
+  for (const auto& [pin, level] : state.side) name += "_" + pin + (level ? "_1" : "_0");
+  return name;
+}
+
+std::vector<LoadDelayPoints> measure_load_delay_blocks(const LoadDelayCell& cell,
+                                                       const std::vector<LoadDelayBlock>& blocks, Cache& cache,
+                                                       const RunOptions& options) {
+  // Decks, one per block
+  const std::string template_text = read_deck_template(cell.template_path);
+  const fs::path cell_folder = fs::path(cell.run_root) / cell.netlist_kind / cell.corner.name / cell.cell;
+  std::vector<Session> sessions;
+  std::set<std::string> names;
+  for (const LoadDelayBlock& block : blocks) {
+    if (block.slews_ns.empty() || block.loads_pf.empty())
+      throw Error("load_delay: block " + block.tag + " of " + cell.cell + " has no point");
+    LoadDelayDeckInputs inputs;
+    inputs.template_text = template_text;
+    inputs.state = block.state;
+    inputs.cell = cell.cell;
+    inputs.ports = cell.ports;
+    inputs.netlist_path = fs::absolute(cell.netlist_path).string();
+    inputs.model_lib_path = fs::absolute(cell.model_lib_path).string();
+    inputs.corner = cell.corner;
+    inputs.header = cell.header;
+    inputs.slews_ns = block.slews_ns;
+    inputs.loads_pf = block.loads_pf;
+    inputs.settings = cell.settings;
+
+    Session session;
+    session.name = load_delay_session_name(block.state) + (block.tag.empty() ? "" : "_" + block.tag);
+    if (!names.insert(session.name).second) throw Error("load_delay: session " + session.name + " given twice");
+    session.run_folder = (cell_folder / session.name).string();
+    session.deck_text = write_load_delay_deck(inputs);
+    session.expected_keys = load_delay_ct_keys(block.state);
+    session.expected_lines = inputs.slews_ns.size() * inputs.loads_pf.size();
+    sessions.push_back(std::move(session));
+  }
+
+  // Run, then points; every failure is listed
+  const std::vector<SessionResult> outcomes = run_sessions(sessions, options, &cache);
+  std::vector<LoadDelayPoints> results;
+  std::string failures;
+  for (std::size_t index = 0; index < sessions.size(); ++index) {
+    const SessionResult& outcome = outcomes[index];
+    const LoadDelayBlock& block = blocks[index];
+    LoadDelayPoints points{block.state, block.tag, {}, outcome.key, outcome.from_cache};
+    try {
+      if (!outcome.ok) throw Error(outcome.failure);
+      const Grid grid{block.slews_ns, block.loads_pf};
+      for (const CtRecord& record : outcome.records) {
+        const double slew_ns = grid.input_transition_ns[grid_index(grid.input_transition_ns, record.at("slew_ns"), "slew_ns")];
+        const double load_pf = grid.output_load_pf[grid_index(grid.output_load_pf, record.at("load_pf"), "load_pf")];
+        auto& values = points.values_ns[{slew_ns, load_pf}];
+        if (!values.empty())
+          throw Error("CT lines measure slew " + std::to_string(slew_ns) + " ns, load " + std::to_string(load_pf) +
+                      " pF twice");
+        for (const std::string& name : load_delay_table_names(block.state)) values[name] = record.at(name + "_ns");
+      }
+      if (points.values_ns.size() != block.slews_ns.size() * block.loads_pf.size())
+        throw Error("CT lines do not cover the block");
+    } catch (const std::exception& error) {
+      failures += std::string("\n  ") + sessions[index].name + ": " + error.what();
+    }
+    results.push_back(std::move(points));
+  }
+  if (!failures.empty())
+    throw Error("load_delay of " + cell.cell + " at " + cell.corner.name + " failed:" + failures);
+  return results;
+}
+
+std::vector<LoadDelayTables> measure_load_delay(const LoadDelayCell& cell, const std::vector<ArcGroup>& groups,
+                                                Cache& cache, const RunOptions& options) {
+  std::vector<LoadDelayBlock> blocks;
+  std::vector<const Grid*> grids;
+  for (const ArcGroup& group : groups) {
+    for (const ArcState& state : group.states) {
+      auto grid = cell.grids.find({state.related_pin, state.output_pin});
+      if (grid == cell.grids.end())
+        throw Error("load_delay: no grid for " + state.related_pin + " -> " + state.output_pin + " of " + cell.cell);
+      blocks.push_back({state, grid->second.input_transition_ns, grid->second.output_load_pf, ""});
+      grids.push_back(&grid->second);
+    }
+  }
+  const std::vector<LoadDelayPoints> measured = measure_load_delay_blocks(cell, blocks, cache, options);
+  std::vector<LoadDelayTables> results;
+  for (std::size_t index = 0; index < measured.size(); ++index) {
+    const LoadDelayPoints& points = measured[index];
+    results.push_back({points.state, load_delay_tables(points.state, *grids[index], {&points}), points.deck_hash,
+                       points.from_cache});
+  }
+  return results;
+}
+
+std::map<std::string, Table2D> load_delay_tables(const ArcState& state, const Grid& grid,
+                                                 const std::vector<const LoadDelayPoints*>& points) {
+  std::map<std::string, Table2D> tables;
+  for (const std::string& name : load_delay_table_names(state)) {
+    Table2D& table = tables[name];
+    table.index_1 = grid.input_transition_ns;
+    table.index_2 = grid.output_load_pf;
+    for (double slew_ns : grid.input_transition_ns)
+      for (double load_pf : grid.output_load_pf) {
+        const std::map<std::string, double>* found = nullptr;
+        for (const LoadDelayPoints* block : points) {
+          auto values = block->values_ns.find({slew_ns, load_pf});
+          if (values != block->values_ns.end()) found = &values->second;
+        }
+        if (!found)
+          throw Error("load_delay: no measured point at slew " + std::to_string(slew_ns) + " ns, load " +
+                      std::to_string(load_pf) + " pF for " + state.related_pin + " when " + state.when());
+        table.values.push_back(found->at(name));
+      }
+  }
+  return tables;
+}
+
+}  // namespace ct

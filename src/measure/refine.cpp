@@ -1,0 +1,293 @@
+// ---------------------------------------------------------------------------
+// refine.cpp - midpoint check and grid refinement of sweeps
+// ---------------------------------------------------------------------------
+#include "measure/refine.h"
+
+#include <algorithm>
+#include <array>
+#include <cmath>
+
+#include <fmt/format.h>
+
+#include "fit/bilinear.h"
+#include "measure/slowest.h"
+
+namespace ct {
+
+namespace {
+
+using PinPair = std::pair<std::string, std::string>;
+using CellBounds = std::array<double, 4>;  // slew low, slew high, load low, load high
+
+const std::pair<const char*, const char*> kEdges[] = {{"cell_rise", "rise_transition"},
+                                                      {"cell_fall", "fall_transition"}};
+
+// One pin pair: its grid, its states and what has been measured and checked
+struct PairWork {
+  PinPair pins;
+  Grid grid;
+  std::vector<std::size_t> states;           // indices into the flat state list
+  std::vector<std::vector<std::size_t>> groups;  // states of each arc group of the pair
+  std::set<CellBounds> checked;
+  std::vector<double> new_slews_ns;
+  bool done = false;
+};
+
+struct StateWork {
+  ArcState state;
+  std::vector<LoadDelayPoints> sweeps;
+  std::map<std::string, Table2D> tables;
+};
+
+std::string round_tag(int round, const char* what) { return fmt::format("r{}_{}", round, what); }
+
+}  // namespace
+
+bool MidpointCheck::passed() const { return std::fabs(table_ns - direct_ns) <= allowed_ns; }
+
+double allowed_error_ns(double direct_ns, const RefineSettings& settings) {
+  return settings.share_of_bound *
+         std::max(settings.bound_pct / 100.0 * std::fabs(direct_ns), settings.bound_ps / 1000.0);
+}
+
+std::vector<double> interval_midpoints(const std::vector<double>& axis) {
+  std::vector<double> midpoints;
+  for (std::size_t index = 0; index + 1 < axis.size(); ++index)
+    midpoints.push_back(0.5 * (axis[index] + axis[index + 1]));
+  return midpoints;
+}
+
+std::vector<double> with_midpoints(const std::vector<double>& axis, const std::set<std::size_t>& intervals) {
+  std::vector<double> refined;
+  for (std::size_t index = 0; index < axis.size(); ++index) {
+    refined.push_back(axis[index]);
+    if (intervals.count(index)) {
+      if (index + 1 >= axis.size()) throw Error("refine: interval " + std::to_string(index) + " is past the axis");
+      refined.push_back(0.5 * (axis[index] + axis[index + 1]));
+    }
+  }
+  return refined;
+}
+
+std::map<std::string, double> slowest_direct_ns(const std::vector<std::map<std::string, double>>& states) {
+  if (states.empty()) throw Error("refine: no state to pick the slowest of");
+  std::map<std::string, double> slowest;
+  for (const auto& [delay, transition] : kEdges) {
+    const std::map<std::string, double>* winner = nullptr;
+    for (const auto& state : states) {
+      auto value = state.find(delay);
+      if (value == state.end()) continue;
+      if (!winner || value->second > winner->at(delay)) winner = &state;
+    }
+    if (!winner) continue;
+    slowest[delay] = winner->at(delay);
+    slowest[transition] = winner->at(transition);
+  }
+  return slowest;
+}
+
+RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std::vector<ArcGroup>& groups,
+                                            Cache& cache, const RunOptions& options,
+                                            const RefineSettings& settings) {
+  // Flat state list and the pin pairs that share a grid
+  std::vector<StateWork> states;
+  std::vector<PairWork> pairs;
+  std::map<PinPair, std::size_t> pair_of;
+  for (const ArcGroup& group : groups) {
+    const PinPair pins{group.related_pin, group.output_pin};
+    if (!pair_of.count(pins)) {
+      auto grid = cell.grids.find(pins);
+      if (grid == cell.grids.end())
+        throw Error("refine: no grid for " + pins.first + " -> " + pins.second + " of " + cell.cell);
+      pair_of[pins] = pairs.size();
+      pairs.push_back({pins, grid->second, {}, {}, {}, {}, false});
+    }
+    PairWork& pair = pairs[pair_of[pins]];
+    std::vector<std::size_t> group_states;
+    for (const ArcState& state : group.states) {
+      group_states.push_back(states.size());
+      pair.states.push_back(states.size());
+      states.push_back({state, {}, {}});
+    }
+    pair.groups.push_back(group_states);
+  }
+
+  RefinedLoadDelay result;
+  for (int round = 0;; ++round) {
+    // Sweep: the whole grid first, then only the rows a refinement added
+    std::vector<LoadDelayBlock> sweeps;
+    std::vector<std::size_t> sweep_state;
+    for (const PairWork& pair : pairs) {
+      if (pair.done) continue;
+      for (std::size_t index : pair.states) {
+        const ArcState& state = states[index].state;
+        if (round == 0) {
+          sweeps.push_back({state, pair.grid.input_transition_ns, pair.grid.output_load_pf, ""});
+          sweep_state.push_back(index);
+          continue;
+        }
+        if (!pair.new_slews_ns.empty()) {
+          sweeps.push_back({state, pair.new_slews_ns, pair.grid.output_load_pf, round_tag(round, "slews")});
+          sweep_state.push_back(index);
+        }
+      }
+    }
+    std::vector<LoadDelayPoints> swept = measure_load_delay_blocks(cell, sweeps, cache, options);
+    for (std::size_t index = 0; index < swept.size(); ++index)
+      states[sweep_state[index]].sweeps.push_back(std::move(swept[index]));
+    for (PairWork& pair : pairs) {
+      if (pair.done) continue;
+      for (std::size_t index : pair.states) {
+        StateWork& work = states[index];
+        std::vector<const LoadDelayPoints*> points;
+        for (const auto& sweep : work.sweeps) points.push_back(&sweep);
+        work.tables = load_delay_tables(work.state, pair.grid, points);
+      }
+    }
+
+    // Midpoints of the cells not yet checked: whole rows first, then the
+    // columns of what is left
+    std::vector<LoadDelayBlock> checks;
+    std::vector<std::size_t> check_state;
+    for (PairWork& pair : pairs) {
+      if (pair.done) continue;
+      const std::vector<double>& slews = pair.grid.input_transition_ns;
+      const std::vector<double>& loads = pair.grid.output_load_pf;
+      const std::vector<double> slew_mids = interval_midpoints(slews);
+      const std::vector<double> load_mids = interval_midpoints(loads);
+      auto unchecked = [&](std::size_t row, std::size_t column) {
+        return !pair.checked.count({slews[row], slews[row + 1], loads[column], loads[column + 1]});
+      };
+      std::vector<double> full_rows_ns, other_rows_ns;
+      std::set<std::size_t> leftover_columns;
+      for (std::size_t row = 0; row < slew_mids.size(); ++row) {
+        bool all = true, any = false;
+        for (std::size_t column = 0; column < load_mids.size(); ++column) {
+          all = all && unchecked(row, column);
+          any = any || unchecked(row, column);
+        }
+        if (all) {
+          full_rows_ns.push_back(slew_mids[row]);
+          continue;
+        }
+        if (!any) continue;
+        other_rows_ns.push_back(slew_mids[row]);
+        for (std::size_t column = 0; column < load_mids.size(); ++column)
+          if (unchecked(row, column)) leftover_columns.insert(column);
+      }
+      std::vector<double> leftover_loads_pf;
+      for (std::size_t column : leftover_columns) leftover_loads_pf.push_back(load_mids[column]);
+      for (std::size_t index : pair.states) {
+        if (!full_rows_ns.empty()) {
+          checks.push_back({states[index].state, full_rows_ns, load_mids, round_tag(round, "check_rows")});
+          check_state.push_back(index);
+        }
+        if (!leftover_loads_pf.empty()) {
+          checks.push_back({states[index].state, other_rows_ns, leftover_loads_pf, round_tag(round, "check_columns")});
+          check_state.push_back(index);
+        }
+      }
+    }
+    const std::vector<LoadDelayPoints> checked = measure_load_delay_blocks(cell, checks, cache, options);
+    std::map<std::size_t, std::vector<const LoadDelayPoints*>> direct_of;
+    for (std::size_t index = 0; index < checked.size(); ++index) direct_of[check_state[index]].push_back(&checked[index]);
+    auto direct_at = [&](std::size_t state, double slew_ns, double load_pf) -> const std::map<std::string, double>* {
+      for (const LoadDelayPoints* block : direct_of[state]) {
+        auto values = block->values_ns.find({slew_ns, load_pf});
+        if (values != block->values_ns.end()) return &values->second;
+      }
+      return nullptr;
+    };
+
+    // Judge each unchecked cell whose midpoint was run. A miss splits the
+    // cell's input_net_transition interval only: on a21oi_2 at tt the
+    // midpoint errors grew along index_1 and stayed level along index_2,
+    // because delay bends with input slew and is near linear in load.
+    bool any_split = false;
+    for (PairWork& pair : pairs) {
+      if (pair.done) continue;
+      const std::vector<double>& slews = pair.grid.input_transition_ns;
+      const std::vector<double>& loads = pair.grid.output_load_pf;
+      std::set<std::size_t> split_rows;
+      for (std::size_t row = 0; row + 1 < slews.size(); ++row) {
+        for (std::size_t column = 0; column + 1 < loads.size(); ++column) {
+          const CellBounds bounds{slews[row], slews[row + 1], loads[column], loads[column + 1]};
+          if (pair.checked.count(bounds)) continue;
+          const double slew_ns = 0.5 * (slews[row] + slews[row + 1]);
+          const double load_pf = 0.5 * (loads[column] + loads[column + 1]);
+          bool cell_passed = true;
+          auto judge = [&](const std::string& when, const std::map<std::string, Table2D>& tables,
+                           const std::map<std::string, double>& direct) {
+            for (const auto& [name, table] : tables) {
+              MidpointCheck check{pair.pins.first, pair.pins.second, when, name, slew_ns, load_pf,
+                                  bilinear_ns(table, slew_ns, load_pf), direct.at(name), 0, round};
+              check.allowed_ns = allowed_error_ns(check.direct_ns, settings);
+              cell_passed = cell_passed && check.passed();
+              result.checks.push_back(check);
+            }
+          };
+          for (const auto& group : pair.groups) {
+            std::vector<std::map<std::string, double>> group_direct;
+            std::vector<StateTables> group_tables;
+            for (std::size_t index : group) {
+              const auto* direct = direct_at(index, slew_ns, load_pf);
+              if (!direct)
+                throw Error(fmt::format("refine: midpoint slew {} ns, load {} pF of {} -> {} was not run", slew_ns,
+                                        load_pf, pair.pins.first, pair.pins.second));
+              judge(states[index].state.when(), states[index].tables, *direct);
+              group_direct.push_back(*direct);
+              group_tables.push_back(states[index].tables);
+            }
+            if (group.size() > 1) judge("", pick_slowest(group_tables).tables, slowest_direct_ns(group_direct));
+          }
+          if (cell_passed) {
+            pair.checked.insert(bounds);
+          } else {
+            split_rows.insert(row);
+          }
+        }
+      }
+      pair.new_slews_ns.clear();
+      if (split_rows.empty()) {
+        pair.done = true;
+        continue;
+      }
+      any_split = true;
+      for (std::size_t row : split_rows) pair.new_slews_ns.push_back(0.5 * (slews[row] + slews[row + 1]));
+      for (double slew_ns : pair.new_slews_ns)
+        result.added_points.push_back(fmt::format("{} -> {}: input_net_transition {:.7g} ns (round {})",
+                                                  pair.pins.first, pair.pins.second, slew_ns, round + 1));
+      pair.grid.input_transition_ns = with_midpoints(slews, split_rows);
+    }
+    result.rounds = round;
+    if (!any_split) break;
+    if (round >= settings.max_rounds) {
+      const MidpointCheck* worst = nullptr;
+      for (const auto& check : result.checks)
+        if (check.round == round && !check.passed() &&
+            (!worst || std::fabs(check.table_ns - check.direct_ns) / check.allowed_ns >
+                           std::fabs(worst->table_ns - worst->direct_ns) / worst->allowed_ns))
+          worst = &check;
+      throw Error(fmt::format(
+          "{}: {} refinements of the grid left misses; worst {} -> {} {} when \"{}\" at slew {} ns, load {} pF: "
+          "table {:.2f} ps, ngspice {:.2f} ps",
+          cell.cell, settings.max_rounds, worst->related_pin, worst->output_pin, worst->table, worst->when,
+          worst->slew_ns, worst->load_pf, 1000 * worst->table_ns, 1000 * worst->direct_ns));
+    }
+  }
+
+  // Tables on the final grids, in the groups' state order
+  for (const PairWork& pair : pairs) result.grids[pair.pins] = pair.grid;
+  for (StateWork& work : states) {
+    std::string hashes;
+    bool from_cache = true;
+    for (const auto& sweep : work.sweeps) {
+      hashes += (hashes.empty() ? "" : "+") + sweep.deck_hash;
+      from_cache = from_cache && sweep.from_cache;
+    }
+    result.states.push_back({work.state, work.tables, hashes, from_cache});
+  }
+  return result;
+}
+
+}  // namespace ct

@@ -1,0 +1,198 @@
+// ---------------------------------------------------------------------------
+// cache.cpp - reuses the CT output of an unchanged session
+// ---------------------------------------------------------------------------
+#include "spice/cache.h"
+
+#include <algorithm>
+#include <array>
+#include <cctype>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <thread>
+
+#include <xxhash.h>
+
+#include "core/types.h"
+
+namespace fs = std::filesystem;
+
+namespace ct {
+
+namespace {
+
+std::string digest(const std::string& text) {
+  XXH128_canonical_t canonical;
+  XXH128_canonicalFromHash(&canonical, XXH3_128bits(text.data(), text.size()));
+  static const char* hex = "0123456789abcdef";
+  std::string out;
+  for (unsigned char byte : canonical.digest) {
+    out += hex[byte >> 4];
+    out += hex[byte & 15];
+  }
+  return out;
+}
+
+std::string lower(std::string text) {
+  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+  return text;
+}
+
+// Words of a line; a quoted word keeps its spaces
+std::vector<std::string> words(const std::string& line) {
+  std::vector<std::string> out;
+  std::size_t at = 0;
+  while (at < line.size()) {
+    while (at < line.size() && std::isspace(static_cast<unsigned char>(line[at]))) ++at;
+    if (at >= line.size()) break;
+    if (line[at] == '"' || line[at] == '\'') {
+      const char quote = line[at];
+      std::size_t close = line.find(quote, at + 1);
+      if (close == std::string::npos) close = line.size();
+      out.push_back(line.substr(at + 1, close - at - 1));
+      at = close + 1;
+    } else {
+      std::size_t end = at;
+      while (end < line.size() && !std::isspace(static_cast<unsigned char>(line[end]))) ++end;
+      out.push_back(line.substr(at, end - at));
+      at = end;
+    }
+  }
+  return out;
+}
+
+std::string read_file(const std::string& path, const std::string& where) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in || fs::is_directory(path)) throw Error("missing file " + path + " (named in " + where + ")");
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+std::string resolve(const std::string& name, const std::string& folder) {
+  fs::path path(name);
+  if (path.is_relative()) path = fs::path(folder) / path;
+  return fs::weakly_canonical(path).string();
+}
+
+}  // namespace
+
+Cache::Cache(std::string folder, std::string simulator_command, bool fresh)
+    : folder_(std::move(folder)), simulator_command_(std::move(simulator_command)), fresh_(fresh) {
+  if (folder_.empty()) throw Error("cache: no folder given");
+  if (simulator_command_.empty()) throw Error("cache: no simulator command given");
+}
+
+const std::string& Cache::simulator_version() {
+  std::lock_guard<std::mutex> lock(version_mutex_);
+  if (version_.empty()) version_ = simulator_version_line(simulator_command_);
+  return version_;
+}
+
+std::string Cache::key(const std::string& deck_text, const std::string& deck_folder,
+                       const std::string& spiceinit_text) {
+  const std::string version = simulator_version();
+  std::string reach;
+  {
+    std::lock_guard<std::mutex> lock(memo_mutex_);
+    std::vector<std::string> stack;
+    reach = text_reach_digest(deck_text, deck_folder, "", "the deck", stack);
+  }
+  return digest("deck\n" + digest(deck_text) + "\nreach\n" + reach + "\nspiceinit\n" + digest(spiceinit_text) +
+                "\nsimulator\n" + version + "\n");
+}
+
+// Digest of a file's text and of everything it reaches from section
+std::string Cache::reach_digest(const std::string& path, const std::string& section,
+                                std::vector<std::string>& stack) {
+  const std::string memo_key = path + "\n" + lower(section);
+  auto found = reach_memo_.find(memo_key);
+  if (found != reach_memo_.end()) return found->second;
+  if (std::find(stack.begin(), stack.end(), memo_key) != stack.end())
+    throw Error("cache: " + path + " includes itself");
+  const std::string where = stack.empty() ? std::string("the deck") : stack.back().substr(0, stack.back().find('\n'));
+  const std::string text = read_file(path, where);
+  stack.push_back(memo_key);
+  const std::string result =
+      text_reach_digest(text, fs::path(path).parent_path().string(), section, path, stack);
+  stack.pop_back();
+  reach_memo_.emplace(memo_key, result);
+  return result;
+}
+
+// The text's own digest, then in order the digest of each file it reaches.
+// An empty section follows lines outside every .lib block; a named one
+// follows only the lines inside that block.
+std::string Cache::text_reach_digest(const std::string& text, const std::string& folder,
+                                     const std::string& section, const std::string& where,
+                                     std::vector<std::string>& stack) {
+  std::string combined = digest(text) + "\n";
+  std::istringstream lines(text);
+  std::string line, inside;  // inside: the .lib block the line is in
+  bool section_found = section.empty();
+  while (std::getline(lines, line)) {
+    const std::vector<std::string> word = words(line);
+    if (word.empty() || word[0][0] != '.') continue;
+    const std::string directive = lower(word[0]);
+    if (directive == ".lib" && word.size() == 2) {
+      inside = lower(word[1]);
+      if (inside == lower(section)) section_found = true;
+      continue;
+    }
+    if (directive == ".endl") {
+      inside.clear();
+      continue;
+    }
+    if (inside != lower(section)) continue;
+    if (directive == ".lib" && word.size() >= 3) {
+      combined += reach_digest(resolve(word[1], folder), word[2], stack) + "\n";
+    } else if (directive == ".include" || directive == ".inc" || directive == ".incl") {
+      if (word.size() < 2) throw Error("cache: " + directive + " without a file in " + where);
+      combined += reach_digest(resolve(word[1], folder), "", stack) + "\n";
+    }
+  }
+  if (!section_found) throw Error("cache: section " + section + " not found in " + where);
+  return digest(combined);
+}
+
+std::optional<std::string> Cache::lookup(const std::string& key) const {
+  if (fresh_) return std::nullopt;
+  std::ifstream in(fs::path(folder_) / (key + ".out"), std::ios::binary);
+  if (!in) return std::nullopt;
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+// Written to a temporary name and renamed, so a reader never sees half a file
+void Cache::store(const std::string& key, const std::string& ct_text) const {
+  fs::create_directories(folder_);
+  const fs::path final_path = fs::path(folder_) / (key + ".out");
+  const fs::path temporary =
+      fs::path(folder_) / (key + ".out." + std::to_string(std::hash<std::thread::id>()(std::this_thread::get_id())));
+  {
+    std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
+    out << ct_text;
+    if (!out) throw Error("cache: cannot write " + temporary.string());
+  }
+  fs::rename(temporary, final_path);
+}
+
+std::string simulator_version_line(const std::string& command) {
+  const std::string shell_command = command + " --version 2>&1";
+  FILE* pipe = popen(shell_command.c_str(), "r");
+  if (!pipe) throw Error("cannot run " + shell_command);
+  std::string output;
+  std::array<char, 512> buffer;
+  while (std::fgets(buffer.data(), buffer.size(), pipe)) output += buffer.data();
+  const int status = pclose(pipe);
+  std::istringstream lines(output);
+  std::string line;
+  while (std::getline(lines, line))
+    if (status == 0 && line.find("ngspice-") != std::string::npos) return line;
+  throw Error("\"" + shell_command + "\" printed no ngspice version line (exit status " + std::to_string(status) +
+              ")");
+}
+
+}  // namespace ct

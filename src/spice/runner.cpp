@@ -1,0 +1,59 @@
+// ---------------------------------------------------------------------------
+// runner.cpp - runs sessions in parallel, through the cache
+// ---------------------------------------------------------------------------
+#include "spice/runner.h"
+
+#include <atomic>
+#include <filesystem>
+#include <thread>
+
+namespace ct {
+
+namespace {
+
+SessionResult run_one(const Session& session, const RunOptions& options, Cache* cache) {
+  SessionResult result;
+  try {
+    if (cache) {
+      result.key = cache->key(session.deck_text, session.run_folder, session_spiceinit);
+      if (auto stored = cache->lookup(result.key)) {
+        result.records = parse_ct_lines(*stored, session.expected_keys, session.expected_lines);
+        result.ct_text = *stored;
+        result.from_cache = true;
+        result.ok = true;
+        return result;
+      }
+    }
+    const std::string key = result.key;
+    result = run_session(session, options.simulator_command);
+    result.key = key;
+    if (result.ok && cache) cache->store(key, result.ct_text);
+  } catch (const std::exception& error) {
+    result.ok = false;
+    result.failure = "session " + session.name + ": " + error.what();
+  }
+  return result;
+}
+
+}  // namespace
+
+std::vector<SessionResult> run_sessions(const std::vector<Session>& sessions, const RunOptions& options,
+                                        Cache* cache) {
+  std::vector<SessionResult> results(sessions.size());
+  unsigned jobs = options.jobs ? options.jobs : std::thread::hardware_concurrency();
+  if (jobs == 0) jobs = 1;
+  if (jobs > sessions.size()) jobs = static_cast<unsigned>(sessions.size());
+
+  // Each worker takes the next unstarted session
+  std::atomic<std::size_t> next{0};
+  auto worker = [&] {
+    for (std::size_t index = next++; index < sessions.size(); index = next++)
+      results[index] = run_one(sessions[index], options, cache);
+  };
+  std::vector<std::thread> workers;
+  for (unsigned job = 0; job < jobs; ++job) workers.emplace_back(worker);
+  for (std::thread& thread : workers) thread.join();
+  return results;
+}
+
+}  // namespace ct

@@ -1,0 +1,3 @@
+* cache key case: a .lib section that does not exist
+.lib "models/corners.lib" nokit
+.end

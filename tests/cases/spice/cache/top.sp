@@ -1,0 +1,4 @@
+* cache key case: a deck reaching a .lib section and an include
+.lib "models/corners.lib" tt
+.include "cell.spice"
+.end

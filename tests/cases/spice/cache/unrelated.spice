@@ -1,0 +1,2 @@
+* a file no deck reaches
+.param unrelated = 1

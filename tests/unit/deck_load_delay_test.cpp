@@ -1,0 +1,204 @@
+// ---------------------------------------------------------------------------
+// deck_load_delay_test.cpp - load-delay deck writer cases
+// ---------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+
+#include "core/types.h"
+#include "deck/load_delay_deck.h"
+
+using namespace ct;
+
+namespace {
+
+std::string kit_spice() {
+  const char* root = std::getenv("PDK_ROOT");
+  return std::string(root ? root : "/opt/pdk") + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+}
+
+// Port order of a subckt, from the kit netlist
+std::vector<std::string> kit_ports(const std::string& cell) {
+  std::ifstream in(kit_spice());
+  std::string line;
+  while (std::getline(in, line)) {
+    std::istringstream words(line);
+    std::string directive, name, port;
+    words >> directive >> name;
+    if (directive != ".subckt" || name != cell) continue;
+    std::vector<std::string> ports;
+    while (words >> port) ports.push_back(port);
+    return ports;
+  }
+  throw Error("no subckt " + cell + " in " + kit_spice());
+}
+
+LoadDelayDeckInputs a21oi_2_b1() {
+  LoadDelayDeckInputs inputs;
+  inputs.template_text = read_deck_template(CT_SOURCE_DIR "/decks/load_delay.sp");
+  inputs.state.related_pin = "B1";
+  inputs.state.output_pin = "Y";
+  inputs.state.sense = TimingSense::negative_unate;
+  inputs.state.side = {{"A1", false}, {"A2", true}};
+  inputs.cell = "sky130_fd_sc_hd__a21oi_2";
+  inputs.ports = kit_ports(inputs.cell);
+  inputs.netlist_path = "/tmp/a21oi_2.spice";
+  inputs.model_lib_path = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice";
+  inputs.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "", ""};
+  LibertyHeader& header = inputs.header;
+  header.input_threshold_pct_rise = header.input_threshold_pct_fall = 50;
+  header.output_threshold_pct_rise = header.output_threshold_pct_fall = 50;
+  header.slew_lower_threshold_pct_rise = header.slew_lower_threshold_pct_fall = 20;
+  header.slew_upper_threshold_pct_rise = header.slew_upper_threshold_pct_fall = 80;
+  header.slew_derate_from_library = 1;
+  inputs.slews_ns = {0.01, 0.0531329};
+  inputs.loads_pf = {0.0005, 0.0031763};
+  inputs.settings = {0.2, 2.0, 4.0, 40.0, 0.02, 0.5, 1.0};
+  return inputs;
+}
+
+bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+}  // namespace
+
+TEST(DeckLoadDelay, A21oi2SidePinsAndSupplies) {
+  const std::string deck = write_load_delay_deck(a21oi_2_b1());
+  EXPECT_TRUE(has(deck, "\nVA1 A1 0 0\n"));
+  EXPECT_TRUE(has(deck, "\nVA2 A2 0 1.8\n"));
+  EXPECT_TRUE(has(deck, "\nVB1 B1 0 pwl(0 0 1n 0)\n"));
+  EXPECT_TRUE(has(deck, "\nVVPWR VPWR 0 1.8\n"));
+  EXPECT_TRUE(has(deck, "\nVVPB VPB 0 1.8\n"));
+  EXPECT_TRUE(has(deck, "\nVVGND VGND 0 0\n"));
+  EXPECT_TRUE(has(deck, "\nVVNB VNB 0 0\n"));
+  EXPECT_TRUE(has(deck, "\nX1 A1 A2 B1 VGND VNB VPB VPWR Y sky130_fd_sc_hd__a21oi_2\n"));
+  EXPECT_TRUE(has(deck, "\nCLOAD Y 0 1f\n"));
+  EXPECT_TRUE(has(deck, "\n.lib \"/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"));
+  EXPECT_TRUE(has(deck, "\n.include \"/tmp/a21oi_2.spice\"\n"));
+  EXPECT_TRUE(has(deck, "\n.temp 25\n"));
+  EXPECT_TRUE(has(deck, "foreach slew_ns 0.01 0.0531329\n"));
+  EXPECT_TRUE(has(deck, "foreach load_pf 0.0005 0.0031763\n"));
+  EXPECT_TRUE(has(deck, "alter @VB1[pwl] = ramp\n"));
+  EXPECT_TRUE(has(deck, "destroy all\n"));
+  EXPECT_FALSE(has(deck, "{{"));
+}
+
+TEST(DeckLoadDelay, RampFullSwingFromThresholdsAndDerate) {
+  LoadDelayDeckInputs inputs = a21oi_2_b1();
+  EXPECT_TRUE(has(write_load_delay_deck(inputs),
+                  "let rise_ramp_per_slew = slew_derate * 100 / (80 - 20)\n"));
+  // 10%-90% rise, 30%-70% fall, derate 0.5
+  inputs.header.slew_lower_threshold_pct_rise = 10;
+  inputs.header.slew_upper_threshold_pct_rise = 90;
+  inputs.header.slew_lower_threshold_pct_fall = 30;
+  inputs.header.slew_upper_threshold_pct_fall = 70;
+  inputs.header.slew_derate_from_library = 0.5;
+  const std::string deck = write_load_delay_deck(inputs);
+  EXPECT_TRUE(has(deck, "let slew_derate = 0.5\n"));
+  EXPECT_TRUE(has(deck, "let rise_ramp_per_slew = slew_derate * 100 / (90 - 10)\n"));
+  EXPECT_TRUE(has(deck, "let fall_ramp_per_slew = slew_derate * 100 / (70 - 30)\n"));
+  EXPECT_TRUE(has(deck, "let rise_ramp_ns = $slew_ns * rise_ramp_per_slew\n"));
+  EXPECT_TRUE(has(deck, "let ramp[4] = rise_start_s + rise_ramp_ns * 1e-9\n"));
+  EXPECT_TRUE(has(deck, "let ramp[8] = fall_start_s + fall_ramp_ns * 1e-9\n"));
+  EXPECT_TRUE(has(deck, "let slew_lower_fall_v = vdd * 30 / 100\n"));
+}
+
+TEST(DeckLoadDelay, NegativeSenseMeasuresCellFallOnInputRise) {
+  const std::string deck = write_load_delay_deck(a21oi_2_b1());
+  EXPECT_TRUE(has(deck, "meas tran on_rise_delay TRIG v(B1) VAL=$&input_rise_v RISE=1 "
+                        "TARG v(Y) VAL=$&output_fall_v fall=1\n"));
+  EXPECT_TRUE(has(deck, "meas tran on_rise_transition TRIG v(Y) VAL=$&slew_upper_fall_v fall=1 "
+                        "TARG v(Y) VAL=$&slew_lower_fall_v fall=1\n"));
+  EXPECT_TRUE(has(deck, "let cell_fall_ns = on_rise_delay * 1e9\n"));
+  EXPECT_TRUE(has(deck, "let fall_transition_ns = on_rise_transition * 1e9 / slew_derate\n"));
+  EXPECT_TRUE(has(deck, "let cell_rise_ns = on_fall_delay * 1e9\n"));
+  EXPECT_TRUE(has(deck, "let on_rise_settle_pct = 100 * abs(on_rise_settle_v - 0) / vdd\n"));
+  EXPECT_TRUE(has(deck, "let on_fall_settle_pct = 100 * abs(on_fall_settle_v - vdd) / vdd\n"));
+  EXPECT_EQ(load_delay_table_names(a21oi_2_b1().state),
+            (std::vector<std::string>{"cell_fall", "fall_transition", "cell_rise", "rise_transition"}));
+}
+
+TEST(DeckLoadDelay, PositiveSenseMeasuresCellRiseOnInputRise) {
+  LoadDelayDeckInputs inputs = a21oi_2_b1();
+  inputs.state.sense = TimingSense::positive_unate;
+  const std::string deck = write_load_delay_deck(inputs);
+  EXPECT_TRUE(has(deck, "TARG v(Y) VAL=$&output_rise_v rise=1\n"));
+  EXPECT_TRUE(has(deck, "let cell_rise_ns = on_rise_delay * 1e9\n"));
+  EXPECT_TRUE(has(deck, "meas tran on_rise_transition TRIG v(Y) VAL=$&slew_lower_rise_v rise=1 "
+                        "TARG v(Y) VAL=$&slew_upper_rise_v rise=1\n"));
+}
+
+TEST(DeckLoadDelay, NonUnateStateFails) {
+  LoadDelayDeckInputs inputs = a21oi_2_b1();
+  inputs.state.sense = TimingSense::non_unate;
+  EXPECT_THROW(write_load_delay_deck(inputs), Error);
+}
+
+TEST(DeckLoadDelay, UnknownPortFails) {
+  LoadDelayDeckInputs inputs = a21oi_2_b1();
+  inputs.ports.push_back("KAPWR");
+  EXPECT_THROW(write_load_delay_deck(inputs), Error);
+}
+
+TEST(DeckLoadDelay, UnheldInputFails) {
+  LoadDelayDeckInputs inputs = a21oi_2_b1();
+  inputs.state.side = {{"A1", false}};
+  EXPECT_THROW(write_load_delay_deck(inputs), Error);
+}
+
+TEST(DeckLoadDelay, PinNotAPortFails) {
+  LoadDelayDeckInputs inputs = a21oi_2_b1();
+  inputs.state.related_pin = "B2";
+  EXPECT_THROW(write_load_delay_deck(inputs), Error);
+  inputs = a21oi_2_b1();
+  inputs.state.side.push_back({"C1", true});
+  EXPECT_THROW(write_load_delay_deck(inputs), Error);
+  inputs = a21oi_2_b1();
+  inputs.state.side.push_back({"B1", true});
+  EXPECT_THROW(write_load_delay_deck(inputs), Error);
+}
+
+TEST(DeckLoadDelay, ThresholdsJustPastLimitsFail) {
+  for (double pct : {0.0, 100.0, -1e-9, 100.000001}) {
+    LoadDelayDeckInputs inputs = a21oi_2_b1();
+    inputs.header.input_threshold_pct_rise = pct;
+    EXPECT_THROW(write_load_delay_deck(inputs), Error) << pct;
+  }
+  LoadDelayDeckInputs inputs = a21oi_2_b1();
+  inputs.header.slew_lower_threshold_pct_fall = 80;  // equal to upper
+  EXPECT_THROW(write_load_delay_deck(inputs), Error);
+  inputs = a21oi_2_b1();
+  inputs.header.slew_derate_from_library = 0;
+  EXPECT_THROW(write_load_delay_deck(inputs), Error);
+  inputs.header.slew_derate_from_library = 1.000001;
+  EXPECT_THROW(write_load_delay_deck(inputs), Error);
+}
+
+TEST(DeckLoadDelay, BadGridOrSettingsFail) {
+  LoadDelayDeckInputs inputs = a21oi_2_b1();
+  inputs.slews_ns.clear();
+  EXPECT_THROW(write_load_delay_deck(inputs), Error);
+  inputs = a21oi_2_b1();
+  inputs.loads_pf.push_back(0.0);
+  EXPECT_THROW(write_load_delay_deck(inputs), Error);
+  inputs = a21oi_2_b1();
+  inputs.settings.max_step_ps = 0;  // unset setting
+  EXPECT_THROW(write_load_delay_deck(inputs), Error);
+  inputs = a21oi_2_b1();
+  inputs.corner.vdd_v = 0;
+  EXPECT_THROW(write_load_delay_deck(inputs), Error);
+}
+
+TEST(DeckLoadDelay, BadTemplateFails) {
+  LoadDelayDeckInputs inputs = a21oi_2_b1();
+  inputs.template_text += "* {{NO_SUCH_NAME}}\n";
+  EXPECT_THROW(write_load_delay_deck(inputs), Error);
+  inputs = a21oi_2_b1();
+  inputs.template_text = inputs.template_text.substr(0, inputs.template_text.find(".control"));
+  EXPECT_THROW(write_load_delay_deck(inputs), Error);  // truncated: no .control
+  inputs = a21oi_2_b1();
+  inputs.template_text += "* {{CELL\n";
+  EXPECT_THROW(write_load_delay_deck(inputs), Error);
+  EXPECT_THROW(read_deck_template(CT_SOURCE_DIR "/decks/no_such_deck.sp"), Error);
+}
