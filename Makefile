@@ -13,7 +13,7 @@ CMAKE_BUILD := build/cmake
 CELLTIMING  := $(CMAKE_BUILD)/celltiming
 SPEC        := spec/defaults.toml
 
-.PHONY: all binary netlists lib check unit signoff pending test clean
+.PHONY: all binary netlists lib check unit signoff styles pending test clean
 .DELETE_ON_ERROR:
 
 all: lib
@@ -26,6 +26,12 @@ binary:
 # Extraction: one cell a run, one netlist a file
 build/netlists/%.rc.spice: extract/extract_rc.tcl extract/extract.sh
 	extract/extract.sh $* rc
+
+build/netlists/%.c.spice: extract/extract_rc.tcl extract/extract.sh
+	extract/extract.sh $* c
+
+build/netlists/%.rc_all.spice: extract/extract_rc.tcl extract/extract.sh
+	extract/extract.sh $* rc_all
 
 build/netlists/%.netlist.json: build/netlists/%.rc.spice | binary
 	$(CELLTIMING) netlist -c $*
@@ -64,8 +70,20 @@ signoff:
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
+# Kit medians of the other extraction styles, for reports/summary.md (not CI)
+STYLE_CELL := sky130_fd_sc_hd__a21oi_2
+styles: build/netlists/$(STYLE_CELL).c.spice build/netlists/$(STYLE_CELL).rc_all.spice
+	$(MAKE) lib CELLS=$(STYLE_CELL) CORNERS=tt_025C_1v80 KINDS="c rc_all"
+	for style in c rc_all; do signoff run signoff/style_$$style.toml --only reference || true; done
+
 pending:
-	@echo "signoff/pending: unmet figures of the statement of work"
+	@echo "signoff/# Kit medians of the other extraction styles, for reports/summary.md (not CI)
+STYLE_CELL := sky130_fd_sc_hd__a21oi_2
+styles: build/netlists/$(STYLE_CELL).c.spice build/netlists/$(STYLE_CELL).rc_all.spice
+	$(MAKE) lib CELLS=$(STYLE_CELL) CORNERS=tt_025C_1v80 KINDS="c rc_all"
+	for style in c rc_all; do signoff run signoff/style_$$style.toml --only reference || true; done
+
+pending: unmet figures of the statement of work"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
 # Unit tests, the CI sample afresh, own checks, sign-off, the pending list

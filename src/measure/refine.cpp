@@ -30,6 +30,7 @@ struct PairWork {
   std::vector<std::vector<std::size_t>> groups;  // states of each arc group of the pair
   std::set<CellBounds> checked;
   std::vector<double> new_slews_ns;
+  std::vector<double> new_loads_pf;
   bool done = false;
 };
 
@@ -100,7 +101,7 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
       if (grid == cell.grids.end())
         throw Error("refine: no grid for " + pins.first + " -> " + pins.second + " of " + cell.cell);
       pair_of[pins] = pairs.size();
-      pairs.push_back({pins, grid->second, {}, {}, {}, {}, false});
+      pairs.push_back({pins, grid->second, {}, {}, {}, {}, {}, false});
     }
     PairWork& pair = pairs[pair_of[pins]];
     std::vector<std::size_t> group_states;
@@ -114,7 +115,7 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
 
   RefinedLoadDelay result;
   for (int round = 0;; ++round) {
-    // Sweep: the whole grid first, then only the rows a refinement added
+    // Sweep: the whole grid first, then only the points a refinement added
     std::vector<LoadDelayBlock> sweeps;
     std::vector<std::size_t> sweep_state;
     for (const PairWork& pair : pairs) {
@@ -128,6 +129,14 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
         }
         if (!pair.new_slews_ns.empty()) {
           sweeps.push_back({state, pair.new_slews_ns, pair.grid.output_load_pf, round_tag(round, "slews")});
+          sweep_state.push_back(index);
+        }
+        std::vector<double> old_slews_ns;
+        for (double slew_ns : pair.grid.input_transition_ns)
+          if (std::find(pair.new_slews_ns.begin(), pair.new_slews_ns.end(), slew_ns) == pair.new_slews_ns.end())
+            old_slews_ns.push_back(slew_ns);
+        if (!pair.new_loads_pf.empty()) {
+          sweeps.push_back({state, old_slews_ns, pair.new_loads_pf, round_tag(round, "loads")});
           sweep_state.push_back(index);
         }
       }
@@ -199,16 +208,18 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
       return nullptr;
     };
 
-    // Judge each unchecked cell whose midpoint was run. A miss splits the
-    // cell's input_net_transition interval only: on a21oi_2 at tt the
-    // midpoint errors grew along index_1 and stayed level along index_2,
-    // because delay bends with input slew and is near linear in load.
+    // Judge each unchecked cell whose midpoint was run. A first miss splits
+    // the cell's input_net_transition interval only: on a21oi_2 at tt the
+    // midpoint errors grew along index_1 and stayed level along index_2, as
+    // delay bends with input slew and is near linear in load. A miss in a
+    // later round splits both intervals, because at the largest slews the
+    // delay bends with load too.
     bool any_split = false;
     for (PairWork& pair : pairs) {
       if (pair.done) continue;
       const std::vector<double>& slews = pair.grid.input_transition_ns;
       const std::vector<double>& loads = pair.grid.output_load_pf;
-      std::set<std::size_t> split_rows;
+      std::set<std::size_t> split_rows, split_columns;
       for (std::size_t row = 0; row + 1 < slews.size(); ++row) {
         for (std::size_t column = 0; column + 1 < loads.size(); ++column) {
           const CellBounds bounds{slews[row], slews[row + 1], loads[column], loads[column + 1]};
@@ -244,20 +255,27 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
             pair.checked.insert(bounds);
           } else {
             split_rows.insert(row);
+            if (round > 0) split_columns.insert(column);
           }
         }
       }
       pair.new_slews_ns.clear();
+      pair.new_loads_pf.clear();
       if (split_rows.empty()) {
         pair.done = true;
         continue;
       }
       any_split = true;
       for (std::size_t row : split_rows) pair.new_slews_ns.push_back(0.5 * (slews[row] + slews[row + 1]));
+      for (std::size_t column : split_columns) pair.new_loads_pf.push_back(0.5 * (loads[column] + loads[column + 1]));
       for (double slew_ns : pair.new_slews_ns)
         result.added_points.push_back(fmt::format("{} -> {}: input_net_transition {:.7g} ns (round {})",
                                                   pair.pins.first, pair.pins.second, slew_ns, round + 1));
+      for (double load_pf : pair.new_loads_pf)
+        result.added_points.push_back(fmt::format("{} -> {}: total_output_net_capacitance {:.7g} pF (round {})",
+                                                  pair.pins.first, pair.pins.second, load_pf, round + 1));
       pair.grid.input_transition_ns = with_midpoints(slews, split_rows);
+      pair.grid.output_load_pf = with_midpoints(loads, split_columns);
     }
     result.rounds = round;
     if (!any_split) break;

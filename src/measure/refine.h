@@ -41,7 +41,8 @@ struct RefinedLoadDelay {
 
 // Sweep every state on its pin pair's grid, run each grid cell's midpoint
 // directly, and where a table misses, add the cell's slew midpoint to the
-// pair's index_1 and sweep the new points. Stops when every
+// pair's index_1 (from the second round also its load midpoint to index_2)
+// and sweep the new points. Stops when every
 // cell passes; after max_rounds refinements a miss throws ct::Error with
 // the worst error.
 RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std::vector<ArcGroup>& groups,

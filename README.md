@@ -1,0 +1,87 @@
+# ironclad_celltiming
+
+`celltiming` is a C++17 cell characteriser for the sky130_fd_sc_hd standard cells. It re-extracts each cell's
+layout with Magic 8.3 (resistance and coupling capacitance), measures the netlist with ngspice 45 by the methods
+of the Autochar reference manual page (section CHARACTERIZATION MODULES), and writes Liberty that OpenSTA and
+Yosys read. Every number in a written library comes from the project's own ngspice runs on the kit's device
+models (libs.tech/combined/sky130.lib.spice); the shipped Liberty is read only for its header, its index grids
+and, for comparison, its tables.
+
+## 1. Set-up and use
+
+Two commands do everything on a fresh machine, from the repository root:
+
+| command | what it does |
+|---|---|
+| `./setup.sh` | installs the Debian packages, builds, extracts the six mission cells and characterises the embedded default, sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80, from both netlist kinds, into build/lib/KIND/tt_025C_1v80.lib |
+| `make test` | unit tests, the CI sample characterised afresh, the project's own checks, `signoff run` on both CI configurations, and the list of unmet figures |
+
+`.ci/run` installs what the tests use and calls `make test`. Other cells, corners and kinds are selected with
+`make lib CELLS="..." CORNERS="..." KINDS="rc plain"`; each cell needs its control file in spec/cells/.
+
+## 2. Tools
+
+The project needs these tools of the machine, none of which it installs:
+
+| tool | use |
+|---|---|
+| Magic 8.3 | extraction (extract/extract_rc.tcl with the kit's sky130A.magicrc) |
+| ngspice 45 | every measurement, one session a sweep |
+| OpenSTA (`sta`) | the read check of every written Liberty (sta/check_read.sh) |
+| Yosys | mapping with the written library (not built yet, see signoff/pending) |
+| `signoff` | the project's sign-off: `signoff run signoff/ci_rc.toml` and `signoff/ci_plain.toml` |
+| the sky130A kit under `$PDK_ROOT` | layouts, SPICE, LEF, shipped Liberty and device models, read in place |
+
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item
+stands in signoff/pending.
+
+The Debian packages are g++, cmake, libeigen3-dev, libgtest-dev, libtomlplusplus-dev, libcli11-dev, libfmt-dev,
+nlohmann-json3-dev and libxxhash-dev, and gnuplot-nox for the error plots (the console build of gnuplot).
+
+## 3. Flow
+
+The flow runs as follows for one cell at one corner and one netlist kind:
+
+1. `extract/extract.sh CELL rc` runs Magic on the kit's .mag and writes build/netlists/CELL.rc.spice. Signal
+   nets get resistance and every coupling capacitance is kept; the rails and wells (VPWR, VGND, VPB, VNB) keep
+   their capacitance but get no resistance, because in a row they are fed by the power grid.
+2. `celltiming netlist -c CELL` cuts the cell's subcircuit from the kit's SPICE into CELL.plain.spice, compares
+   the transistor counts and port orders of the two netlists, and checks the area from the layout's FIXED_BBOX
+   against the kit LEF's SIZE.
+3. `celltiming -c CELL --corner C --kind K spec/defaults.toml spec/cells/CELL.toml` reads the control files in
+   order, takes the header (units, thresholds, slew derate) and the index grids from the shipped Liberty of the
+   corner that gives the grid (corners.toml), enumerates the timing arcs from the cell's `function`, and runs
+   one ngspice session per sensitising side state (decks/load_delay.sp). Each grid cell's midpoint is then run
+   directly; where the bilinear value of a table misses it by more than 0.8 of the specification's 5% or 2 ps,
+   the cell's input_net_transition interval is halved and the new row is swept. The results go to
+   build/db/K/C/CELL.json, the one-cell library build/lib/K/C/CELL.lib and the report build/reports/K/C/CELL.rpt.
+4. `celltiming merge` (called by make) checks that the one-cell headers agree and writes build/lib/K/C.lib,
+   leaving out any cell that a `liberty:CELL/CORNER/present` row of signoff/pending names.
+
+Each arc is written as the entry-wise slowest of its side states with no `when`, and each side state again as a
+conditional timing group with `when` and `sdf_cond`. Sessions of one cell run in parallel (`-j N`, default the
+core count); results are cached in build/cache under a hash of the deck, every file it reaches through `.lib`
+and `.include`, the .spiceinit and the ngspice version. `--fresh` ignores the cache.
+
+## 4. What CI characterises
+
+CI extracts all six mission cells and checks their netlists, and characterises sky130_fd_sc_hd__a21oi_2 at
+tt_025C_1v80 from both netlist kinds. The other five cells and five corners are not characterised yet; they
+stand in signoff/pending with every other part of the statement of work not yet built.
+
+## 5. Layout
+
+The repository is laid out as follows:
+
+| folder | contents |
+|---|---|
+| spec/ | control files: defaults.toml and cells/CELL.toml |
+| extract/ | Magic extraction script and its wrapper |
+| decks/ | SPICE deck templates |
+| src/ | the C++ sources, one module a file |
+| sta/ | Tcl for OpenSTA |
+| signoff/ | signoff configurations and the pending list |
+| tests/ | unit tests, cases written here, fixtures from elsewhere |
+| reports/ | summary.md with the committed results |
+| liberty/ | a small Liberty sample |
+| docs/ | the table of design-review findings |
