@@ -15,6 +15,8 @@ SPEC        := spec/defaults.toml
 
 .PHONY: all binary netlists lib check unit signoff styles pending test clean
 .DELETE_ON_ERROR:
+# Netlists come through a chain of pattern rules; make must not delete them
+.SECONDARY:
 
 all: lib
 
@@ -74,16 +76,11 @@ signoff:
 STYLE_CELL := sky130_fd_sc_hd__a21oi_2
 styles: build/netlists/$(STYLE_CELL).c.spice build/netlists/$(STYLE_CELL).rc_all.spice
 	$(MAKE) lib CELLS=$(STYLE_CELL) CORNERS=tt_025C_1v80 KINDS="c rc_all"
+	# RC on every net is expected to miss the 10% median: its verdict is a figure of the report, not a gate
 	for style in c rc_all; do signoff run signoff/style_$$style.toml --only reference || true; done
 
 pending:
-	@echo "signoff/# Kit medians of the other extraction styles, for reports/summary.md (not CI)
-STYLE_CELL := sky130_fd_sc_hd__a21oi_2
-styles: build/netlists/$(STYLE_CELL).c.spice build/netlists/$(STYLE_CELL).rc_all.spice
-	$(MAKE) lib CELLS=$(STYLE_CELL) CORNERS=tt_025C_1v80 KINDS="c rc_all"
-	for style in c rc_all; do signoff run signoff/style_$$style.toml --only reference || true; done
-
-pending: unmet figures of the statement of work"
+	@echo "signoff/pending: unmet figures of the statement of work"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
 # Unit tests, the CI sample afresh, own checks, sign-off, the pending list

@@ -3,7 +3,8 @@
 // ---------------------------------------------------------------------------
 #include "liberty/merge_command.h"
 
-#include <ctime>
+#include "flow/provenance.h"
+
 #include <iostream>
 #include <memory>
 
@@ -12,13 +13,6 @@
 namespace ct {
 
 namespace {
-
-std::string utc_now() {
-  std::time_t now = std::time(nullptr);
-  char text[32];
-  std::strftime(text, sizeof text, "%Y-%m-%dT%H:%M:%SZ", std::gmtime(&now));
-  return text;
-}
 
 // The command as typed, for the provenance comment
 std::string command_text(const MergeRequest& request, bool pending_given) {
@@ -44,8 +38,7 @@ void add_merge_subcommand(CLI::App& app) {
   merge->add_option("libraries", request->input_paths, "One-cell Liberty files")->required();
   merge->callback([request, merge]() {
     bool pending_given = merge->count("--pending") > 0;
-    request->provenance = "command: " + command_text(*request, pending_given) + "\ndate: " +
-                          utc_now();
+    request->provenance = run_provenance(command_text(*request, pending_given));
     MergeResult result = merge_liberty_files(*request);
     std::cout << result.message << "\n";
   });

@@ -5,7 +5,11 @@
 
 #include <atomic>
 #include <filesystem>
+#include <iostream>
+#include <mutex>
 #include <thread>
+
+#include <fmt/format.h>
 
 namespace ct {
 
@@ -45,10 +49,19 @@ std::vector<SessionResult> run_sessions(const std::vector<Session>& sessions, co
   if (jobs > sessions.size()) jobs = static_cast<unsigned>(sessions.size());
 
   // Each worker takes the next unstarted session
+  // One line a finished session, so a log shows the sessions that overlapped
   std::atomic<std::size_t> next{0};
+  std::mutex log_mutex;
   auto worker = [&] {
-    for (std::size_t index = next++; index < sessions.size(); index = next++)
+    for (std::size_t index = next++; index < sessions.size(); index = next++) {
       results[index] = run_one(sessions[index], options, cache);
+      const SessionResult& result = results[index];
+      std::lock_guard<std::mutex> lock(log_mutex);
+      std::cout << fmt::format("session {} {}: {}\n", sessions[index].name,
+                               result.from_cache ? "from cache" : fmt::format("{:.1f} s", result.seconds),
+                               result.ok ? "ok" : "failed")
+                << std::flush;
+    }
   };
   std::vector<std::thread> workers;
   for (unsigned job = 0; job < jobs; ++job) workers.emplace_back(worker);
