@@ -121,6 +121,7 @@ void write_database(const CellRecord& record, const std::string& path) {
   json midpoints = json::array();
   for (const auto& check : record.midpoints)
     midpoints.push_back({{"related_pin", check.related_pin},
+                         {"output_pin", check.output_pin},
                          {"when", check.when},
                          {"table", check.table},
                          {"slew_ns", check.slew_ns},
@@ -191,6 +192,7 @@ CellRecord read_database(const std::string& path) {
     for (const auto& item : root.at("midpoints")) {
       MidpointRecord check;
       check.related_pin = item.at("related_pin").get<std::string>();
+      check.output_pin = item.at("output_pin").get<std::string>();
       check.when = item.at("when").get<std::string>();
       check.table = item.at("table").get<std::string>();
       check.slew_ns = item.at("slew_ns").get<double>();

@@ -24,6 +24,7 @@ struct StateRecord {
 // A table entry between grid points against a direct run there
 struct MidpointRecord {
   std::string related_pin;
+  std::string output_pin;
   std::string when;
   std::string table;
   double slew_ns = 0;

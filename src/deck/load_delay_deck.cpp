@@ -4,12 +4,12 @@
 #include "deck/load_delay_deck.h"
 
 #include <cmath>
-#include <fstream>
 #include <map>
 #include <set>
-#include <sstream>
 
 #include <fmt/format.h>
+
+#include "core/text_file.h"
 
 namespace ct {
 
@@ -222,11 +222,7 @@ std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs) {
 }
 
 std::string read_deck_template(const std::string& path) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw Error("cannot read deck template " + path);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
+  return read_text_file(path, "deck template");
 }
 
 }  // namespace ct

@@ -6,9 +6,8 @@
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
-#include <fstream>
-#include <sstream>
 
+#include "core/text_file.h"
 #include "core/types.h"
 
 namespace ct {
@@ -267,11 +266,7 @@ LibertyGroup parse_liberty(std::string_view text, const std::string& source) {
 }
 
 LibertyGroup read_liberty_file(const std::string& path) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw Error("cannot open Liberty file " + path);
-  std::ostringstream buffer;
-  buffer << in.rdbuf();
-  return parse_liberty(buffer.str(), path);
+  return parse_liberty(read_text_file(path, "Liberty file"), path);
 }
 
 double liberty_number(const LibertyValue& value, const std::string& source, int line) {

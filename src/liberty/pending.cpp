@@ -3,9 +3,9 @@
 // ---------------------------------------------------------------------------
 #include "liberty/pending.h"
 
-#include <fstream>
 #include <sstream>
 
+#include "core/text_file.h"
 #include "core/types.h"
 
 namespace ct {
@@ -63,11 +63,7 @@ std::vector<PendingRow> parse_pending(const std::string& text, const std::string
 }
 
 std::vector<PendingRow> read_pending_file(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw Error("cannot open pending file " + path);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return parse_pending(text.str(), path);
+  return parse_pending(read_text_file(path, "pending file"), path);
 }
 
 LibertyPending liberty_pending(const std::vector<PendingRow>& rows, const std::string& corner,

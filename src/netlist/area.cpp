@@ -3,11 +3,11 @@
 // ---------------------------------------------------------------------------
 #include "netlist/area.h"
 
-#include <fstream>
 #include <map>
 #include <sstream>
 #include <vector>
 
+#include "core/text_file.h"
 #include "core/types.h"
 
 namespace ct {
@@ -24,14 +24,6 @@ std::vector<std::string> split_words(const std::string& text) {
   std::string word;
   while (stream >> word) words.push_back(word);
   return words;
-}
-
-std::string read_text(const std::string& path, const char* what) {
-  std::ifstream file(path);
-  if (!file) throw Error(std::string("cannot read ") + what + " " + path);
-  std::ostringstream text;
-  text << file.rdbuf();
-  return text.str();
 }
 
 std::string where(const std::string& source, int line_number) {
@@ -122,7 +114,7 @@ CellSize parse_mag_size(const std::string& text, const std::string& source) {
 }
 
 CellSize read_mag_size(const std::string& mag_path) {
-  return parse_mag_size(read_text(mag_path, "Magic layout"), mag_path);
+  return parse_mag_size(read_text_file(mag_path, "Magic layout"), mag_path);
 }
 
 CellSize parse_lef_size(const std::string& text, const std::string& cell, const std::string& source) {
@@ -169,7 +161,7 @@ CellSize parse_lef_size(const std::string& text, const std::string& cell, const 
 }
 
 CellSize read_lef_size(const std::string& lef_path, const std::string& cell) {
-  return parse_lef_size(read_text(lef_path, "LEF file"), cell, lef_path);
+  return parse_lef_size(read_text_file(lef_path, "LEF file"), cell, lef_path);
 }
 
 }  // namespace ct

@@ -5,10 +5,10 @@
 
 #include <algorithm>
 #include <cctype>
-#include <fstream>
 #include <set>
 #include <sstream>
 
+#include "core/text_file.h"
 #include "core/types.h"
 
 namespace ct {
@@ -170,11 +170,7 @@ Subckt parse_subckt(const std::string& text, const std::string& name, const std:
 }
 
 Subckt read_subckt(const std::string& path, const std::string& name) {
-  std::ifstream file(path);
-  if (!file) throw Error("cannot read SPICE file " + path);
-  std::ostringstream text;
-  text << file.rdbuf();
-  return parse_subckt(text.str(), name, path);
+  return parse_subckt(read_text_file(path, "SPICE file"), name, path);
 }
 
 DeviceCount count_devices(const Subckt& subckt) {

@@ -7,6 +7,7 @@
 #include <cmath>
 #include <fstream>
 #include <map>
+#include <tuple>
 
 #include <fmt/format.h>
 
@@ -55,23 +56,32 @@ void write_cell_report(const std::string& path, const CellRecord& record, bool c
 
   // Midpoint check and the points it added
   out << "\nMidpoint check: each grid cell's midpoint run directly against the bilinear value of every table\n";
-  std::map<int, std::pair<std::size_t, std::size_t>> per_round;  // round -> (checked, missed)
-  const MidpointRecord* worst = nullptr;
+  // A grid cell passes when every table of every state passes at its
+  // midpoint; the written tables are those of the cells that passed
+  using CellKey = std::tuple<std::string, std::string, int, double, double>;  // pins, round, slew, load
+  std::map<CellKey, bool> cell_passed;
+  std::map<int, std::pair<std::size_t, std::size_t>> per_round;  // round -> (entries, past the threshold)
   auto share = [](const MidpointRecord& check) { return std::fabs(check.table_ns - check.direct_ns) / check.allowed_ns; };
   for (const auto& check : record.midpoints) {
+    auto [entry, inserted] = cell_passed.try_emplace({check.related_pin, check.output_pin, check.round, check.slew_ns, check.load_pf}, true);
+    entry->second = entry->second && share(check) <= 1;
     auto& [checked, missed] = per_round[check.round];
     ++checked;
     if (share(check) > 1) ++missed;
-    if (!worst || share(check) > share(*worst)) worst = &check;
   }
+  const MidpointRecord* worst = nullptr;
+  for (const auto& check : record.midpoints)
+    if (cell_passed.at({check.related_pin, check.output_pin, check.round, check.slew_ns, check.load_pf}) &&
+        (!worst || share(check) > share(*worst)))
+      worst = &check;
   for (const auto& [round, counts] : per_round)
     out << fmt::format("  round {}: {} entries, {} past the refinement threshold\n", round, counts.first,
                        counts.second);
   if (worst)
-    out << fmt::format("  largest error: {} -> {} when \"{}\" at slew {:.5g} ns, load {:.5g} pF: table {:.2f} ps, "
-                       "ngspice {:.2f} ps (round {})\n",
-                       worst->related_pin, worst->table, worst->when, worst->slew_ns, worst->load_pf,
-                       1000 * worst->table_ns, 1000 * worst->direct_ns, worst->round);
+    out << fmt::format("  largest error of the written tables: {} -> {} {} when \"{}\" at slew {:.5g} ns, load {:.5g} pF: "
+                       "table {:.2f} ps, ngspice {:.2f} ps, {:.2f} of the refinement threshold (round {})\n",
+                       worst->related_pin, worst->output_pin, worst->table, worst->when, worst->slew_ns, worst->load_pf,
+                       1000 * worst->table_ns, 1000 * worst->direct_ns, share(*worst), worst->round);
   out << "Grid points added:" << (record.added_points.empty() ? " none" : "") << "\n";
   for (const auto& point : record.added_points) out << "  " << point << "\n";
 

@@ -5,12 +5,10 @@
 
 #include <filesystem>
 #include <fstream>
-#include <sstream>
-
-#include <unistd.h>
 
 #include "core/types.h"
 #include "spice/cache.h"
+#include "test_support.h"
 
 namespace fs = std::filesystem;
 using namespace ct;
@@ -18,24 +16,14 @@ using namespace ct;
 namespace {
 
 // A private copy of tests/cases/spice/cache, so edits leave the repository alone
-class CacheTest : public ::testing::Test {
+class CacheTest : public ct::test::FolderTest {
  protected:
   void SetUp() override {
-    folder = fs::temp_directory_path() /
-             ("ct_cache_test_" + std::to_string(getpid()) + "_" +
-              ::testing::UnitTest::GetInstance()->current_test_info()->name());
-    fs::remove_all(folder);
-    fs::create_directories(folder);
+    FolderTest::SetUp();
     fs::copy(CT_SOURCE_DIR "/tests/cases/spice/cache", folder / "case", fs::copy_options::recursive);
   }
-  void TearDown() override { fs::remove_all(folder); }
 
-  std::string read(const std::string& name) {
-    std::ifstream in(folder / "case" / name);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-  }
+  std::string read(const std::string& name) { return ct::test::read_text((folder / "case" / name).string()); }
   void append(const std::string& name, const std::string& text) {
     std::ofstream out(folder / "case" / name, std::ios::app);
     out << text;
@@ -45,8 +33,6 @@ class CacheTest : public ::testing::Test {
     Cache cache((folder / "store").string(), "ngspice", false);
     return cache.key(read(deck_name), (folder / "case").string(), spiceinit);
   }
-
-  fs::path folder;
 };
 
 }  // namespace

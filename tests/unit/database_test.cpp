@@ -7,6 +7,7 @@
 #include <fstream>
 
 #include "db/database.h"
+#include "test_support.h"
 
 namespace {
 
@@ -66,11 +67,7 @@ TEST(Database, RoundTripKeepsTablesAndConditions) {
 TEST(Database, TruncatedFileFails) {
   const std::string path = temporary_path("truncated.json");
   ct::write_database(sample_record(), path);
-  std::string text;
-  {
-    std::ifstream in(path);
-    text.assign(std::istreambuf_iterator<char>(in), {});
-  }
+  const std::string text = ct::test::read_text(path);
   std::ofstream(path) << text.substr(0, text.size() / 2);
   EXPECT_THROW(ct::read_database(path), ct::Error);
 }

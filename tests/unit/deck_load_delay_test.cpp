@@ -9,6 +9,7 @@
 
 #include "core/types.h"
 #include "deck/load_delay_deck.h"
+#include "test_support.h"
 
 using namespace ct;
 
@@ -47,12 +48,7 @@ LoadDelayDeckInputs a21oi_2_b1() {
   inputs.netlist_path = "/tmp/a21oi_2.spice";
   inputs.model_lib_path = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice";
   inputs.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "", ""};
-  LibertyHeader& header = inputs.header;
-  header.input_threshold_pct_rise = header.input_threshold_pct_fall = 50;
-  header.output_threshold_pct_rise = header.output_threshold_pct_fall = 50;
-  header.slew_lower_threshold_pct_rise = header.slew_lower_threshold_pct_fall = 20;
-  header.slew_upper_threshold_pct_rise = header.slew_upper_threshold_pct_fall = 80;
-  header.slew_derate_from_library = 1;
+  ct::test::set_kit_thresholds(inputs.header);
   inputs.slews_ns = {0.01, 0.0531329};
   inputs.loads_pf = {0.0005, 0.0031763};
   inputs.settings = {0.2, 2.0, 4.0, 40.0, 0.02, 0.5, 1.0};

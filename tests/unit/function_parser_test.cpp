@@ -8,6 +8,7 @@
 
 #include "core/types.h"
 #include "logic/function.h"
+#include "test_support.h"
 
 namespace {
 
@@ -23,12 +24,7 @@ std::string truth_table(const ct::Function& function, const std::vector<std::str
 }
 
 std::string failure_of(const std::string& text) {
-  try {
-    ct::Function function(text);
-  } catch (const ct::Error& error) {
-    return error.what();
-  }
-  return "";
+  return ct::test::failure_of([&] { ct::Function function(text); });
 }
 
 }  // namespace

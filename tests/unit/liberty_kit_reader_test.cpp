@@ -3,22 +3,16 @@
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
-#include <cstdlib>
 #include <fstream>
 #include <regex>
-#include <sstream>
 
 #include "core/types.h"
 #include "liberty/kit_reader.h"
+#include "test_support.h"
+
+using ct::test::kit_lib;
 
 namespace {
-
-std::string kit_lib(const std::string& corner) {
-  const char* root = std::getenv("PDK_ROOT");
-  if (!root) throw ct::Error("PDK_ROOT is not set");
-  return std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__" + corner +
-         ".lib";
-}
 
 // The kit is parsed once for the suite
 const ct::KitLiberty& typical_kit() {

@@ -4,36 +4,17 @@
 #include <gtest/gtest.h>
 
 #include <filesystem>
-#include <fstream>
-#include <sstream>
-#include <unistd.h>
 
 #include "core/types.h"
 #include "liberty/merge.h"
 #include "liberty/parser.h"
 #include "liberty/pending.h"
 #include "liberty/writer.h"
+#include "test_support.h"
 
 namespace fs = std::filesystem;
 
 namespace {
-
-ct::LibertyHeader made_up_header() {
-  ct::LibertyHeader header;
-  header.time_unit = "1ns";
-  header.voltage_unit = "1V";
-  header.current_unit = "1mA";
-  header.pulling_resistance_unit = "1kohm";
-  header.leakage_power_unit = "1nW";
-  header.capacitive_load_unit_value = 1;
-  header.capacitive_load_unit_name = "pf";
-  header.input_threshold_pct_rise = header.input_threshold_pct_fall = 50;
-  header.output_threshold_pct_rise = header.output_threshold_pct_fall = 50;
-  header.slew_lower_threshold_pct_rise = header.slew_lower_threshold_pct_fall = 20;
-  header.slew_upper_threshold_pct_rise = header.slew_upper_threshold_pct_fall = 80;
-  header.slew_derate_from_library = 1;
-  return header;
-}
 
 ct::Corner corner(const std::string& name, double vdd_v, double temperature_c) {
   ct::Corner result;
@@ -73,30 +54,14 @@ ct::CellModel made_up_cell(const std::string& name, std::size_t rows, std::size_
   return cell;
 }
 
-// Scratch folder of one test, removed afterwards
-class LibertyMerge : public ::testing::Test {
+// Scratch folder of one test, with the writes and the request of a merge
+class LibertyMerge : public ct::test::FolderTest {
  protected:
-  fs::path folder;
-  void SetUp() override {
-    folder = fs::temp_directory_path() /
-             ("liberty_merge_test_" + std::to_string(getpid()) + "_" +
-              ::testing::UnitTest::GetInstance()->current_test_info()->name());
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-  }
-  void TearDown() override { fs::remove_all(folder); }
-
   std::string write_cell(const std::string& file, const ct::CellModel& cell,
                          const ct::Corner& at = corner("tt_025C_1v80", 1.8, 25)) {
     std::string path = (folder / file).string();
     ct::write_cell_liberty(path, "one_" + cell.name, "command: liberty_merge_test",
-                           made_up_header(), at, cell);
-    return path;
-  }
-
-  std::string write_text(const std::string& file, const std::string& text) {
-    std::string path = (folder / file).string();
-    std::ofstream(path) << text;
+                           ct::test::made_up_header(), at, cell);
     return path;
   }
 
@@ -181,10 +146,7 @@ TEST_F(LibertyMerge, MissingVoltageMapFails) {
 
 TEST_F(LibertyMerge, OperatingConditionsDifferFail) {
   std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2));
-  std::ifstream in(a);
-  std::stringstream buffer;
-  buffer << in.rdbuf();
-  std::string changed = buffer.str();
+  std::string changed = ct::test::read_text(a);
   std::size_t at = changed.find("    voltage : 1.8;");
   ASSERT_NE(at, std::string::npos);
   changed.replace(at, 18, "    voltage : 1.7;");
@@ -207,10 +169,7 @@ TEST_F(LibertyMerge, TemplateOfOneNameTwoSizesFails) {
   std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2));
   std::string b_path = write_cell("b.lib", made_up_cell("cell_b", 2, 3));
   // Give the 2 x 3 template the name of the 2 x 2 one
-  std::ifstream in(b_path);
-  std::stringstream buffer;
-  buffer << in.rdbuf();
-  std::string text = buffer.str();
+  std::string text = ct::test::read_text(b_path);
   for (std::size_t at; (at = text.find("delay_template_2x3")) != std::string::npos;)
     text.replace(at, 18, "delay_template_2x2");
   std::string b = write_text("b_renamed.lib", text);

@@ -4,33 +4,17 @@
 #include <gtest/gtest.h>
 
 #include <chrono>
-#include <cstdlib>
-#include <fstream>
-#include <sstream>
 
 #include "core/types.h"
 #include "liberty/parser.h"
+#include "test_support.h"
 
 using ct::LibertyGroup;
 using ct::parse_liberty;
+using ct::test::kit_lib;
+using ct::test::read_text;
 
 namespace {
-
-// Shipped Liberty of a corner; an unset PDK_ROOT fails the test that asks
-std::string kit_lib(const std::string& corner) {
-  const char* root = std::getenv("PDK_ROOT");
-  if (!root) throw ct::Error("PDK_ROOT is not set");
-  return std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__" + corner +
-         ".lib";
-}
-
-std::string read_text(const std::string& path) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw ct::Error("cannot open " + path);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
 
 const char* const small_library = R"(/* head comment */
 library (demo) {

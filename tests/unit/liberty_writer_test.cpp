@@ -12,38 +12,16 @@
 #include "liberty/kit_reader.h"
 #include "liberty/parser.h"
 #include "liberty/writer.h"
+#include "test_support.h"
+
+using ct::test::kit_lib;
+using ct::test::read_text;
 
 namespace {
 
-std::string kit_lib(const std::string& corner) {
-  const char* root = std::getenv("PDK_ROOT");
-  if (!root) throw ct::Error("PDK_ROOT is not set");
-  return std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__" + corner +
-         ".lib";
-}
-
-std::string read_text(const std::string& path) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw ct::Error("cannot open " + path);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
+// The shared made-up header, with the kit's driver waveform
 ct::LibertyHeader made_up_header() {
-  ct::LibertyHeader header;
-  header.time_unit = "1ns";
-  header.voltage_unit = "1V";
-  header.current_unit = "1mA";
-  header.pulling_resistance_unit = "1kohm";
-  header.leakage_power_unit = "1nW";
-  header.capacitive_load_unit_value = 1;
-  header.capacitive_load_unit_name = "pf";
-  header.input_threshold_pct_rise = header.input_threshold_pct_fall = 50;
-  header.output_threshold_pct_rise = header.output_threshold_pct_fall = 50;
-  header.slew_lower_threshold_pct_rise = header.slew_lower_threshold_pct_fall = 20;
-  header.slew_upper_threshold_pct_rise = header.slew_upper_threshold_pct_fall = 80;
-  header.slew_derate_from_library = 1;
+  ct::LibertyHeader header = ct::test::made_up_header();
   header.driver_waveform_name = "ramp";
   return header;
 }

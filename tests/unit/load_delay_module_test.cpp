@@ -8,23 +8,16 @@
 #include <fstream>
 #include <sstream>
 
-#include <unistd.h>
-
 #include "core/types.h"
 #include "measure/load_delay.h"
 #include "spice/session.h"
+#include "test_support.h"
 
 namespace fs = std::filesystem;
 using namespace ct;
+using ct::test::scratch;
 
 namespace {
-
-fs::path scratch(const std::string& name) {
-  const fs::path folder = fs::temp_directory_path() / ("ct_load_delay_test_" + std::to_string(getpid())) / name;
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder;
-}
 
 // a21oi_2 from the kit netlist, cut by sed into folder, 2 slews x 2 loads
 LoadDelayCell a21oi_2(const fs::path& folder) {
@@ -42,12 +35,7 @@ LoadDelayCell a21oi_2(const fs::path& folder) {
   cell.template_path = CT_SOURCE_DIR "/decks/load_delay.sp";
   cell.run_root = (folder / "run").string();
   cell.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "", ""};
-  LibertyHeader& header = cell.header;
-  header.input_threshold_pct_rise = header.input_threshold_pct_fall = 50;
-  header.output_threshold_pct_rise = header.output_threshold_pct_fall = 50;
-  header.slew_lower_threshold_pct_rise = header.slew_lower_threshold_pct_fall = 20;
-  header.slew_upper_threshold_pct_rise = header.slew_upper_threshold_pct_fall = 80;
-  header.slew_derate_from_library = 1;
+  ct::test::set_kit_thresholds(cell.header);
   cell.grids[{"B1", "Y"}] = {{0.01, 0.0531329}, {0.0005, 0.0031763}};
   cell.settings = {0.2, 2.0, 4.0, 40.0, 0.02, 0.5, 1.0};
   return cell;

@@ -3,13 +3,15 @@
 // ---------------------------------------------------------------------------
 #include <cstdlib>
 #include <fstream>
-#include <functional>
 #include <string>
 
 #include <gtest/gtest.h>
 
 #include "core/types.h"
 #include "netlist/area.h"
+#include "test_support.h"
+
+using ct::test::expect_error;
 
 namespace {
 
@@ -20,17 +22,6 @@ std::string case_path(const std::string& name) {
 std::string library_path() {
   const char* root = std::getenv("PDK_ROOT");
   return root == nullptr ? "" : std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/";
-}
-
-void expect_error(const std::function<void()>& action, const std::string& expected) {
-  try {
-    action();
-  } catch (const ct::Error& error) {
-    EXPECT_NE(std::string(error.what()).find(expected), std::string::npos)
-        << "message: " << error.what() << "\nexpected to hold: " << expected;
-    return;
-  }
-  ADD_FAILURE() << "no ct::Error thrown; expected one holding: " << expected;
 }
 
 }  // namespace

@@ -1,12 +1,9 @@
 // ---------------------------------------------------------------------------
 // netlist_prepare_test.cpp - tests of the netlist checks and extraction
 // ---------------------------------------------------------------------------
-#include <unistd.h>
-
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
-#include <functional>
 #include <sstream>
 #include <string>
 
@@ -16,6 +13,10 @@
 #include "core/types.h"
 #include "netlist/netlist_command.h"
 #include "netlist/prepare.h"
+#include "test_support.h"
+
+using ct::test::expect_error;
+using ct::test::read_text;
 
 namespace fs = std::filesystem;
 
@@ -25,53 +26,19 @@ std::string case_path(const std::string& name) {
   return std::string(CT_SOURCE_DIR) + "/tests/cases/netlist/" + name;
 }
 
-void expect_error(const std::function<void()>& action, const std::string& expected) {
-  try {
-    action();
-  } catch (const ct::Error& error) {
-    EXPECT_NE(std::string(error.what()).find(expected), std::string::npos)
-        << "message: " << error.what() << "\nexpected to hold: " << expected;
-    return;
-  }
-  ADD_FAILURE() << "no ct::Error thrown; expected one holding: " << expected;
-}
-
-std::string read_text(const std::string& path) {
-  std::ifstream file(path);
-  std::ostringstream text;
-  text << file.rdbuf();
-  return text.str();
-}
-
-// Fresh folder per test under the system temporary folder
-class NetlistFolder : public ::testing::Test {
+// Fresh folder per test, with the made-up kit of ct_inv
+class NetlistFolder : public ct::test::FolderTest {
  protected:
-  void SetUp() override {
-    const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
-    folder_ = fs::temp_directory_path() /
-              ("celltiming_" + std::string(info->test_suite_name()) + "_" + info->name() + "_" +
-               std::to_string(getpid()));
-    fs::remove_all(folder_);
-    fs::create_directories(folder_);
-  }
-  void TearDown() override {
-    if (!HasFailure()) fs::remove_all(folder_);
-  }
-  std::string folder() const { return folder_.string(); }
-
   // Made-up kit of ct_inv, with `rc_case` as its extraction
   ct::NetlistPaths inv_paths(const std::string& rc_case, const std::string& lef = "ct_kit.lef") {
-    fs::copy_file(case_path(rc_case), folder_ / "ct_inv.rc.spice");
+    fs::copy_file(case_path(rc_case), folder / "ct_inv.rc.spice");
     ct::NetlistPaths paths;
     paths.kit_spice = case_path("ct_kit.spice");
     paths.lef = case_path(lef);
     paths.mag = case_path("ct_inv.mag");
-    paths.netlists_dir = folder();
+    paths.netlists_dir = folder.string();
     return paths;
   }
-
- private:
-  fs::path folder_;
 };
 
 class NetlistPrepare : public NetlistFolder {};
@@ -89,15 +56,15 @@ TEST_F(NetlistPrepare, MatchingExtractionPasses) {
   EXPECT_EQ(check.extracted.capacitors, 3);
 
   // Plain netlist
-  const std::string plain = read_text(folder() + "/ct_inv.plain.spice");
+  const std::string plain = read_text(folder.string() + "/ct_inv.plain.spice");
   EXPECT_EQ(plain.rfind("* ct_inv cut by celltiming from " + case_path("ct_kit.spice") + "\n", 0),
             0u);
-  const ct::Subckt cut = ct::read_subckt(folder() + "/ct_inv.plain.spice", "ct_inv");
+  const ct::Subckt cut = ct::read_subckt(folder.string() + "/ct_inv.plain.spice", "ct_inv");
   EXPECT_EQ(cut.ports, check.ports);
   EXPECT_EQ(ct::count_devices(cut).transistors, 2);
 
   // JSON
-  const auto json = nlohmann::json::parse(read_text(folder() + "/ct_inv.netlist.json"));
+  const auto json = nlohmann::json::parse(read_text(folder.string() + "/ct_inv.netlist.json"));
   EXPECT_EQ(json["cell"], "ct_inv");
   EXPECT_EQ(json["ports"], nlohmann::json(check.ports));
   EXPECT_EQ(json["devices_plain"], 2);
@@ -112,16 +79,16 @@ TEST_F(NetlistPrepare, MatchingExtractionPasses) {
 // Device count mismatch, both ways
 TEST_F(NetlistPrepare, FewerTransistorsFail) {
   const ct::NetlistPaths paths = inv_paths("ct_inv_fewer.rc.spice");
-  std::ofstream(folder() + "/ct_inv.netlist.json") << "{}\n";  // stale result
+  std::ofstream(folder.string() + "/ct_inv.netlist.json") << "{}\n";  // stale result
   expect_error([&] { ct::prepare_netlist("ct_inv", "rc", paths); },
-               "ct_inv: 1 transistors in " + folder() + "/ct_inv.rc.spice, 2 in the kit's netlist");
-  EXPECT_FALSE(fs::exists(folder() + "/ct_inv.netlist.json"));
+               "ct_inv: 1 transistors in " + folder.string() + "/ct_inv.rc.spice, 2 in the kit's netlist");
+  EXPECT_FALSE(fs::exists(folder.string() + "/ct_inv.netlist.json"));
 }
 
 TEST_F(NetlistPrepare, MoreTransistorsFail) {
   const ct::NetlistPaths paths = inv_paths("ct_inv_more.rc.spice");
   expect_error([&] { ct::prepare_netlist("ct_inv", "rc", paths); }, "ct_inv: 3 transistors in");
-  EXPECT_FALSE(fs::exists(folder() + "/ct_inv.netlist.json"));
+  EXPECT_FALSE(fs::exists(folder.string() + "/ct_inv.netlist.json"));
 }
 
 // Port order mismatch
@@ -142,14 +109,14 @@ TEST_F(NetlistPrepare, AreaJustPastToleranceFails) {
   // 1.3800004 x 2.72 differs from 1.38 x 2.72 by 1.09e-6 um2
   const ct::NetlistPaths paths = inv_paths("ct_inv.rc.spice", "ct_kit_past.lef");
   expect_error([&] { ct::prepare_netlist("ct_inv", "rc", paths); }, "ct_inv: area from FIXED_BBOX");
-  EXPECT_FALSE(fs::exists(folder() + "/ct_inv.netlist.json"));
+  EXPECT_FALSE(fs::exists(folder.string() + "/ct_inv.netlist.json"));
 }
 
 // Missing input
 TEST_F(NetlistPrepare, MissingExtractionFails) {
   ct::NetlistPaths paths = inv_paths("ct_inv.rc.spice");
   expect_error([&] { ct::prepare_netlist("ct_inv", "rc_all", paths); },
-               "no extracted netlist " + folder() + "/ct_inv.rc_all.spice");
+               "no extracted netlist " + folder.string() + "/ct_inv.rc_all.spice");
 }
 
 TEST_F(NetlistPrepare, MissingKitFilesFail) {
@@ -195,7 +162,7 @@ TEST(NetlistKitPaths, KitFilesExist) {
 TEST_F(NetlistPrepare, SubcommandWritesJsonAndThrowsOnMismatch) {
   inv_paths("ct_inv.rc.spice");
   const std::string kit_spice = case_path("ct_kit.spice"), lef = case_path("ct_kit.lef"),
-                    mag = case_path("ct_inv.mag"), netlists = folder();
+                    mag = case_path("ct_inv.mag"), netlists = folder.string();
   {
     CLI::App app("celltiming");
     ct::add_netlist_subcommand(app);
@@ -203,9 +170,9 @@ TEST_F(NetlistPrepare, SubcommandWritesJsonAndThrowsOnMismatch) {
                           "--lef", lef.c_str(), "--mag", mag.c_str(), "--netlists",
                           netlists.c_str()};
     EXPECT_NO_THROW(app.parse(12, argv));
-    EXPECT_TRUE(fs::exists(folder() + "/ct_inv.netlist.json"));
+    EXPECT_TRUE(fs::exists(folder.string() + "/ct_inv.netlist.json"));
   }
-  fs::copy_file(case_path("ct_inv_more.rc.spice"), folder() + "/ct_inv.rc.spice",
+  fs::copy_file(case_path("ct_inv_more.rc.spice"), folder.string() + "/ct_inv.rc.spice",
                 fs::copy_options::overwrite_existing);
   {
     CLI::App app("celltiming");
@@ -250,15 +217,15 @@ TEST_F(NetlistExtract, A21oi2EachStyle) {
   const ct::NetlistPaths kit = ct::kit_netlist_paths(cell);
   for (const std::string style : {"rc", "c", "rc_all"}) {
     SCOPED_TRACE(style);
-    const std::string command = "cd '" + folder() + "' && '" + CT_SOURCE_DIR +
+    const std::string command = "cd '" + folder.string() + "' && '" + CT_SOURCE_DIR +
                                 "/extract/extract.sh' " + cell + " " + style + " >extract_" +
                                 style + ".out 2>&1";
     ASSERT_EQ(std::system(command.c_str()), 0)
-        << command << "\n" << read_text(folder() + "/extract_" + style + ".out");
-    EXPECT_TRUE(fs::exists(folder() + "/build/extract/" + style + "/" + cell + "/magic.log"));
+        << command << "\n" << read_text(folder.string() + "/extract_" + style + ".out");
+    EXPECT_TRUE(fs::exists(folder.string() + "/build/extract/" + style + "/" + cell + "/magic.log"));
 
     ct::NetlistPaths paths = kit;
-    paths.netlists_dir = folder() + "/build/netlists";
+    paths.netlists_dir = folder.string() + "/build/netlists";
     const ct::NetlistCheck check = ct::prepare_netlist(cell, style, paths);
     EXPECT_EQ(check.plain.transistors, 12);
     EXPECT_EQ(check.extracted.transistors, 12);
@@ -280,22 +247,22 @@ TEST_F(NetlistExtract, A21oi2EachStyle) {
 }
 
 TEST_F(NetlistExtract, UnknownCellFailsExtraction) {
-  const std::string command = "cd '" + folder() + "' && '" + CT_SOURCE_DIR +
+  const std::string command = "cd '" + folder.string() + "' && '" + CT_SOURCE_DIR +
                               "/extract/extract.sh' sky130_fd_sc_hd__absent_1 rc >out 2>&1";
   EXPECT_NE(std::system(command.c_str()), 0);
-  EXPECT_NE(read_text(folder() + "/out").find("no layout"), std::string::npos)
-      << read_text(folder() + "/out");
+  EXPECT_NE(read_text(folder.string() + "/out").find("no layout"), std::string::npos)
+      << read_text(folder.string() + "/out");
 }
 
 // ngspice DC operating point of the rc netlist: A1 = A2 = B1 = 0 gives Y high
 TEST_F(NetlistExtract, A21oi2RcOperatingPoint) {
   const std::string cell = "sky130_fd_sc_hd__a21oi_2";
-  const std::string command = "cd '" + folder() + "' && '" + CT_SOURCE_DIR +
+  const std::string command = "cd '" + folder.string() + "' && '" + CT_SOURCE_DIR +
                               "/extract/extract.sh' " + cell + " rc >out 2>&1 && '" +
                               CT_SOURCE_DIR + "/extract/check_op.sh' " + cell + " rc >>out 2>&1";
-  ASSERT_EQ(std::system(command.c_str()), 0) << read_text(folder() + "/out");
+  ASSERT_EQ(std::system(command.c_str()), 0) << read_text(folder.string() + "/out");
   const std::string log =
-      read_text(folder() + "/build/extract/rc/" + cell + "/op_check.log");
+      read_text(folder.string() + "/build/extract/rc/" + cell + "/op_check.log");
   const auto at = log.find("OP Y = ");
   ASSERT_NE(at, std::string::npos) << log;
   EXPECT_GT(std::stod(log.substr(at + 7)), 1.7) << log;

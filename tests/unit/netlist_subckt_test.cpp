@@ -2,30 +2,20 @@
 // netlist_subckt_test.cpp - tests of the subckt reader
 // ---------------------------------------------------------------------------
 #include <cstdlib>
-#include <functional>
 #include <string>
 
 #include <gtest/gtest.h>
 
 #include "core/types.h"
 #include "netlist/subckt_reader.h"
+#include "test_support.h"
+
+using ct::test::expect_error;
 
 namespace {
 
 std::string case_path(const std::string& name) {
   return std::string(CT_SOURCE_DIR) + "/tests/cases/netlist/" + name;
-}
-
-// Fails unless `action` throws ct::Error whose message holds `expected`
-void expect_error(const std::function<void()>& action, const std::string& expected) {
-  try {
-    action();
-  } catch (const ct::Error& error) {
-    EXPECT_NE(std::string(error.what()).find(expected), std::string::npos)
-        << "message: " << error.what() << "\nexpected to hold: " << expected;
-    return;
-  }
-  ADD_FAILURE() << "no ct::Error thrown; expected one holding: " << expected;
 }
 
 const std::vector<std::string> small_ports = {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"};

@@ -5,33 +5,21 @@
 
 #include <cstdlib>
 #include <filesystem>
-#include <fstream>
-#include <sstream>
-
-#include <unistd.h>
 
 #include "core/types.h"
 #include "deck/load_delay_deck.h"
 #include "spice/runner.h"
 #include "spice/session.h"
+#include "test_support.h"
 
 namespace fs = std::filesystem;
 using namespace ct;
+using ct::test::scratch;
 
 namespace {
 
 std::string read_case(const std::string& name) {
-  std::ifstream in(CT_SOURCE_DIR "/tests/cases/spice/" + name);
-  if (!in) throw Error("missing test case " + name);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
-fs::path scratch(const std::string& name) {
-  const fs::path folder = fs::temp_directory_path() / ("ct_session_test_" + std::to_string(getpid())) / name;
-  fs::remove_all(folder);
-  return folder;
+  return ct::test::read_text(CT_SOURCE_DIR "/tests/cases/spice/" + name);
 }
 
 Session case_session(const std::string& deck_name, std::size_t lines) {
@@ -153,12 +141,7 @@ TEST(SessionRun, RealA21oi2Session) {
   inputs.netlist_path = netlist;
   inputs.model_lib_path = kit + "/libs.tech/combined/sky130.lib.spice";
   inputs.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "", ""};
-  LibertyHeader& header = inputs.header;
-  header.input_threshold_pct_rise = header.input_threshold_pct_fall = 50;
-  header.output_threshold_pct_rise = header.output_threshold_pct_fall = 50;
-  header.slew_lower_threshold_pct_rise = header.slew_lower_threshold_pct_fall = 20;
-  header.slew_upper_threshold_pct_rise = header.slew_upper_threshold_pct_fall = 80;
-  header.slew_derate_from_library = 1;
+  ct::test::set_kit_thresholds(inputs.header);
   inputs.slews_ns = {0.01, 0.0531329};
   inputs.loads_pf = {0.0005, 0.0031763};
   inputs.settings = {0.2, 2.0, 4.0, 40.0, 0.02, 0.5, 1.0};

@@ -3,27 +3,20 @@
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
-#include <functional>
 #include <string>
 #include <vector>
 
 #include "core/types.h"
 #include "logic/arcs.h"
 #include "spec/cell_spec.h"
+#include "test_support.h"
+
+using ct::test::failure_of;
 
 namespace {
 
 const std::string a21oi_file = std::string(CT_SOURCE_DIR) + "/spec/cells/sky130_fd_sc_hd__a21oi_2.toml";
 std::string case_file(const std::string& name) { return std::string(CT_SOURCE_DIR) + "/tests/cases/spec/" + name; }
-
-std::string failure_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const ct::Error& error) {
-    return error.what();
-  }
-  return "";
-}
 
 }  // namespace
 

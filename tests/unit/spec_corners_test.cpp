@@ -3,11 +3,13 @@
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
-#include <functional>
 #include <string>
 
 #include "core/types.h"
 #include "spec/corners.h"
+#include "test_support.h"
+
+using ct::test::failure_of;
 
 namespace {
 
@@ -16,15 +18,6 @@ std::string case_file(const std::string& name) { return std::string(CT_SOURCE_DI
 
 ct::KitSettings project_kit() {
   return ct::read_defaults({std::string(CT_SOURCE_DIR) + "/spec/defaults.toml"}).kit;
-}
-
-std::string failure_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const ct::Error& error) {
-    return error.what();
-  }
-  return "";
 }
 
 std::string corners_failure(const std::string& name) {

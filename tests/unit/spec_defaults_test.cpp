@@ -5,27 +5,19 @@
 
 #include <cstdlib>
 #include <filesystem>
-#include <functional>
 #include <optional>
 #include <string>
 
 #include "core/types.h"
 #include "spec/defaults.h"
+#include "test_support.h"
+
+using ct::test::failure_of;
 
 namespace {
 
 const std::string defaults_file = std::string(CT_SOURCE_DIR) + "/spec/defaults.toml";
 std::string case_file(const std::string& name) { return std::string(CT_SOURCE_DIR) + "/tests/cases/spec/" + name; }
-
-// Message of the ct::Error thrown, or "" when nothing was thrown
-std::string failure_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const ct::Error& error) {
-    return error.what();
-  }
-  return "";
-}
 
 std::string defaults_failure(const std::string& override_case) {
   return failure_of([&] { ct::read_defaults({defaults_file, case_file(override_case)}); });

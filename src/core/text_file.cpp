@@ -1,0 +1,23 @@
+// ---------------------------------------------------------------------------
+// text_file.cpp - whole-file reads of the project's text inputs
+// ---------------------------------------------------------------------------
+#include "core/text_file.h"
+
+#include <fstream>
+#include <sstream>
+
+#include "core/types.h"
+
+namespace ct {
+
+// Binary mode so that the text a parser sees, and the line numbers it
+// reports, are the file's own on every platform.
+std::string read_text_file(const std::string& path, const std::string& what) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw Error("cannot read " + what + " " + path);
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+}  // namespace ct

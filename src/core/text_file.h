@@ -1,0 +1,15 @@
+// ---------------------------------------------------------------------------
+// text_file.h - whole-file reads of the project's text inputs
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+
+namespace ct {
+
+// The whole file at `path`, bytes as stored. `what` names the file for the
+// message ("Magic layout", "LEF file", ...): a file that cannot be opened
+// throws ct::Error "cannot read <what> <path>".
+std::string read_text_file(const std::string& path, const std::string& what);
+
+}  // namespace ct

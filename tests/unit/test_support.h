@@ -1,0 +1,137 @@
+// ---------------------------------------------------------------------------
+// test_support.h - helpers shared by the unit tests
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <unistd.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <optional>
+#include <string>
+
+#include <gtest/gtest.h>
+
+#include "core/text_file.h"
+#include "core/types.h"
+
+namespace ct::test {
+
+namespace fs = std::filesystem;
+
+// Files
+
+// Whole file as text; throws ct::Error naming the path when it cannot be opened
+inline std::string read_text(const std::string& path) { return read_text_file(path, "file"); }
+
+// Writes `text` to folder/name and returns the path
+inline std::string write_text(const fs::path& folder, const std::string& name,
+                              const std::string& text) {
+  const fs::path path = folder / name;
+  std::ofstream out(path, std::ios::binary | std::ios::trunc);
+  out << text;
+  if (!out) throw Error("cannot write " + path.string());
+  return path.string();
+}
+
+// Shipped Liberty of a corner; an unset PDK_ROOT fails the test that asks
+inline std::string kit_lib(const std::string& corner) {
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root) throw Error("PDK_ROOT is not set");
+  return std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__" + corner +
+         ".lib";
+}
+
+// Temporary folders
+
+// Empty folder `name` under one folder per test suite and process, so that
+// parallel runs of the binary never share one
+inline fs::path scratch(const std::string& name) {
+  const std::string suite =
+      ::testing::UnitTest::GetInstance()->current_test_info()->test_suite_name();
+  const fs::path folder =
+      fs::temp_directory_path() / ("ct_" + suite + "_" + std::to_string(getpid())) / name;
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  return folder;
+}
+
+// Fixture with a fresh `folder` per test. A failed test leaves its folder
+// behind, for a look at what the code under test wrote.
+class FolderTest : public ::testing::Test {
+ protected:
+  void SetUp() override {
+    const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
+    folder = fs::temp_directory_path() / ("ct_" + std::string(info->test_suite_name()) + "_" +
+                                          info->name() + "_" + std::to_string(getpid()));
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+  }
+  void TearDown() override {
+    if (!HasFailure()) fs::remove_all(folder);
+  }
+
+  std::string write_text(const std::string& name, const std::string& text) {
+    return test::write_text(folder, name, text);
+  }
+
+  fs::path folder;
+};
+
+// Errors
+
+// Message of the ct::Error that `action` throws; none when it throws nothing
+inline std::optional<std::string> error_message(const std::function<void()>& action) {
+  try {
+    action();
+  } catch (const Error& error) {
+    return std::string(error.what());
+  }
+  return std::nullopt;
+}
+
+// Message of the ct::Error thrown, or "" when nothing was thrown
+inline std::string failure_of(const std::function<void()>& action) {
+  return error_message(action).value_or("");
+}
+
+// Fails unless `action` throws ct::Error whose message holds `expected`
+inline void expect_error(const std::function<void()>& action, const std::string& expected) {
+  const std::optional<std::string> message = error_message(action);
+  if (!message) {
+    ADD_FAILURE() << "no ct::Error thrown; expected one holding: " << expected;
+    return;
+  }
+  EXPECT_NE(message->find(expected), std::string::npos)
+      << "message: " << *message << "\nexpected to hold: " << expected;
+}
+
+// Liberty headers
+
+// sky130_fd_sc_hd's measurement points: delay at 50%, slew from 20% to 80%,
+// slew_derate_from_library 1
+inline void set_kit_thresholds(LibertyHeader& header) {
+  header.input_threshold_pct_rise = header.input_threshold_pct_fall = 50;
+  header.output_threshold_pct_rise = header.output_threshold_pct_fall = 50;
+  header.slew_lower_threshold_pct_rise = header.slew_lower_threshold_pct_fall = 20;
+  header.slew_upper_threshold_pct_rise = header.slew_upper_threshold_pct_fall = 80;
+  header.slew_derate_from_library = 1;
+}
+
+// Units of our own choosing with the kit's thresholds; no driver_waveform_name
+inline LibertyHeader made_up_header() {
+  LibertyHeader header;
+  header.time_unit = "1ns";
+  header.voltage_unit = "1V";
+  header.current_unit = "1mA";
+  header.pulling_resistance_unit = "1kohm";
+  header.leakage_power_unit = "1nW";
+  header.capacitive_load_unit_value = 1;
+  header.capacitive_load_unit_name = "pf";
+  set_kit_thresholds(header);
+  return header;
+}
+
+}  // namespace ct::test
