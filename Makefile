@@ -13,7 +13,7 @@ CMAKE_BUILD := build/cmake
 CELLTIMING  := $(CMAKE_BUILD)/celltiming
 SPEC        := spec/defaults.toml
 
-.PHONY: all binary netlists lib check unit signoff styles pending test clean
+.PHONY: all binary netlists lib check unit signoff styles sample pending test clean
 .DELETE_ON_ERROR:
 # Netlists come through a chain of pattern rules; make must not delete them
 .SECONDARY:
@@ -78,6 +78,12 @@ styles: build/netlists/$(STYLE_CELL).c.spice build/netlists/$(STYLE_CELL).rc_all
 	$(MAKE) lib CELLS=$(STYLE_CELL) CORNERS=tt_025C_1v80 KINDS="c rc_all"
 	# RC on every net is expected to miss the 10% median: its verdict is a figure of the report, not a gate
 	for style in c rc_all; do signoff run signoff/style_$$style.toml --only reference || true; done
+
+# The committed Liberty sample: one cell at one corner, headed by its generator
+SAMPLE := build/lib/rc/tt_025C_1v80/sky130_fd_sc_hd__a21oi_2.lib
+sample: $(SAMPLE)
+	mkdir -p liberty
+	cp $(SAMPLE) liberty/sky130_fd_sc_hd__a21oi_2.rc.tt_025C_1v80.lib
 
 pending:
 	@echo "signoff/pending: unmet figures of the statement of work"

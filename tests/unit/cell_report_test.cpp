@@ -1,0 +1,55 @@
+// ---------------------------------------------------------------------------
+// cell_report_test.cpp - largest midpoint error in the report
+// ---------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include "report/cell_report.h"
+#include "test_support.h"
+
+namespace {
+
+ct::MidpointRecord midpoint(double slew_ns, double table_ns, double direct_ns) {
+  ct::MidpointRecord check;
+  check.related_pin = "B1";
+  check.output_pin = "Y";
+  check.when = "!A1&A2";
+  check.table = "cell_fall";
+  check.slew_ns = slew_ns;
+  check.load_pf = 0.01;
+  check.table_ns = table_ns;
+  check.direct_ns = direct_ns;
+  check.allowed_ns = 0.004;
+  return check;
+}
+
+std::string report_of(const std::vector<ct::MidpointRecord>& midpoints) {
+  ct::CellRecord record;
+  record.cell = "sky130_fd_sc_hd__a21oi_2";
+  record.kind = "rc";
+  record.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "tt_025C_1v80", "tt_025C_1v80"};
+  record.midpoints = midpoints;
+  const std::string path = (ct::test::scratch("cell_report") / "report.rpt").string();
+  ct::write_cell_report(path, record, false);
+  return ct::test::read_text(path);
+}
+
+}  // namespace
+
+TEST(CellReport, LargestErrorInBothOrders) {
+  // 3 ps and 1 ps errors at two passing cells: the 3 ps one is named either way
+  const ct::MidpointRecord small = midpoint(0.2, 0.101, 0.100);
+  const ct::MidpointRecord large = midpoint(0.4, 0.203, 0.200);
+  for (const auto& midpoints : {std::vector{small, large}, std::vector{large, small}}) {
+    const std::string text = report_of(midpoints);
+    EXPECT_NE(text.find("table 203.00 ps, ngspice 200.00 ps"), std::string::npos) << text;
+  }
+}
+
+TEST(CellReport, CellThatMissedIsNotTheWrittenTable) {
+  // A 6 ps miss at a cell the refinement split is not an error of the written tables
+  const ct::MidpointRecord missed = midpoint(0.4, 0.206, 0.200);
+  const ct::MidpointRecord passed = midpoint(0.2, 0.101, 0.100);
+  const std::string text = report_of({missed, passed});
+  EXPECT_NE(text.find("table 101.00 ps, ngspice 100.00 ps"), std::string::npos) << text;
+  EXPECT_NE(text.find("1 past the refinement threshold"), std::string::npos) << text;
+}
