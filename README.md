@@ -18,6 +18,9 @@ Two commands do everything on a fresh machine, from the repository root:
 
 `.ci/run` installs what the tests use and calls `make test`. Other cells, corners and kinds are selected with
 `make lib CELLS="..." CORNERS="..." KINDS="rc plain"`; each cell needs its control file in spec/cells/.
+`make styles` characterises a21oi_2 from the C-only and the RC-on-every-net extractions and runs signoff's
+`reference` on each, for the comparison of extraction styles in reports/summary.md; `make sample` copies the
+Liberty sample into liberty/.
 
 ## 2. Tools
 
