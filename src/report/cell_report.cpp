@@ -7,7 +7,6 @@
 #include <cmath>
 #include <fstream>
 #include <map>
-#include <tuple>
 
 #include <fmt/format.h>
 
@@ -56,24 +55,31 @@ void write_cell_report(const std::string& path, const CellRecord& record, bool c
 
   // Midpoint check and the points it added
   out << "\nMidpoint check: each grid cell's midpoint run directly against the bilinear value of every table\n";
-  // A grid cell passes when every table of every state passes at its
-  // midpoint; the written tables are those of the cells that passed
-  using CellKey = std::tuple<std::string, std::string, int, double, double>;  // pins, round, slew, load
-  std::map<CellKey, bool> cell_passed;
+  // The written tables' own checks are those at midpoints of the final
+  // grid's cells; a check of a cell that was split later is left out
+  std::map<std::pair<std::string, std::string>, const Table2D*> final_grid;
+  for (const auto& pin : record.model.pins)
+    for (const auto& timing : pin.timing)
+      if (!timing.tables.empty()) final_grid.emplace(std::make_pair(timing.related_pin, pin.name), &timing.tables.begin()->second);
+  auto is_cell_midpoint = [](const std::vector<double>& axis, double value) {
+    for (std::size_t index = 0; index + 1 < axis.size(); ++index)
+      if (std::fabs(0.5 * (axis[index] + axis[index + 1]) - value) <= 1e-12 * std::fabs(value)) return true;
+    return false;
+  };
+  auto of_written_tables = [&](const MidpointRecord& check) {
+    auto grid = final_grid.find({check.related_pin, check.output_pin});
+    return grid != final_grid.end() && is_cell_midpoint(grid->second->index_1, check.slew_ns) &&
+           is_cell_midpoint(grid->second->index_2, check.load_pf);
+  };
   std::map<int, std::pair<std::size_t, std::size_t>> per_round;  // round -> (entries, past the threshold)
   auto share = [](const MidpointRecord& check) { return std::fabs(check.table_ns - check.direct_ns) / check.allowed_ns; };
+  const MidpointRecord* worst = nullptr;
   for (const auto& check : record.midpoints) {
-    auto [entry, inserted] = cell_passed.try_emplace({check.related_pin, check.output_pin, check.round, check.slew_ns, check.load_pf}, true);
-    entry->second = entry->second && share(check) <= 1;
     auto& [checked, missed] = per_round[check.round];
     ++checked;
     if (share(check) > 1) ++missed;
+    if (of_written_tables(check) && (!worst || share(check) > share(*worst))) worst = &check;
   }
-  const MidpointRecord* worst = nullptr;
-  for (const auto& check : record.midpoints)
-    if (cell_passed.at({check.related_pin, check.output_pin, check.round, check.slew_ns, check.load_pf}) &&
-        (!worst || share(check) > share(*worst)))
-      worst = &check;
   for (const auto& [round, counts] : per_round)
     out << fmt::format("  round {}: {} entries, {} past the refinement threshold\n", round, counts.first,
                        counts.second);

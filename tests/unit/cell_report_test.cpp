@@ -22,8 +22,22 @@ ct::MidpointRecord midpoint(double slew_ns, double table_ns, double direct_ns) {
   return check;
 }
 
-std::string report_of(const std::vector<ct::MidpointRecord>& midpoints) {
+// Written grid of B1 -> Y: index_1 0.1, 0.3, 0.5 (cell midpoints 0.2, 0.4), index_2 0.005, 0.015 (0.01)
+ct::PinModel output_with_grid(const std::vector<double>& index_1) {
+  ct::TimingGroup timing;
+  timing.related_pin = "B1";
+  timing.tables["cell_fall"] = {index_1, {0.005, 0.015}, std::vector<double>(index_1.size() * 2, 0.1)};
+  ct::PinModel pin;
+  pin.name = "Y";
+  pin.direction = "output";
+  pin.timing.push_back(timing);
+  return pin;
+}
+
+std::string report_of(const std::vector<ct::MidpointRecord>& midpoints,
+                      const std::vector<double>& index_1 = {0.1, 0.3, 0.5}) {
   ct::CellRecord record;
+  record.model.pins.push_back(output_with_grid(index_1));
   record.cell = "sky130_fd_sc_hd__a21oi_2";
   record.kind = "rc";
   record.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "tt_025C_1v80", "tt_025C_1v80"};
@@ -45,11 +59,11 @@ TEST(CellReport, LargestErrorInBothOrders) {
   }
 }
 
-TEST(CellReport, CellThatMissedIsNotTheWrittenTable) {
-  // A 6 ps miss at a cell the refinement split is not an error of the written tables
+TEST(CellReport, CellSplitLaterIsNotTheWrittenTable) {
+  // A 6 ps miss at the cell 0.3..0.5, which a refinement split at 0.4, is no error of the written tables
   const ct::MidpointRecord missed = midpoint(0.4, 0.206, 0.200);
   const ct::MidpointRecord passed = midpoint(0.2, 0.101, 0.100);
-  const std::string text = report_of({missed, passed});
+  const std::string text = report_of({missed, passed}, {0.1, 0.3, 0.4, 0.5});
   EXPECT_NE(text.find("table 101.00 ps, ngspice 100.00 ps"), std::string::npos) << text;
   EXPECT_NE(text.find("1 past the refinement threshold"), std::string::npos) << text;
 }
