@@ -20,4 +20,12 @@ std::string read_text_file(const std::string& path, const std::string& what) {
   return text.str();
 }
 
+std::vector<std::string> split_words(const std::string& text) {
+  std::istringstream stream(text);
+  std::vector<std::string> words;
+  std::string word;
+  while (stream >> word) words.push_back(word);
+  return words;
+}
+
 }  // namespace ct

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 namespace ct {
 
@@ -11,5 +12,8 @@ namespace ct {
 // message ("Magic layout", "LEF file", ...): a file that cannot be opened
 // throws ct::Error "cannot read <what> <path>".
 std::string read_text_file(const std::string& path, const std::string& what);
+
+// White-space separated words of one line
+std::vector<std::string> split_words(const std::string& text);
 
 }  // namespace ct

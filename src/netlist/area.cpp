@@ -18,14 +18,6 @@ namespace {
 // "scalefactor 10 nanometers" of libs.tech/magic/sky130A.tech.
 const std::map<std::string, double> lambda_um_of_tech = {{"sky130A", 0.010}};
 
-std::vector<std::string> split_words(const std::string& text) {
-  std::istringstream stream(text);
-  std::vector<std::string> words;
-  std::string word;
-  while (stream >> word) words.push_back(word);
-  return words;
-}
-
 std::string where(const std::string& source, int line_number) {
   return source + ":" + std::to_string(line_number) + ": ";
 }

@@ -26,14 +26,6 @@ std::string lower(std::string text) {
   return text;
 }
 
-std::vector<std::string> split_words(const std::string& text) {
-  std::istringstream stream(text);
-  std::vector<std::string> words;
-  std::string word;
-  while (stream >> word) words.push_back(word);
-  return words;
-}
-
 // Inline comment: ngspice's '$' or ';' after white space
 std::string strip_inline_comment(const std::string& text) {
   for (std::size_t i = 1; i < text.size(); ++i) {

@@ -196,7 +196,7 @@ TEST_F(LibertyMerge, PresentRowRemovesExactlyThatCell) {
   std::string b = write_cell("b.lib", made_up_cell("sky130_fd_sc_hd__a21oi_1", 2, 2));
   std::string c = write_cell("c.lib", made_up_cell("sky130_fd_sc_hd__mux2_8", 2, 2));
   std::string pending = write_text("pending",
-                                   "# rows of the lead\n"
+                                   "# rows of the project\n"
                                    "\n"
                                    "own:liberty:sky130_fd_sc_hd__a21oi_2/tt_025C_1v80/present  "
                                    "delay above kit by 30 %\n"
