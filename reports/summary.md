@@ -1,0 +1,53 @@
+# Results summary
+
+## 1. Runs
+
+The figures below come from two runs, each in a fresh clone of commit 14a90a8 on 2026-12-19, on an 8-core
+machine of this project:
+
+| run | command | what it made |
+|---|---|---|
+| CI run | `bash .ci/run` (which calls `make test`) | a21oi_2 at tt_025C_1v80 from the rc and plain netlists, both `signoff run` verdicts |
+| styles run | `make styles` after the CI run | a21oi_2 at tt_025C_1v80 from the C-only and RC-on-every-net netlists, signoff's `reference` on each |
+
+## 2. Kit medians of sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80
+
+The median error of every delay and slew entry against the kit's shipped tables, from signoff's `reference`
+check, is given below for each extraction style. Only the rc and plain libraries are signed off; the other two
+styles are shown to give what the parasitics buy.
+
+| extraction style | netlist | median error | bound | run |
+|---|---|---|---|---|
+| plain (kit SPICE, no parasitics) | CELL.plain.spice | 8.42% | 25% | CI run |
+| C only (Magic, no resistance) | CELL.c.spice | 4.87% | 10% | styles run |
+| RC on every net, rails included | CELL.rc_all.spice | 11.71% | 10% | styles run |
+| RC on signal nets, rails and wells without resistance (the product) | CELL.rc.spice | 7.72% | 10% | CI run |
+
+Both `signoff run signoff/ci_rc.toml` and `signoff run signoff/ci_plain.toml` ended in SIGNOFF PASS in the CI
+run (liberty 8 of 8 items, logic 1 of 1, reference 1 of 1, arcs 64 of 64). RC on every net misses the 10%
+median, as the design review's measurement R15 found; that style is not used for any library.
+
+## 3. Grid refinement
+
+The kit's 7 x 7 grid is too coarse for bilinear interpolation at the large input slews: in round 0 of the
+midpoint check, the specification's bound of 5% or 2 ps was missed between grid points, mostly in cell_fall of B1. The
+table below gives the midpoint check of the CI run. A grid cell is split where any table misses 0.8 of the bound
+at its midpoint.
+
+| netlist | entries checked (rounds 0, 1, 2) | past the threshold | points added | largest error of the written tables |
+|---|---|---|---|---|
+| rc | 864, 720, 1536 | 63, 20, 0 | index_1 +2 for A1 (9 x 7), +1 for A2 (8 x 7); B1 +5 on index_1 and +4 on index_2 (12 x 11) | A2 to Y cell_fall when A1&!B1: 170.80 ps against 177.07 ps at 0.4665 ns, 14.09 fF (0.89 of the threshold) |
+| plain | 864, 960, 1664 | 86, 32, 0 | index_1 +2 for A1 and A2 (9 x 7); B1 +6 on index_1 and +4 on index_2 (13 x 11) | A1 to Y cell_fall when A2&!B1: 118.10 ps against 122.77 ps at 0.2024 ns, 14.09 fF (0.95 of the threshold) |
+
+The CI run spent 2,135 ngspice session-seconds (64 sessions) on both netlist kinds, and 9 min 15 s of wall time
+for the whole of `.ci/run`.
+
+## 4. Liberty sample
+
+liberty/sky130_fd_sc_hd__a21oi_2.rc.tt_025C_1v80.lib is the one-cell library of the CI run, copied by
+`make sample`; its first lines name the command and commit that wrote it.
+
+## 5. Not reported yet
+
+The error histograms, the regression of delay against load, and the checks at points that no refinement used
+are not built; signoff/pending lists them with every other unmet part of the statement of work.
