@@ -5,4 +5,4 @@
 set -euo pipefail
 cd "$(dirname "$0")"
 tools/install_packages.sh
-make lib
+make netlists lib
