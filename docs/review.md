@@ -17,7 +17,7 @@ will build it. A finding whose fix is not built yet also stands in signoff/pendi
 | R7 | plain and extracted runs write the same per-cell files | KIND in every path (build/db/KIND, build/lib/KIND, build/run/KIND); CI characterises a21oi_2 in both kinds and reports both medians (reports/summary.md) |
 | R8 | the cache survives a change to the model library | unit test CacheTest.EditTwoLevelsDeepIsAMiss: an edit to a file included two levels deep is a miss; the key also covers the .spiceinit and the ngspice version line (CacheTest.SimulatorVersionLine) |
 | R9 | a cell that misses can't be left out | unit test LibertyMerge.PresentRowRemovesExactlyThatCell: a `liberty:CELL/CORNER/present` row removes exactly that cell; LibertyMerge.CornerRowWritesNothing for a whole corner |
-| R10 | one cell at one corner runs on one core and grows in memory | one session per side state and per refinement block, run in parallel by `-j` (unit test SessionRunner.OneFailureDoesNotStopTheOthers); `destroy all` after each transient (decks/load_delay.sp); the CI log prints a line as each session ends |
+| R10 | one cell at one corner runs on one core and grows in memory | one session per side state and per refinement block, run in parallel by `-j` (unit test SessionRunner.OneFailureDoesNotStopTheOthers); `destroy all` after each transient (decks/load_delay.sp); the CI log prints a line as each session ends. Peak memory, measured with /usr/bin/time on two sessions of the a21oi_2 rc run at commit 14a90a8: 84 MB after 14 transients and 105 MB after 49, about 0.6 MB a transient against the review's 9 MB without `destroy all`, so it is not quite flat |
 | R11 | the CI sample needs about 5 core-hours | not built: the cuts of the constraint searches come with the 3x3 constraint tables (step 4c) |
 | R12 | each fault re-characterises whole cells | not built: `celltiming measure` for one point comes with the first fault (step 4b) |
 | R13 | the full library fits no step | the full library is a batch run outside CI; this step characterises the CI sample only, and reports/summary.md names the run of each figure |
