@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 #include "core/types.h"
 
+#include <cmath>
+
 namespace ct {
 
 Edge opposite(Edge edge) { return edge == Edge::rise ? Edge::fall : Edge::rise; }
@@ -24,6 +26,8 @@ TimingSense timing_sense_from_liberty(const std::string& name) {
   if (name == "non_unate") return TimingSense::non_unate;
   throw Error("unknown timing_sense \"" + name + "\"");
 }
+
+bool MidpointCheck::passed() const { return std::fabs(table_ns - direct_ns) <= allowed_ns; }
 
 std::string ArcState::when() const {
   std::string text;

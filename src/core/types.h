@@ -70,6 +70,21 @@ struct Grid {
 // Levels of the side inputs, in the cell's pin order
 using SideLevels = std::vector<std::pair<std::string, bool>>;
 
+// One table entry interpolated at an interval midpoint against ngspice there
+struct MidpointCheck {
+  std::string related_pin;
+  std::string output_pin;
+  std::string when;        // "" for a group's entry-wise slowest table
+  std::string table;       // cell_rise, ...
+  double slew_ns = 0;
+  double load_pf = 0;
+  double table_ns = 0;     // bilinear from the four surrounding entries
+  double direct_ns = 0;
+  double allowed_ns = 0;
+  int round = 0;
+  bool passed() const;
+};
+
 // One sensitising side state of an input -> output pair
 struct ArcState {
   std::string related_pin;

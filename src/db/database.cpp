@@ -190,7 +190,7 @@ CellRecord read_database(const std::string& path) {
     }
     record.added_points = root.at("added_points").get<std::vector<std::string>>();
     for (const auto& item : root.at("midpoints")) {
-      MidpointRecord check;
+      MidpointCheck check;
       check.related_pin = item.at("related_pin").get<std::string>();
       check.output_pin = item.at("output_pin").get<std::string>();
       check.when = item.at("when").get<std::string>();

@@ -21,20 +21,6 @@ struct StateRecord {
   std::map<std::string, Table2D> tables;
 };
 
-// A table entry between grid points against a direct run there
-struct MidpointRecord {
-  std::string related_pin;
-  std::string output_pin;
-  std::string when;
-  std::string table;
-  double slew_ns = 0;
-  double load_pf = 0;
-  double table_ns = 0;
-  double direct_ns = 0;
-  double allowed_ns = 0;
-  int round = 0;
-};
-
 struct CellRecord {
   std::string cell;
   std::string kind;          // rc | plain (or an extraction style of the report)
@@ -44,7 +30,7 @@ struct CellRecord {
   CellModel model;           // what the Liberty writer writes
   std::vector<StateRecord> states;
   std::vector<std::string> added_points;  // grid points the midpoint check added
-  std::vector<MidpointRecord> midpoints;
+  std::vector<MidpointCheck> midpoints;   // the midpoint check of every round
 };
 
 void write_database(const CellRecord& record, const std::string& path);

@@ -108,9 +108,7 @@ void characterise(const CharacteriseOptions& options) {
   record.provenance = run_provenance(options.command_line);
   record.model = build_cell_model(control.cell, area_um2, groups, measured.states, measured.grids, record.states);
   record.added_points = measured.added_points;
-  for (const auto& check : measured.checks)
-    record.midpoints.push_back({check.related_pin, check.output_pin, check.when, check.table, check.slew_ns, check.load_pf,
-                                check.table_ns, check.direct_ns, check.allowed_ns, check.round});
+  record.midpoints = measured.checks;
   const std::string tail = options.kind + "/" + options.corner + "/" + options.cell;
   const std::string database_path = options.build_root + "/db/" + tail + ".json";
   write_database(record, database_path);

@@ -44,8 +44,6 @@ std::string round_tag(int round, const char* what) { return fmt::format("r{}_{}"
 
 }  // namespace
 
-bool MidpointCheck::passed() const { return std::fabs(table_ns - direct_ns) <= allowed_ns; }
-
 double allowed_error_ns(double direct_ns, const RefineSettings& settings) {
   return settings.share_of_bound *
          std::max(settings.bound_pct / 100.0 * std::fabs(direct_ns), settings.bound_ps / 1000.0);

@@ -15,22 +15,6 @@
 
 namespace ct {
 
-
-// One table entry interpolated at an interval midpoint against ngspice there
-struct MidpointCheck {
-  std::string related_pin;
-  std::string output_pin;
-  std::string when;        // "" for a group's entry-wise slowest table
-  std::string table;       // cell_rise, ...
-  double slew_ns = 0;
-  double load_pf = 0;
-  double table_ns = 0;     // bilinear from the four surrounding entries
-  double direct_ns = 0;
-  double allowed_ns = 0;
-  int round = 0;
-  bool passed() const;
-};
-
 struct RefinedLoadDelay {
   std::vector<LoadDelayTables> states;                          // the groups' state order
   std::map<std::pair<std::string, std::string>, Grid> grids;   // (related_pin, output_pin)

@@ -66,18 +66,18 @@ void write_cell_report(const std::string& path, const CellRecord& record, bool c
       if (std::fabs(0.5 * (axis[index] + axis[index + 1]) - value) <= 1e-12 * std::fabs(value)) return true;
     return false;
   };
-  auto of_written_tables = [&](const MidpointRecord& check) {
+  auto of_written_tables = [&](const MidpointCheck& check) {
     auto grid = final_grid.find({check.related_pin, check.output_pin});
     return grid != final_grid.end() && is_cell_midpoint(grid->second->index_1, check.slew_ns) &&
            is_cell_midpoint(grid->second->index_2, check.load_pf);
   };
   std::map<int, std::pair<std::size_t, std::size_t>> per_round;  // round -> (entries, past the threshold)
-  auto share = [](const MidpointRecord& check) { return std::fabs(check.table_ns - check.direct_ns) / check.allowed_ns; };
-  const MidpointRecord* worst = nullptr;
+  auto share = [](const MidpointCheck& check) { return std::fabs(check.table_ns - check.direct_ns) / check.allowed_ns; };
+  const MidpointCheck* worst = nullptr;
   for (const auto& check : record.midpoints) {
     auto& [checked, missed] = per_round[check.round];
     ++checked;
-    if (share(check) > 1) ++missed;
+    if (!check.passed()) ++missed;
     if (of_written_tables(check) && (!worst || share(check) > share(*worst))) worst = &check;
   }
   for (const auto& [round, counts] : per_round)

@@ -8,8 +8,8 @@
 
 namespace {
 
-ct::MidpointRecord midpoint(double slew_ns, double table_ns, double direct_ns) {
-  ct::MidpointRecord check;
+ct::MidpointCheck midpoint(double slew_ns, double table_ns, double direct_ns) {
+  ct::MidpointCheck check;
   check.related_pin = "B1";
   check.output_pin = "Y";
   check.when = "!A1&A2";
@@ -34,7 +34,7 @@ ct::PinModel output_with_grid(const std::vector<double>& index_1) {
   return pin;
 }
 
-std::string report_of(const std::vector<ct::MidpointRecord>& midpoints,
+std::string report_of(const std::vector<ct::MidpointCheck>& midpoints,
                       const std::vector<double>& index_1 = {0.1, 0.3, 0.5}) {
   ct::CellRecord record;
   record.model.pins.push_back(output_with_grid(index_1));
@@ -51,8 +51,8 @@ std::string report_of(const std::vector<ct::MidpointRecord>& midpoints,
 
 TEST(CellReport, LargestErrorInBothOrders) {
   // 3 ps and 1 ps errors at two passing cells: the 3 ps one is named either way
-  const ct::MidpointRecord small = midpoint(0.2, 0.101, 0.100);
-  const ct::MidpointRecord large = midpoint(0.4, 0.203, 0.200);
+  const ct::MidpointCheck small = midpoint(0.2, 0.101, 0.100);
+  const ct::MidpointCheck large = midpoint(0.4, 0.203, 0.200);
   for (const auto& midpoints : {std::vector{small, large}, std::vector{large, small}}) {
     const std::string text = report_of(midpoints);
     EXPECT_NE(text.find("table 203.00 ps, ngspice 200.00 ps"), std::string::npos) << text;
@@ -61,8 +61,8 @@ TEST(CellReport, LargestErrorInBothOrders) {
 
 TEST(CellReport, CellSplitLaterIsNotTheWrittenTable) {
   // A 6 ps miss at the cell 0.3..0.5, which a refinement split at 0.4, is no error of the written tables
-  const ct::MidpointRecord missed = midpoint(0.4, 0.206, 0.200);
-  const ct::MidpointRecord passed = midpoint(0.2, 0.101, 0.100);
+  const ct::MidpointCheck missed = midpoint(0.4, 0.206, 0.200);
+  const ct::MidpointCheck passed = midpoint(0.2, 0.101, 0.100);
   const std::string text = report_of({missed, passed}, {0.1, 0.3, 0.4, 0.5});
   EXPECT_NE(text.find("table 101.00 ps, ngspice 100.00 ps"), std::string::npos) << text;
   EXPECT_NE(text.find("1 past the refinement threshold"), std::string::npos) << text;
