@@ -100,8 +100,9 @@ LoadDelaySettings read_load_delay(SpecTable table) {
   LoadDelaySettings settings;
   settings.edge_start_ns = bounded(table, "edge_start_ns", 0, false, none, false);
   settings.half_period_base_ns = bounded(table, "half_period_base_ns", 0, false, none, false);
-  settings.half_period_per_slew = bounded(table, "half_period_per_slew", 0, true, none, false);
-  settings.half_period_ns_per_pf = bounded(table, "half_period_ns_per_pf", 0, true, none, false);
+  // Both window factors must add time: the deck writer refuses a zero
+  settings.half_period_per_slew = bounded(table, "half_period_per_slew", 0, false, none, false);
+  settings.half_period_ns_per_pf = bounded(table, "half_period_ns_per_pf", 0, false, none, false);
   settings.max_step_per_slew = bounded(table, "max_step_per_slew", 0, false, 1, true);
   settings.max_step_ps = bounded(table, "max_step_ps", 0, false, none, false);
   // Past 50 % a "settled" output could still sit on the far side of the

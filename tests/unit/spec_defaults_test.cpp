@@ -70,10 +70,10 @@ TEST(SpecDefaults, LaterFileOverrides) {
 
 TEST(SpecDefaults, AtLimitsAccepted) {
   ct::Defaults defaults = ct::read_defaults({defaults_file, case_file("defaults_at_limits.toml")});
-  EXPECT_DOUBLE_EQ(defaults.load_delay.half_period_per_slew, 0.0);
-  EXPECT_DOUBLE_EQ(defaults.load_delay.half_period_ns_per_pf, 0.0);  // integer 0 read as a number
+  EXPECT_DOUBLE_EQ(defaults.load_delay.half_period_per_slew, 0.001);
+  EXPECT_DOUBLE_EQ(defaults.load_delay.half_period_ns_per_pf, 0.001);
   EXPECT_DOUBLE_EQ(defaults.load_delay.max_step_per_slew, 1.0);
-  EXPECT_DOUBLE_EQ(defaults.load_delay.max_step_ps, 2.0);
+  EXPECT_DOUBLE_EQ(defaults.load_delay.max_step_ps, 2.0);  // integer 2 read as a number
   EXPECT_DOUBLE_EQ(defaults.load_delay.settle_pct_of_vdd, 49.9);
 }
 
@@ -91,6 +91,8 @@ TEST(SpecDefaults, PastLimitsFail) {
       {"defaults_edge_start_zero.toml", "load_delay.edge_start_ns"},
       {"defaults_half_period_base_zero.toml", "load_delay.half_period_base_ns"},
       {"defaults_half_period_per_slew_negative.toml", "load_delay.half_period_per_slew"},
+      {"defaults_half_period_per_slew_zero.toml", "load_delay.half_period_per_slew"},
+      {"defaults_half_period_per_pf_zero.toml", "load_delay.half_period_ns_per_pf"},
       {"defaults_half_period_per_pf_negative.toml", "load_delay.half_period_ns_per_pf"},
       {"defaults_max_step_per_slew_zero.toml", "load_delay.max_step_per_slew"},
       {"defaults_max_step_per_slew_over.toml", "load_delay.max_step_per_slew"},
