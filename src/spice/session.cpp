@@ -17,6 +17,7 @@
 #include <fstream>
 #include <sstream>
 
+#include "core/text_file.h"
 #include "core/types.h"
 
 extern char** environ;
@@ -36,13 +37,6 @@ void write_file(const fs::path& path, const std::string& text) {
   std::ofstream out(path, std::ios::binary | std::ios::trunc);
   out << text;
   if (!out) throw Error("cannot write " + path.string());
-}
-
-std::string read_file(const fs::path& path) {
-  std::ifstream in(path, std::ios::binary);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
 }
 
 // The command as an executable path, searched in PATH when it has no slash
@@ -123,7 +117,7 @@ SessionResult run_session(const Session& session, const std::string& simulator_c
     write_file(folder / "deck.sp", session.deck_text);
     write_file(folder / ".spiceinit", session_spiceinit);
     const int status = run_simulator(find_executable(simulator_command), folder, result.log_path);
-    const std::string output = read_file(result.log_path);
+    const std::string output = read_text_file(result.log_path, "simulator log");
     if (status != 0) throw Error("simulator exit status " + std::to_string(status));
     const std::string error_line = output_error_line(output);
     if (!error_line.empty()) throw Error("simulator reported \"" + error_line + "\"");
