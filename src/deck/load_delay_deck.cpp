@@ -63,6 +63,9 @@ void check_settings(const LoadDelaySettings& settings) {
   positive("max_step_per_slew", settings.max_step_per_slew);
   positive("max_step_ps", settings.max_step_ps);
   positive("settle_pct_of_vdd", settings.settle_pct_of_vdd);
+  if (settings.max_window_doublings < 0 || settings.max_window_doublings > kMaxWindowDoublings)
+    throw Error(fmt::format("load_delay deck: max_window_doublings = {} is outside [0, {}]",
+                            settings.max_window_doublings, kMaxWindowDoublings));
 }
 
 // Voltage source of every port that is not a cell pin of the arc
@@ -117,6 +120,8 @@ std::vector<std::string> load_delay_table_names(const ArcState& state) {
 std::vector<std::string> load_delay_ct_keys(const ArcState& state) {
   std::vector<std::string> keys = {"slew_ns", "load_pf"};
   for (const std::string& table : load_delay_table_names(state)) keys.push_back(table + "_ns");
+  keys.push_back("half_period_ns");
+  keys.push_back("window_doublings");
   return keys;
 }
 
@@ -180,6 +185,7 @@ std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs) {
       {"MAX_STEP_PER_SLEW", number(settings.max_step_per_slew)},
       {"MAX_STEP_PS", number(settings.max_step_ps)},
       {"SETTLE_PCT_OF_VDD", number(settings.settle_pct_of_vdd)},
+      {"MAX_WINDOW_DOUBLINGS", number(settings.max_window_doublings)},
       {"SLEWS_NS", join(inputs.slews_ns)},
       {"LOADS_PF", join(inputs.loads_pf)},
       {"ON_RISE_EDGE", on_rise_edge},

@@ -31,7 +31,8 @@ struct LoadDelayDeckInputs {
 // transition on input fall}; negative_unate gives cell_fall first.
 std::vector<std::string> load_delay_table_names(const ArcState& state);
 
-// CT-line keys of one point: slew_ns, load_pf and "<table>_ns" per table
+// CT-line keys of one point: slew_ns, load_pf, "<table>_ns" per table, and
+// the window used (half_period_ns, window_doublings)
 std::vector<std::string> load_delay_ct_keys(const ArcState& state);
 
 // Fill the template. Throws ct::Error on a non_unate state, a pin missing

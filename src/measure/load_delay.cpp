@@ -23,6 +23,29 @@ std::size_t grid_index(const std::vector<double>& grid, double value, const char
   throw Error(std::string("CT line ") + name + " = " + std::to_string(value) + " is not on the grid");
 }
 
+// Points of one block from its CT lines; throws where a line lies off the
+// block's grid, a point comes twice or the lines leave a point out
+LoadDelayPoints block_points(const LoadDelayBlock& block, const std::vector<CtRecord>& records) {
+  LoadDelayPoints points{block.state, block.tag, {}, "", false, {}};
+  const Grid grid{block.slews_ns, block.loads_pf};
+  for (const CtRecord& record : records) {
+    const double slew_ns = grid.input_transition_ns[grid_index(grid.input_transition_ns, record.at("slew_ns"), "slew_ns")];
+    const double load_pf = grid.output_load_pf[grid_index(grid.output_load_pf, record.at("load_pf"), "load_pf")];
+    auto& values = points.values_ns[{slew_ns, load_pf}];
+    if (!values.empty())
+      throw Error("CT lines measure slew " + std::to_string(slew_ns) + " ns, load " + std::to_string(load_pf) +
+                  " pF twice");
+    for (const std::string& name : load_delay_table_names(block.state)) values[name] = record.at(name + "_ns");
+    const double doublings = record.at("window_doublings");
+    if (!(doublings >= 0) || doublings != std::floor(doublings))
+      throw Error("CT line window_doublings = " + std::to_string(doublings) + " is not a count");
+    points.windows[{slew_ns, load_pf}] = {record.at("half_period_ns"), static_cast<int>(doublings)};
+  }
+  if (points.values_ns.size() != block.slews_ns.size() * block.loads_pf.size())
+    throw Error("CT lines do not cover the block");
+  return points;
+}
+
 }  // namespace
 
 std::string load_delay_session_name(const ArcState& state) {
@@ -62,6 +85,7 @@ std::vector<LoadDelayPoints> measure_load_delay_blocks(const LoadDelayCell& cell
     session.deck_text = write_load_delay_deck(inputs);
     session.expected_keys = load_delay_ct_keys(block.state);
     session.expected_lines = inputs.slews_ns.size() * inputs.loads_pf.size();
+    session.check_records = [block](const std::vector<CtRecord>& records) { block_points(block, records); };
     sessions.push_back(std::move(session));
   }
 
@@ -72,21 +96,12 @@ std::vector<LoadDelayPoints> measure_load_delay_blocks(const LoadDelayCell& cell
   for (std::size_t index = 0; index < sessions.size(); ++index) {
     const SessionResult& outcome = outcomes[index];
     const LoadDelayBlock& block = blocks[index];
-    LoadDelayPoints points{block.state, block.tag, {}, outcome.key, outcome.from_cache};
+    LoadDelayPoints points{block.state, block.tag, {}, outcome.key, outcome.from_cache, {}};
     try {
       if (!outcome.ok) throw Error(outcome.failure);
-      const Grid grid{block.slews_ns, block.loads_pf};
-      for (const CtRecord& record : outcome.records) {
-        const double slew_ns = grid.input_transition_ns[grid_index(grid.input_transition_ns, record.at("slew_ns"), "slew_ns")];
-        const double load_pf = grid.output_load_pf[grid_index(grid.output_load_pf, record.at("load_pf"), "load_pf")];
-        auto& values = points.values_ns[{slew_ns, load_pf}];
-        if (!values.empty())
-          throw Error("CT lines measure slew " + std::to_string(slew_ns) + " ns, load " + std::to_string(load_pf) +
-                      " pF twice");
-        for (const std::string& name : load_delay_table_names(block.state)) values[name] = record.at(name + "_ns");
-      }
-      if (points.values_ns.size() != block.slews_ns.size() * block.loads_pf.size())
-        throw Error("CT lines do not cover the block");
+      points = block_points(block, outcome.records);
+      points.deck_hash = outcome.key;
+      points.from_cache = outcome.from_cache;
     } catch (const std::exception& error) {
       failures += std::string("\n  ") + sessions[index].name + ": " + error.what();
     }

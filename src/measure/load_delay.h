@@ -58,6 +58,13 @@ struct LoadDelayBlock {
   std::string tag;
 };
 
+// Transient window a point was run with: the half period after its last
+// doubling, and how many doublings the output needed to settle
+struct PointWindow {
+  double half_period_ns = 0;
+  int doublings = 0;
+};
+
 // Measured points of one block: (slew_ns, load_pf) as requested -> the
 // CT line's values, keyed by table name (cell_rise ... in ns)
 struct LoadDelayPoints {
@@ -66,6 +73,7 @@ struct LoadDelayPoints {
   std::map<std::pair<double, double>, std::map<std::string, double>> values_ns;
   std::string deck_hash;
   bool from_cache = false;
+  std::map<std::pair<double, double>, PointWindow> windows;  // same keys as values_ns
 };
 
 // Runs every block in parallel; throws ct::Error listing every failed

@@ -108,6 +108,9 @@ LoadDelaySettings read_load_delay(SpecTable table) {
   // Past 50 % a "settled" output could still sit on the far side of the
   // delay threshold.
   settings.settle_pct_of_vdd = bounded(table, "settle_pct_of_vdd", 0, false, 50, false);
+  const double doublings = bounded(table, "max_window_doublings", 0, true, kMaxWindowDoublings, true);
+  if (doublings != std::floor(doublings)) table.fail_key("max_window_doublings", "must be a whole number");
+  settings.max_window_doublings = static_cast<int>(doublings);
   table.finish();
   return settings;
 }

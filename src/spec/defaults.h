@@ -35,7 +35,11 @@ struct LoadDelaySettings {
   double max_step_per_slew = 0;      // share of the full-swing ramp
   double max_step_ps = 0;
   double settle_pct_of_vdd = 0;
+  int max_window_doublings = 0;      // reruns of an unsettled point, half period doubled each time
 };
+
+// Largest max_window_doublings: a window 64 times the rule's
+constexpr int kMaxWindowDoublings = 6;
 
 // [refine]: the check at interval midpoints that adds grid points. A
 // table entry between grid points may miss a direct run by the larger of

@@ -22,6 +22,7 @@ SessionResult run_one(const Session& session, const RunOptions& options, Cache* 
       result.key = cache->key(session.deck_text, session.run_folder, session_spiceinit);
       if (auto stored = cache->lookup(result.key)) {
         result.records = parse_ct_lines(*stored, session.expected_keys, session.expected_lines);
+        if (session.check_records) session.check_records(result.records);
         result.ct_text = *stored;
         result.from_cache = true;
         result.ok = true;
@@ -31,7 +32,17 @@ SessionResult run_one(const Session& session, const RunOptions& options, Cache* 
     const std::string key = result.key;
     result = run_session(session, options.simulator_command);
     result.key = key;
-    if (result.ok && cache) cache->store(key, result.ct_text);
+    if (!result.ok) return result;
+
+    // Stored only once every check of the output passed
+    try {
+      if (session.check_records) session.check_records(result.records);
+    } catch (const std::exception& error) {
+      result.ok = false;
+      result.failure = "session " + session.name + ": " + error.what() + " (log " + result.log_path + ")";
+      return result;
+    }
+    if (cache) cache->store(key, result.ct_text);
   } catch (const std::exception& error) {
     result.ok = false;
     result.failure = "session " + session.name + ": " + error.what();

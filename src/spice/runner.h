@@ -18,7 +18,8 @@ struct RunOptions {
 
 // Results in the order of sessions. A failed session does not stop the
 // others. With a cache, a hit is parsed from the stored CT lines and a miss
-// is stored only after its output parsed cleanly.
+// is stored only after its output parsed cleanly and passed the session's
+// check_records.
 std::vector<SessionResult> run_sessions(const std::vector<Session>& sessions, const RunOptions& options,
                                         Cache* cache);
 

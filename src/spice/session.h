@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -22,6 +23,9 @@ struct Session {
   std::string deck_text;
   std::vector<std::string> expected_keys;  // every CT line has these
   std::size_t expected_lines = 0;          // CT lines expected
+  // Throws ct::Error where the records do not answer what the deck asked
+  // (a point off the requested grid, say); empty: no such check
+  std::function<void(const std::vector<CtRecord>&)> check_records;
 };
 
 struct SessionResult {

@@ -3,14 +3,19 @@
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <cmath>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <sstream>
 
 #include "core/types.h"
 #include "deck/load_delay_deck.h"
+#include "measure/load_delay.h"
 #include "test_support.h"
 
+namespace fs = std::filesystem;
 using namespace ct;
 
 namespace {
@@ -51,8 +56,33 @@ LoadDelayDeckInputs a21oi_2_b1() {
   ct::test::set_kit_thresholds(inputs.header);
   inputs.slews_ns = {0.01, 0.0531329};
   inputs.loads_pf = {0.0005, 0.0031763};
-  inputs.settings = {0.2, 2.0, 4.0, 40.0, 0.02, 0.5, 1.0};
+  inputs.settings = {0.2, 2.0, 4.0, 40.0, 0.02, 0.5, 1.0, 3};
   return inputs;
+}
+
+// A made-up inverter of tests/cases/spice/ct_rc_inv.spice at one point: slew
+// 0.5 ns (a 0.833 ns ramp), 0.01 pF. The rule's half period is
+// 1.0 + 2 * 0.833 + 40 * 0.01 = 3.067 ns, and the output has about 2.65 ns
+// of it after the input's 50% crossing.
+LoadDelayCell rc_inverter(const std::string& cell_name, const fs::path& folder, int max_window_doublings) {
+  LoadDelayCell cell;
+  cell.cell = cell_name;
+  cell.netlist_kind = "plain";
+  cell.netlist_path = CT_SOURCE_DIR "/tests/cases/spice/ct_rc_inv.spice";
+  cell.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
+  cell.model_lib_path = CT_SOURCE_DIR "/tests/cases/spice/ct_no_models.lib";
+  cell.template_path = CT_SOURCE_DIR "/decks/load_delay.sp";
+  cell.run_root = (folder / "run").string();
+  cell.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "", ""};
+  ct::test::set_kit_thresholds(cell.header);
+  cell.settings = {0.2, 1.0, 2.0, 40.0, 0.02, 2.0, 1.0, max_window_doublings};
+  return cell;
+}
+
+std::vector<LoadDelayPoints> measure_rc_inverter(const LoadDelayCell& cell, const fs::path& folder) {
+  const ArcState state{"A", "Y", TimingSense::negative_unate, {}};
+  Cache cache((folder / "cache").string(), "ngspice", false);
+  return measure_load_delay_blocks(cell, {{state, {0.5}, {0.01}, ""}}, cache, {"ngspice", 1});
 }
 
 bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
@@ -197,4 +227,64 @@ TEST(DeckLoadDelay, BadTemplateFails) {
   inputs.template_text += "* {{CELL\n";
   EXPECT_THROW(write_load_delay_deck(inputs), Error);
   EXPECT_THROW(read_deck_template(CT_SOURCE_DIR "/decks/no_such_deck.sp"), Error);
+}
+
+// Window doublings
+
+// Time constant 0.8 ns: 2.65 ns is 3.3 time constants (3.6% of vdd left), so
+// the rule's window misses the 1% settle band; one doubling gives 7.1 (0.1%)
+TEST(DeckLoadDelay, SettlesAfterOneDoubling) {
+  const fs::path folder = ct::test::scratch("settles_after_one_doubling");
+  const auto points = measure_rc_inverter(rc_inverter("ct_rc_inv_0p8ns", folder, 3), folder);
+  ASSERT_EQ(points.size(), 1u);
+  const PointWindow& window = points[0].windows.at({0.5, 0.01});
+  EXPECT_EQ(window.doublings, 1);
+  // ngspice echoes six significant digits
+  EXPECT_NEAR(window.half_period_ns, 2 * (1.0 + 2.0 * 0.5 / 0.6 + 40.0 * 0.01), 1e-5);
+  // RC of 0.8 ns: the 50% delay is 0.8 * ln 2 after the input's midpoint
+  EXPECT_NEAR(points[0].values_ns.at({0.5, 0.01}).at("cell_fall"), 0.8 * std::log(2.0), 0.05);
+
+  // The same point with no doubling allowed fails
+  const fs::path strict = ct::test::scratch("settles_after_one_doubling_strict");
+  try {
+    measure_rc_inverter(rc_inverter("ct_rc_inv_0p8ns", strict, 0), strict);
+    FAIL() << "a point that needs one doubling passed with none allowed";
+  } catch (const Error& error) {
+    EXPECT_NE(std::string(error.what()).find("not settled"), std::string::npos) << error.what();
+  }
+}
+
+// Time constant 10 ns: after three doublings the window is 24.5 ns, still
+// short of the 46 ns the 1% band needs
+TEST(DeckLoadDelay, NeverSettlesFails) {
+  const fs::path folder = ct::test::scratch("never_settles");
+  try {
+    measure_rc_inverter(rc_inverter("ct_rc_inv_10ns", folder, 3), folder);
+    FAIL() << "a point that never settles was measured";
+  } catch (const Error& error) {
+    const std::string what = error.what();
+    EXPECT_NE(what.find("not settled"), std::string::npos) << what;
+    EXPECT_NE(what.find("after 3 doublings"), std::string::npos) << what;
+  }
+  std::size_t stored = 0;
+  if (fs::exists(folder / "cache"))
+    for (const auto& entry : fs::directory_iterator(folder / "cache")) stored += entry.path().extension() == ".out";
+  EXPECT_EQ(stored, 0u);
+}
+
+TEST(DeckLoadDelay, WindowDoublingsOutOfRangeFail) {
+  LoadDelayDeckInputs inputs = a21oi_2_b1();
+  inputs.settings.max_window_doublings = kMaxWindowDoublings;
+  EXPECT_NE(write_load_delay_deck(inputs).find("let max_window_doublings = 6\n"), std::string::npos);
+  inputs.settings.max_window_doublings = kMaxWindowDoublings + 1;
+  EXPECT_THROW(write_load_delay_deck(inputs), Error);
+  inputs.settings.max_window_doublings = -1;
+  EXPECT_THROW(write_load_delay_deck(inputs), Error);
+}
+
+TEST(DeckLoadDelay, CtKeysRecordTheWindow) {
+  const ArcState state{"B1", "Y", TimingSense::negative_unate, {}};
+  const std::vector<std::string> keys = load_delay_ct_keys(state);
+  EXPECT_NE(std::find(keys.begin(), keys.end(), "half_period_ns"), keys.end());
+  EXPECT_NE(std::find(keys.begin(), keys.end(), "window_doublings"), keys.end());
 }

@@ -37,7 +37,7 @@ LoadDelayCell a21oi_2(const fs::path& folder) {
   cell.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "", ""};
   ct::test::set_kit_thresholds(cell.header);
   cell.grids[{"B1", "Y"}] = {{0.01, 0.0531329}, {0.0005, 0.0031763}};
-  cell.settings = {0.2, 2.0, 4.0, 40.0, 0.02, 0.5, 1.0};
+  cell.settings = {0.2, 2.0, 4.0, 40.0, 0.02, 0.5, 1.0, 3};
   return cell;
 }
 
@@ -158,9 +158,9 @@ TEST(LoadDelayModule, AgreesWithTheHandDeck) {
   EXPECT_NEAR(rise_transition_ns, by_hand.records[0].at("rise_transition_ns"), 1e-3 * rise_transition_ns);
 }
 
-// A half period of 2.2 ns at 0.128 pF: Y rises through 80% of vdd (all the
-// measures succeed) but not to within 1% of VPWR, so the settle check must
-// fail the point
+// A half period of 2.2 ns at 0.128 pF with no doubling allowed: Y rises
+// through 80% of vdd (all the measures succeed) but not to within 1% of
+// VPWR, so the settle check must fail the point
 TEST(LoadDelayModule, UnsettledPointFails) {
   const fs::path folder = scratch("unsettled");
   LoadDelayCell cell = a21oi_2(folder);
@@ -168,11 +168,43 @@ TEST(LoadDelayModule, UnsettledPointFails) {
   cell.settings.half_period_base_ns = 2.2;
   cell.settings.half_period_per_slew = 1.0;
   cell.settings.half_period_ns_per_pf = 0.1;
+  cell.settings.max_window_doublings = 0;
   Cache cache((folder / "cache").string(), "ngspice", false);
   try {
     measure_load_delay(cell, {b1_group({{{"A1", false}, {"A2", true}}})}, cache, {"ngspice", 1});
     FAIL() << "an unsettled point was measured";
   } catch (const Error& error) {
     EXPECT_NE(std::string(error.what()).find("not settled"), std::string::npos) << error.what();
+  }
+}
+
+// A deck whose CT lines parse but answer another slew than the block asked
+// for: the session fails, leaves no cache entry, and a rerun simulates again
+TEST(LoadDelayModule, OffGridSessionIsNotCached) {
+  const fs::path folder = scratch("off_grid");
+  LoadDelayCell cell = a21oi_2(folder);
+  std::string text = ct::test::read_text(CT_SOURCE_DIR "/decks/load_delay.sp");
+  const std::string echo = "echo CT slew_ns=$slew_ns ";
+  const std::size_t at = text.find(echo);
+  ASSERT_NE(at, std::string::npos);
+  text.replace(at, echo.size(), "echo CT slew_ns=0.0777 ");
+  cell.template_path = ct::test::write_text(folder, "off_grid.sp", text);
+  const ArcState state{"B1", "Y", TimingSense::negative_unate, {{"A1", false}, {"A2", true}}};
+  const std::vector<LoadDelayBlock> blocks = {{state, {0.01}, {0.0005}, ""}};
+  Cache cache((folder / "cache").string(), "ngspice", false);
+
+  for (int run = 0; run < 2; ++run) {
+    try {
+      measure_load_delay_blocks(cell, blocks, cache, {"ngspice", 1});
+      FAIL() << "an off-grid session was accepted, run " << run;
+    } catch (const Error& error) {
+      const std::string what = error.what();
+      EXPECT_NE(what.find("is not on the grid"), std::string::npos) << what;
+      EXPECT_EQ(what.find("from cache"), std::string::npos) << what;
+    }
+    std::size_t stored = 0;
+    if (fs::exists(folder / "cache"))
+      for (const auto& entry : fs::directory_iterator(folder / "cache")) stored += entry.path().extension() == ".out";
+    EXPECT_EQ(stored, 0u) << "run " << run;
   }
 }

@@ -121,6 +121,32 @@ TEST(SessionRunner, CacheHitSkipsTheSimulator) {
   EXPECT_FALSE(fs::exists(store / (failed[0].key + ".out")));
 }
 
+// Records that parse but fail the session's own check: not stored, and the
+// next run simulates again; a check that passes stores as before
+TEST(SessionRunner, RejectedRecordsAreNotCached) {
+  const fs::path store = scratch("cache_rejected");
+  Cache cache(store.string(), "ngspice", false);
+  Session session = case_session("session_good.sp", 2);
+  int checked = 0;
+  session.check_records = [&checked](const std::vector<CtRecord>& records) {
+    ++checked;
+    if (records.size() == 2) throw Error("made-up check refuses the records");
+  };
+  for (int run = 0; run < 2; ++run) {
+    const auto result = run_sessions({session}, {"ngspice", 1}, &cache);
+    ASSERT_FALSE(result[0].ok);
+    EXPECT_FALSE(result[0].from_cache);
+    EXPECT_NE(result[0].failure.find("made-up check refuses"), std::string::npos) << result[0].failure;
+    EXPECT_FALSE(fs::exists(store / (result[0].key + ".out")));
+  }
+  EXPECT_EQ(checked, 2);
+
+  session.check_records = [](const std::vector<CtRecord>&) {};
+  const auto accepted = run_sessions({session}, {"ngspice", 1}, &cache);
+  ASSERT_TRUE(accepted[0].ok) << accepted[0].failure;
+  EXPECT_TRUE(fs::exists(store / (accepted[0].key + ".out")));
+}
+
 // One real load-delay session: a21oi_2 from the kit netlist, 2 slews x 2 loads
 TEST(SessionRun, RealA21oi2Session) {
   const char* root = std::getenv("PDK_ROOT");
@@ -144,7 +170,7 @@ TEST(SessionRun, RealA21oi2Session) {
   ct::test::set_kit_thresholds(inputs.header);
   inputs.slews_ns = {0.01, 0.0531329};
   inputs.loads_pf = {0.0005, 0.0031763};
-  inputs.settings = {0.2, 2.0, 4.0, 40.0, 0.02, 0.5, 1.0};
+  inputs.settings = {0.2, 2.0, 4.0, 40.0, 0.02, 0.5, 1.0, 3};
 
   Session session;
   session.name = "a21oi_2_real";

@@ -59,6 +59,7 @@ TEST(SpecDefaults, ProjectFile) {
   EXPECT_DOUBLE_EQ(defaults.load_delay.max_step_per_slew, 0.02);
   EXPECT_DOUBLE_EQ(defaults.load_delay.max_step_ps, 2.0);
   EXPECT_DOUBLE_EQ(defaults.load_delay.settle_pct_of_vdd, 1.0);
+  EXPECT_EQ(defaults.load_delay.max_window_doublings, 3);
 }
 
 TEST(SpecDefaults, LaterFileOverrides) {
@@ -75,6 +76,7 @@ TEST(SpecDefaults, AtLimitsAccepted) {
   EXPECT_DOUBLE_EQ(defaults.load_delay.max_step_per_slew, 1.0);
   EXPECT_DOUBLE_EQ(defaults.load_delay.max_step_ps, 2.0);  // integer 2 read as a number
   EXPECT_DOUBLE_EQ(defaults.load_delay.settle_pct_of_vdd, 49.9);
+  EXPECT_EQ(defaults.load_delay.max_window_doublings, 6);
 }
 
 TEST(SpecDefaults, RefineBoundsAreTheSpecifications) {
@@ -99,6 +101,8 @@ TEST(SpecDefaults, PastLimitsFail) {
       {"defaults_max_step_zero.toml", "load_delay.max_step_ps"},
       {"defaults_settle_zero.toml", "load_delay.settle_pct_of_vdd"},
       {"defaults_settle_fifty.toml", "load_delay.settle_pct_of_vdd"},
+      {"defaults_window_doublings7.toml", "load_delay.max_window_doublings"},
+      {"defaults_window_doublings_negative.toml", "load_delay.max_window_doublings"},
       {"defaults_refine_bound_pct501.toml", "refine.bound_pct"},
       {"defaults_refine_bound_ps201.toml", "refine.bound_ps"},
       {"defaults_refine_share_of_bound101.toml", "refine.share_of_bound"},
@@ -109,6 +113,12 @@ TEST(SpecDefaults, PastLimitsFail) {
     EXPECT_NE(message.find("must lie in"), std::string::npos) << file << ": " << message;
     EXPECT_NE(message.find(file), std::string::npos) << file << ": " << message;
   }
+}
+
+TEST(SpecDefaults, WindowDoublingsMustBeACount) {
+  const std::string message = defaults_failure("defaults_window_doublings_fraction.toml");
+  EXPECT_NE(message.find("load_delay.max_window_doublings"), std::string::npos) << message;
+  EXPECT_NE(message.find("whole number"), std::string::npos) << message;
 }
 
 TEST(SpecDefaults, GarbledFails) {
