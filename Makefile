@@ -35,8 +35,8 @@ build/netlists/%.c.spice: extract/extract_rc.tcl extract/extract.sh
 build/netlists/%.rc_all.spice: extract/extract_rc.tcl extract/extract.sh
 	extract/extract.sh $* rc_all
 
-build/netlists/%.netlist.json: build/netlists/%.rc.spice | binary
-	$(CELLTIMING) netlist -c $*
+build/netlists/%.netlist.json: build/netlists/%.rc.spice $(SPEC) | binary
+	$(CELLTIMING) netlist -c $* $(SPEC)
 
 netlists: $(foreach cell,$(ALL_CELLS),build/netlists/$(cell).netlist.json)
 

@@ -89,6 +89,10 @@ proc sort_capacitors {path} {
 }
 
 # Load cell
+# Layout locks off: the kit's layout is only read here, and a second run of
+# the same cell would otherwise meet the first one's lock, open it read-only
+# and come back with no cell loaded
+locking disable
 load $mag_file
 if {[cellname list self] ne $cell} { fail "loaded [cellname list self], not $cell" }
 select top cell

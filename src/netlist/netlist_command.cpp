@@ -5,10 +5,14 @@
 
 #include <iostream>
 #include <memory>
+#include <string>
+#include <vector>
 
 #include <fmt/format.h>
 
+#include "core/types.h"
 #include "netlist/prepare.h"
+#include "spec/defaults.h"
 
 namespace ct {
 
@@ -17,6 +21,7 @@ namespace {
 struct NetlistRequest {
   std::string cell;
   std::string kind = "rc";
+  std::vector<std::string> control_files;
   NetlistPaths paths;
 };
 
@@ -34,15 +39,22 @@ void add_netlist_subcommand(CLI::App& app) {
   netlist->add_option("--mag", request->paths.mag, "Magic layout of the cell");
   netlist->add_option("--netlists", request->paths.netlists_dir, "Netlist folder")
       ->capture_default_str();
+  netlist->add_option("input", request->control_files,
+                      "Control files with the [kit] table, read in order (later keys override)");
   netlist->callback([request]() {
-    // Kit defaults
+    // Kit files, each option overriding the control files
     NetlistPaths paths = request->paths;
-    if (paths.kit_spice.empty() || paths.lef.empty() || paths.mag.empty()) {
-      const NetlistPaths kit = kit_netlist_paths(request->cell);
+    if (!request->control_files.empty()) {
+      const Defaults defaults = read_defaults(request->control_files);
+      const NetlistPaths kit = kit_netlist_paths(defaults.kit, request->cell);
       if (paths.kit_spice.empty()) paths.kit_spice = kit.kit_spice;
       if (paths.lef.empty()) paths.lef = kit.lef;
       if (paths.mag.empty()) paths.mag = kit.mag;
+    } else if (paths.kit_spice.empty() || paths.lef.empty() || paths.mag.empty()) {
+      throw Error(
+          "give the control files (spec/defaults.toml) or all of --kit-spice, --lef and --mag");
     }
+
     const NetlistCheck check = prepare_netlist(request->cell, request->kind, paths);
     std::cout << fmt::format(
         "netlist {}: {} transistors (kit {}), {} R, {} C in {}, area {} um2 ({} x {} um)\n"

@@ -8,7 +8,7 @@
 namespace ct {
 
 // celltiming netlist -c CELL [--kind rc] [--kit-spice F] [--lef F]
-//                    [--mag F] [--netlists build/netlists]
+//                    [--mag F] [--netlists build/netlists] [CONTROL_FILES...]
 // Failures throw ct::Error out of app.parse().
 void add_netlist_subcommand(CLI::App& app);
 

@@ -3,10 +3,13 @@
 // ---------------------------------------------------------------------------
 #include "netlist/prepare.h"
 
+#include <algorithm>
 #include <cmath>
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <tuple>
+
+#include <fmt/format.h>
 
 #include "core/types.h"
 
@@ -14,8 +17,6 @@ namespace ct {
 
 namespace {
 
-const char* const kit_name = "sky130A";
-const char* const library_name = "sky130_fd_sc_hd";
 const double area_tolerance_um2 = 1e-6;
 
 std::string joined(const std::vector<std::string>& words) {
@@ -34,18 +35,64 @@ void write_file(const std::string& path, const std::string& text) {
 // Rounded to 1e-6 so that 3.22 * 2.72 prints as 8.7584
 double rounded_um2(double value) { return std::round(value * 1e6) / 1e6; }
 
+// Transistor comparison
+bool same_kind(const Transistor& a, const Transistor& b) {
+  return a.model == b.model && a.multiplier == b.multiplier && a.fingers == b.fingers &&
+         std::fabs(a.width_um - b.width_um) <= transistor_size_tolerance_um &&
+         std::fabs(a.length_um - b.length_um) <= transistor_size_tolerance_um;
+}
+
+bool sorted_before(const Transistor& a, const Transistor& b) {
+  return std::tie(a.model, a.width_um, a.length_um, a.multiplier, a.fingers) <
+         std::tie(b.model, b.width_um, b.length_um, b.multiplier, b.fingers);
+}
+
+std::string kind_text(const Transistor& transistor) {
+  return fmt::format("{} w={} l={} um m={} nf={}", transistor.model, transistor.width_um,
+                     transistor.length_um, transistor.multiplier, transistor.fingers);
+}
+
+long count_of_kind(const std::vector<Transistor>& transistors, const Transistor& kind) {
+  return std::count_if(transistors.begin(), transistors.end(),
+                       [&](const Transistor& other) { return same_kind(other, kind); });
+}
+
+// Device and net names differ between the two netlists, so each extracted
+// transistor takes any unmatched kit transistor of the same kind. The first
+// unmatched one in sorted order names the kind in the message.
+void compare_transistors(const std::string& cell, const std::vector<Transistor>& plain,
+                         const std::string& plain_path, const std::vector<Transistor>& extracted,
+                         const std::string& extracted_path) {
+  std::vector<bool> taken(plain.size(), false);
+  std::vector<Transistor> unmatched;
+  for (const auto& transistor : extracted) {
+    std::size_t index = 0;
+    while (index < plain.size() && (taken[index] || !same_kind(plain[index], transistor))) ++index;
+    if (index < plain.size())
+      taken[index] = true;
+    else
+      unmatched.push_back(transistor);
+  }
+  for (std::size_t index = 0; index < plain.size(); ++index)
+    if (!taken[index]) unmatched.push_back(plain[index]);
+  if (unmatched.empty()) return;
+
+  const Transistor first = *std::min_element(unmatched.begin(), unmatched.end(), sorted_before);
+  throw Error(fmt::format("{}: transistors differ from the kit's, first {}: {} in {}, {} in the "
+                          "kit's netlist {}",
+                          cell, kind_text(first), count_of_kind(extracted, first), extracted_path,
+                          count_of_kind(plain, first), plain_path));
+}
+
 }  // namespace
 
-NetlistPaths kit_netlist_paths(const std::string& cell) {
-  const char* root = std::getenv("PDK_ROOT");
-  if (root == nullptr || *root == '\0')
-    throw Error("PDK_ROOT is not set: set it or give --kit-spice, --lef and --mag");
-  const std::string library =
-      std::string(root) + "/" + kit_name + "/libs.ref/" + library_name + "/";
+NetlistPaths kit_netlist_paths(const KitSettings& kit, const std::string& cell) {
+  namespace fs = std::filesystem;
+  const fs::path library = kit.library_path();
   NetlistPaths paths;
-  paths.kit_spice = library + "spice/" + library_name + ".spice";
-  paths.lef = library + "lef/" + library_name + ".lef";
-  paths.mag = library + "mag/" + cell + ".mag";
+  paths.kit_spice = (library / "spice" / (kit.library + ".spice")).string();
+  paths.lef = (library / "lef" / (kit.library + ".lef")).string();
+  paths.mag = (library / "mag" / (cell + ".mag")).string();
   return paths;
 }
 
@@ -92,6 +139,10 @@ NetlistCheck prepare_netlist(const std::string& cell, const std::string& kind,
                 extracted_path + ", " + std::to_string(check.plain.transistors) +
                 " in the kit's netlist " + paths.kit_spice);
   if (check.plain.transistors == 0) throw Error(cell + ": the kit's netlist has no transistors");
+
+  // Transistor sizes
+  compare_transistors(cell, read_transistors(plain), paths.kit_spice, read_transistors(extracted),
+                      extracted_path);
 
   // Area
   check.mag_size = read_mag_size(paths.mag);

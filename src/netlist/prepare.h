@@ -10,19 +10,23 @@
 
 #include "netlist/area.h"
 #include "netlist/subckt_reader.h"
+#include "spec/defaults.h"
 
 namespace ct {
 
 struct NetlistPaths {
-  std::string kit_spice;   // libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-  std::string lef;         // libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
-  std::string mag;         // libs.ref/sky130_fd_sc_hd/mag/CELL.mag
+  std::string kit_spice;   // LIBRARY/spice/LIBRARY.spice
+  std::string lef;         // LIBRARY/lef/LIBRARY.lef
+  std::string mag;         // LIBRARY/mag/CELL.mag
   std::string netlists_dir = "build/netlists";
 };
 
-// Kit files of `cell` under $PDK_ROOT/sky130A; throws ct::Error when
-// PDK_ROOT is unset or empty.
-NetlistPaths kit_netlist_paths(const std::string& cell);
+// Kit files of `cell` in the library folder of the [kit] table
+NetlistPaths kit_netlist_paths(const KitSettings& kit, const std::string& cell);
+
+// Largest difference of W or L between a kit transistor and its extracted
+// counterpart, for the rounding of printed sizes
+constexpr double transistor_size_tolerance_um = 1e-6;
 
 struct NetlistCheck {
   std::string cell;
@@ -38,8 +42,9 @@ struct NetlistCheck {
 
 // Writes NETLISTS/CELL.plain.spice (the kit's subckt), reads
 // NETLISTS/CELL.KIND.spice and checks it against the kit: same port order,
-// same transistor count, FIXED_BBOX area equal to the LEF area within
-// 1e-6 um2. On success writes NETLISTS/CELL.netlist.json (kind rc) or
+// same transistor count, the same transistors by model, w, l, m and nf
+// (sizes within transistor_size_tolerance_um), FIXED_BBOX area equal to the
+// LEF area within 1e-6 um2. On success writes NETLISTS/CELL.netlist.json (kind rc) or
 // NETLISTS/CELL.KIND.netlist.json; on any failure throws ct::Error and
 // leaves no JSON behind.
 NetlistCheck prepare_netlist(const std::string& cell, const std::string& kind,

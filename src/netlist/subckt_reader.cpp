@@ -5,6 +5,9 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cstdlib>
+#include <map>
+#include <regex>
 #include <set>
 #include <sstream>
 
@@ -86,12 +89,83 @@ void check_body_line(const LogicalLine& line, const std::string& source) {
   if (kind == 'x') needed = 3;                 // name, a node, subckt
   if (words.size() < needed)
     throw Error(where(source, line.line_number) + "garbled element line '" + line.text + "'");
+
+  // A spaced "w = 1" would make 1 the model
+  if (kind == 'x' || kind == 'm')
+    for (const auto& word : words)
+      if (word.front() == '=' || word.back() == '=')
+        throw Error(where(source, line.line_number) + "garbled parameter '" + word + "' in '" +
+                    line.text + "'");
   if (kind == 'x' && instance_model(line.text).empty())
     throw Error(where(source, line.line_number) + "instance line without a subckt name '" +
                 line.text + "'");
 }
 
+bool is_transistor(const std::string& line) {
+  const std::string model = lower(instance_model(line));
+  const std::string prefix = "sky130_fd_pr__";
+  return model.compare(0, prefix.size(), prefix) == 0 &&
+         model.find("fet", prefix.size()) != std::string::npos;
+}
+
+// Mantissa times ten to the power of its suffix's exponent plus `shift`.
+// Powers of ten are built by whole multiplications and applied by division
+// when negative, so that 650000u and 0.65 give exactly the same double.
+double scaled_number(const std::string& word, int shift, const std::string& context) {
+  static const std::regex shape(
+      R"(([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)([a-zA-Z]*))");
+  static const std::map<std::string, int> suffix_exponent = {
+      {"", 0}, {"f", -15}, {"p", -12}, {"n", -9}, {"u", -6}, {"m", -3},
+      {"k", 3}, {"meg", 6}, {"g", 9}, {"t", 12}, {"mil", -6}};
+  std::smatch match;
+  if (!std::regex_match(word, match, shape))
+    throw Error(context + "'" + word + "' is not a SPICE number");
+  const std::string suffix = lower(match[2].str());
+  const auto found = suffix_exponent.find(suffix);
+  if (found == suffix_exponent.end())
+    throw Error(context + "'" + word + "' has an unknown scale suffix '" + suffix + "'");
+
+  double mantissa = 0;
+  try {
+    mantissa = std::stod(match[1].str());
+  } catch (const std::exception&) {
+    throw Error(context + "'" + word + "' is out of range");
+  }
+  if (suffix == "mil") mantissa *= 25.4;
+  const int exponent = found->second + shift;
+  double power = 1;
+  for (int i = 0; i < std::abs(exponent); ++i) power *= 10;
+  return exponent < 0 ? mantissa / power : mantissa * power;
+}
+
+// .option scale of the whole file in um; 1 when the file sets none
+double length_unit_um(const std::vector<LogicalLine>& lines, const std::string& source) {
+  double unit_um = 0;
+  for (const auto& line : lines) {
+    const auto words = split_words(line.text);
+    const std::string directive = lower(words[0]);
+    if (directive != ".option" && directive != ".options" && directive != ".opt") continue;
+    for (std::size_t i = 1; i < words.size(); ++i) {
+      const std::string word = lower(words[i]);
+      if (word.compare(0, 5, "scale") != 0) continue;
+      const std::string context = where(source, line.line_number) + "option scale: ";
+      if (word.size() < 7 || word[5] != '=')
+        throw Error(context + "garbled '" + words[i] + "'");
+      const double value_um = scaled_number(words[i].substr(6), 6, context);
+      if (!(value_um > 0)) throw Error(context + "'" + words[i] + "' is not positive");
+      if (unit_um != 0 && value_um != unit_um)
+        throw Error(context + "'" + words[i] + "' differs from an earlier scale");
+      unit_um = value_um;
+    }
+  }
+  return unit_um == 0 ? 1 : unit_um;
+}
+
 }  // namespace
+
+double spice_number(const std::string& word, const std::string& context) {
+  return scaled_number(word, 0, context);
+}
 
 std::string instance_model(const std::string& line) {
   const auto words = split_words(line);
@@ -139,6 +213,7 @@ Subckt parse_subckt(const std::string& text, const std::string& name, const std:
     break;
   }
   if (subckt.name.empty()) throw Error(source + ": no .subckt " + name);
+  subckt.length_unit_um = length_unit_um(lines, source);
 
   // Body up to .ends
   for (; index < lines.size(); ++index) {
@@ -174,17 +249,50 @@ DeviceCount count_devices(const Subckt& subckt) {
     } else if (kind == 'c') {
       ++count.capacitors;
     } else if (kind != '.') {
-      const std::string model = lower(instance_model(line));
-      const std::string prefix = "sky130_fd_pr__";
-      const bool fet = model.compare(0, prefix.size(), prefix) == 0 &&
-                       model.find("fet", prefix.size()) != std::string::npos;
-      if (fet)
+      if (is_transistor(line))
         ++count.transistors;
       else
         ++count.others;
     }
   }
   return count;
+}
+
+std::vector<Transistor> read_transistors(const Subckt& subckt) {
+  std::vector<Transistor> transistors;
+  for (const auto& line : subckt.lines) {
+    if (!is_transistor(line)) continue;
+    const auto words = split_words(line);
+    const std::string context = subckt.source + ": " + words[0] + " of " + subckt.name + ": ";
+
+    // Parameters by lower-case key
+    std::map<std::string, std::string> parameters;
+    for (const auto& word : words) {
+      const auto equals = word.find('=');
+      if (equals == std::string::npos) continue;
+      if (!parameters.emplace(lower(word.substr(0, equals)), word.substr(equals + 1)).second)
+        throw Error(context + "parameter " + word.substr(0, equals) + " given twice");
+    }
+    auto positive = [&](const std::string& key, bool required, double unit) {
+      const auto found = parameters.find(key);
+      if (found == parameters.end()) {
+        if (required) throw Error(context + "no " + key + "=");
+        return 1.0;
+      }
+      const double value = spice_number(found->second, context + key + "=") * unit;
+      if (!(value > 0)) throw Error(context + key + "=" + found->second + " is not positive");
+      return value;
+    };
+
+    Transistor transistor;
+    transistor.model = lower(instance_model(line));
+    transistor.width_um = positive("w", true, subckt.length_unit_um);
+    transistor.length_um = positive("l", true, subckt.length_unit_um);
+    transistor.multiplier = positive("m", false, 1);
+    transistor.fingers = positive("nf", false, 1);
+    transistors.push_back(transistor);
+  }
+  return transistors;
 }
 
 std::string subckt_text(const Subckt& subckt) {

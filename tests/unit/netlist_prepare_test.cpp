@@ -13,6 +13,7 @@
 #include "core/types.h"
 #include "netlist/netlist_command.h"
 #include "netlist/prepare.h"
+#include "spec/defaults.h"
 #include "test_support.h"
 
 using ct::test::expect_error;
@@ -24,6 +25,20 @@ namespace {
 
 std::string case_path(const std::string& name) {
   return std::string(CT_SOURCE_DIR) + "/tests/cases/netlist/" + name;
+}
+
+const std::string defaults_toml = std::string(CT_SOURCE_DIR) + "/spec/defaults.toml";
+const std::string nokit_toml =
+    std::string(CT_SOURCE_DIR) + "/tests/cases/spec/defaults_nokit.toml";
+
+// Parses `words` after "celltiming netlist" with a fresh subcommand
+void run_netlist(std::vector<std::string> words) {
+  words.insert(words.begin(), {"celltiming", "netlist"});
+  std::vector<const char*> argv;
+  for (const auto& word : words) argv.push_back(word.c_str());
+  CLI::App app("celltiming");
+  ct::add_netlist_subcommand(app);
+  app.parse(static_cast<int>(argv.size()), argv.data());
 }
 
 // Fresh folder per test, with the made-up kit of ct_inv
@@ -43,6 +58,7 @@ class NetlistFolder : public ct::test::FolderTest {
 
 class NetlistPrepare : public NetlistFolder {};
 class NetlistExtract : public NetlistFolder {};
+class NetlistKitPaths : public NetlistFolder {};
 
 }  // namespace
 
@@ -88,6 +104,72 @@ TEST_F(NetlistPrepare, FewerTransistorsFail) {
 TEST_F(NetlistPrepare, MoreTransistorsFail) {
   const ct::NetlistPaths paths = inv_paths("ct_inv_more.rc.spice");
   expect_error([&] { ct::prepare_netlist("ct_inv", "rc", paths); }, "ct_inv: 3 transistors in");
+  EXPECT_FALSE(fs::exists(folder.string() + "/ct_inv.netlist.json"));
+}
+
+// Transistor sizes and models
+TEST_F(NetlistPrepare, ChangedWidthFails) {
+  const ct::NetlistPaths paths = inv_paths("ct_inv_wider.rc.spice");
+  expect_error([&] { ct::prepare_netlist("ct_inv", "rc", paths); },
+               "ct_inv: transistors differ from the kit's, first sky130_fd_pr__nfet_01v8 w=0.65 "
+               "l=0.15 um m=1 nf=1: 0 in " + folder.string() + "/ct_inv.rc.spice, 1 in the kit's "
+               "netlist " + case_path("ct_kit.spice"));
+  EXPECT_FALSE(fs::exists(folder.string() + "/ct_inv.netlist.json"));
+}
+
+// The narrower device sorts first, so the message names the extracted side
+TEST_F(NetlistPrepare, NarrowerWidthFails) {
+  const ct::NetlistPaths paths = inv_paths("ct_inv_narrower.rc.spice");
+  expect_error([&] { ct::prepare_netlist("ct_inv", "rc", paths); },
+               "first sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 um m=1 nf=1: 1 in " + folder.string() +
+                   "/ct_inv.rc.spice, 0 in the kit's netlist");
+}
+
+TEST_F(NetlistPrepare, ChangedLengthFails) {
+  const ct::NetlistPaths paths = inv_paths("ct_inv_longer.rc.spice");
+  expect_error([&] { ct::prepare_netlist("ct_inv", "rc", paths); },
+               "first sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 um m=1 nf=1: 0 in");
+  EXPECT_FALSE(fs::exists(folder.string() + "/ct_inv.netlist.json"));
+}
+
+TEST_F(NetlistPrepare, ChangedModelFails) {
+  const ct::NetlistPaths paths = inv_paths("ct_inv_model.rc.spice");
+  expect_error([&] { ct::prepare_netlist("ct_inv", "rc", paths); },
+               "first sky130_fd_pr__pfet_01v8 w=1 l=0.15 um m=1 nf=1: 1 in");
+  EXPECT_FALSE(fs::exists(folder.string() + "/ct_inv.netlist.json"));
+}
+
+TEST_F(NetlistPrepare, ChangedMultiplierFails) {
+  const ct::NetlistPaths paths = inv_paths("ct_inv_parallel.rc.spice");
+  expect_error([&] { ct::prepare_netlist("ct_inv", "rc", paths); },
+               "first sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 um m=1 nf=1: 0 in");
+}
+
+// Size tolerance of 1e-6 um
+TEST_F(NetlistPrepare, WidthJustWithinTolerancePasses) {
+  // 0.6500009 against 0.65
+  const ct::NetlistPaths paths = inv_paths("ct_inv_width_within.rc.spice");
+  EXPECT_NO_THROW(ct::prepare_netlist("ct_inv", "rc", paths));
+}
+
+TEST_F(NetlistPrepare, WidthJustPastToleranceFails) {
+  // 0.6500011 against 0.65
+  const ct::NetlistPaths paths = inv_paths("ct_inv_width_past.rc.spice");
+  expect_error([&] { ct::prepare_netlist("ct_inv", "rc", paths); },
+               "first sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 um m=1 nf=1: 0 in");
+  EXPECT_FALSE(fs::exists(folder.string() + "/ct_inv.netlist.json"));
+}
+
+// w=65 l=15 under .option scale=0.01u
+TEST_F(NetlistPrepare, ScaledExtractionPasses) {
+  const ct::NetlistPaths paths = inv_paths("ct_inv_scaled.rc.spice");
+  EXPECT_NO_THROW(ct::prepare_netlist("ct_inv", "rc", paths));
+}
+
+TEST_F(NetlistPrepare, TransistorWithoutLengthFails) {
+  const ct::NetlistPaths paths = inv_paths("ct_inv_no_length.rc.spice");
+  expect_error([&] { ct::prepare_netlist("ct_inv", "rc", paths); },
+               folder.string() + "/ct_inv.rc.spice: X1 of ct_inv: no l=");
   EXPECT_FALSE(fs::exists(folder.string() + "/ct_inv.netlist.json"));
 }
 
@@ -142,20 +224,76 @@ TEST_F(NetlistPrepare, UnknownKindFails) {
                "unknown netlist kind 'plain'");
 }
 
-TEST(NetlistKitPaths, UnsetPdkRootFails) {
-  const char* saved = std::getenv("PDK_ROOT");
-  const std::string value = saved == nullptr ? "" : saved;
-  unsetenv("PDK_ROOT");
-  expect_error([] { ct::kit_netlist_paths("sky130_fd_sc_hd__a21oi_2"); }, "PDK_ROOT is not set");
-  if (saved != nullptr) setenv("PDK_ROOT", value.c_str(), 1);
-}
-
-TEST(NetlistKitPaths, KitFilesExist) {
+// Kit files from the [kit] table
+TEST_F(NetlistKitPaths, KitFilesExist) {
   ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT is not set";
-  const ct::NetlistPaths paths = ct::kit_netlist_paths("sky130_fd_sc_hd__a21oi_2");
+  const ct::KitSettings kit = ct::read_defaults({defaults_toml}).kit;
+  const ct::NetlistPaths paths = ct::kit_netlist_paths(kit, "sky130_fd_sc_hd__a21oi_2");
+  EXPECT_EQ(paths.kit_spice, kit.library_path() + "/spice/sky130_fd_sc_hd.spice");
+  EXPECT_EQ(paths.lef, kit.library_path() + "/lef/sky130_fd_sc_hd.lef");
+  EXPECT_EQ(paths.mag, kit.library_path() + "/mag/sky130_fd_sc_hd__a21oi_2.mag");
   EXPECT_TRUE(fs::exists(paths.kit_spice)) << paths.kit_spice;
   EXPECT_TRUE(fs::exists(paths.lef)) << paths.lef;
   EXPECT_TRUE(fs::exists(paths.mag)) << paths.mag;
+}
+
+TEST_F(NetlistKitPaths, PathsFollowKitSettings) {
+  ct::KitSettings kit;
+  kit.pdk_root = "/kits";
+  kit.pdk = "nokit";
+  kit.library = "nokit_cells";
+  const ct::NetlistPaths paths = ct::kit_netlist_paths(kit, "nokit_cells__inv_1");
+  EXPECT_EQ(paths.kit_spice, "/kits/nokit/libs.ref/nokit_cells/spice/nokit_cells.spice");
+  EXPECT_EQ(paths.lef, "/kits/nokit/libs.ref/nokit_cells/lef/nokit_cells.lef");
+  EXPECT_EQ(paths.mag, "/kits/nokit/libs.ref/nokit_cells/mag/nokit_cells__inv_1.mag");
+}
+
+// A kit folder and model library of nokit are made, but no library files,
+// so the netlist step must name the kit SPICE it cannot read.
+TEST_F(NetlistKitPaths, NokitNamesMissingFile) {
+  const fs::path library = folder / "nokit/libs.ref/sky130_fd_sc_hd";
+  fs::create_directories(library);
+  fs::create_directories(folder / "nokit/libs.tech/combined");
+  write_text("nokit/libs.tech/combined/sky130.lib.spice", "* empty\n");
+  const std::string root_toml =
+      write_text("root.toml", "[kit]\npdk_root = \"" + folder.string() + "\"\n");
+
+  const std::string kit_spice = (library / "spice/sky130_fd_sc_hd.spice").string();
+  expect_error([&] {
+    run_netlist({"-c", "sky130_fd_sc_hd__a21oi_2", "--netlists", folder.string() + "/netlists",
+                 defaults_toml, root_toml, nokit_toml});
+  }, "cannot read SPICE file " + kit_spice);
+
+  // Same with the kit SPICE given, so the .mag is the missing file
+  fs::create_directories(folder / "netlists");
+  fs::copy_file(case_path("ct_inv.rc.spice"), folder / "netlists/ct_inv.rc.spice");
+  const std::string mag = (library / "mag/ct_inv.mag").string();
+  expect_error([&] {
+    run_netlist({"-c", "ct_inv", "--netlists", folder.string() + "/netlists", "--kit-spice",
+                 case_path("ct_kit.spice"), defaults_toml, root_toml, nokit_toml});
+  }, "cannot read Magic layout " + mag);
+}
+
+// Without a nokit folder the defaults reader already fails
+TEST_F(NetlistKitPaths, NokitWithoutFolderFails) {
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT is not set";
+  expect_error([&] { run_netlist({"-c", "ct_inv", defaults_toml, nokit_toml}); },
+               "kit nokit not found: no folder " + std::string(std::getenv("PDK_ROOT")) + "/nokit");
+}
+
+TEST_F(NetlistKitPaths, UnsetPdkRootFails) {
+  const char* saved = std::getenv("PDK_ROOT");
+  const std::string value = saved == nullptr ? "" : saved;
+  unsetenv("PDK_ROOT");
+  const std::string message =
+      ct::test::failure_of([] { run_netlist({"-c", "sky130_fd_sc_hd__a21oi_2", defaults_toml}); });
+  if (saved != nullptr) setenv("PDK_ROOT", value.c_str(), 1);
+  EXPECT_NE(message.find("$PDK_ROOT is not set"), std::string::npos) << message;
+}
+
+TEST_F(NetlistKitPaths, NoControlFilesFail) {
+  expect_error([] { run_netlist({"-c", "ct_inv", "--kit-spice", case_path("ct_kit.spice")}); },
+               "give the control files (spec/defaults.toml) or all of --kit-spice, --lef and --mag");
 }
 
 // Subcommand
@@ -182,6 +320,16 @@ TEST_F(NetlistPrepare, SubcommandWritesJsonAndThrowsOnMismatch) {
                           netlists.c_str()};
     expect_error([&] { app.parse(12, argv); }, "ct_inv: 3 transistors in");
   }
+}
+
+// The options win over the kit of the control files
+TEST_F(NetlistPrepare, SubcommandOptionsOverrideControlFiles) {
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT is not set";
+  inv_paths("ct_inv.rc.spice");
+  EXPECT_NO_THROW(run_netlist({"-c", "ct_inv", "--kit-spice", case_path("ct_kit.spice"), "--lef",
+                               case_path("ct_kit.lef"), "--mag", case_path("ct_inv.mag"),
+                               "--netlists", folder.string(), defaults_toml}));
+  EXPECT_TRUE(fs::exists(folder.string() + "/ct_inv.netlist.json"));
 }
 
 // Magic extraction of a21oi_2 in each style, then the checks against the kit
@@ -214,7 +362,7 @@ TEST_F(NetlistExtract, A21oi2EachStyle) {
   const char* root = std::getenv("PDK_ROOT");
   ASSERT_NE(root, nullptr) << "PDK_ROOT is not set";
   const std::string cell = "sky130_fd_sc_hd__a21oi_2";
-  const ct::NetlistPaths kit = ct::kit_netlist_paths(cell);
+  const ct::NetlistPaths kit = ct::kit_netlist_paths(ct::read_defaults({defaults_toml}).kit, cell);
   for (const std::string style : {"rc", "c", "rc_all"}) {
     SCOPED_TRACE(style);
     const std::string command = "cd '" + folder.string() + "' && '" + CT_SOURCE_DIR +
