@@ -51,7 +51,7 @@ $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(foreach kind,$(KINDS),\
 # Merge per corner and kind, leaving out what signoff/pending marks absent
 define merged
 build/lib/$(2)/$(1).lib: $(foreach cell,$(CELLS),build/lib/$(2)/$(1)/$(cell).lib) signoff/pending | binary
-	$(CELLTIMING) merge --kind $(2) --corner $(1) --pending signoff/pending -o $$@ $$(filter %.lib,$$^)
+	$(CELLTIMING) merge --kind $(2) --corner $(1) --db build/db/$(2)/$(1) --pending signoff/pending -o $$@ $$(filter %.lib,$$^)
 endef
 $(foreach corner,$(CORNERS),$(foreach kind,$(KINDS),$(eval $(call merged,$(corner),$(kind)))))
 

@@ -14,15 +14,44 @@ using nlohmann::json;
 
 namespace {
 
+// nlohmann converts true to 1.0 and 3.5 to 3; a database holds neither, so
+// numbers and counts are checked by their JSON type first
+struct FieldError : Error {
+  using Error::Error;
+};
+
+double number_at(const json& node, const char* key) {
+  const json& value = node.at(key);
+  if (!value.is_number()) throw FieldError(std::string("\"") + key + "\" is not a number: " + value.dump());
+  return value.get<double>();
+}
+
+int count_at(const json& node, const char* key) {
+  const json& value = node.at(key);
+  if (!value.is_number_integer()) throw FieldError(std::string("\"") + key + "\" is not a whole number: " + value.dump());
+  return value.get<int>();
+}
+
+std::vector<double> numbers_at(const json& node, const char* key) {
+  const json& value = node.at(key);
+  if (!value.is_array()) throw FieldError(std::string("\"") + key + "\" is not an array: " + value.dump());
+  std::vector<double> numbers;
+  for (const json& item : value) {
+    if (!item.is_number()) throw FieldError(std::string("\"") + key + "\" holds a value that is not a number: " + item.dump());
+    numbers.push_back(item.get<double>());
+  }
+  return numbers;
+}
+
 json table_to_json(const Table2D& table) {
   return {{"index_1", table.index_1}, {"index_2", table.index_2}, {"values", table.values}};
 }
 
 Table2D table_from_json(const json& node) {
   Table2D table;
-  table.index_1 = node.at("index_1").get<std::vector<double>>();
-  table.index_2 = node.at("index_2").get<std::vector<double>>();
-  table.values = node.at("values").get<std::vector<double>>();
+  table.index_1 = numbers_at(node, "index_1");
+  table.index_2 = numbers_at(node, "index_2");
+  table.values = numbers_at(node, "values");
   if (table.values.size() != table.index_1.size() * table.index_2.size())
     throw Error("database table holds " + std::to_string(table.values.size()) +
                 " values for a " + std::to_string(table.index_1.size()) + " x " +
@@ -86,7 +115,7 @@ json model_to_json(const CellModel& model) {
 CellModel model_from_json(const json& node) {
   CellModel model;
   model.name = node.at("name").get<std::string>();
-  model.area_um2 = node.at("area_um2").get<double>();
+  model.area_um2 = number_at(node, "area_um2");
   for (const auto& pg : node.at("pg_pins"))
     model.pg_pins.push_back({pg.at("name").get<std::string>(), pg.at("pg_type").get<std::string>(),
                              pg.at("voltage_name").get<std::string>()});
@@ -96,14 +125,42 @@ CellModel model_from_json(const json& node) {
     pin.direction = item.at("direction").get<std::string>();
     pin.function = item.at("function").get<std::string>();
     pin.clock = item.at("clock").get<bool>();
-    pin.max_transition_ns = item.at("max_transition_ns").get<double>();
-    pin.max_capacitance_pf = item.at("max_capacitance_pf").get<double>();
+    pin.max_transition_ns = number_at(item, "max_transition_ns");
+    pin.max_capacitance_pf = number_at(item, "max_capacitance_pf");
     pin.related_power_pin = item.at("related_power_pin").get<std::string>();
     pin.related_ground_pin = item.at("related_ground_pin").get<std::string>();
     for (const auto& group : item.at("timing")) pin.timing.push_back(timing_from_json(group));
     model.pins.push_back(pin);
   }
   return model;
+}
+
+json check_to_json(const MidpointCheck& check) {
+  return {{"related_pin", check.related_pin},
+          {"output_pin", check.output_pin},
+          {"when", check.when},
+          {"table", check.table},
+          {"slew_ns", check.slew_ns},
+          {"load_pf", check.load_pf},
+          {"table_ns", check.table_ns},
+          {"direct_ns", check.direct_ns},
+          {"allowed_ns", check.allowed_ns},
+          {"round", check.round}};
+}
+
+MidpointCheck check_from_json(const json& node) {
+  MidpointCheck check;
+  check.related_pin = node.at("related_pin").get<std::string>();
+  check.output_pin = node.at("output_pin").get<std::string>();
+  check.when = node.at("when").get<std::string>();
+  check.table = node.at("table").get<std::string>();
+  check.slew_ns = number_at(node, "slew_ns");
+  check.load_pf = number_at(node, "load_pf");
+  check.table_ns = number_at(node, "table_ns");
+  check.direct_ns = number_at(node, "direct_ns");
+  check.allowed_ns = number_at(node, "allowed_ns");
+  check.round = count_at(node, "round");
+  return check;
 }
 
 }  // namespace
@@ -119,17 +176,12 @@ void write_database(const CellRecord& record, const std::string& path) {
                       {"deck_hash", state.deck_hash},
                       {"tables", tables_to_json(state.tables)}});
   json midpoints = json::array();
-  for (const auto& check : record.midpoints)
-    midpoints.push_back({{"related_pin", check.related_pin},
-                         {"output_pin", check.output_pin},
-                         {"when", check.when},
-                         {"table", check.table},
-                         {"slew_ns", check.slew_ns},
-                         {"load_pf", check.load_pf},
-                         {"table_ns", check.table_ns},
-                         {"direct_ns", check.direct_ns},
-                         {"allowed_ns", check.allowed_ns},
-                         {"round", check.round}});
+  for (const auto& check : record.midpoints) midpoints.push_back(check_to_json(check));
+  json worst_miss = nullptr;
+  if (record.missed) {
+    worst_miss = check_to_json(record.worst_miss);
+    worst_miss["bound_ns"] = record.worst_miss_bound_ns;
+  }
   const Corner& corner = record.corner;
   json root = {{"cell", record.cell},
                {"kind", record.kind},
@@ -144,7 +196,9 @@ void write_database(const CellRecord& record, const std::string& path) {
                {"model", model_to_json(record.model)},
                {"states", states},
                {"added_points", record.added_points},
-               {"midpoints", midpoints}};
+               {"midpoints", midpoints},
+               {"missed", record.missed},
+               {"worst_miss", worst_miss}};
 
   std::filesystem::create_directories(std::filesystem::path(path).parent_path());
   // Written beside and renamed, so a failed run never leaves half a file
@@ -170,8 +224,8 @@ CellRecord read_database(const std::string& path) {
     const json& corner = root.at("corner");
     record.corner.name = corner.at("name").get<std::string>();
     record.corner.process = corner.at("process").get<std::string>();
-    record.corner.vdd_v = corner.at("vdd_v").get<double>();
-    record.corner.temperature_c = corner.at("temperature_c").get<double>();
+    record.corner.vdd_v = number_at(corner, "vdd_v");
+    record.corner.temperature_c = number_at(corner, "temperature_c");
     record.corner.kit_lib = corner.at("kit_lib").get<std::string>();
     record.corner.grid_lib = corner.at("grid_lib").get<std::string>();
     record.netlist = root.at("netlist").get<std::string>();
@@ -189,22 +243,27 @@ CellRecord read_database(const std::string& path) {
       record.states.push_back(state);
     }
     record.added_points = root.at("added_points").get<std::vector<std::string>>();
-    for (const auto& item : root.at("midpoints")) {
-      MidpointCheck check;
-      check.related_pin = item.at("related_pin").get<std::string>();
-      check.output_pin = item.at("output_pin").get<std::string>();
-      check.when = item.at("when").get<std::string>();
-      check.table = item.at("table").get<std::string>();
-      check.slew_ns = item.at("slew_ns").get<double>();
-      check.load_pf = item.at("load_pf").get<double>();
-      check.table_ns = item.at("table_ns").get<double>();
-      check.direct_ns = item.at("direct_ns").get<double>();
-      check.allowed_ns = item.at("allowed_ns").get<double>();
-      check.round = item.at("round").get<int>();
-      record.midpoints.push_back(check);
+    for (const auto& item : root.at("midpoints")) record.midpoints.push_back(check_from_json(item));
+
+    // Measured miss
+    record.missed = root.at("missed").get<bool>();
+    const json& worst_miss = root.at("worst_miss");
+    if (record.missed != worst_miss.is_object())
+      throw Error("database " + path + ": missed is " + (record.missed ? "true" : "false") + " but worst_miss is " +
+                  (worst_miss.is_null() ? "null" : worst_miss.type_name()));
+    if (record.missed) {
+      record.worst_miss = check_from_json(worst_miss);
+      record.worst_miss_bound_ns = number_at(worst_miss, "bound_ns");
+      if (!(record.worst_miss.allowed_ns > 0) || !(record.worst_miss_bound_ns > 0))
+        throw Error("database " + path + ": worst_miss has allowed_ns " + std::to_string(record.worst_miss.allowed_ns) +
+                    " and bound_ns " + std::to_string(record.worst_miss_bound_ns) + "; both must be positive");
+      if (record.worst_miss.passed())
+        throw Error("database " + path + ": worst_miss is within its allowed_ns, so it is no miss");
     }
     return record;
   } catch (const nlohmann::json::exception& error) {
+    throw Error("database " + path + ": " + error.what());
+  } catch (const FieldError& error) {
     throw Error("database " + path + ": " + error.what());
   }
 }

@@ -31,8 +31,13 @@ struct CellRecord {
   std::vector<StateRecord> states;
   std::vector<std::string> added_points;  // grid points the midpoint check added
   std::vector<MidpointCheck> midpoints;   // the midpoint check of every round
+  bool missed = false;                    // a table still past the threshold after the last round
+  MidpointCheck worst_miss;               // its largest error by share of allowed_ns
+  double worst_miss_bound_ns = 0;         // the specification's bound at worst_miss
 };
 
+// JSON keys "missed" (boolean) and "worst_miss" (the check with bound_ns,
+// null unless missed). A missing, wrongly typed or inconsistent key throws.
 void write_database(const CellRecord& record, const std::string& path);
 CellRecord read_database(const std::string& path);
 

@@ -8,11 +8,12 @@
 #include <iostream>
 #include <thread>
 
+#include <fmt/format.h>
 #include <nlohmann/json.hpp>
 
+#include "core/provenance.h"
 #include "db/database.h"
 #include "flow/cell_model.h"
-#include "flow/provenance.h"
 #include "liberty/kit_reader.h"
 #include "liberty/writer.h"
 #include "logic/arcs.h"
@@ -109,6 +110,9 @@ void characterise(const CharacteriseOptions& options) {
   record.model = build_cell_model(control.cell, area_um2, groups, measured.states, measured.grids, record.states);
   record.added_points = measured.added_points;
   record.midpoints = measured.checks;
+  record.missed = measured.missed;
+  record.worst_miss = measured.worst_miss;
+  record.worst_miss_bound_ns = measured.worst_miss_bound_ns;
   const std::string tail = options.kind + "/" + options.corner + "/" + options.cell;
   const std::string database_path = options.build_root + "/db/" + tail + ".json";
   write_database(record, database_path);
@@ -124,6 +128,17 @@ void characterise(const CharacteriseOptions& options) {
   write_cell_report(report_path, stored, corner.extrapolates);
   std::cout << "celltiming: " << options.cell << " " << options.corner << " " << options.kind << ": "
             << database_path << ", " << liberty_path << ", " << report_path << "\n";
+
+  // A measured miss is no error here: the merge fails on it unless signoff/pending holds a present row
+  if (stored.missed) {
+    const MidpointCheck& miss = stored.worst_miss;
+    std::cout << fmt::format("celltiming: {} {} {}: missed the refinement threshold after round {}: {} -> {} {} "
+                             "when \"{}\" at slew {:.5g} ns, load {:.5g} pF: table {:.2f} ps, ngspice {:.2f} ps, "
+                             "bound {:.2f} ps\n",
+                             options.cell, options.corner, options.kind, miss.round, miss.related_pin,
+                             miss.output_pin, miss.table, miss.when, miss.slew_ns, miss.load_pf,
+                             1000 * miss.table_ns, 1000 * miss.direct_ns, 1000 * stored.worst_miss_bound_ns);
+  }
 }
 
 void add_characterise_options(CLI::App& app, CharacteriseOptions& options) {

@@ -6,7 +6,10 @@
 #include <map>
 #include <sstream>
 
+#include <fmt/format.h>
+
 #include "core/types.h"
+#include "db/database.h"
 #include "liberty/pending.h"
 #include "liberty/printer.h"
 
@@ -80,6 +83,14 @@ std::size_t index_size(const LibertyGroup& group, const char* index, const std::
     throw Error(path + ":" + std::to_string(attribute->line) + ": " + index + " of " +
                 group_key(group) + " is not one string");
   return liberty_number_list(attribute->values.front(), path, attribute->line).size();
+}
+
+std::string miss_text(const CellRecord& record) {
+  const MidpointCheck& miss = record.worst_miss;
+  return fmt::format("missed the refinement threshold after round {}: {} -> {} {} when \"{}\" at slew {:.5g} ns, "
+                     "load {:.5g} pF: table {:.2f} ps, ngspice {:.2f} ps, bound {:.2f} ps",
+                     miss.round, miss.related_pin, miss.output_pin, miss.table, miss.when, miss.slew_ns,
+                     miss.load_pf, 1000 * miss.table_ns, 1000 * miss.direct_ns, 1000 * record.worst_miss_bound_ns);
 }
 
 }  // namespace
@@ -159,6 +170,7 @@ MergeResult merge_liberty_files(const MergeRequest& request) {
   if (request.corner.empty()) throw Error("merge: --corner is empty");
   if (request.output_path.empty()) throw Error("merge: no output file");
   if (request.input_paths.empty()) throw Error("merge: no input libraries");
+  if (request.database_folder.empty()) throw Error("merge: no database folder (--db build/db/KIND/CORNER)");
 
   MergeResult result;
   LibertyPending pending;
@@ -180,6 +192,29 @@ MergeResult merge_liberty_files(const MergeRequest& request) {
                          ? "celltiming_" + request.kind + "_" + request.corner
                          : request.library_name;
   LibertyGroup merged = merge_libraries(inputs, name, left_out);
+
+  // Measured misses come from each input cell's database, which the run that
+  // wrote its Liberty wrote first; a missing or unreadable database fails.
+  std::map<std::string, std::string> misses;
+  std::string unexcused;
+  for (const auto& input : inputs)
+    for (const LibertyGroup* cell : input.library.find_groups("cell")) {
+      const std::string path = request.database_folder + "/" + cell->name() + ".json";
+      const CellRecord record = read_database(path);
+      if (record.cell != cell->name() || record.kind != request.kind || record.corner.name != request.corner)
+        throw Error(fmt::format("merge: {} holds {} kind {} at {}, not {} kind {} at {}", path, record.cell,
+                                record.kind, record.corner.name, cell->name(), request.kind, request.corner));
+      if (!record.missed) continue;
+      misses[cell->name()] = miss_text(record);
+      if (!left_out.count(cell->name()))
+        unexcused += fmt::format("\n  {} at {}: {}", cell->name(), request.corner, miss_text(record));
+    }
+  if (!unexcused.empty())
+    throw Error(fmt::format("merge: {} not written; cells without a liberty:CELL/{}/present row in {}:{}",
+                            request.output_path, request.corner,
+                            request.pending_path.empty() ? "a pending file (none given)" : request.pending_path,
+                            unexcused));
+
   write_liberty_file(request.output_path, merged, request.provenance);
 
   result.written = true;
@@ -194,6 +229,7 @@ MergeResult merge_liberty_files(const MergeRequest& request) {
     if (!in_inputs) continue;
     result.left_out.push_back(cell);
     result.message += "\nleft out " + cell + " (" + reason + ")";
+    if (misses.count(cell)) result.message += ", which " + misses.at(cell);
   }
   return result;
 }

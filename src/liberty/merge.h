@@ -27,13 +27,14 @@ LibertyGroup merge_libraries(const std::vector<SourcedLibrary>& inputs,
                              const std::set<std::string>& left_out);
 
 struct MergeRequest {
-  std::string kind;          // --kind
-  std::string corner;        // --corner
-  std::string pending_path;  // --pending, "" when not given
-  std::string library_name;  // --name, "" for celltiming_KIND_CORNER
-  std::string output_path;   // -o
+  std::string kind;             // --kind
+  std::string corner;           // --corner
+  std::string pending_path;     // --pending, "" when not given
+  std::string database_folder;  // --db: build/db/KIND/CORNER, one CELL.json per input cell
+  std::string library_name;     // --name, "" for celltiming_KIND_CORNER
+  std::string output_path;      // -o
   std::vector<std::string> input_paths;
-  std::string provenance;    // written into the first comment
+  std::string provenance;       // written into the first comment
 };
 
 struct MergeResult {
@@ -42,6 +43,9 @@ struct MergeResult {
   std::vector<std::string> left_out;   // cells dropped by pending rows
 };
 
+// Fails, writing nothing, when an input cell's database is missing, garbled
+// or of another cell, kind or corner, or when a cell whose database is marked
+// missed has no liberty:CELL/CORNER/present row in the pending file.
 MergeResult merge_liberty_files(const MergeRequest& request);
 
 }  // namespace ct

@@ -3,11 +3,10 @@
 // ---------------------------------------------------------------------------
 #include "liberty/merge_command.h"
 
-#include "flow/provenance.h"
-
 #include <iostream>
 #include <memory>
 
+#include "core/provenance.h"
 #include "liberty/merge.h"
 
 namespace ct {
@@ -19,6 +18,7 @@ std::string command_text(const MergeRequest& request, bool pending_given) {
   std::string text = "celltiming merge --kind " + request.kind + " --corner " + request.corner;
   if (pending_given) text += " --pending " + request.pending_path;
   if (!request.library_name.empty()) text += " --name " + request.library_name;
+  text += " --db " + request.database_folder;
   text += " -o " + request.output_path;
   for (const auto& path : request.input_paths) text += " " + path;
   return text;
@@ -33,6 +33,8 @@ void add_merge_subcommand(CLI::App& app) {
       ->required();
   merge->add_option("--corner", request->corner, "Corner name, e.g. tt_025C_1v80")->required();
   merge->add_option("--pending", request->pending_path, "Pending file, e.g. signoff/pending");
+  merge->add_option("--db", request->database_folder, "Database folder of the inputs, e.g. build/db/rc/tt_025C_1v80")
+      ->required();
   merge->add_option("--name", request->library_name, "Library name");
   merge->add_option("-o,--output", request->output_path, "Merged Liberty file")->required();
   merge->add_option("libraries", request->input_paths, "One-cell Liberty files")->required();

@@ -7,8 +7,8 @@
 
 namespace ct {
 
-// celltiming merge --kind K --corner C [--pending FILE] [--name LIBNAME]
-//                  -o OUT.lib CELL.lib...
+// celltiming merge --kind K --corner C --db DB_FOLDER [--pending FILE]
+//                  [--name LIBNAME] -o OUT.lib CELL.lib...
 // Failures throw ct::Error out of app.parse().
 void add_merge_subcommand(CLI::App& app);
 

@@ -44,9 +44,16 @@ std::string round_tag(int round, const char* what) { return fmt::format("r{}_{}"
 
 }  // namespace
 
+double bound_error_ns(double direct_ns, const RefineSettings& settings) {
+  return std::max(settings.bound_pct / 100.0 * std::fabs(direct_ns), settings.bound_ps / 1000.0);
+}
+
 double allowed_error_ns(double direct_ns, const RefineSettings& settings) {
-  return settings.share_of_bound *
-         std::max(settings.bound_pct / 100.0 * std::fabs(direct_ns), settings.bound_ps / 1000.0);
+  return settings.share_of_bound * bound_error_ns(direct_ns, settings);
+}
+
+double share_of_allowed(const MidpointCheck& check) {
+  return std::fabs(check.table_ns - check.direct_ns) / check.allowed_ns;
 }
 
 std::vector<double> interval_midpoints(const std::vector<double>& axis) {
@@ -88,6 +95,14 @@ std::map<std::string, double> slowest_direct_ns(const std::vector<std::map<std::
 RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std::vector<ArcGroup>& groups,
                                             Cache& cache, const RunOptions& options,
                                             const RefineSettings& settings) {
+  const BlockMeasurer measure = [&](const std::vector<LoadDelayBlock>& blocks) {
+    return measure_load_delay_blocks(cell, blocks, cache, options);
+  };
+  return measure_load_delay_refined(cell, groups, measure, settings);
+}
+
+RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std::vector<ArcGroup>& groups,
+                                            const BlockMeasurer& measure, const RefineSettings& settings) {
   // Flat state list and the pin pairs that share a grid
   std::vector<StateWork> states;
   std::vector<PairWork> pairs;
@@ -139,7 +154,9 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
         }
       }
     }
-    std::vector<LoadDelayPoints> swept = measure_load_delay_blocks(cell, sweeps, cache, options);
+    std::vector<LoadDelayPoints> swept = measure(sweeps);
+    if (swept.size() != sweeps.size())
+      throw Error(fmt::format("refine: {} sweeps of {} asked, {} returned", cell.cell, sweeps.size(), swept.size()));
     for (std::size_t index = 0; index < swept.size(); ++index)
       states[sweep_state[index]].sweeps.push_back(std::move(swept[index]));
     for (PairWork& pair : pairs) {
@@ -195,7 +212,10 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
         }
       }
     }
-    const std::vector<LoadDelayPoints> checked = measure_load_delay_blocks(cell, checks, cache, options);
+    const std::vector<LoadDelayPoints> checked = measure(checks);
+    if (checked.size() != checks.size())
+      throw Error(fmt::format("refine: {} midpoint checks of {} asked, {} returned", cell.cell, checks.size(),
+                              checked.size()));
     std::map<std::size_t, std::vector<const LoadDelayPoints*>> direct_of;
     for (std::size_t index = 0; index < checked.size(); ++index) direct_of[check_state[index]].push_back(&checked[index]);
     auto direct_at = [&](std::size_t state, double slew_ns, double load_pf) -> const std::map<std::string, double>* {
@@ -263,6 +283,14 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
         pair.done = true;
         continue;
       }
+
+      // Past the last round the grid stays as swept, so that every written
+      // entry is a measured point; the miss goes to the database and report
+      if (round >= settings.max_rounds) {
+        pair.done = true;
+        result.missed = true;
+        continue;
+      }
       any_split = true;
       for (std::size_t row : split_rows) pair.new_slews_ns.push_back(0.5 * (slews[row] + slews[row + 1]));
       for (std::size_t column : split_columns) pair.new_loads_pf.push_back(0.5 * (loads[column] + loads[column + 1]));
@@ -277,19 +305,19 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
     }
     result.rounds = round;
     if (!any_split) break;
-    if (round >= settings.max_rounds) {
-      const MidpointCheck* worst = nullptr;
-      for (const auto& check : result.checks)
-        if (check.round == round && !check.passed() &&
-            (!worst || std::fabs(check.table_ns - check.direct_ns) / check.allowed_ns >
-                           std::fabs(worst->table_ns - worst->direct_ns) / worst->allowed_ns))
-          worst = &check;
-      throw Error(fmt::format(
-          "{}: {} refinements of the grid left misses; worst {} -> {} {} when \"{}\" at slew {} ns, load {} pF: "
-          "table {:.2f} ps, ngspice {:.2f} ps",
-          cell.cell, settings.max_rounds, worst->related_pin, worst->output_pin, worst->table, worst->when,
-          worst->slew_ns, worst->load_pf, 1000 * worst->table_ns, 1000 * worst->direct_ns));
-    }
+  }
+
+  // Worst miss of the written tables: only the last round's failed checks
+  // are of cells that were not split afterwards
+  if (result.missed) {
+    const MidpointCheck* worst = nullptr;
+    for (const auto& check : result.checks)
+      if (check.round == result.rounds && !check.passed() &&
+          (!worst || share_of_allowed(check) > share_of_allowed(*worst)))
+        worst = &check;
+    if (!worst) throw Error("refine: " + cell.cell + " missed, but no failed check of the last round was found");
+    result.worst_miss = *worst;
+    result.worst_miss_bound_ns = bound_error_ns(worst->direct_ns, settings);
   }
 
   // Tables on the final grids, in the groups' state order

@@ -88,6 +88,15 @@ void write_cell_report(const std::string& path, const CellRecord& record, bool c
                        "table {:.2f} ps, ngspice {:.2f} ps, {:.2f} of the refinement threshold (round {})\n",
                        worst->related_pin, worst->output_pin, worst->table, worst->when, worst->slew_ns, worst->load_pf,
                        1000 * worst->table_ns, 1000 * worst->direct_ns, share(*worst), worst->round);
+  if (record.missed) {
+    const MidpointCheck& miss = record.worst_miss;
+    const double error_ns = std::fabs(miss.table_ns - miss.direct_ns);
+    out << fmt::format("  missed after round {}: {} -> {} {} when \"{}\" at slew {:.5g} ns, load {:.5g} pF: "
+                       "table {:.2f} ps, ngspice {:.2f} ps, error {:.2f} ps, {:.2f} of the bound of {:.2f} ps\n",
+                       miss.round, miss.related_pin, miss.output_pin, miss.table, miss.when, miss.slew_ns,
+                       miss.load_pf, 1000 * miss.table_ns, 1000 * miss.direct_ns, 1000 * error_ns,
+                       error_ns / record.worst_miss_bound_ns, 1000 * record.worst_miss_bound_ns);
+  }
   out << "Grid points added:" << (record.added_points.empty() ? " none" : "") << "\n";
   for (const auto& point : record.added_points) out << "  " << point << "\n";
 

@@ -67,3 +67,30 @@ TEST(CellReport, CellSplitLaterIsNotTheWrittenTable) {
   EXPECT_NE(text.find("table 101.00 ps, ngspice 100.00 ps"), std::string::npos) << text;
   EXPECT_NE(text.find("1 past the refinement threshold"), std::string::npos) << text;
 }
+
+TEST(CellReport, MissedTablePrintsWorstError) {
+  // 6 ps off at the last round's cell, against a bound of 2 ps
+  ct::CellRecord record;
+  record.model.pins.push_back(output_with_grid({0.1, 0.3, 0.5}));
+  record.cell = "sky130_fd_sc_hd__a21oi_2";
+  record.kind = "rc";
+  record.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "tt_025C_1v80", "tt_025C_1v80"};
+  record.missed = true;
+  record.worst_miss = midpoint(0.4, 0.026, 0.020);
+  record.worst_miss.allowed_ns = 0.0016;
+  record.worst_miss.round = 3;
+  record.worst_miss_bound_ns = 0.002;
+  record.midpoints = {record.worst_miss};
+  const std::string path = (ct::test::scratch("cell_report") / "missed.rpt").string();
+  ct::write_cell_report(path, record, false);
+  const std::string text = ct::test::read_text(path);
+  EXPECT_NE(text.find("  missed after round 3: B1 -> Y cell_fall when \"!A1&A2\" at slew 0.4 ns, load 0.01 pF: "
+                      "table 26.00 ps, ngspice 20.00 ps, error 6.00 ps, 3.00 of the bound of 2.00 ps\n"),
+            std::string::npos)
+      << text;
+}
+
+TEST(CellReport, PassedTablePrintsNoMiss) {
+  const std::string text = report_of({midpoint(0.2, 0.101, 0.100)});
+  EXPECT_EQ(text.find("missed after round"), std::string::npos) << text;
+}

@@ -83,3 +83,72 @@ TEST(Database, TableOfWrongSizeFails) {
 TEST(Database, MissingFileFails) {
   EXPECT_THROW(ct::read_database(temporary_path("absent.json")), ct::Error);
 }
+
+TEST(Database, MissedTableRoundTrips) {
+  ct::CellRecord record = sample_record();
+  record.missed = true;
+  record.worst_miss.related_pin = "B1";
+  record.worst_miss.output_pin = "Y";
+  record.worst_miss.when = "!A1&A2";
+  record.worst_miss.table = "cell_fall";
+  record.worst_miss.slew_ns = 0.75;
+  record.worst_miss.load_pf = 0.0825;
+  record.worst_miss.table_ns = 0.412;
+  record.worst_miss.direct_ns = 0.431;
+  record.worst_miss.allowed_ns = 0.01724;
+  record.worst_miss.round = 3;
+  record.worst_miss_bound_ns = 0.02155;
+  const std::string path = temporary_path("missed.json");
+  ct::write_database(record, path);
+  const ct::CellRecord back = ct::read_database(path);
+  EXPECT_TRUE(back.missed);
+  EXPECT_EQ(back.worst_miss.related_pin, "B1");
+  EXPECT_EQ(back.worst_miss.output_pin, "Y");
+  EXPECT_EQ(back.worst_miss.when, "!A1&A2");
+  EXPECT_EQ(back.worst_miss.table, "cell_fall");
+  EXPECT_DOUBLE_EQ(back.worst_miss.slew_ns, 0.75);
+  EXPECT_DOUBLE_EQ(back.worst_miss.load_pf, 0.0825);
+  EXPECT_DOUBLE_EQ(back.worst_miss.table_ns, 0.412);
+  EXPECT_DOUBLE_EQ(back.worst_miss.direct_ns, 0.431);
+  EXPECT_DOUBLE_EQ(back.worst_miss.allowed_ns, 0.01724);
+  EXPECT_EQ(back.worst_miss.round, 3);
+  EXPECT_DOUBLE_EQ(back.worst_miss_bound_ns, 0.02155);
+  EXPECT_DOUBLE_EQ(back.model.pins.at(0).timing.at(0).tables.at("cell_fall").at(1, 0), 0.021);
+}
+
+TEST(Database, PassedCellReadsNotMissed) {
+  const std::string path = temporary_path("passed.json");
+  ct::write_database(sample_record(), path);
+  EXPECT_NE(ct::test::read_text(path).find("\"worst_miss\": null"), std::string::npos);
+  EXPECT_FALSE(ct::read_database(path).missed);
+}
+
+TEST(Database, MissedCaseReads) {
+  const ct::CellRecord record = ct::read_database(CT_SOURCE_DIR "/tests/cases/db/missed_valid.json");
+  EXPECT_TRUE(record.missed);
+  EXPECT_DOUBLE_EQ(record.worst_miss_bound_ns, 0.002);
+}
+
+TEST(Database, MissedFlagGarbledFails) {
+  const std::string cases = CT_SOURCE_DIR "/tests/cases/db/";
+  ct::test::expect_error([&] { ct::read_database(cases + "missed_key_absent.json"); }, "missed");
+  ct::test::expect_error([&] { ct::read_database(cases + "missed_wrong_type.json"); }, "type must be boolean");
+  ct::test::expect_error([&] { ct::read_database(cases + "missed_without_worst.json"); },
+                         "missed is true but worst_miss is null");
+  ct::test::expect_error([&] { ct::read_database(cases + "worst_without_missed.json"); },
+                         "missed is false but worst_miss is object");
+  ct::test::expect_error([&] { ct::read_database(cases + "missed_within_allowed.json"); }, "so it is no miss");
+  ct::test::expect_error([&] { ct::read_database(cases + "missed_without_bound.json"); }, "bound_ns");
+}
+
+// A boolean or a fraction where a number or a count belongs fails rather
+// than reading as 1.0 or a truncated count
+TEST(Database, WrongNumberTypesFail) {
+  const std::string cases = CT_SOURCE_DIR "/tests/cases/db/";
+  ct::test::expect_error([&] { ct::read_database(cases + "area_as_boolean.json"); },
+                         "\"area_um2\" is not a number");
+  ct::test::expect_error([&] { ct::read_database(cases + "round_not_whole.json"); },
+                         "\"round\" is not a whole number");
+  ct::test::expect_error([&] { ct::read_database(cases + "table_value_string.json"); },
+                         "\"values\" holds a value that is not a number");
+}

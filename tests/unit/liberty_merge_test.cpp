@@ -6,6 +6,7 @@
 #include <filesystem>
 
 #include "core/types.h"
+#include "db/database.h"
 #include "liberty/merge.h"
 #include "liberty/parser.h"
 #include "liberty/pending.h"
@@ -54,22 +55,53 @@ ct::CellModel made_up_cell(const std::string& name, std::size_t rows, std::size_
   return cell;
 }
 
+// Worst miss of a made-up run: 6 ps off against a 1.6 ps threshold (bound 2 ps)
+ct::MidpointCheck made_up_miss() {
+  ct::MidpointCheck check;
+  check.related_pin = "A";
+  check.output_pin = "Y";
+  check.table = "cell_fall";
+  check.slew_ns = 0.075;
+  check.load_pf = 0.0125;
+  check.table_ns = 0.026;
+  check.direct_ns = 0.020;
+  check.allowed_ns = 0.0016;
+  check.round = 3;
+  return check;
+}
+
 // Scratch folder of one test, with the writes and the request of a merge
 class LibertyMerge : public ct::test::FolderTest {
  protected:
+  // One-cell Liberty, and the cell's database in folder/db as a run writes it
   std::string write_cell(const std::string& file, const ct::CellModel& cell,
-                         const ct::Corner& at = corner("tt_025C_1v80", 1.8, 25)) {
+                         const ct::Corner& at = corner("tt_025C_1v80", 1.8, 25), bool missed = false) {
     std::string path = (folder / file).string();
     ct::write_cell_liberty(path, "one_" + cell.name, "command: liberty_merge_test",
                            ct::test::made_up_header(), at, cell);
+    ct::CellRecord record;
+    record.cell = cell.name;
+    record.kind = "own";
+    record.corner = at;
+    record.provenance = "command: liberty_merge_test";
+    record.model = cell;
+    record.missed = missed;
+    if (missed) {
+      record.worst_miss = made_up_miss();
+      record.worst_miss_bound_ns = 0.002;
+    }
+    ct::write_database(record, database_path(cell.name));
     return path;
   }
+
+  std::string database_path(const std::string& cell) { return (folder / "db" / (cell + ".json")).string(); }
 
   ct::MergeRequest request(std::vector<std::string> inputs, const std::string& pending = "") {
     ct::MergeRequest merge;
     merge.kind = "own";
     merge.corner = "tt_025C_1v80";
     merge.pending_path = pending;
+    merge.database_folder = (folder / "db").string();
     merge.output_path = (folder / "merged.lib").string();
     merge.input_paths = std::move(inputs);
     merge.provenance = "command: liberty_merge_test";
@@ -268,6 +300,82 @@ TEST_F(LibertyMerge, MissingOrGarbledInputFails) {
   EXPECT_THROW(ct::merge_liberty_files(request({a, garbled})), ct::Error);
   std::string empty = write_text("empty.lib", "library (x) {\n}\n");
   EXPECT_THROW(ct::merge_liberty_files(request({a, empty})), ct::Error);
+}
+
+TEST_F(LibertyMerge, MissedCellWithoutPresentRowFails) {
+  std::string a = write_cell("a.lib", made_up_cell("sky130_fd_sc_hd__a21oi_2", 2, 2),
+                             corner("tt_025C_1v80", 1.8, 25), true);
+  std::string b = write_cell("b.lib", made_up_cell("sky130_fd_sc_hd__a21oi_1", 2, 2));
+  // A row of another corner and a row of another cell excuse nothing
+  std::string pending = write_text("pending",
+                                   "own:liberty:sky130_fd_sc_hd__a21oi_2/ss_100C_1v60/present  other corner\n"
+                                   "own:liberty:sky130_fd_sc_hd__a21oi_1/tt_025C_1v80/present  other cell\n");
+  const std::string expected =
+      "sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80: missed the refinement threshold after round 3: A -> Y cell_fall "
+      "when \"\" at slew 0.075 ns, load 0.0125 pF: table 26.00 ps, ngspice 20.00 ps, bound 2.00 ps";
+  for (const auto& inputs : {std::vector<std::string>{a, b}, std::vector<std::string>{b, a}}) {
+    ct::test::expect_error([&] { ct::merge_liberty_files(request(inputs, pending)); }, expected);
+    ct::test::expect_error([&] { ct::merge_liberty_files(request(inputs)); }, expected);
+  }
+  EXPECT_FALSE(fs::exists(folder / "merged.lib"));
+}
+
+TEST_F(LibertyMerge, EveryMissedCellIsNamed) {
+  std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2), corner("tt_025C_1v80", 1.8, 25), true);
+  std::string b = write_cell("b.lib", made_up_cell("cell_b", 2, 2), corner("tt_025C_1v80", 1.8, 25), true);
+  const std::string message = ct::test::failure_of([&] { ct::merge_liberty_files(request({a, b})); });
+  EXPECT_NE(message.find("cell_a at tt_025C_1v80: missed"), std::string::npos) << message;
+  EXPECT_NE(message.find("cell_b at tt_025C_1v80: missed"), std::string::npos) << message;
+  EXPECT_FALSE(fs::exists(folder / "merged.lib"));
+}
+
+TEST_F(LibertyMerge, MissedCellWithPresentRowIsLeftOut) {
+  std::string a = write_cell("a.lib", made_up_cell("sky130_fd_sc_hd__a21oi_2", 2, 2),
+                             corner("tt_025C_1v80", 1.8, 25), true);
+  std::string b = write_cell("b.lib", made_up_cell("sky130_fd_sc_hd__a21oi_1", 2, 2));
+  std::string pending = write_text("pending",
+                                   "own:liberty:sky130_fd_sc_hd__a21oi_2/tt_025C_1v80/present  "
+                                   "midpoint error above the bound at the largest slews\n");
+  ct::MergeResult result = ct::merge_liberty_files(request({a, b}, pending));
+  EXPECT_TRUE(result.written);
+  EXPECT_EQ(merged_cells(), (std::vector<std::string>{"sky130_fd_sc_hd__a21oi_1"}));
+  EXPECT_EQ(result.left_out, (std::vector<std::string>{"sky130_fd_sc_hd__a21oi_2"}));
+  EXPECT_NE(result.message.find("left out sky130_fd_sc_hd__a21oi_2 (midpoint error above the bound at the largest "
+                                "slews), which missed the refinement threshold after round 3"),
+            std::string::npos)
+      << result.message;
+}
+
+TEST_F(LibertyMerge, MissedFlagGarbledFails) {
+  std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2));
+  std::string text = ct::test::read_text(database_path("cell_a"));
+  const std::string flag = "\"missed\": false";
+  ASSERT_NE(text.find(flag), std::string::npos) << text;
+  text.replace(text.find(flag), flag.size(), "\"missed\": \"no\"");
+  write_text("db/cell_a.json", text);
+  ct::test::expect_error([&] { ct::merge_liberty_files(request({a})); }, "type must be boolean");
+  EXPECT_FALSE(fs::exists(folder / "merged.lib"));
+}
+
+TEST_F(LibertyMerge, MissingDatabaseFails) {
+  std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2));
+  std::string b = write_cell("b.lib", made_up_cell("cell_b", 2, 2));
+  fs::remove(database_path("cell_b"));
+  ct::test::expect_error([&] { ct::merge_liberty_files(request({a, b})); }, "cell_b.json");
+  ct::MergeRequest without_folder = request({a});
+  without_folder.database_folder.clear();
+  ct::test::expect_error([&] { ct::merge_liberty_files(without_folder); }, "no database folder");
+  EXPECT_FALSE(fs::exists(folder / "merged.lib"));
+}
+
+TEST_F(LibertyMerge, DatabaseOfOtherKindOrCornerFails) {
+  std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2));
+  ct::MergeRequest other_kind = request({a});
+  other_kind.kind = "plain";
+  ct::test::expect_error([&] { ct::merge_liberty_files(other_kind); }, "holds cell_a kind own at tt_025C_1v80");
+  std::string b = write_cell("b.lib", made_up_cell("cell_b", 2, 2), corner("ss_100C_1v60", 1.8, 25));
+  ct::test::expect_error([&] { ct::merge_liberty_files(request({b})); }, "holds cell_b kind own at ss_100C_1v60");
+  EXPECT_FALSE(fs::exists(folder / "merged.lib"));
 }
 
 TEST(LibertyPending, ParsesRows) {

@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
-#include "flow/provenance.h"
+#include "core/provenance.h"
 
 TEST(Provenance, NamesCommandCommitAndDate) {
   const std::string text = ct::run_provenance("celltiming -c sky130_fd_sc_hd__a21oi_2");

@@ -1,9 +1,14 @@
 // ---------------------------------------------------------------------------
-// refine_test.cpp - midpoint bound, axis split, slowest direct values
+// refine_test.cpp - midpoint bound, axis split and the refinement loop
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <cmath>
+#include <functional>
+#include <set>
+
 #include "measure/refine.h"
+#include "test_support.h"
 
 namespace {
 
@@ -81,4 +86,289 @@ TEST(RefineSlowest, OneEdgeOnlyAndNoStates) {
   const std::map<std::string, double> slowest = ct::slowest_direct_ns({fall_only});
   EXPECT_EQ(slowest.count("cell_rise"), 0u);
   EXPECT_THROW(ct::slowest_direct_ns({}), ct::Error);
+}
+
+// ---------------------------------------------------------------------------
+// Refinement loop on made-up tables
+// ---------------------------------------------------------------------------
+// One state, A -> Y positive_unate when B, on slews 0.01 0.05 0.15 0.5 ns and
+// loads 0.001 0.005 0.02 pF. Every made-up cell_rise stays below 40 ps, so
+// the 2 ps floor sets the bound and 0.8 of it (1.6 ps) is the threshold.
+
+namespace {
+
+using DelayFunction = std::function<double(double slew_ns, double load_pf)>;
+
+const std::vector<double> kSlewsNs{0.01, 0.05, 0.15, 0.5};
+const std::vector<double> kLoadsPf{0.001, 0.005, 0.02};
+constexpr double kThresholdNs = 0.0016;
+
+double base_delay_ns(double slew_ns, double load_pf) { return 0.010 + 0.5 * load_pf + 0.004 * slew_ns; }
+
+// Parabola zero at both ends of [low_ns, high_ns] and peak_ns at its middle.
+// The bilinear table misses it at the interval's midpoint by exactly peak_ns,
+// and at the midpoints of the halves by a quarter of that.
+struct Bump {
+  double low_ns;
+  double high_ns;
+  double peak_ns;
+};
+
+DelayFunction bumped(const std::vector<Bump>& bumps) {
+  return [bumps](double slew_ns, double load_pf) {
+    double delay_ns = base_delay_ns(slew_ns, load_pf);
+    for (const Bump& bump : bumps)
+      if (slew_ns > bump.low_ns && slew_ns < bump.high_ns) {
+        const double width_ns = bump.high_ns - bump.low_ns;
+        delay_ns += 4 * bump.peak_ns * (slew_ns - bump.low_ns) * (bump.high_ns - slew_ns) / (width_ns * width_ns);
+      }
+    return delay_ns;
+  };
+}
+
+// Step of 8 ps + 0.2 ns/pF x load above slew 0.0731 ns. A cell holding the
+// step misses at its midpoint by half the step however small it is split.
+constexpr double kStepSlewNs = 0.0731;
+double step_height_ns(double load_pf) { return 0.008 + 0.2 * load_pf; }
+
+double stepped(double slew_ns, double load_pf) {
+  return base_delay_ns(slew_ns, load_pf) + (slew_ns > kStepSlewNs ? step_height_ns(load_pf) : 0.0);
+}
+
+// Measurer of made-up points: cell_rise from the function, the other tables
+// affine (so they never miss); keeps every call's blocks
+struct MadeUpMeasurer {
+  DelayFunction cell_rise_ns;
+  std::function<bool(const ct::LoadDelayBlock&, double, double)> drop_point;
+  std::vector<std::vector<ct::LoadDelayBlock>> calls;
+
+  ct::BlockMeasurer measurer() {
+    return [this](const std::vector<ct::LoadDelayBlock>& blocks) {
+      calls.push_back(blocks);
+      std::vector<ct::LoadDelayPoints> results;
+      for (const auto& block : blocks) {
+        ct::LoadDelayPoints points;
+        points.state = block.state;
+        points.tag = block.tag;
+        points.deck_hash = "made_up_" + block.tag;
+        for (double slew_ns : block.slews_ns)
+          for (double load_pf : block.loads_pf) {
+            if (drop_point && drop_point(block, slew_ns, load_pf)) continue;
+            points.values_ns[{slew_ns, load_pf}] = {
+                {"cell_rise", cell_rise_ns(slew_ns, load_pf)},
+                {"rise_transition", 0.020 + 1.5 * load_pf + 0.3 * slew_ns},
+                {"cell_fall", 0.012 + 0.6 * load_pf + 0.01 * slew_ns},
+                {"fall_transition", 0.015 + 1.2 * load_pf + 0.25 * slew_ns}};
+          }
+        results.push_back(std::move(points));
+      }
+      return results;
+    };
+  }
+};
+
+ct::ArcState state_a_when_b() {
+  ct::ArcState state;
+  state.related_pin = "A";
+  state.output_pin = "Y";
+  state.sense = ct::TimingSense::positive_unate;
+  state.side = {{"B", true}};
+  return state;
+}
+
+ct::RefinedLoadDelay refine(MadeUpMeasurer& measurer, int max_rounds = 3) {
+  ct::LoadDelayCell cell;
+  cell.cell = "made_up_and2";
+  cell.grids[{"A", "Y"}] = {kSlewsNs, kLoadsPf};
+  ct::ArcGroup group;
+  group.related_pin = "A";
+  group.output_pin = "Y";
+  group.sense = ct::TimingSense::positive_unate;
+  group.states = {state_a_when_b()};
+  ct::RefineSettings settings;
+  settings.max_rounds = max_rounds;
+  return ct::measure_load_delay_refined(cell, {group}, measurer.measurer(), settings);
+}
+
+const ct::Grid& grid_of(const ct::RefinedLoadDelay& result) { return result.grids.at({"A", "Y"}); }
+
+void expect_axis(const std::vector<double>& axis, const std::vector<double>& expected) {
+  ASSERT_EQ(axis.size(), expected.size());
+  for (std::size_t index = 0; index < axis.size(); ++index) EXPECT_NEAR(axis[index], expected[index], 1e-12) << index;
+}
+
+// Midpoints (slew_ns, load_pf) of the cells whose cell_rise failed in a round
+std::set<std::pair<double, double>> failed_cells(const ct::RefinedLoadDelay& result, int round) {
+  std::set<std::pair<double, double>> cells;
+  for (const auto& check : result.checks)
+    if (check.round == round && !check.passed()) cells.insert({check.slew_ns, check.load_pf});
+  return cells;
+}
+
+std::size_t checks_in_round(const ct::RefinedLoadDelay& result, int round) {
+  std::size_t count = 0;
+  for (const auto& check : result.checks) count += check.round == round;
+  return count;
+}
+
+}  // namespace
+
+TEST(RefineLoop, SplitsExactlyTheMissingCells) {
+  // 10 ps on 0.05..0.15 ns: 10 ps at round 0, 2.5 ps at round 1, 0.625 ps at round 2
+  MadeUpMeasurer measurer{bumped({{0.05, 0.15, 0.010}}), nullptr, {}};
+  const ct::RefinedLoadDelay result = refine(measurer);
+
+  // Round 0: both cells of the middle row, split along index_1 only
+  EXPECT_EQ(checks_in_round(result, 0), 6u * 4u);
+  EXPECT_EQ(failed_cells(result, 0), (std::set<std::pair<double, double>>{{0.1, 0.003}, {0.1, 0.0125}}));
+  ASSERT_GE(measurer.calls.size(), 3u);
+  ASSERT_EQ(measurer.calls[2].size(), 1u);
+  EXPECT_EQ(measurer.calls[2][0].tag, "r1_slews");
+  expect_axis(measurer.calls[2][0].slews_ns, {0.1});
+  expect_axis(measurer.calls[2][0].loads_pf, kLoadsPf);
+
+  // Round 1: all four halves miss by 2.5 ps, so rows and columns split
+  EXPECT_EQ(failed_cells(result, 1).size(), 4u);
+  ASSERT_EQ(measurer.calls.size(), 6u);
+  ASSERT_EQ(measurer.calls[4].size(), 2u);
+  EXPECT_EQ(measurer.calls[4][0].tag, "r2_slews");
+  expect_axis(measurer.calls[4][0].slews_ns, {0.075, 0.125});
+  EXPECT_EQ(measurer.calls[4][1].tag, "r2_loads");
+  expect_axis(measurer.calls[4][1].slews_ns, {0.01, 0.05, 0.1, 0.15, 0.5});
+  expect_axis(measurer.calls[4][1].loads_pf, {0.003, 0.0125});
+
+  // Round 2 passes
+  EXPECT_TRUE(failed_cells(result, 2).empty());
+  EXPECT_EQ(result.rounds, 2);
+  EXPECT_FALSE(result.missed);
+  const std::vector<std::string> added{
+      "A -> Y: input_net_transition 0.1 ns (round 1)",
+      "A -> Y: input_net_transition 0.075 ns (round 2)",
+      "A -> Y: input_net_transition 0.125 ns (round 2)",
+      "A -> Y: total_output_net_capacitance 0.003 pF (round 2)",
+      "A -> Y: total_output_net_capacitance 0.0125 pF (round 2)"};
+  EXPECT_EQ(result.added_points, added);
+  expect_axis(grid_of(result).input_transition_ns, {0.01, 0.05, 0.075, 0.1, 0.125, 0.15, 0.5});
+  expect_axis(grid_of(result).output_load_pf, {0.001, 0.003, 0.005, 0.0125, 0.02});
+  const ct::Table2D& table = result.states.at(0).tables.at("cell_rise");
+  expect_axis(table.index_1, grid_of(result).input_transition_ns);
+  EXPECT_NEAR(table.at(3, 1), bumped({{0.05, 0.15, 0.010}})(0.1, 0.003), 1e-15);
+}
+
+TEST(RefineLoop, CellJustInsideThresholdIsNotSplit) {
+  MadeUpMeasurer measurer{bumped({{0.05, 0.15, 0.999 * kThresholdNs}}), nullptr, {}};
+  const ct::RefinedLoadDelay result = refine(measurer);
+  EXPECT_TRUE(failed_cells(result, 0).empty());
+  EXPECT_EQ(result.rounds, 0);
+  EXPECT_TRUE(result.added_points.empty());
+  EXPECT_EQ(measurer.calls.size(), 2u);
+  expect_axis(grid_of(result).input_transition_ns, kSlewsNs);
+  EXPECT_FALSE(result.missed);
+}
+
+TEST(RefineLoop, CellJustPastThresholdIsSplit) {
+  MadeUpMeasurer measurer{bumped({{0.05, 0.15, 1.001 * kThresholdNs}}), nullptr, {}};
+  const ct::RefinedLoadDelay result = refine(measurer);
+  EXPECT_EQ(failed_cells(result, 0), (std::set<std::pair<double, double>>{{0.1, 0.003}, {0.1, 0.0125}}));
+  EXPECT_EQ(result.rounds, 1);
+  EXPECT_EQ(result.added_points, (std::vector<std::string>{"A -> Y: input_net_transition 0.1 ns (round 1)"}));
+  expect_axis(grid_of(result).input_transition_ns, {0.01, 0.05, 0.1, 0.15, 0.5});
+  expect_axis(grid_of(result).output_load_pf, kLoadsPf);
+  EXPECT_FALSE(result.missed);
+}
+
+TEST(RefineLoop, UnequalMissesInBothOrders) {
+  // 12 ps and 8 ps: after one split 3 ps and 2 ps, both still past 1.6 ps
+  for (bool larger_first : {true, false}) {
+    const double low_peak_ns = larger_first ? 0.012 : 0.008;
+    const double high_peak_ns = larger_first ? 0.008 : 0.012;
+    MadeUpMeasurer measurer{bumped({{0.01, 0.05, low_peak_ns}, {0.15, 0.5, high_peak_ns}}), nullptr, {}};
+    const ct::RefinedLoadDelay result = refine(measurer, 1);
+    SCOPED_TRACE(larger_first ? "larger first" : "larger second");
+
+    EXPECT_EQ(result.added_points, (std::vector<std::string>{"A -> Y: input_net_transition 0.03 ns (round 1)",
+                                                             "A -> Y: input_net_transition 0.325 ns (round 1)"}));
+    EXPECT_EQ(failed_cells(result, 1).size(), 8u);
+    EXPECT_TRUE(result.missed);
+    EXPECT_NEAR(std::fabs(result.worst_miss.table_ns - result.worst_miss.direct_ns), 0.003, 1e-12);
+    EXPECT_NEAR(ct::share_of_allowed(result.worst_miss), 0.003 / kThresholdNs, 1e-9);
+    if (larger_first) {
+      EXPECT_LT(result.worst_miss.slew_ns, 0.05);
+    } else {
+      EXPECT_GT(result.worst_miss.slew_ns, 0.15);
+    }
+  }
+}
+
+TEST(RefineLoop, StopsAfterMaxRounds) {
+  MadeUpMeasurer measurer{stepped, nullptr, {}};
+  const ct::RefinedLoadDelay result = refine(measurer, 3);
+
+  // A sweep and a midpoint run in each of rounds 0 to 3
+  EXPECT_EQ(result.rounds, 3);
+  ASSERT_EQ(measurer.calls.size(), 8u);
+  for (int round = 0; round <= 3; ++round) EXPECT_FALSE(failed_cells(result, round).empty()) << round;
+  EXPECT_EQ(checks_in_round(result, 4), 0u);
+  EXPECT_EQ(measurer.calls[6].at(0).tag, "r3_slews");
+  EXPECT_EQ(measurer.calls[7].at(0).tag, "r3_check_rows");
+
+  // Three refinements; the fourth split is not made
+  expect_axis(grid_of(result).input_transition_ns, {0.01, 0.05, 0.0625, 0.075, 0.1, 0.15, 0.5});
+  expect_axis(grid_of(result).output_load_pf,
+              {0.001, 0.002, 0.003, 0.004, 0.005, 0.00875, 0.0125, 0.01625, 0.02});
+  for (const auto& point : result.added_points) EXPECT_EQ(point.find("(round 4)"), std::string::npos) << point;
+  EXPECT_TRUE(result.missed);
+}
+
+TEST(RefineLoop, MissAfterLastRoundIsMeasured) {
+  // After one split the cell 0.05..0.1 ns still holds the step
+  MadeUpMeasurer measurer{stepped, nullptr, {}};
+  ct::RefinedLoadDelay result;
+  ASSERT_NO_THROW(result = refine(measurer, 1));
+  ASSERT_TRUE(result.missed);
+  EXPECT_EQ(result.rounds, 1);
+
+  // Worst at the larger load's column: half of a step of 8 ps + 0.2 ns/pF x 0.0125 pF
+  const ct::MidpointCheck& worst = result.worst_miss;
+  EXPECT_EQ(worst.related_pin, "A");
+  EXPECT_EQ(worst.output_pin, "Y");
+  EXPECT_EQ(worst.table, "cell_rise");
+  EXPECT_EQ(worst.when, "B");
+  EXPECT_EQ(worst.round, 1);
+  EXPECT_NEAR(worst.slew_ns, 0.075, 1e-12);
+  EXPECT_NEAR(worst.load_pf, 0.0125, 1e-12);
+  const double direct_ns = 0.010 + 0.5 * 0.0125 + 0.004 * 0.075 + 0.0105;
+  EXPECT_NEAR(worst.direct_ns, direct_ns, 1e-12);
+  EXPECT_NEAR(worst.table_ns, direct_ns - 0.00525, 1e-12);
+  EXPECT_NEAR(worst.allowed_ns, kThresholdNs, 1e-15);
+  EXPECT_NEAR(result.worst_miss_bound_ns, 0.002, 1e-15);
+
+  // Tables on the last swept grid: index_1 split once, index_2 as given
+  expect_axis(grid_of(result).input_transition_ns, {0.01, 0.05, 0.1, 0.15, 0.5});
+  expect_axis(grid_of(result).output_load_pf, kLoadsPf);
+  ASSERT_EQ(result.states.size(), 1u);
+  EXPECT_EQ(result.states[0].tables.size(), 4u);
+  const ct::Table2D& table = result.states[0].tables.at("cell_rise");
+  expect_axis(table.index_1, {0.01, 0.05, 0.1, 0.15, 0.5});
+  EXPECT_NEAR(table.at(2, 2), stepped(0.1, 0.02), 1e-15);
+  EXPECT_EQ(result.states[0].deck_hash, "made_up_+made_up_r1_slews");
+}
+
+TEST(RefineLoop, MidpointMissingFromBlockFails) {
+  MadeUpMeasurer measurer{bumped({}), nullptr, {}};
+  measurer.drop_point = [](const ct::LoadDelayBlock& block, double slew_ns, double load_pf) {
+    return block.tag == "r0_check_rows" && std::fabs(slew_ns - 0.1) < 1e-12 && std::fabs(load_pf - 0.0125) < 1e-12;
+  };
+  ct::test::expect_error([&] { refine(measurer); }, "midpoint slew 0.1 ns, load 0.0125 pF of A -> Y was not run");
+}
+
+TEST(RefineLoop, MeasurerReturningFewerBlocksFails) {
+  ct::LoadDelayCell cell;
+  cell.cell = "made_up_and2";
+  cell.grids[{"A", "Y"}] = {kSlewsNs, kLoadsPf};
+  ct::ArcGroup group{"A", "Y", ct::TimingSense::positive_unate, {state_a_when_b()}};
+  const ct::BlockMeasurer none = [](const std::vector<ct::LoadDelayBlock>&) {
+    return std::vector<ct::LoadDelayPoints>{};
+  };
+  EXPECT_THROW(ct::measure_load_delay_refined(cell, {group}, none, ct::RefineSettings{}), ct::Error);
 }

@@ -1,7 +1,7 @@
 // ---------------------------------------------------------------------------
 // provenance.cpp - command, commit and date of a run
 // ---------------------------------------------------------------------------
-#include "flow/provenance.h"
+#include "core/provenance.h"
 
 #include <array>
 #include <cstdio>
