@@ -13,7 +13,7 @@ CMAKE_BUILD := build/cmake
 CELLTIMING  := $(CMAKE_BUILD)/celltiming
 SPEC        := spec/defaults.toml
 
-.PHONY: all binary netlists lib check unit signoff styles sample pending test clean
+.PHONY: all binary fault-binary netlists lib check unit signoff styles sample pending test clean
 .DELETE_ON_ERROR:
 # Netlists come through a chain of pattern rules; make must not delete them
 .SECONDARY:
@@ -24,6 +24,13 @@ all: lib
 binary:
 	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(CMAKE_BUILD) -j$(JOBS)
+
+# Binary of a [[fault]] copy: signoff copies the project with its build
+# folder, whose CMake cache points back at this tree, so a fault configures a
+# folder of its own by relative paths and builds the celltiming target alone
+fault-binary:
+	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/fault --target celltiming -j$(JOBS)
 
 # Extraction: one cell a run, one netlist a file
 build/netlists/%.rc.spice: extract/extract_rc.tcl extract/extract.sh

@@ -1,0 +1,302 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst - findings of the design review and their fixes
+   ---------------------------------------------------------------------------
+
+======================
+Design review findings
+======================
+
+1. Review
+=========
+
+The design review is a reading of the plan, the architecture of ``celltiming``, against the statement of work by
+reviewers who had no part in the plan. They work concrete cases through it step by step, recompute its budgets
+and report only the faults that they can show, each with its failing case. The plan is then fixed. Findings R1 to
+R14 came from the review of revision 1, R16 to R21 from a second reading of revision 2, and R22 to R26 from a
+reading of revision 3 with the first landed code. R15, R27 and R28 are measurements that changed the plan. Every
+later change to the architecture gets the same review.
+
+2. Findings
+===========
+
+Severity is high where a wrong number could ship or CI could never pass, medium where a run fails loudly or a
+budget is missed, and low otherwise. Where a fix is not built yet, the part stands in signoff/pending, the list of
+unmet figures that CI prints, until the step of the order of work (the architecture, section 16) that builds it
+lands. The six cases of the second review of the plan are R16 to R21, and all six hold.
+
+Every finding is given in the table below with its failing case, severity, fix and the test or run that covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - At the late end of the D setup_rising window of edfxtp_1 at tt, Q never moves. The CLK to Q measure then
+       prints a failure, the error rule fails the session, and no flop could ever get a constraint.
+     - high
+     - Every step first decides capture by a level test at the settle time and prints captured=0 or 1. CLK to Q
+       is measured only when captured=1, and the parser accepts a missing CLK to Q only on a captured=0 line.
+     - Not built yet. The constraint step reader and its unit test come with D setup and hold at one point
+       (step 4b).
+   * - R2
+     - The DE setup_rising fall_constraint and DE hold_rising rise_constraint of edfxtp_1 have no Q edge to
+       push out, because next_state (D&DE)|(IQ&!DE) keeps IQ in the correct outcome. Neither the reference
+       nor any step has a CLK to Q.
+     - high
+     - Where the correct outcome leaves Q still, the criterion is pass-fail with a glitch bound on Q (a share of
+       vdd from spec/defaults.toml). The criterion is stated per table in the database and the report.
+     - Not built yet (DE constraints, step 4d).
+   * - R3
+     - A DE rising edge on edfxtp_1 can store 1 (D=1, IQ=0) or 0 (D=0, IQ=1), and the two values can differ by
+       about 100 ps (the kit's D setup differs by 124 ps between data edges). A search at one stored level can
+       write the smaller value, and signoff's arcs check, which tries both levels, then fails.
+     - high
+     - A pin whose next_state is not unate is searched in every state in which its edge changes what is
+       captured. The larger value is written entry-wise and every state is kept in the database and the report.
+       For DE these are the two stored levels.
+     - Not built yet (DE and SCE constraints, step 4d).
+   * - R4
+     - Magic's bounding box of a21oi_2 is 3.60 um by 3.20 um (11.52 um2) against the LEF SIZE of 3.22 um by
+       2.72 um (8.7584 um2), so area from the box is 22% to 32% high across the cells. The .mag holds
+       FIXED_BBOX 0 0 644 544.
+     - high
+     - Area is taken from FIXED_BBOX and checked against the kit LEF's SIZE, and ``celltiming netlist`` fails a
+       cell whose two areas differ. Both signoff configurations name the kit LEF, so the area item of
+       signoff's liberty check runs.
+     - Unit tests NetlistArea.A21oi2MagAgreesWithLef, NetlistArea.MissionCellsMagAgreesWithLef and
+       NetlistPrepare.AreaJustPastToleranceFails. The area item of signoff's liberty check in CI.
+   * - R5
+     - OpenSTA 3.1.0 ends with a segmentation fault (rc 139) on a file that holds only the cell group of
+       a21oi_2. Neither a bare cell group nor a header joined to cell groups by cat is a readable Liberty.
+     - high
+     - Every file is a complete one-cell library. ``celltiming merge`` checks that the headers agree, merges
+       the lu_table_templates by name and size, and writes one library.
+     - ``make check`` runs sta/check_read.sh on every one-cell and merged library in CI. Unit tests
+       LibertyMerge.MergesCellsAndTemplates, LibertyMerge.DisagreeingHeadersFail and
+       LibertyMerge.TemplateOfOneNameTwoSizesFails.
+   * - R6
+     - The CMake build folder that signoff copies with the project points at the original tree. ``cmake
+       --build`` in the copy rebuilt nothing and exited 0, so a planted fault would pass its check and count as
+       not caught.
+     - high
+     - Each [[fault]] builds afresh in build/fault with relative paths and runs that binary. Its build calls the
+       Makefile target ``fault-binary``.
+     - The Makefile target ``fault-binary``. No [[fault]] exists yet because the first comes with the
+       bisection (step 4b), so the four faults stand in signoff/pending.
+   * - R7
+     - a21oi_2 at tt from the rc and the plain netlist wrote the same files in build/db and build/lib. Under
+       ``make -j2`` the two runs race, and one set of tables could meet both bounds.
+     - high
+     - The netlist kind is part of every per-cell path and every make unit (build/db/KIND, build/lib/KIND,
+       build/run/KIND).
+     - CI characterises a21oi_2 from both kinds and signs off each. The CI run of 14a90a8 gave kit medians of
+       7.72% (rc) and 8.42% (plain), as reports/summary.md gives them.
+   * - R8
+     - An edit to continuous/parameters_fet_ss.spice leaves the deck, the netlist and sky130.lib.spice
+       unchanged. Every ss session would then be a cache hit and stale tables would ship.
+     - high
+     - The cache key hashes every file reached through .lib and .include, followed recursively, with the
+       .spiceinit and the ngspice version line. A session's output is stored only after every check of it
+       passed.
+     - Unit tests CacheTest.EditTwoLevelsDeepIsAMiss and CacheTest.SimulatorVersionLine.
+       LoadDelayModule.OffGridSessionIsNotCached runs a session whose CT lines parse but do not match the
+       requested grid, and expects no cache entry and a fresh simulation on the rerun.
+   * - R9
+     - If extracted a21oi_2 at tt missed the 10% median, the merge would already hold it and signoff's
+       reference check would fail. A present row in signoff/pending could never take effect, so CI would fail
+       instead of listing the cell.
+     - high
+     - ``celltiming merge`` leaves out the cell or corner that a ``liberty:CELL/CORNER/present`` or
+       ``liberty:CORNER/present`` row names. A run of signoff on the cell alone, which does not gate CI, renews
+       the error in the row. Mapping and timed paths use only what is present.
+     - Unit tests LibertyMerge.PresentRowRemovesExactlyThatCell and LibertyMerge.CornerRowWritesNothing. The
+       run that renews a left-out cell's error is not built yet, because no cell is left out today.
+   * - R10
+     - edfxtp_1 at tt takes about 2 hours on one core while the second idles. A session without ``destroy
+       all`` grows 9 MB a transient, or about 18 GB for 2,000 transients.
+     - medium
+     - The unit of parallel work is one session (one sweep, or one constraint table of one pin), started by
+       ``-j`` up to make's slots or the core count. Every transient ends with ``destroy all``
+       (decks/load_delay.sp).
+     - Unit test SessionRunner.OneFailureDoesNotStopTheOthers, and the CI log prints a line as each session
+       ends. Peak memory, measured with /usr/bin/time on two sessions of the a21oi_2 rc run at commit
+       14a90a8, was 84 MB after 14 transients and 105 MB after 49. That is about 0.6 MB a transient, so it is
+       not quite flat.
+   * - R11
+     - With both criteria on every 3x3 entry, the constraints of edfxtp_1 need 144 searches of 14 steps at
+       3.4 s, or 1.9 hours. With the rest of the sample and the faults, CI needs about 5 core-hours against
+       the 60 minutes of the statement of work.
+     - medium
+     - The Liberty's criterion runs on every entry and the other criterion at a fixed list of points. Each
+       search starts from its neighbour's result plus or minus 100 ps.
+     - Not built yet (the cuts of the constraint searches, step 4c).
+   * - R12
+     - Faults 3 and 4 would each rerun about 1,000 transients (about 57 minutes each), because no command
+       measures a single point.
+     - medium
+     - ``celltiming measure`` runs one point in one session, and every fault's command uses it.
+     - Not built yet (``celltiming measure`` comes with the first fault, step 4b).
+   * - R13
+     - Six cells at six corners in two kinds take about 65 core-hours before the cuts, which fits no step of
+       the order of work.
+     - medium
+     - The full library is a batch run per corner outside CI and outside any one issue. An issue is judged on
+       the CI sample plus the corner it names, and every committed figure names its run.
+     - reports/summary.md names the run of each figure (the CI run and the styles run of 14a90a8). No batch
+       run has been made yet, and its corners stand in signoff/pending (step 6).
+   * - R14
+     - Step 4 of the first order of work (clock to Q, D, DE, scan and three faults) needs about 5.7 hours of
+       extracted flow runs alone, against about three hours a step.
+     - medium
+     - The order of work is split into steps 2a and 2b and steps 4a to 4d.
+     - The project's issues follow the split steps.
+   * - R15
+     - All 588 delay and slew entries of a21oi_2 at tt_025C_1v80, swept with decks written for this probe,
+       miss the kit median with Magic RC on every net: 10.3% with signoff's own RC extraction and 13.4% with
+       extresist tolerance 10, both slower than the kit. The plain netlist gave 8.6%, C only 3.3% and RC on
+       signal nets with ideal rails 7.7%.
+     - high
+     - Resistance is extracted on signal nets only, and the rails and wells keep their capacitance
+       (extract/extract_rc.tcl), as cell characterisation does. The report gives the median of every extraction style side by side.
+     - signoff's reference check on the rc library in CI. reports/summary.md gives the median of each style
+       for a21oi_2 at tt_025C_1v80 from the CI run and the styles run of 14a90a8 (rc 7.72%, plain 8.42%,
+       C only 4.87%, RC on every net 11.71%).
+   * - R16
+     - sdfxtp_1 captures SCD when SCE=1 and D when SCE=0. SCE rising with D=0 and SCD=1, searched at stored 0
+       and stored 1, tests the late capture of 1 twice and never the late capture of 0 (D=1, SCD=0), so a
+       larger setup there would ship unseen. A state with D equal to SCD captures the same value at every
+       offset, so its search cannot straddle and fails.
+     - high
+     - SCE is searched at D=0/SCD=1 and D=1/SCD=0, each with the stored level opposite to the capture, and
+       the larger value is kept. D equal to SCD is never searched. The stored-level rule stays for DE.
+     - Not built yet (SCD and SCE constraints, step 4d). A run of SCE setup and hold in both data states,
+       both in the report, is planned to show it.
+   * - R17
+     - A direct run at 15 fF, between grid loads of 10 and 20 fF, misses by 8%. Refinement makes 15 fF a grid
+       point, the same run then agrees with its own entry, and nothing is run inside 10 to 15 fF or 15 to
+       20 fF.
+     - high
+     - Interval midpoints refine the grid for at most three rounds. After the last round a second set of
+       points, drawn once with a fixed seed and never used by refinement, judges the final tables with a point
+       in every interval of each axis and in the last interval of both.
+     - Unit tests RefineLoop.SplitsExactlyTheMissingCells, RefineLoop.CellJustInsideThresholdIsNotSplit,
+       RefineLoop.CellJustPastThresholdIsSplit, RefineLoop.UnequalMissesInBothOrders and
+       RefineLoop.StopsAfterMaxRounds show the refinement. The
+       judging set, its gate in CI and the unit test that keeps refining points out of it are not built yet
+       (step 2b).
+   * - R18
+     - A 3x3 setup table checked at one slew pair in its last interval agrees within 4 ps, while its first
+       interval is 20 ps off at the centre. No run visits that cell, and signoff compares constraints only to
+       1.35x, so a setup error of four times the specification's 5 ps could ship.
+     - high
+     - A slew pair that refinement never used is run in each of the four interpolation cells of every
+       constraint table, and a miss adds grid points.
+     - Not built yet (the constraint check against direct runs, step 4c).
+   * - R19
+     - Every hold bisection ends one step wide, but the other criterion ran only at two entries and one point
+       off the grid. At a middle entry a pushout hold of 40 ps against 10 ps by pass-fail is neither compared
+       nor printed, and this holds for seven of the nine entries of each hold table.
+     - high
+     - At every hold entry the captured flag of the final failing step decides. Captured=0 means that the
+       criteria agree within the step, and captured=1 continues the pass-fail search from that step and prints
+       the difference.
+     - Not built yet (the hold agreement at every entry, step 4c). A run over a full hold table with the
+       difference column in the report is planned to show it.
+   * - R20
+     - The constraints of edfxtp_1 in CI need 36 searches for D, 72 for DE, 24 for the other criterion and 12
+       at points off the grid. 144 searches of 9 transients at 3.4 s take 73 core-minutes, against 60 planned
+       for all ngspice work.
+     - medium
+     - dfrtp_4 carries the full constraint tables in CI, and edfxtp_1 (D, DE) and sdfxtp_1 (SCD, SCE) run at
+       single points. ngspice work in CI stays under 90 core-minutes, and CI prints what it spent.
+     - Not built yet (dfrtp_4 tables with step 4c, the single flop points with steps 4b and 4d). CI prints
+       the time of each session but no total of transients and session-minutes yet.
+   * - R21
+     - In fault 4 the loaded CLK to Q is 400 ps, the unloaded one 330 ps and the pushout 10%, so the limit of
+       363 ps is met by no offset and the search aborts. In fault 2 the capacitor moved to the output no
+       longer loads the pin, so no capacitance matches. Both end with no value, which any unrelated breakage
+       would also give.
+     - medium
+     - Each fault is judged against a stated tolerance on a figure that exists without a converged search.
+       Fault 4 uses the pushout limit over the loaded CLK to Q, and fault 2 the pin's own 50% edge time at a
+       fixed capacitance.
+     - Not built yet (fault 2 with step 3, fault 4 with step 4b). signoff's faults check with each fault's
+       figure printed is planned to show it.
+   * - R22
+     - The CI sample of revision 3 adds up to about 109 core-minutes before clock to Q, the unseen points, the
+       faults and the paths. a21oi_2 at tt in both kinds took 35.6 (measured in the CI run of 14a90a8),
+       a21oi_2 at ss_125C_1v62 needs about 18, the constraints of dfrtp_4 about 43 and the points of edfxtp_1
+       and sdfxtp_1 about 12. Four fault builds of all 58 units add about 12 minutes.
+     - medium
+     - Settled grids are kept in the control files and swept directly in CI, and fault copies build the
+       celltiming target alone. A flop's sample is cut to fit after one measured session, and CI prints its
+       transients and session-minutes. No CI failure on a session-minute ceiling is set, because a timed test
+       is noisy on shared machines, so the size is planned by count and measured at each review.
+     - The Makefile target ``fault-binary`` configures build/fault with relative paths and builds the
+       celltiming target alone. No [[fault]] calls it yet. Settled grids and CI's totals of transients and
+       session-minutes are not built yet (steps 2b and 4c).
+   * - R23
+     - A quadratic through the kit's dfrtp_4 setup fall_constraint row (107.0, 321.2 and 628.0 ps at D slews
+       of 0.01, 0.5 and 1.5 ns) leaves the chord by 21.9 ps at 1.0 ns. Refining constraint tables as planned,
+       the pair that causes a split would then judge its own table, and no round limit was stated.
+     - high
+     - Constraint tables refine at the centres of interpolation cells for at most three rounds. A separate
+       fixed-seed set with one pair in every final cell judges them.
+     - Not built yet (step 4c). The constraint check in CI and a unit test in which a refining pair cannot
+       enter the judging set are planned to show it.
+   * - R24
+     - The rising_edge and clear arcs of dfrtp_4 enter the written library at step 4a, while paths through
+       flops were planned for step 5. Until then the path check is either an accuracy row in signoff/pending,
+       which fails CI, or not written.
+     - high
+     - Each gate lands with the part it judges. Step 4a times paths from CLK through CLK to Q and
+       combinational cells to the next D pin.
+     - Not built yet (timed paths through combinational chains with step 3b, through flops with step 4a).
+   * - R25
+     - refine.cpp threw after the third round, no per-cell .lib was written, and the merge needed every
+       per-cell .lib, so a present row could never take effect. This was first exposed by a21oi_2 rc at
+       ss_125C_1v62, where the tt grid had already needed two rounds.
+     - high
+     - At the round limit the .lib and the report are written with the worst error, and the database marks
+       the table missed. The merge fails only where a missed cell has no present row.
+     - Unit tests RefineLoop.MissAfterLastRoundIsMeasured, Database.MissedTableRoundTrips,
+       LibertyMerge.MissedCellWithoutPresentRowFails and LibertyMerge.MissedCellWithPresentRowIsLeftOut.
+   * - R26
+     - For the hold_rising rise_constraint of dfrtp_4 at a CLK slew of 0.5 ns, the kit gives +34.3 ps at a D
+       slew of 0.01 ns and -62.7 ps at 0.5 ns. A bracket of -65.7 to +134.3 ps puts the pushout boundary 3 ps
+       inside its failing end. If pass-fail fails more than 3 ps lower, every failing step has captured=1 and
+       the straddle rule fails the cell.
+     - medium
+     - The continuation widens its failing end by the width of the bracket, then to the full window, before
+       the straddle rule applies.
+     - Not built yet (step 4c). A step-reader test in which every failing step has captured=1 is planned to
+       show it.
+   * - R27
+     - With ss_100C_1v60 added to the units of ``make lib`` on the first landing's flow, signoff's reference
+       check gave a21oi_2 10.04% for rc (4,328 entries, signed -9.8%, cell_fall -14.8%) and 17.7% for plain
+       (signed -17.7%). At tt_025C_1v80 the same flow gave 7.72% (signed +5.6%) and 8.42% (signed -7.5%).
+       Matched by table index, the kit's ratio of ss to tt exceeds the models' by about 15% in both kinds
+       (cell_fall about 29%), so the shift does not come from extraction. The A1 to Y deck of the rc netlist
+       with the older models of libs.tech/ngspice gives 4.1% at tt and 3.6% at ss_100C_1v60, against 11.5% and
+       11.2% with libs.tech/combined, so the kit's tables follow the older models.
+     - high
+     - Step 6 begins with a study of the shift (ratios, resistor temperature and other physics that applies at
+       every corner). A cell that misses at ss_100C_1v60 is left out and listed with its error, and no bound
+       is widened.
+     - Not built yet (step 6). The study's report and ss_100C_1v60 in the CI sample are planned to show it.
+   * - R28
+     - For a21oi_2 rc at ss_n40C_1v62, from a clean clone of 67c40f4, the output at 0.194 pF is still 1.5% to
+       2.0% of vdd from its rail when the half period (1.0 ns plus two ramps plus 40 ns/pF) ends. Four of five
+       sessions fail and the corner cannot be characterised.
+     - medium
+     - A point whose output has not settled is rerun with its half period doubled, a fixed number of times,
+       and the CT line records the window used. A point still unsettled after the last doubling fails.
+     - Unit tests DeckLoadDelay.SettlesAfterOneDoubling and DeckLoadDelay.NeverSettlesFails, and the sweep of
+       a21oi_2 rc at ss_n40C_1v62 (outcome in reports/summary.md).

@@ -48,18 +48,24 @@ The flow runs as follows for one cell at one corner and one netlist kind:
 1. `extract/extract.sh CELL rc` runs Magic on the kit's .mag and writes build/netlists/CELL.rc.spice. Signal
    nets get resistance and every coupling capacitance is kept; the rails and wells (VPWR, VGND, VPB, VNB) keep
    their capacitance but get no resistance, because in a row they are fed by the power grid.
-2. `celltiming netlist -c CELL` cuts the cell's subcircuit from the kit's SPICE into CELL.plain.spice, compares
-   the transistor counts and port orders of the two netlists, and checks the area from the layout's FIXED_BBOX
-   against the kit LEF's SIZE.
+2. `celltiming netlist -c CELL spec/defaults.toml` cuts the cell's subcircuit from the kit's SPICE into
+   CELL.plain.spice, compares the port orders of the two netlists and every transistor's model, W, L and
+   multiplier, and checks the area from the layout's FIXED_BBOX against the kit LEF's SIZE. The kit's files are
+   found from the [kit] table of the control files.
 3. `celltiming -c CELL --corner C --kind K spec/defaults.toml spec/cells/CELL.toml` reads the control files in
    order, takes the header (units, thresholds, slew derate) and the index grids from the shipped Liberty of the
    corner that gives the grid (corners.toml), enumerates the timing arcs from the cell's `function`, and runs
-   one ngspice session per sensitising side state (decks/load_delay.sp). Each grid cell's midpoint is then run
-   directly; where the bilinear value of a table misses it by more than 0.8 of the specification's 5% or 2 ps,
-   the cell's input_net_transition interval is halved and the new row is swept. The results go to
+   one ngspice session per sensitising side state (decks/load_delay.sp). A point whose output has not settled
+   to within 1% of vdd by the end of a half period is run again in the same session with the half period
+   doubled, at most three times (max_window_doublings), and fails after that; the CT line records the window
+   used. Each grid cell's midpoint is then run directly; where the bilinear value of a table misses it by more
+   than 0.8 of the specification's 5% or 2 ps, the cell's input_net_transition interval is halved and the new
+   row is swept, from the second round on the load interval too. A table that still misses after the third
+   round is written with its worst error and marked missed in the database. The results go to
    build/db/K/C/CELL.json, the one-cell library build/lib/K/C/CELL.lib and the report build/reports/K/C/CELL.rpt.
 4. `celltiming merge` (called by make) checks that the one-cell headers agree and writes build/lib/K/C.lib,
-   leaving out any cell that a `liberty:CELL/CORNER/present` row of signoff/pending names.
+   leaving out any cell that a `liberty:CELL/CORNER/present` row of signoff/pending names. It reads each cell's
+   database (`--db build/db/K/C`) and fails where a missed cell has no such row.
 
 Each arc is written as the entry-wise slowest of its side states with no `when`, and each side state again as a
 conditional timing group with `when` and `sdf_cond`. Sessions of one cell run in parallel (`-j N`, default the
@@ -69,8 +75,14 @@ and `.include`, the .spiceinit and the ngspice version. `--fresh` ignores the ca
 ## 4. What CI characterises
 
 CI extracts all six mission cells and checks their netlists, and characterises sky130_fd_sc_hd__a21oi_2 at
-tt_025C_1v80 from both netlist kinds. The other five cells and five corners are not characterised yet; they
-stand in signoff/pending with every other part of the statement of work not yet built.
+tt_025C_1v80 from both netlist kinds. a21oi_2 at the team's cold slow corner ss_n40C_1v62 (rc) is a batch run
+outside CI: `make lib CORNERS=ss_n40C_1v62 KINDS=rc` and then `signoff run signoff/batch_ss_n40C_rc.toml`. The
+other five cells and the remaining corners are not characterised yet; they stand in signoff/pending with every
+other part of the statement of work not yet built.
+
+A planted fault's [[fault]] entry builds with `make fault-binary`, which configures build/fault by relative
+paths and builds the celltiming target alone, because signoff's copy of the project carries a CMake cache that
+points back at this tree.
 
 ## 5. Layout
 
@@ -87,4 +99,4 @@ The repository is laid out as follows:
 | tests/ | unit tests, cases written here, fixtures from elsewhere |
 | reports/ | summary.md with the committed results |
 | liberty/ | a small Liberty sample |
-| docs/ | the table of design-review findings |
+| doc/ | design_review.rst, the table of design-review findings |
