@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <fstream>
 
+#include <fmt/format.h>
 #include <nlohmann/json.hpp>
 
 namespace ct {
@@ -266,6 +267,14 @@ CellRecord read_database(const std::string& path) {
   } catch (const FieldError& error) {
     throw Error("database " + path + ": " + error.what());
   }
+}
+
+std::string describe_miss(const CellRecord& record) {
+  const MidpointCheck& miss = record.worst_miss;
+  return fmt::format("missed the refinement threshold after round {}: {} -> {} {} when \"{}\" at slew {:.5g} ns, "
+                     "load {:.5g} pF: table {:.2f} ps, ngspice {:.2f} ps, bound {:.2f} ps",
+                     miss.round, miss.related_pin, miss.output_pin, miss.table, miss.when, miss.slew_ns,
+                     miss.load_pf, 1000 * miss.table_ns, 1000 * miss.direct_ns, 1000 * record.worst_miss_bound_ns);
 }
 
 }  // namespace ct

@@ -39,6 +39,10 @@ struct CellRecord {
 // JSON keys "missed" (boolean) and "worst_miss" (the check with bound_ns,
 // null unless missed). A missing, wrongly typed or inconsistent key throws.
 void write_database(const CellRecord& record, const std::string& path);
+
+// "missed the refinement threshold after round R: A -> Y cell_fall when ...",
+// for the terminal and the merge
+std::string describe_miss(const CellRecord& record);
 CellRecord read_database(const std::string& path);
 
 }  // namespace ct

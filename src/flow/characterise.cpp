@@ -8,7 +8,6 @@
 #include <iostream>
 #include <thread>
 
-#include <fmt/format.h>
 #include <nlohmann/json.hpp>
 
 #include "core/provenance.h"
@@ -130,15 +129,9 @@ void characterise(const CharacteriseOptions& options) {
             << database_path << ", " << liberty_path << ", " << report_path << "\n";
 
   // A measured miss is no error here: the merge fails on it unless signoff/pending holds a present row
-  if (stored.missed) {
-    const MidpointCheck& miss = stored.worst_miss;
-    std::cout << fmt::format("celltiming: {} {} {}: missed the refinement threshold after round {}: {} -> {} {} "
-                             "when \"{}\" at slew {:.5g} ns, load {:.5g} pF: table {:.2f} ps, ngspice {:.2f} ps, "
-                             "bound {:.2f} ps\n",
-                             options.cell, options.corner, options.kind, miss.round, miss.related_pin,
-                             miss.output_pin, miss.table, miss.when, miss.slew_ns, miss.load_pf,
-                             1000 * miss.table_ns, 1000 * miss.direct_ns, 1000 * stored.worst_miss_bound_ns);
-  }
+  if (stored.missed)
+    std::cout << "celltiming: " << options.cell << " " << options.corner << " " << options.kind << ": "
+              << describe_miss(stored) << "\n";
 }
 
 void add_characterise_options(CLI::App& app, CharacteriseOptions& options) {

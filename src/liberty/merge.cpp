@@ -85,14 +85,6 @@ std::size_t index_size(const LibertyGroup& group, const char* index, const std::
   return liberty_number_list(attribute->values.front(), path, attribute->line).size();
 }
 
-std::string miss_text(const CellRecord& record) {
-  const MidpointCheck& miss = record.worst_miss;
-  return fmt::format("missed the refinement threshold after round {}: {} -> {} {} when \"{}\" at slew {:.5g} ns, "
-                     "load {:.5g} pF: table {:.2f} ps, ngspice {:.2f} ps, bound {:.2f} ps",
-                     miss.round, miss.related_pin, miss.output_pin, miss.table, miss.when, miss.slew_ns,
-                     miss.load_pf, 1000 * miss.table_ns, 1000 * miss.direct_ns, 1000 * record.worst_miss_bound_ns);
-}
-
 }  // namespace
 
 LibertyGroup merge_libraries(const std::vector<SourcedLibrary>& inputs,
@@ -205,9 +197,9 @@ MergeResult merge_liberty_files(const MergeRequest& request) {
         throw Error(fmt::format("merge: {} holds {} kind {} at {}, not {} kind {} at {}", path, record.cell,
                                 record.kind, record.corner.name, cell->name(), request.kind, request.corner));
       if (!record.missed) continue;
-      misses[cell->name()] = miss_text(record);
+      misses[cell->name()] = describe_miss(record);
       if (!left_out.count(cell->name()))
-        unexcused += fmt::format("\n  {} at {}: {}", cell->name(), request.corner, miss_text(record));
+        unexcused += fmt::format("\n  {} at {}: {}", cell->name(), request.corner, describe_miss(record));
     }
   if (!unexcused.empty())
     throw Error(fmt::format("merge: {} not written; cells without a liberty:CELL/{}/present row in {}:{}",
