@@ -266,10 +266,7 @@ TEST(DeckLoadDelay, NeverSettlesFails) {
     EXPECT_NE(what.find("not settled"), std::string::npos) << what;
     EXPECT_NE(what.find("after 3 doublings"), std::string::npos) << what;
   }
-  std::size_t stored = 0;
-  if (fs::exists(folder / "cache"))
-    for (const auto& entry : fs::directory_iterator(folder / "cache")) stored += entry.path().extension() == ".out";
-  EXPECT_EQ(stored, 0u);
+  EXPECT_EQ(ct::test::cache_entries(folder / "cache"), 0u);
 }
 
 TEST(DeckLoadDelay, WindowDoublingsOutOfRangeFail) {

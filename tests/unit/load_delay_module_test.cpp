@@ -96,9 +96,7 @@ TEST(LoadDelayModule, FailedStateFailsTheCellAfterTheOthers) {
     EXPECT_EQ(what.find("load_delay_B1_Y_A1_0_A2_1"), std::string::npos) << what;
   }
   // Only the good session was stored
-  std::size_t stored = 0;
-  for (const auto& entry : fs::directory_iterator(folder / "cache")) stored += entry.path().extension() == ".out";
-  EXPECT_EQ(stored, 1u);
+  EXPECT_EQ(ct::test::cache_entries(folder / "cache"), 1u);
 }
 
 TEST(LoadDelayModule, MissingGridFails) {
@@ -202,9 +200,6 @@ TEST(LoadDelayModule, OffGridSessionIsNotCached) {
       EXPECT_NE(what.find("is not on the grid"), std::string::npos) << what;
       EXPECT_EQ(what.find("from cache"), std::string::npos) << what;
     }
-    std::size_t stored = 0;
-    if (fs::exists(folder / "cache"))
-      for (const auto& entry : fs::directory_iterator(folder / "cache")) stored += entry.path().extension() == ".out";
-    EXPECT_EQ(stored, 0u) << "run " << run;
+    EXPECT_EQ(ct::test::cache_entries(folder / "cache"), 0u) << "run " << run;
   }
 }

@@ -46,6 +46,14 @@ inline std::string kit_lib(const std::string& corner) {
 
 // Temporary folders
 
+// Session outputs stored in a cache folder; none when the folder was never made
+inline std::size_t cache_entries(const fs::path& folder) {
+  std::size_t stored = 0;
+  if (fs::exists(folder))
+    for (const auto& entry : fs::directory_iterator(folder)) stored += entry.path().extension() == ".out";
+  return stored;
+}
+
 // Empty folder `name` under one folder per test suite and process, so that
 // parallel runs of the binary never share one
 inline fs::path scratch(const std::string& name) {
