@@ -81,10 +81,12 @@ TEST(LoadDelayModule, TwoStatesInParallelThenFromCache) {
   }
 }
 
-// A1=1 A2=1 holds Y low: B1 never moves it, so that session's measures fail
+// A1=1 A2=1 holds Y low: B1 never moves it, so that session's measures fail.
+// No window doubling, which would only run the stuck point longer.
 TEST(LoadDelayModule, FailedStateFailsTheCellAfterTheOthers) {
   const fs::path folder = scratch("failed_state");
-  const LoadDelayCell cell = a21oi_2(folder);
+  LoadDelayCell cell = a21oi_2(folder);
+  cell.settings.max_window_doublings = 0;
   const std::vector<ArcGroup> groups = {b1_group({{{"A1", true}, {"A2", true}}, {{"A1", false}, {"A2", true}}})};
   Cache cache((folder / "cache").string(), "ngspice", false);
   try {
