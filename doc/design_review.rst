@@ -107,7 +107,8 @@ it.
        passed.
      - Unit tests CacheTest.EditTwoLevelsDeepIsAMiss and CacheTest.SimulatorVersionLine.
        LoadDelayModule.OffGridSessionIsNotCached runs a session whose CT lines parse but do not match the
-       requested grid, and expects no cache entry and a fresh simulation on the rerun.
+       requested grid, and expects no cache entry and a fresh simulation on the rerun;
+       SessionRunner.RejectedRecordsAreNotCached does the same at the runner.
    * - R9
      - If extracted a21oi_2 at tt missed the 10% median, the merge would already hold it and signoff's
        reference check would fail. A present row in signoff/pending could never take effect, so CI would fail
@@ -149,8 +150,9 @@ it.
      - medium
      - The full library is a batch run per corner outside CI and outside any one issue. An issue is judged on
        the CI sample plus the corner it names, and every committed figure names its run.
-     - reports/summary.md names the run of each figure (the CI run and the styles run of 14a90a8). No batch
-       run has been made yet, and its corners stand in signoff/pending (step 6).
+     - reports/summary.md names the run of each figure (the CI run and the styles run of 14a90a8, and the
+       batch run of a21oi_2 rc at ss_n40C_1v62 from e7f61ce). No corner has its full batch run yet, and the
+       corners stand in signoff/pending (step 6).
    * - R14
      - Step 4 of the first order of work (clock to Q, D, DE, scan and three faults) needs about 5.7 hours of
        extracted flow runs alone, against about three hours a step.
@@ -298,5 +300,6 @@ it.
      - medium
      - A point whose output has not settled is rerun with its half period doubled, a fixed number of times,
        and the CT line records the window used. A point still unsettled after the last doubling fails.
-     - Unit tests DeckLoadDelay.SettlesAfterOneDoubling and DeckLoadDelay.NeverSettlesFails, and the sweep of
-       a21oi_2 rc at ss_n40C_1v62 (outcome in reports/summary.md).
+     - Unit tests DeckLoadDelay.SettlesAfterOneDoubling and DeckLoadDelay.NeverSettlesFails. The batch run
+       of a21oi_2 rc at ss_n40C_1v62 from e7f61ce swept to the end (28 of 922 points doubled once) and ended
+       in SIGNOFF PASS, as reports/summary.md gives it.

@@ -40,14 +40,35 @@ at its midpoint.
 | plain | 864, 960, 1664 | 86, 32, 0 | index_1 +2 for A1 and A2 (9 x 7); B1 +6 on index_1 and +4 on index_2 (13 x 11) | A1 to Y cell_fall when A2&!B1: 118.10 ps against 122.77 ps at 0.2024 ns, 14.09 fF (0.95 of the threshold) |
 
 The CI run spent 2,135 ngspice session-seconds (64 sessions) on both netlist kinds, and 9 min 15 s of wall time
-for the whole of `.ci/run`.
+for the whole of `.ci/run`. The CI run of e7f61ce, in a fresh clone with an empty HOME, reproduced both medians
+(7.72% rc and 8.42% plain) and spent 2,034 session-seconds in 64 sessions and 2,366 transients, none of which
+needed a longer window.
 
-## 4. Liberty sample
+## 4. a21oi_2 at the cold slow corner
+
+sky130_fd_sc_hd__a21oi_2 was characterised from its rc netlist at ss_n40C_1v62, the team's own corner at
+-40 C and 1.62 V, in a fresh clone of commit e7f61ce on 2026-12-20 (`make lib CORNERS=ss_n40C_1v62 KINDS=rc
+JOBS=4 FRESH=--fresh`, then `signoff run signoff/batch_ss_n40C_rc.toml`). Before the load-delay window followed
+the output, four of the five sessions of this sweep failed because the output at 0.194 pF had not settled when
+the half period ended. The table below gives what the batch run spent and found.
+
+| figure | value |
+|---|---|
+| ngspice sessions | 32 |
+| transients | 922 |
+| points run with the half period doubled once | 28 (at 0.1328 pF and 0.1938 pF only) |
+| points doubled twice or more | 0 |
+| session-seconds | 1,586 (11 min 52 s of wall time at `-j 4`, with CI running beside it) |
+| midpoint check, entries past the threshold in rounds 0, 1, 2 | 95, 5, 0 |
+| largest error of the written tables | B1 to Y cell_fall when !A1&A2 at 0.1515 ns, 6.74 fF: 84.69 ps against 88.17 ps (0.99 of the threshold) |
+| signoff | SIGNOFF PASS (liberty 8 of 8, logic 1 of 1, arcs 64 of 64; reference not applicable, as the kit ships no table at this corner) |
+
+## 5. Liberty sample
 
 liberty/sky130_fd_sc_hd__a21oi_2.rc.tt_025C_1v80.lib is the one-cell library of the CI run, copied by
 `make sample`; its first lines name the command and commit that wrote it.
 
-## 5. Not reported yet
+## 6. Not reported yet
 
 The error histograms, the regression of delay against load, and the checks at points that no refinement used
 are not built; signoff/pending lists them with every other unmet part of the statement of work.
