@@ -19,7 +19,7 @@
 * Related input: its ramp is set per point by alter below
 V{{RELATED}} {{RELATED}} 0 pwl(0 0 1n 0)
 
-* Cell and ideal load
+* Cell and ideal load; the cell's other outputs are left open: {{OPEN_OUTPUTS}}
 {{INSTANCE}}
 CLOAD {{OUTPUT}} 0 1f
 

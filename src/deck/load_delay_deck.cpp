@@ -68,8 +68,10 @@ void check_settings(const LoadDelaySettings& settings) {
                             settings.max_window_doublings, kMaxWindowDoublings));
 }
 
-// Voltage source of every port that is not a cell pin of the arc
-void port_sources(const LoadDelayDeckInputs& inputs, std::string& supplies, std::string& sides) {
+// Voltage source of every port that is not a cell pin of the arc; the other
+// outputs get none and are listed in `open`
+void port_sources(const LoadDelayDeckInputs& inputs, std::string& supplies, std::string& sides,
+                  std::string& open) {
   const ArcState& state = inputs.state;
   std::map<std::string, bool> side_level;
   for (const auto& [pin, level] : state.side) {
@@ -77,10 +79,20 @@ void port_sources(const LoadDelayDeckInputs& inputs, std::string& supplies, std:
       throw Error("load_delay deck: side input " + pin + " is also the related, output or a supply pin");
     if (!side_level.emplace(pin, level).second) throw Error("load_delay deck: side input " + pin + " given twice");
   }
+  std::set<std::string> open_outputs;
+  for (const std::string& pin : inputs.open_outputs) {
+    if (pin == state.output_pin || pin == state.related_pin || side_level.count(pin) || is_supply(pin))
+      throw Error("load_delay deck: open output " + pin + " is also the related, output, a side or a supply pin");
+    if (!open_outputs.insert(pin).second) throw Error("load_delay deck: open output " + pin + " given twice");
+  }
   std::set<std::string> seen;
   for (const std::string& port : inputs.ports) {
     if (!seen.insert(port).second) throw Error("load_delay deck: port " + port + " listed twice");
     if (port == state.related_pin || port == state.output_pin) continue;
+    if (open_outputs.count(port)) {
+      open += (open.empty() ? "" : " ") + port;
+      continue;
+    }
     std::string volts;
     if (port == "VPWR" || port == "VPB") volts = number(inputs.corner.vdd_v);
     else if (port == "VGND" || port == "VNB") volts = "0";
@@ -91,13 +103,15 @@ void port_sources(const LoadDelayDeckInputs& inputs, std::string& supplies, std:
     auto side = side_level.find(port);
     if (side == side_level.end())
       throw Error("load_delay deck: port " + port + " of " + inputs.cell +
-                  " is neither the related pin, the output, a side input nor a supply");
+                  " is neither the related pin, the output, a side input, an open output nor a supply");
     sides += fmt::format("V{} {} 0 {}\n", port, port, side->second ? number(inputs.corner.vdd_v) : "0");
   }
   for (const char* pin : {state.related_pin.c_str(), state.output_pin.c_str()})
     if (!seen.count(pin)) throw Error(fmt::format("load_delay deck: pin {} is not a port of {}", pin, inputs.cell));
   for (const auto& [pin, level] : side_level)
     if (!seen.count(pin)) throw Error("load_delay deck: side input " + pin + " is not a port of " + inputs.cell);
+  for (const auto& pin : open_outputs)
+    if (!seen.count(pin)) throw Error("load_delay deck: open output " + pin + " is not a port of " + inputs.cell);
 }
 
 std::string join(const std::vector<double>& values) {
@@ -137,8 +151,8 @@ std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs) {
   if (inputs.cell.empty() || inputs.netlist_path.empty() || inputs.model_lib_path.empty())
     throw Error("load_delay deck: cell, netlist or model library not given");
 
-  std::string supplies, sides;
-  port_sources(inputs, supplies, sides);
+  std::string supplies, sides, open;
+  port_sources(inputs, supplies, sides, open);
   std::string instance = "X1";
   for (const std::string& port : inputs.ports) instance += " " + port;
   instance += " " + inputs.cell;
@@ -168,6 +182,7 @@ std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs) {
       {"NETLIST", inputs.netlist_path},
       {"SUPPLY_SOURCES", supplies},
       {"SIDE_SOURCES", sides.empty() ? "* (none)\n" : sides},
+      {"OPEN_OUTPUTS", open.empty() ? "(none)" : open},
       {"INSTANCE", instance},
       {"INPUT_THRESHOLD_PCT_RISE", number(header.input_threshold_pct_rise)},
       {"INPUT_THRESHOLD_PCT_FALL", number(header.input_threshold_pct_fall)},

@@ -17,6 +17,7 @@ struct LoadDelayDeckInputs {
   ArcState state;                     // related pin, output pin, sense, side levels
   std::string cell;                   // subckt name
   std::vector<std::string> ports;     // subckt port order, from the netlist
+  std::vector<std::string> open_outputs;  // the cell's other outputs, left unloaded
   std::string netlist_path;
   std::string model_lib_path;         // libs.tech/combined/sky130.lib.spice
   Corner corner;                      // process is the .lib section
@@ -36,8 +37,9 @@ std::vector<std::string> load_delay_table_names(const ArcState& state);
 std::vector<std::string> load_delay_ct_keys(const ArcState& state);
 
 // Fill the template. Throws ct::Error on a non_unate state, a pin missing
-// from the ports, a port that is neither related, output, side input nor
-// VPWR/VPB/VGND/VNB, a threshold outside (0, 100) or with lower >= upper,
+// from the ports, a port that is neither related, output, side input, open
+// output nor VPWR/VPB/VGND/VNB, an open output that is no port or is the
+// measured output or a side input, a threshold outside (0, 100) or with lower >= upper,
 // a setting out of range, an empty or non-positive grid, or a placeholder
 // left unfilled.
 std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs);

@@ -68,6 +68,7 @@ void characterise(const CharacteriseOptions& options) {
   const std::string netlists = options.build_root + "/netlists";
   const std::string netlist_path = netlists + "/" + options.cell + "." + options.kind + ".spice";
   Subckt subckt = read_subckt(netlist_path, options.cell);
+  check_cell_ports(control.cell, subckt.ports, netlist_path);
   const double area_um2 = extracted_area_um2(netlists + "/" + options.cell + ".netlist.json", options.cell);
 
   // Arcs from each output's function
@@ -84,6 +85,8 @@ void characterise(const CharacteriseOptions& options) {
   request.netlist_kind = options.kind;
   request.netlist_path = netlist_path;
   request.ports = subckt.ports;
+  for (const auto& pin : control.cell.pins)
+    if (pin.direction == "output") request.outputs.push_back(pin.name);
   request.model_lib_path = control.defaults.kit.model_lib_path();
   request.template_path = options.deck_template;
   request.run_root = options.build_root + "/run";

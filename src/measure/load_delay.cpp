@@ -70,6 +70,8 @@ std::vector<LoadDelayPoints> measure_load_delay_blocks(const LoadDelayCell& cell
     inputs.state = block.state;
     inputs.cell = cell.cell;
     inputs.ports = cell.ports;
+    for (const std::string& output : cell.outputs)
+      if (output != block.state.output_pin) inputs.open_outputs.push_back(output);
     inputs.netlist_path = fs::absolute(cell.netlist_path).string();
     inputs.model_lib_path = fs::absolute(cell.model_lib_path).string();
     inputs.corner = cell.corner;

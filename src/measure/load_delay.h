@@ -21,6 +21,7 @@ struct LoadDelayCell {
   std::string netlist_kind;          // plain, extracted, ...: names the run folder
   std::string netlist_path;
   std::vector<std::string> ports;    // subckt port order
+  std::vector<std::string> outputs;  // every output pin of the cell
   std::string model_lib_path;
   std::string template_path;         // decks/load_delay.sp
   std::string run_root;              // build/run

@@ -19,6 +19,31 @@ std::vector<std::string> CellSpec::input_pins() const {
   return inputs;
 }
 
+void check_cell_ports(const CellSpec& cell, const std::vector<std::string>& ports, const std::string& netlist) {
+  const std::string where = cell.name + " against " + netlist;
+  std::set<std::string> port_set;
+  for (const auto& port : ports)
+    if (!port_set.insert(port).second) throw Error(where + ": port " + port + " listed twice");
+  std::set<std::string> named;
+  for (const auto& pg_pin : cell.pg_pins) {
+    named.insert(pg_pin.name);
+    if (!port_set.count(pg_pin.name)) throw Error(where + ": pg_pin " + pg_pin.name + " is not a port of the netlist");
+  }
+  for (const auto& pin : cell.pins) {
+    named.insert(pin.name);
+    if (port_set.count(pin.name)) continue;
+    std::string users;
+    for (const auto& output : cell.pins)
+      if (output.direction == "output" && !output.function.empty())
+        for (const auto& used : Function(output.function).pins())
+          if (used == pin.name) users += (users.empty() ? "" : ", ") + output.name;
+    throw Error(where + ": " + pin.direction + " pin " + pin.name +
+                (users.empty() ? "" : " (named by the function of " + users + ")") + " is not a port of the netlist");
+  }
+  for (const auto& port : ports)
+    if (!named.count(port)) throw Error(where + ": port " + port + " is neither a pin nor a pg_pin of the control file");
+}
+
 namespace {
 
 PgPinSpec read_pg_pin(SpecTable& table) {

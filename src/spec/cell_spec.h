@@ -37,6 +37,11 @@ struct CellSpec {
 // Liberty types, or a cell without primary_power, primary_ground or pins.
 CellSpec read_cell_spec(const std::vector<std::string>& paths);
 
+// The control file's pins and pg_pins against the netlist's subckt ports:
+// throws ct::Error (cell, pin, where it is named) on a pin or pg_pin that is
+// no port, a port that the control file does not name, or a repeated port.
+void check_cell_ports(const CellSpec& cell, const std::vector<std::string>& ports, const std::string& netlist);
+
 class SpecTable;
 // The cell keys of merged control files; the caller calls finish()
 CellSpec read_cell_spec_tables(SpecTable& top);

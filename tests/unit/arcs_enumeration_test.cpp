@@ -8,6 +8,7 @@
 
 #include "core/types.h"
 #include "logic/arcs.h"
+#include "spec/cell_spec.h"
 
 namespace {
 
@@ -17,7 +18,58 @@ std::vector<std::string> whens(const ct::ArcGroup& group) {
   return conditions;
 }
 
+// Every group of a project control file, one line a group:
+// "OUTPUT <- RELATED sense: when | when"
+std::vector<std::string> project_groups(const std::string& cell) {
+  const ct::CellSpec spec =
+      ct::read_cell_spec({std::string(CT_SOURCE_DIR) + "/spec/cells/sky130_fd_sc_hd__" + cell + ".toml"});
+  std::vector<std::string> lines;
+  for (const auto& pin : spec.pins) {
+    if (pin.direction != "output") continue;
+    for (const auto& group : ct::enumerate_arcs(pin.name, ct::Function(pin.function), spec.input_pins())) {
+      std::string line = group.output_pin + " <- " + group.related_pin + " " + ct::liberty_name(group.sense) + ":";
+      for (const auto& state : group.states) {
+        EXPECT_EQ(state.sense, group.sense) << line;
+        line += (line.back() == ':' ? " " : " | ") + state.when();
+      }
+      lines.push_back(line);
+    }
+  }
+  return lines;
+}
+
 }  // namespace
+
+// Senses and states written down from the functions: mux2 X = S ? A1 : A0;
+// fa_1 COUT = majority(A, B, CIN), SUM = A ^ B ^ CIN. A data input of the
+// mux acts while S selects it, whatever the other data input holds; S acts
+// only where A0 and A1 differ, rising X when A1 is the 1. A carry input
+// acts where the two others differ; a sum input acts in every state, with
+// the output following it where the others' XOR is 0 and opposing it where 1.
+TEST(ArcEnumeration, ProjectCellsAgainstHandTable) {
+  EXPECT_EQ(project_groups("a21oi_2"), (std::vector<std::string>{
+                                           "Y <- A1 negative_unate: A2&!B1",
+                                           "Y <- A2 negative_unate: A1&!B1",
+                                           "Y <- B1 negative_unate: !A1&!A2 | !A1&A2 | A1&!A2",
+                                       }));
+  EXPECT_EQ(project_groups("mux2_8"), (std::vector<std::string>{
+                                          "X <- A0 positive_unate: !A1&!S | A1&!S",
+                                          "X <- A1 positive_unate: !A0&S | A0&S",
+                                          "X <- S positive_unate: !A0&A1",
+                                          "X <- S negative_unate: A0&!A1",
+                                      }));
+  EXPECT_EQ(project_groups("fa_1"), (std::vector<std::string>{
+                                        "COUT <- A positive_unate: !B&CIN | B&!CIN",
+                                        "COUT <- B positive_unate: !A&CIN | A&!CIN",
+                                        "COUT <- CIN positive_unate: !A&B | A&!B",
+                                        "SUM <- A positive_unate: !B&!CIN | B&CIN",
+                                        "SUM <- A negative_unate: !B&CIN | B&!CIN",
+                                        "SUM <- B positive_unate: !A&!CIN | A&CIN",
+                                        "SUM <- B negative_unate: !A&CIN | A&!CIN",
+                                        "SUM <- CIN positive_unate: !A&!B | A&B",
+                                        "SUM <- CIN negative_unate: !A&B | A&!B",
+                                    }));
+}
 
 TEST(ArcEnumeration, A21oi) {
   auto groups = ct::enumerate_arcs("Y", ct::Function("(!A1&!B1) | (!A2&!B1)"), {"A1", "A2", "B1"});

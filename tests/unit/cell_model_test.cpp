@@ -6,6 +6,7 @@
 #include "flow/cell_model.h"
 #include "logic/arcs.h"
 #include "logic/function.h"
+#include "spec/cell_spec.h"
 
 namespace {
 
@@ -112,4 +113,102 @@ TEST(CellModel, MissingStateFails) {
   std::vector<ct::StateRecord> states;
   EXPECT_THROW(ct::build_cell_model(a21oi_spec(), 8.7584, built.groups, built.measured, built.grids, states),
                ct::Error);
+}
+
+// Two states of one group whose delays cross: the first is slower at the
+// smallest slew and load, the second at the largest. The unconditional
+// group takes each entry from its slower state, with that state's
+// transition, whichever order the states are measured in.
+namespace {
+
+ct::CellSpec spec_of(const std::string& cell) {
+  return ct::read_cell_spec({std::string(CT_SOURCE_DIR) + "/spec/cells/sky130_fd_sc_hd__" + cell + ".toml"});
+}
+
+std::map<std::string, ct::Table2D> crossing_tables(bool first) {
+  std::map<std::string, ct::Table2D> tables = tables_of(0.2);
+  for (const char* delay : {"cell_rise", "cell_fall"}) {
+    ct::Table2D& table = tables[delay];
+    table.values[0] = first ? 0.150 : 0.120;  // (0, 0)
+    table.values[8] = first ? 0.400 : 0.450;  // (2, 2)
+  }
+  for (const char* transition : {"rise_transition", "fall_transition"}) {
+    ct::Table2D& table = tables[transition];
+    table.values[0] = first ? 0.031 : 0.032;
+    table.values[8] = first ? 0.501 : 0.502;
+  }
+  return tables;
+}
+
+struct Crossing {
+  double delay_00, delay_22, transition_00, transition_22;
+};
+
+// Builds `cell` with the crossing tables on the two states of the group
+// `output` <- `related` of `sense`, in the given order
+Crossing unconditional_of(const std::string& cell, const std::string& output, const std::string& related,
+                          ct::TimingSense sense, bool swapped) {
+  const ct::CellSpec spec = spec_of(cell);
+  Built built;
+  for (const auto& pin : spec.pins)
+    if (pin.direction == "output")
+      for (const auto& group : ct::enumerate_arcs(pin.name, ct::Function(pin.function), spec.input_pins())) {
+        built.groups.push_back(group);
+        built.grids[{group.related_pin, group.output_pin}] = small_grid();
+        const bool chosen = group.output_pin == output && group.related_pin == related && group.sense == sense;
+        if (chosen && group.states.size() != 2) throw ct::Error("the chosen group has not two states");
+        for (std::size_t index = 0; index < group.states.size(); ++index)
+          built.measured.push_back({group.states[index],
+                                    chosen ? crossing_tables((index == 0) != swapped) : tables_of(0.1), "hash", false});
+      }
+  std::vector<ct::StateRecord> states;
+  const ct::CellModel model = ct::build_cell_model(spec, 10.0, built.groups, built.measured, built.grids, states);
+  for (const auto& timing : pin_named(model, output).timing)
+    if (timing.related_pin == related && timing.when.empty() && timing.timing_sense == sense) {
+      // Both senses make a cell_rise table
+      const ct::Table2D& delay = timing.tables.at("cell_rise");
+      const ct::Table2D& transition = timing.tables.at("rise_transition");
+      return {delay.at(0, 0), delay.at(2, 2), transition.at(0, 0), transition.at(2, 2)};
+    }
+  throw ct::Error("no unconditional group");
+}
+
+}  // namespace
+
+TEST(CellModel, Mux2DataInputSlowestStateInBothOrders) {
+  for (bool swapped : {false, true}) {
+    const Crossing got = unconditional_of("mux2_8", "X", "A0", ct::TimingSense::positive_unate, swapped);
+    EXPECT_DOUBLE_EQ(got.delay_00, 0.150) << swapped;       // first state's
+    EXPECT_DOUBLE_EQ(got.transition_00, 0.031) << swapped;  // from the same state
+    EXPECT_DOUBLE_EQ(got.delay_22, 0.450) << swapped;       // second state's
+    EXPECT_DOUBLE_EQ(got.transition_22, 0.502) << swapped;
+  }
+}
+
+TEST(CellModel, FullAdderSumSlowestStateInBothOrders) {
+  for (bool swapped : {false, true}) {
+    const Crossing got = unconditional_of("fa_1", "SUM", "A", ct::TimingSense::negative_unate, swapped);
+    EXPECT_DOUBLE_EQ(got.delay_00, 0.150) << swapped;
+    EXPECT_DOUBLE_EQ(got.transition_00, 0.031) << swapped;
+    EXPECT_DOUBLE_EQ(got.delay_22, 0.450) << swapped;
+    EXPECT_DOUBLE_EQ(got.transition_22, 0.502) << swapped;
+  }
+}
+
+TEST(CellModel, FullAdderHasBothOutputsWithTheirGroups) {
+  const ct::CellSpec spec = spec_of("fa_1");
+  Built built;
+  for (const auto& pin : spec.pins)
+    if (pin.direction == "output")
+      for (const auto& group : ct::enumerate_arcs(pin.name, ct::Function(pin.function), spec.input_pins())) {
+        built.groups.push_back(group);
+        built.grids[{group.related_pin, group.output_pin}] = small_grid();
+        for (const auto& state : group.states) built.measured.push_back({state, tables_of(0.1), "hash", false});
+      }
+  std::vector<ct::StateRecord> states;
+  const ct::CellModel model = ct::build_cell_model(spec, 20.0, built.groups, built.measured, built.grids, states);
+  EXPECT_EQ(states.size(), 18u);
+  // COUT: 3 unconditional + 6 conditional; SUM: 6 unconditional + 12 conditional
+  EXPECT_EQ(pin_named(model, "COUT").timing.size(), 9u);
+  EXPECT_EQ(pin_named(model, "SUM").timing.size(), 18u);
 }

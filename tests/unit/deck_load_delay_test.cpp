@@ -17,6 +17,7 @@
 
 namespace fs = std::filesystem;
 using namespace ct;
+using ct::test::failure_of;
 
 namespace {
 
@@ -183,6 +184,44 @@ TEST(DeckLoadDelay, PinNotAPortFails) {
   inputs = a21oi_2_b1();
   inputs.state.side.push_back({"B1", true});
   EXPECT_THROW(write_load_delay_deck(inputs), Error);
+}
+
+// fa_1: the output not measured is left open, with no source or load
+LoadDelayDeckInputs fa_1_a_sum() {
+  LoadDelayDeckInputs inputs = a21oi_2_b1();
+  inputs.state = {"A", "SUM", TimingSense::negative_unate, {{"B", false}, {"CIN", true}}};
+  inputs.cell = "sky130_fd_sc_hd__fa_1";
+  inputs.ports = kit_ports(inputs.cell);
+  inputs.open_outputs = {"COUT"};
+  return inputs;
+}
+
+TEST(DeckLoadDelay, FullAdderOtherOutputLeftOpen) {
+  const std::string deck = write_load_delay_deck(fa_1_a_sum());
+  EXPECT_TRUE(has(deck, "\n* Cell and ideal load; the cell's other outputs are left open: COUT\n"));
+  EXPECT_TRUE(has(deck, "\nX1 A B CIN VGND VNB VPB VPWR COUT SUM sky130_fd_sc_hd__fa_1\n"));
+  EXPECT_TRUE(has(deck, "\nVB B 0 0\n"));
+  EXPECT_TRUE(has(deck, "\nVCIN CIN 0 1.8\n"));
+  EXPECT_TRUE(has(deck, "\nCLOAD SUM 0 1f\n"));
+  EXPECT_FALSE(has(deck, "VCOUT"));
+  EXPECT_FALSE(has(deck, "CLOAD COUT"));
+  // A single-output cell says so
+  EXPECT_TRUE(has(write_load_delay_deck(a21oi_2_b1()), "the cell's other outputs are left open: (none)\n"));
+}
+
+TEST(DeckLoadDelay, OpenOutputFaultsFail) {
+  LoadDelayDeckInputs inputs = fa_1_a_sum();
+  inputs.open_outputs.clear();  // COUT is then a port with no role
+  EXPECT_NE(failure_of([&] { write_load_delay_deck(inputs); }).find("port COUT"), std::string::npos);
+  inputs.open_outputs = {"SUM"};  // the measured output
+  EXPECT_THROW(write_load_delay_deck(inputs), Error);
+  inputs.open_outputs = {"COUT", "B"};  // a side input
+  EXPECT_THROW(write_load_delay_deck(inputs), Error);
+  inputs.open_outputs = {"COUT", "COUT"};
+  EXPECT_THROW(write_load_delay_deck(inputs), Error);
+  inputs.open_outputs = {"COUT", "CARRY"};  // no port
+  EXPECT_NE(failure_of([&] { write_load_delay_deck(inputs); }).find("open output CARRY is not a port"),
+            std::string::npos);
 }
 
 TEST(DeckLoadDelay, ThresholdsJustPastLimitsFail) {

@@ -15,7 +15,10 @@ using ct::test::failure_of;
 
 namespace {
 
-const std::string a21oi_file = std::string(CT_SOURCE_DIR) + "/spec/cells/sky130_fd_sc_hd__a21oi_2.toml";
+std::string project_file(const std::string& cell) {
+  return std::string(CT_SOURCE_DIR) + "/spec/cells/sky130_fd_sc_hd__" + cell + ".toml";
+}
+const std::string a21oi_file = project_file("a21oi_2");
 std::string case_file(const std::string& name) { return std::string(CT_SOURCE_DIR) + "/tests/cases/spec/" + name; }
 
 }  // namespace
@@ -46,12 +49,12 @@ TEST(SpecCell, ProjectFileArcs) {
 }
 
 TEST(SpecCell, TwoOutputs) {
-  ct::CellSpec cell = ct::read_cell_spec({case_file("cell_fa_1.toml")});
+  ct::CellSpec cell = ct::read_cell_spec({project_file("fa_1")});
   EXPECT_EQ(cell.input_pins(), (std::vector<std::string>{"A", "B", "CIN"}));
   ASSERT_EQ(cell.pins.size(), 5u);
   EXPECT_EQ(cell.pins[3].name, "COUT");
   EXPECT_EQ(cell.pins[4].name, "SUM");
-  ct::CellSpec mux = ct::read_cell_spec({case_file("cell_mux2.toml")});
+  ct::CellSpec mux = ct::read_cell_spec({project_file("mux2_8")});
   EXPECT_EQ(mux.pins[3].function, "(A0&!S) | (A1&S)");
 }
 
@@ -79,6 +82,9 @@ TEST(SpecCell, BadFilesFail) {
       {"cell_function_names_output.toml", "pin #4.function: names pin Y, which is not an input"},
       {"cell_function_garbled.toml", "pin #4.function: Liberty function \"(!A1 && !B1) | (!A2&!B1)\" at position 7"},
       {"cell_function_truncated.toml", "pin #4.function: Liberty function \"(!A1&!B1) | (!A2&\" at position 18"},
+      {"cell_mux2_8_function_garbled.toml", "pin #4.function: Liberty function \"(A0&!S) | (A1&&S)\" at position 15"},
+      {"cell_fa_1_function_bad_operator.toml",
+       "pin #5.function: Liberty function \"(A&!B&!CIN) | (!A&B&!CIN) ^| (!A&!B&CIN) | (A&B&CIN)\" at position 28"},
       {"cell_absent.toml", "cell_absent.toml: no such file"}};
   for (const auto& [file, expected] : cases) {
     std::string message = failure_of([&] { ct::read_cell_spec({case_file(file)}); });
@@ -106,4 +112,40 @@ TEST(SpecControlFiles, UnknownKeyInEitherFails) {
                                        CT_SOURCE_DIR "/spec/cells/sky130_fd_sc_hd__a21oi_2.toml",
                                        CT_SOURCE_DIR "/tests/cases/spec/control_unknown_key.toml"}),
                ct::Error);
+}
+
+// The control file against the ports of the netlist it is run on
+namespace {
+const std::vector<std::string> mux2_8_ports = {"A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "X"};
+const std::vector<std::string> fa_1_ports = {"A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"};
+}  // namespace
+
+TEST(SpecCellPorts, ProjectFilesMatchTheirPorts) {
+  EXPECT_NO_THROW(ct::check_cell_ports(ct::read_cell_spec({project_file("mux2_8")}), mux2_8_ports, "mux2_8.spice"));
+  EXPECT_NO_THROW(ct::check_cell_ports(ct::read_cell_spec({project_file("fa_1")}), fa_1_ports, "fa_1.spice"));
+}
+
+TEST(SpecCellPorts, FunctionPinTheNetlistLacksFails) {
+  const ct::CellSpec cell = ct::read_cell_spec({case_file("cell_mux2_8_pin_not_in_netlist.toml")});
+  EXPECT_EQ(failure_of([&] { ct::check_cell_ports(cell, mux2_8_ports, "mux2_8.spice"); }),
+            "sky130_fd_sc_hd__mux2_8 against mux2_8.spice: input pin A2 (named by the function of X) is not a port "
+            "of the netlist");
+}
+
+TEST(SpecCellPorts, PortTheControlFileLacksFails) {
+  ct::CellSpec cell = ct::read_cell_spec({project_file("fa_1")});
+  cell.pins.pop_back();  // SUM
+  EXPECT_EQ(failure_of([&] { ct::check_cell_ports(cell, fa_1_ports, "fa_1.spice"); }),
+            "sky130_fd_sc_hd__fa_1 against fa_1.spice: port SUM is neither a pin nor a pg_pin of the control file");
+}
+
+TEST(SpecCellPorts, PgPinOrRepeatedPortFails) {
+  const ct::CellSpec cell = ct::read_cell_spec({project_file("mux2_8")});
+  std::vector<std::string> ports = mux2_8_ports;
+  ports.erase(ports.begin() + 5);  // VPB
+  EXPECT_NE(failure_of([&] { ct::check_cell_ports(cell, ports, "n"); }).find("pg_pin VPB is not a port"),
+            std::string::npos);
+  ports = mux2_8_ports;
+  ports.push_back("S");
+  EXPECT_NE(failure_of([&] { ct::check_cell_ports(cell, ports, "n"); }).find("port S listed twice"), std::string::npos);
 }

@@ -1,8 +1,8 @@
 # ---------------------------------------------------------------------------
-# cell_fa_1.toml - full adder with two outputs
+# cell_mux2_8_function_garbled.toml - mux2_8 whose function doubles an operator
 # ---------------------------------------------------------------------------
 
-name = "sky130_fd_sc_hd__fa_1"
+name = "sky130_fd_sc_hd__mux2_8"
 
 [[pg_pin]]
 name     = "VPWR"
@@ -18,19 +18,15 @@ name     = "VNB"
 pg_type  = "pwell"
 
 [[pin]]
-name      = "A"
+name      = "A0"
 direction = "input"
 [[pin]]
-name      = "B"
+name      = "A1"
 direction = "input"
 [[pin]]
-name      = "CIN"
+name      = "S"
 direction = "input"
 [[pin]]
-name      = "COUT"
+name      = "X"
 direction = "output"
-function  = "(A&B) | (A&CIN) | (B&CIN)"
-[[pin]]
-name      = "SUM"
-direction = "output"
-function  = "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)"
+function  = "(A0&!S) | (A1&&S)"
