@@ -11,11 +11,12 @@ Design review findings
 =========
 
 The design review is a reading of the plan, the architecture of ``celltiming``, against the statement of work by
-reviewers who had no part in the plan. They work concrete cases through it step by step, recompute its budgets
-and report only the faults that they can show, each with its failing case. The plan is then fixed. Findings R1 to
-R14 came from the review of revision 1, R16 to R21 from a second reading of revision 2, and R22 to R26 from a
-reading of revision 3 with the first landed code. R15, R27 and R28 are measurements that changed the plan. Every
-later change to the architecture gets the same review.
+reviewers who had no part in the plan. They work concrete cases through it step by step, recompute its budgets and
+report only the faults that they can show, each with its failing case. The plan is then fixed. Findings R1 to R14
+came from the review of revision 1, R16 to R21 from a second reading of revision 2, and R22 to R26 from a reading
+of revision 3 with the first landed code. R15, R27 and R28 are measurements that changed the plan. R29 came from
+the first sweep of fa_1 and R30 from the tests of step 2a. Every later change to the architecture gets the same
+review.
 
 2. Findings
 ===========
@@ -303,3 +304,23 @@ it.
      - Unit tests DeckLoadDelay.SettlesAfterOneDoubling and DeckLoadDelay.NeverSettlesFails. The batch run
        of a21oi_2 rc at ss_n40C_1v62 from e7f61ce swept to the end (28 of 922 points doubled once) and ended
        in SIGNOFF PASS, as reports/summary.md gives it.
+   * - R29
+     - fa_1 has two outputs. The first fa_1 sweep, on a95f150, stopped before any session ran: the deck writer found port SUM, while A to COUT was measured, neither an input nor the
+       measured output nor a supply, so it could give SUM no source and no load. The plan said nothing of a
+       cell's other outputs.
+     - medium
+     - The deck leaves every other output of the cell open, with no source and no load, and its comment line
+       names them (``(none)`` for a one-output cell). An open output that is no port, the measured output or a
+       side input fails.
+     - Unit tests DeckLoadDelay.FullAdderOtherOutputLeftOpen and DeckLoadDelay.OpenOutputFaultsFail. The fa_1
+       sweeps of the batch run in reports/summary.md use it.
+   * - R30
+     - A control file whose function names a pin that the netlist lacks (mux2_8 with A1 spelt A2) was caught
+       only by the deck writer, whose message names a port of a deck and not the control file; a port of the
+       netlist that the control file does not name was caught the same way.
+     - low
+     - After reading the subcircuit, ``celltiming`` compares every pin and pg_pin of the control files with the
+       netlist's ports, both ways, before any deck is written; the message names the pin and the outputs whose
+       function uses it.
+     - Unit tests SpecCellPorts.FunctionPinTheNetlistLacksFails, SpecCellPorts.PortTheControlFileLacksFails
+       and SpecCellPorts.PgPinOrRepeatedPortFails.

@@ -53,9 +53,10 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    multiplier, and checks the area from the layout's FIXED_BBOX against the kit LEF's SIZE. The kit's files are
    found from the [kit] table of the control files.
 3. `celltiming -c CELL --corner C --kind K spec/defaults.toml spec/cells/CELL.toml` reads the control files in
-   order, takes the header (units, thresholds, slew derate) and the index grids from the shipped Liberty of the
-   corner that gives the grid (corners.toml), enumerates the timing arcs from the cell's `function`, and runs
-   one ngspice session per sensitising side state (decks/load_delay.sp). A point whose output has not settled
+   order, compares their pins and pg_pins with the netlist's ports, takes the header (units, thresholds, slew
+   derate) and the index grids from the shipped Liberty of the corner that gives the grid (corners.toml),
+   enumerates the timing arcs from each output's `function`, and runs one ngspice session per sensitising side
+   state (decks/load_delay.sp), with the cell's other outputs left open. A point whose output has not settled
    to within 1% of vdd by the end of a half period is run again in the same session with the half period
    doubled, at most three times (max_window_doublings), and fails after that; the CT line records the window
    used. Each grid cell's midpoint is then run directly; where the bilinear value of a table misses it by more
@@ -75,10 +76,24 @@ and `.include`, the .spiceinit and the ngspice version. `--fresh` ignores the ca
 ## 4. What CI characterises
 
 CI extracts all six mission cells and checks their netlists, and characterises sky130_fd_sc_hd__a21oi_2 at
-tt_025C_1v80 from both netlist kinds. a21oi_2 at the team's cold slow corner ss_n40C_1v62 (rc) is a batch run
-outside CI: `make lib CORNERS=ss_n40C_1v62 KINDS=rc` and then `signoff run signoff/batch_ss_n40C_rc.toml`. The
-other five cells and the remaining corners are not characterised yet; they stand in signoff/pending with every
-other part of the statement of work not yet built.
+tt_025C_1v80 from both netlist kinds. The other two combinational cells, sky130_fd_sc_hd__mux2_8 and
+sky130_fd_sc_hd__fa_1, are characterised at tt_025C_1v80 in both kinds only by the batch run:
+
+    make lib CELLS="sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2_8 sky130_fd_sc_hd__fa_1" KINDS="rc plain" FRESH=--fresh
+    signoff run signoff/batch_tt_rc.toml
+    signoff run signoff/batch_tt_plain.toml
+
+mux2_8 is kept out of CI by the budget of the architecture's section 12 (ngspice work under about 90
+core-minutes, so that CI ends within 60 minutes on a 2-core machine): in the batch run of reports/summary.md
+section 5, mux2_8 (rc) alone spent 51 ngspice session-minutes, against 32 for the whole CI run of a95f150, and
+the planned flop sample still has to fit. a21oi_2 at the team's cold slow corner ss_n40C_1v62 (rc) is
+another batch run: `make lib CORNERS=ss_n40C_1v62 KINDS=rc` and then `signoff run
+signoff/batch_ss_n40C_rc.toml`. The flops and the remaining corners are not characterised yet; they stand in
+signoff/pending with every other part of the statement of work not yet built.
+
+`tools/benchmark_load_delay.sh CELL KIND CORNER JOBS...` characterises one cell afresh once for each JOBS value
+and prints its sessions, transients, core and wall seconds and the share of core time spent reading the model
+library; reports/benchmark.md gives its figures for fa_1. It is a benchmark and gates nothing.
 
 A planted fault's [[fault]] entry builds with `make fault-binary`, which configures build/fault by relative
 paths and builds the celltiming target alone, because signoff's copy of the project carries a CMake cache that
@@ -97,6 +112,7 @@ The repository is laid out as follows:
 | sta/ | Tcl for OpenSTA |
 | signoff/ | signoff configurations and the pending list |
 | tests/ | unit tests, cases written here, fixtures from elsewhere |
-| reports/ | summary.md with the committed results |
+| reports/ | summary.md with the committed results, benchmark.md with the cost of one sweep |
 | liberty/ | a small Liberty sample |
+| tools/ | the Debian package installer and the load-delay benchmark |
 | doc/ | design_review.rst, the table of design-review findings |

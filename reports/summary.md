@@ -2,13 +2,15 @@
 
 ## 1. Runs
 
-The figures below come from two runs, each in a fresh clone of commit 14a90a8 on 2026-12-19, on an 8-core
-machine of this project:
+The figures below come from these runs, each in a fresh clone on an 8-core machine of this project:
 
-| run | command | what it made |
-|---|---|---|
-| CI run | `bash .ci/run` (which calls `make test`) | a21oi_2 at tt_025C_1v80 from the rc and plain netlists, both `signoff run` verdicts |
-| styles run | `make styles` after the CI run | a21oi_2 at tt_025C_1v80 from the C-only and RC-on-every-net netlists, signoff's `reference` on each |
+| run | commit, date | command | what it made |
+|---|---|---|---|
+| CI run | 14a90a8, 2026-12-19 | `bash .ci/run` (which calls `make test`) | a21oi_2 at tt_025C_1v80 from the rc and plain netlists, both `signoff run` verdicts |
+| styles run | 14a90a8, 2026-12-19 | `make styles` after the CI run | a21oi_2 at tt_025C_1v80 from the C-only and RC-on-every-net netlists, signoff's `reference` on each |
+| cold run | e7f61ce, 2026-12-20 | see section 4 | a21oi_2 at ss_n40C_1v62 from the rc netlist |
+| batch run | 756e3bb, 2026-12-20 | see section 5 | a21oi_2, mux2_8 and fa_1 at tt_025C_1v80 from both netlist kinds |
+| benchmark run | 756e3bb, 2026-12-20 | `tools/benchmark_load_delay.sh` | fa_1 (rc) at tt_025C_1v80 at `-j 8` and `-j 1`, in reports/benchmark.md |
 
 ## 2. Kit medians of sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80
 
@@ -63,12 +65,47 @@ the half period ended. The table below gives what the batch run spent and found.
 | largest error of the written tables | B1 to Y cell_fall when !A1&A2 at 0.1515 ns, 6.74 fF: 84.69 ps against 88.17 ps (0.99 of the threshold) |
 | signoff | SIGNOFF PASS (liberty 8 of 8, logic 1 of 1, arcs 64 of 64; reference not applicable, as the kit ships no table at this corner) |
 
-## 5. Liberty sample
+## 5. The three combinational cells at tt_025C_1v80
+
+a21oi_2, mux2_8 and fa_1 were characterised at tt_025C_1v80 from both netlist kinds in a fresh clone of commit
+756e3bb on 2026-12-20 (`make lib CELLS="sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2_8
+sky130_fd_sc_hd__fa_1" CORNERS=tt_025C_1v80 KINDS="rc plain" JOBS=7 FRESH=--fresh`, then `signoff run
+signoff/batch_tt_rc.toml` and `signoff run signoff/batch_tt_plain.toml`), the batch run of this section. The run
+took 36 min 21 s of wall time and 197 core-minutes; the `-j 1` benchmark of reports/benchmark.md ran beside it on
+the eighth core.
+
+Both signoff runs ended in SIGNOFF PASS: liberty 16 of 16 items, logic 4 of 4, reference 1 of 1 and arcs 360 of
+360 each. signoff's kit median over the three cells was 7.07% for rc (bound 10%) and 17.94% for plain (bound
+25%). The table below gives each cell's median, computed from signoff's reference CSV of the same runs
+(build/signoff/batch_tt_KIND/models/reference.tt_025C_1v80.csv) as the median of |own - kit| / kit over the
+cell's rows; over all rows the same formula gives signoff's two figures.
+
+| cell | rc median (entries) | plain median (entries) | sessions rc / plain | transients rc / plain | session-seconds rc / plain |
+|---|---|---|---|---|---|
+| a21oi_2 | 7.72% (3,064) | 8.42% (3,296) | 32 / 32 | 1,127 / 1,239 | 952 / 688 |
+| mux2_8 | 6.71% (2,128) | 21.21% (2,128) | 20 / 20 | 586 / 586 | 3,084 / 1,889 |
+| fa_1 | 6.77% (5,292) | 19.79% (5,916) | 36 / 60 | 1,530 / 1,810 | 2,905 / 2,312 |
+
+No point of the run needed a longer window. mux2_8 has six side states (S non-unate, one state a sense) and fa_1
+eighteen (SUM non-unate in every input); each arc is written as the entry-wise slowest of its states and each
+state again with its `when` and `sdf_cond`. The midpoint check of the refinement found:
+
+| cell, netlist | entries checked by round | past the threshold | points added | largest error of the written tables |
+|---|---|---|---|---|
+| mux2_8, rc | 1,152, 288 | 8, 0 | index_1 0.4665 ns for A0 and A1 | A1 to X cell_rise when A0&S at 1.0754 ns, 48.63 fF: 400.85 ps against 413.90 ps (0.79 of the threshold) |
+| mux2_8, plain | 1,152, 288 | 8, 0 | index_1 0.4665 ns for A0 and A1 | A0 to X cell_rise when A1&!S at 1.0754 ns, 13.86 fF: 286.22 ps against 296.84 ps (0.89 of the threshold) |
+| fa_1, rc | 3,888 | 0 | none | B to SUM fall_transition (no `when`) at 1.0754 ns, 15.89 fF: 122.94 ps against 118.28 ps (0.99 of the threshold) |
+| fa_1, plain | 3,888, 720, 336 | 7, 1, 0 | index_1 0.4665 ns for B to COUT; 0.4665, 1.0754 and 1.2877 ns and index_2 6.12 fF for CIN to COUT; 1.0754 ns for CIN to SUM | B to SUM cell_rise when !A&!CIN at 1.0754 ns, 0.90 fF: 179.93 ps against 187.22 ps (0.97 of the threshold) |
+
+a21oi_2 refined as in section 3. What the extracted parasitics buy, the plain median less the rc median, is 14.5
+points for mux2_8 and 13.0 for fa_1, against 0.7 for a21oi_2.
+
+## 6. Liberty sample
 
 liberty/sky130_fd_sc_hd__a21oi_2.rc.tt_025C_1v80.lib is the one-cell library of the CI run, copied by
 `make sample`; its first lines name the command and commit that wrote it.
 
-## 6. Not reported yet
+## 7. Not reported yet
 
 The error histograms, the regression of delay against load, and the checks at points that no refinement used
 are not built; signoff/pending lists them with every other unmet part of the statement of work.
