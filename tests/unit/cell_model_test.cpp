@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <functional>
+
 #include "flow/cell_model.h"
 #include "logic/arcs.h"
 #include "logic/function.h"
@@ -140,6 +142,22 @@ std::map<std::string, ct::Table2D> crossing_tables(bool first) {
   return tables;
 }
 
+// Every group of a project cell with the tables `tables_for` gives each state
+Built measured_from_spec(
+    const ct::CellSpec& spec,
+    const std::function<std::map<std::string, ct::Table2D>(const ct::ArcGroup&, std::size_t)>& tables_for) {
+  Built built;
+  for (const auto& pin : spec.pins)
+    if (pin.direction == "output")
+      for (const auto& group : ct::enumerate_arcs(pin.name, ct::Function(pin.function), spec.input_pins())) {
+        built.groups.push_back(group);
+        built.grids[{group.related_pin, group.output_pin}] = small_grid();
+        for (std::size_t index = 0; index < group.states.size(); ++index)
+          built.measured.push_back({group.states[index], tables_for(group, index), "hash", false});
+      }
+  return built;
+}
+
 struct Crossing {
   double delay_00, delay_22, transition_00, transition_22;
 };
@@ -149,18 +167,11 @@ struct Crossing {
 Crossing unconditional_of(const std::string& cell, const std::string& output, const std::string& related,
                           ct::TimingSense sense, bool swapped) {
   const ct::CellSpec spec = spec_of(cell);
-  Built built;
-  for (const auto& pin : spec.pins)
-    if (pin.direction == "output")
-      for (const auto& group : ct::enumerate_arcs(pin.name, ct::Function(pin.function), spec.input_pins())) {
-        built.groups.push_back(group);
-        built.grids[{group.related_pin, group.output_pin}] = small_grid();
-        const bool chosen = group.output_pin == output && group.related_pin == related && group.sense == sense;
-        if (chosen && group.states.size() != 2) throw ct::Error("the chosen group has not two states");
-        for (std::size_t index = 0; index < group.states.size(); ++index)
-          built.measured.push_back({group.states[index],
-                                    chosen ? crossing_tables((index == 0) != swapped) : tables_of(0.1), "hash", false});
-      }
+  const Built built = measured_from_spec(spec, [&](const ct::ArcGroup& group, std::size_t index) {
+    const bool chosen = group.output_pin == output && group.related_pin == related && group.sense == sense;
+    if (chosen && group.states.size() != 2) throw ct::Error("the chosen group has not two states");
+    return chosen ? crossing_tables((index == 0) != swapped) : tables_of(0.1);
+  });
   std::vector<ct::StateRecord> states;
   const ct::CellModel model = ct::build_cell_model(spec, 10.0, built.groups, built.measured, built.grids, states);
   for (const auto& timing : pin_named(model, output).timing)
@@ -197,14 +208,8 @@ TEST(CellModel, FullAdderSumSlowestStateInBothOrders) {
 
 TEST(CellModel, FullAdderHasBothOutputsWithTheirGroups) {
   const ct::CellSpec spec = spec_of("fa_1");
-  Built built;
-  for (const auto& pin : spec.pins)
-    if (pin.direction == "output")
-      for (const auto& group : ct::enumerate_arcs(pin.name, ct::Function(pin.function), spec.input_pins())) {
-        built.groups.push_back(group);
-        built.grids[{group.related_pin, group.output_pin}] = small_grid();
-        for (const auto& state : group.states) built.measured.push_back({state, tables_of(0.1), "hash", false});
-      }
+  const Built built =
+      measured_from_spec(spec, [](const ct::ArcGroup&, std::size_t) { return tables_of(0.1); });
   std::vector<ct::StateRecord> states;
   const ct::CellModel model = ct::build_cell_model(spec, 20.0, built.groups, built.measured, built.grids, states);
   EXPECT_EQ(states.size(), 18u);
