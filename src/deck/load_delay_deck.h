@@ -39,9 +39,9 @@ std::vector<std::string> load_delay_ct_keys(const ArcState& state);
 // Fill the template. Throws ct::Error on a non_unate state, a pin missing
 // from the ports, a port that is neither related, output, side input, open
 // output nor VPWR/VPB/VGND/VNB, an open output that is no port or is the
-// measured output or a side input, a threshold outside (0, 100) or with lower >= upper,
-// a setting out of range, an empty or non-positive grid, or a placeholder
-// left unfilled.
+// measured output or a side input, a threshold outside (0, 100) or with
+// lower >= upper, a setting out of range, an empty or non-positive grid, or
+// a placeholder left unfilled.
 std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs);
 
 // Template file as text; throws ct::Error when it cannot be read
