@@ -35,5 +35,5 @@ Conditions of the two runs:
 - The `-j 1` run shared the machine. For its first 36 of 44 minutes the batch run of reports/summary.md section 5
   ran beside it at `-j 7`. For its last 5 minutes it was held to one core (`taskset`) while a CI run used two
   others.
-- The two read times differ by a third although the deck is the same. One read is too short a sample to tell
+- The two read times differ by a third although the deck is the same. Three reads a run are too few to tell
   the cause apart.
