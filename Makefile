@@ -13,7 +13,7 @@ CMAKE_BUILD := build/cmake
 CELLTIMING  := $(CMAKE_BUILD)/celltiming
 SPEC        := spec/defaults.toml
 
-.PHONY: all binary fault-binary netlists lib check unit signoff styles sample pending test clean
+.PHONY: all binary fault-binary netlists lib check unit signoff histograms styles sample pending test clean
 .DELETE_ON_ERROR:
 # Netlists come through a chain of pattern rules; make must not delete them
 .SECONDARY:
@@ -79,6 +79,19 @@ signoff:
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
+# Error histograms of the CI sample: against the kit's tables, from the
+# reference CSVs of the signoff runs just made, and at the unseen points
+HISTOGRAMS := build/reports/histograms
+HISTOGRAM_CORNER := tt_025C_1v80
+histograms:
+	$(CELLTIMING) histogram --title "Error against the kit's tables at $(HISTOGRAM_CORNER), percent" \
+	  --csv rc=build/signoff/ci_rc/models/reference.$(HISTOGRAM_CORNER).csv \
+	  --csv plain=build/signoff/ci_plain/models/reference.$(HISTOGRAM_CORNER).csv \
+	  -o $(HISTOGRAMS)/kit_$(HISTOGRAM_CORNER).txt --png $(HISTOGRAMS)/kit_$(HISTOGRAM_CORNER).png
+	$(CELLTIMING) histogram --title "Error of the written tables at unseen points at $(HISTOGRAM_CORNER), percent of ngspice" \
+	  --unseen rc=build/db/rc/$(HISTOGRAM_CORNER) --unseen plain=build/db/plain/$(HISTOGRAM_CORNER) \
+	  -o $(HISTOGRAMS)/unseen_$(HISTOGRAM_CORNER).txt --png $(HISTOGRAMS)/unseen_$(HISTOGRAM_CORNER).png
+
 # Kit medians of the other extraction styles, for reports/summary.md (not CI)
 STYLE_CELL := sky130_fd_sc_hd__a21oi_2
 styles: build/netlists/$(STYLE_CELL).c.spice build/netlists/$(STYLE_CELL).rc_all.spice
@@ -96,7 +109,7 @@ pending:
 	@echo "signoff/pending: unmet figures of the statement of work"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
-# Unit tests, the CI sample afresh, own checks, sign-off, the pending list
+# Unit tests, the CI sample afresh, own checks, sign-off, histograms, the pending list
 test:
 	rm -rf build/netlists build/extract build/db build/lib build/reports build/run build/cache
 	$(MAKE) unit
@@ -105,6 +118,7 @@ test:
 	$(MAKE) check
 	$(MAKE) pending
 	$(MAKE) signoff
+	$(MAKE) histograms
 
 clean:
 	rm -rf build

@@ -15,8 +15,8 @@ reviewers who had no part in the plan. They work concrete cases through it step 
 report only the faults that they can show, each with its failing case. The plan is then fixed. Findings R1 to R14
 came from the review of revision 1, R16 to R21 from a second reading of revision 2, and R22 to R26 from a reading
 of revision 3 with the first landed code. R15, R27 and R28 are measurements that changed the plan. R29 came from
-the first sweep of fa_1 and R30 from the tests of step 2a. Every later change to the architecture gets the same
-review.
+the first sweep of fa_1, R30 from the tests of step 2a and R31 from building step 2b. Every later change to the
+architecture gets the same review.
 
 2. Findings
 ===========
@@ -191,9 +191,10 @@ it.
        in every interval of each axis and in the last interval of both.
      - Unit tests RefineLoop.SplitsExactlyTheMissingCells, RefineLoop.CellJustInsideThresholdIsNotSplit,
        RefineLoop.CellJustPastThresholdIsSplit, RefineLoop.UnequalMissesInBothOrders and
-       RefineLoop.StopsAfterMaxRounds show the refinement. The
-       judging set, its gate in CI and the unit test that keeps refining points out of it are not built yet
-       (step 2b).
+       RefineLoop.StopsAfterMaxRounds show the refinement. The judging set is built: RefineUnseen.
+       NoUnseenPointWasARefinementPoint keeps refining points out of it, RefineUnseen.OneValueInsideEveryInterval
+       shows a point in every interval, and RefineUnseen.BoundJustInsidePassesAndJustPastSplits and
+       RefineUnseen.MissAfterLastUnseenRoundIsMeasured show the gate. CI runs it on a21oi_2 in both kinds.
    * - R18
      - A 3x3 setup table checked at one slew pair in its last interval agrees within 4 ps, while its first
        interval is 20 ps off at the centre. No run visits that cell, and signoff compares constraints only to
@@ -324,3 +325,16 @@ it.
        function uses it.
      - Unit tests SpecCellPorts.FunctionPinTheNetlistLacksFails, SpecCellPorts.PortTheControlFileLacksFails
        and SpecCellPorts.PgPinOrRepeatedPortFails.
+   * - R31
+     - The unseen points of R17 need direct runs of every state. Step 2b of the order of work asks for them in
+       one session per cell, but the load-delay deck holds the side levels of one state as fixed sources, and
+       its measures name one related pin and one output.
+     - low
+     - The unseen points of a state run in one session of their own, beside its sweep and midpoint sessions,
+       so the deck template is unchanged. This costs one model read (7 to 10 s) for each state beyond the first.
+       A miss at an unseen point splits both intervals that hold it, the new points are swept and a new set is
+       drawn (seed and round fixed), at most twice, so the final tables are never judged by a point that chose
+       their grid.
+     - Unit tests RefineUnseen.BoundJustInsidePassesAndJustPastSplits and
+       RefineUnseen.MissAfterLastUnseenRoundIsMeasured. The CI run in reports/summary.md section 7 gives the
+       cost.

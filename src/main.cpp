@@ -9,6 +9,7 @@
 #include "flow/characterise.h"
 #include "liberty/merge_command.h"
 #include "netlist/netlist_command.h"
+#include "report/histogram_command.h"
 
 int main(int argc, char** argv) {
   CLI::App app{"celltiming: cell characterisation of sky130_fd_sc_hd with ngspice"};
@@ -16,6 +17,7 @@ int main(int argc, char** argv) {
   ct::add_characterise_options(app, options);
   ct::add_netlist_subcommand(app);
   ct::add_merge_subcommand(app);
+  ct::add_histogram_subcommand(app);
   app.require_subcommand(0, 1);
 
   for (int index = 0; index < argc; ++index) options.command_line += (index ? " " : "") + std::string(argv[index]);

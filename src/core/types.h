@@ -85,6 +85,14 @@ struct MidpointCheck {
   bool passed() const;
 };
 
+// One table entry at a point that no refinement used, against ngspice there;
+// allowed_ns is the whole bound of the specification
+struct UnseenCheck {
+  MidpointCheck point;         // round is the unseen round
+  bool has_regression = false;  // delay tables only
+  double regression_ns = 0;     // the load-delay line at the point
+};
+
 // One sensitising side state of an input -> output pair
 struct ArcState {
   std::string related_pin;

@@ -178,6 +178,12 @@ void write_database(const CellRecord& record, const std::string& path) {
                       {"tables", tables_to_json(state.tables)}});
   json midpoints = json::array();
   for (const auto& check : record.midpoints) midpoints.push_back(check_to_json(check));
+  json unseen = json::array();
+  for (const auto& check : record.unseen) {
+    json item = check_to_json(check.point);
+    item["regression_ns"] = check.has_regression ? json(check.regression_ns) : json(nullptr);
+    unseen.push_back(item);
+  }
   json worst_miss = nullptr;
   if (record.missed) {
     worst_miss = check_to_json(record.worst_miss);
@@ -198,7 +204,10 @@ void write_database(const CellRecord& record, const std::string& path) {
                {"states", states},
                {"added_points", record.added_points},
                {"midpoints", midpoints},
+               {"unseen", unseen},
+               {"unseen_rounds", record.unseen_rounds},
                {"missed", record.missed},
+               {"miss_check", record.missed ? json(record.miss_check) : json(nullptr)},
                {"worst_miss", worst_miss}};
 
   std::filesystem::create_directories(std::filesystem::path(path).parent_path());
@@ -245,6 +254,15 @@ CellRecord read_database(const std::string& path) {
     }
     record.added_points = root.at("added_points").get<std::vector<std::string>>();
     for (const auto& item : root.at("midpoints")) record.midpoints.push_back(check_from_json(item));
+    for (const auto& item : root.at("unseen")) {
+      UnseenCheck check;
+      check.point = check_from_json(item);
+      const json& regression = item.at("regression_ns");
+      check.has_regression = !regression.is_null();
+      if (check.has_regression) check.regression_ns = number_at(item, "regression_ns");
+      record.unseen.push_back(check);
+    }
+    record.unseen_rounds = count_at(root, "unseen_rounds");
 
     // Measured miss
     record.missed = root.at("missed").get<bool>();
@@ -252,7 +270,11 @@ CellRecord read_database(const std::string& path) {
     if (record.missed != worst_miss.is_object())
       throw Error("database " + path + ": missed is " + (record.missed ? "true" : "false") + " but worst_miss is " +
                   (worst_miss.is_null() ? "null" : worst_miss.type_name()));
+    const json& miss_check = root.at("miss_check");
     if (record.missed) {
+      record.miss_check = miss_check.get<std::string>();
+      if (record.miss_check != "midpoint" && record.miss_check != "unseen")
+        throw Error("database " + path + ": miss_check \"" + record.miss_check + "\" is not midpoint or unseen");
       record.worst_miss = check_from_json(worst_miss);
       record.worst_miss_bound_ns = number_at(worst_miss, "bound_ns");
       if (!(record.worst_miss.allowed_ns > 0) || !(record.worst_miss_bound_ns > 0))
@@ -260,6 +282,8 @@ CellRecord read_database(const std::string& path) {
                     " and bound_ns " + std::to_string(record.worst_miss_bound_ns) + "; both must be positive");
       if (record.worst_miss.passed())
         throw Error("database " + path + ": worst_miss is within its allowed_ns, so it is no miss");
+    } else if (!miss_check.is_null()) {
+      throw Error("database " + path + ": miss_check is set but missed is false");
     }
     return record;
   } catch (const nlohmann::json::exception& error) {
@@ -271,9 +295,12 @@ CellRecord read_database(const std::string& path) {
 
 std::string describe_miss(const CellRecord& record) {
   const MidpointCheck& miss = record.worst_miss;
-  return fmt::format("missed the refinement threshold after round {}: {} -> {} {} when \"{}\" at slew {:.5g} ns, "
+  const std::string where = record.miss_check == "unseen"
+                                ? fmt::format("missed the bound at an unseen point in unseen round {}", miss.round)
+                                : fmt::format("missed the refinement threshold after round {}", miss.round);
+  return fmt::format("{}: {} -> {} {} when \"{}\" at slew {:.5g} ns, "
                      "load {:.5g} pF: table {:.2f} ps, ngspice {:.2f} ps, bound {:.2f} ps",
-                     miss.round, miss.related_pin, miss.output_pin, miss.table, miss.when, miss.slew_ns,
+                     where, miss.related_pin, miss.output_pin, miss.table, miss.when, miss.slew_ns,
                      miss.load_pf, 1000 * miss.table_ns, 1000 * miss.direct_ns, 1000 * record.worst_miss_bound_ns);
 }
 

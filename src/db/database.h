@@ -31,17 +31,23 @@ struct CellRecord {
   std::vector<StateRecord> states;
   std::vector<std::string> added_points;  // grid points the midpoint check added
   std::vector<MidpointCheck> midpoints;   // the midpoint check of every round
-  bool missed = false;                    // a table still past the threshold after the last round
+  std::vector<UnseenCheck> unseen;        // the points no refinement used, every unseen round
+  int unseen_rounds = 0;
+  bool missed = false;                    // a table still missing after the last round
+  std::string miss_check;                 // "midpoint" or "unseen", when missed
   MidpointCheck worst_miss;               // its largest error by share of allowed_ns
   double worst_miss_bound_ns = 0;         // the specification's bound at worst_miss
 };
 
-// JSON keys "missed" (boolean) and "worst_miss" (the check with bound_ns,
-// null unless missed). A missing, wrongly typed or inconsistent key throws.
+// JSON keys "unseen" (checks with regression_ns, null for a transition),
+// "unseen_rounds", "missed" (boolean), "miss_check" and "worst_miss" (the
+// check with bound_ns, null unless missed). A missing, wrongly typed or
+// inconsistent key throws.
 void write_database(const CellRecord& record, const std::string& path);
 
-// "missed the refinement threshold after round R: A -> Y cell_fall when ...",
-// for the terminal and the merge
+// "missed the refinement threshold after round R: A -> Y cell_fall when ..."
+// or "missed the bound at an unseen point in unseen round R: ...", for the
+// terminal and the merge
 std::string describe_miss(const CellRecord& record);
 CellRecord read_database(const std::string& path);
 

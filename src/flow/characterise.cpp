@@ -112,7 +112,10 @@ void characterise(const CharacteriseOptions& options) {
   record.model = build_cell_model(control.cell, area_um2, groups, measured.states, measured.grids, record.states);
   record.added_points = measured.added_points;
   record.midpoints = measured.checks;
+  record.unseen = measured.unseen;
+  record.unseen_rounds = measured.unseen_rounds;
   record.missed = measured.missed;
+  record.miss_check = measured.miss_check;
   record.worst_miss = measured.worst_miss;
   record.worst_miss_bound_ns = measured.worst_miss_bound_ns;
   const std::string tail = options.kind + "/" + options.corner + "/" + options.cell;

@@ -10,6 +10,7 @@
 #include <fmt/format.h>
 
 #include "fit/bilinear.h"
+#include "fit/regression.h"
 #include "measure/slowest.h"
 
 namespace ct {
@@ -32,6 +33,7 @@ struct PairWork {
   std::vector<double> new_slews_ns;
   std::vector<double> new_loads_pf;
   bool done = false;
+  bool unseen_passed = false;  // since its grid last changed
 };
 
 struct StateWork {
@@ -42,7 +44,30 @@ struct StateWork {
 
 std::string round_tag(int round, const char* what) { return fmt::format("r{}_{}", round, what); }
 
+// Interval of the axis that holds the value (the last when past its end)
+std::size_t interval_of(const std::vector<double>& axis, double value) {
+  std::size_t index = 0;
+  while (index + 2 < axis.size() && value >= axis[index + 1]) ++index;
+  return index;
+}
+
 }  // namespace
+
+std::vector<double> unseen_axis_ns(const std::vector<double>& axis, std::mt19937_64& generator) {
+  if (axis.size() < 2) throw Error("refine: an axis of fewer than two points has no interval");
+  std::vector<double> values;
+  for (std::size_t index = 0; index + 1 < axis.size(); ++index) {
+    const double low = axis[index], width = axis[index + 1] - axis[index];
+    if (!(width > 0)) throw Error("refine: axis is not increasing");
+    double fraction = 0.5;
+    while (std::fabs(fraction - 0.5) < 1e-6) {
+      const double unit = static_cast<double>(generator() >> 11) * 0x1.0p-53;
+      fraction = 0.1 + 0.8 * unit;
+    }
+    values.push_back(low + fraction * width);
+  }
+  return values;
+}
 
 double bound_error_ns(double direct_ns, const RefineSettings& settings) {
   return std::max(settings.bound_pct / 100.0 * std::fabs(direct_ns), settings.bound_ps / 1000.0);
@@ -304,18 +329,132 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
       pair.grid.output_load_pf = with_midpoints(loads, split_columns);
     }
     result.rounds = round;
-    if (!any_split) break;
+    if (any_split) continue;
+
+    // Unseen points: a new draw on each pair whose grid changed since its
+    // last pass, every written table judged against the whole bound
+    const int unseen_round = result.unseen_rounds++;
+    std::mt19937_64 generator(static_cast<std::uint64_t>(settings.unseen_seed) * 1000003u + unseen_round);
+    std::vector<LoadDelayBlock> unseen_blocks;
+    std::vector<std::size_t> unseen_state;
+    std::map<PinPair, Grid> unseen_points;
+    for (PairWork& pair : pairs) {
+      if (pair.unseen_passed) continue;
+      const Grid points{unseen_axis_ns(pair.grid.input_transition_ns, generator),
+                        unseen_axis_ns(pair.grid.output_load_pf, generator)};
+      unseen_points[pair.pins] = points;
+      for (std::size_t index : pair.states) {
+        unseen_blocks.push_back({states[index].state, points.input_transition_ns, points.output_load_pf,
+                                 fmt::format("u{}_unseen", unseen_round)});
+        unseen_state.push_back(index);
+      }
+    }
+    const std::vector<LoadDelayPoints> unseen_direct = measure(unseen_blocks);
+    if (unseen_direct.size() != unseen_blocks.size())
+      throw Error(fmt::format("refine: {} unseen blocks of {} asked, {} returned", cell.cell, unseen_blocks.size(),
+                              unseen_direct.size()));
+    std::map<std::size_t, const LoadDelayPoints*> unseen_of;
+    for (std::size_t index = 0; index < unseen_direct.size(); ++index) unseen_of[unseen_state[index]] = &unseen_direct[index];
+
+    bool unseen_split = false;
+    for (PairWork& pair : pairs) {
+      auto points = unseen_points.find(pair.pins);
+      if (points == unseen_points.end()) continue;
+      std::set<std::size_t> split_rows, split_columns;
+      bool pair_passed = true;
+      auto judge = [&](const std::string& when, const std::map<std::string, Table2D>& tables,
+                       const std::map<std::string, double>& direct, double slew_ns, double load_pf) {
+        bool passed = true;
+        for (const auto& [name, table] : tables) {
+          UnseenCheck check;
+          check.point = {pair.pins.first, pair.pins.second, when, name, slew_ns, load_pf,
+                         bilinear_ns(table, slew_ns, load_pf), direct.at(name), 0, unseen_round};
+          check.point.allowed_ns = bound_error_ns(check.point.direct_ns, settings);
+          if (name == "cell_rise" || name == "cell_fall") {
+            check.has_regression = true;
+            check.regression_ns = regression_delay_ns(table, fit_table_rows(table), slew_ns, load_pf);
+          }
+          passed = passed && check.point.passed();
+          result.unseen.push_back(check);
+        }
+        return passed;
+      };
+      for (double slew_ns : points->second.input_transition_ns)
+        for (double load_pf : points->second.output_load_pf) {
+          bool point_passed = true;
+          for (const auto& group : pair.groups) {
+            std::vector<std::map<std::string, double>> group_direct;
+            std::vector<StateTables> group_tables;
+            for (std::size_t index : group) {
+              auto values = unseen_of.at(index)->values_ns.find({slew_ns, load_pf});
+              if (values == unseen_of.at(index)->values_ns.end())
+                throw Error(fmt::format("refine: unseen slew {} ns, load {} pF of {} -> {} was not run", slew_ns,
+                                        load_pf, pair.pins.first, pair.pins.second));
+              point_passed = judge(states[index].state.when(), states[index].tables, values->second, slew_ns,
+                                   load_pf) && point_passed;
+              group_direct.push_back(values->second);
+              group_tables.push_back(states[index].tables);
+            }
+            if (group.size() > 1)
+              point_passed = judge("", pick_slowest(group_tables).tables, slowest_direct_ns(group_direct), slew_ns,
+                                   load_pf) && point_passed;
+          }
+          if (point_passed) continue;
+          pair_passed = false;
+          split_rows.insert(interval_of(pair.grid.input_transition_ns, slew_ns));
+          split_columns.insert(interval_of(pair.grid.output_load_pf, load_pf));
+        }
+      pair.unseen_passed = pair_passed;
+      if (pair_passed || result.missed || unseen_round >= settings.max_unseen_rounds) continue;
+
+      // Both intervals that hold a missed point are split and swept
+      unseen_split = true;
+      pair.done = false;
+      const std::vector<double>& slews = pair.grid.input_transition_ns;
+      const std::vector<double>& loads = pair.grid.output_load_pf;
+      pair.new_slews_ns.clear();
+      pair.new_loads_pf.clear();
+      for (std::size_t row : split_rows) pair.new_slews_ns.push_back(0.5 * (slews[row] + slews[row + 1]));
+      for (std::size_t column : split_columns) pair.new_loads_pf.push_back(0.5 * (loads[column] + loads[column + 1]));
+      for (double slew_ns : pair.new_slews_ns)
+        result.added_points.push_back(fmt::format("{} -> {}: input_net_transition {:.7g} ns (unseen round {})",
+                                                  pair.pins.first, pair.pins.second, slew_ns, unseen_round));
+      for (double load_pf : pair.new_loads_pf)
+        result.added_points.push_back(fmt::format("{} -> {}: total_output_net_capacitance {:.7g} pF (unseen round {})",
+                                                  pair.pins.first, pair.pins.second, load_pf, unseen_round));
+      pair.grid.input_transition_ns = with_midpoints(slews, split_rows);
+      pair.grid.output_load_pf = with_midpoints(loads, split_columns);
+    }
+    if (unseen_split) continue;
+
+    // A miss at the last unseen round is a measured miss of the tables
+    bool unseen_missed = false;
+    for (const PairWork& pair : pairs) unseen_missed = unseen_missed || !pair.unseen_passed;
+    if (unseen_missed && !result.missed) {
+      const UnseenCheck* worst = nullptr;
+      for (const auto& check : result.unseen)
+        if (check.point.round == unseen_round && !check.point.passed() &&
+            (!worst || share_of_allowed(check.point) > share_of_allowed(worst->point)))
+          worst = &check;
+      if (!worst) throw Error("refine: " + cell.cell + " missed at an unseen point, but no failed check was found");
+      result.missed = true;
+      result.miss_check = "unseen";
+      result.worst_miss = worst->point;
+      result.worst_miss_bound_ns = worst->point.allowed_ns;
+    }
+    break;
   }
 
   // Worst miss of the written tables: only the last round's failed checks
   // are of cells that were not split afterwards
-  if (result.missed) {
+  if (result.missed && result.miss_check != "unseen") {
     const MidpointCheck* worst = nullptr;
     for (const auto& check : result.checks)
       if (check.round == result.rounds && !check.passed() &&
           (!worst || share_of_allowed(check) > share_of_allowed(*worst)))
         worst = &check;
     if (!worst) throw Error("refine: " + cell.cell + " missed, but no failed check of the last round was found");
+    result.miss_check = "midpoint";
     result.worst_miss = *worst;
     result.worst_miss_bound_ns = bound_error_ns(worst->direct_ns, settings);
   }

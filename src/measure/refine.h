@@ -5,6 +5,7 @@
 
 #include <functional>
 #include <map>
+#include <random>
 #include <set>
 #include <string>
 #include <utility>
@@ -22,7 +23,10 @@ struct RefinedLoadDelay {
   std::vector<MidpointCheck> checks;
   std::vector<std::string> added_points;                        // for the report
   int rounds = 0;
-  bool missed = false;                                          // a cell past the threshold after max_rounds
+  std::vector<UnseenCheck> unseen;                              // every unseen round's checks
+  int unseen_rounds = 0;                                        // unseen rounds run
+  bool missed = false;                                          // a table that missed after the last round
+  std::string miss_check;                                       // "midpoint" or "unseen", when missed
   MidpointCheck worst_miss;                                     // largest share of allowed_ns, when missed
   double worst_miss_bound_ns = 0;                               // the specification's bound there
 };
@@ -33,9 +37,14 @@ using BlockMeasurer = std::function<std::vector<LoadDelayPoints>(const std::vect
 // Sweep every state on its pin pair's grid, run each grid cell's midpoint
 // directly, and where a table misses, add the cell's slew midpoint to the
 // pair's index_1 (from the second round also its load midpoint to index_2)
-// and sweep the new points. Stops when every cell passes. A cell that still
-// misses after max_rounds refinements is left as it is and the result is
-// marked missed, with its tables on the last swept grid.
+// and sweep the new points. When every cell passes, points that no
+// refinement used (unseen_axis_ns on both axes, all pairs of the two) are
+// run and every written table is judged there against the whole bound. A
+// miss there splits both intervals that hold the point and the loop goes on,
+// with a new draw afterwards, at most max_unseen_rounds times. A cell that
+// still misses after max_rounds refinements, or an unseen point that misses
+// after the last unseen round, leaves the tables as swept and marks the
+// result missed.
 RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std::vector<ArcGroup>& groups,
                                             Cache& cache, const RunOptions& options,
                                             const RefineSettings& settings);
@@ -50,6 +59,12 @@ double allowed_error_ns(double direct_ns, const RefineSettings& settings);  // s
 double share_of_allowed(const MidpointCheck& check);
 std::vector<double> interval_midpoints(const std::vector<double>& axis);
 std::vector<double> with_midpoints(const std::vector<double>& axis, const std::set<std::size_t>& intervals);
+
+// One value inside each interval of the axis, drawn uniformly from its
+// middle 80%, so never a grid point; a draw within 1e-6 of the interval's
+// width of its midpoint is drawn again, so never a midpoint check's point.
+// Uses 53 bits of each generator output, the same on every platform.
+std::vector<double> unseen_axis_ns(const std::vector<double>& axis, std::mt19937_64& generator);
 
 // Direct values of a group's slowest table at one point: per output edge the
 // largest delay over the states, with the transition of that state

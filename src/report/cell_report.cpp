@@ -3,12 +3,15 @@
 // ---------------------------------------------------------------------------
 #include "report/cell_report.h"
 
+#include <algorithm>
 #include <filesystem>
 #include <cmath>
 #include <fstream>
 #include <map>
 
 #include <fmt/format.h>
+
+#include "fit/regression.h"
 
 namespace ct {
 
@@ -91,14 +94,84 @@ void write_cell_report(const std::string& path, const CellRecord& record, bool c
   if (record.missed) {
     const MidpointCheck& miss = record.worst_miss;
     const double error_ns = std::fabs(miss.table_ns - miss.direct_ns);
-    out << fmt::format("  missed after round {}: {} -> {} {} when \"{}\" at slew {:.5g} ns, load {:.5g} pF: "
+    out << fmt::format("  missed ({} check) after round {}: {} -> {} {} when \"{}\" at slew {:.5g} ns, load {:.5g} pF: "
                        "table {:.2f} ps, ngspice {:.2f} ps, error {:.2f} ps, {:.2f} of the bound of {:.2f} ps\n",
-                       miss.round, miss.related_pin, miss.output_pin, miss.table, miss.when, miss.slew_ns,
-                       miss.load_pf, 1000 * miss.table_ns, 1000 * miss.direct_ns, 1000 * error_ns,
+                       record.miss_check, miss.round, miss.related_pin, miss.output_pin, miss.table, miss.when,
+                       miss.slew_ns, miss.load_pf, 1000 * miss.table_ns, 1000 * miss.direct_ns, 1000 * error_ns,
                        error_ns / record.worst_miss_bound_ns, 1000 * record.worst_miss_bound_ns);
   }
   out << "Grid points added:" << (record.added_points.empty() ? " none" : "") << "\n";
   for (const auto& point : record.added_points) out << "  " << point << "\n";
+
+  // Unseen points: each pin pair's last draw judges the written tables
+  out << "\nUnseen points: the written tables at points no refinement used, against the whole bound\n";
+  std::map<std::pair<std::string, std::string>, int> last_round;
+  std::map<int, std::pair<std::size_t, std::size_t>> per_unseen_round;  // round -> (entries, past the bound)
+  for (const auto& check : record.unseen) {
+    int& round = last_round[{check.point.related_pin, check.point.output_pin}];
+    round = std::max(round, check.point.round);
+    auto& [checked, missed] = per_unseen_round[check.point.round];
+    ++checked;
+    if (!check.point.passed()) ++missed;
+  }
+  for (const auto& [round, counts] : per_unseen_round)
+    out << fmt::format("  unseen round {}: {} entries, {} past the bound\n", round, counts.first, counts.second);
+  if (record.unseen.empty()) out << "  none run\n";
+
+  // Worst of each written table, with the regression's error beside it
+  struct Worst {
+    const UnseenCheck* table = nullptr;
+    const UnseenCheck* regression = nullptr;
+  };
+  std::map<std::string, Worst> worst_of;
+  auto key_of = [](const MidpointCheck& point) {
+    return fmt::format("{} -> {} {} when \"{}\"", point.related_pin, point.output_pin, point.table, point.when);
+  };
+  auto error_share = [](const MidpointCheck& point) {
+    return std::fabs(point.table_ns - point.direct_ns) / point.allowed_ns;
+  };
+  auto regression_share = [](const UnseenCheck& check) {
+    return std::fabs(check.regression_ns - check.point.direct_ns) / check.point.allowed_ns;
+  };
+  for (const auto& check : record.unseen) {
+    if (check.point.round != last_round.at({check.point.related_pin, check.point.output_pin})) continue;
+    Worst& worst = worst_of[key_of(check.point)];
+    if (!worst.table || error_share(check.point) > error_share(worst.table->point)) worst.table = &check;
+    if (check.has_regression && (!worst.regression || regression_share(check) > regression_share(*worst.regression)))
+      worst.regression = &check;
+  }
+  if (!worst_of.empty())
+    out << "  worst error of each written table (share of the bound; the regression's worst beside a delay)\n";
+  for (const auto& [key, worst] : worst_of) {
+    const MidpointCheck& point = worst.table->point;
+    out << fmt::format("  {}: {:.2f} at slew {:.5g} ns, load {:.5g} pF (table {:.2f} ps, ngspice {:.2f} ps)", key,
+                       error_share(point), point.slew_ns, point.load_pf, 1000 * point.table_ns,
+                       1000 * point.direct_ns);
+    if (worst.regression)
+      out << fmt::format("; regression {:.2f} ({:.2f} ps against {:.2f} ps)", regression_share(*worst.regression),
+                         1000 * worst.regression->regression_ns, 1000 * worst.regression->point.direct_ns);
+    out << "\n";
+  }
+
+  // Load-delay regression of every written delay table
+  out << "\nLoad-delay regression: cell_rise and cell_fall = d0 + R * total_output_net_capacitance, per "
+         "input_net_transition row\n";
+  for (const auto& pin : record.model.pins)
+    for (const auto& timing : pin.timing)
+      for (const char* name : {"cell_rise", "cell_fall"}) {
+        auto table = timing.tables.find(name);
+        if (table == timing.tables.end()) continue;
+        out << fmt::format("\n{} -> {} {} when \"{}\"\n", timing.related_pin, pin.name, name, timing.when);
+        out << fmt::format("  {:>10} {:>10} {:>10} {:>9}  residuals (ps, in load order)\n", "slew_ns", "d0_ps",
+                           "R_kohm", "R^2");
+        const std::vector<LoadDelayLine> rows = fit_table_rows(table->second);
+        for (std::size_t row = 0; row < rows.size(); ++row) {
+          out << fmt::format("  {:>10.7f} {:>10.2f} {:>10.4f} {:>9.6f} ", table->second.index_1[row],
+                             1000 * rows[row].intercept_ns, rows[row].slope_kohm, rows[row].r_squared);
+          for (double residual_ns : rows[row].residuals_ns) out << fmt::format(" {:.2f}", 1000 * residual_ns);
+          out << "\n";
+        }
+      }
 
   out << "\nWritten timing groups (no `when`: entry-wise slowest of the group's states)\n";
   for (const auto& pin : record.model.pins)

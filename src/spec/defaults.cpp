@@ -124,6 +124,12 @@ RefineSettings read_refine(SpecTable table) {
   const double rounds = bounded(table, "max_rounds", 0, true, 10, true);
   if (rounds != std::floor(rounds)) table.fail_key("max_rounds", "must be a whole number");
   settings.max_rounds = static_cast<int>(rounds);
+  const double seed = bounded(table, "unseen_seed", 0, true, 2147483647, true);
+  if (seed != std::floor(seed)) table.fail_key("unseen_seed", "must be a whole number");
+  settings.unseen_seed = static_cast<int>(seed);
+  const double unseen_rounds = bounded(table, "max_unseen_rounds", 0, true, 10, true);
+  if (unseen_rounds != std::floor(unseen_rounds)) table.fail_key("max_unseen_rounds", "must be a whole number");
+  settings.max_unseen_rounds = static_cast<int>(unseen_rounds);
   table.finish();
   return settings;
 }

@@ -50,6 +50,8 @@ struct RefineSettings {
   double bound_ps = 2.0;
   double share_of_bound = 0.8;
   int max_rounds = 3;
+  int unseen_seed = 1;        // fixed seed of the points no refinement uses
+  int max_unseen_rounds = 2;  // refinements a miss at those points may start
 };
 
 struct Defaults {

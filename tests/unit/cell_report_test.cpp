@@ -76,6 +76,7 @@ TEST(CellReport, MissedTablePrintsWorstError) {
   record.kind = "rc";
   record.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "tt_025C_1v80", "tt_025C_1v80"};
   record.missed = true;
+  record.miss_check = "midpoint";
   record.worst_miss = midpoint(0.4, 0.026, 0.020);
   record.worst_miss.allowed_ns = 0.0016;
   record.worst_miss.round = 3;
@@ -84,7 +85,7 @@ TEST(CellReport, MissedTablePrintsWorstError) {
   const std::string path = (ct::test::scratch("cell_report") / "missed.rpt").string();
   ct::write_cell_report(path, record, false);
   const std::string text = ct::test::read_text(path);
-  EXPECT_NE(text.find("  missed after round 3: B1 -> Y cell_fall when \"!A1&A2\" at slew 0.4 ns, load 0.01 pF: "
+  EXPECT_NE(text.find("  missed (midpoint check) after round 3: B1 -> Y cell_fall when \"!A1&A2\" at slew 0.4 ns, load 0.01 pF: "
                       "table 26.00 ps, ngspice 20.00 ps, error 6.00 ps, 3.00 of the bound of 2.00 ps\n"),
             std::string::npos)
       << text;
@@ -92,5 +93,75 @@ TEST(CellReport, MissedTablePrintsWorstError) {
 
 TEST(CellReport, PassedTablePrintsNoMiss) {
   const std::string text = report_of({midpoint(0.2, 0.101, 0.100)});
-  EXPECT_EQ(text.find("missed after round"), std::string::npos) << text;
+  EXPECT_EQ(text.find("missed ("), std::string::npos) << text;
+}
+
+// Unseen points and the regression
+namespace {
+
+ct::UnseenCheck unseen(double slew_ns, double table_ns, double direct_ns, double regression_ns, int round) {
+  ct::UnseenCheck check;
+  check.point = midpoint(slew_ns, table_ns, direct_ns);
+  check.point.allowed_ns = 0.005;
+  check.point.round = round;
+  check.has_regression = true;
+  check.regression_ns = regression_ns;
+  return check;
+}
+
+std::string report_with_unseen(const std::vector<ct::UnseenCheck>& checks) {
+  ct::CellRecord record;
+  record.model.pins.push_back(output_with_grid({0.1, 0.3, 0.5}));
+  record.cell = "sky130_fd_sc_hd__a21oi_2";
+  record.kind = "rc";
+  record.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "tt_025C_1v80", "tt_025C_1v80"};
+  record.unseen = checks;
+  const std::string path = (ct::test::scratch("cell_report") / "unseen.rpt").string();
+  ct::write_cell_report(path, record, false);
+  return ct::test::read_text(path);
+}
+
+}  // namespace
+
+TEST(CellReport, UnseenWorstOfEachTableInBothOrders) {
+  // 1 ps and 4 ps off at two points of one table; the regression's worst is the other point
+  const ct::UnseenCheck small = unseen(0.2, 0.101, 0.100, 0.108, 0);
+  const ct::UnseenCheck large = unseen(0.4, 0.204, 0.200, 0.201, 0);
+  for (const auto& checks : {std::vector{small, large}, std::vector{large, small}}) {
+    const std::string text = report_with_unseen(checks);
+    EXPECT_NE(text.find("  unseen round 0: 2 entries, 0 past the bound\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("B1 -> Y cell_fall when \"!A1&A2\": 0.80 at slew 0.4 ns, load 0.01 pF (table 204.00 ps, "
+                        "ngspice 200.00 ps); regression 1.60 (108.00 ps against 100.00 ps)"),
+              std::string::npos)
+        << text;
+  }
+}
+
+TEST(CellReport, UnseenEarlierRoundIsNotTheWrittenTable) {
+  // Round 0 missed by 10 ps, and the pair was drawn again in round 1
+  const std::string text =
+      report_with_unseen({unseen(0.2, 0.110, 0.100, 0.100, 0), unseen(0.25, 0.1005, 0.100, 0.100, 1)});
+  EXPECT_NE(text.find("  unseen round 0: 1 entries, 1 past the bound\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("0.10 at slew 0.25 ns"), std::string::npos) << text;
+  EXPECT_EQ(text.find("at slew 0.2 ns"), std::string::npos) << text;
+}
+
+TEST(CellReport, RegressionOfEveryDelayRow) {
+  // Rows of 0.1 ns and 0.1 + 2.0 kohm * load: d0 100 ps, R 0 and d0 100 ps, R 2
+  ct::CellRecord record;
+  ct::PinModel pin = output_with_grid({0.1, 0.3});
+  pin.timing[0].tables["cell_fall"].values = {0.1, 0.1, 0.11, 0.13};
+  record.model.pins.push_back(pin);
+  record.cell = "c";
+  record.kind = "rc";
+  record.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "tt_025C_1v80", "tt_025C_1v80"};
+  const std::string path = (ct::test::scratch("cell_report") / "regression.rpt").string();
+  ct::write_cell_report(path, record, false);
+  const std::string text = ct::test::read_text(path);
+  EXPECT_NE(text.find("   0.1000000     100.00     0.0000  1.000000  0.00 0.00\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("   0.3000000     100.00     2.0000  1.000000 "), std::string::npos) << text;
+  EXPECT_NE(text.find("Unseen points: the written tables at points no refinement used, against the whole bound\n"
+                      "  none run\n"),
+            std::string::npos)
+      << text;
 }

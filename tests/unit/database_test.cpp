@@ -98,6 +98,7 @@ TEST(Database, MissedTableRoundTrips) {
   record.worst_miss.allowed_ns = 0.01724;
   record.worst_miss.round = 3;
   record.worst_miss_bound_ns = 0.02155;
+  record.miss_check = "midpoint";
   const std::string path = temporary_path("missed.json");
   ct::write_database(record, path);
   const ct::CellRecord back = ct::read_database(path);
@@ -113,7 +114,49 @@ TEST(Database, MissedTableRoundTrips) {
   EXPECT_DOUBLE_EQ(back.worst_miss.allowed_ns, 0.01724);
   EXPECT_EQ(back.worst_miss.round, 3);
   EXPECT_DOUBLE_EQ(back.worst_miss_bound_ns, 0.02155);
+  EXPECT_EQ(back.miss_check, "midpoint");
   EXPECT_DOUBLE_EQ(back.model.pins.at(0).timing.at(0).tables.at("cell_fall").at(1, 0), 0.021);
+  EXPECT_NE(ct::describe_miss(back).find("missed the refinement threshold after round 3"), std::string::npos);
+  // The same miss found at an unseen point
+  record.miss_check = "unseen";
+  ct::write_database(record, path);
+  EXPECT_NE(ct::describe_miss(ct::read_database(path)).find("missed the bound at an unseen point in unseen round 3"),
+            std::string::npos);
+  record.miss_check = "elsewhere";
+  ct::write_database(record, path);
+  ct::test::expect_error([&] { ct::read_database(path); }, "miss_check \"elsewhere\" is not midpoint or unseen");
+}
+
+TEST(Database, UnseenChecksRoundTrip) {
+  ct::CellRecord record = ct::read_database(CT_SOURCE_DIR "/tests/cases/db/missed_valid.json");
+  record.missed = false;
+  record.unseen_rounds = 2;
+  ct::UnseenCheck delay;
+  delay.point = {"A", "Y", "B", "cell_rise", 0.0731, 0.0123, 0.1012, 0.1008, 0.005, 1};
+  delay.has_regression = true;
+  delay.regression_ns = 0.0987;
+  ct::UnseenCheck transition;
+  transition.point = {"A", "Y", "", "rise_transition", 0.0731, 0.0123, 0.051, 0.052, 0.0026, 1};
+  record.unseen = {delay, transition};
+  const std::string path = temporary_path("unseen.json");
+  ct::write_database(record, path);
+  const ct::CellRecord back = ct::read_database(path);
+  EXPECT_EQ(back.unseen_rounds, 2);
+  ASSERT_EQ(back.unseen.size(), 2u);
+  EXPECT_TRUE(back.unseen[0].has_regression);
+  EXPECT_DOUBLE_EQ(back.unseen[0].regression_ns, 0.0987);
+  EXPECT_EQ(back.unseen[0].point.table, "cell_rise");
+  EXPECT_EQ(back.unseen[0].point.round, 1);
+  EXPECT_FALSE(back.unseen[1].has_regression);
+  EXPECT_EQ(back.unseen[1].point.when, "");
+  EXPECT_TRUE(back.miss_check.empty());
+}
+
+TEST(Database, MissCheckWithoutMissFails) {
+  ct::test::expect_error([&] { ct::read_database(CT_SOURCE_DIR "/tests/cases/db/miss_check_without_miss.json"); },
+                         "miss_check is set but missed is false");
+  ct::test::expect_error([&] { ct::read_database(CT_SOURCE_DIR "/tests/cases/db/unseen_regression_string.json"); },
+                         "regression_ns");
 }
 
 TEST(Database, PassedCellReadsNotMissed) {

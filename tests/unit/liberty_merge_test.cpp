@@ -87,6 +87,7 @@ class LibertyMerge : public ct::test::FolderTest {
     record.model = cell;
     record.missed = missed;
     if (missed) {
+      record.miss_check = "midpoint";
       record.worst_miss = made_up_miss();
       record.worst_miss_bound_ns = 0.002;
     }

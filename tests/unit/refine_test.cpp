@@ -5,6 +5,7 @@
 
 #include <cmath>
 #include <functional>
+#include <random>
 #include <set>
 
 #include "measure/refine.h"
@@ -141,6 +142,8 @@ struct MadeUpMeasurer {
   DelayFunction cell_rise_ns;
   std::function<bool(const ct::LoadDelayBlock&, double, double)> drop_point;
   std::vector<std::vector<ct::LoadDelayBlock>> calls;
+  // Added to cell_rise of the unseen points only, by block
+  std::function<double(const ct::LoadDelayBlock&, double, double)> unseen_offset_ns;
 
   ct::BlockMeasurer measurer() {
     return [this](const std::vector<ct::LoadDelayBlock>& blocks) {
@@ -154,8 +157,10 @@ struct MadeUpMeasurer {
         for (double slew_ns : block.slews_ns)
           for (double load_pf : block.loads_pf) {
             if (drop_point && drop_point(block, slew_ns, load_pf)) continue;
+            const bool unseen = block.tag.find("_unseen") != std::string::npos;
+            const double offset_ns = unseen && unseen_offset_ns ? unseen_offset_ns(block, slew_ns, load_pf) : 0.0;
             points.values_ns[{slew_ns, load_pf}] = {
-                {"cell_rise", cell_rise_ns(slew_ns, load_pf)},
+                {"cell_rise", cell_rise_ns(slew_ns, load_pf) + offset_ns},
                 {"rise_transition", 0.020 + 1.5 * load_pf + 0.3 * slew_ns},
                 {"cell_fall", 0.012 + 0.6 * load_pf + 0.01 * slew_ns},
                 {"fall_transition", 0.015 + 1.2 * load_pf + 0.25 * slew_ns}};
@@ -176,7 +181,7 @@ ct::ArcState state_a_when_b() {
   return state;
 }
 
-ct::RefinedLoadDelay refine(MadeUpMeasurer& measurer, int max_rounds = 3) {
+ct::RefinedLoadDelay refine(MadeUpMeasurer& measurer, int max_rounds = 3, int max_unseen_rounds = 2) {
   ct::LoadDelayCell cell;
   cell.cell = "made_up_and2";
   cell.grids[{"A", "Y"}] = {kSlewsNs, kLoadsPf};
@@ -187,6 +192,7 @@ ct::RefinedLoadDelay refine(MadeUpMeasurer& measurer, int max_rounds = 3) {
   group.states = {state_a_when_b()};
   ct::RefineSettings settings;
   settings.max_rounds = max_rounds;
+  settings.max_unseen_rounds = max_unseen_rounds;
   return ct::measure_load_delay_refined(cell, {group}, measurer.measurer(), settings);
 }
 
@@ -229,7 +235,8 @@ TEST(RefineLoop, SplitsExactlyTheMissingCells) {
 
   // Round 1: all four halves miss by 2.5 ps, so rows and columns split
   EXPECT_EQ(failed_cells(result, 1).size(), 4u);
-  ASSERT_EQ(measurer.calls.size(), 6u);
+  ASSERT_EQ(measurer.calls.size(), 7u);
+  EXPECT_EQ(measurer.calls[6].at(0).tag, "u0_unseen");
   ASSERT_EQ(measurer.calls[4].size(), 2u);
   EXPECT_EQ(measurer.calls[4][0].tag, "r2_slews");
   expect_axis(measurer.calls[4][0].slews_ns, {0.075, 0.125});
@@ -261,7 +268,7 @@ TEST(RefineLoop, CellJustInsideThresholdIsNotSplit) {
   EXPECT_TRUE(failed_cells(result, 0).empty());
   EXPECT_EQ(result.rounds, 0);
   EXPECT_TRUE(result.added_points.empty());
-  EXPECT_EQ(measurer.calls.size(), 2u);
+  EXPECT_EQ(measurer.calls.size(), 3u);  // sweep, midpoints, unseen points
   expect_axis(grid_of(result).input_transition_ns, kSlewsNs);
   EXPECT_FALSE(result.missed);
 }
@@ -304,9 +311,12 @@ TEST(RefineLoop, StopsAfterMaxRounds) {
   MadeUpMeasurer measurer{stepped, nullptr, {}};
   const ct::RefinedLoadDelay result = refine(measurer, 3);
 
-  // A sweep and a midpoint run in each of rounds 0 to 3
+  // A sweep and a midpoint run in each of rounds 0 to 3, then the unseen
+  // points once, which split nothing more
   EXPECT_EQ(result.rounds, 3);
-  ASSERT_EQ(measurer.calls.size(), 8u);
+  ASSERT_EQ(measurer.calls.size(), 9u);
+  EXPECT_EQ(measurer.calls[8].at(0).tag, "u0_unseen");
+  EXPECT_EQ(result.miss_check, "midpoint");
   for (int round = 0; round <= 3; ++round) EXPECT_FALSE(failed_cells(result, round).empty()) << round;
   EXPECT_EQ(checks_in_round(result, 4), 0u);
   EXPECT_EQ(measurer.calls[6].at(0).tag, "r3_slews");
@@ -371,4 +381,97 @@ TEST(RefineLoop, MeasurerReturningFewerBlocksFails) {
     return std::vector<ct::LoadDelayPoints>{};
   };
   EXPECT_THROW(ct::measure_load_delay_refined(cell, {group}, none, ct::RefineSettings{}), ct::Error);
+}
+
+// ---------------------------------------------------------------------------
+// Points that no refinement used
+// ---------------------------------------------------------------------------
+
+TEST(RefineUnseen, OneValueInsideEveryInterval) {
+  const std::vector<double> axis{0.01, 0.05, 0.15, 0.5};
+  std::mt19937_64 generator(7);
+  const std::vector<double> values = ct::unseen_axis_ns(axis, generator);
+  ASSERT_EQ(values.size(), 3u);
+  for (std::size_t index = 0; index < values.size(); ++index) {
+    const double width = axis[index + 1] - axis[index];
+    EXPECT_GE(values[index], axis[index] + 0.1 * width) << index;
+    EXPECT_LE(values[index], axis[index] + 0.9 * width) << index;
+    EXPECT_GT(std::fabs(values[index] - 0.5 * (axis[index] + axis[index + 1])), 1e-6 * width) << index;
+  }
+  // Fixed by the seed, and another seed draws elsewhere
+  std::mt19937_64 same(7), other(8);
+  EXPECT_EQ(ct::unseen_axis_ns(axis, same), values);
+  EXPECT_NE(ct::unseen_axis_ns(axis, other), values);
+  EXPECT_THROW(ct::unseen_axis_ns({0.01}, generator), ct::Error);
+  EXPECT_THROW(ct::unseen_axis_ns({0.05, 0.01}, generator), ct::Error);
+}
+
+TEST(RefineUnseen, NoUnseenPointWasARefinementPoint) {
+  MadeUpMeasurer measurer{bumped({{0.05, 0.15, 0.010}}), nullptr, {}, nullptr};
+  const ct::RefinedLoadDelay result = refine(measurer);
+  std::set<std::pair<double, double>> refinement_points, unseen_points;
+  for (const auto& call : measurer.calls)
+    for (const auto& block : call)
+      for (double slew_ns : block.slews_ns)
+        for (double load_pf : block.loads_pf)
+          (block.tag.find("_unseen") != std::string::npos ? unseen_points : refinement_points)
+              .insert({slew_ns, load_pf});
+  ASSERT_FALSE(unseen_points.empty());
+  for (const auto& point : unseen_points) EXPECT_EQ(refinement_points.count(point), 0u);
+  // Every interval of both final axes holds an unseen point
+  const ct::Grid& grid = grid_of(result);
+  EXPECT_EQ(unseen_points.size(), (grid.input_transition_ns.size() - 1) * (grid.output_load_pf.size() - 1));
+  EXPECT_FALSE(result.missed);
+  EXPECT_EQ(result.unseen_rounds, 1);
+}
+
+TEST(RefineUnseen, BoundJustInsidePassesAndJustPastSplits) {
+  // The made-up tables are affine, so the unseen error is the offset; all
+  // delays stay below 40 ps, so the bound is the 2 ps floor
+  for (double share : {0.999, 1.001}) {
+    MadeUpMeasurer measurer{base_delay_ns, nullptr, {}, [&](const ct::LoadDelayBlock& block, double, double) {
+                              return block.tag == "u0_unseen" ? share * 0.002 : 0.0;
+                            }};
+    const ct::RefinedLoadDelay result = refine(measurer);
+    SCOPED_TRACE(share);
+    EXPECT_FALSE(result.missed);
+    if (share < 1) {
+      EXPECT_EQ(result.unseen_rounds, 1);
+      EXPECT_TRUE(result.added_points.empty());
+      continue;
+    }
+    // Every unseen point missed, so every interval of both axes was split
+    // and a second draw judged the new grid
+    EXPECT_EQ(result.unseen_rounds, 2);
+    expect_axis(grid_of(result).input_transition_ns, {0.01, 0.03, 0.05, 0.1, 0.15, 0.325, 0.5});
+    expect_axis(grid_of(result).output_load_pf, {0.001, 0.003, 0.005, 0.0125, 0.02});
+    EXPECT_EQ(result.added_points.front(), "A -> Y: input_net_transition 0.03 ns (unseen round 0)");
+    EXPECT_EQ(result.added_points.back(), "A -> Y: total_output_net_capacitance 0.0125 pF (unseen round 0)");
+    ASSERT_EQ(measurer.calls.size(), 6u);
+    EXPECT_EQ(measurer.calls[3].at(0).tag, "r1_slews");
+    EXPECT_EQ(measurer.calls[5].at(0).tag, "u1_unseen");
+  }
+}
+
+TEST(RefineUnseen, MissAfterLastUnseenRoundIsMeasured) {
+  // 5 ps below 0.1 ns and 9 ps above it, or the other way round: the worst
+  // miss is the 9 ps wherever it lies
+  for (bool larger_above : {true, false}) {
+    MadeUpMeasurer measurer{base_delay_ns, nullptr, {}, [&](const ct::LoadDelayBlock&, double slew_ns, double) {
+                              return (slew_ns > 0.1) == larger_above ? 0.009 : 0.005;
+                            }};
+    const ct::RefinedLoadDelay result = refine(measurer, 3, 1);
+    SCOPED_TRACE(larger_above ? "larger above" : "larger below");
+    ASSERT_TRUE(result.missed);
+    EXPECT_EQ(result.miss_check, "unseen");
+    EXPECT_EQ(result.unseen_rounds, 2);
+    EXPECT_EQ(result.worst_miss.round, 1);
+    EXPECT_EQ(result.worst_miss.table, "cell_rise");
+    EXPECT_NEAR(result.worst_miss.direct_ns - result.worst_miss.table_ns, 0.009, 1e-12);
+    EXPECT_NEAR(result.worst_miss_bound_ns, 0.002, 1e-15);
+    EXPECT_EQ(result.worst_miss.slew_ns > 0.1, larger_above);
+    // The regression of each delay table is printed beside its table's error
+    for (const auto& check : result.unseen)
+      EXPECT_EQ(check.has_regression, check.point.table == "cell_rise" || check.point.table == "cell_fall");
+  }
 }

@@ -106,13 +106,24 @@ TEST(SpecDefaults, PastLimitsFail) {
       {"defaults_refine_bound_pct501.toml", "refine.bound_pct"},
       {"defaults_refine_bound_ps201.toml", "refine.bound_ps"},
       {"defaults_refine_share_of_bound101.toml", "refine.share_of_bound"},
-      {"defaults_refine_max_rounds11.toml", "refine.max_rounds"}};
+      {"defaults_refine_max_rounds11.toml", "refine.max_rounds"},
+      {"defaults_refine_max_unseen_rounds11.toml", "refine.max_unseen_rounds"},
+      {"defaults_refine_unseen_seed_negative.toml", "refine.unseen_seed"}};
   for (const auto& [file, key] : cases) {
     std::string message = defaults_failure(file);
     EXPECT_NE(message.find(key), std::string::npos) << file << ": " << message;
     EXPECT_NE(message.find("must lie in"), std::string::npos) << file << ": " << message;
     EXPECT_NE(message.find(file), std::string::npos) << file << ": " << message;
   }
+}
+
+TEST(SpecDefaults, UnseenSeedMustBeACount) {
+  const std::string message = defaults_failure("defaults_refine_unseen_seed_fraction.toml");
+  EXPECT_NE(message.find("refine.unseen_seed"), std::string::npos) << message;
+  EXPECT_NE(message.find("whole number"), std::string::npos) << message;
+  const ct::Defaults defaults = ct::read_defaults({defaults_file});
+  EXPECT_EQ(defaults.refine.unseen_seed, 1);
+  EXPECT_EQ(defaults.refine.max_unseen_rounds, 2);
 }
 
 TEST(SpecDefaults, WindowDoublingsMustBeACount) {

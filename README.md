@@ -14,13 +14,15 @@ Two commands do everything on a fresh machine, from the repository root:
 | command | what it does |
 |---|---|
 | `./setup.sh` | installs the Debian packages, builds, extracts the six mission cells and characterises the embedded default, sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80, from both netlist kinds, into build/lib/KIND/tt_025C_1v80.lib |
-| `make test` | unit tests, the CI sample characterised afresh, the project's own checks, `signoff run` on both CI configurations, and the list of unmet figures |
+| `make test` | unit tests, the CI sample characterised afresh, the project's own checks, `signoff run` on both CI configurations, the error histograms, and the list of unmet figures |
 
-`.ci/run` installs what the tests use and calls `make test`. Other cells, corners and kinds are selected with
-`make lib CELLS="..." CORNERS="..." KINDS="rc plain"`; each cell needs its control file in spec/cells/.
-`make styles` characterises a21oi_2 from the C-only and the RC-on-every-net extractions and runs signoff's
-`reference` on each, for the comparison of extraction styles in reports/summary.md; `make sample` copies the
-Liberty sample into liberty/.
+`.ci/run` installs what the tests use and calls `make test`. After signoff, `make histograms` writes text and PNG
+histograms of the CI sample's errors against the kit's tables (from signoff's reference CSVs of the same run) and
+at the unseen points (from the cell databases) into build/reports/histograms/. Other cells, corners and kinds are
+selected with `make lib CELLS="..." CORNERS="..." KINDS="rc plain"`; each cell needs its control file in
+spec/cells/. `make styles` characterises a21oi_2 from the C-only and the RC-on-every-net extractions and runs
+signoff's `reference` on each, for the comparison of extraction styles in reports/summary.md; `make sample`
+copies the Liberty sample into liberty/.
 
 ## 2. Tools
 
@@ -62,9 +64,19 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    used. Each grid cell's midpoint is then run directly; where the bilinear value of a table misses it by more
    than 0.8 of the specification's 5% or 2 ps, the cell's input_net_transition interval is halved and the new
    row is swept, from the second round on the load interval too. A table that still misses after the third
-   round is written with its worst error and marked missed in the database. The results go to
-   build/db/K/C/CELL.json, the one-cell library build/lib/K/C/CELL.lib and the report build/reports/K/C/CELL.rpt.
-4. `celltiming merge` (called by make) checks that the one-cell headers agree and writes build/lib/K/C.lib,
+   round is written with its worst error and marked missed in the database.
+4. The tables are then judged at unseen points, which no refinement used. Each interval of each axis of a pin
+   pair gets one slew or load drawn from its middle 80% with a fixed seed ([refine] unseen_seed). Every state
+   is run at all pairs of these values. Every written table, the conditional ones and the entry-wise slowest,
+   must come within the whole 5% or 2 ps of ngspice there, by the same bilinear lookup as OpenSTA. A miss
+   splits both intervals that hold the point. The new points are swept and a new set is drawn, at most twice
+   (max_unseen_rounds). A miss after that is a measured miss, as above. The report gives each written table's
+   worst error at these points and the error of the load-delay regression beside it. The regression fits
+   delay = d0 + R x load to every input_net_transition row of every written cell_rise and cell_fall table, and
+   the report gives d0, R, R^2 and every residual. It is reported only and is never written as a model.
+   The results go to build/db/K/C/CELL.json, the one-cell library build/lib/K/C/CELL.lib and the report
+   build/reports/K/C/CELL.rpt.
+5. `celltiming merge` (called by make) checks that the one-cell headers agree and writes build/lib/K/C.lib,
    leaving out any cell that a `liberty:CELL/CORNER/present` row of signoff/pending names. It reads each cell's
    database (`--db build/db/K/C`) and fails where a missed cell has no such row.
 
