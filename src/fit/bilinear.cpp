@@ -7,26 +7,21 @@
 
 namespace ct {
 
-namespace {
-
-// Lower entry of the interval that holds value; the end intervals extend outward
 std::size_t interval_of(const std::vector<double>& axis, double value) {
   std::size_t lower = 0;
   while (lower + 2 < axis.size() && value >= axis[lower + 1]) ++lower;
   return lower;
 }
 
-void check_axis(const std::vector<double>& axis, const char* name) {
-  if (axis.size() < 2) throw Error(std::string("bilinear: ") + name + " has fewer than two entries");
+void check_axis(const std::vector<double>& axis, const std::string& who, const std::string& name) {
+  if (axis.size() < 2) throw Error(who + ": " + name + " has fewer than two entries");
   for (std::size_t index = 1; index < axis.size(); ++index)
-    if (!(axis[index] > axis[index - 1])) throw Error(std::string("bilinear: ") + name + " is not increasing");
+    if (!(axis[index] > axis[index - 1])) throw Error(who + ": " + name + " is not increasing");
 }
 
-}  // namespace
-
 double bilinear_ns(const Table2D& table, double index_1_value, double index_2_value) {
-  check_axis(table.index_1, "index_1");
-  check_axis(table.index_2, "index_2");
+  check_axis(table.index_1, "bilinear", "index_1");
+  check_axis(table.index_2, "bilinear", "index_2");
   if (table.values.size() != table.index_1.size() * table.index_2.size())
     throw Error("bilinear: values do not fill the table");
 

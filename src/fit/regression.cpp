@@ -9,19 +9,14 @@
 
 #include <Eigen/Dense>
 
+#include "fit/bilinear.h"
+
 namespace ct {
 
 namespace {
 
 bool all_finite(const std::vector<double>& values) {
   return std::all_of(values.begin(), values.end(), [](double value) { return std::isfinite(value); });
-}
-
-// Lower entry of the interval that holds value; the end intervals extend outward
-std::size_t interval_of(const std::vector<double>& axis, double value) {
-  std::size_t lower = 0;
-  while (lower + 2 < axis.size() && value >= axis[lower + 1]) ++lower;
-  return lower;
 }
 
 }  // namespace
@@ -92,13 +87,10 @@ std::vector<LoadDelayLine> fit_table_rows(const Table2D& table) {
 double regression_delay_ns(const Table2D& table, const std::vector<LoadDelayLine>& rows, double slew_ns,
                            double load_pf) {
   const std::vector<double>& slews_ns = table.index_1;
-  if (slews_ns.size() < 2)
-    throw Error("regression: index_1 has " + std::to_string(slews_ns.size()) + " entries, at least two are needed");
+  check_axis(slews_ns, "regression", "index_1");
   if (rows.size() != slews_ns.size())
     throw Error("regression: " + std::to_string(rows.size()) + " fitted rows for " +
                 std::to_string(slews_ns.size()) + " index_1 entries");
-  for (std::size_t index = 1; index < slews_ns.size(); ++index)
-    if (!(slews_ns[index] > slews_ns[index - 1])) throw Error("regression: index_1 is not increasing");
 
   const std::size_t lower = interval_of(slews_ns, slew_ns);
   const double share = (slew_ns - slews_ns[lower]) / (slews_ns[lower + 1] - slews_ns[lower]);

@@ -44,13 +44,6 @@ struct StateWork {
 
 std::string round_tag(int round, const char* what) { return fmt::format("r{}_{}", round, what); }
 
-// Interval of the axis that holds the value (the last when past its end)
-std::size_t interval_of(const std::vector<double>& axis, double value) {
-  std::size_t index = 0;
-  while (index + 2 < axis.size() && value >= axis[index + 1]) ++index;
-  return index;
-}
-
 }  // namespace
 
 std::vector<double> unseen_axis_ns(const std::vector<double>& axis, std::mt19937_64& generator) {
