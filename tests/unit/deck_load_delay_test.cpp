@@ -61,25 +61,10 @@ LoadDelayDeckInputs a21oi_2_b1() {
   return inputs;
 }
 
-// A made-up inverter of tests/cases/spice/ct_rc_inv.spice at one point: slew
+// The made-up inverter at one point: slew
 // 0.5 ns (a 0.833 ns ramp), 0.01 pF. The rule's half period is
 // 1.0 + 2 * 0.833 + 40 * 0.01 = 3.067 ns, and the output has about 2.65 ns
 // of it after the input's 50% crossing.
-LoadDelayCell rc_inverter(const std::string& cell_name, const fs::path& folder, int max_window_doublings) {
-  LoadDelayCell cell;
-  cell.cell = cell_name;
-  cell.netlist_kind = "plain";
-  cell.netlist_path = CT_SOURCE_DIR "/tests/cases/spice/ct_rc_inv.spice";
-  cell.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
-  cell.model_lib_path = CT_SOURCE_DIR "/tests/cases/spice/ct_no_models.lib";
-  cell.template_path = CT_SOURCE_DIR "/decks/load_delay.sp";
-  cell.run_root = (folder / "run").string();
-  cell.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "", ""};
-  ct::test::set_kit_thresholds(cell.header);
-  cell.settings = {0.2, 1.0, 2.0, 40.0, 0.02, 2.0, 1.0, max_window_doublings};
-  return cell;
-}
-
 std::vector<LoadDelayPoints> measure_rc_inverter(const LoadDelayCell& cell, const fs::path& folder) {
   const ArcState state{"A", "Y", TimingSense::negative_unate, {}};
   Cache cache((folder / "cache").string(), "ngspice", false);
@@ -274,7 +259,7 @@ TEST(DeckLoadDelay, BadTemplateFails) {
 // the rule's window misses the 1% settle band; one doubling gives 7.1 (0.1%)
 TEST(DeckLoadDelay, SettlesAfterOneDoubling) {
   const fs::path folder = ct::test::scratch("settles_after_one_doubling");
-  const auto points = measure_rc_inverter(rc_inverter("ct_rc_inv_0p8ns", folder, 3), folder);
+  const auto points = measure_rc_inverter(ct::test::rc_inverter("ct_rc_inv_0p8ns", folder, 3), folder);
   ASSERT_EQ(points.size(), 1u);
   const PointWindow& window = points[0].windows.at({0.5, 0.01});
   EXPECT_EQ(window.doublings, 1);
@@ -286,7 +271,7 @@ TEST(DeckLoadDelay, SettlesAfterOneDoubling) {
   // The same point with no doubling allowed fails
   const fs::path strict = ct::test::scratch("settles_after_one_doubling_strict");
   try {
-    measure_rc_inverter(rc_inverter("ct_rc_inv_0p8ns", strict, 0), strict);
+    measure_rc_inverter(ct::test::rc_inverter("ct_rc_inv_0p8ns", strict, 0), strict);
     FAIL() << "a point that needs one doubling passed with none allowed";
   } catch (const Error& error) {
     EXPECT_NE(std::string(error.what()).find("not settled"), std::string::npos) << error.what();
@@ -298,7 +283,7 @@ TEST(DeckLoadDelay, SettlesAfterOneDoubling) {
 TEST(DeckLoadDelay, NeverSettlesFails) {
   const fs::path folder = ct::test::scratch("never_settles");
   try {
-    measure_rc_inverter(rc_inverter("ct_rc_inv_10ns", folder, 3), folder);
+    measure_rc_inverter(ct::test::rc_inverter("ct_rc_inv_10ns", folder, 3), folder);
     FAIL() << "a point that never settles was measured";
   } catch (const Error& error) {
     const std::string what = error.what();

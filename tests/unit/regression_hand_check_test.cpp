@@ -16,26 +16,6 @@
 namespace fs = std::filesystem;
 using namespace ct;
 
-namespace {
-
-// ct_rc_inv_0p8ns of tests/cases/spice/ct_rc_inv.spice, from DeckLoadDelay
-LoadDelayCell rc_inverter(const fs::path& folder) {
-  LoadDelayCell cell;
-  cell.cell = "ct_rc_inv_0p8ns";
-  cell.netlist_kind = "plain";
-  cell.netlist_path = CT_SOURCE_DIR "/tests/cases/spice/ct_rc_inv.spice";
-  cell.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
-  cell.model_lib_path = CT_SOURCE_DIR "/tests/cases/spice/ct_no_models.lib";
-  cell.template_path = CT_SOURCE_DIR "/decks/load_delay.sp";
-  cell.run_root = (folder / "run").string();
-  cell.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "", ""};
-  ct::test::set_kit_thresholds(cell.header);
-  cell.settings = {0.2, 1.0, 2.0, 40.0, 0.02, 2.0, 1.0, 3};
-  return cell;
-}
-
-}  // namespace
-
 // Near-instant switch through R1 = 80 kohm: each pF of load adds
 // R ln 2 = 55.45 ns to the 50% delay on both edges. At 0.01 pF the rule's
 // 1.43 ns half period is 1.8 time constants, so that point settles after
@@ -50,7 +30,7 @@ TEST(RegressionHandCheck, RcInverterSlopeIsRLn2) {
   const ArcState state{"A", "Y", TimingSense::negative_unate, {}};
   Cache cache((folder / "cache").string(), "ngspice", false);
   const std::vector<LoadDelayPoints> points =
-      measure_load_delay_blocks(rc_inverter(folder), {{state, {slew_ns}, loads_pf, ""}}, cache, {"ngspice", 1});
+      measure_load_delay_blocks(ct::test::rc_inverter("ct_rc_inv_0p8ns", folder, 3), {{state, {slew_ns}, loads_pf, ""}}, cache, {"ngspice", 1});
   ASSERT_EQ(points.size(), 1u);
 
   for (const char* table : {"cell_rise", "cell_fall"}) {

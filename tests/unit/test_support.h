@@ -16,6 +16,7 @@
 
 #include "core/text_file.h"
 #include "core/types.h"
+#include "measure/load_delay.h"
 
 namespace ct::test {
 
@@ -140,6 +141,23 @@ inline LibertyHeader made_up_header() {
   header.capacitive_load_unit_name = "pf";
   set_kit_thresholds(header);
   return header;
+}
+
+// A made-up inverter of tests/cases/spice/ct_rc_inv.spice (ct_rc_inv_0p8ns
+// or ct_rc_inv_10ns), run in `folder` with no device models
+inline LoadDelayCell rc_inverter(const std::string& cell_name, const fs::path& folder, int max_window_doublings) {
+  LoadDelayCell cell;
+  cell.cell = cell_name;
+  cell.netlist_kind = "plain";
+  cell.netlist_path = CT_SOURCE_DIR "/tests/cases/spice/ct_rc_inv.spice";
+  cell.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
+  cell.model_lib_path = CT_SOURCE_DIR "/tests/cases/spice/ct_no_models.lib";
+  cell.template_path = CT_SOURCE_DIR "/decks/load_delay.sp";
+  cell.run_root = (folder / "run").string();
+  cell.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "", ""};
+  set_kit_thresholds(cell.header);
+  cell.settings = {0.2, 1.0, 2.0, 40.0, 0.02, 2.0, 1.0, max_window_doublings};
+  return cell;
 }
 
 }  // namespace ct::test
