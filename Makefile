@@ -88,7 +88,7 @@ histograms:
 	  --csv rc=build/signoff/ci_rc/models/reference.$(HISTOGRAM_CORNER).csv \
 	  --csv plain=build/signoff/ci_plain/models/reference.$(HISTOGRAM_CORNER).csv \
 	  -o $(HISTOGRAMS)/kit_$(HISTOGRAM_CORNER).txt --png $(HISTOGRAMS)/kit_$(HISTOGRAM_CORNER).png
-	$(CELLTIMING) histogram --title "Error of the written tables at unseen points at $(HISTOGRAM_CORNER), percent of ngspice" \
+	$(CELLTIMING) histogram --title "Error of the written tables at unseen points at $(HISTOGRAM_CORNER), share of the bound" \
 	  --unseen rc=build/db/rc/$(HISTOGRAM_CORNER) --unseen plain=build/db/plain/$(HISTOGRAM_CORNER) \
 	  -o $(HISTOGRAMS)/unseen_$(HISTOGRAM_CORNER).txt --png $(HISTOGRAMS)/unseen_$(HISTOGRAM_CORNER).png
 

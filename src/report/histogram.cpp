@@ -223,7 +223,7 @@ std::string text_histograms(const std::string& title, const HistogramColumns& co
   const Rows rows = histogram_rows(columns);
 
   // Column widths
-  std::size_t label_width = std::string("error (%)").size();
+  std::size_t label_width = std::string("error bin").size();
   for (const auto& label : rows.labels) label_width = std::max(label_width, label.size());
   std::vector<std::size_t> count_widths;
   for (const auto& [name, histogram] : columns)
@@ -231,7 +231,7 @@ std::string text_histograms(const std::string& title, const HistogramColumns& co
 
   // Header
   std::string text = title + "\n";
-  text += fmt::format("{:<{}}", "error (%)", label_width);
+  text += fmt::format("{:<{}}", "error bin", label_width);
   for (std::size_t column = 0; column < columns.size(); ++column)
     text += fmt::format("  {:>{}}", columns[column].first, count_widths[column]);
   text += "\n";
@@ -295,7 +295,7 @@ void plot_histograms_png(const std::string& title, const HistogramColumns& colum
                  "}\n";
   script_text += "set output " + gnuplot_quoted(png.string()) + "\n";
   script_text += "set title " + gnuplot_quoted(title) + "\n";
-  script_text += "set xlabel 'error against the kit (%)'\n"
+  script_text += "set xlabel 'error bin'\n"
                  "set ylabel 'table entries'\n"
                  "set style fill solid 0.8 border -1\n"
                  "set xtics rotate by 45 right\n"
@@ -334,7 +334,7 @@ void plot_histograms_png(const std::string& title, const HistogramColumns& colum
     throw Error("gnuplot ran on " + script.string() + " but left no PNG " + png_path + ": " + output);
 }
 
-std::vector<double> read_unseen_errors_pct(const std::string& db_folder) {
+std::vector<double> read_unseen_errors_share(const std::string& db_folder) {
   std::vector<std::string> paths;
   std::error_code error;
   for (const auto& entry : fs::directory_iterator(db_folder, error))
@@ -343,7 +343,7 @@ std::vector<double> read_unseen_errors_pct(const std::string& db_folder) {
   if (paths.empty()) throw Error("no cell database in " + db_folder);
   std::sort(paths.begin(), paths.end());
 
-  std::vector<double> errors_pct;
+  std::vector<double> errors_share;
   for (const auto& path : paths) {
     const CellRecord record = read_database(path);
     std::map<std::pair<std::string, std::string>, int> last_round;
@@ -355,13 +355,14 @@ std::vector<double> read_unseen_errors_pct(const std::string& db_folder) {
     for (const auto& check : record.unseen) {
       const MidpointCheck& point = check.point;
       if (point.round != last_round.at({point.related_pin, point.output_pin})) continue;
-      if (!(point.direct_ns > 0)) throw Error(path + ": unseen check with direct_ns " + std::to_string(point.direct_ns));
-      errors_pct.push_back(100 * (point.table_ns - point.direct_ns) / point.direct_ns);
+      if (!(point.allowed_ns > 0))
+        throw Error(path + ": unseen check with allowed_ns " + std::to_string(point.allowed_ns));
+      errors_share.push_back((point.table_ns - point.direct_ns) / point.allowed_ns);
       ++count;
     }
     if (count == 0) throw Error(path + ": no unseen check");
   }
-  return errors_pct;
+  return errors_share;
 }
 
 }  // namespace ct

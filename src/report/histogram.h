@@ -14,8 +14,10 @@ namespace ct {
 inline const std::vector<double> default_error_edges_pct = {-30, -25, -20, -15, -10, -5, 0,
                                                             5,   10,  15,  20,  25,  30};
 
-// Bin edges for signed errors at the unseen points, in percent of ngspice
-inline const std::vector<double> unseen_error_edges_pct = {-5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5};
+// Bin edges for signed errors at the unseen points, as a share of the bound
+// (5% or 2 ps, the larger); a delay can be near zero or negative there, so
+// a percentage of ngspice would not bin
+inline const std::vector<double> unseen_error_edges_share = {-1, -0.8, -0.6, -0.4, -0.2, 0, 0.2, 0.4, 0.6, 0.8, 1};
 
 // Bin i holds edges[i] <= value < edges[i + 1]
 struct Histogram {
@@ -36,12 +38,13 @@ Histogram bin_values(const std::vector<double>& values, const std::vector<double
 // naming the file and line.
 std::vector<double> read_reference_errors_pct(const std::string& csv_path);
 
-// Signed error in percent, 100 * (table_ns - direct_ns) / direct_ns, of
-// the unseen checks that judged the written tables (each pin pair's last
+// Signed error as a share of the bound, (table_ns - direct_ns) / allowed_ns,
+// of the unseen checks that judged the written tables (each pin pair's last
 // unseen round) of every cell database (build/db/KIND/CORNER/*.json) in the
 // folder. No database, a database that
-// does not read, or no unseen check throws ct::Error.
-std::vector<double> read_unseen_errors_pct(const std::string& db_folder);
+// does not read, a bound that is not positive or no unseen check throws
+// ct::Error.
+std::vector<double> read_unseen_errors_share(const std::string& db_folder);
 
 // Named histograms side by side, in the order given
 using HistogramColumns = std::vector<std::pair<std::string, Histogram>>;

@@ -48,7 +48,7 @@ void run_histogram(const HistogramRequest& request) {
   for (const auto& spec : request.unseen_specs) {
     const auto [name, path] = name_and_path(spec);
     if (!names.insert(name).second) throw Error("--unseen name '" + name + "' is given twice");
-    columns.emplace_back(name, bin_values(read_unseen_errors_pct(path), unseen_error_edges_pct));
+    columns.emplace_back(name, bin_values(read_unseen_errors_share(path), unseen_error_edges_share));
   }
 
   // Text

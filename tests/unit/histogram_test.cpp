@@ -26,7 +26,7 @@ std::size_t table_count(const std::string& text, const std::string& label, const
   std::string line;
   std::getline(lines, line);  // title
   std::getline(lines, line);
-  std::vector<std::string> names = ct::split_words(line.substr(std::string("error (%)").size()));
+  std::vector<std::string> names = ct::split_words(line.substr(std::string("error bin").size()));
   while (std::getline(lines, line)) {
     if (line.rfind(label, 0) != 0) continue;
     const std::vector<std::string> counts = ct::split_words(line.substr(label.size()));
@@ -196,6 +196,7 @@ namespace {
 ct::UnseenCheck unseen_check(const std::string& related, double table_ns, double direct_ns, int round) {
   ct::UnseenCheck check;
   check.point = {related, "Y", "", "cell_rise", 0.07, 0.01, table_ns, direct_ns, 0.005, round};
+  if (related == "A0") check.point.allowed_ns = 0;
   return check;
 }
 
@@ -206,31 +207,35 @@ TEST(HistogramUnseen, LastRoundOfEachPairIsBinned) {
   ct::CellRecord record = ct::read_database(CT_SOURCE_DIR "/tests/cases/db/missed_valid.json");
   record.missed = false;
   record.miss_check.clear();
-  // A1 was drawn again in round 1: its round-0 error of +20% is not binned
+  // A1 was drawn again in round 1: its round-0 error of 4 bounds is not
+  // binned. The bound is 5 ps, and a delay of -3 ps bins as well as any.
   record.unseen = {unseen_check("A1", 0.120, 0.100, 0), unseen_check("A1", 0.1025, 0.100, 1),
-                   unseen_check("A1", 0.0975, 0.100, 1), unseen_check("B1", 0.1005, 0.100, 0)};
+                   unseen_check("A1", 0.0975, 0.100, 1), unseen_check("B1", -0.0025, -0.003, 0)};
   ct::write_database(record, (folder / "cell.json").string());
-  const std::vector<double> errors = ct::read_unseen_errors_pct(folder.string());
+  const std::vector<double> errors = ct::read_unseen_errors_share(folder.string());
   ASSERT_EQ(errors.size(), 3u);
-  EXPECT_NEAR(errors[0], 2.5, 1e-9);
-  EXPECT_NEAR(errors[1], -2.5, 1e-9);
-  EXPECT_NEAR(errors[2], 0.5, 1e-9);
+  EXPECT_NEAR(errors[0], 0.5, 1e-9);
+  EXPECT_NEAR(errors[1], -0.5, 1e-9);
+  EXPECT_NEAR(errors[2], 0.1, 1e-9);
 
   const std::string output_path = (folder / "unseen.txt").string();
   run_subcommand("--title unseen --unseen rc=" + folder.string() + " -o " + output_path);
   const std::string text = ct::test::read_text(output_path);
-  EXPECT_EQ(table_count(text, "[2, 3)", "rc"), 1u);
-  EXPECT_EQ(table_count(text, "[-3, -2)", "rc"), 1u);
-  EXPECT_EQ(table_count(text, "[0, 1)", "rc"), 1u);
+  EXPECT_EQ(table_count(text, "[0.4, 0.6)", "rc"), 1u);
+  EXPECT_EQ(table_count(text, "[-0.6, -0.4)", "rc"), 1u);
+  EXPECT_EQ(table_count(text, "[0, 0.2)", "rc"), 1u);
 }
 
 TEST(HistogramUnseen, MissingOrEmptyInputsFail) {
   const ct::test::fs::path folder = ct::test::scratch("unseen_empty");
-  ct::test::expect_error([&] { ct::read_unseen_errors_pct(folder.string()); }, "no cell database");
-  ct::test::expect_error([&] { ct::read_unseen_errors_pct((folder / "absent").string()); }, "cannot read");
+  ct::test::expect_error([&] { ct::read_unseen_errors_share(folder.string()); }, "no cell database");
+  ct::test::expect_error([&] { ct::read_unseen_errors_share((folder / "absent").string()); }, "cannot read");
   ct::CellRecord record = ct::read_database(CT_SOURCE_DIR "/tests/cases/db/missed_valid.json");
   ct::write_database(record, (folder / "cell.json").string());
-  ct::test::expect_error([&] { ct::read_unseen_errors_pct(folder.string()); }, "no unseen check");
+  ct::test::expect_error([&] { ct::read_unseen_errors_share(folder.string()); }, "no unseen check");
+  record.unseen = {unseen_check("A0", 0.1, 0.1, 0)};
+  ct::write_database(record, (folder / "cell.json").string());
+  ct::test::expect_error([&] { ct::read_unseen_errors_share(folder.string()); }, "allowed_ns 0");
   const std::string output = " -o " + (folder / "histogram.txt").string();
   ct::test::expect_error([&] { run_subcommand("--title t" + output); }, "either --csv or --unseen");
   ct::test::expect_error(
