@@ -336,5 +336,5 @@ it.
        drawn (seed and round fixed), at most twice, so the final tables are never judged by a point that chose
        their grid.
      - Unit tests RefineUnseen.BoundJustInsidePassesAndJustPastSplits and
-       RefineUnseen.MissAfterLastUnseenRoundIsMeasured. The CI run in reports/summary.md section 7 gives the
+       RefineUnseen.MissAfterLastUnseenRoundIsMeasured. The CI run in reports/summary.md section 6 gives the
        cost.

@@ -148,8 +148,10 @@ void write_cell_report(const std::string& path, const CellRecord& record, bool c
                        error_share(point), point.slew_ns, point.load_pf, 1000 * point.table_ns,
                        1000 * point.direct_ns);
     if (worst.regression)
-      out << fmt::format("; regression {:.2f} ({:.2f} ps against {:.2f} ps)", regression_share(*worst.regression),
-                         1000 * worst.regression->regression_ns, 1000 * worst.regression->point.direct_ns);
+      out << fmt::format("; regression {:.2f} at slew {:.5g} ns, load {:.5g} pF ({:.2f} ps against {:.2f} ps)",
+                         regression_share(*worst.regression), worst.regression->point.slew_ns,
+                         worst.regression->point.load_pf, 1000 * worst.regression->regression_ns,
+                         1000 * worst.regression->point.direct_ns);
     out << "\n";
   }
 

@@ -131,7 +131,7 @@ TEST(CellReport, UnseenWorstOfEachTableInBothOrders) {
     const std::string text = report_with_unseen(checks);
     EXPECT_NE(text.find("  unseen round 0: 2 entries, 0 past the bound\n"), std::string::npos) << text;
     EXPECT_NE(text.find("B1 -> Y cell_fall when \"!A1&A2\": 0.80 at slew 0.4 ns, load 0.01 pF (table 204.00 ps, "
-                        "ngspice 200.00 ps); regression 1.60 (108.00 ps against 100.00 ps)"),
+                        "ngspice 200.00 ps); regression 1.60 at slew 0.2 ns, load 0.01 pF (108.00 ps against 100.00 ps)"),
               std::string::npos)
         << text;
   }

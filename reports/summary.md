@@ -11,6 +11,7 @@ The figures below come from these runs, each in a fresh clone on an 8-core machi
 | cold run | e7f61ce, 2026-12-20 | see section 4 | a21oi_2 at ss_n40C_1v62 from the rc netlist |
 | batch run | 756e3bb, 2026-12-20 | see section 5 | a21oi_2, mux2_8 and fa_1 at tt_025C_1v80 from both netlist kinds |
 | benchmark run | 756e3bb, 2026-12-20 | `tools/benchmark_load_delay.sh` | fa_1 (rc) at tt_025C_1v80 at `-j 8` and `-j 1`, in reports/benchmark.md |
+| unseen CI run | 8570ef6, 2026-12-20 | `bash .ci/run` | a21oi_2 at tt_025C_1v80 in both kinds, judged at unseen points, with the histograms of section 6 |
 
 ## 2. Kit medians of sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80
 
@@ -100,12 +101,79 @@ state again with its `when` and `sdf_cond`. The midpoint check of the refinement
 a21oi_2 refined as in section 3. What the extracted parasitics buy, the plain median less the rc median, is 14.5
 points for mux2_8 and 13.0 for fa_1, against 0.7 for a21oi_2.
 
-## 6. Liberty sample
+## 6. Unseen points, regression and histograms of the CI sample
+
+The figures of this section come from the CI run of commit 8570ef6 on 2026-12-20, in a fresh clone with an
+empty HOME on all 8 cores (`bash .ci/run`). Both `signoff run` verdicts were SIGNOFF PASS, with the same kit
+medians as before (7.72% rc, 8.42% plain). The run took 11 min 4 s of wall time and 51 core-minutes, with 74
+ngspice sessions, 2,412 session-seconds and 3,242 transients.
+
+After the midpoint refinement of section 3, every written table of a21oi_2 was judged at points that no
+refinement used: one slew and one load drawn inside each interval of each axis (seed 1), every state run at all
+pairs of them. The bound is the whole 5% or 2 ps. No point missed, so no point was added and one unseen round
+ran in each kind.
+
+| netlist | entries judged | past the bound | worst error of a written table (share of the bound) |
+|---|---|---|---|
+| rc | 2,120 | 0 | A2 to Y cell_fall when A1&!B1 at 0.4712 ns, 4.11 fF: 120.72 ps against 124.93 ps (0.67) |
+| plain | 2,304 | 0 | A1 to Y cell_fall when A2&!B1 at 0.7808 ns, 30.90 fF: 288.32 ps against 298.79 ps (0.70) |
+
+The load-delay regression (one line of delay against load per input_net_transition row, the fit of the Load Delay
+module of the Autochar reference manual page) is printed beside each table's error. It is no model, because the
+delay is not linear in load over a table's load range. At the unseen points its worst error was 25.65 times the
+bound in rc and 30.93 times in plain, both on B1 to Y cell_fall when !A1&A2 in the last slew interval at the
+least load (1.39 ns and 1.13 fF in rc, 46.32 ps against -4.98 ps; 1.31 ns and 0.97 fF in plain, 22.06 ps against
+-40.36 ps), where the output crosses its 50% point before the slow input does. The slope itself was compared with
+a hand calculation. The unit test RegressionHandCheck.RcInverterSlopeIsRLn2 fits 55.40 kohm (cell_rise) and 55.45
+kohm (cell_fall) on a made-up inverter whose 80 kohm output resistor gives 80 x ln 2 = 55.45 kohm.
+
+The histogram below gives the errors against the kit's shipped tables, 100 x (own - kit) / kit, read from
+signoff's reference CSVs of the same run. Its PNG is build/reports/histograms/kit_tt_025C_1v80.png.
+
+    error bin          rc   plain
+    [-30, -25)         19     193
+    [-25, -20)         79     217
+    [-20, -15)         95     261
+    [-15, -10)        116     416
+    [-10, -5)         138     622
+    [-5, 0)           176     768
+    [0, 5)            707     292
+    [5, 10)           858     176
+    [10, 15)          369      28
+    [15, 20)          202       0
+    [20, 25)           89       0
+    [25, 30)           48       0
+    below (< -30)      54     291
+    above (>= 30)     114      32
+    total            3064    3296
+
+The rc tables lie mostly above the kit's and the plain ones below them. The histogram below gives the errors of
+the written tables at the unseen points, (table - ngspice) / bound, from the cell databases of the same run.
+
+    error bin         rc   plain
+    [-1, -0.8)         0       0
+    [-0.8, -0.6)       5       5
+    [-0.6, -0.4)      38      57
+    [-0.4, -0.2)     201     226
+    [-0.2, 0)       1323    1471
+    [0, 0.2)         485     470
+    [0.2, 0.4)        44      68
+    [0.4, 0.6)        24       7
+    [0.6, 0.8)         0       0
+    [0.8, 1)           0       0
+    below (< -1)       0       0
+    above (>= 1)       0       0
+    total           2120    2304
+
+The written tables lie mostly below ngspice between grid points.
+
+## 7. Liberty sample
 
 liberty/sky130_fd_sc_hd__a21oi_2.rc.tt_025C_1v80.lib is the one-cell library of the CI run, copied by
 `make sample`; its first lines name the command and commit that wrote it.
 
-## 7. Not reported yet
+## 8. Not reported yet
 
-The error histograms, the regression of delay against load, and the checks at points that no refinement used
-are not built; signoff/pending lists them with every other unmet part of the statement of work.
+The histograms of the constraint errors are not built, and no batch run has been judged at unseen points yet
+(the batch run of section 5 came before them). signoff/pending lists these with every other unmet part of the
+statement of work.
