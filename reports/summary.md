@@ -121,11 +121,12 @@ ran in each kind.
 The load-delay regression (one line of delay against load per input_net_transition row, the fit of the Load Delay
 module of the Autochar reference manual page) is printed beside each table's error. It is no model, because the
 delay is not linear in load over a table's load range. At the unseen points its worst error was 25.65 times the
-bound in rc and 30.93 times in plain, both on B1 to Y cell_fall when !A1&A2 in the last slew interval at the
-least load (1.39 ns and 1.13 fF in rc, 46.32 ps against -4.98 ps; 1.31 ns and 0.97 fF in plain, 22.06 ps against
--40.36 ps), where the output crosses its 50% point before the slow input does. The slope itself was compared with
-a hand calculation. The unit test RegressionHandCheck.RcInverterSlopeIsRLn2 fits 55.40 kohm (cell_rise) and 55.45
-kohm (cell_fall) on a made-up inverter whose 80 kohm output resistor gives 80 x ln 2 = 55.45 kohm.
+bound in rc and 30.93 times in plain, both on B1 to Y cell_fall when !A1&A2 in the last slew interval and the
+first load interval (1.39 ns and 1.13 fF in rc, 46.32 ps against -4.98 ps; 1.31 ns and 0.97 fF in plain, 22.06 ps
+against -40.36 ps), where the output crosses its 50% point before the slow input does. The slope itself was
+compared with a hand calculation. The unit test RegressionHandCheck.RcInverterSlopeIsRLn2 fits 55.40 kohm
+(cell_rise) and 55.45 kohm (cell_fall) on a made-up inverter whose 80 kohm output resistor gives 80 x ln 2 =
+55.45 kohm.
 
 The histogram below gives the errors against the kit's shipped tables, 100 x (own - kit) / kit, read from
 signoff's reference CSVs of the same run. Its PNG is build/reports/histograms/kit_tt_025C_1v80.png.
