@@ -34,17 +34,26 @@ ct::PinModel output_with_grid(const std::vector<double>& index_1) {
   return pin;
 }
 
-std::string report_of(const std::vector<ct::MidpointCheck>& midpoints,
-                      const std::vector<double>& index_1 = {0.1, 0.3, 0.5}) {
+ct::CellRecord record_with_grid(const std::vector<double>& index_1) {
   ct::CellRecord record;
   record.model.pins.push_back(output_with_grid(index_1));
   record.cell = "sky130_fd_sc_hd__a21oi_2";
   record.kind = "rc";
   record.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "tt_025C_1v80", "tt_025C_1v80"};
-  record.midpoints = midpoints;
-  const std::string path = (ct::test::scratch("cell_report") / "report.rpt").string();
+  return record;
+}
+
+std::string report_text(const ct::CellRecord& record, const std::string& name) {
+  const std::string path = (ct::test::scratch("cell_report") / name).string();
   ct::write_cell_report(path, record, false);
   return ct::test::read_text(path);
+}
+
+std::string report_of(const std::vector<ct::MidpointCheck>& midpoints,
+                      const std::vector<double>& index_1 = {0.1, 0.3, 0.5}) {
+  ct::CellRecord record = record_with_grid(index_1);
+  record.midpoints = midpoints;
+  return report_text(record, "report.rpt");
 }
 
 }  // namespace
@@ -70,11 +79,7 @@ TEST(CellReport, CellSplitLaterIsNotTheWrittenTable) {
 
 TEST(CellReport, MissedTablePrintsWorstError) {
   // 6 ps off at the last round's cell, against a bound of 2 ps
-  ct::CellRecord record;
-  record.model.pins.push_back(output_with_grid({0.1, 0.3, 0.5}));
-  record.cell = "sky130_fd_sc_hd__a21oi_2";
-  record.kind = "rc";
-  record.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "tt_025C_1v80", "tt_025C_1v80"};
+  ct::CellRecord record = record_with_grid({0.1, 0.3, 0.5});
   record.missed = true;
   record.miss_check = "midpoint";
   record.worst_miss = midpoint(0.4, 0.026, 0.020);
@@ -82,9 +87,7 @@ TEST(CellReport, MissedTablePrintsWorstError) {
   record.worst_miss.round = 3;
   record.worst_miss_bound_ns = 0.002;
   record.midpoints = {record.worst_miss};
-  const std::string path = (ct::test::scratch("cell_report") / "missed.rpt").string();
-  ct::write_cell_report(path, record, false);
-  const std::string text = ct::test::read_text(path);
+  const std::string text = report_text(record, "missed.rpt");
   EXPECT_NE(text.find("  missed (midpoint check) after round 3: B1 -> Y cell_fall when \"!A1&A2\" at slew 0.4 ns, load 0.01 pF: "
                       "table 26.00 ps, ngspice 20.00 ps, error 6.00 ps, 3.00 of the bound of 2.00 ps\n"),
             std::string::npos)
@@ -110,15 +113,9 @@ ct::UnseenCheck unseen(double slew_ns, double table_ns, double direct_ns, double
 }
 
 std::string report_with_unseen(const std::vector<ct::UnseenCheck>& checks) {
-  ct::CellRecord record;
-  record.model.pins.push_back(output_with_grid({0.1, 0.3, 0.5}));
-  record.cell = "sky130_fd_sc_hd__a21oi_2";
-  record.kind = "rc";
-  record.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "tt_025C_1v80", "tt_025C_1v80"};
+  ct::CellRecord record = record_with_grid({0.1, 0.3, 0.5});
   record.unseen = checks;
-  const std::string path = (ct::test::scratch("cell_report") / "unseen.rpt").string();
-  ct::write_cell_report(path, record, false);
-  return ct::test::read_text(path);
+  return report_text(record, "unseen.rpt");
 }
 
 }  // namespace
@@ -148,16 +145,9 @@ TEST(CellReport, UnseenEarlierRoundIsNotTheWrittenTable) {
 
 TEST(CellReport, RegressionOfEveryDelayRow) {
   // Rows of 0.1 ns and 0.1 + 2.0 kohm * load: d0 100 ps, R 0 and d0 100 ps, R 2
-  ct::CellRecord record;
-  ct::PinModel pin = output_with_grid({0.1, 0.3});
-  pin.timing[0].tables["cell_fall"].values = {0.1, 0.1, 0.11, 0.13};
-  record.model.pins.push_back(pin);
-  record.cell = "c";
-  record.kind = "rc";
-  record.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "tt_025C_1v80", "tt_025C_1v80"};
-  const std::string path = (ct::test::scratch("cell_report") / "regression.rpt").string();
-  ct::write_cell_report(path, record, false);
-  const std::string text = ct::test::read_text(path);
+  ct::CellRecord record = record_with_grid({0.1, 0.3});
+  record.model.pins[0].timing[0].tables["cell_fall"].values = {0.1, 0.1, 0.11, 0.13};
+  const std::string text = report_text(record, "regression.rpt");
   EXPECT_NE(text.find("   0.1000000     100.00     0.0000  1.000000  0.00 0.00\n"), std::string::npos) << text;
   EXPECT_NE(text.find("   0.3000000     100.00     2.0000  1.000000 "), std::string::npos) << text;
   EXPECT_NE(text.find("Unseen points: the written tables at points no refinement used, against the whole bound\n"
