@@ -134,6 +134,9 @@ struct PinModel {
   bool clock = false;
   double max_transition_ns = 0;
   double max_capacitance_pf = 0;  // outputs: the grid's largest load
+  double rise_capacitance_pf = 0;  // inputs: the equivalent capacitor of the rising edge
+  double fall_capacitance_pf = 0;
+  double capacitance_pf = 0;       // inputs: the mean of the two
   std::string related_power_pin = "VPWR";
   std::string related_ground_pin = "VGND";
   std::vector<TimingGroup> timing;  // outputs only

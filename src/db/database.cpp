@@ -106,6 +106,9 @@ json model_to_json(const CellModel& model) {
                     {"clock", pin.clock},
                     {"max_transition_ns", pin.max_transition_ns},
                     {"max_capacitance_pf", pin.max_capacitance_pf},
+                    {"capacitance_pf", pin.capacitance_pf},
+                    {"rise_capacitance_pf", pin.rise_capacitance_pf},
+                    {"fall_capacitance_pf", pin.fall_capacitance_pf},
                     {"related_power_pin", pin.related_power_pin},
                     {"related_ground_pin", pin.related_ground_pin},
                     {"timing", timing}});
@@ -128,6 +131,9 @@ CellModel model_from_json(const json& node) {
     pin.clock = item.at("clock").get<bool>();
     pin.max_transition_ns = number_at(item, "max_transition_ns");
     pin.max_capacitance_pf = number_at(item, "max_capacitance_pf");
+    pin.capacitance_pf = number_at(item, "capacitance_pf");
+    pin.rise_capacitance_pf = number_at(item, "rise_capacitance_pf");
+    pin.fall_capacitance_pf = number_at(item, "fall_capacitance_pf");
     pin.related_power_pin = item.at("related_power_pin").get<std::string>();
     pin.related_ground_pin = item.at("related_ground_pin").get<std::string>();
     for (const auto& group : item.at("timing")) pin.timing.push_back(timing_from_json(group));

@@ -119,8 +119,13 @@ LibertyGroup pin_group(const CellModel& cell, const PinModel& pin,
     for (const auto& timing : pin.timing)
       group.groups.push_back(timing_group(where + " related_pin " + timing.related_pin, timing,
                                           sizes));
-  } else if (!pin.timing.empty()) {
-    throw Error(where + ": timing groups on an input pin are not written");
+  } else {
+    if (!pin.timing.empty()) throw Error(where + ": timing groups on an input pin are not written");
+    if (!(pin.rise_capacitance_pf > 0) || !(pin.fall_capacitance_pf > 0) || !(pin.capacitance_pf > 0))
+      throw Error(where + ": input without capacitance, rise_capacitance and fall_capacitance");
+    add_simple(group, "capacitance", number(pin.capacitance_pf));
+    add_simple(group, "rise_capacitance", number(pin.rise_capacitance_pf));
+    add_simple(group, "fall_capacitance", number(pin.fall_capacitance_pf));
   }
   return group;
 }

@@ -44,6 +44,9 @@ ct::CellModel made_up_cell(const std::string& name, std::size_t rows, std::size_
   input.name = "A";
   input.direction = "input";
   input.max_transition_ns = 1.5;
+  input.rise_capacitance_pf = 0.0016;
+  input.fall_capacitance_pf = 0.0014;
+  input.capacitance_pf = 0.0015;
   ct::PinModel output;
   output.name = "Y";
   output.direction = "output";

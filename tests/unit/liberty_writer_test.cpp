@@ -67,6 +67,9 @@ ct::CellModel made_up_a21oi_2(const ct::Grid& grid) {
     pin.name = name;
     pin.direction = "input";
     pin.max_transition_ns = grid.input_transition_ns.back();
+    pin.rise_capacitance_pf = 0.0024;  // made up, rise and fall apart
+    pin.fall_capacitance_pf = 0.0022;
+    pin.capacitance_pf = 0.0023;
     cell.pins.push_back(pin);
   }
   ct::PinModel output;
@@ -96,6 +99,9 @@ ct::CellModel small_cell() {
   input.name = "A";
   input.direction = "input";
   input.max_transition_ns = 1.5;
+  input.rise_capacitance_pf = 0.0016;
+  input.fall_capacitance_pf = 0.0014;
+  input.capacitance_pf = 0.0015;
   ct::PinModel output;
   output.name = "Y";
   output.direction = "output";
@@ -190,6 +196,12 @@ TEST(LibertyWriter, BadModelsFail) {
   ct::CellModel no_slew_limit = cell;
   no_slew_limit.pins[0].max_transition_ns = 0;
   EXPECT_THROW(printed(no_slew_limit), ct::Error);
+  for (double ct::PinModel::*capacitance : {&ct::PinModel::capacitance_pf, &ct::PinModel::rise_capacitance_pf,
+                                            &ct::PinModel::fall_capacitance_pf}) {
+    ct::CellModel no_capacitance = cell;
+    no_capacitance.pins[0].*capacitance = 0;
+    EXPECT_THROW(printed(no_capacitance), ct::Error);
+  }
   ct::CellModel odd_pg = cell;
   odd_pg.pg_pins[0].pg_type = "backup_power";
   EXPECT_THROW(printed(odd_pg), ct::Error);
@@ -203,6 +215,13 @@ TEST(LibertyWriter, BadModelsFail) {
                                                           typical_corner(), {cell}),
                                  "closes */ early"),
                ct::Error);
+}
+
+TEST(LibertyWriter, InputCapacitancesRiseAndFallApart) {
+  const std::string text = printed(small_cell());
+  EXPECT_NE(text.find("capacitance : 0.0015;"), std::string::npos) << text;
+  EXPECT_NE(text.find("rise_capacitance : 0.0016;"), std::string::npos) << text;
+  EXPECT_NE(text.find("fall_capacitance : 0.0014;"), std::string::npos) << text;
 }
 
 TEST(LibertyWriter, NumbersKeepEightDigits) {

@@ -62,18 +62,27 @@ library (celltiming_case_tt_025C_1v80) {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_transition : 1.5;
+      capacitance : 0.0023;
+      rise_capacitance : 0.0024;
+      fall_capacitance : 0.0022;
     }
     pin ("A2") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_transition : 1.5;
+      capacitance : 0.0023;
+      rise_capacitance : 0.0024;
+      fall_capacitance : 0.0022;
     }
     pin ("B1") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_transition : 1.5;
+      capacitance : 0.0023;
+      rise_capacitance : 0.0024;
+      fall_capacitance : 0.0022;
     }
     pin ("Y") {
       direction : output;
