@@ -134,6 +134,21 @@ RefineSettings read_refine(SpecTable table) {
   return settings;
 }
 
+InputCapSettings read_input_cap(SpecTable table) {
+  constexpr double none = HUGE_VAL;
+  InputCapSettings settings;
+  settings.slew_ns = bounded(table, "slew_ns", 0, false, none, false);
+  settings.source_resistance_ohm = bounded(table, "source_resistance_ohm", 0, false, none, false);
+  settings.low_ff = bounded(table, "low_ff", 0, false, none, false);
+  settings.high_ff = bounded(table, "high_ff", 0, false, none, false);
+  settings.resolution_ff = bounded(table, "resolution_ff", 0, false, none, false);
+  if (!(settings.low_ff < settings.high_ff)) table.fail_key("high_ff", "must lie above low_ff");
+  if (!(settings.resolution_ff < settings.high_ff - settings.low_ff))
+    table.fail_key("resolution_ff", "must be narrower than the window high_ff - low_ff");
+  table.finish();
+  return settings;
+}
+
 }  // namespace
 
 Defaults read_defaults_tables(SpecTable& top) {
@@ -142,6 +157,7 @@ Defaults read_defaults_tables(SpecTable& top) {
   defaults.simulator = read_simulator(top.table("simulator"));
   defaults.load_delay = read_load_delay(top.table("load_delay"));
   defaults.refine = read_refine(top.table("refine"));
+  defaults.input_cap = read_input_cap(top.table("input_cap"));
   return defaults;
 }
 

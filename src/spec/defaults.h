@@ -54,11 +54,24 @@ struct RefineSettings {
   int max_unseen_rounds = 2;  // refinements a miss at those points may start
 };
 
+// [input_cap]: the equivalent-capacitor search of an input pin. The pin is
+// driven through source_resistance_ohm by a ramp of slew_ns (a Liberty
+// input_net_transition); the capacitor is bisected in [low_ff, high_ff]
+// until the bracket is resolution_ff wide.
+struct InputCapSettings {
+  double slew_ns = 0.1;
+  double source_resistance_ohm = 10000;
+  double low_ff = 0.05;
+  double high_ff = 50;
+  double resolution_ff = 0.01;
+};
+
 struct Defaults {
   KitSettings kit;
   SimulatorSettings simulator;
   LoadDelaySettings load_delay;
   RefineSettings refine;
+  InputCapSettings input_cap;
 };
 
 // Read spec/defaults.toml, later files overriding earlier ones. "$NAME" and

@@ -117,6 +117,24 @@ TEST(SpecDefaults, PastLimitsFail) {
   }
 }
 
+TEST(SpecDefaults, InputCapWindow) {
+  const ct::Defaults defaults = ct::read_defaults({defaults_file});
+  EXPECT_DOUBLE_EQ(defaults.input_cap.low_ff, 0.05);
+  EXPECT_DOUBLE_EQ(defaults.input_cap.high_ff, 50);
+  EXPECT_DOUBLE_EQ(defaults.input_cap.resolution_ff, 0.01);
+  EXPECT_DOUBLE_EQ(
+      ct::read_defaults({defaults_file, case_file("defaults_input_cap_resolution_inside.toml")}).input_cap.resolution_ff,
+      49.949);
+  const std::pair<const char*, const char*> cases[] = {
+      {"defaults_input_cap_high_at_low.toml", "input_cap.high_ff: must lie above low_ff"},
+      {"defaults_input_cap_resolution_at_window.toml", "input_cap.resolution_ff: must be narrower"},
+      {"defaults_input_cap_resistance_zero.toml", "input_cap.source_resistance_ohm: must lie in"}};
+  for (const auto& [file, expected] : cases) {
+    const std::string message = defaults_failure(file);
+    EXPECT_NE(message.find(expected), std::string::npos) << file << ": " << message;
+  }
+}
+
 TEST(SpecDefaults, UnseenSeedMustBeACount) {
   const std::string message = defaults_failure("defaults_refine_unseen_seed_fraction.toml");
   EXPECT_NE(message.find("refine.unseen_seed"), std::string::npos) << message;
