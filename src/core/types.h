@@ -93,6 +93,25 @@ struct UnseenCheck {
   double regression_ns = 0;     // the load-delay line at the point
 };
 
+// Equivalent-capacitor search of one input edge, and the charge drawn over
+// the swing as a second estimate
+struct EdgeCapacitanceRecord {
+  double capacitance_pf = 0;         // midpoint of the final bracket
+  double charge_capacitance_pf = 0;  // charge over swing / vdd
+  double low_ff = 0;                 // final bracket
+  double high_ff = 0;
+  int steps = 0;                     // midpoint steps
+};
+
+// Input capacitance of one pin, with the side levels held during the search
+struct PinCapacitanceRecord {
+  std::string pin;
+  std::string when;   // the side state, one in which the output switches
+  EdgeCapacitanceRecord rise;
+  EdgeCapacitanceRecord fall;
+  std::string deck_hash;
+};
+
 // One sensitising side state of an input -> output pair
 struct ArcState {
   std::string related_pin;

@@ -155,6 +155,27 @@ json check_to_json(const MidpointCheck& check) {
           {"round", check.round}};
 }
 
+json edge_to_json(const EdgeCapacitanceRecord& edge) {
+  return {{"capacitance_pf", edge.capacitance_pf},
+          {"charge_capacitance_pf", edge.charge_capacitance_pf},
+          {"low_ff", edge.low_ff},
+          {"high_ff", edge.high_ff},
+          {"steps", edge.steps}};
+}
+
+EdgeCapacitanceRecord edge_from_json(const json& node) {
+  EdgeCapacitanceRecord edge;
+  edge.capacitance_pf = number_at(node, "capacitance_pf");
+  edge.charge_capacitance_pf = number_at(node, "charge_capacitance_pf");
+  edge.low_ff = number_at(node, "low_ff");
+  edge.high_ff = number_at(node, "high_ff");
+  edge.steps = count_at(node, "steps");
+  if (!(edge.capacitance_pf > 0) || !(edge.low_ff < edge.high_ff))
+    throw FieldError("input capacitance " + std::to_string(edge.capacitance_pf) + " pF in [" +
+                std::to_string(edge.low_ff) + ", " + std::to_string(edge.high_ff) + "] fF is no search result");
+  return edge;
+}
+
 MidpointCheck check_from_json(const json& node) {
   MidpointCheck check;
   check.related_pin = node.at("related_pin").get<std::string>();
@@ -184,6 +205,13 @@ void write_database(const CellRecord& record, const std::string& path) {
                       {"tables", tables_to_json(state.tables)}});
   json midpoints = json::array();
   for (const auto& check : record.midpoints) midpoints.push_back(check_to_json(check));
+  json input_capacitance = json::array();
+  for (const auto& pin : record.input_capacitance)
+    input_capacitance.push_back({{"pin", pin.pin},
+                                 {"when", pin.when},
+                                 {"rise", edge_to_json(pin.rise)},
+                                 {"fall", edge_to_json(pin.fall)},
+                                 {"deck_hash", pin.deck_hash}});
   json unseen = json::array();
   for (const auto& check : record.unseen) {
     json item = check_to_json(check.point);
@@ -210,6 +238,7 @@ void write_database(const CellRecord& record, const std::string& path) {
                {"states", states},
                {"added_points", record.added_points},
                {"midpoints", midpoints},
+               {"input_capacitance", input_capacitance},
                {"unseen", unseen},
                {"unseen_rounds", record.unseen_rounds},
                {"missed", record.missed},
@@ -260,6 +289,15 @@ CellRecord read_database(const std::string& path) {
     }
     record.added_points = root.at("added_points").get<std::vector<std::string>>();
     for (const auto& item : root.at("midpoints")) record.midpoints.push_back(check_from_json(item));
+    for (const auto& item : root.at("input_capacitance")) {
+      PinCapacitanceRecord pin;
+      pin.pin = item.at("pin").get<std::string>();
+      pin.when = item.at("when").get<std::string>();
+      pin.rise = edge_from_json(item.at("rise"));
+      pin.fall = edge_from_json(item.at("fall"));
+      pin.deck_hash = item.at("deck_hash").get<std::string>();
+      record.input_capacitance.push_back(pin);
+    }
     for (const auto& item : root.at("unseen")) {
       UnseenCheck check;
       check.point = check_from_json(item);

@@ -32,6 +32,7 @@ struct CellRecord {
   std::vector<std::string> added_points;  // grid points the midpoint check added
   std::vector<MidpointCheck> midpoints;   // the midpoint check of every round
   std::vector<UnseenCheck> unseen;        // the points no refinement used, every unseen round
+  std::vector<PinCapacitanceRecord> input_capacitance;  // every input pin, in pin order
   int unseen_rounds = 0;
   bool missed = false;                    // a table still missing after the last round
   std::string miss_check;                 // "midpoint" or "unseen", when missed
@@ -39,7 +40,7 @@ struct CellRecord {
   double worst_miss_bound_ns = 0;         // the specification's bound at worst_miss
 };
 
-// JSON keys "unseen" (checks with regression_ns, null for a transition),
+// JSON keys "input_capacitance" (a search per input pin), "unseen" (checks with regression_ns, null for a transition),
 // "unseen_rounds", "missed" (boolean), "miss_check" and "worst_miss" (the
 // check with bound_ns, null unless missed). A missing, wrongly typed or
 // inconsistent key throws.

@@ -195,3 +195,30 @@ TEST(Database, WrongNumberTypesFail) {
   ct::test::expect_error([&] { ct::read_database(cases + "table_value_string.json"); },
                          "\"values\" holds a value that is not a number");
 }
+
+TEST(Database, InputCapacitanceRoundTrips) {
+  ct::CellRecord record = ct::read_database(CT_SOURCE_DIR "/tests/cases/db/missed_valid.json");
+  ct::PinCapacitanceRecord pin;
+  pin.pin = "A1";
+  pin.when = "A2&!B1";
+  pin.rise = {0.00231, 0.00252, 2.305, 2.315, 12};
+  pin.fall = {0.00224, 0.00239, 2.235, 2.245, 12};
+  pin.deck_hash = "0123";
+  record.input_capacitance = {pin};
+  const std::string path = temporary_path("input_cap.json");
+  ct::write_database(record, path);
+  const ct::CellRecord back = ct::read_database(path);
+  ASSERT_EQ(back.input_capacitance.size(), 1u);
+  EXPECT_EQ(back.input_capacitance[0].when, "A2&!B1");
+  EXPECT_DOUBLE_EQ(back.input_capacitance[0].rise.capacitance_pf, 0.00231);
+  EXPECT_DOUBLE_EQ(back.input_capacitance[0].fall.charge_capacitance_pf, 0.00239);
+  EXPECT_EQ(back.input_capacitance[0].fall.steps, 12);
+
+  // No search result: a zero capacitance, or a bracket the wrong way round
+  record.input_capacitance[0].rise.capacitance_pf = 0;
+  ct::write_database(record, path);
+  ct::test::expect_error([&] { ct::read_database(path); }, "is no search result");
+  record.input_capacitance[0].rise = {0.00231, 0.00252, 2.315, 2.305, 12};
+  ct::write_database(record, path);
+  ct::test::expect_error([&] { ct::read_database(path); }, "is no search result");
+}
