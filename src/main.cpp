@@ -7,6 +7,7 @@
 
 #include "core/types.h"
 #include "flow/characterise.h"
+#include "flow/measure_command.h"
 #include "liberty/merge_command.h"
 #include "netlist/netlist_command.h"
 #include "report/histogram_command.h"
@@ -17,6 +18,7 @@ int main(int argc, char** argv) {
   ct::add_characterise_options(app, options);
   ct::add_netlist_subcommand(app);
   ct::add_merge_subcommand(app);
+  ct::add_measure_subcommand(app);
   ct::add_histogram_subcommand(app);
   app.require_subcommand(0, 1);
 

@@ -104,4 +104,22 @@ CellModel build_cell_model(const CellSpec& spec, double area_um2, const std::vec
   return model;
 }
 
+void set_input_capacitance(CellModel& model, const std::vector<PinCapacitanceRecord>& searches) {
+  std::map<std::string, const PinCapacitanceRecord*> search_of;
+  for (const auto& search : searches)
+    if (!search_of.emplace(search.pin, &search).second)
+      throw Error(model.name + ": input capacitance of pin " + search.pin + " given twice");
+  for (auto& pin : model.pins) {
+    if (pin.direction != "input") continue;
+    auto search = search_of.find(pin.name);
+    if (search == search_of.end()) throw Error(model.name + ": input pin " + pin.name + " has no capacitance search");
+    pin.rise_capacitance_pf = search->second->rise.capacitance_pf;
+    pin.fall_capacitance_pf = search->second->fall.capacitance_pf;
+    pin.capacitance_pf = 0.5 * (pin.rise_capacitance_pf + pin.fall_capacitance_pf);
+    search_of.erase(search);
+  }
+  if (!search_of.empty())
+    throw Error(model.name + ": capacitance search of " + search_of.begin()->first + ", which is no input pin");
+}
+
 }  // namespace ct

@@ -23,4 +23,9 @@ CellModel build_cell_model(const CellSpec& spec, double area_um2, const std::vec
                            const std::map<std::pair<std::string, std::string>, Grid>& grids,
                            std::vector<StateRecord>& states);
 
+// rise_capacitance, fall_capacitance and their mean, capacitance, of every
+// input pin from its search. Throws on an input pin without a search, a
+// search of a pin that is no input, or a pin searched twice.
+void set_input_capacitance(CellModel& model, const std::vector<PinCapacitanceRecord>& searches);
+
 }  // namespace ct

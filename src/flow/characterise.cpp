@@ -17,6 +17,7 @@
 #include "liberty/writer.h"
 #include "logic/arcs.h"
 #include "logic/function.h"
+#include "measure/input_cap.h"
 #include "measure/refine.h"
 #include "netlist/subckt_reader.h"
 #include "report/cell_report.h"
@@ -49,19 +50,21 @@ double extracted_area_um2(const std::string& netlist_json, const std::string& ce
 
 }  // namespace
 
-void characterise(const CharacteriseOptions& options) {
+CellSetup set_up_cell(const CharacteriseOptions& options) {
   bool known_kind = false;
   for (const char* kind : kKinds) known_kind = known_kind || options.kind == kind;
   if (!known_kind) throw Error("unknown netlist kind " + options.kind + " (rc, plain, c or rc_all)");
 
   // Control files and corner
-  ControlFiles control = read_control_files(options.control_files);
+  CellSetup setup;
+  setup.control = read_control_files(options.control_files);
+  const ControlFiles& control = setup.control;
   if (control.cell.name != options.cell)
     throw Error("control files describe " + control.cell.name + ", not " + options.cell);
-  CornerSpec corner = find_corner(read_corners({options.corners_file}, control.defaults.kit), options.corner);
+  setup.corner = find_corner(read_corners({options.corners_file}, control.defaults.kit), options.corner);
 
   // Header and grids of the shipped corner that gives them
-  KitLiberty grid_library(corner.corner.grid_lib);
+  KitLiberty grid_library(setup.corner.corner.grid_lib);
   KitCell kit_cell = grid_library.cell(options.cell);
 
   // Netlist of this kind and the area of the extraction run
@@ -69,18 +72,17 @@ void characterise(const CharacteriseOptions& options) {
   const std::string netlist_path = netlists + "/" + options.cell + "." + options.kind + ".spice";
   Subckt subckt = read_subckt(netlist_path, options.cell);
   check_cell_ports(control.cell, subckt.ports, netlist_path);
-  const double area_um2 = extracted_area_um2(netlists + "/" + options.cell + ".netlist.json", options.cell);
+  setup.area_um2 = extracted_area_um2(netlists + "/" + options.cell + ".netlist.json", options.cell);
 
   // Arcs from each output's function
-  std::vector<ArcGroup> groups;
   for (const auto& pin : control.cell.pins) {
     if (pin.direction != "output") continue;
     std::vector<ArcGroup> pin_groups = enumerate_arcs(pin.name, Function(pin.function), control.cell.input_pins());
-    groups.insert(groups.end(), pin_groups.begin(), pin_groups.end());
+    setup.groups.insert(setup.groups.end(), pin_groups.begin(), pin_groups.end());
   }
-  if (groups.empty()) throw Error(options.cell + " has no timing arc");
+  if (setup.groups.empty()) throw Error(options.cell + " has no timing arc");
 
-  LoadDelayCell request;
+  LoadDelayCell& request = setup.request;
   request.cell = options.cell;
   request.netlist_kind = options.kind;
   request.netlist_path = netlist_path;
@@ -90,17 +92,32 @@ void characterise(const CharacteriseOptions& options) {
   request.model_lib_path = control.defaults.kit.model_lib_path();
   request.template_path = options.deck_template;
   request.run_root = options.build_root + "/run";
-  request.corner = corner.corner;
+  request.corner = setup.corner.corner;
   request.header = grid_library.header();
   request.settings = control.defaults.load_delay;
-  for (const auto& group : groups)
+  for (const auto& group : setup.groups)
     request.grids[{group.related_pin, group.output_pin}] = kit_cell.grid(group.output_pin, group.related_pin);
 
+  setup.run.simulator_command = control.defaults.simulator.command;
+  setup.run.jobs = options.jobs ? options.jobs : std::max(1u, std::thread::hardware_concurrency());
+  return setup;
+}
+
+void characterise(const CharacteriseOptions& options) {
+  const CellSetup setup = set_up_cell(options);
+  const ControlFiles& control = setup.control;
+  const CornerSpec& corner = setup.corner;
+  const std::vector<ArcGroup>& groups = setup.groups;
+  const LoadDelayCell& request = setup.request;
+  const RunOptions& run = setup.run;
+  const std::string& netlist_path = request.netlist_path;
+  const double area_um2 = setup.area_um2;
+
   Cache cache(options.build_root + "/cache", control.defaults.simulator.command, options.fresh);
-  RunOptions run;
-  run.simulator_command = control.defaults.simulator.command;
-  run.jobs = options.jobs ? options.jobs : std::max(1u, std::thread::hardware_concurrency());
   RefinedLoadDelay measured = measure_load_delay_refined(request, groups, cache, run, control.defaults.refine);
+  const std::vector<PinCapacitanceRecord> input_capacitance =
+      measure_input_capacitance(request, control.cell.input_pins(), groups, options.input_cap_template,
+                                control.defaults.input_cap, cache, run);
 
   // Database, then the writers read it
   CellRecord record;
@@ -110,6 +127,8 @@ void characterise(const CharacteriseOptions& options) {
   record.netlist = netlist_path;
   record.provenance = run_provenance(options.command_line);
   record.model = build_cell_model(control.cell, area_um2, groups, measured.states, measured.grids, record.states);
+  set_input_capacitance(record.model, input_capacitance);
+  record.input_capacitance = input_capacitance;
   record.added_points = measured.added_points;
   record.midpoints = measured.checks;
   record.unseen = measured.unseen;
@@ -152,6 +171,7 @@ void add_characterise_options(CLI::App& app, CharacteriseOptions& options) {
   app.add_option("--corners", options.corners_file, "Corner set");
   app.add_option("--build", options.build_root, "Build folder");
   app.add_option("--deck", options.deck_template, "Load-delay deck template");
+  app.add_option("--input-cap-deck", options.input_cap_template, "Input-capacitance deck template");
   app.add_option("input", options.control_files, "Control files, read in order (later keys override)");
 }
 

@@ -6,6 +6,10 @@
 #include <string>
 #include <vector>
 
+#include "measure/load_delay.h"
+#include "spec/cell_spec.h"
+#include "spec/corners.h"
+
 #include <CLI/CLI.hpp>
 
 namespace ct {
@@ -19,10 +23,25 @@ struct CharacteriseOptions {
   std::string report_path;                  // default build/reports/KIND/CORNER/CELL.rpt
   std::string build_root = "build";
   std::string deck_template = "decks/load_delay.sp";
+  std::string input_cap_template = "decks/input_cap.sp";
   unsigned jobs = 0;                        // 0: one session a core
   bool fresh = false;                       // ignore the cache
   std::string command_line;
 };
+
+// What a measurement of one cell at one corner and kind starts from: the
+// control files, the corner, the arcs and the cell as the decks see it
+struct CellSetup {
+  ControlFiles control;
+  CornerSpec corner;
+  std::vector<ArcGroup> groups;
+  LoadDelayCell request;
+  RunOptions run;
+  double area_um2 = 0;
+};
+
+// Reads and checks all of it; throws ct::Error naming what is missing
+CellSetup set_up_cell(const CharacteriseOptions& options);
 
 // Measure, store the database, write the one-cell Liberty and the report.
 // Throws ct::Error on any failure; what other cells wrote is left alone.

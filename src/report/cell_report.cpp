@@ -56,6 +56,18 @@ void write_cell_report(const std::string& path, const CellRecord& record, bool c
     for (const auto& [name, table] : state.tables) print_table(out, name, table);
   }
 
+  // Input capacitance
+  out << "\nInput capacitance: equivalent-capacitor search (fF), and charge over swing / vdd beside it\n";
+  out << fmt::format("  {:<6} {:<16} {:>16} {:>16} {:>11} {:>12} {:>12} {:>6}\n", "pin", "when", "rise_capacitance",
+                     "fall_capacitance", "capacitance", "rise_charge", "fall_charge", "steps");
+  for (const auto& pin : record.input_capacitance)
+    out << fmt::format("  {:<6} {:<16} {:>16.4f} {:>16.4f} {:>11.4f} {:>12.4f} {:>12.4f} {:>6}\n", pin.pin,
+                       "\"" + pin.when + "\"", 1000 * pin.rise.capacitance_pf, 1000 * pin.fall.capacitance_pf,
+                       500 * (pin.rise.capacitance_pf + pin.fall.capacitance_pf),
+                       1000 * pin.rise.charge_capacitance_pf, 1000 * pin.fall.charge_capacitance_pf,
+                       pin.rise.steps + pin.fall.steps);
+  if (record.input_capacitance.empty()) out << "  none measured\n";
+
   // Midpoint check and the points it added
   out << "\nMidpoint check: each grid cell's midpoint run directly against the bilinear value of every table\n";
   // The written tables' own checks are those at midpoints of the final

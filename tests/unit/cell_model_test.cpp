@@ -217,3 +217,45 @@ TEST(CellModel, FullAdderHasBothOutputsWithTheirGroups) {
   EXPECT_EQ(pin_named(model, "COUT").timing.size(), 9u);
   EXPECT_EQ(pin_named(model, "SUM").timing.size(), 18u);
 }
+
+// Input capacitance from the searches, rise and fall apart
+namespace {
+
+ct::PinCapacitanceRecord search_of(const std::string& pin, double rise_pf, double fall_pf) {
+  ct::PinCapacitanceRecord search;
+  search.pin = pin;
+  search.rise.capacitance_pf = rise_pf;
+  search.fall.capacitance_pf = fall_pf;
+  return search;
+}
+
+}  // namespace
+
+TEST(CellModel, InputCapacitanceRiseFallAndMean) {
+  Built built = a21oi_measured();
+  std::vector<ct::StateRecord> states;
+  ct::CellModel model = ct::build_cell_model(a21oi_spec(), 8.7584, built.groups, built.measured, built.grids, states);
+  ct::set_input_capacitance(model, {search_of("B1", 0.0024, 0.0020), search_of("A1", 0.0016, 0.0018),
+                                    search_of("A2", 0.0017, 0.0015)});
+  EXPECT_DOUBLE_EQ(pin_named(model, "A1").rise_capacitance_pf, 0.0016);
+  EXPECT_DOUBLE_EQ(pin_named(model, "A1").fall_capacitance_pf, 0.0018);
+  EXPECT_DOUBLE_EQ(pin_named(model, "A1").capacitance_pf, 0.0017);
+  EXPECT_DOUBLE_EQ(pin_named(model, "B1").capacitance_pf, 0.0022);
+  EXPECT_DOUBLE_EQ(pin_named(model, "Y").capacitance_pf, 0);
+}
+
+TEST(CellModel, InputCapacitanceFaultsFail) {
+  Built built = a21oi_measured();
+  std::vector<ct::StateRecord> states;
+  const ct::CellModel model =
+      ct::build_cell_model(a21oi_spec(), 8.7584, built.groups, built.measured, built.grids, states);
+  const auto a1 = search_of("A1", 0.0016, 0.0018), a2 = search_of("A2", 0.0017, 0.0015),
+             b1 = search_of("B1", 0.0024, 0.0020);
+  for (const auto& searches : std::vector<std::vector<ct::PinCapacitanceRecord>>{
+           {a1, a2},                              // B1 missing
+           {a1, a2, b1, a1},                      // A1 twice
+           {a1, a2, b1, search_of("Y", 0.001, 0.001)}}) {  // an output
+    ct::CellModel copy = model;
+    EXPECT_THROW(ct::set_input_capacitance(copy, searches), ct::Error) << searches.size();
+  }
+}

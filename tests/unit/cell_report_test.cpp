@@ -155,3 +155,22 @@ TEST(CellReport, RegressionOfEveryDelayRow) {
             std::string::npos)
       << text;
 }
+
+TEST(CellReport, InputCapacitanceOfEveryPin) {
+  ct::CellRecord record = record_with_grid({0.1, 0.3, 0.5});
+  ct::PinCapacitanceRecord pin;
+  pin.pin = "A1";
+  pin.when = "A2&!B1";
+  pin.rise = {0.0023104, 0.0025, 2.305, 2.315, 12};
+  pin.fall = {0.0022, 0.0024, 2.195, 2.205, 12};
+  record.input_capacitance = {pin};
+  const std::string text = report_text(record, "input_cap.rpt");
+  EXPECT_NE(text.find("  A1     \"A2&!B1\"                   2.3104           2.2000      2.2552       2.5000       "
+                      "2.4000     24\n"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(report_of({}).find("Input capacitance: equivalent-capacitor search (fF), and charge over swing / vdd "
+                               "beside it\n"
+                               "  pin    when"),
+            std::string::npos);
+}

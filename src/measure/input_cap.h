@@ -1,0 +1,33 @@
+// ---------------------------------------------------------------------------
+// input_cap.h - equivalent-capacitor search of every input pin
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "core/types.h"
+#include "measure/load_delay.h"
+#include "spec/defaults.h"
+#include "spice/cache.h"
+#include "spice/runner.h"
+
+namespace ct {
+
+// The side state a pin's search holds: the first sensitising state of the
+// first group that the pin drives, so the output switches and its Miller
+// charge is seen. Throws when the pin drives no arc.
+ArcState input_cap_state(const std::string& pin, const std::vector<ArcGroup>& groups);
+
+// One session per pin, in the order given, run in parallel through the
+// cache; every failed session is listed after all finished. The cell's
+// netlist, ports, outputs, corner and header come from `cell`; its
+// template_path is not used.
+std::vector<PinCapacitanceRecord> measure_input_capacitance(const LoadDelayCell& cell,
+                                                            const std::vector<std::string>& pins,
+                                                            const std::vector<ArcGroup>& groups,
+                                                            const std::string& template_path,
+                                                            const InputCapSettings& settings, Cache& cache,
+                                                            const RunOptions& options);
+
+}  // namespace ct
