@@ -15,7 +15,8 @@ reviewers who had no part in the plan. They work concrete cases through it step 
 report only the faults that they can show, each with its failing case. The plan is then fixed. Findings R1 to R14
 came from the review of revision 1, R16 to R21 from a second reading of revision 2, and R22 to R26 from a reading
 of revision 3 with the first landed code. R15, R27 and R28 are measurements that changed the plan. R29 came from
-the first sweep of fa_1, R30 from the tests of step 2a and R31 from building step 2b. Every later change to the
+the first sweep of fa_1, R30 from the tests of step 2a, R31 from building step 2b and R32 from building
+step 3. Every later change to the
 architecture gets the same review.
 
 2. Findings
@@ -338,3 +339,15 @@ it.
      - Unit tests RefineUnseen.BoundJustInsidePassesAndJustPastSplits and
        RefineUnseen.MissAfterLastUnseenRoundIsMeasured. The CI run in reports/summary.md section 6 gives the
        cost.
+   * - R32
+     - Step 3 replaces the cell by an ideal capacitor and bisects it until the pin's edge is reproduced. Run as
+       two decks, the cell's edge would be measured in one session and each capacitor in another, so every
+       step would pay a model read. Fault 2 (the capacitor on the output) must also be caught by a figure
+       that exists without a converged search (R21).
+     - low
+     - One deck holds two branches driven by the same ramp through the same resistance: the cell, and the
+       ideal capacitor alone. Every step simulates both, and the bisection runs in the deck's ``.control``
+       block. Fault 2's check runs the same deck once with the window set to the written capacitance less and
+       more 2%, with no midpoint step, and fails unless the cell's 50% time lies between the capacitor's.
+     - Unit tests DeckInputCap.CapPinIsTwoFemtofarads (2.00 fF by hand), the Bisection tests and the
+       InputCapCharge tests. The ``faults`` check of signoff/ci_rc.toml catches the planted fault.

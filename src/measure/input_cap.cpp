@@ -5,6 +5,8 @@
 
 #include <filesystem>
 
+#include <fmt/format.h>
+
 #include "deck/input_cap_deck.h"
 #include "deck/load_delay_deck.h"
 #include "measure/bisection.h"
@@ -20,6 +22,18 @@ EdgeCapacitanceRecord edge_record(const EdgeCapacitance& edge) {
 }
 
 }  // namespace
+
+void check_charge_agreement(const PinCapacitanceRecord& search) {
+  for (const auto& [edge, record] : {std::pair<const char*, const EdgeCapacitanceRecord*>{"rise", &search.rise},
+                                     std::pair<const char*, const EdgeCapacitanceRecord*>{"fall", &search.fall}}) {
+    const double ratio = record->charge_capacitance_pf / record->capacitance_pf;
+    if (!(ratio >= kChargeRatioLow && ratio <= kChargeRatioHigh))
+      throw Error(fmt::format("input capacitance of pin {} {}: charge over swing {:.4f} fF against the search's "
+                              "{:.4f} fF, a ratio of {:.3f} outside [{:.3f}, {:.3f}]",
+                              search.pin, edge, 1000 * record->charge_capacitance_pf, 1000 * record->capacitance_pf,
+                              ratio, kChargeRatioLow, kChargeRatioHigh));
+  }
+}
 
 ArcState input_cap_state(const std::string& pin, const std::vector<ArcGroup>& groups) {
   for (const ArcGroup& group : groups)
@@ -73,6 +87,7 @@ std::vector<PinCapacitanceRecord> measure_input_capacitance(const LoadDelayCell&
       const InputCapacitance measured = read_input_cap(outcomes[index].records, settings);
       results.push_back({pins[index], states[index].when(), edge_record(measured.rise), edge_record(measured.fall),
                          outcomes[index].key});
+      check_charge_agreement(results.back());
     } catch (const std::exception& error) {
       failures += std::string("\n  ") + sessions[index].name + ": " + error.what();
     }

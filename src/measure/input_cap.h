@@ -19,6 +19,14 @@ namespace ct {
 // charge is seen. Throws when the pin drives no arc.
 ArcState input_cap_state(const std::string& pin, const std::vector<ArcGroup>& groups);
 
+// The charge drawn over the swing, divided by vdd, against the search, each
+// edge: a ratio outside [2/3, 3/2] throws, so a factor of 2 in either method
+// is caught. The two estimate different things (the whole swing against the
+// 50% time), so they are not expected to agree more closely.
+constexpr double kChargeRatioLow = 2.0 / 3.0;
+constexpr double kChargeRatioHigh = 1.5;
+void check_charge_agreement(const PinCapacitanceRecord& search);
+
 // One session per pin, in the order given, run in parallel through the
 // cache; every failed session is listed after all finished. The cell's
 // netlist, ports, outputs, corner and header come from `cell`; its

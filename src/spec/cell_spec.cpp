@@ -33,10 +33,13 @@ void check_cell_ports(const CellSpec& cell, const std::vector<std::string>& port
     named.insert(pin.name);
     if (port_set.count(pin.name)) continue;
     std::string users;
-    for (const auto& output : cell.pins)
-      if (output.direction == "output" && !output.function.empty())
-        for (const auto& used : Function(output.function).pins())
-          if (used == pin.name) users += (users.empty() ? "" : ", ") + output.name;
+    for (const auto& output : cell.pins) {
+      if (output.direction != "output" || output.function.empty()) continue;
+      // The function must outlive the loop over its pins
+      const Function function(output.function);
+      for (const auto& used : function.pins())
+        if (used == pin.name) users += (users.empty() ? "" : ", ") + output.name;
+    }
     throw Error(where + ": " + pin.direction + " pin " + pin.name +
                 (users.empty() ? "" : " (named by the function of " + users + ")") + " is not a port of the netlist");
   }

@@ -74,6 +74,12 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    worst error at these points and the error of the load-delay regression beside it. The regression fits
    delay = d0 + R x load to every input_net_transition row of every written cell_rise and cell_fall table, and
    the report gives d0, R, R^2 and every residual. It is reported only and is never written as a model.
+   Each input pin's capacitance is then found by the equivalent-capacitor search of decks/input_cap.sp. The
+   pin is driven through 10 kohm by a 0.1 ns ramp with its side inputs held where the output switches, and an
+   ideal capacitor driven the same way is bisected in the same session until its 50% time matches the pin's.
+   The search runs from 0.05 to 50 fF to 0.01 fF, rise and fall apart ([input_cap]). `rise_capacitance` and
+   `fall_capacitance` are written, with `capacitance` their mean. The charge drawn over the swing, divided by
+   vdd, must lie within 2/3 to 3/2 of each search.
    The results go to build/db/K/C/CELL.json, the one-cell library build/lib/K/C/CELL.lib and the report
    build/reports/K/C/CELL.rpt.
 5. `celltiming merge` (called by make) checks that the one-cell headers agree and writes build/lib/K/C.lib,
@@ -107,9 +113,13 @@ signoff/pending with every other part of the statement of work not yet built.
 and prints its sessions, transients, core and wall seconds and the share of core time spent reading the model
 library; reports/benchmark.md gives its figures for fa_1. It is a benchmark and gates nothing.
 
-A planted fault's [[fault]] entry builds with `make fault-binary`, which configures build/fault by relative
+Planted fault 2 (tests/faults/cap_on_output.patch) moves the equivalent capacitor onto the cell's output. Its
+[[fault]] entry in signoff/ci_rc.toml builds with `make fault-binary`, which configures build/fault by relative
 paths and builds the celltiming target alone, because signoff's copy of the project carries a CMake cache that
-points back at this tree.
+points back at this tree. Its check is `celltiming measure input_cap` on a21oi_2 pin A1. This runs the pin's
+edge once on the cell and once on an ideal capacitor at the written capacitance less and more 2%. The cell's
+50% time must lie between the two. On the clean project, where build/fault is not built, the command runs the
+project's own binary.
 
 ## 5. Layout
 
