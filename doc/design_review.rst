@@ -15,9 +15,8 @@ reviewers who had no part in the plan. They work concrete cases through it step 
 report only the faults that they can show, each with its failing case. The plan is then fixed. Findings R1 to R14
 came from the review of revision 1, R16 to R21 from a second reading of revision 2, and R22 to R26 from a reading
 of revision 3 with the first landed code. R15, R27 and R28 are measurements that changed the plan. R29 came from
-the first sweep of fa_1, R30 from the tests of step 2a, R31 from building step 2b and R32 from building
-step 3. Every later change to the
-architecture gets the same review.
+the first sweep of fa_1, R30 from the tests of step 2a, R31 from building step 2b and R32 from building step 3.
+Every later change to the architecture gets the same review.
 
 2. Findings
 ===========
