@@ -9,35 +9,13 @@
 
 #include <fmt/format.h>
 
+#include "deck/deck_text.h"
+
 namespace ct {
 
 namespace {
 
-// Shortest text that reads back to the same double
-std::string number(double value) { return fmt::format("{}", value); }
-
-bool is_supply(const std::string& port) {
-  return port == "VPWR" || port == "VPB" || port == "VGND" || port == "VNB";
-}
-
-void check_pct(const char* name, double pct) {
-  if (!(pct > 0 && pct < 100)) throw Error(fmt::format("input_cap deck: {} = {} is outside (0, 100)", name, pct));
-}
-
-void check_header(const LibertyHeader& header) {
-  check_pct("input_threshold_pct_rise", header.input_threshold_pct_rise);
-  check_pct("input_threshold_pct_fall", header.input_threshold_pct_fall);
-  check_pct("slew_lower_threshold_pct_rise", header.slew_lower_threshold_pct_rise);
-  check_pct("slew_upper_threshold_pct_rise", header.slew_upper_threshold_pct_rise);
-  check_pct("slew_lower_threshold_pct_fall", header.slew_lower_threshold_pct_fall);
-  check_pct("slew_upper_threshold_pct_fall", header.slew_upper_threshold_pct_fall);
-  if (header.slew_lower_threshold_pct_rise >= header.slew_upper_threshold_pct_rise ||
-      header.slew_lower_threshold_pct_fall >= header.slew_upper_threshold_pct_fall)
-    throw Error("input_cap deck: slew lower threshold is not below the upper one");
-  if (!(header.slew_derate_from_library > 0 && header.slew_derate_from_library <= 1))
-    throw Error(fmt::format("input_cap deck: slew_derate_from_library = {} is outside (0, 1]",
-                            header.slew_derate_from_library));
-}
+std::string number(double value) { return spice_number(value); }
 
 void check_settings(const InputCapSettings& settings) {
   auto positive = [](const char* name, double value) {
@@ -52,85 +30,6 @@ void check_settings(const InputCapSettings& settings) {
   if (settings.low_ff >= settings.high_ff)
     throw Error(fmt::format("input_cap deck: low_ff = {} is not below high_ff = {}", settings.low_ff,
                             settings.high_ff));
-}
-
-// Sources of the supplies and side inputs. The outputs get none and are
-// listed in `open`, in port order.
-void port_sources(const InputCapDeckInputs& inputs, std::string& supplies, std::string& sides, std::string& open) {
-  const ArcState& state = inputs.state;
-  if (state.related_pin.empty() || state.output_pin.empty())
-    throw Error("input_cap deck: the state names no measured pin or no output");
-  if (state.related_pin == state.output_pin || is_supply(state.related_pin) || is_supply(state.output_pin))
-    throw Error("input_cap deck: pin " + state.related_pin + " and output " + state.output_pin +
-                " must be two signal pins");
-
-  std::map<std::string, bool> side_level;
-  for (const auto& [pin, level] : state.side) {
-    if (pin == state.related_pin || pin == state.output_pin || is_supply(pin))
-      throw Error("input_cap deck: side input " + pin + " is also the measured pin, the output or a supply");
-    if (!side_level.emplace(pin, level).second) throw Error("input_cap deck: side input " + pin + " given twice");
-  }
-  std::set<std::string> open_outputs = {state.output_pin};
-  for (const std::string& pin : inputs.open_outputs) {
-    if (pin == state.output_pin || pin == state.related_pin || side_level.count(pin) || is_supply(pin))
-      throw Error("input_cap deck: open output " + pin +
-                  " is also the measured pin, the state's output, a side input or a supply");
-    if (!open_outputs.insert(pin).second) throw Error("input_cap deck: open output " + pin + " given twice");
-  }
-
-  std::set<std::string> seen;
-  for (const std::string& port : inputs.ports) {
-    if (!seen.insert(port).second) throw Error("input_cap deck: port " + port + " listed twice");
-    if (port == state.related_pin) continue;
-    if (open_outputs.count(port)) {
-      open += (open.empty() ? "" : " ") + port;
-      continue;
-    }
-    std::string volts;
-    if (port == "VPWR" || port == "VPB") volts = number(inputs.corner.vdd_v);
-    else if (port == "VGND" || port == "VNB") volts = "0";
-    if (!volts.empty()) {
-      supplies += fmt::format("V{} {} 0 {}\n", port, port, volts);
-      continue;
-    }
-    auto side = side_level.find(port);
-    if (side == side_level.end())
-      throw Error("input_cap deck: port " + port + " of " + inputs.cell +
-                  " is neither the measured pin, an output, a side input nor a supply");
-    sides += fmt::format("V{} {} 0 {}\n", port, port, side->second ? number(inputs.corner.vdd_v) : "0");
-  }
-
-  if (!seen.count(state.related_pin))
-    throw Error("input_cap deck: pin " + state.related_pin + " is not a port of " + inputs.cell);
-  for (const auto& [pin, level] : side_level)
-    if (!seen.count(pin)) throw Error("input_cap deck: side input " + pin + " is not a port of " + inputs.cell);
-  for (const std::string& pin : open_outputs)
-    if (!seen.count(pin)) throw Error("input_cap deck: output " + pin + " is not a port of " + inputs.cell);
-}
-
-// Substitute every {{NAME}} of the template
-std::string fill_template(const std::string& text, const std::map<std::string, std::string>& fills) {
-  std::string deck;
-  std::size_t at = 0;
-  while (true) {
-    const std::size_t open = text.find("{{", at);
-    if (open == std::string::npos) break;
-    const std::size_t close = text.find("}}", open);
-    if (close == std::string::npos) throw Error("input_cap deck: unclosed {{ in the template");
-    const std::string name = text.substr(open + 2, close - open - 2);
-    auto fill = fills.find(name);
-    if (fill == fills.end()) throw Error("input_cap deck: unknown placeholder {{" + name + "}} in the template");
-    deck += text.substr(at, open - at);
-    std::string value = fill->second;
-    // Multi-line fills end in a newline the template line already has
-    if (!value.empty() && value.back() == '\n' && text.compare(close + 2, 1, "\n") == 0) value.pop_back();
-    deck += value;
-    at = close + 2;
-  }
-  deck += text.substr(at);
-  if (deck.find("}}") != std::string::npos) throw Error("input_cap deck: stray }} in the template");
-  if (deck.find(".control") == std::string::npos) throw Error("input_cap deck: template has no .control block");
-  return deck;
 }
 
 }  // namespace
@@ -164,7 +63,7 @@ std::size_t input_cap_ct_lines(const InputCapSettings& settings) {
 std::string write_input_cap_deck(const InputCapDeckInputs& inputs) {
   const ArcState& state = inputs.state;
   const InputCapSettings& settings = inputs.settings;
-  check_header(inputs.header);
+  check_thresholds("input_cap", inputs.header, false);
   check_settings(settings);
   const int steps = bisection_steps(settings.low_ff, settings.high_ff, settings.resolution_ff);
   if (!(inputs.corner.vdd_v > 0)) throw Error(fmt::format("input_cap deck: vdd_v = {}", inputs.corner.vdd_v));
@@ -172,8 +71,12 @@ std::string write_input_cap_deck(const InputCapDeckInputs& inputs) {
   if (inputs.cell.empty() || inputs.netlist_path.empty() || inputs.model_lib_path.empty())
     throw Error("input_cap deck: cell, netlist or model library not given");
 
-  std::string supplies, sides, open;
-  port_sources(inputs, supplies, sides, open);
+  // The state's output is left open with the cell's other outputs
+  if (state.output_pin.empty()) throw Error("input_cap deck: the state names no output");
+  std::vector<std::string> open_outputs = {state.output_pin};
+  open_outputs.insert(open_outputs.end(), inputs.open_outputs.begin(), inputs.open_outputs.end());
+  const PortSources sources = port_sources("input_cap", inputs.cell, inputs.ports, inputs.corner.vdd_v, state.side,
+                                           {state.related_pin}, open_outputs);
   std::string instance = "X1";
   for (const std::string& port : inputs.ports) instance += " " + port;
   instance += " " + inputs.cell;
@@ -191,9 +94,9 @@ std::string write_input_cap_deck(const InputCapDeckInputs& inputs) {
       {"TEMP", number(inputs.corner.temperature_c)},
       {"MODEL_LIB", inputs.model_lib_path},
       {"NETLIST", inputs.netlist_path},
-      {"SUPPLY_SOURCES", supplies},
-      {"SIDE_SOURCES", sides.empty() ? "* (none)\n" : sides},
-      {"OPEN_OUTPUTS", open},
+      {"SUPPLY_SOURCES", sources.supplies},
+      {"SIDE_SOURCES", sources.sides.empty() ? "* (none)\n" : sources.sides},
+      {"OPEN_OUTPUTS", sources.open},
       {"INSTANCE", instance},
       {"INPUT_THRESHOLD_PCT_RISE", number(header.input_threshold_pct_rise)},
       {"INPUT_THRESHOLD_PCT_FALL", number(header.input_threshold_pct_fall)},
@@ -209,7 +112,7 @@ std::string write_input_cap_deck(const InputCapDeckInputs& inputs) {
       {"RESOLUTION_FF", number(settings.resolution_ff)},
       {"BISECTION_STEPS", std::to_string(steps)},
   };
-  return fill_template(inputs.template_text, fills);
+  return fill_template("input_cap", inputs.template_text, fills);
 }
 
 }  // namespace ct

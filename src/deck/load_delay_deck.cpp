@@ -10,44 +10,19 @@
 #include <fmt/format.h>
 
 #include "core/text_file.h"
+#include "deck/deck_text.h"
 
 namespace ct {
 
 namespace {
 
-// Shortest text that reads back to the same double
-std::string number(double value) { return fmt::format("{}", value); }
-
-bool is_supply(const std::string& port) {
-  return port == "VPWR" || port == "VPB" || port == "VGND" || port == "VNB";
-}
-
-void check_pct(const char* name, double pct) {
-  if (!(pct > 0 && pct < 100)) throw Error(fmt::format("load_delay deck: {} = {} is outside (0, 100)", name, pct));
-}
+std::string number(double value) { return spice_number(value); }
 
 void check_grid(const char* name, const std::vector<double>& values) {
   if (values.empty()) throw Error(fmt::format("load_delay deck: no {}", name));
   for (double value : values)
     if (!(std::isfinite(value) && value > 0))
       throw Error(fmt::format("load_delay deck: {} value {} is not positive", name, value));
-}
-
-void check_header(const LibertyHeader& header) {
-  check_pct("input_threshold_pct_rise", header.input_threshold_pct_rise);
-  check_pct("input_threshold_pct_fall", header.input_threshold_pct_fall);
-  check_pct("output_threshold_pct_rise", header.output_threshold_pct_rise);
-  check_pct("output_threshold_pct_fall", header.output_threshold_pct_fall);
-  check_pct("slew_lower_threshold_pct_rise", header.slew_lower_threshold_pct_rise);
-  check_pct("slew_upper_threshold_pct_rise", header.slew_upper_threshold_pct_rise);
-  check_pct("slew_lower_threshold_pct_fall", header.slew_lower_threshold_pct_fall);
-  check_pct("slew_upper_threshold_pct_fall", header.slew_upper_threshold_pct_fall);
-  if (header.slew_lower_threshold_pct_rise >= header.slew_upper_threshold_pct_rise ||
-      header.slew_lower_threshold_pct_fall >= header.slew_upper_threshold_pct_fall)
-    throw Error("load_delay deck: slew lower threshold is not below the upper one");
-  if (!(header.slew_derate_from_library > 0 && header.slew_derate_from_library <= 1))
-    throw Error(fmt::format("load_delay deck: slew_derate_from_library = {} is outside (0, 1]",
-                            header.slew_derate_from_library));
 }
 
 void check_settings(const LoadDelaySettings& settings) {
@@ -66,52 +41,6 @@ void check_settings(const LoadDelaySettings& settings) {
   if (settings.max_window_doublings < 0 || settings.max_window_doublings > kMaxWindowDoublings)
     throw Error(fmt::format("load_delay deck: max_window_doublings = {} is outside [0, {}]",
                             settings.max_window_doublings, kMaxWindowDoublings));
-}
-
-// Voltage source of every port that is not a cell pin of the arc; the other
-// outputs get none and are listed in `open`
-void port_sources(const LoadDelayDeckInputs& inputs, std::string& supplies, std::string& sides,
-                  std::string& open) {
-  const ArcState& state = inputs.state;
-  std::map<std::string, bool> side_level;
-  for (const auto& [pin, level] : state.side) {
-    if (pin == state.related_pin || pin == state.output_pin || is_supply(pin))
-      throw Error("load_delay deck: side input " + pin + " is also the related, output or a supply pin");
-    if (!side_level.emplace(pin, level).second) throw Error("load_delay deck: side input " + pin + " given twice");
-  }
-  std::set<std::string> open_outputs;
-  for (const std::string& pin : inputs.open_outputs) {
-    if (pin == state.output_pin || pin == state.related_pin || side_level.count(pin) || is_supply(pin))
-      throw Error("load_delay deck: open output " + pin + " is also the related, output, a side or a supply pin");
-    if (!open_outputs.insert(pin).second) throw Error("load_delay deck: open output " + pin + " given twice");
-  }
-  std::set<std::string> seen;
-  for (const std::string& port : inputs.ports) {
-    if (!seen.insert(port).second) throw Error("load_delay deck: port " + port + " listed twice");
-    if (port == state.related_pin || port == state.output_pin) continue;
-    if (open_outputs.count(port)) {
-      open += (open.empty() ? "" : " ") + port;
-      continue;
-    }
-    std::string volts;
-    if (port == "VPWR" || port == "VPB") volts = number(inputs.corner.vdd_v);
-    else if (port == "VGND" || port == "VNB") volts = "0";
-    if (!volts.empty()) {
-      supplies += fmt::format("V{} {} 0 {}\n", port, port, volts);
-      continue;
-    }
-    auto side = side_level.find(port);
-    if (side == side_level.end())
-      throw Error("load_delay deck: port " + port + " of " + inputs.cell +
-                  " is neither the related pin, the output, a side input, an open output nor a supply");
-    sides += fmt::format("V{} {} 0 {}\n", port, port, side->second ? number(inputs.corner.vdd_v) : "0");
-  }
-  for (const char* pin : {state.related_pin.c_str(), state.output_pin.c_str()})
-    if (!seen.count(pin)) throw Error(fmt::format("load_delay deck: pin {} is not a port of {}", pin, inputs.cell));
-  for (const auto& [pin, level] : side_level)
-    if (!seen.count(pin)) throw Error("load_delay deck: side input " + pin + " is not a port of " + inputs.cell);
-  for (const auto& pin : open_outputs)
-    if (!seen.count(pin)) throw Error("load_delay deck: open output " + pin + " is not a port of " + inputs.cell);
 }
 
 std::string join(const std::vector<double>& values) {
@@ -142,7 +71,7 @@ std::vector<std::string> load_delay_ct_keys(const ArcState& state) {
 std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs) {
   const ArcState& state = inputs.state;
   const std::vector<std::string> tables = load_delay_table_names(state);
-  check_header(inputs.header);
+  check_thresholds("load_delay", inputs.header, true);
   check_settings(inputs.settings);
   check_grid("slews_ns", inputs.slews_ns);
   check_grid("loads_pf", inputs.loads_pf);
@@ -151,8 +80,8 @@ std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs) {
   if (inputs.cell.empty() || inputs.netlist_path.empty() || inputs.model_lib_path.empty())
     throw Error("load_delay deck: cell, netlist or model library not given");
 
-  std::string supplies, sides, open;
-  port_sources(inputs, supplies, sides, open);
+  const PortSources sources = port_sources("load_delay", inputs.cell, inputs.ports, inputs.corner.vdd_v, state.side,
+                                           {state.related_pin, state.output_pin}, inputs.open_outputs);
   std::string instance = "X1";
   for (const std::string& port : inputs.ports) instance += " " + port;
   instance += " " + inputs.cell;
@@ -180,9 +109,9 @@ std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs) {
       {"TEMP", number(inputs.corner.temperature_c)},
       {"MODEL_LIB", inputs.model_lib_path},
       {"NETLIST", inputs.netlist_path},
-      {"SUPPLY_SOURCES", supplies},
-      {"SIDE_SOURCES", sides.empty() ? "* (none)\n" : sides},
-      {"OPEN_OUTPUTS", open.empty() ? "(none)" : open},
+      {"SUPPLY_SOURCES", sources.supplies},
+      {"SIDE_SOURCES", sources.sides.empty() ? "* (none)\n" : sources.sides},
+      {"OPEN_OUTPUTS", sources.open.empty() ? "(none)" : sources.open},
       {"INSTANCE", instance},
       {"INPUT_THRESHOLD_PCT_RISE", number(header.input_threshold_pct_rise)},
       {"INPUT_THRESHOLD_PCT_FALL", number(header.input_threshold_pct_fall)},
@@ -217,29 +146,7 @@ std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs) {
       {"ON_FALL_TRANSITION", tables[3]},
   };
 
-  // Substitute every {{NAME}}
-  const std::string& text = inputs.template_text;
-  std::string deck;
-  std::size_t at = 0;
-  while (true) {
-    std::size_t open = text.find("{{", at);
-    if (open == std::string::npos) break;
-    std::size_t close = text.find("}}", open);
-    if (close == std::string::npos) throw Error("load_delay deck: unclosed {{ in the template");
-    const std::string name = text.substr(open + 2, close - open - 2);
-    auto fill = fills.find(name);
-    if (fill == fills.end()) throw Error("load_delay deck: unknown placeholder {{" + name + "}} in the template");
-    deck += text.substr(at, open - at);
-    std::string value = fill->second;
-    // Multi-line fills end in a newline the template line already has
-    if (!value.empty() && value.back() == '\n' && text.compare(close + 2, 1, "\n") == 0) value.pop_back();
-    deck += value;
-    at = close + 2;
-  }
-  deck += text.substr(at);
-  if (deck.find("}}") != std::string::npos) throw Error("load_delay deck: stray }} in the template");
-  if (deck.find(".control") == std::string::npos) throw Error("load_delay deck: template has no .control block");
-  return deck;
+  return fill_template("load_delay", inputs.template_text, fills);
 }
 
 std::string read_deck_template(const std::string& path) {

@@ -20,34 +20,13 @@ using ct::test::expect_error;
 
 namespace {
 
-std::string kit_spice() {
-  const char* root = std::getenv("PDK_ROOT");
-  return std::string(root ? root : "/opt/pdk") + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
-}
-
-// Port order of a subckt, from the kit netlist
-std::vector<std::string> kit_ports(const std::string& cell) {
-  std::ifstream in(kit_spice());
-  std::string text;
-  while (std::getline(in, text)) {
-    std::istringstream words(text);
-    std::string directive, name, port;
-    words >> directive >> name;
-    if (directive != ".subckt" || name != cell) continue;
-    std::vector<std::string> ports;
-    while (words >> port) ports.push_back(port);
-    return ports;
-  }
-  throw Error("no subckt " + cell + " in " + kit_spice());
-}
-
 // a21oi_2 pin A1 with A2 = 1 and B1 = 0, in which Y follows A1
 InputCapDeckInputs a21oi_2_a1() {
   InputCapDeckInputs inputs;
   inputs.template_text = read_deck_template(CT_SOURCE_DIR "/decks/input_cap.sp");
   inputs.state = {"A1", "Y", TimingSense::negative_unate, {{"A2", true}, {"B1", false}}};
   inputs.cell = "sky130_fd_sc_hd__a21oi_2";
-  inputs.ports = kit_ports(inputs.cell);
+  inputs.ports = ct::test::kit_ports(inputs.cell);
   inputs.netlist_path = "/tmp/a21oi_2.spice";
   inputs.model_lib_path = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice";
   inputs.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "", ""};

@@ -21,27 +21,6 @@ using ct::test::failure_of;
 
 namespace {
 
-std::string kit_spice() {
-  const char* root = std::getenv("PDK_ROOT");
-  return std::string(root ? root : "/opt/pdk") + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
-}
-
-// Port order of a subckt, from the kit netlist
-std::vector<std::string> kit_ports(const std::string& cell) {
-  std::ifstream in(kit_spice());
-  std::string line;
-  while (std::getline(in, line)) {
-    std::istringstream words(line);
-    std::string directive, name, port;
-    words >> directive >> name;
-    if (directive != ".subckt" || name != cell) continue;
-    std::vector<std::string> ports;
-    while (words >> port) ports.push_back(port);
-    return ports;
-  }
-  throw Error("no subckt " + cell + " in " + kit_spice());
-}
-
 LoadDelayDeckInputs a21oi_2_b1() {
   LoadDelayDeckInputs inputs;
   inputs.template_text = read_deck_template(CT_SOURCE_DIR "/decks/load_delay.sp");
@@ -50,7 +29,7 @@ LoadDelayDeckInputs a21oi_2_b1() {
   inputs.state.sense = TimingSense::negative_unate;
   inputs.state.side = {{"A1", false}, {"A2", true}};
   inputs.cell = "sky130_fd_sc_hd__a21oi_2";
-  inputs.ports = kit_ports(inputs.cell);
+  inputs.ports = ct::test::kit_ports(inputs.cell);
   inputs.netlist_path = "/tmp/a21oi_2.spice";
   inputs.model_lib_path = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice";
   inputs.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "", ""};
@@ -176,7 +155,7 @@ LoadDelayDeckInputs fa_1_a_sum() {
   LoadDelayDeckInputs inputs = a21oi_2_b1();
   inputs.state = {"A", "SUM", TimingSense::negative_unate, {{"B", false}, {"CIN", true}}};
   inputs.cell = "sky130_fd_sc_hd__fa_1";
-  inputs.ports = kit_ports(inputs.cell);
+  inputs.ports = ct::test::kit_ports(inputs.cell);
   inputs.open_outputs = {"COUT"};
   return inputs;
 }

@@ -221,7 +221,7 @@ std::size_t checks_in_round(const ct::RefinedLoadDelay& result, int round) {
 
 TEST(RefineLoop, SplitsExactlyTheMissingCells) {
   // 10 ps on 0.05..0.15 ns: 10 ps at round 0, 2.5 ps at round 1, 0.625 ps at round 2
-  MadeUpMeasurer measurer{bumped({{0.05, 0.15, 0.010}}), nullptr, {}};
+  MadeUpMeasurer measurer{bumped({{0.05, 0.15, 0.010}}), nullptr, {}, nullptr};
   const ct::RefinedLoadDelay result = refine(measurer);
 
   // Round 0: both cells of the middle row, split along index_1 only
@@ -263,7 +263,7 @@ TEST(RefineLoop, SplitsExactlyTheMissingCells) {
 }
 
 TEST(RefineLoop, CellJustInsideThresholdIsNotSplit) {
-  MadeUpMeasurer measurer{bumped({{0.05, 0.15, 0.999 * kThresholdNs}}), nullptr, {}};
+  MadeUpMeasurer measurer{bumped({{0.05, 0.15, 0.999 * kThresholdNs}}), nullptr, {}, nullptr};
   const ct::RefinedLoadDelay result = refine(measurer);
   EXPECT_TRUE(failed_cells(result, 0).empty());
   EXPECT_EQ(result.rounds, 0);
@@ -274,7 +274,7 @@ TEST(RefineLoop, CellJustInsideThresholdIsNotSplit) {
 }
 
 TEST(RefineLoop, CellJustPastThresholdIsSplit) {
-  MadeUpMeasurer measurer{bumped({{0.05, 0.15, 1.001 * kThresholdNs}}), nullptr, {}};
+  MadeUpMeasurer measurer{bumped({{0.05, 0.15, 1.001 * kThresholdNs}}), nullptr, {}, nullptr};
   const ct::RefinedLoadDelay result = refine(measurer);
   EXPECT_EQ(failed_cells(result, 0), (std::set<std::pair<double, double>>{{0.1, 0.003}, {0.1, 0.0125}}));
   EXPECT_EQ(result.rounds, 1);
@@ -289,7 +289,7 @@ TEST(RefineLoop, UnequalMissesInBothOrders) {
   for (bool larger_first : {true, false}) {
     const double low_peak_ns = larger_first ? 0.012 : 0.008;
     const double high_peak_ns = larger_first ? 0.008 : 0.012;
-    MadeUpMeasurer measurer{bumped({{0.01, 0.05, low_peak_ns}, {0.15, 0.5, high_peak_ns}}), nullptr, {}};
+    MadeUpMeasurer measurer{bumped({{0.01, 0.05, low_peak_ns}, {0.15, 0.5, high_peak_ns}}), nullptr, {}, nullptr};
     const ct::RefinedLoadDelay result = refine(measurer, 1);
     SCOPED_TRACE(larger_first ? "larger first" : "larger second");
 
@@ -308,7 +308,7 @@ TEST(RefineLoop, UnequalMissesInBothOrders) {
 }
 
 TEST(RefineLoop, StopsAfterMaxRounds) {
-  MadeUpMeasurer measurer{stepped, nullptr, {}};
+  MadeUpMeasurer measurer{stepped, nullptr, {}, nullptr};
   const ct::RefinedLoadDelay result = refine(measurer, 3);
 
   // A sweep and a midpoint run in each of rounds 0 to 3, then the unseen
@@ -332,7 +332,7 @@ TEST(RefineLoop, StopsAfterMaxRounds) {
 
 TEST(RefineLoop, MissAfterLastRoundIsMeasured) {
   // After one split the cell 0.05..0.1 ns still holds the step
-  MadeUpMeasurer measurer{stepped, nullptr, {}};
+  MadeUpMeasurer measurer{stepped, nullptr, {}, nullptr};
   ct::RefinedLoadDelay result;
   ASSERT_NO_THROW(result = refine(measurer, 1));
   ASSERT_TRUE(result.missed);
@@ -365,7 +365,7 @@ TEST(RefineLoop, MissAfterLastRoundIsMeasured) {
 }
 
 TEST(RefineLoop, MidpointMissingFromBlockFails) {
-  MadeUpMeasurer measurer{bumped({}), nullptr, {}};
+  MadeUpMeasurer measurer{bumped({}), nullptr, {}, nullptr};
   measurer.drop_point = [](const ct::LoadDelayBlock& block, double slew_ns, double load_pf) {
     return block.tag == "r0_check_rows" && std::fabs(slew_ns - 0.1) < 1e-12 && std::fabs(load_pf - 0.0125) < 1e-12;
   };

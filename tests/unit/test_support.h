@@ -10,7 +10,9 @@
 #include <fstream>
 #include <functional>
 #include <optional>
+#include <sstream>
 #include <string>
+#include <vector>
 
 #include <gtest/gtest.h>
 
@@ -158,6 +160,25 @@ inline LoadDelayCell rc_inverter(const std::string& cell_name, const fs::path& f
   set_kit_thresholds(cell.header);
   cell.settings = {0.2, 1.0, 2.0, 40.0, 0.02, 2.0, 1.0, max_window_doublings};
   return cell;
+}
+
+// Port order of a subckt of the kit's SPICE netlist
+inline std::vector<std::string> kit_ports(const std::string& cell) {
+  const char* root = std::getenv("PDK_ROOT");
+  const std::string kit_spice =
+      std::string(root ? root : "/opt/pdk") + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+  std::ifstream in(kit_spice);
+  std::string line;
+  while (std::getline(in, line)) {
+    std::istringstream words(line);
+    std::string directive, name, port;
+    words >> directive >> name;
+    if (directive != ".subckt" || name != cell) continue;
+    std::vector<std::string> ports;
+    while (words >> port) ports.push_back(port);
+    return ports;
+  }
+  throw Error("no subckt " + cell + " in " + kit_spice);
 }
 
 }  // namespace ct::test
