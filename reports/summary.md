@@ -12,6 +12,8 @@ The figures below come from these runs, each in a fresh clone on an 8-core machi
 | batch run | 756e3bb, 2026-12-20 | see section 5 | a21oi_2, mux2_8 and fa_1 at tt_025C_1v80 from both netlist kinds |
 | benchmark run | 756e3bb, 2026-12-20 | `tools/benchmark_load_delay.sh` | fa_1 (rc) at tt_025C_1v80 at `-j 8` and `-j 1`, in reports/benchmark.md |
 | unseen CI run | 8570ef6, 2026-12-20 | `bash .ci/run` | a21oi_2 at tt_025C_1v80 in both kinds, judged at unseen points, with the histograms of section 6 |
+| capacitance CI run | b681ed4, 2026-12-20 | `taskset -c 0-3 bash .ci/run` | a21oi_2 at tt_025C_1v80 in both kinds with its input capacitance and planted fault 2 |
+| second batch run | b681ed4, 2026-12-20 | see section 7 | the three combinational cells at tt_025C_1v80 in both kinds, judged at unseen points, with input capacitance |
 
 ## 2. Kit medians of sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80
 
@@ -168,13 +170,56 @@ the written tables at the unseen points, (table - ngspice) / bound, from the cel
 
 The written tables lie mostly below ngspice between grid points.
 
-## 7. Liberty sample
+## 7. Input capacitance and the second batch run
+
+Every input pin's capacitance comes from the equivalent-capacitor search of the Autochar reference manual page
+(section CHARACTERIZATION MODULES, Input Capacitance). The pin is driven through 10 kohm by a ramp of 0.1 ns with
+its side inputs held where the output switches. An ideal capacitor driven the same way is bisected from 0.05 to
+50 fF in 13 steps until its 50% time matches the pin's, rise and fall apart. The charge drawn over the swing,
+divided by vdd, is printed beside each search and must lie within 2/3 to 3/2 of it.
+
+The second batch run repeated the batch run of section 5 in the same clone at commit b681ed4 on 2026-12-20
+(`make lib` as there, without `--fresh`). Its load-delay sweeps came from the cache of section 5's run, whose
+decks were unchanged. The 76 sessions that ran were the unseen points and the input capacitance, with 4,077
+session-seconds and 20 min 35 s of wall time at `-j 4`. Both `signoff run signoff/batch_tt_rc.toml` and
+`signoff/batch_tt_plain.toml` ended in SIGNOFF PASS, rc with arcs 369 of 369 items (capacitance items included)
+and the kit medians unchanged (7.07% rc, 17.94% plain). No unseen point missed in either kind. The worst error
+of a written table at these points was 0.67 of the bound for a21oi_2, 0.60 for mux2_8 and 0.77 for fa_1 (rc),
+and 0.70, 0.70 and 0.76 (plain).
+
+The table below gives the rc netlists' capacitances of the second batch run in fF, with the kit's shipped values
+of tt_025C_1v80 for comparison and the mean of the plain netlists.
+
+| cell | pin | side state | rise_capacitance | fall_capacitance | capacitance | charge rise / fall | kit rise / fall | plain capacitance |
+|---|---|---|---|---|---|---|---|---|
+| a21oi_2 | A1 | A2&!B1 | 4.754 | 4.303 | 4.529 | 5.029 / 5.048 | 4.606 / 4.279 | 3.638 |
+| a21oi_2 | A2 | A1&!B1 | 5.443 | 4.797 | 5.120 | 5.483 / 5.438 | 5.052 / 4.609 | 3.782 |
+| a21oi_2 | B1 | !A1&!A2 | 5.041 | 4.254 | 4.647 | 5.161 / 5.148 | 4.707 / 4.119 | 3.910 |
+| mux2_8 | A0 | !A1&!S | 5.443 | 4.943 | 5.193 | 5.719 / 5.132 | 5.045 / 4.490 | 3.584 |
+| mux2_8 | A1 | !A0&S | 6.016 | 5.516 | 5.766 | 6.305 / 5.762 | 5.398 / 4.803 | 3.584 |
+| mux2_8 | S | !A0&A1 | 8.900 | 8.010 | 8.455 | 9.042 / 8.898 | 8.197 / 7.498 | 5.562 |
+| fa_1 | A | !B&CIN | 8.669 | 8.522 | 8.596 | 8.696 / 8.629 | 6.896 / 6.561 | 3.913 |
+| fa_1 | B | !A&CIN | 8.443 | 8.041 | 8.242 | 8.447 / 8.310 | 6.181 / 5.872 | 3.608 |
+| fa_1 | CIN | !A&B | 6.144 | 6.035 | 6.090 | 6.086 / 6.112 | 4.583 / 4.463 | 2.584 |
+
+The rc searches of a21oi_2 and mux2_8 lie 0.6% to 14.8% above the kit's values. Those of fa_1 lie 25.7% to
+36.9% above them. signoff's own charge over swing agreed with them (8.676 to 8.696 fF for fa_1 A), so the difference
+lies between the extracted netlist and whatever the kit's figures were made from, which is not known here. The
+plain netlists, which carry no wiring capacitance, lie 15.9% to 57.6% below the rc ones.
+
+The capacitance CI run of b681ed4, held to four cores, passed all 343 unit tests and ended in SIGNOFF PASS for
+both configurations. Its `faults` check caught planted fault 2 in 208 s: the copy's `celltiming measure
+input_cap` printed "does not reproduce the pin's edge" and exited with 1. The run took 18 min 25 s of wall time
+and 46 core-minutes, with 80 ngspice sessions and 1,955 session-seconds. The charge over swing catches a factor
+of 2 at every pin, but it cannot tell the two edges apart: for a21oi_2 A1 the charges are 5.03 and 5.05 fF while
+the searches give 4.75 and 4.30 fF. signoff/pending holds that as an unmet part.
+
+## 8. Liberty sample
 
 liberty/sky130_fd_sc_hd__a21oi_2.rc.tt_025C_1v80.lib is the one-cell library of the CI run, copied by
 `make sample`; its first lines name the command and commit that wrote it.
 
-## 8. Not reported yet
+## 9. Not reported yet
 
-The histograms of the constraint errors are not built, and no batch run has been judged at unseen points yet
-(the batch run of section 5 came before them). signoff/pending lists these with every other unmet part of the
-statement of work.
+The histograms of the constraint errors are not built. signoff/pending lists them with every other unmet part of
+the statement of work.
