@@ -3,20 +3,15 @@
 // ---------------------------------------------------------------------------
 #include "flow/measure_command.h"
 
-#include <filesystem>
 #include <iostream>
 #include <memory>
 
 #include <fmt/format.h>
 
 #include "db/database.h"
-#include "deck/input_cap_deck.h"
 #include "deck/load_delay_deck.h"
 #include "flow/characterise.h"
-#include "measure/bisection.h"
 #include "measure/input_cap.h"
-
-namespace fs = std::filesystem;
 
 namespace ct {
 
@@ -38,27 +33,8 @@ void check_edge(const CellSetup& setup, const MeasureRequest& request, const std
   settings.high_ff = 1000 * written_pf * (1 + request.tolerance_pct / 100);
   settings.resolution_ff = settings.high_ff - settings.low_ff;
 
-  InputCapDeckInputs inputs;
-  inputs.template_text = template_text;
-  inputs.state = input_cap_state(request.pin, setup.groups);
-  inputs.cell = setup.request.cell;
-  inputs.ports = setup.request.ports;
-  for (const std::string& output : setup.request.outputs)
-    if (output != inputs.state.output_pin) inputs.open_outputs.push_back(output);
-  inputs.netlist_path = fs::absolute(setup.request.netlist_path).string();
-  inputs.model_lib_path = fs::absolute(setup.request.model_lib_path).string();
-  inputs.corner = setup.request.corner;
-  inputs.header = setup.request.header;
-  inputs.settings = settings;
-
-  Session session;
-  session.name = fmt::format("measure_input_cap_{}_{}", request.pin, edge);
-  session.run_folder = (fs::path(setup.request.run_root) / setup.request.netlist_kind / setup.request.corner.name /
-                        setup.request.cell / session.name)
-                           .string();
-  session.deck_text = write_input_cap_deck(inputs);
-  session.expected_keys = input_cap_ct_keys();
-  session.expected_lines = input_cap_ct_lines(settings);
+  const Session session = input_cap_session(setup.request, request.pin, setup.groups, template_text, settings,
+                                            fmt::format("measure_input_cap_{}_{}", request.pin, edge));
   const SessionResult result = run_session(session, setup.run.simulator_command);
   if (!result.ok) throw Error(result.failure);
 

@@ -41,40 +41,45 @@ ArcState input_cap_state(const std::string& pin, const std::vector<ArcGroup>& gr
   throw Error("input capacitance: pin " + pin + " drives no timing arc, so no state makes its output switch");
 }
 
+Session input_cap_session(const LoadDelayCell& cell, const std::string& pin, const std::vector<ArcGroup>& groups,
+                          const std::string& template_text, const InputCapSettings& settings,
+                          const std::string& session_name) {
+  InputCapDeckInputs inputs;
+  inputs.template_text = template_text;
+  inputs.state = input_cap_state(pin, groups);
+  inputs.cell = cell.cell;
+  inputs.ports = cell.ports;
+  for (const std::string& output : cell.outputs)
+    if (output != inputs.state.output_pin) inputs.open_outputs.push_back(output);
+  inputs.netlist_path = fs::absolute(cell.netlist_path).string();
+  inputs.model_lib_path = fs::absolute(cell.model_lib_path).string();
+  inputs.corner = cell.corner;
+  inputs.header = cell.header;
+  inputs.settings = settings;
+
+  Session session;
+  session.name = session_name;
+  session.run_folder =
+      (fs::path(cell.run_root) / cell.netlist_kind / cell.corner.name / cell.cell / session_name).string();
+  session.deck_text = write_input_cap_deck(inputs);
+  session.expected_keys = input_cap_ct_keys();
+  session.expected_lines = input_cap_ct_lines(settings);
+  return session;
+}
+
 std::vector<PinCapacitanceRecord> measure_input_capacitance(const LoadDelayCell& cell,
                                                             const std::vector<std::string>& pins,
                                                             const std::vector<ArcGroup>& groups,
                                                             const std::string& template_path,
                                                             const InputCapSettings& settings, Cache& cache,
                                                             const RunOptions& options) {
-  // Decks, one per pin
+  // Sessions, one per pin
   const std::string template_text = read_deck_template(template_path);
-  const fs::path cell_folder = fs::path(cell.run_root) / cell.netlist_kind / cell.corner.name / cell.cell;
   std::vector<Session> sessions;
-  std::vector<ArcState> states;
   for (const std::string& pin : pins) {
-    InputCapDeckInputs inputs;
-    inputs.template_text = template_text;
-    inputs.state = input_cap_state(pin, groups);
-    inputs.cell = cell.cell;
-    inputs.ports = cell.ports;
-    for (const std::string& output : cell.outputs)
-      if (output != inputs.state.output_pin) inputs.open_outputs.push_back(output);
-    inputs.netlist_path = fs::absolute(cell.netlist_path).string();
-    inputs.model_lib_path = fs::absolute(cell.model_lib_path).string();
-    inputs.corner = cell.corner;
-    inputs.header = cell.header;
-    inputs.settings = settings;
-
-    Session session;
-    session.name = "input_cap_" + pin;
-    session.run_folder = (cell_folder / session.name).string();
-    session.deck_text = write_input_cap_deck(inputs);
-    session.expected_keys = input_cap_ct_keys();
-    session.expected_lines = input_cap_ct_lines(settings);
+    Session session = input_cap_session(cell, pin, groups, template_text, settings, "input_cap_" + pin);
     session.check_records = [settings](const std::vector<CtRecord>& records) { read_input_cap(records, settings); };
     sessions.push_back(std::move(session));
-    states.push_back(inputs.state);
   }
 
   // Run, then read each search; every failure is listed
@@ -85,8 +90,8 @@ std::vector<PinCapacitanceRecord> measure_input_capacitance(const LoadDelayCell&
     try {
       if (!outcomes[index].ok) throw Error(outcomes[index].failure);
       const InputCapacitance measured = read_input_cap(outcomes[index].records, settings);
-      results.push_back({pins[index], states[index].when(), edge_record(measured.rise), edge_record(measured.fall),
-                         outcomes[index].key});
+      results.push_back({pins[index], input_cap_state(pins[index], groups).when(), edge_record(measured.rise),
+                         edge_record(measured.fall), outcomes[index].key});
       check_charge_agreement(results.back());
     } catch (const std::exception& error) {
       failures += std::string("\n  ") + sessions[index].name + ": " + error.what();

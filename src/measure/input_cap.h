@@ -27,6 +27,13 @@ constexpr double kChargeRatioLow = 2.0 / 3.0;
 constexpr double kChargeRatioHigh = 1.5;
 void check_charge_agreement(const PinCapacitanceRecord& search);
 
+// The session of one pin's search on `cell`, in the run folder
+// RUN_ROOT/KIND/CORNER/CELL/session_name, with the window and resolution of
+// `settings`
+Session input_cap_session(const LoadDelayCell& cell, const std::string& pin, const std::vector<ArcGroup>& groups,
+                          const std::string& template_text, const InputCapSettings& settings,
+                          const std::string& session_name);
+
 // One session per pin, in the order given, run in parallel through the
 // cache; every failed session is listed after all finished. The cell's
 // netlist, ports, outputs, corner and header come from `cell`; its

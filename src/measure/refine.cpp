@@ -44,6 +44,26 @@ struct StateWork {
 
 std::string round_tag(int round, const char* what) { return fmt::format("r{}_{}", round, what); }
 
+// Split the pair's intervals at their midpoints and queue the new rows and
+// columns for the next sweep; `why` ends each added point's report line
+void split_pair(PairWork& pair, const std::set<std::size_t>& rows, const std::set<std::size_t>& columns,
+                const std::string& why, std::vector<std::string>& added_points) {
+  const std::vector<double>& slews = pair.grid.input_transition_ns;
+  const std::vector<double>& loads = pair.grid.output_load_pf;
+  pair.new_slews_ns.clear();
+  pair.new_loads_pf.clear();
+  for (std::size_t row : rows) pair.new_slews_ns.push_back(0.5 * (slews[row] + slews[row + 1]));
+  for (std::size_t column : columns) pair.new_loads_pf.push_back(0.5 * (loads[column] + loads[column + 1]));
+  for (double slew_ns : pair.new_slews_ns)
+    added_points.push_back(fmt::format("{} -> {}: input_net_transition {:.7g} ns ({})", pair.pins.first,
+                                       pair.pins.second, slew_ns, why));
+  for (double load_pf : pair.new_loads_pf)
+    added_points.push_back(fmt::format("{} -> {}: total_output_net_capacitance {:.7g} pF ({})", pair.pins.first,
+                                       pair.pins.second, load_pf, why));
+  pair.grid.input_transition_ns = with_midpoints(slews, rows);
+  pair.grid.output_load_pf = with_midpoints(loads, columns);
+}
+
 }  // namespace
 
 std::vector<double> unseen_axis_ns(const std::vector<double>& axis, std::mt19937_64& generator) {
@@ -310,16 +330,7 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
         continue;
       }
       any_split = true;
-      for (std::size_t row : split_rows) pair.new_slews_ns.push_back(0.5 * (slews[row] + slews[row + 1]));
-      for (std::size_t column : split_columns) pair.new_loads_pf.push_back(0.5 * (loads[column] + loads[column + 1]));
-      for (double slew_ns : pair.new_slews_ns)
-        result.added_points.push_back(fmt::format("{} -> {}: input_net_transition {:.7g} ns (round {})",
-                                                  pair.pins.first, pair.pins.second, slew_ns, round + 1));
-      for (double load_pf : pair.new_loads_pf)
-        result.added_points.push_back(fmt::format("{} -> {}: total_output_net_capacitance {:.7g} pF (round {})",
-                                                  pair.pins.first, pair.pins.second, load_pf, round + 1));
-      pair.grid.input_transition_ns = with_midpoints(slews, split_rows);
-      pair.grid.output_load_pf = with_midpoints(loads, split_columns);
+      split_pair(pair, split_rows, split_columns, fmt::format("round {}", round + 1), result.added_points);
     }
     result.rounds = round;
     if (any_split) continue;
@@ -355,6 +366,22 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
       if (points == unseen_points.end()) continue;
       std::set<std::size_t> split_rows, split_columns;
       bool pair_passed = true;
+
+      // The written tables of the pair, each group's slowest among them, and
+      // the load-delay lines of their delay tables, made once
+      std::vector<StateTables> slowest_of_group;
+      for (const auto& group : pair.groups) {
+        std::vector<StateTables> group_tables;
+        for (std::size_t index : group) group_tables.push_back(states[index].tables);
+        slowest_of_group.push_back(group.size() > 1 ? pick_slowest(group_tables).tables : StateTables{});
+      }
+      std::map<const Table2D*, std::vector<LoadDelayLine>> lines_of;
+      auto lines = [&](const Table2D& table) -> const std::vector<LoadDelayLine>& {
+        auto found = lines_of.find(&table);
+        if (found == lines_of.end()) found = lines_of.emplace(&table, fit_table_rows(table)).first;
+        return found->second;
+      };
+
       auto judge = [&](const std::string& when, const std::map<std::string, Table2D>& tables,
                        const std::map<std::string, double>& direct, double slew_ns, double load_pf) {
         bool passed = true;
@@ -365,7 +392,7 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
           check.point.allowed_ns = bound_error_ns(check.point.direct_ns, settings);
           if (name == "cell_rise" || name == "cell_fall") {
             check.has_regression = true;
-            check.regression_ns = regression_delay_ns(table, fit_table_rows(table), slew_ns, load_pf);
+            check.regression_ns = regression_delay_ns(table, lines(table), slew_ns, load_pf);
           }
           passed = passed && check.point.passed();
           result.unseen.push_back(check);
@@ -375,9 +402,9 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
       for (double slew_ns : points->second.input_transition_ns)
         for (double load_pf : points->second.output_load_pf) {
           bool point_passed = true;
-          for (const auto& group : pair.groups) {
+          for (std::size_t group_index = 0; group_index < pair.groups.size(); ++group_index) {
+            const std::vector<std::size_t>& group = pair.groups[group_index];
             std::vector<std::map<std::string, double>> group_direct;
-            std::vector<StateTables> group_tables;
             for (std::size_t index : group) {
               auto values = unseen_of.at(index)->values_ns.find({slew_ns, load_pf});
               if (values == unseen_of.at(index)->values_ns.end())
@@ -386,10 +413,9 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
               point_passed = judge(states[index].state.when(), states[index].tables, values->second, slew_ns,
                                    load_pf) && point_passed;
               group_direct.push_back(values->second);
-              group_tables.push_back(states[index].tables);
             }
             if (group.size() > 1)
-              point_passed = judge("", pick_slowest(group_tables).tables, slowest_direct_ns(group_direct), slew_ns,
+              point_passed = judge("", slowest_of_group[group_index], slowest_direct_ns(group_direct), slew_ns,
                                    load_pf) && point_passed;
           }
           if (point_passed) continue;
@@ -403,20 +429,7 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
       // Both intervals that hold a missed point are split and swept
       unseen_split = true;
       pair.done = false;
-      const std::vector<double>& slews = pair.grid.input_transition_ns;
-      const std::vector<double>& loads = pair.grid.output_load_pf;
-      pair.new_slews_ns.clear();
-      pair.new_loads_pf.clear();
-      for (std::size_t row : split_rows) pair.new_slews_ns.push_back(0.5 * (slews[row] + slews[row + 1]));
-      for (std::size_t column : split_columns) pair.new_loads_pf.push_back(0.5 * (loads[column] + loads[column + 1]));
-      for (double slew_ns : pair.new_slews_ns)
-        result.added_points.push_back(fmt::format("{} -> {}: input_net_transition {:.7g} ns (unseen round {})",
-                                                  pair.pins.first, pair.pins.second, slew_ns, unseen_round));
-      for (double load_pf : pair.new_loads_pf)
-        result.added_points.push_back(fmt::format("{} -> {}: total_output_net_capacitance {:.7g} pF (unseen round {})",
-                                                  pair.pins.first, pair.pins.second, load_pf, unseen_round));
-      pair.grid.input_transition_ns = with_midpoints(slews, split_rows);
-      pair.grid.output_load_pf = with_midpoints(loads, split_columns);
+      split_pair(pair, split_rows, split_columns, fmt::format("unseen round {}", unseen_round), result.added_points);
     }
     if (unseen_split) continue;
 
