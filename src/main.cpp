@@ -9,7 +9,9 @@
 #include "flow/characterise.h"
 #include "flow/measure_command.h"
 #include "liberty/merge_command.h"
+#include "liberty/pending_command.h"
 #include "netlist/netlist_command.h"
+#include "paths/path_command.h"
 #include "report/histogram_command.h"
 
 int main(int argc, char** argv) {
@@ -20,6 +22,8 @@ int main(int argc, char** argv) {
   ct::add_merge_subcommand(app);
   ct::add_measure_subcommand(app);
   ct::add_histogram_subcommand(app);
+  ct::add_pending_subcommand(app);
+  ct::add_paths_subcommand(app);
   app.require_subcommand(0, 1);
 
   for (int index = 0; index < argc; ++index) options.command_line += (index ? " " : "") + std::string(argv[index]);

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "deck/deck_text.h"
 
+#include <cmath>
 #include <set>
 
 #include <fmt/format.h>
@@ -10,6 +11,37 @@
 namespace ct {
 
 std::string spice_number(double value) { return fmt::format("{}", value); }
+
+std::string spice_list(const std::vector<double>& values) {
+  std::string text;
+  for (double value : values) text += (text.empty() ? "" : " ") + spice_number(value);
+  return text;
+}
+
+void check_positive_values(const std::string& deck, const std::string& name, const std::vector<double>& values) {
+  if (values.empty()) throw Error(fmt::format("{} deck: no {}", deck, name));
+  for (double value : values)
+    if (!(std::isfinite(value) && value > 0))
+      throw Error(fmt::format("{} deck: {} value {} is not positive", deck, name, value));
+}
+
+void check_window_settings(const std::string& deck, const LoadDelaySettings& settings) {
+  auto positive = [&](const char* name, double value) {
+    if (!(std::isfinite(value) && value > 0))
+      throw Error(fmt::format("{} deck: {} = {} is not positive", deck, name, value));
+  };
+  if (!(std::isfinite(settings.edge_start_ns) && settings.edge_start_ns >= 0))
+    throw Error(fmt::format("{} deck: edge_start_ns = {} is negative", deck, settings.edge_start_ns));
+  positive("half_period_base_ns", settings.half_period_base_ns);
+  positive("half_period_per_slew", settings.half_period_per_slew);
+  positive("half_period_ns_per_pf", settings.half_period_ns_per_pf);
+  positive("max_step_per_slew", settings.max_step_per_slew);
+  positive("max_step_ps", settings.max_step_ps);
+  positive("settle_pct_of_vdd", settings.settle_pct_of_vdd);
+  if (settings.max_window_doublings < 0 || settings.max_window_doublings > kMaxWindowDoublings)
+    throw Error(fmt::format("{} deck: max_window_doublings = {} is outside [0, {}]", deck,
+                            settings.max_window_doublings, kMaxWindowDoublings));
+}
 
 bool is_supply_port(const std::string& port) {
   return port == "VPWR" || port == "VPB" || port == "VGND" || port == "VNB";

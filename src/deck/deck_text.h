@@ -8,13 +8,25 @@
 #include <vector>
 
 #include "core/types.h"
+#include "spec/defaults.h"
 
 namespace ct {
 
 // Shortest text that reads back to the same double
 std::string spice_number(double value);
 
+// Values separated by spaces, for a foreach
+std::string spice_list(const std::vector<double>& values);
+
 bool is_supply_port(const std::string& port);
+
+// A sweep axis that is empty or holds a value that is not positive throws
+// ct::Error "DECK deck: ..."
+void check_positive_values(const std::string& deck, const std::string& name, const std::vector<double>& values);
+
+// Window and step settings of a transient deck: edge_start_ns not negative,
+// every other figure positive, max_window_doublings in [0, kMaxWindowDoublings]
+void check_window_settings(const std::string& deck, const LoadDelaySettings& settings);
 
 // Input and slew thresholds in (0, 100) with lower below upper, and
 // slew_derate_from_library in (0, 1]; with_output also checks the output

@@ -3,7 +3,6 @@
 // ---------------------------------------------------------------------------
 #include "deck/load_delay_deck.h"
 
-#include <cmath>
 #include <map>
 #include <set>
 
@@ -17,37 +16,6 @@ namespace ct {
 namespace {
 
 std::string number(double value) { return spice_number(value); }
-
-void check_grid(const char* name, const std::vector<double>& values) {
-  if (values.empty()) throw Error(fmt::format("load_delay deck: no {}", name));
-  for (double value : values)
-    if (!(std::isfinite(value) && value > 0))
-      throw Error(fmt::format("load_delay deck: {} value {} is not positive", name, value));
-}
-
-void check_settings(const LoadDelaySettings& settings) {
-  auto positive = [](const char* name, double value) {
-    if (!(std::isfinite(value) && value > 0))
-      throw Error(fmt::format("load_delay deck: {} = {} is not positive", name, value));
-  };
-  if (!(std::isfinite(settings.edge_start_ns) && settings.edge_start_ns >= 0))
-    throw Error(fmt::format("load_delay deck: edge_start_ns = {} is negative", settings.edge_start_ns));
-  positive("half_period_base_ns", settings.half_period_base_ns);
-  positive("half_period_per_slew", settings.half_period_per_slew);
-  positive("half_period_ns_per_pf", settings.half_period_ns_per_pf);
-  positive("max_step_per_slew", settings.max_step_per_slew);
-  positive("max_step_ps", settings.max_step_ps);
-  positive("settle_pct_of_vdd", settings.settle_pct_of_vdd);
-  if (settings.max_window_doublings < 0 || settings.max_window_doublings > kMaxWindowDoublings)
-    throw Error(fmt::format("load_delay deck: max_window_doublings = {} is outside [0, {}]",
-                            settings.max_window_doublings, kMaxWindowDoublings));
-}
-
-std::string join(const std::vector<double>& values) {
-  std::string text;
-  for (double value : values) text += (text.empty() ? "" : " ") + number(value);
-  return text;
-}
 
 }  // namespace
 
@@ -72,9 +40,9 @@ std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs) {
   const ArcState& state = inputs.state;
   const std::vector<std::string> tables = load_delay_table_names(state);
   check_thresholds("load_delay", inputs.header, true);
-  check_settings(inputs.settings);
-  check_grid("slews_ns", inputs.slews_ns);
-  check_grid("loads_pf", inputs.loads_pf);
+  check_window_settings("load_delay", inputs.settings);
+  check_positive_values("load_delay", "slews_ns", inputs.slews_ns);
+  check_positive_values("load_delay", "loads_pf", inputs.loads_pf);
   if (!(inputs.corner.vdd_v > 0)) throw Error(fmt::format("load_delay deck: vdd_v = {}", inputs.corner.vdd_v));
   if (inputs.corner.process.empty()) throw Error("load_delay deck: corner " + inputs.corner.name + " has no process");
   if (inputs.cell.empty() || inputs.netlist_path.empty() || inputs.model_lib_path.empty())
@@ -130,8 +98,8 @@ std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs) {
       {"MAX_STEP_PS", number(settings.max_step_ps)},
       {"SETTLE_PCT_OF_VDD", number(settings.settle_pct_of_vdd)},
       {"MAX_WINDOW_DOUBLINGS", number(settings.max_window_doublings)},
-      {"SLEWS_NS", join(inputs.slews_ns)},
-      {"LOADS_PF", join(inputs.loads_pf)},
+      {"SLEWS_NS", spice_list(inputs.slews_ns)},
+      {"LOADS_PF", spice_list(inputs.loads_pf)},
       {"ON_RISE_EDGE", on_rise_edge},
       {"ON_RISE_FROM", from(on_rise_edge)},
       {"ON_RISE_TO", to(on_rise_edge)},

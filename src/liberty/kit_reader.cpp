@@ -113,6 +113,11 @@ PinModel read_pin(const LibertyGroup& group, KitCell& cell, const std::string& s
     pin.max_transition_ns = required_number(group, "max_transition", source);
   if (group.find_attribute("max_capacitance"))
     pin.max_capacitance_pf = required_number(group, "max_capacitance", source);
+  if (group.find_attribute("capacitance")) pin.capacitance_pf = required_number(group, "capacitance", source);
+  if (group.find_attribute("rise_capacitance"))
+    pin.rise_capacitance_pf = required_number(group, "rise_capacitance", source);
+  if (group.find_attribute("fall_capacitance"))
+    pin.fall_capacitance_pf = required_number(group, "fall_capacitance", source);
   std::string power = optional_text(group, "related_power_pin");
   std::string ground = optional_text(group, "related_ground_pin");
   if (!power.empty()) pin.related_power_pin = power;
@@ -152,7 +157,7 @@ void check_liberty_unit(const std::string& attribute, const std::string& unit) {
   throw Error("unknown " + attribute + " \"" + unit + "\"");
 }
 
-LibertyHeader read_kit_header(const LibertyGroup& library, const std::string& source) {
+LibertyHeader read_kit_header(const LibertyGroup& library, const std::string& source, LibertyOrigin origin) {
   if (library.type != "library") fail_at(source, library.line, "top group is not library");
   LibertyHeader header;
   header.library_name = library.name();
@@ -206,7 +211,7 @@ LibertyHeader read_kit_header(const LibertyGroup& library, const std::string& so
       header.driver_waveform_name = optional_text(*waveform, "driver_waveform_name");
   if (header.driver_waveform_name.empty())
     header.driver_waveform_name = optional_text(library, "driver_model");
-  if (header.driver_waveform_name.empty())
+  if (header.driver_waveform_name.empty() && origin == LibertyOrigin::kit)
     fail_at(source, library.line,
             "library has neither normalized_driver_waveform with driver_waveform_name nor "
             "driver_model");
@@ -258,7 +263,13 @@ const TimingGroup& KitCell::timing(const std::string& output_pin, const std::str
               "\"");
 }
 
-KitLiberty::KitLiberty(const std::string& path)
-    : path_(path), library_(read_liberty_file(path)), header_(read_kit_header(library_, path)) {}
+KitLiberty::KitLiberty(const std::string& path, LibertyOrigin origin)
+    : path_(path), library_(read_liberty_file(path)), header_(read_kit_header(library_, path, origin)) {}
+
+std::vector<std::string> KitLiberty::cell_names() const {
+  std::vector<std::string> names;
+  for (const LibertyGroup* cell : library_.find_groups("cell")) names.push_back(cell->name());
+  return names;
+}
 
 }  // namespace ct

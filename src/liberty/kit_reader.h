@@ -30,16 +30,21 @@ struct KitCell {
 };
 
 // Header of a parsed library; source names the file in errors
-LibertyHeader read_kit_header(const LibertyGroup& library, const std::string& source);
+// The kit's libraries name a driver waveform and a missing one throws; the
+// project's own written libraries carry none, so `written` lets it be absent.
+enum class LibertyOrigin { kit, written };
+LibertyHeader read_kit_header(const LibertyGroup& library, const std::string& source,
+                              LibertyOrigin origin = LibertyOrigin::kit);
 KitCell read_kit_cell(const LibertyGroup& library, const std::string& cell_name,
                       const std::string& source);
 
 // A shipped Liberty parsed once, read cell by cell
 class KitLiberty {
  public:
-  explicit KitLiberty(const std::string& path);
+  explicit KitLiberty(const std::string& path, LibertyOrigin origin = LibertyOrigin::kit);
   const std::string& path() const { return path_; }
   const LibertyHeader& header() const { return header_; }
+  std::vector<std::string> cell_names() const;  // file order
   KitCell cell(const std::string& cell_name) const {
     return read_kit_cell(library_, cell_name, path_);
   }

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "liberty/pending.h"
 
+#include <set>
 #include <sstream>
 
 #include "core/text_file.h"
@@ -64,6 +65,20 @@ std::vector<PendingRow> parse_pending(const std::string& text, const std::string
 
 std::vector<PendingRow> read_pending_file(const std::string& path) {
   return parse_pending(read_text_file(path, "pending file"), path);
+}
+
+std::vector<PendingRow> accuracy_gate_rows(const std::vector<PendingRow>& rows) {
+  static const std::set<std::string> gate_items = {"kit_median", "unseen_points", "held_out_points",
+                                                   "timed_paths", "constraints_direct"};
+  std::vector<PendingRow> gates;
+  for (const auto& row : rows) {
+    std::vector<std::string> parts = split(row.area, '/');
+    bool kit_median = row.area == "reference";
+    bool own_gate =
+        row.name == "sow" && parts.size() >= 2 && parts[0] == "check" && gate_items.count(parts[1]) > 0;
+    if (kit_median || own_gate) gates.push_back(row);
+  }
+  return gates;
 }
 
 LibertyPending liberty_pending(const std::vector<PendingRow>& rows, const std::string& corner,

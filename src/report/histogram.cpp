@@ -3,8 +3,6 @@
 // ---------------------------------------------------------------------------
 #include "report/histogram.h"
 
-#include <sys/wait.h>
-
 #include <algorithm>
 #include <array>
 #include <cctype>
@@ -18,6 +16,7 @@
 
 #include <fmt/format.h>
 
+#include "core/command.h"
 #include "core/text_file.h"
 #include "core/types.h"
 #include "db/database.h"
@@ -124,12 +123,6 @@ std::string data_quoted(const std::string& text) {
   std::string quoted = text;
   std::replace(quoted.begin(), quoted.end(), '"', '\'');
   return "\"" + quoted + "\"";
-}
-
-std::string shell_quoted(const std::string& text) {
-  std::string quoted = "'";
-  for (char character : text) quoted += character == '\'' ? std::string("'\\''") : std::string(1, character);
-  return quoted + "'";
 }
 
 void write_file(const fs::path& path, const std::string& text) {
@@ -315,19 +308,13 @@ void plot_histograms_png(const std::string& title, const HistogramColumns& colum
   write_file(script, script_text);
 
   // Run
-  const std::string command = "gnuplot " + shell_quoted(script.string()) + " 2>&1";
-  FILE* pipe = popen(command.c_str(), "r");
-  if (!pipe) throw Error("cannot run " + command);
-  std::string output;
-  std::array<char, 512> buffer{};
-  while (std::fgets(buffer.data(), buffer.size(), pipe)) output += buffer.data();
-  const int status = pclose(pipe);
-  while (!output.empty() && std::isspace(static_cast<unsigned char>(output.back()))) output.pop_back();
-  if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0) {
-    const int exit_code = status != -1 && WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    const std::string reason = exit_code == 127 ? "gnuplot was not found" : "gnuplot failed";
-    throw Error(fmt::format("{} on {} (exit status {}): {}", reason, script.string(), exit_code, output));
+  const std::string command = "gnuplot " + shell_quoted(script.string());
+  const CommandResult run = run_command(command);
+  if (!run.ran()) {
+    const std::string reason = run.exit_code == 127 ? "gnuplot was not found" : "gnuplot failed";
+    throw Error(fmt::format("{} on {} (exit status {}): {}", reason, script.string(), run.exit_code, run.output));
   }
+  const std::string& output = run.output;
   std::error_code size_error;
   const auto png_size = fs::file_size(png, size_error);
   if (size_error || png_size == 0)

@@ -95,7 +95,7 @@ double bounded(SpecTable& table, const std::string& key, double low, bool low_in
   return value;
 }
 
-LoadDelaySettings read_load_delay(SpecTable table) {
+LoadDelaySettings read_load_delay_table(SpecTable table) {
   constexpr double none = HUGE_VAL;
   LoadDelaySettings settings;
   settings.edge_start_ns = bounded(table, "edge_start_ns", 0, false, none, false);
@@ -155,11 +155,13 @@ Defaults read_defaults_tables(SpecTable& top) {
   Defaults defaults;
   defaults.kit = read_kit(top.table("kit"));
   defaults.simulator = read_simulator(top.table("simulator"));
-  defaults.load_delay = read_load_delay(top.table("load_delay"));
+  defaults.load_delay = read_load_delay_table(top.table("load_delay"));
   defaults.refine = read_refine(top.table("refine"));
   defaults.input_cap = read_input_cap(top.table("input_cap"));
   return defaults;
 }
+
+LoadDelaySettings read_transient_settings(SpecTable table) { return read_load_delay_table(std::move(table)); }
 
 Defaults read_defaults(const std::vector<std::string>& paths) {
   toml::table merged = read_merged_toml(paths);

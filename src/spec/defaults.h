@@ -86,4 +86,8 @@ class SpecTable;
 // the caller calls finish() once every other key is read.
 Defaults read_defaults_tables(SpecTable& top);
 
+// A table of the [load_delay] keys, read and range-checked as [load_delay] is
+// (the timed-path decks use one of their own)
+LoadDelaySettings read_transient_settings(SpecTable table);
+
 }  // namespace ct

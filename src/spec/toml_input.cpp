@@ -3,7 +3,9 @@
 // ---------------------------------------------------------------------------
 #include "spec/toml_input.h"
 
+#include <algorithm>
 #include <filesystem>
+#include <tuple>
 
 #include "core/types.h"
 
@@ -74,6 +76,17 @@ SpecTable::SpecTable(const toml::table& table, std::string files, std::string pa
     : table_(&table), files_(std::move(files)), path_(std::move(path)) {}
 
 bool SpecTable::has(const std::string& key) const { return table_->contains(key); }
+
+std::vector<std::string> SpecTable::keys() const {
+  std::vector<std::pair<toml::source_position, std::string>> placed;
+  for (const auto& [key, node] : *table_) placed.push_back({node.source().begin, std::string(key.str())});
+  std::sort(placed.begin(), placed.end(), [](const auto& left, const auto& right) {
+    return std::tie(left.first.line, left.first.column) < std::tie(right.first.line, right.first.column);
+  });
+  std::vector<std::string> keys;
+  for (const auto& entry : placed) keys.push_back(entry.second);
+  return keys;
+}
 
 std::string SpecTable::key_path(const std::string& key) const {
   return path_.empty() ? key : path_ + "." + key;

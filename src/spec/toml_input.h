@@ -27,6 +27,9 @@ class SpecTable {
   SpecTable(const toml::table& table, std::string files, std::string path);
 
   bool has(const std::string& key) const;
+  // Keys of the table in file order, for tables whose keys are names (a
+  // path's case levels); each is still read by its own call
+  std::vector<std::string> keys() const;
   std::string string(const std::string& key);
   double number(const std::string& key);  // a TOML float or integer
   SpecTable table(const std::string& key);

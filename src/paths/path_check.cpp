@@ -1,0 +1,236 @@
+// ---------------------------------------------------------------------------
+// path_check.cpp - path delays of OpenSTA against ngspice
+// ---------------------------------------------------------------------------
+#include "paths/path_check.h"
+
+#include <cmath>
+
+#include <fmt/format.h>
+
+namespace ct {
+
+namespace {
+
+bool same_value(double left, double right) { return std::fabs(left - right) <= 1e-9 * std::fabs(right) + 1e-12; }
+
+const KitCell& cell_of(const std::map<std::string, KitCell>& library, const std::string& name) {
+  auto found = library.find(name);
+  if (found == library.end()) throw Error("path: cell " + name + " is not in the library");
+  return found->second;
+}
+
+const Table2D& delay_table(const std::map<std::string, KitCell>& library, const PathStage& stage) {
+  const TimingGroup& group =
+      cell_of(library, stage.cell).timing(stage.output_pin, stage.input_pin, stage.sense, stage.when);
+  auto found = group.tables.find("cell_rise");
+  if (found == group.tables.end())
+    throw Error("path: " + stage.cell + " " + stage.input_pin + " -> " + stage.output_pin + " has no cell_rise table");
+  return found->second;
+}
+
+std::vector<double> end_interval_midpoints(const std::vector<double>& axis, const std::string& what) {
+  if (axis.size() < 2) throw Error("path: " + what + " has fewer than two entries");
+  const std::size_t last = axis.size() - 1;
+  return {(axis[0] + axis[1]) / 2, (axis[last - 1] + axis[last]) / 2};
+}
+
+std::string text_row(const std::vector<std::string>& cells, const std::vector<int>& widths) {
+  std::string line;
+  for (std::size_t column = 0; column < cells.size(); ++column)
+    line += fmt::format(column == 0 ? "{:<{}}" : "  {:>{}}", cells[column], widths[column]);
+  return line + "\n";
+}
+
+}  // namespace
+
+bool PathDelayRow::passed() const { return std::fabs(error_pct()) <= kPathBoundPct; }
+
+bool PathEstimateRow::passed() const { return std::fabs(difference_pct()) <= kEstimateBoundPct; }
+
+std::size_t worst_path_row(const std::vector<PathDelayRow>& rows) {
+  if (rows.empty()) throw Error("no path delay to judge");
+  std::size_t worst = 0;
+  for (std::size_t index = 1; index < rows.size(); ++index)
+    if (std::fabs(rows[index].error_pct()) > std::fabs(rows[worst].error_pct())) worst = index;
+  return worst;
+}
+
+PathSpiceRecords read_path_records(const std::vector<CtRecord>& records, const TimedPath& path,
+                                   const std::vector<double>& slews_ns, const std::vector<double>& loads_pf,
+                                   const std::string& source) {
+  const std::string where = source + ": path " + path.spec.name;
+  PathSpiceRecords by_setting;
+  for (const CtRecord& record : records) {
+    auto value = [&](const std::string& key) {
+      auto found = record.find(key);
+      if (found == record.end()) throw Error(where + ": a CT line has no " + key);
+      return found->second;
+    };
+    const double slew_ns = value("slew_ns");
+    const double load_pf = value("load_pf");
+    std::pair<double, double> key{-1, -1};
+    for (double slew : slews_ns)
+      for (double load : loads_pf)
+        if (same_value(slew, slew_ns) && same_value(load, load_pf)) key = {slew, load};
+    if (key.first < 0) throw Error(fmt::format("{}: slew {} ns, load {} pF was not asked for", where, slew_ns, load_pf));
+    for (std::size_t number = 1; number <= path.points.size(); ++number)
+      for (const char* edge : {"rise", "fall"}) {
+        const double arrival_ns = value(fmt::format("on_{}_{}_ns", edge, number));
+        if (!(arrival_ns > 0))
+          throw Error(fmt::format("{}: point {} ({}) on input {} arrives at {} ns at slew {} ns, load {} pF", where,
+                                  number, path.points[number - 1].pin, edge, arrival_ns, slew_ns, load_pf));
+      }
+    if (!by_setting.emplace(key, record).second)
+      throw Error(fmt::format("{}: slew {} ns, load {} pF given twice", where, slew_ns, load_pf));
+  }
+  if (by_setting.size() != slews_ns.size() * loads_pf.size())
+    throw Error(fmt::format("{}: {} slew and load pairs where {} were run", where, by_setting.size(),
+                            slews_ns.size() * loads_pf.size()));
+  return by_setting;
+}
+
+double spice_arrival_ns(const PathSpiceRecords& records, std::size_t index, Edge input_edge, double slew_ns,
+                        double load_pf) {
+  auto found = records.find({slew_ns, load_pf});
+  if (found == records.end()) throw Error(fmt::format("no ngspice arrivals at slew {} ns, load {} pF", slew_ns, load_pf));
+  const std::string key = fmt::format("on_{}_{}_ns", edge_name(input_edge), index + 1);
+  auto value = found->second.find(key);
+  if (value == found->second.end()) throw Error("no ngspice arrival " + key);
+  return value->second;
+}
+
+PathResult compare_path(const TimedPath& path, const std::map<std::string, KitCell>& library,
+                        const std::vector<double>& slews_ns, const std::vector<double>& loads_pf,
+                        const PathSpiceRecords& spice, const StaArrivals& sta) {
+  PathResult result;
+  result.path = path;
+  result.slews_ns = slews_ns;
+  result.loads_pf = loads_pf;
+  const std::size_t end = path.points.size() - 1;
+  for (double slew_ns : slews_ns)
+    for (double load_pf : loads_pf)
+      for (Edge input_edge : {Edge::rise, Edge::fall}) {
+        PathDelayRow row;
+        row.path = path.spec.name;
+        row.input_edge = input_edge;
+        row.output_edge = path.edge_at(path.points[end], input_edge);
+        row.slew_ns = slew_ns;
+        row.load_pf = load_pf;
+        row.spice_ns = spice_arrival_ns(spice, end, input_edge, slew_ns, load_pf);
+        row.sta_ns = sta_arrival_ns(sta, path, path.points[end], input_edge, slew_ns, load_pf);
+        if (!(row.spice_ns > 0 && row.sta_ns > 0))
+          throw Error(fmt::format("path {}: a path delay is not positive (ngspice {} ns, sta {} ns)", path.spec.name,
+                                  row.spice_ns, row.sta_ns));
+        result.rows.push_back(row);
+
+        for (std::size_t index = 0; index < path.points.size(); ++index) {
+          const PathPoint& point = path.points[index];
+          result.points.push_back({point.pin, input_edge, path.edge_at(point, input_edge), slew_ns, load_pf,
+                                   spice_arrival_ns(spice, index, input_edge, slew_ns, load_pf),
+                                   sta_arrival_ns(sta, path, point, input_edge, slew_ns, load_pf)});
+        }
+
+        if (path.wires.empty()) {
+          PathEstimateRow estimate;
+          estimate.input_edge = input_edge;
+          estimate.slew_ns = slew_ns;
+          estimate.load_pf = load_pf;
+          estimate.estimate = estimate_path(path, library, input_edge, slew_ns, load_pf);
+          estimate.sta_ns = row.sta_ns;
+          result.estimates.push_back(estimate);
+        }
+      }
+  return result;
+}
+
+std::pair<std::vector<double>, std::vector<double>> path_settings(const TimedPath& path,
+                                                                  const std::map<std::string, KitCell>& library) {
+  if (path.stages.empty()) throw Error("path " + path.spec.name + " has no stage");
+  const Table2D& first = delay_table(library, path.stages.front());
+  const Table2D& last = delay_table(library, path.stages.back());
+  return {end_interval_midpoints(first.index_1, path.stages.front().instance + " index_1"),
+          end_interval_midpoints(last.index_2, path.stages.back().instance + " index_2")};
+}
+
+std::string path_report_text(const std::vector<PathResult>& results, const std::vector<std::string>& left_out,
+                             const std::string& kind, const std::string& corner, const std::string& provenance) {
+  std::string text = "Timed paths, " + kind + " netlists, " + corner + "\n" + provenance + "\n\n";
+  text += fmt::format("Bound: the worst path error may be {}% of the ngspice delay; own lookups must agree with "
+                      "OpenSTA within {}%.\n\n",
+                      kPathBoundPct, kEstimateBoundPct);
+
+  std::vector<PathDelayRow> all_rows;
+  for (const PathResult& result : results) {
+    const TimedPath& path = result.path;
+    text += "Path " + path.spec.name + " (" + path.spec.verilog_path + "), " + path.spec.from_port + " -> " +
+            path.spec.to_port + "\n";
+    for (const PathStage& stage : path.stages)
+      text += fmt::format("  stage {} {} {} -> {} {}, arc when \"{}\" (OpenSTA: {})\n", stage.instance, stage.cell,
+                          stage.input_pin, stage.output_pin, liberty_name(stage.sense), stage.when,
+                          sta_condition(stage.when));
+    for (const PathWire& wire : path.wires)
+      text += fmt::format("  wire {} from {}/{} to {}/{}: {} ohm, {} fF in {} segments ({})\n", wire.net,
+                          wire.driver_instance, wire.driver_pin, wire.load_instance, wire.load_pin,
+                          wire.resistance_ohm, wire.capacitance_ff, wire.segments, path.spec.spef_path);
+
+    const std::vector<int> widths = {10, 11, 9, 9, 10, 10, 9, 6};
+    text += text_row({"input", "output", "slew_ns", "load_pf", "ngspice_ns", "sta_ns", "error_%", ""}, widths);
+    for (const PathDelayRow& row : result.rows) {
+      text += text_row({edge_name(row.input_edge), edge_name(row.output_edge), fmt::format("{:.4f}", row.slew_ns),
+                        fmt::format("{:.5f}", row.load_pf), fmt::format("{:.5f}", row.spice_ns),
+                        fmt::format("{:.5f}", row.sta_ns), fmt::format("{:+.2f}", row.error_pct()),
+                        row.passed() ? "ok" : "MISS"},
+                       widths);
+      all_rows.push_back(row);
+    }
+
+    text += "  arrivals along the path (ngspice / sta, ns):\n";
+    for (const PathPointRow& point : result.points)
+      text += fmt::format("    input {} slew {:.4f} load {:.5f}: {} {} {:.5f} / {:.5f}\n", edge_name(point.input_edge),
+                          point.slew_ns, point.load_pf, point.pin, edge_name(point.edge), point.spice_ns,
+                          point.sta_ns);
+    if (result.estimates.empty()) {
+      text += "  own lookups: not made, because the path has a wire\n";
+    } else {
+      text += "  own lookups against OpenSTA (ns):\n";
+      for (const PathEstimateRow& estimate : result.estimates)
+        text += fmt::format("    input {} slew {:.4f} load {:.5f}: {:.6f} / {:.6f}, {:+.3f}% {}\n",
+                            edge_name(estimate.input_edge), estimate.slew_ns, estimate.load_pf,
+                            estimate.estimate.arrival_ns, estimate.sta_ns, estimate.difference_pct(),
+                            estimate.passed() ? "ok" : "MISS");
+      for (const PathEstimateRow& estimate : result.estimates)
+        if (!estimate.passed())
+          for (const StageLookup& stage : estimate.estimate.stages)
+            text += fmt::format("      {} {}: slew {:.6f} load {:.6f}: delay {:.6f} transition {:.6f}\n", stage.instance,
+                                edge_name(stage.output_edge), stage.input_slew_ns, stage.load_pf, stage.delay_ns,
+                                stage.output_slew_ns);
+    }
+    text += "\n";
+  }
+  for (const std::string& reason : left_out) text += "Left out: " + reason + "\n";
+
+  if (all_rows.empty()) {
+    text += "No path was run.\n";
+  } else {
+    const PathDelayRow& worst = all_rows[worst_path_row(all_rows)];
+    std::size_t missed = 0;
+    for (const PathDelayRow& row : all_rows) missed += row.passed() ? 0 : 1;
+    text += fmt::format("Worst: {:+.2f}% on {} (input {}, slew {:.4f} ns, load {:.5f} pF) over {} paths and {} "
+                        "delays; {} delays miss the bound.\n",
+                        worst.error_pct(), worst.path, edge_name(worst.input_edge), worst.slew_ns, worst.load_pf,
+                        results.size(), all_rows.size(), missed);
+  }
+  return text;
+}
+
+std::string path_report_csv(const std::vector<PathResult>& results, const std::string& kind, const std::string& corner) {
+  std::string text = "path,kind,corner,input_edge,output_edge,slew_ns,load_pf,spice_ns,sta_ns,error_pct\n";
+  for (const PathResult& result : results)
+    for (const PathDelayRow& row : result.rows)
+      text += fmt::format("{},{},{},{},{},{},{},{},{},{:.4f}\n", row.path, kind, corner, edge_name(row.input_edge),
+                          edge_name(row.output_edge), row.slew_ns, row.load_pf, row.spice_ns, row.sta_ns,
+                          row.error_pct());
+  return text;
+}
+
+}  // namespace ct

@@ -1,0 +1,108 @@
+// ---------------------------------------------------------------------------
+// path_check.h - path delays of OpenSTA against ngspice
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "core/types.h"
+#include "paths/path_estimate.h"
+#include "paths/path_sta.h"
+#include "paths/timed_path.h"
+#include "spice/ct_parser.h"
+
+namespace ct {
+
+// Worst error of a whole timed path, per netlist kind: the specification's
+constexpr double kPathBoundPct = 10.0;
+
+// The project's own lookups against OpenSTA on a path without wires: the
+// arithmetic is the same, so the bound only allows for the six printed
+// decimals; a swapped edge or a factor of 2 on one stage moves a path by far more
+constexpr double kEstimateBoundPct = 1.0;
+
+// One input edge of one path at one input slew and end load
+struct PathDelayRow {
+  std::string path;
+  Edge input_edge = Edge::rise;
+  Edge output_edge = Edge::rise;
+  double slew_ns = 0;
+  double load_pf = 0;
+  double spice_ns = 0;  // input 50% to end 50%, chained netlists
+  double sta_ns = 0;    // OpenSTA's arrival at the end port
+  double error_pct() const { return 100 * (sta_ns - spice_ns) / spice_ns; }
+  bool passed() const;  // |error_pct| <= kPathBoundPct
+};
+
+// Index of the row whose |error_pct| is largest; the first of equal ones.
+// No rows throws.
+std::size_t worst_path_row(const std::vector<PathDelayRow>& rows);
+
+// ngspice arrivals of a path session keyed by (slew_ns, load_pf) as requested
+using PathSpiceRecords = std::map<std::pair<double, double>, CtRecord>;
+
+// One record for every slew and load pair and nothing else, each arrival
+// positive. Throws ct::Error naming the source otherwise.
+PathSpiceRecords read_path_records(const std::vector<CtRecord>& records, const TimedPath& path,
+                                   const std::vector<double>& slews_ns, const std::vector<double>& loads_pf,
+                                   const std::string& source);
+
+// Arrival at point `index` (from 0) for input_edge
+double spice_arrival_ns(const PathSpiceRecords& records, std::size_t index, Edge input_edge, double slew_ns,
+                        double load_pf);
+
+// One point of a path for the report: both tools' arrivals
+struct PathPointRow {
+  std::string pin;
+  Edge input_edge = Edge::rise;
+  Edge edge = Edge::rise;
+  double slew_ns = 0;
+  double load_pf = 0;
+  double spice_ns = 0;
+  double sta_ns = 0;
+};
+
+// Own lookups against OpenSTA at one row of a path without wires
+struct PathEstimateRow {
+  Edge input_edge = Edge::rise;
+  double slew_ns = 0;
+  double load_pf = 0;
+  PathEstimate estimate;
+  double sta_ns = 0;
+  double difference_pct() const { return 100 * (estimate.arrival_ns - sta_ns) / sta_ns; }
+  bool passed() const;  // |difference_pct| <= kEstimateBoundPct
+};
+
+// Everything measured on one path
+struct PathResult {
+  TimedPath path;
+  std::vector<double> slews_ns;
+  std::vector<double> loads_pf;
+  std::vector<PathDelayRow> rows;
+  std::vector<PathPointRow> points;
+  std::vector<PathEstimateRow> estimates;  // empty on a path with wires
+};
+
+// Rows, points and (without wires) estimates of one path from both tools'
+// arrivals. A non-positive ngspice or OpenSTA path delay throws.
+PathResult compare_path(const TimedPath& path, const std::map<std::string, KitCell>& library,
+                        const std::vector<double>& slews_ns, const std::vector<double>& loads_pf,
+                        const PathSpiceRecords& spice, const StaArrivals& sta);
+
+// The input slews and end loads a path is run at: the midpoints of the first
+// and the last interval of the first stage's index_1 and of the last
+// stage's index_2, in the groups the case levels select. A grid of fewer
+// than two entries throws.
+std::pair<std::vector<double>, std::vector<double>> path_settings(const TimedPath& path,
+                                                                  const std::map<std::string, KitCell>& library);
+
+// Report of one kind and corner, and its CSV (path,kind,corner,input_edge,
+// output_edge,slew_ns,load_pf,spice_ns,sta_ns,error_pct)
+std::string path_report_text(const std::vector<PathResult>& results, const std::vector<std::string>& left_out,
+                             const std::string& kind, const std::string& corner, const std::string& provenance);
+std::string path_report_csv(const std::vector<PathResult>& results, const std::string& kind, const std::string& corner);
+
+}  // namespace ct

@@ -1,0 +1,257 @@
+// ---------------------------------------------------------------------------
+// path_command.cpp - the celltiming paths subcommand
+// ---------------------------------------------------------------------------
+#include "paths/path_command.h"
+
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <memory>
+#include <thread>
+
+#include <fmt/format.h>
+
+#include "core/provenance.h"
+#include "core/text_file.h"
+#include "deck/load_delay_deck.h"
+#include "liberty/pending.h"
+#include "netlist/subckt_reader.h"
+#include "paths/path_check.h"
+#include "paths/path_deck.h"
+#include "spec/corners.h"
+#include "spice/runner.h"
+
+namespace fs = std::filesystem;
+
+namespace ct {
+
+namespace {
+
+struct PathsRequest {
+  std::string kind;
+  std::string corner;
+  std::string liberty_path;  // default build/lib/KIND/CORNER.lib
+  std::string paths_file = "tests/cases/paths/paths.toml";
+  std::vector<std::string> names;
+  std::string pending_path;
+  std::string build_root = "build";
+  std::string corners_file = "corners.toml";
+  std::string deck_template = "decks/path.sp";
+  std::string sta_script = "sta/paths.tcl";
+  std::string sta_command = "sta";
+  std::vector<std::string> control_files;
+  unsigned jobs = 0;
+  bool fresh = false;
+  bool write_spef = false;
+};
+
+// The command as typed, for the report's provenance
+std::string command_text(const PathsRequest& request) {
+  std::string text = "celltiming paths --kind " + request.kind + " --corner " + request.corner;
+  if (!request.liberty_path.empty()) text += " --liberty " + request.liberty_path;
+  text += " --paths " + request.paths_file;
+  for (const std::string& name : request.names) text += " --path " + name;
+  if (!request.pending_path.empty()) text += " --pending " + request.pending_path;
+  for (const std::string& file : request.control_files) text += " " + file;
+  return text;
+}
+
+void write_file(const std::string& path, const std::string& text) {
+  fs::create_directories(fs::path(path).parent_path());
+  std::ofstream out(path, std::ios::binary | std::ios::trunc);
+  out << text;
+  if (!out) throw Error("cannot write " + path);
+}
+
+std::string spef_generator_line(const PathsRequest& request, const std::string& path_name) {
+  return "Written by celltiming paths --write-spef from " + request.paths_file + " (path " + path_name +
+         "); the wire of the path's deck is the same ladder";
+}
+
+// A path whose cell the pending list leaves out goes with it; a cell that is
+// missing for any other reason is a fault
+std::string left_out_reason(const VerilogModule& module, const std::vector<std::string>& library_cells,
+                            const LibertyPending& pending, const PathSpec& spec) {
+  std::string reason;
+  for (const VerilogInstance& instance : module.instances) {
+    bool present = false;
+    for (const std::string& cell : library_cells) present = present || cell == instance.cell;
+    if (present) continue;
+    auto row = pending.cells.find(instance.cell);
+    if (row == pending.cells.end())
+      throw Error("path " + spec.name + ": cell " + instance.cell + " is not in the library and no present row "
+                  "of the pending list leaves it out");
+    if (reason.find(instance.cell) == std::string::npos)
+      reason += (reason.empty() ? "" : "; ") + instance.cell + " is left out (" + row->second + ")";
+  }
+  return reason.empty() ? "" : "path " + spec.name + ": " + reason;
+}
+
+void run_paths(const PathsRequest& request) {
+  // Settings, corner and library
+  const Defaults defaults = read_defaults(request.control_files);
+  CornerSpec corner;
+  bool corner_found = false;
+  for (const CornerSpec& candidate : read_corners({request.corners_file}, defaults.kit))
+    if (candidate.corner.name == request.corner) {
+      corner = candidate;
+      corner_found = true;
+    }
+  if (!corner_found) throw Error("corner " + request.corner + " is not in the corner set");
+  const std::string liberty_path = request.liberty_path.empty()
+                                       ? request.build_root + "/lib/" + request.kind + "/" + request.corner + ".lib"
+                                       : request.liberty_path;
+  const KitLiberty liberty(liberty_path, LibertyOrigin::written);
+  const std::vector<std::string> library_cells = liberty.cell_names();
+  std::map<std::string, KitCell> library;
+  for (const std::string& cell : library_cells) library.emplace(cell, liberty.cell(cell));
+  LibertyPending pending;
+  if (!request.pending_path.empty())
+    pending = liberty_pending(read_pending_file(request.pending_path), request.corner, request.pending_path);
+
+  // Paths
+  const PathSet set = read_path_set(request.paths_file);
+  std::vector<PathSpec> chosen;
+  if (request.names.empty()) chosen = set.paths;
+  for (const std::string& name : request.names) chosen.push_back(set.path(name));
+
+  const std::string template_text = read_deck_template(request.deck_template);
+  const std::string run_root = request.build_root + "/run/paths/" + request.kind + "/" + request.corner;
+  std::vector<TimedPath> paths;
+  std::vector<std::pair<std::vector<double>, std::vector<double>>> settings;
+  std::vector<std::string> left_out;
+  std::vector<Session> sessions;
+  for (const PathSpec& spec : chosen) {
+    const VerilogModule module = read_structural_verilog(spec.verilog_path);
+    const std::string reason = left_out_reason(module, library_cells, pending, spec);
+    if (!reason.empty()) {
+      left_out.push_back(reason);
+      continue;
+    }
+    TimedPath path = build_timed_path(spec, module, library);
+
+    // The committed SPEF must be what the writer gives for these wires
+    if (!path.wires.empty()) {
+      const std::string spef = write_spef(module.name, path.wires, spef_generator_line(request, spec.name));
+      if (request.write_spef) {
+        write_file(spec.spef_path, spef);
+        std::cout << "celltiming paths: wrote " << spec.spef_path << "\n";
+      } else if (!fs::is_regular_file(spec.spef_path) || read_text_file(spec.spef_path, "SPEF") != spef) {
+        throw Error("path " + spec.name + ": " + spec.spef_path + " is not what the wires of " + request.paths_file +
+                    " give; run celltiming paths --write-spef and commit it");
+      }
+    }
+
+    // Deck
+    PathDeckInputs inputs;
+    inputs.template_text = template_text;
+    inputs.path = path;
+    inputs.kind = request.kind;
+    for (const std::string& cell : path.cells()) {
+      const std::string netlist = request.build_root + "/netlists/" + cell + "." + request.kind + ".spice";
+      inputs.netlist_paths[cell] = fs::absolute(netlist).string();
+      inputs.cell_ports[cell] = read_subckt(netlist, cell).ports;
+    }
+    inputs.model_lib_path = defaults.kit.model_lib_path();
+    inputs.corner = corner.corner;
+    inputs.header = liberty.header();
+    std::tie(inputs.slews_ns, inputs.loads_pf) = path_settings(path, library);
+    inputs.settings = set.transient;
+
+    Session session;
+    session.name = "path_" + spec.name;
+    session.run_folder = run_root + "/" + spec.name;
+    session.deck_text = write_path_deck(inputs);
+    session.expected_keys = path_ct_keys(path);
+    session.expected_lines = inputs.slews_ns.size() * inputs.loads_pf.size();
+    sessions.push_back(session);
+    settings.push_back({inputs.slews_ns, inputs.loads_pf});
+    paths.push_back(path);
+  }
+  if (request.write_spef) return;
+  if (paths.empty()) throw Error("no path was run: every path chosen is left out");
+
+  // ngspice, one session a path
+  RunOptions run;
+  run.simulator_command = defaults.simulator.command;
+  run.jobs = request.jobs ? request.jobs : std::max(1u, std::thread::hardware_concurrency());
+  Cache cache(request.build_root + "/cache", defaults.simulator.command, request.fresh);
+  const std::vector<SessionResult> results = run_sessions(sessions, run, &cache);
+  std::string failures;
+  for (std::size_t index = 0; index < results.size(); ++index)
+    if (!results[index].ok) failures += "\n  " + sessions[index].name + ": " + results[index].failure;
+  if (!failures.empty()) throw Error("path sessions failed:" + failures);
+
+  // OpenSTA and the comparison
+  std::vector<PathResult> compared;
+  for (std::size_t index = 0; index < paths.size(); ++index) {
+    const TimedPath& path = paths[index];
+    const auto& [slews_ns, loads_pf] = settings[index];
+    const PathSpiceRecords spice =
+        read_path_records(results[index].records, path, slews_ns, loads_pf, sessions[index].run_folder);
+    const StaArrivals sta = run_sta_arrivals(path, liberty_path, path.spec.spef_path, slews_ns, loads_pf,
+                                             sessions[index].run_folder, request.sta_command, request.sta_script);
+    compared.push_back(compare_path(path, library, slews_ns, loads_pf, spice, sta));
+    std::cout << fmt::format("celltiming paths: {} {}: ngspice {:.1f} s{}\n", request.kind, path.spec.name,
+                             results[index].seconds, results[index].from_cache ? " (cache)" : "");
+  }
+
+  // Report
+  const std::string report_root = request.build_root + "/reports/paths/" + request.kind + "/" + request.corner;
+  const std::string report =
+      path_report_text(compared, left_out, request.kind, request.corner, run_provenance(command_text(request)));
+  write_file(report_root + "/paths.txt", report);
+  write_file(report_root + "/paths.csv", path_report_csv(compared, request.kind, request.corner));
+
+  std::vector<PathDelayRow> rows;
+  std::string misses;
+  for (const PathResult& result : compared) {
+    for (const PathDelayRow& row : result.rows) {
+      rows.push_back(row);
+      if (!row.passed())
+        misses += fmt::format("\n  {} input {} slew {} ns load {} pF: ngspice {:.5f} ns, sta {:.5f} ns, {:+.2f}%",
+                              row.path, edge_name(row.input_edge), row.slew_ns, row.load_pf, row.spice_ns, row.sta_ns,
+                              row.error_pct());
+    }
+    for (const PathEstimateRow& estimate : result.estimates)
+      if (!estimate.passed())
+        misses += fmt::format("\n  {} input {} slew {} ns load {} pF: own lookups {:.6f} ns, sta {:.6f} ns, {:+.3f}% "
+                              "(bound {}%)",
+                              result.path.spec.name, edge_name(estimate.input_edge), estimate.slew_ns,
+                              estimate.load_pf, estimate.estimate.arrival_ns, estimate.sta_ns,
+                              estimate.difference_pct(), kEstimateBoundPct);
+  }
+  const PathDelayRow& worst = rows[worst_path_row(rows)];
+  std::cout << fmt::format("celltiming paths: {} {}: {} paths, {} delays, worst {:+.2f}% ({} input {}); report {}\n",
+                           request.kind, request.corner, compared.size(), rows.size(), worst.error_pct(), worst.path,
+                           edge_name(worst.input_edge), report_root + "/paths.txt");
+  for (const std::string& reason : left_out) std::cout << "celltiming paths: left out: " << reason << "\n";
+  if (!misses.empty())
+    throw Error(fmt::format("timed paths miss the {}% bound or the own lookups disagree with sta:{}", kPathBoundPct,
+                            misses));
+}
+
+}  // namespace
+
+void add_paths_subcommand(CLI::App& app) {
+  auto request = std::make_shared<PathsRequest>();
+  CLI::App* paths = app.add_subcommand("paths", "Timed paths: OpenSTA on the written library against ngspice");
+  paths->add_option("--kind", request->kind, "Netlist kind (rc, plain)")->required();
+  paths->add_option("--corner", request->corner, "Corner of corners.toml")->required();
+  paths->add_option("--liberty", request->liberty_path, "Merged Liberty (default build/lib/KIND/CORNER.lib)");
+  paths->add_option("--paths", request->paths_file, "Path control file");
+  paths->add_option("--path", request->names, "Path to run (repeatable; default every path)");
+  paths->add_option("--pending", request->pending_path, "Pending list whose present rows leave cells out");
+  paths->add_option("--build", request->build_root, "Build folder");
+  paths->add_option("--corners", request->corners_file, "Corner set");
+  paths->add_option("--deck", request->deck_template, "Path deck template");
+  paths->add_option("--sta-script", request->sta_script, "OpenSTA script of the arrivals");
+  paths->add_option("--sta", request->sta_command, "OpenSTA command");
+  paths->add_option("-j,--jobs", request->jobs, "Sessions at once (default one a core)");
+  paths->add_flag("--fresh", request->fresh, "Ignore the session cache");
+  paths->add_flag("--write-spef", request->write_spef, "Write the SPEF files of the wires and stop");
+  paths->add_option("input", request->control_files, "Control files (spec/defaults.toml)")->required();
+  paths->callback([request]() { run_paths(*request); });
+}
+
+}  // namespace ct

@@ -1,0 +1,257 @@
+// ---------------------------------------------------------------------------
+// path_sta.cpp - OpenSTA arrivals along a timed path
+// ---------------------------------------------------------------------------
+#include "paths/path_sta.h"
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+#include <fmt/format.h>
+
+#include "core/command.h"
+#include "deck/deck_text.h"
+
+namespace fs = std::filesystem;
+
+namespace ct {
+
+namespace {
+
+// Two fs: the printed arrivals carry six decimals of a ns
+constexpr double kSameArrivalNs = 2e-6;
+
+bool same_value(double left, double right) { return std::fabs(left - right) <= 1e-9 * std::fabs(right) + 1e-12; }
+
+using Fields = std::map<std::string, std::string>;
+
+Fields read_fields(std::istringstream& words, const std::string& where) {
+  Fields fields;
+  for (std::string word; words >> word;) {
+    const std::size_t equals = word.find('=');
+    if (equals == std::string::npos || equals == 0) throw Error(where + ": \"" + word + "\" is not key=value");
+    if (!fields.emplace(word.substr(0, equals), word.substr(equals + 1)).second)
+      throw Error(where + ": key " + word.substr(0, equals) + " given twice");
+  }
+  return fields;
+}
+
+const std::string& text_field(const Fields& fields, const std::string& key, const std::string& where) {
+  auto found = fields.find(key);
+  if (found == fields.end() || found->second.empty()) throw Error(where + ": no " + key);
+  return found->second;
+}
+
+double number_field(const Fields& fields, const std::string& key, const std::string& where) {
+  const std::string& text = text_field(fields, key, where);
+  std::size_t used = 0;
+  double value = 0;
+  try {
+    value = std::stod(text, &used);
+  } catch (const std::exception&) {
+    used = 0;
+  }
+  if (used != text.size() || !std::isfinite(value)) throw Error(where + ": " + key + "=" + text + " is not a number");
+  return value;
+}
+
+void check_keys(const Fields& fields, const std::vector<std::string>& keys, const std::string& where) {
+  if (fields.size() != keys.size()) throw Error(where + ": expected exactly the fields of its kind");
+  for (const std::string& key : keys) text_field(fields, key, where);
+}
+
+Edge edge_field(const Fields& fields, const std::string& where) {
+  const std::string& text = text_field(fields, "input_edge", where);
+  if (text == "rise") return Edge::rise;
+  if (text == "fall") return Edge::fall;
+  throw Error(where + ": input_edge=" + text + " is neither rise nor fall");
+}
+
+std::string tcl_list(const std::vector<double>& values) { return "{" + spice_list(values) + "}"; }
+
+std::string tcl_word(const std::string& text) { return "{" + text + "}"; }
+
+}  // namespace
+
+StaArrivals parse_sta_arrivals(const std::string& output, const std::string& source) {
+  StaArrivals arrivals;
+  std::istringstream lines(output);
+  int line_number = 0;
+  for (std::string line; std::getline(lines, line);) {
+    ++line_number;
+    const std::string where = fmt::format("{}:{}", source, line_number);
+    std::istringstream words(line);
+    std::string tag, kind;
+    words >> tag >> kind;
+    if (tag != "CTSTA") throw Error(where + ": sta printed \"" + line + "\"");
+    const Fields fields = read_fields(words, where);
+    if (kind == "arc") {
+      check_keys(fields, {"instance", "from", "to", "type", "condition"}, where);
+      arrivals.arcs.push_back({fields.at("instance"), fields.at("from"), fields.at("to"), fields.at("type"),
+                               fields.at("condition")});
+    } else if (kind == "point") {
+      check_keys(fields,
+                 {"slew_ns", "load_pf", "pin", "arrival_rise_ns", "arrival_fall_ns", "slew_rise_ns", "slew_fall_ns"},
+                 where);
+      StaPoint point;
+      point.slew_ns = number_field(fields, "slew_ns", where);
+      point.load_pf = number_field(fields, "load_pf", where);
+      point.pin = fields.at("pin");
+      point.arrival_rise_ns = number_field(fields, "arrival_rise_ns", where);
+      point.arrival_fall_ns = number_field(fields, "arrival_fall_ns", where);
+      point.slew_rise_ns = number_field(fields, "slew_rise_ns", where);
+      point.slew_fall_ns = number_field(fields, "slew_fall_ns", where);
+      arrivals.points.push_back(point);
+    } else if (kind == "path") {
+      check_keys(fields, {"slew_ns", "load_pf", "input_edge", "arrival_ns"}, where);
+      arrivals.ends.push_back({number_field(fields, "slew_ns", where), number_field(fields, "load_pf", where),
+                               edge_field(fields, where), number_field(fields, "arrival_ns", where)});
+    } else {
+      throw Error(where + ": unknown CTSTA line \"" + line + "\"");
+    }
+  }
+  if (line_number == 0) throw Error(source + ": sta printed nothing");
+  return arrivals;
+}
+
+std::string sta_condition(const std::string& when) {
+  if (when.empty()) return "-";
+  std::string condition;
+  for (char c : when) {
+    if (c == ' ') continue;
+    condition += c == '&' ? '*' : c;
+  }
+  return condition;
+}
+
+double sta_arrival_ns(const StaArrivals& arrivals, const TimedPath& path, const PathPoint& point, Edge input_edge,
+                      double slew_ns, double load_pf) {
+  const StaPoint* found = nullptr;
+  for (const StaPoint& candidate : arrivals.points)
+    if (candidate.pin == point.pin && same_value(candidate.slew_ns, slew_ns) && same_value(candidate.load_pf, load_pf)) {
+      if (found) throw Error(fmt::format("sta gave {} twice at slew {} ns, load {} pF", point.pin, slew_ns, load_pf));
+      found = &candidate;
+    }
+  if (!found) throw Error(fmt::format("sta gave no arrival at {} for slew {} ns, load {} pF", point.pin, slew_ns, load_pf));
+  return path.edge_at(point, input_edge) == Edge::rise ? found->arrival_rise_ns : found->arrival_fall_ns;
+}
+
+void check_sta_arrivals(const StaArrivals& arrivals, const TimedPath& path, const std::vector<double>& slews_ns,
+                        const std::vector<double>& loads_pf, const std::string& source) {
+  const std::string where = source + ": path " + path.spec.name;
+
+  // Arcs
+  for (const PathStage& stage : path.stages) {
+    std::vector<const StaArc*> enabled;
+    for (const StaArc& arc : arrivals.arcs)
+      if (arc.instance == stage.instance && arc.from_pin == stage.input_pin && arc.to_pin == stage.output_pin &&
+          arc.type != "-")
+        enabled.push_back(&arc);
+    if (enabled.size() != 1)
+      throw Error(fmt::format("{}: sta leaves {} arcs of {} {} -> {} enabled, not one", where, enabled.size(),
+                              stage.instance, stage.input_pin, stage.output_pin));
+    const StaArc& arc = *enabled.front();
+    if (arc.type != "combinational" || arc.condition != sta_condition(stage.when))
+      throw Error(fmt::format("{}: sta takes the {} arc \"{}\" of {} {} -> {}, the case levels select \"{}\"", where,
+                              arc.type, arc.condition, stage.instance, stage.input_pin, stage.output_pin,
+                              sta_condition(stage.when)));
+  }
+
+  // Counts
+  const std::size_t settings = slews_ns.size() * loads_pf.size();
+  if (arrivals.points.size() != settings * path.points.size())
+    throw Error(fmt::format("{}: {} point lines where {} were due", where, arrivals.points.size(),
+                            settings * path.points.size()));
+  if (arrivals.ends.size() != settings * 2)
+    throw Error(fmt::format("{}: {} path lines where {} were due", where, arrivals.ends.size(), settings * 2));
+
+  // Each path end against its end point's edge
+  for (double slew_ns : slews_ns)
+    for (double load_pf : loads_pf)
+      for (Edge input_edge : {Edge::rise, Edge::fall}) {
+        const StaPathEnd* end = nullptr;
+        for (const StaPathEnd& candidate : arrivals.ends)
+          if (candidate.input_edge == input_edge && same_value(candidate.slew_ns, slew_ns) &&
+              same_value(candidate.load_pf, load_pf))
+            end = &candidate;
+        if (!end)
+          throw Error(fmt::format("{}: no path line for input {} at slew {} ns, load {} pF", where,
+                                  edge_name(input_edge), slew_ns, load_pf));
+        const double point_ns = sta_arrival_ns(arrivals, path, path.points.back(), input_edge, slew_ns, load_pf);
+        if (std::fabs(point_ns - end->arrival_ns) > kSameArrivalNs)
+          throw Error(fmt::format("{}: input {} at slew {} ns, load {} pF: the path ends at {} ns, the {} arrival at {} "
+                                  "is {} ns, so the stage senses do not match sta's edges",
+                                  where, edge_name(input_edge), slew_ns, load_pf, end->arrival_ns,
+                                  edge_name(path.edge_at(path.points.back(), input_edge)), path.points.back().pin,
+                                  point_ns));
+      }
+}
+
+std::string sta_inputs_tcl(const TimedPath& path, const std::string& liberty_path, const std::string& verilog_path,
+                           const std::string& spef_path, const std::vector<double>& slews_ns,
+                           const std::vector<double>& loads_pf) {
+  std::string case_levels;
+  for (const auto& [port, level] : path.spec.case_levels)
+    case_levels += (case_levels.empty() ? "" : " ") + port + " " + (level ? "1" : "0");
+  std::string stages;
+  for (const PathStage& stage : path.stages) {
+    std::string side_pins;
+    for (const auto& side : stage.side) side_pins += (side_pins.empty() ? "" : " ") + side.first;
+    stages += (stages.empty() ? "" : " ") +
+              fmt::format("{{{} {} {} {{{}}}}}", stage.instance, stage.input_pin, stage.output_pin, side_pins);
+  }
+  std::string points;
+  for (const PathPoint& point : path.points) points += (points.empty() ? "" : " ") + point.pin;
+
+  std::string text = "# path " + path.spec.name + ", written by celltiming paths\n";
+  text += "set ct_liberty  " + tcl_word(liberty_path) + "\n";
+  text += "set ct_verilog  " + tcl_word(verilog_path) + "\n";
+  text += "set ct_top      " + tcl_word(path.module.name) + "\n";
+  text += "set ct_spef     " + tcl_word(spef_path) + "\n";
+  text += "set ct_case     {" + case_levels + "}\n";
+  text += "set ct_from     " + tcl_word(path.spec.from_port) + "\n";
+  text += "set ct_to       " + tcl_word(path.spec.to_port) + "\n";
+  text += "set ct_slews_ns " + tcl_list(slews_ns) + "\n";
+  text += "set ct_loads_pf " + tcl_list(loads_pf) + "\n";
+  text += "set ct_stages   {" + stages + "}\n";
+  text += "set ct_points   {" + points + "}\n";
+  return text;
+}
+
+StaArrivals run_sta_arrivals(const TimedPath& path, const std::string& liberty_path, const std::string& spef_path,
+                             const std::vector<double>& slews_ns, const std::vector<double>& loads_pf,
+                             const std::string& run_folder, const std::string& sta_command,
+                             const std::string& paths_tcl) {
+  auto absolute = [](const std::string& file) { return file.empty() ? file : fs::absolute(file).string(); };
+  for (const std::string& file : {liberty_path, path.spec.verilog_path, paths_tcl})
+    if (!fs::is_regular_file(file)) throw Error("path " + path.spec.name + ": sta input " + file + " does not exist");
+  if (!spef_path.empty() && !fs::is_regular_file(spef_path))
+    throw Error("path " + path.spec.name + ": SPEF " + spef_path + " does not exist");
+
+  fs::create_directories(run_folder);
+  auto write = [&](const std::string& name, const std::string& text) {
+    std::ofstream out(fs::path(run_folder) / name, std::ios::binary | std::ios::trunc);
+    out << text;
+    if (!out) throw Error("cannot write " + run_folder + "/" + name);
+  };
+  write("sta_inputs.tcl", sta_inputs_tcl(path, absolute(liberty_path), absolute(path.spec.verilog_path),
+                                         absolute(spef_path), slews_ns, loads_pf));
+  write("sta.tcl", "# Run by hand in this folder: " + sta_command + " -no_init -no_splash -exit sta.tcl\n" +
+                       "source sta_inputs.tcl\nsource " + tcl_word(absolute(paths_tcl)) + "\n");
+
+  const CommandResult run = run_command("cd " + shell_quoted(run_folder) + " && " + sta_command +
+                                        " -no_init -no_splash -exit sta.tcl");
+  write("sta.log", run.output + "\n");
+  const std::string log = run_folder + "/sta.log";
+  if (run.exit_code == 127) throw Error("path " + path.spec.name + ": " + sta_command + " was not found");
+  if (!run.ran())
+    throw Error(fmt::format("path {}: sta exited with status {} (see {}): {}", path.spec.name, run.exit_code, log,
+                            run.output.substr(0, 400)));
+  StaArrivals arrivals = parse_sta_arrivals(run.output, log);
+  check_sta_arrivals(arrivals, path, slews_ns, loads_pf, log);
+  return arrivals;
+}
+
+}  // namespace ct

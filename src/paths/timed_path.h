@@ -1,0 +1,68 @@
+// ---------------------------------------------------------------------------
+// timed_path.h - a chain of cells from a path netlist
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "core/types.h"
+#include "liberty/kit_reader.h"
+#include "paths/path_spec.h"
+#include "paths/verilog_reader.h"
+#include "paths/wire_rc.h"
+
+namespace ct {
+
+// One cell on the path: the pin the path enters and the pin it leaves by,
+// the levels held on the cell's other inputs, and the written timing group
+// that those levels select
+struct PathStage {
+  std::string instance;
+  std::string cell;
+  std::string input_pin;
+  std::string output_pin;
+  std::string input_net;
+  std::string output_net;
+  SideLevels side;     // the cell's other inputs, in the library's pin order
+  TimingSense sense = TimingSense::positive_unate;
+  std::string when;    // "" when the pair has no conditional group
+};
+
+// A place on the path where both tools give an arrival: each stage's output
+// pin, and the far end of a wire at the next stage's input pin
+struct PathPoint {
+  std::string pin;         // OpenSTA's name: u1/Y, u2/A2
+  std::string spice_node;  // the node of the chained netlist
+  Edge edge_on_rise = Edge::rise;  // its edge when the path's input rises
+};
+
+struct TimedPath {
+  PathSpec spec;
+  VerilogModule module;
+  std::vector<PathStage> stages;  // from the start port to the end port
+  std::vector<PathWire> wires;    // the spec's wires, their pins found
+  std::vector<PathPoint> points;  // in path order; the last is the end port
+
+  std::vector<std::string> cells() const;  // distinct, in path order
+  Edge edge_at(const PathPoint& point, Edge input_edge) const;
+  const PathWire* wire_on(const std::string& net) const;  // nullptr when none
+};
+
+// SPICE node of the far end of a wire on `net`
+std::string wire_far_node(const std::string& net);
+
+// Follows the netlist from the start port to the end port through the cells
+// of `library` (cell name -> the written cell). Throws ct::Error naming the
+// path when: a cell is not in the library; a net on the path fans out, is
+// left open or drives nothing; an instance is off the path; an input that is
+// off the path is open or not held by a case level; a case level names no
+// input port, or an input port has no level; the levels leave a stage
+// unsensitised (the output does not follow the input) or select no written
+// timing group, or more than one conditional group; the written sense
+// disagrees with the function; a wire's net is not between two stages.
+TimedPath build_timed_path(const PathSpec& spec, const VerilogModule& module,
+                           const std::map<std::string, KitCell>& library);
+
+}  // namespace ct
