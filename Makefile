@@ -13,7 +13,7 @@ CMAKE_BUILD := build/cmake
 CELLTIMING  := $(CMAKE_BUILD)/celltiming
 SPEC        := spec/defaults.toml
 
-.PHONY: all binary fault-binary netlists lib check unit signoff histograms styles sample pending test clean
+.PHONY: all binary fault-binary netlists lib check paths unit signoff histograms styles sample pending test clean
 .DELETE_ON_ERROR:
 # Netlists come through a chain of pattern rules; make must not delete them
 .SECONDARY:
@@ -69,6 +69,18 @@ check: lib
 	sta/check_read.sh $(wildcard $(foreach kind,$(KINDS),$(foreach corner,$(CORNERS),\
 	  build/lib/$(kind)/$(corner).lib build/lib/$(kind)/$(corner)/*.lib)))
 
+# Timed paths: OpenSTA on the merged library against ngspice on the chained
+# netlists, per kind and corner. PATHS names the paths run; the CI sample's
+# are those of its cells, and PATHS= runs every path of the control file.
+PATHS_FILE := tests/cases/paths/paths.toml
+PATHS      ?= a21oi_chain4 a21oi_wire
+paths: lib
+	status=0; \
+	for kind in $(KINDS); do for corner in $(CORNERS); do \
+	  $(CELLTIMING) paths --kind $$kind --corner $$corner --paths $(PATHS_FILE) --pending signoff/pending \
+	    -j $(JOBS) $(foreach path,$(PATHS),--path $(path)) $(SPEC) || status=1; \
+	done; done; exit $$status
+
 unit: binary
 	cd $(CMAKE_BUILD) && ctest --output-on-failure -j$(JOBS)
 
@@ -91,6 +103,10 @@ histograms:
 	$(CELLTIMING) histogram --title "Error of the written tables at unseen points at $(HISTOGRAM_CORNER), share of the bound" \
 	  --unseen rc=build/db/rc/$(HISTOGRAM_CORNER) --unseen plain=build/db/plain/$(HISTOGRAM_CORNER) \
 	  -o $(HISTOGRAMS)/unseen_$(HISTOGRAM_CORNER).txt --png $(HISTOGRAMS)/unseen_$(HISTOGRAM_CORNER).png
+	$(CELLTIMING) histogram --title "Error of the timed paths at $(HISTOGRAM_CORNER), percent of ngspice" \
+	  --paths rc=build/reports/paths/rc/$(HISTOGRAM_CORNER)/paths.csv \
+	  --paths plain=build/reports/paths/plain/$(HISTOGRAM_CORNER)/paths.csv \
+	  -o $(HISTOGRAMS)/paths_$(HISTOGRAM_CORNER).txt --png $(HISTOGRAMS)/paths_$(HISTOGRAM_CORNER).png
 
 # Kit medians of the other extraction styles, for reports/summary.md (not CI)
 STYLE_CELL := sky130_fd_sc_hd__a21oi_2
@@ -105,17 +121,19 @@ sample: $(SAMPLE)
 	mkdir -p liberty
 	cp $(SAMPLE) liberty/sky130_fd_sc_hd__a21oi_2.rc.tt_025C_1v80.lib
 
-pending:
-	@echo "signoff/pending: unmet figures of the statement of work"
-	@grep -v '^\s*\(#\|$$\)' signoff/pending
+# The list of unmet figures; an accuracy gate on it fails
+pending: | binary
+	$(CELLTIMING) pending signoff/pending
 
-# Unit tests, the CI sample afresh, own checks, sign-off, histograms, the pending list
+# Unit tests, the CI sample afresh, own checks, timed paths, the pending list,
+# sign-off, histograms
 test:
 	rm -rf build/netlists build/extract build/db build/lib build/reports build/run build/cache
 	$(MAKE) unit
 	$(MAKE) netlists
 	$(MAKE) lib FRESH=--fresh
 	$(MAKE) check
+	$(MAKE) paths
 	$(MAKE) pending
 	$(MAKE) signoff
 	$(MAKE) histograms

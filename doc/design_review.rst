@@ -15,7 +15,8 @@ reviewers who had no part in the plan. They work concrete cases through it step 
 report only the faults that they can show, each with its failing case. The plan is then fixed. Findings R1 to R14
 came from the review of revision 1, R16 to R21 from a second reading of revision 2, and R22 to R26 from a reading
 of revision 3 with the first landed code. R15, R27 and R28 are measurements that changed the plan. R29 came from
-the first sweep of fa_1, R30 from the tests of step 2a, R31 from building step 2b and R32 from building step 3.
+the first sweep of fa_1, R30 from the tests of step 2a, R31 from building step 2b, R32 from building step 3 and
+R33 to R35 from building step 3b.
 Every later change to the architecture gets the same review.
 
 2. Findings
@@ -350,3 +351,40 @@ it.
        more 2%, with no midpoint step, and fails unless the cell's 50% time lies between the capacitor's.
      - Unit tests DeckInputCap.CapPinIsTwoFemtofarads (2.00 fF by hand), the Bisection tests and the
        InputCapCharge tests. The ``faults`` check of signoff/ci_rc.toml catches the planted fault.
+   * - R33
+     - Step 3b holds each path's side inputs at fixed levels by case analysis, and the second estimate sums the
+       stage lookups of the groups those levels select. In OpenSTA 3.1.0 a driver pin's slew is the largest
+       over every arc into the pin, also arcs that the case levels disable. Arcs from the held pins are taken at
+       a zero input slew, and the disabled groups of the path's own pin at the real one. In a21oi_chain4 (rc, tt,
+       falling input of 0.0165 ns) u1/Y then rose with a slew of 0.1217 ns, the B1 group's, where the selected A1
+       group gives 0.1106 ns, and the own lookups fell 1.9% to 4.1% short of OpenSTA at three of eight points.
+     - medium
+     - sta/paths.tcl disables the side pins' arcs of every stage with ``set_disable_timing``, because those
+       inputs never switch. The slew that OpenSTA passes on from the path's own pin is still the largest over
+       that pin pair's written groups. The own estimate takes the same rule, and its header says so. The path
+       error is judged on OpenSTA's figure as it stands, so this pessimism counts against the 10% bound.
+     - The own lookups agree with OpenSTA to the printed 1 fs on a21oi_chain4 (rc, tt) at all eight points.
+       Unit tests in tests/unit/path_check_test.cpp work the estimate out by hand.
+   * - R34
+     - The ngspice deck of a path and OpenSTA must see the same circuit, but nothing tied the chained netlist to
+       the Verilog and the SPEF that OpenSTA reads. A wire placed in one tool alone, a case level on a pin that
+       leaves the stage unsensitised, or a stage whose sense is booked wrongly would still give two numbers to
+       compare.
+     - medium
+     - Both tools start from one control file (tests/cases/paths/paths.toml) and one Verilog netlist. The
+       chain is followed from the start port, and every side input must be held by a case level that
+       sensitises its stage and selects exactly one written ``when``. OpenSTA must leave exactly that arc
+       enabled, and its end arrival must equal the end pin's arrival of the edge that the stage senses give.
+       The committed SPEF must be byte for byte what the wire writer gives for the control file, and the deck
+       places the same ladder.
+     - Unit tests in tests/unit/timed_path_test.cpp, path_sta_test.cpp and path_deck_test.cpp. Every run of
+       ``celltiming paths`` checks the SPEF and the arcs.
+   * - R35
+     - From step 3b no accuracy gate may stand in signoff/pending, but the list was printed by a grep that
+       cannot fail, and the rows sow:check/timed_paths and sow:check/constraints_direct still stood there.
+     - low
+     - ``celltiming pending`` prints the list for ``make pending`` and fails on a row whose key names an
+       accuracy gate: signoff's ``reference`` check, or a sow:check row for the kit median, the unseen points,
+       the timed paths or the constraint check. It also fails on a missing or empty list and on one without its
+       header line. The constraint check moved into the row of the D setup and hold tables, with which it lands.
+     - Unit tests PendingPrinter and PendingGateRows (tests/unit/pending_printer_test.cpp).

@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 #include "paths/path_deck.h"
 
+#include <cctype>
+
 #include <fmt/format.h>
 
 #include "deck/deck_text.h"
@@ -56,15 +58,19 @@ std::string point_measures(const TimedPath& path) {
   for (std::size_t index = 0; index < path.points.size(); ++index) {
     const PathPoint& point = path.points[index];
     const std::size_t number = index + 1;
-    const char* on_rise = edge_name(point.edge_on_rise);
-    const char* on_fall = edge_name(opposite(point.edge_on_rise));
+    const std::string on_rise = edge_name(point.edge_on_rise);
+    const std::string on_fall = edge_name(opposite(point.edge_on_rise));
+    auto upper = [](std::string text) {
+      for (char& c : text) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
+      return text;
+    };
     text += fmt::format("    * point {}: {} ({})\n", number, point.pin, point.spice_node);
     text += fmt::format(
-        "    meas tran on_rise_{0} TRIG v({1}) VAL=$&input_rise_v RISE=1 TARG v({2}) VAL=$&output_{3}_v {3}=1\n",
-        number, path.spec.from_port, point.spice_node, on_rise);
+        "    meas tran on_rise_{0} TRIG v({1}) VAL=$&input_rise_v RISE=1 TARG v({2}) VAL=$&output_{3}_v {4}=1\n",
+        number, path.spec.from_port, point.spice_node, on_rise, upper(on_rise));
     text += fmt::format(
-        "    meas tran on_fall_{0} TRIG v({1}) VAL=$&input_fall_v FALL=1 TARG v({2}) VAL=$&output_{3}_v {3}=1\n",
-        number, path.spec.from_port, point.spice_node, on_fall);
+        "    meas tran on_fall_{0} TRIG v({1}) VAL=$&input_fall_v FALL=1 TARG v({2}) VAL=$&output_{3}_v {4}=1\n",
+        number, path.spec.from_port, point.spice_node, on_fall, upper(on_fall));
     text += fmt::format("    let on_rise_{0}_ns = on_rise_{0} * 1e9\n    let on_fall_{0}_ns = on_fall_{0} * 1e9\n", number);
   }
   return text;

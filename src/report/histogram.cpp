@@ -33,6 +33,8 @@ namespace {
 
 const char* const reference_header = "cell,arc,timing_type,table,index,own_ps,kit_ps";
 constexpr std::size_t reference_fields = 7;
+const char* const path_header = "path,kind,corner,input_edge,output_edge,slew_ns,load_pf,spice_ns,sta_ns,error_pct";
+constexpr std::size_t path_fields = 10;
 
 std::string where(const std::string& source, std::size_t line_number) {
   return source + ":" + std::to_string(line_number) + ": ";
@@ -174,9 +176,14 @@ Histogram bin_values(const std::vector<double>& values, const std::vector<double
 // Reading
 // ---------------------------------------------------------------------------
 
-std::vector<double> read_reference_errors_pct(const std::string& csv_path) {
-  std::istringstream lines(read_text_file(csv_path, "reference CSV"));
-  std::vector<double> errors_pct;
+namespace {
+
+// Rows of a CSV with a fixed header, each turned into one error by `error_of`
+template <typename ErrorOf>
+std::vector<double> read_csv_errors(const std::string& csv_path, const char* what, const std::string& header,
+                                    std::size_t field_count, ErrorOf error_of) {
+  std::istringstream lines(read_text_file(csv_path, what));
+  std::vector<double> errors;
   std::string line;
   std::size_t line_number = 0;
 
@@ -187,25 +194,43 @@ std::vector<double> read_reference_errors_pct(const std::string& csv_path) {
 
     // Header
     if (line_number == 1) {
-      if (line != reference_header)
-        throw Error(at + "header '" + line + "', expected '" + reference_header + "'");
+      if (line != header) throw Error(at + "header '" + line + "', expected '" + header + "'");
       continue;
     }
 
-    // Table entry
+    // Row
     const std::vector<std::string> fields = split_fields(line);
-    if (fields.size() != reference_fields)
-      throw Error(at + std::to_string(fields.size()) + " fields, expected " + std::to_string(reference_fields) +
-                  ": '" + line + "'");
-    const double own_ps = field_number(fields[5], "own_ps", at);
-    const double kit_ps = field_number(fields[6], "kit_ps", at);
-    if (kit_ps == 0) throw Error(at + "kit_ps is 0, so the error in percent has no value");
-    errors_pct.push_back(100.0 * (own_ps - kit_ps) / kit_ps);
+    if (fields.size() != field_count)
+      throw Error(at + std::to_string(fields.size()) + " fields, expected " + std::to_string(field_count) + ": '" +
+                  line + "'");
+    errors.push_back(error_of(fields, at));
   }
 
-  if (line_number == 0) throw Error(where(csv_path, 1) + "empty file, expected the header '" + reference_header + "'");
-  if (errors_pct.empty()) throw Error(where(csv_path, line_number + 1) + "no rows after the header");
-  return errors_pct;
+  if (line_number == 0) throw Error(where(csv_path, 1) + "empty file, expected the header '" + header + "'");
+  if (errors.empty()) throw Error(where(csv_path, line_number + 1) + "no rows after the header");
+  return errors;
+}
+
+}  // namespace
+
+std::vector<double> read_reference_errors_pct(const std::string& csv_path) {
+  return read_csv_errors(csv_path, "reference CSV", reference_header, reference_fields,
+                         [](const std::vector<std::string>& fields, const std::string& at) {
+                           const double own_ps = field_number(fields[5], "own_ps", at);
+                           const double kit_ps = field_number(fields[6], "kit_ps", at);
+                           if (kit_ps == 0) throw Error(at + "kit_ps is 0, so the error in percent has no value");
+                           return 100.0 * (own_ps - kit_ps) / kit_ps;
+                         });
+}
+
+std::vector<double> read_path_errors_pct(const std::string& csv_path) {
+  return read_csv_errors(csv_path, "path CSV", path_header, path_fields,
+                         [](const std::vector<std::string>& fields, const std::string& at) {
+                           const double spice_ns = field_number(fields[7], "spice_ns", at);
+                           const double sta_ns = field_number(fields[8], "sta_ns", at);
+                           if (!(spice_ns > 0)) throw Error(at + "spice_ns is not positive");
+                           return 100.0 * (sta_ns - spice_ns) / spice_ns;
+                         });
 }
 
 // ---------------------------------------------------------------------------

@@ -14,6 +14,9 @@ namespace ct {
 inline const std::vector<double> default_error_edges_pct = {-30, -25, -20, -15, -10, -5, 0,
                                                             5,   10,  15,  20,  25,  30};
 
+// Bin edges for signed path errors in percent; the bound is 10%
+inline const std::vector<double> path_error_edges_pct = {-10, -8, -6, -4, -2, 0, 2, 4, 6, 8, 10};
+
 // Bin edges for signed errors at the unseen points, as a share of the bound
 // (5% or 2 ps, the larger); a delay can be near zero or negative there, so
 // a percentage of ngspice would not bin
@@ -37,6 +40,13 @@ Histogram bin_values(const std::vector<double>& values, const std::vector<double
 // A bad header, row or number, a kit_ps of 0 or no rows throws ct::Error
 // naming the file and line.
 std::vector<double> read_reference_errors_pct(const std::string& csv_path);
+
+// Signed path error in percent, 100 * (sta_ns - spice_ns) / spice_ns, one per
+// row of a `celltiming paths` CSV (path,kind,corner,input_edge,output_edge,
+// slew_ns,load_pf,spice_ns,sta_ns,error_pct). A bad header, row or number, a
+// spice_ns that is not positive or no rows throws ct::Error naming the file
+// and line.
+std::vector<double> read_path_errors_pct(const std::string& csv_path);
 
 // Signed error as a share of the bound, (table_ns - direct_ns) / allowed_ns,
 // of the unseen checks that judged the written tables (each pin pair's last

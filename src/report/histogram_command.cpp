@@ -22,6 +22,7 @@ struct HistogramRequest {
   std::string title;                   // --title
   std::vector<std::string> csv_specs;  // --csv NAME=PATH, in the order given
   std::vector<std::string> unseen_specs;  // --unseen NAME=DB_FOLDER
+  std::vector<std::string> path_specs;    // --paths NAME=PATH
   std::string output_path;             // -o
   std::string png_path;                // --png, "" when not given
 };
@@ -29,15 +30,15 @@ struct HistogramRequest {
 std::pair<std::string, std::string> name_and_path(const std::string& spec) {
   const std::size_t equals = spec.find('=');
   if (equals == std::string::npos || equals == 0 || equals + 1 == spec.size())
-    throw Error("--csv and --unseen want NAME=PATH, got '" + spec + "'");
+    throw Error("--csv, --unseen and --paths want NAME=PATH, got '" + spec + "'");
   return {spec.substr(0, equals), spec.substr(equals + 1)};
 }
 
 void run_histogram(const HistogramRequest& request) {
   // Inputs
   // One kind of error a table, as the two kinds are binned apart
-  if (request.csv_specs.empty() == request.unseen_specs.empty())
-    throw Error("give either --csv or --unseen columns, not both or neither");
+  const int kinds = !request.csv_specs.empty() + !request.unseen_specs.empty() + !request.path_specs.empty();
+  if (kinds != 1) throw Error("give one of --csv, --unseen or --paths columns, not several or none");
   HistogramColumns columns;
   std::set<std::string> names;
   for (const auto& spec : request.csv_specs) {
@@ -49,6 +50,11 @@ void run_histogram(const HistogramRequest& request) {
     const auto [name, path] = name_and_path(spec);
     if (!names.insert(name).second) throw Error("--unseen name '" + name + "' is given twice");
     columns.emplace_back(name, bin_values(read_unseen_errors_share(path), unseen_error_edges_share));
+  }
+  for (const auto& spec : request.path_specs) {
+    const auto [name, path] = name_and_path(spec);
+    if (!names.insert(name).second) throw Error("--paths name '" + name + "' is given twice");
+    columns.emplace_back(name, bin_values(read_path_errors_pct(path), path_error_edges_pct));
   }
 
   // Text
@@ -75,6 +81,8 @@ void add_histogram_subcommand(CLI::App& app) {
       ->allow_extra_args(false);
   histogram->add_option("--unseen", request->unseen_specs,
                         "NAME=DB_FOLDER of cell databases, their unseen errors one column each")
+      ->allow_extra_args(false);
+  histogram->add_option("--paths", request->path_specs, "NAME=PATH of a celltiming paths CSV, one column each")
       ->allow_extra_args(false);
   histogram->add_option("-o,--output", request->output_path, "Text table")->required();
   histogram->add_option("--png", request->png_path, "gnuplot PNG of the same histograms");

@@ -131,6 +131,26 @@ TEST(HistogramReader, GoodFileGivesSignedErrors) {
   EXPECT_NEAR(errors_pct[3], -20.0, 1e-12);             // own 20, kit 25
 }
 
+TEST(HistogramPathReader, GoodFileGivesSignedErrorsFromBothDelays) {
+  const std::vector<double> errors_pct = ct::read_path_errors_pct(case_path("paths_good.csv"));
+  ASSERT_EQ(errors_pct.size(), 2u);
+  EXPECT_NEAR(errors_pct[0], 10.0, 1e-9);  // sta 0.55, ngspice 0.5
+  EXPECT_NEAR(errors_pct[1], -5.0, 1e-9);  // sta 0.38, ngspice 0.4
+}
+
+TEST(HistogramPathReader, BadFilesFail) {
+  const auto fails = [](const std::string& name, const std::string& expected) {
+    const std::string path = case_path(name);
+    ct::test::expect_error([&] { ct::read_path_errors_pct(path); }, path + expected);
+  };
+  ct::test::expect_error([] { ct::read_path_errors_pct(case_path("no_such_paths.csv")); }, "cannot read path CSV");
+  fails("paths_wrong_header.csv", ":1: header");
+  fails("paths_spice_zero.csv", ":2: spice_ns is not positive");
+  fails("paths_garbled.csv", ":2: sta_ns 'O.55' is not a number");
+  fails("paths_header_only.csv", ":2: no rows after the header");
+  fails("empty.csv", ":1: empty file");
+}
+
 TEST(HistogramReader, BadFilesFailNamingFileAndLine) {
   const auto fails = [](const std::string& name, const std::string& expected) {
     const std::string path = case_path(name);
@@ -237,8 +257,8 @@ TEST(HistogramUnseen, MissingOrEmptyInputsFail) {
   ct::write_database(record, (folder / "cell.json").string());
   ct::test::expect_error([&] { ct::read_unseen_errors_share(folder.string()); }, "allowed_ns 0");
   const std::string output = " -o " + (folder / "histogram.txt").string();
-  ct::test::expect_error([&] { run_subcommand("--title t" + output); }, "either --csv or --unseen");
+  ct::test::expect_error([&] { run_subcommand("--title t" + output); }, "one of --csv, --unseen or --paths");
   ct::test::expect_error(
       [&] { run_subcommand("--title t --csv rc=" + case_path("good.csv") + " --unseen rc=" + folder.string() + output); },
-      "either --csv or --unseen");
+      "one of --csv, --unseen or --paths");
 }

@@ -1,0 +1,312 @@
+// ---------------------------------------------------------------------------
+// path_check_test.cpp - path delays, ngspice records and own lookups
+// ---------------------------------------------------------------------------
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include <gtest/gtest.h>
+
+#include "core/types.h"
+#include "liberty/kit_reader.h"
+#include "paths/path_check.h"
+#include "paths/path_deck.h"
+#include "paths/path_estimate.h"
+#include "paths/timed_path.h"
+#include "paths/verilog_reader.h"
+#include "spice/ct_parser.h"
+#include "test_support.h"
+
+using ct::Edge;
+using ct::test::expect_error;
+
+namespace {
+
+// ---------------------------------------------------------------------------
+// Made-up two-stage path
+// ---------------------------------------------------------------------------
+
+ct::Table2D table(std::vector<double> index_1, std::vector<double> index_2, std::vector<double> values) {
+  return {std::move(index_1), std::move(index_2), std::move(values)};
+}
+
+ct::Table2D shifted(ct::Table2D table, double by_ns) {
+  for (double& value : table.values) value += by_ns;
+  return table;
+}
+
+ct::PinModel input_pin(const std::string& name, double rise_capacitance_pf, double fall_capacitance_pf) {
+  ct::PinModel pin;
+  pin.name = name;
+  pin.direction = "input";
+  pin.rise_capacitance_pf = rise_capacitance_pf;
+  pin.fall_capacitance_pf = fall_capacitance_pf;
+  return pin;
+}
+
+ct::TimingGroup group(const std::string& related_pin, const std::string& when, const ct::Table2D& cell_rise,
+                      const ct::Table2D& cell_fall, const ct::Table2D& rise_transition,
+                      const ct::Table2D& fall_transition) {
+  ct::TimingGroup timing;
+  timing.related_pin = related_pin;
+  timing.timing_sense = ct::TimingSense::negative_unate;
+  timing.when = when;
+  timing.tables = {{"cell_rise", cell_rise},
+                   {"cell_fall", cell_fall},
+                   {"rise_transition", rise_transition},
+                   {"fall_transition", fall_transition}};
+  return timing;
+}
+
+// Grids and tables of the two cells. The four entries around each lookup all differ.
+const std::vector<double> nand_slews_ns = {0.1, 0.4, 1.0};
+const std::vector<double> nand_loads_pf = {0.01, 0.02, 0.04};
+const std::vector<double> inv_slews_ns = {0.05, 0.2, 0.8};
+const std::vector<double> inv_loads_pf = {0.005, 0.02, 0.04};
+
+const ct::Table2D nand_cell_fall = table(nand_slews_ns, nand_loads_pf, {0.030, 0.040, 0.060,
+                                                                        0.050, 0.062, 0.085,
+                                                                        0.090, 0.105, 0.140});
+const ct::Table2D nand_fall_transition = table(nand_slews_ns, nand_loads_pf, {0.020, 0.030, 0.050,
+                                                                              0.040, 0.052, 0.076,
+                                                                              0.080, 0.096, 0.130});
+const ct::Table2D inv_cell_rise = table(inv_slews_ns, inv_loads_pf, {0.020, 0.035, 0.050,
+                                                                     0.030, 0.046, 0.064,
+                                                                     0.070, 0.090, 0.110});
+const ct::Table2D inv_rise_transition = table(inv_slews_ns, inv_loads_pf, {0.015, 0.040, 0.070,
+                                                                           0.030, 0.056, 0.088,
+                                                                           0.090, 0.120, 0.160});
+
+// test_nand2 (Y = !(A&B)) with a conditional and an unconditional group of
+// A. The unconditional group is slower, as the entry-wise worst over states is.
+ct::KitCell nand2() {
+  ct::KitCell cell;
+  cell.name = "test_nand2";
+  ct::PinModel output;
+  output.name = "Y";
+  output.direction = "output";
+  output.function = "!(A&B)";
+  output.timing = {group("A", "B", shifted(nand_cell_fall, 0.004), nand_cell_fall, shifted(nand_fall_transition, 0.004),
+                         nand_fall_transition),
+                   group("A", "", shifted(nand_cell_fall, 0.024), shifted(nand_cell_fall, 0.020),
+                         shifted(nand_fall_transition, 0.014), shifted(nand_fall_transition, 0.010))};
+  cell.pins = {input_pin("A", 0.0021, 0.0019), input_pin("B", 0.0023, 0.0020), output};
+  return cell;
+}
+
+// test_inv (Y = !A), one unconditional group
+ct::KitCell inv() {
+  ct::KitCell cell;
+  cell.name = "test_inv";
+  ct::PinModel output;
+  output.name = "Y";
+  output.direction = "output";
+  output.function = "!A";
+  output.timing = {group("A", "", inv_cell_rise, shifted(inv_cell_rise, -0.005), inv_rise_transition,
+                         shifted(inv_rise_transition, -0.005))};
+  cell.pins = {input_pin("A", 0.015, 0.025), output};
+  return cell;
+}
+
+std::map<std::string, ct::KitCell> made_up_library() { return {{"test_nand2", nand2()}, {"test_inv", inv()}}; }
+
+const std::string chain_text =
+    "module chain2 (a, hold_1, y);\n"
+    "  input a;\n"
+    "  input hold_1;\n"
+    "  output y;\n"
+    "  wire n1;\n"
+    "  test_nand2 u1 (.A(a), .B(hold_1), .Y(n1));\n"
+    "  test_inv   u2 (.A(n1), .Y(y));\n"
+    "endmodule\n";
+
+ct::PathSpec chain_spec() {
+  ct::PathSpec spec;
+  spec.name = "chain2";
+  spec.verilog_path = "chain2.v";
+  spec.from_port = "a";
+  spec.to_port = "y";
+  spec.case_levels = {{"hold_1", true}};
+  return spec;
+}
+
+ct::TimedPath chain_path(const ct::PathSpec& spec = chain_spec()) {
+  return ct::build_timed_path(spec, ct::parse_structural_verilog(chain_text, "chain2.v"), made_up_library());
+}
+
+// ---------------------------------------------------------------------------
+// Rows and records
+// ---------------------------------------------------------------------------
+
+ct::PathDelayRow row(double spice_ns, double sta_ns) {
+  ct::PathDelayRow delay;
+  delay.path = "chain2";
+  delay.spice_ns = spice_ns;
+  delay.sta_ns = sta_ns;
+  return delay;
+}
+
+const std::vector<double> run_slews_ns = {0.25, 0.7};
+const std::vector<double> run_loads_pf = {0.0125, 0.03};
+
+// ngspice output of the chain2 deck at the four settings
+const std::string spice_output =
+    "Circuit: * path chain2\n"
+    "CT slew_ns=0.25 load_pf=0.0125 on_rise_1_ns=0.051 on_fall_1_ns=0.062 on_rise_2_ns=0.093 on_fall_2_ns=0.104 "
+    "half_period_ns=2.9 window_doublings=0\n"
+    "CT slew_ns=0.25 load_pf=0.03 on_rise_1_ns=0.052 on_fall_1_ns=0.063 on_rise_2_ns=0.121 on_fall_2_ns=0.132 "
+    "half_period_ns=3.6 window_doublings=0\n"
+    "CT slew_ns=0.7 load_pf=0.0125 on_rise_1_ns=0.091 on_fall_1_ns=0.102 on_rise_2_ns=0.143 on_fall_2_ns=0.154 "
+    "half_period_ns=4.4 window_doublings=0\n"
+    "CT slew_ns=0.7 load_pf=0.03 on_rise_1_ns=0.092 on_fall_1_ns=0.103 on_rise_2_ns=0.171 on_fall_2_ns=0.182 "
+    "half_period_ns=5.1 window_doublings=1\n"
+    "Total analysis time (seconds) = 0.2\n";
+
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+  const std::size_t at = text.find(from);
+  if (at == std::string::npos) throw ct::Error("no \"" + from + "\" to replace");
+  return text.replace(at, from.size(), to);
+}
+
+ct::PathSpiceRecords read_records(const std::string& output, std::size_t lines = 4) {
+  const ct::TimedPath path = chain_path();
+  return ct::read_path_records(ct::parse_ct_lines(output, ct::path_ct_keys(path), lines), path, run_slews_ns,
+                               run_loads_pf, "path.out");
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Worst row and bound
+// ---------------------------------------------------------------------------
+
+TEST(PathCheck, WorstIsLargestMagnitudeInBothOrders) {
+  EXPECT_EQ(ct::worst_path_row({row(1.0, 0.88), row(1.0, 1.08)}), 0u);
+  EXPECT_EQ(ct::worst_path_row({row(1.0, 1.08), row(1.0, 0.88)}), 1u);
+}
+
+TEST(PathCheck, WorstOfEqualMagnitudesIsFirst) {
+  EXPECT_EQ(ct::worst_path_row({row(2.0, 2.5), row(2.0, 1.5)}), 0u);
+  EXPECT_EQ(ct::worst_path_row({row(2.0, 1.5), row(2.0, 2.5)}), 0u);
+}
+
+TEST(PathCheck, WorstOfNoRowsFails) { expect_error([] { ct::worst_path_row({}); }, "no path delay to judge"); }
+
+TEST(PathCheck, BoundOfTenPercentOnBothSides) {
+  EXPECT_NEAR(row(1.0, 1.0999).error_pct(), 9.99, 1e-9);
+  EXPECT_TRUE(row(1.0, 1.0999).passed());
+  EXPECT_FALSE(row(1.0, 1.1001).passed());
+  EXPECT_TRUE(row(1.0, 0.9001).passed());
+  EXPECT_FALSE(row(1.0, 0.8999).passed());
+}
+
+// ---------------------------------------------------------------------------
+// ngspice records
+// ---------------------------------------------------------------------------
+
+TEST(PathCheck, GoodRecordsRead) {
+  const ct::PathSpiceRecords records = read_records(spice_output);
+  EXPECT_EQ(records.size(), 4u);
+  EXPECT_DOUBLE_EQ(ct::spice_arrival_ns(records, 1, Edge::fall, 0.7, 0.03), 0.182);
+  EXPECT_DOUBLE_EQ(ct::spice_arrival_ns(records, 0, Edge::rise, 0.25, 0.0125), 0.051);
+}
+
+TEST(PathCheck, MissingMeasurementFails) {
+  expect_error([] { read_records(replaced(spice_output, " on_rise_2_ns=0.121", "")); }, "missing key on_rise_2_ns");
+}
+
+TEST(PathCheck, NonPositiveArrivalFails) {
+  expect_error([] { read_records(replaced(spice_output, "on_fall_2_ns=0.132", "on_fall_2_ns=0")); },
+               "path.out: path chain2: point 2 (u2/Y) on input fall arrives at 0 ns at slew 0.25 ns, load 0.03 pF");
+}
+
+TEST(PathCheck, UnrequestedPairFails) {
+  expect_error([] { read_records(replaced(spice_output, "slew_ns=0.7 load_pf=0.03", "slew_ns=0.8 load_pf=0.03")); },
+               "slew 0.8 ns, load 0.03 pF was not asked for");
+}
+
+TEST(PathCheck, PairGivenTwiceFails) {
+  expect_error([] { read_records(replaced(spice_output, "slew_ns=0.7 load_pf=0.03", "slew_ns=0.7 load_pf=0.0125")); },
+               "slew 0.7 ns, load 0.0125 pF given twice");
+}
+
+TEST(PathCheck, MissingPairFails) {
+  const std::string last = "CT slew_ns=0.7 load_pf=0.03";
+  const std::string three_lines = spice_output.substr(0, spice_output.find(last));
+  expect_error([&] { read_records(three_lines, 3); }, "3 slew and load pairs where 4 were run");
+}
+
+TEST(PathCheck, SettingsAtEndIntervalMidpoints) {
+  const auto [slews_ns, loads_pf] = ct::path_settings(chain_path(), made_up_library());
+  ASSERT_EQ(slews_ns.size(), 2u);
+  ASSERT_EQ(loads_pf.size(), 2u);
+  EXPECT_DOUBLE_EQ(slews_ns[0], (0.1 + 0.4) / 2);
+  EXPECT_DOUBLE_EQ(slews_ns[1], (0.4 + 1.0) / 2);
+  EXPECT_DOUBLE_EQ(loads_pf[0], (0.005 + 0.02) / 2);
+  EXPECT_DOUBLE_EQ(loads_pf[1], (0.02 + 0.04) / 2);
+}
+
+TEST(PathCheck, SettingsOfOneEntryGridFail) {
+  std::map<std::string, ct::KitCell> library = made_up_library();
+  ct::Table2D& cell_rise = library.at("test_inv").pins[1].timing[0].tables.at("cell_rise");
+  cell_rise = table(inv_slews_ns, {0.02}, {0.035, 0.046, 0.090});
+  expect_error([&] { ct::path_settings(chain_path(), library); }, "u2 index_2 has fewer than two entries");
+}
+
+// ---------------------------------------------------------------------------
+// Own lookups worked by hand
+// ---------------------------------------------------------------------------
+
+// Input rise at 0.7 ns (last slew interval of the nand), end load 0.03 pF.
+// u1's Y falls into the inverter's fall_capacitance of 0.025 pF.
+TEST(PathEstimate, TwoStagesByHand) {
+  const ct::PathEstimate estimate = ct::estimate_path(chain_path(), made_up_library(), Edge::rise, 0.7, 0.03);
+  ASSERT_EQ(estimate.stages.size(), 2u);
+
+  // u1: cell_fall of the group when "B", between slews 0.4 and 1.0 and loads 0.02 and 0.04
+  const double t1 = (0.7 - 0.4) / (1.0 - 0.4);
+  const double u1 = (0.025 - 0.02) / (0.04 - 0.02);
+  const double delay_1 = (1 - t1) * (1 - u1) * 0.062 + (1 - t1) * u1 * 0.085 + t1 * (1 - u1) * 0.105 + t1 * u1 * 0.140;
+  const double conditional_slew = (1 - t1) * (1 - u1) * 0.052 + (1 - t1) * u1 * 0.076 + t1 * (1 - u1) * 0.096 +
+                                  t1 * u1 * 0.130;
+  const double unconditional_slew = (1 - t1) * (1 - u1) * 0.062 + (1 - t1) * u1 * 0.086 + t1 * (1 - u1) * 0.106 +
+                                    t1 * u1 * 0.140;
+  EXPECT_EQ(estimate.stages[0].instance, "u1");
+  EXPECT_EQ(estimate.stages[0].output_edge, Edge::fall);
+  EXPECT_DOUBLE_EQ(estimate.stages[0].load_pf, 0.025);
+  EXPECT_NEAR(estimate.stages[0].delay_ns, delay_1, 1e-12);
+  EXPECT_NEAR(delay_1, 0.09075, 1e-12);
+  EXPECT_GT(unconditional_slew, conditional_slew);
+  EXPECT_NEAR(estimate.stages[0].output_slew_ns, unconditional_slew, 1e-12);
+
+  // u2: cell_rise of the inverter, between slews 0.05 and 0.2 and loads 0.02 and 0.04
+  const double t2 = (unconditional_slew - 0.05) / (0.2 - 0.05);
+  const double u2 = (0.03 - 0.02) / (0.04 - 0.02);
+  const double delay_2 = (1 - t2) * (1 - u2) * 0.035 + (1 - t2) * u2 * 0.050 + t2 * (1 - u2) * 0.046 + t2 * u2 * 0.064;
+  const double slew_2 = (1 - t2) * (1 - u2) * 0.040 + (1 - t2) * u2 * 0.070 + t2 * (1 - u2) * 0.056 + t2 * u2 * 0.088;
+  EXPECT_EQ(estimate.stages[1].output_edge, Edge::rise);
+  EXPECT_NEAR(estimate.stages[1].input_slew_ns, unconditional_slew, 1e-12);
+  EXPECT_DOUBLE_EQ(estimate.stages[1].load_pf, 0.03);
+  EXPECT_NEAR(estimate.stages[1].delay_ns, delay_2, 1e-12);
+  EXPECT_NEAR(estimate.stages[1].output_slew_ns, slew_2, 1e-12);
+  EXPECT_NEAR(estimate.arrival_ns, delay_1 + delay_2, 1e-12);
+  EXPECT_NEAR(estimate.arrival_ns, 0.1366875, 1e-12);
+}
+
+TEST(PathEstimate, WireFails) {
+  ct::PathSpec spec = chain_spec();
+  spec.wires = {{"n1", 250, 25, 4}};
+  spec.spef_path = "chain2.spef";
+  const ct::TimedPath path = chain_path(spec);
+  expect_error([&] { ct::estimate_path(path, made_up_library(), Edge::rise, 0.7, 0.03); },
+               "path chain2 has a wire");
+}
+
+TEST(PathEstimate, LoadPinWithoutCapacitanceFails) {
+  const ct::TimedPath path = chain_path();
+  std::map<std::string, ct::KitCell> library = made_up_library();
+  library.at("test_inv").pins[0].fall_capacitance_pf = 0;
+  expect_error([&] { ct::estimate_path(path, library, Edge::rise, 0.7, 0.03); }, "u2 A has no fall_capacitance");
+  EXPECT_NO_THROW(ct::estimate_path(path, library, Edge::fall, 0.7, 0.03));
+}

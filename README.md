@@ -14,11 +14,11 @@ Two commands do everything on a fresh machine, from the repository root:
 | command | what it does |
 |---|---|
 | `./setup.sh` | installs the Debian packages, builds, extracts the six mission cells and characterises the embedded default, sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80, from both netlist kinds, into build/lib/KIND/tt_025C_1v80.lib |
-| `make test` | unit tests, the CI sample characterised afresh, the project's own checks, `signoff run` on both CI configurations, the error histograms, and the list of unmet figures |
+| `make test` | unit tests, the CI sample characterised afresh, the project's own checks with the timed paths, the list of unmet figures, `signoff run` on both CI configurations, and the error histograms |
 
 `.ci/run` installs what the tests use and calls `make test`. After signoff, `make histograms` writes text and PNG
-histograms of the CI sample's errors against the kit's tables (from signoff's reference CSVs of the same run) and
-at the unseen points (from the cell databases) into build/reports/histograms/. Other cells, corners and kinds are
+histograms of the CI sample's errors against the kit's tables (from signoff's reference CSVs of the same run),
+at the unseen points (from the cell databases) and on the timed paths into build/reports/histograms/. Other cells, corners and kinds are
 selected with `make lib CELLS="..." CORNERS="..." KINDS="rc plain"`; each cell needs its control file in
 spec/cells/. `make styles` characterises a21oi_2 from the C-only and the RC-on-every-net extractions and runs
 signoff's `reference` on each, for the comparison of extraction styles in reports/summary.md; `make sample`
@@ -32,13 +32,15 @@ The project needs these tools of the machine, none of which it installs:
 |---|---|
 | Magic 8.3 | extraction (extract/extract_rc.tcl with the kit's sky130A.magicrc) |
 | ngspice 45 | every measurement, one session a sweep |
-| OpenSTA (`sta`) | the read check of every written Liberty (sta/check_read.sh) |
+| OpenSTA (`sta`) | the read check of every written Liberty (sta/check_read.sh) and the timed paths (sta/paths.tcl) |
 | Yosys | mapping with the written library (not built yet, see signoff/pending) |
 | `signoff` | the project's sign-off: `signoff run signoff/ci_rc.toml` and `signoff/ci_plain.toml` |
 | the sky130A kit under `$PDK_ROOT` | layouts, SPICE, LEF, shipped Liberty and device models, read in place |
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item
-stands in signoff/pending.
+stands in signoff/pending. `make pending` prints that list through `celltiming pending`, which fails when a row
+names an accuracy gate (the kit median, the unseen points, the timed paths or the constraint check), because a
+model that misses a gate is left out of the library by its `present` row instead.
 
 The Debian packages are g++, cmake, libeigen3-dev, libgtest-dev, libtomlplusplus-dev, libcli11-dev, libfmt-dev,
 nlohmann-json3-dev and libxxhash-dev, and gnuplot-nox for the error plots (the console build of gnuplot).
@@ -86,6 +88,20 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    leaving out any cell that a `liberty:CELL/CORNER/present` row of signoff/pending names. It reads each cell's
    database (`--db build/db/K/C`) and fails where a missed cell has no such row.
 
+6. `celltiming paths --kind K --corner C spec/defaults.toml` (`make paths`) times whole paths through the
+   merged library. Each path of tests/cases/paths/paths.toml is a small Verilog netlist entered at one port,
+   with every other input port held at a level that selects one written `when` group per stage. OpenSTA reads
+   the library, the netlist and, for a path with a routed wire, its SPEF, sets the case levels, disables the
+   held pins' arcs and reports the arrival at every stage (sta/paths.tcl). ngspice runs the same chain of
+   extracted subcircuits of kind K with the same wire ladder in one session per path (decks/path.sp). Both
+   are run at an input slew in the first and in the last interval of the first stage's grid and at an end load
+   in the first and the last interval of the last stage's, input rising and falling. Every path delay (input
+   50% to end 50%) must lie within 10% of ngspice. On a path without a wire, the sum of the stages' own
+   bilinear lookups, each stage's transition passed on, must agree with OpenSTA within 1%. A path through a
+   cell that a `present` row leaves out goes with it, and the report names it. The report and a CSV of every
+   delay go to build/reports/paths/K/C/. `--write-spef` writes the SPEF of each path's wires, which is
+   committed beside the netlist, and every run checks that the committed file is still what the writer gives.
+
 Each arc is written as the entry-wise slowest of its side states with no `when`, and each side state again as a
 conditional timing group with `when` and `sdf_cond`. Sessions of one cell run in parallel (`-j N`, default the
 core count); results are cached in build/cache under a hash of the deck, every file it reaches through `.lib`
@@ -94,12 +110,14 @@ and `.include`, the .spiceinit and the ngspice version. `--fresh` ignores the ca
 ## 4. What CI characterises
 
 CI extracts all six mission cells and checks their netlists, and characterises sky130_fd_sc_hd__a21oi_2 at
-tt_025C_1v80 from both netlist kinds. The other two combinational cells, sky130_fd_sc_hd__mux2_8 and
+tt_025C_1v80 from both netlist kinds. It times the two paths through a21oi_2 alone, a21oi_chain4 and a21oi_wire,
+in both kinds. The other two combinational cells, sky130_fd_sc_hd__mux2_8 and
 sky130_fd_sc_hd__fa_1, are characterised at tt_025C_1v80 in both kinds only by the batch run:
 
     make lib CELLS="sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2_8 sky130_fd_sc_hd__fa_1" KINDS="rc plain" FRESH=--fresh
     signoff run signoff/batch_tt_rc.toml
     signoff run signoff/batch_tt_plain.toml
+    make paths CELLS="sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2_8 sky130_fd_sc_hd__fa_1" KINDS="rc plain" PATHS=
 
 mux2_8 is kept out of CI by the budget of the architecture's section 12 (ngspice work under about 90
 core-minutes, so that CI ends within 60 minutes on a 2-core machine): in the batch run of reports/summary.md
@@ -135,7 +153,7 @@ The repository is laid out as follows:
 | src/ | the C++ sources, one module a file |
 | sta/ | Tcl for OpenSTA |
 | signoff/ | signoff configurations and the pending list |
-| tests/ | unit tests, cases written here, fixtures from elsewhere |
+| tests/ | unit tests, cases written here (with the timed paths in tests/cases/paths/), fixtures from elsewhere |
 | reports/ | summary.md with the committed results, benchmark.md with the cost of one sweep |
 | liberty/ | a small Liberty sample |
 | tools/ | the Debian package installer and the load-delay benchmark |
