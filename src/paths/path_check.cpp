@@ -143,6 +143,23 @@ PathResult compare_path(const TimedPath& path, const std::map<std::string, KitCe
   return result;
 }
 
+std::string path_left_out_reason(const PathSpec& spec, const VerilogModule& module,
+                                 const std::vector<std::string>& library_cells, const LibertyPending& pending) {
+  std::string reason;
+  for (const VerilogInstance& instance : module.instances) {
+    bool present = false;
+    for (const std::string& cell : library_cells) present = present || cell == instance.cell;
+    if (present) continue;
+    auto row = pending.cells.find(instance.cell);
+    if (row == pending.cells.end())
+      throw Error("path " + spec.name + ": cell " + instance.cell +
+                  " is not in the library and no present row of the pending list leaves it out");
+    if (reason.find(instance.cell) == std::string::npos)
+      reason += (reason.empty() ? "" : "; ") + instance.cell + " is left out (" + row->second + ")";
+  }
+  return reason.empty() ? "" : "path " + spec.name + ": " + reason;
+}
+
 std::pair<std::vector<double>, std::vector<double>> path_settings(const TimedPath& path,
                                                                   const std::map<std::string, KitCell>& library) {
   if (path.stages.empty()) throw Error("path " + path.spec.name + " has no stage");

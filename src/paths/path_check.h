@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "core/types.h"
+#include "liberty/pending.h"
 #include "paths/path_estimate.h"
 #include "paths/path_sta.h"
 #include "paths/timed_path.h"
@@ -91,6 +92,13 @@ struct PathResult {
 PathResult compare_path(const TimedPath& path, const std::map<std::string, KitCell>& library,
                         const std::vector<double>& slews_ns, const std::vector<double>& loads_pf,
                         const PathSpiceRecords& spice, const StaArrivals& sta);
+
+// Why a path is left out: "" when every cell of the netlist is in the
+// library, else the cells that a present row of the pending list leaves out,
+// with the rows' reasons. A cell missing from the library with no such row
+// throws ct::Error, because only a cell whose model misses may be absent.
+std::string path_left_out_reason(const PathSpec& spec, const VerilogModule& module,
+                                 const std::vector<std::string>& library_cells, const LibertyPending& pending);
 
 // The input slews and end loads a path is run at: the midpoints of the first
 // and the last interval of the first stage's index_1 and of the last

@@ -68,25 +68,6 @@ std::string spef_generator_line(const PathsRequest& request, const std::string& 
          "); the wire of the path's deck is the same ladder";
 }
 
-// A path whose cell the pending list leaves out goes with it; a cell that is
-// missing for any other reason is a fault
-std::string left_out_reason(const VerilogModule& module, const std::vector<std::string>& library_cells,
-                            const LibertyPending& pending, const PathSpec& spec) {
-  std::string reason;
-  for (const VerilogInstance& instance : module.instances) {
-    bool present = false;
-    for (const std::string& cell : library_cells) present = present || cell == instance.cell;
-    if (present) continue;
-    auto row = pending.cells.find(instance.cell);
-    if (row == pending.cells.end())
-      throw Error("path " + spec.name + ": cell " + instance.cell + " is not in the library and no present row "
-                  "of the pending list leaves it out");
-    if (reason.find(instance.cell) == std::string::npos)
-      reason += (reason.empty() ? "" : "; ") + instance.cell + " is left out (" + row->second + ")";
-  }
-  return reason.empty() ? "" : "path " + spec.name + ": " + reason;
-}
-
 void run_paths(const PathsRequest& request) {
   // Settings, corner and library
   const Defaults defaults = read_defaults(request.control_files);
@@ -123,7 +104,7 @@ void run_paths(const PathsRequest& request) {
   std::vector<Session> sessions;
   for (const PathSpec& spec : chosen) {
     const VerilogModule module = read_structural_verilog(spec.verilog_path);
-    const std::string reason = left_out_reason(module, library_cells, pending, spec);
+    const std::string reason = path_left_out_reason(spec, module, library_cells, pending);
     if (!reason.empty()) {
       left_out.push_back(reason);
       continue;

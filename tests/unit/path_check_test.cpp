@@ -310,3 +310,42 @@ TEST(PathEstimate, LoadPinWithoutCapacitanceFails) {
   expect_error([&] { ct::estimate_path(path, library, Edge::rise, 0.7, 0.03); }, "u2 A has no fall_capacitance");
   EXPECT_NO_THROW(ct::estimate_path(path, library, Edge::fall, 0.7, 0.03));
 }
+
+// ---------------------------------------------------------------------------
+// Cells left out of the library
+// ---------------------------------------------------------------------------
+
+namespace {
+
+ct::VerilogModule two_cell_module() {
+  return ct::parse_structural_verilog(
+      "module two (a, y);\n  input a;\n  output y;\n  wire n1;\n"
+      "  cell_one u1 (.A(a), .Y(n1));\n  cell_two u2 (.A(n1), .Y(y));\n  cell_two u3 (.A(n1), .Y());\nendmodule\n",
+      "two.v");
+}
+
+ct::PathSpec two_cell_spec() {
+  ct::PathSpec spec;
+  spec.name = "two";
+  return spec;
+}
+
+}  // namespace
+
+TEST(PathCheck, EveryCellPresentLeavesNothingOut) {
+  EXPECT_EQ(ct::path_left_out_reason(two_cell_spec(), two_cell_module(), {"cell_two", "cell_one"}, {}), "");
+}
+
+TEST(PathCheck, CellWithPresentRowLeavesThePathOut) {
+  ct::LibertyPending pending;
+  pending.cells["cell_two"] = "misses the 10% median by 12.3%";
+  const std::string reason = ct::path_left_out_reason(two_cell_spec(), two_cell_module(), {"cell_one"}, pending);
+  EXPECT_EQ(reason, "path two: cell_two is left out (misses the 10% median by 12.3%)");
+}
+
+TEST(PathCheck, CellMissingWithoutPresentRowFails) {
+  ct::LibertyPending pending;
+  pending.cells["cell_one"] = "misses";
+  expect_error([&] { ct::path_left_out_reason(two_cell_spec(), two_cell_module(), {"cell_one"}, pending); },
+               "cell cell_two is not in the library and no present row");
+}
