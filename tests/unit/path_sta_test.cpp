@@ -299,3 +299,21 @@ TEST_F(PathEstimateWithSta, OppositeEdgeMissesByMoreThanOnePercent) {
             << ct::edge_name(input_edge) << " slew " << slew_ns << " load " << load_pf;
       }
 }
+
+TEST_F(PathEstimateWithSta, DoubledDelayTablesMissByMoreThanOnePercent) {
+  const ct::StaArrivals arrivals = run_sta();
+  std::map<std::string, ct::KitCell> doubled = library;
+  for (auto& [name, cell] : doubled)
+    for (ct::PinModel& pin : cell.pins)
+      for (ct::TimingGroup& group : pin.timing)
+        for (const char* table : {"cell_rise", "cell_fall"})
+          for (double& value : group.tables.at(table).values) value *= 2;
+  for (double slew_ns : slews_ns)
+    for (double load_pf : loads_pf)
+      for (Edge input_edge : {Edge::rise, Edge::fall}) {
+        const double sta_ns = ct::sta_arrival_ns(arrivals, path, path.points.back(), input_edge, slew_ns, load_pf);
+        const double doubled_ns = ct::estimate_path(path, doubled, input_edge, slew_ns, load_pf).arrival_ns;
+        EXPECT_GT(std::fabs(doubled_ns - sta_ns), 0.01 * sta_ns)
+            << ct::edge_name(input_edge) << " slew " << slew_ns << " load " << load_pf;
+      }
+}

@@ -124,7 +124,8 @@ core-minutes, so that CI ends within 60 minutes on a 2-core machine): in the bat
 section 5, mux2_8 (rc) alone spent 51 ngspice session-minutes, against 40 for the whole CI run of 8570ef6 with
 its unseen points, and the planned flop sample still has to fit. Held to two cores (`taskset -c 0,1`), a fresh
 clone of 8570ef6 ran `.ci/run` in 29 min 2 s. Held to four cores, b681ed4, which added the input capacitance and
-the planted fault, took 18 min 25 s, of which signoff's `faults` check took 208 s. a21oi_2 at the team's cold
+the planted fault, took 18 min 25 s, of which signoff's `faults` check took 208 s. c470ba3, which added the timed
+paths, took 25 min 45 s held to two cores while a batch run used the other six; its four path sessions took 63 session-seconds. a21oi_2 at the team's cold
 slow corner ss_n40C_1v62 (rc) is another batch run: `make lib CORNERS=ss_n40C_1v62 KINDS=rc` and then `signoff
 run signoff/batch_ss_n40C_rc.toml`. The flops and the remaining corners are not characterised yet; they stand in
 signoff/pending with every other part of the statement of work not yet built.

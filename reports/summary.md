@@ -15,7 +15,7 @@ The figures below come from these runs, each in a fresh clone on an 8-core machi
 | capacitance CI run | b681ed4, 2026-12-20 | `taskset -c 0-3 bash .ci/run` | a21oi_2 at tt_025C_1v80 in both kinds with its input capacitance and planted fault 2 |
 | second batch run | b681ed4, 2026-12-20 | see section 7 | the three combinational cells at tt_025C_1v80 in both kinds, judged at unseen points, with input capacitance |
 | third batch run | aa76992, 2026-12-20 | `make lib` of the three cells in both kinds (section 5) | the libraries that the path batch run times |
-| path batch run | PATHCOMMIT, 2026-12-20 | `make paths` with the third batch run's libraries, see section 8 | all five timed paths in both kinds |
+| path batch run | de6fdd7, 2026-12-20 | `make paths` with the third batch run's libraries, see section 8 | all five timed paths in both kinds |
 
 ## 2. Kit medians of sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80
 
@@ -219,7 +219,7 @@ the searches give 4.75 and 4.30 fF. signoff/pending holds that as an unmet part.
 ## 8. Timed paths
 
 Five paths of tests/cases/paths/paths.toml are timed by OpenSTA on the merged library and by ngspice on the
-chained extracted netlists of the same kind. Each is entered at one port with its other inputs held, so every
+chained netlists of the same kind (the Magic extraction for rc, the kit's SPICE for plain). Each is entered at one port with its other inputs held, so every
 stage takes one written `when` group. The report of each run names the group that OpenSTA left enabled at every
 stage, and it was the one that the case levels select at all 19 stages in both kinds. The paths are listed below.
 
@@ -238,12 +238,22 @@ the path batch run. Every delay of both kinds lies within the 10% bound.
 
 | path | kind | input | slew (ns) | end load (pF) | ngspice (ns) | OpenSTA (ns) | error |
 |---|---|---|---|---|---|---|---|
-PATHROWS
+| a21oi_chain4 | rc | rise | 1.2877 | 0.00088 | 0.4706 | 0.4813 | +2.28% |
+| a21oi_wire | rc | rise | 0.0165 | 0.00088 | 0.2788 | 0.2670 | -4.25% |
+| mux2_chain4 | rc | rise | 1.0754 | 0.59828 | 1.3406 | 1.3222 | -1.37% |
+| fa_ripple4 | rc | rise | 1.0754 | 0.00090 | 1.2272 | 1.1975 | -2.42% |
+| mixed_chain | rc | rise | 0.0165 | 0.08952 | 0.6883 | 0.6693 | -2.76% |
+| a21oi_chain4 | plain | rise | 1.2877 | 0.00088 | 0.3158 | 0.3330 | +5.45% |
+| a21oi_wire | plain | rise | 0.0165 | 0.00088 | 0.2020 | 0.1974 | -2.26% |
+| mux2_chain4 | plain | rise | 1.0754 | 0.00113 | 0.7379 | 0.7282 | -1.32% |
+| fa_ripple4 | plain | rise | 0.0165 | 0.00090 | 0.5840 | 0.5762 | -1.34% |
+| mixed_chain | plain | rise | 1.2877 | 0.00088 | 0.4748 | 0.4838 | +1.91% |
 
 The worst is -4.25% of ngspice in rc (a21oi_wire) and +5.45% in plain (a21oi_chain4). On the four paths without a
 wire, the sum of the stages' own lookups, each stage's transition passed on, agreed with OpenSTA within 0.05% at
-all 64 delays of both kinds, against its bound of 1%. That bound catches a swapped edge or a factor of 2 at one
-stage (the unit tests show both). The estimate passes on the largest transition over a pin pair's written
+all 64 delays of both kinds, against its bound of 1%. That bound catches a swapped input edge or doubled delay tables,
+as PathEstimateWithSta.OppositeEdgeMissesByMoreThanOnePercent and DoubledDelayTablesMissByMoreThanOnePercent
+show on a made-up library. The estimate passes on the largest transition over a pin pair's written
 groups, because OpenSTA 3.1.0 does so even for the groups that the case levels disable (R33 of
 doc/design_review.rst). The path errors therefore carry that pessimism.
 
@@ -251,11 +261,25 @@ The error histogram of the path batch run, in percent of the ngspice delay, is s
 a21oi_chain4 and a21oi_wire alone, in both kinds, with `make paths`.
 
 ```
-PATHHIST
+Error of the timed paths at tt_025C_1v80, percent of ngspice
+error bin          rc   plain
+[-10, -8)           0       0
+[-8, -6)            0       0
+[-6, -4)            1       0
+[-4, -2)            5       1
+[-2, 0)            20      19
+[0, 2)             13      17
+[2, 4)              1       2
+[4, 6)              0       1
+[6, 8)              0       0
+[8, 10)             0       0
+below (< -10)       0       0
+above (>= 10)       0       0
+total              40      40
 ```
 
-ngspice spent 538 session-seconds on the rc paths (mux2_chain4 alone 262 s, with its end load of 0.598 pF) and
-180 on the plain ones.
+ngspice spent 261 session-seconds on the rc paths (mux2_chain4 alone 144 s, with its end load of 0.598 pF) and
+180 on the plain ones, run 8 at a time.
 
 ## 9. Liberty sample
 
