@@ -4,6 +4,8 @@
 #include "paths/path_check.h"
 
 #include <cmath>
+#include <fstream>
+#include <sstream>
 
 #include <fmt/format.h>
 
@@ -158,6 +160,16 @@ std::string path_left_out_reason(const PathSpec& spec, const VerilogModule& modu
       reason += (reason.empty() ? "" : "; ") + instance.cell + " is left out (" + row->second + ")";
   }
   return reason.empty() ? "" : "path " + spec.name + ": " + reason;
+}
+
+void check_spef_fixture(const PathSpec& spec, const std::string& expected, const std::string& paths_file) {
+  std::ifstream in(spec.spef_path, std::ios::binary);
+  std::ostringstream text;
+  text << in.rdbuf();
+  if (!in) throw Error("path " + spec.name + ": SPEF " + spec.spef_path + " cannot be read");
+  if (text.str() != expected)
+    throw Error("path " + spec.name + ": " + spec.spef_path + " is not what the wires of " + paths_file +
+                " give; run celltiming paths --write-spef and commit it");
 }
 
 std::pair<std::vector<double>, std::vector<double>> path_settings(const TimedPath& path,

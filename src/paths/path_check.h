@@ -100,6 +100,11 @@ PathResult compare_path(const TimedPath& path, const std::map<std::string, KitCe
 std::string path_left_out_reason(const PathSpec& spec, const VerilogModule& module,
                                  const std::vector<std::string>& library_cells, const LibertyPending& pending);
 
+// The committed SPEF of a path must be exactly `expected` (the wire writer's
+// text for the control file's wires); a missing or differing file throws
+// ct::Error naming the file and the command that writes it.
+void check_spef_fixture(const PathSpec& spec, const std::string& expected, const std::string& paths_file);
+
 // The input slews and end loads a path is run at: the midpoints of the first
 // and the last interval of the first stage's index_1 and of the last
 // stage's index_2, in the groups the case levels select. A grid of fewer

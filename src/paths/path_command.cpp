@@ -63,9 +63,11 @@ void write_file(const std::string& path, const std::string& text) {
   if (!out) throw Error("cannot write " + path);
 }
 
+// Names the control file without its folder, so that the check does not
+// depend on how the file was spelt on the command line
 std::string spef_generator_line(const PathsRequest& request, const std::string& path_name) {
-  return "Written by celltiming paths --write-spef from " + request.paths_file + " (path " + path_name +
-         "); the wire of the path's deck is the same ladder";
+  return "Written by celltiming paths --write-spef from " + fs::path(request.paths_file).filename().string() +
+         " (path " + path_name + "); the wire of the path's deck is the same ladder";
 }
 
 void run_paths(const PathsRequest& request) {
@@ -117,9 +119,8 @@ void run_paths(const PathsRequest& request) {
       if (request.write_spef) {
         write_file(spec.spef_path, spef);
         std::cout << "celltiming paths: wrote " << spec.spef_path << "\n";
-      } else if (!fs::is_regular_file(spec.spef_path) || read_text_file(spec.spef_path, "SPEF") != spef) {
-        throw Error("path " + spec.name + ": " + spec.spef_path + " is not what the wires of " + request.paths_file +
-                    " give; run celltiming paths --write-spef and commit it");
+      } else {
+        check_spef_fixture(spec, spef, request.paths_file);
       }
     }
 

@@ -349,3 +349,29 @@ TEST(PathCheck, CellMissingWithoutPresentRowFails) {
   expect_error([&] { ct::path_left_out_reason(two_cell_spec(), two_cell_module(), {"cell_one"}, pending); },
                "cell cell_two is not in the library and no present row");
 }
+
+// ---------------------------------------------------------------------------
+// Committed SPEF
+// ---------------------------------------------------------------------------
+
+TEST(PathCheck, SpefFixtureSameTextPasses) {
+  ct::PathSpec spec;
+  spec.name = "wired";
+  spec.spef_path = ct::test::write_text(ct::test::scratch("spef_same"), "wired.spef", "*SPEF \"IEEE 1481-1998\"\n");
+  EXPECT_NO_THROW(ct::check_spef_fixture(spec, "*SPEF \"IEEE 1481-1998\"\n", "paths.toml"));
+}
+
+TEST(PathCheck, SpefFixtureOneCharacterOffFails) {
+  ct::PathSpec spec;
+  spec.name = "wired";
+  spec.spef_path = ct::test::write_text(ct::test::scratch("spef_off"), "wired.spef", "*SPEF \"IEEE 1481-1998\"\n");
+  expect_error([&] { ct::check_spef_fixture(spec, "*SPEF \"IEEE 1481-1999\"\n", "paths.toml"); },
+               "is not what the wires of paths.toml give");
+}
+
+TEST(PathCheck, SpefFixtureMissingFails) {
+  ct::PathSpec spec;
+  spec.name = "wired";
+  spec.spef_path = (ct::test::scratch("spef_missing") / "absent.spef").string();
+  expect_error([&] { ct::check_spef_fixture(spec, "*SPEF\n", "paths.toml"); }, "cannot be read");
+}

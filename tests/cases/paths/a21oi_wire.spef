@@ -1,4 +1,4 @@
-// Written by celltiming paths --write-spef from tests/cases/paths/paths.toml (path a21oi_wire); the wire of the path's deck is the same ladder
+// Written by celltiming paths --write-spef from paths.toml (path a21oi_wire); the wire of the path's deck is the same ladder
 *SPEF "IEEE 1481-1998"
 *DESIGN "a21oi_wire"
 *DATE "not dated"
