@@ -45,9 +45,6 @@ std::vector<double> node_capacitances_ff(const PathWire& wire) {
   return capacitances_ff;
 }
 
-// Shortest text that reads back to the same double
-std::string exact(double value) { return fmt::format("{}", value); }
-
 }  // namespace
 
 void check_wire(const PathWire& wire) {
@@ -116,17 +113,17 @@ std::string write_spef(const std::string& design, const std::vector<PathWire>& w
     for (int k = 1; k < wire.segments; ++k) nodes.push_back(fmt::format("{}:{}", wire.net, k));
     nodes.push_back(load);
 
-    text += fmt::format("\n*D_NET {} {}\n", wire.net, exact(wire.capacitance_ff));
+    text += fmt::format("\n*D_NET {} {}\n", wire.net, spice_number(wire.capacitance_ff));
     text += "*CONN\n";
     text += fmt::format("*I {} O *D {}\n", driver, wire.driver_cell);
     text += fmt::format("*I {} I *D {}\n", load, wire.load_cell);
     text += "*CAP\n";
     const std::vector<double> capacitances_ff = node_capacitances_ff(wire);
     for (std::size_t k = 0; k < nodes.size(); ++k)
-      text += fmt::format("{} {} {}\n", k + 1, nodes[k], exact(capacitances_ff[k]));
+      text += fmt::format("{} {} {}\n", k + 1, nodes[k], spice_number(capacitances_ff[k]));
     text += "*RES\n";
     for (std::size_t k = 1; k < nodes.size(); ++k)
-      text += fmt::format("{} {} {} {}\n", k, nodes[k - 1], nodes[k], exact(segment_resistance_ohm(wire)));
+      text += fmt::format("{} {} {} {}\n", k, nodes[k - 1], nodes[k], spice_number(segment_resistance_ohm(wire)));
     text += "*END\n";
   }
   return text;
