@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 #include "core/text_file.h"
 
+#include <cctype>
+
 #include <fstream>
 #include <sstream>
 
@@ -26,6 +28,18 @@ std::vector<std::string> split_words(const std::string& text) {
   std::string word;
   while (stream >> word) words.push_back(word);
   return words;
+}
+
+std::string trim_blanks(const std::string& text) {
+  const std::size_t first = text.find_first_not_of(" \t\r\n");
+  if (first == std::string::npos) return "";
+  const std::size_t last = text.find_last_not_of(" \t\r\n");
+  return text.substr(first, last - first + 1);
+}
+
+std::string lower_case(std::string text) {
+  for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return text;
 }
 
 }  // namespace ct

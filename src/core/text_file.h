@@ -16,4 +16,10 @@ std::string read_text_file(const std::string& path, const std::string& what);
 // White-space separated words of one line
 std::vector<std::string> split_words(const std::string& text);
 
+// The text without leading and trailing spaces, tabs, CR and LF
+std::string trim_blanks(const std::string& text);
+
+// ASCII letters in lower case, for names that a tool reads without case
+std::string lower_case(std::string text);
+
 }  // namespace ct

@@ -24,13 +24,6 @@ std::vector<std::string> split(const std::string& text, char separator) {
   }
 }
 
-std::string trim(const std::string& text) {
-  std::size_t first = text.find_first_not_of(" \t\r");
-  if (first == std::string::npos) return "";
-  std::size_t last = text.find_last_not_of(" \t\r");
-  return text.substr(first, last - first + 1);
-}
-
 }  // namespace
 
 std::vector<PendingRow> parse_pending(const std::string& text, const std::string& source) {
@@ -39,7 +32,7 @@ std::vector<PendingRow> parse_pending(const std::string& text, const std::string
   int line_number = 0;
   for (std::string line; std::getline(lines, line);) {
     ++line_number;
-    std::string body = trim(line);
+    std::string body = trim_blanks(line);
     if (body.empty() || body.front() == '#') continue;
     auto fail = [&](const std::string& why) {
       throw Error(source + ":" + std::to_string(line_number) + ": " + why + ": \"" + body + "\"");
@@ -48,7 +41,7 @@ std::vector<PendingRow> parse_pending(const std::string& text, const std::string
     row.line = line_number;
     std::size_t key_end = body.find_first_of(" \t");
     row.key = body.substr(0, key_end);
-    row.reason = key_end == std::string::npos ? "" : trim(body.substr(key_end));
+    row.reason = key_end == std::string::npos ? "" : trim_blanks(body.substr(key_end));
     if (row.reason.empty()) fail("pending row without a reason");
     std::vector<std::string> parts = split(row.key, ':');
     // signoff's keys are NAME:CHECK or NAME:CHECK:ITEM; the project's own rows are NAME:ITEM

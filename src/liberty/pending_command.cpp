@@ -20,13 +20,6 @@ namespace {
 
 const char* const header_start = "# Unmet figures";
 
-std::string trim(const std::string& text) {
-  std::size_t first = text.find_first_not_of(" \t\r");
-  if (first == std::string::npos) return "";
-  std::size_t last = text.find_last_not_of(" \t\r");
-  return text.substr(first, last - first + 1);
-}
-
 std::vector<std::string> split_lines(const std::string& text) {
   std::vector<std::string> lines;
   std::istringstream stream(text);
@@ -44,7 +37,7 @@ std::string print_pending(const std::string& path) {
 
   // Require the header line, to tell a garbled or cut list from a complete one
   const std::vector<std::string> lines = split_lines(text);
-  const std::string first_line = trim(lines.front());
+  const std::string first_line = trim_blanks(lines.front());
   if (first_line.rfind(header_start, 0) != 0)
     throw Error(fmt::format("{}:1: first line is not the \"{}\" header comment, so the list is "
                             "taken as garbled or cut: \"{}\"",
@@ -69,7 +62,7 @@ std::string print_pending(const std::string& path) {
 
   // Listing
   std::string listing = fmt::format("{}: unmet figures of the statement of work\n", path);
-  for (const auto& row : rows) listing += trim(lines.at(row.line - 1)) + "\n";
+  for (const auto& row : rows) listing += trim_blanks(lines.at(row.line - 1)) + "\n";
   listing += fmt::format("{} {}\n", rows.size(), rows.size() == 1 ? "row" : "rows");
   return listing;
 }

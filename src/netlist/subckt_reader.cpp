@@ -23,12 +23,6 @@ struct LogicalLine {
   int line_number = 0;  // of its first physical line
 };
 
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(),
-                 [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-  return text;
-}
-
 // Inline comment: ngspice's '$' or ';' after white space
 std::string strip_inline_comment(const std::string& text) {
   for (std::size_t i = 1; i < text.size(); ++i) {
@@ -36,13 +30,6 @@ std::string strip_inline_comment(const std::string& text) {
       return text.substr(0, i);
   }
   return text;
-}
-
-std::string trim(const std::string& text) {
-  const auto first = text.find_first_not_of(" \t\r\n");
-  if (first == std::string::npos) return "";
-  const auto last = text.find_last_not_of(" \t\r\n");
-  return text.substr(first, last - first + 1);
 }
 
 // Join '+' continuations, drop comments and blank lines
@@ -53,14 +40,14 @@ std::vector<LogicalLine> logical_lines(const std::string& text, const std::strin
   int line_number = 0;
   while (std::getline(stream, raw)) {
     ++line_number;
-    std::string line = trim(raw);
+    std::string line = trim_blanks(raw);
     if (line.empty() || line[0] == '*') continue;
-    line = trim(strip_inline_comment(line));
+    line = trim_blanks(strip_inline_comment(line));
     if (line[0] == '+') {
       if (lines.empty())
         throw Error(source + ":" + std::to_string(line_number) +
                     ": continuation line '+' with no line before it");
-      lines.back().text += " " + trim(line.substr(1));
+      lines.back().text += " " + trim_blanks(line.substr(1));
       continue;
     }
     lines.push_back({line, line_number});
@@ -102,7 +89,7 @@ void check_body_line(const LogicalLine& line, const std::string& source) {
 }
 
 bool is_transistor(const std::string& line) {
-  const std::string model = lower(instance_model(line));
+  const std::string model = lower_case(instance_model(line));
   const std::string prefix = "sky130_fd_pr__";
   return model.compare(0, prefix.size(), prefix) == 0 &&
          model.find("fet", prefix.size()) != std::string::npos;
@@ -120,7 +107,7 @@ double scaled_number(const std::string& word, int shift, const std::string& cont
   std::smatch match;
   if (!std::regex_match(word, match, shape))
     throw Error(context + "'" + word + "' is not a SPICE number");
-  const std::string suffix = lower(match[2].str());
+  const std::string suffix = lower_case(match[2].str());
   const auto found = suffix_exponent.find(suffix);
   if (found == suffix_exponent.end())
     throw Error(context + "'" + word + "' has an unknown scale suffix '" + suffix + "'");
@@ -143,10 +130,10 @@ double length_unit_um(const std::vector<LogicalLine>& lines, const std::string& 
   double unit_um = 0;
   for (const auto& line : lines) {
     const auto words = split_words(line.text);
-    const std::string directive = lower(words[0]);
+    const std::string directive = lower_case(words[0]);
     if (directive != ".option" && directive != ".options" && directive != ".opt") continue;
     for (std::size_t i = 1; i < words.size(); ++i) {
-      const std::string word = lower(words[i]);
+      const std::string word = lower_case(words[i]);
       if (word.compare(0, 5, "scale") != 0) continue;
       const std::string context = where(source, line.line_number) + "option scale: ";
       if (word.size() < 7 || word[5] != '=')
@@ -189,7 +176,7 @@ Subckt parse_subckt(const std::string& text, const std::string& name, const std:
   int opened_at = 0;
   for (; index < lines.size(); ++index) {
     const auto words = split_words(lines[index].text);
-    if (lower(words[0]) != ".subckt") continue;
+    if (lower_case(words[0]) != ".subckt") continue;
     if (words.size() < 2)
       throw Error(where(source, lines[index].line_number) + "garbled .subckt line without a name");
     if (words[1] != name) continue;
@@ -218,7 +205,7 @@ Subckt parse_subckt(const std::string& text, const std::string& name, const std:
   // Body up to .ends
   for (; index < lines.size(); ++index) {
     const auto words = split_words(lines[index].text);
-    const std::string directive = lower(words[0]);
+    const std::string directive = lower_case(words[0]);
     if (directive == ".ends") {
       if (words.size() >= 2 && words[1] != name)
         throw Error(where(source, lines[index].line_number) + ".ends " + words[1] +
@@ -270,7 +257,7 @@ std::vector<Transistor> read_transistors(const Subckt& subckt) {
     for (const auto& word : words) {
       const auto equals = word.find('=');
       if (equals == std::string::npos) continue;
-      if (!parameters.emplace(lower(word.substr(0, equals)), word.substr(equals + 1)).second)
+      if (!parameters.emplace(lower_case(word.substr(0, equals)), word.substr(equals + 1)).second)
         throw Error(context + "parameter " + word.substr(0, equals) + " given twice");
     }
     auto positive = [&](const std::string& key, bool required, double unit) {
@@ -285,7 +272,7 @@ std::vector<Transistor> read_transistors(const Subckt& subckt) {
     };
 
     Transistor transistor;
-    transistor.model = lower(instance_model(line));
+    transistor.model = lower_case(instance_model(line));
     transistor.width_um = positive("w", true, subckt.length_unit_um);
     transistor.length_um = positive("l", true, subckt.length_unit_um);
     transistor.multiplier = positive("m", false, 1);

@@ -13,17 +13,9 @@ namespace ct {
 
 namespace {
 
-bool same_value(double left, double right) { return std::fabs(left - right) <= 1e-9 * std::fabs(right) + 1e-12; }
-
-const KitCell& cell_of(const std::map<std::string, KitCell>& library, const std::string& name) {
-  auto found = library.find(name);
-  if (found == library.end()) throw Error("path: cell " + name + " is not in the library");
-  return found->second;
-}
-
 const Table2D& delay_table(const std::map<std::string, KitCell>& library, const PathStage& stage) {
   const TimingGroup& group =
-      cell_of(library, stage.cell).timing(stage.output_pin, stage.input_pin, stage.sense, stage.when);
+      library_cell(library, stage.cell).timing(stage.output_pin, stage.input_pin, stage.sense, stage.when);
   auto found = group.tables.find("cell_rise");
   if (found == group.tables.end())
     throw Error("path: " + stage.cell + " " + stage.input_pin + " -> " + stage.output_pin + " has no cell_rise table");
@@ -73,7 +65,7 @@ PathSpiceRecords read_path_records(const std::vector<CtRecord>& records, const T
     std::pair<double, double> key{-1, -1};
     for (double slew : slews_ns)
       for (double load : loads_pf)
-        if (same_value(slew, slew_ns) && same_value(load, load_pf)) key = {slew, load};
+        if (same_setting(slew, slew_ns) && same_setting(load, load_pf)) key = {slew, load};
     if (key.first < 0) throw Error(fmt::format("{}: slew {} ns, load {} pF was not asked for", where, slew_ns, load_pf));
     for (std::size_t number = 1; number <= path.points.size(); ++number)
       for (const char* edge : {"rise", "fall"}) {

@@ -13,12 +13,6 @@ namespace ct {
 
 namespace {
 
-const KitCell& cell_of(const std::map<std::string, KitCell>& library, const std::string& name) {
-  auto found = library.find(name);
-  if (found == library.end()) throw Error("path estimate: cell " + name + " is not in the library");
-  return found->second;
-}
-
 const Table2D& table_of(const TimingGroup& group, const std::string& name, const std::string& where) {
   auto found = group.tables.find(name);
   if (found == group.tables.end()) throw Error(where + ": no " + name + " table");
@@ -45,14 +39,14 @@ PathEstimate estimate_path(const TimedPath& path, const std::map<std::string, Ki
     double load_pf = end_load_pf;
     if (index + 1 < path.stages.size()) {
       const PathStage& next = path.stages[index + 1];
-      const PinModel& pin = cell_of(library, next.cell).pin(next.input_pin);
+      const PinModel& pin = library_cell(library, next.cell).pin(next.input_pin);
       load_pf = edge == Edge::rise ? pin.rise_capacitance_pf : pin.fall_capacitance_pf;
       if (!(load_pf > 0))
         throw Error(fmt::format("{}: {} {} has no {}_capacitance", where, next.instance, next.input_pin, edge_name(edge)));
     }
 
     const TimingGroup& group =
-        cell_of(library, stage.cell).timing(stage.output_pin, stage.input_pin, stage.sense, stage.when);
+        library_cell(library, stage.cell).timing(stage.output_pin, stage.input_pin, stage.sense, stage.when);
     StageLookup lookup;
     lookup.instance = stage.instance;
     lookup.output_edge = edge;
@@ -65,7 +59,7 @@ PathEstimate estimate_path(const TimedPath& path, const std::map<std::string, Ki
     // OpenSTA's rule for the slew passed on: the largest over every group of
     // the pin pair, those that the case levels disable included
     lookup.output_slew_ns = bilinear_ns(table_of(group, slew_table, where), slew, load_pf);
-    for (const TimingGroup& other : cell_of(library, stage.cell).pin(stage.output_pin).timing)
+    for (const TimingGroup& other : library_cell(library, stage.cell).pin(stage.output_pin).timing)
       if (other.related_pin == stage.input_pin && other.timing_type == group.timing_type)
         lookup.output_slew_ns = std::max(lookup.output_slew_ns, bilinear_ns(table_of(other, slew_table, where), slew, load_pf));
     estimate.arrival_ns += lookup.delay_ns;

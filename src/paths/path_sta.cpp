@@ -23,8 +23,6 @@ namespace {
 // Two fs: the printed arrivals carry six decimals of a ns
 constexpr double kSameArrivalNs = 2e-6;
 
-bool same_value(double left, double right) { return std::fabs(left - right) <= 1e-9 * std::fabs(right) + 1e-12; }
-
 using Fields = std::map<std::string, std::string>;
 
 Fields read_fields(std::istringstream& words, const std::string& where) {
@@ -130,7 +128,7 @@ double sta_arrival_ns(const StaArrivals& arrivals, const TimedPath& path, const 
                       double slew_ns, double load_pf) {
   const StaPoint* found = nullptr;
   for (const StaPoint& candidate : arrivals.points)
-    if (candidate.pin == point.pin && same_value(candidate.slew_ns, slew_ns) && same_value(candidate.load_pf, load_pf)) {
+    if (candidate.pin == point.pin && same_setting(candidate.slew_ns, slew_ns) && same_setting(candidate.load_pf, load_pf)) {
       if (found) throw Error(fmt::format("sta gave {} twice at slew {} ns, load {} pF", point.pin, slew_ns, load_pf));
       found = &candidate;
     }
@@ -173,8 +171,8 @@ void check_sta_arrivals(const StaArrivals& arrivals, const TimedPath& path, cons
       for (Edge input_edge : {Edge::rise, Edge::fall}) {
         const StaPathEnd* end = nullptr;
         for (const StaPathEnd& candidate : arrivals.ends)
-          if (candidate.input_edge == input_edge && same_value(candidate.slew_ns, slew_ns) &&
-              same_value(candidate.load_pf, load_pf))
+          if (candidate.input_edge == input_edge && same_setting(candidate.slew_ns, slew_ns) &&
+              same_setting(candidate.load_pf, load_pf))
             end = &candidate;
         if (!end)
           throw Error(fmt::format("{}: no path line for input {} at slew {} ns, load {} pF", where,

@@ -4,11 +4,13 @@
 #include "paths/timed_path.h"
 
 #include <algorithm>
+#include <cmath>
 #include <cctype>
 #include <set>
 
 #include <fmt/format.h>
 
+#include "core/text_file.h"
 #include "logic/function.h"
 
 namespace ct {
@@ -19,11 +21,6 @@ struct PinUse {
   std::size_t instance = 0;
   std::string pin;
 };
-
-std::string lower(std::string text) {
-  for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return text;
-}
 
 bool contains(const std::vector<std::string>& names, const std::string& name) {
   return std::find(names.begin(), names.end(), name) != names.end();
@@ -111,6 +108,14 @@ const PathWire* TimedPath::wire_on(const std::string& net) const {
 
 std::string wire_far_node(const std::string& net) { return "ct_far_" + net; }
 
+const KitCell& library_cell(const std::map<std::string, KitCell>& library, const std::string& name) {
+  auto found = library.find(name);
+  if (found == library.end()) throw Error("path: cell " + name + " is not in the library");
+  return found->second;
+}
+
+bool same_setting(double left, double right) { return std::fabs(left - right) <= 1e-9 * std::fabs(right) + 1e-12; }
+
 TimedPath build_timed_path(const PathSpec& spec, const VerilogModule& module,
                            const std::map<std::string, KitCell>& library) {
   const std::string& name = spec.name;
@@ -131,9 +136,9 @@ TimedPath build_timed_path(const PathSpec& spec, const VerilogModule& module,
   for (const std::string& input : module.inputs)
     if (input != spec.from_port && !case_levels.count(input)) fail("input port " + input + " has no case level");
   for (const std::string& net : module.wires)
-    if (lower(net).rfind("ct_", 0) == 0) fail("net " + net + " takes the ct_ prefix of the deck's own nodes");
+    if (lower_case(net).rfind("ct_", 0) == 0) fail("net " + net + " takes the ct_ prefix of the deck's own nodes");
   for (const std::string& port : module.ports)
-    if (lower(port).rfind("ct_", 0) == 0) fail("port " + port + " takes the ct_ prefix of the deck's own nodes");
+    if (lower_case(port).rfind("ct_", 0) == 0) fail("port " + port + " takes the ct_ prefix of the deck's own nodes");
 
   // Loads of every net, and each instance's cell
   std::map<std::string, std::vector<PinUse>> loads;

@@ -53,6 +53,12 @@ struct TimedPath {
 // SPICE node of the far end of a wire on `net`
 std::string wire_far_node(const std::string& net);
 
+// A cell of the library map; a missing one throws ct::Error
+const KitCell& library_cell(const std::map<std::string, KitCell>& library, const std::string& name);
+
+// The same input slew or end load, as written and read back through text
+bool same_setting(double left, double right);
+
 // Follows the netlist from the start port to the end port through the cells
 // of `library` (cell name -> the written cell). Throws ct::Error naming the
 // path when: a cell is not in the library; a net on the path fans out, is

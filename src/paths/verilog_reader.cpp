@@ -58,12 +58,6 @@ const std::set<std::string>& keywords() {
 
 bool is_keyword(const std::string& word) { return keywords().count(word) != 0; }
 
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(),
-                 [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-  return text;
-}
-
 std::string where(const std::string& source, int line) { return fmt::format("{}:{}: ", source, line); }
 
 bool is_name_start(char c) { return std::isalpha(static_cast<unsigned char>(c)) || c == '_'; }
@@ -291,7 +285,7 @@ class Parser {
     const auto earlier = declared_.find(name.text);
     if (earlier != declared_.end())
       fail(name, fmt::format("{} is declared twice (first at line {})", name.text, earlier->second.line));
-    const auto folded = folded_names_.find(lower(name.text));
+    const auto folded = folded_names_.find(lower_case(name.text));
     if (folded != folded_names_.end())
       fail(name, fmt::format("{} differs from {} (line {}) only in case, which ngspice folds", name.text,
                              folded->second, declared_.at(folded->second).line));
@@ -299,7 +293,7 @@ class Parser {
       fail(name, fmt::format("{} {} is not a port in the header of module {}",
                              role == Role::input ? "input" : "output", name.text, module_.name));
     declared_[name.text] = {role, name.line};
-    folded_names_[lower(name.text)] = name.text;
+    folded_names_[lower_case(name.text)] = name.text;
     if (role == Role::input) module_.inputs.push_back(name.text);
     if (role == Role::output) module_.outputs.push_back(name.text);
     if (role == Role::wire) module_.wires.push_back(name.text);
@@ -319,12 +313,12 @@ class Parser {
     const auto earlier = instance_lines_.find(name.text);
     if (earlier != instance_lines_.end())
       fail(name, fmt::format("instance name {} is used twice (first at line {})", name.text, earlier->second));
-    const auto folded = folded_instances_.find(lower(name.text));
+    const auto folded = folded_instances_.find(lower_case(name.text));
     if (folded != folded_instances_.end())
       fail(name, fmt::format("instance {} differs from {} (line {}) only in case, which ngspice folds", name.text,
                              folded->second, instance_lines_.at(folded->second)));
     instance_lines_[name.text] = name.line;
-    folded_instances_[lower(name.text)] = name.text;
+    folded_instances_[lower_case(name.text)] = name.text;
 
     expect_symbol("(", "after instance " + name.text);
     if (is_symbol(peek(), ")")) {

@@ -11,6 +11,7 @@
 
 #include <fmt/format.h>
 
+#include "core/text_file.h"
 #include "core/types.h"
 #include "deck/deck_text.h"
 
@@ -19,12 +20,6 @@ namespace ct {
 namespace {
 
 constexpr int max_segments = 100;
-
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(),
-                 [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-  return text;
-}
 
 bool is_simple_name(const std::string& name) {
   if (name.empty() || std::isdigit(static_cast<unsigned char>(name[0]))) return false;
@@ -83,7 +78,7 @@ std::string write_spef(const std::string& design, const std::vector<PathWire>& w
   std::set<std::string> nets;
   for (const PathWire& wire : wires) {
     check_wire(wire);
-    if (!nets.insert(lower(wire.net)).second)
+    if (!nets.insert(lower_case(wire.net)).second)
       throw Error(fmt::format("SPEF of {}: net {} has a second wire (names compared ignoring case)", design,
                               wire.net));
   }
@@ -136,9 +131,9 @@ std::string write_wire_spice(const PathWire& wire, const std::string& driver_nod
     if (node->empty()) throw Error(label + ": SPICE end node is empty");
     if (std::any_of(node->begin(), node->end(), [](unsigned char c) { return std::isspace(c); }))
       throw Error(label + ": SPICE end node '" + *node + "' holds white space");
-    if (*node == "0" || lower(*node) == "gnd") throw Error(label + ": SPICE end node '" + *node + "' is ground");
+    if (*node == "0" || lower_case(*node) == "gnd") throw Error(label + ": SPICE end node '" + *node + "' is ground");
   }
-  if (lower(driver_node) == lower(load_node))
+  if (lower_case(driver_node) == lower_case(load_node))
     throw Error(label + ": driver and load share SPICE node " + driver_node + " (ngspice folds case)");
 
   // Inner nodes carry '#', which no Verilog simple identifier holds, so that

@@ -14,6 +14,7 @@
 
 #include <xxhash.h>
 
+#include "core/text_file.h"
 #include "core/types.h"
 
 namespace fs = std::filesystem;
@@ -32,11 +33,6 @@ std::string digest(const std::string& text) {
     out += hex[byte & 15];
   }
   return out;
-}
-
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-  return text;
 }
 
 // Words of a line; a quoted word keeps its spaces
@@ -106,7 +102,7 @@ std::string Cache::key(const std::string& deck_text, const std::string& deck_fol
 // Digest of a file's text and of everything it reaches from section
 std::string Cache::reach_digest(const std::string& path, const std::string& section,
                                 std::vector<std::string>& stack) {
-  const std::string memo_key = path + "\n" + lower(section);
+  const std::string memo_key = path + "\n" + lower_case(section);
   auto found = reach_memo_.find(memo_key);
   if (found != reach_memo_.end()) return found->second;
   if (std::find(stack.begin(), stack.end(), memo_key) != stack.end())
@@ -134,17 +130,17 @@ std::string Cache::text_reach_digest(const std::string& text, const std::string&
   while (std::getline(lines, line)) {
     const std::vector<std::string> word = words(line);
     if (word.empty() || word[0][0] != '.') continue;
-    const std::string directive = lower(word[0]);
+    const std::string directive = lower_case(word[0]);
     if (directive == ".lib" && word.size() == 2) {
-      inside = lower(word[1]);
-      if (inside == lower(section)) section_found = true;
+      inside = lower_case(word[1]);
+      if (inside == lower_case(section)) section_found = true;
       continue;
     }
     if (directive == ".endl") {
       inside.clear();
       continue;
     }
-    if (inside != lower(section)) continue;
+    if (inside != lower_case(section)) continue;
     if (directive == ".lib" && word.size() >= 3) {
       combined += reach_digest(resolve(word[1], folder), word[2], stack) + "\n";
     } else if (directive == ".include" || directive == ".inc" || directive == ".incl") {
