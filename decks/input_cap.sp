@@ -2,7 +2,7 @@ Input capacitance of {{CELL}} pin {{PIN}} at {{CORNER}}
 * ---------------------------------------------------------------------------
 * input_cap.sp - input capacitance of one pin by bisection
 * ---------------------------------------------------------------------------
-* cell {{CELL}}, pin {{PIN}}, side inputs {{WHEN}}, in which {{OUTPUT}} switches
+* cell {{CELL}}, pin {{PIN}}, side inputs {{WHEN}}, {{SIDE_NOTE}}
 * corner {{CORNER}}: {{SECTION}}, {{VDD}} V, {{TEMP}} C
 * Run by hand in this folder: ngspice -b deck.sp
 * The pin and an ideal capacitor CX are driven by the same ramp through the

@@ -112,12 +112,22 @@ struct PinCapacitanceRecord {
   std::string deck_hash;
 };
 
-// One sensitising side state of an input -> output pair
+// One sensitising side state of an input -> output pair. A flop's arc
+// (timing_type rising_edge or clear) also names the clock that stores a
+// value before the measured edge and the data pin that sets it; its side
+// levels hold every other input where the data pin is captured.
 struct ArcState {
   std::string related_pin;
   std::string output_pin;
   TimingSense sense = TimingSense::positive_unate;  // positive or negative in this state
   SideLevels side;
+  std::string timing_type = "combinational";        // | rising_edge | clear
+  std::string clock_pin;                            // sequential only
+  std::string data_pin;                             // sequential only
+  bool data_level_for_one = true;                   // data level that stores IQ = 1
+  bool output_inverted = false;                     // the output is IQ_N
+  bool related_asserts_high = false;                // clear: the level that clears
+  bool sequential() const { return timing_type != "combinational"; }
   std::string when() const;      // Liberty: "A1&!A2"
   std::string sdf_cond() const;  // "A1 == 1'b1 && A2 == 1'b0"
 };
@@ -161,11 +171,22 @@ struct PinModel {
   std::vector<TimingGroup> timing;  // outputs only
 };
 
+// Liberty ff group: ff ("IQ","IQ_N") { clocked_on, next_state, clear }
+struct FfModel {
+  std::string state_variable = "IQ";
+  std::string inverted_variable = "IQ_N";
+  std::string clocked_on;
+  std::string next_state;
+  std::string clear;  // empty when the flop has none
+};
+
 struct CellModel {
   std::string name;
   double area_um2 = 0;
   std::vector<PgPin> pg_pins;
   std::vector<PinModel> pins;
+  bool has_ff = false;
+  FfModel ff;
 };
 
 // One characterisation corner

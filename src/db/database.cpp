@@ -113,7 +113,14 @@ json model_to_json(const CellModel& model) {
                     {"related_ground_pin", pin.related_ground_pin},
                     {"timing", timing}});
   }
-  return {{"name", model.name}, {"area_um2", model.area_um2}, {"pg_pins", pg_pins}, {"pins", pins}};
+  json ff = nullptr;
+  if (model.has_ff)
+    ff = {{"state_variable", model.ff.state_variable},
+          {"inverted_variable", model.ff.inverted_variable},
+          {"clocked_on", model.ff.clocked_on},
+          {"next_state", model.ff.next_state},
+          {"clear", model.ff.clear}};
+  return {{"name", model.name}, {"area_um2", model.area_um2}, {"pg_pins", pg_pins}, {"pins", pins}, {"ff", ff}};
 }
 
 CellModel model_from_json(const json& node) {
@@ -138,6 +145,18 @@ CellModel model_from_json(const json& node) {
     pin.related_ground_pin = item.at("related_ground_pin").get<std::string>();
     for (const auto& group : item.at("timing")) pin.timing.push_back(timing_from_json(group));
     model.pins.push_back(pin);
+  }
+  const json& ff = node.at("ff");
+  if (!ff.is_null()) {
+    if (!ff.is_object()) throw FieldError("\"ff\" is neither null nor a group: " + ff.dump());
+    model.has_ff = true;
+    model.ff.state_variable = ff.at("state_variable").get<std::string>();
+    model.ff.inverted_variable = ff.at("inverted_variable").get<std::string>();
+    model.ff.clocked_on = ff.at("clocked_on").get<std::string>();
+    model.ff.next_state = ff.at("next_state").get<std::string>();
+    model.ff.clear = ff.at("clear").get<std::string>();
+    if (model.ff.clocked_on.empty() || model.ff.next_state.empty())
+      throw FieldError("\"ff\" has no clocked_on or next_state");
   }
   return model;
 }
@@ -202,6 +221,7 @@ void write_database(const CellRecord& record, const std::string& path) {
                       {"when", state.when},
                       {"sdf_cond", state.sdf_cond},
                       {"deck_hash", state.deck_hash},
+                      {"timing_type", state.timing_type},
                       {"tables", tables_to_json(state.tables)}});
   json midpoints = json::array();
   for (const auto& check : record.midpoints) midpoints.push_back(check_to_json(check));
@@ -284,6 +304,9 @@ CellRecord read_database(const std::string& path) {
       state.when = item.at("when").get<std::string>();
       state.sdf_cond = item.at("sdf_cond").get<std::string>();
       state.deck_hash = item.at("deck_hash").get<std::string>();
+      state.timing_type = item.at("timing_type").get<std::string>();
+      if (state.timing_type != "combinational" && state.timing_type != "rising_edge" && state.timing_type != "clear")
+        throw FieldError("state timing_type \"" + state.timing_type + "\" is not combinational, rising_edge or clear");
       state.tables = tables_from_json(item.at("tables"));
       record.states.push_back(state);
     }

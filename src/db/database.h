@@ -19,6 +19,7 @@ struct StateRecord {
   std::string sdf_cond;
   std::string deck_hash;
   std::map<std::string, Table2D> tables;
+  std::string timing_type = "combinational";  // | rising_edge | clear
 };
 
 struct CellRecord {

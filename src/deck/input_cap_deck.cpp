@@ -88,6 +88,7 @@ std::string write_input_cap_deck(const InputCapDeckInputs& inputs) {
       {"PIN", state.related_pin},
       {"OUTPUT", state.output_pin},
       {"WHEN", when.empty() ? "(none)" : when},
+      {"SIDE_NOTE", inputs.side_note.empty() ? "in which " + state.output_pin + " switches" : inputs.side_note},
       {"CORNER", inputs.corner.name},
       {"SECTION", inputs.corner.process},
       {"VDD", number(inputs.corner.vdd_v)},

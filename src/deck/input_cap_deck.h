@@ -24,6 +24,7 @@ struct InputCapDeckInputs {
   Corner corner;                          // process is the .lib section
   LibertyHeader header;                   // input and slew thresholds, slew_derate_from_library
   InputCapSettings settings;
+  std::string side_note;                  // why the side inputs are where they are; default: the output switches
 };
 
 // Least n with (high - low) / 2^n <= resolution. Throws ct::Error unless

@@ -10,6 +10,7 @@
 
 #include "core/text_file.h"
 #include "deck/deck_text.h"
+#include "deck/flop_deck.h"
 
 namespace ct {
 
@@ -20,6 +21,7 @@ std::string number(double value) { return spice_number(value); }
 }  // namespace
 
 std::vector<std::string> load_delay_table_names(const ArcState& state) {
+  if (state.sequential()) return flop_table_names(state);
   if (state.sense == TimingSense::positive_unate)
     return {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
   if (state.sense == TimingSense::negative_unate)
@@ -38,6 +40,9 @@ std::vector<std::string> load_delay_ct_keys(const ArcState& state) {
 
 std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs) {
   const ArcState& state = inputs.state;
+  if (state.sequential())
+    throw Error("load_delay deck: state " + state.related_pin + " -> " + state.output_pin + " is a " +
+                state.timing_type + " arc, which the flop decks measure");
   const std::vector<std::string> tables = load_delay_table_names(state);
   check_thresholds("load_delay", inputs.header, true);
   check_window_settings("load_delay", inputs.settings);

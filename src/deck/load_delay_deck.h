@@ -29,7 +29,8 @@ struct LoadDelayDeckInputs {
 
 // Table names the deck measures for a state, in CT-line order:
 // {delay on input rise, transition on input rise, delay on input fall,
-// transition on input fall}; negative_unate gives cell_fall first.
+// transition on input fall}; negative_unate gives cell_fall first. A flop's
+// rising_edge or clear state gives the flop deck's tables.
 std::vector<std::string> load_delay_table_names(const ArcState& state);
 
 // CT-line keys of one point: slew_ns, load_pf, "<table>_ns" per table, and

@@ -32,6 +32,12 @@ CellModel build_cell_model(const CellSpec& spec, double area_um2, const std::vec
   model.name = spec.name;
   model.area_um2 = area_um2;
   for (const auto& pg_pin : spec.pg_pins) model.pg_pins.push_back({pg_pin.name, pg_pin.pg_type, pg_pin.name});
+  if (spec.has_ff) {
+    model.has_ff = true;
+    model.ff.clocked_on = spec.ff.clocked_on;
+    model.ff.next_state = spec.ff.next_state;
+    model.ff.clear = spec.ff.clear;
+  }
   const std::string power = supply_of_type(spec, "primary_power");
   const std::string ground = supply_of_type(spec, "primary_ground");
 
@@ -43,7 +49,8 @@ CellModel build_cell_model(const CellSpec& spec, double area_um2, const std::vec
 
   // Timing groups of each output
   std::map<std::string, std::vector<TimingGroup>> timing_of_output;
-  std::map<std::string, Grid> grid_of_output;
+  // Largest slew and load over every arc into each output
+  std::map<std::string, std::pair<double, double>> limits_of_output;
   std::size_t next = 0;
   for (const auto& group : groups) {
     std::vector<StateTables> state_tables;
@@ -55,7 +62,7 @@ CellModel build_cell_model(const CellSpec& spec, double area_um2, const std::vec
                     " out of order with " + state.related_pin + " " + state.when());
       state_tables.push_back(result.tables);
       states.push_back({state.related_pin, state.output_pin, state.sense, state.when(), state.sdf_cond(),
-                        result.deck_hash, result.tables});
+                        result.deck_hash, result.tables, state.timing_type});
       TimingGroup timing;
       timing.related_pin = state.related_pin;
       timing.timing_sense = state.sense;
@@ -67,13 +74,18 @@ CellModel build_cell_model(const CellSpec& spec, double area_um2, const std::vec
     TimingGroup slowest;
     slowest.related_pin = group.related_pin;
     slowest.timing_sense = group.sense;
+    slowest.timing_type = group.states.front().timing_type;
     slowest.tables = pick_slowest(state_tables).tables;
     auto& timing = timing_of_output[group.output_pin];
     timing.push_back(slowest);
-    // A state with no side input has nothing to condition on
+    // A state with no side input has nothing to condition on, and a flop's
+    // held inputs only let the data pin through: no condition of the arc
     for (const auto& group_state : conditional)
-      if (!group_state.when.empty()) timing.push_back(group_state);
-    grid_of_output[group.output_pin] = grid_of(group.output_pin, group.related_pin);
+      if (!group_state.when.empty() && slowest.timing_type == "combinational") timing.push_back(group_state);
+    const Grid& grid = grid_of(group.output_pin, group.related_pin);
+    auto& limits = limits_of_output[group.output_pin];
+    limits.first = std::max(limits.first, grid.input_transition_ns.back());
+    limits.second = std::max(limits.second, grid.output_load_pf.back());
   }
 
   // Pins in the control file's order
@@ -82,22 +94,25 @@ CellModel build_cell_model(const CellSpec& spec, double area_um2, const std::vec
     pin.name = pin_spec.name;
     pin.direction = pin_spec.direction;
     pin.function = pin_spec.function;
+    pin.clock = pin_spec.clock;
     pin.related_power_pin = power;
     pin.related_ground_pin = ground;
     if (pin.direction == "output") {
-      auto grid = grid_of_output.find(pin.name);
-      if (grid == grid_of_output.end()) throw Error(spec.name + ": output " + pin.name + " has no timing arc");
-      pin.max_transition_ns = grid->second.input_transition_ns.back();
-      pin.max_capacitance_pf = grid->second.output_load_pf.back();
+      auto limits = limits_of_output.find(pin.name);
+      if (limits == limits_of_output.end()) throw Error(spec.name + ": output " + pin.name + " has no timing arc");
+      pin.max_transition_ns = limits->second.first;
+      pin.max_capacitance_pf = limits->second.second;
       pin.timing = timing_of_output[pin.name];
     } else {
-      // Inputs accept what the grids of their arcs cover
-      double max_transition_ns = 0;
-      for (const auto& group : groups)
-        if (group.related_pin == pin.name)
-          max_transition_ns = std::max(
-              max_transition_ns, grid_of(group.output_pin, group.related_pin).input_transition_ns.back());
-      pin.max_transition_ns = max_transition_ns;
+      // Inputs accept what the grids of their arcs cover; a flop's data
+      // inputs, which drive no arc, what the cell's grids cover
+      double max_transition_ns = 0, cell_max_transition_ns = 0;
+      for (const auto& group : groups) {
+        const double largest_ns = grid_of(group.output_pin, group.related_pin).input_transition_ns.back();
+        cell_max_transition_ns = std::max(cell_max_transition_ns, largest_ns);
+        if (group.related_pin == pin.name) max_transition_ns = std::max(max_transition_ns, largest_ns);
+      }
+      pin.max_transition_ns = max_transition_ns > 0 || !spec.has_ff ? max_transition_ns : cell_max_transition_ns;
     }
     model.pins.push_back(pin);
   }

@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <memory>
 #include <thread>
 
 #include <nlohmann/json.hpp>
@@ -17,6 +18,7 @@
 #include "liberty/writer.h"
 #include "logic/arcs.h"
 #include "logic/function.h"
+#include "logic/sequential_arcs.h"
 #include "measure/input_cap.h"
 #include "measure/refine.h"
 #include "netlist/subckt_reader.h"
@@ -74,10 +76,20 @@ CellSetup set_up_cell(const CharacteriseOptions& options) {
   check_cell_ports(control.cell, subckt.ports, netlist_path);
   setup.area_um2 = extracted_area_um2(netlists + "/" + options.cell + ".netlist.json", options.cell);
 
-  // Arcs from each output's function
+  // Arcs from each output's function, and a flop's from its ff group
+  std::unique_ptr<Function> next_state, clear;
+  if (control.cell.has_ff) {
+    next_state = std::make_unique<Function>(control.cell.ff.next_state);
+    if (!control.cell.ff.clear.empty()) clear = std::make_unique<Function>(control.cell.ff.clear);
+  }
   for (const auto& pin : control.cell.pins) {
     if (pin.direction != "output") continue;
-    std::vector<ArcGroup> pin_groups = enumerate_arcs(pin.name, Function(pin.function), control.cell.input_pins());
+    const Function function(pin.function);
+    std::vector<ArcGroup> pin_groups =
+        control.cell.has_ff
+            ? enumerate_sequential_arcs(pin.name, function, {control.cell.ff.clocked_on, next_state.get(), clear.get()},
+                                        control.cell.input_pins())
+            : enumerate_arcs(pin.name, function, control.cell.input_pins());
     setup.groups.insert(setup.groups.end(), pin_groups.begin(), pin_groups.end());
   }
   if (setup.groups.empty()) throw Error(options.cell + " has no timing arc");
@@ -91,10 +103,13 @@ CellSetup set_up_cell(const CharacteriseOptions& options) {
     if (pin.direction == "output") request.outputs.push_back(pin.name);
   request.model_lib_path = control.defaults.kit.model_lib_path();
   request.template_path = options.deck_template;
+  request.clock_q_template_path = options.clock_q_template;
+  request.clear_template_path = options.clear_template;
   request.run_root = options.build_root + "/run";
   request.corner = setup.corner.corner;
   request.header = grid_library.header();
   request.settings = control.defaults.load_delay;
+  request.flop_settings = control.defaults.clock_q;
   for (const auto& group : setup.groups)
     request.grids[{group.related_pin, group.output_pin}] = kit_cell.grid(group.output_pin, group.related_pin);
 
@@ -172,6 +187,8 @@ void add_characterise_options(CLI::App& app, CharacteriseOptions& options) {
   app.add_option("--build", options.build_root, "Build folder");
   app.add_option("--deck", options.deck_template, "Load-delay deck template");
   app.add_option("--input-cap-deck", options.input_cap_template, "Input-capacitance deck template");
+  app.add_option("--clock-q-deck", options.clock_q_template, "Clock-to-Q deck template of a flop");
+  app.add_option("--clear-deck", options.clear_template, "Clear deck template of a flop");
   app.add_option("input", options.control_files, "Control files, read in order (later keys override)");
 }
 

@@ -24,6 +24,8 @@ struct CharacteriseOptions {
   std::string build_root = "build";
   std::string deck_template = "decks/load_delay.sp";
   std::string input_cap_template = "decks/input_cap.sp";
+  std::string clock_q_template = "decks/clock_q.sp";
+  std::string clear_template = "decks/clear.sp";
   unsigned jobs = 0;                        // 0: one session a core
   bool fresh = false;                       // ignore the cache
   std::string command_line;

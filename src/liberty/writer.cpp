@@ -148,6 +148,16 @@ LibertyGroup cell_group(const CellModel& cell, TableSizes& sizes) {
   if (cell.pins.empty()) throw Error("cell " + cell.name + ": no pins");
   LibertyGroup group = make_group("cell", {quoted(cell.name)});
   add_simple(group, "area", number(cell.area_um2));
+  if (cell.has_ff) {
+    const FfModel& ff = cell.ff;
+    if (ff.state_variable.empty() || ff.inverted_variable.empty() || ff.clocked_on.empty() || ff.next_state.empty())
+      throw Error("cell " + cell.name + ": ff group without its variables, clocked_on or next_state");
+    LibertyGroup ff_group = make_group("ff", {quoted(ff.state_variable), quoted(ff.inverted_variable)});
+    add_simple(ff_group, "clocked_on", quoted(ff.clocked_on));
+    add_simple(ff_group, "next_state", quoted(ff.next_state));
+    if (!ff.clear.empty()) add_simple(ff_group, "clear", quoted(ff.clear));
+    group.groups.push_back(std::move(ff_group));
+  }
   for (const auto& pg : cell.pg_pins) {
     LibertyGroup pg_group = make_group("pg_pin", {quoted(pg.name)});
     add_simple(pg_group, "pg_type", word(pg.pg_type));

@@ -36,6 +36,27 @@ void check_charge_agreement(const PinCapacitanceRecord& search) {
 }
 
 ArcState input_cap_state(const std::string& pin, const std::vector<ArcGroup>& groups) {
+  // A flop's pin: the clock low and the data pin storing 0, unless it is the
+  // pin searched, and every other input where the data pin is captured
+  for (const ArcGroup& group : groups) {
+    if (group.states.empty() || group.states.front().timing_type != "rising_edge") continue;
+    const ArcState& clocked = group.states.front();
+    ArcState state;
+    state.related_pin = pin;
+    state.output_pin = clocked.output_pin;
+    SideLevels levels = {{clocked.clock_pin, false}, {clocked.data_pin, !clocked.data_level_for_one}};
+    levels.insert(levels.end(), clocked.side.begin(), clocked.side.end());
+    bool found = false;
+    for (const auto& [side_pin, level] : levels) {
+      if (side_pin == pin) {
+        found = true;
+        continue;
+      }
+      state.side.emplace_back(side_pin, level);
+    }
+    if (!found) throw Error("input capacitance: pin " + pin + " is no input of the flop that drives " + clocked.output_pin);
+    return state;
+  }
   for (const ArcGroup& group : groups)
     if (group.related_pin == pin && !group.states.empty()) return group.states.front();
   throw Error("input capacitance: pin " + pin + " drives no timing arc, so no state makes its output switch");
@@ -56,6 +77,9 @@ Session input_cap_session(const LoadDelayCell& cell, const std::string& pin, con
   inputs.corner = cell.corner;
   inputs.header = cell.header;
   inputs.settings = settings;
+  const bool flop = !groups.empty() && !groups.front().states.empty() && groups.front().states.front().sequential();
+  inputs.side_note = flop ? "with the clock low unless it is the pin searched"
+                          : "in which " + inputs.state.output_pin + " switches";
 
   Session session;
   session.name = session_name;

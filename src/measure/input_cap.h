@@ -16,7 +16,10 @@ namespace ct {
 
 // The side state a pin's search holds: the first sensitising state of the
 // first group that the pin drives, so the output switches and its Miller
-// charge is seen. Throws when the pin drives no arc.
+// charge is seen. Throws when the pin drives no arc. On a flop (groups with
+// a rising_edge arc) the clock is held low and the data pin at the level
+// that stores 0, and the other inputs where the data pin is captured; the
+// stored value does not change, so the output does not switch.
 ArcState input_cap_state(const std::string& pin, const std::vector<ArcGroup>& groups);
 
 // The charge drawn over the swing, divided by vdd, against the search, each

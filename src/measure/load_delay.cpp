@@ -5,8 +5,10 @@
 
 #include <cmath>
 #include <filesystem>
+#include <map>
 #include <set>
 
+#include "deck/flop_deck.h"
 #include "deck/load_delay_deck.h"
 
 namespace fs = std::filesystem;
@@ -49,7 +51,8 @@ LoadDelayPoints block_points(const LoadDelayBlock& block, const std::vector<CtRe
 }  // namespace
 
 std::string load_delay_session_name(const ArcState& state) {
-  std::string name = "load_delay_" + state.related_pin + "_" + state.output_pin;
+  const std::string kind = state.timing_type == "rising_edge" ? "clock_q" : state.sequential() ? "clear" : "load_delay";
+  std::string name = kind + "_" + state.related_pin + "_" + state.output_pin;
   for (const auto& [pin, level] : state.side) name += "_" + pin + (level ? "_1" : "_0");
   return name;
 }
@@ -57,8 +60,13 @@ std::string load_delay_session_name(const ArcState& state) {
 std::vector<LoadDelayPoints> measure_load_delay_blocks(const LoadDelayCell& cell,
                                                        const std::vector<LoadDelayBlock>& blocks, Cache& cache,
                                                        const RunOptions& options) {
-  // Decks, one per block
-  const std::string template_text = read_deck_template(cell.template_path);
+  // Decks, one per block; a flop's templates are read only where its arcs are
+  std::map<std::string, std::string> template_of;
+  auto template_text = [&](const std::string& path) -> const std::string& {
+    auto found = template_of.find(path);
+    if (found == template_of.end()) found = template_of.emplace(path, read_deck_template(path)).first;
+    return found->second;
+  };
   const fs::path cell_folder = fs::path(cell.run_root) / cell.netlist_kind / cell.corner.name / cell.cell;
   std::vector<Session> sessions;
   std::set<std::string> names;
@@ -66,7 +74,10 @@ std::vector<LoadDelayPoints> measure_load_delay_blocks(const LoadDelayCell& cell
     if (block.slews_ns.empty() || block.loads_pf.empty())
       throw Error("load_delay: block " + block.tag + " of " + cell.cell + " has no point");
     LoadDelayDeckInputs inputs;
-    inputs.template_text = template_text;
+    const std::string& timing_type = block.state.timing_type;
+    inputs.template_text = template_text(timing_type == "rising_edge" ? cell.clock_q_template_path
+                                         : timing_type == "clear"     ? cell.clear_template_path
+                                                                      : cell.template_path);
     inputs.state = block.state;
     inputs.cell = cell.cell;
     inputs.ports = cell.ports;
@@ -78,13 +89,15 @@ std::vector<LoadDelayPoints> measure_load_delay_blocks(const LoadDelayCell& cell
     inputs.header = cell.header;
     inputs.slews_ns = block.slews_ns;
     inputs.loads_pf = block.loads_pf;
-    inputs.settings = cell.settings;
+    inputs.settings = block.state.sequential() ? cell.flop_settings : cell.settings;
 
     Session session;
     session.name = load_delay_session_name(block.state) + (block.tag.empty() ? "" : "_" + block.tag);
     if (!names.insert(session.name).second) throw Error("load_delay: session " + session.name + " given twice");
     session.run_folder = (cell_folder / session.name).string();
-    session.deck_text = write_load_delay_deck(inputs);
+    session.deck_text = timing_type == "rising_edge" ? write_clock_q_deck(inputs, clock_q_pulses())
+                        : timing_type == "clear"     ? write_clear_deck(inputs)
+                                                     : write_load_delay_deck(inputs);
     session.expected_keys = load_delay_ct_keys(block.state);
     session.expected_lines = inputs.slews_ns.size() * inputs.loads_pf.size();
     session.check_records = [block](const std::vector<CtRecord>& records) { block_points(block, records); };

@@ -24,11 +24,14 @@ struct LoadDelayCell {
   std::vector<std::string> outputs;  // every output pin of the cell
   std::string model_lib_path;
   std::string template_path;         // decks/load_delay.sp
+  std::string clock_q_template_path = "decks/clock_q.sp";  // a flop's rising_edge arcs
+  std::string clear_template_path = "decks/clear.sp";      // a flop's clear arcs
   std::string run_root;              // build/run
   Corner corner;
   LibertyHeader header;
   std::map<std::pair<std::string, std::string>, Grid> grids;  // (related_pin, output_pin)
   LoadDelaySettings settings;
+  LoadDelaySettings flop_settings;   // [clock_q], for rising_edge and clear states
 };
 
 // Tables of one arc state: cell_rise, cell_fall, rise_transition,
@@ -47,7 +50,8 @@ struct LoadDelayTables {
 std::vector<LoadDelayTables> measure_load_delay(const LoadDelayCell& cell, const std::vector<ArcGroup>& groups,
                                                 Cache& cache, const RunOptions& options);
 
-// Run folder name of a state: load_delay_B1_Y_A1_0_A2_1
+// Run folder name of a state: load_delay_B1_Y_A1_0_A2_1; a flop's arcs
+// are clock_q_CLK_Q_... and clear_RESET_B_Q_...
 std::string load_delay_session_name(const ArcState& state);
 
 // Any product of slews x loads of one state, one session each (grid

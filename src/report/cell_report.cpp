@@ -49,10 +49,15 @@ void write_cell_report(const std::string& path, const CellRecord& record, bool c
   out << fmt::format("netlist: {}\narea: {:.4f} um2 (FIXED_BBOX of the layout)\n\n", record.netlist,
                      record.model.area_um2);
 
-  out << "Measured side states (load-delay sweep, one ngspice session each)\n";
+  out << "Measured side states (load-delay, clock-to-Q or clear sweep, one ngspice session each)\n";
   for (const auto& state : record.states) {
-    out << fmt::format("\n{} -> {} {} when \"{}\" (deck hash {})\n", state.related_pin, state.output_pin,
-                       liberty_name(state.sense), state.when, state.deck_hash);
+    // A flop's held inputs only let its data pin through; they are no condition of the arc
+    if (state.timing_type == "combinational")
+      out << fmt::format("\n{} -> {} {} when \"{}\" (deck hash {})\n", state.related_pin, state.output_pin,
+                         liberty_name(state.sense), state.when, state.deck_hash);
+    else
+      out << fmt::format("\n{} -> {} {} {}, other inputs held at \"{}\" (deck hash {})\n", state.related_pin,
+                         state.output_pin, state.timing_type, liberty_name(state.sense), state.when, state.deck_hash);
     for (const auto& [name, table] : state.tables) print_table(out, name, table);
   }
 

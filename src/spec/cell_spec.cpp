@@ -66,6 +66,7 @@ PinSpec read_pin(SpecTable& table) {
   pin.name = table.string("name");
   pin.direction = table.string("direction");
   if (table.has("function")) pin.function = table.string("function");
+  if (table.has("clock")) pin.clock = table.boolean("clock");
   table.finish();
   if (pin.name.empty()) table.fail_key("name", "empty name");
   if (pin.direction != "input" && pin.direction != "output")
@@ -74,10 +75,16 @@ PinSpec read_pin(SpecTable& table) {
     table.fail_key("function", "output " + pin.name + " has no function");
   if (pin.direction == "input" && table.has("function"))
     table.fail_key("function", "input " + pin.name + " has a function");
+  if (pin.direction == "output" && table.has("clock"))
+    table.fail_key("clock", "output " + pin.name + " cannot be a clock");
   return pin;
 }
 
-// Functions against the cell's inputs
+bool is_state_variable(const std::string& name) {
+  return name == kStateVariable || name == kInvertedStateVariable;
+}
+
+// Functions against the cell's inputs; a flop's outputs may name its state
 void check_functions(const CellSpec& cell, std::vector<SpecTable>& pin_tables) {
   std::vector<std::string> inputs = cell.input_pins();
   for (std::size_t i = 0; i < cell.pins.size(); ++i) {
@@ -85,12 +92,66 @@ void check_functions(const CellSpec& cell, std::vector<SpecTable>& pin_tables) {
     if (pin.direction != "output") continue;
     try {
       Function function(pin.function);
-      for (const auto& name : function.pins())
+      for (const auto& name : function.pins()) {
+        if (cell.has_ff && is_state_variable(name)) continue;
         if (std::find(inputs.begin(), inputs.end(), name) == inputs.end())
           throw Error("names pin " + name + ", which is not an input of " + cell.name);
+      }
     } catch (const Error& error) {
       pin_tables[i].fail_key("function", error.what());
     }
+  }
+}
+
+FfSpec read_ff(SpecTable& table) {
+  FfSpec ff;
+  ff.clocked_on = table.string("clocked_on");
+  ff.next_state = table.string("next_state");
+  if (table.has("clear")) ff.clear = table.string("clear");
+  table.finish();
+  return ff;
+}
+
+// The ff group against the pins: one rising-edge clock, a next_state of the
+// data inputs and IQ, a clear of the other inputs
+void check_ff(const CellSpec& cell, SpecTable& ff_table) {
+  const std::vector<std::string> inputs = cell.input_pins();
+  auto is_input = [&](const std::string& name) {
+    return std::find(inputs.begin(), inputs.end(), name) != inputs.end();
+  };
+  const PinSpec* clock = nullptr;
+  for (const auto& pin : cell.pins)
+    if (pin.name == cell.ff.clocked_on) clock = &pin;
+  if (!clock || clock->direction != "input" || !clock->clock)
+    ff_table.fail_key("clocked_on", "\"" + cell.ff.clocked_on + "\" is not an input pin marked clock = true");
+  for (const auto& pin : cell.pins)
+    if (pin.clock && pin.name != cell.ff.clocked_on)
+      ff_table.fail_key("clocked_on", "pin " + pin.name + " is marked clock but the flop is clocked on " +
+                                          cell.ff.clocked_on);
+
+  std::vector<std::string> next_state_pins;
+  try {
+    const Function next_state(cell.ff.next_state);
+    next_state_pins = next_state.pins();
+    for (const auto& name : next_state.pins()) {
+      if (name == cell.ff.clocked_on) throw Error("names the clock " + name);
+      if (name == kInvertedStateVariable) throw Error("names " + name + "; write it with !" + kStateVariable);
+      if (name != kStateVariable && !is_input(name)) throw Error("names " + name + ", which is not an input");
+    }
+  } catch (const Error& error) {
+    ff_table.fail_key("next_state", error.what());
+  }
+  if (cell.ff.clear.empty()) return;
+  try {
+    const Function clear(cell.ff.clear);
+    for (const auto& name : clear.pins()) {
+      if (name == cell.ff.clocked_on || is_state_variable(name)) throw Error("names " + name);
+      if (!is_input(name)) throw Error("names " + name + ", which is not an input");
+      if (std::find(next_state_pins.begin(), next_state_pins.end(), name) != next_state_pins.end())
+        throw Error("names " + name + ", which next_state names too");
+    }
+  } catch (const Error& error) {
+    ff_table.fail_key("clear", error.what());
   }
 }
 
@@ -132,6 +193,16 @@ CellSpec read_cell_spec_tables(SpecTable& top) {
     cell.pins.push_back(read_pin(table));
     if (!names.insert(cell.pins.back().name).second)
       table.fail_key("name", "pin " + cell.pins.back().name + " given twice");
+  }
+
+  if (top.has("ff")) {
+    SpecTable ff_table = top.table("ff");
+    cell.has_ff = true;
+    cell.ff = read_ff(ff_table);
+    check_ff(cell, ff_table);
+  } else {
+    for (std::size_t i = 0; i < cell.pins.size(); ++i)
+      if (cell.pins[i].clock) pin_tables[i].fail_key("clock", "a clock pin needs the cell's [ff] table");
   }
 
   // Supplies every cell needs

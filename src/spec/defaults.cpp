@@ -156,6 +156,7 @@ Defaults read_defaults_tables(SpecTable& top) {
   defaults.kit = read_kit(top.table("kit"));
   defaults.simulator = read_simulator(top.table("simulator"));
   defaults.load_delay = read_load_delay_table(top.table("load_delay"));
+  defaults.clock_q = read_load_delay_table(top.table("clock_q"));
   defaults.refine = read_refine(top.table("refine"));
   defaults.input_cap = read_input_cap(top.table("input_cap"));
   return defaults;

@@ -70,6 +70,7 @@ struct Defaults {
   KitSettings kit;
   SimulatorSettings simulator;
   LoadDelaySettings load_delay;
+  LoadDelaySettings clock_q;  // [clock_q]: a flop's clock-to-Q and clear points
   RefineSettings refine;
   InputCapSettings input_cap;
 };
@@ -82,7 +83,8 @@ struct Defaults {
 Defaults read_defaults(const std::vector<std::string>& paths);
 
 class SpecTable;
-// The [kit], [simulator], [load_delay] and [refine] tables of merged control files;
+// The [kit], [simulator], [load_delay], [clock_q], [refine] and [input_cap]
+// tables of merged control files;
 // the caller calls finish() once every other key is read.
 Defaults read_defaults_tables(SpecTable& top);
 

@@ -125,6 +125,12 @@ double SpecTable::number(const std::string& key) {
   return *node.value<double>();
 }
 
+bool SpecTable::boolean(const std::string& key) {
+  const toml::node& node = require(key);
+  if (!node.is_boolean()) fail_key(key, std::string("expected true or false, found ") + type_name(node));
+  return *node.value<bool>();
+}
+
 SpecTable SpecTable::table(const std::string& key) {
   const toml::node& node = require(key);
   if (!node.is_table()) fail_key(key, std::string("expected a table, found ") + type_name(node));

@@ -32,6 +32,7 @@ class SpecTable {
   std::vector<std::string> keys() const;
   std::string string(const std::string& key);
   double number(const std::string& key);  // a TOML float or integer
+  bool boolean(const std::string& key);
   SpecTable table(const std::string& key);
   // An array of tables ([[pin]]); element n is named "key #n", from 1
   std::vector<SpecTable> tables(const std::string& key);

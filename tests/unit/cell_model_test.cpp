@@ -8,6 +8,7 @@
 #include "flow/cell_model.h"
 #include "logic/arcs.h"
 #include "logic/function.h"
+#include "logic/sequential_arcs.h"
 #include "spec/cell_spec.h"
 
 namespace {
@@ -258,4 +259,69 @@ TEST(CellModel, InputCapacitanceFaultsFail) {
     ct::CellModel copy = model;
     EXPECT_THROW(ct::set_input_capacitance(copy, searches), ct::Error) << searches.size();
   }
+}
+
+namespace {
+
+// dfrtp_4 from its control file, with made-up tables for its two arcs
+struct BuiltFlop {
+  ct::CellSpec spec;
+  std::vector<ct::ArcGroup> groups;
+  std::vector<ct::LoadDelayTables> measured;
+  std::map<std::pair<std::string, std::string>, ct::Grid> grids;
+};
+
+BuiltFlop dfrtp_4_measured() {
+  BuiltFlop built;
+  built.spec = spec_of("dfrtp_4");
+  const ct::Function output("IQ"), next_state("D"), clear("!RESET_B");
+  built.groups = ct::enumerate_sequential_arcs("Q", output, {"CLK", &next_state, &clear}, {"CLK", "D", "RESET_B"});
+  double base = 0.3;
+  for (const auto& group : built.groups)
+    for (const auto& state : group.states) {
+      std::map<std::string, ct::Table2D> tables = tables_of(base);
+      if (state.timing_type == "clear") {
+        tables.erase("cell_rise");
+        tables.erase("rise_transition");
+      }
+      built.measured.push_back({state, tables, "hash", false});
+      base += 0.1;
+    }
+  built.grids[{"CLK", "Q"}] = small_grid();
+  built.grids[{"RESET_B", "Q"}] = {{0.01, 0.2}, {0.0005, 0.01}};
+  return built;
+}
+
+}  // namespace
+
+TEST(CellModel, FlopArcsWithoutConditionsAndItsFfGroup) {
+  const BuiltFlop built = dfrtp_4_measured();
+  std::vector<ct::StateRecord> states;
+  const ct::CellModel model = ct::build_cell_model(built.spec, 28.7776, built.groups, built.measured, built.grids, states);
+  ASSERT_TRUE(model.has_ff);
+  EXPECT_EQ(model.ff.clocked_on, "CLK");
+  EXPECT_EQ(model.ff.next_state, "D");
+  EXPECT_EQ(model.ff.clear, "!RESET_B");
+  EXPECT_TRUE(pin_named(model, "CLK").clock);
+  EXPECT_FALSE(pin_named(model, "D").clock);
+  // The held RESET_B of the clock arc is no condition: one group per arc
+  const ct::PinModel& q = pin_named(model, "Q");
+  ASSERT_EQ(q.timing.size(), 2u);
+  EXPECT_EQ(q.timing[0].related_pin, "CLK");
+  EXPECT_EQ(q.timing[0].timing_type, "rising_edge");
+  EXPECT_EQ(q.timing[0].timing_sense, ct::TimingSense::non_unate);
+  EXPECT_TRUE(q.timing[0].when.empty());
+  EXPECT_EQ(q.timing[0].tables.size(), 4u);
+  EXPECT_EQ(q.timing[1].related_pin, "RESET_B");
+  EXPECT_EQ(q.timing[1].timing_type, "clear");
+  EXPECT_EQ(q.timing[1].timing_sense, ct::TimingSense::positive_unate);
+  EXPECT_EQ(q.timing[1].tables.size(), 2u);
+  EXPECT_DOUBLE_EQ(q.max_capacitance_pf, 0.128);
+  // D drives no arc and takes the largest slew of the cell's grids; RESET_B its own
+  EXPECT_DOUBLE_EQ(pin_named(model, "D").max_transition_ns, 1.5);
+  EXPECT_DOUBLE_EQ(pin_named(model, "RESET_B").max_transition_ns, 0.2);
+  EXPECT_DOUBLE_EQ(pin_named(model, "CLK").max_transition_ns, 1.5);
+  ASSERT_EQ(states.size(), 2u);
+  EXPECT_EQ(states[0].timing_type, "rising_edge");
+  EXPECT_EQ(states[1].timing_type, "clear");
 }

@@ -5,6 +5,9 @@
 
 #include <filesystem>
 #include <fstream>
+#include <functional>
+
+#include <nlohmann/json.hpp>
 
 #include "db/database.h"
 #include "test_support.h"
@@ -221,4 +224,66 @@ TEST(Database, InputCapacitanceRoundTrips) {
   record.input_capacitance[0].rise = {0.00231, 0.00252, 2.315, 2.305, 12};
   ct::write_database(record, path);
   ct::test::expect_error([&] { ct::read_database(path); }, "is no search result");
+}
+
+namespace {
+
+ct::CellRecord flop_record() {
+  ct::CellRecord record = sample_record();
+  record.cell = record.model.name = "sky130_fd_sc_hd__dfrtp_4";
+  record.model.has_ff = true;
+  record.model.ff.clocked_on = "CLK";
+  record.model.ff.next_state = "D";
+  record.model.ff.clear = "!RESET_B";
+  ct::PinModel clock;
+  clock.name = "CLK";
+  clock.direction = "input";
+  clock.clock = true;
+  record.model.pins.insert(record.model.pins.begin(), clock);
+  record.model.pins.back().function = "IQ";
+  record.model.pins.back().timing.at(0).timing_type = "clear";
+  record.states.at(0).timing_type = "clear";
+  return record;
+}
+
+}  // namespace
+
+TEST(Database, FlopRoundTripKeepsFfGroupAndTimingTypes) {
+  const std::string path = temporary_path("flop.json");
+  ct::write_database(flop_record(), path);
+  const ct::CellRecord back = ct::read_database(path);
+  ASSERT_TRUE(back.model.has_ff);
+  EXPECT_EQ(back.model.ff.state_variable, "IQ");
+  EXPECT_EQ(back.model.ff.inverted_variable, "IQ_N");
+  EXPECT_EQ(back.model.ff.clocked_on, "CLK");
+  EXPECT_EQ(back.model.ff.next_state, "D");
+  EXPECT_EQ(back.model.ff.clear, "!RESET_B");
+  EXPECT_TRUE(back.model.pins.at(0).clock);
+  EXPECT_EQ(back.model.pins.at(1).timing.at(0).timing_type, "clear");
+  EXPECT_EQ(back.states.at(0).timing_type, "clear");
+  const ct::CellRecord plain = [&] {
+    ct::write_database(sample_record(), path);
+    return ct::read_database(path);
+  }();
+  EXPECT_FALSE(plain.model.has_ff);
+  EXPECT_EQ(plain.states.at(0).timing_type, "combinational");
+}
+
+TEST(Database, BadFlopFieldsFail) {
+  const std::string path = temporary_path("flop_bad.json");
+  ct::write_database(flop_record(), path);
+  const nlohmann::json written = nlohmann::json::parse(ct::test::read_text(path));
+  auto with = [&](const std::function<void(nlohmann::json&)>& change) {
+    nlohmann::json changed = written;
+    change(changed);
+    std::ofstream(path) << changed.dump(1);
+  };
+  with([](nlohmann::json& root) { root["states"][0]["timing_type"] = "preset"; });
+  ct::test::expect_error([&] { ct::read_database(path); }, "state timing_type \"preset\"");
+  with([](nlohmann::json& root) { root["model"]["ff"]["next_state"] = ""; });
+  ct::test::expect_error([&] { ct::read_database(path); }, "no clocked_on or next_state");
+  with([](nlohmann::json& root) { root["model"]["ff"] = "D"; });
+  ct::test::expect_error([&] { ct::read_database(path); }, "\"ff\" is neither null nor a group");
+  with([](nlohmann::json& root) { root["model"].erase("ff"); });
+  EXPECT_THROW(ct::read_database(path), ct::Error);
 }

@@ -5,6 +5,7 @@
 
 #include "logic/arcs.h"
 #include "logic/function.h"
+#include "logic/sequential_arcs.h"
 #include "measure/input_cap.h"
 #include "test_support.h"
 
@@ -41,4 +42,15 @@ TEST(InputCapState, FirstStateOfTheFirstGroupThePinDrives) {
   EXPECT_EQ(ct::input_cap_state("S", groups).when(), "!A0&A1");
   EXPECT_EQ(ct::input_cap_state("A0", groups).when(), "!A1&!S");
   EXPECT_THROW(ct::input_cap_state("B", groups), ct::Error);
+}
+
+TEST(InputCapState, FlopPinsHoldTheClockLowAndStoreZero) {
+  const ct::Function output("IQ"), next_state("(D&!SCE) | (SCD&SCE)");
+  const auto groups =
+      ct::enumerate_sequential_arcs("Q", output, {"CLK", &next_state, nullptr}, {"CLK", "D", "SCD", "SCE"});
+  EXPECT_EQ(ct::input_cap_state("CLK", groups).when(), "!D&!SCD&!SCE");
+  EXPECT_EQ(ct::input_cap_state("D", groups).when(), "!CLK&!SCD&!SCE");
+  EXPECT_EQ(ct::input_cap_state("SCE", groups).when(), "!CLK&!D&!SCD");
+  EXPECT_EQ(ct::input_cap_state("SCE", groups).output_pin, "Q");
+  ct::test::expect_error([&] { ct::input_cap_state("DE", groups); }, "pin DE is no input of the flop");
 }

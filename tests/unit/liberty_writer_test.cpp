@@ -248,3 +248,113 @@ TEST(LibertyWriter, CaseFileIsWriterOutput) {
   }
   EXPECT_EQ(read_text(path), out.str());
 }
+
+namespace {
+
+// A made-up flop with the kit's pins and ff group of `cell`; the rising_edge
+// and clear tables grow with slew and load and none comes from a table
+ct::CellModel made_up_flop(const std::string& cell_name, const std::vector<std::string>& inputs,
+                           const std::string& next_state, const std::string& clear, const ct::Grid& grid) {
+  ct::CellModel cell;
+  cell.name = cell_name;
+  cell.area_um2 = 25.0;
+  cell.pg_pins = {{"VGND", "primary_ground", "VGND"}, {"VNB", "pwell", "VNB"},
+                  {"VPB", "nwell", "VPB"}, {"VPWR", "primary_power", "VPWR"}};
+  cell.has_ff = true;
+  cell.ff.clocked_on = "CLK";
+  cell.ff.next_state = next_state;
+  cell.ff.clear = clear;
+  for (const std::string& name : inputs) {
+    ct::PinModel pin;
+    pin.name = name;
+    pin.direction = "input";
+    pin.clock = name == "CLK";
+    pin.max_transition_ns = grid.input_transition_ns.back();
+    pin.rise_capacitance_pf = 0.0019;
+    pin.fall_capacitance_pf = 0.0017;
+    pin.capacitance_pf = 0.0018;
+    cell.pins.push_back(pin);
+  }
+  ct::PinModel output;
+  output.name = "Q";
+  output.direction = "output";
+  output.function = "IQ";
+  output.max_transition_ns = grid.input_transition_ns.back();
+  output.max_capacitance_pf = grid.output_load_pf.back();
+  ct::TimingGroup clocked = made_up_timing("CLK", grid, 0.35);
+  clocked.timing_sense = ct::TimingSense::non_unate;
+  clocked.timing_type = "rising_edge";
+  output.timing.push_back(clocked);
+  if (!clear.empty()) {
+    ct::TimingGroup cleared;
+    cleared.related_pin = "RESET_B";
+    cleared.timing_sense = ct::TimingSense::positive_unate;
+    cleared.timing_type = "clear";
+    cleared.tables["cell_fall"] = made_up_table(grid, 0.3, 4.0);
+    cleared.tables["fall_transition"] = made_up_table(grid, 0.03, 6.0);
+    output.timing.push_back(cleared);
+  }
+  cell.pins.push_back(output);
+  return cell;
+}
+
+struct FlopCase {
+  const char* cell;
+  std::vector<std::string> inputs;
+  const char* next_state;
+  const char* clear;
+};
+
+const FlopCase flop_cases[] = {
+    {"sky130_fd_sc_hd__dfrtp_4", {"CLK", "D", "RESET_B"}, "D", "!RESET_B"},
+    {"sky130_fd_sc_hd__edfxtp_1", {"CLK", "D", "DE"}, "(D&DE) | (IQ&!DE)", ""},
+    {"sky130_fd_sc_hd__sdfxtp_1", {"CLK", "D", "SCD", "SCE"}, "(D&!SCE) | (SCD&SCE)", ""}};
+
+}  // namespace
+
+TEST(LibertyWriter, FfGroupOfEachNextState) {
+  const ct::Grid grid{{0.01, 0.5, 1.5}, {0.0005, 0.01, 0.1}};
+  for (const FlopCase& flop : flop_cases) {
+    const std::string text = printed(made_up_flop(flop.cell, flop.inputs, flop.next_state, flop.clear, grid));
+    const std::string ff = std::string("ff (\"IQ\", \"IQ_N\") {\n") + "      clocked_on : \"CLK\";\n" +
+                           "      next_state : \"" + flop.next_state + "\";\n";
+    EXPECT_NE(text.find(ff), std::string::npos) << text;
+    EXPECT_EQ(text.find("clear :") != std::string::npos, std::string(flop.clear) != "") << flop.cell;
+    EXPECT_NE(text.find("clock : true;"), std::string::npos) << flop.cell;
+    EXPECT_NE(text.find("timing_type : rising_edge;"), std::string::npos) << flop.cell;
+    EXPECT_NE(text.find("timing_sense : non_unate;"), std::string::npos) << flop.cell;
+  }
+  const std::string dfrtp = printed(made_up_flop("sky130_fd_sc_hd__dfrtp_4", {"CLK", "D", "RESET_B"}, "D", "!RESET_B", grid));
+  EXPECT_NE(dfrtp.find("clear : \"!RESET_B\";"), std::string::npos) << dfrtp;
+  EXPECT_NE(dfrtp.find("timing_type : clear;"), std::string::npos) << dfrtp;
+}
+
+TEST(LibertyWriter, FfGroupWithoutItsFunctionsFails) {
+  const ct::Grid grid{{0.01, 0.5}, {0.0005, 0.01}};
+  ct::CellModel cell = made_up_flop("sky130_fd_sc_hd__dfrtp_4", {"CLK", "D", "RESET_B"}, "D", "!RESET_B", grid);
+  ct::CellModel no_next_state = cell;
+  no_next_state.ff.next_state.clear();
+  EXPECT_THROW(printed(no_next_state), ct::Error);
+  ct::CellModel no_clock = cell;
+  no_clock.ff.clocked_on.clear();
+  EXPECT_THROW(printed(no_clock), ct::Error);
+}
+
+// The flop case files that sta/check_read.sh reads in CTest are this
+// writer's output; CT_WRITE_LIBERTY_CASES=1 rewrites them
+TEST(LibertyWriter, FlopCaseFilesAreWriterOutput) {
+  ct::KitLiberty kit(kit_lib("tt_025C_1v80"));
+  for (const FlopCase& flop : flop_cases) {
+    const ct::Grid grid = kit.cell(flop.cell).grid("Q", "CLK");
+    std::ostringstream out;
+    ct::print_liberty(out,
+                      ct::liberty_library("celltiming_case_tt_025C_1v80", kit.header(), typical_corner(),
+                                          {made_up_flop(flop.cell, flop.inputs, flop.next_state, flop.clear, grid)}),
+                      "command: liberty_writer_test LibertyWriter.FlopCaseFilesAreWriterOutput\n"
+                      "tables: made up from slew and load, not measured");
+    const std::string short_name = std::string(flop.cell).substr(std::string("sky130_fd_sc_hd__").size());
+    const std::string path = CT_SOURCE_DIR "/tests/cases/liberty/writer_" + short_name + ".lib";
+    if (std::getenv("CT_WRITE_LIBERTY_CASES")) std::ofstream(path, std::ios::binary) << out.str();
+    EXPECT_EQ(read_text(path), out.str()) << path;
+  }
+}

@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "core/types.h"
@@ -148,4 +149,59 @@ TEST(SpecCellPorts, PgPinOrRepeatedPortFails) {
   ports = mux2_8_ports;
   ports.push_back("S");
   EXPECT_NE(failure_of([&] { ct::check_cell_ports(cell, ports, "n"); }).find("port S listed twice"), std::string::npos);
+}
+
+TEST(SpecCellFlop, ProjectFlopFiles) {
+  const ct::CellSpec dfrtp = ct::read_cell_spec({project_file("dfrtp_4")});
+  ASSERT_TRUE(dfrtp.has_ff);
+  EXPECT_EQ(dfrtp.ff.clocked_on, "CLK");
+  EXPECT_EQ(dfrtp.ff.next_state, "D");
+  EXPECT_EQ(dfrtp.ff.clear, "!RESET_B");
+  EXPECT_TRUE(dfrtp.pins[0].clock);
+  EXPECT_FALSE(dfrtp.pins[1].clock);
+  const ct::CellSpec edfxtp = ct::read_cell_spec({project_file("edfxtp_1")});
+  EXPECT_EQ(edfxtp.ff.next_state, "(D&DE) | (IQ&!DE)");
+  EXPECT_TRUE(edfxtp.ff.clear.empty());
+  const ct::CellSpec sdfxtp = ct::read_cell_spec({project_file("sdfxtp_1")});
+  EXPECT_EQ(sdfxtp.ff.next_state, "(D&!SCE) | (SCD&SCE)");
+  EXPECT_FALSE(ct::read_cell_spec({a21oi_file}).has_ff);
+}
+
+TEST(SpecCellFlop, BadFlopFilesFail) {
+  // Each case is read after the project's control file of the cell it names
+  const std::tuple<const char*, const char*, const char*> cases[] = {
+      {"edfxtp_1", "cell_ff_next_state_garbled.toml",
+       "ff.next_state: Liberty function \"(D&DE) | (IQ&&!DE)\" at position 14"},
+      {"sdfxtp_1", "cell_ff_next_state_truncated.toml", "ff.next_state: Liberty function \"(D&!SCE) | (SCD&\""},
+      {"dfrtp_4", "cell_ff_next_state_names_clock.toml", "ff.next_state: names the clock CLK"},
+      {"dfrtp_4", "cell_ff_next_state_names_output.toml", "ff.next_state: names Q, which is not an input"},
+      {"dfrtp_4", "cell_ff_next_state_inverted_state.toml", "ff.next_state: names IQ_N; write it with !IQ"},
+      {"dfrtp_4", "cell_ff_clocked_on_data_pin.toml", "ff.clocked_on: \"D\" is not an input pin marked clock = true"},
+      {"dfrtp_4", "cell_ff_clear_names_state.toml", "ff.clear: names IQ"},
+      {"dfrtp_4", "cell_ff_clear_names_data.toml", "ff.clear: names D, which next_state names too"},
+      {"dfrtp_4", "cell_ff_unknown_key.toml", "ff.preset: unknown key"}};
+  for (const auto& [cell, file, expected] : cases) {
+    std::string message = failure_of([&] { ct::read_cell_spec({project_file(cell), case_file(file)}); });
+    EXPECT_NE(message.find(expected), std::string::npos) << file << ": " << message;
+  }
+  const std::pair<const char*, const char*> whole_files[] = {
+      {"cell_clock_without_ff.toml", "pin #1.clock: a clock pin needs the cell's [ff] table"},
+      {"cell_ff_missing_next_state.toml", "ff.next_state: missing key"},
+      {"cell_ff_clock_not_boolean.toml", "pin #1.clock: expected true or false, found a string"},
+      {"cell_ff_second_clock.toml", "ff.clocked_on: pin D is marked clock but the flop is clocked on CLK"},
+      {"cell_ff_output_clock.toml", "pin #4.clock: output Q cannot be a clock"},
+      {"cell_function_state_without_ff.toml", "pin #4.function: names pin IQ, which is not an input"}};
+  for (const auto& [file, expected] : whole_files) {
+    std::string message = failure_of([&] { ct::read_cell_spec({case_file(file)}); });
+    EXPECT_NE(message.find(expected), std::string::npos) << file << ": " << message;
+    EXPECT_NE(message.find(file), std::string::npos) << file << ": " << message;
+  }
+}
+
+TEST(SpecCellPorts, FlopFilesMatchTheKitPorts) {
+  for (const char* cell : {"dfrtp_4", "edfxtp_1", "sdfxtp_1"}) {
+    const std::string name = std::string("sky130_fd_sc_hd__") + cell;
+    EXPECT_NO_THROW(ct::check_cell_ports(ct::read_cell_spec({project_file(cell)}), ct::test::kit_ports(name), name))
+        << cell;
+  }
 }

@@ -1,0 +1,169 @@
+// ---------------------------------------------------------------------------
+// flop_deck.cpp - writes the clock-to-Q and clear decks of a flop
+// ---------------------------------------------------------------------------
+#include "deck/flop_deck.h"
+
+#include <map>
+
+#include <fmt/format.h>
+
+#include "deck/deck_text.h"
+
+namespace ct {
+
+namespace {
+
+const char* edge_of(bool rises) { return rises ? "rise" : "fall"; }
+// Transitions run lower -> upper on a rising output, upper -> lower on a falling one
+const char* from_of(bool rises) { return rises ? "lower" : "upper"; }
+const char* to_of(bool rises) { return rises ? "upper" : "lower"; }
+
+// What both flop decks share: header, window, grid, ports and instance
+std::map<std::string, std::string> common_fills(const std::string& deck, const LoadDelayDeckInputs& inputs,
+                                                const std::vector<std::string>& driven) {
+  const ArcState& state = inputs.state;
+  check_thresholds(deck, inputs.header, true);
+  check_window_settings(deck, inputs.settings);
+  check_positive_values(deck, "slews_ns", inputs.slews_ns);
+  check_positive_values(deck, "loads_pf", inputs.loads_pf);
+  if (!(inputs.corner.vdd_v > 0)) throw Error(fmt::format("{} deck: vdd_v = {}", deck, inputs.corner.vdd_v));
+  if (inputs.corner.process.empty()) throw Error(deck + " deck: corner " + inputs.corner.name + " has no process");
+  if (inputs.cell.empty() || inputs.netlist_path.empty() || inputs.model_lib_path.empty())
+    throw Error(deck + " deck: cell, netlist or model library not given");
+  if (state.clock_pin.empty() || state.data_pin.empty())
+    throw Error(deck + " deck: state " + state.related_pin + " -> " + state.output_pin + " names no clock or data pin");
+
+  const PortSources sources =
+      port_sources(deck, inputs.cell, inputs.ports, inputs.corner.vdd_v, state.side, driven, inputs.open_outputs);
+  std::string instance = "X1";
+  for (const std::string& port : inputs.ports) instance += " " + port;
+  instance += " " + inputs.cell;
+
+  const LibertyHeader& header = inputs.header;
+  const LoadDelaySettings& settings = inputs.settings;
+  return {
+      {"CELL", inputs.cell},
+      {"CLOCK", state.clock_pin},
+      {"DATA", state.data_pin},
+      {"RELATED", state.related_pin},
+      {"OUTPUT", state.output_pin},
+      {"SENSE", liberty_name(state.sense)},
+      {"WHEN", state.when()},
+      {"CORNER", inputs.corner.name},
+      {"SECTION", inputs.corner.process},
+      {"VDD", spice_number(inputs.corner.vdd_v)},
+      {"TEMP", spice_number(inputs.corner.temperature_c)},
+      {"MODEL_LIB", inputs.model_lib_path},
+      {"NETLIST", inputs.netlist_path},
+      {"SUPPLY_SOURCES", sources.supplies},
+      {"SIDE_SOURCES", sources.sides.empty() ? "* (none)\n" : sources.sides},
+      {"OPEN_OUTPUTS", sources.open.empty() ? "(none)" : sources.open},
+      {"INSTANCE", instance},
+      {"INPUT_THRESHOLD_PCT_RISE", spice_number(header.input_threshold_pct_rise)},
+      {"INPUT_THRESHOLD_PCT_FALL", spice_number(header.input_threshold_pct_fall)},
+      {"OUTPUT_THRESHOLD_PCT_RISE", spice_number(header.output_threshold_pct_rise)},
+      {"OUTPUT_THRESHOLD_PCT_FALL", spice_number(header.output_threshold_pct_fall)},
+      {"SLEW_LOWER_THRESHOLD_PCT_RISE", spice_number(header.slew_lower_threshold_pct_rise)},
+      {"SLEW_UPPER_THRESHOLD_PCT_RISE", spice_number(header.slew_upper_threshold_pct_rise)},
+      {"SLEW_LOWER_THRESHOLD_PCT_FALL", spice_number(header.slew_lower_threshold_pct_fall)},
+      {"SLEW_UPPER_THRESHOLD_PCT_FALL", spice_number(header.slew_upper_threshold_pct_fall)},
+      {"SLEW_DERATE_FROM_LIBRARY", spice_number(header.slew_derate_from_library)},
+      {"EDGE_START_NS", spice_number(settings.edge_start_ns)},
+      {"HALF_PERIOD_BASE_NS", spice_number(settings.half_period_base_ns)},
+      {"HALF_PERIOD_PER_SLEW", spice_number(settings.half_period_per_slew)},
+      {"HALF_PERIOD_NS_PER_PF", spice_number(settings.half_period_ns_per_pf)},
+      {"MAX_STEP_PER_SLEW", spice_number(settings.max_step_per_slew)},
+      {"MAX_STEP_PS", spice_number(settings.max_step_ps)},
+      {"SETTLE_PCT_OF_VDD", spice_number(settings.settle_pct_of_vdd)},
+      {"MAX_WINDOW_DOUBLINGS", spice_number(settings.max_window_doublings)},
+      {"SLEWS_NS", spice_list(inputs.slews_ns)},
+      {"LOADS_PF", spice_list(inputs.loads_pf)},
+  };
+}
+
+std::string level_v(bool level, double vdd_v) { return level ? spice_number(vdd_v) : "0"; }
+
+}  // namespace
+
+std::vector<std::string> flop_table_names(const ArcState& state) {
+  auto delay = [](bool rises) { return std::string(rises ? "cell_rise" : "cell_fall"); };
+  auto transition = [](bool rises) { return std::string(rises ? "rise_transition" : "fall_transition"); };
+  if (state.timing_type == "rising_edge") {
+    const std::vector<ClockPulse> pulses = clock_q_pulses();
+    std::vector<std::string> names;
+    for (std::size_t index = 1; index < pulses.size(); ++index) {
+      const bool rises = output_level(state, pulses[index].stored_iq);
+      names.push_back(delay(rises));
+      names.push_back(transition(rises));
+    }
+    return names;
+  }
+  if (state.timing_type == "clear") {
+    const bool rises = output_level(state, false);
+    return {delay(rises), transition(rises)};
+  }
+  throw Error("flop deck: state " + state.related_pin + " -> " + state.output_pin + " has timing_type " +
+              state.timing_type + ", not rising_edge or clear");
+}
+
+std::string write_clock_q_deck(const LoadDelayDeckInputs& inputs, const std::vector<ClockPulse>& pulses) {
+  const ArcState& state = inputs.state;
+  if (state.timing_type != "rising_edge" || state.related_pin != state.clock_pin)
+    throw Error("clock_q deck: state " + state.related_pin + " -> " + state.output_pin +
+                " is no rising_edge arc of its clock");
+  if (pulses.size() != 3 || pulses[0].measured || !pulses[1].measured || !pulses[2].measured)
+    throw Error("clock_q deck: three clock pulses are written, the first storing and the other two measured");
+  for (std::size_t index = 1; index < pulses.size(); ++index)
+    if (pulses[index].stored_iq == pulses[index - 1].stored_iq)
+      throw Error(fmt::format("clock_q deck: pulse {} stores IQ = {}, the value already stored, so {} has no edge",
+                              index, pulses[index].stored_iq ? 1 : 0, state.output_pin));
+
+  std::map<std::string, std::string> fills =
+      common_fills("clock_q", inputs, {state.clock_pin, state.data_pin, state.output_pin});
+  const double vdd_v = inputs.corner.vdd_v;
+  for (std::size_t index = 0; index < pulses.size(); ++index) {
+    const bool stored = pulses[index].stored_iq;
+    const std::string suffix = std::to_string(index);
+    fills["STORED_" + suffix] = stored ? "1" : "0";
+    fills["DATA_" + suffix + "_V"] = level_v(stored == state.data_level_for_one, vdd_v);
+    fills["RAIL_" + suffix + "_V"] = level_v(output_level(state, stored), vdd_v);
+    if (index == 0) continue;
+    const bool rises = output_level(state, stored);
+    fills["EDGE_" + suffix] = edge_of(rises);
+    fills["FROM_" + suffix] = from_of(rises);
+    fills["TO_" + suffix] = to_of(rises);
+  }
+  const std::vector<std::string> tables = flop_table_names(state);
+  fills["DELAY_1"] = tables[0];
+  fills["TRANSITION_1"] = tables[1];
+  fills["DELAY_2"] = tables[2];
+  fills["TRANSITION_2"] = tables[3];
+  return fill_template("clock_q", inputs.template_text, fills);
+}
+
+std::string write_clear_deck(const LoadDelayDeckInputs& inputs) {
+  const ArcState& state = inputs.state;
+  if (state.timing_type != "clear" || state.related_pin == state.clock_pin || state.related_pin == state.data_pin)
+    throw Error("clear deck: state " + state.related_pin + " -> " + state.output_pin +
+                " is no clear arc of a pin other than the clock and data");
+  std::map<std::string, std::string> fills =
+      common_fills("clear", inputs, {state.clock_pin, state.data_pin, state.related_pin, state.output_pin});
+  const double vdd_v = inputs.corner.vdd_v;
+  const bool rises = output_level(state, false);
+  if (rises == output_level(state, true)) throw Error("clear deck: the output does not move when IQ is cleared");
+  const std::vector<std::string> tables = flop_table_names(state);
+  fills["DATA_STORE_V"] = level_v(state.data_level_for_one, vdd_v);
+  fills["RELEASED_V"] = level_v(!state.related_asserts_high, vdd_v);
+  fills["ASSERTED_V"] = level_v(state.related_asserts_high, vdd_v);
+  fills["STORED_RAIL_V"] = level_v(output_level(state, true), vdd_v);
+  fills["CLEARED_RAIL_V"] = level_v(rises, vdd_v);
+  fills["ASSERT_EDGE"] = edge_of(state.related_asserts_high);
+  fills["OUTPUT_EDGE"] = edge_of(rises);
+  fills["FROM"] = from_of(rises);
+  fills["TO"] = to_of(rises);
+  fills["DELAY"] = tables[0];
+  fills["TRANSITION"] = tables[1];
+  return fill_template("clear", inputs.template_text, fills);
+}
+
+}  // namespace ct
