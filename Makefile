@@ -4,6 +4,12 @@
 CELLS    ?= sky130_fd_sc_hd__a21oi_2
 CORNERS  ?= tt_025C_1v80
 KINDS    ?= rc plain
+# CELLS_rc or CELLS_plain, where given, stand for CELLS in that kind only
+cells_of = $(or $(CELLS_$(1)),$(CELLS))
+
+# The CI sample: a21oi_2 in both kinds, dfrtp_4 from its Magic RC netlist
+CI_CELLS_rc    := sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__dfrtp_4
+CI_CELLS_plain := sky130_fd_sc_hd__a21oi_2
 JOBS     ?= $(shell nproc)
 FRESH    ?=
 LAUNCH   ?=
@@ -52,12 +58,12 @@ define unit
 build/lib/$(3)/$(2)/$(1).lib: build/netlists/$(1).netlist.json spec/cells/$(1).toml $(SPEC) corners.toml | binary
 	$(LAUNCH) $(CELLTIMING) -c $(1) --corner $(2) --kind $(3) -j $(JOBS) $(FRESH) $(SPEC) spec/cells/$(1).toml
 endef
-$(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(foreach kind,$(KINDS),\
+$(foreach kind,$(KINDS),$(foreach cell,$(call cells_of,$(kind)),$(foreach corner,$(CORNERS),\
   $(eval $(call unit,$(cell),$(corner),$(kind))))))
 
 # Merge per corner and kind, leaving out what signoff/pending marks absent
 define merged
-build/lib/$(2)/$(1).lib: $(foreach cell,$(CELLS),build/lib/$(2)/$(1)/$(cell).lib) signoff/pending | binary
+build/lib/$(2)/$(1).lib: $(foreach cell,$(call cells_of,$(2)),build/lib/$(2)/$(1)/$(cell).lib) signoff/pending | binary
 	$(CELLTIMING) merge --kind $(2) --corner $(1) --db build/db/$(2)/$(1) --pending signoff/pending -o $$@ $$(filter %.lib,$$^)
 endef
 $(foreach corner,$(CORNERS),$(foreach kind,$(KINDS),$(eval $(call merged,$(corner),$(kind)))))
@@ -131,9 +137,9 @@ test:
 	rm -rf build/netlists build/extract build/db build/lib build/reports build/run build/cache
 	$(MAKE) unit
 	$(MAKE) netlists
-	$(MAKE) lib FRESH=--fresh
-	$(MAKE) check
-	$(MAKE) paths
+	$(MAKE) lib FRESH=--fresh CELLS_rc="$(CI_CELLS_rc)" CELLS_plain="$(CI_CELLS_plain)"
+	$(MAKE) check CELLS_rc="$(CI_CELLS_rc)" CELLS_plain="$(CI_CELLS_plain)"
+	$(MAKE) paths CELLS_rc="$(CI_CELLS_rc)" CELLS_plain="$(CI_CELLS_plain)"
 	$(MAKE) pending
 	$(MAKE) signoff
 	$(MAKE) histograms
