@@ -13,7 +13,7 @@ CMAKE_BUILD := build/cmake
 CELLTIMING  := $(CMAKE_BUILD)/celltiming
 SPEC        := spec/defaults.toml
 
-.PHONY: all binary fault-binary netlists lib check paths unit signoff histograms styles sample pending test clean
+.PHONY: all binary fault-binary netlists lib check paths unit signoff histograms styles sample pending sessions test clean
 .DELETE_ON_ERROR:
 # Netlists come through a chain of pattern rules; make must not delete them
 .SECONDARY:
@@ -125,6 +125,10 @@ sample: $(SAMPLE)
 pending: | binary
 	$(CELLTIMING) pending signoff/pending
 
+# ngspice work of the run folders: sessions, transients and session-minutes
+sessions: | binary
+	$(CELLTIMING) sessions --run build/run
+
 # Unit tests, the CI sample afresh, own checks, timed paths, the pending list,
 # sign-off, histograms
 test:
@@ -134,6 +138,7 @@ test:
 	$(MAKE) lib FRESH=--fresh
 	$(MAKE) check
 	$(MAKE) paths
+	$(MAKE) sessions
 	$(MAKE) pending
 	$(MAKE) signoff
 	$(MAKE) histograms

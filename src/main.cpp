@@ -13,6 +13,7 @@
 #include "netlist/netlist_command.h"
 #include "paths/path_command.h"
 #include "report/histogram_command.h"
+#include "report/sessions_command.h"
 
 int main(int argc, char** argv) {
   CLI::App app{"celltiming: cell characterisation of sky130_fd_sc_hd with ngspice"};
@@ -24,6 +25,7 @@ int main(int argc, char** argv) {
   ct::add_histogram_subcommand(app);
   ct::add_pending_subcommand(app);
   ct::add_paths_subcommand(app);
+  ct::add_sessions_subcommand(app);
   app.require_subcommand(0, 1);
 
   for (int index = 0; index < argc; ++index) options.command_line += (index ? " " : "") + std::string(argv[index]);
