@@ -19,7 +19,7 @@ CMAKE_BUILD := build/cmake
 CELLTIMING  := $(CMAKE_BUILD)/celltiming
 SPEC        := spec/defaults.toml
 
-.PHONY: all binary fault-binary netlists lib check paths unit signoff histograms styles sample pending test clean
+.PHONY: all binary fault-binary netlists lib check paths unit signoff histograms styles sample pending sessions test clean
 .DELETE_ON_ERROR:
 # Netlists come through a chain of pattern rules; make must not delete them
 .SECONDARY:
@@ -131,8 +131,12 @@ sample: $(SAMPLE)
 pending: | binary
 	$(CELLTIMING) pending signoff/pending
 
-# Unit tests, the CI sample afresh, own checks, timed paths, the pending list,
-# sign-off, histograms
+# ngspice work of the run folders: sessions, transients and session-minutes
+sessions: | binary
+	$(CELLTIMING) sessions --run build/run
+
+# Unit tests, the CI sample afresh, own checks, timed paths, the ngspice work
+# spent, the pending list, sign-off, histograms
 test:
 	rm -rf build/netlists build/extract build/db build/lib build/reports build/run build/cache
 	$(MAKE) unit
@@ -140,6 +144,7 @@ test:
 	$(MAKE) lib FRESH=--fresh CELLS_rc="$(CI_CELLS_rc)" CELLS_plain="$(CI_CELLS_plain)"
 	$(MAKE) check CELLS_rc="$(CI_CELLS_rc)" CELLS_plain="$(CI_CELLS_plain)"
 	$(MAKE) paths CELLS_rc="$(CI_CELLS_rc)" CELLS_plain="$(CI_CELLS_plain)"
+	$(MAKE) sessions
 	$(MAKE) pending
 	$(MAKE) signoff
 	$(MAKE) histograms
