@@ -18,16 +18,6 @@ namespace ct {
 
 namespace {
 
-// Wall seconds of a session that ran ngspice, read by `celltiming sessions`.
-// Nothing is written where there is no log, as when the simulator was not found.
-void write_session_seconds(const SessionResult& result, const std::string& run_folder) {
-  if (!std::filesystem::exists(result.log_path)) return;
-  const std::filesystem::path path = std::filesystem::path(run_folder) / "session_seconds";
-  std::ofstream out(path, std::ios::binary | std::ios::trunc);
-  out << fmt::format("{:.3f}\n", result.seconds);
-  if (!out) throw Error("cannot write " + path.string());
-}
-
 SessionResult run_one(const Session& session, const RunOptions& options, Cache* cache) {
   SessionResult result;
   try {
@@ -45,7 +35,6 @@ SessionResult run_one(const Session& session, const RunOptions& options, Cache* 
     const std::string key = result.key;
     result = run_session(session, options.simulator_command);
     result.key = key;
-    write_session_seconds(result, session.run_folder);
     if (!result.ok) return result;
 
     // Stored only once every check of the output passed

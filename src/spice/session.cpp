@@ -17,6 +17,8 @@
 #include <fstream>
 #include <sstream>
 
+#include <fmt/format.h>
+
 #include "core/text_file.h"
 #include "core/types.h"
 
@@ -128,6 +130,17 @@ SessionResult run_session(const Session& session, const std::string& simulator_c
     result.failure = "session " + session.name + ": " + error.what() + " (log " + result.log_path + ")";
   }
   result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+  // Wall seconds for `celltiming sessions`; nothing where the simulator never ran
+  if (fs::exists(result.log_path)) {
+    const fs::path seconds_path = folder / "session_seconds";
+    std::ofstream out(seconds_path, std::ios::binary | std::ios::trunc);
+    out << fmt::format("{:.3f}\n", result.seconds);
+    if (!out && result.ok) {
+      result.ok = false;
+      result.failure = "session " + session.name + ": cannot write " + seconds_path.string();
+    }
+  }
   return result;
 }
 

@@ -161,3 +161,15 @@ TEST(DeckClear, OutputWithoutClearEdgeFails) {
                "clear_RESET_B_Q");
   EXPECT_EQ(ct::test::cache_entries(folder / "cache"), 0u);
 }
+
+// A next_state of !D stores 1 with D low, so every data level turns over
+TEST(DeckClockQ, InvertingDataPinTurnsTheDataLevelsOver) {
+  const Function output("IQ"), next_state("!D"), clear("!RESET_B");
+  const auto groups =
+      enumerate_sequential_arcs("Q", output, {"CLK", &next_state, &clear}, {"CLK", "D", "RESET_B"});
+  const std::string clock_q = write_clock_q_deck(dfrtp_4_inputs(groups[0].states.at(0), "clock_q.sp"), clock_q_pulses());
+  EXPECT_TRUE(has(clock_q, "let data_0_v = 1.8\nlet data_1_v = 0\nlet data_2_v = 1.8\n")) << clock_q;
+  EXPECT_TRUE(has(clock_q, "let rail_0_v = 0\nlet rail_1_v = 1.8\nlet rail_2_v = 0\n"));
+  const std::string clear_deck = write_clear_deck(dfrtp_4_inputs(groups[1].states.at(0), "clear.sp"));
+  EXPECT_TRUE(has(clear_deck, "\nVD D 0 0\n")) << clear_deck;
+}

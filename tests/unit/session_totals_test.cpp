@@ -248,3 +248,19 @@ TEST(SessionTotals, SubcommandPrintsTheTableAndFailsOnAnEmptyRoot) {
   ct::add_sessions_subcommand(empty_app);
   expect_error([&] { empty_app.parse("sessions --run " + root.string(), false); }, "holds no session");
 }
+
+// `celltiming measure` runs one session without the runner: its folder is
+// counted the same way
+TEST(SessionTotals, LoneSessionWritesItsSeconds) {
+  const fs::path root = scratch("lone");
+  ct::Session session;
+  session.name = "session_good";
+  session.run_folder = (root / "rc" / "tt_025C_1v80" / "ct_rc" / "measure_session_good").string();
+  session.deck_text = ct::test::read_text(CT_SOURCE_DIR "/tests/cases/spice/session_good.sp");
+  session.expected_keys = {"load_pf", "delay_ns"};
+  session.expected_lines = 2;
+  const ct::SessionResult result = ct::run_session(session, "ngspice");
+  ASSERT_TRUE(result.ok) << result.failure;
+  EXPECT_TRUE(fs::exists(fs::path(session.run_folder) / "session_seconds"));
+  EXPECT_EQ(ct::read_session_totals(root.string()).total.sessions, 1u);
+}
