@@ -91,7 +91,10 @@ foreach slew_ns {{SLEWS_NS}}
       let half_period_s = half_period_ns * 1e-9
       let edge_start_s = edge_start_ns * 1e-9
       let stop_s = edge_start_s + 6 * half_period_s
-      let tran_stop_s = stop_s + step_s
+      * The run ends one to two steps past stop_s on a whole number of steps:
+      * a stop a fraction of a step past the last output point ended a
+      * dfrtp_4 clear run with "timestep too small" at that stop
+      let tran_stop_s = (floor(stop_s / step_s) + 2) * step_s
 
       * Clock: pulse k rises at edge_start + 2k half periods
       let clock = 0 * vector(26)

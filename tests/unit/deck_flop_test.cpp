@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdlib>
 #include <filesystem>
 
 #include "core/types.h"
@@ -12,6 +13,7 @@
 #include "logic/function.h"
 #include "logic/sequential_arcs.h"
 #include "measure/load_delay.h"
+#include "spice/session.h"
 #include "test_support.h"
 
 namespace fs = std::filesystem;
@@ -172,4 +174,34 @@ TEST(DeckClockQ, InvertingDataPinTurnsTheDataLevelsOver) {
   EXPECT_TRUE(has(clock_q, "let rail_0_v = 0\nlet rail_1_v = 1.8\nlet rail_2_v = 0\n"));
   const std::string clear_deck = write_clear_deck(dfrtp_4_inputs(groups[1].states.at(0), "clear.sp"));
   EXPECT_TRUE(has(clear_deck, "\nVD D 0 0\n")) << clear_deck;
+}
+
+// The kit's dfrtp_4 with a 1.5 ns reset edge and 0.5 fF: with the run
+// ending a fraction of a step past its last output point, ngspice stopped
+// there with "timestep too small"; the deck now ends on a whole step
+TEST(DeckClear, KitDfrtp4SlowResetRunsToTheEnd) {
+  const char* root = std::getenv("PDK_ROOT");
+  const std::string kit = std::string(root ? root : "/opt/pdk") + "/sky130A";
+  const fs::path folder = ct::test::scratch("kit_dfrtp_4_clear");
+  const std::string netlist = (folder / "dfrtp_4.spice").string();
+  const std::string cut = "sed -n '/^\\.subckt sky130_fd_sc_hd__dfrtp_4 /,/^\\.ends/p' " + kit +
+                          "/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > " + netlist;
+  ASSERT_EQ(std::system(cut.c_str()), 0);
+  ASSERT_GT(fs::file_size(netlist), 100u);
+
+  LoadDelayDeckInputs inputs = dfrtp_4_inputs(dfrtp_4_arcs()[1].states.at(0), "clear.sp");
+  inputs.netlist_path = netlist;
+  inputs.model_lib_path = kit + "/libs.tech/combined/sky130.lib.spice";
+  inputs.slews_ns = {1.5};
+  inputs.loads_pf = {0.0005};
+  Session session;
+  session.name = "kit_dfrtp_4_clear";
+  session.run_folder = (folder / "run").string();
+  session.deck_text = write_clear_deck(inputs);
+  session.expected_keys = load_delay_ct_keys(inputs.state);
+  session.expected_lines = 1;
+  const SessionResult result = run_session(session, "ngspice");
+  ASSERT_TRUE(result.ok) << result.failure;
+  EXPECT_GT(result.records.at(0).at("cell_fall_ns"), 0.5);
+  EXPECT_LT(result.records.at(0).at("cell_fall_ns"), 1.2);
 }
