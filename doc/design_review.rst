@@ -16,7 +16,7 @@ report only the faults that they can show, each with its failing case. The plan 
 came from the review of revision 1, R16 to R21 from a second reading of revision 2, and R22 to R26 from a reading
 of revision 3 with the first landed code. R15, R27 and R28 are measurements that changed the plan. R29 came from
 the first sweep of fa_1, R30 from the tests of step 2a, R31 from building step 2b, R32 from building step 3 and
-R33 to R35 from building step 3b.
+R33 to R35 from building step 3b, and R51 to R54 from building step 4a.
 Every later change to the architecture gets the same review.
 
 2. Findings
@@ -388,3 +388,46 @@ it.
        the timed paths or the constraint check. It also fails on a missing or empty list and on one without its
        header line. The constraint check moved into the row of the D setup and hold tables, with which it lands.
      - Unit tests PendingPrinter and PendingGateRows (tests/unit/pending_printer_test.cpp).
+   * - R51
+     - A flop's stored state at the start of a transient is whatever the DC operating point gives. In the
+       first probe deck of dfrtp_4 (rc, tt, 0.01 ns clock slew) the operating point left Q high, so a
+       cell_fall measured from the start of the run found the fall of the storing pulse and came out at
+       -3.72 ns.
+     - high
+     - decks/clock_q.sp runs three clock pulses a point. The first stores 0 and is not measured, the second
+       captures 1 and the third 0, and each measurement counts crossings from its own clock edge (``TD``).
+       The output must have settled to its rail at the end of every pulse, or the half period is doubled.
+       decks/clear.sp stores 1 by a clock pulse before the clear. The deck writer refuses a measured pulse
+       that stores the value already stored, since there is then no output edge.
+     - Unit tests DeckClockQ.MadeUpFlopMatchesTheHandCalculation (a switch-level flop with an RC output:
+       0.8 ns x ln 2 for both delays, 0.8 ns x ln 4 for both transitions), DeckClockQ.PulseStoringTheHeldValueIsRefused
+       and DeckClear.OutputWithoutClearEdgeFails. signoff's ``arcs`` check of dfrtp_4 in CI.
+   * - R52
+     - ngspice stopped with "timestep too small" at the very end of a flop point whose stop time lay a fraction
+       of a step past the last output point: the kit netlist of dfrtp_4 at tt, clear arc at a 1.5 ns slew and
+       0.5 fF, and the clock-to-Q sweeps of all three flops in the kit netlist. The session then fails, so no
+       value is written, but the cell cannot be characterised.
+     - medium
+     - The flop decks end the run one to two steps past the last settle check, on a whole number of steps.
+       The load-delay, input-capacitance and path decks keep their rule (one step past the check); no run
+       has stopped there so far.
+     - Unit test DeckClear.KitDfrtp4SlowResetRunsToTheEnd, which fails with the old rule. The flop batch run
+       of reports/summary.md.
+   * - R53
+     - The clock arc of a flop depends on the clock in every state of its data inputs, so the rule for
+       combinational arcs (every sensitising state, the entry-wise slowest written with no ``when``, each
+       state again with its ``when``) would write ``when`` groups such as "DE" or "!SCD&!SCE" that the kit
+       does not write, and would need a clock-to-Q sweep in each state of SCD and SCE on sdfxtp_1.
+     - low
+     - A flop's clock arc is measured in one state, the first in which one data pin sets the stored value
+       alone, with the other inputs held there, and written with no ``when``. The held levels are printed in
+       the cell report as held inputs, not as a condition.
+     - Unit tests SequentialArcs.* and CellModel.FlopArcsWithoutConditionsAndItsFfGroup. signoff's ``arcs``
+       check compares the written delay with the slowest side state that its ``when`` allows, on dfrtp_4 in
+       CI and on all three flops in the batch run.
+   * - R54
+     - An output's max_capacitance and max_transition were taken from the grid of its last timing group.
+       A flop output has groups on two grids (the clock's and the clear's), so the limit could be the smaller.
+     - low
+     - The limits are the largest slew and load over every arc into the output.
+     - Unit test CellModel.FlopArcsWithoutConditionsAndItsFfGroup (a clear grid smaller than the clock's).

@@ -14,13 +14,13 @@ Two commands do everything on a fresh machine, from the repository root:
 | command | what it does |
 |---|---|
 | `./setup.sh` | installs the Debian packages, builds, extracts the six mission cells and characterises the embedded default, sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80, from both netlist kinds, into build/lib/KIND/tt_025C_1v80.lib |
-| `make test` | unit tests, the CI sample characterised afresh, the project's own checks with the timed paths, the list of unmet figures, `signoff run` on both CI configurations, and the error histograms |
+| `make test` | unit tests, the CI sample characterised afresh, the project's own checks with the timed paths, the ngspice work spent, the list of unmet figures, `signoff run` on both CI configurations, and the error histograms |
 
 `.ci/run` installs what the tests use and calls `make test`. After signoff, `make histograms` writes text and PNG
 histograms of the CI sample's errors against the kit's tables (from signoff's reference CSVs of the same run),
 at the unseen points (from the cell databases) and on the timed paths into build/reports/histograms/. Other cells, corners and kinds are
 selected with `make lib CELLS="..." CORNERS="..." KINDS="rc plain"`; each cell needs its control file in
-spec/cells/. `make styles` characterises a21oi_2 from the C-only and the RC-on-every-net extractions and runs
+spec/cells/. `CELLS_rc` and `CELLS_plain` give one kind a cell list of its own, as the CI sample does. `make styles` characterises a21oi_2 from the C-only and the RC-on-every-net extractions and runs
 signoff's `reference` on each, for the comparison of extraction styles in reports/summary.md; `make sample`
 copies the Liberty sample into liberty/.
 
@@ -84,11 +84,26 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    vdd, must lie within 2/3 to 3/2 of each search.
    The results go to build/db/K/C/CELL.json, the one-cell library build/lib/K/C/CELL.lib and the report
    build/reports/K/C/CELL.rpt.
-5. `celltiming merge` (called by make) checks that the one-cell headers agree and writes build/lib/K/C.lib,
+5. A flop's control file adds an `[ff]` table (clocked_on, next_state and, where the flop has one, clear),
+   written as Liberty's `ff ("IQ","IQ_N")` group, and marks its clock pin `clock = true`. Its arcs come from
+   the ff group: a rising_edge arc from the clock (timing_sense non_unate, all four tables) and a clear arc
+   from each pin of the clear (dfrtp_4's RESET_B: positive_unate, cell_fall and fall_transition). The data
+   pin is the first pin of next_state that sets the stored value alone, and the other inputs are held where
+   it does so (DE at 1 on edfxtp_1, SCD and SCE at 0 on sdfxtp_1, RESET_B at 1). decks/clock_q.sp sweeps the
+   clock slew and the load with three clock pulses a point: the first stores 0, the second captures 1 and the
+   third 0. The data pin moves while the clock is low, a half period from either clock edge, and every
+   measurement counts crossings from its own clock edge, because the DC operating point leaves the stored
+   state undefined. decks/clear.sp stores 1 by a clock pulse and then asserts the clear with the swept slew.
+   Both decks take their window and step from [clock_q] of spec/defaults.toml and check that the output has
+   settled at the end of every pulse, doubling the half period as the load-delay deck does. The midpoint and
+   unseen-point checks and the regression are those of the combinational tables. An input capacitance of a
+   flop is searched with the clock low, the data pin storing 0 and the other inputs held as above, so that
+   the stored value never changes.
+6. `celltiming merge` (called by make) checks that the one-cell headers agree and writes build/lib/K/C.lib,
    leaving out any cell that a `liberty:CELL/CORNER/present` row of signoff/pending names. It reads each cell's
    database (`--db build/db/K/C`) and fails where a missed cell has no such row.
 
-6. `celltiming paths --kind K --corner C spec/defaults.toml` (`make paths`) times whole paths through the
+7. `celltiming paths --kind K --corner C spec/defaults.toml` (`make paths`) times whole paths through the
    merged library. Each path of tests/cases/paths/paths.toml is a small Verilog netlist entered at one port,
    with every other input port held at a level that selects one written `when` group per stage. OpenSTA reads
    the library, the netlist and, for a path with a routed wire, its SPEF, sets the case levels, disables the
@@ -101,9 +116,15 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    cell that a `present` row leaves out goes with it, and the report names it. The report and a CSV of every
    delay go to build/reports/paths/K/C/. `--write-spef` writes the SPEF of each path's wires, which is
    committed beside the netlist, and every run checks that the committed file is still what the writer gives.
+8. `celltiming sessions` (`make sessions`) reads every run folder under build/run and prints the sessions,
+   transients and session-minutes per cell, kind and corner and in total. Each session writes its wall
+   seconds into its folder, and a transient is one "Doing analysis" line of its ngspice.log. A cache hit runs
+   no ngspice and leaves no folder, so it is not counted. `make test` runs it after the timed paths, so CI
+   prints the ngspice work that it spent.
 
-Each arc is written as the entry-wise slowest of its side states with no `when`, and each side state again as a
-conditional timing group with `when` and `sdf_cond`. Sessions of one cell run in parallel (`-j N`, default the
+Each combinational arc is written as the entry-wise slowest of its side states with no `when`, and each side
+state again as a conditional timing group with `when` and `sdf_cond`. A flop's held inputs are no condition of
+its arcs, so its rising_edge and clear groups carry no `when`. Sessions of one cell run in parallel (`-j N`, default the
 core count); results are cached in build/cache under a hash of the deck, every file it reaches through `.lib`
 and `.include`, the .spiceinit and the ngspice version. `--fresh` ignores the cache.
 
