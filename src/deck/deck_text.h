@@ -47,6 +47,11 @@ PortSources port_sources(const std::string& deck, const std::string& cell, const
                          double vdd_v, const SideLevels& side, const std::vector<std::string>& driven,
                          const std::vector<std::string>& open);
 
+// Fills of the header's thresholds and slew_derate_from_library and of the
+// window settings, which every transient deck names alike
+// ({{INPUT_THRESHOLD_PCT_RISE}} ... {{MAX_WINDOW_DOUBLINGS}})
+std::map<std::string, std::string> transient_fills(const LibertyHeader& header, const LoadDelaySettings& settings);
+
 // Every {{NAME}} of the template replaced; a name with no fill, an unclosed
 // or stray brace pair, or no .control block throws
 std::string fill_template(const std::string& deck, const std::string& text,

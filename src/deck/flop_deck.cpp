@@ -39,9 +39,8 @@ std::map<std::string, std::string> common_fills(const std::string& deck, const L
   for (const std::string& port : inputs.ports) instance += " " + port;
   instance += " " + inputs.cell;
 
-  const LibertyHeader& header = inputs.header;
-  const LoadDelaySettings& settings = inputs.settings;
-  return {
+  std::map<std::string, std::string> fills = transient_fills(inputs.header, inputs.settings);
+  fills.insert({
       {"CELL", inputs.cell},
       {"CLOCK", state.clock_pin},
       {"DATA", state.data_pin},
@@ -59,26 +58,10 @@ std::map<std::string, std::string> common_fills(const std::string& deck, const L
       {"SIDE_SOURCES", sources.sides.empty() ? "* (none)\n" : sources.sides},
       {"OPEN_OUTPUTS", sources.open.empty() ? "(none)" : sources.open},
       {"INSTANCE", instance},
-      {"INPUT_THRESHOLD_PCT_RISE", spice_number(header.input_threshold_pct_rise)},
-      {"INPUT_THRESHOLD_PCT_FALL", spice_number(header.input_threshold_pct_fall)},
-      {"OUTPUT_THRESHOLD_PCT_RISE", spice_number(header.output_threshold_pct_rise)},
-      {"OUTPUT_THRESHOLD_PCT_FALL", spice_number(header.output_threshold_pct_fall)},
-      {"SLEW_LOWER_THRESHOLD_PCT_RISE", spice_number(header.slew_lower_threshold_pct_rise)},
-      {"SLEW_UPPER_THRESHOLD_PCT_RISE", spice_number(header.slew_upper_threshold_pct_rise)},
-      {"SLEW_LOWER_THRESHOLD_PCT_FALL", spice_number(header.slew_lower_threshold_pct_fall)},
-      {"SLEW_UPPER_THRESHOLD_PCT_FALL", spice_number(header.slew_upper_threshold_pct_fall)},
-      {"SLEW_DERATE_FROM_LIBRARY", spice_number(header.slew_derate_from_library)},
-      {"EDGE_START_NS", spice_number(settings.edge_start_ns)},
-      {"HALF_PERIOD_BASE_NS", spice_number(settings.half_period_base_ns)},
-      {"HALF_PERIOD_PER_SLEW", spice_number(settings.half_period_per_slew)},
-      {"HALF_PERIOD_NS_PER_PF", spice_number(settings.half_period_ns_per_pf)},
-      {"MAX_STEP_PER_SLEW", spice_number(settings.max_step_per_slew)},
-      {"MAX_STEP_PS", spice_number(settings.max_step_ps)},
-      {"SETTLE_PCT_OF_VDD", spice_number(settings.settle_pct_of_vdd)},
-      {"MAX_WINDOW_DOUBLINGS", spice_number(settings.max_window_doublings)},
       {"SLEWS_NS", spice_list(inputs.slews_ns)},
       {"LOADS_PF", spice_list(inputs.loads_pf)},
-  };
+  });
+  return fills;
 }
 
 std::string level_v(bool level, double vdd_v) { return level ? spice_number(vdd_v) : "0"; }

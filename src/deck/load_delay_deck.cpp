@@ -68,9 +68,8 @@ std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs) {
   auto to = [](const char* edge) { return std::string(edge) == "rise" ? "upper" : "lower"; };
   auto rail = [](const char* edge) { return std::string(edge) == "rise" ? "vdd" : "0"; };
 
-  const LibertyHeader& header = inputs.header;
-  const LoadDelaySettings& settings = inputs.settings;
-  const std::map<std::string, std::string> fills = {
+  std::map<std::string, std::string> fills = transient_fills(inputs.header, inputs.settings);
+  fills.insert({
       {"CELL", inputs.cell},
       {"RELATED", state.related_pin},
       {"OUTPUT", state.output_pin},
@@ -86,23 +85,6 @@ std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs) {
       {"SIDE_SOURCES", sources.sides.empty() ? "* (none)\n" : sources.sides},
       {"OPEN_OUTPUTS", sources.open.empty() ? "(none)" : sources.open},
       {"INSTANCE", instance},
-      {"INPUT_THRESHOLD_PCT_RISE", number(header.input_threshold_pct_rise)},
-      {"INPUT_THRESHOLD_PCT_FALL", number(header.input_threshold_pct_fall)},
-      {"OUTPUT_THRESHOLD_PCT_RISE", number(header.output_threshold_pct_rise)},
-      {"OUTPUT_THRESHOLD_PCT_FALL", number(header.output_threshold_pct_fall)},
-      {"SLEW_LOWER_THRESHOLD_PCT_RISE", number(header.slew_lower_threshold_pct_rise)},
-      {"SLEW_UPPER_THRESHOLD_PCT_RISE", number(header.slew_upper_threshold_pct_rise)},
-      {"SLEW_LOWER_THRESHOLD_PCT_FALL", number(header.slew_lower_threshold_pct_fall)},
-      {"SLEW_UPPER_THRESHOLD_PCT_FALL", number(header.slew_upper_threshold_pct_fall)},
-      {"SLEW_DERATE_FROM_LIBRARY", number(header.slew_derate_from_library)},
-      {"EDGE_START_NS", number(settings.edge_start_ns)},
-      {"HALF_PERIOD_BASE_NS", number(settings.half_period_base_ns)},
-      {"HALF_PERIOD_PER_SLEW", number(settings.half_period_per_slew)},
-      {"HALF_PERIOD_NS_PER_PF", number(settings.half_period_ns_per_pf)},
-      {"MAX_STEP_PER_SLEW", number(settings.max_step_per_slew)},
-      {"MAX_STEP_PS", number(settings.max_step_ps)},
-      {"SETTLE_PCT_OF_VDD", number(settings.settle_pct_of_vdd)},
-      {"MAX_WINDOW_DOUBLINGS", number(settings.max_window_doublings)},
       {"SLEWS_NS", spice_list(inputs.slews_ns)},
       {"LOADS_PF", spice_list(inputs.loads_pf)},
       {"ON_RISE_EDGE", on_rise_edge},
@@ -117,7 +99,7 @@ std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs) {
       {"ON_FALL_RAIL", rail(on_fall_edge)},
       {"ON_FALL_DELAY", tables[2]},
       {"ON_FALL_TRANSITION", tables[3]},
-  };
+  });
 
   return fill_template("load_delay", inputs.template_text, fills);
 }
