@@ -81,9 +81,10 @@ foreach slew_ns {{SLEWS_NS}}
       let edge_start_s = edge_start_ns * 1e-9
       let assert_s = edge_start_s + 2 * half_period_s
       let stop_s = assert_s + half_period_s
-      * The run ends one to two steps past stop_s on a whole number of steps:
-      * a stop a fraction of a step past the last output point ended a
-      * dfrtp_4 clear run with "timestep too small" at that stop
+      * The run ends one to two steps past stop_s, on a whole number of steps
+      * from zero: a stop a whole number of steps past the last corner of a
+      * source was reached a rounding error short, and ngspice stopped there
+      * with "timestep too small" (dfrtp_4 kit netlist, clear at 1.5 ns)
       let tran_stop_s = (floor(stop_s / step_s) + 2) * step_s
 
       * Storing pulse, then the clear edge with the clock low

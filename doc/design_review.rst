@@ -403,16 +403,18 @@ it.
        0.8 ns x ln 2 for both delays, 0.8 ns x ln 4 for both transitions), DeckClockQ.PulseStoringTheHeldValueIsRefused
        and DeckClear.OutputWithoutClearEdgeFails. signoff's ``arcs`` check of dfrtp_4 in CI.
    * - R52
-     - ngspice stopped with "timestep too small" at the very end of a flop point whose stop time lay a fraction
-       of a step past the last output point: the kit netlist of dfrtp_4 at tt, clear arc at a 1.5 ns slew and
-       0.5 fF, and the clock-to-Q sweeps of all three flops in the kit netlist. The session then fails, so no
-       value is written, but the cell cannot be characterised.
+     - ngspice stopped with "timestep too small" in the kit netlist of dfrtp_4 at a 1.5 ns slew and 0.5 fF, in
+       the clear sweep at the end of the run and in the clock-to-Q sweeps of all three flops at the fall of the
+       second clock pulse. The windows are made of round numbers, and there 2 ps steps from one corner of a
+       source landed on the next corner (or on the stop time) a rounding error short of it. The session then
+       fails, so no value is written, but the cell cannot be characterised.
      - medium
-     - The flop decks end the run one to two steps past the last settle check, on a whole number of steps.
-       The load-delay, input-capacitance and path decks keep their rule (one step past the check); no run
-       has stopped there so far.
-     - Unit test DeckClear.KitDfrtp4SlowResetRunsToTheEnd, which fails with the old rule. The flop batch run
-       of reports/summary.md.
+     - The flop decks take a step of 1.97 ps ([clock_q] max_step_ps), so that no run of whole steps lands on a
+       corner, and end one to two steps past the last settle check on a whole number of steps from zero. The
+       load-delay, input-capacitance and path decks keep a 2 ps step and their stop rule; no run of theirs has
+       stopped this way so far.
+     - Unit tests DeckClockQ.KitDfrtp4SlowClockRunsWithTheProjectStep and DeckClear.KitDfrtp4SlowResetRunsToTheEnd,
+       each of which fails with the old setting or rule. The flop batch run of reports/summary.md.
    * - R53
      - The clock arc of a flop depends on the clock in every state of its data inputs, so the rule for
        combinational arcs (every sensitising state, the entry-wise slowest written with no ``when``, each

@@ -14,6 +14,7 @@
 #include "logic/sequential_arcs.h"
 #include "measure/load_delay.h"
 #include "spice/session.h"
+#include "spec/defaults.h"
 #include "test_support.h"
 
 namespace fs = std::filesystem;
@@ -176,32 +177,55 @@ TEST(DeckClockQ, InvertingDataPinTurnsTheDataLevelsOver) {
   EXPECT_TRUE(has(clear_deck, "\nVD D 0 0\n")) << clear_deck;
 }
 
-// The kit's dfrtp_4 with a 1.5 ns reset edge and 0.5 fF: with the run
-// ending a fraction of a step past its last output point, ngspice stopped
-// there with "timestep too small"; the deck now ends on a whole step
-TEST(DeckClear, KitDfrtp4SlowResetRunsToTheEnd) {
+namespace {
+
+// One session of the kit's dfrtp_4 (plain netlist) at a 1.5 ns slew and
+// 0.5 fF: a window of round numbers, where 2 ps steps from one corner of a
+// source land on the next a rounding error short of it
+SessionResult kit_dfrtp_4_slow_point(const ArcState& state, const std::string& template_name,
+                                     const LoadDelaySettings& settings, const std::string& name) {
   const char* root = std::getenv("PDK_ROOT");
   const std::string kit = std::string(root ? root : "/opt/pdk") + "/sky130A";
-  const fs::path folder = ct::test::scratch("kit_dfrtp_4_clear");
+  const fs::path folder = ct::test::scratch(name);
   const std::string netlist = (folder / "dfrtp_4.spice").string();
   const std::string cut = "sed -n '/^\\.subckt sky130_fd_sc_hd__dfrtp_4 /,/^\\.ends/p' " + kit +
                           "/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > " + netlist;
-  ASSERT_EQ(std::system(cut.c_str()), 0);
-  ASSERT_GT(fs::file_size(netlist), 100u);
+  if (std::system(cut.c_str()) != 0 || fs::file_size(netlist) < 100) throw Error("cannot cut dfrtp_4 from the kit");
 
-  LoadDelayDeckInputs inputs = dfrtp_4_inputs(dfrtp_4_arcs()[1].states.at(0), "clear.sp");
+  LoadDelayDeckInputs inputs = dfrtp_4_inputs(state, template_name);
   inputs.netlist_path = netlist;
   inputs.model_lib_path = kit + "/libs.tech/combined/sky130.lib.spice";
   inputs.slews_ns = {1.5};
   inputs.loads_pf = {0.0005};
+  inputs.settings = settings;
   Session session;
-  session.name = "kit_dfrtp_4_clear";
+  session.name = name;
   session.run_folder = (folder / "run").string();
-  session.deck_text = write_clear_deck(inputs);
+  session.deck_text = state.timing_type == "clear" ? write_clear_deck(inputs) : write_clock_q_deck(inputs, clock_q_pulses());
   session.expected_keys = load_delay_ct_keys(inputs.state);
   session.expected_lines = 1;
-  const SessionResult result = run_session(session, "ngspice");
+  return run_session(session, "ngspice");
+}
+
+}  // namespace
+
+// The clear run stopped at its end, a whole number of 2 ps steps past the
+// clear edge; the deck now ends on a whole number of steps from zero
+TEST(DeckClear, KitDfrtp4SlowResetRunsToTheEnd) {
+  const SessionResult result = kit_dfrtp_4_slow_point(dfrtp_4_arcs()[1].states.at(0), "clear.sp",
+                                                      {0.2, 1.0, 2.0, 10.0, 0.12, 2.0, 1.0, 3}, "kit_dfrtp_4_clear");
   ASSERT_TRUE(result.ok) << result.failure;
   EXPECT_GT(result.records.at(0).at("cell_fall_ns"), 0.5);
   EXPECT_LT(result.records.at(0).at("cell_fall_ns"), 1.2);
+}
+
+// With [clock_q] as spec/defaults.toml gives it; 2 ps steps stopped this
+// run at the fall of the second clock pulse
+TEST(DeckClockQ, KitDfrtp4SlowClockRunsWithTheProjectStep) {
+  const Defaults defaults = read_defaults({CT_SOURCE_DIR "/spec/defaults.toml"});
+  const SessionResult result =
+      kit_dfrtp_4_slow_point(dfrtp_4_arcs()[0].states.at(0), "clock_q.sp", defaults.clock_q, "kit_dfrtp_4_clock_q");
+  ASSERT_TRUE(result.ok) << result.failure;
+  EXPECT_GT(result.records.at(0).at("cell_rise_ns"), 0.2);
+  EXPECT_GT(result.records.at(0).at("cell_fall_ns"), 0.2);
 }
