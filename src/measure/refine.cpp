@@ -44,6 +44,10 @@ struct StateWork {
 
 std::string round_tag(int round, const char* what) { return fmt::format("r{}_{}", round, what); }
 
+// The when of the group that writes a state's tables: a flop's held inputs
+// are no condition, so its tables are written with none
+std::string written_when(const ArcState& state) { return state.sequential() ? "" : state.when(); }
+
 // Split the pair's intervals at their midpoints and queue the new rows and
 // columns for the next sweep; `why` ends each added point's report line
 void split_pair(PairWork& pair, const std::set<std::size_t>& rows, const std::set<std::size_t>& columns,
@@ -301,7 +305,7 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
               if (!direct)
                 throw Error(fmt::format("refine: midpoint slew {} ns, load {} pF of {} -> {} was not run", slew_ns,
                                         load_pf, pair.pins.first, pair.pins.second));
-              judge(states[index].state.when(), states[index].tables, *direct);
+              judge(written_when(states[index].state), states[index].tables, *direct);
               group_direct.push_back(*direct);
               group_tables.push_back(states[index].tables);
             }
@@ -410,7 +414,7 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
               if (values == unseen_of.at(index)->values_ns.end())
                 throw Error(fmt::format("refine: unseen slew {} ns, load {} pF of {} -> {} was not run", slew_ns,
                                         load_pf, pair.pins.first, pair.pins.second));
-              point_passed = judge(states[index].state.when(), states[index].tables, values->second, slew_ns,
+              point_passed = judge(written_when(states[index].state), states[index].tables, values->second, slew_ns,
                                    load_pf) && point_passed;
               group_direct.push_back(values->second);
             }

@@ -475,3 +475,27 @@ TEST(RefineUnseen, MissAfterLastUnseenRoundIsMeasured) {
       EXPECT_EQ(check.has_regression, check.point.table == "cell_rise" || check.point.table == "cell_fall");
   }
 }
+
+// A flop's rising_edge state holds B where its data pin is captured; its
+// tables are written with no when, so its checks name none either, while a
+// combinational state's checks keep its when
+TEST(RefineLoop, FlopChecksNameTheWrittenGroupsWhen) {
+  MadeUpMeasurer measurer{base_delay_ns, {}, {}, {}};
+  ct::LoadDelayCell cell;
+  cell.cell = "made_up_flop";
+  cell.grids[{"A", "Y"}] = {kSlewsNs, kLoadsPf};
+  ct::ArcState clocked = state_a_when_b();
+  clocked.sense = ct::TimingSense::non_unate;
+  clocked.timing_type = "rising_edge";
+  clocked.clock_pin = "A";
+  clocked.data_pin = "D";
+  const ct::ArcGroup group{"A", "Y", ct::TimingSense::non_unate, {clocked}};
+  const ct::RefinedLoadDelay flop = ct::measure_load_delay_refined(cell, {group}, measurer.measurer(), {});
+  ASSERT_FALSE(flop.checks.empty());
+  ASSERT_FALSE(flop.unseen.empty());
+  for (const auto& check : flop.checks) EXPECT_EQ(check.when, "");
+  for (const auto& check : flop.unseen) EXPECT_EQ(check.point.when, "");
+  MadeUpMeasurer plain_measurer{base_delay_ns, {}, {}, {}};
+  const ct::RefinedLoadDelay plain = refine(plain_measurer);
+  for (const auto& check : plain.checks) EXPECT_EQ(check.when, "B");
+}
