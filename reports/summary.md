@@ -16,6 +16,7 @@ The figures below come from these runs, each in a fresh clone on an 8-core machi
 | second batch run | b681ed4, 2026-12-20 | see section 7 | the three combinational cells at tt_025C_1v80 in both kinds, judged at unseen points, with input capacitance |
 | third batch run | aa76992, 2026-12-20 | `make lib` of the three cells in both kinds (section 5) | the libraries that the path batch run times |
 | path batch run | de6fdd7, 2026-12-20 | `make paths` with the third batch run's libraries, see section 8 | all five timed paths in both kinds |
+| flop batch run | 74c062e, 2026-12-20 | see section 9 | dfrtp_4, edfxtp_1 and sdfxtp_1 at tt_025C_1v80 from both netlist kinds |
 
 ## 2. Kit medians of sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80
 
@@ -281,13 +282,68 @@ total              40      40
 ngspice spent 261 session-seconds on the rc paths (mux2_chain4 alone 144 s, with its end load of 0.598 pF) and
 180 on the plain ones, run 8 at a time.
 
-## 9. Liberty sample
+## 9. The three flops at tt_025C_1v80
+
+The flop batch run characterised dfrtp_4, edfxtp_1 and sdfxtp_1 from both netlist kinds in a fresh clone, with
+`make -j3 lib CELLS="sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__sdfxtp_1" KINDS="rc plain"
+FRESH=--fresh JOBS=2`, and then ran `signoff run signoff/batch_flops_tt_rc.toml` and
+`signoff run signoff/batch_flops_tt_plain.toml`. Both ended in SIGNOFF PASS (liberty 16 of 16 items, logic 3 of
+3, reference 1 of 1, arcs 38 of 38). signoff's liberty check notes that the libraries leave out every setup
+and hold, which signoff/pending lists. Each cell has a rising_edge arc from CLK to Q, and dfrtp_4 also a
+clear arc from RESET_B to Q with cell_fall and fall_transition only.
+
+The median error against the kit's tables is given below per cell, from signoff's reference CSVs, with the
+signed median of each table in parentheses where it stands out. signoff judges the median of each library as a
+whole: 3.19% over 686 entries in rc and 20.54% over 748 entries in plain.
+
+| cell | rc median | plain median | remark |
+|---|---|---|---|
+| dfrtp_4 | 2.32% | 19.26% | RESET_B fall_transition -6.0% (rc) |
+| edfxtp_1 | 3.78% | 23.07% | rise_transition +16.0% (rc) |
+| sdfxtp_1 | 4.05% | 25.31% | rise_transition +16.5% (rc) |
+
+The kit netlists give a clock-to-Q delay 26% to 38% below the kit's tables, and the Magic RC netlists bring the
+median delay error of every table within 3.7%, which is what the parasitics buy on a flop. Per cell, the plain median of sdfxtp_1 is 25.31%, past
+the 25% that the plain library is held to as a whole. No plain flop is in CI. In rc, the rise_transition of
+edfxtp_1 and sdfxtp_1 is slower than the kit's at every entry, by 11.8% to 23.5% and 10.6% to 17.7%, while
+their delays agree within 4% in the median.
+
+No table missed the bound at a midpoint or an unseen point. Only plain dfrtp_4 needed refinement, with
+RESET_B input_net_transition points at 0.4665, 1.0754 and 1.2877 ns and a total_output_net_capacitance point at 0.1124 pF. The worst error at the
+unseen points, as a share of the bound of 5% or 2 ps, is given below.
+
+| cell | rc | plain |
+|---|---|---|
+| dfrtp_4 | 0.42 (RESET_B fall_transition) | 0.48 (RESET_B fall_transition) |
+| edfxtp_1 | 0.35 (CLK cell_fall) | 0.46 (CLK cell_rise) |
+| sdfxtp_1 | 0.34 (CLK cell_fall) | 0.44 (CLK cell_fall) |
+
+The input capacitances of the rc netlists, rise and fall in fF, are given below beside the kit's. Each pin was
+searched with the clock low, the data pin storing 0 and the other inputs where D is captured.
+
+| cell | pin | rc | kit |
+|---|---|---|---|
+| dfrtp_4 | CLK | 1.901 / 1.766 | 1.870 / 1.718 |
+| dfrtp_4 | D | 2.218 / 2.138 | 2.006 / 1.949 |
+| dfrtp_4 | RESET_B | 4.346 / 4.285 | 3.638 / 3.484 |
+| edfxtp_1 | CLK | 1.888 / 1.754 | 1.841 / 1.676 |
+| edfxtp_1 | D | 1.992 / 1.858 | 1.890 / 1.718 |
+| edfxtp_1 | DE | 3.711 / 3.388 | 3.408 / 3.172 |
+| sdfxtp_1 | CLK | 1.888 / 1.754 | 1.858 / 1.693 |
+| sdfxtp_1 | D | 1.913 / 1.773 | 1.776 / 1.616 |
+| sdfxtp_1 | SCD | 1.907 / 1.791 | 1.899 / 1.722 |
+| sdfxtp_1 | SCE | 3.925 / 3.455 | 3.583 / 3.192 |
+
+`celltiming sessions` counted 50 sessions, 1,678 transients and 66.5 session-minutes for the six units. dfrtp_4
+took 16.1 session-minutes in rc (9 sessions) and 17.1 in plain (15 sessions, with its refinement).
+
+## 10. Liberty sample
 
 liberty/sky130_fd_sc_hd__a21oi_2.rc.tt_025C_1v80.lib is the one-cell library of the third batch run, with the
 input capacitances of section 7, copied as `make sample` copies it; its first lines name the command and commit
 that wrote it.
 
-## 10. Not reported yet
+## 11. Not reported yet
 
 The histograms of the constraint errors are not built. signoff/pending lists them with every other unmet part of
 the statement of work.
