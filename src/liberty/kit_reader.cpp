@@ -130,6 +130,23 @@ PinModel read_pin(const LibertyGroup& group, KitCell& cell, const std::string& s
   return pin;
 }
 
+// ff ("IQ", "IQ_N") { clocked_on, next_state, clear }; a second ff group or
+// one without its two variables, clocked_on or next_state throws
+void read_ff(const LibertyGroup& cell_group, KitCell& cell, const std::string& source) {
+  const std::vector<const LibertyGroup*> groups = cell_group.find_groups("ff");
+  if (groups.empty()) return;
+  const LibertyGroup& group = *groups.front();
+  if (groups.size() > 1) fail_at(source, groups[1]->line, "cell " + cell.name + " has a second ff group");
+  if (group.args.size() != 2 || group.args[0].text.empty() || group.args[1].text.empty())
+    fail_at(source, group.line, "cell " + cell.name + ": ff group does not name its two state variables");
+  cell.has_ff = true;
+  cell.ff.state_variable = group.args[0].text;
+  cell.ff.inverted_variable = group.args[1].text;
+  cell.ff.clocked_on = required_text(group, "clocked_on", source);
+  cell.ff.next_state = required_text(group, "next_state", source);
+  cell.ff.clear = optional_text(group, "clear");
+}
+
 }  // namespace
 
 void check_liberty_unit(const std::string& attribute, const std::string& unit) {
@@ -235,6 +252,7 @@ KitCell read_kit_cell(const LibertyGroup& library, const std::string& cell_name,
         {pg->name(), required_text(*pg, "pg_type", source), optional_text(*pg, "voltage_name")});
   for (const LibertyGroup* pin : group->find_groups("pin"))
     cell.pins.push_back(read_pin(*pin, cell, source));
+  read_ff(*group, cell, source);
   return cell;
 }
 

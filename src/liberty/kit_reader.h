@@ -21,6 +21,8 @@ struct KitCell {
   std::vector<PinModel> pins;  // outputs carry the kit's timing groups and tables
   // (output pin, related pin) -> grid of its delay tables
   std::map<std::pair<std::string, std::string>, Grid> grids;
+  bool has_ff = false;  // a flop: its ff group below
+  FfModel ff;
 
   const PinModel& pin(const std::string& pin_name) const;
   const Grid& grid(const std::string& output_pin, const std::string& related_pin) const;

@@ -248,3 +248,61 @@ TEST(LibertyKitReader, TableSizesMustMatchIndex) {
   EXPECT_THROW(read_sized("0.01, 0.1", "\"1\", \"3, 4\""), ct::Error);
   EXPECT_THROW(read_sized("0.01, 0.1", "\"1, 2\", \"3, x\""), ct::Error);
 }
+
+// ---------------------------------------------------------------------------
+// Flops
+// ---------------------------------------------------------------------------
+
+namespace {
+
+// A flop cell with the given ff group text
+ct::KitCell read_flop(const std::string& ff_text) {
+  std::string text = header_text;
+  text.insert(text.rfind('}'), "\n  cell (flop) {\n    area : 1;\n" + ff_text +
+                                   "    pin (CLK) { direction : input; clock : true; }\n"
+                                   "    pin (D) { direction : input; }\n"
+                                   "    pin (Q) { direction : output; function : \"IQ\"; }\n  }\n");
+  return ct::read_kit_cell(ct::parse_liberty(text, "made_up.lib"), "flop", "made_up.lib");
+}
+
+const std::string flop_ff = "    ff (\"IQ\", \"IQ_N\") { clocked_on : \"CLK\"; next_state : \"D\"; }\n";
+
+}  // namespace
+
+TEST(LibertyKitReader, WrittenFlopKeepsItsFfGroup) {
+  const ct::KitLiberty liberty(CT_SOURCE_DIR "/tests/cases/liberty/writer_dfrtp_4.lib", ct::LibertyOrigin::written);
+  const ct::KitCell cell = liberty.cell("sky130_fd_sc_hd__dfrtp_4");
+  ASSERT_TRUE(cell.has_ff);
+  EXPECT_EQ(cell.ff.state_variable, "IQ");
+  EXPECT_EQ(cell.ff.inverted_variable, "IQ_N");
+  EXPECT_EQ(cell.ff.clocked_on, "CLK");
+  EXPECT_EQ(cell.ff.next_state, "D");
+  EXPECT_EQ(cell.ff.clear, "!RESET_B");
+  EXPECT_TRUE(cell.pin("CLK").clock);
+}
+
+TEST(LibertyKitReader, FlopWithoutClearReads) {
+  const ct::KitCell cell = read_flop(flop_ff);
+  EXPECT_TRUE(cell.has_ff);
+  EXPECT_TRUE(cell.ff.clear.empty());
+}
+
+TEST(LibertyKitReader, CellWithoutFfGroupIsNoFlop) {
+  EXPECT_FALSE(read_sized("0.01, 0.1", "\"1, 2\", \"3, 4\"").has_ff);
+}
+
+TEST(LibertyKitReader, FfGroupWithoutClockedOnFails) {
+  ct::test::expect_error([] { read_flop("    ff (\"IQ\", \"IQ_N\") { next_state : \"D\"; }\n"); },
+                         "ff (IQ) has no clocked_on");
+  ct::test::expect_error([] { read_flop("    ff (\"IQ\", \"IQ_N\") { clocked_on : \"CLK\"; }\n"); },
+                         "ff (IQ) has no next_state");
+}
+
+TEST(LibertyKitReader, FfGroupWithOneVariableFails) {
+  ct::test::expect_error([] { read_flop("    ff (\"IQ\") { clocked_on : \"CLK\"; next_state : \"D\"; }\n"); },
+                         "cell flop: ff group does not name its two state variables");
+}
+
+TEST(LibertyKitReader, SecondFfGroupFails) {
+  ct::test::expect_error([] { read_flop(flop_ff + flop_ff); }, "cell flop has a second ff group");
+}
