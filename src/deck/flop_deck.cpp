@@ -106,17 +106,21 @@ std::vector<std::string> flop_table_names(const ArcState& state) {
               state.timing_type + ", not rising_edge or clear");
 }
 
+void check_clock_pulses(const std::string& deck, const std::vector<ClockPulse>& pulses, const std::string& output_pin) {
+  if (pulses.size() != 3 || pulses[0].measured || !pulses[1].measured || !pulses[2].measured)
+    throw Error(deck + " deck: three clock pulses are written, the first storing and the other two measured");
+  for (std::size_t index = 1; index < pulses.size(); ++index)
+    if (pulses[index].stored_iq == pulses[index - 1].stored_iq)
+      throw Error(fmt::format("{} deck: pulse {} stores IQ = {}, the value already stored, so {} has no edge", deck,
+                              index, pulses[index].stored_iq ? 1 : 0, output_pin));
+}
+
 std::string write_clock_q_deck(const LoadDelayDeckInputs& inputs, const std::vector<ClockPulse>& pulses) {
   const ArcState& state = inputs.state;
   if (state.timing_type != "rising_edge" || state.related_pin != state.clock_pin)
     throw Error("clock_q deck: state " + state.related_pin + " -> " + state.output_pin +
                 " is no rising_edge arc of its clock");
-  if (pulses.size() != 3 || pulses[0].measured || !pulses[1].measured || !pulses[2].measured)
-    throw Error("clock_q deck: three clock pulses are written, the first storing and the other two measured");
-  for (std::size_t index = 1; index < pulses.size(); ++index)
-    if (pulses[index].stored_iq == pulses[index - 1].stored_iq)
-      throw Error(fmt::format("clock_q deck: pulse {} stores IQ = {}, the value already stored, so {} has no edge",
-                              index, pulses[index].stored_iq ? 1 : 0, state.output_pin));
+  check_clock_pulses("clock_q", pulses, state.output_pin);
 
   std::map<std::string, std::string> fills =
       common_fills("clock_q", inputs, {state.clock_pin, state.data_pin, state.output_pin});

@@ -16,6 +16,11 @@ namespace ct {
 // clear: the cleared edge's delay and transition.
 std::vector<std::string> flop_table_names(const ArcState& state);
 
+// Throws ct::Error "DECK deck: ..." where the pulses are not three, the first
+// is measured or a later one is not, or a measured pulse stores the value
+// the pulse before it left, so that `output_pin` has no edge
+void check_clock_pulses(const std::string& deck, const std::vector<ClockPulse>& pulses, const std::string& output_pin);
+
 // decks/clock_q.sp filled for a rising_edge state with its three clock
 // pulses. Throws ct::Error where the pulses are not three, the first is
 // measured or a later one is not, or a measured pulse stores the value the

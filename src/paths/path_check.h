@@ -25,10 +25,14 @@ constexpr double kPathBoundPct = 10.0;
 // decimals; a swapped edge or a factor of 2 on one stage moves a path by far more
 constexpr double kEstimateBoundPct = 1.0;
 
-// One input edge of one path at one input slew and end load
+// One launch edge of one path at one input slew and end load. On a path
+// launched by a flop the input edge is the clock's or clear's, and the
+// launch edge that of the flop output (launch_point).
 struct PathDelayRow {
   std::string path;
   Edge input_edge = Edge::rise;
+  Edge launch_edge = Edge::rise;
+  std::string launch_point;  // "" on a path launched at a port; u1/Q
   Edge output_edge = Edge::rise;
   double slew_ns = 0;
   double load_pf = 0;
@@ -37,6 +41,9 @@ struct PathDelayRow {
   double error_pct() const { return 100 * (sta_ns - spice_ns) / spice_ns; }
   bool passed() const;  // |error_pct| <= kPathBoundPct
 };
+
+// "input rise", or "u1/Q fall" on a path launched by a flop
+std::string row_launch(const PathDelayRow& row);
 
 // Index of the row whose |error_pct| is largest; the first of equal ones.
 // No rows throws.
@@ -51,8 +58,8 @@ PathSpiceRecords read_path_records(const std::vector<CtRecord>& records, const T
                                    const std::vector<double>& slews_ns, const std::vector<double>& loads_pf,
                                    const std::string& source);
 
-// Arrival at point `index` (from 0) for input_edge
-double spice_arrival_ns(const PathSpiceRecords& records, std::size_t index, Edge input_edge, double slew_ns,
+// Arrival at point `index` (from 0) for the launch edge
+double spice_arrival_ns(const PathSpiceRecords& records, std::size_t index, Edge launch_edge, double slew_ns,
                         double load_pf);
 
 // One point of a path for the report: both tools' arrivals
@@ -64,11 +71,13 @@ struct PathPointRow {
   double load_pf = 0;
   double spice_ns = 0;
   double sta_ns = 0;
+  Edge launch_edge = Edge::rise;
 };
 
 // Own lookups against OpenSTA at one row of a path without wires
 struct PathEstimateRow {
   Edge input_edge = Edge::rise;
+  Edge launch_edge = Edge::rise;
   double slew_ns = 0;
   double load_pf = 0;
   PathEstimate estimate;
@@ -94,11 +103,14 @@ PathResult compare_path(const TimedPath& path, const std::map<std::string, KitCe
                         const PathSpiceRecords& spice, const StaArrivals& sta);
 
 // Why a path is left out: "" when every cell of the netlist is in the
-// library, else the cells that a present row of the pending list leaves out,
-// with the rows' reasons. A cell missing from the library with no such row
-// throws ct::Error, because only a cell whose model misses may be absent.
+// library, else each missing cell with its reason. A cell is missing either
+// because a present row of the pending list leaves it out (the row's reason
+// is given), or because it was not characterised in this kind and corner:
+// `database_folder` is given and holds no CELL.json. Any other missing cell
+// throws ct::Error, because only those two may be absent.
 std::string path_left_out_reason(const PathSpec& spec, const VerilogModule& module,
-                                 const std::vector<std::string>& library_cells, const LibertyPending& pending);
+                                 const std::vector<std::string>& library_cells, const LibertyPending& pending,
+                                 const std::string& database_folder = "");
 
 // The committed SPEF of a path must be exactly `expected` (the wire writer's
 // text for the control file's wires); a missing or differing file throws
@@ -107,8 +119,9 @@ void check_spef_fixture(const PathSpec& spec, const std::string& expected, const
 
 // The input slews and end loads a path is run at: the midpoints of the first
 // and the last interval of the first stage's index_1 and of the last
-// stage's index_2, in the groups the case levels select. A grid of fewer
-// than two entries throws.
+// stage's index_2, in the groups the case levels select. On a path launched
+// by a flop the first stage is the launching arc, and the end load is an
+// extra load beside the end pin. A grid of fewer than two entries throws.
 std::pair<std::vector<double>, std::vector<double>> path_settings(const TimedPath& path,
                                                                   const std::map<std::string, KitCell>& library);
 

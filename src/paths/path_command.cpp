@@ -15,6 +15,7 @@
 #include "core/text_file.h"
 #include "deck/load_delay_deck.h"
 #include "liberty/pending.h"
+#include "logic/sequential_arcs.h"
 #include "netlist/subckt_reader.h"
 #include "paths/path_check.h"
 #include "paths/path_deck.h"
@@ -34,10 +35,14 @@ struct PathsRequest {
   std::string paths_file = "tests/cases/paths/paths.toml";
   std::vector<std::string> names;
   std::string pending_path;
+  std::string database_folder;  // "" when not given
   std::string build_root = "build";
   std::string corners_file = "corners.toml";
   std::string deck_template = "decks/path.sp";
+  std::string clock_deck_template = "decks/clock_path.sp";
+  std::string clear_deck_template = "decks/clear_path.sp";
   std::string sta_script = "sta/paths.tcl";
+  std::string flop_sta_script = "sta/flop_paths.tcl";
   std::string sta_command = "sta";
   std::vector<std::string> control_files;
   unsigned jobs = 0;
@@ -52,6 +57,7 @@ std::string command_text(const PathsRequest& request) {
   text += " --paths " + request.paths_file;
   for (const std::string& name : request.names) text += " --path " + name;
   if (!request.pending_path.empty()) text += " --pending " + request.pending_path;
+  if (!request.database_folder.empty()) text += " --db " + request.database_folder;
   for (const std::string& file : request.control_files) text += " " + file;
   return text;
 }
@@ -98,7 +104,13 @@ void run_paths(const PathsRequest& request) {
   if (request.names.empty()) chosen = set.paths;
   for (const std::string& name : request.names) chosen.push_back(set.path(name));
 
-  const std::string template_text = read_deck_template(request.deck_template);
+  // Templates, each read once when a chosen path needs it
+  std::map<std::string, std::string> templates;
+  auto template_of = [&](const std::string& file) -> const std::string& {
+    auto found = templates.find(file);
+    if (found == templates.end()) found = templates.emplace(file, read_deck_template(file)).first;
+    return found->second;
+  };
   const std::string run_root = request.build_root + "/run/paths/" + request.kind + "/" + request.corner;
   std::vector<TimedPath> paths;
   std::vector<std::pair<std::vector<double>, std::vector<double>>> settings;
@@ -106,7 +118,7 @@ void run_paths(const PathsRequest& request) {
   std::vector<Session> sessions;
   for (const PathSpec& spec : chosen) {
     const VerilogModule module = read_structural_verilog(spec.verilog_path);
-    const std::string reason = path_left_out_reason(spec, module, library_cells, pending);
+    const std::string reason = path_left_out_reason(spec, module, library_cells, pending, request.database_folder);
     if (!reason.empty()) {
       left_out.push_back(reason);
       continue;
@@ -126,7 +138,6 @@ void run_paths(const PathsRequest& request) {
 
     // Deck
     PathDeckInputs inputs;
-    inputs.template_text = template_text;
     inputs.path = path;
     inputs.kind = request.kind;
     for (const std::string& cell : path.cells()) {
@@ -143,7 +154,16 @@ void run_paths(const PathsRequest& request) {
     Session session;
     session.name = "path_" + spec.name;
     session.run_folder = run_root + "/" + spec.name;
-    session.deck_text = write_path_deck(inputs);
+    if (spec.launch == PathLaunch::clock) {
+      inputs.template_text = template_of(request.clock_deck_template);
+      session.deck_text = write_clock_path_deck(inputs, clock_q_pulses());
+    } else if (spec.launch == PathLaunch::clear) {
+      inputs.template_text = template_of(request.clear_deck_template);
+      session.deck_text = write_clear_path_deck(inputs);
+    } else {
+      inputs.template_text = template_of(request.deck_template);
+      session.deck_text = write_path_deck(inputs);
+    }
     session.expected_keys = path_ct_keys(path);
     session.expected_lines = inputs.slews_ns.size() * inputs.loads_pf.size();
     sessions.push_back(session);
@@ -171,8 +191,9 @@ void run_paths(const PathsRequest& request) {
     const auto& [slews_ns, loads_pf] = settings[index];
     const PathSpiceRecords spice =
         read_path_records(results[index].records, path, slews_ns, loads_pf, sessions[index].run_folder);
+    const std::string& script = path.spec.launched_by_flop() ? request.flop_sta_script : request.sta_script;
     const StaArrivals sta = run_sta_arrivals(path, liberty_path, path.spec.spef_path, slews_ns, loads_pf,
-                                             sessions[index].run_folder, request.sta_command, request.sta_script);
+                                             sessions[index].run_folder, request.sta_command, script);
     compared.push_back(compare_path(path, library, slews_ns, loads_pf, spice, sta));
     std::cout << fmt::format("celltiming paths: {} {}: ngspice {:.1f} s{}\n", request.kind, path.spec.name,
                              results[index].seconds, results[index].from_cache ? " (cache)" : "");
@@ -191,22 +212,23 @@ void run_paths(const PathsRequest& request) {
     for (const PathDelayRow& row : result.rows) {
       rows.push_back(row);
       if (!row.passed())
-        misses += fmt::format("\n  {} input {} slew {} ns load {} pF: ngspice {:.5f} ns, sta {:.5f} ns, {:+.2f}%",
-                              row.path, edge_name(row.input_edge), row.slew_ns, row.load_pf, row.spice_ns, row.sta_ns,
-                              row.error_pct());
+        misses += fmt::format("\n  {} {} slew {} ns load {} pF: ngspice {:.5f} ns, sta {:.5f} ns, {:+.2f}%", row.path,
+                              row_launch(row), row.slew_ns, row.load_pf, row.spice_ns, row.sta_ns, row.error_pct());
     }
     for (const PathEstimateRow& estimate : result.estimates)
       if (!estimate.passed())
-        misses += fmt::format("\n  {} input {} slew {} ns load {} pF: own lookups {:.6f} ns, sta {:.6f} ns, {:+.3f}% "
+        misses += fmt::format("\n  {} {} {} slew {} ns load {} pF: own lookups {:.6f} ns, sta {:.6f} ns, {:+.3f}% "
                               "(bound {}%)",
-                              result.path.spec.name, edge_name(estimate.input_edge), estimate.slew_ns,
+                              result.path.spec.name,
+                              result.path.spec.launched_by_flop() ? result.path.points.front().pin : "input",
+                              edge_name(estimate.launch_edge), estimate.slew_ns,
                               estimate.load_pf, estimate.estimate.arrival_ns, estimate.sta_ns,
                               estimate.difference_pct(), kEstimateBoundPct);
   }
   const PathDelayRow& worst = rows[worst_path_row(rows)];
-  std::cout << fmt::format("celltiming paths: {} {}: {} paths, {} delays, worst {:+.2f}% ({} input {}); report {}\n",
+  std::cout << fmt::format("celltiming paths: {} {}: {} paths, {} delays, worst {:+.2f}% ({} {}); report {}\n",
                            request.kind, request.corner, compared.size(), rows.size(), worst.error_pct(), worst.path,
-                           edge_name(worst.input_edge), report_root + "/paths.txt");
+                           row_launch(worst), report_root + "/paths.txt");
   for (const std::string& reason : left_out) std::cout << "celltiming paths: left out: " << reason << "\n";
   if (!misses.empty())
     throw Error(fmt::format("timed paths miss the {}% bound or the own lookups disagree with sta:{}", kPathBoundPct,
@@ -224,10 +246,15 @@ void add_paths_subcommand(CLI::App& app) {
   paths->add_option("--paths", request->paths_file, "Path control file");
   paths->add_option("--path", request->names, "Path to run (repeatable; default every path)");
   paths->add_option("--pending", request->pending_path, "Pending list whose present rows leave cells out");
+  paths->add_option("--db", request->database_folder,
+                    "Database folder of the kind and corner; a cell with none there was not characterised");
   paths->add_option("--build", request->build_root, "Build folder");
   paths->add_option("--corners", request->corners_file, "Corner set");
   paths->add_option("--deck", request->deck_template, "Path deck template");
+  paths->add_option("--clock-deck", request->clock_deck_template, "Deck template of a path launched by a clock");
+  paths->add_option("--clear-deck", request->clear_deck_template, "Deck template of a path launched by a clear");
   paths->add_option("--sta-script", request->sta_script, "OpenSTA script of the arrivals");
+  paths->add_option("--flop-sta-script", request->flop_sta_script, "OpenSTA script of a path launched by a flop");
   paths->add_option("--sta", request->sta_command, "OpenSTA command");
   paths->add_option("-j,--jobs", request->jobs, "Sessions at once (default one a core)");
   paths->add_flag("--fresh", request->fresh, "Ignore the session cache");

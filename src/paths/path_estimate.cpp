@@ -21,28 +21,40 @@ const Table2D& table_of(const TimingGroup& group, const std::string& name, const
 
 }  // namespace
 
-PathEstimate estimate_path(const TimedPath& path, const std::map<std::string, KitCell>& library, Edge input_edge,
+PathEstimate estimate_path(const TimedPath& path, const std::map<std::string, KitCell>& library, Edge launch_edge,
                            double slew_ns, double end_load_pf) {
   if (!path.wires.empty())
     throw Error("path estimate: path " + path.spec.name + " has a wire, which table lookups alone do not model");
   PathEstimate estimate;
-  estimate.input_edge = input_edge;
-  Edge edge = input_edge;
+  estimate.input_edge = launch_edge;
+  Edge edge = launch_edge;
   double slew = slew_ns;
   for (std::size_t index = 0; index < path.stages.size(); ++index) {
     const PathStage& stage = path.stages[index];
     const std::string where = fmt::format("path estimate: {} {} {} -> {}", path.spec.name, stage.instance,
                                           stage.input_pin, stage.output_pin);
-    if (stage.sense == TimingSense::negative_unate) edge = opposite(edge);
+    if (!stage.sequential() && stage.sense == TimingSense::negative_unate) edge = opposite(edge);
 
     // Load: the next stage's pin capacitance of this edge, or the end load
+    // and, at a flop's data pin, that pin's
+    auto pin_load_pf = [&](const std::string& instance, const std::string& cell, const std::string& pin_name) {
+      const PinModel& pin = library_cell(library, cell).pin(pin_name);
+      const double load_pf = edge == Edge::rise ? pin.rise_capacitance_pf : pin.fall_capacitance_pf;
+      if (!(load_pf > 0))
+        throw Error(fmt::format("{}: {} {} has no {}_capacitance", where, instance, pin_name, edge_name(edge)));
+      return load_pf;
+    };
     double load_pf = end_load_pf;
     if (index + 1 < path.stages.size()) {
       const PathStage& next = path.stages[index + 1];
-      const PinModel& pin = library_cell(library, next.cell).pin(next.input_pin);
-      load_pf = edge == Edge::rise ? pin.rise_capacitance_pf : pin.fall_capacitance_pf;
-      if (!(load_pf > 0))
-        throw Error(fmt::format("{}: {} {} has no {}_capacitance", where, next.instance, next.input_pin, edge_name(edge)));
+      load_pf = pin_load_pf(next.instance, next.cell, next.input_pin);
+    } else if (path.spec.launched_by_flop()) {
+      const std::size_t slash = path.spec.to_port.find('/');
+      const std::string instance = path.spec.to_port.substr(0, slash);
+      std::string cell;
+      for (const VerilogInstance& candidate : path.module.instances)
+        if (candidate.name == instance) cell = candidate.cell;
+      load_pf += pin_load_pf(instance, cell, path.spec.to_port.substr(slash + 1));
     }
 
     const TimingGroup& group =

@@ -34,12 +34,58 @@ WireSpec read_wire(SpecTable table) {
   return wire;
 }
 
+// "u5/D": one slash with a name on either side
+bool is_instance_pin(const std::string& text) {
+  const std::size_t slash = text.find('/');
+  return slash != std::string::npos && slash > 0 && slash + 1 < text.size() &&
+         text.find('/', slash + 1) == std::string::npos;
+}
+
+// launch, data and clock keys of a path launched by a flop
+void read_launch(SpecTable& table, PathSpec& path) {
+  if (table.has("launch")) {
+    const std::string launch = table.string("launch");
+    if (launch == "clock")
+      path.launch = PathLaunch::clock;
+    else if (launch == "clear")
+      path.launch = PathLaunch::clear;
+    else
+      table.fail_key("launch", "must be \"clock\" or \"clear\", got \"" + launch + "\"");
+  }
+  if (!path.launched_by_flop()) {
+    for (const char* key : {"data", "clock"})
+      if (table.has(key)) table.fail_key(key, "only a path with a launch names a data or clock port");
+    if (path.to_port.find('/') != std::string::npos)
+      table.fail_key("to", "only a path launched by a flop ends at an instance pin, got " + path.to_port);
+    return;
+  }
+
+  if (!table.has("data")) table.fail_key("data", "a path launched by a flop names the flop's data port");
+  path.data_port = table.string("data");
+  if (path.launch == PathLaunch::clock) {
+    if (table.has("clock")) table.fail_key("clock", "a path launched by the clock is clocked at its from port");
+    path.clock_port = path.from_port;
+  } else {
+    if (!table.has("clock")) table.fail_key("clock", "a path launched by the clear names the port that clocks the store");
+    path.clock_port = table.string("clock");
+  }
+  if (!is_instance_pin(path.to_port))
+    table.fail_key("to", "a path launched by a flop ends at a flop's data pin (INSTANCE/PIN), got " + path.to_port);
+  if (path.data_port.empty()) table.fail_key("data", "empty port name");
+  if (path.clock_port.empty()) table.fail_key("clock", "empty port name");
+  if (path.data_port == path.from_port || path.data_port == path.clock_port)
+    table.fail_key("data", "port " + path.data_port + " is already the from or clock port");
+  if (path.launch == PathLaunch::clear && path.clock_port == path.from_port)
+    table.fail_key("clock", "the clear port " + path.from_port + " cannot also be the clock");
+}
+
 PathSpec read_path(SpecTable table) {
   PathSpec path;
   path.name = table.string("name");
   path.verilog_path = table.string("verilog");
   path.from_port = table.string("from");
   path.to_port = table.string("to");
+  read_launch(table, path);
 
   // Case levels
   SpecTable levels = table.table("case");
@@ -48,6 +94,8 @@ PathSpec read_path(SpecTable table) {
     if (level != 0 && level != 1) levels.fail_key(port, fmt::format("case level must be 0 or 1, got {}", level));
     if (port == path.from_port || port == path.to_port)
       levels.fail_key(port, "the path's own start or end port cannot be held at a level");
+    if (path.launched_by_flop() && (port == path.data_port || port == path.clock_port))
+      levels.fail_key(port, "the deck drives the launching flop's data and clock ports, so they cannot be held");
     path.case_levels.push_back({port, level == 1});
   }
   levels.finish();
@@ -59,6 +107,7 @@ PathSpec read_path(SpecTable table) {
   table.finish();
 
   if (path.name.empty()) table.fail_key("name", "empty path name");
+  if (path.from_port.find('/') != std::string::npos) table.fail_key("from", "a path starts at a port, got " + path.from_port);
   if (path.from_port == path.to_port) table.fail_key("to", "the end port is the start port");
   if (!path.wires.empty() && path.spef_path.empty()) table.fail_key("spef", "a path with wires needs its SPEF file");
   if (path.wires.empty() && !path.spef_path.empty()) table.fail_key("spef", "a SPEF file on a path with no wire");
@@ -69,6 +118,15 @@ PathSpec read_path(SpecTable table) {
 }
 
 }  // namespace
+
+const char* launch_name(PathLaunch launch) {
+  switch (launch) {
+    case PathLaunch::port: return "port";
+    case PathLaunch::clock: return "clock";
+    case PathLaunch::clear: return "clear";
+  }
+  return "port";
+}
 
 const PathSpec& PathSet::path(const std::string& name) const {
   for (const PathSpec& spec : paths)

@@ -6,6 +6,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <limits>
 #include <map>
 #include <sstream>
 
@@ -55,16 +56,23 @@ double number_field(const Fields& fields, const std::string& key, const std::str
   return value;
 }
 
+// An arrival or slew of a point line: a number, or -INF where no path
+// reaches that edge (the edge a clear never launches)
+double arrival_field(const Fields& fields, const std::string& key, const std::string& where) {
+  if (text_field(fields, key, where) == "-INF") return -std::numeric_limits<double>::infinity();
+  return number_field(fields, key, where);
+}
+
 void check_keys(const Fields& fields, const std::vector<std::string>& keys, const std::string& where) {
   if (fields.size() != keys.size()) throw Error(where + ": expected exactly the fields of its kind");
   for (const std::string& key : keys) text_field(fields, key, where);
 }
 
-Edge edge_field(const Fields& fields, const std::string& where) {
-  const std::string& text = text_field(fields, "input_edge", where);
+Edge edge_field(const Fields& fields, const std::string& where, const std::string& key = "input_edge") {
+  const std::string& text = text_field(fields, key, where);
   if (text == "rise") return Edge::rise;
   if (text == "fall") return Edge::fall;
-  throw Error(where + ": input_edge=" + text + " is neither rise nor fall");
+  throw Error(where + ": " + key + "=" + text + " is neither rise nor fall");
 }
 
 std::string tcl_list(const std::vector<double>& values) { return "{" + spice_list(values) + "}"; }
@@ -97,15 +105,26 @@ StaArrivals parse_sta_arrivals(const std::string& output, const std::string& sou
       point.slew_ns = number_field(fields, "slew_ns", where);
       point.load_pf = number_field(fields, "load_pf", where);
       point.pin = fields.at("pin");
-      point.arrival_rise_ns = number_field(fields, "arrival_rise_ns", where);
-      point.arrival_fall_ns = number_field(fields, "arrival_fall_ns", where);
-      point.slew_rise_ns = number_field(fields, "slew_rise_ns", where);
-      point.slew_fall_ns = number_field(fields, "slew_fall_ns", where);
+      point.arrival_rise_ns = arrival_field(fields, "arrival_rise_ns", where);
+      point.arrival_fall_ns = arrival_field(fields, "arrival_fall_ns", where);
+      point.slew_rise_ns = arrival_field(fields, "slew_rise_ns", where);
+      point.slew_fall_ns = arrival_field(fields, "slew_fall_ns", where);
       arrivals.points.push_back(point);
     } else if (kind == "path") {
       check_keys(fields, {"slew_ns", "load_pf", "input_edge", "arrival_ns"}, where);
       arrivals.ends.push_back({number_field(fields, "slew_ns", where), number_field(fields, "load_pf", where),
                                edge_field(fields, where), number_field(fields, "arrival_ns", where)});
+    } else if (kind == "launch") {
+      check_keys(fields, {"slew_ns", "load_pf", "pin", "edge", "arrival_ns", "pin_slew_ns"}, where);
+      arrivals.launches.push_back({number_field(fields, "slew_ns", where), number_field(fields, "load_pf", where),
+                                   fields.at("pin"), edge_field(fields, where, "edge"),
+                                   number_field(fields, "arrival_ns", where),
+                                   number_field(fields, "pin_slew_ns", where)});
+    } else if (kind == "end") {
+      check_keys(fields, {"slew_ns", "load_pf", "input_edge", "output_edge", "arrival_ns"}, where);
+      arrivals.pin_ends.push_back({number_field(fields, "slew_ns", where), number_field(fields, "load_pf", where),
+                                   edge_field(fields, where), edge_field(fields, where, "output_edge"),
+                                   number_field(fields, "arrival_ns", where)});
     } else {
       throw Error(where + ": unknown CTSTA line \"" + line + "\"");
     }
@@ -124,7 +143,14 @@ std::string sta_condition(const std::string& when) {
   return condition;
 }
 
-double sta_arrival_ns(const StaArrivals& arrivals, const TimedPath& path, const PathPoint& point, Edge input_edge,
+std::string sta_arc_type(const std::string& timing_type) {
+  if (timing_type == "combinational") return "combinational";
+  if (timing_type == "rising_edge") return "Reg_Clk_to_Q";
+  if (timing_type == "clear") return "Reg_Set/Clr";
+  throw Error("no OpenSTA role is known for timing_type " + timing_type);
+}
+
+double sta_arrival_ns(const StaArrivals& arrivals, const TimedPath& path, const PathPoint& point, Edge launch_edge,
                       double slew_ns, double load_pf) {
   const StaPoint* found = nullptr;
   for (const StaPoint& candidate : arrivals.points)
@@ -133,12 +159,18 @@ double sta_arrival_ns(const StaArrivals& arrivals, const TimedPath& path, const 
       found = &candidate;
     }
   if (!found) throw Error(fmt::format("sta gave no arrival at {} for slew {} ns, load {} pF", point.pin, slew_ns, load_pf));
-  return path.edge_at(point, input_edge) == Edge::rise ? found->arrival_rise_ns : found->arrival_fall_ns;
+  const Edge edge = path.edge_at(point, launch_edge);
+  const double arrival_ns = edge == Edge::rise ? found->arrival_rise_ns : found->arrival_fall_ns;
+  if (!std::isfinite(arrival_ns))
+    throw Error(fmt::format("sta gave no {} arrival at {} for slew {} ns, load {} pF", edge_name(edge), point.pin,
+                            slew_ns, load_pf));
+  return arrival_ns;
 }
 
 void check_sta_arrivals(const StaArrivals& arrivals, const TimedPath& path, const std::vector<double>& slews_ns,
                         const std::vector<double>& loads_pf, const std::string& source) {
   const std::string where = source + ": path " + path.spec.name;
+  const bool flop_launch = path.spec.launched_by_flop();
 
   // Arcs
   for (const PathStage& stage : path.stages) {
@@ -151,10 +183,29 @@ void check_sta_arrivals(const StaArrivals& arrivals, const TimedPath& path, cons
       throw Error(fmt::format("{}: sta leaves {} arcs of {} {} -> {} enabled, not one", where, enabled.size(),
                               stage.instance, stage.input_pin, stage.output_pin));
     const StaArc& arc = *enabled.front();
-    if (arc.type != "combinational" || arc.condition != sta_condition(stage.when))
-      throw Error(fmt::format("{}: sta takes the {} arc \"{}\" of {} {} -> {}, the case levels select \"{}\"", where,
+    if (arc.type != sta_arc_type(stage.timing_type) || arc.condition != sta_condition(stage.when)) {
+      if (!stage.sequential())
+        throw Error(fmt::format("{}: sta takes the {} arc \"{}\" of {} {} -> {}, the case levels select \"{}\"", where,
+                                arc.type, arc.condition, stage.instance, stage.input_pin, stage.output_pin,
+                                sta_condition(stage.when)));
+      throw Error(fmt::format("{}: sta takes the {} arc \"{}\" of {} {} -> {}, the path launches by its {} arc", where,
                               arc.type, arc.condition, stage.instance, stage.input_pin, stage.output_pin,
-                              sta_condition(stage.when)));
+                              stage.timing_type));
+    }
+    if (!flop_launch) continue;
+    for (const std::string& pin : stage.disabled_pins) {
+      std::size_t lines = 0;
+      for (const StaArc& other : arrivals.arcs) {
+        if (other.instance != stage.instance || other.from_pin != pin || other.to_pin != stage.output_pin) continue;
+        ++lines;
+        if (other.type != "-")
+          throw Error(fmt::format("{}: sta leaves the {} arc of {} {} -> {} enabled, which the path disables", where,
+                                  other.type, stage.instance, pin, stage.output_pin));
+      }
+      if (lines == 0)
+        throw Error(fmt::format("{}: sta printed no arc line of {} {} -> {}", where, stage.instance, pin,
+                                stage.output_pin));
+    }
   }
 
   // Counts
@@ -162,29 +213,67 @@ void check_sta_arrivals(const StaArrivals& arrivals, const TimedPath& path, cons
   if (arrivals.points.size() != settings * path.points.size())
     throw Error(fmt::format("{}: {} point lines where {} were due", where, arrivals.points.size(),
                             settings * path.points.size()));
-  if (arrivals.ends.size() != settings * 2)
-    throw Error(fmt::format("{}: {} path lines where {} were due", where, arrivals.ends.size(), settings * 2));
+  const std::size_t path_lines = flop_launch ? 0 : settings * 2;
+  const std::size_t launch_lines = flop_launch ? settings : 0;
+  const std::size_t end_lines = flop_launch ? settings * path.launch_edges().size() : 0;
+  if (arrivals.ends.size() != path_lines)
+    throw Error(fmt::format("{}: {} path lines where {} were due", where, arrivals.ends.size(), path_lines));
+  if (arrivals.launches.size() != launch_lines)
+    throw Error(fmt::format("{}: {} launch lines where {} were due", where, arrivals.launches.size(), launch_lines));
+  if (arrivals.pin_ends.size() != end_lines)
+    throw Error(fmt::format("{}: {} end lines where {} were due", where, arrivals.pin_ends.size(), end_lines));
 
-  // Each path end against its end point's edge
+  // Each end against its end point's edge
+  const PathPoint& end_point = path.points.back();
   for (double slew_ns : slews_ns)
-    for (double load_pf : loads_pf)
-      for (Edge input_edge : {Edge::rise, Edge::fall}) {
-        const StaPathEnd* end = nullptr;
-        for (const StaPathEnd& candidate : arrivals.ends)
-          if (candidate.input_edge == input_edge && same_setting(candidate.slew_ns, slew_ns) &&
-              same_setting(candidate.load_pf, load_pf))
-            end = &candidate;
-        if (!end)
-          throw Error(fmt::format("{}: no path line for input {} at slew {} ns, load {} pF", where,
+    for (double load_pf : loads_pf) {
+      auto at_setting = [&](const auto& line) {
+        return same_setting(line.slew_ns, slew_ns) && same_setting(line.load_pf, load_pf);
+      };
+      if (flop_launch) {
+        const StaLaunch* launch = nullptr;
+        for (const StaLaunch& candidate : arrivals.launches)
+          if (at_setting(candidate)) launch = &candidate;
+        const std::string launch_pin = path.stages.front().instance + "/" + path.stages.front().input_pin;
+        const Edge input_edge = path.input_edge(path.launch_edges().front());
+        if (!launch || launch->pin != launch_pin || launch->edge != input_edge)
+          throw Error(fmt::format("{}: no launch line of {} {} at slew {} ns, load {} pF", where, launch_pin,
                                   edge_name(input_edge), slew_ns, load_pf));
-        const double point_ns = sta_arrival_ns(arrivals, path, path.points.back(), input_edge, slew_ns, load_pf);
-        if (std::fabs(point_ns - end->arrival_ns) > kSameArrivalNs)
+        if (std::fabs(launch->arrival_ns) > kSameArrivalNs || std::fabs(launch->pin_slew_ns - slew_ns) > kSameArrivalNs)
+          throw Error(fmt::format("{}: at slew {} ns, load {} pF, {} {} arrives at {} ns with slew {} ns; the launch "
+                                  "must start there at 0 ns with the input slew",
+                                  where, slew_ns, load_pf, launch_pin, edge_name(input_edge), launch->arrival_ns,
+                                  launch->pin_slew_ns));
+      }
+      for (Edge launch_edge : path.launch_edges()) {
+        const Edge input_edge = path.input_edge(launch_edge);
+        const Edge output_edge = path.edge_at(end_point, launch_edge);
+        double end_ns = 0;
+        bool found = false;
+        if (flop_launch) {
+          for (const StaPinEnd& candidate : arrivals.pin_ends)
+            if (at_setting(candidate) && candidate.input_edge == input_edge && candidate.output_edge == output_edge) {
+              end_ns = candidate.arrival_ns;
+              found = true;
+            }
+        } else {
+          for (const StaPathEnd& candidate : arrivals.ends)
+            if (at_setting(candidate) && candidate.input_edge == input_edge) {
+              end_ns = candidate.arrival_ns;
+              found = true;
+            }
+        }
+        if (!found)
+          throw Error(fmt::format("{}: no {} line for input {} at slew {} ns, load {} pF", where,
+                                  flop_launch ? "end" : "path", edge_name(input_edge), slew_ns, load_pf));
+        const double point_ns = sta_arrival_ns(arrivals, path, end_point, launch_edge, slew_ns, load_pf);
+        if (std::fabs(point_ns - end_ns) > kSameArrivalNs)
           throw Error(fmt::format("{}: input {} at slew {} ns, load {} pF: the path ends at {} ns, the {} arrival at {} "
                                   "is {} ns, so the stage senses do not match sta's edges",
-                                  where, edge_name(input_edge), slew_ns, load_pf, end->arrival_ns,
-                                  edge_name(path.edge_at(path.points.back(), input_edge)), path.points.back().pin,
-                                  point_ns));
+                                  where, edge_name(input_edge), slew_ns, load_pf, end_ns, edge_name(output_edge),
+                                  end_point.pin, point_ns));
       }
+    }
 }
 
 std::string sta_inputs_tcl(const TimedPath& path, const std::string& liberty_path, const std::string& verilog_path,
@@ -195,10 +284,10 @@ std::string sta_inputs_tcl(const TimedPath& path, const std::string& liberty_pat
     case_levels += (case_levels.empty() ? "" : " ") + port + " " + (level ? "1" : "0");
   std::string stages;
   for (const PathStage& stage : path.stages) {
-    std::string side_pins;
-    for (const auto& side : stage.side) side_pins += (side_pins.empty() ? "" : " ") + side.first;
+    std::string disabled_pins;
+    for (const std::string& pin : stage.disabled_pins) disabled_pins += (disabled_pins.empty() ? "" : " ") + pin;
     stages += (stages.empty() ? "" : " ") +
-              fmt::format("{{{} {} {} {{{}}}}}", stage.instance, stage.input_pin, stage.output_pin, side_pins);
+              fmt::format("{{{} {} {} {{{}}}}}", stage.instance, stage.input_pin, stage.output_pin, disabled_pins);
   }
   std::string points;
   for (const PathPoint& point : path.points) points += (points.empty() ? "" : " ") + point.pin;
@@ -215,6 +304,18 @@ std::string sta_inputs_tcl(const TimedPath& path, const std::string& liberty_pat
   text += "set ct_loads_pf " + tcl_list(loads_pf) + "\n";
   text += "set ct_stages   {" + stages + "}\n";
   text += "set ct_points   {" + points + "}\n";
+  if (!path.spec.launched_by_flop()) return text;
+
+  std::string ends;
+  for (Edge launch_edge : path.launch_edges())
+    ends += fmt::format("{}{{{} {}}}", ends.empty() ? "" : " ", edge_name(path.input_edge(launch_edge)),
+                        edge_name(path.edge_at(path.points.back(), launch_edge)));
+  const PathStage& flop = path.stages.front();
+  text += "set ct_launch     " + tcl_word(launch_name(path.spec.launch)) + "\n";
+  text += "set ct_clock      " + tcl_word(path.spec.clock_port) + "\n";
+  text += "set ct_launch_pin " + tcl_word(flop.instance + "/" + flop.input_pin) + "\n";
+  text += "set ct_load_net   " + tcl_word(path.end_net()) + "\n";
+  text += "set ct_ends       {" + ends + "}\n";
   return text;
 }
 

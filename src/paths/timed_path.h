@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "core/types.h"
+#include "logic/sequential_arcs.h"
 #include "liberty/kit_reader.h"
 #include "paths/path_spec.h"
 #include "paths/verilog_reader.h"
@@ -17,7 +18,8 @@ namespace ct {
 
 // One cell on the path: the pin the path enters and the pin it leaves by,
 // the levels held on the cell's other inputs, and the written timing group
-// that those levels select
+// that those levels select. The first stage of a path launched by a flop is
+// the flop itself, entered at its clock or clear.
 struct PathStage {
   std::string instance;
   std::string cell;
@@ -25,29 +27,44 @@ struct PathStage {
   std::string output_pin;
   std::string input_net;
   std::string output_net;
-  SideLevels side;     // the cell's other inputs, in the library's pin order
+  SideLevels side;     // the cell's other held inputs, in the library's pin order
   TimingSense sense = TimingSense::positive_unate;
   std::string when;    // "" when the pair has no conditional group
+  std::string timing_type = "combinational";  // rising_edge or clear at a launching flop
+  // Inputs whose arcs to the output OpenSTA must not time: the side inputs,
+  // or at a launching flop every other related pin of the output
+  std::vector<std::string> disabled_pins;
+
+  bool sequential() const { return timing_type != "combinational"; }
 };
 
 // A place on the path where both tools give an arrival: each stage's output
-// pin, and the far end of a wire at the next stage's input pin
+// pin, the far end of a wire at the next stage's input pin, and the data pin
+// that ends a path launched by a flop
 struct PathPoint {
   std::string pin;         // OpenSTA's name: u1/Y, u2/A2
   std::string spice_node;  // the node of the chained netlist
-  Edge edge_on_rise = Edge::rise;  // its edge when the path's input rises
+  Edge edge_on_rise = Edge::rise;  // its edge when the launch edge rises
 };
 
+// The launch edge of a path is the edge of its input port, or on a path
+// launched by a flop the edge of the flop's output. The clock launches both
+// output edges (with the input rising each time), the clear only the edge
+// that clears the flop.
 struct TimedPath {
   PathSpec spec;
   VerilogModule module;
-  std::vector<PathStage> stages;  // from the start port to the end port
+  std::vector<PathStage> stages;  // from the start port to the end
   std::vector<PathWire> wires;    // the spec's wires, their pins found
-  std::vector<PathPoint> points;  // in path order; the last is the end port
+  std::vector<PathPoint> points;  // in path order; the last is the end port or pin
+  ArcState launch_state;          // flop launch: the launching flop's arc
 
   std::vector<std::string> cells() const;  // distinct, in path order
-  Edge edge_at(const PathPoint& point, Edge input_edge) const;
+  std::vector<Edge> launch_edges() const;
+  Edge input_edge(Edge launch_edge) const;  // the from port's edge
+  Edge edge_at(const PathPoint& point, Edge launch_edge) const;
   const PathWire* wire_on(const std::string& net) const;  // nullptr when none
+  const std::string& end_net() const;  // the net of the last point
 };
 
 // SPICE node of the far end of a wire on `net`
@@ -67,7 +84,16 @@ bool same_setting(double left, double right);
 // input port, or an input port has no level; the levels leave a stage
 // unsensitised (the output does not follow the input) or select no written
 // timing group, or more than one conditional group; the written sense
-// disagrees with the function; a wire's net is not between two stages.
+// disagrees with the function; a wire's net is not between two stages; the
+// path enters a flop anywhere but at the data pin that ends a flop launch.
+// On a path launched by a flop it also throws when: the data port is not on
+// exactly one flop's data pin; the clock port drives no flop, or anything
+// but flop clock pins, or not the launching flop's clock; the clear port is
+// not on the launching flop's clear pin alone; a held input of the
+// launching flop would stop it storing; the end is not a flop's data pin;
+// the netlist has an output port; the written library has not exactly one
+// group of the launching arc's timing_type, or its sense differs from the
+// ff group's.
 TimedPath build_timed_path(const PathSpec& spec, const VerilogModule& module,
                            const std::map<std::string, KitCell>& library);
 

@@ -1,11 +1,13 @@
 // ---------------------------------------------------------------------------
 // path_check_test.cpp - path delays, ngspice records and own lookups
 // ---------------------------------------------------------------------------
+#include <filesystem>
 #include <map>
 #include <string>
 #include <utility>
 #include <vector>
 
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 
 #include "core/types.h"
@@ -20,6 +22,7 @@
 
 using ct::Edge;
 using ct::test::expect_error;
+namespace fs = std::filesystem;
 
 namespace {
 
@@ -374,4 +377,181 @@ TEST(PathCheck, SpefFixtureMissingFails) {
   spec.name = "wired";
   spec.spef_path = (ct::test::scratch("spef_missing") / "absent.spef").string();
   expect_error([&] { ct::check_spef_fixture(spec, "*SPEF\n", "paths.toml"); }, "cannot be read");
+}
+
+// ---------------------------------------------------------------------------
+// Paths launched by a flop
+// ---------------------------------------------------------------------------
+
+namespace {
+
+// flop_chain.v on the writer's made-up dfrtp_4 and a21oi_2
+std::map<std::string, ct::KitCell> flop_library() {
+  std::map<std::string, ct::KitCell> library;
+  for (const char* name : {"writer_dfrtp_4.lib", "writer_a21oi_2.lib"}) {
+    const ct::KitLiberty liberty(CT_SOURCE_DIR "/tests/cases/liberty/" + std::string(name), ct::LibertyOrigin::written);
+    for (const std::string& cell : liberty.cell_names()) library.emplace(cell, liberty.cell(cell));
+  }
+  return library;
+}
+
+ct::TimedPath flop_path(ct::PathLaunch launch) {
+  ct::PathSpec spec;
+  spec.name = "flop_chain";
+  spec.verilog_path = CT_SOURCE_DIR "/tests/cases/paths_check/flop_chain.v";
+  spec.launch = launch;
+  spec.from_port = launch == ct::PathLaunch::clock ? "clk" : "reset_b";
+  spec.clock_port = "clk";
+  spec.data_port = "d";
+  spec.to_port = "u4/D";
+  spec.case_levels = {{"hold_0", false}, {"hold_1", true}};
+  if (launch == ct::PathLaunch::clock) spec.case_levels.push_back({"reset_b", true});
+  return ct::build_timed_path(spec, ct::read_structural_verilog(spec.verilog_path), flop_library());
+}
+
+// ngspice and sta at one slew and load, every point arriving at 0.5 ns in
+// both tools but the end: 1 ns in ngspice for each launch edge, and in sta
+// the given arrivals for Q rising and falling
+struct FlopRun {
+  ct::PathSpiceRecords spice;
+  ct::StaArrivals sta;
+};
+
+FlopRun flop_run(const ct::TimedPath& path, double end_on_rise_ns, double end_on_fall_ns) {
+  FlopRun run;
+  ct::CtRecord record = {{"slew_ns", 0.1}, {"load_pf", 0.01}};
+  for (std::size_t number = 1; number <= path.points.size(); ++number)
+    for (Edge launch_edge : path.launch_edges())
+      record[fmt::format("on_{}_{}_ns", ct::edge_name(launch_edge), number)] = number < path.points.size() ? 0.5 : 1.0;
+  run.spice[{0.1, 0.01}] = record;
+  for (const ct::PathPoint& point : path.points) {
+    ct::StaPoint line{0.1, 0.01, point.pin, 0.5, 0.5, 0.05, 0.05};
+    if (&point == &path.points.back()) {
+      const bool end_rises_on_rise = point.edge_on_rise == Edge::rise;
+      line.arrival_rise_ns = end_rises_on_rise ? end_on_rise_ns : end_on_fall_ns;
+      line.arrival_fall_ns = end_rises_on_rise ? end_on_fall_ns : end_on_rise_ns;
+    }
+    run.sta.points.push_back(line);
+  }
+  return run;
+}
+
+std::vector<ct::PathDelayRow> flop_rows(double end_on_rise_ns, double end_on_fall_ns) {
+  const ct::TimedPath path = flop_path(ct::PathLaunch::clock);
+  const FlopRun run = flop_run(path, end_on_rise_ns, end_on_fall_ns);
+  return ct::compare_path(path, flop_library(), {0.1}, {0.01}, run.spice, run.sta).rows;
+}
+
+}  // namespace
+
+TEST(PathCheck, FlopRowsOfBothLaunchEdges) {
+  const std::vector<ct::PathDelayRow> rows = flop_rows(1.05, 0.97);
+  ASSERT_EQ(rows.size(), 2u);
+  EXPECT_EQ(rows[0].input_edge, Edge::rise);
+  EXPECT_EQ(rows[1].input_edge, Edge::rise);
+  EXPECT_EQ(rows[0].launch_edge, Edge::rise);
+  EXPECT_EQ(rows[1].launch_edge, Edge::fall);
+  EXPECT_EQ(rows[0].output_edge, Edge::rise);
+  EXPECT_EQ(rows[1].output_edge, Edge::fall);
+  EXPECT_EQ(rows[0].launch_point, "u1/Q");
+  EXPECT_NEAR(rows[0].error_pct(), 5.0, 1e-9);
+  EXPECT_NEAR(rows[1].error_pct(), -3.0, 1e-9);
+  EXPECT_EQ(ct::row_launch(rows[1]), "u1/Q fall");
+  EXPECT_EQ(ct::row_launch(row(1.0, 1.0)), "input rise");
+}
+
+TEST(PathCheck, FlopRowsAtTheBoundOnBothSides) {
+  const std::vector<ct::PathDelayRow> inside = flop_rows(1.0999, 0.9001);
+  EXPECT_TRUE(inside[0].passed());
+  EXPECT_TRUE(inside[1].passed());
+  const std::vector<ct::PathDelayRow> past = flop_rows(1.1001, 0.8999);
+  EXPECT_FALSE(past[0].passed());
+  EXPECT_FALSE(past[1].passed());
+}
+
+TEST(PathCheck, WorstFlopRowInBothOrders) {
+  EXPECT_EQ(ct::worst_path_row(flop_rows(1.04, 0.93)), 1u);
+  EXPECT_EQ(ct::worst_path_row(flop_rows(1.07, 0.95)), 0u);
+  const std::vector<ct::PathDelayRow> rows = flop_rows(1.04, 0.93);
+  EXPECT_EQ(ct::worst_path_row({rows[1], rows[0]}), 0u);
+}
+
+TEST(PathCheck, ClearLaunchGivesOneRow) {
+  const ct::TimedPath path = flop_path(ct::PathLaunch::clear);
+  const FlopRun run = flop_run(path, 0, 0.96);
+  const ct::PathResult result = ct::compare_path(path, flop_library(), {0.1}, {0.01}, run.spice, run.sta);
+  ASSERT_EQ(result.rows.size(), 1u);
+  EXPECT_EQ(result.rows[0].input_edge, Edge::fall);
+  EXPECT_EQ(result.rows[0].launch_edge, Edge::fall);
+  EXPECT_EQ(result.rows[0].output_edge, Edge::fall);
+  EXPECT_NEAR(result.rows[0].error_pct(), -4.0, 1e-9);
+  EXPECT_EQ(result.points.size(), path.points.size());
+  EXPECT_EQ(result.estimates.size(), 1u);
+}
+
+TEST(PathCheck, FlopReportNamesTheLaunchingArc) {
+  const ct::TimedPath path = flop_path(ct::PathLaunch::clock);
+  const FlopRun run = flop_run(path, 1.12, 0.97);
+  const ct::PathResult result = ct::compare_path(path, flop_library(), {0.1}, {0.01}, run.spice, run.sta);
+  const std::string text = ct::path_report_text({result}, {}, "rc", "tt_025C_1v80", "command: test");
+  for (const char* part :
+       {"Path flop_chain (", "clk -> u4/D, launched by the clock of u1 (clock port clk, data port d)\n",
+        "  stage u1 sky130_fd_sc_hd__dfrtp_4 CLK -> Q rising_edge non_unate (OpenSTA: Reg_Clk_to_Q; RESET_B -> Q "
+        "disabled)\n",
+        "input              u1/Q       output", "    u1/Q fall slew 0.1000 load 0.01000: u4/D fall 1.00000 / 0.97000\n",
+        "Worst: +12.00% on flop_chain (u1/Q rise, slew 0.1000 ns, load 0.01000 pF) over 1 paths and 2 delays; 1 "
+        "delays miss the bound.\n"})
+    EXPECT_NE(text.find(part), std::string::npos) << part << "\n" << text;
+  const std::string csv = ct::path_report_csv({result}, "rc", "tt_025C_1v80");
+  EXPECT_NE(csv.find("flop_chain,rc,tt_025C_1v80,rise,rise,0.1,0.01,1,1.12,12.0000\n"), std::string::npos) << csv;
+  EXPECT_NE(csv.find("flop_chain,rc,tt_025C_1v80,rise,fall,0.1,0.01,1,0.97,-3.0000\n"), std::string::npos) << csv;
+}
+
+TEST(PathCheck, ClearRecordsCarryTheClearedEdgeOnly) {
+  const ct::TimedPath path = flop_path(ct::PathLaunch::clear);
+  const std::string output =
+      "CT slew_ns=0.1 load_pf=0.01 on_fall_1_ns=0.3 on_fall_2_ns=0.4 on_fall_3_ns=0.5 on_fall_4_ns=0.6 "
+      "half_period_ns=2.2 window_doublings=0\n";
+  const ct::PathSpiceRecords records =
+      ct::read_path_records(ct::parse_ct_lines(output, ct::path_ct_keys(path), 1), path, {0.1}, {0.01}, "path.out");
+  EXPECT_DOUBLE_EQ(ct::spice_arrival_ns(records, 3, Edge::fall, 0.1, 0.01), 0.6);
+  expect_error([&] { ct::spice_arrival_ns(records, 3, Edge::rise, 0.1, 0.01); }, "no ngspice arrival on_rise_4_ns");
+  expect_error(
+      [&] {
+        ct::read_path_records(ct::parse_ct_lines(replaced(output, "on_fall_1_ns=0.3", "on_fall_1_ns=-0.3"),
+                                                 ct::path_ct_keys(path), 1),
+                              path, {0.1}, {0.01}, "path.out");
+      },
+      "path.out: path flop_chain: point 1 (u1/Q) on u1/Q fall arrives at -0.3 ns");
+}
+
+TEST(PathCheck, ClearSettingsFromItsOwnGrid) {
+  const auto [slews_ns, loads_pf] = ct::path_settings(flop_path(ct::PathLaunch::clear), flop_library());
+  EXPECT_DOUBLE_EQ(slews_ns[0], (0.01 + 0.0230506) / 2);
+  EXPECT_DOUBLE_EQ(slews_ns[1], (0.650743 + 1.5) / 2);
+  ASSERT_EQ(loads_pf.size(), 2u);
+}
+
+TEST(PathCheck, CellWithoutDatabaseIsNotCharacterised) {
+  const fs::path folder = ct::test::scratch("left_out_database");
+  const std::string reason =
+      ct::path_left_out_reason(two_cell_spec(), two_cell_module(), {"cell_one"}, {}, folder.string());
+  EXPECT_EQ(reason, "path two: cell_two is not characterised in this kind and corner (no " + folder.string() +
+                        "/cell_two.json)");
+}
+
+TEST(PathCheck, CellWithDatabaseButAbsentFails) {
+  const fs::path folder = ct::test::scratch("left_out_present_database");
+  ct::test::write_text(folder, "cell_two.json", "{}\n");
+  expect_error([&] { ct::path_left_out_reason(two_cell_spec(), two_cell_module(), {"cell_one"}, {}, folder.string()); },
+               "cell cell_two is not in the library and no present row of the pending list leaves it out, although " +
+                   folder.string() + "/cell_two.json exists");
+}
+
+TEST(PathCheck, PresentRowBeforeMissingDatabase) {
+  ct::LibertyPending pending;
+  pending.cells["cell_two"] = "misses the 10% median by 12.3%";
+  const std::string folder = ct::test::scratch("left_out_row").string();
+  EXPECT_EQ(ct::path_left_out_reason(two_cell_spec(), two_cell_module(), {"cell_one"}, pending, folder),
+            "path two: cell_two is left out (misses the 10% median by 12.3%)");
 }

@@ -179,3 +179,126 @@ TEST(PathDeck, EmptySlewsFail) {
   inputs.slews_ns.clear();
   expect_error([&] { ct::write_path_deck(inputs); }, "path deck: no slews_ns");
 }
+
+// ---------------------------------------------------------------------------
+// Paths launched by a flop
+// ---------------------------------------------------------------------------
+
+namespace {
+
+// flop_chain.v launched by the clock of u1 or by its clear, on the writer's
+// made-up dfrtp_4 and a21oi_2
+ct::TimedPath flop_chain_path(ct::PathLaunch launch) {
+  std::map<std::string, ct::KitCell> library;
+  for (const char* name : {"writer_dfrtp_4.lib", "writer_a21oi_2.lib"}) {
+    const ct::KitLiberty liberty(CT_SOURCE_DIR "/tests/cases/liberty/" + std::string(name), ct::LibertyOrigin::written);
+    for (const std::string& cell : liberty.cell_names()) library.emplace(cell, liberty.cell(cell));
+  }
+  ct::PathSpec spec;
+  spec.name = "flop_chain";
+  spec.verilog_path = case_folder + "flop_chain.v";
+  spec.launch = launch;
+  spec.from_port = launch == ct::PathLaunch::clock ? "clk" : "reset_b";
+  spec.clock_port = "clk";
+  spec.data_port = "d";
+  spec.to_port = "u4/D";
+  spec.case_levels = {{"hold_0", false}, {"hold_1", true}};
+  if (launch == ct::PathLaunch::clock) spec.case_levels.push_back({"reset_b", true});
+  std::string text = ct::test::read_text(spec.verilog_path);
+  return ct::build_timed_path(spec, ct::parse_structural_verilog(text, spec.verilog_path), library);
+}
+
+ct::PathDeckInputs flop_inputs(ct::PathLaunch launch) {
+  ct::PathDeckInputs inputs = ha_wire_inputs();
+  const std::string deck = launch == ct::PathLaunch::clock ? "clock_path.sp" : "clear_path.sp";
+  inputs.template_text = ct::read_deck_template(CT_SOURCE_DIR "/decks/" + deck);
+  inputs.path = flop_chain_path(launch);
+  inputs.netlist_paths = {{"sky130_fd_sc_hd__dfrtp_4", "/nets/dfrtp_4.spice"},
+                          {"sky130_fd_sc_hd__a21oi_2", "/nets/a21oi_2.spice"}};
+  inputs.cell_ports = {{"sky130_fd_sc_hd__dfrtp_4", {"CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"}},
+                       {"sky130_fd_sc_hd__a21oi_2", {"A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"}}};
+  return inputs;
+}
+
+}  // namespace
+
+TEST(PathDeck, ClockPathDeckOpensWithItsTitle) {
+  const std::string deck = ct::write_clock_path_deck(flop_inputs(ct::PathLaunch::clock), ct::clock_q_pulses());
+  EXPECT_EQ(deck.rfind("Timed path flop_chain launched by the clock, rc netlists at tt_025C_1v80\n* ----", 0), 0u);
+  EXPECT_FALSE(has(deck, "{{"));
+  EXPECT_TRUE(has(deck, "\nVclk clk 0 pwl(0 0 1n 0)\n"));
+  EXPECT_TRUE(has(deck, "\nVd d 0 pwl(0 0 1n 0)\n"));
+  EXPECT_TRUE(has(deck, "\nVcase_reset_b reset_b 0 1.8\n"));
+  EXPECT_TRUE(has(deck, "\nXu1 clk d reset_b 0 0 ct_vpwr ct_vpwr n1 sky130_fd_sc_hd__dfrtp_4\n"));
+  EXPECT_TRUE(has(deck, "\nXu4 clk n3 hold_1 0 0 ct_vpwr ct_vpwr ct_open_u4_Q sky130_fd_sc_hd__dfrtp_4\n"));
+  EXPECT_TRUE(has(deck, "\nCLOAD n3 0 1f\n"));
+}
+
+TEST(PathDeck, ClockPathDeckMeasuresEachEdgeFromItsPulse) {
+  const std::string deck = ct::write_clock_path_deck(flop_inputs(ct::PathLaunch::clock), ct::clock_q_pulses());
+
+  // Pulse 1 stores 1 (Q rises), pulse 2 stores 0 (Q falls); u2 inverts, u3 inverts again
+  EXPECT_TRUE(has(deck, "let data_0_v = 0\nlet data_1_v = 1.8\nlet data_2_v = 0\n"));
+  EXPECT_TRUE(has(deck, "let rail_0_v = 0\nlet rail_1_v = 1.8\nlet rail_2_v = 0\n"));
+  EXPECT_TRUE(has(deck, "meas tran on_rise_1 TRIG v(clk) VAL=$&input_rise_v RISE=1 TD=$&pulse_1_s TARG v(n1) "
+                        "VAL=$&output_rise_v RISE=1 TD=$&pulse_1_s\n"));
+  EXPECT_TRUE(has(deck, "meas tran on_fall_1 TRIG v(clk) VAL=$&input_rise_v RISE=1 TD=$&pulse_2_s TARG v(n1) "
+                        "VAL=$&output_fall_v FALL=1 TD=$&pulse_2_s\n"));
+  EXPECT_TRUE(has(deck, "meas tran on_rise_2 TRIG v(clk) VAL=$&input_rise_v RISE=1 TD=$&pulse_1_s TARG v(n2) "
+                        "VAL=$&output_fall_v FALL=1 TD=$&pulse_1_s\n"));
+  EXPECT_TRUE(has(deck, "meas tran on_fall_4 TRIG v(clk) VAL=$&input_rise_v RISE=1 TD=$&pulse_2_s TARG v(n3) "
+                        "VAL=$&output_fall_v FALL=1 TD=$&pulse_2_s\n"));
+  EXPECT_EQ(count(deck, "meas tran on_"), 8u);
+}
+
+TEST(PathDeck, ClockPathCtFieldsMatchKeys) {
+  const ct::PathDeckInputs inputs = flop_inputs(ct::PathLaunch::clock);
+  const std::vector<std::string> expected = {
+      "slew_ns",      "load_pf",      "on_rise_1_ns", "on_fall_1_ns",   "on_rise_2_ns",    "on_fall_2_ns",
+      "on_rise_3_ns", "on_fall_3_ns", "on_rise_4_ns", "on_fall_4_ns",   "half_period_ns",  "window_doublings"};
+  EXPECT_EQ(ct::path_ct_keys(inputs.path), expected);
+  EXPECT_EQ(ct_line_keys(ct::write_clock_path_deck(inputs, ct::clock_q_pulses())), expected);
+}
+
+TEST(PathDeck, ClockPathPulsesWithoutOutputEdgeFail) {
+  const ct::PathDeckInputs inputs = flop_inputs(ct::PathLaunch::clock);
+  expect_error([&] { ct::write_clock_path_deck(inputs, {{false, false}, {true, true}, {true, true}}); },
+               "clock_path deck: pulse 2 stores IQ = 1, the value already stored, so Q has no edge");
+  expect_error([&] { ct::write_clock_path_deck(inputs, {{false, false}, {false, true}, {true, true}}); },
+               "clock_path deck: pulse 1 stores IQ = 0, the value already stored, so Q has no edge");
+  expect_error([&] { ct::write_clock_path_deck(inputs, {{false, false}, {true, true}}); },
+               "clock_path deck: three clock pulses are written, the first storing and the other two measured");
+  expect_error([&] { ct::write_clock_path_deck(inputs, {{false, true}, {true, true}, {false, true}}); },
+               "clock_path deck: three clock pulses are written");
+}
+
+TEST(PathDeck, ClearPathDeckMeasuresTheClearedEdge) {
+  const ct::PathDeckInputs inputs = flop_inputs(ct::PathLaunch::clear);
+  const std::string deck = ct::write_clear_path_deck(inputs);
+  EXPECT_EQ(deck.rfind("Timed path flop_chain launched by the clear, rc netlists at tt_025C_1v80\n* ----", 0), 0u);
+  EXPECT_FALSE(has(deck, "{{"));
+  EXPECT_TRUE(has(deck, "\nVd d 0 1.8\n"));
+  EXPECT_TRUE(has(deck, "\nVreset_b reset_b 0 pwl(0 0 1n 0)\n"));
+  EXPECT_TRUE(has(deck, "let released_v = 1.8\nlet asserted_v = 0\nlet stored_rail_v = 1.8\nlet cleared_rail_v = 0\n"));
+  EXPECT_TRUE(has(deck, "let ramp_ns = $slew_ns * fall_ramp_per_slew\n"));
+  EXPECT_TRUE(has(deck, "meas tran on_fall_1 TRIG v(reset_b) VAL=$&input_fall_v FALL=1 TD=$&assert_s TARG v(n1) "
+                        "VAL=$&output_fall_v FALL=1 TD=$&assert_s\n"));
+  EXPECT_TRUE(has(deck, "meas tran on_fall_4 TRIG v(reset_b) VAL=$&input_fall_v FALL=1 TD=$&assert_s TARG v(n3) "
+                        "VAL=$&output_fall_v FALL=1 TD=$&assert_s\n"));
+  EXPECT_EQ(count(deck, "meas tran on_"), 4u);
+  const std::vector<std::string> expected = {"slew_ns",      "load_pf",      "on_fall_1_ns",   "on_fall_2_ns",
+                                             "on_fall_3_ns", "on_fall_4_ns", "half_period_ns", "window_doublings"};
+  EXPECT_EQ(ct::path_ct_keys(inputs.path), expected);
+  EXPECT_EQ(ct_line_keys(deck), expected);
+}
+
+TEST(PathDeck, DeckOfAnotherLaunchFails) {
+  expect_error([] { ct::write_path_deck(flop_inputs(ct::PathLaunch::clock)); },
+               "path deck: path flop_chain is launched by a flop");
+  expect_error([] { ct::write_clock_path_deck(flop_inputs(ct::PathLaunch::clear), ct::clock_q_pulses()); },
+               "clock_path deck: path flop_chain is not launched by the clock of a flop");
+  expect_error([] { ct::write_clear_path_deck(flop_inputs(ct::PathLaunch::clock)); },
+               "clear_path deck: path flop_chain is not launched by the clear of a flop");
+  expect_error([] { ct::write_clear_path_deck(ha_wire_inputs()); },
+               "clear_path deck: path ha_wire is not launched by the clear of a flop");
+}

@@ -47,6 +47,18 @@ std::string wire_table(const std::string& net, const std::string& resistance_ohm
 
 const std::string spef_key = "spef    = \"chain.spef\"\n";
 
+// One [[path]] launched by a flop; `keys` follow the name and verilog
+std::string flop_table(const std::string& keys, const std::string& case_levels = "{ hold_0 = 0, hold_1 = 1 }") {
+  return "\n[[path]]\n"
+         "name    = \"f\"\n"
+         "verilog = \"flop.v\"\n" +
+         keys + "case    = " + case_levels + "\n";
+}
+
+const std::string clock_keys = "launch = \"clock\"\nfrom = \"clk\"\ndata = \"d\"\nto = \"u5/D\"\n";
+const std::string clear_keys =
+    "launch = \"clear\"\nfrom = \"reset_b\"\nclock = \"clk\"\ndata = \"d\"\nto = \"u5/D\"\n";
+
 class PathSpec : public ct::test::FolderTest {
  protected:
   ct::PathSet read(const std::string& text) { return ct::read_path_set(write_text("paths.toml", text)); }
@@ -82,6 +94,7 @@ TEST_F(PathSpec, ReadsCommittedPaths) {
   EXPECT_EQ(wired.wires[0].segments, 4);
   EXPECT_TRUE(set.path("mixed_chain").wires.empty());
   expect_error([&] { set.path("no_such_path"); }, "no path named no_such_path");
+
 }
 
 TEST_F(PathSpec, CaseLevelsInFileOrder) {
@@ -149,3 +162,99 @@ TEST_F(PathSpec, ZeroResistanceFails) {
 TEST_F(PathSpec, NoPathFails) { rejects(path_delay, "paths.toml: path: missing key"); }
 
 TEST_F(PathSpec, NoPathDelayFails) { rejects(path_table("p"), "paths.toml: path_delay: missing key"); }
+
+// ---------------------------------------------------------------------------
+// Paths launched by a flop
+// ---------------------------------------------------------------------------
+
+TEST_F(PathSpec, ClockLaunchIsClockedAtItsStart) {
+  const ct::PathSpec spec = read(path_delay + flop_table(clock_keys, "{ reset_b = 1, hold_0 = 0 }")).paths[0];
+  EXPECT_EQ(spec.launch, ct::PathLaunch::clock);
+  EXPECT_TRUE(spec.launched_by_flop());
+  EXPECT_EQ(spec.clock_port, "clk");
+  EXPECT_EQ(spec.data_port, "d");
+  EXPECT_EQ(spec.to_port, "u5/D");
+  EXPECT_EQ(spec.case_levels.size(), 2u);
+}
+
+TEST_F(PathSpec, ClearLaunchNamesItsClock) {
+  const ct::PathSpec spec = read(path_delay + flop_table(clear_keys)).paths[0];
+  EXPECT_EQ(spec.launch, ct::PathLaunch::clear);
+  EXPECT_EQ(spec.from_port, "reset_b");
+  EXPECT_EQ(spec.clock_port, "clk");
+  EXPECT_EQ(spec.data_port, "d");
+}
+
+TEST_F(PathSpec, PathWithoutLaunchIsLaunchedAtItsPort) {
+  const ct::PathSpec spec = read(path_delay + path_table("p")).paths[0];
+  EXPECT_EQ(spec.launch, ct::PathLaunch::port);
+  EXPECT_FALSE(spec.launched_by_flop());
+  EXPECT_TRUE(spec.data_port.empty());
+  EXPECT_TRUE(spec.clock_port.empty());
+}
+
+TEST_F(PathSpec, GarbledLaunchFails) {
+  rejects(path_delay + flop_table("launch = \"reset\"\nfrom = \"clk\"\ndata = \"d\"\nto = \"u5/D\"\n"),
+          "path #1.launch: must be \"clock\" or \"clear\", got \"reset\"");
+  rejects(path_delay + flop_table("launch = 1\nfrom = \"clk\"\ndata = \"d\"\nto = \"u5/D\"\n"), "path #1.launch");
+  rejects(path_delay + flop_table("launch = \"\"\nfrom = \"clk\"\ndata = \"d\"\nto = \"u5/D\"\n"),
+          "got \"\"");
+}
+
+TEST_F(PathSpec, FlopLaunchWithoutDataFails) {
+  rejects(path_delay + flop_table("launch = \"clock\"\nfrom = \"clk\"\nto = \"u5/D\"\n"),
+          "path #1.data: a path launched by a flop names the flop's data port");
+}
+
+TEST_F(PathSpec, EmptyOrGarbledDataFails) {
+  rejects(path_delay + flop_table("launch = \"clock\"\nfrom = \"clk\"\ndata = \"\"\nto = \"u5/D\"\n"),
+          "path #1.data: empty port name");
+  rejects(path_delay + flop_table("launch = \"clock\"\nfrom = \"clk\"\ndata = 0\nto = \"u5/D\"\n"), "path #1.data");
+  rejects(path_delay + flop_table("launch = \"clock\"\nfrom = \"clk\"\ndata = \"clk\"\nto = \"u5/D\"\n"),
+          "port clk is already the from or clock port");
+}
+
+TEST_F(PathSpec, ClockKeyOnClockLaunchFails) {
+  rejects(path_delay + flop_table(clock_keys + "clock = \"clk\"\n"),
+          "path #1.clock: a path launched by the clock is clocked at its from port");
+}
+
+TEST_F(PathSpec, ClearLaunchWithoutClockFails) {
+  rejects(path_delay + flop_table("launch = \"clear\"\nfrom = \"reset_b\"\ndata = \"d\"\nto = \"u5/D\"\n"),
+          "path #1.clock: a path launched by the clear names the port that clocks the store");
+}
+
+TEST_F(PathSpec, ClearPortAsClockFails) {
+  rejects(path_delay +
+              flop_table("launch = \"clear\"\nfrom = \"reset_b\"\nclock = \"reset_b\"\ndata = \"d\"\nto = \"u5/D\"\n"),
+          "the clear port reset_b cannot also be the clock");
+}
+
+TEST_F(PathSpec, FlopLaunchEndingAtPortFails) {
+  for (const char* end : {"y", "u5/", "/D", "u5/D/x"})
+    rejects(path_delay + flop_table("launch = \"clock\"\nfrom = \"clk\"\ndata = \"d\"\nto = \"" + std::string(end) +
+                                    "\"\n"),
+            std::string("a path launched by a flop ends at a flop's data pin (INSTANCE/PIN), got ") + end);
+}
+
+TEST_F(PathSpec, InstancePinWithoutLaunchFails) {
+  rejects(path_delay + flop_table("from = \"a\"\nto = \"u5/D\"\n"),
+          "path #1.to: only a path launched by a flop ends at an instance pin, got u5/D");
+}
+
+TEST_F(PathSpec, DataOrClockWithoutLaunchFails) {
+  rejects(path_delay + path_table("p", "data = \"d\"\n"), "path #1.data: only a path with a launch names");
+  rejects(path_delay + path_table("p", "clock = \"clk\"\n"), "path #1.clock: only a path with a launch names");
+}
+
+TEST_F(PathSpec, CaseLevelOnDataOrClockPortFails) {
+  rejects(path_delay + flop_table(clock_keys, "{ d = 0, hold_0 = 0 }"),
+          "path #1.case.d: the deck drives the launching flop's data and clock ports");
+  rejects(path_delay + flop_table(clear_keys, "{ clk = 0, hold_0 = 0 }"),
+          "path #1.case.clk: the deck drives the launching flop's data and clock ports");
+}
+
+TEST_F(PathSpec, InstancePinAsStartFails) {
+  rejects(path_delay + flop_table("launch = \"clock\"\nfrom = \"u1/CLK\"\ndata = \"d\"\nto = \"u5/D\"\n"),
+          "path #1.from: a path starts at a port, got u1/CLK");
+}
