@@ -72,13 +72,15 @@ check: lib
 # Timed paths: OpenSTA on the merged library against ngspice on the chained
 # netlists, per kind and corner. PATHS names the paths run; the CI sample's
 # are those of its cells, and PATHS= runs every path of the control file.
+# A path through a cell with no database of the kind and corner was not
+# characterised there; the report names it as not run.
 PATHS_FILE := tests/cases/paths/paths.toml
-PATHS      ?= a21oi_chain4 a21oi_wire
+PATHS      ?= a21oi_chain4 a21oi_wire dfrtp_a21oi_dfrtp dfrtp_clear_a21oi_dfrtp
 paths: lib
 	status=0; \
 	for kind in $(KINDS); do for corner in $(CORNERS); do \
 	  $(CELLTIMING) paths --kind $$kind --corner $$corner --paths $(PATHS_FILE) --pending signoff/pending \
-	    -j $(JOBS) $(foreach path,$(PATHS),--path $(path)) $(SPEC) || status=1; \
+	    --db build/db/$$kind/$$corner -j $(JOBS) $(foreach path,$(PATHS),--path $(path)) $(SPEC) || status=1; \
 	done; done; exit $$status
 
 unit: binary

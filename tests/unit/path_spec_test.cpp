@@ -76,8 +76,9 @@ class PathSpec : public ct::test::FolderTest {
 
 TEST_F(PathSpec, ReadsCommittedPaths) {
   const ct::PathSet set = ct::read_path_set(CT_SOURCE_DIR "/tests/cases/paths/paths.toml");
-  ASSERT_EQ(set.paths.size(), 5u);
+  ASSERT_EQ(set.paths.size(), 7u);
   EXPECT_EQ(set.paths[0].name, "a21oi_chain4");
+  EXPECT_EQ(set.paths[0].launch, ct::PathLaunch::port);
   EXPECT_DOUBLE_EQ(set.transient.half_period_base_ns, 2.0);
   EXPECT_EQ(set.transient.max_window_doublings, 3);
 
@@ -95,6 +96,17 @@ TEST_F(PathSpec, ReadsCommittedPaths) {
   EXPECT_TRUE(set.path("mixed_chain").wires.empty());
   expect_error([&] { set.path("no_such_path"); }, "no path named no_such_path");
 
+  const ct::PathSpec& clocked = set.path("dfrtp_a21oi_dfrtp");
+  EXPECT_EQ(clocked.launch, ct::PathLaunch::clock);
+  EXPECT_EQ(clocked.from_port, "clk");
+  EXPECT_EQ(clocked.clock_port, "clk");
+  EXPECT_EQ(clocked.data_port, "d");
+  EXPECT_EQ(clocked.to_port, "u5/D");
+  const ct::PathSpec& cleared = set.path("dfrtp_clear_a21oi_dfrtp");
+  EXPECT_EQ(cleared.launch, ct::PathLaunch::clear);
+  EXPECT_EQ(cleared.from_port, "reset_b");
+  EXPECT_EQ(cleared.clock_port, "clk");
+  EXPECT_EQ(cleared.data_port, "d");
 }
 
 TEST_F(PathSpec, CaseLevelsInFileOrder) {

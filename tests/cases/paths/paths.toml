@@ -4,7 +4,10 @@
 # Each path enters at `from` and leaves at `to`; every other input port is
 # held at its case level, which selects one written timing group per stage.
 # Wires are written to the SPEF by `celltiming paths --write-spef` and
-# placed as the same ladder in the path's deck.
+# placed as the same ladder in the path's deck. A path with a `launch`
+# starts at the clock or clear port of the flop whose data pin is on `data`
+# and ends at a flop's data pin (`to` = INSTANCE/PIN); the deck drives the
+# data port and the clock (`from`, or `clock` on a clear launch).
 
 # Transient of one path point: as [load_delay] of spec/defaults.toml, with a
 # base half period for four stages
@@ -59,4 +62,23 @@ name    = "mixed_chain"
 verilog = "tests/cases/paths/mixed_chain.v"
 from    = "a"
 to      = "y"
+case    = { hold_0 = 0, hold_1 = 1 }
+
+[[path]]
+name    = "dfrtp_a21oi_dfrtp"
+verilog = "tests/cases/paths/dfrtp_a21oi_dfrtp.v"
+launch  = "clock"
+from    = "clk"
+data    = "d"
+to      = "u5/D"
+case    = { reset_b = 1, hold_0 = 0, hold_1 = 1 }
+
+[[path]]
+name    = "dfrtp_clear_a21oi_dfrtp"
+verilog = "tests/cases/paths/dfrtp_clear_a21oi_dfrtp.v"
+launch  = "clear"
+from    = "reset_b"
+clock   = "clk"
+data    = "d"
+to      = "u5/D"
 case    = { hold_0 = 0, hold_1 = 1 }
