@@ -49,6 +49,19 @@ proc ct_enabled_arcs {instance from_pin to_pin} {
   return $arcs
 }
 
+# Input slew of an arc in OpenSTA's own delay calculation, which reads an
+# ideal clock's slew as 0 whatever the port's transition
+proc ct_arc_slew {from_pin to_pin} {
+  sta::redirect_string_begin
+  report_dcalc -digits 6 -from [get_pins $from_pin] -to [get_pins $to_pin]
+  set text [sta::redirect_string_end]
+  if {![regexp {input_net_transition = (\S+)} $text -> slew]} {
+    puts "Error: flop_paths.tcl: report_dcalc gives no input_net_transition of $from_pin -> $to_pin"
+    exit 1
+  }
+  return $slew
+}
+
 proc ct_print_arcs {instance from_pin to_pin} {
   set arcs [ct_enabled_arcs $instance $from_pin $to_pin]
   if {[llength $arcs] == 0} {
@@ -103,6 +116,7 @@ if {[catch {
   # launch edge, for each input slew and extra load. A path starts at a
   # register's clock pin or at a port, so the clear's is found from its port.
   set launch_pin [get_pins $ct_launch_pin]
+  set launch_output [lindex $ct_stages 0 0]/[lindex $ct_stages 0 2]
   set input_edge [lindex $ct_ends 0 0]
   if {$ct_launch eq "clock"} {
     set start $launch_pin
@@ -113,9 +127,9 @@ if {[catch {
     foreach load_pf $ct_loads_pf {
       set_input_transition $slew_ns [get_ports $ct_from]
       set_load $load_pf [get_nets $ct_load_net]
-      puts [format "CTSTA launch slew_ns=%s load_pf=%s pin=%s edge=%s arrival_ns=%s pin_slew_ns=%s" \
+      puts [format "CTSTA launch slew_ns=%s load_pf=%s pin=%s edge=%s arrival_ns=%s arc_slew_ns=%s" \
               $slew_ns $load_pf $ct_launch_pin $input_edge \
-              [get_property $launch_pin arrival_max_$input_edge] [get_property $launch_pin slew_max_$input_edge]]
+              [get_property $launch_pin arrival_max_$input_edge] [ct_arc_slew $ct_launch_pin $launch_output]]
       foreach pin_name $ct_points {
         set pin [get_pins $pin_name]
         puts [format "CTSTA point slew_ns=%s load_pf=%s pin=%s arrival_rise_ns=%s arrival_fall_ns=%s slew_rise_ns=%s slew_fall_ns=%s" \

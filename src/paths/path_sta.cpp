@@ -115,11 +115,11 @@ StaArrivals parse_sta_arrivals(const std::string& output, const std::string& sou
       arrivals.ends.push_back({number_field(fields, "slew_ns", where), number_field(fields, "load_pf", where),
                                edge_field(fields, where), number_field(fields, "arrival_ns", where)});
     } else if (kind == "launch") {
-      check_keys(fields, {"slew_ns", "load_pf", "pin", "edge", "arrival_ns", "pin_slew_ns"}, where);
+      check_keys(fields, {"slew_ns", "load_pf", "pin", "edge", "arrival_ns", "arc_slew_ns"}, where);
       arrivals.launches.push_back({number_field(fields, "slew_ns", where), number_field(fields, "load_pf", where),
                                    fields.at("pin"), edge_field(fields, where, "edge"),
                                    number_field(fields, "arrival_ns", where),
-                                   number_field(fields, "pin_slew_ns", where)});
+                                   number_field(fields, "arc_slew_ns", where)});
     } else if (kind == "end") {
       check_keys(fields, {"slew_ns", "load_pf", "input_edge", "output_edge", "arrival_ns"}, where);
       arrivals.pin_ends.push_back({number_field(fields, "slew_ns", where), number_field(fields, "load_pf", where),
@@ -239,11 +239,11 @@ void check_sta_arrivals(const StaArrivals& arrivals, const TimedPath& path, cons
         if (!launch || launch->pin != launch_pin || launch->edge != input_edge)
           throw Error(fmt::format("{}: no launch line of {} {} at slew {} ns, load {} pF", where, launch_pin,
                                   edge_name(input_edge), slew_ns, load_pf));
-        if (std::fabs(launch->arrival_ns) > kSameArrivalNs || std::fabs(launch->pin_slew_ns - slew_ns) > kSameArrivalNs)
+        if (std::fabs(launch->arrival_ns) > kSameArrivalNs || std::fabs(launch->arc_slew_ns - slew_ns) > kSameArrivalNs)
           throw Error(fmt::format("{}: at slew {} ns, load {} pF, {} {} arrives at {} ns with slew {} ns; the launch "
                                   "must start there at 0 ns with the input slew",
                                   where, slew_ns, load_pf, launch_pin, edge_name(input_edge), launch->arrival_ns,
-                                  launch->pin_slew_ns));
+                                  launch->arc_slew_ns));
       }
       for (Edge launch_edge : path.launch_edges()) {
         const Edge input_edge = path.input_edge(launch_edge);

@@ -40,15 +40,16 @@ struct StaPathEnd {
   double arrival_ns = 0;
 };
 
-// A flop launch: the arrival and slew of the input edge at the launching
-// flop's clock or clear pin, for one input slew and extra load
+// A flop launch: the arrival of the input edge at the launching flop's
+// clock or clear pin, and the input slew of the launching arc in OpenSTA's
+// delay calculation, for one input slew and extra load
 struct StaLaunch {
   double slew_ns = 0;
   double load_pf = 0;
   std::string pin;
   Edge edge = Edge::rise;
   double arrival_ns = 0;
-  double pin_slew_ns = 0;
+  double arc_slew_ns = 0;
 };
 
 // The end arrival of a flop launch for one input edge and end edge
@@ -90,9 +91,10 @@ std::string sta_arc_type(const std::string& timing_type);
 // and load; each path line equal, to 2 fs, to its end point's arrival of the
 // edge the stage senses give. A path launched by a flop has no path lines
 // but, for every slew and load, one launch line at the launching flop's pin
-// with the input edge arriving at 0 and the input slew, each to 2 fs, and
-// one end line for every launch edge, equal to its end point's arrival;
-// every arc from each stage's disabled pins must be printed and disabled.
+// with the input edge arriving at 0 and the launching arc taking the input
+// slew (the clock is propagated), each to 2 fs, and one end line for every
+// launch edge, equal to its end point's arrival; every arc from each stage's
+// disabled pins must be printed and disabled.
 // Throws ct::Error on the first fault.
 void check_sta_arrivals(const StaArrivals& arrivals, const TimedPath& path, const std::vector<double>& slews_ns,
                         const std::vector<double>& loads_pf, const std::string& source);

@@ -337,7 +337,7 @@ const std::string flop_output =
     "CTSTA arc instance=u3 from=A2 to=Y type=combinational condition=-\n"
     "CTSTA arc instance=u3 from=A1 to=Y type=- condition=-\n"
     "CTSTA arc instance=u3 from=B1 to=Y type=- condition=-\n"
-    "CTSTA launch slew_ns=0.1 load_pf=0.01 pin=u1/CLK edge=rise arrival_ns=0.000000 pin_slew_ns=0.100000\n"
+    "CTSTA launch slew_ns=0.1 load_pf=0.01 pin=u1/CLK edge=rise arrival_ns=0.000000 arc_slew_ns=0.100000\n"
     "CTSTA point slew_ns=0.1 load_pf=0.01 pin=u1/Q arrival_rise_ns=0.400000 arrival_fall_ns=0.300000 "
     "slew_rise_ns=0.050000 slew_fall_ns=0.040000\n"
     "CTSTA point slew_ns=0.1 load_pf=0.01 pin=u2/Y arrival_rise_ns=0.380000 arrival_fall_ns=0.450000 "
@@ -413,7 +413,7 @@ TEST(PathStaParse, ReadsLaunchAndEndLines) {
   EXPECT_EQ(arrivals.launches[0].edge, Edge::rise);
   EXPECT_DOUBLE_EQ(arrivals.launches[0].slew_ns, 0.1);
   EXPECT_DOUBLE_EQ(arrivals.launches[0].arrival_ns, 0);
-  EXPECT_DOUBLE_EQ(arrivals.launches[0].pin_slew_ns, 0.1);
+  EXPECT_DOUBLE_EQ(arrivals.launches[0].arc_slew_ns, 0.1);
   ASSERT_EQ(arrivals.pin_ends.size(), 2u);
   EXPECT_EQ(arrivals.pin_ends[1].input_edge, Edge::rise);
   EXPECT_EQ(arrivals.pin_ends[1].output_edge, Edge::fall);
@@ -423,14 +423,14 @@ TEST(PathStaParse, ReadsLaunchAndEndLines) {
 }
 
 TEST(PathStaParse, LaunchLineWithoutFieldFails) {
-  parse_rejects(replaced(flop_output, " pin_slew_ns=0.100000", ""), "sta.log:9: expected exactly the fields");
+  parse_rejects(replaced(flop_output, " arc_slew_ns=0.100000", ""), "sta.log:9: expected exactly the fields");
   parse_rejects(replaced(flop_output, " pin=u1/CLK", ""), "sta.log:9: expected exactly the fields");
 }
 
 TEST(PathStaParse, GarbledLaunchLineFails) {
   parse_rejects(replaced(flop_output, "edge=rise arrival_ns", "edge=up arrival_ns"), "sta.log:9: edge=up is neither");
-  parse_rejects(replaced(flop_output, "pin_slew_ns=0.100000", "pin_slew_ns=-INF"),
-                "sta.log:9: pin_slew_ns=-INF is not a number");
+  parse_rejects(replaced(flop_output, "arc_slew_ns=0.100000", "arc_slew_ns=-INF"),
+                "sta.log:9: arc_slew_ns=-INF is not a number");
   parse_rejects(replaced(flop_output, "arrival_ns=0.000000", "arrival_ns=0.0.0"), "sta.log:9: arrival_ns=0.0.0 is not");
 }
 
@@ -504,16 +504,16 @@ TEST_F(FlopPathSta, MissingLaunchLineFails) {
 }
 
 TEST_F(FlopPathSta, LaunchAfterZeroFails) {
-  check_rejects(replaced(flop_output, "arrival_ns=0.000000 pin_slew_ns", "arrival_ns=0.000003 pin_slew_ns"),
+  check_rejects(replaced(flop_output, "arrival_ns=0.000000 arc_slew_ns", "arrival_ns=0.000003 arc_slew_ns"),
                 "u1/CLK rise arrives at 3e-06 ns with slew 0.1 ns; the launch must start there at 0 ns");
-  EXPECT_NO_THROW(check(replaced(flop_output, "arrival_ns=0.000000 pin_slew_ns", "arrival_ns=0.000001 pin_slew_ns")));
+  EXPECT_NO_THROW(check(replaced(flop_output, "arrival_ns=0.000000 arc_slew_ns", "arrival_ns=0.000001 arc_slew_ns")));
 }
 
 TEST_F(FlopPathSta, LaunchWithoutInputSlewFails) {
-  check_rejects(replaced(flop_output, "pin_slew_ns=0.100000", "pin_slew_ns=0.000000"),
+  check_rejects(replaced(flop_output, "arc_slew_ns=0.100000", "arc_slew_ns=0.000000"),
                 "u1/CLK rise arrives at 0 ns with slew 0 ns; the launch must start there at 0 ns with the input slew");
-  check_rejects(replaced(flop_output, "pin_slew_ns=0.100000", "pin_slew_ns=0.100003"), "with slew 0.100003 ns");
-  EXPECT_NO_THROW(check(replaced(flop_output, "pin_slew_ns=0.100000", "pin_slew_ns=0.099999")));
+  check_rejects(replaced(flop_output, "arc_slew_ns=0.100000", "arc_slew_ns=0.100003"), "with slew 0.100003 ns");
+  EXPECT_NO_THROW(check(replaced(flop_output, "arc_slew_ns=0.100000", "arc_slew_ns=0.099999")));
 }
 
 TEST_F(FlopPathSta, LaunchAtOtherPinOrEdgeFails) {
@@ -541,7 +541,7 @@ TEST_F(FlopPathSta, PathLineOnFlopPathFails) {
 }
 
 TEST_F(PathSta, LaunchLineOnPortPathFails) {
-  check_rejects(good_output + "CTSTA launch slew_ns=0.1 load_pf=0.01 pin=u1/A edge=rise arrival_ns=0 pin_slew_ns=0.1\n",
+  check_rejects(good_output + "CTSTA launch slew_ns=0.1 load_pf=0.01 pin=u1/A edge=rise arrival_ns=0 arc_slew_ns=0.1\n",
                 "1 launch lines where 0 were due");
   check_rejects(good_output + "CTSTA end slew_ns=0.1 load_pf=0.01 input_edge=rise output_edge=fall arrival_ns=0.16\n",
                 "1 end lines where 0 were due");
