@@ -85,7 +85,11 @@ foreach slew_ns {{SLEWS_NS}}
       let edge_start_s = edge_start_ns * 1e-9
       let assert_s = edge_start_s + 2 * half_period_s
       let stop_s = assert_s + half_period_s
-      let tran_stop_s = stop_s + step_s
+      * The run ends on a whole number of steps from zero, one to two steps
+      * past stop_s: a stop a whole number of steps past a source corner can
+      * fall a rounding error short of it, and ngspice stops there with
+      * "timestep too small"
+      let tran_stop_s = (floor(stop_s / step_s) + 2) * step_s
 
       * Storing pulse, then the clear edge with the clock low
       let clock = 0 * vector(10)

@@ -94,7 +94,11 @@ foreach slew_ns {{SLEWS_NS}}
       let half_period_s = half_period_ns * 1e-9
       let edge_start_s = edge_start_ns * 1e-9
       let stop_s = edge_start_s + 6 * half_period_s
-      let tran_stop_s = stop_s + step_s
+      * The run ends on a whole number of steps from zero, one to two steps
+      * past stop_s: a stop a whole number of steps past a source corner can
+      * fall a rounding error short of it, and ngspice stops there with
+      * "timestep too small"
+      let tran_stop_s = (floor(stop_s / step_s) + 2) * step_s
 
       * Clock: pulse k rises at edge_start + 2k half periods
       let clock = 0 * vector(26)
