@@ -263,7 +263,10 @@ it.
      - high
      - Each gate lands with the part it judges. Step 4a times paths from CLK through CLK to Q and
        combinational cells to the next D pin.
-     - Not built yet (timed paths through combinational chains with step 3b, through flops with step 4a).
+     - The path gate in CI times dfrtp_a21oi_dfrtp (CLK to Q of dfrtp_4, three a21oi_2, the D pin of a second
+       dfrtp_4) and dfrtp_clear_a21oi_dfrtp (RESET_B to Q through the clear arc, then the same cells), rc at
+       tt_025C_1v80, so every arc of the CI library lies on a timed path. Unit tests in
+       tests/unit/timed_path_test.cpp, path_sta_test.cpp, path_deck_test.cpp and path_check_test.cpp.
    * - R25
      - refine.cpp threw after the third round, no per-cell .lib was written, and the merge needed every
        per-cell .lib, so a present row could never take effect. This was first exposed by a21oi_2 rc at

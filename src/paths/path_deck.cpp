@@ -148,9 +148,8 @@ std::map<std::string, std::string> common_fills(const std::string& deck, const P
     stages += fmt::format("{}{} {}->{}{}", stages.empty() ? "" : ", ", stage.instance, stage.input_pin,
                           stage.output_pin, stage.when.empty() ? "" : " when \"" + stage.when + "\"");
 
-  const LibertyHeader& header = inputs.header;
-  const LoadDelaySettings& settings = inputs.settings;
-  return {
+  std::map<std::string, std::string> fills = transient_fills(inputs.header, inputs.settings);
+  fills.insert({
       {"PATH", path.spec.name},
       {"VERILOG", path.spec.verilog_path},
       {"FROM", path.spec.from_port},
@@ -166,27 +165,11 @@ std::map<std::string, std::string> common_fills(const std::string& deck, const P
       {"CASE_SOURCES", case_sources.empty() ? "* (none)\n" : case_sources},
       {"INSTANCES", instances},
       {"WIRES", wires.empty() ? "* (none)\n" : wires},
-      {"INPUT_THRESHOLD_PCT_RISE", spice_number(header.input_threshold_pct_rise)},
-      {"INPUT_THRESHOLD_PCT_FALL", spice_number(header.input_threshold_pct_fall)},
-      {"OUTPUT_THRESHOLD_PCT_RISE", spice_number(header.output_threshold_pct_rise)},
-      {"OUTPUT_THRESHOLD_PCT_FALL", spice_number(header.output_threshold_pct_fall)},
-      {"SLEW_LOWER_THRESHOLD_PCT_RISE", spice_number(header.slew_lower_threshold_pct_rise)},
-      {"SLEW_UPPER_THRESHOLD_PCT_RISE", spice_number(header.slew_upper_threshold_pct_rise)},
-      {"SLEW_LOWER_THRESHOLD_PCT_FALL", spice_number(header.slew_lower_threshold_pct_fall)},
-      {"SLEW_UPPER_THRESHOLD_PCT_FALL", spice_number(header.slew_upper_threshold_pct_fall)},
-      {"SLEW_DERATE_FROM_LIBRARY", spice_number(header.slew_derate_from_library)},
-      {"EDGE_START_NS", spice_number(settings.edge_start_ns)},
-      {"HALF_PERIOD_BASE_NS", spice_number(settings.half_period_base_ns)},
-      {"HALF_PERIOD_PER_SLEW", spice_number(settings.half_period_per_slew)},
-      {"HALF_PERIOD_NS_PER_PF", spice_number(settings.half_period_ns_per_pf)},
-      {"MAX_STEP_PER_SLEW", spice_number(settings.max_step_per_slew)},
-      {"MAX_STEP_PS", spice_number(settings.max_step_ps)},
-      {"SETTLE_PCT_OF_VDD", spice_number(settings.settle_pct_of_vdd)},
-      {"MAX_WINDOW_DOUBLINGS", spice_number(settings.max_window_doublings)},
       {"SLEWS_NS", spice_list(inputs.slews_ns)},
       {"LOADS_PF", spice_list(inputs.loads_pf)},
       {"POINT_FIELDS", point_fields(path)},
-  };
+  });
+  return fills;
 }
 
 std::string level_v(bool level, double vdd_v) { return level ? spice_number(vdd_v) : "0"; }

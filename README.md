@@ -116,6 +116,16 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    cell that a `present` row leaves out goes with it, and the report names it. The report and a CSV of every
    delay go to build/reports/paths/K/C/. `--write-spef` writes the SPEF of each path's wires, which is
    committed beside the netlist, and every run checks that the committed file is still what the writer gives.
+   A path may also start at a flop and end at a flop's data pin (`to = "u5/D"`). With `launch = "clock"` the
+   path enters at the clock port and takes the rising_edge arc, and `data` names the launching flop's data
+   port, which decks/clock_path.sp drives with the three pulses of the clock-to-Q deck, so Q rises and falls
+   from CLK rising. With `launch = "clear"`, decks/clear_path.sp stores 1 by a pulse on the `clock` port and
+   then asserts the clear, so Q falls only. sta/flop_paths.tcl defines a clock on the clock port with
+   propagated latency, enables OpenSTA's clear arcs (`sta_preset_clear_arcs_enabled`), disables the other arc
+   into Q, and checks that the launching arc sees the input slew. The extra end load is placed on the last net
+   beside the capturing flop's D pin, and the own lookups add that pin's capacitance. A path through a cell
+   that has no database of the kind and corner (`--db`) is named in the report as not run; a cell that has
+   one but is missing from the library, with no `present` row, fails the run.
 8. `celltiming sessions` (`make sessions`) reads every run folder under build/run and prints the sessions,
    transients and session-minutes per cell, kind and corner and in total. Each session writes its wall
    seconds into its folder, and a transient is one "Doing analysis" line of its ngspice.log. A cache hit runs
