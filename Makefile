@@ -123,11 +123,14 @@ styles: build/netlists/$(STYLE_CELL).c.spice build/netlists/$(STYLE_CELL).rc_all
 	# RC on every net is expected to miss the 10% median: its verdict is a figure of the report, not a gate
 	for style in c rc_all; do signoff run signoff/style_$$style.toml --only reference || true; done
 
-# The committed Liberty sample: one cell at one corner, headed by its generator
-SAMPLE := build/lib/rc/tt_025C_1v80/sky130_fd_sc_hd__a21oi_2.lib
-sample: $(SAMPLE)
+# The committed Liberty samples: one-cell libraries at one corner, each
+# headed by its generator
+SAMPLE_CELLS := sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__dfrtp_4
+sample: $(foreach cell,$(SAMPLE_CELLS),build/lib/rc/tt_025C_1v80/$(cell).lib)
 	mkdir -p liberty
-	cp $(SAMPLE) liberty/sky130_fd_sc_hd__a21oi_2.rc.tt_025C_1v80.lib
+	for cell in $(SAMPLE_CELLS); do \
+	  cp build/lib/rc/tt_025C_1v80/$$cell.lib liberty/$$cell.rc.tt_025C_1v80.lib || exit 1; \
+	done
 
 # The list of unmet figures; an accuracy gate on it fails
 pending: | binary
