@@ -22,7 +22,7 @@ at the unseen points (from the cell databases) and on the timed paths into build
 selected with `make lib CELLS="..." CORNERS="..." KINDS="rc plain"`; each cell needs its control file in
 spec/cells/. `CELLS_rc` and `CELLS_plain` give one kind a cell list of its own, as the CI sample does. `make styles` characterises a21oi_2 from the C-only and the RC-on-every-net extractions and runs
 signoff's `reference` on each, for the comparison of extraction styles in reports/summary.md; `make sample`
-copies the Liberty sample into liberty/.
+copies the Liberty samples of a21oi_2 and dfrtp_4 (rc, tt_025C_1v80) into liberty/, after a run that wrote them.
 
 ## 2. Tools
 
@@ -140,26 +140,35 @@ and `.include`, the .spiceinit and the ngspice version. `--fresh` ignores the ca
 
 ## 4. What CI characterises
 
-CI extracts all six mission cells and checks their netlists, and characterises sky130_fd_sc_hd__a21oi_2 at
-tt_025C_1v80 from both netlist kinds. It times the two paths through a21oi_2 alone, a21oi_chain4 and a21oi_wire,
-in both kinds. The other two combinational cells, sky130_fd_sc_hd__mux2_8 and
-sky130_fd_sc_hd__fa_1, are characterised at tt_025C_1v80 in both kinds only by the batch run:
+CI extracts all six mission cells and checks their netlists. It characterises sky130_fd_sc_hd__a21oi_2 at
+tt_025C_1v80 from both netlist kinds and sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80 from the Magic RC netlist
+(`CI_CELLS_rc` and `CI_CELLS_plain` of the Makefile). It times four paths in rc: a21oi_chain4 and a21oi_wire
+through a21oi_2 alone, and dfrtp_a21oi_dfrtp and dfrtp_clear_a21oi_dfrtp from dfrtp_4's clock and clear through
+three a21oi_2 to a second dfrtp_4's D pin. The plain kind times the first two and names the flop paths as not
+run, because CI writes no plain dfrtp_4. The other cells are characterised at tt_025C_1v80 in both kinds only
+by batch runs:
 
     make lib CELLS="sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2_8 sky130_fd_sc_hd__fa_1" KINDS="rc plain" FRESH=--fresh
     signoff run signoff/batch_tt_rc.toml
     signoff run signoff/batch_tt_plain.toml
     make paths CELLS="sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2_8 sky130_fd_sc_hd__fa_1" KINDS="rc plain" PATHS=
 
-mux2_8 is kept out of CI by the budget of the architecture's section 12 (ngspice work under about 90
-core-minutes, so that CI ends within 60 minutes on a 2-core machine): in the batch run of reports/summary.md
-section 5, mux2_8 (rc) alone spent 51 ngspice session-minutes, against 40 for the whole CI run of 8570ef6 with
-its unseen points, and the planned flop sample still has to fit. Held to two cores (`taskset -c 0,1`), a fresh
-clone of 8570ef6 ran `.ci/run` in 29 min 2 s. Held to four cores, b681ed4, which added the input capacitance and
-the planted fault, took 18 min 25 s, of which signoff's `faults` check took 208 s. c470ba3, which added the timed
-paths, took 25 min 45 s held to two cores while a batch run used the other six; its four path sessions took 63 session-seconds. a21oi_2 at the team's cold
-slow corner ss_n40C_1v62 (rc) is another batch run: `make lib CORNERS=ss_n40C_1v62 KINDS=rc` and then `signoff
-run signoff/batch_ss_n40C_rc.toml`. The flops and the remaining corners are not characterised yet; they stand in
-signoff/pending with every other part of the statement of work not yet built.
+    make -j3 lib CELLS="sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__sdfxtp_1" KINDS="rc plain" FRESH=--fresh JOBS=2
+    signoff run signoff/batch_flops_tt_rc.toml
+    signoff run signoff/batch_flops_tt_plain.toml
+
+The CI sample is held to the budget of the architecture's section 12: ngspice work under about 90
+core-minutes, so that CI ends within 60 minutes on a 2-core machine. `make sessions` prints what a run spent.
+In the flop CI run of reports/summary.md it was 95 sessions, 3,778 transients and 59.6 session-minutes, of
+which dfrtp_4 took 13.0 and the four rc paths 7.2. mux2_8 stays out of CI, because its rc sweep alone spent
+51 session-minutes in the batch run of reports/summary.md section 5. edfxtp_1 and sdfxtp_1 stay out of it
+until their constraint points land (the architecture's R20). Held to two cores (`taskset -c 0,1`), a fresh
+clone ran `.ci/run` in 29 min 2 s at 8570ef6 (the unseen CI run) and in 25 min 45 s at c470ba3 (the path CI
+run, with a batch run on the other six cores). Held to four cores, b681ed4 (the capacitance CI run) took 18 min
+25 s, of which signoff's `faults` check took 208 s. a21oi_2 at the team's cold slow corner ss_n40C_1v62 (rc) is
+another batch run: `make lib CORNERS=ss_n40C_1v62 KINDS=rc` and then `signoff run
+signoff/batch_ss_n40C_rc.toml`. The remaining corners are not characterised yet; they stand in signoff/pending
+with every other part of the statement of work not yet built.
 
 `tools/benchmark_load_delay.sh CELL KIND CORNER JOBS...` characterises one cell afresh once for each JOBS value
 and prints its sessions, transients, core and wall seconds and the share of core time spent reading the model

@@ -16,7 +16,9 @@ The figures below come from these runs, each in a fresh clone on an 8-core machi
 | second batch run | b681ed4, 2026-12-20 | see section 7 | the three combinational cells at tt_025C_1v80 in both kinds, judged at unseen points, with input capacitance |
 | third batch run | aa76992, 2026-12-20 | `make lib` of the three cells in both kinds (section 5) | the libraries that the path batch run times |
 | path batch run | de6fdd7, 2026-12-20 | `make paths` with the third batch run's libraries, see section 8 | all five timed paths in both kinds |
+| path CI run | c470ba3, 2026-12-20 | `taskset -c 0,1 bash .ci/run`, with a batch run on the other six cores | the CI sample with the timed paths, 25 min 45 s |
 | flop batch run | 74c062e, 2026-12-20 | see section 9 | dfrtp_4, edfxtp_1 and sdfxtp_1 at tt_025C_1v80 from both netlist kinds |
+| flop CI run | 56d6b71, 2026-12-20 | `bash .ci/run` with an empty HOME | a21oi_2 in both kinds and dfrtp_4 in rc at tt_025C_1v80, four timed paths in rc, both `signoff run` verdicts |
 
 ## 2. Kit medians of sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80
 
@@ -282,6 +284,21 @@ total              40      40
 ngspice spent 261 session-seconds on the rc paths (mux2_chain4 alone 144 s, with its end load of 0.598 pF) and
 180 on the plain ones, run 8 at a time.
 
+Two paths start at a flop and end at the D pin of a second dfrtp_4, with three a21oi_2 between. In
+dfrtp_a21oi_dfrtp the clock launches u1 (CLK to Q, rising_edge), and every delay runs from CLK's 50% crossing,
+with Q rising and falling. In dfrtp_clear_a21oi_dfrtp the clear launches it (RESET_B to Q, clear), and Q only
+falls. OpenSTA took the arc that the launch names at u1 (Reg_Clk_to_Q or Reg_Set/Clr) with the other arc into Q
+disabled. The table below gives the worst delay of each in the flop CI run (rc), where both run beside the two
+a21oi_2 paths, whose worst figures were those of the table above.
+
+| path | input | u1/Q | slew (ns) | end load (pF) | ngspice (ns) | OpenSTA (ns) | error |
+|---|---|---|---|---|---|---|---|
+| dfrtp_a21oi_dfrtp | rise | rise | 1.0754 | 0.08952 | 0.9784 | 0.9526 | -2.64% |
+| dfrtp_clear_a21oi_dfrtp | fall | fall | 1.0754 | 0.00088 | 1.0537 | 1.0299 | -2.26% |
+
+The own lookups agreed with OpenSTA to the printed 1 fs on both flop paths. The plain run named both flop paths
+as not run, since CI writes no plain dfrtp_4.
+
 ## 9. The three flops at tt_025C_1v80
 
 The flop batch run characterised dfrtp_4, edfxtp_1 and sdfxtp_1 from both netlist kinds in a fresh clone, with
@@ -337,11 +354,16 @@ searched with the clock low, the data pin storing 0 and the other inputs where D
 `celltiming sessions` counted 50 sessions, 1,678 transients and 66.5 session-minutes for the six units. dfrtp_4
 took 16.1 session-minutes in rc (9 sessions) and 17.1 in plain (15 sessions, with its refinement).
 
+In the flop CI run, signoff's `reference` gave a median of 7.19% for the rc library of a21oi_2 and dfrtp_4
+(7.72% for a21oi_2 and 2.32% for dfrtp_4 alone, as in the batch run) and 8.42% for the plain library. Both
+`signoff run` verdicts were SIGNOFF PASS, ci_rc with liberty 12 of 12 items, logic 2 of 2, reference 1 of 1,
+arcs 82 of 82 and faults 1 of 1 (380 s). The run took 30 min 33 s on 8 cores, with 618 ctest cases.
+
 ## 10. Liberty sample
 
 liberty/sky130_fd_sc_hd__a21oi_2.rc.tt_025C_1v80.lib is the one-cell library of the third batch run, with the
-input capacitances of section 7, copied as `make sample` copies it; its first lines name the command and commit
-that wrote it.
+input capacitances of section 7, and liberty/sky130_fd_sc_hd__dfrtp_4.rc.tt_025C_1v80.lib that of the flop CI
+run, each copied as `make sample` copies it; the first lines of each name the command and commit that wrote it.
 
 ## 11. Not reported yet
 
