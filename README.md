@@ -163,8 +163,9 @@ In the flop CI run of reports/summary.md it was 95 sessions, 3,778 transients an
 which dfrtp_4 took 13.0 and the four rc paths 7.2. mux2_8 stays out of CI, because its rc sweep alone spent
 51 session-minutes in the batch run of reports/summary.md section 5. edfxtp_1 and sdfxtp_1 stay out of it
 until their constraint points land (the architecture's R20). Held to two cores (`taskset -c 0,1`), a fresh
-clone ran `.ci/run` in 29 min 2 s at 8570ef6 (the unseen CI run) and in 25 min 45 s at c470ba3 (the path CI
-run, with a batch run on the other six cores). Held to four cores, b681ed4 (the capacitance CI run) took 18 min
+clone ran `.ci/run` in 29 min 2 s at 8570ef6 (the unseen CI run), in 25 min 45 s at c470ba3 (the path CI
+run, with a batch run on the other six cores) and in 57 min 55 s at 966b17b (the flop two-core CI run), 2
+minutes inside the budget, so the next addition to the sample must come with a cut or a settled grid. Held to four cores, b681ed4 (the capacitance CI run) took 18 min
 25 s, of which signoff's `faults` check took 208 s. a21oi_2 at the team's cold slow corner ss_n40C_1v62 (rc) is
 another batch run: `make lib CORNERS=ss_n40C_1v62 KINDS=rc` and then `signoff run
 signoff/batch_ss_n40C_rc.toml`. The remaining corners are not characterised yet; they stand in signoff/pending

@@ -19,6 +19,7 @@ The figures below come from these runs, each in a fresh clone on an 8-core machi
 | path CI run | c470ba3, 2026-12-20 | `taskset -c 0,1 bash .ci/run`, with a batch run on the other six cores | the CI sample with the timed paths, 25 min 45 s |
 | flop batch run | 74c062e, 2026-12-20 | see section 9 | dfrtp_4, edfxtp_1 and sdfxtp_1 at tt_025C_1v80 from both netlist kinds |
 | flop CI run | 56d6b71, 2026-12-20 | `bash .ci/run` with an empty HOME | a21oi_2 in both kinds and dfrtp_4 in rc at tt_025C_1v80, four timed paths in rc, both `signoff run` verdicts |
+| flop two-core CI run | 966b17b, 2026-12-20 | `taskset -c 0,1 bash .ci/run` with an empty HOME | the same sample on two cores: 57 min 55 s, SIGNOFF PASS twice |
 
 ## 2. Kit medians of sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80
 
@@ -357,7 +358,9 @@ took 16.1 session-minutes in rc (9 sessions) and 17.1 in plain (15 sessions, wit
 In the flop CI run, signoff's `reference` gave a median of 7.19% for the rc library of a21oi_2 and dfrtp_4
 (7.72% for a21oi_2 and 2.32% for dfrtp_4 alone, as in the batch run) and 8.42% for the plain library. Both
 `signoff run` verdicts were SIGNOFF PASS, ci_rc with liberty 12 of 12 items, logic 2 of 2, reference 1 of 1,
-arcs 82 of 82 and faults 1 of 1 (380 s). The run took 30 min 33 s on 8 cores, with 618 ctest cases.
+arcs 82 of 82 and faults 1 of 1 (380 s). The run took 30 min 33 s on 8 cores, with 618 ctest cases. Held to two cores, the flop two-core CI run of
+966b17b took 57 min 55 s, with 66.5 session-minutes of ngspice and 510 s in signoff's `faults` check, so CI now
+ends 2 minutes inside the 60 of the statement of work on a 2-core machine.
 
 ## 10. Liberty sample
 
