@@ -49,8 +49,8 @@ let rail_0_v = {{RAIL_0_V}}
 let rail_1_v = {{RAIL_1_V}}
 let rail_2_v = {{RAIL_2_V}}
 
-* The data pin moves 0.1 ns (Liberty slew) after the clock has fallen, so
-* it is a half period from either clock edge and far from setup and hold
+* The data pin moves with a 0.1 ns edge (Liberty slew) once the clock has
+* fallen, so it is far from setup and hold of either clock edge
 let data_ramp_ns = 0.1 * rise_ramp_per_slew
 
 * Window and time step

@@ -122,8 +122,8 @@ struct ArcState {
   TimingSense sense = TimingSense::positive_unate;  // positive or negative in this state
   SideLevels side;
   std::string timing_type = "combinational";        // | rising_edge | clear
-  std::string clock_pin;                            // sequential only
-  std::string data_pin;                             // sequential only
+  std::string clock_pin = "";                       // sequential only
+  std::string data_pin = "";                        // sequential only
   bool data_level_for_one = true;                   // data level that stores IQ = 1
   bool output_inverted = false;                     // the output is IQ_N
   bool related_asserts_high = false;                // clear: the level that clears

@@ -18,49 +18,15 @@ const char* edge_of(bool rises) { return rises ? "rise" : "fall"; }
 const char* from_of(bool rises) { return rises ? "lower" : "upper"; }
 const char* to_of(bool rises) { return rises ? "upper" : "lower"; }
 
-// What both flop decks share: header, window, grid, ports and instance
-std::map<std::string, std::string> common_fills(const std::string& deck, const LoadDelayDeckInputs& inputs,
-                                                const std::vector<std::string>& driven) {
+// What both flop decks share, and the clock and data pins they drive
+std::map<std::string, std::string> flop_fills(const std::string& deck, const LoadDelayDeckInputs& inputs,
+                                              const std::vector<std::string>& driven) {
   const ArcState& state = inputs.state;
-  check_thresholds(deck, inputs.header, true);
-  check_window_settings(deck, inputs.settings);
-  check_positive_values(deck, "slews_ns", inputs.slews_ns);
-  check_positive_values(deck, "loads_pf", inputs.loads_pf);
-  if (!(inputs.corner.vdd_v > 0)) throw Error(fmt::format("{} deck: vdd_v = {}", deck, inputs.corner.vdd_v));
-  if (inputs.corner.process.empty()) throw Error(deck + " deck: corner " + inputs.corner.name + " has no process");
-  if (inputs.cell.empty() || inputs.netlist_path.empty() || inputs.model_lib_path.empty())
-    throw Error(deck + " deck: cell, netlist or model library not given");
   if (state.clock_pin.empty() || state.data_pin.empty())
     throw Error(deck + " deck: state " + state.related_pin + " -> " + state.output_pin + " names no clock or data pin");
-
-  const PortSources sources =
-      port_sources(deck, inputs.cell, inputs.ports, inputs.corner.vdd_v, state.side, driven, inputs.open_outputs);
-  std::string instance = "X1";
-  for (const std::string& port : inputs.ports) instance += " " + port;
-  instance += " " + inputs.cell;
-
-  std::map<std::string, std::string> fills = transient_fills(inputs.header, inputs.settings);
-  fills.insert({
-      {"CELL", inputs.cell},
-      {"CLOCK", state.clock_pin},
-      {"DATA", state.data_pin},
-      {"RELATED", state.related_pin},
-      {"OUTPUT", state.output_pin},
-      {"SENSE", liberty_name(state.sense)},
-      {"WHEN", state.when()},
-      {"CORNER", inputs.corner.name},
-      {"SECTION", inputs.corner.process},
-      {"VDD", spice_number(inputs.corner.vdd_v)},
-      {"TEMP", spice_number(inputs.corner.temperature_c)},
-      {"MODEL_LIB", inputs.model_lib_path},
-      {"NETLIST", inputs.netlist_path},
-      {"SUPPLY_SOURCES", sources.supplies},
-      {"SIDE_SOURCES", sources.sides.empty() ? "* (none)\n" : sources.sides},
-      {"OPEN_OUTPUTS", sources.open.empty() ? "(none)" : sources.open},
-      {"INSTANCE", instance},
-      {"SLEWS_NS", spice_list(inputs.slews_ns)},
-      {"LOADS_PF", spice_list(inputs.loads_pf)},
-  });
+  std::map<std::string, std::string> fills = cell_deck_fills(deck, inputs, driven);
+  fills["CLOCK"] = state.clock_pin;
+  fills["DATA"] = state.data_pin;
   return fills;
 }
 
@@ -106,7 +72,7 @@ std::string write_clock_q_deck(const LoadDelayDeckInputs& inputs, const std::vec
   check_clock_pulses("clock_q", pulses, state.output_pin);
 
   std::map<std::string, std::string> fills =
-      common_fills("clock_q", inputs, {state.clock_pin, state.data_pin, state.output_pin});
+      flop_fills("clock_q", inputs, {state.clock_pin, state.data_pin, state.output_pin});
   const double vdd_v = inputs.corner.vdd_v;
   for (std::size_t index = 0; index < pulses.size(); ++index) {
     const bool stored = pulses[index].stored_iq;
@@ -134,7 +100,7 @@ std::string write_clear_deck(const LoadDelayDeckInputs& inputs) {
     throw Error("clear deck: state " + state.related_pin + " -> " + state.output_pin +
                 " is no clear arc of a pin other than the clock and data");
   std::map<std::string, std::string> fills =
-      common_fills("clear", inputs, {state.clock_pin, state.data_pin, state.related_pin, state.output_pin});
+      flop_fills("clear", inputs, {state.clock_pin, state.data_pin, state.related_pin, state.output_pin});
   const double vdd_v = inputs.corner.vdd_v;
   const bool rises = output_level(state, false);
   if (rises == output_level(state, true)) throw Error("clear deck: the output does not move when IQ is cleared");

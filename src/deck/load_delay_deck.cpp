@@ -14,12 +14,6 @@
 
 namespace ct {
 
-namespace {
-
-std::string number(double value) { return spice_number(value); }
-
-}  // namespace
-
 std::vector<std::string> load_delay_table_names(const ArcState& state) {
   if (state.sequential()) return flop_table_names(state);
   if (state.sense == TimingSense::positive_unate)
@@ -38,35 +32,23 @@ std::vector<std::string> load_delay_ct_keys(const ArcState& state) {
   return keys;
 }
 
-std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs) {
+std::map<std::string, std::string> cell_deck_fills(const std::string& deck, const LoadDelayDeckInputs& inputs,
+                                                   const std::vector<std::string>& driven) {
   const ArcState& state = inputs.state;
-  if (state.sequential())
-    throw Error("load_delay deck: state " + state.related_pin + " -> " + state.output_pin + " is a " +
-                state.timing_type + " arc, which the flop decks measure");
-  const std::vector<std::string> tables = load_delay_table_names(state);
-  check_thresholds("load_delay", inputs.header, true);
-  check_window_settings("load_delay", inputs.settings);
-  check_positive_values("load_delay", "slews_ns", inputs.slews_ns);
-  check_positive_values("load_delay", "loads_pf", inputs.loads_pf);
-  if (!(inputs.corner.vdd_v > 0)) throw Error(fmt::format("load_delay deck: vdd_v = {}", inputs.corner.vdd_v));
-  if (inputs.corner.process.empty()) throw Error("load_delay deck: corner " + inputs.corner.name + " has no process");
+  check_thresholds(deck, inputs.header, true);
+  check_window_settings(deck, inputs.settings);
+  check_positive_values(deck, "slews_ns", inputs.slews_ns);
+  check_positive_values(deck, "loads_pf", inputs.loads_pf);
+  if (!(inputs.corner.vdd_v > 0)) throw Error(fmt::format("{} deck: vdd_v = {}", deck, inputs.corner.vdd_v));
+  if (inputs.corner.process.empty()) throw Error(deck + " deck: corner " + inputs.corner.name + " has no process");
   if (inputs.cell.empty() || inputs.netlist_path.empty() || inputs.model_lib_path.empty())
-    throw Error("load_delay deck: cell, netlist or model library not given");
+    throw Error(deck + " deck: cell, netlist or model library not given");
 
-  const PortSources sources = port_sources("load_delay", inputs.cell, inputs.ports, inputs.corner.vdd_v, state.side,
-                                           {state.related_pin, state.output_pin}, inputs.open_outputs);
+  const PortSources sources =
+      port_sources(deck, inputs.cell, inputs.ports, inputs.corner.vdd_v, state.side, driven, inputs.open_outputs);
   std::string instance = "X1";
   for (const std::string& port : inputs.ports) instance += " " + port;
   instance += " " + inputs.cell;
-
-  // Output edges: positive_unate follows the input, negative_unate opposes it
-  const bool positive = state.sense == TimingSense::positive_unate;
-  const char* on_rise_edge = positive ? "rise" : "fall";
-  const char* on_fall_edge = positive ? "fall" : "rise";
-  // Transitions run lower -> upper on a rising output, upper -> lower on a falling one
-  auto from = [](const char* edge) { return std::string(edge) == "rise" ? "lower" : "upper"; };
-  auto to = [](const char* edge) { return std::string(edge) == "rise" ? "upper" : "lower"; };
-  auto rail = [](const char* edge) { return std::string(edge) == "rise" ? "vdd" : "0"; };
 
   std::map<std::string, std::string> fills = transient_fills(inputs.header, inputs.settings);
   fills.insert({
@@ -77,8 +59,8 @@ std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs) {
       {"WHEN", state.when()},
       {"CORNER", inputs.corner.name},
       {"SECTION", inputs.corner.process},
-      {"VDD", number(inputs.corner.vdd_v)},
-      {"TEMP", number(inputs.corner.temperature_c)},
+      {"VDD", spice_number(inputs.corner.vdd_v)},
+      {"TEMP", spice_number(inputs.corner.temperature_c)},
       {"MODEL_LIB", inputs.model_lib_path},
       {"NETLIST", inputs.netlist_path},
       {"SUPPLY_SOURCES", sources.supplies},
@@ -87,6 +69,28 @@ std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs) {
       {"INSTANCE", instance},
       {"SLEWS_NS", spice_list(inputs.slews_ns)},
       {"LOADS_PF", spice_list(inputs.loads_pf)},
+  });
+  return fills;
+}
+
+std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs) {
+  const ArcState& state = inputs.state;
+  if (state.sequential())
+    throw Error("load_delay deck: state " + state.related_pin + " -> " + state.output_pin + " is a " +
+                state.timing_type + " arc, which the flop decks measure");
+  const std::vector<std::string> tables = load_delay_table_names(state);
+  std::map<std::string, std::string> fills =
+      cell_deck_fills("load_delay", inputs, {state.related_pin, state.output_pin});
+
+  // Output edges: positive_unate follows the input, negative_unate opposes it
+  const bool positive = state.sense == TimingSense::positive_unate;
+  const char* on_rise_edge = positive ? "rise" : "fall";
+  const char* on_fall_edge = positive ? "fall" : "rise";
+  // Transitions run lower -> upper on a rising output, upper -> lower on a falling one
+  auto from = [](const char* edge) { return std::string(edge) == "rise" ? "lower" : "upper"; };
+  auto to = [](const char* edge) { return std::string(edge) == "rise" ? "upper" : "lower"; };
+  auto rail = [](const char* edge) { return std::string(edge) == "rise" ? "vdd" : "0"; };
+  fills.insert({
       {"ON_RISE_EDGE", on_rise_edge},
       {"ON_RISE_FROM", from(on_rise_edge)},
       {"ON_RISE_TO", to(on_rise_edge)},
@@ -100,7 +104,6 @@ std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs) {
       {"ON_FALL_DELAY", tables[2]},
       {"ON_FALL_TRANSITION", tables[3]},
   });
-
   return fill_template("load_delay", inputs.template_text, fills);
 }
 

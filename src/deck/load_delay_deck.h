@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -44,6 +45,13 @@ std::vector<std::string> load_delay_ct_keys(const ArcState& state);
 // lower >= upper, a setting out of range, an empty or non-positive grid, or
 // a placeholder left unfilled.
 std::string write_load_delay_deck(const LoadDelayDeckInputs& inputs);
+
+// What every deck of one cell and one state shares: the checks of the
+// header, window, grid, corner and files, the port sources with `driven`
+// left to the deck, the instance line, and the fills of the cell, state,
+// corner, thresholds, window and sweep. Throws as write_load_delay_deck does.
+std::map<std::string, std::string> cell_deck_fills(const std::string& deck, const LoadDelayDeckInputs& inputs,
+                                                   const std::vector<std::string>& driven);
 
 // Template file as text; throws ct::Error when it cannot be read
 std::string read_deck_template(const std::string& path);
