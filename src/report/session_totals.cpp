@@ -85,7 +85,7 @@ SessionFigures read_session_folder(const std::string& folder) {
   const fs::path seconds = root / session_seconds_file;
   if (!fs::is_regular_file(log)) throw Error(folder + " holds deck.sp but no ngspice.log");
   if (!fs::is_regular_file(seconds))
-    throw Error(folder + " holds deck.sp but no " + session_seconds_file + " (the runner writes it after ngspice)");
+    throw Error(folder + " holds deck.sp but no " + session_seconds_file + " (every session writes it after ngspice)");
 
   SessionFigures figures;
   figures.sessions = 1;

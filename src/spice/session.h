@@ -16,7 +16,7 @@ namespace ct {
 extern const char* const session_spiceinit;
 
 // One deck run by "<simulator> -b deck.sp" in run_folder, which receives
-// deck.sp, .spiceinit and ngspice.log
+// deck.sp, .spiceinit, ngspice.log and session_seconds (the wall seconds)
 struct Session {
   std::string name;
   std::string run_folder;
