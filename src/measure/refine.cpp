@@ -94,6 +94,10 @@ double allowed_error_ns(double direct_ns, const RefineSettings& settings) {
   return settings.share_of_bound * bound_error_ns(direct_ns, settings);
 }
 
+bool past_bound(const MidpointCheck& check, const RefineSettings& settings) {
+  return std::fabs(check.table_ns - check.direct_ns) > bound_error_ns(check.direct_ns, settings);
+}
+
 double share_of_allowed(const MidpointCheck& check) {
   return std::fabs(check.table_ns - check.direct_ns) / check.allowed_ns;
 }
@@ -280,6 +284,7 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
       const std::vector<double>& slews = pair.grid.input_transition_ns;
       const std::vector<double>& loads = pair.grid.output_load_pf;
       std::set<std::size_t> split_rows, split_columns;
+      bool pair_past_bound = false;
       for (std::size_t row = 0; row + 1 < slews.size(); ++row) {
         for (std::size_t column = 0; column + 1 < loads.size(); ++column) {
           const CellBounds bounds{slews[row], slews[row + 1], loads[column], loads[column + 1]};
@@ -294,6 +299,7 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
                                   bilinear_ns(table, slew_ns, load_pf), direct.at(name), 0, round};
               check.allowed_ns = allowed_error_ns(check.direct_ns, settings);
               cell_passed = cell_passed && check.passed();
+              pair_past_bound = pair_past_bound || past_bound(check, settings);
               result.checks.push_back(check);
             }
           };
@@ -327,10 +333,12 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
       }
 
       // Past the last round the grid stays as swept, so that every written
-      // entry is a measured point; the miss goes to the database and report
+      // entry is a measured point. Only an error past the bound itself is a
+      // miss, which goes to the database and report; one between the
+      // trigger and the bound is written.
       if (round >= settings.max_rounds) {
         pair.done = true;
-        result.missed = true;
+        result.missed = result.missed || pair_past_bound;
         continue;
       }
       any_split = true;
@@ -455,12 +463,12 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
     break;
   }
 
-  // Worst miss of the written tables: only the last round's failed checks
-  // are of cells that were not split afterwards
+  // Worst miss of the written tables: only the last round's checks are of
+  // cells that were not split afterwards
   if (result.missed && result.miss_check != "unseen") {
     const MidpointCheck* worst = nullptr;
     for (const auto& check : result.checks)
-      if (check.round == result.rounds && !check.passed() &&
+      if (check.round == result.rounds && past_bound(check, settings) &&
           (!worst || share_of_allowed(check) > share_of_allowed(*worst)))
         worst = &check;
     if (!worst) throw Error("refine: " + cell.cell + " missed, but no failed check of the last round was found");

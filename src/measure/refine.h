@@ -43,8 +43,9 @@ using BlockMeasurer = std::function<std::vector<LoadDelayPoints>(const std::vect
 // miss there splits both intervals that hold the point and the loop goes on,
 // with a new draw afterwards, at most max_unseen_rounds times. A cell that
 // still misses after max_rounds refinements, or an unseen point that misses
-// after the last unseen round, leaves the tables as swept and marks the
-// result missed.
+// after the last unseen round, leaves the tables as swept. The result is
+// marked missed only where an error passes the bound itself; the trigger
+// (share_of_bound of it) decides where to split.
 RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std::vector<ArcGroup>& groups,
                                             Cache& cache, const RunOptions& options,
                                             const RefineSettings& settings);
@@ -56,6 +57,7 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
 // Pieces, for the tests
 double bound_error_ns(double direct_ns, const RefineSettings& settings);    // 5% or 2 ps, the larger
 double allowed_error_ns(double direct_ns, const RefineSettings& settings);  // share_of_bound of that
+bool past_bound(const MidpointCheck& check, const RefineSettings& settings);  // past 5% or 2 ps itself
 double share_of_allowed(const MidpointCheck& check);
 std::vector<double> interval_midpoints(const std::vector<double>& axis);
 std::vector<double> with_midpoints(const std::vector<double>& axis, const std::set<std::size_t>& intervals);

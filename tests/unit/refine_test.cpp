@@ -144,6 +144,8 @@ struct MadeUpMeasurer {
   std::vector<std::vector<ct::LoadDelayBlock>> calls;
   // Added to cell_rise of the unseen points only, by block
   std::function<double(const ct::LoadDelayBlock&, double, double)> unseen_offset_ns;
+  // Per-state cell_rise, in place of cell_rise_ns where set
+  std::function<double(const ct::ArcState&, double, double)> state_cell_rise_ns = nullptr;
 
   ct::BlockMeasurer measurer() {
     return [this](const std::vector<ct::LoadDelayBlock>& blocks) {
@@ -160,7 +162,9 @@ struct MadeUpMeasurer {
             const bool unseen = block.tag.find("_unseen") != std::string::npos;
             const double offset_ns = unseen && unseen_offset_ns ? unseen_offset_ns(block, slew_ns, load_pf) : 0.0;
             points.values_ns[{slew_ns, load_pf}] = {
-                {"cell_rise", cell_rise_ns(slew_ns, load_pf) + offset_ns},
+                {"cell_rise", (state_cell_rise_ns ? state_cell_rise_ns(block.state, slew_ns, load_pf)
+                                                  : cell_rise_ns(slew_ns, load_pf)) +
+                                  offset_ns},
                 {"rise_transition", 0.020 + 1.5 * load_pf + 0.3 * slew_ns},
                 {"cell_fall", 0.012 + 0.6 * load_pf + 0.01 * slew_ns},
                 {"fall_transition", 0.015 + 1.2 * load_pf + 0.25 * slew_ns}};
@@ -498,4 +502,154 @@ TEST(RefineLoop, FlopChecksNameTheWrittenGroupsWhen) {
   MadeUpMeasurer plain_measurer{base_delay_ns, {}, {}, {}};
   const ct::RefinedLoadDelay plain = refine(plain_measurer);
   for (const auto& check : plain.checks) EXPECT_EQ(check.when, "B");
+}
+
+// ---------------------------------------------------------------------------
+// Acceptance after the last round
+// ---------------------------------------------------------------------------
+// With no refinement round left, a midpoint error between the trigger
+// (1.6 ps) and the bound (2 ps) is written; only one past 2 ps is a miss.
+
+TEST(RefineLastRound, NineTenthsOfTheBoundIsWritten) {
+  MadeUpMeasurer measurer{bumped({{0.05, 0.15, 0.9 * 0.002}}), nullptr, {}, nullptr};
+  const ct::RefinedLoadDelay result = refine(measurer, 0);
+  EXPECT_EQ(failed_cells(result, 0), (std::set<std::pair<double, double>>{{0.1, 0.003}, {0.1, 0.0125}}));
+  EXPECT_EQ(result.rounds, 0);
+  EXPECT_TRUE(result.added_points.empty());
+  expect_axis(grid_of(result).input_transition_ns, kSlewsNs);
+  EXPECT_FALSE(result.missed);
+  EXPECT_EQ(result.miss_check, "");
+  EXPECT_EQ(result.unseen_rounds, 1);
+}
+
+TEST(RefineLastRound, JustPastTheBoundIsMissed) {
+  MadeUpMeasurer measurer{bumped({{0.05, 0.15, 1.001 * 0.002}}), nullptr, {}, nullptr};
+  const ct::RefinedLoadDelay result = refine(measurer, 0);
+  ASSERT_TRUE(result.missed);
+  EXPECT_EQ(result.miss_check, "midpoint");
+  EXPECT_TRUE(result.added_points.empty());
+  EXPECT_NEAR(result.worst_miss.slew_ns, 0.1, 1e-12);
+  EXPECT_NEAR(result.worst_miss.direct_ns - result.worst_miss.table_ns, 1.001 * 0.002, 1e-12);
+  EXPECT_NEAR(result.worst_miss_bound_ns, 0.002, 1e-15);
+}
+
+TEST(RefineLastRound, UnequalErrorsInBothOrders) {
+  // Bumps on 0.01..0.05 ns and 0.15..0.5 ns, midpoints 0.03 and 0.325 ns.
+  // The worst miss is the larger share past the bound wherever it lies, and
+  // a cell within the bound never stands as the worst
+  struct Case {
+    double low_share;
+    double high_share;
+  };
+  for (const Case& shares : {Case{0.9, 1.001}, Case{1.001, 0.9}, Case{1.05, 1.2}, Case{1.2, 1.05}}) {
+    MadeUpMeasurer measurer{
+        bumped({{0.01, 0.05, shares.low_share * 0.002}, {0.15, 0.5, shares.high_share * 0.002}}), nullptr, {},
+        nullptr};
+    const ct::RefinedLoadDelay result = refine(measurer, 0);
+    SCOPED_TRACE(std::to_string(shares.low_share) + " below, " + std::to_string(shares.high_share) + " above");
+    ASSERT_TRUE(result.missed);
+    EXPECT_EQ(result.miss_check, "midpoint");
+    const double worst_share = std::max(shares.low_share, shares.high_share);
+    EXPECT_NEAR(result.worst_miss.slew_ns, shares.low_share > shares.high_share ? 0.03 : 0.325, 1e-12);
+    EXPECT_NEAR(result.worst_miss.direct_ns - result.worst_miss.table_ns, worst_share * 0.002, 1e-12);
+  }
+}
+
+// ---------------------------------------------------------------------------
+// Slowest table of two crossing states
+// ---------------------------------------------------------------------------
+// States B and !B of A -> Y, cell_rise base +- k (slew - 0.1 ns): each state is
+// affine, so its own table is exact everywhere, while the entry-wise slowest
+// is base + k |slew - 0.1 ns| with its kink inside the cell 0.05..0.15 ns. The
+// bilinear slowest table misses there by k x 0.05 ns at the midpoint.
+
+namespace {
+
+ct::ArcState state_a_when_not_b() {
+  ct::ArcState state = state_a_when_b();
+  state.side = {{"B", false}};
+  return state;
+}
+
+MadeUpMeasurer crossing_measurer(double slope_ns_per_ns) {
+  MadeUpMeasurer measurer{base_delay_ns, nullptr, {}, nullptr};
+  measurer.state_cell_rise_ns = [slope_ns_per_ns](const ct::ArcState& state, double slew_ns, double load_pf) {
+    const double sign = state.side.at(0).second ? 1.0 : -1.0;
+    return base_delay_ns(slew_ns, load_pf) + sign * slope_ns_per_ns * (slew_ns - 0.1);
+  };
+  return measurer;
+}
+
+ct::RefinedLoadDelay refine_crossing(MadeUpMeasurer& measurer, bool b_first, int max_rounds,
+                                     int max_unseen_rounds) {
+  ct::LoadDelayCell cell;
+  cell.cell = "made_up_crossing";
+  cell.grids[{"A", "Y"}] = {kSlewsNs, kLoadsPf};
+  ct::ArcGroup group{"A", "Y", ct::TimingSense::positive_unate, {state_a_when_b(), state_a_when_not_b()}};
+  if (!b_first) std::swap(group.states[0], group.states[1]);
+  ct::RefineSettings settings;
+  settings.max_rounds = max_rounds;
+  settings.max_unseen_rounds = max_unseen_rounds;
+  return ct::measure_load_delay_refined(cell, {group}, measurer.measurer(), settings);
+}
+
+}  // namespace
+
+TEST(RefineSlowestTable, CrossingStatesSplitWhereOnlyTheSlowestMisses) {
+  // k = 0.04: the slowest misses by 2 ps at slew 0.1 ns, past the 1.6 ps trigger
+  for (bool b_first : {true, false}) {
+    MadeUpMeasurer measurer = crossing_measurer(0.04);
+    const ct::RefinedLoadDelay result = refine_crossing(measurer, b_first, 3, 2);
+    SCOPED_TRACE(b_first ? "B first" : "!B first");
+
+    std::set<std::pair<double, double>> failed;
+    for (const auto& check : result.checks) {
+      if (check.passed()) continue;
+      EXPECT_EQ(check.when, "");
+      EXPECT_EQ(check.table, "cell_rise");
+      EXPECT_EQ(check.round, 0);
+      EXPECT_NEAR(check.table_ns - check.direct_ns, 0.002, 1e-12);
+      failed.insert({check.slew_ns, check.load_pf});
+    }
+    EXPECT_EQ(failed, (std::set<std::pair<double, double>>{{0.1, 0.003}, {0.1, 0.0125}}));
+    EXPECT_EQ(result.added_points, (std::vector<std::string>{"A -> Y: input_net_transition 0.1 ns (round 1)"}));
+    EXPECT_EQ(result.rounds, 1);
+    EXPECT_FALSE(result.missed);
+  }
+}
+
+TEST(RefineSlowestTable, CrossingStatesMissAtAnUnseenPointAfterTheLastRound) {
+  // k = 0.03 leaves 1.5 ps at the midpoint, inside the trigger. Both states'
+  // unseen cell_rise lie 1.9 ps below their tables, inside the 2 ps bound,
+  // so the slowest misses by 1.9 ps plus its chord error, at least 0.3 ps
+  // in the middle 80% of the cell, while every state passes
+  for (bool b_first : {true, false}) {
+    MadeUpMeasurer measurer = crossing_measurer(0.03);
+    measurer.unseen_offset_ns = [](const ct::LoadDelayBlock&, double, double) { return -0.0019; };
+    const ct::RefinedLoadDelay result = refine_crossing(measurer, b_first, 3, 0);
+    SCOPED_TRACE(b_first ? "B first" : "!B first");
+
+    for (const auto& check : result.checks) EXPECT_TRUE(check.passed()) << check.when << " " << check.slew_ns;
+    EXPECT_TRUE(result.added_points.empty());
+    ASSERT_TRUE(result.missed);
+    EXPECT_EQ(result.miss_check, "unseen");
+    EXPECT_EQ(result.worst_miss.when, "");
+    EXPECT_EQ(result.worst_miss.table, "cell_rise");
+    EXPECT_GT(result.worst_miss.slew_ns, 0.05);
+    EXPECT_LT(result.worst_miss.slew_ns, 0.15);
+    EXPECT_GT(result.worst_miss.table_ns - result.worst_miss.direct_ns, 0.0022 - 1e-12);
+    for (const auto& check : result.unseen) {
+      if (check.point.when.empty()) continue;
+      EXPECT_TRUE(check.point.passed()) << check.point.when << " " << check.point.slew_ns;
+    }
+
+    // With an unseen round left, the cell holding the point is split at
+    // its midpoint, the kink, and the new grid passes
+    MadeUpMeasurer again = crossing_measurer(0.03);
+    again.unseen_offset_ns = measurer.unseen_offset_ns;
+    const ct::RefinedLoadDelay split = refine_crossing(again, b_first, 3, 2);
+    EXPECT_FALSE(split.missed);
+    EXPECT_EQ(split.unseen_rounds, 2);
+    EXPECT_EQ(split.added_points.front(), "A -> Y: input_net_transition 0.1 ns (unseen round 0)");
+  }
 }
