@@ -65,8 +65,9 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    doubled, at most three times (max_window_doublings), and fails after that; the CT line records the window
    used. Each grid cell's midpoint is then run directly; where the bilinear value of a table misses it by more
    than 0.8 of the specification's 5% or 2 ps, the cell's input_net_transition interval is halved and the new
-   row is swept, from the second round on the load interval too. A table that still misses after the third
-   round is written with its worst error and marked missed in the database.
+   row is swept, from the second round on the load interval too. That share of 0.8 only decides where to
+   split. After the third round the tables are written as swept, and they are marked missed in the database,
+   with the worst error, only where a midpoint error passes the whole 5% or 2 ps.
 4. The tables are then judged at unseen points, which no refinement used. Each interval of each axis of a pin
    pair gets one slew or load drawn from its middle 80% with a fixed seed ([refine] unseen_seed). Every state
    is run at all pairs of these values. Every written table, the conditional ones and the entry-wise slowest,
@@ -158,14 +159,13 @@ by batch runs:
     signoff run signoff/batch_flops_tt_plain.toml
 
 The CI sample is held to the budget of the architecture's section 12: ngspice work under about 90
-core-minutes, so that CI ends within 60 minutes on a 2-core machine. `make sessions` prints what a run spent.
-In the flop CI run of reports/summary.md it was 95 sessions, 3,778 transients and 59.6 session-minutes, of
-which dfrtp_4 took 13.0 and the four rc paths 7.2. mux2_8 stays out of CI, because its rc sweep alone spent
+core-minutes, so that CI ends within 60 minutes on a 2-core machine. `make sessions` prints what a run spent,
+which was 66.5 session-minutes in the flop two-core CI run of reports/summary.md. mux2_8 stays out of CI, because its rc sweep alone spent
 51 session-minutes in the batch run of reports/summary.md section 5. edfxtp_1 and sdfxtp_1 stay out of it
 until their constraint points land (the architecture's R20). Held to two cores (`taskset -c 0,1`), a fresh
-clone ran `.ci/run` in 29 min 2 s at 8570ef6 (the unseen CI run), in 25 min 45 s at c470ba3 (the path CI
-run, with a batch run on the other six cores) and in 57 min 55 s at 966b17b (the flop two-core CI run), 2
-minutes inside the budget, so the next addition to the sample must come with a cut or a settled grid. Held to four cores, b681ed4 (the capacitance CI run) took 18 min
+clone ran `.ci/run` in 25 min 45 s at c470ba3 (the path CI run, with a batch run on the other six cores) and
+in 57 min 55 s at 966b17b (the flop two-core CI run), 2 minutes inside the budget, so the next addition to the
+sample must come with a cut or a settled grid. Held to four cores, b681ed4 (the capacitance CI run) took 18 min
 25 s, of which signoff's `faults` check took 208 s. a21oi_2 at the team's cold slow corner ss_n40C_1v62 (rc) is
 another batch run: `make lib CORNERS=ss_n40C_1v62 KINDS=rc` and then `signoff run
 signoff/batch_ss_n40C_rc.toml`. The remaining corners are not characterised yet; they stand in signoff/pending
