@@ -72,12 +72,25 @@ std::string resolve(const std::string& name, const std::string& folder) {
   return fs::weakly_canonical(path).string();
 }
 
+// Checkout root without a trailing '/'
+std::string root_folder(const std::string& root) {
+  if (root.empty() || !fs::path(root).is_absolute())
+    throw Error("cache: the checkout root \"" + root + "\" is not an absolute path");
+  std::string folder = fs::path(root).lexically_normal().string();
+  while (folder.size() > 1 && folder.back() == '/') folder.pop_back();
+  return folder;
+}
+
 }  // namespace
 
-Cache::Cache(std::string folder, std::string simulator_command, bool fresh)
-    : folder_(std::move(folder)), simulator_command_(std::move(simulator_command)), fresh_(fresh) {
+Cache::Cache(std::string folder, std::string simulator_command, bool fresh, std::string root)
+    : folder_(std::move(folder)),
+      simulator_command_(std::move(simulator_command)),
+      fresh_(fresh),
+      root_(std::move(root)) {
   if (folder_.empty()) throw Error("cache: no folder given");
   if (simulator_command_.empty()) throw Error("cache: no simulator command given");
+  root_folder(root_);
 }
 
 const std::string& Cache::simulator_version() {
@@ -89,13 +102,16 @@ const std::string& Cache::simulator_version() {
 std::string Cache::key(const std::string& deck_text, const std::string& deck_folder,
                        const std::string& spiceinit_text) {
   const std::string version = simulator_version();
+
+  // Includes are followed from the deck as written, and hashed by content
+  const std::string deck_digest = digest(text_without_root(deck_text, root_));
   std::string reach;
   {
     std::lock_guard<std::mutex> lock(memo_mutex_);
     std::vector<std::string> stack;
-    reach = text_reach_digest(deck_text, deck_folder, "", "the deck", stack);
+    reach = digest(deck_digest + "\n" + reached_digests(deck_text, deck_folder, "", "the deck", stack));
   }
-  return digest("deck\n" + digest(deck_text) + "\nreach\n" + reach + "\nspiceinit\n" + digest(spiceinit_text) +
+  return digest("deck\n" + deck_digest + "\nreach\n" + reach + "\nspiceinit\n" + digest(spiceinit_text) +
                 "\nsimulator\n" + version + "\n");
 }
 
@@ -111,19 +127,18 @@ std::string Cache::reach_digest(const std::string& path, const std::string& sect
   const std::string text = read_file(path, where);
   stack.push_back(memo_key);
   const std::string result =
-      text_reach_digest(text, fs::path(path).parent_path().string(), section, path, stack);
+      digest(digest(text) + "\n" + reached_digests(text, fs::path(path).parent_path().string(), section, path, stack));
   stack.pop_back();
   reach_memo_.emplace(memo_key, result);
   return result;
 }
 
-// The text's own digest, then in order the digest of each file it reaches.
-// An empty section follows lines outside every .lib block; a named one
-// follows only the lines inside that block.
-std::string Cache::text_reach_digest(const std::string& text, const std::string& folder,
-                                     const std::string& section, const std::string& where,
-                                     std::vector<std::string>& stack) {
-  std::string combined = digest(text) + "\n";
+// In order, the digest of each file the text reaches, one a line. An empty
+// section follows lines outside every .lib block; a named one follows only
+// the lines inside that block.
+std::string Cache::reached_digests(const std::string& text, const std::string& folder, const std::string& section,
+                                   const std::string& where, std::vector<std::string>& stack) {
+  std::string combined;
   std::istringstream lines(text);
   std::string line, inside;  // inside: the .lib block the line is in
   bool section_found = section.empty();
@@ -149,7 +164,7 @@ std::string Cache::text_reach_digest(const std::string& text, const std::string&
     }
   }
   if (!section_found) throw Error("cache: section " + section + " not found in " + where);
-  return digest(combined);
+  return combined;
 }
 
 std::optional<std::string> Cache::lookup(const std::string& key) const {
@@ -173,6 +188,33 @@ void Cache::store(const std::string& key, const std::string& ct_text) const {
     if (!out) throw Error("cache: cannot write " + temporary.string());
   }
   fs::rename(temporary, final_path);
+}
+
+std::string text_without_root(const std::string& text, const std::string& root) {
+  const std::string folder = root_folder(root);
+
+  // A word ends at white space or a quote, as in words() above
+  auto ends_word = [](char letter) {
+    return std::isspace(static_cast<unsigned char>(letter)) || letter == '"' || letter == '\'';
+  };
+  std::string out;
+  std::size_t copied = 0;
+  std::size_t found = text.find(folder);
+  while (found != std::string::npos) {
+    const std::size_t end = found + folder.size();
+    const bool starts_word = found == 0 || ends_word(text[found - 1]);
+    const bool ends_folder = end == text.size() || text[end] == '/' || ends_word(text[end]);
+    if (starts_word && ends_folder) {
+      out.append(text, copied, found - copied);
+      out += "<checkout>";
+      copied = end;
+      found = text.find(folder, end);
+    } else {
+      found = text.find(folder, found + 1);
+    }
+  }
+  out.append(text, copied, std::string::npos);
+  return out;
 }
 
 std::string simulator_version_line(const std::string& command) {

@@ -15,10 +15,13 @@ namespace ct {
 // .lib FILE SECTION and .include FILE (followed recursively; a .lib follows
 // only that section of FILE), the .spiceinit text and the simulator's
 // version line. The value, FOLDER/KEY.out, is the session's CT lines.
+// The deck text is hashed with the checkout root replaced by a token, so
+// two checkouts at different paths share entries.
 class Cache {
  public:
-  // fresh: every lookup misses (outputs are still stored)
-  Cache(std::string folder, std::string simulator_command, bool fresh);
+  // fresh: every lookup misses (outputs are still stored). root: absolute
+  // path of the checkout; throws ct::Error when it is empty or relative.
+  Cache(std::string folder, std::string simulator_command, bool fresh, std::string root);
 
   // 32 hex digits. deck_folder resolves the deck's relative paths.
   // Throws ct::Error on a missing file, a missing section or a cycle.
@@ -32,17 +35,24 @@ class Cache {
 
  private:
   std::string reach_digest(const std::string& path, const std::string& section, std::vector<std::string>& stack);
-  std::string text_reach_digest(const std::string& text, const std::string& folder, const std::string& section,
-                                const std::string& where, std::vector<std::string>& stack);
+  std::string reached_digests(const std::string& text, const std::string& folder, const std::string& section,
+                              const std::string& where, std::vector<std::string>& stack);
 
   std::string folder_;
   std::string simulator_command_;
   bool fresh_;
+  std::string root_;
   std::mutex memo_mutex_;
   std::map<std::string, std::string> reach_memo_;  // "path\nsection" -> digest
   std::mutex version_mutex_;
   std::string version_;
 };
+
+// Text with every path that starts at the folder root (absolute) made to
+// start at "<checkout>" instead. The root counts only as a whole word or
+// the head of one followed by '/', never inside a longer name. An empty or
+// relative root throws ct::Error.
+std::string text_without_root(const std::string& text, const std::string& root);
 
 // First line of "<command> --version" that names the simulator; throws
 // ct::Error when the command cannot run or prints no such line.

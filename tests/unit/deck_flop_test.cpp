@@ -138,7 +138,7 @@ TEST(DeckClockQ, MadeUpFlopMatchesTheHandCalculation) {
   const fs::path folder = ct::test::scratch("made_up_clock_q");
   const LoadDelayCell cell = made_up_flop("ct_flop", folder);
   const auto groups = dfrtp_4_arcs();
-  Cache cache((folder / "cache").string(), "ngspice", false);
+  Cache cache((folder / "cache").string(), "ngspice", false, folder.string());
   const auto points = measure_load_delay_blocks(
       cell, {{groups[0].states[0], {0.5}, {0.01}, ""}, {groups[1].states[0], {0.5}, {0.01}, ""}}, cache, {"ngspice", 2});
   const double delay_ns = 0.8 * std::log(2.0), transition_ns = 0.8 * std::log(4.0);
@@ -159,7 +159,7 @@ TEST(DeckClear, OutputWithoutClearEdgeFails) {
   const fs::path folder = ct::test::scratch("no_clear_edge");
   const LoadDelayCell cell = made_up_flop("ct_flop_no_clear", folder);
   const auto groups = dfrtp_4_arcs();
-  Cache cache((folder / "cache").string(), "ngspice", false);
+  Cache cache((folder / "cache").string(), "ngspice", false, folder.string());
   expect_error([&] { measure_load_delay_blocks(cell, {{groups[1].states[0], {0.5}, {0.01}, ""}}, cache, {"ngspice", 1}); },
                "clear_RESET_B_Q");
   EXPECT_EQ(ct::test::cache_entries(folder / "cache"), 0u);

@@ -46,7 +46,7 @@ LoadDelayDeckInputs a21oi_2_b1() {
 // of it after the input's 50% crossing.
 std::vector<LoadDelayPoints> measure_rc_inverter(const LoadDelayCell& cell, const fs::path& folder) {
   const ArcState state{"A", "Y", TimingSense::negative_unate, {}};
-  Cache cache((folder / "cache").string(), "ngspice", false);
+  Cache cache((folder / "cache").string(), "ngspice", false, folder.string());
   return measure_load_delay_blocks(cell, {{state, {0.5}, {0.01}, ""}}, cache, {"ngspice", 1});
 }
 

@@ -53,7 +53,7 @@ TEST(LoadDelayModule, TwoStatesInParallelThenFromCache) {
   const fs::path folder = scratch("two_states");
   const LoadDelayCell cell = a21oi_2(folder);
   const std::vector<ArcGroup> groups = {b1_group({{{"A1", false}, {"A2", true}}, {{"A1", true}, {"A2", false}}})};
-  Cache cache((folder / "cache").string(), "ngspice", false);
+  Cache cache((folder / "cache").string(), "ngspice", false, folder.string());
   const auto results = measure_load_delay(cell, groups, cache, {"ngspice", 2});
   ASSERT_EQ(results.size(), 2u);
   for (const LoadDelayTables& result : results) {
@@ -88,7 +88,7 @@ TEST(LoadDelayModule, FailedStateFailsTheCellAfterTheOthers) {
   LoadDelayCell cell = a21oi_2(folder);
   cell.settings.max_window_doublings = 0;
   const std::vector<ArcGroup> groups = {b1_group({{{"A1", true}, {"A2", true}}, {{"A1", false}, {"A2", true}}})};
-  Cache cache((folder / "cache").string(), "ngspice", false);
+  Cache cache((folder / "cache").string(), "ngspice", false, folder.string());
   try {
     measure_load_delay(cell, groups, cache, {"ngspice", 2});
     FAIL() << "a state that cannot switch Y was measured";
@@ -105,14 +105,14 @@ TEST(LoadDelayModule, MissingGridFails) {
   const fs::path folder = scratch("missing_grid");
   LoadDelayCell cell = a21oi_2(folder);
   cell.grids.clear();
-  Cache cache((folder / "cache").string(), "ngspice", false);
+  Cache cache((folder / "cache").string(), "ngspice", false, folder.string());
   EXPECT_THROW(measure_load_delay(cell, {b1_group({{{"A1", false}, {"A2", true}}})}, cache, {"ngspice", 1}), Error);
 }
 
 TEST(LoadDelayModule, DuplicateStateFails) {
   const fs::path folder = scratch("duplicate_state");
   const LoadDelayCell cell = a21oi_2(folder);
-  Cache cache((folder / "cache").string(), "ngspice", false);
+  Cache cache((folder / "cache").string(), "ngspice", false, folder.string());
   const auto groups = {b1_group({{{"A1", false}, {"A2", true}}, {{"A1", false}, {"A2", true}}})};
   EXPECT_THROW(measure_load_delay(cell, groups, cache, {"ngspice", 1}), Error);
 }
@@ -121,7 +121,7 @@ TEST(LoadDelayModule, MissingTemplateOrNetlistFails) {
   const fs::path folder = scratch("missing_inputs");
   LoadDelayCell cell = a21oi_2(folder);
   cell.template_path = folder.string() + "/no_such_template.sp";
-  Cache cache((folder / "cache").string(), "ngspice", false);
+  Cache cache((folder / "cache").string(), "ngspice", false, folder.string());
   const std::vector<ArcGroup> groups = {b1_group({{{"A1", false}, {"A2", true}}})};
   EXPECT_THROW(measure_load_delay(cell, groups, cache, {"ngspice", 1}), Error);
   cell = a21oi_2(folder);
@@ -135,7 +135,7 @@ TEST(LoadDelayModule, AgreesWithTheHandDeck) {
   const fs::path folder = scratch("hand_deck");
   LoadDelayCell cell = a21oi_2(folder);
   cell.grids[{"B1", "Y"}] = {{0.0531329}, {0.0031763}};
-  Cache cache((folder / "cache").string(), "ngspice", true);
+  Cache cache((folder / "cache").string(), "ngspice", true, folder.string());
   const auto results = measure_load_delay(cell, {b1_group({{{"A1", false}, {"A2", true}}})}, cache, {"ngspice", 1});
   ASSERT_EQ(results.size(), 1u);
 
@@ -169,7 +169,7 @@ TEST(LoadDelayModule, UnsettledPointFails) {
   cell.settings.half_period_per_slew = 1.0;
   cell.settings.half_period_ns_per_pf = 0.1;
   cell.settings.max_window_doublings = 0;
-  Cache cache((folder / "cache").string(), "ngspice", false);
+  Cache cache((folder / "cache").string(), "ngspice", false, folder.string());
   try {
     measure_load_delay(cell, {b1_group({{{"A1", false}, {"A2", true}}})}, cache, {"ngspice", 1});
     FAIL() << "an unsettled point was measured";
@@ -191,7 +191,7 @@ TEST(LoadDelayModule, OffGridSessionIsNotCached) {
   cell.template_path = ct::test::write_text(folder, "off_grid.sp", text);
   const ArcState state{"B1", "Y", TimingSense::negative_unate, {{"A1", false}, {"A2", true}}};
   const std::vector<LoadDelayBlock> blocks = {{state, {0.01}, {0.0005}, ""}};
-  Cache cache((folder / "cache").string(), "ngspice", false);
+  Cache cache((folder / "cache").string(), "ngspice", false, folder.string());
 
   for (int run = 0; run < 2; ++run) {
     try {

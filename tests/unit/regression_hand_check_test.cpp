@@ -28,7 +28,7 @@ TEST(RegressionHandCheck, RcInverterSlopeIsRLn2) {
   // One session: one block at one slew
   const fs::path folder = ct::test::scratch("rc_inverter_slope");
   const ArcState state{"A", "Y", TimingSense::negative_unate, {}};
-  Cache cache((folder / "cache").string(), "ngspice", false);
+  Cache cache((folder / "cache").string(), "ngspice", false, folder.string());
   const std::vector<LoadDelayPoints> points =
       measure_load_delay_blocks(ct::test::rc_inverter("ct_rc_inv_0p8ns", folder, 3), {{state, {slew_ns}, loads_pf, ""}}, cache, {"ngspice", 1});
   ASSERT_EQ(points.size(), 1u);

@@ -102,7 +102,7 @@ TEST(SessionRunner, OneFailureDoesNotStopTheOthers) {
 
 TEST(SessionRunner, CacheHitSkipsTheSimulator) {
   const fs::path store = scratch("cache_store");
-  Cache cache(store.string(), "ngspice", false);
+  Cache cache(store.string(), "ngspice", false, store.string());
   Session session = case_session("session_good.sp", 2);
   const auto first = run_sessions({session}, {"ngspice", 1}, &cache);
   ASSERT_TRUE(first[0].ok) << first[0].failure;
@@ -125,7 +125,7 @@ TEST(SessionRunner, CacheHitSkipsTheSimulator) {
 // next run simulates again; a check that passes stores as before
 TEST(SessionRunner, RejectedRecordsAreNotCached) {
   const fs::path store = scratch("cache_rejected");
-  Cache cache(store.string(), "ngspice", false);
+  Cache cache(store.string(), "ngspice", false, store.string());
   Session session = case_session("session_good.sp", 2);
   int checked = 0;
   session.check_records = [&checked](const std::vector<CtRecord>& records) {

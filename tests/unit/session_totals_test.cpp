@@ -211,7 +211,7 @@ TEST(SessionTotals, ColumnsAlignWithTheWidestEntryFirstOrLast) {
 // A session that ran ngspice leaves its seconds; a cache hit leaves no folder
 TEST(SessionTotals, RunnerWritesSecondsAndCacheHitLeavesNoFolder) {
   const fs::path root = scratch("runner");
-  ct::Cache cache((root / "cache").string(), "ngspice", false);
+  ct::Cache cache((root / "cache").string(), "ngspice", false, root.string());
   ct::Session session;
   session.name = "session_good";
   session.run_folder = (root / "run" / "rc" / "tt_025C_1v80" / "ct_rc" / "session_good").string();
