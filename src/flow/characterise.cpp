@@ -128,10 +128,7 @@ void characterise(const CharacteriseOptions& options) {
   const std::string& netlist_path = request.netlist_path;
   const double area_um2 = setup.area_um2;
 
-  // The decks name the netlists by absolute paths, made from the current
-  // folder; make runs celltiming in the checkout root
-  Cache cache(options.build_root + "/cache", control.defaults.simulator.command, options.fresh,
-              fs::current_path().string());
+  Cache cache = checkout_cache(options.build_root, control.defaults.simulator.command, options.fresh);
   RefinedLoadDelay measured = measure_load_delay_refined(request, groups, cache, run, control.defaults.refine);
   const std::vector<PinCapacitanceRecord> input_capacitance =
       measure_input_capacitance(request, control.cell.input_pins(), groups, options.input_cap_template,

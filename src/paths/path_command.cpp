@@ -177,7 +177,7 @@ void run_paths(const PathsRequest& request) {
   RunOptions run;
   run.simulator_command = defaults.simulator.command;
   run.jobs = request.jobs ? request.jobs : std::max(1u, std::thread::hardware_concurrency());
-  Cache cache(request.build_root + "/cache", defaults.simulator.command, request.fresh, fs::current_path().string());
+  Cache cache = checkout_cache(request.build_root, defaults.simulator.command, request.fresh);
   const std::vector<SessionResult> results = run_sessions(sessions, run, &cache);
   std::string failures;
   for (std::size_t index = 0; index < results.size(); ++index)

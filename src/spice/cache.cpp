@@ -190,6 +190,10 @@ void Cache::store(const std::string& key, const std::string& ct_text) const {
   fs::rename(temporary, final_path);
 }
 
+Cache checkout_cache(const std::string& build_root, const std::string& simulator_command, bool fresh) {
+  return Cache(build_root + "/cache", simulator_command, fresh, fs::current_path().string());
+}
+
 std::string text_without_root(const std::string& text, const std::string& root) {
   const std::string folder = root_folder(root);
 

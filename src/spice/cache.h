@@ -48,6 +48,10 @@ class Cache {
   std::string version_;
 };
 
+// BUILD/cache, rooted at the current folder, which make keeps at the
+// checkout root; the decks' absolute paths are made from the same folder
+Cache checkout_cache(const std::string& build_root, const std::string& simulator_command, bool fresh);
+
 // Text with every path that starts at the folder root (absolute) made to
 // start at "<checkout>" instead. The root counts only as a whole word or
 // the head of one followed by '/', never inside a longer name. An empty or

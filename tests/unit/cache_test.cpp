@@ -120,6 +120,28 @@ TEST_F(CacheTest, TwoCheckoutsGiveOneKey) {
   EXPECT_NE(checkout_key(first_deck, "/"), checkout_key(second_deck, "/"));
 }
 
+// The flow's cache, run from the first checkout, against a cache rooted at
+// the second. The current folder is put back, since every test of one
+// process shares it.
+TEST_F(CacheTest, FlowCacheIsRootedAtTheCurrentFolder) {
+  const fs::path first = folder / "clone_a", second = folder / "clone_b/deeper/x";
+  const std::string first_deck = checkout_deck(first), second_deck = checkout_deck(second);
+  const fs::path current = fs::current_path();
+  fs::current_path(first);
+  std::string first_key, cache_folder;
+  try {
+    Cache cache = checkout_cache("build", "ngspice", false);
+    first_key = cache.key(first_deck, (first / "build/run").string(), "set ngbehavior=hsa\n");
+    cache_folder = cache.folder();
+  } catch (...) {
+    fs::current_path(current);
+    throw;
+  }
+  fs::current_path(current);
+  EXPECT_EQ(cache_folder, "build/cache");
+  EXPECT_EQ(first_key, checkout_key(second_deck, second));
+}
+
 TEST_F(CacheTest, OtherNetlistInTheSecondCheckoutIsAMiss) {
   const fs::path first = folder / "clone_a", second = folder / "clone_b/deeper/x";
   const std::string first_deck = checkout_deck(first), second_deck = checkout_deck(second);
