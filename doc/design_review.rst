@@ -16,7 +16,8 @@ report only the faults that they can show, each with its failing case. The plan 
 came from the review of revision 1, R16 to R21 from a second reading of revision 2, and R22 to R26 from a reading
 of revision 3 with the first landed code. R15, R27 and R28 are measurements that changed the plan. R29 came from
 the first sweep of fa_1, R30 from the tests of step 2a, R31 from building step 2b, R32 from building step 3 and
-R33 to R35 from building step 3b, and R51 to R54 from building step 4a.
+R33 to R35 from building step 3b, R36 to R38 and R41 to R45 from a third review of the landed combinational
+work, and R51 to R54 from building step 4a.
 Every later change to the architecture gets the same review.
 
 2. Findings
@@ -391,6 +392,37 @@ it.
        the timed paths or the constraint check. It also fails on a missing or empty list and on one without its
        header line. The constraint check moved into the row of the D setup and hold tables, with which it lands.
      - Unit tests PendingPrinter and PendingGateRows (tests/unit/pending_printer_test.cpp).
+   * - R36
+     - The entry-wise slowest table (the group with no ``when``) was judged at midpoints and at unseen points by
+       code that no test reached: with both calls deleted in a copy, every unit test passed. Where two states'
+       delays cross inside a grid cell, the bilinear value of the entry-wise maximum lies above the maximum
+       there, so the slowest table can miss while every state's own table passes.
+     - medium
+     - No change to the judge. Tests now reach both calls with two states whose delays cross inside one cell.
+     - Unit tests RefineSlowestTable.CrossingStatesSplitWhereOnlyTheSlowestMisses (the midpoint split) and
+       RefineSlowestTable.CrossingStatesMissAtAnUnseenPointAfterTheLastRound (a measured miss of the slowest
+       table alone), each in both orders of the states. Each fails with its call deleted in a copy.
+   * - R37
+     - After the last refinement round a table was marked missed where a midpoint error passed 0.8 of the
+       bound, the trigger of refinement, so a table within 5% or 2 ps could be left out of the library.
+     - medium
+     - The trigger only decides where to split. After the last round a table is marked missed only where a
+       midpoint error passes the bound itself, and the worst miss is taken over those errors.
+     - Unit tests RefineLastRound.NineTenthsOfTheBoundIsWritten, RefineLastRound.JustPastTheBoundIsMissed and
+       RefineLastRound.UnequalErrorsInBothOrders (0.9 against 1.001 and 1.05 against 1.2 of the bound).
+   * - R38
+     - The decks name the netlist by its absolute path, and the cache key hashed the deck text as written, so
+       the same cell in two clones at different paths gave two keys and a cache on shared storage was never
+       shared between checkouts.
+     - low
+     - The key hashes the deck text with the checkout's root (the folder make runs in) replaced by a token,
+       only where the root is a whole folder of a path. Included files are still followed as written and
+       hashed by content, and the deck that ngspice runs is unchanged.
+     - Unit tests CacheTest.TwoCheckoutsGiveOneKey (the load-delay deck of a21oi_2 from two clones),
+       CacheTest.FlowCacheIsRootedAtTheCurrentFolder, CacheTest.OtherNetlistInTheSecondCheckoutIsAMiss,
+       CacheTest.RootOnlyAsAWholeFolder and CacheTest.EmptyOrRelativeRootFails. Two clones of 6fca8a9 at
+       different paths sharing one cache folder: all 18 sessions of a21oi_2 (plain, tt) in the second came
+       from the first's entries.
    * - R51
      - A flop's stored state at the start of a transient is whatever the DC operating point gives. In the
        first probe deck of dfrtp_4 (rc, tt, 0.01 ns clock slew) the operating point left Q high, so a

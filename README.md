@@ -136,8 +136,9 @@ The flow runs as follows for one cell at one corner and one netlist kind:
 Each combinational arc is written as the entry-wise slowest of its side states with no `when`, and each side
 state again as a conditional timing group with `when` and `sdf_cond`. A flop's held inputs are no condition of
 its arcs, so its rising_edge and clear groups carry no `when`. Sessions of one cell run in parallel (`-j N`, default the
-core count); results are cached in build/cache under a hash of the deck, every file it reaches through `.lib`
-and `.include`, the .spiceinit and the ngspice version. `--fresh` ignores the cache.
+core count); results are cached in build/cache under a hash of the deck (with the checkout's root replaced, so two
+clones share entries), every file it reaches through `.lib` and `.include`, the .spiceinit and the ngspice
+version. `--fresh` ignores the cache.
 
 ## 4. What CI characterises
 
