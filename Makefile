@@ -38,15 +38,16 @@ fault-binary:
 	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release
 	cmake --build build/fault --target celltiming -j$(JOBS)
 
-# Extraction: one cell a run, one netlist a file
-build/netlists/%.rc.spice: extract/extract_rc.tcl extract/extract.sh
-	extract/extract.sh $* rc
+# Extraction: one cell a run, one netlist a file, from the kit of [kit]
+EXTRACT := CELLTIMING=$(CELLTIMING) extract/extract.sh
+build/netlists/%.rc.spice: extract/extract_rc.tcl extract/extract.sh | binary
+	$(EXTRACT) $* rc $(SPEC)
 
-build/netlists/%.c.spice: extract/extract_rc.tcl extract/extract.sh
-	extract/extract.sh $* c
+build/netlists/%.c.spice: extract/extract_rc.tcl extract/extract.sh | binary
+	$(EXTRACT) $* c $(SPEC)
 
-build/netlists/%.rc_all.spice: extract/extract_rc.tcl extract/extract.sh
-	extract/extract.sh $* rc_all
+build/netlists/%.rc_all.spice: extract/extract_rc.tcl extract/extract.sh | binary
+	$(EXTRACT) $* rc_all $(SPEC)
 
 build/netlists/%.netlist.json: build/netlists/%.rc.spice $(SPEC) | binary
 	$(CELLTIMING) netlist -c $* $(SPEC)

@@ -2,25 +2,32 @@
 # ---------------------------------------------------------------------------
 # check_op.sh - DC operating point of one extracted netlist
 # ---------------------------------------------------------------------------
-# Usage, from the repository root:  extract/check_op.sh CELL [rc|c|rc_all|plain]
+# Usage, from the repository root:
+#   extract/check_op.sh CELL [rc|c|rc_all|plain [CONTROL_FILES...]]
 # Writes build/extract/STYLE/CELL/op_check.sp, a deck that loads the tt
-# models, includes build/netlists/CELL.STYLE.spice, ties VPWR and VPB to
-# 1.8 V, VGND and VNB to 0, and pulls every other port to 0 through 1 Mohm
+# models of the [kit] table's model_lib (spec/defaults.toml unless control
+# files are given), includes build/netlists/CELL.STYLE.spice, ties VPWR and
+# VPB to 1.8 V, VGND and VNB to 0, and pulls every other port to 0 through 1 Mohm
 # (no port directions needed, no source fights an output). Exits non-zero
 # when ngspice reports an error or prints no port voltages.
 set -u
 
-if [ $# -lt 1 ] || [ $# -gt 2 ]; then
-    echo "usage: extract/check_op.sh CELL [rc|c|rc_all|plain]" >&2
+if [ $# -lt 1 ]; then
+    echo "usage: extract/check_op.sh CELL [rc|c|rc_all|plain [CONTROL_FILES...]]" >&2
     exit 2
 fi
 CELL=$1
 STYLE=${2:-rc}
-if [ -z "${PDK_ROOT:-}" ]; then
-    echo "check_op.sh: PDK_ROOT is not set" >&2
-    exit 2
-fi
+if [ $# -gt 2 ]; then shift 2; else set --; fi
 command -v ngspice >/dev/null 2>&1 || { echo "check_op.sh: ngspice not found" >&2; exit 2; }
+
+# Model library of the [kit] table
+ROOT_DIR=$(dirname "$(cd "$(dirname "$0")" && pwd)")
+CELLTIMING=${CELLTIMING:-$ROOT_DIR/build/cmake/celltiming}
+[ $# -gt 0 ] || set -- "$ROOT_DIR/spec/defaults.toml"
+[ -x "$CELLTIMING" ] || { echo "check_op.sh: no celltiming binary $CELLTIMING (make binary)" >&2; exit 2; }
+MODEL_LIB=$("$CELLTIMING" kit model_lib "$@") || exit 2
+
 NETLIST=$(pwd)/build/netlists/$CELL.$STYLE.spice
 RUN_DIR=build/extract/$STYLE/$CELL
 [ -r "$NETLIST" ] || { echo "check_op.sh: no netlist $NETLIST" >&2; exit 1; }
@@ -34,7 +41,7 @@ PORTS=$(awk -v c="$CELL" '$1 == ".subckt" && $2 == c { for (i = 3; i <= NF; i++)
 DECK=$RUN_DIR/op_check.sp
 {
     echo "* op_check.sp - DC operating point of $CELL ($STYLE)"
-    echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
+    echo ".lib $MODEL_LIB tt"
     echo ".include $NETLIST"
     echo "Vsupply vdd 0 1.8"
     nodes=""

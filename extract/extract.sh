@@ -2,38 +2,50 @@
 # ---------------------------------------------------------------------------
 # extract.sh - run extract_rc.tcl and check the Magic log
 # ---------------------------------------------------------------------------
-# Usage, from the repository root:  extract/extract.sh CELL [rc|c|rc_all]
-# Writes build/netlists/CELL.STYLE.spice and keeps the Magic log in
-# build/extract/STYLE/CELL/magic.log. Exits non-zero when Magic fails, when
-# its log holds an error, or when the netlist lacks the cell's .subckt.
+# Usage, from the repository root:
+#   extract/extract.sh CELL [rc|c|rc_all [CONTROL_FILES...]]
+# The kit is that of the [kit] table of the control files (spec/defaults.toml
+# unless given), as celltiming kit prints it. Writes
+# build/netlists/CELL.STYLE.spice and keeps the Magic log in
+# build/extract/STYLE/CELL/magic.log. Exits non-zero when a kit file is
+# missing, when Magic fails, when its log holds an error, or when the netlist
+# lacks the cell's .subckt.
 set -u
 
-if [ $# -lt 1 ] || [ $# -gt 2 ]; then
-    echo "usage: extract/extract.sh CELL [rc|c|rc_all]" >&2
+if [ $# -lt 1 ]; then
+    echo "usage: extract/extract.sh CELL [rc|c|rc_all [CONTROL_FILES...]]" >&2
     exit 2
 fi
 CELL=$1
 STYLE=${2:-rc}
+if [ $# -gt 2 ]; then shift 2; else set --; fi
 case $STYLE in
     rc|c|rc_all) ;;
     *) echo "extract.sh: unknown style '$STYLE' (rc, c or rc_all)" >&2; exit 2 ;;
 esac
-if [ -z "${PDK_ROOT:-}" ]; then
-    echo "extract.sh: PDK_ROOT is not set" >&2
-    exit 2
-fi
 command -v magic >/dev/null 2>&1 || { echo "extract.sh: magic not found" >&2; exit 2; }
 
+# Kit files
+# The [kit] table of the control files names the kit, read by celltiming as
+# every other step reads it. Magic's startup file finds the rest of the kit
+# through PDK_ROOT, so that is set from the table too.
 SCRIPT_DIR=$(cd "$(dirname "$0")" && pwd)
+ROOT_DIR=$(dirname "$SCRIPT_DIR")
+CELLTIMING=${CELLTIMING:-$ROOT_DIR/build/cmake/celltiming}
+[ $# -gt 0 ] || set -- "$ROOT_DIR/spec/defaults.toml"
+[ -x "$CELLTIMING" ] || { echo "extract.sh: no celltiming binary $CELLTIMING (make binary)" >&2; exit 2; }
+KIT_ROOT=$("$CELLTIMING" kit pdk_root "$@") || exit 2
+MAGICRC=$("$CELLTIMING" kit magicrc "$@") || exit 2
+MAG=$("$CELLTIMING" kit mag -c "$CELL" "$@") || exit 1
+
 RUN_DIR=${RUN_DIR:-build/extract/$STYLE/$CELL}
 OUT=${OUT:-build/netlists/$CELL.$STYLE.spice}
 mkdir -p "$RUN_DIR" "$(dirname "$OUT")"
 LOG=$RUN_DIR/magic.log
 
 # Run Magic
-CELL=$CELL STYLE=$STYLE OUT=$OUT RUN_DIR=$RUN_DIR \
-    magic -dnull -noconsole \
-    -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
+PDK_ROOT=$KIT_ROOT CELL=$CELL MAG=$MAG STYLE=$STYLE OUT=$OUT RUN_DIR=$RUN_DIR \
+    magic -dnull -noconsole -rcfile "$MAGICRC" \
     "$SCRIPT_DIR/extract_rc.tcl" </dev/null >"$LOG" 2>&1
 status=$?
 

@@ -1,11 +1,13 @@
 # ---------------------------------------------------------------------------
 # extract_rc.tcl - Magic extraction of one standard cell
 # ---------------------------------------------------------------------------
-# Run from the repository root:
-#   CELL=sky130_fd_sc_hd__a21oi_2 STYLE=rc magic -dnull -noconsole \
-#     -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc extract/extract_rc.tcl
+# Run from the repository root, with LAYOUT and MAGICRC the paths that
+# celltiming kit prints for mag and magicrc:
+#   CELL=NAME MAG=LAYOUT STYLE=rc magic -dnull -noconsole \
+#     -rcfile MAGICRC extract/extract_rc.tcl
 # Environment (read through Tcl's env array):
 #   CELL     full cell name (required)
+#   MAG      the cell's layout in the kit (required)
 #   STYLE    rc (default) | c | rc_all
 #   OUT      netlist to write (default build/netlists/CELL.STYLE.spice)
 #   RUN_DIR  run folder for .ext/.res.ext files (default build/extract/STYLE/CELL)
@@ -31,7 +33,7 @@ proc fail {message} {
 
 # Environment
 if {![info exists env(CELL)] || $env(CELL) eq ""} { fail "CELL is not set" }
-if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { fail "PDK_ROOT is not set" }
+if {![info exists env(MAG)] || $env(MAG) eq ""} { fail "MAG is not set" }
 set cell $env(CELL)
 set style rc
 if {[info exists env(STYLE)] && $env(STYLE) ne ""} { set style $env(STYLE) }
@@ -42,7 +44,7 @@ set out [file normalize "build/netlists/$cell.$style.spice"]
 if {[info exists env(OUT)] && $env(OUT) ne ""} { set out [file normalize $env(OUT)] }
 set run_dir [file normalize "build/extract/$style/$cell"]
 if {[info exists env(RUN_DIR)] && $env(RUN_DIR) ne ""} { set run_dir [file normalize $env(RUN_DIR)] }
-set mag_file [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag $cell.mag]
+set mag_file [file normalize $env(MAG)]
 if {![file readable $mag_file]} { fail "no layout $mag_file" }
 
 # Run folder

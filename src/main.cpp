@@ -10,6 +10,7 @@
 #include "flow/measure_command.h"
 #include "liberty/merge_command.h"
 #include "liberty/pending_command.h"
+#include "netlist/kit_command.h"
 #include "netlist/netlist_command.h"
 #include "paths/path_command.h"
 #include "report/histogram_command.h"
@@ -20,6 +21,7 @@ int main(int argc, char** argv) {
   ct::CharacteriseOptions options;
   ct::add_characterise_options(app, options);
   ct::add_netlist_subcommand(app);
+  ct::add_kit_subcommand(app);
   ct::add_merge_subcommand(app);
   ct::add_measure_subcommand(app);
   ct::add_histogram_subcommand(app);

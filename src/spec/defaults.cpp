@@ -32,6 +32,10 @@ std::string KitSettings::model_lib_path() const {
   return model.is_absolute() ? model.string() : (fs::path(kit_path()) / model).string();
 }
 
+std::string KitSettings::magicrc_path() const {
+  return (fs::path(kit_path()) / "libs.tech" / "magic" / (pdk + ".magicrc")).string();
+}
+
 namespace {
 
 // $NAME and ${NAME} from the environment

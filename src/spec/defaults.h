@@ -19,6 +19,7 @@ struct KitSettings {
   std::string library_path() const;                               // kit/libs.ref/library
   std::string liberty_path(const std::string& corner_name) const; // library/lib/library__corner.lib
   std::string model_lib_path() const;
+  std::string magicrc_path() const;                               // kit/libs.tech/magic/pdk.magicrc
 };
 
 // [simulator]

@@ -17,6 +17,7 @@
 #include "test_support.h"
 
 using ct::test::expect_error;
+using ct::test::extract_script;
 using ct::test::read_text;
 
 namespace fs = std::filesystem;
@@ -365,9 +366,8 @@ TEST_F(NetlistExtract, A21oi2EachStyle) {
   const ct::NetlistPaths kit = ct::kit_netlist_paths(ct::read_defaults({defaults_toml}).kit, cell);
   for (const std::string style : {"rc", "c", "rc_all"}) {
     SCOPED_TRACE(style);
-    const std::string command = "cd '" + folder.string() + "' && '" + CT_SOURCE_DIR +
-                                "/extract/extract.sh' " + cell + " " + style + " >extract_" +
-                                style + ".out 2>&1";
+    const std::string command = "cd '" + folder.string() + "' && " + extract_script("extract.sh") + " " +
+                                cell + " " + style + " >extract_" + style + ".out 2>&1";
     ASSERT_EQ(std::system(command.c_str()), 0)
         << command << "\n" << read_text(folder.string() + "/extract_" + style + ".out");
     EXPECT_TRUE(fs::exists(folder.string() + "/build/extract/" + style + "/" + cell + "/magic.log"));
@@ -395,8 +395,8 @@ TEST_F(NetlistExtract, A21oi2EachStyle) {
 }
 
 TEST_F(NetlistExtract, UnknownCellFailsExtraction) {
-  const std::string command = "cd '" + folder.string() + "' && '" + CT_SOURCE_DIR +
-                              "/extract/extract.sh' sky130_fd_sc_hd__absent_1 rc >out 2>&1";
+  const std::string command =
+      "cd '" + folder.string() + "' && " + extract_script("extract.sh") + " sky130_fd_sc_hd__absent_1 rc >out 2>&1";
   EXPECT_NE(std::system(command.c_str()), 0);
   EXPECT_NE(read_text(folder.string() + "/out").find("no layout"), std::string::npos)
       << read_text(folder.string() + "/out");
@@ -405,9 +405,8 @@ TEST_F(NetlistExtract, UnknownCellFailsExtraction) {
 // ngspice DC operating point of the rc netlist: A1 = A2 = B1 = 0 gives Y high
 TEST_F(NetlistExtract, A21oi2RcOperatingPoint) {
   const std::string cell = "sky130_fd_sc_hd__a21oi_2";
-  const std::string command = "cd '" + folder.string() + "' && '" + CT_SOURCE_DIR +
-                              "/extract/extract.sh' " + cell + " rc >out 2>&1 && '" +
-                              CT_SOURCE_DIR + "/extract/check_op.sh' " + cell + " rc >>out 2>&1";
+  const std::string command = "cd '" + folder.string() + "' && " + extract_script("extract.sh") + " " + cell +
+                              " rc >out 2>&1 && " + extract_script("check_op.sh") + " " + cell + " rc >>out 2>&1";
   ASSERT_EQ(std::system(command.c_str()), 0) << read_text(folder.string() + "/out");
   const std::string log =
       read_text(folder.string() + "/build/extract/rc/" + cell + "/op_check.log");

@@ -47,6 +47,11 @@ inline std::string kit_lib(const std::string& corner) {
          ".lib";
 }
 
+// Shell words that run extract/NAME with this build's celltiming
+inline std::string extract_script(const std::string& name) {
+  return std::string("CELLTIMING='") + CT_CELLTIMING + "' '" + CT_SOURCE_DIR + "/extract/" + name + "'";
+}
+
 // Temporary folders
 
 // Session outputs stored in a cache folder; none when the folder was never made
