@@ -2,6 +2,7 @@
 // input_cap_check_test.cpp - judge of celltiming measure input_cap
 // ---------------------------------------------------------------------------
 #include <cmath>
+#include <filesystem>
 #include <limits>
 #include <sstream>
 #include <string>
@@ -10,12 +11,21 @@
 #include <gtest/gtest.h>
 
 #include "db/database.h"
+#include "deck/load_delay_deck.h"
+#include "flow/characterise.h"
 #include "flow/measure_command.h"
+#include "measure/bisection.h"
+#include "measure/input_cap.h"
 #include "measure/input_cap_check.h"
+#include "netlist/subckt_reader.h"
+#include "spec/defaults.h"
+#include "spice/runner.h"
 #include "test_support.h"
 
 using ct::test::expect_error;
 using ct::test::failure_of;
+
+namespace fs = std::filesystem;
 
 namespace {
 
@@ -25,7 +35,7 @@ constexpr double written_fall_pf = 0.0030;
 constexpr double tolerance_pct = 2.0;
 
 // 50% time of an ideal capacitor behind 10 kohm, in ps per fF (R ln 2)
-constexpr double ps_per_ff = 10.0 * std::log(2.0);
+const double ps_per_ff = 10.0 * std::log(2.0);
 
 // Judges a cell that loads the pin like an ideal capacitor of cell_ff, on
 // the window about written_pf; returns the error message, "" on a pass
@@ -47,24 +57,25 @@ std::string judge_times(double cell_ps, double low_ps, double high_ps) {
 }
 
 ct::CtRecord step(bool rising, int number, double cell_ps, double cap_ps) {
-  return {{"edge_rise", rising ? 1 : 0}, {"step", number},      {"cap_ff", 4},     {"t_cell_ps", cell_ps},
-          {"t_cap_ps", cap_ps},          {"charge_ff", 4},      {"low_ff", 3.92},  {"high_ff", 4.08}};
+  return {{"edge_rise", rising ? 1 : 0}, {"step", number},    {"cap_ff", 4},    {"t_cell_ps", cell_ps},
+          {"t_cap_ps", cap_ps},          {"charge_ff", 4},    {"low_ff", 3.92}, {"high_ff", 4.08}};
 }
 
-// A database of a made-up inverter with input A1 and output Y
-std::string write_inverter_database(const std::string& path) {
+// A database of `cell` with input A1 and output Y
+std::string write_pin_database(const std::string& path, const std::string& cell = "ct_inv",
+                               double rise_pf = written_rise_pf, double fall_pf = written_fall_pf) {
   ct::CellRecord record;
-  record.cell = "ct_inv";
+  record.cell = cell;
   record.kind = "rc";
   record.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "tt_025C_1v80", "tt_025C_1v80"};
-  record.netlist = "build/netlists/ct_inv.rc.spice";
+  record.netlist = "build/netlists/" + cell + ".rc.spice";
   record.provenance = "test";
   ct::PinModel input;
   input.name = "A1";
   input.direction = "input";
-  input.rise_capacitance_pf = written_rise_pf;
-  input.fall_capacitance_pf = written_fall_pf;
-  input.capacitance_pf = (written_rise_pf + written_fall_pf) / 2;
+  input.rise_capacitance_pf = rise_pf;
+  input.fall_capacitance_pf = fall_pf;
+  input.capacitance_pf = (rise_pf + fall_pf) / 2;
   ct::PinModel output;
   output.name = "Y";
   output.direction = "output";
@@ -75,7 +86,19 @@ std::string write_inverter_database(const std::string& path) {
   return path;
 }
 
+// Runs celltiming measure input_cap with `words` after the subcommand
+void run_measure(const std::vector<std::string>& words) {
+  std::vector<std::string> line = {"celltiming", "measure", "input_cap"};
+  line.insert(line.end(), words.begin(), words.end());
+  std::vector<const char*> argv;
+  for (const auto& word : line) argv.push_back(word.c_str());
+  CLI::App app("celltiming");
+  ct::add_measure_subcommand(app);
+  app.parse(static_cast<int>(argv.size()), argv.data());
+}
+
 class InputCapDatabase : public ct::test::FolderTest {};
+class InputCapCommand : public ct::test::FolderTest {};
 
 }  // namespace
 
@@ -207,7 +230,7 @@ TEST(InputCapSteps, StepWithoutAKeyFails) {
 
 // Database and pin
 TEST_F(InputCapDatabase, WrittenInputPinIsRead) {
-  const std::string database = write_inverter_database((folder / "ct_inv.json").string());
+  const std::string database = write_pin_database((folder / "ct_inv.json").string());
   const ct::PinModel pin = ct::written_input_pin(database, "A1");
   EXPECT_DOUBLE_EQ(pin.rise_capacitance_pf, written_rise_pf);
   EXPECT_DOUBLE_EQ(pin.fall_capacitance_pf, written_fall_pf);
@@ -223,20 +246,65 @@ TEST_F(InputCapDatabase, GarbledDatabaseFails) {
 }
 
 TEST_F(InputCapDatabase, MissingOrOutputPinFails) {
-  const std::string database = write_inverter_database((folder / "ct_inv.json").string());
+  const std::string database = write_pin_database((folder / "ct_inv.json").string());
   expect_error([&] { ct::written_input_pin(database, "B1"); }, database + " has no input pin B1");
   expect_error([&] { ct::written_input_pin(database, "Y"); }, database + " has no input pin Y");
 }
 
-// The command reads the database before anything else of the cell
-TEST_F(InputCapDatabase, CommandWithoutDatabaseFailsNamingIt) {
-  const std::vector<std::string> words = {"celltiming", "measure", "input_cap", "-c", "sky130_fd_sc_hd__a21oi_2",
-                                          "--corner", "tt_025C_1v80", "--kind", "rc", "--pin", "A1", "--build",
-                                          folder.string(), CT_SOURCE_DIR "/spec/defaults.toml"};
-  std::vector<const char*> argv;
-  for (const auto& word : words) argv.push_back(word.c_str());
-  CLI::App app("celltiming");
-  ct::add_measure_subcommand(app);
-  expect_error([&] { app.parse(static_cast<int>(argv.size()), argv.data()); },
-               "can't read database " + folder.string() + "/db/rc/tt_025C_1v80/sky130_fd_sc_hd__a21oi_2.json");
+// The command
+// The database is read before anything else of the cell
+TEST_F(InputCapCommand, WithoutDatabaseFailsNamingIt) {
+  expect_error(
+      [&] {
+        run_measure({"-c", "sky130_fd_sc_hd__a21oi_2", "--corner", "tt_025C_1v80", "--kind", "rc", "--pin", "A1",
+                     "--build", folder.string(), CT_SOURCE_DIR "/spec/defaults.toml"});
+      },
+      "can't read database " + folder.string() + "/db/rc/tt_025C_1v80/sky130_fd_sc_hd__a21oi_2.json");
+}
+
+// a21oi_2 pin A1 from the kit netlist: the capacitance that the search of
+// characterisation finds passes, three times it fails. Every ngspice run
+// here loads the kit's models, some 10 s, so the judge's other cases are
+// left to the tests above.
+TEST_F(InputCapCommand, SearchedCapacitancePassesAndThreeTimesItFails) {
+  const std::string cell = "sky130_fd_sc_hd__a21oi_2";
+  const std::string build = (folder / "build").string();
+  fs::create_directories(folder / "build/netlists");
+  fs::create_directories(folder / "build/db/plain/tt_025C_1v80");
+  const std::string control = CT_SOURCE_DIR "/spec/defaults.toml";
+  const std::string cell_control = std::string(CT_SOURCE_DIR) + "/spec/cells/" + cell + ".toml";
+  const std::string kit_spice = ct::read_defaults({control}).kit.library_path() + "/spice/sky130_fd_sc_hd.spice";
+  ct::test::write_text(folder / "build/netlists", cell + ".plain.spice",
+                       ct::subckt_text(ct::read_subckt(kit_spice, cell)));
+  ct::test::write_text(folder / "build/netlists", cell + ".netlist.json", "{\"area_um2\": 8.7584}\n");
+
+  // Search
+  ct::CharacteriseOptions options;
+  options.cell = cell;
+  options.corner = "tt_025C_1v80";
+  options.kind = "plain";
+  options.control_files = {control, cell_control};
+  options.corners_file = CT_SOURCE_DIR "/corners.toml";
+  options.build_root = build;
+  const ct::CellSetup setup = ct::set_up_cell(options);
+  const ct::InputCapSettings settings = setup.control.defaults.input_cap;
+  const ct::Session search =
+      ct::input_cap_session(setup.request, "A1", setup.groups,
+                            ct::read_deck_template(CT_SOURCE_DIR "/decks/input_cap.sp"), settings, "search_A1");
+  const ct::SessionResult searched = ct::run_session(search, setup.run.simulator_command);
+  ASSERT_TRUE(searched.ok) << searched.failure;
+  const ct::InputCapacitance found = ct::read_input_cap(searched.records, settings);
+
+  // Check at the found value and three times it
+  const std::string database = build + "/db/plain/tt_025C_1v80/" + cell + ".json";
+  const auto measure_at = [&](double factor) {
+    write_pin_database(database, cell, factor * found.rise.capacitance_pf, factor * found.fall.capacitance_pf);
+    return failure_of([&] {
+      run_measure({"-c", cell, "--corner", "tt_025C_1v80", "--kind", "plain", "--pin", "A1", "--build", build,
+                   "--corners", CT_SOURCE_DIR "/corners.toml", "--input-cap-deck",
+                   CT_SOURCE_DIR "/decks/input_cap.sp", control, cell_control});
+    });
+  };
+  EXPECT_EQ(measure_at(1.0), "");
+  EXPECT_NE(measure_at(3.0).find("so the written rise_capacitance does not reproduce"), std::string::npos);
 }
