@@ -1,6 +1,8 @@
 // ---------------------------------------------------------------------------
 // kit_command_test.cpp - kit paths of the [kit] table and the scripts
 // ---------------------------------------------------------------------------
+#include <sys/wait.h>
+
 #include <cstdlib>
 #include <filesystem>
 #include <string>
@@ -54,12 +56,12 @@ class KitFolder : public ct::test::FolderTest {
     return write_text("root.toml", "[kit]\npdk_root = \"" + folder.string() + "\"\n");
   }
 
-  // Runs `command` in the folder; returns its exit status and keeps its
+  // Runs `command` in the folder; returns its exit code and keeps its
   // output in `output`
   int run(const std::string& command) {
     const int status = std::system(("cd '" + folder.string() + "' && " + command + " >out 2>&1").c_str());
     output = read_text((folder / "out").string());
-    return status;
+    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
   }
 
   std::string output;
@@ -118,26 +120,27 @@ TEST_F(KitScripts, NameNoKitPath) {
 }
 
 TEST_F(KitScripts, ExtractNokitNamesMissingFolder) {
-  EXPECT_NE(run(extract_script("extract.sh") + " " + cell + " rc '" + defaults_toml + "' '" + nokit_toml + "'"), 0);
+  EXPECT_EQ(run(extract_script("extract.sh") + " " + cell + " rc '" + defaults_toml + "' '" + nokit_toml + "'"), 2);
   EXPECT_NE(output.find("kit nokit not found: no folder " + pdk_root() + "/nokit"), std::string::npos) << output;
   EXPECT_FALSE(fs::exists(folder / "build/extract"));
 }
 
 TEST_F(KitScripts, ExtractNokitNamesMissingMagicrc) {
   const std::string root_toml = nokit_root(true);
-  EXPECT_NE(run(extract_script("extract.sh") + " " + cell + " c '" + defaults_toml + "' '" + root_toml + "' '" +
+  EXPECT_EQ(run(extract_script("extract.sh") + " " + cell + " c '" + defaults_toml + "' '" + root_toml + "' '" +
                 nokit_toml + "'"),
-            0);
+            2);
   EXPECT_NE(output.find("no Magic startup file " + (folder / "nokit/libs.tech/magic/nokit.magicrc").string()),
             std::string::npos)
       << output;
+  EXPECT_FALSE(fs::exists(folder / "build/extract"));
 }
 
 TEST_F(KitScripts, CheckOpNokitNamesMissingModelLibrary) {
   const std::string root_toml = nokit_root(false);
-  EXPECT_NE(run(extract_script("check_op.sh") + " " + cell + " rc '" + defaults_toml + "' '" + root_toml + "' '" +
+  EXPECT_EQ(run(extract_script("check_op.sh") + " " + cell + " rc '" + defaults_toml + "' '" + root_toml + "' '" +
                 nokit_toml + "'"),
-            0);
+            2);
   EXPECT_NE(output.find("no model library file " + (folder / "nokit/libs.tech/combined/sky130.lib.spice").string()),
             std::string::npos)
       << output;
@@ -146,9 +149,9 @@ TEST_F(KitScripts, CheckOpNokitNamesMissingModelLibrary) {
 TEST_F(KitScripts, MissingBinaryFails) {
   for (const std::string name : {"extract.sh", "check_op.sh"}) {
     SCOPED_TRACE(name);
-    EXPECT_NE(run("CELLTIMING='" + (folder / "no_celltiming").string() + "' '" + CT_SOURCE_DIR + "/extract/" + name +
+    EXPECT_EQ(run("CELLTIMING='" + (folder / "no_celltiming").string() + "' '" + CT_SOURCE_DIR + "/extract/" + name +
                   "' " + cell + " rc"),
-              0);
+              2);
     EXPECT_NE(output.find("no celltiming binary " + (folder / "no_celltiming").string()), std::string::npos)
         << output;
   }
