@@ -423,6 +423,29 @@ it.
        CacheTest.RootOnlyAsAWholeFolder and CacheTest.EmptyOrRelativeRootFails. Two clones of 6fca8a9 at
        different paths sharing one cache folder: all 18 sessions of a21oi_2 (plain, tt) in the second came
        from the first's entries.
+   * - R44
+     - ``celltiming measure input_cap``, the check of planted fault 2, had no test of its own limits: no cell
+       time just inside or past either end of the capacitor window, and no missing database or pin.
+     - medium
+     - The window, the judge of an edge and the choice of the window's two steps are functions of their own
+       (src/measure/input_cap_check.cpp), which the command calls. The database is read before the cell is
+       set up, so a run before characterisation names the missing file.
+     - Unit tests InputCapJudge.CellJustInsideEachEndOfTheWindowPasses, CellJustPastEachEndOfTheWindowFails,
+       CellTimeBelowTheLowEndOrAboveTheHighEndFails and WindowWithItsEndsSwappedHoldsNoTime, InputCapWindow.*,
+       InputCapSteps.*, InputCapDatabase.MissingDatabaseFails and MissingOrOutputPinFails, and
+       InputCapCommand.SearchedCapacitancePassesAndThreeTimesItFails (the command on the kit netlist of
+       a21oi_2, the only test that fails with the judge's call deleted from the command).
+   * - R45
+     - extract.sh, extract_rc.tcl and check_op.sh held the sky130A paths themselves, so a moved or second kit
+       needed edits in three scripts while ``celltiming netlist`` read the same kit from [kit].
+     - low
+     - ``celltiming kit pdk_root|magicrc|mag|model_lib`` prints each path from the [kit] table and fails
+       naming a missing file. The scripts take their kit paths from it, and Magic gets PDK_ROOT from the
+       table. The a21oi_2 netlists of every style were byte for byte those of 4d6f99f after the change.
+     - Unit tests KitFile.NokitWithoutFolderNamesIt, KitFile.NokitFolderNamesEachMissingFile,
+       KitFile.MissingModelLibraryNamesIt, KitScripts.ExtractNokitNamesMissingFolder,
+       KitScripts.ExtractNokitNamesMissingMagicrc, KitScripts.CheckOpNokitNamesMissingModelLibrary and
+       KitScripts.NameNoKitPath.
    * - R51
      - A flop's stored state at the start of a transient is whatever the DC operating point gives. In the
        first probe deck of dfrtp_4 (rc, tt, 0.01 ns clock slew) the operating point left Q high, so a

@@ -49,7 +49,10 @@ nlohmann-json3-dev and libxxhash-dev, and gnuplot-nox for the error plots (the c
 
 The flow runs as follows for one cell at one corner and one netlist kind:
 
-1. `extract/extract.sh CELL rc` runs Magic on the kit's .mag and writes build/netlists/CELL.rc.spice. Signal
+1. `extract/extract.sh CELL rc` runs Magic on the kit's .mag and writes build/netlists/CELL.rc.spice. The
+   kit's layout, its magicrc and its model library are found from the [kit] table of the control files
+   (spec/defaults.toml unless others follow the style), as `celltiming kit` prints them, so the binary is
+   built first. Signal
    nets get resistance and every coupling capacitance is kept; the rails and wells (VPWR, VGND, VPB, VNB) keep
    their capacitance but get no resistance, because in a row they are fed by the power grid.
 2. `celltiming netlist -c CELL spec/defaults.toml` cuts the cell's subcircuit from the kit's SPICE into
