@@ -90,11 +90,7 @@ std::string write_pin_database(const std::string& path, const std::string& cell 
 void run_measure(const std::vector<std::string>& words) {
   std::vector<std::string> line = {"celltiming", "measure", "input_cap"};
   line.insert(line.end(), words.begin(), words.end());
-  std::vector<const char*> argv;
-  for (const auto& word : line) argv.push_back(word.c_str());
-  CLI::App app("celltiming");
-  ct::add_measure_subcommand(app);
-  app.parse(static_cast<int>(argv.size()), argv.data());
+  ct::test::run_command_line(ct::add_measure_subcommand, line);
 }
 
 class InputCapDatabase : public ct::test::FolderTest {};

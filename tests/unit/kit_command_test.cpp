@@ -36,11 +36,7 @@ std::string pdk_root() {
 // Parses `words` after "celltiming kit" with a fresh subcommand
 void run_kit(std::vector<std::string> words) {
   words.insert(words.begin(), {"celltiming", "kit"});
-  std::vector<const char*> argv;
-  for (const auto& word : words) argv.push_back(word.c_str());
-  CLI::App app("celltiming");
-  ct::add_kit_subcommand(app);
-  app.parse(static_cast<int>(argv.size()), argv.data());
+  ct::test::run_command_line(ct::add_kit_subcommand, words);
 }
 
 class KitFolder : public ct::test::FolderTest {

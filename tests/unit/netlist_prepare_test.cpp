@@ -35,11 +35,7 @@ const std::string nokit_toml =
 // Parses `words` after "celltiming netlist" with a fresh subcommand
 void run_netlist(std::vector<std::string> words) {
   words.insert(words.begin(), {"celltiming", "netlist"});
-  std::vector<const char*> argv;
-  for (const auto& word : words) argv.push_back(word.c_str());
-  CLI::App app("celltiming");
-  ct::add_netlist_subcommand(app);
-  app.parse(static_cast<int>(argv.size()), argv.data());
+  ct::test::run_command_line(ct::add_netlist_subcommand, words);
 }
 
 // Fresh folder per test, with the made-up kit of ct_inv

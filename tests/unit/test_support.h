@@ -14,6 +14,7 @@
 #include <string>
 #include <vector>
 
+#include <CLI/CLI.hpp>
 #include <gtest/gtest.h>
 
 #include "core/text_file.h"
@@ -45,6 +46,18 @@ inline std::string kit_lib(const std::string& corner) {
   if (!root) throw Error("PDK_ROOT is not set");
   return std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__" + corner +
          ".lib";
+}
+
+// Command lines
+
+// Parses `words` (from "celltiming" on) with a fresh app that `add` gives
+// its subcommand, as main builds it
+inline void run_command_line(const std::function<void(CLI::App&)>& add, const std::vector<std::string>& words) {
+  std::vector<const char*> argv;
+  for (const auto& word : words) argv.push_back(word.c_str());
+  CLI::App app("celltiming");
+  add(app);
+  app.parse(static_cast<int>(argv.size()), argv.data());
 }
 
 // Shell words that run extract/NAME with this build's celltiming
