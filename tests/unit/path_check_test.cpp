@@ -114,6 +114,22 @@ ct::KitCell inv() {
 
 std::map<std::string, ct::KitCell> made_up_library() { return {{"test_nand2", nand2()}, {"test_inv", inv()}}; }
 
+// The made-up library with both transition tables of A's conditional group
+// shifted by conditional_ns and those of its unconditional group by
+// unconditional_ns, the conditional group first or last in the pin's list
+std::map<std::string, ct::KitCell> library_with_transitions(double conditional_ns, double unconditional_ns,
+                                                            bool conditional_first) {
+  std::map<std::string, ct::KitCell> library = made_up_library();
+  std::vector<ct::TimingGroup>& timing = library.at("test_nand2").pins[2].timing;
+  for (ct::TimingGroup& group : timing) {
+    const double by_ns = group.when.empty() ? unconditional_ns : conditional_ns;
+    group.tables.at("rise_transition") = shifted(nand_fall_transition, by_ns);
+    group.tables.at("fall_transition") = shifted(nand_fall_transition, by_ns);
+  }
+  if (!conditional_first) std::swap(timing[0], timing[1]);
+  return library;
+}
+
 const std::string chain_text =
     "module chain2 (a, hold_1, y);\n"
     "  input a;\n"
@@ -295,6 +311,33 @@ TEST(PathEstimate, TwoStagesByHand) {
   EXPECT_NEAR(estimate.stages[1].output_slew_ns, slew_2, 1e-12);
   EXPECT_NEAR(estimate.arrival_ns, delay_1 + delay_2, 1e-12);
   EXPECT_NEAR(estimate.arrival_ns, 0.1366875, 1e-12);
+}
+
+// u1 at slew 0.7 ns between slews 0.4 and 1.0. Its Y falls into 0.025 pF
+// (t = 0.5, u = 0.25) on an input rise and rises into 0.015 pF (t = 0.5,
+// u = 0.5) on an input fall. Shifting a table shifts its lookup by as much.
+TEST(PathEstimate, TransitionFromTheSlowerGroupInBothOrders) {
+  const double fall_base_ns = 0.375 * 0.052 + 0.125 * 0.076 + 0.375 * 0.096 + 0.125 * 0.130;
+  const double rise_base_ns = 0.25 * (0.040 + 0.052 + 0.080 + 0.096);
+  EXPECT_NEAR(fall_base_ns, 0.08125, 1e-12);
+  EXPECT_NEAR(rise_base_ns, 0.067, 1e-12);
+  const std::vector<std::pair<double, double>> shifts_ns = {{0.020, 0.006}, {0.006, 0.020}};
+  for (const auto& [conditional_ns, unconditional_ns] : shifts_ns)
+    for (bool conditional_first : {true, false})
+      for (Edge input_edge : {Edge::rise, Edge::fall}) {
+        const std::map<std::string, ct::KitCell> library =
+            library_with_transitions(conditional_ns, unconditional_ns, conditional_first);
+        const ct::PathEstimate estimate = ct::estimate_path(chain_path(), library, input_edge, 0.7, 0.03);
+        const double base_ns = input_edge == Edge::rise ? fall_base_ns : rise_base_ns;
+        const std::string setting = fmt::format("conditional +{} ns, unconditional +{} ns, conditional {}, input {}",
+                                                conditional_ns, unconditional_ns, conditional_first ? "first" : "last",
+                                                ct::edge_name(input_edge));
+        EXPECT_NEAR(estimate.stages[0].output_slew_ns, base_ns + 0.020, 1e-12) << setting;
+        EXPECT_NEAR(estimate.stages[1].input_slew_ns, base_ns + 0.020, 1e-12) << setting;
+        if (input_edge == Edge::rise) {
+          EXPECT_NEAR(estimate.stages[0].delay_ns, 0.09075, 1e-12) << setting;
+        }
+      }
 }
 
 TEST(PathEstimate, WireFails) {

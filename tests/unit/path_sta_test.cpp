@@ -47,10 +47,10 @@ ct::TimingGroup made_up_group(const std::string& related_pin, const std::string&
   return group;
 }
 
-// Y = !(A&B). The unconditional group of each pin is 10% slower than its
-// conditional one, so the transition passed on comes from the group that
-// the case levels disable.
-ct::CellModel made_up_nand2() {
+// Y = !(A&B), each group's tables scaled by its own factor. With the
+// unconditional group slower, the transition passed on comes from the group
+// that the case levels disable.
+ct::CellModel made_up_nand2(double unconditional_scale, double conditional_scale) {
   ct::CellModel cell;
   cell.name = "test_nand2";
   cell.area_um2 = 3.75;
@@ -72,8 +72,8 @@ ct::CellModel made_up_nand2() {
   output.function = "!(A&B)";
   output.max_transition_ns = 0.8;
   output.max_capacitance_pf = 0.05;
-  output.timing = {made_up_group("A", "", 1.1), made_up_group("A", "B", 1.0), made_up_group("B", "", 1.1),
-                   made_up_group("B", "A", 1.0)};
+  output.timing = {made_up_group("A", "", unconditional_scale), made_up_group("A", "B", conditional_scale),
+                   made_up_group("B", "", unconditional_scale), made_up_group("B", "A", conditional_scale)};
   cell.pins.push_back(output);
   return cell;
 }
@@ -123,7 +123,7 @@ class PathSta : public ct::test::FolderTest {
     liberty_path = (folder / "nand2.lib").string();
     ct::Corner corner{"tt_025C_1v80", "tt", 1.8, 25.0, "", ""};
     ct::write_cell_liberty(liberty_path, "ct_paths_sta", "command: path_sta_test", ct::test::made_up_header(),
-                           corner, made_up_nand2());
+                           corner, made_up_nand2(unconditional_scale, conditional_scale));
     const ct::KitLiberty liberty(liberty_path, ct::LibertyOrigin::written);
     library.emplace("test_nand2", liberty.cell("test_nand2"));
 
@@ -149,6 +149,8 @@ class PathSta : public ct::test::FolderTest {
                                 CT_SOURCE_DIR "/sta/paths.tcl");
   }
 
+  double unconditional_scale = 1.1;
+  double conditional_scale = 1.0;
   std::string liberty_path;
   std::map<std::string, ct::KitCell> library;
   ct::TimedPath path;
@@ -157,6 +159,16 @@ class PathSta : public ct::test::FolderTest {
 };
 
 class PathEstimateWithSta : public PathSta {};
+
+// The conditional group 10% slower than the unconditional one
+class PathEstimateConditionalSlower : public PathSta {
+ protected:
+  void SetUp() override {
+    unconditional_scale = 1.0;
+    conditional_scale = 1.1;
+    PathSta::SetUp();
+  }
+};
 
 }  // namespace
 
@@ -279,6 +291,17 @@ TEST_F(PathSta, MissingStaFails) {
 }
 
 TEST_F(PathEstimateWithSta, OwnLookupsMatchSta) {
+  const ct::StaArrivals arrivals = run_sta();
+  for (double slew_ns : slews_ns)
+    for (double load_pf : loads_pf)
+      for (Edge input_edge : {Edge::rise, Edge::fall}) {
+        const double sta_ns = ct::sta_arrival_ns(arrivals, path, path.points.back(), input_edge, slew_ns, load_pf);
+        const double own_ns = ct::estimate_path(path, library, input_edge, slew_ns, load_pf).arrival_ns;
+        EXPECT_NEAR(own_ns, sta_ns, 1e-5) << ct::edge_name(input_edge) << " slew " << slew_ns << " load " << load_pf;
+      }
+}
+
+TEST_F(PathEstimateConditionalSlower, OwnLookupsMatchSta) {
   const ct::StaArrivals arrivals = run_sta();
   for (double slew_ns : slews_ns)
     for (double load_pf : loads_pf)
