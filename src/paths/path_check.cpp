@@ -298,6 +298,26 @@ std::string path_report_text(const std::vector<PathResult>& results, const std::
   return text;
 }
 
+void check_path_results(const std::vector<PathResult>& results) {
+  std::string misses;
+  for (const PathResult& result : results) {
+    for (const PathDelayRow& row : result.rows)
+      if (!row.passed())
+        misses += fmt::format("\n  {} {} slew {} ns load {} pF: ngspice {:.5f} ns, sta {:.5f} ns, {:+.2f}%", row.path,
+                              row_launch(row), row.slew_ns, row.load_pf, row.spice_ns, row.sta_ns, row.error_pct());
+    for (const PathEstimateRow& estimate : result.estimates)
+      if (!estimate.passed())
+        misses += fmt::format("\n  {} {} {} slew {} ns load {} pF: own lookups {:.6f} ns, sta {:.6f} ns, {:+.3f}% "
+                              "(bound {}%)",
+                              result.path.spec.name, launch_label(result.path), edge_name(estimate.launch_edge),
+                              estimate.slew_ns, estimate.load_pf, estimate.estimate.arrival_ns, estimate.sta_ns,
+                              estimate.difference_pct(), kEstimateBoundPct);
+  }
+  if (!misses.empty())
+    throw Error(fmt::format("timed paths miss the {}% bound or the own lookups disagree with sta:{}", kPathBoundPct,
+                            misses));
+}
+
 std::string path_report_csv(const std::vector<PathResult>& results, const std::string& kind, const std::string& corner) {
   std::string text = "path,kind,corner,input_edge,output_edge,slew_ns,load_pf,spice_ns,sta_ns,error_pct\n";
   for (const PathResult& result : results)

@@ -125,6 +125,11 @@ void check_spef_fixture(const PathSpec& spec, const std::string& expected, const
 std::pair<std::vector<double>, std::vector<double>> path_settings(const TimedPath& path,
                                                                   const std::map<std::string, KitCell>& library);
 
+// Throws ct::Error naming every path delay past kPathBoundPct and every own
+// lookup past kEstimateBoundPct, one line each, so that celltiming exits 1.
+// Returns when every one is within its bound.
+void check_path_results(const std::vector<PathResult>& results);
+
 // Report of one kind and corner, and its CSV (path,kind,corner,input_edge,
 // output_edge,slew_ns,load_pf,spice_ns,sta_ns,error_pct)
 std::string path_report_text(const std::vector<PathResult>& results, const std::vector<std::string>& left_out,

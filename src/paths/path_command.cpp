@@ -207,32 +207,13 @@ void run_paths(const PathsRequest& request) {
   write_file(report_root + "/paths.csv", path_report_csv(compared, request.kind, request.corner));
 
   std::vector<PathDelayRow> rows;
-  std::string misses;
-  for (const PathResult& result : compared) {
-    for (const PathDelayRow& row : result.rows) {
-      rows.push_back(row);
-      if (!row.passed())
-        misses += fmt::format("\n  {} {} slew {} ns load {} pF: ngspice {:.5f} ns, sta {:.5f} ns, {:+.2f}%", row.path,
-                              row_launch(row), row.slew_ns, row.load_pf, row.spice_ns, row.sta_ns, row.error_pct());
-    }
-    for (const PathEstimateRow& estimate : result.estimates)
-      if (!estimate.passed())
-        misses += fmt::format("\n  {} {} {} slew {} ns load {} pF: own lookups {:.6f} ns, sta {:.6f} ns, {:+.3f}% "
-                              "(bound {}%)",
-                              result.path.spec.name,
-                              result.path.spec.launched_by_flop() ? result.path.points.front().pin : "input",
-                              edge_name(estimate.launch_edge), estimate.slew_ns,
-                              estimate.load_pf, estimate.estimate.arrival_ns, estimate.sta_ns,
-                              estimate.difference_pct(), kEstimateBoundPct);
-  }
+  for (const PathResult& result : compared) rows.insert(rows.end(), result.rows.begin(), result.rows.end());
   const PathDelayRow& worst = rows[worst_path_row(rows)];
   std::cout << fmt::format("celltiming paths: {} {}: {} paths, {} delays, worst {:+.2f}% ({} {}); report {}\n",
                            request.kind, request.corner, compared.size(), rows.size(), worst.error_pct(), worst.path,
                            row_launch(worst), report_root + "/paths.txt");
   for (const std::string& reason : left_out) std::cout << "celltiming paths: left out: " << reason << "\n";
-  if (!misses.empty())
-    throw Error(fmt::format("timed paths miss the {}% bound or the own lookups disagree with sta:{}", kPathBoundPct,
-                            misses));
+  check_path_results(compared);
 }
 
 }  // namespace

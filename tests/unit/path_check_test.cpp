@@ -358,6 +358,75 @@ TEST(PathEstimate, LoadPinWithoutCapacitanceFails) {
 }
 
 // ---------------------------------------------------------------------------
+// Own lookups bound and the verdict of a run
+// ---------------------------------------------------------------------------
+
+namespace {
+
+ct::PathEstimateRow estimate_row(double own_ns, double sta_ns, Edge launch_edge = Edge::rise) {
+  ct::PathEstimateRow estimate;
+  estimate.input_edge = launch_edge;
+  estimate.launch_edge = launch_edge;
+  estimate.slew_ns = 0.7;
+  estimate.load_pf = 0.03;
+  estimate.estimate.arrival_ns = own_ns;
+  estimate.sta_ns = sta_ns;
+  return estimate;
+}
+
+// chain2 with both delays 2% over ngspice and the given own lookups
+ct::PathResult judged(const std::vector<ct::PathEstimateRow>& estimates) {
+  ct::PathResult result;
+  result.path = chain_path();
+  for (Edge edge : {Edge::rise, Edge::fall}) {
+    ct::PathDelayRow delay = row(1.0, 1.02);
+    delay.input_edge = delay.launch_edge = edge;
+    delay.slew_ns = 0.7;
+    delay.load_pf = 0.03;
+    result.rows.push_back(delay);
+  }
+  result.estimates = estimates;
+  return result;
+}
+
+}  // namespace
+
+TEST(PathCheck, EstimateBoundOfOnePercentOnBothSides) {
+  EXPECT_NEAR(estimate_row(1.0099, 1.0).difference_pct(), 0.99, 1e-9);
+  EXPECT_NEAR(estimate_row(0.9899, 1.0).difference_pct(), -1.01, 1e-9);
+  EXPECT_TRUE(estimate_row(1.0099, 1.0).passed());
+  EXPECT_FALSE(estimate_row(1.0101, 1.0).passed());
+  EXPECT_TRUE(estimate_row(0.9901, 1.0).passed());
+  EXPECT_FALSE(estimate_row(0.9899, 1.0).passed());
+}
+
+TEST(PathCheck, RunWithinBothBoundsPasses) {
+  EXPECT_NO_THROW(ct::check_path_results(
+      {judged({estimate_row(1.0301, 1.02), estimate_row(1.0099, 1.02, Edge::fall)}), judged({})}));
+}
+
+TEST(PathCheck, RunWithEstimatePastBoundFailsNamingThePath) {
+  const std::string rise_miss =
+      "chain2 input rise slew 0.7 ns load 0.03 pF: own lookups 1.030400 ns, sta 1.020000 ns, +1.020% (bound 1%)";
+  const std::string fall_miss =
+      "chain2 input fall slew 0.7 ns load 0.03 pF: own lookups 1.009600 ns, sta 1.020000 ns, -1.020% (bound 1%)";
+  const ct::PathResult rise_past = judged({estimate_row(1.0304, 1.02), estimate_row(1.0101, 1.02, Edge::fall)});
+  const ct::PathResult fall_past = judged({estimate_row(1.0301, 1.02), estimate_row(1.0096, 1.02, Edge::fall)});
+  expect_error([&] { ct::check_path_results({rise_past}); }, rise_miss);
+  expect_error([&] { ct::check_path_results({fall_past}); }, fall_miss);
+  expect_error([&] { ct::check_path_results({judged({}), fall_past}); },
+               "the own lookups disagree with sta:\n  " + fall_miss);
+}
+
+TEST(PathCheck, RunWithDelayPastBoundFails) {
+  ct::PathResult result = judged({estimate_row(1.1002, 1.1002)});
+  result.rows[1].sta_ns = 1.1002;
+  expect_error([&] { ct::check_path_results({judged({}), result}); },
+               "miss the 10% bound or the own lookups disagree with sta:\n  chain2 input fall slew 0.7 ns load 0.03 "
+               "pF: ngspice 1.00000 ns, sta 1.10020 ns, +10.02%");
+}
+
+// ---------------------------------------------------------------------------
 // Cells left out of the library
 // ---------------------------------------------------------------------------
 
