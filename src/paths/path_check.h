@@ -20,9 +20,11 @@ namespace ct {
 // Worst error of a whole timed path, per netlist kind: the specification's
 constexpr double kPathBoundPct = 10.0;
 
-// The project's own lookups against OpenSTA on a path without wires: the
-// arithmetic is the same, so the bound only allows for the six printed
-// decimals; a swapped edge or a factor of 2 on one stage moves a path by far more
+// Own lookups against OpenSTA on a path without wires. Both read the same
+// file with the same arithmetic, so the bound only allows for the six
+// printed decimals. It catches a misreading by OpenSTA or the Tcl (a wrong
+// edge or group, a unit slip). An error in the written tables is read alike
+// by both, and only kPathBoundPct against ngspice catches it.
 constexpr double kEstimateBoundPct = 1.0;
 
 // One launch edge of one path at one input slew and end load. On a path

@@ -1,8 +1,10 @@
 // ---------------------------------------------------------------------------
 // path_check_test.cpp - path delays, ngspice records and own lookups
 // ---------------------------------------------------------------------------
+#include <cmath>
 #include <filesystem>
 #include <map>
+#include <sstream>
 #include <string>
 #include <utility>
 #include <vector>
@@ -15,6 +17,7 @@
 #include "paths/path_check.h"
 #include "paths/path_deck.h"
 #include "paths/path_estimate.h"
+#include "paths/path_spec.h"
 #include "paths/timed_path.h"
 #include "paths/verilog_reader.h"
 #include "spice/ct_parser.h"
@@ -666,4 +669,160 @@ TEST(PathCheck, PresentRowBeforeMissingDatabase) {
   const std::string folder = ct::test::scratch("left_out_row").string();
   EXPECT_EQ(ct::path_left_out_reason(two_cell_spec(), two_cell_module(), {"cell_one"}, pending, folder),
             "path two: cell_two is left out (misses the 10% median by 12.3%)");
+}
+
+// ---------------------------------------------------------------------------
+// Written tables against recorded ngspice delays
+// ---------------------------------------------------------------------------
+
+namespace {
+
+const std::string recorded_base = CT_SOURCE_DIR "/tests/cases/paths/a21oi_chain4.rc.tt_025C_1v80";
+
+struct RecordedDelay {
+  Edge input_edge = Edge::rise;
+  Edge output_edge = Edge::rise;
+  double slew_ns = 0;
+  double load_pf = 0;
+  double spice_ns = 0;
+};
+
+double number_of(const std::string& field, const std::string& where) {
+  std::size_t used = 0;
+  double value = 0;
+  try {
+    value = std::stod(field, &used);
+  } catch (const std::exception&) {
+    used = 0;
+  }
+  if (used == 0 || used != field.size() || !std::isfinite(value))
+    throw ct::Error(where + ": " + field + " is not a number");
+  return value;
+}
+
+Edge edge_of(const std::string& field, const std::string& where) {
+  if (field == "rise") return Edge::rise;
+  if (field == "fall") return Edge::fall;
+  throw ct::Error(where + ": " + field + " is not an edge");
+}
+
+std::vector<RecordedDelay> read_recorded_delays(const std::string& path) {
+  std::istringstream lines(ct::test::read_text(path));
+  std::vector<RecordedDelay> delays;
+  std::string line;
+  bool header_seen = false;
+  for (std::size_t number = 1; std::getline(lines, line); ++number) {
+    const std::string where = path + ":" + std::to_string(number);
+    if (line.empty() || line[0] == '#') continue;
+    if (!header_seen) {
+      if (line != "input_edge,output_edge,slew_ns,load_pf,spice_ns") throw ct::Error(where + ": unexpected header");
+      header_seen = true;
+      continue;
+    }
+    std::vector<std::string> fields;
+    std::istringstream cells(line);
+    for (std::string field; std::getline(cells, field, ',');) fields.push_back(field);
+    if (fields.size() != 5) throw ct::Error(where + ": expected 5 fields");
+    delays.push_back({edge_of(fields[0], where), edge_of(fields[1], where), number_of(fields[2], where),
+                      number_of(fields[3], where), number_of(fields[4], where)});
+  }
+  if (delays.empty()) throw ct::Error(path + ": no delays");
+  return delays;
+}
+
+std::map<std::string, ct::KitCell> recorded_library() {
+  const ct::KitLiberty liberty(recorded_base + ".lib", ct::LibertyOrigin::written);
+  std::map<std::string, ct::KitCell> library;
+  for (const std::string& cell : liberty.cell_names()) library.emplace(cell, liberty.cell(cell));
+  return library;
+}
+
+ct::TimedPath recorded_path(const std::map<std::string, ct::KitCell>& library) {
+  const ct::PathSpec spec = ct::read_path_set(CT_SOURCE_DIR "/tests/cases/paths/paths.toml").path("a21oi_chain4");
+  return ct::build_timed_path(spec, ct::read_structural_verilog(spec.verilog_path), library);
+}
+
+// The recorded ngspice delays against the own lookups of `library`, one row
+// each. The own lookups stand for OpenSTA, which reads the same tables alike.
+ct::PathResult gated(const std::map<std::string, ct::KitCell>& library) {
+  ct::PathResult result;
+  result.path = recorded_path(library);
+  for (const RecordedDelay& delay : read_recorded_delays(recorded_base + ".csv")) {
+    ct::PathDelayRow row;
+    row.path = result.path.spec.name;
+    row.input_edge = row.launch_edge = delay.input_edge;
+    row.output_edge = delay.output_edge;
+    row.slew_ns = delay.slew_ns;
+    row.load_pf = delay.load_pf;
+    row.spice_ns = delay.spice_ns;
+    row.sta_ns = ct::estimate_path(result.path, library, delay.input_edge, delay.slew_ns, delay.load_pf).arrival_ns;
+    result.rows.push_back(row);
+  }
+  return result;
+}
+
+std::size_t misses_of(const ct::PathResult& result) {
+  std::size_t missed = 0;
+  for (const ct::PathDelayRow& row : result.rows) missed += row.passed() ? 0 : 1;
+  return missed;
+}
+
+std::string rows_text(const ct::PathResult& result) {
+  std::string text;
+  for (const ct::PathDelayRow& row : result.rows)
+    text += fmt::format("  {} slew {} load {}: ngspice {:.5f} own {:.5f} {:+.2f}%\n", ct::edge_name(row.input_edge),
+                        row.slew_ns, row.load_pf, row.spice_ns, row.sta_ns, row.error_pct());
+  return text;
+}
+
+}  // namespace
+
+TEST(PathGate, RecordedDelaysAreThoseOfThePath) {
+  const std::map<std::string, ct::KitCell> library = recorded_library();
+  const ct::TimedPath path = recorded_path(library);
+  const auto [slews_ns, loads_pf] = ct::path_settings(path, library);
+  const std::vector<RecordedDelay> delays = read_recorded_delays(recorded_base + ".csv");
+  ASSERT_EQ(delays.size(), slews_ns.size() * loads_pf.size() * 2);
+  for (double slew_ns : slews_ns)
+    for (double load_pf : loads_pf)
+      for (Edge input_edge : {Edge::rise, Edge::fall}) {
+        std::size_t found = 0;
+        for (const RecordedDelay& delay : delays)
+          if (delay.input_edge == input_edge && ct::same_setting(delay.slew_ns, slew_ns) &&
+              ct::same_setting(delay.load_pf, load_pf)) {
+            ++found;
+            EXPECT_EQ(delay.output_edge, path.edge_at(path.points.back(), input_edge));
+          }
+        EXPECT_EQ(found, 1u) << ct::edge_name(input_edge) << " slew " << slew_ns << " load " << load_pf;
+      }
+}
+
+TEST(PathGate, WrittenTablesPassTenPercent) {
+  const ct::PathResult result = gated(recorded_library());
+  EXPECT_EQ(misses_of(result), 0u) << rows_text(result);
+  EXPECT_NO_THROW(ct::check_path_results({result}));
+}
+
+TEST(PathGate, DoubledDelayTablesFailTenPercent) {
+  std::map<std::string, ct::KitCell> library = recorded_library();
+  for (auto& [name, cell] : library)
+    for (ct::PinModel& pin : cell.pins)
+      for (ct::TimingGroup& group : pin.timing)
+        for (const char* table : {"cell_rise", "cell_fall"})
+          for (double& value : group.tables.at(table).values) value *= 2;
+  const ct::PathResult result = gated(library);
+  EXPECT_EQ(misses_of(result), result.rows.size()) << rows_text(result);
+  expect_error([&] { ct::check_path_results({result}); }, "miss the 10% bound");
+}
+
+// The swap moves input rise at the smaller slew and load by only -6.6%, so
+// one of the eight delays stays within the bound. The run fails on the other seven.
+TEST(PathGate, SwappedDelayTablesFailTenPercent) {
+  std::map<std::string, ct::KitCell> library = recorded_library();
+  for (auto& [name, cell] : library)
+    for (ct::PinModel& pin : cell.pins)
+      for (ct::TimingGroup& group : pin.timing) std::swap(group.tables.at("cell_rise"), group.tables.at("cell_fall"));
+  const ct::PathResult result = gated(library);
+  EXPECT_EQ(misses_of(result), 7u) << rows_text(result);
+  expect_error([&] { ct::check_path_results({result}); }, "miss the 10% bound");
 }

@@ -254,12 +254,23 @@ the path batch run. Every delay of both kinds lies within the 10% bound.
 | mixed_chain | plain | rise | 1.2877 | 0.00088 | 0.4748 | 0.4838 | +1.91% |
 
 The worst is -4.25% of ngspice in rc (a21oi_wire) and +5.45% in plain (a21oi_chain4). On the four paths without a
-wire, the sum of the stages' own lookups, each stage's transition passed on, agreed with OpenSTA within 0.05% at
-all 64 delays of both kinds, against its bound of 1%. That bound catches a swapped input edge or doubled delay tables,
-as PathEstimateWithSta.OppositeEdgeMissesByMoreThanOnePercent and DoubledDelayTablesMissByMoreThanOnePercent
-show on a made-up library. The estimate passes on the largest transition over a pin pair's written
-groups, because OpenSTA 3.1.0 does so even for the groups that the case levels disable (R33 of
-doc/design_review.rst). The path errors therefore carry that pessimism.
+wire, the sum of the stages' own lookups, each stage's transition passed on, agreed with OpenSTA within 0.05% at all
+64 delays of both kinds, against its bound of 1%. The own lookups and OpenSTA read the same file with the same
+arithmetic, so that bound catches a misreading by OpenSTA or by the Tcl script (a wrong edge or group, a unit slip).
+PathEstimateWithSta.OppositeEdgeMissesByMoreThanOnePercent and DoubledDelayTablesMissByMoreThanOnePercent show this
+on a made-up library, where the own lookups take the other edge or doubled tables while OpenSTA reads the file as
+written. An error in the written tables themselves is read alike by both and passes the 1% bound. Only the 10% bound
+against ngspice catches it.
+
+The eight ngspice delays of a21oi_chain4 in rc were recorded from a path run, together with the library that run
+read, as a test case. The own lookups of that library are within 2.28% of them. With cell_rise and cell_fall
+doubled, all eight miss the 10% bound (+96% to +105%). With the two tables swapped, seven miss, and input rise at
+the smaller slew and end load stays within the bound at -6.6%. The PathGate unit tests hold these results, and
+either change fails the run.
+
+The estimate passes on the largest transition over a pin pair's written groups, because OpenSTA 3.1.0 does so
+even for the groups that the case levels disable (R33 of doc/design_review.rst). The path errors therefore carry
+that pessimism.
 
 The error histogram of the path batch run, in percent of the ngspice delay, is shown below. The CI run times
 a21oi_chain4 and a21oi_wire alone, in both kinds, with `make paths`.
