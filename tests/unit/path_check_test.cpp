@@ -12,12 +12,14 @@
 #include <fmt/format.h>
 #include <gtest/gtest.h>
 
+#include "core/command.h"
 #include "core/types.h"
 #include "liberty/kit_reader.h"
 #include "paths/path_check.h"
 #include "paths/path_deck.h"
 #include "paths/path_estimate.h"
 #include "paths/path_spec.h"
+#include "paths/path_sta.h"
 #include "paths/timed_path.h"
 #include "paths/verilog_reader.h"
 #include "spice/ct_parser.h"
@@ -825,4 +827,124 @@ TEST(PathGate, SwappedDelayTablesFailTenPercent) {
   const ct::PathResult result = gated(library);
   EXPECT_EQ(misses_of(result), 7u) << rows_text(result);
   expect_error([&] { ct::check_path_results({result}); }, "miss the 10% bound");
+}
+
+// ---------------------------------------------------------------------------
+// celltiming paths with stand-ins for ngspice and OpenSTA
+// ---------------------------------------------------------------------------
+
+namespace {
+
+std::string executable(const fs::path& folder, const std::string& name, const std::string& text) {
+  const std::string path = ct::test::write_text(folder, name, text);
+  fs::permissions(path, fs::perms::owner_exec, fs::perm_options::add);
+  return path;
+}
+
+// celltiming paths on a21oi_chain4 with the recorded library. The stand-ins
+// print the own lookups' arrival at every point times sta_scale, so every
+// path delay agrees with ngspice, and the own lookups differ from sta by the
+// scale alone.
+ct::CommandResult run_paths_with_stand_ins(const std::string& name, double sta_scale) {
+  const fs::path folder = ct::test::scratch(name);
+  const std::map<std::string, ct::KitCell> library = recorded_library();
+  const ct::TimedPath path = recorded_path(library);
+  const auto [slews_ns, loads_pf] = ct::path_settings(path, library);
+  if (path.points.size() != path.stages.size()) throw ct::Error("a21oi_chain4: one point a stage expected");
+
+  // Arrivals of every point by launch edge
+  std::string spice_output;
+  std::string sta_output;
+  for (const ct::PathStage& stage : path.stages)
+    sta_output += fmt::format("CTSTA arc instance={} from={} to={} type=combinational condition={}\n", stage.instance,
+                              stage.input_pin, stage.output_pin, ct::sta_condition(stage.when));
+  for (double slew_ns : slews_ns)
+    for (double load_pf : loads_pf) {
+      std::map<Edge, std::vector<double>> arrivals_ns;
+      std::map<Edge, std::vector<double>> transitions_ns;
+      for (Edge launch_edge : {Edge::rise, Edge::fall}) {
+        double arrival_ns = 0;
+        for (const ct::StageLookup& stage : ct::estimate_path(path, library, launch_edge, slew_ns, load_pf).stages) {
+          arrival_ns += stage.delay_ns;
+          arrivals_ns[launch_edge].push_back(sta_scale * arrival_ns);
+          transitions_ns[launch_edge].push_back(stage.output_slew_ns);
+        }
+      }
+
+      spice_output += fmt::format("CT slew_ns={} load_pf={}", slew_ns, load_pf);
+      for (std::size_t index = 0; index < path.points.size(); ++index)
+        for (Edge launch_edge : {Edge::rise, Edge::fall})
+          spice_output +=
+              fmt::format(" on_{}_{}_ns={}", ct::edge_name(launch_edge), index + 1, arrivals_ns[launch_edge][index]);
+      spice_output += " half_period_ns=3 window_doublings=0\n";
+
+      for (std::size_t index = 0; index < path.points.size(); ++index) {
+        const ct::PathPoint& point = path.points[index];
+        const Edge rising = point.edge_on_rise == Edge::rise ? Edge::rise : Edge::fall;
+        const Edge falling = ct::opposite(rising);
+        sta_output += fmt::format(
+            "CTSTA point slew_ns={} load_pf={} pin={} arrival_rise_ns={} arrival_fall_ns={} slew_rise_ns={} "
+            "slew_fall_ns={}\n",
+            slew_ns, load_pf, point.pin, arrivals_ns[rising][index], arrivals_ns[falling][index],
+            transitions_ns[rising][index], transitions_ns[falling][index]);
+      }
+      for (Edge input_edge : {Edge::rise, Edge::fall})
+        sta_output += fmt::format("CTSTA path slew_ns={} load_pf={} input_edge={} arrival_ns={}\n", slew_ns, load_pf,
+                                  ct::edge_name(input_edge), arrivals_ns[input_edge].back());
+    }
+
+  // Stand-ins, control file and netlist
+  const std::string spice_file = ct::test::write_text(folder, "ngspice_output.txt", spice_output);
+  const std::string sta_file = ct::test::write_text(folder, "sta_output.txt", sta_output);
+  const std::string ngspice = executable(folder, "ngspice",
+                                         "#!/bin/sh\n"
+                                         "if [ \"$1\" = --version ]; then echo 'ngspice-42 stand-in'; exit 0; fi\n"
+                                         "cat " + ct::shell_quoted(spice_file) + "\n");
+  const std::string sta = executable(folder, "sta", "#!/bin/sh\ncat " + ct::shell_quoted(sta_file) + "\n");
+  const std::string simulator =
+      ct::test::write_text(folder, "simulator.toml", "[simulator]\ncommand = \"" + ngspice + "\"\n");
+  const fs::path build = folder / "build";
+  fs::create_directories(build / "netlists");
+  ct::test::write_text(build / "netlists", "sky130_fd_sc_hd__a21oi_2.rc.spice",
+                       ".subckt sky130_fd_sc_hd__a21oi_2 A1 A2 B1 VGND VNB VPB VPWR Y\n.ends\n");
+
+  return ct::run_command("cd " + ct::shell_quoted(CT_SOURCE_DIR) + " && " + ct::shell_quoted(CT_CELLTIMING) +
+                         " paths --kind rc --corner tt_025C_1v80 --liberty " +
+                         ct::shell_quoted(recorded_base + ".lib") + " --path a21oi_chain4 --build " +
+                         ct::shell_quoted(build.string()) + " --sta " + ct::shell_quoted(sta) +
+                         " -j 1 spec/defaults.toml " + ct::shell_quoted(simulator));
+}
+
+std::size_t count_of(const std::string& text, const std::string& part) {
+  std::size_t found = 0;
+  for (std::size_t at = text.find(part); at != std::string::npos; at = text.find(part, at + 1)) ++found;
+  return found;
+}
+
+}  // namespace
+
+// 1/1.0099 and 1.0099 put the own lookups 0.98% above and below sta
+TEST(PathCommand, EstimateInsideBoundExitsZero) {
+  for (double sta_scale : {1 / 1.0099, 1.0099}) {
+    const ct::CommandResult run = run_paths_with_stand_ins(fmt::format("inside_{}", sta_scale), sta_scale);
+    EXPECT_EQ(run.exit_code, 0) << run.output;
+    EXPECT_NE(run.output.find("celltiming paths: rc tt_025C_1v80: 1 paths, 8 delays, worst +0.00%"),
+              std::string::npos)
+        << run.output;
+  }
+}
+
+// 1/1.0101 and 1.0102 put the own lookups 1.01% above and below sta at
+// every delay, and the path delays agree with ngspice
+TEST(PathCommand, EstimatePastBoundExitsOneNamingThePath) {
+  const std::string first = "celltiming: error: timed paths miss the 10% bound or the own lookups disagree with sta:\n"
+                            "  a21oi_chain4 input rise slew 0.0165253 ns load 0.00088011 pF: own lookups 0.315076 ns";
+  for (const auto& [sta_scale, difference] : {std::pair{1 / 1.0101, "+1.010% (bound 1%)\n"},
+                                              std::pair{1.0102, "-1.010% (bound 1%)\n"}}) {
+    const ct::CommandResult run = run_paths_with_stand_ins(fmt::format("past_{}", sta_scale), sta_scale);
+    EXPECT_EQ(run.exit_code, 1) << run.output;
+    EXPECT_NE(run.output.find(first), std::string::npos) << run.output;
+    EXPECT_EQ(count_of(run.output + "\n", difference), 8u) << run.output;
+    EXPECT_EQ(count_of(run.output, "pF: ngspice "), 0u) << run.output;
+  }
 }
