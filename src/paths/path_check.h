@@ -20,9 +20,11 @@ namespace ct {
 // Worst error of a whole timed path, per netlist kind: the specification's
 constexpr double kPathBoundPct = 10.0;
 
-// The project's own lookups against OpenSTA on a path without wires: the
-// arithmetic is the same, so the bound only allows for the six printed
-// decimals; a swapped edge or a factor of 2 on one stage moves a path by far more
+// Own lookups against OpenSTA on a path without wires. Both read the same
+// file with the same arithmetic, so the bound only allows for the six
+// printed decimals. It catches a misreading by OpenSTA or the Tcl (a wrong
+// edge or group, a unit slip). An error in the written tables is read alike
+// by both, and only kPathBoundPct against ngspice catches it.
 constexpr double kEstimateBoundPct = 1.0;
 
 // One launch edge of one path at one input slew and end load. On a path
@@ -124,6 +126,11 @@ void check_spef_fixture(const PathSpec& spec, const std::string& expected, const
 // extra load beside the end pin. A grid of fewer than two entries throws.
 std::pair<std::vector<double>, std::vector<double>> path_settings(const TimedPath& path,
                                                                   const std::map<std::string, KitCell>& library);
+
+// Throws ct::Error naming every path delay past kPathBoundPct and every own
+// lookup past kEstimateBoundPct, one line each, so that celltiming exits 1.
+// Returns when every one is within its bound.
+void check_path_results(const std::vector<PathResult>& results);
 
 // Report of one kind and corner, and its CSV (path,kind,corner,input_edge,
 // output_edge,slew_ns,load_pf,spice_ns,sta_ns,error_pct)

@@ -1,8 +1,10 @@
 // ---------------------------------------------------------------------------
 // path_check_test.cpp - path delays, ngspice records and own lookups
 // ---------------------------------------------------------------------------
+#include <cmath>
 #include <filesystem>
 #include <map>
+#include <sstream>
 #include <string>
 #include <utility>
 #include <vector>
@@ -10,11 +12,14 @@
 #include <fmt/format.h>
 #include <gtest/gtest.h>
 
+#include "core/command.h"
 #include "core/types.h"
 #include "liberty/kit_reader.h"
 #include "paths/path_check.h"
 #include "paths/path_deck.h"
 #include "paths/path_estimate.h"
+#include "paths/path_spec.h"
+#include "paths/path_sta.h"
 #include "paths/timed_path.h"
 #include "paths/verilog_reader.h"
 #include "spice/ct_parser.h"
@@ -113,6 +118,22 @@ ct::KitCell inv() {
 }
 
 std::map<std::string, ct::KitCell> made_up_library() { return {{"test_nand2", nand2()}, {"test_inv", inv()}}; }
+
+// The made-up library with both transition tables of A's conditional group
+// shifted by conditional_ns and those of its unconditional group by
+// unconditional_ns, the conditional group first or last in the pin's list
+std::map<std::string, ct::KitCell> library_with_transitions(double conditional_ns, double unconditional_ns,
+                                                            bool conditional_first) {
+  std::map<std::string, ct::KitCell> library = made_up_library();
+  std::vector<ct::TimingGroup>& timing = library.at("test_nand2").pins[2].timing;
+  for (ct::TimingGroup& group : timing) {
+    const double by_ns = group.when.empty() ? unconditional_ns : conditional_ns;
+    group.tables.at("rise_transition") = shifted(nand_fall_transition, by_ns);
+    group.tables.at("fall_transition") = shifted(nand_fall_transition, by_ns);
+  }
+  if (!conditional_first) std::swap(timing[0], timing[1]);
+  return library;
+}
 
 const std::string chain_text =
     "module chain2 (a, hold_1, y);\n"
@@ -297,6 +318,33 @@ TEST(PathEstimate, TwoStagesByHand) {
   EXPECT_NEAR(estimate.arrival_ns, 0.1366875, 1e-12);
 }
 
+// u1 at slew 0.7 ns between slews 0.4 and 1.0. Its Y falls into 0.025 pF
+// (t = 0.5, u = 0.25) on an input rise and rises into 0.015 pF (t = 0.5,
+// u = 0.5) on an input fall. Shifting a table shifts its lookup by as much.
+TEST(PathEstimate, TransitionFromTheSlowerGroupInBothOrders) {
+  const double fall_base_ns = 0.375 * 0.052 + 0.125 * 0.076 + 0.375 * 0.096 + 0.125 * 0.130;
+  const double rise_base_ns = 0.25 * (0.040 + 0.052 + 0.080 + 0.096);
+  EXPECT_NEAR(fall_base_ns, 0.08125, 1e-12);
+  EXPECT_NEAR(rise_base_ns, 0.067, 1e-12);
+  const std::vector<std::pair<double, double>> shifts_ns = {{0.020, 0.006}, {0.006, 0.020}};
+  for (const auto& [conditional_ns, unconditional_ns] : shifts_ns)
+    for (bool conditional_first : {true, false})
+      for (Edge input_edge : {Edge::rise, Edge::fall}) {
+        const std::map<std::string, ct::KitCell> library =
+            library_with_transitions(conditional_ns, unconditional_ns, conditional_first);
+        const ct::PathEstimate estimate = ct::estimate_path(chain_path(), library, input_edge, 0.7, 0.03);
+        const double base_ns = input_edge == Edge::rise ? fall_base_ns : rise_base_ns;
+        const std::string setting = fmt::format("conditional +{} ns, unconditional +{} ns, conditional {}, input {}",
+                                                conditional_ns, unconditional_ns, conditional_first ? "first" : "last",
+                                                ct::edge_name(input_edge));
+        EXPECT_NEAR(estimate.stages[0].output_slew_ns, base_ns + 0.020, 1e-12) << setting;
+        EXPECT_NEAR(estimate.stages[1].input_slew_ns, base_ns + 0.020, 1e-12) << setting;
+        if (input_edge == Edge::rise) {
+          EXPECT_NEAR(estimate.stages[0].delay_ns, 0.09075, 1e-12) << setting;
+        }
+      }
+}
+
 TEST(PathEstimate, WireFails) {
   ct::PathSpec spec = chain_spec();
   spec.wires = {{"n1", 250, 25, 4}};
@@ -312,6 +360,75 @@ TEST(PathEstimate, LoadPinWithoutCapacitanceFails) {
   library.at("test_inv").pins[0].fall_capacitance_pf = 0;
   expect_error([&] { ct::estimate_path(path, library, Edge::rise, 0.7, 0.03); }, "u2 A has no fall_capacitance");
   EXPECT_NO_THROW(ct::estimate_path(path, library, Edge::fall, 0.7, 0.03));
+}
+
+// ---------------------------------------------------------------------------
+// Own lookups bound and the verdict of a run
+// ---------------------------------------------------------------------------
+
+namespace {
+
+ct::PathEstimateRow estimate_row(double own_ns, double sta_ns, Edge launch_edge = Edge::rise) {
+  ct::PathEstimateRow estimate;
+  estimate.input_edge = launch_edge;
+  estimate.launch_edge = launch_edge;
+  estimate.slew_ns = 0.7;
+  estimate.load_pf = 0.03;
+  estimate.estimate.arrival_ns = own_ns;
+  estimate.sta_ns = sta_ns;
+  return estimate;
+}
+
+// chain2 with both delays 2% over ngspice and the given own lookups
+ct::PathResult judged(const std::vector<ct::PathEstimateRow>& estimates) {
+  ct::PathResult result;
+  result.path = chain_path();
+  for (Edge edge : {Edge::rise, Edge::fall}) {
+    ct::PathDelayRow delay = row(1.0, 1.02);
+    delay.input_edge = delay.launch_edge = edge;
+    delay.slew_ns = 0.7;
+    delay.load_pf = 0.03;
+    result.rows.push_back(delay);
+  }
+  result.estimates = estimates;
+  return result;
+}
+
+}  // namespace
+
+TEST(PathCheck, EstimateBoundOfOnePercentOnBothSides) {
+  EXPECT_NEAR(estimate_row(1.0099, 1.0).difference_pct(), 0.99, 1e-9);
+  EXPECT_NEAR(estimate_row(0.9899, 1.0).difference_pct(), -1.01, 1e-9);
+  EXPECT_TRUE(estimate_row(1.0099, 1.0).passed());
+  EXPECT_FALSE(estimate_row(1.0101, 1.0).passed());
+  EXPECT_TRUE(estimate_row(0.9901, 1.0).passed());
+  EXPECT_FALSE(estimate_row(0.9899, 1.0).passed());
+}
+
+TEST(PathCheck, RunWithinBothBoundsPasses) {
+  EXPECT_NO_THROW(ct::check_path_results(
+      {judged({estimate_row(1.0301, 1.02), estimate_row(1.0099, 1.02, Edge::fall)}), judged({})}));
+}
+
+TEST(PathCheck, RunWithEstimatePastBoundFailsNamingThePath) {
+  const std::string rise_miss =
+      "chain2 input rise slew 0.7 ns load 0.03 pF: own lookups 1.030400 ns, sta 1.020000 ns, +1.020% (bound 1%)";
+  const std::string fall_miss =
+      "chain2 input fall slew 0.7 ns load 0.03 pF: own lookups 1.009600 ns, sta 1.020000 ns, -1.020% (bound 1%)";
+  const ct::PathResult rise_past = judged({estimate_row(1.0304, 1.02), estimate_row(1.0101, 1.02, Edge::fall)});
+  const ct::PathResult fall_past = judged({estimate_row(1.0301, 1.02), estimate_row(1.0096, 1.02, Edge::fall)});
+  expect_error([&] { ct::check_path_results({rise_past}); }, rise_miss);
+  expect_error([&] { ct::check_path_results({fall_past}); }, fall_miss);
+  expect_error([&] { ct::check_path_results({judged({}), fall_past}); },
+               "the own lookups disagree with sta:\n  " + fall_miss);
+}
+
+TEST(PathCheck, RunWithDelayPastBoundFails) {
+  ct::PathResult result = judged({estimate_row(1.1002, 1.1002)});
+  result.rows[1].sta_ns = 1.1002;
+  expect_error([&] { ct::check_path_results({judged({}), result}); },
+               "miss the 10% bound or the own lookups disagree with sta:\n  chain2 input fall slew 0.7 ns load 0.03 "
+               "pF: ngspice 1.00000 ns, sta 1.10020 ns, +10.02%");
 }
 
 // ---------------------------------------------------------------------------
@@ -554,4 +671,280 @@ TEST(PathCheck, PresentRowBeforeMissingDatabase) {
   const std::string folder = ct::test::scratch("left_out_row").string();
   EXPECT_EQ(ct::path_left_out_reason(two_cell_spec(), two_cell_module(), {"cell_one"}, pending, folder),
             "path two: cell_two is left out (misses the 10% median by 12.3%)");
+}
+
+// ---------------------------------------------------------------------------
+// Written tables against recorded ngspice delays
+// ---------------------------------------------------------------------------
+
+namespace {
+
+const std::string recorded_base = CT_SOURCE_DIR "/tests/cases/paths/a21oi_chain4.rc.tt_025C_1v80";
+
+struct RecordedDelay {
+  Edge input_edge = Edge::rise;
+  Edge output_edge = Edge::rise;
+  double slew_ns = 0;
+  double load_pf = 0;
+  double spice_ns = 0;
+};
+
+double number_of(const std::string& field, const std::string& where) {
+  std::size_t used = 0;
+  double value = 0;
+  try {
+    value = std::stod(field, &used);
+  } catch (const std::exception&) {
+    used = 0;
+  }
+  if (used == 0 || used != field.size() || !std::isfinite(value))
+    throw ct::Error(where + ": " + field + " is not a number");
+  return value;
+}
+
+Edge edge_of(const std::string& field, const std::string& where) {
+  if (field == "rise") return Edge::rise;
+  if (field == "fall") return Edge::fall;
+  throw ct::Error(where + ": " + field + " is not an edge");
+}
+
+std::vector<RecordedDelay> read_recorded_delays(const std::string& path) {
+  std::istringstream lines(ct::test::read_text(path));
+  std::vector<RecordedDelay> delays;
+  std::string line;
+  bool header_seen = false;
+  for (std::size_t number = 1; std::getline(lines, line); ++number) {
+    const std::string where = path + ":" + std::to_string(number);
+    if (line.empty() || line[0] == '#') continue;
+    if (!header_seen) {
+      if (line != "input_edge,output_edge,slew_ns,load_pf,spice_ns") throw ct::Error(where + ": unexpected header");
+      header_seen = true;
+      continue;
+    }
+    std::vector<std::string> fields;
+    std::istringstream cells(line);
+    for (std::string field; std::getline(cells, field, ',');) fields.push_back(field);
+    if (fields.size() != 5) throw ct::Error(where + ": expected 5 fields");
+    delays.push_back({edge_of(fields[0], where), edge_of(fields[1], where), number_of(fields[2], where),
+                      number_of(fields[3], where), number_of(fields[4], where)});
+  }
+  if (delays.empty()) throw ct::Error(path + ": no delays");
+  return delays;
+}
+
+std::map<std::string, ct::KitCell> recorded_library() {
+  const ct::KitLiberty liberty(recorded_base + ".lib", ct::LibertyOrigin::written);
+  std::map<std::string, ct::KitCell> library;
+  for (const std::string& cell : liberty.cell_names()) library.emplace(cell, liberty.cell(cell));
+  return library;
+}
+
+ct::TimedPath recorded_path(const std::map<std::string, ct::KitCell>& library) {
+  const ct::PathSpec spec = ct::read_path_set(CT_SOURCE_DIR "/tests/cases/paths/paths.toml").path("a21oi_chain4");
+  return ct::build_timed_path(spec, ct::read_structural_verilog(spec.verilog_path), library);
+}
+
+// The recorded ngspice delays against the own lookups of `library`, one row
+// each. The own lookups stand for OpenSTA, which reads the same tables alike.
+ct::PathResult gated(const std::map<std::string, ct::KitCell>& library) {
+  ct::PathResult result;
+  result.path = recorded_path(library);
+  for (const RecordedDelay& delay : read_recorded_delays(recorded_base + ".csv")) {
+    ct::PathDelayRow row;
+    row.path = result.path.spec.name;
+    row.input_edge = row.launch_edge = delay.input_edge;
+    row.output_edge = delay.output_edge;
+    row.slew_ns = delay.slew_ns;
+    row.load_pf = delay.load_pf;
+    row.spice_ns = delay.spice_ns;
+    row.sta_ns = ct::estimate_path(result.path, library, delay.input_edge, delay.slew_ns, delay.load_pf).arrival_ns;
+    result.rows.push_back(row);
+  }
+  return result;
+}
+
+std::size_t misses_of(const ct::PathResult& result) {
+  std::size_t missed = 0;
+  for (const ct::PathDelayRow& row : result.rows) missed += row.passed() ? 0 : 1;
+  return missed;
+}
+
+std::string rows_text(const ct::PathResult& result) {
+  std::string text;
+  for (const ct::PathDelayRow& row : result.rows)
+    text += fmt::format("  {} slew {} load {}: ngspice {:.5f} own {:.5f} {:+.2f}%\n", ct::edge_name(row.input_edge),
+                        row.slew_ns, row.load_pf, row.spice_ns, row.sta_ns, row.error_pct());
+  return text;
+}
+
+}  // namespace
+
+TEST(PathGate, RecordedDelaysAreThoseOfThePath) {
+  const std::map<std::string, ct::KitCell> library = recorded_library();
+  const ct::TimedPath path = recorded_path(library);
+  const auto [slews_ns, loads_pf] = ct::path_settings(path, library);
+  const std::vector<RecordedDelay> delays = read_recorded_delays(recorded_base + ".csv");
+  ASSERT_EQ(delays.size(), slews_ns.size() * loads_pf.size() * 2);
+  for (double slew_ns : slews_ns)
+    for (double load_pf : loads_pf)
+      for (Edge input_edge : {Edge::rise, Edge::fall}) {
+        std::size_t found = 0;
+        for (const RecordedDelay& delay : delays)
+          if (delay.input_edge == input_edge && ct::same_setting(delay.slew_ns, slew_ns) &&
+              ct::same_setting(delay.load_pf, load_pf)) {
+            ++found;
+            EXPECT_EQ(delay.output_edge, path.edge_at(path.points.back(), input_edge));
+          }
+        EXPECT_EQ(found, 1u) << ct::edge_name(input_edge) << " slew " << slew_ns << " load " << load_pf;
+      }
+}
+
+TEST(PathGate, WrittenTablesPassTenPercent) {
+  const ct::PathResult result = gated(recorded_library());
+  EXPECT_EQ(misses_of(result), 0u) << rows_text(result);
+  EXPECT_NO_THROW(ct::check_path_results({result}));
+}
+
+TEST(PathGate, DoubledDelayTablesFailTenPercent) {
+  std::map<std::string, ct::KitCell> library = recorded_library();
+  for (auto& [name, cell] : library)
+    for (ct::PinModel& pin : cell.pins)
+      for (ct::TimingGroup& group : pin.timing)
+        for (const char* table : {"cell_rise", "cell_fall"})
+          for (double& value : group.tables.at(table).values) value *= 2;
+  const ct::PathResult result = gated(library);
+  EXPECT_EQ(misses_of(result), result.rows.size()) << rows_text(result);
+  expect_error([&] { ct::check_path_results({result}); }, "miss the 10% bound");
+}
+
+// The swap moves input rise at the smaller slew and load by only -6.6%, so
+// one of the eight delays stays within the bound. The run fails on the other seven.
+TEST(PathGate, SwappedDelayTablesFailTenPercent) {
+  std::map<std::string, ct::KitCell> library = recorded_library();
+  for (auto& [name, cell] : library)
+    for (ct::PinModel& pin : cell.pins)
+      for (ct::TimingGroup& group : pin.timing) std::swap(group.tables.at("cell_rise"), group.tables.at("cell_fall"));
+  const ct::PathResult result = gated(library);
+  EXPECT_EQ(misses_of(result), 7u) << rows_text(result);
+  expect_error([&] { ct::check_path_results({result}); }, "miss the 10% bound");
+}
+
+// ---------------------------------------------------------------------------
+// celltiming paths with stand-ins for ngspice and OpenSTA
+// ---------------------------------------------------------------------------
+
+namespace {
+
+std::string executable(const fs::path& folder, const std::string& name, const std::string& text) {
+  const std::string path = ct::test::write_text(folder, name, text);
+  fs::permissions(path, fs::perms::owner_exec, fs::perm_options::add);
+  return path;
+}
+
+// celltiming paths on a21oi_chain4 with the recorded library. The stand-ins
+// print the own lookups' arrival at every point times sta_scale, so every
+// path delay agrees with ngspice, and the own lookups differ from sta by the
+// scale alone.
+ct::CommandResult run_paths_with_stand_ins(const std::string& name, double sta_scale) {
+  const fs::path folder = ct::test::scratch(name);
+  const std::map<std::string, ct::KitCell> library = recorded_library();
+  const ct::TimedPath path = recorded_path(library);
+  const auto [slews_ns, loads_pf] = ct::path_settings(path, library);
+  if (path.points.size() != path.stages.size()) throw ct::Error("a21oi_chain4: one point a stage expected");
+
+  // Arrivals of every point by launch edge
+  std::string spice_output;
+  std::string sta_output;
+  for (const ct::PathStage& stage : path.stages)
+    sta_output += fmt::format("CTSTA arc instance={} from={} to={} type=combinational condition={}\n", stage.instance,
+                              stage.input_pin, stage.output_pin, ct::sta_condition(stage.when));
+  for (double slew_ns : slews_ns)
+    for (double load_pf : loads_pf) {
+      std::map<Edge, std::vector<double>> arrivals_ns;
+      std::map<Edge, std::vector<double>> transitions_ns;
+      for (Edge launch_edge : {Edge::rise, Edge::fall}) {
+        double arrival_ns = 0;
+        for (const ct::StageLookup& stage : ct::estimate_path(path, library, launch_edge, slew_ns, load_pf).stages) {
+          arrival_ns += stage.delay_ns;
+          arrivals_ns[launch_edge].push_back(sta_scale * arrival_ns);
+          transitions_ns[launch_edge].push_back(stage.output_slew_ns);
+        }
+      }
+
+      spice_output += fmt::format("CT slew_ns={} load_pf={}", slew_ns, load_pf);
+      for (std::size_t index = 0; index < path.points.size(); ++index)
+        for (Edge launch_edge : {Edge::rise, Edge::fall})
+          spice_output +=
+              fmt::format(" on_{}_{}_ns={}", ct::edge_name(launch_edge), index + 1, arrivals_ns[launch_edge][index]);
+      spice_output += " half_period_ns=3 window_doublings=0\n";
+
+      for (std::size_t index = 0; index < path.points.size(); ++index) {
+        const ct::PathPoint& point = path.points[index];
+        const Edge rising = point.edge_on_rise == Edge::rise ? Edge::rise : Edge::fall;
+        const Edge falling = ct::opposite(rising);
+        sta_output += fmt::format(
+            "CTSTA point slew_ns={} load_pf={} pin={} arrival_rise_ns={} arrival_fall_ns={} slew_rise_ns={} "
+            "slew_fall_ns={}\n",
+            slew_ns, load_pf, point.pin, arrivals_ns[rising][index], arrivals_ns[falling][index],
+            transitions_ns[rising][index], transitions_ns[falling][index]);
+      }
+      for (Edge input_edge : {Edge::rise, Edge::fall})
+        sta_output += fmt::format("CTSTA path slew_ns={} load_pf={} input_edge={} arrival_ns={}\n", slew_ns, load_pf,
+                                  ct::edge_name(input_edge), arrivals_ns[input_edge].back());
+    }
+
+  // Stand-ins, control file and netlist
+  const std::string spice_file = ct::test::write_text(folder, "ngspice_output.txt", spice_output);
+  const std::string sta_file = ct::test::write_text(folder, "sta_output.txt", sta_output);
+  const std::string ngspice = executable(folder, "ngspice",
+                                         "#!/bin/sh\n"
+                                         "if [ \"$1\" = --version ]; then echo 'ngspice-42 stand-in'; exit 0; fi\n"
+                                         "cat " + ct::shell_quoted(spice_file) + "\n");
+  const std::string sta = executable(folder, "sta", "#!/bin/sh\ncat " + ct::shell_quoted(sta_file) + "\n");
+  const std::string simulator =
+      ct::test::write_text(folder, "simulator.toml", "[simulator]\ncommand = \"" + ngspice + "\"\n");
+  const fs::path build = folder / "build";
+  fs::create_directories(build / "netlists");
+  ct::test::write_text(build / "netlists", "sky130_fd_sc_hd__a21oi_2.rc.spice",
+                       ".subckt sky130_fd_sc_hd__a21oi_2 A1 A2 B1 VGND VNB VPB VPWR Y\n.ends\n");
+
+  return ct::run_command("cd " + ct::shell_quoted(CT_SOURCE_DIR) + " && " + ct::shell_quoted(CT_CELLTIMING) +
+                         " paths --kind rc --corner tt_025C_1v80 --liberty " +
+                         ct::shell_quoted(recorded_base + ".lib") + " --path a21oi_chain4 --build " +
+                         ct::shell_quoted(build.string()) + " --sta " + ct::shell_quoted(sta) +
+                         " -j 1 spec/defaults.toml " + ct::shell_quoted(simulator));
+}
+
+std::size_t count_of(const std::string& text, const std::string& part) {
+  std::size_t found = 0;
+  for (std::size_t at = text.find(part); at != std::string::npos; at = text.find(part, at + 1)) ++found;
+  return found;
+}
+
+}  // namespace
+
+// 1/1.0099 and 1.0099 put the own lookups 0.98% above and below sta
+TEST(PathCommand, EstimateInsideBoundExitsZero) {
+  for (double sta_scale : {1 / 1.0099, 1.0099}) {
+    const ct::CommandResult run = run_paths_with_stand_ins(fmt::format("inside_{}", sta_scale), sta_scale);
+    EXPECT_EQ(run.exit_code, 0) << run.output;
+    EXPECT_NE(run.output.find("celltiming paths: rc tt_025C_1v80: 1 paths, 8 delays, worst +0.00%"),
+              std::string::npos)
+        << run.output;
+  }
+}
+
+// 1/1.0101 and 1.0102 put the own lookups 1.01% above and below sta at
+// every delay, and the path delays agree with ngspice
+TEST(PathCommand, EstimatePastBoundExitsOneNamingThePath) {
+  const std::string first = "celltiming: error: timed paths miss the 10% bound or the own lookups disagree with sta:\n"
+                            "  a21oi_chain4 input rise slew 0.0165253 ns load 0.00088011 pF: own lookups 0.315076 ns";
+  for (const auto& [sta_scale, difference] : {std::pair{1 / 1.0101, "+1.010% (bound 1%)\n"},
+                                              std::pair{1.0102, "-1.010% (bound 1%)\n"}}) {
+    const ct::CommandResult run = run_paths_with_stand_ins(fmt::format("past_{}", sta_scale), sta_scale);
+    EXPECT_EQ(run.exit_code, 1) << run.output;
+    EXPECT_NE(run.output.find(first), std::string::npos) << run.output;
+    EXPECT_EQ(count_of(run.output + "\n", difference), 8u) << run.output;
+    EXPECT_EQ(count_of(run.output, "pF: ngspice "), 0u) << run.output;
+  }
 }
