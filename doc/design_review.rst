@@ -423,6 +423,37 @@ it.
        CacheTest.RootOnlyAsAWholeFolder and CacheTest.EmptyOrRelativeRootFails. Two clones of 6fca8a9 at
        different paths sharing one cache folder: all 18 sessions of a21oi_2 (plain, tt) in the second came
        from the first's entries.
+   * - R41
+     - The timed-path estimate passes on each stage's largest transition over the pin pair's written groups,
+       but both tests made the unconditional group the largest. A copy that took the unconditional group's
+       transition alone passed every path test.
+     - low
+     - No change to the estimate. Tests put the larger transition in either group, in either order.
+     - Unit tests PathEstimate.TransitionFromTheSlowerGroupInBothOrders and
+       PathEstimateConditionalSlower.OwnLookupsMatchSta (OpenSTA on a library whose conditional group is 10%
+       slower). The first fails in a copy that takes the unconditional group's transition alone.
+   * - R42
+     - The 1% bound of the own lookups against OpenSTA had no case at its limit, and no test showed that a
+       failing row fails ``celltiming paths``. With the bound set to 100, every test passed.
+     - medium
+     - The judging of a paths run is one function, check_path_results, which the command calls and which
+       throws naming every path past either bound.
+     - Unit tests PathCheck.EstimateBoundOfOnePercentOnBothSides (plus and minus 0.99% and 1.01%),
+       PathCheck.RunWithEstimatePastBoundFailsNamingThePath, PathCommand.EstimatePastBoundExitsOneNamingThePath
+       and PathCommand.EstimateInsideBoundExitsZero (the binary with stand-in ngspice and sta scripts). Each
+       fails with the bound at 100; the last two also fail with the call removed from the command.
+   * - R43
+     - reports/summary.md and the comment on kEstimateBoundPct said that the 1% check catches a swapped edge
+       or doubled delay tables. It compares OpenSTA's reading with the project's lookups of the same file, so
+       a library written with doubled tables agrees to 2e-4%.
+     - low
+     - The comment and the summary say that the 1% check catches a misreading by OpenSTA or the Tcl, and that
+       only the 10% bound against ngspice catches an error in the written tables. The ngspice delays of
+       a21oi_chain4 (rc, tt) and the library read are recorded in tests/cases/paths/ by
+       tools/record_path_arrivals.sh.
+     - Unit tests PathGate.WrittenTablesPassTenPercent (worst +2.28%), PathGate.DoubledDelayTablesFailTenPercent
+       (all eight delays miss), PathGate.SwappedDelayTablesFailTenPercent (seven of eight miss; input rise at
+       the smaller slew and end load moves -6.6% and passes) and PathGate.RecordedDelaysAreThoseOfThePath.
    * - R44
      - ``celltiming measure input_cap``, the check of planted fault 2, had no test of its own limits: no cell
        time just inside or past either end of the capacitor window, and no missing database or pin.

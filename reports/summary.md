@@ -19,6 +19,7 @@ The figures below come from these runs, each in a fresh clone on an 8-core machi
 | path CI run | c470ba3, 2026-12-20 | `taskset -c 0,1 bash .ci/run`, with a batch run on the other six cores | the CI sample with the timed paths, 25 min 45 s |
 | flop batch run | 74c062e, 2026-12-20 | see section 9 | dfrtp_4, edfxtp_1 and sdfxtp_1 at tt_025C_1v80 from both netlist kinds |
 | flop CI run | 56d6b71, 2026-12-20 | `bash .ci/run` with an empty HOME | a21oi_2 in both kinds and dfrtp_4 in rc at tt_025C_1v80, four timed paths in rc, both `signoff run` verdicts |
+| recorded path run | 4d6f99f, 2026-12-20 | `make paths KINDS=rc CORNERS=tt_025C_1v80 CELLS_rc=sky130_fd_sc_hd__a21oi_2 PATHS=a21oi_chain4`, then `tools/record_path_arrivals.sh a21oi_chain4 rc tt_025C_1v80` | the ngspice delays of a21oi_chain4 (rc) and the library read, in tests/cases/paths/ (section 8) |
 | flop two-core CI run | 966b17b, 2026-12-20 | `taskset -c 0,1 bash .ci/run` with an empty HOME | the same sample on two cores: 57 min 55 s, SIGNOFF PASS twice |
 
 ## 2. Kit medians of sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80
@@ -262,8 +263,8 @@ on a made-up library, where the own lookups take the other edge or doubled table
 written. An error in the written tables themselves is read alike by both and passes the 1% bound. Only the 10% bound
 against ngspice catches it.
 
-The eight ngspice delays of a21oi_chain4 in rc were recorded from a path run, together with the library that run
-read, as a test case. The own lookups of that library are within 2.28% of them. With cell_rise and cell_fall
+The eight ngspice delays of a21oi_chain4 in rc were recorded by the recorded path run, together with the library
+that run read, as a test case. The own lookups of that library are within 2.28% of them. With cell_rise and cell_fall
 doubled, all eight miss the 10% bound (+96% to +105%). With the two tables swapped, seven miss, and input rise at
 the smaller slew and end load stays within the bound at -6.6%. The PathGate unit tests hold these results, and
 either change fails the run.
