@@ -164,11 +164,11 @@ by batch runs:
 
 The CI sample is held to the budget of the architecture's section 12: ngspice work under about 90
 core-minutes, so that CI ends within 60 minutes on a 2-core machine. `make sessions` prints what a run spent,
-which was 66.5 session-minutes in the flop two-core CI run of reports/summary.md. mux2_8 stays out of CI, because its rc sweep alone spent
+which was 62.7 session-minutes in the repair two-core CI run of reports/summary.md. mux2_8 stays out of CI, because its rc sweep alone spent
 51 session-minutes in the batch run of reports/summary.md section 5. edfxtp_1 and sdfxtp_1 stay out of it
 until their constraint points land (the architecture's R20). Held to two cores (`taskset -c 0,1`), a fresh
 clone ran `.ci/run` in 25 min 45 s at c470ba3 (the path CI run, with a batch run on the other six cores) and
-in 57 min 55 s at 966b17b (the flop two-core CI run), 2 minutes inside the budget, so the next addition to the
+in 56 min 38 s at ab22bd6 (the repair two-core CI run), 3 minutes inside the budget, so the next addition to the
 sample must come with a cut or a settled grid. Held to four cores, b681ed4 (the capacitance CI run) took 18 min
 25 s, of which signoff's `faults` check took 208 s. a21oi_2 at the team's cold slow corner ss_n40C_1v62 (rc) is
 another batch run: `make lib CORNERS=ss_n40C_1v62 KINDS=rc` and then `signoff run

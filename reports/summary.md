@@ -21,6 +21,7 @@ The figures below come from these runs, each in a fresh clone on an 8-core machi
 | flop CI run | 56d6b71, 2026-12-20 | `bash .ci/run` with an empty HOME | a21oi_2 in both kinds and dfrtp_4 in rc at tt_025C_1v80, four timed paths in rc, both `signoff run` verdicts |
 | recorded path run | 4d6f99f, 2026-12-20 | `make paths KINDS=rc CORNERS=tt_025C_1v80 CELLS_rc=sky130_fd_sc_hd__a21oi_2 PATHS=a21oi_chain4`, then `tools/record_path_arrivals.sh a21oi_chain4 rc tt_025C_1v80` | the ngspice delays of a21oi_chain4 (rc) and the library read, in tests/cases/paths/ (section 8) |
 | flop two-core CI run | 966b17b, 2026-12-20 | `taskset -c 0,1 bash .ci/run` with an empty HOME | the same sample on two cores: 57 min 55 s, SIGNOFF PASS twice |
+| repair two-core CI run | ab22bd6, 2026-12-20 | `taskset -c 0,1 bash .ci/run` with an empty HOME | the same sample after the repairs of the third review (R36 to R45): 56 min 38 s, SIGNOFF PASS twice |
 
 ## 2. Kit medians of sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80
 
@@ -371,8 +372,11 @@ In the flop CI run, signoff's `reference` gave a median of 7.19% for the rc libr
 (7.72% for a21oi_2 and 2.32% for dfrtp_4 alone, as in the batch run) and 8.42% for the plain library. Both
 `signoff run` verdicts were SIGNOFF PASS, ci_rc with liberty 12 of 12 items, logic 2 of 2, reference 1 of 1,
 arcs 82 of 82 and faults 1 of 1 (380 s). The run took 30 min 33 s on 8 cores, with 618 ctest cases. Held to two cores, the flop two-core CI run of
-966b17b took 57 min 55 s, with 66.5 session-minutes of ngspice and 510 s in signoff's `faults` check, so CI now
-ends 2 minutes inside the 60 of the statement of work on a 2-core machine.
+966b17b took 57 min 55 s, with 66.5 session-minutes of ngspice and 510 s in signoff's `faults` check, so CI then
+ended 2 minutes inside the 60 of the statement of work on a 2-core machine. The repair two-core CI run of ab22bd6,
+with 670 ctest cases, took 56 min 38 s. It ran 95 sessions, 3,778 transients and 62.7 session-minutes of
+ngspice, and signoff's `faults` check took 434 s. Both verdicts were SIGNOFF PASS with the same medians (7.19% rc,
+8.42% plain).
 
 ## 10. Liberty sample
 
