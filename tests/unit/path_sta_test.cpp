@@ -149,6 +149,18 @@ class PathSta : public ct::test::FolderTest {
                                 CT_SOURCE_DIR "/sta/paths.tcl");
   }
 
+  // Own lookups against OpenSTA at every slew, load and input edge
+  void expect_own_lookups_match_sta() {
+    const ct::StaArrivals arrivals = run_sta();
+    for (double slew_ns : slews_ns)
+      for (double load_pf : loads_pf)
+        for (Edge input_edge : {Edge::rise, Edge::fall}) {
+          const double sta_ns = ct::sta_arrival_ns(arrivals, path, path.points.back(), input_edge, slew_ns, load_pf);
+          const double own_ns = ct::estimate_path(path, library, input_edge, slew_ns, load_pf).arrival_ns;
+          EXPECT_NEAR(own_ns, sta_ns, 1e-5) << ct::edge_name(input_edge) << " slew " << slew_ns << " load " << load_pf;
+        }
+  }
+
   double unconditional_scale = 1.1;
   double conditional_scale = 1.0;
   std::string liberty_path;
@@ -291,25 +303,11 @@ TEST_F(PathSta, MissingStaFails) {
 }
 
 TEST_F(PathEstimateWithSta, OwnLookupsMatchSta) {
-  const ct::StaArrivals arrivals = run_sta();
-  for (double slew_ns : slews_ns)
-    for (double load_pf : loads_pf)
-      for (Edge input_edge : {Edge::rise, Edge::fall}) {
-        const double sta_ns = ct::sta_arrival_ns(arrivals, path, path.points.back(), input_edge, slew_ns, load_pf);
-        const double own_ns = ct::estimate_path(path, library, input_edge, slew_ns, load_pf).arrival_ns;
-        EXPECT_NEAR(own_ns, sta_ns, 1e-5) << ct::edge_name(input_edge) << " slew " << slew_ns << " load " << load_pf;
-      }
+  expect_own_lookups_match_sta();
 }
 
 TEST_F(PathEstimateConditionalSlower, OwnLookupsMatchSta) {
-  const ct::StaArrivals arrivals = run_sta();
-  for (double slew_ns : slews_ns)
-    for (double load_pf : loads_pf)
-      for (Edge input_edge : {Edge::rise, Edge::fall}) {
-        const double sta_ns = ct::sta_arrival_ns(arrivals, path, path.points.back(), input_edge, slew_ns, load_pf);
-        const double own_ns = ct::estimate_path(path, library, input_edge, slew_ns, load_pf).arrival_ns;
-        EXPECT_NEAR(own_ns, sta_ns, 1e-5) << ct::edge_name(input_edge) << " slew " << slew_ns << " load " << load_pf;
-      }
+  expect_own_lookups_match_sta();
 }
 
 TEST_F(PathEstimateWithSta, OppositeEdgeMissesByMoreThanOnePercent) {
