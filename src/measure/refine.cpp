@@ -284,14 +284,13 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
       const std::vector<double>& slews = pair.grid.input_transition_ns;
       const std::vector<double>& loads = pair.grid.output_load_pf;
       std::set<std::size_t> split_rows, split_columns;
-      bool pair_past_bound = false;
       for (std::size_t row = 0; row + 1 < slews.size(); ++row) {
         for (std::size_t column = 0; column + 1 < loads.size(); ++column) {
           const CellBounds bounds{slews[row], slews[row + 1], loads[column], loads[column + 1]};
           if (pair.checked.count(bounds)) continue;
           const double slew_ns = 0.5 * (slews[row] + slews[row + 1]);
           const double load_pf = 0.5 * (loads[column] + loads[column + 1]);
-          bool cell_passed = true;
+          bool cell_passed = true, cell_past_bound = false;
           auto judge = [&](const std::string& when, const std::map<std::string, Table2D>& tables,
                            const std::map<std::string, double>& direct) {
             for (const auto& [name, table] : tables) {
@@ -299,7 +298,7 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
                                   bilinear_ns(table, slew_ns, load_pf), direct.at(name), 0, round};
               check.allowed_ns = allowed_error_ns(check.direct_ns, settings);
               cell_passed = cell_passed && check.passed();
-              pair_past_bound = pair_past_bound || past_bound(check, settings);
+              cell_past_bound = cell_past_bound || past_bound(check, settings);
               result.checks.push_back(check);
             }
           };
@@ -317,7 +316,9 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
             }
             if (group.size() > 1) judge("", pick_slowest(group_tables).tables, slowest_direct_ns(group_direct));
           }
-          if (cell_passed) {
+          // After the last round a cell past the trigger but within the
+          // bound is written as it is; the trigger only decides splits
+          if (cell_passed || (round >= settings.max_rounds && !cell_past_bound)) {
             pair.checked.insert(bounds);
           } else {
             split_rows.insert(row);
@@ -333,12 +334,10 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
       }
 
       // Past the last round the grid stays as swept, so that every written
-      // entry is a measured point. Only an error past the bound itself is a
-      // miss, which goes to the database and report; one between the
-      // trigger and the bound is written.
+      // entry is a measured point; the miss goes to the database and report
       if (round >= settings.max_rounds) {
         pair.done = true;
-        result.missed = result.missed || pair_past_bound;
+        result.missed = true;
         continue;
       }
       any_split = true;

@@ -25,10 +25,8 @@ struct KitRequest {
 
 std::string kit_file(const KitSettings& kit, const std::string& name, const std::string& cell) {
   namespace fs = std::filesystem;
-  if (name == "pdk_root") {
-    if (!fs::is_directory(kit.pdk_root)) throw Error("PDK root " + kit.pdk_root + " is not a folder");
-    return kit.pdk_root;
-  }
+  if (name == "pdk_root") return kit.pdk_root;
+  if (name == "model_lib") return kit.model_lib_path();
   if (name == "magicrc") {
     const std::string path = kit.magicrc_path();
     if (!fs::is_regular_file(path)) throw Error("no Magic startup file " + path);
@@ -38,11 +36,6 @@ std::string kit_file(const KitSettings& kit, const std::string& name, const std:
     if (cell.empty()) throw Error("the kit's mag needs a cell (-c CELL)");
     const std::string path = kit_netlist_paths(kit, cell).mag;
     if (!fs::is_regular_file(path)) throw Error("no layout " + path);
-    return path;
-  }
-  if (name == "model_lib") {
-    const std::string path = kit.model_lib_path();
-    if (!fs::is_regular_file(path)) throw Error("no model library file " + path);
     return path;
   }
   throw Error("unknown kit file '" + name + "' (pdk_root, magicrc, mag or model_lib)");

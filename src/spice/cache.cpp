@@ -87,10 +87,9 @@ Cache::Cache(std::string folder, std::string simulator_command, bool fresh, std:
     : folder_(std::move(folder)),
       simulator_command_(std::move(simulator_command)),
       fresh_(fresh),
-      root_(std::move(root)) {
+      root_(root_folder(root)) {
   if (folder_.empty()) throw Error("cache: no folder given");
   if (simulator_command_.empty()) throw Error("cache: no simulator command given");
-  root_folder(root_);
 }
 
 const std::string& Cache::simulator_version() {

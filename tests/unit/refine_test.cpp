@@ -653,3 +653,23 @@ TEST(RefineSlowestTable, CrossingStatesMissAtAnUnseenPointAfterTheLastRound) {
     EXPECT_EQ(split.added_points.front(), "A -> Y: input_net_transition 0.1 ns (unseen round 0)");
   }
 }
+
+TEST(RefineLastRound, CellWithinTheBoundIsNotCheckedAgain) {
+  // 0.9 of the bound on 0.05..0.15 ns is written after round 0. An unseen
+  // miss above 0.15 ns and below 0.005 pF then splits that slew interval and
+  // that load interval only, so the cell 0.05..0.15 ns, 0.005..0.02 pF keeps
+  // its bounds, and its midpoint must not be run again
+  MadeUpMeasurer measurer{bumped({{0.05, 0.15, 0.9 * 0.002}}), nullptr, {},
+                          [](const ct::LoadDelayBlock& block, double slew_ns, double load_pf) {
+                            return block.tag == "u0_unseen" && slew_ns > 0.15 && load_pf < 0.005 ? 0.0025 : 0.0;
+                          }};
+  const ct::RefinedLoadDelay result = refine(measurer, 0);
+  EXPECT_FALSE(result.missed);
+  EXPECT_EQ(result.unseen_rounds, 2);
+  expect_axis(grid_of(result).input_transition_ns, {0.01, 0.05, 0.15, 0.325, 0.5});
+  expect_axis(grid_of(result).output_load_pf, {0.001, 0.003, 0.005, 0.02});
+  std::size_t rechecked = 0;
+  for (const auto& check : result.checks)
+    rechecked += check.round > 0 && std::fabs(check.slew_ns - 0.1) < 1e-12 && std::fabs(check.load_pf - 0.0125) < 1e-12;
+  EXPECT_EQ(rechecked, 0u);
+}
