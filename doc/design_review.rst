@@ -407,9 +407,12 @@ it.
        bound, the trigger of refinement, so a table within 5% or 2 ps could be left out of the library.
      - medium
      - The trigger only decides where to split. After the last round a table is marked missed only where a
-       midpoint error passes the bound itself, and the worst miss is taken over those errors.
-     - Unit tests RefineLastRound.NineTenthsOfTheBoundIsWritten, RefineLastRound.JustPastTheBoundIsMissed and
-       RefineLastRound.UnequalErrorsInBothOrders (0.9 against 1.001 and 1.05 against 1.2 of the bound).
+       midpoint error passes the bound itself, and the worst miss is taken over those errors. A cell within the
+       bound is accepted when it is judged, so that a later unseen split never runs its midpoint again.
+     - Unit tests RefineLastRound.WithinTheBoundIsWritten (0.9 and 0.999 of the bound),
+       RefineLastRound.JustPastTheBoundIsMissed (1.001), RefineLastRound.UnequalErrorsInBothOrders (0.9 against
+       1.001 and 1.05 against 1.2 of the bound) and RefineLastRound.CellWithinTheBoundIsNotCheckedAgain (an
+       unseen split never runs the midpoint of a cell accepted after the last round again).
    * - R38
      - The decks name the netlist by its absolute path, and the cache key hashed the deck text as written, so
        the same cell in two clones at different paths gave two keys and a cache on shared storage was never

@@ -510,16 +510,20 @@ TEST(RefineLoop, FlopChecksNameTheWrittenGroupsWhen) {
 // With no refinement round left, a midpoint error between the trigger
 // (1.6 ps) and the bound (2 ps) is written; only one past 2 ps is a miss.
 
-TEST(RefineLastRound, NineTenthsOfTheBoundIsWritten) {
-  MadeUpMeasurer measurer{bumped({{0.05, 0.15, 0.9 * 0.002}}), nullptr, {}, nullptr};
-  const ct::RefinedLoadDelay result = refine(measurer, 0);
-  EXPECT_EQ(failed_cells(result, 0), (std::set<std::pair<double, double>>{{0.1, 0.003}, {0.1, 0.0125}}));
-  EXPECT_EQ(result.rounds, 0);
-  EXPECT_TRUE(result.added_points.empty());
-  expect_axis(grid_of(result).input_transition_ns, kSlewsNs);
-  EXPECT_FALSE(result.missed);
-  EXPECT_EQ(result.miss_check, "");
-  EXPECT_EQ(result.unseen_rounds, 1);
+TEST(RefineLastRound, WithinTheBoundIsWritten) {
+  // 0.9 of the bound, and 0.999 just inside it
+  for (double share : {0.9, 0.999}) {
+    MadeUpMeasurer measurer{bumped({{0.05, 0.15, share * 0.002}}), nullptr, {}, nullptr};
+    const ct::RefinedLoadDelay result = refine(measurer, 0);
+    SCOPED_TRACE(share);
+    EXPECT_EQ(failed_cells(result, 0), (std::set<std::pair<double, double>>{{0.1, 0.003}, {0.1, 0.0125}}));
+    EXPECT_EQ(result.rounds, 0);
+    EXPECT_TRUE(result.added_points.empty());
+    expect_axis(grid_of(result).input_transition_ns, kSlewsNs);
+    EXPECT_FALSE(result.missed);
+    EXPECT_EQ(result.miss_check, "");
+    EXPECT_EQ(result.unseen_rounds, 1);
+  }
 }
 
 TEST(RefineLastRound, JustPastTheBoundIsMissed) {
