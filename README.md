@@ -49,12 +49,12 @@ nlohmann-json3-dev and libxxhash-dev, and gnuplot-nox for the error plots (the c
 
 The flow runs as follows for one cell at one corner and one netlist kind:
 
-1. `extract/extract.sh CELL rc` runs Magic on the kit's .mag and writes build/netlists/CELL.rc.spice. The
-   kit's layout, its magicrc and its model library are found from the [kit] table of the control files
-   (spec/defaults.toml unless others follow the style), as `celltiming kit` prints them, so the binary is
-   built first. Signal
+1. `extract/extract.sh CELL rc` runs Magic on the kit's .mag and writes build/netlists/CELL.rc.spice. Signal
    nets get resistance and every coupling capacitance is kept; the rails and wells (VPWR, VGND, VPB, VNB) keep
-   their capacitance but get no resistance, because in a row they are fed by the power grid.
+   their capacitance but get no resistance, because in a row they are fed by the power grid. The kit's
+   layout, its magicrc and its model library are found from the [kit] table of the control files
+   (spec/defaults.toml unless others follow the style), as `celltiming kit` prints them, so the binary is
+   built first.
 2. `celltiming netlist -c CELL spec/defaults.toml` cuts the cell's subcircuit from the kit's SPICE into
    CELL.plain.spice, compares the port orders of the two netlists and every transistor's model, W, L and
    multiplier, and checks the area from the layout's FIXED_BBOX against the kit LEF's SIZE. The kit's files are
@@ -164,8 +164,8 @@ by batch runs:
 
 The CI sample is held to the budget of the architecture's section 12: ngspice work under about 90
 core-minutes, so that CI ends within 60 minutes on a 2-core machine. `make sessions` prints what a run spent,
-which was 62.7 session-minutes in the repair two-core CI run of reports/summary.md. mux2_8 stays out of CI, because its rc sweep alone spent
-51 session-minutes in the batch run of reports/summary.md section 5. edfxtp_1 and sdfxtp_1 stay out of it
+which was 62.7 session-minutes in the repair two-core CI run of reports/summary.md. mux2_8 stays out of CI,
+because its rc sweep alone spent 51 session-minutes in the batch run of reports/summary.md section 5. edfxtp_1 and sdfxtp_1 stay out of it
 until their constraint points land (the architecture's R20). Held to two cores (`taskset -c 0,1`), a fresh
 clone ran `.ci/run` in 25 min 45 s at c470ba3 (the path CI run, with a batch run on the other six cores) and
 in 56 min 38 s at ab22bd6 (the repair two-core CI run), 3 minutes inside the budget, so the next addition to the
