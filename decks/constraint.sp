@@ -1,0 +1,291 @@
+{{CONSTRAINT}} of {{DATA}} on {{CELL}} at {{CORNER}}
+* ---------------------------------------------------------------------------
+* constraint.sp - setup or hold bisection of one flop pin
+* ---------------------------------------------------------------------------
+* cell {{CELL}}, {{DATA}} {{CONSTRAINT}} {{DATA_EDGE}}_constraint against {{CLOCK}}, held "{{WHEN}}"
+* corner {{CORNER}}: {{SECTION}}, {{VDD}} V, {{TEMP}} C
+* Run by hand in this folder: ngspice -b deck.sp
+* offset_ns is the time from the clock's threshold crossing to the data
+* edge's for hold, from the data edge's to the clock's for setup, so a
+* larger offset always passes. Clock pulse 0 stores IQ = {{STORED_IQ}}, pulse 1
+* must capture {{CAPTURED_IQ}}. Each point prints a reference line at the window's
+* high end, then one line a step of each search (pushout=1 the pushout
+* criterion, pushout=0 pass-fail). Offsets are counted in whole units of
+* the window over 2^bisection_steps (index, low_index and high_index, the
+* bracket before the step's decision), which print exactly where six
+* digits of a time would not. clk_q_ns is printed only where captured=1.
+
+.lib "{{MODEL_LIB}}" {{SECTION}}
+.include "{{NETLIST}}"
+.temp {{TEMP}}
+
+* Supplies and bulks
+{{SUPPLY_SOURCES}}
+* Held inputs
+{{SIDE_SOURCES}}
+* Clock and data: their waveforms are set per step by alter below
+V{{CLOCK}} {{CLOCK}} 0 pwl(0 0 1n 0)
+V{{DATA}} {{DATA}} 0 pwl(0 0 1n 0)
+
+* Cell and ideal load; the cell's other outputs are left open: {{OPEN_OUTPUTS}}
+{{INSTANCE}}
+CLOAD {{OUTPUT}} 0 {{Q_LOAD_PF}}p
+
+.control
+* Thresholds in volts, and the share of a full-swing ramp at which an
+* edge crosses the input threshold
+let vdd = {{VDD}}
+let input_rise_v = vdd * {{INPUT_THRESHOLD_PCT_RISE}} / 100
+let input_fall_v = vdd * {{INPUT_THRESHOLD_PCT_FALL}} / 100
+let output_rise_v = vdd * {{OUTPUT_THRESHOLD_PCT_RISE}} / 100
+let output_fall_v = vdd * {{OUTPUT_THRESHOLD_PCT_FALL}} / 100
+let input_rise_share = {{INPUT_THRESHOLD_PCT_RISE}} / 100
+let input_fall_share = 1 - {{INPUT_THRESHOLD_PCT_FALL}} / 100
+let slew_derate = {{SLEW_DERATE_FROM_LIBRARY}}
+let rise_ramp_per_slew = slew_derate * 100 / ({{SLEW_UPPER_THRESHOLD_PCT_RISE}} - {{SLEW_LOWER_THRESHOLD_PCT_RISE}})
+let fall_ramp_per_slew = slew_derate * 100 / ({{SLEW_UPPER_THRESHOLD_PCT_FALL}} - {{SLEW_LOWER_THRESHOLD_PCT_FALL}})
+
+* Levels
+let data_stored_v = {{DATA_STORED_V}}
+let data_captured_v = {{DATA_CAPTURED_V}}
+let q_stored_v = {{Q_STORED_V}}
+let q_captured_v = {{Q_CAPTURED_V}}
+let is_hold = {{IS_HOLD}}
+
+* Search
+let window_low_ns = {{WINDOW_LOW_NS}}
+let window_high_ns = {{WINDOW_HIGH_NS}}
+let bisection_steps = {{BISECTION_STEPS}}
+let top_index = 2^bisection_steps
+let offset_unit_ns = (window_high_ns - window_low_ns) / top_index
+let pushout_pct = {{PUSHOUT_PCT}}
+let q_load_pf = {{Q_LOAD_PF}}
+
+* Window and time step
+let edge_start_ns = {{EDGE_START_NS}}
+let half_period_base_ns = {{HALF_PERIOD_BASE_NS}}
+let half_period_per_slew = {{HALF_PERIOD_PER_SLEW}}
+let half_period_ns_per_pf = {{HALF_PERIOD_NS_PER_PF}}
+let max_step_per_slew = {{MAX_STEP_PER_SLEW}}
+let max_step_ps = {{MAX_STEP_PS}}
+let settle_pct_of_vdd = {{SETTLE_PCT_OF_VDD}}
+let max_window_doublings = {{MAX_WINDOW_DOUBLINGS}}
+
+* Points: related_pin_transition, constrained_pin_transition, and the
+* searches each point runs. Each list ends with an unused 0, because
+* ngspice will not index a vector of one value.
+compose clock_slews_ns values {{CLOCK_SLEWS_NS}} 0
+compose data_slews_ns values {{DATA_SLEWS_NS}} 0
+compose pushout_searches values {{PUSHOUT_SEARCHES}} 0
+compose pass_fail_searches values {{PASS_FAIL_SEARCHES}} 0
+
+foreach point {{POINTS}}
+  let clock_slew_ns = clock_slews_ns[$point]
+  let data_slew_ns = data_slews_ns[$point]
+
+  * Ramps: clock pulses, the measured data edge and, for hold, the edge
+  * that sets up the captured level first
+  let clock_rise_ramp_ns = clock_slew_ns * rise_ramp_per_slew
+  let clock_fall_ramp_ns = clock_slew_ns * fall_ramp_per_slew
+  let data_ramp_ns = data_slew_ns * {{DATA_EDGE}}_ramp_per_slew
+  let data_share = input_{{DATA_EDGE}}_share
+  let prepare_ramp_ns = data_slew_ns * {{PREPARE_EDGE}}_ramp_per_slew
+  let prepare_share = input_{{PREPARE_EDGE}}_share
+  let ramp_ns = clock_rise_ramp_ns
+  if clock_fall_ramp_ns gt ramp_ns
+    let ramp_ns = clock_fall_ramp_ns
+  end
+
+  * Step: a share of the shortest ramp, capped
+  let step_ps = max_step_per_slew * 1000 * clock_rise_ramp_ns
+  if max_step_per_slew * 1000 * clock_fall_ramp_ns lt step_ps
+    let step_ps = max_step_per_slew * 1000 * clock_fall_ramp_ns
+  end
+  if max_step_per_slew * 1000 * data_ramp_ns lt step_ps
+    let step_ps = max_step_per_slew * 1000 * data_ramp_ns
+  end
+  if max_step_per_slew * 1000 * prepare_ramp_ns lt step_ps
+    let step_ps = max_step_per_slew * 1000 * prepare_ramp_ns
+  end
+  if step_ps gt max_step_ps
+    let step_ps = max_step_ps
+  end
+  let step_s = step_ps * 1e-12
+
+  * Step index: -1 the reference, 0 and 1 the window's ends, then midpoints
+  let window_doublings = 0
+  let pushout_limit_ns = 0
+  let reference_done = 0
+  let reference_captured = 0
+  let search = 0
+  while search lt 3
+    let run_search = 0
+    if search eq 1
+      let run_search = pushout_searches[$point] * reference_captured
+    end
+    if search eq 2
+      let run_search = pass_fail_searches[$point] * reference_captured
+    end
+    let step = -1
+    let last_step = -1
+    if search gt 0
+      let step = 0
+      let last_step = bisection_steps + 1
+      if run_search eq 0
+        let last_step = -1
+      end
+    end
+    let low_index = 0
+    let high_index = top_index
+    while step le last_step
+      let index = top_index
+      if step eq 0
+        let index = 0
+      end
+      if step gt 1
+        let index = (low_index + high_index) / 2
+      end
+      let offset_ns = window_low_ns + index * offset_unit_ns
+
+      * Timeline: pulse 0 high for a settle time, so that no data edge
+      * comes near its rising edge, then pulse 1 crossing its threshold at
+      * capture_s a window's high end after the earliest data edge
+      let settle_ns = (half_period_base_ns + half_period_per_slew * ramp_ns + half_period_ns_per_pf * q_load_pf) * 2^window_doublings
+      let edge_start_s = edge_start_ns * 1e-9
+      let pulse_0_fall_s = edge_start_s + (clock_rise_ramp_ns + settle_ns) * 1e-9
+      let pulse_0_low_s = pulse_0_fall_s + clock_fall_ramp_ns * 1e-9
+      let capture_s = pulse_0_low_s + (clock_rise_ramp_ns + window_high_ns + data_ramp_ns + 2 * prepare_ramp_ns) * 1e-9
+      let pulse_1_start_s = capture_s - clock_rise_ramp_ns * input_rise_share * 1e-9
+      let settle_s = capture_s + settle_ns * 1e-9
+      let tran_stop_s = (floor(settle_s / step_s) + 2) * step_s
+
+      let clock = 0 * vector(14)
+      let clock[2] = edge_start_s
+      let clock[4] = edge_start_s + clock_rise_ramp_ns * 1e-9
+      let clock[5] = vdd
+      let clock[6] = pulse_0_fall_s
+      let clock[7] = vdd
+      let clock[8] = pulse_0_low_s
+      let clock[10] = pulse_1_start_s
+      let clock[12] = pulse_1_start_s + clock_rise_ramp_ns * 1e-9
+      let clock[13] = vdd
+
+      * Data: setup moves to the captured level offset_ns before capture;
+      * hold moves there a window ahead and away offset_ns after capture
+      let data_cross_s = capture_s - offset_ns * 1e-9
+      let prepare_start_s = capture_s - (window_high_ns + data_ramp_ns + prepare_ramp_ns + prepare_ramp_ns * prepare_share) * 1e-9
+      if is_hold eq 1
+        let data_cross_s = capture_s + offset_ns * 1e-9
+      end
+      let data_start_s = data_cross_s - data_ramp_ns * data_share * 1e-9
+      let data = 0 * vector(10)
+      let data[1] = data_stored_v
+      if is_hold eq 1
+        let data[2] = prepare_start_s
+        let data[3] = data_stored_v
+        let data[4] = prepare_start_s + prepare_ramp_ns * 1e-9
+        let data[5] = data_captured_v
+        let data[6] = data_start_s
+        let data[7] = data_captured_v
+        let data[8] = data_start_s + data_ramp_ns * 1e-9
+        let data[9] = data_stored_v
+      else
+        let data[2] = data_start_s
+        let data[3] = data_stored_v
+        let data[4] = data_start_s + data_ramp_ns * 1e-9
+        let data[5] = data_captured_v
+        let data[6] = data_start_s + data_ramp_ns * 1e-9 + step_s
+        let data[7] = data_captured_v
+        let data[8] = data_start_s + data_ramp_ns * 1e-9 + 2 * step_s
+        let data[9] = data_captured_v
+      end
+      alter @V{{CLOCK}}[pwl] = clock
+      alter @V{{DATA}}[pwl] = data
+      tran $&step_s $&tran_stop_s 0 $&step_s
+
+      * Capture: a level test at the settle time, which always gives a value
+      meas tran q_stored_end_v find v({{OUTPUT}}) at=$&pulse_1_start_s
+      meas tran q_settle_v find v({{OUTPUT}}) at=$&settle_s
+      let captured = 0
+      if abs(q_settle_v - q_captured_v) lt vdd / 2
+        let captured = 1
+      end
+
+      * Reference: at the window's high end, settled on both rails, or run
+      * again with the settle time doubled
+      if step lt 0
+        let settle_pct = 100 * abs(q_settle_v - q_captured_v) / vdd
+        if 100 * abs(q_stored_end_v - q_stored_v) / vdd gt settle_pct
+          let settle_pct = 100 * abs(q_stored_end_v - q_stored_v) / vdd
+        end
+        if settle_pct le settle_pct_of_vdd
+          let reference_done = 1
+        else
+          if window_doublings ge max_window_doublings
+            let reference_done = 1
+            echo Error: {{OUTPUT}} not settled at clock_slew_ns=$&clock_slew_ns data_slew_ns=$&data_slew_ns: $&settle_pct % of vdd from its rail after $&window_doublings doublings
+          else
+            let window_doublings = window_doublings + 1
+          end
+        end
+      end
+
+      * Clock to Q, only where Q took the captured level
+      let passed = captured
+      if captured eq 1
+        meas tran clk_q TRIG v({{CLOCK}}) VAL=$&input_rise_v RISE=1 TD=$&pulse_1_start_s TARG v({{OUTPUT}}) VAL=$&output_{{Q_EDGE}}_v {{Q_EDGE}}=1 TD=$&pulse_1_start_s
+        let clk_q_ns = clk_q * 1e9
+        if search eq 1
+          if clk_q_ns gt pushout_limit_ns
+            let passed = 0
+          end
+        end
+      end
+
+      * Print, then move the bracket
+      if step lt 0
+        if reference_done eq 1
+          if captured eq 1
+            let reference_captured = 1
+            let pushout_limit_ns = clk_q_ns * (1 + pushout_pct / 100)
+            echo CT point=$point reference=1 clock_slew_ns=$&clock_slew_ns data_slew_ns=$&data_slew_ns offset_ns=$&offset_ns captured=1 clk_q_ns=$&clk_q_ns pushout_limit_ns=$&pushout_limit_ns settle_ns=$&settle_ns window_doublings=$&window_doublings step_ps=$&step_ps
+          else
+            echo CT point=$point reference=1 clock_slew_ns=$&clock_slew_ns data_slew_ns=$&data_slew_ns offset_ns=$&offset_ns captured=0 settle_ns=$&settle_ns window_doublings=$&window_doublings step_ps=$&step_ps
+          end
+          let step = 0
+        end
+      else
+        let pushout = 2 - search
+        if captured eq 1
+          echo CT point=$point pushout=$&pushout step=$&step index=$&index low_index=$&low_index high_index=$&high_index offset_ns=$&offset_ns captured=1 clk_q_ns=$&clk_q_ns passed=$&passed
+        else
+          echo CT point=$point pushout=$&pushout step=$&step index=$&index low_index=$&low_index high_index=$&high_index offset_ns=$&offset_ns captured=0 passed=0
+        end
+
+        * The ends must straddle the boundary, or the search stops here
+        if step eq 0
+          if passed eq 1
+            let last_step = 1
+          end
+        end
+        if step eq 1
+          if passed eq 0
+            let last_step = 1
+          end
+        end
+        if step gt 1
+          if passed eq 1
+            let high_index = index
+          else
+            let low_index = index
+          end
+        end
+        let step = step + 1
+      end
+      destroy all
+    end
+    let search = search + 1
+  end
+end
+.endc
+.end
