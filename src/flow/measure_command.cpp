@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "flow/measure_command.h"
 
+#include <filesystem>
 #include <iostream>
 #include <memory>
 
@@ -10,8 +11,12 @@
 
 #include "deck/load_delay_deck.h"
 #include "flow/characterise.h"
+#include "measure/constraint.h"
 #include "measure/input_cap.h"
 #include "measure/input_cap_check.h"
+#include "spice/cache.h"
+
+namespace fs = std::filesystem;
 
 namespace ct {
 
@@ -55,6 +60,124 @@ void run_input_cap_check(const MeasureRequest& request) {
   check_edge(setup, request, template_text, false, pin.fall_capacitance_pf);
 }
 
+// ---------------------------------------------------------------------------
+// setup_hold
+// ---------------------------------------------------------------------------
+struct SetupHoldRequest {
+  CharacteriseOptions cell;
+  ConstraintRequest constraint;
+  std::string type;  // setup | hold
+  std::string edge;  // rise | fall
+  double tolerance_pct = 0.5;
+  std::string constraint_template = "decks/constraint.sp";
+  std::string direct_template = "decks/constraint_direct.sp";
+};
+
+double ps(double ns) { return ns * 1000; }
+
+// The direct runs: the generous offset loaded and unloaded, the pushout
+// result and one unit below it, and the scan about the pass-fail result
+struct DirectPlan {
+  std::vector<std::pair<double, double>> runs;
+  std::size_t pushout_at = 0;
+  std::size_t scan_from = 0;
+};
+
+DirectPlan plan_direct_runs(const ConstraintOutcome& outcome, const ConstraintPlan& plan,
+                            const ConstraintSettings& settings) {
+  DirectPlan direct;
+  direct.runs = {{plan.window_high_ns, settings.q_load_pf}, {plan.window_high_ns, 0.0}};
+  if (outcome.pushout) {
+    direct.pushout_at = direct.runs.size();
+    direct.runs.push_back({outcome.pushout->passing_offset_ns, settings.q_load_pf});
+    direct.runs.push_back({outcome.pushout->passing_offset_ns - plan.unit_ns, settings.q_load_pf});
+  }
+  if (outcome.pass_fail) {
+    direct.scan_from = direct.runs.size();
+    for (int step = -settings.scan_steps; step <= settings.scan_steps; ++step)
+      direct.runs.push_back({outcome.pass_fail->passing_offset_ns + step * plan.unit_ns, settings.q_load_pf});
+  }
+  return direct;
+}
+
+void run_setup_hold_check(SetupHoldRequest request) {
+  check_tolerance_pct(request.tolerance_pct);
+  if (request.type != "setup" && request.type != "hold")
+    throw Error("--type " + request.type + " is neither setup nor hold");
+  if (request.edge != "rise" && request.edge != "fall")
+    throw Error("--edge " + request.edge + " is neither rise nor fall");
+  ConstraintRequest& constraint = request.constraint;
+  constraint.timing_type = request.type + "_rising";
+  constraint.data_rises = request.edge == "rise";
+
+  const CellSetup setup = set_up_cell(request.cell);
+  const ConstraintSettings& settings = setup.control.defaults.constraint;
+  const ConstraintPlan plan = plan_constraint_search(settings);
+  Cache cache = checkout_cache(request.cell.build_root, setup.control.defaults.simulator.command, false);
+  const std::string prefix = "celltiming measure: " + describe(constraint);
+
+  // Search
+  const Session search = constraint_session(setup.request, setup.groups, constraint, settings, plan,
+                                            read_deck_template(request.constraint_template),
+                                            "measure_" + constraint_session_name(constraint, 0));
+  const ConstraintOutcome outcome =
+      read_constraint_outcome(constraint, run_sessions({search}, setup.run, &cache).front(), plan, settings);
+  if (!outcome.reference) throw Error(prefix + ": " + outcome.failure);
+  const ConstraintReference& reference = *outcome.reference;
+  std::cout << fmt::format("{}: session {:.1f} s{}, reference CLK to Q {:.2f} ps at {} ps, pushout limit {:.2f} ps "
+                           "({}%)
+",
+                           prefix, outcome.seconds, outcome.from_cache ? " (cached)" : "", ps(reference.clk_q_ns),
+                           ps(reference.offset_ns), ps(reference.pushout_limit_ns), settings.pushout_pct);
+
+  // Direct runs
+  const DirectPlan direct = plan_direct_runs(outcome, plan, settings);
+  ConstraintDeckInputs inputs = constraint_deck_inputs(setup.request, setup.groups, constraint, settings, plan,
+                                                       read_deck_template(request.direct_template));
+  Session session;
+  session.name = "measure_" + constraint_session_name(constraint, 0) + "_direct";
+  session.run_folder = (fs::path(setup.request.run_root) / setup.request.netlist_kind / setup.request.corner.name /
+                        setup.request.cell / session.name)
+                           .string();
+  session.deck_text = write_constraint_direct_deck(
+      inputs, {constraint.clock_slew_ns, constraint.data_slew_ns, true, true}, reference.window_doublings, direct.runs);
+  session.expected_keys = {"run", "offset_ns", "load_pf", "captured"};
+  session.expected_lines = direct.runs.size();
+  const SessionResult direct_result = run_sessions({session}, setup.run, &cache).front();
+  if (!direct_result.ok) throw Error(prefix + ": " + direct_result.failure);
+  const std::vector<DirectRun> runs = read_direct_runs(direct_result.records, direct.runs);
+
+  // The pushout limit first, since it needs no search to have converged
+  const double loaded_ns = pick_pushout_reference(runs, plan.window_high_ns, settings.q_load_pf);
+  const double unloaded_ns = pick_pushout_reference(runs, plan.window_high_ns, 0.0);
+  std::cout << fmt::format("{}: direct CLK to Q at {} ps: {:.2f} ps with {} pF on {}, {:.2f} ps unloaded
+", prefix,
+                           ps(plan.window_high_ns), ps(loaded_ns), settings.q_load_pf, setup.groups.front().output_pin,
+                           ps(unloaded_ns));
+  std::cout << prefix << ": ";
+  judge_pushout_limit(reference.pushout_limit_ns, loaded_ns, settings.pushout_pct, request.tolerance_pct, std::cout);
+  if (!outcome.failure.empty()) throw Error(prefix + ": " + outcome.failure);
+
+  // Both criteria, then the direct runs at their results
+  const ConstraintSearch& pushout = *outcome.pushout;
+  const ConstraintSearch& pass_fail = *outcome.pass_fail;
+  std::cout << fmt::format("{}: pushout {:.2f} ps (CLK to Q {:.2f} ps), pass-fail {:.2f} ps (CLK to Q {:.2f} ps), "
+                           "{} steps of {:.3f} ps
+",
+                           prefix, ps(pushout.passing_offset_ns), ps(pushout.clk_q_at_passing_ns),
+                           ps(pass_fail.passing_offset_ns), ps(pass_fail.clk_q_at_passing_ns), plan.steps,
+                           ps(plan.unit_ns));
+  const std::vector<DirectRun> scan(runs.begin() + static_cast<long>(direct.scan_from), runs.end());
+  std::cout << prefix << ": pushout ";
+  judge_captured_at_result(runs[direct.pushout_at], std::cout);
+  std::cout << prefix << ": pass-fail ";
+  judge_captured_at_result(scan[static_cast<std::size_t>(settings.scan_steps)], std::cout);
+  std::cout << prefix << ": ";
+  judge_pushout_direct(runs[direct.pushout_at], runs[direct.pushout_at + 1], reference.pushout_limit_ns, std::cout);
+  std::cout << prefix << ": ";
+  judge_pass_fail_scan(scan, pass_fail.passing_offset_ns, plan.unit_ns, std::cout);
+}
+
 }  // namespace
 
 void add_measure_subcommand(CLI::App& app) {
@@ -73,6 +196,26 @@ void add_measure_subcommand(CLI::App& app) {
   input_cap->add_option("--input-cap-deck", request->cell.input_cap_template, "Input-capacitance deck template");
   input_cap->add_option("input", request->cell.control_files, "Control files, read in order")->required();
   input_cap->callback([request]() { run_input_cap_check(*request); });
+
+  auto setup_hold_request = std::make_shared<SetupHoldRequest>();
+  CLI::App* setup_hold = measure->add_subcommand(
+      "setup_hold", "Both searches of one setup or hold point, each checked by direct runs at its result");
+  SetupHoldRequest& sh = *setup_hold_request;
+  setup_hold->add_option("-c,--cell", sh.cell.cell, "Cell (full kit name)")->required();
+  setup_hold->add_option("--pin", sh.constraint.pin, "Constrained pin")->required();
+  setup_hold->add_option("--type", sh.type, "setup or hold")->required();
+  setup_hold->add_option("--edge", sh.edge, "Data edge: rise or fall")->required();
+  setup_hold->add_option("--clock-slew", sh.constraint.clock_slew_ns, "related_pin_transition, ns")->required();
+  setup_hold->add_option("--data-slew", sh.constraint.data_slew_ns, "constrained_pin_transition, ns")->required();
+  setup_hold->add_option("--corner", sh.cell.corner, "Corner of corners.toml")->required();
+  setup_hold->add_option("--kind", sh.cell.kind, "Netlist kind")->required();
+  setup_hold->add_option("--tolerance-pct", sh.tolerance_pct, "Pushout limit against the loaded CLK to Q, percent");
+  setup_hold->add_option("--build", sh.cell.build_root, "Build folder");
+  setup_hold->add_option("--corners", sh.cell.corners_file, "Corner set");
+  setup_hold->add_option("--constraint-deck", sh.constraint_template, "Constraint search deck template");
+  setup_hold->add_option("--direct-deck", sh.direct_template, "Constraint direct-run deck template");
+  setup_hold->add_option("input", sh.cell.control_files, "Control files, read in order")->required();
+  setup_hold->callback([setup_hold_request]() { run_setup_hold_check(*setup_hold_request); });
 }
 
 }  // namespace ct

@@ -64,7 +64,7 @@ std::vector<CtRecord> parse_ct_lines(const std::string& output, const std::vecto
       if (!records.back().count(key))
         throw Error("CT line " + std::to_string(records.size()) + ": missing key " + key + ": \"" + line + "\"");
   }
-  if (records.size() != expected_lines)
+  if (expected_lines != kAnyLineCount && records.size() != expected_lines)
     throw Error("expected " + std::to_string(expected_lines) + " CT lines, found " + std::to_string(records.size()));
   return records;
 }

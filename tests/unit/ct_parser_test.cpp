@@ -69,3 +69,11 @@ TEST(CtParser, LineCountMustMatch) {
   EXPECT_THROW(parse_ct_lines("", keys, 1), Error);           // no output at all
   EXPECT_NO_THROW(parse_ct_lines("", keys, 0));
 }
+
+// A search deck's reader counts its own lines; every other check still holds
+TEST(CtParser, AnyLineCountLeavesOnlyTheCount) {
+  EXPECT_EQ(parse_ct_lines(good_output, keys, kAnyLineCount).size(), 2u);
+  EXPECT_TRUE(parse_ct_lines("", keys, kAnyLineCount).empty());
+  EXPECT_THROW(parse_ct_lines("CT slew_ns=0.01 load_pf=0.0005\n", keys, kAnyLineCount), Error);
+  EXPECT_THROW(parse_ct_lines("CT slew_ns=0.01 load_pf=x\n", {}, kAnyLineCount), Error);
+}

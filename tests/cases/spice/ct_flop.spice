@@ -33,3 +33,19 @@ R1 n1 Q 80k
 .model ct_closed_high sw vt=0.9 vh=0.001 ron=10 roff=1e12
 .model ct_closed_low sw vt=-0.9 vh=0.001 ron=10 roff=1e12
 .ends
+
+* ct_flop_offset adds 0.1 V between the master and its copy, so a data level
+* is captured as 1 above 0.8 V, and the setup and hold of a rising data edge
+* differ from those of a falling one.
+.subckt ct_flop_offset CLK D RESET_B VGND VNB VPB VPWR Q
+S1 D master VGND CLK ct_closed_low
+B2 copy VGND V = V(master,VGND) + 0.1
+S2 copy slave CLK VGND ct_closed_high
+S3 slave VGND VGND RESET_B ct_closed_low
+CM master VGND 1f
+CS slave VGND 1f
+B1 n1 VGND V = V(VPWR,VGND) / (1 + exp(-(V(slave,VGND) - V(VPWR,VGND)/2) / 0.02))
+R1 n1 Q 80k
+.model ct_closed_high sw vt=0.9 vh=0.001 ron=10 roff=1e12
+.model ct_closed_low sw vt=-0.9 vh=0.001 ron=10 roff=1e12
+.ends

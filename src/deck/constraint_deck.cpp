@@ -1,0 +1,156 @@
+// ---------------------------------------------------------------------------
+// constraint_deck.cpp - writes the setup and hold decks of a flop pin
+// ---------------------------------------------------------------------------
+#include "deck/constraint_deck.h"
+
+#include <cmath>
+#include <map>
+
+#include <fmt/format.h>
+
+#include "deck/deck_text.h"
+#include "logic/sequential_arcs.h"
+
+namespace ct {
+
+namespace {
+
+// Bracket indices run to 2^steps, which the deck's echo prints exactly up to 2^19
+constexpr int kMaxDeckSteps = 19;
+
+const char* edge_of(bool rises) { return rises ? "rise" : "fall"; }
+std::string level_v(bool level, double vdd_v) { return level ? spice_number(vdd_v) : "0"; }
+
+bool is_hold(const std::string& deck, const std::string& timing_type) {
+  if (timing_type == "setup_rising") return false;
+  if (timing_type == "hold_rising") return true;
+  throw Error(deck + " deck: timing_type " + timing_type + " is neither setup_rising nor hold_rising");
+}
+
+void check_search(const std::string& deck, const ConstraintDeckSearch& search) {
+  const bool finite = std::isfinite(search.window_low_ns) && std::isfinite(search.window_high_ns) &&
+                      std::isfinite(search.pushout_pct) && std::isfinite(search.q_load_pf);
+  if (!finite) throw Error(deck + " deck: a search setting is not finite");
+  if (!(search.window_high_ns > 0))
+    throw Error(fmt::format("{} deck: window_high_ns = {} is not positive", deck, search.window_high_ns));
+  if (!(search.window_low_ns < search.window_high_ns && search.window_low_ns >= -search.window_high_ns))
+    throw Error(fmt::format("{} deck: window_low_ns = {} is not in [-{}, {})", deck, search.window_low_ns,
+                            search.window_high_ns, search.window_high_ns));
+  if (search.bisection_steps < 1 || search.bisection_steps > kMaxDeckSteps)
+    throw Error(fmt::format("{} deck: bisection_steps = {} is not in [1, {}]", deck, search.bisection_steps,
+                            kMaxDeckSteps));
+  if (!(search.pushout_pct > 0)) throw Error(fmt::format("{} deck: pushout_pct = {} is not positive", deck, search.pushout_pct));
+  if (!(search.q_load_pf > 0)) throw Error(fmt::format("{} deck: q_load_pf = {} is not positive", deck, search.q_load_pf));
+}
+
+void check_point(const std::string& deck, const ConstraintDeckPoint& point) {
+  if (!(point.clock_slew_ns > 0 && point.data_slew_ns > 0 && std::isfinite(point.clock_slew_ns) &&
+        std::isfinite(point.data_slew_ns)))
+    throw Error(fmt::format("{} deck: point ({}, {}) ns has a slew that is not positive", deck, point.clock_slew_ns,
+                            point.data_slew_ns));
+}
+
+// Everything both constraint decks share: the cell, the levels, the search
+std::map<std::string, std::string> constraint_fills(const std::string& deck, const ConstraintDeckInputs& inputs) {
+  const ArcState& state = inputs.cell.state;
+  if (state.timing_type != "rising_edge" || state.clock_pin.empty() || state.data_pin.empty() ||
+      state.related_pin != state.clock_pin)
+    throw Error(deck + " deck: state " + state.related_pin + " -> " + state.output_pin +
+                " is no rising_edge state of a clock and data pin");
+  const bool hold = is_hold(deck, inputs.timing_type);
+  check_search(deck, inputs.search);
+
+  // The sweep axes of the shared fills stand for the clock slew and the Q load
+  LoadDelayDeckInputs cell = inputs.cell;
+  cell.slews_ns = {1};
+  cell.loads_pf = {inputs.search.q_load_pf};
+  std::map<std::string, std::string> fills =
+      cell_deck_fills(deck, cell, {state.clock_pin, state.data_pin, state.output_pin});
+
+  const double vdd_v = inputs.cell.corner.vdd_v;
+  const ConstraintLevels levels = constraint_levels(state, inputs.timing_type, inputs.data_rises);
+  fills["CONSTRAINT"] = inputs.timing_type;
+  fills["CLOCK"] = state.clock_pin;
+  fills["DATA"] = state.data_pin;
+  fills["DATA_EDGE"] = edge_of(inputs.data_rises);
+  fills["PREPARE_EDGE"] = edge_of(!inputs.data_rises);
+  fills["IS_HOLD"] = hold ? "1" : "0";
+  fills["STORED_IQ"] = levels.iq_captured ? "0" : "1";
+  fills["CAPTURED_IQ"] = levels.iq_captured ? "1" : "0";
+  fills["DATA_STORED_V"] = level_v(!levels.data_captured, vdd_v);
+  fills["DATA_CAPTURED_V"] = level_v(levels.data_captured, vdd_v);
+  fills["Q_STORED_V"] = level_v(!levels.q_captured, vdd_v);
+  fills["Q_CAPTURED_V"] = level_v(levels.q_captured, vdd_v);
+  fills["Q_EDGE"] = edge_of(levels.q_captured);
+  fills["WINDOW_LOW_NS"] = spice_number(inputs.search.window_low_ns);
+  fills["WINDOW_HIGH_NS"] = spice_number(inputs.search.window_high_ns);
+  fills["BISECTION_STEPS"] = std::to_string(inputs.search.bisection_steps);
+  fills["PUSHOUT_PCT"] = spice_number(inputs.search.pushout_pct);
+  fills["Q_LOAD_PF"] = spice_number(inputs.search.q_load_pf);
+  return fills;
+}
+
+std::string index_list(std::size_t count) {
+  std::string text;
+  for (std::size_t index = 0; index < count; ++index) text += (index ? " " : "") + std::to_string(index);
+  return text;
+}
+
+}  // namespace
+
+ConstraintLevels constraint_levels(const ArcState& state, const std::string& timing_type, bool data_rises) {
+  ConstraintLevels levels;
+  levels.data_captured = is_hold("constraint", timing_type) ? !data_rises : data_rises;
+  levels.iq_captured = levels.data_captured == state.data_level_for_one;
+  levels.q_captured = output_level(state, levels.iq_captured);
+  return levels;
+}
+
+std::string write_constraint_deck(const ConstraintDeckInputs& inputs, const std::vector<ConstraintDeckPoint>& points) {
+  std::map<std::string, std::string> fills = constraint_fills("constraint", inputs);
+  if (points.empty()) throw Error("constraint deck: no point to search");
+  std::vector<double> clock_slews, data_slews, pushout, pass_fail;
+  for (const ConstraintDeckPoint& point : points) {
+    check_point("constraint", point);
+    if (!point.pushout && !point.pass_fail)
+      throw Error(fmt::format("constraint deck: point ({}, {}) ns runs no search", point.clock_slew_ns,
+                              point.data_slew_ns));
+    clock_slews.push_back(point.clock_slew_ns);
+    data_slews.push_back(point.data_slew_ns);
+    pushout.push_back(point.pushout ? 1 : 0);
+    pass_fail.push_back(point.pass_fail ? 1 : 0);
+  }
+  fills["CLOCK_SLEWS_NS"] = spice_list(clock_slews);
+  fills["DATA_SLEWS_NS"] = spice_list(data_slews);
+  fills["PUSHOUT_SEARCHES"] = spice_list(pushout);
+  fills["PASS_FAIL_SEARCHES"] = spice_list(pass_fail);
+  fills["POINTS"] = index_list(points.size());
+  return fill_template("constraint", inputs.cell.template_text, fills);
+}
+
+std::string write_constraint_direct_deck(const ConstraintDeckInputs& inputs, const ConstraintDeckPoint& point,
+                                         int window_doublings,
+                                         const std::vector<std::pair<double, double>>& runs) {
+  std::map<std::string, std::string> fills = constraint_fills("constraint_direct", inputs);
+  check_point("constraint_direct", point);
+  if (window_doublings < 0 || window_doublings > kMaxWindowDoublings)
+    throw Error(fmt::format("constraint_direct deck: window_doublings = {} is not in [0, {}]", window_doublings,
+                            kMaxWindowDoublings));
+  if (runs.empty()) throw Error("constraint_direct deck: no run");
+  std::vector<double> offsets, loads;
+  for (const auto& [offset_ns, load_pf] : runs) {
+    if (!std::isfinite(offset_ns) || !std::isfinite(load_pf) || load_pf < 0)
+      throw Error(fmt::format("constraint_direct deck: run at {} ns and {} pF is out of range", offset_ns, load_pf));
+    offsets.push_back(offset_ns);
+    loads.push_back(load_pf);
+  }
+  fills["CLOCK_SLEW_NS"] = spice_number(point.clock_slew_ns);
+  fills["DATA_SLEW_NS"] = spice_number(point.data_slew_ns);
+  fills["WINDOW_DOUBLINGS"] = std::to_string(window_doublings);
+  fills["RUN_OFFSETS_NS"] = spice_list(offsets);
+  fills["RUN_LOADS_PF"] = spice_list(loads);
+  fills["RUNS"] = index_list(runs.size());
+  return fill_template("constraint_direct", inputs.cell.template_text, fills);
+}
+
+}  // namespace ct

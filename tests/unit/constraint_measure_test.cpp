@@ -1,0 +1,137 @@
+// ---------------------------------------------------------------------------
+// constraint_measure_test.cpp - setup and hold sessions on made-up flops
+// ---------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+
+#include "core/types.h"
+#include "logic/function.h"
+#include "logic/sequential_arcs.h"
+#include "measure/constraint.h"
+#include "test_support.h"
+
+namespace fs = std::filesystem;
+using namespace ct;
+using ct::test::expect_error;
+
+namespace {
+
+std::vector<ArcGroup> flop_arcs() {
+  const Function output("IQ"), next_state("D"), clear("!RESET_B");
+  return enumerate_sequential_arcs("Q", output, {"CLK", &next_state, &clear}, {"CLK", "D", "RESET_B"});
+}
+
+// A flop of tests/cases/spice/ct_flop.spice, with no device models
+LoadDelayCell made_up_flop(const std::string& cell_name, const fs::path& folder) {
+  LoadDelayCell cell = ct::test::rc_inverter(cell_name, folder, 3);
+  cell.netlist_path = CT_SOURCE_DIR "/tests/cases/spice/ct_flop.spice";
+  cell.ports = {"CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"};
+  cell.outputs = {"Q"};
+  cell.flop_settings = {0.2, 1.0, 2.0, 10.0, 0.12, 1.97, 1.0, 3};
+  return cell;
+}
+
+ConstraintSettings made_up_settings() {
+  ConstraintSettings settings;
+  settings.window_low_ns = -1.5;
+  settings.window_high_ns = 2.5;
+  settings.resolution_ps = 1.0;
+  settings.max_steps = 16;
+  settings.pushout_pct = 10;
+  settings.liberty_criterion = ConstraintCriterion::pushout;
+  settings.q_load_pf = 0.001;
+  settings.scan_steps = 4;
+  return settings;
+}
+
+const ConstraintSearch& search_of(const ConstraintOutcome& outcome, ConstraintCriterion criterion) {
+  return criterion == ConstraintCriterion::pushout ? *outcome.pushout : *outcome.pass_fail;
+}
+
+}  // namespace
+
+// Hand calculation on ct_flop_offset. The master holds D's voltage at the
+// clock's 50% crossing, and Q settles towards 1.8 V / (1 + exp(-(master +
+// 0.1 - 0.9) / 0.02)) with tau = 80 kohm x 1 fF, far inside the settle time.
+// A 0.1 ns data slew is a full ramp of 0.1 / 0.6 ns, 10.8 V/ns at 50%.
+//   pass-fail: captured where master + 0.1 lies on the captured side of 0.9 V,
+//     so 0.1 V / 10.8 V/ns = 9.259 ps from the data edge's 50% crossing.
+//   pushout: CLK to Q = tau ln(Q_f / (Q_f - 0.9)) against tau ln 2 for a full
+//     swing, 10% over it at Q_f = 1.6870 V, so master + 0.1 - 0.9 = 0.05406 V
+//     away from the threshold, and 0.1 - 0.05406 = 0.04594 V or 0.1 + 0.05406 =
+//     0.15406 V from 0.9 V on the data edge: 4.253 ps or 14.265 ps.
+// Setup of a rising edge: D must be above 0.8 V at the clock, which it is
+// 9.259 ps before its 50% crossing, so setup is -9.259 ps (pass-fail) and
+// -4.253 ps (pushout). A falling edge must be below 0.8 V: +9.259 and
+// +14.265 ps. Hold turns these over: a rising D leaves 0 captured until it
+// passes 0.8 V, +9.259 and +14.265 ps, and a falling one -9.259 and -4.253 ps.
+TEST(ConstraintMeasure, MadeUpFlopMatchesTheHandCalculation) {
+  const fs::path folder = ct::test::scratch("made_up_constraint");
+  const LoadDelayCell cell = made_up_flop("ct_flop_offset", folder);
+  const ConstraintSettings settings = made_up_settings();
+  Cache cache((folder / "cache").string(), "ngspice", false, folder.string());
+
+  const double slope_v_per_ps = 1.8 / (0.1 / 0.6) / 1000;
+  const double q_final_v = 0.9 * std::exp(1.1 * std::log(2.0)) / (std::exp(1.1 * std::log(2.0)) - 1);
+  const double pushout_v = 0.02 * -std::log(1.8 / q_final_v - 1);
+  const double pass_fail_ps = 0.1 / slope_v_per_ps;
+  const double pushout_near_ps = (0.1 - pushout_v) / slope_v_per_ps;
+  const double pushout_far_ps = (0.1 + pushout_v) / slope_v_per_ps;
+  EXPECT_NEAR(pass_fail_ps, 9.259, 0.001);
+  EXPECT_NEAR(pushout_near_ps, 4.253, 0.001);
+  EXPECT_NEAR(pushout_far_ps, 14.265, 0.001);
+
+  struct Case {
+    const char* timing_type;
+    bool data_rises;
+    double pass_fail_ps;
+    double pushout_ps;
+  };
+  const Case cases[] = {
+      {"setup_rising", true, -pass_fail_ps, -pushout_near_ps},
+      {"setup_rising", false, pass_fail_ps, pushout_far_ps},
+      {"hold_rising", true, pass_fail_ps, pushout_far_ps},
+      {"hold_rising", false, -pass_fail_ps, -pushout_near_ps},
+  };
+  std::vector<ConstraintRequest> requests;
+  for (const Case& item : cases) requests.push_back({"D", item.timing_type, item.data_rises, 0.1, 0.1});
+  const std::vector<ConstraintOutcome> outcomes = measure_constraints(
+      cell, flop_arcs(), requests, settings, CT_SOURCE_DIR "/decks/constraint.sp", cache, {"ngspice", 4});
+
+  // The passing bound lies at most one unit above the boundary; 1 ps more
+  // is left for the 1.97 ps time step, which moves the switch's instant
+  const double unit_ps = plan_constraint_search(settings).unit_ns * 1000;
+  const double slack_ps = 1.0;
+  ASSERT_EQ(outcomes.size(), 4u);
+  for (std::size_t index = 0; index < outcomes.size(); ++index) {
+    const Case& item = cases[index];
+    const std::string name = describe(requests[index]);
+    const double pass_fail = search_of(outcomes[index], ConstraintCriterion::pass_fail).passing_offset_ns * 1000;
+    const double pushout = search_of(outcomes[index], ConstraintCriterion::pushout).passing_offset_ns * 1000;
+    EXPECT_GE(pass_fail, item.pass_fail_ps - slack_ps) << name;
+    EXPECT_LE(pass_fail, item.pass_fail_ps + unit_ps + slack_ps) << name;
+    EXPECT_GE(pushout, item.pushout_ps - slack_ps) << name;
+    EXPECT_LE(pushout, item.pushout_ps + unit_ps + slack_ps) << name;
+    EXPECT_NEAR(outcomes[index].reference->clk_q_ns, 0.08 * std::log(2.0), 0.01 * 0.08 * std::log(2.0)) << name;
+    EXPECT_NEAR(outcomes[index].reference->pushout_limit_ns, 1.1 * outcomes[index].reference->clk_q_ns, 1e-5) << name;
+  }
+}
+
+// A window whose high end still fails leaves no value, and the session's
+// failure names the window
+TEST(ConstraintMeasure, WindowThatDoesNotStraddleFails) {
+  const fs::path folder = ct::test::scratch("no_straddle");
+  const LoadDelayCell cell = made_up_flop("ct_flop_offset", folder);
+  ConstraintSettings settings = made_up_settings();
+  settings.window_low_ns = 0.02;
+  settings.window_high_ns = 2.5;
+  Cache cache((folder / "cache").string(), "ngspice", false, folder.string());
+  expect_error(
+      [&] {
+        measure_constraints(cell, flop_arcs(), {{"D", "setup_rising", false, 0.1, 0.1}}, settings,
+                            CT_SOURCE_DIR "/decks/constraint.sp", cache, {"ngspice", 1});
+      },
+      "does not straddle");
+}

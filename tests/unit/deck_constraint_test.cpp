@@ -1,0 +1,177 @@
+// ---------------------------------------------------------------------------
+// deck_constraint_test.cpp - setup and hold decks of flop pins
+// ---------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include "core/types.h"
+#include "deck/constraint_deck.h"
+#include "deck/load_delay_deck.h"
+#include "logic/function.h"
+#include "logic/sequential_arcs.h"
+#include "test_support.h"
+
+using namespace ct;
+using ct::test::expect_error;
+
+namespace {
+
+ArcState rising_edge_state(const std::string& next_state_text) {
+  const Function output("IQ"), next_state(next_state_text), clear("!RESET_B");
+  return enumerate_sequential_arcs("Q", output, {"CLK", &next_state, &clear}, {"CLK", "D", "RESET_B"})[0].states.at(0);
+}
+
+ConstraintDeckInputs dfrtp_4_inputs(const std::string& template_name, const std::string& timing_type, bool data_rises,
+                                    const std::string& next_state = "D") {
+  ConstraintDeckInputs inputs;
+  LoadDelayDeckInputs& cell = inputs.cell;
+  cell.template_text = read_deck_template(CT_SOURCE_DIR "/decks/" + template_name);
+  cell.state = rising_edge_state(next_state);
+  cell.cell = "sky130_fd_sc_hd__dfrtp_4";
+  cell.ports = ct::test::kit_ports(cell.cell);
+  cell.netlist_path = "/tmp/dfrtp_4.spice";
+  cell.model_lib_path = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice";
+  cell.corner = {"tt_025C_1v80", "tt", 1.8, 25.0, "", ""};
+  ct::test::set_kit_thresholds(cell.header);
+  cell.settings = {0.2, 1.0, 2.0, 10.0, 0.12, 1.97, 1.0, 3};
+  inputs.timing_type = timing_type;
+  inputs.data_rises = data_rises;
+  inputs.search = {-1.5, 2.5, 12, 10, 0.005};
+  return inputs;
+}
+
+bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+const std::vector<ConstraintDeckPoint> first_entry = {{0.01, 0.01, true, true}};
+
+}  // namespace
+
+// Levels: setup captures the level the data edge moves to, hold the one it leaves
+
+TEST(DeckConstraint, SetupRiseCapturesOneAfterStoringZero) {
+  const std::string deck = write_constraint_deck(dfrtp_4_inputs("constraint.sp", "setup_rising", true), first_entry);
+  EXPECT_EQ(deck.rfind("setup_rising of D on sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", 0), 0u) << "title line first";
+  EXPECT_TRUE(has(deck, "let data_stored_v = 0\nlet data_captured_v = 1.8\nlet q_stored_v = 0\nlet q_captured_v = 1.8\nlet is_hold = 0\n")) << deck;
+  EXPECT_TRUE(has(deck, "let data_ramp_ns = data_slew_ns * rise_ramp_per_slew\n"));
+  EXPECT_TRUE(has(deck, "let prepare_ramp_ns = data_slew_ns * fall_ramp_per_slew\n"));
+  EXPECT_TRUE(has(deck, "TARG v(Q) VAL=$&output_rise_v rise=1"));
+  EXPECT_TRUE(has(deck, "\nVRESET_B RESET_B 0 1.8\n"));
+  EXPECT_TRUE(has(deck, "\nCLOAD Q 0 0.005p\n"));
+  EXPECT_TRUE(has(deck, "compose clock_slews_ns values 0.01 0\ncompose data_slews_ns values 0.01 0\n"
+                        "compose pushout_searches values 1 0\ncompose pass_fail_searches values 1 0\n"));
+  EXPECT_TRUE(has(deck, "let window_low_ns = -1.5\nlet window_high_ns = 2.5\nlet bisection_steps = 12\n"));
+  EXPECT_TRUE(has(deck, "foreach point 0\n"));
+  EXPECT_FALSE(has(deck, "{{"));
+}
+
+TEST(DeckConstraint, HoldRiseCapturesZeroAfterStoringOne) {
+  const std::string deck = write_constraint_deck(dfrtp_4_inputs("constraint.sp", "hold_rising", true), first_entry);
+  EXPECT_TRUE(has(deck, "let data_stored_v = 1.8\nlet data_captured_v = 0\nlet q_stored_v = 1.8\nlet q_captured_v = 0\nlet is_hold = 1\n")) << deck;
+  EXPECT_TRUE(has(deck, "let data_ramp_ns = data_slew_ns * rise_ramp_per_slew\n"));
+  EXPECT_TRUE(has(deck, "TARG v(Q) VAL=$&output_fall_v fall=1"));
+}
+
+TEST(DeckConstraint, FallingDataEdgesTurnTheLevelsOver) {
+  const std::string setup = write_constraint_deck(dfrtp_4_inputs("constraint.sp", "setup_rising", false), first_entry);
+  EXPECT_TRUE(has(setup, "let data_stored_v = 1.8\nlet data_captured_v = 0\nlet q_stored_v = 1.8\nlet q_captured_v = 0\n"));
+  EXPECT_TRUE(has(setup, "let data_ramp_ns = data_slew_ns * fall_ramp_per_slew\n"));
+  const std::string hold = write_constraint_deck(dfrtp_4_inputs("constraint.sp", "hold_rising", false), first_entry);
+  EXPECT_TRUE(has(hold, "let data_stored_v = 0\nlet data_captured_v = 1.8\nlet q_stored_v = 0\nlet q_captured_v = 1.8\n"));
+  EXPECT_TRUE(has(hold, "TARG v(Q) VAL=$&output_rise_v rise=1"));
+}
+
+// A next_state of !D stores 1 with D low, so Q follows the other level
+TEST(DeckConstraint, InvertingDataPinTurnsTheOutputOver) {
+  const ConstraintLevels levels = constraint_levels(rising_edge_state("!D"), "setup_rising", true);
+  EXPECT_TRUE(levels.data_captured);
+  EXPECT_FALSE(levels.iq_captured);
+  EXPECT_FALSE(levels.q_captured);
+  const std::string deck =
+      write_constraint_deck(dfrtp_4_inputs("constraint.sp", "setup_rising", true, "!D"), first_entry);
+  EXPECT_TRUE(has(deck, "let data_stored_v = 0\nlet data_captured_v = 1.8\nlet q_stored_v = 1.8\nlet q_captured_v = 0\n"));
+  ArcState inverted = rising_edge_state("D");
+  inverted.output_inverted = true;
+  EXPECT_FALSE(constraint_levels(inverted, "hold_rising", false).q_captured == constraint_levels(rising_edge_state("D"), "hold_rising", false).q_captured);
+}
+
+TEST(DeckConstraint, PointsListEverySearch) {
+  const std::string deck = write_constraint_deck(dfrtp_4_inputs("constraint.sp", "setup_rising", true),
+                                                 {{0.01, 0.5, true, false}, {1.5, 0.01, false, true}});
+  EXPECT_TRUE(has(deck, "compose clock_slews_ns values 0.01 1.5 0\ncompose data_slews_ns values 0.5 0.01 0\n"
+                        "compose pushout_searches values 1 0 0\ncompose pass_fail_searches values 0 1 0\n"));
+  EXPECT_TRUE(has(deck, "foreach point 0 1\n"));
+}
+
+TEST(DeckConstraint, DirectRunsAtTheirOffsetsAndLoads) {
+  const std::string deck = write_constraint_direct_deck(dfrtp_4_inputs("constraint_direct.sp", "hold_rising", false),
+                                                        {0.01, 0.5, true, true}, 1,
+                                                        {{2.5, 0.005}, {2.5, 0.0}, {-0.0400390625, 0.005}});
+  EXPECT_EQ(deck.rfind("hold_rising of D on sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80, direct runs", 0), 0u);
+  EXPECT_TRUE(has(deck, "compose run_offsets_ns values 2.5 2.5 -0.0400390625 0\n")) << deck;
+  EXPECT_TRUE(has(deck, "compose run_loads_pf values 0.005 0 0.005 0\n"));
+  EXPECT_TRUE(has(deck, "foreach run 0 1 2\n"));
+  EXPECT_TRUE(has(deck, "let window_doublings = 1\n"));
+  EXPECT_TRUE(has(deck, "let clock_slew_ns = 0.01\nlet data_slew_ns = 0.5\n"));
+  EXPECT_TRUE(has(deck, "let is_hold = 1\n"));
+  EXPECT_FALSE(has(deck, "{{"));
+}
+
+// Refusals
+
+TEST(DeckConstraint, WrongStateOrTypeIsRefused) {
+  ConstraintDeckInputs inputs = dfrtp_4_inputs("constraint.sp", "recovery_rising", true);
+  expect_error([&] { write_constraint_deck(inputs, first_entry); }, "neither setup_rising nor hold_rising");
+  inputs.timing_type = "setup_rising";
+  inputs.cell.state.timing_type = "clear";
+  expect_error([&] { write_constraint_deck(inputs, first_entry); }, "no rising_edge state");
+  inputs = dfrtp_4_inputs("constraint.sp", "setup_rising", true);
+  inputs.cell.state.data_pin.clear();
+  expect_error([&] { write_constraint_deck(inputs, first_entry); }, "no rising_edge state");
+  expect_error([&] { constraint_levels(rising_edge_state("D"), "hold_falling", true); }, "neither");
+}
+
+TEST(DeckConstraint, PointFaultsAreRefused) {
+  const ConstraintDeckInputs inputs = dfrtp_4_inputs("constraint.sp", "setup_rising", true);
+  expect_error([&] { write_constraint_deck(inputs, {}); }, "no point");
+  expect_error([&] { write_constraint_deck(inputs, {{0.01, 0.01, false, false}}); }, "runs no search");
+  expect_error([&] { write_constraint_deck(inputs, {{0.0, 0.01, true, true}}); }, "not positive");
+  expect_error([&] { write_constraint_deck(inputs, {{0.01, -0.5, true, true}}); }, "not positive");
+}
+
+// Each bound just past its limit fails, and at its limit passes
+TEST(DeckConstraint, SearchSettingsPastTheirLimitsAreRefused) {
+  auto with = [](auto change) {
+    ConstraintDeckInputs inputs = dfrtp_4_inputs("constraint.sp", "setup_rising", true);
+    change(inputs.search);
+    return inputs;
+  };
+  EXPECT_NO_THROW(write_constraint_deck(with([](ConstraintDeckSearch& search) { search.window_low_ns = -2.5; }), first_entry));
+  expect_error([&] { write_constraint_deck(with([](ConstraintDeckSearch& search) { search.window_low_ns = -2.5001; }), first_entry); },
+               "window_low_ns");
+  expect_error([&] { write_constraint_deck(with([](ConstraintDeckSearch& search) { search.window_low_ns = 2.5; }), first_entry); },
+               "window_low_ns");
+  expect_error([&] { write_constraint_deck(with([](ConstraintDeckSearch& search) { search.window_high_ns = 0; }), first_entry); },
+               "window_high_ns");
+  EXPECT_NO_THROW(write_constraint_deck(with([](ConstraintDeckSearch& search) { search.bisection_steps = 19; }), first_entry));
+  EXPECT_NO_THROW(write_constraint_deck(with([](ConstraintDeckSearch& search) { search.bisection_steps = 1; }), first_entry));
+  expect_error([&] { write_constraint_deck(with([](ConstraintDeckSearch& search) { search.bisection_steps = 20; }), first_entry); },
+               "bisection_steps");
+  expect_error([&] { write_constraint_deck(with([](ConstraintDeckSearch& search) { search.bisection_steps = 0; }), first_entry); },
+               "bisection_steps");
+  expect_error([&] { write_constraint_deck(with([](ConstraintDeckSearch& search) { search.pushout_pct = 0; }), first_entry); },
+               "pushout_pct");
+  expect_error([&] { write_constraint_deck(with([](ConstraintDeckSearch& search) { search.q_load_pf = 0; }), first_entry); },
+               "q_load_pf");
+}
+
+TEST(DeckConstraint, DirectRunFaultsAreRefused) {
+  const ConstraintDeckInputs inputs = dfrtp_4_inputs("constraint_direct.sp", "setup_rising", true);
+  const ConstraintDeckPoint point{0.01, 0.01, true, true};
+  expect_error([&] { write_constraint_direct_deck(inputs, point, 0, {}); }, "no run");
+  expect_error([&] { write_constraint_direct_deck(inputs, point, 0, {{0.1, -0.001}}); }, "out of range");
+  expect_error([&] { write_constraint_direct_deck(inputs, point, -1, {{0.1, 0.005}}); }, "window_doublings");
+  expect_error([&] { write_constraint_direct_deck(inputs, point, kMaxWindowDoublings + 1, {{0.1, 0.005}}); },
+               "window_doublings");
+  EXPECT_NO_THROW(write_constraint_direct_deck(inputs, point, kMaxWindowDoublings, {{0.1, 0.0}}));
+  expect_error([&] { write_constraint_direct_deck(inputs, {0.01, 0.0, true, true}, 0, {{0.1, 0.005}}); },
+               "not positive");
+}
