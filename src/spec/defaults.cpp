@@ -7,10 +7,12 @@
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
+#include <optional>
 
 #include <fmt/format.h>
 
 #include "core/types.h"
+#include "deck/input_cap_deck.h"
 #include "spec/toml_input.h"
 
 namespace ct {
@@ -153,7 +155,99 @@ InputCapSettings read_input_cap(SpecTable table) {
   return settings;
 }
 
+// Largest direct scan: resolution units either side of a search's result
+constexpr int kMaxScanSteps = 10;
+
+struct SettingFault {
+  std::string key;
+  std::string what;
+};
+
+std::optional<SettingFault> constraint_fault(const ConstraintSettings& settings) {
+  const std::pair<const char*, double> numbers[] = {{"window_low_ns", settings.window_low_ns},
+                                                    {"window_high_ns", settings.window_high_ns},
+                                                    {"resolution_ps", settings.resolution_ps},
+                                                    {"pushout_pct", settings.pushout_pct},
+                                                    {"q_load_pf", settings.q_load_pf}};
+  for (const auto& [key, value] : numbers)
+    if (!std::isfinite(value)) return SettingFault{key, fmt::format("must be finite, got {}", value)};
+
+  // Window
+  if (!(settings.window_high_ns > 0))
+    return SettingFault{"window_high_ns", fmt::format("must lie above 0, got {}", settings.window_high_ns)};
+  if (!(settings.window_low_ns < settings.window_high_ns))
+    return SettingFault{"window_low_ns", fmt::format("must lie below window_high_ns {}, got {}",
+                                                     settings.window_high_ns, settings.window_low_ns)};
+  // For hold the deck ends the edge that sets up the captured level a
+  // window_high_ns and a data ramp before capture. A measured edge at an
+  // earlier offset would start before that edge ends.
+  if (settings.window_low_ns < -settings.window_high_ns)
+    return SettingFault{"window_low_ns", fmt::format("must not lie below -window_high_ns {}, got {}",
+                                                     -settings.window_high_ns, settings.window_low_ns)};
+
+  // Resolution and steps
+  const double low_ps = settings.window_low_ns * 1000;
+  const double high_ps = settings.window_high_ns * 1000;
+  if (!(settings.resolution_ps >= kMinConstraintResolutionPs))
+    return SettingFault{"resolution_ps", fmt::format("must be at least {} ps, got {}", kMinConstraintResolutionPs,
+                                                     settings.resolution_ps)};
+  if (!(settings.resolution_ps < high_ps - low_ps))
+    return SettingFault{"resolution_ps", fmt::format("must be narrower than the window of {} ps, got {}",
+                                                     high_ps - low_ps, settings.resolution_ps)};
+  if (settings.max_steps < 1 || settings.max_steps > kMaxConstraintSteps)
+    return SettingFault{"max_steps",
+                        fmt::format("must lie in [1, {}], got {}", kMaxConstraintSteps, settings.max_steps)};
+  const int steps = bisection_steps(low_ps, high_ps, settings.resolution_ps);
+  if (steps > settings.max_steps)
+    return SettingFault{"max_steps", fmt::format("the window of {} ps at {} ps needs {} bisection steps, more than {}",
+                                                 high_ps - low_ps, settings.resolution_ps, steps,
+                                                 settings.max_steps)};
+
+  // Criteria and runs
+  if (!(settings.pushout_pct > 0 && settings.pushout_pct <= 100))
+    return SettingFault{"pushout_pct", fmt::format("must lie in (0, 100], got {}", settings.pushout_pct)};
+  if (!(settings.q_load_pf > 0))
+    return SettingFault{"q_load_pf", fmt::format("must lie above 0, got {}", settings.q_load_pf)};
+  if (settings.scan_steps < 1 || settings.scan_steps > kMaxScanSteps)
+    return SettingFault{"scan_steps", fmt::format("must lie in [1, {}], got {}", kMaxScanSteps, settings.scan_steps)};
+  return std::nullopt;
+}
+
+// A whole count in [low, high]
+int bounded_count(SpecTable& table, const std::string& key, int low, int high) {
+  const double value = bounded(table, key, low, true, high, true);
+  if (value != std::floor(value)) table.fail_key(key, "must be a whole number");
+  return static_cast<int>(value);
+}
+
+ConstraintSettings read_constraint(SpecTable table) {
+  ConstraintSettings settings;
+  settings.window_low_ns = table.number("window_low_ns");
+  settings.window_high_ns = table.number("window_high_ns");
+  settings.resolution_ps = table.number("resolution_ps");
+  settings.max_steps = bounded_count(table, "max_steps", 1, kMaxConstraintSteps);
+  settings.pushout_pct = table.number("pushout_pct");
+  const std::string criterion = table.string("liberty_criterion");
+  if (criterion == "pushout") settings.liberty_criterion = ConstraintCriterion::pushout;
+  else if (criterion == "pass_fail") settings.liberty_criterion = ConstraintCriterion::pass_fail;
+  else table.fail_key("liberty_criterion", "must be \"pushout\" or \"pass_fail\", got \"" + criterion + "\"");
+  settings.q_load_pf = table.number("q_load_pf");
+  settings.scan_steps = bounded_count(table, "scan_steps", 1, kMaxScanSteps);
+  table.finish();
+  if (const std::optional<SettingFault> fault = constraint_fault(settings)) table.fail_key(fault->key, fault->what);
+  return settings;
+}
+
 }  // namespace
+
+const char* criterion_name(ConstraintCriterion criterion) {
+  return criterion == ConstraintCriterion::pushout ? "pushout" : "pass_fail";
+}
+
+void check_constraint_settings(const ConstraintSettings& settings) {
+  if (const std::optional<SettingFault> fault = constraint_fault(settings))
+    throw Error("constraint." + fault->key + ": " + fault->what);
+}
 
 Defaults read_defaults_tables(SpecTable& top) {
   Defaults defaults;
@@ -163,6 +257,7 @@ Defaults read_defaults_tables(SpecTable& top) {
   defaults.clock_q = read_load_delay_table(top.table("clock_q"));
   defaults.refine = read_refine(top.table("refine"));
   defaults.input_cap = read_input_cap(top.table("input_cap"));
+  defaults.constraint = read_constraint(top.table("constraint"));
   return defaults;
 }
 

@@ -67,6 +67,42 @@ struct InputCapSettings {
   double resolution_ff = 0.01;
 };
 
+// [constraint]: setup and hold searches of a flop pin. offset_ns is
+// bisected in [window_low_ns, window_high_ns] until the bracket is at most
+// resolution_ps wide. pushout passes where CLK to Q stays within
+// pushout_pct of the reference run at window_high_ns, pass_fail where Q
+// takes the captured level at all.
+enum class ConstraintCriterion { pushout, pass_fail };
+const char* criterion_name(ConstraintCriterion criterion);  // "pushout" | "pass_fail"
+
+struct ConstraintSettings {
+  double window_low_ns = -1.5;
+  double window_high_ns = 2.5;
+  double resolution_ps = 1.0;
+  int max_steps = 16;
+  double pushout_pct = 10.0;
+  ConstraintCriterion liberty_criterion = ConstraintCriterion::pushout;
+  double q_load_pf = 0.005;  // ideal capacitor on Q in every constraint run
+  int scan_steps = 4;        // direct scan: resolution units either side of a result
+};
+
+// The transient's step of about 2 ps leaves offsets finer than 0.1 ps
+// unresolved, so a smaller resolution would only repeat noise.
+constexpr double kMinConstraintResolutionPs = 0.1;
+
+// The deck prints bracket indices up to 2^steps, and ngspice's echo keeps
+// six significant digits. 2^19 = 524288 is the last power of two printed
+// exactly.
+constexpr int kMaxConstraintSteps = 19;
+
+// Throws ct::Error naming the key (constraint.resolution_ps ...) of the
+// first setting out of range: window_high_ns > 0, window_low_ns in
+// [-window_high_ns, window_high_ns), resolution_ps at least
+// kMinConstraintResolutionPs and narrower than the window, max_steps in
+// [1, kMaxConstraintSteps] and no fewer than the search needs, pushout_pct
+// in (0, 100], q_load_pf > 0 and scan_steps in [1, 10], every number finite
+void check_constraint_settings(const ConstraintSettings& settings);
+
 struct Defaults {
   KitSettings kit;
   SimulatorSettings simulator;
@@ -74,6 +110,7 @@ struct Defaults {
   LoadDelaySettings clock_q;  // [clock_q]: a flop's clock-to-Q and clear points
   RefineSettings refine;
   InputCapSettings input_cap;
+  ConstraintSettings constraint;
 };
 
 // Read spec/defaults.toml, later files overriding earlier ones. "$NAME" and
@@ -84,8 +121,8 @@ struct Defaults {
 Defaults read_defaults(const std::vector<std::string>& paths);
 
 class SpecTable;
-// The [kit], [simulator], [load_delay], [clock_q], [refine] and [input_cap]
-// tables of merged control files;
+// The [kit], [simulator], [load_delay], [clock_q], [refine], [input_cap]
+// and [constraint] tables of merged control files;
 // the caller calls finish() once every other key is read.
 Defaults read_defaults_tables(SpecTable& top);
 

@@ -5,6 +5,7 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <functional>
 #include <optional>
 #include <string>
 
@@ -21,6 +22,17 @@ std::string case_file(const std::string& name) { return std::string(CT_SOURCE_DI
 
 std::string defaults_failure(const std::string& override_case) {
   return failure_of([&] { ct::read_defaults({defaults_file, case_file(override_case)}); });
+}
+
+// The project file with a [constraint] override holding `lines`
+std::string constraint_override(const std::string& lines) {
+  return ct::test::write_text(ct::test::scratch("constraint"), "constraint_override.toml",
+                              "[constraint]\n" + lines + "\n");
+}
+
+std::string constraint_failure(const std::string& lines) {
+  const std::string path = constraint_override(lines);
+  return failure_of([&] { ct::read_defaults({defaults_file, path}); });
 }
 
 // Unsets a variable for one test and puts it back
@@ -219,4 +231,84 @@ TEST(SpecDefaults, UnsetVariableFails) {
   UnsetVariable unset("CT_UNSET_VARIABLE");
   std::string message = defaults_failure("defaults_unset_variable.toml");
   EXPECT_NE(message.find("simulator.command: $CT_UNSET_VARIABLE is not set"), std::string::npos) << message;
+}
+
+TEST(SpecDefaults, ConstraintTable) {
+  const ct::ConstraintSettings constraint = ct::read_defaults({defaults_file}).constraint;
+  EXPECT_DOUBLE_EQ(constraint.window_low_ns, -1.5);
+  EXPECT_DOUBLE_EQ(constraint.window_high_ns, 2.5);
+  EXPECT_DOUBLE_EQ(constraint.resolution_ps, 1.0);
+  EXPECT_EQ(constraint.max_steps, 16);
+  EXPECT_DOUBLE_EQ(constraint.pushout_pct, 10.0);
+  EXPECT_EQ(constraint.liberty_criterion, ct::ConstraintCriterion::pushout);
+  EXPECT_DOUBLE_EQ(constraint.q_load_pf, 0.005);
+  EXPECT_EQ(constraint.scan_steps, 4);
+}
+
+// Each limit at its edge, or just inside an open one
+TEST(SpecDefaults, ConstraintAtLimitsAccepted) {
+  const std::pair<const char*, std::function<bool(const ct::ConstraintSettings&)>> cases[] = {
+      {"window_high_ns = 0.001\nwindow_low_ns = -0.001",
+       [](const ct::ConstraintSettings& s) { return s.window_high_ns == 0.001; }},
+      {"window_low_ns = -2.5", [](const ct::ConstraintSettings& s) { return s.window_low_ns == -2.5; }},
+      {"window_low_ns = 2.499\nresolution_ps = 0.5",
+       [](const ct::ConstraintSettings& s) { return s.window_low_ns == 2.499; }},
+      {"resolution_ps = 0.1", [](const ct::ConstraintSettings& s) { return s.resolution_ps == 0.1; }},
+      {"resolution_ps = 3999.9", [](const ct::ConstraintSettings& s) { return s.resolution_ps == 3999.9; }},
+      {"max_steps = 1\nresolution_ps = 2000", [](const ct::ConstraintSettings& s) { return s.max_steps == 1; }},
+      {"max_steps = 19", [](const ct::ConstraintSettings& s) { return s.max_steps == 19; }},
+      {"max_steps = 12", [](const ct::ConstraintSettings& s) { return s.max_steps == 12; }},
+      {"pushout_pct = 100", [](const ct::ConstraintSettings& s) { return s.pushout_pct == 100; }},
+      {"pushout_pct = 0.001", [](const ct::ConstraintSettings& s) { return s.pushout_pct == 0.001; }},
+      {"liberty_criterion = \"pass_fail\"",
+       [](const ct::ConstraintSettings& s) { return s.liberty_criterion == ct::ConstraintCriterion::pass_fail; }},
+      {"q_load_pf = 1e-6", [](const ct::ConstraintSettings& s) { return s.q_load_pf == 1e-6; }},
+      {"scan_steps = 1", [](const ct::ConstraintSettings& s) { return s.scan_steps == 1; }},
+      {"scan_steps = 10", [](const ct::ConstraintSettings& s) { return s.scan_steps == 10; }}};
+  for (const auto& [lines, holds] : cases) {
+    const std::string path = constraint_override(lines);
+    ct::ConstraintSettings settings;
+    EXPECT_EQ(failure_of([&] { settings = ct::read_defaults({defaults_file, path}).constraint; }), "") << lines;
+    EXPECT_TRUE(holds(settings)) << lines;
+  }
+}
+
+TEST(SpecDefaults, ConstraintPastLimitsFail) {
+  const std::pair<const char*, const char*> cases[] = {
+      {"window_high_ns = 0", "constraint.window_high_ns: must lie above 0"},
+      {"window_low_ns = 2.5", "constraint.window_low_ns: must lie below window_high_ns"},
+      {"window_low_ns = -2.5001", "constraint.window_low_ns: must not lie below -window_high_ns"},
+      {"resolution_ps = 0.0999", "constraint.resolution_ps: must be at least 0.1 ps"},
+      {"resolution_ps = 4000", "constraint.resolution_ps: must be narrower than the window"},
+      {"max_steps = 0", "constraint.max_steps: must lie in [1, 19]"},
+      {"max_steps = 20", "constraint.max_steps: must lie in [1, 19]"},
+      {"max_steps = 16.5", "constraint.max_steps: must be a whole number"},
+      {"max_steps = 11", "constraint.max_steps: the window of 4000 ps at 1 ps needs 12 bisection steps, more than 11"},
+      {"pushout_pct = 0", "constraint.pushout_pct: must lie in (0, 100]"},
+      {"pushout_pct = 100.001", "constraint.pushout_pct: must lie in (0, 100]"},
+      {"liberty_criterion = \"passfail\"", "constraint.liberty_criterion: must be \"pushout\" or \"pass_fail\""},
+      {"liberty_criterion = \"Pushout\"", "constraint.liberty_criterion: must be"},
+      {"liberty_criterion = 1", "constraint.liberty_criterion: expected a string"},
+      {"q_load_pf = 0", "constraint.q_load_pf: must lie above 0"},
+      {"scan_steps = 0", "constraint.scan_steps: must lie in [1, 10]"},
+      {"scan_steps = 11", "constraint.scan_steps: must lie in [1, 10]"},
+      {"scan_steps = 2.5", "constraint.scan_steps: must be a whole number"},
+      {"window_high_ns = inf", "constraint.window_high_ns: must be finite"},
+      {"resolution_ps = nan", "constraint.resolution_ps: must be finite"},
+      {"resolution_fs = 1", "constraint.resolution_fs: unknown key"}};
+  for (const auto& [lines, expected] : cases) {
+    const std::string message = constraint_failure(lines);
+    EXPECT_NE(message.find(expected), std::string::npos) << lines << ": " << message;
+    EXPECT_NE(message.find("constraint_override.toml"), std::string::npos) << lines << ": " << message;
+  }
+}
+
+TEST(SpecDefaults, ConstraintKeyMissingFails) {
+  std::string text = ct::test::read_text(defaults_file);
+  const std::size_t line = text.find("scan_steps");
+  ASSERT_NE(line, std::string::npos);
+  text.erase(line, text.find('\n', line) - line);
+  const std::string path = ct::test::write_text(ct::test::scratch("constraint"), "defaults_no_scan_steps.toml", text);
+  const std::string message = failure_of([&] { ct::read_defaults({path}); });
+  EXPECT_NE(message.find("constraint.scan_steps: missing key"), std::string::npos) << message;
 }
