@@ -72,13 +72,15 @@ let settle_pct_of_vdd = {{SETTLE_PCT_OF_VDD}}
 let max_window_doublings = {{MAX_WINDOW_DOUBLINGS}}
 
 * Points: related_pin_transition, constrained_pin_transition, and the
-* searches each point runs. Each list ends with an unused 0, because
-* ngspice will not index a vector of one value.
-compose clock_slews_ns values {{CLOCK_SLEWS_NS}} 0
-compose data_slews_ns values {{DATA_SLEWS_NS}} 0
-compose pushout_searches values {{PUSHOUT_SEARCHES}} 0
-compose pass_fail_searches values {{PASS_FAIL_SEARCHES}} 0
-
+* searches each point runs. The lists are set entry by entry, because
+* ngspice 45 overwrote a vector made by compose after the first transient
+* and destroy all, and each holds one unused entry, because ngspice will
+* not index a vector of one value.
+let clock_slews_ns = vector({{POINT_SLOTS}})
+let data_slews_ns = vector({{POINT_SLOTS}})
+let pushout_searches = vector({{POINT_SLOTS}})
+let pass_fail_searches = vector({{POINT_SLOTS}})
+{{POINT_VALUES}}
 foreach point {{POINTS}}
   let clock_slew_ns = clock_slews_ns[$point]
   let data_slew_ns = data_slews_ns[$point]

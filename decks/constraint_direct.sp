@@ -63,11 +63,11 @@ let window_doublings = {{WINDOW_DOUBLINGS}}
 let clock_slew_ns = {{CLOCK_SLEW_NS}}
 let data_slew_ns = {{DATA_SLEW_NS}}
 
-* Runs: offset and the capacitor on Q. Each list ends with an unused 0,
-* because ngspice will not index a vector of one value.
-compose run_offsets_ns values {{RUN_OFFSETS_NS}} 0
-compose run_loads_pf values {{RUN_LOADS_PF}} 0
-
+* Runs: offset and the capacitor on Q, set entry by entry as the points
+* of constraint.sp are, with one unused entry
+let run_offsets_ns = vector({{RUN_SLOTS}})
+let run_loads_pf = vector({{RUN_SLOTS}})
+{{RUN_VALUES}}
 * Ramps
 let clock_rise_ramp_ns = clock_slew_ns * rise_ramp_per_slew
 let clock_fall_ramp_ns = clock_slew_ns * fall_ramp_per_slew

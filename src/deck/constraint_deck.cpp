@@ -90,6 +90,15 @@ std::map<std::string, std::string> constraint_fills(const std::string& deck, con
   return fills;
 }
 
+// "let NAME[0] = V0" lines, a vector at a time
+std::string vector_entries(const std::vector<std::pair<std::string, std::vector<double>>>& vectors) {
+  std::string text;
+  for (const auto& [name, values] : vectors)
+    for (std::size_t index = 0; index < values.size(); ++index)
+      text += fmt::format("let {}[{}] = {}\n", name, index, spice_number(values[index]));
+  return text;
+}
+
 std::string index_list(std::size_t count) {
   std::string text;
   for (std::size_t index = 0; index < count; ++index) text += (index ? " " : "") + std::to_string(index);
@@ -120,10 +129,11 @@ std::string write_constraint_deck(const ConstraintDeckInputs& inputs, const std:
     pushout.push_back(point.pushout ? 1 : 0);
     pass_fail.push_back(point.pass_fail ? 1 : 0);
   }
-  fills["CLOCK_SLEWS_NS"] = spice_list(clock_slews);
-  fills["DATA_SLEWS_NS"] = spice_list(data_slews);
-  fills["PUSHOUT_SEARCHES"] = spice_list(pushout);
-  fills["PASS_FAIL_SEARCHES"] = spice_list(pass_fail);
+  fills["POINT_SLOTS"] = std::to_string(points.size() + 1);
+  fills["POINT_VALUES"] = vector_entries({{"clock_slews_ns", clock_slews},
+                                          {"data_slews_ns", data_slews},
+                                          {"pushout_searches", pushout},
+                                          {"pass_fail_searches", pass_fail}});
   fills["POINTS"] = index_list(points.size());
   return fill_template("constraint", inputs.cell.template_text, fills);
 }
@@ -147,8 +157,8 @@ std::string write_constraint_direct_deck(const ConstraintDeckInputs& inputs, con
   fills["CLOCK_SLEW_NS"] = spice_number(point.clock_slew_ns);
   fills["DATA_SLEW_NS"] = spice_number(point.data_slew_ns);
   fills["WINDOW_DOUBLINGS"] = std::to_string(window_doublings);
-  fills["RUN_OFFSETS_NS"] = spice_list(offsets);
-  fills["RUN_LOADS_PF"] = spice_list(loads);
+  fills["RUN_SLOTS"] = std::to_string(runs.size() + 1);
+  fills["RUN_VALUES"] = vector_entries({{"run_offsets_ns", offsets}, {"run_loads_pf", loads}});
   fills["RUNS"] = index_list(runs.size());
   return fill_template("constraint_direct", inputs.cell.template_text, fills);
 }

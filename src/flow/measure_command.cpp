@@ -125,8 +125,7 @@ void run_setup_hold_check(SetupHoldRequest request) {
   if (!outcome.reference) throw Error(prefix + ": " + outcome.failure);
   const ConstraintReference& reference = *outcome.reference;
   std::cout << fmt::format("{}: session {:.1f} s{}, reference CLK to Q {:.2f} ps at {} ps, pushout limit {:.2f} ps "
-                           "({}%)
-",
+                           "({}%)\n",
                            prefix, outcome.seconds, outcome.from_cache ? " (cached)" : "", ps(reference.clk_q_ns),
                            ps(reference.offset_ns), ps(reference.pushout_limit_ns), settings.pushout_pct);
 
@@ -149,12 +148,10 @@ void run_setup_hold_check(SetupHoldRequest request) {
 
   // The pushout limit first, since it needs no search to have converged
   const double loaded_ns = pick_pushout_reference(runs, plan.window_high_ns, settings.q_load_pf);
-  const double unloaded_ns = pick_pushout_reference(runs, plan.window_high_ns, 0.0);
-  std::cout << fmt::format("{}: direct CLK to Q at {} ps: {:.2f} ps with {} pF on {}, {:.2f} ps unloaded
-", prefix,
+  const DirectRun& unloaded = runs[1];
+  std::cout << fmt::format("{}: direct CLK to Q at {} ps: {:.2f} ps with {} pF on {}, {} unloaded\n", prefix,
                            ps(plan.window_high_ns), ps(loaded_ns), settings.q_load_pf, setup.groups.front().output_pin,
-                           ps(unloaded_ns));
-  std::cout << prefix << ": ";
+                           unloaded.clk_q_ns ? fmt::format("{:.2f} ps", ps(*unloaded.clk_q_ns)) : "no capture");
   judge_pushout_limit(reference.pushout_limit_ns, loaded_ns, settings.pushout_pct, request.tolerance_pct, std::cout);
   if (!outcome.failure.empty()) throw Error(prefix + ": " + outcome.failure);
 
@@ -162,19 +159,14 @@ void run_setup_hold_check(SetupHoldRequest request) {
   const ConstraintSearch& pushout = *outcome.pushout;
   const ConstraintSearch& pass_fail = *outcome.pass_fail;
   std::cout << fmt::format("{}: pushout {:.2f} ps (CLK to Q {:.2f} ps), pass-fail {:.2f} ps (CLK to Q {:.2f} ps), "
-                           "{} steps of {:.3f} ps
-",
+                           "{} steps of {:.3f} ps\n",
                            prefix, ps(pushout.passing_offset_ns), ps(pushout.clk_q_at_passing_ns),
                            ps(pass_fail.passing_offset_ns), ps(pass_fail.clk_q_at_passing_ns), plan.steps,
                            ps(plan.unit_ns));
   const std::vector<DirectRun> scan(runs.begin() + static_cast<long>(direct.scan_from), runs.end());
-  std::cout << prefix << ": pushout ";
   judge_captured_at_result(runs[direct.pushout_at], std::cout);
-  std::cout << prefix << ": pass-fail ";
   judge_captured_at_result(scan[static_cast<std::size_t>(settings.scan_steps)], std::cout);
-  std::cout << prefix << ": ";
   judge_pushout_direct(runs[direct.pushout_at], runs[direct.pushout_at + 1], reference.pushout_limit_ns, std::cout);
-  std::cout << prefix << ": ";
   judge_pass_fail_scan(scan, pass_fail.passing_offset_ns, plan.unit_ns, std::cout);
 }
 

@@ -114,7 +114,8 @@ TEST(ConstraintMeasure, MadeUpFlopMatchesTheHandCalculation) {
     EXPECT_LE(pass_fail, item.pass_fail_ps + unit_ps + slack_ps) << name;
     EXPECT_GE(pushout, item.pushout_ps - slack_ps) << name;
     EXPECT_LE(pushout, item.pushout_ps + unit_ps + slack_ps) << name;
-    EXPECT_NEAR(outcomes[index].reference->clk_q_ns, 0.08 * std::log(2.0), 0.01 * 0.08 * std::log(2.0)) << name;
+    EXPECT_NEAR(outcomes[index].reference->clk_q_ns, 0.08 * std::log(2.0), cell.flop_settings.max_step_ps * 1e-3)
+        << name << ": tau ln 2 within one time step";
     EXPECT_NEAR(outcomes[index].reference->pushout_limit_ns, 1.1 * outcomes[index].reference->clk_q_ns, 1e-5) << name;
   }
 }
@@ -134,4 +135,61 @@ TEST(ConstraintMeasure, WindowThatDoesNotStraddleFails) {
                             CT_SOURCE_DIR "/decks/constraint.sp", cache, {"ngspice", 1});
       },
       "does not straddle");
+}
+
+// Two points in one session, and direct runs after one another: ngspice 45
+// overwrote vectors made by compose after the first transient, so the
+// second point and every later run read other offsets and slews
+TEST(ConstraintMeasure, SecondPointAndLaterRunsKeepTheirValues) {
+  const fs::path folder = ct::test::scratch("two_points");
+  const LoadDelayCell cell = made_up_flop("ct_flop_offset", folder);
+  const ConstraintSettings settings = made_up_settings();
+  const ConstraintPlan plan = plan_constraint_search(settings);
+  const ConstraintRequest request{"D", "setup_rising", true, 0.1, 0.1};
+  const std::vector<ArcGroup> arcs = flop_arcs();
+
+  // Search: data slews of 0.1 and 0.2 ns, 10.8 and 5.4 V/ns at 50%
+  Session search;
+  search.name = "two_points";
+  search.run_folder = (folder / "search").string();
+  search.deck_text = write_constraint_deck(
+      constraint_deck_inputs(cell, arcs, request, settings, plan, read_deck_template(CT_SOURCE_DIR "/decks/constraint.sp")),
+      {{0.1, 0.1, false, true}, {0.1, 0.2, false, true}});
+  search.expected_keys = {"point"};
+  search.expected_lines = kAnyLineCount;
+  const SessionResult searched = run_session(search, "ngspice");
+  ASSERT_TRUE(searched.ok) << searched.failure;
+  const double unit_ps = plan.unit_ns * 1000, slack_ps = 1.0;
+  const double expected_ps[] = {-0.1 / (1.8 / (0.1 / 0.6)) * 1000, -0.1 / (1.8 / (0.2 / 0.6)) * 1000};
+  for (int point = 0; point < 2; ++point) {
+    const ConstraintReference reference = read_constraint_reference(searched.records, point, plan, settings.pushout_pct);
+    EXPECT_DOUBLE_EQ(reference.data_slew_ns, point == 0 ? 0.1 : 0.2);
+    const double found_ps =
+        read_constraint_search(searched.records, point, ConstraintCriterion::pass_fail, plan, reference)
+            .passing_offset_ns * 1000;
+    EXPECT_GE(found_ps, expected_ps[point] - slack_ps) << "point " << point;
+    EXPECT_LE(found_ps, expected_ps[point] + unit_ps + slack_ps) << "point " << point;
+  }
+
+  // Direct runs either side of point 0's boundary, -9.259 ps
+  const std::vector<std::pair<double, double>> requested = {
+      {2.5, settings.q_load_pf}, {-0.012, settings.q_load_pf}, {-0.007, settings.q_load_pf}, {2.5, 0.0}};
+  Session direct;
+  direct.name = "direct_runs";
+  direct.run_folder = (folder / "direct").string();
+  direct.deck_text = write_constraint_direct_deck(
+      constraint_deck_inputs(cell, arcs, request, settings, plan,
+                             read_deck_template(CT_SOURCE_DIR "/decks/constraint_direct.sp")),
+      {0.1, 0.1, true, true}, 0, requested);
+  direct.expected_keys = {"run", "offset_ns", "load_pf", "captured"};
+  direct.expected_lines = requested.size();
+  const SessionResult ran = run_session(direct, "ngspice");
+  ASSERT_TRUE(ran.ok) << ran.failure;
+  const std::vector<DirectRun> runs = read_direct_runs(ran.records, requested);
+  EXPECT_TRUE(runs[0].captured);
+  EXPECT_FALSE(runs[1].captured);
+  EXPECT_TRUE(runs[2].captured);
+  EXPECT_NEAR(pick_pushout_reference(runs, 2.5, settings.q_load_pf), 0.08 * std::log(2.0), 0.002);
+  ASSERT_TRUE(runs[3].clk_q_ns.has_value());
+  EXPECT_LT(*runs[3].clk_q_ns, *runs[0].clk_q_ns) << "the unloaded run is faster";
 }

@@ -56,8 +56,9 @@ TEST(DeckConstraint, SetupRiseCapturesOneAfterStoringZero) {
   EXPECT_TRUE(has(deck, "TARG v(Q) VAL=$&output_rise_v rise=1"));
   EXPECT_TRUE(has(deck, "\nVRESET_B RESET_B 0 1.8\n"));
   EXPECT_TRUE(has(deck, "\nCLOAD Q 0 0.005p\n"));
-  EXPECT_TRUE(has(deck, "compose clock_slews_ns values 0.01 0\ncompose data_slews_ns values 0.01 0\n"
-                        "compose pushout_searches values 1 0\ncompose pass_fail_searches values 1 0\n"));
+  EXPECT_TRUE(has(deck, "let clock_slews_ns = vector(2)\n"));
+  EXPECT_TRUE(has(deck, "let clock_slews_ns[0] = 0.01\nlet data_slews_ns[0] = 0.01\n"
+                        "let pushout_searches[0] = 1\nlet pass_fail_searches[0] = 1\n"));
   EXPECT_TRUE(has(deck, "let window_low_ns = -1.5\nlet window_high_ns = 2.5\nlet bisection_steps = 12\n"));
   EXPECT_TRUE(has(deck, "foreach point 0\n"));
   EXPECT_FALSE(has(deck, "{{"));
@@ -96,8 +97,11 @@ TEST(DeckConstraint, InvertingDataPinTurnsTheOutputOver) {
 TEST(DeckConstraint, PointsListEverySearch) {
   const std::string deck = write_constraint_deck(dfrtp_4_inputs("constraint.sp", "setup_rising", true),
                                                  {{0.01, 0.5, true, false}, {1.5, 0.01, false, true}});
-  EXPECT_TRUE(has(deck, "compose clock_slews_ns values 0.01 1.5 0\ncompose data_slews_ns values 0.5 0.01 0\n"
-                        "compose pushout_searches values 1 0 0\ncompose pass_fail_searches values 0 1 0\n"));
+  EXPECT_TRUE(has(deck, "let pass_fail_searches = vector(3)\n"));
+  EXPECT_TRUE(has(deck, "let clock_slews_ns[0] = 0.01\nlet clock_slews_ns[1] = 1.5\n"
+                        "let data_slews_ns[0] = 0.5\nlet data_slews_ns[1] = 0.01\n"
+                        "let pushout_searches[0] = 1\nlet pushout_searches[1] = 0\n"
+                        "let pass_fail_searches[0] = 0\nlet pass_fail_searches[1] = 1\n"));
   EXPECT_TRUE(has(deck, "foreach point 0 1\n"));
 }
 
@@ -106,8 +110,9 @@ TEST(DeckConstraint, DirectRunsAtTheirOffsetsAndLoads) {
                                                         {0.01, 0.5, true, true}, 1,
                                                         {{2.5, 0.005}, {2.5, 0.0}, {-0.0400390625, 0.005}});
   EXPECT_EQ(deck.rfind("hold_rising of D on sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80, direct runs", 0), 0u);
-  EXPECT_TRUE(has(deck, "compose run_offsets_ns values 2.5 2.5 -0.0400390625 0\n")) << deck;
-  EXPECT_TRUE(has(deck, "compose run_loads_pf values 0.005 0 0.005 0\n"));
+  EXPECT_TRUE(has(deck, "let run_offsets_ns = vector(4)\nlet run_loads_pf = vector(4)\n")) << deck;
+  EXPECT_TRUE(has(deck, "let run_offsets_ns[0] = 2.5\nlet run_offsets_ns[1] = 2.5\nlet run_offsets_ns[2] = -0.0400390625\n"
+                        "let run_loads_pf[0] = 0.005\nlet run_loads_pf[1] = 0\nlet run_loads_pf[2] = 0.005\n"));
   EXPECT_TRUE(has(deck, "foreach run 0 1 2\n"));
   EXPECT_TRUE(has(deck, "let window_doublings = 1\n"));
   EXPECT_TRUE(has(deck, "let clock_slew_ns = 0.01\nlet data_slew_ns = 0.5\n"));
