@@ -4,6 +4,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <utility>
@@ -53,6 +54,8 @@ struct LibertyHeader {
 
 // NLDM table in library units (ns, pF): index_1 is input_net_transition,
 // index_2 total_output_net_capacitance, values row-major [index_1][index_2].
+// A constraint table holds related_pin_transition on index_1 and
+// constrained_pin_transition on index_2.
 struct Table2D {
   std::vector<double> index_1;
   std::vector<double> index_2;
@@ -148,6 +151,16 @@ struct TimingGroup {
   std::string when;      // empty for the unconditional group
   std::string sdf_cond;
   std::map<std::string, Table2D> tables;  // cell_rise, cell_fall, rise_transition, fall_transition
+};
+
+// Setup, hold, recovery or removal group of an input pin, as the kit states it
+struct KitConstraint {
+  std::string pin;                                    // D
+  std::string related_pin;                            // CLK
+  std::string timing_type;                            // setup_rising | hold_rising | ...
+  std::optional<Table2D> rise_constraint;             // data rising
+  std::optional<Table2D> fall_constraint;             // data falling
+  std::optional<double> violation_delay_degrade_pct;  // absent where the group states none
 };
 
 struct PgPin {

@@ -4,6 +4,7 @@
 #include "liberty/kit_reader.h"
 
 #include <array>
+#include <optional>
 
 namespace ct {
 
@@ -11,6 +12,8 @@ namespace {
 
 const std::array<const char*, 4> delay_table_names = {"cell_rise", "cell_fall", "rise_transition",
                                                       "fall_transition"};
+const std::array<const char*, 4> constraint_timing_types = {"setup_rising", "hold_rising", "recovery_rising",
+                                                            "removal_rising"};
 
 [[noreturn]] void fail_at(const std::string& source, int line, const std::string& message) {
   throw Error(source + ":" + std::to_string(line) + ": " + message);
@@ -103,7 +106,61 @@ void collect_grids(const LibertyGroup& pin_group, const PinModel& pin, KitCell& 
   }
 }
 
-PinModel read_pin(const LibertyGroup& group, KitCell& cell, const std::string& source) {
+bool is_constraint_type(const std::string& timing_type) {
+  for (const char* name : constraint_timing_types)
+    if (timing_type == name) return true;
+  return false;
+}
+
+// Constraint table whose template puts related_pin_transition on index_1.
+// A template of the other order throws rather than being transposed,
+// because no shipped library uses one.
+Table2D read_constraint_table(const LibertyGroup& table_group, const LibertyGroup& library,
+                              const std::string& where, const std::string& source) {
+  const std::string template_name = table_group.name();
+  const LibertyGroup* layout = library.find_group("lu_table_template", template_name);
+  if (!layout)
+    fail_at(source, table_group.line,
+            where + ": " + table_group.type + " names template \"" + template_name +
+                "\", which the library does not define");
+  const std::string variable_1 = optional_text(*layout, "variable_1");
+  const std::string variable_2 = optional_text(*layout, "variable_2");
+  if (variable_1 != "related_pin_transition" || variable_2 != "constrained_pin_transition")
+    fail_at(source, table_group.line,
+            where + ": " + table_group.type + " template \"" + template_name + "\" has variable_1 \"" +
+                variable_1 + "\" and variable_2 \"" + variable_2 +
+                "\", not related_pin_transition and constrained_pin_transition");
+  return read_table(table_group, source);
+}
+
+KitConstraint read_constraint(const LibertyGroup& group, const LibertyGroup& library, const std::string& cell_name,
+                              const std::string& pin_name, const std::string& timing_type,
+                              const std::string& source) {
+  KitConstraint constraint;
+  constraint.pin = pin_name;
+  constraint.related_pin = required_text(group, "related_pin", source);
+  constraint.timing_type = timing_type;
+  const std::string where =
+      "cell " + cell_name + " pin " + pin_name + " " + timing_type + " of related_pin " + constraint.related_pin;
+
+  // Tables
+  for (const char* table_name : {"rise_constraint", "fall_constraint"}) {
+    const std::vector<const LibertyGroup*> tables = group.find_groups(table_name);
+    if (tables.empty()) continue;
+    if (tables.size() > 1) fail_at(source, tables[1]->line, where + " has a second " + table_name);
+    std::optional<Table2D>& slot = std::string(table_name) == "rise_constraint" ? constraint.rise_constraint
+                                                                                : constraint.fall_constraint;
+    slot = read_constraint_table(*tables.front(), library, where, source);
+  }
+  if (!constraint.rise_constraint && !constraint.fall_constraint)
+    fail_at(source, group.line, where + " has neither rise_constraint nor fall_constraint");
+
+  if (group.find_attribute("violation_delay_degrade_pct"))
+    constraint.violation_delay_degrade_pct = required_number(group, "violation_delay_degrade_pct", source);
+  return constraint;
+}
+
+PinModel read_pin(const LibertyGroup& group, const LibertyGroup& library, KitCell& cell, const std::string& source) {
   PinModel pin;
   pin.name = group.name();
   pin.direction = required_text(group, "direction", source);
@@ -127,6 +184,12 @@ PinModel read_pin(const LibertyGroup& group, KitCell& cell, const std::string& s
       pin.timing.push_back(read_timing(*timing, source));
     collect_grids(group, pin, cell, source);
   }
+  if (pin.direction == "input")
+    for (const LibertyGroup* timing : group.find_groups("timing")) {
+      const std::string timing_type = optional_text(*timing, "timing_type");
+      if (is_constraint_type(timing_type))
+        cell.constraints.push_back(read_constraint(*timing, library, cell.name, pin.name, timing_type, source));
+    }
   return pin;
 }
 
@@ -251,7 +314,7 @@ KitCell read_kit_cell(const LibertyGroup& library, const std::string& cell_name,
     cell.pg_pins.push_back(
         {pg->name(), required_text(*pg, "pg_type", source), optional_text(*pg, "voltage_name")});
   for (const LibertyGroup* pin : group->find_groups("pin"))
-    cell.pins.push_back(read_pin(*pin, cell, source));
+    cell.pins.push_back(read_pin(*pin, library, cell, source));
   read_ff(*group, cell, source);
   return cell;
 }
@@ -279,6 +342,22 @@ const TimingGroup& KitCell::timing(const std::string& output_pin, const std::str
   throw Error("kit cell " + name + " pin " + output_pin + " has no timing group of related_pin " +
               related_pin + ", timing_sense " + liberty_name(timing_sense) + ", when \"" + when +
               "\"");
+}
+
+const KitConstraint& KitCell::constraint(const std::string& pin, const std::string& related_pin,
+                                         const std::string& timing_type) const {
+  const KitConstraint* found = nullptr;
+  for (const auto& group : constraints) {
+    if (group.pin != pin || group.related_pin != related_pin || group.timing_type != timing_type) continue;
+    if (found)
+      throw Error("kit cell " + name + " pin " + pin + " has two " + timing_type + " groups of related_pin " +
+                  related_pin);
+    found = &group;
+  }
+  if (!found)
+    throw Error("kit cell " + name + " pin " + pin + " has no " + timing_type + " group of related_pin " +
+                related_pin);
+  return *found;
 }
 
 KitLiberty::KitLiberty(const std::string& path, LibertyOrigin origin)

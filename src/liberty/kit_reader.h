@@ -23,12 +23,17 @@ struct KitCell {
   std::map<std::pair<std::string, std::string>, Grid> grids;
   bool has_ff = false;  // a flop: its ff group below
   FfModel ff;
+  // setup_rising, hold_rising, recovery_rising and removal_rising groups of inputs
+  std::vector<KitConstraint> constraints;
 
   const PinModel& pin(const std::string& pin_name) const;
   const Grid& grid(const std::string& output_pin, const std::string& related_pin) const;
   // The timing group of output_pin keyed by related_pin, timing_sense and when
   const TimingGroup& timing(const std::string& output_pin, const std::string& related_pin,
                             TimingSense timing_sense, const std::string& when) const;
+  // Throws where no group or more than one matches
+  const KitConstraint& constraint(const std::string& pin, const std::string& related_pin,
+                                  const std::string& timing_type) const;
 };
 
 // Header of a parsed library; source names the file in errors

@@ -306,3 +306,181 @@ TEST(LibertyKitReader, FfGroupWithOneVariableFails) {
 TEST(LibertyKitReader, SecondFfGroupFails) {
   ct::test::expect_error([] { read_flop(flop_ff + flop_ff); }, "cell flop has a second ff group");
 }
+
+// ---------------------------------------------------------------------------
+// Constraint groups of input pins
+// ---------------------------------------------------------------------------
+
+TEST(LibertyKitReader, SetupAndHoldOfDfrtp4) {
+  const ct::KitCell cell = typical_kit().cell("sky130_fd_sc_hd__dfrtp_4");
+  const ct::KitConstraint& setup = cell.constraint("D", "CLK", "setup_rising");
+  ASSERT_TRUE(setup.rise_constraint && setup.fall_constraint);
+  EXPECT_DOUBLE_EQ(setup.rise_constraint->at(0, 0), 0.0605937);
+  EXPECT_DOUBLE_EQ(setup.fall_constraint->at(0, 0), 0.1069805);
+  // Off the diagonal: row 0 is the fastest related_pin_transition
+  EXPECT_DOUBLE_EQ(setup.rise_constraint->at(0, 1), 0.1759421);
+  EXPECT_DOUBLE_EQ(setup.rise_constraint->at(1, 0), -0.0132507);
+  for (const auto* index : {&setup.rise_constraint->index_1, &setup.rise_constraint->index_2,
+                            &setup.fall_constraint->index_1, &setup.fall_constraint->index_2})
+    EXPECT_EQ(*index, (std::vector<double>{0.01, 0.5, 1.5}));
+  ASSERT_TRUE(setup.violation_delay_degrade_pct);
+  EXPECT_DOUBLE_EQ(*setup.violation_delay_degrade_pct, 10.0);
+
+  const ct::KitConstraint& hold = cell.constraint("D", "CLK", "hold_rising");
+  ASSERT_TRUE(hold.rise_constraint && hold.fall_constraint);
+  EXPECT_DOUBLE_EQ(hold.rise_constraint->at(0, 0), -0.0321797);
+  EXPECT_DOUBLE_EQ(hold.fall_constraint->at(0, 2), -0.4848490);
+  EXPECT_DOUBLE_EQ(hold.violation_delay_degrade_pct.value_or(0), 10.0);
+
+  // RESET_B carries recovery and removal; the min_pulse_width groups stay unread
+  EXPECT_TRUE(cell.constraint("RESET_B", "CLK", "recovery_rising").rise_constraint);
+  EXPECT_TRUE(cell.constraint("RESET_B", "CLK", "removal_rising").rise_constraint);
+  EXPECT_EQ(cell.constraints.size(), 4u);
+}
+
+TEST(LibertyKitReader, DataPinGroupsOfEnableAndScanFlops) {
+  for (const char* name : {"sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__sdfxtp_1"}) {
+    const ct::KitCell cell = typical_kit().cell(name);
+    for (const char* timing_type : {"setup_rising", "hold_rising"}) {
+      const ct::KitConstraint& group = cell.constraint("D", "CLK", timing_type);
+      EXPECT_TRUE(group.rise_constraint && group.fall_constraint) << name << " " << timing_type;
+      EXPECT_EQ(group.violation_delay_degrade_pct.value_or(0), 10.0) << name << " " << timing_type;
+    }
+  }
+  EXPECT_TRUE(typical_kit().cell("sky130_fd_sc_hd__a21oi_2").constraints.empty());
+}
+
+TEST(LibertyKitReader, MissingConstraintGroupFails) {
+  const ct::KitCell cell = typical_kit().cell("sky130_fd_sc_hd__dfrtp_4");
+  ct::test::expect_error([&] { cell.constraint("D", "CLK", "setup_falling"); },
+                         "kit cell sky130_fd_sc_hd__dfrtp_4 pin D has no setup_falling group of related_pin CLK");
+  ct::test::expect_error([&] { cell.constraint("D", "RESET_B", "setup_rising"); },
+                         "pin D has no setup_rising group of related_pin RESET_B");
+  ct::test::expect_error([&] { cell.constraint("CLK", "CLK", "min_pulse_width"); },
+                         "pin CLK has no min_pulse_width group of related_pin CLK");
+}
+
+namespace {
+
+// A flop of our own with unequal axes (2 related_pin_transition x 3
+// constrained_pin_transition), so that a transposed read cannot pass
+const char* const constraint_templates = R"(
+  lu_table_template (vio_2_3) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2");
+    index_2 ("1, 2, 3");
+  }
+  lu_table_template (vio_swapped) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("1, 2, 3");
+    index_2 ("1, 2");
+  }
+  lu_table_template (mpw_2) {
+    variable_1 : related_pin_transition;
+    index_1 ("1, 2");
+  }
+)";
+
+const std::string setup_rise_values = R"("0.11, 0.12, 0.13", "0.21, 0.22, 0.23")";
+
+std::string table_text(const std::string& table, const std::string& layout, const std::string& values) {
+  return "        " + table + " (" + layout + R"() { index_1 ("0.02, 0.4"); index_2 ("0.03, 0.6, 1.2"); values ()" +
+         values + "); }\n";
+}
+
+std::string setup_group(const std::string& tables) {
+  return "      timing () {\n        related_pin : \"CLK\";\n        timing_type : setup_rising;\n"
+         "        violation_delay_degrade_pct : 12.5;\n" +
+         tables + "      }\n";
+}
+
+const std::string hold_group = "      timing () {\n        related_pin : \"CLK\";\n        timing_type : hold_rising;\n" +
+                               table_text("rise_constraint", "vio_2_3", R"("-0.01, -0.02, -0.03", "-0.04, -0.05, -0.06")") +
+                               "      }\n";
+
+// The clock's min_pulse_width group names no defined template; it is never read
+ct::KitCell read_constrained_flop(const std::string& d_groups) {
+  std::string text = header_text;
+  text.insert(text.rfind('}'), std::string(constraint_templates) + "\n  cell (flop) {\n    area : 1;\n" + flop_ff +
+                                   "    pin (CLK) {\n      direction : input;\n      clock : true;\n"
+                                   "      timing () {\n        related_pin : \"CLK\";\n"
+                                   "        timing_type : min_pulse_width;\n"
+                                   "        rise_constraint (undefined_template) { index_1 (\"0.02\"); values (\"0.3\"); }\n"
+                                   "      }\n    }\n"
+                                   "    pin (D) {\n      direction : input;\n" +
+                                   d_groups +
+                                   "    }\n"
+                                   "    pin (Q) { direction : output; function : \"IQ\"; }\n  }\n");
+  return ct::read_kit_cell(ct::parse_liberty(text, "made_up.lib"), "flop", "made_up.lib");
+}
+
+const std::string both_tables = table_text("rise_constraint", "vio_2_3", setup_rise_values) +
+                                table_text("fall_constraint", "vio_2_3", R"("0.31, 0.32, 0.33", "0.41, 0.42, 0.43")");
+
+}  // namespace
+
+TEST(LibertyKitReader, MadeUpConstraintGroupsRead) {
+  const ct::KitCell cell = read_constrained_flop(setup_group(both_tables) + hold_group);
+  ASSERT_EQ(cell.constraints.size(), 2u);
+  const ct::KitConstraint& setup = cell.constraint("D", "CLK", "setup_rising");
+  ASSERT_TRUE(setup.rise_constraint && setup.fall_constraint);
+  EXPECT_EQ(setup.rise_constraint->index_1, (std::vector<double>{0.02, 0.4}));
+  EXPECT_EQ(setup.rise_constraint->index_2, (std::vector<double>{0.03, 0.6, 1.2}));
+  EXPECT_DOUBLE_EQ(setup.rise_constraint->at(0, 2), 0.13);
+  EXPECT_DOUBLE_EQ(setup.rise_constraint->at(1, 0), 0.21);
+  EXPECT_DOUBLE_EQ(setup.fall_constraint->at(1, 2), 0.43);
+  EXPECT_DOUBLE_EQ(setup.violation_delay_degrade_pct.value_or(0), 12.5);
+
+  // No violation_delay_degrade_pct and no fall_constraint: both absent
+  const ct::KitConstraint& hold = cell.constraint("D", "CLK", "hold_rising");
+  EXPECT_FALSE(hold.violation_delay_degrade_pct);
+  EXPECT_FALSE(hold.fall_constraint);
+  ASSERT_TRUE(hold.rise_constraint);
+  EXPECT_DOUBLE_EQ(hold.rise_constraint->at(1, 1), -0.05);
+}
+
+TEST(LibertyKitReader, TwoMatchingConstraintGroupsFail) {
+  const ct::KitCell cell = read_constrained_flop(setup_group(both_tables) + setup_group(both_tables));
+  ct::test::expect_error([&] { cell.constraint("D", "CLK", "setup_rising"); },
+                         "kit cell flop pin D has two setup_rising groups of related_pin CLK");
+}
+
+TEST(LibertyKitReader, ConstraintRowOfWrongLengthFails) {
+  ct::test::expect_error(
+      [] {
+        read_constrained_flop(setup_group(table_text("rise_constraint", "vio_2_3", R"("0.11, 0.12", "0.21, 0.22")")));
+      },
+      "rise_constraint row has 2 values, index_2 has 3");
+  ct::test::expect_error(
+      [] {
+        read_constrained_flop(
+            setup_group(table_text("fall_constraint", "vio_2_3", R"("0.11, 0.12, 0.13", "0.21, 0.22, 0.23, 0.24")")));
+      },
+      "fall_constraint row has 4 values, index_2 has 3");
+}
+
+TEST(LibertyKitReader, ConstraintTemplateOfOtherOrderFails) {
+  ct::test::expect_error(
+      [] { read_constrained_flop(setup_group(table_text("rise_constraint", "vio_swapped", setup_rise_values))); },
+      "cell flop pin D setup_rising of related_pin CLK: rise_constraint template \"vio_swapped\" has variable_1 "
+      "\"constrained_pin_transition\" and variable_2 \"related_pin_transition\"");
+  // A one-axis template is no constraint template of two transitions either
+  ct::test::expect_error(
+      [] { read_constrained_flop(hold_group + setup_group(table_text("fall_constraint", "mpw_2", setup_rise_values))); },
+      "fall_constraint template \"mpw_2\" has variable_1 \"related_pin_transition\" and variable_2 \"\"");
+}
+
+TEST(LibertyKitReader, ConstraintTemplateMissingFails) {
+  ct::test::expect_error(
+      [] { read_constrained_flop(setup_group(table_text("rise_constraint", "vio_3_3_1", setup_rise_values))); },
+      "rise_constraint names template \"vio_3_3_1\", which the library does not define");
+}
+
+TEST(LibertyKitReader, ConstraintGroupWithoutOneTableFails) {
+  ct::test::expect_error([] { read_constrained_flop(setup_group("")); },
+                         "cell flop pin D setup_rising of related_pin CLK has neither rise_constraint nor fall_constraint");
+  ct::test::expect_error([] { read_constrained_flop(setup_group(both_tables + both_tables)); },
+                         "setup_rising of related_pin CLK has a second rise_constraint");
+}
