@@ -14,6 +14,7 @@
 #include "core/provenance.h"
 #include "db/database.h"
 #include "flow/cell_model.h"
+#include "flow/constraint_points.h"
 #include "liberty/kit_reader.h"
 #include "liberty/writer.h"
 #include "logic/arcs.h"
@@ -113,6 +114,7 @@ CellSetup set_up_cell(const CharacteriseOptions& options) {
   for (const auto& group : setup.groups)
     request.grids[{group.related_pin, group.output_pin}] = kit_cell.grid(group.output_pin, group.related_pin);
 
+  setup.grid_cell = kit_cell;
   setup.run.simulator_command = control.defaults.simulator.command;
   setup.run.jobs = options.jobs ? options.jobs : std::max(1u, std::thread::hardware_concurrency());
   return setup;
@@ -133,6 +135,9 @@ void characterise(const CharacteriseOptions& options) {
   const std::vector<PinCapacitanceRecord> input_capacitance =
       measure_input_capacitance(request, control.cell.input_pins(), groups, options.input_cap_template,
                                 control.defaults.input_cap, cache, run);
+  const std::vector<ConstraintPointRecord> constraint_points =
+      control.cell.has_ff ? measure_data_pin_points(setup, options.constraint_template, cache)
+                          : std::vector<ConstraintPointRecord>{};
 
   // Database, then the writers read it
   CellRecord record;
@@ -144,6 +149,7 @@ void characterise(const CharacteriseOptions& options) {
   record.model = build_cell_model(control.cell, area_um2, groups, measured.states, measured.grids, record.states);
   set_input_capacitance(record.model, input_capacitance);
   record.input_capacitance = input_capacitance;
+  record.constraint_points = constraint_points;
   record.added_points = measured.added_points;
   record.midpoints = measured.checks;
   record.unseen = measured.unseen;
@@ -189,6 +195,7 @@ void add_characterise_options(CLI::App& app, CharacteriseOptions& options) {
   app.add_option("--input-cap-deck", options.input_cap_template, "Input-capacitance deck template");
   app.add_option("--clock-q-deck", options.clock_q_template, "Clock-to-Q deck template of a flop");
   app.add_option("--clear-deck", options.clear_template, "Clear deck template of a flop");
+  app.add_option("--constraint-deck", options.constraint_template, "Setup and hold deck template of a flop");
   app.add_option("input", options.control_files, "Control files, read in order (later keys override)");
 }
 

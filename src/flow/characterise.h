@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "liberty/kit_reader.h"
 #include "measure/load_delay.h"
 #include "spec/cell_spec.h"
 #include "spec/corners.h"
@@ -26,6 +27,7 @@ struct CharacteriseOptions {
   std::string input_cap_template = "decks/input_cap.sp";
   std::string clock_q_template = "decks/clock_q.sp";
   std::string clear_template = "decks/clear.sp";
+  std::string constraint_template = "decks/constraint.sp";
   unsigned jobs = 0;                        // 0: one session a core
   bool fresh = false;                       // ignore the cache
   std::string command_line;
@@ -40,6 +42,7 @@ struct CellSetup {
   LoadDelayCell request;
   RunOptions run;
   double area_um2 = 0;
+  KitCell grid_cell;  // the cell in the shipped Liberty that gives the grids
 };
 
 // Reads and checks all of it; throws ct::Error naming what is missing

@@ -84,7 +84,13 @@ ConstraintOutcome read_constraint_outcome(const ConstraintRequest& request, cons
     return outcome;
   }
   try {
-    outcome.reference = read_constraint_reference(result.records, 0, plan, settings.pushout_pct);
+    const ConstraintReference reference = read_constraint_reference(result.records, 0, plan, settings.pushout_pct);
+    if (!matches_printed(reference.clock_slew_ns, request.clock_slew_ns) ||
+        !matches_printed(reference.data_slew_ns, request.data_slew_ns))
+      throw Error(fmt::format("the reference line gives slews ({}, {}) ns for a point at ({}, {}) ns",
+                              reference.clock_slew_ns, reference.data_slew_ns, request.clock_slew_ns,
+                              request.data_slew_ns));
+    outcome.reference = reference;
   } catch (const std::exception& error) {
     outcome.failure = error.what();
     return outcome;
