@@ -115,6 +115,30 @@ struct PinCapacitanceRecord {
   std::string deck_hash;
 };
 
+// Setup or hold of one data edge at one point, searched by pass-fail and by
+// CLK to Q pushout; the Liberty takes the bound of liberty_criterion
+struct ConstraintPointRecord {
+  std::string pin;                          // D
+  std::string related_pin;                  // CLK
+  std::string timing_type;                  // setup_rising | hold_rising
+  std::string constraint;                   // rise_constraint | fall_constraint, the data edge
+  double related_pin_transition_ns = 0;
+  double constrained_pin_transition_ns = 0;
+  double q_load_pf = 0;
+  double pushout_pct = 0;                   // the specification's percentage
+  double reference_clk_q_ns = 0;            // CLK to Q at the window's high end, loaded
+  double pushout_limit_ns = 0;              // reference_clk_q_ns * (1 + pushout_pct / 100)
+  double pushout_ns = 0;                    // passing bound of the pushout search
+  double pushout_clk_q_ns = 0;              // CLK to Q at that bound
+  double pass_fail_ns = 0;                  // passing bound of the pass-fail search
+  double pass_fail_clk_q_ns = 0;            // CLK to Q at that bound
+  double resolution_ns = 0;                 // final bracket width
+  int steps = 0;                            // bisection steps of each search
+  std::string liberty_criterion;            // pushout | pass_fail
+  std::optional<double> kit_ns;             // the kit's table value, where the point is on its grid
+  std::optional<double> kit_violation_delay_degrade_pct;
+};
+
 // One sensitising side state of an input -> output pair. A flop's arc
 // (timing_type rising_edge or clear) also names the clock that stores a
 // value before the measured edge and the data pin that sets it; its side

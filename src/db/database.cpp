@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "db/database.h"
 
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 
@@ -210,6 +211,90 @@ MidpointCheck check_from_json(const json& node) {
   return check;
 }
 
+// Constraint points
+
+std::string point_name(const ConstraintPointRecord& point) {
+  return "constraint point " + point.pin + " " + point.timing_type + " of related_pin " + point.related_pin + " " +
+         point.constraint;
+}
+
+std::string word_at(const json& node, const char* key, const std::vector<std::string>& words) {
+  const std::string word = node.at(key).get<std::string>();
+  for (const auto& known : words)
+    if (word == known) return word;
+  std::string list;
+  for (const auto& known : words) list += (list.empty() ? "" : " or ") + known;
+  throw FieldError(std::string("\"") + key + "\" \"" + word + "\" is not " + list);
+}
+
+std::optional<double> optional_number_at(const json& node, const char* key) {
+  if (node.at(key).is_null()) return std::nullopt;
+  return number_at(node, key);
+}
+
+json point_to_json(const ConstraintPointRecord& point) {
+  json item = {{"pin", point.pin},
+               {"related_pin", point.related_pin},
+               {"timing_type", point.timing_type},
+               {"constraint", point.constraint},
+               {"related_pin_transition_ns", point.related_pin_transition_ns},
+               {"constrained_pin_transition_ns", point.constrained_pin_transition_ns},
+               {"q_load_pf", point.q_load_pf},
+               {"pushout_pct", point.pushout_pct},
+               {"reference_clk_q_ns", point.reference_clk_q_ns},
+               {"pushout_limit_ns", point.pushout_limit_ns},
+               {"pushout_ns", point.pushout_ns},
+               {"pushout_clk_q_ns", point.pushout_clk_q_ns},
+               {"pass_fail_ns", point.pass_fail_ns},
+               {"pass_fail_clk_q_ns", point.pass_fail_clk_q_ns},
+               {"resolution_ns", point.resolution_ns},
+               {"steps", point.steps},
+               {"liberty_criterion", point.liberty_criterion},
+               {"kit_ns", point.kit_ns ? json(*point.kit_ns) : json(nullptr)},
+               {"kit_violation_delay_degrade_pct", point.kit_violation_delay_degrade_pct
+                                                       ? json(*point.kit_violation_delay_degrade_pct)
+                                                       : json(nullptr)}};
+  for (const auto& [key, value] : item.items())
+    if (value.is_number_float() && !std::isfinite(value.get<double>()))
+      throw Error(point_name(point) + ": " + key + " is not finite");
+  return item;
+}
+
+ConstraintPointRecord point_from_json(const json& node) {
+  ConstraintPointRecord point;
+  point.pin = node.at("pin").get<std::string>();
+  point.related_pin = node.at("related_pin").get<std::string>();
+  point.timing_type = word_at(node, "timing_type", {"setup_rising", "hold_rising"});
+  point.constraint = word_at(node, "constraint", {"rise_constraint", "fall_constraint"});
+  point.related_pin_transition_ns = number_at(node, "related_pin_transition_ns");
+  point.constrained_pin_transition_ns = number_at(node, "constrained_pin_transition_ns");
+  point.q_load_pf = number_at(node, "q_load_pf");
+  point.pushout_pct = number_at(node, "pushout_pct");
+  point.reference_clk_q_ns = number_at(node, "reference_clk_q_ns");
+  point.pushout_limit_ns = number_at(node, "pushout_limit_ns");
+  point.pushout_ns = number_at(node, "pushout_ns");
+  point.pushout_clk_q_ns = number_at(node, "pushout_clk_q_ns");
+  point.pass_fail_ns = number_at(node, "pass_fail_ns");
+  point.pass_fail_clk_q_ns = number_at(node, "pass_fail_clk_q_ns");
+  point.resolution_ns = number_at(node, "resolution_ns");
+  point.steps = count_at(node, "steps");
+  point.liberty_criterion = word_at(node, "liberty_criterion", {"pushout", "pass_fail"});
+  point.kit_ns = optional_number_at(node, "kit_ns");
+  point.kit_violation_delay_degrade_pct = optional_number_at(node, "kit_violation_delay_degrade_pct");
+
+  // Consistency
+  const double limit_ns = point.reference_clk_q_ns * (1 + point.pushout_pct / 100);
+  if (!(std::fabs(point.pushout_limit_ns - limit_ns) <= 1e-9 * std::fabs(limit_ns)))
+    throw FieldError(fmt::format("{}: pushout_limit_ns {} is not reference_clk_q_ns {} * (1 + pushout_pct {} / 100) = {}",
+                                 point_name(point), point.pushout_limit_ns, point.reference_clk_q_ns,
+                                 point.pushout_pct, limit_ns));
+  if (!(point.resolution_ns > 0))
+    throw FieldError(fmt::format("{}: resolution_ns {} is not positive", point_name(point), point.resolution_ns));
+  if (point.steps < 1)
+    throw FieldError(fmt::format("{}: steps {} is fewer than one", point_name(point), point.steps));
+  return point;
+}
+
 }  // namespace
 
 void write_database(const CellRecord& record, const std::string& path) {
@@ -232,6 +317,8 @@ void write_database(const CellRecord& record, const std::string& path) {
                                  {"rise", edge_to_json(pin.rise)},
                                  {"fall", edge_to_json(pin.fall)},
                                  {"deck_hash", pin.deck_hash}});
+  json constraint_points = json::array();
+  for (const auto& point : record.constraint_points) constraint_points.push_back(point_to_json(point));
   json unseen = json::array();
   for (const auto& check : record.unseen) {
     json item = check_to_json(check.point);
@@ -259,6 +346,7 @@ void write_database(const CellRecord& record, const std::string& path) {
                {"added_points", record.added_points},
                {"midpoints", midpoints},
                {"input_capacitance", input_capacitance},
+               {"constraint_points", constraint_points},
                {"unseen", unseen},
                {"unseen_rounds", record.unseen_rounds},
                {"missed", record.missed},
@@ -321,6 +409,10 @@ CellRecord read_database(const std::string& path) {
       pin.deck_hash = item.at("deck_hash").get<std::string>();
       record.input_capacitance.push_back(pin);
     }
+    const json& constraint_points = root.at("constraint_points");
+    if (!constraint_points.is_array())
+      throw FieldError("\"constraint_points\" is not an array: " + constraint_points.dump());
+    for (const auto& item : constraint_points) record.constraint_points.push_back(point_from_json(item));
     for (const auto& item : root.at("unseen")) {
       UnseenCheck check;
       check.point = check_from_json(item);

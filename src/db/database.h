@@ -34,6 +34,7 @@ struct CellRecord {
   std::vector<MidpointCheck> midpoints;   // the midpoint check of every round
   std::vector<UnseenCheck> unseen;        // the points no refinement used, every unseen round
   std::vector<PinCapacitanceRecord> input_capacitance;  // every input pin, in pin order
+  std::vector<ConstraintPointRecord> constraint_points;  // empty for a cell without constraints
   int unseen_rounds = 0;
   bool missed = false;                    // a table still missing after the last round
   std::string miss_check;                 // "midpoint" or "unseen", when missed
@@ -41,10 +42,13 @@ struct CellRecord {
   double worst_miss_bound_ns = 0;         // the specification's bound at worst_miss
 };
 
-// JSON keys "input_capacitance" (a search per input pin), "unseen" (checks with regression_ns, null for a transition),
-// "unseen_rounds", "missed" (boolean), "miss_check" and "worst_miss" (the
-// check with bound_ns, null unless missed). A missing, wrongly typed or
-// inconsistent key throws.
+// JSON keys "input_capacitance" (a search per input pin), "constraint_points"
+// (kit_ns and kit_violation_delay_degrade_pct null where absent), "unseen"
+// (checks with regression_ns, null for a transition), "unseen_rounds",
+// "missed" (boolean), "miss_check" and "worst_miss" (the check with bound_ns,
+// null unless missed). A missing, wrongly typed or inconsistent key throws.
+// A constraint point holding a number that is not finite is never written,
+// because JSON would store it as null.
 void write_database(const CellRecord& record, const std::string& path);
 
 // "missed the refinement threshold after round R: A -> Y cell_fall when ..."

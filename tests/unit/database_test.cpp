@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <functional>
@@ -286,4 +287,173 @@ TEST(Database, BadFlopFieldsFail) {
   ct::test::expect_error([&] { ct::read_database(path); }, "\"ff\" is neither null nor a group");
   with([](nlohmann::json& root) { root["model"].erase("ff"); });
   EXPECT_THROW(ct::read_database(path), ct::Error);
+}
+
+// ---------------------------------------------------------------------------
+// Constraint points
+// ---------------------------------------------------------------------------
+
+namespace {
+
+const std::string constraint_case = CT_SOURCE_DIR "/tests/cases/db/constraint_points.json";
+
+// The case file with one change, written to a scratch path
+std::string changed_case(const std::string& name, const std::function<void(nlohmann::json&)>& change) {
+  nlohmann::json root = nlohmann::json::parse(ct::test::read_text(constraint_case));
+  change(root);
+  const std::string path = temporary_path(name);
+  std::ofstream(path) << root.dump(1);
+  return path;
+}
+
+void expect_case_error(const std::function<void(nlohmann::json&)>& change, const std::string& expected) {
+  const std::string path = changed_case("constraint_bad.json", change);
+  ct::test::expect_error([&] { ct::read_database(path); }, expected);
+}
+
+}  // namespace
+
+TEST(Database, ConstraintPointsCaseReads) {
+  const ct::CellRecord record = ct::read_database(constraint_case);
+  ASSERT_EQ(record.constraint_points.size(), 2u);
+  const ct::ConstraintPointRecord& setup = record.constraint_points[0];
+  EXPECT_EQ(setup.pin, "D");
+  EXPECT_EQ(setup.related_pin, "CLK");
+  EXPECT_EQ(setup.timing_type, "setup_rising");
+  EXPECT_EQ(setup.constraint, "rise_constraint");
+  EXPECT_DOUBLE_EQ(setup.related_pin_transition_ns, 0.01);
+  EXPECT_DOUBLE_EQ(setup.constrained_pin_transition_ns, 0.01);
+  EXPECT_DOUBLE_EQ(setup.q_load_pf, 0.0017);
+  EXPECT_DOUBLE_EQ(setup.pushout_pct, 10);
+  EXPECT_DOUBLE_EQ(setup.reference_clk_q_ns, 0.3);
+  EXPECT_DOUBLE_EQ(setup.pushout_limit_ns, 0.33);
+  EXPECT_DOUBLE_EQ(setup.pushout_ns, 0.0742);
+  EXPECT_DOUBLE_EQ(setup.pushout_clk_q_ns, 0.3296);
+  EXPECT_DOUBLE_EQ(setup.pass_fail_ns, 0.0513);
+  EXPECT_DOUBLE_EQ(setup.pass_fail_clk_q_ns, 0.441);
+  EXPECT_DOUBLE_EQ(setup.resolution_ns, 0.0005);
+  EXPECT_EQ(setup.steps, 12);
+  EXPECT_EQ(setup.liberty_criterion, "pushout");
+  EXPECT_DOUBLE_EQ(setup.kit_ns.value_or(0), 0.0605937);
+  EXPECT_DOUBLE_EQ(setup.kit_violation_delay_degrade_pct.value_or(0), 10);
+  const ct::ConstraintPointRecord& hold = record.constraint_points[1];
+  EXPECT_EQ(hold.timing_type, "hold_rising");
+  EXPECT_EQ(hold.constraint, "fall_constraint");
+  EXPECT_EQ(hold.liberty_criterion, "pass_fail");
+  EXPECT_DOUBLE_EQ(hold.pass_fail_ns, -0.0402);
+  EXPECT_FALSE(hold.kit_ns);
+  EXPECT_FALSE(hold.kit_violation_delay_degrade_pct);
+}
+
+TEST(Database, ConstraintPointsRoundTrip) {
+  ct::CellRecord record = ct::read_database(constraint_case);
+  record.constraint_points[1].kit_ns = -0.0358418;
+  record.constraint_points[0].kit_violation_delay_degrade_pct.reset();
+  const std::string path = temporary_path("constraint_round.json");
+  ct::write_database(record, path);
+  const ct::CellRecord back = ct::read_database(path);
+  ASSERT_EQ(back.constraint_points.size(), 2u);
+  for (std::size_t index = 0; index < 2; ++index) {
+    const ct::ConstraintPointRecord& written = record.constraint_points[index];
+    const ct::ConstraintPointRecord& read = back.constraint_points[index];
+    EXPECT_EQ(read.pin, written.pin);
+    EXPECT_EQ(read.related_pin, written.related_pin);
+    EXPECT_EQ(read.timing_type, written.timing_type);
+    EXPECT_EQ(read.constraint, written.constraint);
+    EXPECT_EQ(read.related_pin_transition_ns, written.related_pin_transition_ns);
+    EXPECT_EQ(read.constrained_pin_transition_ns, written.constrained_pin_transition_ns);
+    EXPECT_EQ(read.q_load_pf, written.q_load_pf);
+    EXPECT_EQ(read.pushout_pct, written.pushout_pct);
+    EXPECT_EQ(read.reference_clk_q_ns, written.reference_clk_q_ns);
+    EXPECT_EQ(read.pushout_limit_ns, written.pushout_limit_ns);
+    EXPECT_EQ(read.pushout_ns, written.pushout_ns);
+    EXPECT_EQ(read.pushout_clk_q_ns, written.pushout_clk_q_ns);
+    EXPECT_EQ(read.pass_fail_ns, written.pass_fail_ns);
+    EXPECT_EQ(read.pass_fail_clk_q_ns, written.pass_fail_clk_q_ns);
+    EXPECT_EQ(read.resolution_ns, written.resolution_ns);
+    EXPECT_EQ(read.steps, written.steps);
+    EXPECT_EQ(read.liberty_criterion, written.liberty_criterion);
+    EXPECT_EQ(read.kit_ns, written.kit_ns);
+    EXPECT_EQ(read.kit_violation_delay_degrade_pct, written.kit_violation_delay_degrade_pct);
+  }
+
+  // A cell without constraints writes an empty array
+  ct::write_database(sample_record(), path);
+  EXPECT_NE(ct::test::read_text(path).find("\"constraint_points\": []"), std::string::npos);
+  EXPECT_TRUE(ct::read_database(path).constraint_points.empty());
+}
+
+TEST(Database, ConstraintPointsKeyMissingFails) {
+  expect_case_error([](nlohmann::json& root) { root.erase("constraint_points"); }, "constraint_points");
+  expect_case_error([](nlohmann::json& root) { root["constraint_points"][0].erase("pushout_limit_ns"); },
+                    "pushout_limit_ns");
+  expect_case_error([](nlohmann::json& root) { root["constraint_points"][1].erase("kit_ns"); }, "kit_ns");
+}
+
+TEST(Database, ConstraintPointsWrongTypeFails) {
+  expect_case_error([](nlohmann::json& root) { root["constraint_points"] = nlohmann::json::object(); },
+                    "\"constraint_points\" is not an array");
+  expect_case_error([](nlohmann::json& root) { root["constraint_points"][0]["pushout_ns"] = "0.0742"; },
+                    "\"pushout_ns\" is not a number");
+  expect_case_error([](nlohmann::json& root) { root["constraint_points"][0]["kit_ns"] = true; },
+                    "\"kit_ns\" is not a number");
+  expect_case_error([](nlohmann::json& root) { root["constraint_points"][0]["steps"] = 12.5; },
+                    "\"steps\" is not a whole number");
+  expect_case_error([](nlohmann::json& root) { root["constraint_points"][0]["pin"] = 4; }, "type must be string");
+}
+
+TEST(Database, ConstraintPointUnknownWordFails) {
+  expect_case_error([](nlohmann::json& root) { root["constraint_points"][0]["timing_type"] = "setup_falling"; },
+                    "\"timing_type\" \"setup_falling\" is not setup_rising or hold_rising");
+  expect_case_error([](nlohmann::json& root) { root["constraint_points"][1]["constraint"] = "rise_transition"; },
+                    "\"constraint\" \"rise_transition\" is not rise_constraint or fall_constraint");
+  expect_case_error([](nlohmann::json& root) { root["constraint_points"][0]["liberty_criterion"] = "both"; },
+                    "\"liberty_criterion\" \"both\" is not pushout or pass_fail");
+}
+
+// JSON has no infinity or NaN: such a number is refused on writing, because
+// it would be written as null and a null kit_ns reads as absent
+TEST(Database, ConstraintPointNonFiniteNumberFails) {
+  ct::CellRecord record = ct::read_database(constraint_case);
+  const std::string path = temporary_path("constraint_non_finite.json");
+  std::filesystem::remove(path);
+  record.constraint_points[0].pushout_ns = std::nan("");
+  ct::test::expect_error([&] { ct::write_database(record, path); },
+                         "constraint point D setup_rising of related_pin CLK rise_constraint: pushout_ns is not finite");
+  record = ct::read_database(constraint_case);
+  record.constraint_points[1].kit_ns = HUGE_VAL;
+  ct::test::expect_error([&] { ct::write_database(record, path); }, "kit_ns is not finite");
+  EXPECT_FALSE(std::filesystem::exists(path));
+
+  // Read: null where a number belongs, and a number past the range of double
+  expect_case_error([](nlohmann::json& root) { root["constraint_points"][0]["pass_fail_ns"] = nullptr; },
+                    "\"pass_fail_ns\" is not a number: null");
+  std::string text = ct::test::read_text(constraint_case);
+  text.replace(text.find("\"pushout_ns\": 0.0742"), 20, "\"pushout_ns\": 1e999");
+  std::ofstream(path) << text;
+  ct::test::expect_error([&] { ct::read_database(path); }, "number overflow");
+}
+
+TEST(Database, ConstraintPointInconsistentFails) {
+  // The limit is 0.33 ns; 1e-9 of it either way is the tolerance
+  const auto limit_off = [](double factor) {
+    return [factor](nlohmann::json& root) { root["constraint_points"][0]["pushout_limit_ns"] = 0.33 * factor; };
+  };
+  expect_case_error(limit_off(1 + 2e-9),
+                    "constraint point D setup_rising of related_pin CLK rise_constraint: pushout_limit_ns 0.33000000066 is "
+                    "not reference_clk_q_ns 0.3 * (1 + pushout_pct 10 / 100) = 0.33");
+  expect_case_error(limit_off(1 - 2e-9), "pushout_limit_ns 0.32999999934 is not");
+  EXPECT_NO_THROW(ct::read_database(changed_case("constraint_near.json", limit_off(1 + 5e-10))));
+  expect_case_error([](nlohmann::json& root) { root["constraint_points"][1]["pushout_pct"] = 5; },
+                    "constraint point D hold_rising of related_pin CLK fall_constraint: pushout_limit_ns 0.341 is not");
+
+  expect_case_error([](nlohmann::json& root) { root["constraint_points"][0]["resolution_ns"] = 0; },
+                    "rise_constraint: resolution_ns 0 is not positive");
+  expect_case_error([](nlohmann::json& root) { root["constraint_points"][0]["resolution_ns"] = -0.0005; },
+                    "resolution_ns -0.0005 is not positive");
+  expect_case_error([](nlohmann::json& root) { root["constraint_points"][1]["steps"] = 0; },
+                    "fall_constraint: steps 0 is fewer than one");
+  EXPECT_NO_THROW(ct::read_database(changed_case("constraint_one_step.json", [](nlohmann::json& root) {
+    root["constraint_points"][1]["steps"] = 1;
+  })));
 }
