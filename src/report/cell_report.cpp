@@ -8,6 +8,8 @@
 #include <cmath>
 #include <fstream>
 #include <map>
+#include <optional>
+#include <vector>
 
 #include <fmt/format.h>
 
@@ -27,6 +29,51 @@ void print_table(std::ofstream& out, const std::string& name, const Table2D& tab
     for (std::size_t column = 0; column < table.index_2.size(); ++column)
       out << fmt::format(" {:>10.6f}", table.at(row, column));
     out << "\n";
+  }
+}
+
+// Setup and hold of every searched data edge, then the pushout percentage
+// against the kit's violation_delay_degrade_pct
+void write_constraint_points(std::ofstream& out, const std::vector<ConstraintPointRecord>& points) {
+  out << "\nSetup and hold at one point (ps, transitions ns): bisection by pushout and by pass-fail, and the kit's table value at "
+         "the same point beside them\n";
+  out << "  The kit's values are a comparison at this one point and no gate. The bound the Liberty takes is marked *.\n";
+  out << fmt::format("  {:<6} {:<11} {:<12} {:<15} {:>22} {:>26} {:>9}  {:>9}  {:>10} {:>9} {:>15} {:>9} {:>13} {:>15}\n",
+                     "pin", "related_pin", "timing_type", "constraint", "related_pin_transition",
+                     "constrained_pin_transition", "pushout", "pass_fail", "difference", "kit", "reference_clk_q",
+                     "limit", "pushout_clk_q", "pass_fail_clk_q");
+  for (const auto& point : points) {
+    const bool pushout_taken = point.liberty_criterion == "pushout";
+    out << fmt::format("  {:<6} {:<11} {:<12} {:<15} {:>22.7f} {:>26.7f} {:>9.2f}{} {:>9.2f}{} {:>10.2f} {:>9} {:>15.2f} "
+                       "{:>9.2f} {:>13.2f} {:>15.2f}\n",
+                       point.pin, point.related_pin, point.timing_type, point.constraint,
+                       point.related_pin_transition_ns, point.constrained_pin_transition_ns, 1000 * point.pushout_ns,
+                       pushout_taken ? "*" : " ", 1000 * point.pass_fail_ns, pushout_taken ? " " : "*",
+                       1000 * (point.pushout_ns - point.pass_fail_ns),
+                       point.kit_ns ? fmt::format("{:.2f}", 1000 * *point.kit_ns) : "-",
+                       1000 * point.reference_clk_q_ns, 1000 * point.pushout_limit_ns, 1000 * point.pushout_clk_q_ns,
+                       1000 * point.pass_fail_clk_q_ns);
+  }
+
+  // Percentages
+  std::map<std::pair<double, std::optional<double>>, std::size_t> rows_of;
+  for (const auto& point : points) ++rows_of[{point.pushout_pct, point.kit_violation_delay_degrade_pct}];
+  for (const auto& [percentages, rows] : rows_of) {
+    const auto& [pushout_pct, kit_pct] = percentages;
+    out << fmt::format("  The pushout criterion is {:g}% over the reference CLK to Q, and for {} {} the kit's "
+                       "constraint groups state ",
+                       pushout_pct, rows, rows == 1 ? "row" : "rows");
+    if (!kit_pct) {
+      out << "no violation_delay_degrade_pct.\n";
+      continue;
+    }
+    const double difference_pct = std::fabs(pushout_pct - *kit_pct);
+    if (difference_pct <= 1e-9 * std::max(std::fabs(pushout_pct), std::fabs(*kit_pct)))
+      out << fmt::format("violation_delay_degrade_pct {:g}, the same.\n", *kit_pct);
+    else
+      out << fmt::format("violation_delay_degrade_pct {:g}, which differs by {:g} percentage points, so the kit's "
+                         "values follow another criterion.\n",
+                         *kit_pct, difference_pct);
   }
 }
 
@@ -72,6 +119,8 @@ void write_cell_report(const std::string& path, const CellRecord& record, bool c
                        1000 * pin.rise.charge_capacitance_pf, 1000 * pin.fall.charge_capacitance_pf,
                        pin.rise.steps + pin.fall.steps);
   if (record.input_capacitance.empty()) out << "  none measured\n";
+
+  if (!record.constraint_points.empty()) write_constraint_points(out, record.constraint_points);
 
   // Midpoint check and the points it added
   out << "\nMidpoint check: each grid cell's midpoint run directly against the bilinear value of every table\n";

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// cell_report_test.cpp - largest midpoint error in the report
+// cell_report_test.cpp - cell report sections from made-up records
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
@@ -173,4 +173,120 @@ TEST(CellReport, InputCapacitanceOfEveryPin) {
                                "beside it\n"
                                "  pin    when"),
             std::string::npos);
+}
+
+// Setup and hold
+namespace {
+
+ct::ConstraintPointRecord constraint_point(const std::string& timing_type, const std::string& constraint,
+                                           double kit_pct) {
+  ct::ConstraintPointRecord point;
+  point.pin = "D";
+  point.related_pin = "CLK";
+  point.timing_type = timing_type;
+  point.constraint = constraint;
+  point.related_pin_transition_ns = 0.01;
+  point.constrained_pin_transition_ns = 0.5;
+  point.q_load_pf = 0.0017;
+  point.pushout_pct = 10;
+  point.reference_clk_q_ns = 0.3;
+  point.pushout_limit_ns = 0.33;
+  point.pushout_ns = 0.07425;
+  point.pushout_clk_q_ns = 0.3296;
+  point.pass_fail_ns = 0.0513;
+  point.pass_fail_clk_q_ns = 0.441;
+  point.resolution_ns = 0.0005;
+  point.steps = 12;
+  point.liberty_criterion = "pushout";
+  point.kit_ns = 0.0605937;
+  point.kit_violation_delay_degrade_pct = kit_pct;
+  return point;
+}
+
+std::string report_with_points(const std::vector<ct::ConstraintPointRecord>& points) {
+  ct::CellRecord record = record_with_grid({0.1, 0.3, 0.5});
+  record.constraint_points = points;
+  return report_text(record, "constraint.rpt");
+}
+
+}  // namespace
+
+TEST(CellReport, ConstraintPointRows) {
+  ct::ConstraintPointRecord hold = constraint_point("hold_rising", "fall_constraint", 10);
+  hold.pushout_ns = -0.0281;
+  hold.pass_fail_ns = -0.0402;
+  hold.pass_fail_clk_q_ns = 0.4123;
+  hold.liberty_criterion = "pass_fail";
+  hold.kit_ns.reset();
+  const std::string text = report_with_points({constraint_point("setup_rising", "rise_constraint", 10), hold});
+  EXPECT_NE(text.find("  none measured\n\nSetup and hold at one point (ps, transitions ns): bisection by pushout and "
+                      "by pass-fail, and the kit's table value at the same point beside them\n"
+                      "  The kit's values are a comparison at this one point and no gate. The bound the Liberty takes "
+                      "is marked *.\n"
+                      "  pin    related_pin timing_type  constraint      related_pin_transition "
+                      "constrained_pin_transition   pushout  pass_fail  difference       kit reference_clk_q     limit "
+                      "pushout_clk_q pass_fail_clk_q\n"),
+            std::string::npos)
+      << text;
+  // Pushout 74.25 ps taken, pass-fail 51.30 ps, kit 60.59 ps
+  EXPECT_NE(text.find("  D      CLK         setup_rising rise_constraint              0.0100000                  "
+                      "0.5000000     74.25*     51.30       22.95     60.59          300.00    330.00        329.60 "
+                      "         441.00\n"),
+            std::string::npos)
+      << text;
+  // Pass-fail taken, no kit value
+  EXPECT_NE(text.find("  D      CLK         hold_rising  fall_constraint              0.0100000                  "
+                      "0.5000000    -28.10     -40.20*      12.10         -          300.00    330.00        329.60 "
+                      "         412.30\n"),
+            std::string::npos)
+      << text;
+}
+
+TEST(CellReport, NoConstraintSectionWithoutPoints) {
+  const std::string text = report_with_points({});
+  EXPECT_EQ(text.find("Setup and hold"), std::string::npos) << text;
+  EXPECT_EQ(text.find("violation_delay_degrade_pct"), std::string::npos) << text;
+}
+
+TEST(CellReport, SamePercentageAsTheKit) {
+  const std::string text = report_with_points(
+      {constraint_point("setup_rising", "rise_constraint", 10), constraint_point("hold_rising", "rise_constraint", 10)});
+  EXPECT_NE(text.find("  The pushout criterion is 10% over the reference CLK to Q, and for 2 rows the kit's constraint "
+                      "groups state violation_delay_degrade_pct 10, the same.\n"),
+            std::string::npos)
+      << text;
+  EXPECT_EQ(text.find("differs"), std::string::npos) << text;
+}
+
+TEST(CellReport, PercentageDiffersFromTheKitInBothOrders) {
+  // The specification above the kit, then below it
+  const std::string above = report_with_points({constraint_point("setup_rising", "rise_constraint", 7.5)});
+  EXPECT_NE(above.find("  The pushout criterion is 10% over the reference CLK to Q, and for 1 row the kit's constraint "
+                       "groups state violation_delay_degrade_pct 7.5, which differs by 2.5 percentage points, so the "
+                       "kit's values follow another criterion.\n"),
+            std::string::npos)
+      << above;
+  ct::ConstraintPointRecord point = constraint_point("setup_rising", "rise_constraint", 10);
+  point.pushout_pct = 5;
+  point.pushout_limit_ns = 0.315;
+  const std::string below = report_with_points({point});
+  EXPECT_NE(below.find("  The pushout criterion is 5% over the reference CLK to Q, and for 1 row the kit's constraint "
+                       "groups state violation_delay_degrade_pct 10, which differs by 5 percentage points, so the "
+                       "kit's values follow another criterion.\n"),
+            std::string::npos)
+      << below;
+  EXPECT_EQ(below.find("the same."), std::string::npos) << below;
+}
+
+TEST(CellReport, KitStatesNoPercentage) {
+  ct::ConstraintPointRecord absent = constraint_point("hold_rising", "fall_constraint", 10);
+  absent.kit_violation_delay_degrade_pct.reset();
+  const std::string text = report_with_points({constraint_point("setup_rising", "rise_constraint", 10), absent});
+  EXPECT_NE(text.find("  The pushout criterion is 10% over the reference CLK to Q, and for 1 row the kit's constraint "
+                      "groups state no violation_delay_degrade_pct.\n"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("and for 1 row the kit's constraint groups state violation_delay_degrade_pct 10, the same.\n"),
+            std::string::npos)
+      << text;
 }
