@@ -16,6 +16,9 @@ using nlohmann::json;
 
 namespace {
 
+// Relative tolerance of a pushout limit against its reference
+constexpr double kPrintedLimitTolerance = 1e-5;
+
 // nlohmann converts true to 1.0 and 3.5 to 3; a database holds neither, so
 // numbers and counts are checked by their JSON type first
 struct FieldError : Error {
@@ -282,9 +285,9 @@ ConstraintPointRecord point_from_json(const json& node) {
   point.kit_ns = optional_number_at(node, "kit_ns");
   point.kit_violation_delay_degrade_pct = optional_number_at(node, "kit_violation_delay_degrade_pct");
 
-  // Consistency
+  // Consistency, to the six significant digits that the deck prints both figures with
   const double limit_ns = point.reference_clk_q_ns * (1 + point.pushout_pct / 100);
-  if (!(std::fabs(point.pushout_limit_ns - limit_ns) <= 1e-9 * std::fabs(limit_ns)))
+  if (!(std::fabs(point.pushout_limit_ns - limit_ns) <= kPrintedLimitTolerance * std::fabs(limit_ns)))
     throw FieldError(fmt::format("{}: pushout_limit_ns {} is not reference_clk_q_ns {} * (1 + pushout_pct {} / 100) = {}",
                                  point_name(point), point.pushout_limit_ns, point.reference_clk_q_ns,
                                  point.pushout_pct, limit_ns));

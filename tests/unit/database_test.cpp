@@ -435,15 +435,17 @@ TEST(Database, ConstraintPointNonFiniteNumberFails) {
 }
 
 TEST(Database, ConstraintPointInconsistentFails) {
-  // The limit is 0.33 ns; 1e-9 of it either way is the tolerance
+  // The limit is 0.33 ns; 1e-5 of it either way is the tolerance, since the
+  // deck prints the reference and the limit to six significant digits
   const auto limit_off = [](double factor) {
     return [factor](nlohmann::json& root) { root["constraint_points"][0]["pushout_limit_ns"] = 0.33 * factor; };
   };
-  expect_case_error(limit_off(1 + 2e-9),
-                    "constraint point D setup_rising of related_pin CLK rise_constraint: pushout_limit_ns 0.33000000066 is "
+  expect_case_error(limit_off(1 + 2e-5),
+                    "constraint point D setup_rising of related_pin CLK rise_constraint: pushout_limit_ns 0.3300066 is "
                     "not reference_clk_q_ns 0.3 * (1 + pushout_pct 10 / 100) = 0.33");
-  expect_case_error(limit_off(1 - 2e-9), "pushout_limit_ns 0.32999999934 is not");
-  EXPECT_NO_THROW(ct::read_database(changed_case("constraint_near.json", limit_off(1 + 5e-10))));
+  expect_case_error(limit_off(1 - 2e-5), "pushout_limit_ns 0.3299934 is not");
+  EXPECT_NO_THROW(ct::read_database(changed_case("constraint_near.json", limit_off(1 + 5e-6))));
+  EXPECT_NO_THROW(ct::read_database(changed_case("constraint_near_below.json", limit_off(1 - 5e-6))));
   expect_case_error([](nlohmann::json& root) { root["constraint_points"][1]["pushout_pct"] = 5; },
                     "constraint point D hold_rising of related_pin CLK fall_constraint: pushout_limit_ns 0.341 is not");
 
