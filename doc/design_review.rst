@@ -17,7 +17,8 @@ came from the review of revision 1, R16 to R21 from a second reading of revision
 of revision 3 with the first landed code. R15, R27 and R28 are measurements that changed the plan. R29 came from
 the first sweep of fa_1, R30 from the tests of step 2a, R31 from building step 2b, R32 from building step 3 and
 R33 to R35 from building step 3b, R36 to R38 and R41 to R45 from a third review of the landed combinational
-work, and R51 to R54 from building step 4a.
+work, R51 to R54 from building step 4a, and R55 to R57 from building step 4b. R39 came from the third review and
+was built with step 4b.
 Every later change to the architecture gets the same review.
 
 2. Findings
@@ -46,8 +47,10 @@ it.
      - high
      - Every step first decides capture by a level test at the settle time and prints captured=0 or 1. CLK to Q
        is measured only when captured=1, and the parser accepts a missing CLK to Q only on a captured=0 line.
-     - Not built yet. The constraint step reader and its unit test come with D setup and hold at one point
-       (step 4b).
+     - Unit tests ConstraintSearchRead.MissingClkQOnlyWhereNotCaptured, ConstraintSearchRead.GarbledFieldsFail
+       and ConstraintSearchRead.PassedAgainstTheCriterionFails (a pushout step with captured=0 that claims to
+       pass). Every search of decks/constraint.sp runs the window's low end first, where Q does not move, in
+       ConstraintMeasure.MadeUpFlopMatchesTheHandCalculation and in the D points of dfrtp_4 in CI.
    * - R2
      - The DE setup_rising fall_constraint and DE hold_rising rise_constraint of edfxtp_1 have no Q edge to
        push out, because next_state (D&DE)|(IQ&!DE) keeps IQ in the correct outcome. Neither the reference
@@ -233,8 +236,11 @@ it.
      - Each fault is judged against a stated tolerance on a figure that exists without a converged search.
        Fault 4 uses the pushout limit over the loaded CLK to Q, and fault 2 the pin's own 50% edge time at a
        fixed capacitance.
-     - Not built yet (fault 2 with step 3, fault 4 with step 4b). signoff's faults check with each fault's
-       figure printed is planned to show it.
+     - signoff's ``faults`` check in CI. Fault 2 is caught on the pin's 50% time ("does not reproduce the
+       pin's edge"). Fault 4 is caught on the limit over the CLK to Q of a direct loaded run ("times the loaded
+       CLK to Q, not"), which `celltiming measure setup_hold` judges before it reads either search. Fault 1 is
+       caught on the captured level of a direct run at the returned offset ("does not capture at the returned
+       offset").
    * - R22
      - The CI sample of revision 3 adds up to about 109 core-minutes before clock to Q, the unseen points, the
        faults and the paths. a21oi_2 at tt in both kinds took 35.6 (measured in the CI run of 14a90a8),
@@ -426,6 +432,17 @@ it.
        CacheTest.RootOnlyAsAWholeFolder and CacheTest.EmptyOrRelativeRootFails. Two clones of 6fca8a9 at
        different paths sharing one cache folder: all 18 sessions of a21oi_2 (plain, tt) in the second came
        from the first's entries.
+   * - R39
+     - Every constraint group of the shipped sky130A Liberty states ``violation_delay_degrade_pct : 10``. A
+       spec file at another percentage gives constraints that differ from the kit's by construction, and the
+       comparison with the kit cannot then tell the method from the criterion.
+     - medium
+     - [constraint] pushout_pct of spec/defaults.toml is 10. The cell report gives the spec's percentage
+       beside each kit group's violation_delay_degrade_pct and states whether they are the same, how far
+       they differ, or that the kit states none.
+     - Unit tests CellReport.SamePercentageAsTheKit, CellReport.PercentageDiffersFromTheKitInBothOrders and
+       CellReport.KitStatesNoPercentage. The cell report of dfrtp_4 (rc) in CI ends its setup and hold
+       section with that line.
    * - R41
      - The timed-path estimate passes on each stage's largest transition over the pin pair's written groups,
        but both tests made the unconditional group the largest. A copy that took the unconditional group's
@@ -525,3 +542,34 @@ it.
      - low
      - The limits are the largest slew and load over every arc into the output.
      - Unit test CellModel.FlopArcsWithoutConditionsAndItsFfGroup (a clear grid smaller than the clock's).
+   * - R55
+     - decks/constraint.sp first read its points with ``compose``. ngspice 45 overwrote such vectors after the
+       first transient and ``destroy all``, so a direct-run deck of dfrtp_4 printed the offsets 2.5, 1.78809,
+       0, 0 ... ns for requested 2.5, 2.5, -0.0390625 ... ns, and the second point of a search session would
+       have read other slews.
+     - high
+     - Both constraint decks set their lists entry by entry (``let NAME[K] = V``) with one unused entry,
+       because ngspice will not index a vector of one value either. The direct-run reader compares every
+       printed offset and load with the requested one, and the search's reference line must give the
+       requested slews.
+     - Unit test ConstraintMeasure.SecondPointAndLaterRunsKeepTheirValues (two points in one session on a
+       made-up flop against a hand calculation, and four direct runs in a row), DirectRunsRead.FaultsFail.
+   * - R56
+     - The bisection bracket of a 4 ns window cannot be followed through the six significant digits that
+       ngspice's ``echo`` prints. -0.0400390625 ns prints as -0.0400391, so a reader cannot tell a midpoint
+       from a value next to it.
+     - low
+     - The deck bisects whole units of the window over 2^steps and prints the index and the bracket's ends as
+       integers, which print exactly up to 2^19. The offset is printed beside them for the reader of the log.
+       At most 19 steps are allowed.
+     - Unit tests ConstraintSearchRead.WideningBracketFails, ConstraintSearchRead.OffsetOffThePlanFails,
+       ConstraintPlan.StepCountAgainstMaxSteps and DeckConstraint.SearchSettingsPastTheirLimitsAreRefused.
+   * - R57
+     - signoff's ``faults`` check took 434 to 477 s in CI, of which about 440 s was the build of the
+       fault-2 copy. Its log showed ``-j1``, because the Makefile took its job count from ``nproc``, which
+       also follows OMP_NUM_THREADS. Fault 2's patch changes a deck only, so that build made the same binary.
+     - medium
+     - The Makefile counts the cores with OMP_NUM_THREADS and OMP_THREAD_LIMIT unset. A fault whose patch
+       changes only a deck (faults 2 and 4) runs the copy's own binary and builds nothing. Fault 1, which
+       patches the C++ reader, builds build/fault.
+     - The faults time of the CI runs in reports/summary.md.
