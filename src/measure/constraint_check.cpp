@@ -97,8 +97,11 @@ double pick_pushout_reference(const std::vector<DirectRun>& runs, double offset_
     match = &run;
   }
   if (!match) throw Error(fmt::format("pushout reference: no run at {} ns and {} pF", offset_ns, q_load_pf));
-  if (!match->captured || !match->clk_q_ns)
+  if (!match->captured)
     throw Error(fmt::format("pushout reference: the run at {} ns and {} pF does not capture", offset_ns, q_load_pf));
+  if (!match->clk_q_ns)
+    throw Error(fmt::format("pushout reference: the run at {} ns and {} pF captures but has no CLK to Q", offset_ns,
+                            q_load_pf));
   return *match->clk_q_ns;
 }
 
@@ -172,8 +175,6 @@ double scan_boundary(const std::vector<DirectRun>& scan) {
 
 void judge_pass_fail_scan(const std::vector<DirectRun>& scan, double result_offset_ns, double unit_ns,
                           std::ostream& out) {
-  if (!std::isfinite(result_offset_ns))
-    throw Error(fmt::format("pass-fail result {} ns is not finite", result_offset_ns));
   require_positive("unit_ns", unit_ns);
 
   const double boundary_ns = scan_boundary(scan);

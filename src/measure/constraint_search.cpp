@@ -97,6 +97,7 @@ PrintedStep read_step(const CtRecord& line, int number, ConstraintCriterion crit
 // ---------------------------------------------------------------------------
 
 bool matches_printed(double printed, double expected) {
+  if (!(std::isfinite(printed) && std::isfinite(expected))) return false;
   const double scale = std::max(std::fabs(printed), std::fabs(expected));
   return std::fabs(printed - expected) <= kPrintedRelative * scale + kPrintedFloor;
 }

@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <functional>
 #include <limits>
 #include <sstream>
 #include <string>
@@ -245,10 +246,21 @@ TEST(PushoutReference, PicksTheLoadedRunInBothOrders) {
   EXPECT_NE(failure_of([&] { pick_pushout_reference({missed_run(2.5), unloaded}, 2.5, kQLoadPf); })
                 .find("does not capture"),
             std::string::npos);
+  // A hand-built run whose flag and CLK to Q disagree
+  const DirectRun flagged_missed = {2.5, kQLoadPf, false, 0.40};
+  EXPECT_NE(failure_of([&] { pick_pushout_reference({flagged_missed, unloaded}, 2.5, kQLoadPf); })
+                .find("does not capture"),
+            std::string::npos);
+  const DirectRun no_clk_q = {2.5, kQLoadPf, true, std::nullopt};
+  EXPECT_NE(failure_of([&] { pick_pushout_reference({no_clk_q, unloaded}, 2.5, kQLoadPf); })
+                .find("captures but has no CLK to Q"),
+            std::string::npos);
   EXPECT_NE(failure_of([&] { pick_pushout_reference({loaded, unloaded}, 2.5, 0); }).find("q_load_pf 0 is not positive"),
             std::string::npos);
-  EXPECT_NE(failure_of([&] { pick_pushout_reference({loaded}, kNaN, kQLoadPf); }).find("offset_ns nan is not finite"),
-            std::string::npos);
+  for (double offset_ns : {kNaN, kInfinity})
+    EXPECT_NE(failure_of([&] { pick_pushout_reference({loaded}, offset_ns, kQLoadPf); }).find("is not finite"),
+              std::string::npos)
+        << offset_ns;
   EXPECT_NE(failure_of([&] { pick_pushout_reference({}, 2.5, kQLoadPf); }).find("no run"), std::string::npos);
 }
 
@@ -407,8 +419,10 @@ TEST(PassFailScanJudge, OneUnitEitherSide) {
     EXPECT_NE(message.find("units apart, more than one"), std::string::npos) << result << ": " << message;
   }
   EXPECT_NE(failure_of([&] { judge_pass_fail_scan(scan, boundary, 0, out); }).find("unit_ns 0"), std::string::npos);
-  EXPECT_NE(failure_of([&] { judge_pass_fail_scan(scan, kNaN, kUnitNs, out); }).find("result nan"),
-            std::string::npos);
+  for (double result : {kNaN, kInfinity, -kInfinity}) {
+    const std::string message = failure_of([&] { judge_pass_fail_scan(scan, result, kUnitNs, out); });
+    EXPECT_NE(message.find(fmt::format("pass-fail result {} ns", result)), std::string::npos) << message;
+  }
   EXPECT_NE(scan_failure(scan_of(0.07, {true, true}), 0.07).find("boundary lies below"), std::string::npos);
 }
 

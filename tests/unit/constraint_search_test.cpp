@@ -244,6 +244,22 @@ TEST(ConstraintPlan, HandBuiltSettingsChecked) {
   }
 }
 
+// Six digits of 0.44 ns may be off by 2.2e-6 ns, and the tolerance is 5.4e-6 ns
+TEST(ConstraintPlan, PrintTolerance) {
+  EXPECT_TRUE(matches_printed(0.44 + 5e-6, 0.44));
+  EXPECT_TRUE(matches_printed(0.44, 0.44 + 5e-6));
+  EXPECT_FALSE(matches_printed(0.44 + 6e-6, 0.44));
+  EXPECT_FALSE(matches_printed(0.44, 0.44 + 6e-6));
+  // Near zero the floor of 1e-6 holds
+  EXPECT_TRUE(matches_printed(0.9e-6, 0));
+  EXPECT_FALSE(matches_printed(1.1e-6, 0));
+  // A value that is not finite matches nothing
+  const double infinity = std::numeric_limits<double>::infinity();
+  EXPECT_FALSE(matches_printed(2.5, infinity));
+  EXPECT_FALSE(matches_printed(infinity, infinity));
+  EXPECT_FALSE(matches_printed(std::nan(""), 2.5));
+}
+
 // ---------------------------------------------------------------------------
 // Searches
 // ---------------------------------------------------------------------------
