@@ -10,8 +10,8 @@ cells_of = $(or $(CELLS_$(1)),$(CELLS))
 # The CI sample: a21oi_2 in both kinds, dfrtp_4 from its Magic RC netlist
 CI_CELLS_rc    := sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__dfrtp_4
 CI_CELLS_plain := sky130_fd_sc_hd__a21oi_2
-# nproc alone also follows OMP_NUM_THREADS, which was 1 where signoff ran a
-# fault's build (its log showed -j1), so that build took 7 minutes on one core
+# nproc alone also follows OMP_NUM_THREADS and OMP_THREAD_LIMIT, and a fault's
+# build under signoff ran with -j1 and took 7 minutes that way
 JOBS     ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 FRESH    ?=
 LAUNCH   ?=

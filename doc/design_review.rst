@@ -567,9 +567,11 @@ it.
    * - R57
      - signoff's ``faults`` check took 434 to 477 s in CI, of which about 440 s was the build of the
        fault-2 copy. Its log showed ``-j1``, because the Makefile took its job count from ``nproc``, which
-       also follows OMP_NUM_THREADS. Fault 2's patch changes a deck only, so that build made the same binary.
+       also follows OMP_NUM_THREADS and OMP_THREAD_LIMIT. Fault 2's patch changes a deck only, so that build
+       made the same binary.
      - medium
      - The Makefile counts the cores with OMP_NUM_THREADS and OMP_THREAD_LIMIT unset. A fault whose patch
        changes only a deck (faults 2 and 4) runs the copy's own binary and builds nothing. Fault 1, which
        patches the C++ reader, builds build/fault.
-     - The faults time of the CI runs in reports/summary.md.
+     - A run of ``signoff run signoff/ci_rc.toml --only faults`` at f19f7d2 built the fault-1 copy with
+       ``-j8`` in 101 s. The faults time of the CI runs in reports/summary.md.

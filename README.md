@@ -103,11 +103,45 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    unseen-point checks and the regression are those of the combinational tables. An input capacitance of a
    flop is searched with the clock low, the data pin storing 0 and the other inputs held as above, so that
    the stored value never changes.
-6. `celltiming merge` (called by make) checks that the one-cell headers agree and writes build/lib/K/C.lib,
+6. On a flop, the data pin that the rising_edge arc stores from (D on all three flops) is searched for
+   setup_rising and hold_rising at one point, the first entry of each axis of the shipped constraint grid
+   (related_pin_transition and constrained_pin_transition of 0.01 ns), for both data edges and by both
+   criteria. decks/constraint.sp holds one timing type and data edge a session. Clock pulse 0 stores the
+   opposite of the value to be captured, with the other inputs held where D is captured. The offset runs from
+   the data edge's 50% crossing to the clock's for setup, and from the clock's to the data edge's for hold, so
+   a larger offset always passes. A reference run at the window's high end gives the CLK to Q at the Q load of
+   [constraint] and the pushout limit above it. Each search then runs both ends of the window, which must
+   straddle the boundary, and halves the bracket to the resolution. Every step decides capture by the level
+   of Q at the settle time, and measures CLK to Q only where Q took the captured value. A step passes the
+   pushout search when its CLK to Q stays within the limit, and the pass-fail search when Q is captured. The
+   settings are given in the table below. Both results, the CLK to Q at each, and the kit's value at the same
+   point go into the database and the report, with the spec's percentage beside the kit's
+   violation_delay_degrade_pct. No setup or hold table is written yet (signoff/pending).
+
+   The [constraint] table of spec/defaults.toml sets the search as follows.
+
+   | key | value | meaning |
+   |---|---|---|
+   | window_low_ns, window_high_ns | -1.5, 2.5 | offsets searched; the high end is the reference run's offset |
+   | resolution_ps | 1.0 | final bracket width at most (12 halvings to 0.977 ps) |
+   | max_steps | 16 | a plan that needs more halvings fails |
+   | pushout_pct | 10 | CLK to Q may exceed the reference by this much, as the kit's violation_delay_degrade_pct |
+   | liberty_criterion | pushout | the criterion that the Liberty will take |
+   | q_load_pf | 0.005 | ideal capacitor on Q in every constraint run |
+   | scan_steps | 4 | direct runs either side of a pass-fail result in `celltiming measure setup_hold` |
+
+   `celltiming measure setup_hold -c CELL --pin D --type setup|hold --edge rise|fall --clock-slew NS
+   --data-slew NS --corner C --kind K spec/defaults.toml spec/cells/CELL.toml` runs both searches of one point
+   and checks them with decks/constraint_direct.sp, a second deck of direct runs at given offsets. It prints
+   both results, the reference CLK to Q and the CLK to Q at each result, and fails unless the pushout limit is
+   1.1 times the CLK to Q of a direct loaded run at the window's high end (within 0.5%), the direct run at each
+   result captures, the pushout boundary lies within one resolution step below the pushout result, and a scan
+   of offsets one step apart about the pass-fail result finds the same boundary within one step.
+7. `celltiming merge` (called by make) checks that the one-cell headers agree and writes build/lib/K/C.lib,
    leaving out any cell that a `liberty:CELL/CORNER/present` row of signoff/pending names. It reads each cell's
    database (`--db build/db/K/C`) and fails where a missed cell has no such row.
 
-7. `celltiming paths --kind K --corner C spec/defaults.toml` (`make paths`) times whole paths through the
+8. `celltiming paths --kind K --corner C spec/defaults.toml` (`make paths`) times whole paths through the
    merged library. Each path of tests/cases/paths/paths.toml is a small Verilog netlist entered at one port,
    with every other input port held at a level that selects one written `when` group per stage. OpenSTA reads
    the library, the netlist and, for a path with a routed wire, its SPEF, sets the case levels, disables the
@@ -130,7 +164,7 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    beside the capturing flop's D pin, and the own lookups add that pin's capacitance. A path through a cell
    that has no database of the kind and corner (`--db`) is named in the report as not run; a cell that has
    one but is missing from the library, with no `present` row, fails the run.
-8. `celltiming sessions` (`make sessions`) reads every run folder under build/run and prints the sessions,
+9. `celltiming sessions` (`make sessions`) reads every run folder under build/run and prints the sessions,
    transients and session-minutes per cell, kind and corner and in total. Each session writes its wall
    seconds into its folder, and a transient is one "Doing analysis" line of its ngspice.log. A cache hit runs
    no ngspice and leaves no folder, so it is not counted. `make test` runs it after the timed paths, so CI
@@ -149,8 +183,9 @@ CI extracts all six mission cells and checks their netlists. It characterises sk
 tt_025C_1v80 from both netlist kinds and sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80 from the Magic RC netlist
 (`CI_CELLS_rc` and `CI_CELLS_plain` of the Makefile). It times four paths in rc: a21oi_chain4 and a21oi_wire
 through a21oi_2 alone, and dfrtp_a21oi_dfrtp and dfrtp_clear_a21oi_dfrtp from dfrtp_4's clock and clear through
-three a21oi_2 to a second dfrtp_4's D pin. The plain kind times the first two and names the flop paths as not
-run, because CI writes no plain dfrtp_4. The other cells are characterised at tt_025C_1v80 in both kinds only
+three a21oi_2 to a second dfrtp_4's D pin. dfrtp_4's characterisation includes its D setup and hold at one
+point, both timing types and data edges, four sessions of both searches. The plain kind times the first two
+paths and names the flop paths as not run, because CI writes no plain dfrtp_4. The other cells are characterised at tt_025C_1v80 in both kinds only
 by batch runs:
 
     make lib CELLS="sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2_8 sky130_fd_sc_hd__fa_1" KINDS="rc plain" FRESH=--fresh
@@ -165,8 +200,8 @@ by batch runs:
 The CI sample is held to the budget of the architecture's section 12: ngspice work under about 90
 core-minutes, so that CI ends within 60 minutes on a 2-core machine. `make sessions` prints what a run spent,
 which was 62.7 session-minutes in the repair two-core CI run of reports/summary.md. mux2_8 stays out of CI,
-because its rc sweep alone spent 51 session-minutes in the batch run of reports/summary.md section 5. edfxtp_1 and sdfxtp_1 stay out of it
-until their constraint points land (the architecture's R20). Held to two cores (`taskset -c 0,1`), a fresh
+because its rc sweep alone spent 51 session-minutes in the batch run of reports/summary.md section 5. edfxtp_1 and sdfxtp_1 stay out of it; their
+D points run in the flop batch run. Held to two cores (`taskset -c 0,1`), a fresh
 clone ran `.ci/run` in 25 min 45 s at c470ba3 (the path CI run, with a batch run on the other six cores) and
 in 56 min 38 s at ab22bd6 (the repair two-core CI run), 3 minutes inside the budget, so the next addition to the
 sample must come with a cut or a settled grid. Held to four cores, b681ed4 (the capacitance CI run) took 18 min
@@ -179,13 +214,20 @@ with every other part of the statement of work not yet built.
 and prints its sessions, transients, core and wall seconds and the share of core time spent reading the model
 library; reports/benchmark.md gives its figures for fa_1. It is a benchmark and gates nothing.
 
-Planted fault 2 (tests/faults/cap_on_output.patch) moves the equivalent capacitor onto the cell's output. Its
-[[fault]] entry in signoff/ci_rc.toml builds with `make fault-binary`, which configures build/fault by relative
-paths and builds the celltiming target alone, because signoff's copy of the project carries a CMake cache that
-points back at this tree. Its check is `celltiming measure input_cap` on a21oi_2 pin A1. This runs the pin's
-edge once on the cell and once on an ideal capacitor at the written capacitance less and more 2%. The cell's
-50% time must lie between the two. On the clean project, where build/fault is not built, the command runs the
-project's own binary.
+Three planted faults stand in signoff/ci_rc.toml as [[fault]] entries, each a patch under tests/faults/ whose
+first lines say that it is a deliberate test bug. Each is caught by a `celltiming measure` check at one point,
+on a figure that exists whether or not a search converges.
+
+| fault | patch | what it breaks | check | caught on |
+|---|---|---|---|---|
+| 1 | bisection_two_halvings.patch | the step reader returns the failing bound after two halvings | `measure setup_hold` on dfrtp_4, D setup, rising data | the captured level of a direct run at the returned offset |
+| 2 | cap_on_output.patch | the equivalent capacitor moves onto the cell's output | `measure input_cap` on a21oi_2, pin A1 | the pin's 50% time against ideal capacitors at the written value less and more 2% |
+| 4 | pushout_unloaded_reference.patch | the reference run of the pushout criterion has no load on Q | `measure setup_hold` on dfrtp_4, D hold, falling data | the pushout limit over the CLK to Q of a direct loaded run, 1.1 within 0.5% |
+
+Faults 2 and 4 change a deck only, so the copy's own binary runs them. Fault 1 changes the C++ reader, so its
+entry builds with `make fault-binary`, which configures build/fault by relative paths and builds the
+celltiming target alone, because signoff's copy of the project carries a CMake cache that points back at this
+tree. On the clean project, where build/fault is not built, that command runs the project's own binary.
 
 ## 5. Layout
 
