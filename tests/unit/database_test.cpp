@@ -48,8 +48,11 @@ ct::CellRecord sample_record() {
   return record;
 }
 
+// ctest runs each test in a process of its own and in parallel, so the
+// scratch name carries the test's name
 std::string temporary_path(const std::string& name) {
-  return (std::filesystem::temp_directory_path() / ("ct_db_" + name)).string();
+  const std::string test_name = ::testing::UnitTest::GetInstance()->current_test_info()->name();
+  return (std::filesystem::temp_directory_path() / ("ct_db_" + test_name + "_" + name)).string();
 }
 
 }  // namespace
