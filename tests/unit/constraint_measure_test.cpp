@@ -5,6 +5,9 @@
 
 #include <cmath>
 #include <filesystem>
+#include <string>
+#include <utility>
+#include <vector>
 
 #include "core/types.h"
 #include "logic/function.h"
@@ -192,4 +195,40 @@ TEST(ConstraintMeasure, SecondPointAndLaterRunsKeepTheirValues) {
   EXPECT_NEAR(pick_pushout_reference(runs, 2.5, settings.q_load_pf), 0.08 * std::log(2.0), 0.002);
   ASSERT_TRUE(runs[3].clk_q_ns.has_value());
   EXPECT_LT(*runs[3].clk_q_ns, *runs[0].clk_q_ns) << "the unloaded run is faster";
+}
+
+// The reference line must be of the requested point: its slews are read
+// against the request's, so slews swapped between the clock and the data
+// pin, or a factor of 2 on one, fail before any search is read
+TEST(ConstraintMeasure, ReferenceOfOtherSlewsFails) {
+  const ConstraintSettings settings = made_up_settings();
+  const ConstraintPlan plan = plan_constraint_search(settings);
+  const double clk_q_ns = 0.4;
+  SessionResult result;
+  result.ok = true;
+  result.records = {{{"point", 0},
+                     {"reference", 1},
+                     {"clock_slew_ns", 0.01},
+                     {"data_slew_ns", 0.5},
+                     {"offset_ns", plan.window_high_ns},
+                     {"captured", 1},
+                     {"clk_q_ns", clk_q_ns},
+                     {"pushout_limit_ns", clk_q_ns * (1 + settings.pushout_pct / 100)},
+                     {"settle_ns", 3.02},
+                     {"window_doublings", 0},
+                     {"step_ps", 1.2}}};
+  const auto failure_for = [&](double clock_slew_ns, double data_slew_ns) {
+    const ConstraintRequest request = {"D", "setup_rising", true, clock_slew_ns, data_slew_ns};
+    return read_constraint_outcome(request, result, plan, settings).failure;
+  };
+  // The request of the line: the reference reads, and only the missing steps fail
+  const std::string same = failure_for(0.01, 0.5);
+  EXPECT_EQ(same.find("slews"), std::string::npos) << same;
+  EXPECT_NE(same.find("no step lines"), std::string::npos) << same;
+  for (const auto& [clock_slew_ns, data_slew_ns] :
+       std::vector<std::pair<double, double>>{{0.5, 0.01}, {0.02, 0.5}, {0.01, 0.25}}) {
+    const std::string failure = failure_for(clock_slew_ns, data_slew_ns);
+    EXPECT_NE(failure.find("the reference line gives slews (0.01, 0.5) ns"), std::string::npos) << failure;
+    EXPECT_EQ(failure.find("no step lines"), std::string::npos) << failure;
+  }
 }

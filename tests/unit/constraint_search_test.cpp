@@ -356,6 +356,13 @@ TEST(ConstraintSearchRead, WideningBracketFails) {
   seventh["low_index"] = lines[6].at("low_index");
   seventh["high_index"] = lines[6].at("high_index");
   EXPECT_NE(search_failure(reversed).find("step 7: prints the bracket"), std::string::npos) << search_failure(reversed);
+  // The low end printed two units wider, and one unit narrower, with the high end as the trace gives it
+  for (double change : {-2.0, 1.0}) {
+    std::vector<CtRecord> low_off = lines;
+    low_off.back()["low_index"] += change;
+    EXPECT_NE(search_failure(low_off).find("step 13: prints the bracket"), std::string::npos)
+        << search_failure(low_off);
+  }
 }
 
 // The deck stops after the two ends when they do not straddle, so the

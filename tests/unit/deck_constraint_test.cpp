@@ -61,6 +61,7 @@ TEST(DeckConstraint, SetupRiseCapturesOneAfterStoringZero) {
                         "let pushout_searches[0] = 1\nlet pass_fail_searches[0] = 1\n"));
   EXPECT_TRUE(has(deck, "let window_low_ns = -1.5\nlet window_high_ns = 2.5\nlet bisection_steps = 12\n"));
   EXPECT_TRUE(has(deck, "foreach point 0\n"));
+  EXPECT_TRUE(has(deck, "Clock pulse 0 stores IQ = 0, pulse 1\n* must capture 1.")) << "the header comment";
   EXPECT_FALSE(has(deck, "{{"));
 }
 
@@ -69,6 +70,7 @@ TEST(DeckConstraint, HoldRiseCapturesZeroAfterStoringOne) {
   EXPECT_TRUE(has(deck, "let data_stored_v = 1.8\nlet data_captured_v = 0\nlet q_stored_v = 1.8\nlet q_captured_v = 0\nlet is_hold = 1\n")) << deck;
   EXPECT_TRUE(has(deck, "let data_ramp_ns = data_slew_ns * rise_ramp_per_slew\n"));
   EXPECT_TRUE(has(deck, "TARG v(Q) VAL=$&output_fall_v fall=1"));
+  EXPECT_TRUE(has(deck, "Clock pulse 0 stores IQ = 1, pulse 1\n* must capture 0.")) << "the header comment";
 }
 
 TEST(DeckConstraint, FallingDataEdgesTurnTheLevelsOver) {
