@@ -28,16 +28,23 @@ SPEC        := spec/defaults.toml
 
 all: lib
 
-# Build
+# Build, through a compiler cache kept in the build folder. Paths under the
+# checkout enter its keys relative to the checkout, so a copy of the project
+# finds the objects of every file it has not changed.
+export CCACHE_DIR     := $(CURDIR)/build/ccache
+export CCACHE_BASEDIR := $(CURDIR)
+export CCACHE_NOHASHDIR := 1
+CONFIGURE := -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
 binary:
-	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake -S . -B $(CMAKE_BUILD) $(CONFIGURE)
 	cmake --build $(CMAKE_BUILD) -j$(JOBS)
 
 # Binary of a [[fault]] copy: signoff copies the project with its build
 # folder, whose CMake cache points back at this tree, so a fault configures a
-# folder of its own by relative paths and builds the celltiming target alone
+# folder of its own by relative paths and builds the celltiming target alone.
+# The copied compiler cache leaves only the patched files to compile.
 fault-binary:
-	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release
+	cmake -S . -B build/fault $(CONFIGURE)
 	cmake --build build/fault --target celltiming -j$(JOBS)
 
 # Extraction: one cell a run, one netlist a file, from the kit of [kit]

@@ -17,7 +17,7 @@ came from the review of revision 1, R16 to R21 from a second reading of revision
 of revision 3 with the first landed code. R15, R27 and R28 are measurements that changed the plan. R29 came from
 the first sweep of fa_1, R30 from the tests of step 2a, R31 from building step 2b, R32 from building step 3 and
 R33 to R35 from building step 3b, R36 to R38 and R41 to R45 from a third review of the landed combinational
-work, R51 to R54 from building step 4a, and R55 to R57 from building step 4b. R39 came from the third review and
+work, R51 to R54 from building step 4a, and R55 to R58 from building step 4b. R39 came from the third review and
 was built with step 4b.
 Every later change to the architecture gets the same review.
 
@@ -575,3 +575,17 @@ it.
        patches the C++ reader, builds build/fault.
      - A run of ``signoff run signoff/ci_rc.toml --only faults`` at f19f7d2 built the fault-1 copy with
        ``-j8`` in 101 s. The faults time of the CI runs in reports/summary.md.
+   * - R58
+     - With faults 1 and 4 and dfrtp_4's D point in the sample, the two-core CI run at 75e6574 took 62 min
+       7 s, past the statement's 60 minutes. Of signoff's 311 s in ``faults``, the build of the fault-1 copy
+       took 4 min 24 s with ``-j2``, compiling all of src/ again to change one file. The architecture's
+       section 12 builds the celltiming target alone, which still compiles every source.
+     - medium
+     - make builds through ccache, with the cache in build/ccache and the checkout as its base folder, so
+       that its keys hold paths relative to the checkout. signoff's copy carries the build folder, and with it
+       the cache, so the fault's build compiles the patched file alone and links. ccache joins the Debian
+       packages that .ci/run installs. The settled grids of step 4c are the next cut of CI's ngspice work.
+     - A run of ``signoff run signoff/ci_rc.toml --only faults`` at ea5bca4 with this row's Makefile built
+       the fault-1 copy in 7 s. A copy of the project made with ``cp -r``, patched with fault 1 and built with
+       ``make fault-binary``'s commands found 63 of its 64 compilations in the cache. The CI time is that of
+       the ccache two-core CI run in reports/summary.md.

@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 set -euo pipefail
 
-packages=(g++ cmake make pkg-config libeigen3-dev libgtest-dev libtomlplusplus-dev
+packages=(g++ cmake make ccache pkg-config libeigen3-dev libgtest-dev libtomlplusplus-dev
           libcli11-dev libfmt-dev nlohmann-json3-dev libxxhash-dev gnuplot-nox)
 
 missing=()

@@ -22,6 +22,9 @@ The figures below come from these runs, each in a fresh clone on an 8-core machi
 | recorded path run | 4d6f99f, 2026-12-20 | `make paths KINDS=rc CORNERS=tt_025C_1v80 CELLS_rc=sky130_fd_sc_hd__a21oi_2 PATHS=a21oi_chain4`, then `tools/record_path_arrivals.sh a21oi_chain4 rc tt_025C_1v80` | the ngspice delays of a21oi_chain4 (rc) and the library read, in tests/cases/paths/ (section 8) |
 | flop two-core CI run | 966b17b, 2026-12-20 | `taskset -c 0,1 bash .ci/run` with an empty HOME | the same sample on two cores: 57 min 55 s, SIGNOFF PASS twice |
 | repair two-core CI run | ab22bd6, 2026-12-20 | `taskset -c 0,1 bash .ci/run` with an empty HOME | the same sample after the repairs of the third review (R36 to R45): 56 min 38 s, SIGNOFF PASS twice |
+| setup-hold batch run | 75e6574, 2026-12-21 | see section 10 | the D setup and hold of dfrtp_4, edfxtp_1 and sdfxtp_1 at one point, tt_025C_1v80, both netlist kinds, with the flops' other tables |
+| setup-hold two-core CI run | 75e6574, 2026-12-21 | `taskset -c 6,7 bash .ci/run` with an empty HOME, with the setup-hold batch run on the other six cores | the CI sample with dfrtp_4's D point and faults 1, 2 and 4: 62 min 7 s, SIGNOFF PASS twice |
+| setup-hold direct run | 75e6574, 2026-12-21 | `celltiming measure setup_hold` at six points after the setup-hold batch run, in its clone (section 10) | the direct-run checks of both criteria |
 
 ## 2. Kit medians of sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80
 
@@ -378,13 +381,77 @@ with 670 ctest cases, took 56 min 38 s. It ran 95 sessions, 3,778 transients and
 ngspice, and signoff's `faults` check took 434 s. Both verdicts were SIGNOFF PASS with the same medians (7.19% rc,
 8.42% plain).
 
-## 10. Liberty sample
+## 10. Setup and hold at one point
+
+The setup-hold batch run repeated the flop batch run of section 9 in a fresh clone at commit 75e6574 on
+2026-12-21, with the same `make -j3 lib ... FRESH=--fresh JOBS=2` and both `signoff run` commands, on six
+cores. Both verdicts were SIGNOFF PASS. Each flop's characterisation now searches D for setup_rising and
+hold_rising at the first entry of each axis of the shipped grid (related_pin_transition and
+constrained_pin_transition of 0.01 ns), for both data edges, with 5 fF on Q. The table below gives both
+criteria in ps, from the cell reports, beside the kit's table value at the same point. The kit's value is a
+comparison at one point, not a gate; no setup or hold table is written yet.
+
+| cell | timing_type | constraint | rc pushout | rc pass-fail | plain pushout | plain pass-fail | kit |
+|---|---|---|---|---|---|---|---|
+| dfrtp_4 | setup_rising | rise_constraint | 70.31 | 47.85 | 37.11 | 30.27 | 60.59 |
+| dfrtp_4 | setup_rising | fall_constraint | 117.19 | 105.47 | 81.05 | 73.24 | 106.98 |
+| dfrtp_4 | hold_rising | rise_constraint | -37.11 | -40.04 | -22.46 | -24.41 | -32.18 |
+| dfrtp_4 | hold_rising | fall_constraint | -39.06 | -70.31 | -41.02 | -57.62 | -35.84 |
+| edfxtp_1 | setup_rising | rise_constraint | 124.02 | 120.12 | 71.29 | 65.43 | 120.41 |
+| edfxtp_1 | setup_rising | fall_constraint | 291.02 | 237.30 | 166.02 | 136.72 | 243.70 |
+| edfxtp_1 | hold_rising | rise_constraint | -106.45 | -112.30 | -54.69 | -58.59 | -100.54 |
+| edfxtp_1 | hold_rising | fall_constraint | -197.27 | -207.03 | -108.40 | -119.14 | -166.46 |
+| sdfxtp_1 | setup_rising | rise_constraint | 131.84 | 96.68 | 64.45 | 57.62 | 98.44 |
+| sdfxtp_1 | setup_rising | fall_constraint | 208.01 | 192.38 | 131.84 | 120.12 | 202.20 |
+| sdfxtp_1 | hold_rising | rise_constraint | -81.05 | -84.96 | -42.97 | -47.85 | -68.80 |
+| sdfxtp_1 | hold_rising | fall_constraint | -103.52 | -158.20 | -79.10 | -96.68 | -123.73 |
+
+At each of the 12 points, the constraint group of the kit's tt Liberty states `violation_delay_degrade_pct :
+10`, the same as the 10% of [constraint] pushout_pct, and each cell report prints that comparison (R39).
+
+In rc, the pushout result lies above the pass-fail result at every point, by 2.9 to 54.7 ps. For edfxtp_1 and
+sdfxtp_1 the pass-fail setup lies within 10 ps of the kit's value (0.3 to 9.8 ps below it), while the
+pushout setup lies 3.6 to 47.3 ps above it. For dfrtp_4 the kit's setup lies between the two criteria. The
+plain netlists give constraints of smaller magnitude than the kit's at every point but dfrtp_4's falling hold;
+their CLK to Q lies 26% to 38% below the kit's tables (section 9). At the pass-fail result the CLK to Q
+is far above the reference: on dfrtp_4 (rc) 575.9 to 712.8 ps against 377.90 and 451.45 ps, so Q takes the
+captured value there only after a long delay.
+
+Each point is one ngspice session of 29 transients: the reference run and, for each criterion, both ends of
+the window and 12 halvings. The 24 sessions of the run took 34.7 to 57.3 s each, 1,113.7 session-seconds in all, with
+six sessions at a time on six cores.
+
+After the run, `celltiming measure setup_hold` ran the six points below in the same clone (the setup-hold
+direct run). Their searches came from the batch run's cache, and the direct session of each, 13 transients in
+25.8 to 30.2 s, ran afresh. All six passed every check: the pushout limit was 1.1000 times the CLK to Q of a
+direct loaded run at the window's high end, Q captured at both results, the pushout boundary lay within one
+step (0.977 ps) below the pushout result, and the scan about the pass-fail result found its boundary 0.000
+steps from it.
+
+| cell (rc) | point | pushout (ps) | CLK to Q at it, one step below, limit (ps) | pass-fail (ps) | scan boundary (ps) |
+|---|---|---|---|---|---|
+| dfrtp_4 | setup rise | 70.31 | 414.82, 416.27, 415.69 | 47.85 | 47.85 |
+| dfrtp_4 | setup fall | 117.19 | 494.91, 499.33, 496.59 | 105.47 | 105.47 |
+| dfrtp_4 | hold rise | -37.11 | 486.34, 501.46, 496.59 | -40.04 | -40.04 |
+| dfrtp_4 | hold fall | -39.06 | 414.12, 415.71, 415.70 | -70.31 | -70.31 |
+| edfxtp_1 | setup rise | 124.02 | 346.07, 356.99, 346.15 | 120.12 | 120.12 |
+| sdfxtp_1 | hold fall | -103.52 | 331.70, 332.32, 331.72 | -158.20 | -158.20 |
+
+In the setup-hold two-core CI run, dfrtp_4's four points (rc) gave the same values as the batch run, in 38.8 to
+47.3 s a session (174.5 session-seconds). signoff's `faults` check caught faults 1, 2 and 4 in 311 s, and both
+verdicts were SIGNOFF PASS with the medians of section 9 (7.19% rc, 8.42% plain). `celltiming sessions` counted
+99 sessions, 3,894 transients and 71.4 session-minutes. The run took 62 min 7 s, past the statement's 60
+minutes: the fault-1 copy's build alone took 4 min 24 s, compiling every source again to change one file.
+make now builds through a compiler cache that signoff's copy carries (R58), and the ccache two-core CI run
+measures CI with it.
+
+## 11. Liberty sample
 
 liberty/sky130_fd_sc_hd__a21oi_2.rc.tt_025C_1v80.lib is the one-cell library of the third batch run, with the
 input capacitances of section 7, and liberty/sky130_fd_sc_hd__dfrtp_4.rc.tt_025C_1v80.lib that of the flop CI
 run, each copied as `make sample` copies it; the first lines of each name the command and commit that wrote it.
 
-## 11. Not reported yet
+## 12. Not reported yet
 
 The histograms of the constraint errors are not built. signoff/pending lists them with every other unmet part of
 the statement of work.
