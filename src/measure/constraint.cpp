@@ -28,18 +28,8 @@ ConstraintDeckInputs constraint_deck_inputs(const LoadDelayCell& cell, const std
                                             const ConstraintRequest& request, const ConstraintSettings& settings,
                                             const ConstraintPlan& plan, const std::string& template_text) {
   ConstraintDeckInputs inputs;
-  LoadDelayDeckInputs& deck = inputs.cell;
-  deck.template_text = template_text;
-  deck.state = constraint_state(groups, request.pin);
-  deck.cell = cell.cell;
-  deck.ports = cell.ports;
-  for (const std::string& output : cell.outputs)
-    if (output != deck.state.output_pin) deck.open_outputs.push_back(output);
-  deck.netlist_path = fs::absolute(cell.netlist_path).string();
-  deck.model_lib_path = fs::absolute(cell.model_lib_path).string();
-  deck.corner = cell.corner;
-  deck.header = cell.header;
-  deck.settings = cell.flop_settings;
+  inputs.cell = cell_deck_inputs(cell, constraint_state(groups, request.pin), template_text);
+  inputs.cell.settings = cell.flop_settings;
   inputs.timing_type = request.timing_type;
   inputs.data_rises = request.data_rises;
   inputs.search = {plan.window_low_ns, plan.window_high_ns, plan.steps, settings.pushout_pct, settings.q_load_pf};

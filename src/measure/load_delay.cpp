@@ -50,6 +50,22 @@ LoadDelayPoints block_points(const LoadDelayBlock& block, const std::vector<CtRe
 
 }  // namespace
 
+LoadDelayDeckInputs cell_deck_inputs(const LoadDelayCell& cell, const ArcState& state,
+                                     const std::string& template_text) {
+  LoadDelayDeckInputs inputs;
+  inputs.template_text = template_text;
+  inputs.state = state;
+  inputs.cell = cell.cell;
+  inputs.ports = cell.ports;
+  for (const std::string& output : cell.outputs)
+    if (output != state.output_pin) inputs.open_outputs.push_back(output);
+  inputs.netlist_path = fs::absolute(cell.netlist_path).string();
+  inputs.model_lib_path = fs::absolute(cell.model_lib_path).string();
+  inputs.corner = cell.corner;
+  inputs.header = cell.header;
+  return inputs;
+}
+
 std::string load_delay_session_name(const ArcState& state) {
   const std::string kind = state.timing_type == "rising_edge" ? "clock_q" : state.sequential() ? "clear" : "load_delay";
   std::string name = kind + "_" + state.related_pin + "_" + state.output_pin;
@@ -73,20 +89,12 @@ std::vector<LoadDelayPoints> measure_load_delay_blocks(const LoadDelayCell& cell
   for (const LoadDelayBlock& block : blocks) {
     if (block.slews_ns.empty() || block.loads_pf.empty())
       throw Error("load_delay: block " + block.tag + " of " + cell.cell + " has no point");
-    LoadDelayDeckInputs inputs;
     const std::string& timing_type = block.state.timing_type;
-    inputs.template_text = template_text(timing_type == "rising_edge" ? cell.clock_q_template_path
-                                         : timing_type == "clear"     ? cell.clear_template_path
-                                                                      : cell.template_path);
-    inputs.state = block.state;
-    inputs.cell = cell.cell;
-    inputs.ports = cell.ports;
-    for (const std::string& output : cell.outputs)
-      if (output != block.state.output_pin) inputs.open_outputs.push_back(output);
-    inputs.netlist_path = fs::absolute(cell.netlist_path).string();
-    inputs.model_lib_path = fs::absolute(cell.model_lib_path).string();
-    inputs.corner = cell.corner;
-    inputs.header = cell.header;
+    LoadDelayDeckInputs inputs =
+        cell_deck_inputs(cell, block.state,
+                         template_text(timing_type == "rising_edge" ? cell.clock_q_template_path
+                                       : timing_type == "clear"     ? cell.clear_template_path
+                                                                    : cell.template_path));
     inputs.slews_ns = block.slews_ns;
     inputs.loads_pf = block.loads_pf;
     inputs.settings = block.state.sequential() ? cell.flop_settings : cell.settings;

@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "core/types.h"
+#include "deck/load_delay_deck.h"
 #include "spec/defaults.h"
 #include "spice/cache.h"
 #include "spice/runner.h"
@@ -49,6 +50,13 @@ struct LoadDelayTables {
 // cached and no table entry is ever filled in by default.
 std::vector<LoadDelayTables> measure_load_delay(const LoadDelayCell& cell, const std::vector<ArcGroup>& groups,
                                                 Cache& cache, const RunOptions& options);
+
+// The cell's part of a deck of one state: the template text, the state, the
+// subckt, its ports and the other outputs left open, the netlist and model
+// paths (absolute), the corner and the header. Settings, slews and loads are
+// the caller's.
+LoadDelayDeckInputs cell_deck_inputs(const LoadDelayCell& cell, const ArcState& state,
+                                     const std::string& template_text);
 
 // Run folder name of a state: load_delay_B1_Y_A1_0_A2_1; a flop's arcs
 // are clock_q_CLK_Q_... and clear_RESET_B_Q_...
