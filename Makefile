@@ -35,9 +35,13 @@ export CCACHE_DIR     := $(CURDIR)/build/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
 CONFIGURE := -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
+# ccache keys hold the locale variables, and signoff's Python gives the
+# commands it runs LC_CTYPE=C.UTF-8 where no locale is set, so every build
+# compiles in one locale
+COMPILE := env -u LC_ALL -u LC_CTYPE -u LC_MESSAGES LANG=C cmake --build
 binary:
 	cmake -S . -B $(CMAKE_BUILD) $(CONFIGURE)
-	cmake --build $(CMAKE_BUILD) -j$(JOBS)
+	$(COMPILE) $(CMAKE_BUILD) -j$(JOBS)
 
 # Binary of a [[fault]] copy: signoff copies the project with its build
 # folder, whose CMake cache points back at this tree, so a fault configures a
@@ -45,7 +49,7 @@ binary:
 # The copied compiler cache leaves only the patched files to compile.
 fault-binary:
 	cmake -S . -B build/fault $(CONFIGURE)
-	cmake --build build/fault --target celltiming -j$(JOBS)
+	$(COMPILE) build/fault --target celltiming -j$(JOBS)
 
 # Extraction: one cell a run, one netlist a file, from the kit of [kit]
 EXTRACT := CELLTIMING=$(CELLTIMING) extract/extract.sh

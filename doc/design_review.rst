@@ -583,9 +583,14 @@ it.
      - medium
      - make builds through ccache, with the cache in build/ccache and the checkout as its base folder, so
        that its keys hold paths relative to the checkout. signoff's copy carries the build folder, and with it
-       the cache, so the fault's build compiles the patched file alone and links. ccache joins the Debian
-       packages that .ci/run installs. The settled grids of step 4c are the next cut of CI's ngspice work.
-     - A run of ``signoff run signoff/ci_rc.toml --only faults`` at ea5bca4 with this row's Makefile built
-       the fault-1 copy in 7 s. A copy of the project made with ``cp -r``, patched with fault 1 and built with
-       ``make fault-binary``'s commands found 63 of its 64 compilations in the cache. The CI time is that of
-       the ccache two-core CI run in reports/summary.md.
+       the cache, so the fault's build compiles the patched file alone and links. ccache's keys also hold the
+       locale variables. signoff runs in Python, which gives its commands LC_CTYPE=C.UTF-8 where no locale is
+       set, as in CI, so the first CI run with the cache (at 832233a, six cores) missed all 64 compilations
+       of the copy and built it in 108 s. make therefore compiles with LANG=C and the other locale variables
+       unset. ccache joins the Debian packages that .ci/run installs. The settled grids of step 4c are the
+       next cut of CI's ngspice work.
+     - A run of ``signoff run signoff/ci_rc.toml --only faults`` at ea5bca4 with the first form of this
+       row's Makefile built the fault-1 copy in 7 s. With the locale fixed, a tree built by ``make
+       fault-binary`` with no locale set, copied with ``cp -r``, patched with fault 1 and built again by ``make
+       fault-binary`` with LC_CTYPE=C.UTF-8, found 63 of its 64 compilations in the cache and took 5.4 s. The
+       CI time is that of the ccache two-core CI run in reports/summary.md.
