@@ -201,7 +201,7 @@ by batch runs:
 
 The CI sample is held to the budget of the architecture's section 12: ngspice work under about 90
 core-minutes, so that CI ends within 60 minutes on a 2-core machine. `make sessions` prints what a run spent,
-which was 71.4 session-minutes in the setup-hold two-core CI run of reports/summary.md. mux2_8 stays out of CI,
+which was 63.0 session-minutes in the ccache two-core CI run of reports/summary.md. mux2_8 stays out of CI,
 because its rc sweep alone spent 51 session-minutes in the batch run of reports/summary.md section 5. edfxtp_1 and sdfxtp_1 stay out of it; their
 D points run in the flop batch run. Held to two cores (`taskset -c 0,1`), a fresh
 clone ran `.ci/run` in 25 min 45 s at c470ba3 (the path CI run, with a batch run on the other six cores) and
@@ -209,8 +209,9 @@ in 56 min 38 s at ab22bd6 (the repair two-core CI run). With dfrtp_4's D point a
 took 62 min 7 s at 75e6574 (the setup-hold two-core CI run), of which the fault-1 copy's build took 4 min 24 s.
 That build is the cut that the architecture's section 12 asks for when a flop's constraints join the sample:
 make builds through a compiler cache that signoff's copy carries, so the copy compiles only the patched file
-(R58), and the sample keeps both data edges of dfrtp_4's point. The settled grids of the next step are the next
-cut. Held to four cores, b681ed4 (the capacitance CI run) took 18 min
+(R58), and the sample keeps both data edges of dfrtp_4's point. With it, two cores ran `.ci/run` in 54 min 15 s
+at 586775b (the ccache two-core CI run), with 7 s for the fault-1 build. The settled grids of the next step are
+the next cut. Held to four cores, b681ed4 (the capacitance CI run) took 18 min
 25 s, of which signoff's `faults` check took 208 s. a21oi_2 at the team's cold slow corner ss_n40C_1v62 (rc) is
 another batch run: `make lib CORNERS=ss_n40C_1v62 KINDS=rc` and then `signoff run
 signoff/batch_ss_n40C_rc.toml`. The remaining corners are not characterised yet; they stand in signoff/pending

@@ -24,6 +24,8 @@ The figures below come from these runs, each in a fresh clone on an 8-core machi
 | repair two-core CI run | ab22bd6, 2026-12-20 | `taskset -c 0,1 bash .ci/run` with an empty HOME | the same sample after the repairs of the third review (R36 to R45): 56 min 38 s, SIGNOFF PASS twice |
 | setup-hold batch run | 75e6574, 2026-12-21 | see section 10 | the D setup and hold of dfrtp_4, edfxtp_1 and sdfxtp_1 at one point, tt_025C_1v80, both netlist kinds, with the flops' other tables |
 | setup-hold two-core CI run | 75e6574, 2026-12-21 | `taskset -c 6,7 bash .ci/run` with an empty HOME, with the setup-hold batch run on the other six cores | the CI sample with dfrtp_4's D point and faults 1, 2 and 4: 62 min 7 s, SIGNOFF PASS twice |
+| ccache CI run | 586775b, 2026-12-21 | `taskset -c 0-5 bash .ci/run` with an empty HOME, beside the ccache two-core CI run | the same sample with the compiler cache of R58: 29 min 39 s, SIGNOFF PASS twice |
+| ccache two-core CI run | 586775b, 2026-12-21 | `taskset -c 6,7 bash .ci/run` with an empty HOME | the same sample on two cores: 54 min 15 s, SIGNOFF PASS twice |
 | setup-hold direct run | 75e6574, 2026-12-21 | `celltiming measure setup_hold` at six points after the setup-hold batch run, in its clone (section 10) | the direct-run checks of both criteria |
 
 ## 2. Kit medians of sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80
@@ -442,8 +444,11 @@ In the setup-hold two-core CI run, dfrtp_4's four points (rc) gave the same valu
 verdicts were SIGNOFF PASS with the medians of section 9 (7.19% rc, 8.42% plain). `celltiming sessions` counted
 99 sessions, 3,894 transients and 71.4 session-minutes. The run took 62 min 7 s, past the statement's 60
 minutes: the fault-1 copy's build alone took 4 min 24 s, compiling every source again to change one file.
-make now builds through a compiler cache that signoff's copy carries (R58), and the ccache two-core CI run
-measures CI with it.
+make now builds through a compiler cache that signoff's copy carries (R58). In the ccache two-core CI run at
+586775b the fault-1 copy's build took 7 s and the `faults` check 126 s, and the run ended in 54 min 15 s with
+747 ctest cases, 99 sessions, 3,894 transients and 63.0 session-minutes (dfrtp_4's four points 31.7 to 32.3 s a
+session). Both verdicts were SIGNOFF PASS with the same medians. The ccache CI run, on the other six cores at the
+same time, took 29 min 39 s, with 79 s in `faults`.
 
 ## 11. Liberty sample
 
