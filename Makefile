@@ -33,7 +33,6 @@ all: lib
 # finds the objects of every file it has not changed.
 export CCACHE_DIR     := $(CURDIR)/build/ccache
 export CCACHE_BASEDIR := $(CURDIR)
-export CCACHE_NOHASHDIR := 1
 CONFIGURE := -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
 # ccache keys hold the locale variables, and signoff's Python gives the
 # commands it runs LC_CTYPE=C.UTF-8 where no locale is set, so every build

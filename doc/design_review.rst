@@ -440,8 +440,9 @@ it.
      - [constraint] pushout_pct of spec/defaults.toml is 10. The cell report gives the spec's percentage
        beside each kit group's violation_delay_degrade_pct and states whether they are the same, how far
        they differ, or that the kit states none.
-     - Unit tests CellReport.SamePercentageAsTheKit, CellReport.PercentageDiffersFromTheKitInBothOrders and
-       CellReport.KitStatesNoPercentage. The cell report of dfrtp_4 (rc) in CI ends its setup and hold
+     - Each of the 18 shipped Liberty files of sky130_fd_sc_hd holds 479 ``violation_delay_degrade_pct``
+       attributes, all 10, read with grep on 2026-12-21. Unit tests CellReport.SamePercentageAsTheKit,
+       CellReport.PercentageDiffersFromTheKitInBothOrders and CellReport.KitStatesNoPercentage. The cell report of dfrtp_4 (rc) in CI ends its setup and hold
        section with that line.
    * - R41
      - The timed-path estimate passes on each stage's largest transition over the pin pair's written groups,
@@ -585,8 +586,9 @@ it.
        that its keys hold paths relative to the checkout. signoff's copy carries the build folder, and with it
        the cache, so the fault's build compiles the patched file alone and links. ccache's keys also hold the
        locale variables. signoff runs in Python, which gives its commands LC_CTYPE=C.UTF-8 where no locale is
-       set, as in CI, so the first CI run with the cache (at 832233a, six cores) missed all 64 compilations
-       of the copy and built it in 108 s. make therefore compiles with LANG=C and the other locale variables
+       set, as in CI. In the first CI run with the cache (at 832233a, six cores) the fault-1 copy took 108 s
+       to build, and a copy of that clone, built with a locale set, found none of its 64 compilations in the
+       cache. make therefore compiles with LANG=C and the other locale variables
        unset. ccache joins the Debian packages that .ci/run installs. The settled grids of step 4c are the
        next cut of CI's ngspice work.
      - A run of ``signoff run signoff/ci_rc.toml --only faults`` at ea5bca4 with the first form of this
