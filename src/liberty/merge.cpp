@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "liberty/merge.h"
 
+#include <filesystem>
 #include <map>
 #include <sstream>
 
@@ -12,6 +13,8 @@
 #include "db/database.h"
 #include "liberty/pending.h"
 #include "liberty/printer.h"
+
+namespace fs = std::filesystem;
 
 namespace ct {
 
@@ -167,28 +170,23 @@ MergeResult merge_liberty_files(const MergeRequest& request) {
   MergeResult result;
   LibertyPending pending;
   if (!request.pending_path.empty())
-    pending = liberty_pending(read_pending_file(request.pending_path), request.corner,
-                              request.pending_path);
-  if (pending.whole_corner) {
-    result.message = "corner " + request.corner + " is pending (" + pending.corner_reason +
-                     "); " + request.output_path + " not written";
-    return result;
-  }
+    pending = liberty_pending(read_pending_file(request.pending_path), request.corner, request.kind,
+                              request.output_path, request.pending_path);
 
   std::vector<SourcedLibrary> inputs;
   for (const auto& path : request.input_paths) inputs.push_back({path, read_liberty_file(path)});
-  std::set<std::string> left_out;
-  for (const auto& [cell, reason] : pending.cells) left_out.insert(cell);
+  const std::string name = request.library_name.empty()
+                               ? "celltiming_" + request.kind + "_" + request.corner
+                               : request.library_name;
 
-  std::string name = request.library_name.empty()
-                         ? "celltiming_" + request.kind + "_" + request.corner
-                         : request.library_name;
-  LibertyGroup merged = merge_libraries(inputs, name, left_out);
+  // Headers, templates and cell names are checked on every input first,
+  // whatever the pending rows leave out
+  merge_libraries(inputs, name, {});
 
   // Measured misses come from each input cell's database, which the run that
   // wrote its Liberty wrote first; a missing or unreadable database fails.
+  std::vector<std::string> input_cells;
   std::map<std::string, std::string> misses;
-  std::string unexcused;
   for (const auto& input : inputs)
     for (const LibertyGroup* cell : input.library.find_groups("cell")) {
       const std::string path = request.database_folder + "/" + cell->name() + ".json";
@@ -196,16 +194,53 @@ MergeResult merge_liberty_files(const MergeRequest& request) {
       if (record.cell != cell->name() || record.kind != request.kind || record.corner.name != request.corner)
         throw Error(fmt::format("merge: {} holds {} kind {} at {}, not {} kind {} at {}", path, record.cell,
                                 record.kind, record.corner.name, cell->name(), request.kind, request.corner));
-      if (!record.missed) continue;
-      misses[cell->name()] = describe_miss(record);
-      if (!left_out.count(cell->name()))
-        unexcused += fmt::format("\n  {} at {}: {}", cell->name(), request.corner, describe_miss(record));
+      input_cells.push_back(cell->name());
+      if (record.missed) misses[cell->name()] = describe_miss(record);
     }
+
+  // A corner left out whole writes nothing, and a library left from an
+  // earlier run is removed, so that no check reads it as this run's
+  if (pending.whole_corner) {
+    result.message = fmt::format("corner {} is left out by {} ({}); {} not written", request.corner,
+                                 pending.corner_key, pending.corner_reason, request.output_path);
+    if (fs::exists(request.output_path)) {
+      fs::remove(request.output_path);
+      result.message += fmt::format("\nremoved {} of an earlier run", request.output_path);
+    }
+    for (const std::string& cell : input_cells) {
+      auto key = pending.cell_keys.find(cell);
+      result.message += "\n  " + cell + ": " +
+                        (key == pending.cell_keys.end()
+                             ? std::string("no row of its own")
+                             : fmt::format("left out by {} ({})", key->second, pending.cells.at(cell)));
+      result.message += misses.count(cell) ? ", which " + misses.at(cell) : ", no miss in its database";
+      if (key != pending.cell_keys.end()) result.left_out.push_back(cell);
+    }
+    return result;
+  }
+
+  std::set<std::string> left_out;
+  for (const auto& [cell, reason] : pending.cells) left_out.insert(cell);
+  std::string unexcused;
+  for (const auto& [cell, miss] : misses)
+    if (!left_out.count(cell)) unexcused += fmt::format("\n  {} at {}: {}", cell, request.corner, miss);
   if (!unexcused.empty())
     throw Error(fmt::format("merge: {} not written; cells without a liberty:CELL/{}/present row in {}:{}",
                             request.output_path, request.corner,
                             request.pending_path.empty() ? "a pending file (none given)" : request.pending_path,
                             unexcused));
+
+  bool every_cell_left_out = !input_cells.empty();
+  for (const std::string& cell : input_cells) every_cell_left_out = every_cell_left_out && left_out.count(cell);
+  if (every_cell_left_out) {
+    std::string rows;
+    for (const std::string& cell : input_cells)
+      rows += fmt::format("\n  {}: left out by {} ({})", cell, pending.cell_keys.at(cell), pending.cells.at(cell));
+    throw Error(fmt::format("merge: every cell is left out, and no row NAME:liberty:{}/present of a configuration "
+                            "that writes {} leaves out the corner; {} not written:{}",
+                            request.corner, request.output_path, request.output_path, rows));
+  }
+  LibertyGroup merged = merge_libraries(inputs, name, left_out);
 
   write_liberty_file(request.output_path, merged, request.provenance);
 

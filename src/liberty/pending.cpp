@@ -3,11 +3,15 @@
 // ---------------------------------------------------------------------------
 #include "liberty/pending.h"
 
+#include <filesystem>
 #include <set>
 #include <sstream>
 
 #include "core/text_file.h"
 #include "core/types.h"
+#include "liberty/signoff_config.h"
+
+namespace fs = std::filesystem;
 
 namespace ct {
 
@@ -75,7 +79,10 @@ std::vector<PendingRow> accuracy_gate_rows(const std::vector<PendingRow>& rows) 
 }
 
 LibertyPending liberty_pending(const std::vector<PendingRow>& rows, const std::string& corner,
+                               const std::string& kind, const std::string& library_path,
                                const std::string& source) {
+  const fs::path folder = fs::absolute(source).parent_path();
+  const std::string project_root = folder.parent_path().string();
   LibertyPending pending;
   for (const auto& row : rows) {
     if (row.area != "liberty") continue;
@@ -86,11 +93,26 @@ LibertyPending liberty_pending(const std::vector<PendingRow>& rows, const std::s
     if (!shaped)
       throw Error(source + ":" + std::to_string(row.line) + ": liberty row " + row.key +
                   " is neither NAME:liberty:CELL/CORNER/present nor NAME:liberty:CORNER/present");
-    if (parts.size() == 2 && parts[0] == corner) {
+
+    // Configurations of the row
+    const bool corner_row = parts.size() == 2;
+    bool applies = row.name == "*";
+    try {
+      for (const SignoffConfiguration& configuration : configurations_named(row.name, folder.string(), project_root))
+        applies = applies || (corner_row ? configuration_covers_corner(configuration, parts[0], kind, library_path)
+                                         : configuration_names_library(configuration, library_path));
+    } catch (const Error& error) {
+      throw Error(source + ":" + std::to_string(row.line) + ": " + error.what());
+    }
+    if (!applies) continue;
+
+    if (corner_row && parts[0] == corner) {
       pending.whole_corner = true;
+      pending.corner_key = row.key;
       pending.corner_reason = row.reason;
     } else if (parts.size() == 3 && parts[1] == corner) {
       pending.cells[parts[0]] = row.reason;
+      pending.cell_keys[parts[0]] = row.key;
     }
   }
   return pending;

@@ -34,15 +34,26 @@ std::vector<PendingRow> read_pending_file(const std::string& path);
 //    kit_median, unseen_points, held_out_points, timed_paths, constraints_direct.
 std::vector<PendingRow> accuracy_gate_rows(const std::vector<PendingRow>& rows);
 
-// What the liberty rows leave out of one corner
+// What the liberty rows leave out of one library at one corner
 struct LibertyPending {
   bool whole_corner = false;
+  std::string corner_key;
   std::string corner_reason;
-  std::map<std::string, std::string> cells;  // full cell name -> reason
+  std::map<std::string, std::string> cells;      // full cell name -> reason
+  std::map<std::string, std::string> cell_keys;  // full cell name -> the row's key
 };
 
-// Liberty rows of one corner; a liberty row of another shape throws
+// Liberty rows of one corner that apply to the library file at
+// library_path, of netlist kind `kind`. A row applies where its NAME is * or
+// stands for a signoff configuration (configurations_named, in the pending
+// file's folder, with the project root one folder up) that writes that
+// library: a cell row where a [[corner]] lib names the file, a corner row by
+// configuration_covers_corner. A row of the plain kind's configuration so
+// never leaves out an rc cell. Every liberty row's NAME is resolved, whatever
+// its corner. A liberty row of another shape, or a NAME that stands for no
+// configuration, throws.
 LibertyPending liberty_pending(const std::vector<PendingRow>& rows, const std::string& corner,
+                               const std::string& kind, const std::string& library_path,
                                const std::string& source);
 
 }  // namespace ct

@@ -90,13 +90,27 @@ void run_paths(const PathsRequest& request) {
   const std::string liberty_path = request.liberty_path.empty()
                                        ? request.build_root + "/lib/" + request.kind + "/" + request.corner + ".lib"
                                        : request.liberty_path;
+  LibertyPending pending;
+  if (!request.pending_path.empty())
+    pending = liberty_pending(read_pending_file(request.pending_path), request.corner, request.kind, liberty_path,
+                              request.pending_path);
+  const std::string report_root = request.build_root + "/reports/paths/" + request.kind + "/" + request.corner;
+
+  // A corner left out whole has no library to time
+  if (pending.whole_corner) {
+    const std::string why = fmt::format("no path timed: corner {} is left out by {} ({}), so {} is not written",
+                                        request.corner, pending.corner_key, pending.corner_reason, liberty_path);
+    write_file(report_root + "/paths.txt", "Timed paths, " + request.kind + " netlists, " + request.corner + "\n" +
+                                               run_provenance(command_text(request)) + "\n\n" + why + "\n");
+    fs::remove(report_root + "/paths.csv");
+    std::cout << "celltiming paths: " << request.kind << " " << request.corner << ": " << why << "\n";
+    return;
+  }
+
   const KitLiberty liberty(liberty_path, LibertyOrigin::written);
   const std::vector<std::string> library_cells = liberty.cell_names();
   std::map<std::string, KitCell> library;
   for (const std::string& cell : library_cells) library.emplace(cell, liberty.cell(cell));
-  LibertyPending pending;
-  if (!request.pending_path.empty())
-    pending = liberty_pending(read_pending_file(request.pending_path), request.corner, request.pending_path);
 
   // Paths
   const PathSet set = read_path_set(request.paths_file);
@@ -171,7 +185,11 @@ void run_paths(const PathsRequest& request) {
     paths.push_back(path);
   }
   if (request.write_spef) return;
-  if (paths.empty()) throw Error("no path was run: every path chosen is left out");
+  if (paths.empty()) {
+    std::string reasons;
+    for (const std::string& reason : left_out) reasons += "\n  " + reason;
+    throw Error("no path was run: every path chosen is left out:" + reasons);
+  }
 
   // ngspice, one session a path
   RunOptions run;
@@ -200,7 +218,6 @@ void run_paths(const PathsRequest& request) {
   }
 
   // Report
-  const std::string report_root = request.build_root + "/reports/paths/" + request.kind + "/" + request.corner;
   const std::string report =
       path_report_text(compared, left_out, request.kind, request.corner, run_provenance(command_text(request)));
   write_file(report_root + "/paths.txt", report);

@@ -76,15 +76,27 @@ ct::MidpointCheck made_up_miss() {
 // Scratch folder of one test, with the writes and the request of a merge
 class LibertyMerge : public ct::test::FolderTest {
  protected:
+  // Netlist kind of the cells that write_cell writes and request merges:
+  // "own" in folder/db into folder/merged.lib, any other kind K in
+  // folder/db_K into folder/build/lib/K/tt_025C_1v80.lib
+  std::string kind = "own";
+
+  fs::path database_folder() const { return kind == "own" ? folder / "db" : folder / ("db_" + kind); }
+
+  std::string output_path() const {
+    return (kind == "own" ? folder / "merged.lib" : folder / "build" / "lib" / kind / "tt_025C_1v80.lib").string();
+  }
+
   // One-cell Liberty, and the cell's database in folder/db as a run writes it
   std::string write_cell(const std::string& file, const ct::CellModel& cell,
                          const ct::Corner& at = corner("tt_025C_1v80", 1.8, 25), bool missed = false) {
     std::string path = (folder / file).string();
+    fs::create_directories(database_folder());
     ct::write_cell_liberty(path, "one_" + cell.name, "command: liberty_merge_test",
                            ct::test::made_up_header(), at, cell);
     ct::CellRecord record;
     record.cell = cell.name;
-    record.kind = "own";
+    record.kind = kind;
     record.corner = at;
     record.provenance = "command: liberty_merge_test";
     record.model = cell;
@@ -98,18 +110,38 @@ class LibertyMerge : public ct::test::FolderTest {
     return path;
   }
 
-  std::string database_path(const std::string& cell) { return (folder / "db" / (cell + ".json")).string(); }
+  std::string database_path(const std::string& cell) { return (database_folder() / (cell + ".json")).string(); }
 
   ct::MergeRequest request(std::vector<std::string> inputs, const std::string& pending = "") {
     ct::MergeRequest merge;
-    merge.kind = "own";
+    merge.kind = kind;
     merge.corner = "tt_025C_1v80";
     merge.pending_path = pending;
-    merge.database_folder = (folder / "db").string();
-    merge.output_path = (folder / "merged.lib").string();
+    merge.database_folder = database_folder().string();
+    merge.output_path = output_path();
     merge.input_paths = std::move(inputs);
     merge.provenance = "command: liberty_merge_test";
     return merge;
+  }
+
+  // signoff/NAME.toml whose one corner judges `lib`, a path under the
+  // folder, as the project's configurations name build/lib/KIND/CORNER.lib
+  std::string write_configuration(const std::string& name, const std::string& lib,
+                                  const std::string& netlist_kind = "own", const std::string& corner = "tt_025C_1v80") {
+    fs::create_directories(folder / "signoff");
+    std::string text = "kind = \"models\"\nkit = \"sky130hd\"\n\n[[corner]]\nname = \"" + corner + "\"\n";
+    if (!lib.empty()) text += "lib = [\"" + lib + "\"]\n";
+    text += "\n[library]\ncells = [\"cell_a\"]\n";
+    if (netlist_kind != "plain") text += "netlist = \"build/netlists/{cell}." + netlist_kind + ".spice\"\n";
+    return write_text("signoff/" + name + ".toml", text);
+  }
+
+  // signoff/pending, beside configuration `own`, which writes merged.lib,
+  // and ci_rc, which writes another library
+  std::string write_pending(const std::string& text) {
+    write_configuration("own", "merged.lib");
+    write_configuration("ci_rc", "build/lib/rc/tt_025C_1v80.lib", "rc");
+    return write_text("signoff/pending", text);
   }
 
   std::vector<std::string> merged_cells() {
@@ -231,15 +263,14 @@ TEST_F(LibertyMerge, PresentRowRemovesExactlyThatCell) {
   std::string a = write_cell("a.lib", made_up_cell("sky130_fd_sc_hd__a21oi_2", 2, 2));
   std::string b = write_cell("b.lib", made_up_cell("sky130_fd_sc_hd__a21oi_1", 2, 2));
   std::string c = write_cell("c.lib", made_up_cell("sky130_fd_sc_hd__mux2_8", 2, 2));
-  std::string pending = write_text("pending",
-                                   "# rows of the project\n"
-                                   "\n"
-                                   "own:liberty:sky130_fd_sc_hd__a21oi_2/tt_025C_1v80/present  "
-                                   "delay above kit by 30 %\n"
-                                   "*:liberty:sky130_fd_sc_hd__mux2_8/ss_100C_1v60/present  "
-                                   "other corner\n"
-                                   "own:spice:sky130_fd_sc_hd__a21oi_1/tt_025C_1v80/deck  "
-                                   "other area\n");
+  std::string pending = write_pending("# rows of the project\n"
+                                      "\n"
+                                      "own:liberty:sky130_fd_sc_hd__a21oi_2/tt_025C_1v80/present  "
+                                      "delay above kit by 30 %\n"
+                                      "*:liberty:sky130_fd_sc_hd__mux2_8/ss_100C_1v60/present  "
+                                      "other corner\n"
+                                      "own:spice:sky130_fd_sc_hd__a21oi_1/tt_025C_1v80/deck  "
+                                      "other area\n");
   ct::MergeResult result = ct::merge_liberty_files(request({a, b, c}, pending));
   EXPECT_TRUE(result.written);
   EXPECT_EQ(merged_cells(),
@@ -250,7 +281,7 @@ TEST_F(LibertyMerge, PresentRowRemovesExactlyThatCell) {
 TEST_F(LibertyMerge, StarRowRemovesCell) {
   std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2));
   std::string b = write_cell("b.lib", made_up_cell("cell_b", 2, 2));
-  std::string pending = write_text("pending", "*:liberty:cell_b/tt_025C_1v80/present  why\n");
+  std::string pending = write_pending("*:liberty:cell_b/tt_025C_1v80/present  why\n");
   ct::merge_liberty_files(request({a, b}, pending));
   EXPECT_EQ(merged_cells(), (std::vector<std::string>{"cell_a"}));
 }
@@ -258,7 +289,7 @@ TEST_F(LibertyMerge, StarRowRemovesCell) {
 TEST_F(LibertyMerge, CornerRowWritesNothing) {
   std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2));
   std::string pending =
-      write_text("pending", "own:liberty:tt_025C_1v80/present  corner not characterised yet\n");
+      write_pending("own:liberty:tt_025C_1v80/present  corner not characterised yet\n");
   ct::MergeResult result = ct::merge_liberty_files(request({a}, pending));
   EXPECT_FALSE(result.written);
   EXPECT_NE(result.message.find("tt_025C_1v80"), std::string::npos);
@@ -274,7 +305,7 @@ TEST_F(LibertyMerge, UnparsedPendingLineFails) {
                            "own:liberty:cell_a/tt_025C_1v80/absent  unknown status\n",
                            "own:liberty:a/b/c/present  too many parts\n",
                            "own:liberty:x:y  four parts\n"}) {
-    std::string pending = write_text("pending", line);
+    std::string pending = write_pending(line);
     EXPECT_THROW(ct::merge_liberty_files(request({a}, pending)), ct::Error) << line;
   }
   EXPECT_FALSE(fs::exists(folder / "merged.lib"));
@@ -282,10 +313,10 @@ TEST_F(LibertyMerge, UnparsedPendingLineFails) {
 
 TEST_F(LibertyMerge, RowsOfOtherChecksAreKeptOut) {
   std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2));
-  std::string pending = write_text("pending",
-                                   "ci_rc:arcs  capacitance not measured yet\n"
-                                   "sow:cell/cell_a  not characterised at another corner\n"
-                                   "ci_rc:liberty:cell_a/ss_100C_1v60/present  other corner\n");
+  std::string pending = write_pending(
+                                      "ci_rc:arcs  capacitance not measured yet\n"
+                                      "sow:cell/cell_a  not characterised at another corner\n"
+                                      "ci_rc:liberty:cell_a/ss_100C_1v60/present  other corner\n");
   ct::MergeResult result = ct::merge_liberty_files(request({a}, pending));
   EXPECT_TRUE(result.written);
   EXPECT_TRUE(result.left_out.empty());
@@ -311,9 +342,9 @@ TEST_F(LibertyMerge, MissedCellWithoutPresentRowFails) {
                              corner("tt_025C_1v80", 1.8, 25), true);
   std::string b = write_cell("b.lib", made_up_cell("sky130_fd_sc_hd__a21oi_1", 2, 2));
   // A row of another corner and a row of another cell excuse nothing
-  std::string pending = write_text("pending",
-                                   "own:liberty:sky130_fd_sc_hd__a21oi_2/ss_100C_1v60/present  other corner\n"
-                                   "own:liberty:sky130_fd_sc_hd__a21oi_1/tt_025C_1v80/present  other cell\n");
+  std::string pending = write_pending(
+                                      "own:liberty:sky130_fd_sc_hd__a21oi_2/ss_100C_1v60/present  other corner\n"
+                                      "own:liberty:sky130_fd_sc_hd__a21oi_1/tt_025C_1v80/present  other cell\n");
   const std::string expected =
       "sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80: missed the refinement threshold after round 3: A -> Y cell_fall "
       "when \"\" at slew 0.075 ns, load 0.0125 pF: table 26.00 ps, ngspice 20.00 ps, bound 2.00 ps";
@@ -337,9 +368,9 @@ TEST_F(LibertyMerge, MissedCellWithPresentRowIsLeftOut) {
   std::string a = write_cell("a.lib", made_up_cell("sky130_fd_sc_hd__a21oi_2", 2, 2),
                              corner("tt_025C_1v80", 1.8, 25), true);
   std::string b = write_cell("b.lib", made_up_cell("sky130_fd_sc_hd__a21oi_1", 2, 2));
-  std::string pending = write_text("pending",
-                                   "own:liberty:sky130_fd_sc_hd__a21oi_2/tt_025C_1v80/present  "
-                                   "midpoint error above the bound at the largest slews\n");
+  std::string pending = write_pending(
+                                      "own:liberty:sky130_fd_sc_hd__a21oi_2/tt_025C_1v80/present  "
+                                      "midpoint error above the bound at the largest slews\n");
   ct::MergeResult result = ct::merge_liberty_files(request({a, b}, pending));
   EXPECT_TRUE(result.written);
   EXPECT_EQ(merged_cells(), (std::vector<std::string>{"sky130_fd_sc_hd__a21oi_1"}));
@@ -391,4 +422,144 @@ TEST(LibertyPending, ParsesRows) {
   EXPECT_EQ(rows[0].path, "cell_a/tt_025C_1v80/present");
   EXPECT_EQ(rows[0].reason, "slow   by 3 %");
   EXPECT_EQ(rows[0].line, 3);
+}
+
+// ---------------------------------------------------------------------------
+// Rows by configuration
+// ---------------------------------------------------------------------------
+
+namespace {
+
+// cell_a and cell_b characterised in the rc and the plain kind, with the
+// configurations ci_rc and ci_plain, each writing its kind's library
+class LibertyMergeByConfiguration : public LibertyMerge {
+ protected:
+  void SetUp() override {
+    LibertyMerge::SetUp();
+    for (const char* each : {"rc", "plain"}) {
+      kind = each;
+      fs::create_directories(fs::path(output_path()).parent_path());
+      inputs[kind] = {write_cell(kind + "_a.lib", made_up_cell("cell_a", 2, 2)),
+                      write_cell(kind + "_b.lib", made_up_cell("cell_b", 2, 2))};
+    }
+    write_configuration("ci_rc", "build/lib/rc/tt_025C_1v80.lib", "rc");
+    write_configuration("ci_plain", "build/lib/plain/tt_025C_1v80.lib", "plain");
+  }
+
+  ct::MergeResult merge(const std::string& merge_kind, const std::string& pending) {
+    kind = merge_kind;
+    return ct::merge_liberty_files(request(inputs.at(kind), pending));
+  }
+
+  // Cells that the merge of `merge_kind` keeps
+  std::vector<std::string> kept(const std::string& merge_kind, const std::string& pending) {
+    EXPECT_TRUE(merge(merge_kind, pending).written);
+    const ct::LibertyGroup library = ct::read_liberty_file(output_path());
+    std::vector<std::string> names;
+    for (const ct::LibertyGroup* cell : library.find_groups("cell")) names.push_back(cell->name());
+    return names;
+  }
+
+  std::map<std::string, std::vector<std::string>> inputs;  // kind -> one-cell libraries
+};
+
+using Cells = std::vector<std::string>;
+
+}  // namespace
+
+TEST_F(LibertyMergeByConfiguration, EachKindKeepsWhatTheOtherKindsRowDrops) {
+  const std::string rc_row = "ci_rc:liberty:cell_a/tt_025C_1v80/present  rc median 10.01%\n";
+  const std::string plain_row = "ci_plain:liberty:cell_b/tt_025C_1v80/present  plain median 25.01%\n";
+  for (const std::string& rows : {rc_row + plain_row, plain_row + rc_row}) {
+    const std::string pending = write_text("signoff/pending", rows);
+    EXPECT_EQ(kept("rc", pending), (Cells{"cell_b"})) << rows;
+    EXPECT_EQ(kept("plain", pending), (Cells{"cell_a"})) << rows;
+  }
+}
+
+TEST_F(LibertyMergeByConfiguration, StarRowAppliesToEveryConfiguration) {
+  const std::string pending = write_text("signoff/pending", "*:liberty:cell_a/tt_025C_1v80/present  why\n");
+  EXPECT_EQ(kept("rc", pending), (Cells{"cell_b"}));
+  EXPECT_EQ(kept("plain", pending), (Cells{"cell_b"}));
+}
+
+TEST_F(LibertyMergeByConfiguration, PatternNameAppliesToTheConfigurationsItMatches) {
+  std::string pending = write_text("signoff/pending", "ci_*:liberty:cell_a/tt_025C_1v80/present  why\n");
+  EXPECT_EQ(kept("rc", pending), (Cells{"cell_b"}));
+  EXPECT_EQ(kept("plain", pending), (Cells{"cell_b"}));
+  pending = write_text("signoff/pending", "ci_r*:liberty:cell_a/tt_025C_1v80/present  why\n");
+  EXPECT_EQ(kept("rc", pending), (Cells{"cell_b"}));
+  EXPECT_EQ(kept("plain", pending), (Cells{"cell_a", "cell_b"}));
+}
+
+TEST_F(LibertyMergeByConfiguration, NameWithoutConfigurationFails) {
+  for (const char* row : {"ci_typo:liberty:cell_a/tt_025C_1v80/present  why\n",
+                          "ci_typo:liberty:cell_a/ss_100C_1v60/present  another corner\n",
+                          "sow:liberty:cell_a/tt_025C_1v80/present  the project's own name\n",
+                          "nothing_*:liberty:cell_a/tt_025C_1v80/present  a pattern that matches no file\n"}) {
+    const std::string pending = write_text("signoff/pending", row);
+    for (const char* merge_kind : {"rc", "plain"})
+      ct::test::expect_error([&] { merge(merge_kind, pending); }, "signoff configuration");
+  }
+  EXPECT_FALSE(fs::exists(output_path()));
+}
+
+TEST_F(LibertyMergeByConfiguration, ConfigurationNamedOtherThanItsFileFails) {
+  write_text("signoff/ci_rc.toml", "name = \"ci_other\"\n" + ct::test::read_text((folder / "signoff/ci_rc.toml").string()));
+  const std::string pending = write_text("signoff/pending", "ci_rc:liberty:cell_a/tt_025C_1v80/present  why\n");
+  ct::test::expect_error([&] { merge("rc", pending); }, "is named ci_other");
+}
+
+// ---------------------------------------------------------------------------
+// A corner whose every cell is left out
+// ---------------------------------------------------------------------------
+
+TEST_F(LibertyMergeByConfiguration, EveryCellLeftOutWithoutCornerRowFails) {
+  const std::string pending = write_text("signoff/pending",
+                                         "ci_rc:liberty:cell_a/tt_025C_1v80/present  rc median 10.01%\n"
+                                         "ci_rc:liberty:cell_b/tt_025C_1v80/present  rc median 12.50%\n");
+  const std::string message = ct::test::failure_of([&] { merge("rc", pending); });
+  EXPECT_NE(message.find("every cell is left out"), std::string::npos) << message;
+  EXPECT_NE(message.find("cell_a: left out by ci_rc:liberty:cell_a/tt_025C_1v80/present (rc median 10.01%)"),
+            std::string::npos)
+      << message;
+  EXPECT_NE(message.find("cell_b: left out by ci_rc:liberty:cell_b/tt_025C_1v80/present (rc median 12.50%)"),
+            std::string::npos)
+      << message;
+  EXPECT_FALSE(fs::exists(output_path()));
+  EXPECT_EQ(kept("plain", pending), (Cells{"cell_a", "cell_b"}));
+}
+
+TEST_F(LibertyMergeByConfiguration, EveryCellLeftOutWithCornerRowWritesNothingAndNamesEachRow) {
+  kind = "rc";
+  write_cell("rc_a.lib", made_up_cell("cell_a", 2, 2), corner("tt_025C_1v80", 1.8, 25), true);
+  write_text("build/lib/rc/tt_025C_1v80.lib", "library (of_an_earlier_run) { }\n");
+  const std::string pending = write_text("signoff/pending",
+                                         "ci_rc:liberty:cell_a/tt_025C_1v80/present  rc median 10.01%\n"
+                                         "ci_rc:liberty:tt_025C_1v80/present  no cell passes here\n"
+                                         "ci_rc:liberty:cell_b/tt_025C_1v80/present  rc median 12.50%\n");
+  const ct::MergeResult result = merge("rc", pending);
+  EXPECT_FALSE(result.written);
+  EXPECT_EQ(result.left_out, (Cells{"cell_a", "cell_b"}));
+  for (const char* part :
+       {"corner tt_025C_1v80 is left out by ci_rc:liberty:tt_025C_1v80/present (no cell passes here)",
+        "cell_a: left out by ci_rc:liberty:cell_a/tt_025C_1v80/present (rc median 10.01%), which missed the "
+        "refinement threshold after round 3",
+        "cell_b: left out by ci_rc:liberty:cell_b/tt_025C_1v80/present (rc median 12.50%), no miss in its database",
+        "removed "})
+    EXPECT_NE(result.message.find(part), std::string::npos) << part << "\n" << result.message;
+  EXPECT_FALSE(fs::exists(output_path()));
+  EXPECT_EQ(kept("plain", pending), (Cells{"cell_a", "cell_b"}));
+}
+
+TEST_F(LibertyMergeByConfiguration, CornerRowOfADroppedLibFollowsTheNetlistKind) {
+  write_configuration("ci_rc", "", "rc");
+  const std::string pending = write_text("signoff/pending", "ci_rc:liberty:tt_025C_1v80/present  no cell passes\n");
+  EXPECT_FALSE(merge("rc", pending).written);
+  EXPECT_EQ(kept("plain", pending), (Cells{"cell_a", "cell_b"}));
+
+  // A netlist of another pattern names no kind, so no library can be told
+  write_text("signoff/ci_rc.toml", "[[corner]]\nname = \"tt_025C_1v80\"\n\n[library]\nnetlist = \"other/{cell}.sp\"\n");
+  for (const char* merge_kind : {"rc", "plain"})
+    ct::test::expect_error([&] { merge(merge_kind, pending); }, "no library of the corner can be told");
 }

@@ -6,6 +6,7 @@
 #include <map>
 #include <sstream>
 #include <string>
+#include <tuple>
 #include <utility>
 #include <vector>
 
@@ -844,8 +845,13 @@ std::string executable(const fs::path& folder, const std::string& name, const st
 // celltiming paths on a21oi_chain4 with the recorded library. The stand-ins
 // print the own lookups' arrival at every point times sta_scale, so every
 // path delay agrees with ngspice, and the own lookups differ from sta by the
-// scale alone.
-ct::CommandResult run_paths_with_stand_ins(const std::string& name, double sta_scale) {
+// scale alone. Given pending rows, they go to signoff/pending beside two
+// configurations: made_rc, whose lib is the recorded library, and
+// made_plain, whose lib is a plain library of the same corner. A library
+// other than the recorded one stands in its place, for made_rc too.
+ct::CommandResult run_paths_with_stand_ins(const std::string& name, double sta_scale,
+                                           const std::string& pending_rows = "",
+                                           const std::string& liberty = recorded_base + ".lib") {
   const fs::path folder = ct::test::scratch(name);
   const std::map<std::string, ct::KitCell> library = recorded_library();
   const ct::TimedPath path = recorded_path(library);
@@ -908,9 +914,21 @@ ct::CommandResult run_paths_with_stand_ins(const std::string& name, double sta_s
   ct::test::write_text(build / "netlists", "sky130_fd_sc_hd__a21oi_2.rc.spice",
                        ".subckt sky130_fd_sc_hd__a21oi_2 A1 A2 B1 VGND VNB VPB VPWR Y\n.ends\n");
 
+  std::string pending_option;
+  if (!pending_rows.empty()) {
+    const fs::path signoff = folder / "signoff";
+    fs::create_directories(signoff);
+    for (const auto& [configuration, lib, netlist] :
+         {std::tuple{"made_rc", liberty, std::string("netlist = \"build/netlists/{cell}.rc.spice\"\n")},
+          std::tuple{"made_plain", (build / "lib/plain/tt_025C_1v80.lib").string(), std::string()}})
+      ct::test::write_text(signoff, std::string(configuration) + ".toml",
+                           "[[corner]]\nname = \"tt_025C_1v80\"\nlib = [\"" + lib + "\"]\n\n[library]\n" + netlist);
+    pending_option = " --pending " + ct::shell_quoted(ct::test::write_text(signoff, "pending", pending_rows));
+  }
+
   return ct::run_command("cd " + ct::shell_quoted(CT_SOURCE_DIR) + " && " + ct::shell_quoted(CT_CELLTIMING) +
                          " paths --kind rc --corner tt_025C_1v80 --liberty " +
-                         ct::shell_quoted(recorded_base + ".lib") + " --path a21oi_chain4 --build " +
+                         ct::shell_quoted(liberty) + pending_option + " --path a21oi_chain4 --build " +
                          ct::shell_quoted(build.string()) + " --sta " + ct::shell_quoted(sta) +
                          " -j 1 spec/defaults.toml " + ct::shell_quoted(simulator));
 }
@@ -947,4 +965,48 @@ TEST(PathCommand, EstimatePastBoundExitsOneNamingThePath) {
     EXPECT_EQ(count_of(run.output + "\n", difference), 8u) << run.output;
     EXPECT_EQ(count_of(run.output, "pF: ngspice "), 0u) << run.output;
   }
+}
+
+// A present row applies only to the library that its configuration writes.
+// The timed library lacks a21oi_2, as a merge that left it out writes it:
+// the rc row leaves the path out, and the plain row excuses nothing.
+TEST(PathCommand, RowsApplyToTheLibraryOfTheirConfiguration) {
+  const std::string without_a21oi = CT_SOURCE_DIR "/tests/cases/liberty/writer_dfrtp_4.lib";
+  const std::string rc_row = "made_rc:liberty:sky130_fd_sc_hd__a21oi_2/tt_025C_1v80/present  rc median 10.01%\n";
+  const std::string plain_row = "made_plain:liberty:sky130_fd_sc_hd__a21oi_2/tt_025C_1v80/present  plain median\n";
+  for (const auto& [name, rows] : {std::pair{"rc_first", rc_row + plain_row}, std::pair{"plain_first", plain_row + rc_row}}) {
+    const ct::CommandResult run = run_paths_with_stand_ins(std::string("rows_") + name, 1.0, rows, without_a21oi);
+    EXPECT_EQ(run.exit_code, 1) << run.output;
+    EXPECT_NE(run.output.find("path a21oi_chain4: sky130_fd_sc_hd__a21oi_2 is left out (rc median 10.01%)"),
+              std::string::npos)
+        << run.output;
+  }
+  const ct::CommandResult run = run_paths_with_stand_ins("rows_plain_only", 1.0, plain_row, without_a21oi);
+  EXPECT_EQ(run.exit_code, 1) << run.output;
+  EXPECT_NE(run.output.find("cell sky130_fd_sc_hd__a21oi_2 is not in the library and no present row"),
+            std::string::npos)
+      << run.output;
+}
+
+TEST(PathCommand, UnknownConfigurationNameFails) {
+  const ct::CommandResult run = run_paths_with_stand_ins(
+      "rows_unknown", 1.0, "made_typo:liberty:sky130_fd_sc_hd__a21oi_2/tt_025C_1v80/present  why\n");
+  EXPECT_EQ(run.exit_code, 1) << run.output;
+  EXPECT_NE(run.output.find("no signoff configuration"), std::string::npos) << run.output;
+}
+
+// A corner left out whole times nothing and exits 0; the plain kind's
+// corner row leaves the rc run alone
+TEST(PathCommand, CornerRowOfTheTimedLibraryTimesNothing) {
+  ct::CommandResult run =
+      run_paths_with_stand_ins("corner_rc", 1.0, "made_rc:liberty:tt_025C_1v80/present  no cell passes\n");
+  EXPECT_EQ(run.exit_code, 0) << run.output;
+  EXPECT_NE(run.output.find("no path timed: corner tt_025C_1v80 is left out by made_rc:liberty:tt_025C_1v80/present "
+                            "(no cell passes)"),
+            std::string::npos)
+      << run.output;
+  run = run_paths_with_stand_ins("corner_plain", 1.0, "made_plain:liberty:tt_025C_1v80/present  no cell passes\n");
+  EXPECT_EQ(run.exit_code, 0) << run.output;
+  EXPECT_NE(run.output.find("celltiming paths: rc tt_025C_1v80: 1 paths, 8 delays"), std::string::npos)
+      << run.output;
 }
