@@ -74,9 +74,10 @@ endef
 $(foreach kind,$(KINDS),$(foreach cell,$(call cells_of,$(kind)),$(foreach corner,$(CORNERS),\
   $(eval $(call unit,$(cell),$(corner),$(kind))))))
 
-# Merge per corner and kind, leaving out what signoff/pending marks absent
+# Merge per corner and kind, leaving out what the present rows of
+# signoff/pending mark absent from the library that their configuration writes
 define merged
-build/lib/$(2)/$(1).lib: $(foreach cell,$(call cells_of,$(2)),build/lib/$(2)/$(1)/$(cell).lib) signoff/pending | binary
+build/lib/$(2)/$(1).lib: $(foreach cell,$(call cells_of,$(2)),build/lib/$(2)/$(1)/$(cell).lib) signoff/pending $(wildcard signoff/*.toml) | binary
 	$(CELLTIMING) merge --kind $(2) --corner $(1) --db build/db/$(2)/$(1) --pending signoff/pending -o $$@ $$(filter %.lib,$$^)
 endef
 $(foreach corner,$(CORNERS),$(foreach kind,$(KINDS),$(eval $(call merged,$(corner),$(kind)))))
@@ -105,11 +106,15 @@ paths: lib
 unit: binary
 	cd $(CMAKE_BUILD) && ctest --output-on-failure -j$(JOBS)
 
-# Sign-off: both configurations run whole; either failing fails
-signoff:
+# Sign-off: each configuration run whole, then each cell's own median
+# against the kit from the reference CSV of that run; any failing fails.
+# A batch run names its own configurations in SIGNOFF_CONFIGS.
+SIGNOFF_CONFIGS ?= signoff/ci_rc.toml signoff/ci_plain.toml
+signoff: | binary
 	status=0; \
-	for config in signoff/ci_rc.toml signoff/ci_plain.toml; do \
+	for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config || status=1; \
+	  $(CELLTIMING) kit-median --config $$config $(SPEC) || status=1; \
 	done; exit $$status
 
 # Error histograms of the CI sample: against the kit's tables, from the

@@ -14,6 +14,7 @@
 #include "netlist/netlist_command.h"
 #include "paths/path_command.h"
 #include "report/histogram_command.h"
+#include "report/kit_median_command.h"
 #include "report/sessions_command.h"
 
 int main(int argc, char** argv) {
@@ -25,6 +26,7 @@ int main(int argc, char** argv) {
   ct::add_merge_subcommand(app);
   ct::add_measure_subcommand(app);
   ct::add_histogram_subcommand(app);
+  ct::add_kit_median_subcommand(app);
   ct::add_pending_subcommand(app);
   ct::add_paths_subcommand(app);
   ct::add_sessions_subcommand(app);

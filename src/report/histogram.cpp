@@ -20,6 +20,8 @@
 #include "core/text_file.h"
 #include "core/types.h"
 #include "db/database.h"
+#include "report/csv_table.h"
+#include "report/reference_csv.h"
 
 namespace ct {
 
@@ -28,39 +30,11 @@ namespace fs = std::filesystem;
 namespace {
 
 // ---------------------------------------------------------------------------
-// Reference CSV
+// Path CSV
 // ---------------------------------------------------------------------------
 
-const char* const reference_header = "cell,arc,timing_type,table,index,own_ps,kit_ps";
-constexpr std::size_t reference_fields = 7;
 const char* const path_header = "path,kind,corner,input_edge,output_edge,slew_ns,load_pf,spice_ns,sta_ns,error_pct";
 constexpr std::size_t path_fields = 10;
-
-std::string where(const std::string& source, std::size_t line_number) {
-  return source + ":" + std::to_string(line_number) + ": ";
-}
-
-std::vector<std::string> split_fields(const std::string& line) {
-  std::vector<std::string> fields;
-  std::size_t start = 0;
-  while (true) {
-    const std::size_t comma = line.find(',', start);
-    fields.push_back(line.substr(start, comma - start));
-    if (comma == std::string::npos) return fields;
-    start = comma + 1;
-  }
-}
-
-// A leading blank is refused here because strtod would skip it
-double field_number(const std::string& field, const std::string& name, const std::string& at) {
-  const char* begin = field.c_str();
-  char* end = nullptr;
-  double value = NAN;
-  if (!field.empty() && !std::isspace(static_cast<unsigned char>(field[0]))) value = std::strtod(begin, &end);
-  if (end != begin + field.size() || !std::isfinite(value))
-    throw Error(at + name + " '" + field + "' is not a number");
-  return value;
-}
 
 // ---------------------------------------------------------------------------
 // Text table
@@ -176,61 +150,24 @@ Histogram bin_values(const std::vector<double>& values, const std::vector<double
 // Reading
 // ---------------------------------------------------------------------------
 
-namespace {
-
-// Rows of a CSV with a fixed header, each turned into one error by `error_of`
-template <typename ErrorOf>
-std::vector<double> read_csv_errors(const std::string& csv_path, const char* what, const std::string& header,
-                                    std::size_t field_count, ErrorOf error_of) {
-  std::istringstream lines(read_text_file(csv_path, what));
-  std::vector<double> errors;
-  std::string line;
-  std::size_t line_number = 0;
-
-  while (std::getline(lines, line)) {
-    ++line_number;
-    if (!line.empty() && line.back() == '\r') line.pop_back();
-    const std::string at = where(csv_path, line_number);
-
-    // Header
-    if (line_number == 1) {
-      if (line != header) throw Error(at + "header '" + line + "', expected '" + header + "'");
-      continue;
-    }
-
-    // Row
-    const std::vector<std::string> fields = split_fields(line);
-    if (fields.size() != field_count)
-      throw Error(at + std::to_string(fields.size()) + " fields, expected " + std::to_string(field_count) + ": '" +
-                  line + "'");
-    errors.push_back(error_of(fields, at));
-  }
-
-  if (line_number == 0) throw Error(where(csv_path, 1) + "empty file, expected the header '" + header + "'");
-  if (errors.empty()) throw Error(where(csv_path, line_number + 1) + "no rows after the header");
-  return errors;
-}
-
-}  // namespace
-
 std::vector<double> read_reference_errors_pct(const std::string& csv_path) {
-  return read_csv_errors(csv_path, "reference CSV", reference_header, reference_fields,
-                         [](const std::vector<std::string>& fields, const std::string& at) {
-                           const double own_ps = field_number(fields[5], "own_ps", at);
-                           const double kit_ps = field_number(fields[6], "kit_ps", at);
-                           if (kit_ps == 0) throw Error(at + "kit_ps is 0, so the error in percent has no value");
-                           return 100.0 * (own_ps - kit_ps) / kit_ps;
-                         });
+  std::vector<double> errors_pct;
+  for (const ReferenceRow& row : read_reference_rows(csv_path)) {
+    if (row.kit_ps == 0) throw Error(row.at + "kit_ps is 0, so the error in percent has no value");
+    errors_pct.push_back(100.0 * (row.own_ps - row.kit_ps) / row.kit_ps);
+  }
+  return errors_pct;
 }
 
 std::vector<double> read_path_errors_pct(const std::string& csv_path) {
-  return read_csv_errors(csv_path, "path CSV", path_header, path_fields,
-                         [](const std::vector<std::string>& fields, const std::string& at) {
-                           const double spice_ns = field_number(fields[7], "spice_ns", at);
-                           const double sta_ns = field_number(fields[8], "sta_ns", at);
-                           if (!(spice_ns > 0)) throw Error(at + "spice_ns is not positive");
-                           return 100.0 * (sta_ns - spice_ns) / spice_ns;
-                         });
+  std::vector<double> errors_pct;
+  for (const CsvRow& row : read_csv_rows(csv_path, "path CSV", path_header, path_fields)) {
+    const double spice_ns = csv_number(row.fields[7], "spice_ns", row.at);
+    const double sta_ns = csv_number(row.fields[8], "sta_ns", row.at);
+    if (!(spice_ns > 0)) throw Error(row.at + "spice_ns is not positive");
+    errors_pct.push_back(100.0 * (sta_ns - spice_ns) / spice_ns);
+  }
+  return errors_pct;
 }
 
 // ---------------------------------------------------------------------------
