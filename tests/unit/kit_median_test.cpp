@@ -8,6 +8,7 @@
 
 #include <fmt/format.h>
 
+#include "core/command.h"
 #include "core/types.h"
 #include "report/kit_median.h"
 #include "report/reference_csv.h"
@@ -212,6 +213,8 @@ TEST_F(KitMedianCheck, EmptyHeaderOnlyOrGarbledCsvFails) {
            {header + rows + "cell_b,A-Y,combinational,cell_rise,0 0,1O5,100\n", "own_ps '1O5' is not a number"},
            {header + rows + "cell_b,A-Y,combinational,cell_rise,105,100\n", "6 fields, expected 7"},
            {header + rows + "\n", "1 fields, expected 7"},
+           {header + rows + ",A-Y,combinational,cell_rise,0 0,105,100\n", "the cell field is empty"},
+           {header + rows + "cell_b,A-Y,combinational,,0 0,105,100\n", "the table field is empty"},
            {"cell,arc,timing_type,table,index,own_ps,ref_ps\n" + rows, "expected 'cell,arc"}}) {
     write_csv("tt_025C_1v80", text);
     ct::test::expect_error([&] { check(); }, expected);
@@ -284,4 +287,34 @@ TEST_F(KitMedianCheck, CornerOutsideTheCornerSetOrLibraryMissingFails) {
   ct::test::expect_error([&] { check(); }, "signoff configuration");
   fs::remove(folder / "signoff/made.toml");
   ct::test::expect_error([&] { check(); }, "does not exist");
+}
+
+// ---------------------------------------------------------------------------
+// The command, as make signoff runs it from the project's root
+// ---------------------------------------------------------------------------
+
+namespace {
+
+ct::CommandResult run_kit_median(const fs::path& root) {
+  return ct::run_command("cd " + ct::shell_quoted(root.string()) + " && " + ct::shell_quoted(CT_CELLTIMING) +
+                         " kit-median --config signoff/made.toml --corners " +
+                         ct::shell_quoted(CT_SOURCE_DIR "/corners.toml") + " " +
+                         ct::shell_quoted(CT_SOURCE_DIR "/spec/defaults.toml"));
+}
+
+}  // namespace
+
+TEST_F(KitMedianCheck, CommandExitsOneOnAMissAndNamesItsRow) {
+  check_two(rc_netlist, 3.5, 10.01);
+  ct::CommandResult run = run_kit_median(folder);
+  EXPECT_EQ(run.exit_code, 1) << run.output;
+  EXPECT_NE(run.output.find("made:liberty:cell_b/tt_025C_1v80/present  kit median 10.01% past the 10% bound"),
+            std::string::npos)
+      << run.output;
+  EXPECT_NE(run.output.find("celltiming: error: kit median"), std::string::npos) << run.output;
+
+  check_two(rc_netlist, 3.5, 9.99);
+  run = run_kit_median(folder);
+  EXPECT_EQ(run.exit_code, 0) << run.output;
+  EXPECT_NE(run.output.find("tt_025C_1v80 cell_b                          9.99%      3 entries  pass"), std::string::npos) << run.output;
 }
