@@ -18,7 +18,8 @@ of revision 3 with the first landed code. R15, R27 and R28 are measurements that
 the first sweep of fa_1, R30 from the tests of step 2a, R31 from building step 2b, R32 from building step 3 and
 R33 to R35 from building step 3b, R36 to R38 and R41 to R45 from a third review of the landed combinational
 work, R51 to R54 from building step 4a, and R55 to R58 from building step 4b. R39 came from the third review and
-was built with step 4b.
+was built with step 4b. R59, R62 and R63 came from a fourth review of the landed sequential work and decide which
+cells a written library holds.
 Every later change to the architecture gets the same review.
 
 2. Findings
@@ -596,3 +597,52 @@ it.
        fault-binary`` with no locale set, copied with ``cp -r``, patched with fault 1 and built again by ``make
        fault-binary`` with LC_CTYPE=C.UTF-8, found 63 of its 64 compilations in the cache and took 5.4 s. The
        CI time is that of the ccache two-core CI run in reports/summary.md.
+   * - R59
+     - signoff's ``reference`` judges the median of a library as a whole. In the flop batch run, sdfxtp_1 from
+       the kit netlist had a median of 25.31% against the kit's tables on its own, past the 25% that plain
+       netlists are held to, inside a plain library whose median of 20.54% signoff passed.
+     - high
+     - ``celltiming kit-median --config signoff/NAME.toml`` runs after every ``signoff run`` of ``make
+       signoff``, in CI and in each batch run (``SIGNOFF_CONFIGS``). It reads the reference CSV of the same
+       run and takes each cell's median of \|own - kit\| / \|kit\| over its delay and slew entries. A cell past
+       the bound of its netlists (10% extracted, 25% plain, tightened by ``[limits]``) fails the run, and the
+       command prints the ``present`` row that leaves it out. The kind of netlist comes from the
+       configuration's ``[library]`` and must agree with the figure that report.json gives for the corner. The
+       CSV is required exactly where corners.toml names a ``kit_lib`` and the corner has a ``lib``, and every
+       cell of the CSV and of the library must be found in the other. sdfxtp_1 plain at tt_025C_1v80 is left
+       out by its row in signoff/pending.
+     - KitMedian.HandComputedMediansPerCell, KitMedianCheck.PlainBoundJustInsideAndJustPast (24.99 and
+       25.01%), ExtractedBoundJustInsideAndJustPast (9.99 and 10.01%), UnequalMediansMissInEitherOrder,
+       CsvMissingAtAShippedCornerFails, EmptyHeaderOnlyOrGarbledCsvFails, CsvCellThatTheLibraryLacksFails,
+       LibraryCellWithoutRowsFails, CsvAtACornerWithoutKitTablesFails, ReportOfAnotherKindMissingOrGarbledFails,
+       CommandExitsOneOnAMissAndNamesItsRow; the ctest make_signoff_judges_cell_medians. The flop batch run
+       and the combinational batch run of the fourth review in reports/summary.md.
+   * - R62
+     - At ss_100C_1v60 every cell measured so far misses the kit median by 13 to 19 points of model shift, so
+       each would carry a ``present`` row, and merge.cpp then threw "every cell is left out": a batch run of
+       such a corner could not complete or say what missed.
+     - medium
+     - With signoff's whole-corner row ``NAME:liberty:CORNER/present`` of a configuration that writes the
+       library, the merge writes nothing, removes a library left from an earlier run, exits 0 and prints each
+       cell's row and the miss in its database. ``celltiming paths`` times nothing there and says why. A
+       configuration that drops the corner's ``lib``, as signoff asks of a corner left out, covers the library
+       of its own netlist kind (``build/netlists/{cell}.KIND.spice``, or the kit's netlist for plain). Without
+       the corner row, a merge whose every cell is left out still fails, and names each cell's row.
+     - LibertyMergeByConfiguration.EveryCellLeftOutWithoutCornerRowFails,
+       EveryCellLeftOutWithCornerRowWritesNothingAndNamesEachRow, CornerRowOfADroppedLibFollowsTheNetlistKind;
+       PathCommand.CornerRowOfTheTimedLibraryTimesNothing. No corner of a batch run or of CI is left out whole
+       yet.
+   * - R63
+     - liberty_pending in src/liberty/pending.cpp matched the CELL/CORNER of a ``present`` row and never its
+       NAME, so a row for sdfxtp_1 plain (R59) would also have dropped the rc sdfxtp_1, whose median is 4.05%.
+     - high
+     - A row applies only to the library that its NAME's configuration writes. The merge and ``celltiming
+       paths`` read signoff/NAME.toml beside the pending file and apply a cell row where one of its
+       ``[[corner]]`` ``lib`` entries names the file being written or timed. NAME ``*`` applies to every
+       library, and a NAME holding ``*`` to each configuration whose file name it matches. A NAME with no
+       configuration file, or whose file carries another ``name``, fails, whatever the row's corner.
+     - LibertyMergeByConfiguration.EachKindKeepsWhatTheOtherKindsRowDrops (rc and plain rows in both orders),
+       StarRowAppliesToEveryConfiguration, PatternNameAppliesToTheConfigurationsItMatches,
+       NameWithoutConfigurationFails, ConfigurationNamedOtherThanItsFileFails;
+       PathCommand.RowsApplyToTheLibraryOfTheirConfiguration (both orders), UnknownConfigurationNameFails. The
+       flop batch run of the fourth review keeps sdfxtp_1 in the rc library.

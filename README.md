@@ -14,7 +14,7 @@ Two commands do everything on a fresh machine, from the repository root:
 | command | what it does |
 |---|---|
 | `./setup.sh` | installs the Debian packages, builds, extracts the six mission cells and characterises the embedded default, sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80, from both netlist kinds, into build/lib/KIND/tt_025C_1v80.lib |
-| `make test` | unit tests, the CI sample characterised afresh, the project's own checks with the timed paths, the ngspice work spent, the list of unmet figures, `signoff run` on both CI configurations, and the error histograms |
+| `make test` | unit tests, the CI sample characterised afresh, the project's own checks with the timed paths, the ngspice work spent, the list of unmet figures, `signoff run` on both CI configurations with each cell's own kit median judged after it, and the error histograms |
 
 `.ci/run` installs what the tests use and calls `make test`. After signoff, `make histograms` writes text and PNG
 histograms of the CI sample's errors against the kit's tables (from signoff's reference CSVs of the same run),
@@ -140,8 +140,16 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    result captures, the pushout boundary lies within one resolution step below the pushout result, and a scan
    of offsets one step apart about the pass-fail result finds the same boundary within one step.
 7. `celltiming merge` (called by make) checks that the one-cell headers agree and writes build/lib/K/C.lib,
-   leaving out any cell that a `liberty:CELL/CORNER/present` row of signoff/pending names. It reads each cell's
-   database (`--db build/db/K/C`) and fails where a missed cell has no such row.
+   leaving out any cell that a `NAME:liberty:CELL/CORNER/present` row of signoff/pending names. It reads each
+   cell's database (`--db build/db/K/C`) and fails where a missed cell has no such row. A row applies only to
+   the library that its configuration writes: signoff/NAME.toml must exist beside the pending file, and one of
+   its `[[corner]]` `lib` entries must name the file being merged. A row of ci_plain so never leaves out an rc
+   cell. NAME `*` applies to every library, and a NAME holding `*` to each configuration whose file name it
+   matches. A merge whose every cell is left out fails, unless the configuration's whole-corner row
+   `NAME:liberty:CORNER/present` leaves out the corner. The merge then writes nothing, removes the library of
+   an earlier run, prints each cell's row and the miss in its database, and exits 0. A configuration that drops
+   the corner's `lib`, as signoff asks of a corner left out, covers the library of its netlist kind
+   (`build/netlists/{cell}.K.spice`, or the kit's SPICE for plain).
 
 8. `celltiming paths --kind K --corner C spec/defaults.toml` (`make paths`) times whole paths through the
    merged library. Each path of tests/cases/paths/paths.toml is a small Verilog netlist entered at one port,
@@ -166,7 +174,18 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    beside the capturing flop's D pin, and the own lookups add that pin's capacitance. A path through a cell
    that has no database of the kind and corner (`--db`) is named in the report as not run; a cell that has
    one but is missing from the library, with no `present` row, fails the run.
-9. `celltiming sessions` (`make sessions`) reads every run folder under build/run and prints the sessions,
+9. `celltiming kit-median --config signoff/NAME.toml spec/defaults.toml` judges each cell's own median error
+   against the kit's tables after `signoff run` of the same configuration, because signoff's `reference`
+   judges only the median of a library as a whole. It reads signoff's reference CSV of that run
+   (build/signoff/NAME/models/reference.CORNER.csv) and takes the median of |own - kit| / |kit| over each
+   cell's cell_rise, cell_fall, rise_transition and fall_transition entries. A cell past the bound of its
+   netlists, 10% for extracted netlists (a `[library]` netlist in the configuration) and 25% for the kit's, fails
+   the run, and the command prints the `present` row that leaves the cell out of that library until it passes.
+   The CSV must exist exactly where corners.toml names a `kit_lib` and the configuration's corner has a `lib`,
+   every cell of the CSV must be in the library and every cell of the library in the CSV, and report.json
+   must judge the corner's netlists as the same kind. `make signoff` runs it after each configuration's
+   `signoff run`, for the configurations of `SIGNOFF_CONFIGS` (CI's two by default).
+10. `celltiming sessions` (`make sessions`) reads every run folder under build/run and prints the sessions,
    transients and session-minutes per cell, kind and corner and in total. Each session writes its wall
    seconds into its folder, and a transient is one "Doing analysis" line of its ngspice.log. A cache hit runs
    no ngspice and leaves no folder, so it is not counted. `make test` runs it after the timed paths, so CI
@@ -191,13 +210,14 @@ paths and names the flop paths as not run, because CI writes no plain dfrtp_4. T
 by batch runs:
 
     make lib CELLS="sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2_8 sky130_fd_sc_hd__fa_1" KINDS="rc plain" FRESH=--fresh
-    signoff run signoff/batch_tt_rc.toml
-    signoff run signoff/batch_tt_plain.toml
+    make signoff SIGNOFF_CONFIGS="signoff/batch_tt_rc.toml signoff/batch_tt_plain.toml"
     make paths CELLS="sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2_8 sky130_fd_sc_hd__fa_1" KINDS="rc plain" PATHS=
 
     make -j3 lib CELLS="sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__sdfxtp_1" KINDS="rc plain" FRESH=--fresh JOBS=2
-    signoff run signoff/batch_flops_tt_rc.toml
-    signoff run signoff/batch_flops_tt_plain.toml
+    make signoff SIGNOFF_CONFIGS="signoff/batch_flops_tt_rc.toml signoff/batch_flops_tt_plain.toml"
+
+`make signoff` runs `signoff run` and then `celltiming kit-median` on each configuration. The plain flop
+library leaves out sdfxtp_1, whose own median is past 25% (signoff/pending), and the rc one keeps it.
 
 The CI sample is held to the budget of the architecture's section 12: ngspice work under about 90
 core-minutes, so that CI ends within 60 minutes on a 2-core machine. `make sessions` prints what a run spent,
@@ -213,8 +233,8 @@ make builds through a compiler cache that signoff's copy carries, so the copy co
 at 586775b (the ccache two-core CI run), with 7 s for the fault-1 build. The settled grids of the next step are
 the next cut. Held to four cores, b681ed4 (the capacitance CI run) took 18 min
 25 s, of which signoff's `faults` check took 208 s. a21oi_2 at the team's cold slow corner ss_n40C_1v62 (rc) is
-another batch run: `make lib CORNERS=ss_n40C_1v62 KINDS=rc` and then `signoff run
-signoff/batch_ss_n40C_rc.toml`. The remaining corners are not characterised yet; they stand in signoff/pending
+another batch run: `make lib CORNERS=ss_n40C_1v62 KINDS=rc` and then `make signoff
+SIGNOFF_CONFIGS=signoff/batch_ss_n40C_rc.toml`, where the kit ships no table, so no kit median is judged. The remaining corners are not characterised yet; they stand in signoff/pending
 with every other part of the statement of work not yet built.
 
 `tools/benchmark_load_delay.sh CELL KIND CORNER JOBS...` characterises one cell afresh once for each JOBS value
