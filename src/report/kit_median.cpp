@@ -77,6 +77,13 @@ std::string judged_netlists(const nlohmann::json& figures, const std::string& co
   return kinds.front();
 }
 
+// A path under the folder that the command runs in (the project's root) is
+// shown relative to it, so that a row copied from the output names no machine
+std::string shown_path(const std::string& path) {
+  const fs::path relative = fs::path(path).lexically_relative(fs::current_path());
+  return relative.empty() || *relative.begin() == ".." ? path : relative.string();
+}
+
 }  // namespace
 
 double median_of(std::vector<double> values) {
@@ -165,7 +172,7 @@ std::string KitMedianReport::text() const {
         rows += fmt::format("  {}:liberty:{}/{}/present  kit median {:.2f}% past the {:g}% bound of {} netlists "
                             "({})\n",
                             configuration, verdict.median.cell, corner.corner, verdict.median.median_error_pct,
-                            bound_pct, netlists, corner.csv_path);
+                            bound_pct, netlists, shown_path(corner.csv_path));
     }
   }
   if (!rows.empty()) text += "each missed cell is left out of the library by its row in signoff/pending:\n" + rows;

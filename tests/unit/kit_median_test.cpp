@@ -311,6 +311,9 @@ TEST_F(KitMedianCheck, CommandExitsOneOnAMissAndNamesItsRow) {
   EXPECT_NE(run.output.find("made:liberty:cell_b/tt_025C_1v80/present  kit median 10.01% past the 10% bound"),
             std::string::npos)
       << run.output;
+  EXPECT_NE(run.output.find("bound of extracted netlists (build/signoff/made/models/reference.tt_025C_1v80.csv)"),
+            std::string::npos)
+      << run.output;
   EXPECT_NE(run.output.find("celltiming: error: kit median"), std::string::npos) << run.output;
 
   check_two(rc_netlist, 3.5, 9.99);
