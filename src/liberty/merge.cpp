@@ -225,7 +225,8 @@ MergeResult merge_liberty_files(const MergeRequest& request) {
   for (const auto& [cell, miss] : misses)
     if (!left_out.count(cell)) unexcused += fmt::format("\n  {} at {}: {}", cell, request.corner, miss);
   if (!unexcused.empty())
-    throw Error(fmt::format("merge: {} not written; cells without a liberty:CELL/{}/present row in {}:{}",
+    throw Error(fmt::format("merge: {} not written; cells without a NAME:liberty:CELL/{}/present row of a "
+                            "configuration that writes the library in {}:{}",
                             request.output_path, request.corner,
                             request.pending_path.empty() ? "a pending file (none given)" : request.pending_path,
                             unexcused));

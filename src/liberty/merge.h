@@ -43,9 +43,12 @@ struct MergeResult {
   std::vector<std::string> left_out;   // cells dropped by pending rows
 };
 
-// Fails, writing nothing, when an input cell's database is missing, garbled
-// or of another cell, kind or corner, or when a cell whose database is marked
-// missed has no liberty:CELL/CORNER/present row in the pending file.
+// Rows of the pending file apply as liberty_pending says. Fails, writing
+// nothing, when an input cell's database is missing, garbled or of another
+// cell, kind or corner, when a cell whose database is marked missed has no
+// present row, or when every cell is left out and no corner row leaves out
+// the corner. With a corner row it writes nothing, removes the output of an
+// earlier run and returns each cell's row and miss in the message.
 MergeResult merge_liberty_files(const MergeRequest& request);
 
 }  // namespace ct
