@@ -230,7 +230,8 @@ took 62 min 7 s at 75e6574 (the setup-hold two-core CI run), of which the fault-
 That build is the cut that the architecture's section 12 asks for when a flop's constraints join the sample:
 make builds through a compiler cache that signoff's copy carries, so the copy compiles only the patched file
 (R58), and the sample keeps both data edges of dfrtp_4's point. With it, two cores ran `.ci/run` in 54 min 15 s
-at 586775b (the ccache two-core CI run), with 7 s for the fault-1 build. The settled grids of the next step are
+at 586775b (the ccache two-core CI run), with 7 s for the fault-1 build, and in 35 min 56 s at 3e16e03 (the
+fourth-review two-core CI run), which spent 43.28 session-minutes on the same 99 sessions against 63.0 before. The settled grids of the next step are
 the next cut. Held to four cores, b681ed4 (the capacitance CI run) took 18 min
 25 s, of which signoff's `faults` check took 208 s. a21oi_2 at the team's cold slow corner ss_n40C_1v62 (rc) is
 another batch run: `make lib CORNERS=ss_n40C_1v62 KINDS=rc` and then `make signoff

@@ -27,6 +27,9 @@ The figures below come from these runs, each in a fresh clone on an 8-core machi
 | ccache CI run | 586775b, 2026-12-21 | `taskset -c 0-5 bash .ci/run` with an empty HOME, beside the ccache two-core CI run | the same sample with the compiler cache of R58: 29 min 39 s, SIGNOFF PASS twice |
 | ccache two-core CI run | 586775b, 2026-12-21 | `taskset -c 6,7 bash .ci/run` with an empty HOME | the same sample on two cores: 54 min 15 s, SIGNOFF PASS twice |
 | setup-hold direct run | 75e6574, 2026-12-21 | `celltiming measure setup_hold` at six points after the setup-hold batch run, in its clone (section 10) | the direct-run checks of both criteria |
+| fourth-review flop batch run | b3b95c4 and ba9c143, 2026-12-21 | see section 11 | the three flops at tt_025C_1v80 in both kinds, signed off with each cell's own kit median |
+| fourth-review combinational batch run | b3b95c4 and dd73983, 2026-12-21 | see section 11 | a21oi_2, mux2_8 and fa_1 at tt_025C_1v80 in both kinds, signed off with each cell's own kit median |
+| fourth-review two-core CI run | 3e16e03, 2026-12-21 | `taskset -c 6,7 bash .ci/run` with an empty HOME, beside the combinational batch run | the CI sample with the per-cell kit median after each `signoff run`: 35 min 56 s, SIGNOFF PASS twice |
 
 ## 2. Kit medians of sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80
 
@@ -340,7 +343,8 @@ whole: 3.19% over 686 entries in rc and 20.54% over 748 entries in plain.
 
 The kit netlists give a clock-to-Q delay 26% to 38% below the kit's tables, and the Magic RC netlists bring the
 median delay error of every table within 3.7%, which is what the parasitics buy on a flop. Per cell, the plain median of sdfxtp_1 is 25.31%, past
-the 25% that the plain library is held to as a whole. No plain flop is in CI. In rc, the rise_transition of
+the 25% that the plain library is held to as a whole, and section 11 leaves it out of the plain library. No plain
+flop is in CI. In rc, the rise_transition of
 edfxtp_1 and sdfxtp_1 is slower than the kit's at every entry, by 11.8% to 23.5% and 10.6% to 17.7%, while
 their delays agree within 4% in the median.
 
@@ -450,13 +454,65 @@ make now builds through a compiler cache that signoff's copy carries (R58). In t
 session). Both verdicts were SIGNOFF PASS with the same medians. The ccache CI run, on the other six cores at the
 same time, took 29 min 39 s, with 79 s in `faults`.
 
-## 11. Liberty sample
+## 11. Kit median per cell
+
+signoff's `reference` judges the median error of a library as a whole. `celltiming kit-median` judges each
+cell's own median from signoff's reference CSV of the same run (R59), and a `present` row leaves a cell out only
+of the library that its configuration writes (R63). Both batch runs of this section were made again to show
+the two rules on every cell characterised at tt_025C_1v80.
+
+The fourth-review flop batch run characterised the three flops in a fresh clone of b3b95c4 (`make -j3 lib
+CELLS="sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__sdfxtp_1" KINDS="rc plain"
+FRESH=--fresh JOBS=1`, 20 min 24 s, 74 sessions and 51.75 session-minutes). The fourth-review combinational
+batch run did the same for a21oi_2, mux2_8 and fa_1 (`make -j4 lib ... JOBS=1`, 64 min 48 s, 276 sessions and
+205.75 session-minutes), beside it on the same machine. Each clone was then brought to the later commit named in
+section 1, merged again by `make lib` and signed off with `make signoff SIGNOFF_CONFIGS=...` on its two
+configurations. The commits in between change the merge, the rows and the checks that follow signoff, and
+no deck or measurement, so the one-cell libraries of b3b95c4 were merged as they were.
+
+The median of each cell, from kit-median, is given below with its count of delay and slew entries.
+
+| cell | rc median (entries) | plain median (entries) | in the plain library |
+|---|---|---|---|
+| a21oi_2 | 7.72% (3,064) | 8.42% (3,296) | yes |
+| mux2_8 | 6.71% (2,128) | 21.21% (2,128) | yes |
+| fa_1 | 6.77% (5,292) | 19.79% (5,916) | yes |
+| dfrtp_4 | 2.32% (294) | 19.26% (356) | yes |
+| edfxtp_1 | 3.78% (196) | 23.07% (196) | yes |
+| sdfxtp_1 | 4.05% (196) | 25.31% (196) | no, left out by its row |
+
+Every figure is the one of sections 5 and 9. The combinational libraries ended in SIGNOFF PASS in both kinds,
+with signoff's library medians of 7.07% (rc, 10,484 entries) and 17.94% (plain, 11,340 entries), and every cell
+passed kit-median. The rc flop library ended in SIGNOFF PASS at 3.19% over 686 entries with all three flops.
+
+With all three plain flops, as the flop batch run of section 9 wrote it, signoff's `reference` passed the plain
+library at 20.54% over 748 entries, and kit-median failed sdfxtp_1 at 25.31% and printed its row. That row,
+`batch_flops_tt_plain:liberty:sky130_fd_sc_hd__sdfxtp_1/tt_025C_1v80/present`, is the only one that the per-cell
+rule added. With it in signoff/pending, the merge leaves sdfxtp_1 out of the plain library and keeps it in the
+rc one. signoff then passed the plain library of dfrtp_4 and edfxtp_1 at 20.33% over 552 entries, and its
+verdict was SIGNOFF OPEN, because its `liberty` item for sdfxtp_1 stands on the row. kit-median passed both
+cells. sdfxtp_1's plain median was measured again by `signoff run --only reference` and kit-median on a
+configuration of its one-cell library alone, which is not committed, and gave 25.31% again.
+
+signoff's `reference` item names the cell furthest from the kit and that cell's median. In every run of this
+section it gave the same cell and figure as kit-median to the digits that it prints (4.05% for sdfxtp_1 in rc,
+23.1% for edfxtp_1 and 25.3% for sdfxtp_1 in plain, 7.72% for a21oi_2 in rc and 21.2% for mux2_8 in plain), a
+second computation of kit-median's figure at one point for each kind. The hand calculation of
+KitMedian.HandComputedMediansPerCell checks the median of a made-up CSV.
+
+In the fourth-review two-core CI run, kit-median judged a21oi_2 at 7.72% and dfrtp_4 at 2.32% in rc and
+a21oi_2 at 8.42% in plain, and both `signoff run` verdicts were SIGNOFF PASS, with faults 1, 2 and 4 caught
+in 95 s. The run took 35 min 56 s on two cores with 776 ctest cases, 99 sessions, 3,894 transients and 43.28
+session-minutes of ngspice. The ccache two-core CI run of section 10 spent 63.0 session-minutes on the same 99
+sessions, so the ngspice time of a session on two cores is not steady from run to run.
+
+## 12. Liberty sample
 
 liberty/sky130_fd_sc_hd__a21oi_2.rc.tt_025C_1v80.lib is the one-cell library of the third batch run, with the
 input capacitances of section 7, and liberty/sky130_fd_sc_hd__dfrtp_4.rc.tt_025C_1v80.lib that of the flop CI
 run, each copied as `make sample` copies it; the first lines of each name the command and commit that wrote it.
 
-## 12. Not reported yet
+## 13. Not reported yet
 
 The histograms of the constraint errors are not built. signoff/pending lists them with every other unmet part of
 the statement of work.
