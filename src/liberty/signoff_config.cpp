@@ -42,7 +42,7 @@ std::string expand(const std::string& text, const Variables& variables, const st
     else if (environment)
       expanded += environment;
     else
-      throw Error(where + ": $" + name + " in \"" + text + "\" is neither in [vars] nor a kit folder that is set");
+      throw Error(where + ": $" + name + " in \"" + text + "\" is neither in [vars] nor a PDK_ROOT or FLOW_HOME that is set");
     at = end;
   }
   return expanded;

@@ -10,6 +10,7 @@
 #include "liberty/merge.h"
 #include "liberty/parser.h"
 #include "liberty/pending.h"
+#include "liberty/signoff_config.h"
 #include "liberty/writer.h"
 #include "test_support.h"
 
@@ -562,4 +563,49 @@ TEST_F(LibertyMergeByConfiguration, CornerRowOfADroppedLibFollowsTheNetlistKind)
   write_text("signoff/ci_rc.toml", "[[corner]]\nname = \"tt_025C_1v80\"\n\n[library]\nnetlist = \"other/{cell}.sp\"\n");
   for (const char* merge_kind : {"rc", "plain"})
     ct::test::expect_error([&] { merge(merge_kind, pending); }, "no library of the corner can be told");
+}
+
+// ---------------------------------------------------------------------------
+// Configuration reader
+// ---------------------------------------------------------------------------
+
+TEST(SignoffConfigurationRead, IncludedFilesAndVariablesAddUp) {
+  const fs::path root = ct::test::scratch("configuration_include");
+  fs::create_directories(root / "signoff");
+  ct::test::write_text(root / "signoff", "made.limits.toml",
+                       "[[corner]]\nname = \"ss_100C_1v60\"\nlib = [\"build/lib/$style/ss_100C_1v60.lib\"]\n\n"
+                       "[vars]\nstyle = \"plain\"\n");
+  const std::string path = ct::test::write_text(
+      root / "signoff", "made.toml",
+      "include = \"signoff/made.limits.toml\"\n\n[vars]\nstyle = \"rc\"\n\n"
+      "[[corner]]\nname = \"tt_025C_1v80\"\nlib = [\"build/lib/$style/*.lib\", \"$PDK_ROOT/made.lib\"]\n\n"
+      "[library]\ncells = [\"cell_a\"]\nnetlist = \"build/netlists/{cell}.rc.spice\"\n");
+  const ct::SignoffConfiguration configuration = ct::read_signoff_configuration(path, root.string());
+  EXPECT_EQ(configuration.name, "made");
+  EXPECT_EQ(configuration.netlist_kind, "rc");
+  EXPECT_TRUE(configuration.extracted);
+  ASSERT_EQ(configuration.corners.size(), 2u);
+  EXPECT_EQ(configuration.corners[0].lib_patterns,
+            (std::vector<std::string>{(root / "build/lib/rc/*.lib").string(),
+                                      (fs::path(std::getenv("PDK_ROOT")) / "made.lib").string()}));
+  EXPECT_EQ(configuration.corners[1].lib_patterns,
+            (std::vector<std::string>{(root / "build/lib/plain/ss_100C_1v60.lib").string()}));
+  EXPECT_TRUE(ct::configuration_names_library(configuration, (root / "build/lib/rc/tt_025C_1v80.lib").string()));
+  EXPECT_FALSE(ct::configuration_names_library(configuration, (root / "build/lib/rc/sub/tt_025C_1v80.lib").string()));
+  EXPECT_FALSE(ct::configuration_names_library(configuration, (root / "build/lib/plain/tt_025C_1v80.lib").string()));
+}
+
+TEST(SignoffConfigurationRead, UndefinedVariableCycleOrBadLibFails) {
+  const fs::path root = ct::test::scratch("configuration_bad");
+  fs::create_directories(root / "signoff");
+  for (const auto& [text, expected] : std::vector<std::pair<std::string, std::string>>{
+           {"[[corner]]\nname = \"tt_025C_1v80\"\nlib = [\"build/$nowhere/x.lib\"]\n", "$nowhere"},
+           {"[[corner]]\nname = \"tt_025C_1v80\"\nlib = [\"build/$/x.lib\"]\n", "a '$' without a name"},
+           {"include = \"signoff/made.toml\"\n", "includes itself"},
+           {"[[corner]]\nname = \"tt_025C_1v80\"\nlib = [3]\n", "not a string"},
+           {"[[corner]]\nlib = [\"x.lib\"]\n", "has no name"},
+           {"[[corner]\nname = \"tt_025C_1v80\"\n", "signoff configuration"}}) {
+    const std::string path = ct::test::write_text(root / "signoff", "made.toml", text);
+    ct::test::expect_error([&] { ct::read_signoff_configuration(path, root.string()); }, expected);
+  }
 }
