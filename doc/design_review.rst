@@ -644,5 +644,6 @@ it.
      - LibertyMergeByConfiguration.EachKindKeepsWhatTheOtherKindsRowDrops (rc and plain rows in both orders),
        StarRowAppliesToEveryConfiguration, PatternNameAppliesToTheConfigurationsItMatches,
        NameWithoutConfigurationFails, ConfigurationNamedOtherThanItsFileFails;
-       PathCommand.RowsApplyToTheLibraryOfTheirConfiguration (both orders), UnknownConfigurationNameFails. The
+       PathCommand.RowsApplyToTheLibraryOfTheirConfiguration (both orders), UnknownConfigurationNameFails;
+       SignoffConfigurationRead.IncludedFilesAndVariablesAddUp and UndefinedVariableCycleOrBadLibFails. The
        flop batch run of the fourth review keeps sdfxtp_1 in the rc library.
