@@ -29,8 +29,8 @@ The figures below come from these runs, each in a fresh clone on an 8-core machi
 | setup-hold direct run | 75e6574, 2026-12-21 | `celltiming measure setup_hold` at six points after the setup-hold batch run, in its clone (section 10) | the direct-run checks of both criteria |
 | fourth-review flop batch run | b3b95c4 and ba9c143, 2026-12-21 | see section 11 | the three flops at tt_025C_1v80 in both kinds, signed off with each cell's own kit median |
 | fourth-review combinational batch run | b3b95c4 and dd73983, 2026-12-21 | see section 11 | a21oi_2, mux2_8 and fa_1 at tt_025C_1v80 in both kinds, signed off with each cell's own kit median |
-| second fourth-review two-core CI run | e2bf82b, 2026-12-21 | `taskset -c 0,1 bash .ci/run` with an empty HOME, beside the final CI run of ca93158 on the other six cores | the same sample: 40 min 12 s, SIGNOFF PASS twice |
 | fourth-review two-core CI run | 3e16e03, 2026-12-21 | `taskset -c 6,7 bash .ci/run` with an empty HOME, beside the combinational batch run | the CI sample with the per-cell kit median after each `signoff run`: 35 min 56 s, SIGNOFF PASS twice |
+| second fourth-review two-core CI run | e2bf82b, 2026-12-21 | `taskset -c 0,1 bash .ci/run` with an empty HOME, beside the final CI run of ca93158 on the other six cores | the same sample: 40 min 12 s, SIGNOFF PASS twice |
 
 ## 2. Kit medians of sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80
 
