@@ -153,7 +153,6 @@ LibertyGroup merge_libraries(const std::vector<SourcedLibrary>& inputs,
     }
     if (cell_count == 0) throw Error(input.path + ": library without a cell");
   }
-  if (cells.empty()) throw Error("merge: every cell is left out");
 
   for (const auto& name : template_order) merged.groups.push_back(*templates.at(name).group);
   for (auto& cell : cells) merged.groups.push_back(std::move(cell));
@@ -179,9 +178,9 @@ MergeResult merge_liberty_files(const MergeRequest& request) {
                                ? "celltiming_" + request.kind + "_" + request.corner
                                : request.library_name;
 
-  // Headers, templates and cell names are checked on every input first,
-  // whatever the pending rows leave out
-  merge_libraries(inputs, name, {});
+  std::set<std::string> left_out;
+  for (const auto& [cell, reason] : pending.cells) left_out.insert(cell);
+  LibertyGroup merged = merge_libraries(inputs, name, left_out);
 
   // Measured misses come from each input cell's database, which the run that
   // wrote its Liberty wrote first; a missing or unreadable database fails.
@@ -219,8 +218,6 @@ MergeResult merge_liberty_files(const MergeRequest& request) {
     return result;
   }
 
-  std::set<std::string> left_out;
-  for (const auto& [cell, reason] : pending.cells) left_out.insert(cell);
   std::string unexcused;
   for (const auto& [cell, miss] : misses)
     if (!left_out.count(cell)) unexcused += fmt::format("\n  {} at {}: {}", cell, request.corner, miss);
@@ -231,9 +228,7 @@ MergeResult merge_liberty_files(const MergeRequest& request) {
                             request.pending_path.empty() ? "a pending file (none given)" : request.pending_path,
                             unexcused));
 
-  bool every_cell_left_out = !input_cells.empty();
-  for (const std::string& cell : input_cells) every_cell_left_out = every_cell_left_out && left_out.count(cell);
-  if (every_cell_left_out) {
+  if (merged.find_groups("cell").empty()) {
     std::string rows;
     for (const std::string& cell : input_cells)
       rows += fmt::format("\n  {}: left out by {} ({})", cell, pending.cell_keys.at(cell), pending.cells.at(cell));
@@ -241,7 +236,6 @@ MergeResult merge_liberty_files(const MergeRequest& request) {
                             "that writes {} leaves out the corner; {} not written:{}",
                             request.corner, request.output_path, request.output_path, rows));
   }
-  LibertyGroup merged = merge_libraries(inputs, name, left_out);
 
   write_liberty_file(request.output_path, merged, request.provenance);
 

@@ -21,7 +21,8 @@ struct SourcedLibrary {
 // Merge libraries written by the writer. Every library-level attribute,
 // voltage_map and operating_conditions must agree; lu_table_template groups
 // are merged by name (one name with another size throws); cells named in
-// left_out are dropped. The library is renamed library_name.
+// left_out are dropped, and the result may hold no cell, which
+// merge_liberty_files judges. The library is renamed library_name.
 LibertyGroup merge_libraries(const std::vector<SourcedLibrary>& inputs,
                              const std::string& library_name,
                              const std::set<std::string>& left_out);

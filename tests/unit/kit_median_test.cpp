@@ -196,6 +196,15 @@ TEST_F(KitMedianCheck, LimitsTightenTheBound) {
 // Inputs that must fail
 // ---------------------------------------------------------------------------
 
+TEST_F(KitMedianCheck, BoundOfZeroOrNoCornerFails) {
+  write_configuration("tt_025C_1v80", true, rc_netlist, "[limits]\nreference_extracted_pct = 0\n\n");
+  write_library("tt_025C_1v80", {"cell_a", "cell_b"});
+  write_csv("tt_025C_1v80", header + cell_rows("cell_a", 0) + cell_rows("cell_b", 0));
+  ct::test::expect_error([&] { check(); }, "kit median bound of 0%");
+  write_text("signoff/made.toml", "[library]\ncells = [\"cell_a\"]\n");
+  ct::test::expect_error([&] { check(); }, "has no [[corner]]");
+}
+
 TEST_F(KitMedianCheck, CsvMissingAtAShippedCornerFails) {
   write_configuration("tt_025C_1v80", true, rc_netlist);
   write_library("tt_025C_1v80", {"cell_a", "cell_b"});
