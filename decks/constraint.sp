@@ -8,10 +8,18 @@
 * offset_ns is the time from the clock's threshold crossing to the data
 * edge's for hold, from the data edge's to the clock's for setup, so a
 * larger offset always passes. Clock pulse 0 stores IQ = {{STORED_IQ}}, pulse 1
-* must capture {{CAPTURED_IQ}}. Each point prints a reference line at the window's
-* high end, then one line a step of each search (pushout=1 the pushout
-* criterion, pushout=0 pass-fail). Offsets are counted in whole units of
-* the window over 2^bisection_steps (index, low_index and high_index, the
+* must capture {{CAPTURED_IQ}}.
+*
+* Each point first finds its reference: CLK to Q half a data ramp beyond
+* the window's high end must agree with CLK to Q one ramp further out
+* within a tenth of the pushout percentage, or the pair moves out by a
+* ramp. Every pair prints a reference line (try=0, 1, ...). Then each
+* search prints one line a step (pushout=1 the pushout criterion,
+* pushout=0 pass-fail). Its window's ends must straddle the boundary: an
+* end that does not is moved out by the window's width (window=0, 1, ...)
+* and both ends run again, and a new high end beyond the reference's
+* takes a new reference first. Offsets are counted in whole units of the
+* window over 2^bisection_steps (index, low_index and high_index, the
 * bracket before the step's decision), which print exactly where six
 * digits of a time would not. clk_q_ns is printed only where captured=1.
 
@@ -52,13 +60,15 @@ let q_stored_v = {{Q_STORED_V}}
 let q_captured_v = {{Q_CAPTURED_V}}
 let is_hold = {{IS_HOLD}}
 
-* Search
-let window_low_ns = {{WINDOW_LOW_NS}}
-let window_high_ns = {{WINDOW_HIGH_NS}}
-let bisection_steps = {{BISECTION_STEPS}}
-let top_index = 2^bisection_steps
-let offset_unit_ns = (window_high_ns - window_low_ns) / top_index
+* Search: the window widens by its own width, so each widening adds a
+* bisection step
+let window_low_base_ns = {{WINDOW_LOW_NS}}
+let window_high_base_ns = {{WINDOW_HIGH_NS}}
+let base_steps = {{BISECTION_STEPS}}
+let max_window_widenings = {{MAX_WINDOW_WIDENINGS}}
+let max_reference_moves = {{MAX_REFERENCE_MOVES}}
 let pushout_pct = {{PUSHOUT_PCT}}
+let flat_pct = pushout_pct / 10
 let q_load_pf = {{Q_LOAD_PF}}
 
 * Window and time step
@@ -97,6 +107,7 @@ foreach point {{POINTS}}
   if clock_fall_ramp_ns gt ramp_ns
     let ramp_ns = clock_fall_ramp_ns
   end
+  let reference_margin_ns = data_ramp_ns / 2
 
   * Step: a share of the shortest ramp, capped
   let step_ps = max_step_per_slew * 1000 * clock_rise_ramp_ns
@@ -114,179 +125,285 @@ foreach point {{POINTS}}
   end
   let step_s = step_ps * 1e-12
 
-  * Step index: -1 the reference, 0 and 1 the window's ends, then midpoints
+  * State of the point. Every vector that outlives a run is made here,
+  * before the run's transient, since one made after it goes with destroy
+  * all. Phase 0 is the reference's near run, 1 its far run, 2 a search
+  * step and 3 the point's end.
   let window_doublings = 0
   let pushout_limit_ns = 0
-  let reference_done = 0
-  let reference_captured = 0
-  let search = 0
-  while search lt 3
-    let run_search = 0
-    if search eq 1
-      let run_search = pushout_searches[$point] * reference_captured
+  let reference_high_ns = window_high_base_ns
+  let reference_moves = 0
+  let reference_try = -1
+  let near_captured = 0
+  let near_clk_q_ns = 0
+  let flat = 0
+  let difference_pct = 0
+  let phase = 0
+  let next_phase = 0
+  let search = 1
+  if pushout_searches[$point] eq 0
+    let search = 2
+  end
+  let window = 0
+  let window_low_ns = window_low_base_ns
+  let window_high_ns = window_high_base_ns
+  let width_ns = 0
+  let bisection_steps = base_steps
+  let top_index = 2^base_steps
+  let offset_unit_ns = 0
+  let step = 0
+  let last_step = 1
+  let index = 0
+  let low_index = 0
+  let high_index = 0
+  let low_passed = 0
+  let offset_ns = 0
+  let lead_ns = 0
+  while phase lt 3
+    let next_phase = phase
+
+    * Offset of this run
+    if phase eq 0
+      let offset_ns = reference_high_ns + reference_margin_ns + reference_moves * data_ramp_ns
     end
-    if search eq 2
-      let run_search = pass_fail_searches[$point] * reference_captured
+    if phase eq 1
+      let offset_ns = reference_high_ns + reference_margin_ns + (reference_moves + 1) * data_ramp_ns
     end
-    let step = -1
-    let last_step = -1
-    if search gt 0
-      let step = 0
-      let last_step = bisection_steps + 1
-      if run_search eq 0
-        let last_step = -1
-      end
-    end
-    let low_index = 0
-    let high_index = top_index
-    while step le last_step
-      let index = top_index
+    if phase eq 2
+      let bisection_steps = base_steps + window
+      let top_index = 2^bisection_steps
+      let offset_unit_ns = (window_high_ns - window_low_ns) / top_index
       if step eq 0
         let index = 0
+        let low_index = 0
+        let high_index = top_index
+      end
+      if step eq 1
+        let index = top_index
       end
       if step gt 1
         let index = (low_index + high_index) / 2
       end
       let offset_ns = window_low_ns + index * offset_unit_ns
+    end
 
-      * Timeline: pulse 0 high for a settle time, so that no data edge
-      * comes near its rising edge, then pulse 1 crossing its threshold at
-      * capture_s a window's high end after the earliest data edge
-      let settle_ns = (half_period_base_ns + half_period_per_slew * ramp_ns + half_period_ns_per_pf * q_load_pf) * 2^window_doublings
-      let edge_start_s = edge_start_ns * 1e-9
-      let pulse_0_fall_s = edge_start_s + (clock_rise_ramp_ns + settle_ns) * 1e-9
-      let pulse_0_low_s = pulse_0_fall_s + clock_fall_ramp_ns * 1e-9
-      let capture_s = pulse_0_low_s + (clock_rise_ramp_ns + window_high_ns + data_ramp_ns + 2 * prepare_ramp_ns) * 1e-9
-      let pulse_1_start_s = capture_s - clock_rise_ramp_ns * input_rise_share * 1e-9
-      let settle_s = capture_s + settle_ns * 1e-9
-      let tran_stop_s = (floor(settle_s / step_s) + 2) * step_s
+    * Timeline: pulse 0 high for a settle time, so that no data edge
+    * comes near its rising edge, then pulse 1 crossing its threshold at
+    * capture_s a lead after the earliest data edge. The lead is the
+    * window's first high end or the offset, whichever is larger, so that
+    * the clock's low phase never shortens below the first window's.
+    let lead_ns = abs(offset_ns)
+    if lead_ns lt window_high_base_ns
+      let lead_ns = window_high_base_ns
+    end
+    let settle_ns = (half_period_base_ns + half_period_per_slew * ramp_ns + half_period_ns_per_pf * q_load_pf) * 2^window_doublings
+    let edge_start_s = edge_start_ns * 1e-9
+    let pulse_0_fall_s = edge_start_s + (clock_rise_ramp_ns + settle_ns) * 1e-9
+    let pulse_0_low_s = pulse_0_fall_s + clock_fall_ramp_ns * 1e-9
+    let capture_s = pulse_0_low_s + (clock_rise_ramp_ns + lead_ns + data_ramp_ns + 2 * prepare_ramp_ns) * 1e-9
+    let pulse_1_start_s = capture_s - clock_rise_ramp_ns * input_rise_share * 1e-9
+    let settle_s = capture_s + settle_ns * 1e-9
+    let tran_stop_s = (floor(settle_s / step_s) + 2) * step_s
 
-      let clock = 0 * vector(14)
-      let clock[2] = edge_start_s
-      let clock[4] = edge_start_s + clock_rise_ramp_ns * 1e-9
-      let clock[5] = vdd
-      let clock[6] = pulse_0_fall_s
-      let clock[7] = vdd
-      let clock[8] = pulse_0_low_s
-      let clock[10] = pulse_1_start_s
-      let clock[12] = pulse_1_start_s + clock_rise_ramp_ns * 1e-9
-      let clock[13] = vdd
+    let clock = 0 * vector(14)
+    let clock[2] = edge_start_s
+    let clock[4] = edge_start_s + clock_rise_ramp_ns * 1e-9
+    let clock[5] = vdd
+    let clock[6] = pulse_0_fall_s
+    let clock[7] = vdd
+    let clock[8] = pulse_0_low_s
+    let clock[10] = pulse_1_start_s
+    let clock[12] = pulse_1_start_s + clock_rise_ramp_ns * 1e-9
+    let clock[13] = vdd
 
-      * Data: setup moves to the captured level offset_ns before capture;
-      * hold moves there a window ahead and away offset_ns after capture
-      let data_cross_s = capture_s - offset_ns * 1e-9
-      let prepare_start_s = capture_s - (window_high_ns + data_ramp_ns + prepare_ramp_ns + prepare_ramp_ns * prepare_share) * 1e-9
-      if is_hold eq 1
-        let data_cross_s = capture_s + offset_ns * 1e-9
-      end
-      let data_start_s = data_cross_s - data_ramp_ns * data_share * 1e-9
-      let data = 0 * vector(10)
-      let data[1] = data_stored_v
-      if is_hold eq 1
-        let data[2] = prepare_start_s
-        let data[3] = data_stored_v
-        let data[4] = prepare_start_s + prepare_ramp_ns * 1e-9
-        let data[5] = data_captured_v
-        let data[6] = data_start_s
-        let data[7] = data_captured_v
-        let data[8] = data_start_s + data_ramp_ns * 1e-9
-        let data[9] = data_stored_v
-      else
-        let data[2] = data_start_s
-        let data[3] = data_stored_v
-        let data[4] = data_start_s + data_ramp_ns * 1e-9
-        let data[5] = data_captured_v
-        let data[6] = data_start_s + data_ramp_ns * 1e-9 + step_s
-        let data[7] = data_captured_v
-        let data[8] = data_start_s + data_ramp_ns * 1e-9 + 2 * step_s
-        let data[9] = data_captured_v
-      end
-      alter @V{{CLOCK}}[pwl] = clock
-      alter @V{{DATA}}[pwl] = data
-      tran $&step_s $&tran_stop_s 0 $&step_s
+    * Data: setup moves to the captured level offset_ns before capture;
+    * hold moves there a lead ahead and away offset_ns after capture
+    let data_cross_s = capture_s - offset_ns * 1e-9
+    let prepare_start_s = capture_s - (lead_ns + data_ramp_ns + prepare_ramp_ns + prepare_ramp_ns * prepare_share) * 1e-9
+    if is_hold eq 1
+      let data_cross_s = capture_s + offset_ns * 1e-9
+    end
+    let data_start_s = data_cross_s - data_ramp_ns * data_share * 1e-9
+    let data = 0 * vector(10)
+    let data[1] = data_stored_v
+    if is_hold eq 1
+      let data[2] = prepare_start_s
+      let data[3] = data_stored_v
+      let data[4] = prepare_start_s + prepare_ramp_ns * 1e-9
+      let data[5] = data_captured_v
+      let data[6] = data_start_s
+      let data[7] = data_captured_v
+      let data[8] = data_start_s + data_ramp_ns * 1e-9
+      let data[9] = data_stored_v
+    else
+      let data[2] = data_start_s
+      let data[3] = data_stored_v
+      let data[4] = data_start_s + data_ramp_ns * 1e-9
+      let data[5] = data_captured_v
+      let data[6] = data_start_s + data_ramp_ns * 1e-9 + step_s
+      let data[7] = data_captured_v
+      let data[8] = data_start_s + data_ramp_ns * 1e-9 + 2 * step_s
+      let data[9] = data_captured_v
+    end
+    alter @V{{CLOCK}}[pwl] = clock
+    alter @V{{DATA}}[pwl] = data
+    tran $&step_s $&tran_stop_s 0 $&step_s
 
-      * Capture: a level test at the settle time, which always gives a value
-      meas tran q_stored_end_v find v({{OUTPUT}}) at=$&pulse_1_start_s
-      meas tran q_settle_v find v({{OUTPUT}}) at=$&settle_s
-      let captured = 0
-      if abs(q_settle_v - q_captured_v) lt vdd / 2
-        let captured = 1
-      end
+    * Capture: a level test at the settle time, which always gives a value
+    meas tran q_stored_end_v find v({{OUTPUT}}) at=$&pulse_1_start_s
+    meas tran q_settle_v find v({{OUTPUT}}) at=$&settle_s
+    let captured = 0
+    if abs(q_settle_v - q_captured_v) lt vdd / 2
+      let captured = 1
+    end
 
-      * Reference: at the window's high end, settled on both rails, or run
-      * again with the settle time doubled
-      if step lt 0
-        let settle_pct = 100 * abs(q_settle_v - q_captured_v) / vdd
-        if 100 * abs(q_stored_end_v - q_stored_v) / vdd gt settle_pct
-          let settle_pct = 100 * abs(q_stored_end_v - q_stored_v) / vdd
-        end
-        if settle_pct le settle_pct_of_vdd
-          let reference_done = 1
-        else
-          if window_doublings ge max_window_doublings
-            let reference_done = 1
-            echo Error: {{OUTPUT}} not settled at clock_slew_ns=$&clock_slew_ns data_slew_ns=$&data_slew_ns: $&settle_pct % of vdd from its rail after $&window_doublings doublings
-          else
-            let window_doublings = window_doublings + 1
-          end
-        end
-      end
-
-      * Clock to Q, only where Q took the captured level
-      let passed = captured
-      if captured eq 1
-        meas tran clk_q TRIG v({{CLOCK}}) VAL=$&input_rise_v RISE=1 TD=$&pulse_1_start_s TARG v({{OUTPUT}}) VAL=$&output_{{Q_EDGE}}_v {{Q_EDGE}}=1 TD=$&pulse_1_start_s
-        let clk_q_ns = clk_q * 1e9
+    * Clock to Q, only where Q took the captured level
+    let passed = captured
+    if captured eq 1
+      meas tran clk_q TRIG v({{CLOCK}}) VAL=$&input_rise_v RISE=1 TD=$&pulse_1_start_s TARG v({{OUTPUT}}) VAL=$&output_{{Q_EDGE}}_v {{Q_EDGE}}=1 TD=$&pulse_1_start_s
+      let clk_q_ns = clk_q * 1e9
+      if phase eq 2
         if search eq 1
           if clk_q_ns gt pushout_limit_ns
             let passed = 0
           end
         end
       end
-
-      * Print, then move the bracket
-      if step lt 0
-        if reference_done eq 1
-          if captured eq 1
-            let reference_captured = 1
-            let pushout_limit_ns = clk_q_ns * (1 + pushout_pct / 100)
-            echo CT point=$point reference=1 clock_slew_ns=$&clock_slew_ns data_slew_ns=$&data_slew_ns offset_ns=$&offset_ns captured=1 clk_q_ns=$&clk_q_ns pushout_limit_ns=$&pushout_limit_ns settle_ns=$&settle_ns window_doublings=$&window_doublings step_ps=$&step_ps
-          else
-            echo CT point=$point reference=1 clock_slew_ns=$&clock_slew_ns data_slew_ns=$&data_slew_ns offset_ns=$&offset_ns captured=0 settle_ns=$&settle_ns window_doublings=$&window_doublings step_ps=$&step_ps
-          end
-          let step = 0
-        end
-      else
-        let pushout = 2 - search
-        if captured eq 1
-          echo CT point=$point pushout=$&pushout step=$&step index=$&index low_index=$&low_index high_index=$&high_index offset_ns=$&offset_ns captured=1 clk_q_ns=$&clk_q_ns passed=$&passed
-        else
-          echo CT point=$point pushout=$&pushout step=$&step index=$&index low_index=$&low_index high_index=$&high_index offset_ns=$&offset_ns captured=0 passed=0
-        end
-
-        * The ends must straddle the boundary, or the search stops here
-        if step eq 0
-          if passed eq 1
-            let last_step = 1
-          end
-        end
-        if step eq 1
-          if passed eq 0
-            let last_step = 1
-          end
-        end
-        if step gt 1
-          if passed eq 1
-            let high_index = index
-          else
-            let low_index = index
-          end
-        end
-        let step = step + 1
-      end
-      destroy all
     end
-    let search = search + 1
+
+    * Reference, near run: settled on both rails, or run again with the
+    * settle time doubled
+    if phase eq 0
+      let settle_pct = 100 * abs(q_settle_v - q_captured_v) / vdd
+      if 100 * abs(q_stored_end_v - q_stored_v) / vdd gt settle_pct
+        let settle_pct = 100 * abs(q_stored_end_v - q_stored_v) / vdd
+      end
+      if settle_pct le settle_pct_of_vdd
+        let next_phase = 1
+      else
+        if window_doublings ge max_window_doublings
+          let next_phase = 1
+          echo Error: {{OUTPUT}} not settled at clock_slew_ns=$&clock_slew_ns data_slew_ns=$&data_slew_ns: $&settle_pct % of vdd from its rail after $&window_doublings doublings
+        else
+          let window_doublings = window_doublings + 1
+        end
+      end
+      let near_captured = captured
+      if captured eq 1
+        let near_clk_q_ns = clk_q_ns
+      end
+    end
+
+    * Reference, far run: flat within a tenth of the pushout percentage,
+    * or the pair moves out by a ramp
+    if phase eq 1
+      let reference_try = reference_try + 1
+      let flat = 0
+      let far_offset_ns = offset_ns
+      let near_offset_ns = reference_high_ns + reference_margin_ns + reference_moves * data_ramp_ns
+      if near_captured eq 1
+        if captured eq 1
+          let difference_pct = 100 * abs(clk_q_ns - near_clk_q_ns) / near_clk_q_ns
+          if difference_pct le flat_pct
+            let flat = 1
+          end
+        end
+      end
+      if flat eq 1
+        let pushout_limit_ns = near_clk_q_ns * (1 + pushout_pct / 100)
+        echo CT point=$point reference=1 try=$&reference_try window_high_ns=$&reference_high_ns moves=$&reference_moves clock_slew_ns=$&clock_slew_ns data_slew_ns=$&data_slew_ns data_ramp_ns=$&data_ramp_ns offset_ns=$&near_offset_ns captured=1 clk_q_ns=$&near_clk_q_ns far_offset_ns=$&far_offset_ns far_captured=1 far_clk_q_ns=$&clk_q_ns flat=1 pushout_limit_ns=$&pushout_limit_ns settle_ns=$&settle_ns window_doublings=$&window_doublings step_ps=$&step_ps
+        let next_phase = 2
+      else
+        if near_captured eq 1
+          if captured eq 1
+            echo CT point=$point reference=1 try=$&reference_try window_high_ns=$&reference_high_ns moves=$&reference_moves clock_slew_ns=$&clock_slew_ns data_slew_ns=$&data_slew_ns data_ramp_ns=$&data_ramp_ns offset_ns=$&near_offset_ns captured=1 clk_q_ns=$&near_clk_q_ns far_offset_ns=$&far_offset_ns far_captured=1 far_clk_q_ns=$&clk_q_ns flat=0 settle_ns=$&settle_ns window_doublings=$&window_doublings step_ps=$&step_ps
+          else
+            echo CT point=$point reference=1 try=$&reference_try window_high_ns=$&reference_high_ns moves=$&reference_moves clock_slew_ns=$&clock_slew_ns data_slew_ns=$&data_slew_ns data_ramp_ns=$&data_ramp_ns offset_ns=$&near_offset_ns captured=1 clk_q_ns=$&near_clk_q_ns far_offset_ns=$&far_offset_ns far_captured=0 flat=0 settle_ns=$&settle_ns window_doublings=$&window_doublings step_ps=$&step_ps
+          end
+        else
+          if captured eq 1
+            echo CT point=$point reference=1 try=$&reference_try window_high_ns=$&reference_high_ns moves=$&reference_moves clock_slew_ns=$&clock_slew_ns data_slew_ns=$&data_slew_ns data_ramp_ns=$&data_ramp_ns offset_ns=$&near_offset_ns captured=0 far_offset_ns=$&far_offset_ns far_captured=1 far_clk_q_ns=$&clk_q_ns flat=0 settle_ns=$&settle_ns window_doublings=$&window_doublings step_ps=$&step_ps
+          else
+            echo CT point=$point reference=1 try=$&reference_try window_high_ns=$&reference_high_ns moves=$&reference_moves clock_slew_ns=$&clock_slew_ns data_slew_ns=$&data_slew_ns data_ramp_ns=$&data_ramp_ns offset_ns=$&near_offset_ns captured=0 far_offset_ns=$&far_offset_ns far_captured=0 flat=0 settle_ns=$&settle_ns window_doublings=$&window_doublings step_ps=$&step_ps
+          end
+        end
+        if reference_moves lt max_reference_moves
+          let reference_moves = reference_moves + 1
+          let next_phase = 0
+        else
+          echo Error: no flat reference at clock_slew_ns=$&clock_slew_ns data_slew_ns=$&data_slew_ns after $&reference_moves moves
+          let next_phase = 3
+        end
+      end
+    end
+
+    * Search step: print, then move the bracket or the window
+    if phase eq 2
+      let pushout = 2 - search
+      if captured eq 1
+        echo CT point=$point pushout=$&pushout window=$&window window_low_ns=$&window_low_ns window_high_ns=$&window_high_ns reference_try=$&reference_try step=$&step index=$&index low_index=$&low_index high_index=$&high_index offset_ns=$&offset_ns captured=1 clk_q_ns=$&clk_q_ns passed=$&passed
+      else
+        echo CT point=$point pushout=$&pushout window=$&window window_low_ns=$&window_low_ns window_high_ns=$&window_high_ns reference_try=$&reference_try step=$&step index=$&index low_index=$&low_index high_index=$&high_index offset_ns=$&offset_ns captured=0 passed=0
+      end
+      if step eq 0
+        let low_passed = passed
+      end
+
+      * Ends: straddling, or widened at the end that does not, or the
+      * search stops here and its reader fails it
+      if step eq 1
+        if low_passed eq 0
+          if passed eq 1
+            let last_step = bisection_steps + 1
+          end
+        end
+        if low_passed eq passed
+          if window lt max_window_widenings
+            let width_ns = window_high_ns - window_low_ns
+            if passed eq 1
+              let window_low_ns = window_low_ns - width_ns
+            else
+              let window_high_ns = window_high_ns + width_ns
+              if window_high_ns gt reference_high_ns
+                let reference_high_ns = window_high_ns
+                let reference_moves = 0
+                let next_phase = 0
+              end
+            end
+            let window = window + 1
+            let step = -1
+          end
+        end
+      end
+      if step gt 1
+        if passed eq 1
+          let high_index = index
+        else
+          let low_index = index
+        end
+      end
+      let step = step + 1
+
+      * Next search
+      if step gt last_step
+        let search = search + 1
+        if search eq 2
+          if pass_fail_searches[$point] eq 0
+            let search = 3
+          end
+        end
+        if search eq 3
+          let next_phase = 3
+        end
+        let window = 0
+        let window_low_ns = window_low_base_ns
+        let window_high_ns = window_high_base_ns
+        let step = 0
+        let last_step = 1
+      end
+    end
+    let phase = next_phase
+    destroy all
   end
 end
 .endc

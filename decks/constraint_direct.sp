@@ -48,7 +48,8 @@ let data_captured_v = {{DATA_CAPTURED_V}}
 let q_captured_v = {{Q_CAPTURED_V}}
 let is_hold = {{IS_HOLD}}
 
-* Window and time step of the search this deck checks
+* First window's high end, the shortest lead, and the time step of the
+* search this deck checks
 let window_high_ns = {{WINDOW_HIGH_NS}}
 let q_load_pf = {{Q_LOAD_PF}}
 let edge_start_ns = {{EDGE_START_NS}}
@@ -103,12 +104,17 @@ foreach run {{RUNS}}
 
   * Timeline: pulse 0 high for a settle time, so that no data edge
   * comes near its rising edge, then pulse 1 crossing its threshold at
-  * capture_s a window's high end after the earliest data edge
+  * capture_s a lead after the earliest data edge, the lead of
+  * constraint.sp at the same offset
+  let lead_ns = abs(offset_ns)
+  if lead_ns lt window_high_ns
+    let lead_ns = window_high_ns
+  end
   let settle_ns = (half_period_base_ns + half_period_per_slew * ramp_ns + half_period_ns_per_pf * q_load_pf) * 2^window_doublings
   let edge_start_s = edge_start_ns * 1e-9
   let pulse_0_fall_s = edge_start_s + (clock_rise_ramp_ns + settle_ns) * 1e-9
   let pulse_0_low_s = pulse_0_fall_s + clock_fall_ramp_ns * 1e-9
-  let capture_s = pulse_0_low_s + (clock_rise_ramp_ns + window_high_ns + data_ramp_ns + 2 * prepare_ramp_ns) * 1e-9
+  let capture_s = pulse_0_low_s + (clock_rise_ramp_ns + lead_ns + data_ramp_ns + 2 * prepare_ramp_ns) * 1e-9
   let pulse_1_start_s = capture_s - clock_rise_ramp_ns * input_rise_share * 1e-9
   let settle_s = capture_s + settle_ns * 1e-9
   let tran_stop_s = (floor(settle_s / step_s) + 2) * step_s
@@ -125,9 +131,9 @@ foreach run {{RUNS}}
   let clock[13] = vdd
 
   * Data: setup moves to the captured level offset_ns before capture;
-  * hold moves there a window ahead and away offset_ns after capture
+  * hold moves there a lead ahead and away offset_ns after capture
   let data_cross_s = capture_s - offset_ns * 1e-9
-  let prepare_start_s = capture_s - (window_high_ns + data_ramp_ns + prepare_ramp_ns + prepare_ramp_ns * prepare_share) * 1e-9
+  let prepare_start_s = capture_s - (lead_ns + data_ramp_ns + prepare_ramp_ns + prepare_ramp_ns * prepare_share) * 1e-9
   if is_hold eq 1
     let data_cross_s = capture_s + offset_ns * 1e-9
   end

@@ -126,14 +126,21 @@ struct ConstraintPointRecord {
   double constrained_pin_transition_ns = 0;
   double q_load_pf = 0;
   double pushout_pct = 0;                   // the specification's percentage
-  double reference_clk_q_ns = 0;            // CLK to Q at the window's high end, loaded
+  double reference_offset_ns = 0;           // half a data ramp beyond the window's high end, moved out until flat
+  int reference_moves = 0;                  // data ramps it moved out
+  double reference_clk_q_ns = 0;            // CLK to Q there, loaded
   double pushout_limit_ns = 0;              // reference_clk_q_ns * (1 + pushout_pct / 100)
   double pushout_ns = 0;                    // passing bound of the pushout search
   double pushout_clk_q_ns = 0;              // CLK to Q at that bound
+  double pushout_window_low_ns = 0;         // last window of the pushout search
+  double pushout_window_high_ns = 0;
   double pass_fail_ns = 0;                  // passing bound of the pass-fail search
   double pass_fail_clk_q_ns = 0;            // CLK to Q at that bound
-  double resolution_ns = 0;                 // final bracket width
-  int steps = 0;                            // bisection steps of each search
+  double pass_fail_window_low_ns = 0;       // last window of the pass-fail search
+  double pass_fail_window_high_ns = 0;
+  double resolution_ns = 0;                 // final bracket width, the same in every window
+  int pushout_steps = 0;                    // bisection steps of the last window
+  int pass_fail_steps = 0;
   std::string liberty_criterion;            // pushout | pass_fail
   std::optional<double> kit_ns;             // the kit's table value, where the point is on its grid
   std::optional<double> kit_violation_delay_degrade_pct;

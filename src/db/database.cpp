@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "db/database.h"
 
+#include <array>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -244,14 +245,21 @@ json point_to_json(const ConstraintPointRecord& point) {
                {"constrained_pin_transition_ns", point.constrained_pin_transition_ns},
                {"q_load_pf", point.q_load_pf},
                {"pushout_pct", point.pushout_pct},
+               {"reference_offset_ns", point.reference_offset_ns},
+               {"reference_moves", point.reference_moves},
                {"reference_clk_q_ns", point.reference_clk_q_ns},
                {"pushout_limit_ns", point.pushout_limit_ns},
                {"pushout_ns", point.pushout_ns},
                {"pushout_clk_q_ns", point.pushout_clk_q_ns},
+               {"pushout_window_low_ns", point.pushout_window_low_ns},
+               {"pushout_window_high_ns", point.pushout_window_high_ns},
                {"pass_fail_ns", point.pass_fail_ns},
                {"pass_fail_clk_q_ns", point.pass_fail_clk_q_ns},
+               {"pass_fail_window_low_ns", point.pass_fail_window_low_ns},
+               {"pass_fail_window_high_ns", point.pass_fail_window_high_ns},
                {"resolution_ns", point.resolution_ns},
-               {"steps", point.steps},
+               {"pushout_steps", point.pushout_steps},
+               {"pass_fail_steps", point.pass_fail_steps},
                {"liberty_criterion", point.liberty_criterion},
                {"kit_ns", point.kit_ns ? json(*point.kit_ns) : json(nullptr)},
                {"kit_violation_delay_degrade_pct", point.kit_violation_delay_degrade_pct
@@ -273,14 +281,21 @@ ConstraintPointRecord point_from_json(const json& node) {
   point.constrained_pin_transition_ns = number_at(node, "constrained_pin_transition_ns");
   point.q_load_pf = number_at(node, "q_load_pf");
   point.pushout_pct = number_at(node, "pushout_pct");
+  point.reference_offset_ns = number_at(node, "reference_offset_ns");
+  point.reference_moves = count_at(node, "reference_moves");
   point.reference_clk_q_ns = number_at(node, "reference_clk_q_ns");
   point.pushout_limit_ns = number_at(node, "pushout_limit_ns");
   point.pushout_ns = number_at(node, "pushout_ns");
   point.pushout_clk_q_ns = number_at(node, "pushout_clk_q_ns");
+  point.pushout_window_low_ns = number_at(node, "pushout_window_low_ns");
+  point.pushout_window_high_ns = number_at(node, "pushout_window_high_ns");
   point.pass_fail_ns = number_at(node, "pass_fail_ns");
   point.pass_fail_clk_q_ns = number_at(node, "pass_fail_clk_q_ns");
+  point.pass_fail_window_low_ns = number_at(node, "pass_fail_window_low_ns");
+  point.pass_fail_window_high_ns = number_at(node, "pass_fail_window_high_ns");
   point.resolution_ns = number_at(node, "resolution_ns");
-  point.steps = count_at(node, "steps");
+  point.pushout_steps = count_at(node, "pushout_steps");
+  point.pass_fail_steps = count_at(node, "pass_fail_steps");
   point.liberty_criterion = word_at(node, "liberty_criterion", {"pushout", "pass_fail"});
   point.kit_ns = optional_number_at(node, "kit_ns");
   point.kit_violation_delay_degrade_pct = optional_number_at(node, "kit_violation_delay_degrade_pct");
@@ -293,8 +308,23 @@ ConstraintPointRecord point_from_json(const json& node) {
                                  point.pushout_pct, limit_ns));
   if (!(point.resolution_ns > 0))
     throw FieldError(fmt::format("{}: resolution_ns {} is not positive", point_name(point), point.resolution_ns));
-  if (point.steps < 1)
-    throw FieldError(fmt::format("{}: steps {} is fewer than one", point_name(point), point.steps));
+  if (point.pushout_steps < 1 || point.pass_fail_steps < 1)
+    throw FieldError(fmt::format("{}: pushout_steps {} or pass_fail_steps {} is fewer than one", point_name(point),
+                                 point.pushout_steps, point.pass_fail_steps));
+
+  // Each bound inside its window, and the reference beyond every window
+  const std::pair<const char*, std::array<double, 3>> searches[] = {
+      {"pushout", {point.pushout_window_low_ns, point.pushout_ns, point.pushout_window_high_ns}},
+      {"pass_fail", {point.pass_fail_window_low_ns, point.pass_fail_ns, point.pass_fail_window_high_ns}}};
+  for (const auto& [search, figures] : searches) {
+    const auto& [low_ns, bound_ns, high_ns] = figures;
+    if (!(low_ns < bound_ns && bound_ns <= high_ns))
+      throw FieldError(fmt::format("{}: {}_ns {} lies outside its window ({}, {}] ns", point_name(point), search,
+                                   bound_ns, low_ns, high_ns));
+    if (!(point.reference_offset_ns > high_ns))
+      throw FieldError(fmt::format("{}: reference_offset_ns {} does not lie beyond the {} window's high end {} ns",
+                                   point_name(point), point.reference_offset_ns, search, high_ns));
+  }
   return point;
 }
 

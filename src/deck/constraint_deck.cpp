@@ -33,12 +33,18 @@ void check_search(const std::string& deck, const ConstraintDeckSearch& search) {
   if (!finite) throw Error(deck + " deck: a search setting is not finite");
   if (!(search.window_high_ns > 0))
     throw Error(fmt::format("{} deck: window_high_ns = {} is not positive", deck, search.window_high_ns));
-  if (!(search.window_low_ns < search.window_high_ns && search.window_low_ns >= -search.window_high_ns))
-    throw Error(fmt::format("{} deck: window_low_ns = {} is not in [-{}, {})", deck, search.window_low_ns,
-                            search.window_high_ns, search.window_high_ns));
-  if (search.bisection_steps < 1 || search.bisection_steps > kMaxDeckSteps)
-    throw Error(fmt::format("{} deck: bisection_steps = {} is not in [1, {}]", deck, search.bisection_steps,
-                            kMaxDeckSteps));
+  if (!(search.window_low_ns < search.window_high_ns))
+    throw Error(fmt::format("{} deck: window_low_ns = {} is not below window_high_ns {}", deck, search.window_low_ns,
+                            search.window_high_ns));
+  if (search.max_window_widenings < 0 || search.max_window_widenings > kMaxWindowWidenings)
+    throw Error(fmt::format("{} deck: max_window_widenings = {} is not in [0, {}]", deck, search.max_window_widenings,
+                            kMaxWindowWidenings));
+  if (search.max_reference_moves < 0 || search.max_reference_moves > kMaxReferenceMoves)
+    throw Error(fmt::format("{} deck: max_reference_moves = {} is not in [0, {}]", deck, search.max_reference_moves,
+                            kMaxReferenceMoves));
+  if (search.bisection_steps < 1 || search.bisection_steps + search.max_window_widenings > kMaxDeckSteps)
+    throw Error(fmt::format("{} deck: bisection_steps = {} and {} widenings are not in [1, {}] steps", deck,
+                            search.bisection_steps, search.max_window_widenings, kMaxDeckSteps));
   if (!(search.pushout_pct > 0)) throw Error(fmt::format("{} deck: pushout_pct = {} is not positive", deck, search.pushout_pct));
   if (!(search.q_load_pf > 0)) throw Error(fmt::format("{} deck: q_load_pf = {} is not positive", deck, search.q_load_pf));
 }
@@ -87,6 +93,8 @@ std::map<std::string, std::string> constraint_fills(const std::string& deck, con
   fills["BISECTION_STEPS"] = std::to_string(inputs.search.bisection_steps);
   fills["PUSHOUT_PCT"] = spice_number(inputs.search.pushout_pct);
   fills["Q_LOAD_PF"] = spice_number(inputs.search.q_load_pf);
+  fills["MAX_WINDOW_WIDENINGS"] = std::to_string(inputs.search.max_window_widenings);
+  fills["MAX_REFERENCE_MOVES"] = std::to_string(inputs.search.max_reference_moves);
   return fills;
 }
 

@@ -14,10 +14,12 @@ namespace ct {
 // What a constraint deck searches, in the deck's units
 struct ConstraintDeckSearch {
   double window_low_ns = 0;
-  double window_high_ns = 0;  // also the reference run's generous offset
-  int bisection_steps = 0;
+  double window_high_ns = 0;  // also the shortest lead of data before capture
+  int bisection_steps = 0;    // of the first window
   double pushout_pct = 0;
   double q_load_pf = 0;
+  int max_window_widenings = 0;
+  int max_reference_moves = 0;
 };
 
 // One (related_pin_transition, constrained_pin_transition) point and the

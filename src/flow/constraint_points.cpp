@@ -66,14 +66,23 @@ std::vector<ConstraintPointRecord> measure_data_pin_points(const CellSetup& setu
     record.constrained_pin_transition_ns = request.data_slew_ns;
     record.q_load_pf = settings.q_load_pf;
     record.pushout_pct = settings.pushout_pct;
+    const ConstraintSearch& pushout = *outcome.pushout;
+    const ConstraintSearch& pass_fail = *outcome.pass_fail;
+    record.reference_offset_ns = outcome.reference->offset_ns;
+    record.reference_moves = outcome.reference->moves;
     record.reference_clk_q_ns = outcome.reference->clk_q_ns;
     record.pushout_limit_ns = outcome.reference->pushout_limit_ns;
-    record.pushout_ns = outcome.pushout->passing_offset_ns;
-    record.pushout_clk_q_ns = outcome.pushout->clk_q_at_passing_ns;
-    record.pass_fail_ns = outcome.pass_fail->passing_offset_ns;
-    record.pass_fail_clk_q_ns = outcome.pass_fail->clk_q_at_passing_ns;
+    record.pushout_ns = pushout.passing_offset_ns;
+    record.pushout_clk_q_ns = pushout.clk_q_at_passing_ns;
+    record.pushout_window_low_ns = pushout.window_low_ns;
+    record.pushout_window_high_ns = pushout.window_high_ns;
+    record.pass_fail_ns = pass_fail.passing_offset_ns;
+    record.pass_fail_clk_q_ns = pass_fail.clk_q_at_passing_ns;
+    record.pass_fail_window_low_ns = pass_fail.window_low_ns;
+    record.pass_fail_window_high_ns = pass_fail.window_high_ns;
     record.resolution_ns = plan.unit_ns;
-    record.steps = plan.steps;
+    record.pushout_steps = pushout.steps;
+    record.pass_fail_steps = pass_fail.steps;
     record.liberty_criterion =
         settings.liberty_criterion == ConstraintCriterion::pushout ? "pushout" : "pass_fail";
 

@@ -75,7 +75,7 @@ struct SetupHoldRequest {
 
 double ps(double ns) { return ns * 1000; }
 
-// The direct runs: the generous offset loaded and unloaded, the pushout
+// The direct runs: the reference offset loaded and unloaded, the pushout
 // result and one unit below it, and the scan about the pass-fail result
 struct DirectPlan {
   std::vector<std::pair<double, double>> runs;
@@ -83,21 +83,27 @@ struct DirectPlan {
   std::size_t scan_from = 0;
 };
 
-DirectPlan plan_direct_runs(const ConstraintOutcome& outcome, const ConstraintPlan& plan,
-                            const ConstraintSettings& settings) {
+DirectPlan plan_direct_runs(const ConstraintOutcome& outcome, const ConstraintSettings& settings) {
   DirectPlan direct;
-  direct.runs = {{plan.window_high_ns, settings.q_load_pf}, {plan.window_high_ns, 0.0}};
+  const double reference_ns = outcome.reference->offset_ns;
+  direct.runs = {{reference_ns, settings.q_load_pf}, {reference_ns, 0.0}};
   if (outcome.pushout) {
     direct.pushout_at = direct.runs.size();
     direct.runs.push_back({outcome.pushout->passing_offset_ns, settings.q_load_pf});
-    direct.runs.push_back({outcome.pushout->passing_offset_ns - plan.unit_ns, settings.q_load_pf});
+    direct.runs.push_back({outcome.pushout->passing_offset_ns - outcome.pushout->unit_ns, settings.q_load_pf});
   }
   if (outcome.pass_fail) {
     direct.scan_from = direct.runs.size();
     for (int step = -settings.scan_steps; step <= settings.scan_steps; ++step)
-      direct.runs.push_back({outcome.pass_fail->passing_offset_ns + step * plan.unit_ns, settings.q_load_pf});
+      direct.runs.push_back(
+          {outcome.pass_fail->passing_offset_ns + step * outcome.pass_fail->unit_ns, settings.q_load_pf});
   }
   return direct;
+}
+
+std::string window_ps(const ConstraintSearch& search) {
+  return fmt::format("[{:.1f}, {:.1f}] ps after {} widenings", ps(search.window_low_ns), ps(search.window_high_ns),
+                     search.widenings);
 }
 
 void run_setup_hold_check(SetupHoldRequest request) {
@@ -124,13 +130,16 @@ void run_setup_hold_check(SetupHoldRequest request) {
       read_constraint_outcome(constraint, run_sessions({search}, setup.run, &cache).front(), plan, settings);
   if (!outcome.reference) throw Error(prefix + ": " + outcome.failure);
   const ConstraintReference& reference = *outcome.reference;
-  std::cout << fmt::format("{}: session {:.1f} s{}, reference CLK to Q {:.2f} ps at {} ps, pushout limit {:.2f} ps "
-                           "({}%)\n",
+  std::cout << fmt::format("{}: session {:.1f} s{}, reference CLK to Q {:.2f} ps at {:.1f} ps ({:.2f} ps at {:.1f} "
+                           "ps, {} moves of the {:.1f} ps data ramp beyond the high end {:.1f} ps), pushout limit "
+                           "{:.2f} ps ({}%)\n",
                            prefix, outcome.seconds, outcome.from_cache ? " (cached)" : "", ps(reference.clk_q_ns),
-                           ps(reference.offset_ns), ps(reference.pushout_limit_ns), settings.pushout_pct);
+                           ps(reference.offset_ns), ps(reference.far_clk_q_ns), ps(reference.far_offset_ns),
+                           reference.moves, ps(reference.data_ramp_ns), ps(reference.window_high_ns),
+                           ps(reference.pushout_limit_ns), settings.pushout_pct);
 
   // Direct runs
-  const DirectPlan direct = plan_direct_runs(outcome, plan, settings);
+  const DirectPlan direct = plan_direct_runs(outcome, settings);
   ConstraintDeckInputs inputs = constraint_deck_inputs(setup.request, setup.groups, constraint, settings, plan,
                                                        read_deck_template(request.direct_template));
   Session session;
@@ -147,10 +156,10 @@ void run_setup_hold_check(SetupHoldRequest request) {
   const std::vector<DirectRun> runs = read_direct_runs(direct_result.records, direct.runs);
 
   // The pushout limit first, since it needs no search to have converged
-  const double loaded_ns = pick_pushout_reference(runs, plan.window_high_ns, settings.q_load_pf);
+  const double loaded_ns = pick_pushout_reference(runs, reference.offset_ns, settings.q_load_pf);
   const DirectRun& unloaded = runs[1];
-  std::cout << fmt::format("{}: direct CLK to Q at {} ps: {:.2f} ps with {} pF on {}, {} unloaded\n", prefix,
-                           ps(plan.window_high_ns), ps(loaded_ns), settings.q_load_pf, setup.groups.front().output_pin,
+  std::cout << fmt::format("{}: direct CLK to Q at {:.1f} ps: {:.2f} ps with {} pF on {}, {} unloaded\n", prefix,
+                           ps(reference.offset_ns), ps(loaded_ns), settings.q_load_pf, setup.groups.front().output_pin,
                            unloaded.clk_q_ns ? fmt::format("{:.2f} ps", ps(*unloaded.clk_q_ns)) : "no capture");
   judge_pushout_limit(reference.pushout_limit_ns, loaded_ns, settings.pushout_pct, request.tolerance_pct, std::cout);
   if (!outcome.failure.empty()) throw Error(prefix + ": " + outcome.failure);
@@ -158,16 +167,16 @@ void run_setup_hold_check(SetupHoldRequest request) {
   // Both criteria, then the direct runs at their results
   const ConstraintSearch& pushout = *outcome.pushout;
   const ConstraintSearch& pass_fail = *outcome.pass_fail;
-  std::cout << fmt::format("{}: pushout {:.2f} ps (CLK to Q {:.2f} ps), pass-fail {:.2f} ps (CLK to Q {:.2f} ps), "
-                           "{} steps of {:.3f} ps\n",
-                           prefix, ps(pushout.passing_offset_ns), ps(pushout.clk_q_at_passing_ns),
-                           ps(pass_fail.passing_offset_ns), ps(pass_fail.clk_q_at_passing_ns), plan.steps,
-                           ps(plan.unit_ns));
+  std::cout << fmt::format("{}: pushout {:.2f} ps (CLK to Q {:.2f} ps, window {}, {} steps), pass-fail {:.2f} ps "
+                           "(CLK to Q {:.2f} ps, window {}, {} steps), unit {:.3f} ps\n",
+                           prefix, ps(pushout.passing_offset_ns), ps(pushout.clk_q_at_passing_ns), window_ps(pushout),
+                           pushout.steps, ps(pass_fail.passing_offset_ns), ps(pass_fail.clk_q_at_passing_ns),
+                           window_ps(pass_fail), pass_fail.steps, ps(plan.unit_ns));
   const std::vector<DirectRun> scan(runs.begin() + static_cast<long>(direct.scan_from), runs.end());
   judge_captured_at_result(runs[direct.pushout_at], std::cout);
   judge_captured_at_result(scan[static_cast<std::size_t>(settings.scan_steps)], std::cout);
   judge_pushout_direct(runs[direct.pushout_at], runs[direct.pushout_at + 1], reference.pushout_limit_ns, std::cout);
-  judge_pass_fail_scan(scan, pass_fail.passing_offset_ns, plan.unit_ns, std::cout);
+  judge_pass_fail_scan(scan, pass_fail.passing_offset_ns, pass_fail.unit_ns, std::cout);
 }
 
 }  // namespace

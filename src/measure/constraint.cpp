@@ -32,7 +32,8 @@ ConstraintDeckInputs constraint_deck_inputs(const LoadDelayCell& cell, const std
   inputs.cell.settings = cell.flop_settings;
   inputs.timing_type = request.timing_type;
   inputs.data_rises = request.data_rises;
-  inputs.search = {plan.window_low_ns, plan.window_high_ns, plan.steps, settings.pushout_pct, settings.q_load_pf};
+  inputs.search = {plan.window_low_ns,  plan.window_high_ns, plan.steps, settings.pushout_pct, settings.q_load_pf,
+                   settings.max_window_widenings, settings.max_reference_moves};
   return inputs;
 }
 

@@ -43,6 +43,15 @@ double whole(const CtRecord& record, const char* key, const std::string& where) 
 
 bool of_point(const CtRecord& record, int point) { return required(record, "point", "constraint") == point; }
 
+std::optional<double> optional_figure(const CtRecord& record, const char* key, bool expected, const char* flag_name,
+                                      const std::string& where) {
+  const bool printed = record.count(key) > 0;
+  if (expected && !printed) throw Error(fmt::format("{}: {}=1 but no {}", where, flag_name, key));
+  if (!expected && printed) throw Error(fmt::format("{}: {}=0 but a {} is printed", where, flag_name, key));
+  if (!printed) return std::nullopt;
+  return required(record, key, where);
+}
+
 // passed as the criterion gives it, or none where CLK to Q lies within the
 // print tolerance of the limit and the deck's choice stands
 std::optional<bool> criterion_passes(ConstraintCriterion criterion, const ConstraintStep& step,
@@ -60,34 +69,55 @@ struct PrintedStep {
   double index;
   double low_index;
   double high_index;
+  double window_low_ns;
+  double window_high_ns;
 };
 
-PrintedStep read_step(const CtRecord& line, int number, ConstraintCriterion criterion,
+const ConstraintReferenceTry& flat_try(const ConstraintReference& reference, int number, const std::string& where) {
+  for (const ConstraintReferenceTry& attempt : reference.tries)
+    if (attempt.number == number) {
+      if (!attempt.flat) throw Error(fmt::format("{}: judged against reference try {}, which is not flat", where, number));
+      return attempt;
+    }
+  throw Error(fmt::format("{}: judged against reference try {}, which was not printed", where, number));
+}
+
+PrintedStep read_step(const CtRecord& line, int window, int number, ConstraintCriterion criterion,
                       const ConstraintReference& reference, const std::string& where) {
   PrintedStep printed;
   ConstraintStep& step = printed.step;
+  step.window = window;
   step.step = number;
   printed.index = required(line, "index", where);
   printed.low_index = required(line, "low_index", where);
   printed.high_index = required(line, "high_index", where);
+  printed.window_low_ns = required(line, "window_low_ns", where);
+  printed.window_high_ns = required(line, "window_high_ns", where);
   step.offset_ns = required(line, "offset_ns", where);
   step.captured = flag(line, "captured", where);
   step.passed = flag(line, "passed", where);
+  const double try_number = whole(line, "reference_try", where);
+  step.reference_try = static_cast<int>(try_number);
+  step.clk_q_ns = optional_figure(line, "clk_q_ns", step.captured, "captured", where);
 
-  // CLK to Q exactly where Q took the captured level
-  const bool has_clk_q = line.count("clk_q_ns") > 0;
-  if (step.captured && !has_clk_q) throw Error(where + ": captured=1 but no clk_q_ns");
-  if (!step.captured && has_clk_q) throw Error(where + ": captured=0 but a clk_q_ns is printed");
-  if (has_clk_q) step.clk_q_ns = required(line, "clk_q_ns", where);
+  // The reference this step was judged against lies beyond its window
+  const ConstraintReferenceTry& attempt = flat_try(reference, step.reference_try, where);
+  if (attempt.window_high_ns < printed.window_high_ns && !matches_printed(attempt.window_high_ns, printed.window_high_ns))
+    throw Error(fmt::format("{}: reference try {} stands beyond {} ns, below the window's high end {} ns", where,
+                            attempt.number, attempt.window_high_ns, printed.window_high_ns));
 
-  const std::optional<bool> passes = criterion_passes(criterion, step, reference.pushout_limit_ns);
+  const std::optional<bool> passes = criterion_passes(criterion, step, *attempt.pushout_limit_ns);
   if (passes && *passes != step.passed) {
     if (!step.captured) throw Error(where + ": passed=1 where captured=0, which always fails");
     throw Error(fmt::format("{}: passed={} against the {} criterion (clk_q_ns {}, pushout_limit_ns {})", where,
                             step.passed ? 1 : 0, criterion_name(criterion), *step.clk_q_ns,
-                            reference.pushout_limit_ns));
+                            *attempt.pushout_limit_ns));
   }
   return printed;
+}
+
+std::string window_text(const ConstraintPlan& plan) {
+  return fmt::format("[{}, {}] ns", plan.window_low_ns, plan.window_high_ns);
 }
 
 }  // namespace
@@ -104,6 +134,17 @@ bool matches_printed(double printed, double expected) {
 
 double ConstraintPlan::offset_ns(long index) const { return window_low_ns + static_cast<double>(index) * unit_ns; }
 
+ConstraintPlan ConstraintPlan::widened(bool low_end) const {
+  ConstraintPlan plan = *this;
+  const double width_ns = window_high_ns - window_low_ns;
+  if (low_end) plan.window_low_ns -= width_ns;
+  else plan.window_high_ns += width_ns;
+  plan.steps = steps + 1;
+  plan.top_index = top_index * 2;
+  plan.widenings = widenings + 1;
+  return plan;
+}
+
 ConstraintPlan plan_constraint_search(const ConstraintSettings& settings) {
   check_constraint_settings(settings);
   ConstraintPlan plan;
@@ -112,12 +153,87 @@ ConstraintPlan plan_constraint_search(const ConstraintSettings& settings) {
   plan.steps = bisection_steps(settings.window_low_ns * 1000, settings.window_high_ns * 1000, settings.resolution_ps);
   plan.top_index = 1L << plan.steps;
   plan.unit_ns = (settings.window_high_ns - settings.window_low_ns) / static_cast<double>(plan.top_index);
+  plan.max_window_widenings = settings.max_window_widenings;
+  plan.max_reference_moves = settings.max_reference_moves;
   return plan;
 }
 
+double reference_flat_pct(double pushout_pct) { return pushout_pct / 10; }
+
 // ---------------------------------------------------------------------------
-// Reference run
+// Reference runs
 // ---------------------------------------------------------------------------
+
+namespace {
+
+// Percentages from two printed CLK to Q figures carry their print error twice
+constexpr double kFlatTolerancePct = 100 * 3 * kPrintedRelative;
+
+ConstraintReferenceTry read_try(const CtRecord& line, double pushout_pct, double data_ramp_ns,
+                                const std::string& where) {
+  ConstraintReferenceTry attempt;
+  attempt.window_high_ns = required(line, "window_high_ns", where);
+  const double moves = whole(line, "moves", where);
+  if (moves < 0) throw Error(fmt::format("{}: moves = {} is negative", where, moves));
+  attempt.moves = static_cast<int>(moves);
+  attempt.offset_ns = required(line, "offset_ns", where);
+  attempt.far_offset_ns = required(line, "far_offset_ns", where);
+  attempt.captured = flag(line, "captured", where);
+  attempt.far_captured = flag(line, "far_captured", where);
+  attempt.clk_q_ns = optional_figure(line, "clk_q_ns", attempt.captured, "captured", where);
+  attempt.far_clk_q_ns = optional_figure(line, "far_clk_q_ns", attempt.far_captured, "far_captured", where);
+  attempt.flat = flag(line, "flat", where);
+
+  // Offsets
+  const double offset_ns = attempt.window_high_ns + data_ramp_ns / 2 + attempt.moves * data_ramp_ns;
+  if (!matches_printed(attempt.offset_ns, offset_ns))
+    throw Error(fmt::format("{}: offset_ns {} is not window_high_ns {} plus half the data ramp {} and {} ramps, {}",
+                            where, attempt.offset_ns, attempt.window_high_ns, data_ramp_ns, attempt.moves, offset_ns));
+  if (!matches_printed(attempt.far_offset_ns, offset_ns + data_ramp_ns))
+    throw Error(fmt::format("{}: far_offset_ns {} is not one data ramp {} beyond offset_ns {}", where,
+                            attempt.far_offset_ns, data_ramp_ns, attempt.offset_ns));
+
+  // Flat: both capture and CLK to Q agree within the bound
+  if (attempt.captured && *attempt.clk_q_ns <= 0)
+    throw Error(fmt::format("{}: clk_q_ns {} is not positive", where, *attempt.clk_q_ns));
+  bool flat = attempt.captured && attempt.far_captured;
+  bool decided = true;
+  if (flat) {
+    const double difference_pct = 100 * std::fabs(*attempt.far_clk_q_ns - *attempt.clk_q_ns) / *attempt.clk_q_ns;
+    const double bound_pct = reference_flat_pct(pushout_pct);
+    flat = difference_pct <= bound_pct;
+    decided = std::fabs(difference_pct - bound_pct) > kFlatTolerancePct;
+  }
+  if (decided && flat != attempt.flat)
+    throw Error(fmt::format("{}: flat={} where CLK to Q is {} at {} ns and {} one ramp further, a bound of {}%", where,
+                            attempt.flat ? 1 : 0,
+                            attempt.clk_q_ns ? fmt::format("{} ns", *attempt.clk_q_ns) : "no capture",
+                            attempt.offset_ns,
+                            attempt.far_clk_q_ns ? fmt::format("{} ns", *attempt.far_clk_q_ns) : "no capture",
+                            reference_flat_pct(pushout_pct)));
+  if (attempt.flat && !(attempt.captured && attempt.far_captured))
+    throw Error(where + ": flat=1 where a run does not capture");
+
+  // Pushout limit
+  attempt.pushout_limit_ns = optional_figure(line, "pushout_limit_ns", attempt.flat, "flat", where);
+  if (attempt.pushout_limit_ns) {
+    const double limit_ns = *attempt.clk_q_ns * (1 + pushout_pct / 100);
+    if (!matches_printed(*attempt.pushout_limit_ns, limit_ns))
+      throw Error(fmt::format("{}: pushout_limit_ns {} is not clk_q_ns {} plus {}%, {}", where,
+                              *attempt.pushout_limit_ns, *attempt.clk_q_ns, pushout_pct, limit_ns));
+  }
+  return attempt;
+}
+
+std::string try_figures(const ConstraintReferenceTry& attempt) {
+  const auto clk_q = [](const std::optional<double>& value) {
+    return value ? fmt::format("{} ns", *value) : std::string("no capture");
+  };
+  return fmt::format("CLK to Q {} at {} ns and {} at {} ns", clk_q(attempt.clk_q_ns), attempt.offset_ns,
+                     clk_q(attempt.far_clk_q_ns), attempt.far_offset_ns);
+}
+
+}  // namespace
 
 ConstraintReference read_constraint_reference(const std::vector<CtRecord>& records, int point,
                                               const ConstraintPlan& plan, double pushout_pct) {
@@ -125,42 +241,86 @@ ConstraintReference read_constraint_reference(const std::vector<CtRecord>& recor
   if (!(std::isfinite(pushout_pct) && pushout_pct > 0))
     throw Error(fmt::format("{}: pushout_pct {} is not positive", where, pushout_pct));
 
-  const CtRecord* line = nullptr;
+  // Lines by try
+  std::map<double, const CtRecord*> by_try;
   for (const CtRecord& record : records) {
     if (!of_point(record, point) || !record.count("reference")) continue;
-    if (line) throw Error(where + ": printed twice");
-    line = &record;
+    if (required(record, "reference", where) != 1) throw Error(where + ": reference is garbled, not 1");
+    const double number = whole(record, "try", where);
+    if (!by_try.emplace(number, &record).second) throw Error(fmt::format("{} try {}: printed twice", where, number));
   }
-  if (!line) throw Error(where + ": no reference line");
-  if (required(*line, "reference", where) != 1) throw Error(where + ": reference is garbled, not 1");
+  if (by_try.empty()) throw Error(where + ": no reference line");
 
   ConstraintReference reference;
   reference.point = point;
-  reference.clock_slew_ns = required(*line, "clock_slew_ns", where);
-  reference.data_slew_ns = required(*line, "data_slew_ns", where);
-  reference.offset_ns = required(*line, "offset_ns", where);
-  reference.settle_ns = required(*line, "settle_ns", where);
-  reference.step_ps = required(*line, "step_ps", where);
-  const double doublings = whole(*line, "window_doublings", where);
-  if (doublings < 0) throw Error(fmt::format("{}: window_doublings = {} is negative", where, doublings));
-  reference.window_doublings = static_cast<int>(doublings);
+  const CtRecord& first = *by_try.begin()->second;
+  reference.clock_slew_ns = required(first, "clock_slew_ns", where);
+  reference.data_slew_ns = required(first, "data_slew_ns", where);
+  reference.data_ramp_ns = required(first, "data_ramp_ns", where);
+  if (!(reference.data_ramp_ns > 0))
+    throw Error(fmt::format("{}: data_ramp_ns {} is not positive", where, reference.data_ramp_ns));
 
-  if (!matches_printed(reference.offset_ns, plan.window_high_ns))
-    throw Error(fmt::format("{}: offset_ns {} is not the window's high end {}", where, reference.offset_ns,
-                            plan.window_high_ns));
-  if (!flag(*line, "captured", where))
-    throw Error(fmt::format("{}: Q does not capture at offset_ns {}, the window's high end, so no pushout limit "
-                            "exists",
-                            where, reference.offset_ns));
+  for (const auto& [number, line] : by_try) {
+    const int expected = static_cast<int>(reference.tries.size());
+    const std::string at = fmt::format("{} try {}", where, expected);
+    if (number != expected) throw Error(fmt::format("{} try {}: found where try {} belongs", where, number, expected));
+    const std::pair<const char*, double> shared[] = {{"clock_slew_ns", reference.clock_slew_ns},
+                                                     {"data_slew_ns", reference.data_slew_ns},
+                                                     {"data_ramp_ns", reference.data_ramp_ns}};
+    for (const auto& [key, value] : shared)
+      if (!matches_printed(required(*line, key, at), value))
+        throw Error(fmt::format("{}: {} {} differs from try 0's {}", at, key, required(*line, key, at), value));
 
-  // Pushout limit
-  reference.clk_q_ns = required(*line, "clk_q_ns", where);
-  reference.pushout_limit_ns = required(*line, "pushout_limit_ns", where);
-  if (!(reference.clk_q_ns > 0)) throw Error(fmt::format("{}: clk_q_ns {} is not positive", where, reference.clk_q_ns));
-  const double limit_ns = reference.clk_q_ns * (1 + pushout_pct / 100);
-  if (!matches_printed(reference.pushout_limit_ns, limit_ns))
-    throw Error(fmt::format("{}: pushout_limit_ns {} is not clk_q_ns {} plus {}%, {}", where,
-                            reference.pushout_limit_ns, reference.clk_q_ns, pushout_pct, limit_ns));
+    ConstraintReferenceTry attempt = read_try(*line, pushout_pct, reference.data_ramp_ns, at);
+    attempt.number = expected;
+
+    // Sequence: the first window's high end, a move after an unflat try,
+    // a higher end after a flat one
+    if (reference.tries.empty()) {
+      if (!matches_printed(attempt.window_high_ns, plan.window_high_ns) || attempt.moves != 0)
+        throw Error(fmt::format("{}: at window_high_ns {} with {} moves, not the window's high end {} with none", at,
+                                attempt.window_high_ns, attempt.moves, plan.window_high_ns));
+    } else {
+      const ConstraintReferenceTry& before = reference.tries.back();
+      if (!before.flat) {
+        if (!matches_printed(attempt.window_high_ns, before.window_high_ns) || attempt.moves != before.moves + 1)
+          throw Error(fmt::format("{}: at window_high_ns {} with {} moves after an unflat try at {} with {}, not one "
+                                  "more move",
+                                  at, attempt.window_high_ns, attempt.moves, before.window_high_ns, before.moves));
+      } else if (!(attempt.window_high_ns > before.window_high_ns) || attempt.moves != 0) {
+        throw Error(fmt::format("{}: at window_high_ns {} with {} moves after a flat try at {}, not a higher end "
+                                "without moves",
+                                at, attempt.window_high_ns, attempt.moves, before.window_high_ns));
+      }
+    }
+    if (attempt.moves > plan.max_reference_moves)
+      throw Error(fmt::format("{}: {} moves, more than max_reference_moves {}", at, attempt.moves,
+                              plan.max_reference_moves));
+    reference.settle_ns = required(*line, "settle_ns", at);
+    reference.step_ps = required(*line, "step_ps", at);
+    const double doublings = whole(*line, "window_doublings", at);
+    if (doublings < 0) throw Error(fmt::format("{}: window_doublings = {} is negative", at, doublings));
+    reference.window_doublings = static_cast<int>(doublings);
+    reference.tries.push_back(attempt);
+  }
+
+  // The last try stands
+  const ConstraintReferenceTry& last = reference.tries.back();
+  if (!last.flat) {
+    if (!last.captured)
+      throw Error(fmt::format("{}: Q does not capture at offset_ns {}, half a data ramp and {} ramps beyond the "
+                              "window's high end {}, so no pushout limit exists",
+                              where, last.offset_ns, last.moves, last.window_high_ns));
+    throw Error(fmt::format("{}: never flat within {}% after {} moves of one data ramp ({} ns): {}", where,
+                            reference_flat_pct(pushout_pct), last.moves, reference.data_ramp_ns, try_figures(last)));
+  }
+  reference.window_high_ns = last.window_high_ns;
+  reference.moves = last.moves;
+  reference.offset_ns = last.offset_ns;
+  reference.far_offset_ns = last.far_offset_ns;
+  reference.clk_q_ns = *last.clk_q_ns;
+  reference.far_clk_q_ns = *last.far_clk_q_ns;
+  reference.pushout_limit_ns = *last.pushout_limit_ns;
   return reference;
 }
 
@@ -170,83 +330,146 @@ ConstraintReference read_constraint_reference(const std::vector<CtRecord>& recor
 
 ConstraintSearch read_constraint_search(const std::vector<CtRecord>& records, int point,
                                         ConstraintCriterion criterion, const ConstraintPlan& plan,
-                                        const ConstraintReference& reference, bool passes_high) {
+                                        const ConstraintReference& reference) {
   const std::string name = fmt::format("constraint point {} {}", point, criterion_name(criterion));
   const bool pushout = criterion == ConstraintCriterion::pushout;
 
-  // Lines of this search by step
-  std::map<double, const CtRecord*> by_step;
+  // Lines of this search by window and step
+  std::map<double, std::map<double, const CtRecord*>> by_window;
   for (const CtRecord& record : records) {
     if (!of_point(record, point) || record.count("reference")) continue;
     if (flag(record, "pushout", fmt::format("constraint point {}", point)) != pushout) continue;
+    const double window = whole(record, "window", name);
     const double step = whole(record, "step", name);
-    if (!by_step.emplace(step, &record).second) throw Error(fmt::format("{} step {}: printed twice", name, step));
+    if (!by_window[window].emplace(step, &record).second)
+      throw Error(fmt::format("{} window {} step {}: printed twice", name, window, step));
   }
-  if (by_step.empty()) throw Error(name + ": no step lines");
+  if (by_window.empty()) throw Error(name + ": no step lines");
 
-  std::vector<PrintedStep> printed;
-  for (const auto& [number, line] : by_step) {
-    const int expected = static_cast<int>(printed.size());
-    if (number != expected)
-      throw Error(fmt::format("{} step {}: found where step {} belongs", name, number, expected));
-    printed.push_back(read_step(*line, expected, criterion, reference, fmt::format("{} step {}", name, expected)));
+  // Each window's lines, the windows before the last only their two ends
+  std::vector<std::vector<PrintedStep>> windows;
+  std::vector<ConstraintPlan> plans;
+  ConstraintPlan window_plan = plan;
+  for (const auto& [window_number, lines] : by_window) {
+    const int window = static_cast<int>(windows.size());
+    const std::string at_window = fmt::format("{} window {}", name, window);
+    if (window_number != window)
+      throw Error(fmt::format("{} window {}: found where window {} belongs", name, window_number, window));
+    if (window > plan.max_window_widenings)
+      throw Error(fmt::format("{}: widened {} times, more than max_window_widenings {}", at_window, window,
+                              plan.max_window_widenings));
+
+    std::vector<PrintedStep> printed;
+    for (const auto& [number, line] : lines) {
+      const int expected = static_cast<int>(printed.size());
+      if (number != expected)
+        throw Error(fmt::format("{} step {}: found where step {} belongs", at_window, number, expected));
+      printed.push_back(
+          read_step(*line, window, expected, criterion, reference, fmt::format("{} step {}", at_window, expected)));
+    }
+    if (printed.size() < 2)
+      throw Error(fmt::format("{}: {} step line, fewer than the window's two ends", at_window, printed.size()));
+
+    // The window as the widenings give it
+    for (const PrintedStep& line : printed)
+      if (!matches_printed(line.window_low_ns, window_plan.window_low_ns) ||
+          !matches_printed(line.window_high_ns, window_plan.window_high_ns))
+        throw Error(fmt::format("{} step {}: prints the window [{}, {}] ns, the widenings give {}", at_window,
+                                line.step.step, line.window_low_ns, line.window_high_ns, window_text(window_plan)));
+    const double top = static_cast<double>(window_plan.top_index);
+    if (printed[0].index != 0 || printed[1].index != top)
+      throw Error(fmt::format("{} steps 0 and 1: indices {} and {}, not the window's ends 0 and {}", at_window,
+                              printed[0].index, printed[1].index, window_plan.top_index));
+
+    // Ends: straddling, or widened where they do not
+    const bool low_passes = printed[0].step.passed;
+    const bool high_passes = printed[1].step.passed;
+    const bool last = window + 1 == static_cast<int>(by_window.size());
+    const std::string ends = fmt::format("window {} does not straddle the boundary, the low end {} and the high end {}",
+                                         window_text(window_plan), low_passes ? "passes" : "fails",
+                                         high_passes ? "passes" : "fails");
+    if (low_passes && !high_passes)
+      throw Error(fmt::format("{} steps 0 and 1: {}, which no widening mends", at_window, ends));
+    if (!last) {
+      if (!low_passes && high_passes)
+        throw Error(fmt::format("{}: straddles the boundary yet window {} follows", at_window, window + 1));
+      if (printed.size() != 2)
+        throw Error(fmt::format("{}: {} step lines where a widened window has its two ends only", at_window,
+                                printed.size()));
+    } else if (low_passes || !high_passes) {
+      throw Error(fmt::format("{} steps 0 and 1: {}, after {} of {} widenings", at_window, ends, window,
+                              plan.max_window_widenings));
+    }
+    windows.push_back(printed);
+    plans.push_back(window_plan);
+    if (!last) window_plan = window_plan.widened(low_passes);
   }
-
-  // Window's ends
-  const double top = static_cast<double>(plan.top_index);
-  if (printed.size() < 2)
-    throw Error(fmt::format("{}: {} step line, fewer than the window's two ends", name, printed.size()));
-  const bool low_passes = printed[0].step.passed;
-  const bool high_passes = printed[1].step.passed;
-  if (printed[0].index != 0 || printed[1].index != top)
-    throw Error(fmt::format("{} steps 0 and 1: indices {} and {}, not the window's ends 0 and {}", name,
-                            printed[0].index, printed[1].index, plan.top_index));
-  if (low_passes == passes_high || high_passes != passes_high)
-    throw Error(fmt::format("{} steps 0 and 1: window [{}, {}] ns does not straddle the boundary, the low end {} "
-                            "and the high end {}",
-                            name, plan.window_low_ns, plan.window_high_ns, low_passes ? "passes" : "fails",
-                            high_passes ? "passes" : "fails"));
+  const std::vector<PrintedStep>& printed = windows.back();
+  const ConstraintPlan& final_plan = plans.back();
+  const std::string at_final = fmt::format("{} window {}", name, final_plan.widenings);
+  const double top = static_cast<double>(final_plan.top_index);
 
   // Midpoints
   std::vector<BisectionStep> bisection;
-  for (const PrintedStep& line : printed) bisection.push_back({line.index, line.step.passed == passes_high});
+  for (const PrintedStep& line : printed) bisection.push_back({line.index, line.step.passed});
   BisectionResult result;
   try {
-    result = read_bisection(bisection, 0, top, plan.steps);
+    result = read_bisection(bisection, 0, top, final_plan.steps);
   } catch (const Error& error) {
-    throw Error(name + ": " + error.what());
+    throw Error(at_final + ": " + error.what());
   }
 
   // Each line's bracket is the one before its own decision, so the final
   // bracket of the trace cut before the line
   std::vector<ConstraintStep> trace;
-  for (const PrintedStep& line : printed) {
-    const int number = line.step.step;
-    const std::string where = fmt::format("{} step {}", name, number);
-    BisectionResult before{0, top, top / 2, 0};
-    if (number >= 2) before = read_bisection({bisection.begin(), bisection.begin() + number}, 0, top, number - 2);
-    if (line.low_index != before.low || line.high_index != before.high)
-      throw Error(fmt::format("{}: prints the bracket [{}, {}], the trace gives [{}, {}]", where, line.low_index,
-                              line.high_index, before.low, before.high));
-    ConstraintStep step = line.step;
-    step.index = static_cast<long>(line.index);
-    step.low_index = static_cast<long>(line.low_index);
-    step.high_index = static_cast<long>(line.high_index);
-    if (!matches_printed(step.offset_ns, plan.offset_ns(step.index)))
-      throw Error(fmt::format("{}: offset_ns {} where index {} gives {}", where, step.offset_ns, step.index,
-                              plan.offset_ns(step.index)));
-    trace.push_back(step);
+  for (std::size_t window = 0; window < windows.size(); ++window)
+    for (const PrintedStep& line : windows[window]) {
+      const int number = line.step.step;
+      const std::string where = fmt::format("{} window {} step {}", name, window, number);
+      const bool in_last = window + 1 == windows.size();
+      const double window_top = static_cast<double>(plans[window].top_index);
+      BisectionResult before{0, window_top, window_top / 2, 0};
+      if (in_last && number >= 2)
+        before = read_bisection({bisection.begin(), bisection.begin() + number}, 0, top, number - 2);
+      if (line.low_index != before.low || line.high_index != before.high)
+        throw Error(fmt::format("{}: prints the bracket [{}, {}], the trace gives [{}, {}]", where, line.low_index,
+                                line.high_index, before.low, before.high));
+      ConstraintStep step = line.step;
+      step.index = static_cast<long>(line.index);
+      step.low_index = static_cast<long>(line.low_index);
+      step.high_index = static_cast<long>(line.high_index);
+      if (!matches_printed(step.offset_ns, plans[window].offset_ns(step.index)))
+        throw Error(fmt::format("{}: offset_ns {} where index {} gives {}", where, step.offset_ns, step.index,
+                                plans[window].offset_ns(step.index)));
+      trace.push_back(step);
+    }
+
+  // The reference the last window stands on
+  const ConstraintReferenceTry& last_try = reference.tries.back();
+  if (pushout) {
+    for (const PrintedStep& line : printed)
+      if (line.step.reference_try != last_try.number)
+        throw Error(fmt::format("{} step {}: judged against reference try {}, not the last try {}", at_final,
+                                line.step.step, line.step.reference_try, last_try.number));
+    if (!matches_printed(final_plan.window_high_ns, reference.window_high_ns))
+      throw Error(fmt::format("{}: ends at {} ns, not at the high end {} ns that the reference lies beyond", at_final,
+                              final_plan.window_high_ns, reference.window_high_ns));
   }
 
   // Bounds
   ConstraintSearch search;
   search.criterion = criterion;
-  search.passing_index = static_cast<long>(passes_high ? result.high : result.low);
-  search.failing_index = static_cast<long>(passes_high ? result.low : result.high);
-  search.passing_offset_ns = plan.offset_ns(search.passing_index);
-  search.failing_offset_ns = plan.offset_ns(search.failing_index);
+  search.passing_index = static_cast<long>(result.high);
+  search.failing_index = static_cast<long>(result.low);
+  search.passing_offset_ns = final_plan.offset_ns(search.passing_index);
+  search.failing_offset_ns = final_plan.offset_ns(search.failing_index);
   search.steps = result.steps;
+  search.window_low_ns = final_plan.window_low_ns;
+  search.window_high_ns = final_plan.window_high_ns;
+  search.widenings = final_plan.widenings;
+  search.unit_ns = final_plan.unit_ns;
   for (const ConstraintStep& step : trace) {
+    if (step.window != final_plan.widenings) continue;
     if (step.index == search.passing_index) search.clk_q_at_passing_ns = *step.clk_q_ns;
     if (step.index == search.failing_index) search.captured_at_failing = step.captured;
   }

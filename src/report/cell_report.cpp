@@ -75,6 +75,21 @@ void write_constraint_points(std::ofstream& out, const std::vector<ConstraintPoi
                          "values follow another criterion.\n",
                          *kit_pct, difference_pct);
   }
+
+  // Windows and reference offsets
+  out << "\nWindows and reference offsets of the same searches (ns): each window after widening, and the reference "
+         "offset with the data ramps it moved out\n";
+  out << fmt::format("  {:<6} {:<12} {:<15} {:>22} {:>26} {:>10} {:>6} {:>20} {:>6} {:>20} {:>6}\n", "pin",
+                     "timing_type", "constraint", "related_pin_transition", "constrained_pin_transition", "reference",
+                     "moves", "pushout window", "steps", "pass_fail window", "steps");
+  for (const auto& point : points)
+    out << fmt::format("  {:<6} {:<12} {:<15} {:>22.7f} {:>26.7f} {:>10.4f} {:>6} {:>20} {:>6} {:>20} {:>6}\n",
+                       point.pin, point.timing_type, point.constraint, point.related_pin_transition_ns,
+                       point.constrained_pin_transition_ns, point.reference_offset_ns, point.reference_moves,
+                       fmt::format("[{:.4f}, {:.4f}]", point.pushout_window_low_ns, point.pushout_window_high_ns),
+                       point.pushout_steps,
+                       fmt::format("[{:.4f}, {:.4f}]", point.pass_fail_window_low_ns, point.pass_fail_window_high_ns),
+                       point.pass_fail_steps);
 }
 
 }  // namespace

@@ -178,12 +178,6 @@ std::optional<SettingFault> constraint_fault(const ConstraintSettings& settings)
   if (!(settings.window_low_ns < settings.window_high_ns))
     return SettingFault{"window_low_ns", fmt::format("must lie below window_high_ns {}, got {}",
                                                      settings.window_high_ns, settings.window_low_ns)};
-  // For hold the deck ends the edge that sets up the captured level a
-  // window_high_ns and a data ramp before capture. A measured edge at an
-  // earlier offset would start before that edge ends.
-  if (settings.window_low_ns < -settings.window_high_ns)
-    return SettingFault{"window_low_ns", fmt::format("must not lie below -window_high_ns {}, got {}",
-                                                     -settings.window_high_ns, settings.window_low_ns)};
 
   // Resolution and steps
   const double low_ps = settings.window_low_ns * 1000;
@@ -197,11 +191,20 @@ std::optional<SettingFault> constraint_fault(const ConstraintSettings& settings)
   if (settings.max_steps < 1 || settings.max_steps > kMaxConstraintSteps)
     return SettingFault{"max_steps",
                         fmt::format("must lie in [1, {}], got {}", kMaxConstraintSteps, settings.max_steps)};
-  const int steps = bisection_steps(low_ps, high_ps, settings.resolution_ps);
+  if (settings.max_window_widenings < 0 || settings.max_window_widenings > kMaxWindowWidenings)
+    return SettingFault{"max_window_widenings", fmt::format("must lie in [0, {}], got {}", kMaxWindowWidenings,
+                                                            settings.max_window_widenings)};
+  if (settings.max_reference_moves < 0 || settings.max_reference_moves > kMaxReferenceMoves)
+    return SettingFault{"max_reference_moves", fmt::format("must lie in [0, {}], got {}", kMaxReferenceMoves,
+                                                           settings.max_reference_moves)};
+
+  // Each widening doubles the window, so it adds one bisection step
+  const int steps = bisection_steps(low_ps, high_ps, settings.resolution_ps) + settings.max_window_widenings;
   if (steps > settings.max_steps)
-    return SettingFault{"max_steps", fmt::format("the window of {} ps at {} ps needs {} bisection steps, more than {}",
-                                                 high_ps - low_ps, settings.resolution_ps, steps,
-                                                 settings.max_steps)};
+    return SettingFault{"max_steps", fmt::format("the window of {} ps widened {} times at {} ps needs {} bisection "
+                                                 "steps, more than {}",
+                                                 high_ps - low_ps, settings.max_window_widenings,
+                                                 settings.resolution_ps, steps, settings.max_steps)};
 
   // Criteria and runs
   if (!(settings.pushout_pct > 0 && settings.pushout_pct <= 100))
@@ -233,6 +236,8 @@ ConstraintSettings read_constraint(SpecTable table) {
   else table.fail_key("liberty_criterion", "must be \"pushout\" or \"pass_fail\", got \"" + criterion + "\"");
   settings.q_load_pf = table.number("q_load_pf");
   settings.scan_steps = bounded_count(table, "scan_steps", 1, kMaxScanSteps);
+  settings.max_window_widenings = bounded_count(table, "max_window_widenings", 0, kMaxWindowWidenings);
+  settings.max_reference_moves = bounded_count(table, "max_reference_moves", 0, kMaxReferenceMoves);
   table.finish();
   if (const std::optional<SettingFault> fault = constraint_fault(settings)) table.fail_key(fault->key, fault->what);
   return settings;

@@ -69,9 +69,12 @@ struct InputCapSettings {
 
 // [constraint]: setup and hold searches of a flop pin. offset_ns is
 // bisected in [window_low_ns, window_high_ns] until the bracket is at most
-// resolution_ps wide. pushout passes where CLK to Q stays within
-// pushout_pct of the reference run at window_high_ns, pass_fail where Q
-// takes the captured level at all.
+// resolution_ps wide. An end that does not straddle the boundary moves out
+// by the window's width, at most max_window_widenings times a search.
+// pushout passes where CLK to Q stays within pushout_pct of the reference
+// run, half a data ramp beyond the window's high end and moved out by a
+// ramp until flat, at most max_reference_moves times; pass_fail passes
+// where Q takes the captured level at all.
 enum class ConstraintCriterion { pushout, pass_fail };
 const char* criterion_name(ConstraintCriterion criterion);  // "pushout" | "pass_fail"
 
@@ -84,7 +87,13 @@ struct ConstraintSettings {
   ConstraintCriterion liberty_criterion = ConstraintCriterion::pushout;
   double q_load_pf = 0.005;  // ideal capacitor on Q in every constraint run
   int scan_steps = 4;        // direct scan: resolution units either side of a result
+  int max_window_widenings = 3;
+  int max_reference_moves = 4;
 };
+
+// Largest counts of widenings and reference moves that a setting may ask for
+constexpr int kMaxWindowWidenings = 6;
+constexpr int kMaxReferenceMoves = 10;
 
 // The transient's step of about 2 ps leaves offsets finer than 0.1 ps
 // unresolved, so a smaller resolution would only repeat noise.
@@ -96,11 +105,13 @@ constexpr double kMinConstraintResolutionPs = 0.1;
 constexpr int kMaxConstraintSteps = 19;
 
 // Throws ct::Error naming the key (constraint.resolution_ps ...) of the
-// first setting out of range: window_high_ns > 0, window_low_ns in
-// [-window_high_ns, window_high_ns), resolution_ps at least
-// kMinConstraintResolutionPs and narrower than the window, max_steps in
-// [1, kMaxConstraintSteps] and no fewer than the search needs, pushout_pct
-// in (0, 100], q_load_pf > 0 and scan_steps in [1, 10], every number finite
+// first setting out of range: window_high_ns > 0, window_low_ns below it,
+// resolution_ps at least kMinConstraintResolutionPs and narrower than the
+// window, max_steps in [1, kMaxConstraintSteps] and no fewer than the
+// widest window needs (its first steps plus max_window_widenings),
+// max_window_widenings in [0, kMaxWindowWidenings], max_reference_moves in
+// [0, kMaxReferenceMoves], pushout_pct in (0, 100], q_load_pf > 0 and
+// scan_steps in [1, 10], every number finite
 void check_constraint_settings(const ConstraintSettings& settings);
 
 struct Defaults {

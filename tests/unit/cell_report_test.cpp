@@ -189,14 +189,21 @@ ct::ConstraintPointRecord constraint_point(const std::string& timing_type, const
   point.constrained_pin_transition_ns = 0.5;
   point.q_load_pf = 0.0017;
   point.pushout_pct = 10;
+  point.reference_offset_ns = 2.91667;
+  point.reference_moves = 0;
   point.reference_clk_q_ns = 0.3;
   point.pushout_limit_ns = 0.33;
   point.pushout_ns = 0.07425;
   point.pushout_clk_q_ns = 0.3296;
+  point.pushout_window_low_ns = -1.5;
+  point.pushout_window_high_ns = 2.5;
   point.pass_fail_ns = 0.0513;
   point.pass_fail_clk_q_ns = 0.441;
+  point.pass_fail_window_low_ns = -1.5;
+  point.pass_fail_window_high_ns = 2.5;
   point.resolution_ns = 0.0005;
-  point.steps = 12;
+  point.pushout_steps = 12;
+  point.pass_fail_steps = 12;
   point.liberty_criterion = "pushout";
   point.kit_ns = 0.0605937;
   point.kit_violation_delay_degrade_pct = kit_pct;
@@ -238,6 +245,30 @@ TEST(CellReport, ConstraintPointRows) {
   EXPECT_NE(text.find("  D      CLK         hold_rising  fall_constraint              0.0100000                  "
                       "0.5000000    -28.10     -40.20*      12.10         -          300.00    330.00        329.60 "
                       "         412.30\n"),
+            std::string::npos)
+      << text;
+}
+
+// The windows after widening and the reference offset, one row a point:
+// the hold point widened its pushout window high and its pass-fail window
+// low, and its reference moved out twice beyond the widened high end
+TEST(CellReport, ConstraintWindowsAndReferenceOffsets) {
+  ct::ConstraintPointRecord hold = constraint_point("hold_rising", "fall_constraint", 10);
+  hold.pushout_window_high_ns = 6.5;
+  hold.pass_fail_window_low_ns = -5.5;
+  hold.reference_offset_ns = 8.58333;
+  hold.reference_moves = 2;
+  hold.pushout_steps = 13;
+  hold.pass_fail_steps = 13;
+  const std::string text = report_with_points({constraint_point("setup_rising", "rise_constraint", 10), hold});
+  EXPECT_NE(text.find("\nWindows and reference offsets of the same searches (ns): each window after widening, and "
+                      "the reference offset with the data ramps it moved out\n"
+                      "  pin    timing_type  constraint      related_pin_transition constrained_pin_transition  "
+                      "reference  moves       pushout window  steps     pass_fail window  steps\n"
+                      "  D      setup_rising rise_constraint              0.0100000                  0.5000000     "
+                      "2.9167      0    [-1.5000, 2.5000]     12    [-1.5000, 2.5000]     12\n"
+                      "  D      hold_rising  fall_constraint              0.0100000                  0.5000000     "
+                      "8.5833      2    [-1.5000, 6.5000]     13    [-5.5000, 2.5000]     13\n"),
             std::string::npos)
       << text;
 }

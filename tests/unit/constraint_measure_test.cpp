@@ -123,21 +123,114 @@ TEST(ConstraintMeasure, MadeUpFlopMatchesTheHandCalculation) {
   }
 }
 
-// A window whose high end still fails leaves no value, and the session's
-// failure names the window
-TEST(ConstraintMeasure, WindowThatDoesNotStraddleFails) {
-  const fs::path folder = ct::test::scratch("no_straddle");
+// A window whose low end already passes (pass-fail at +9.259 ps, pushout
+// at +14.265 ps, both below 20 ps) widens by its width to [-2.46, 2.5] ns
+// and then finds the hand calculation's boundaries. Without widenings it
+// leaves no value, and the session's failure names the window.
+TEST(ConstraintMeasure, LowEndThatPassesWidensThenStraddles) {
+  const fs::path folder = ct::test::scratch("low_end_passes");
   const LoadDelayCell cell = made_up_flop("ct_flop_offset", folder);
   ConstraintSettings settings = made_up_settings();
   settings.window_low_ns = 0.02;
-  settings.window_high_ns = 2.5;
   Cache cache((folder / "cache").string(), "ngspice", false, folder.string());
+  const ConstraintRequest request{"D", "setup_rising", false, 0.1, 0.1};
+  const std::vector<ConstraintOutcome> outcomes = measure_constraints(
+      cell, flop_arcs(), {request}, settings, CT_SOURCE_DIR "/decks/constraint.sp", cache, {"ngspice", 1});
+  const ConstraintOutcome& outcome = outcomes.front();
+  const double slack_ps = 1.0;
+  const double unit_ps = plan_constraint_search(settings).unit_ns * 1000;
+  for (const ConstraintSearch* search : {&*outcome.pushout, &*outcome.pass_fail}) {
+    EXPECT_EQ(search->widenings, 1);
+    EXPECT_DOUBLE_EQ(search->window_low_ns, 0.02 - 2.48);
+    EXPECT_DOUBLE_EQ(search->window_high_ns, 2.5);
+  }
+  EXPECT_GE(outcome.pass_fail->passing_offset_ns * 1000, 9.259 - slack_ps);
+  EXPECT_LE(outcome.pass_fail->passing_offset_ns * 1000, 9.259 + unit_ps + slack_ps);
+  EXPECT_GE(outcome.pushout->passing_offset_ns * 1000, 14.265 - slack_ps);
+  EXPECT_LE(outcome.pushout->passing_offset_ns * 1000, 14.265 + unit_ps + slack_ps);
+
+  settings.max_window_widenings = 0;
   expect_error(
       [&] {
-        measure_constraints(cell, flop_arcs(), {{"D", "setup_rising", false, 0.1, 0.1}}, settings,
-                            CT_SOURCE_DIR "/decks/constraint.sp", cache, {"ngspice", 1});
+        measure_constraints(cell, flop_arcs(), {request}, settings, CT_SOURCE_DIR "/decks/constraint.sp", cache,
+                            {"ngspice", 1});
       },
-      "does not straddle");
+      "window [0.02, 2.5] ns does not straddle the boundary, the low end passes and the high end passes, after 0 of "
+      "0 widenings");
+}
+
+// A rising hold passes from +14.265 ps (pushout) and +9.259 ps (pass-fail),
+// so the window [-1, 0.004] ns fails at both ends and widens at its high
+// end to [-1, 1.008] ns, where a new reference stands beyond it. A window
+// that still fails at both ends after the fixed count fails the search.
+TEST(ConstraintMeasure, HoldWindowWidensAtItsHighEndWithANewReference) {
+  const fs::path folder = ct::test::scratch("hold_high_end");
+  const LoadDelayCell cell = made_up_flop("ct_flop_offset", folder);
+  ConstraintSettings settings = made_up_settings();
+  settings.window_low_ns = -1.0;
+  settings.window_high_ns = 0.004;
+  settings.q_load_pf = 0.01;  // a CLK to Q of 0.55 ns, so that 1% lies well above the time step
+  Cache cache((folder / "cache").string(), "ngspice", false, folder.string());
+  const ConstraintRequest request{"D", "hold_rising", true, 0.1, 0.1};
+  const ConstraintOutcome outcome = measure_constraints(cell, flop_arcs(), {request}, settings,
+                                                        CT_SOURCE_DIR "/decks/constraint.sp", cache,
+                                                        {"ngspice", 1})
+                                        .front();
+  EXPECT_EQ(outcome.pushout->widenings, 1);
+  EXPECT_DOUBLE_EQ(outcome.pushout->window_high_ns, 1.008);
+  EXPECT_EQ(outcome.pass_fail->widenings, 1);
+  EXPECT_DOUBLE_EQ(outcome.reference->window_high_ns, 1.008);
+  EXPECT_EQ(outcome.reference->tries.size(), 2u);
+  EXPECT_NEAR(outcome.reference->offset_ns, 1.008 + 0.1 / 0.6 / 2, 1e-5);
+  EXPECT_NEAR(outcome.pushout->passing_offset_ns * 1000, 14.265, 2.0);
+  EXPECT_NEAR(outcome.pass_fail->passing_offset_ns * 1000, 9.259, 2.0);
+
+  // Never straddling within the count
+  settings.window_low_ns = -0.002;
+  settings.window_high_ns = 0.001;
+  settings.max_window_widenings = 1;
+  expect_error(
+      [&] {
+        measure_constraints(cell, flop_arcs(), {request}, settings, CT_SOURCE_DIR "/decks/constraint.sp", cache,
+                            {"ngspice", 1});
+      },
+      "window [-0.002, 0.004] ns does not straddle the boundary, the low end fails and the high end fails, after 1 "
+      "of 1 widenings");
+}
+
+// ct_flop_slow_master charges its master through a 0.7 ns time constant,
+// and its output stage is slower the further the master lies from its
+// rail, so CLK to Q keeps falling as data arrives earlier. With a 0.3 ns
+// data slew (a 0.5 ns ramp) the first pair differs by about 2%, the
+// reference moves out until two runs a ramp apart agree within 1%, and with
+// no moves allowed it is never flat.
+TEST(ConstraintMeasure, ReferenceStillMovingMovesOut) {
+  const fs::path folder = ct::test::scratch("moving_reference");
+  const LoadDelayCell cell = made_up_flop("ct_flop_slow_master", folder);
+  ConstraintSettings settings = made_up_settings();
+  settings.q_load_pf = 0.01;
+  Cache cache((folder / "cache").string(), "ngspice", false, folder.string());
+  const ConstraintRequest request{"D", "setup_rising", true, 0.1, 0.3};
+  const ConstraintOutcome outcome = measure_constraints(cell, flop_arcs(), {request}, settings,
+                                                        CT_SOURCE_DIR "/decks/constraint.sp", cache,
+                                                        {"ngspice", 1})
+                                        .front();
+  const ConstraintReference& reference = *outcome.reference;
+  ASSERT_GE(reference.moves, 1);
+  EXPECT_FALSE(reference.tries.front().flat);
+  EXPECT_NEAR(reference.data_ramp_ns, 0.5, 1e-5);
+  EXPECT_NEAR(reference.offset_ns, 2.5 + 0.25 + reference.moves * 0.5, 1e-5);
+  EXPECT_LE(100 * std::fabs(reference.far_clk_q_ns - reference.clk_q_ns) / reference.clk_q_ns, 1.0);
+  const auto& first = reference.tries.front();
+  EXPECT_GT(100 * std::fabs(*first.far_clk_q_ns - *first.clk_q_ns) / *first.clk_q_ns, 1.0);
+
+  settings.max_reference_moves = 0;
+  expect_error(
+      [&] {
+        measure_constraints(cell, flop_arcs(), {request}, settings, CT_SOURCE_DIR "/decks/constraint.sp", cache,
+                            {"ngspice", 1});
+      },
+      "no flat reference at clock_slew_ns=0.1 data_slew_ns=0.3 after 0 moves");
 }
 
 // Two points in one session, and direct runs after one another: ngspice 45
@@ -204,15 +297,24 @@ TEST(ConstraintMeasure, ReferenceOfOtherSlewsFails) {
   const ConstraintSettings settings = made_up_settings();
   const ConstraintPlan plan = plan_constraint_search(settings);
   const double clk_q_ns = 0.4;
+  const double ramp_ns = 0.5 / 0.6;
   SessionResult result;
   result.ok = true;
   result.records = {{{"point", 0},
                      {"reference", 1},
+                     {"try", 0},
+                     {"window_high_ns", plan.window_high_ns},
+                     {"moves", 0},
                      {"clock_slew_ns", 0.01},
                      {"data_slew_ns", 0.5},
-                     {"offset_ns", plan.window_high_ns},
+                     {"data_ramp_ns", ramp_ns},
+                     {"offset_ns", plan.window_high_ns + ramp_ns / 2},
                      {"captured", 1},
                      {"clk_q_ns", clk_q_ns},
+                     {"far_offset_ns", plan.window_high_ns + ramp_ns * 3 / 2},
+                     {"far_captured", 1},
+                     {"far_clk_q_ns", clk_q_ns},
+                     {"flat", 1},
                      {"pushout_limit_ns", clk_q_ns * (1 + settings.pushout_pct / 100)},
                      {"settle_ns", 3.02},
                      {"window_doublings", 0},

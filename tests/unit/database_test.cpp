@@ -335,7 +335,10 @@ TEST(Database, ConstraintPointsCaseReads) {
   EXPECT_DOUBLE_EQ(setup.pass_fail_ns, 0.0513);
   EXPECT_DOUBLE_EQ(setup.pass_fail_clk_q_ns, 0.441);
   EXPECT_DOUBLE_EQ(setup.resolution_ns, 0.0005);
-  EXPECT_EQ(setup.steps, 12);
+  EXPECT_EQ(setup.pushout_steps, 12);
+  EXPECT_EQ(setup.pass_fail_steps, 12);
+  EXPECT_DOUBLE_EQ(setup.reference_offset_ns, 2.50833);
+  EXPECT_EQ(setup.reference_moves, 0);
   EXPECT_EQ(setup.liberty_criterion, "pushout");
   EXPECT_DOUBLE_EQ(setup.kit_ns.value_or(0), 0.0605937);
   EXPECT_DOUBLE_EQ(setup.kit_violation_delay_degrade_pct.value_or(0), 10);
@@ -344,6 +347,13 @@ TEST(Database, ConstraintPointsCaseReads) {
   EXPECT_EQ(hold.constraint, "fall_constraint");
   EXPECT_EQ(hold.liberty_criterion, "pass_fail");
   EXPECT_DOUBLE_EQ(hold.pass_fail_ns, -0.0402);
+  EXPECT_DOUBLE_EQ(hold.reference_offset_ns, 6.525);
+  EXPECT_EQ(hold.reference_moves, 1);
+  EXPECT_DOUBLE_EQ(hold.pushout_window_low_ns, -1.5);
+  EXPECT_DOUBLE_EQ(hold.pushout_window_high_ns, 6.5);
+  EXPECT_DOUBLE_EQ(hold.pass_fail_window_low_ns, -5.5);
+  EXPECT_DOUBLE_EQ(hold.pass_fail_window_high_ns, 2.5);
+  EXPECT_EQ(hold.pushout_steps, 13);
   EXPECT_FALSE(hold.kit_ns);
   EXPECT_FALSE(hold.kit_violation_delay_degrade_pct);
 }
@@ -374,7 +384,14 @@ TEST(Database, ConstraintPointsRoundTrip) {
     EXPECT_EQ(read.pass_fail_ns, written.pass_fail_ns);
     EXPECT_EQ(read.pass_fail_clk_q_ns, written.pass_fail_clk_q_ns);
     EXPECT_EQ(read.resolution_ns, written.resolution_ns);
-    EXPECT_EQ(read.steps, written.steps);
+    EXPECT_EQ(read.pushout_steps, written.pushout_steps);
+    EXPECT_EQ(read.pass_fail_steps, written.pass_fail_steps);
+    EXPECT_EQ(read.reference_offset_ns, written.reference_offset_ns);
+    EXPECT_EQ(read.reference_moves, written.reference_moves);
+    EXPECT_EQ(read.pushout_window_low_ns, written.pushout_window_low_ns);
+    EXPECT_EQ(read.pushout_window_high_ns, written.pushout_window_high_ns);
+    EXPECT_EQ(read.pass_fail_window_low_ns, written.pass_fail_window_low_ns);
+    EXPECT_EQ(read.pass_fail_window_high_ns, written.pass_fail_window_high_ns);
     EXPECT_EQ(read.liberty_criterion, written.liberty_criterion);
     EXPECT_EQ(read.kit_ns, written.kit_ns);
     EXPECT_EQ(read.kit_violation_delay_degrade_pct, written.kit_violation_delay_degrade_pct);
@@ -400,8 +417,10 @@ TEST(Database, ConstraintPointsWrongTypeFails) {
                     "\"pushout_ns\" is not a number");
   expect_case_error([](nlohmann::json& root) { root["constraint_points"][0]["kit_ns"] = true; },
                     "\"kit_ns\" is not a number");
-  expect_case_error([](nlohmann::json& root) { root["constraint_points"][0]["steps"] = 12.5; },
-                    "\"steps\" is not a whole number");
+  expect_case_error([](nlohmann::json& root) { root["constraint_points"][0]["pushout_steps"] = 12.5; },
+                    "\"pushout_steps\" is not a whole number");
+  expect_case_error([](nlohmann::json& root) { root["constraint_points"][0]["reference_moves"] = 0.5; },
+                    "\"reference_moves\" is not a whole number");
   expect_case_error([](nlohmann::json& root) { root["constraint_points"][0]["pin"] = 4; }, "type must be string");
 }
 
@@ -456,9 +475,30 @@ TEST(Database, ConstraintPointInconsistentFails) {
                     "rise_constraint: resolution_ns 0 is not positive");
   expect_case_error([](nlohmann::json& root) { root["constraint_points"][0]["resolution_ns"] = -0.0005; },
                     "resolution_ns -0.0005 is not positive");
-  expect_case_error([](nlohmann::json& root) { root["constraint_points"][1]["steps"] = 0; },
-                    "fall_constraint: steps 0 is fewer than one");
+  expect_case_error([](nlohmann::json& root) { root["constraint_points"][1]["pushout_steps"] = 0; },
+                    "fall_constraint: pushout_steps 0 or pass_fail_steps 13 is fewer than one");
+  expect_case_error([](nlohmann::json& root) { root["constraint_points"][1]["pass_fail_steps"] = 0; },
+                    "fall_constraint: pushout_steps 13 or pass_fail_steps 0 is fewer than one");
   EXPECT_NO_THROW(ct::read_database(changed_case("constraint_one_step.json", [](nlohmann::json& root) {
-    root["constraint_points"][1]["steps"] = 1;
+    root["constraint_points"][1]["pushout_steps"] = 1;
   })));
+}
+
+// Each bound lies in its own window, and the reference beyond both windows'
+// high ends. The hold point's windows were widened at opposite ends.
+TEST(Database, ConstraintPointWindowsAndReferenceChecked) {
+  const auto set = [](std::size_t point, const char* key, double value) {
+    return [=](nlohmann::json& root) { root["constraint_points"][point][key] = value; };
+  };
+  expect_case_error(set(1, "pushout_window_high_ns", -0.03),
+                    "hold_rising of related_pin CLK fall_constraint: pushout_ns -0.0281 lies outside its window (-1.5, "
+                    "-0.03] ns");
+  expect_case_error(set(1, "pass_fail_window_low_ns", -0.0402),
+                    "pass_fail_ns -0.0402 lies outside its window (-0.0402, 2.5] ns");
+  EXPECT_NO_THROW(ct::read_database(changed_case("constraint_bound_at_high.json", set(1, "pass_fail_window_high_ns", -0.0402))));
+  expect_case_error(set(1, "reference_offset_ns", 6.5),
+                    "reference_offset_ns 6.5 does not lie beyond the pushout window's high end 6.5 ns");
+  expect_case_error(set(0, "pass_fail_window_high_ns", 2.6),
+                    "reference_offset_ns 2.50833 does not lie beyond the pass_fail window's high end 2.6 ns");
+  EXPECT_NO_THROW(ct::read_database(changed_case("constraint_reference_just_beyond.json", set(1, "reference_offset_ns", 6.5001))));
 }

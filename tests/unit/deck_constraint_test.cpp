@@ -35,7 +35,7 @@ ConstraintDeckInputs dfrtp_4_inputs(const std::string& template_name, const std:
   cell.settings = {0.2, 1.0, 2.0, 10.0, 0.12, 1.97, 1.0, 3};
   inputs.timing_type = timing_type;
   inputs.data_rises = data_rises;
-  inputs.search = {-1.5, 2.5, 12, 10, 0.005};
+  inputs.search = {-1.5, 2.5, 12, 10, 0.005, 3, 4};
   return inputs;
 }
 
@@ -59,7 +59,9 @@ TEST(DeckConstraint, SetupRiseCapturesOneAfterStoringZero) {
   EXPECT_TRUE(has(deck, "let clock_slews_ns = vector(2)\n"));
   EXPECT_TRUE(has(deck, "let clock_slews_ns[0] = 0.01\nlet data_slews_ns[0] = 0.01\n"
                         "let pushout_searches[0] = 1\nlet pass_fail_searches[0] = 1\n"));
-  EXPECT_TRUE(has(deck, "let window_low_ns = -1.5\nlet window_high_ns = 2.5\nlet bisection_steps = 12\n"));
+  EXPECT_TRUE(has(deck, "let window_low_base_ns = -1.5\nlet window_high_base_ns = 2.5\nlet base_steps = 12\n"
+                        "let max_window_widenings = 3\nlet max_reference_moves = 4\nlet pushout_pct = 10\n"))
+      << deck;
   EXPECT_TRUE(has(deck, "foreach point 0\n"));
   EXPECT_TRUE(has(deck, "Clock pulse 0 stores IQ = 0, pulse 1\n* must capture 1.")) << "the header comment";
   EXPECT_FALSE(has(deck, "{{"));
@@ -151,14 +153,26 @@ TEST(DeckConstraint, SearchSettingsPastTheirLimitsAreRefused) {
     change(inputs.search);
     return inputs;
   };
-  EXPECT_NO_THROW(write_constraint_deck(with([](ConstraintDeckSearch& search) { search.window_low_ns = -2.5; }), first_entry));
-  expect_error([&] { write_constraint_deck(with([](ConstraintDeckSearch& search) { search.window_low_ns = -2.5001; }), first_entry); },
-               "window_low_ns");
+  EXPECT_NO_THROW(write_constraint_deck(with([](ConstraintDeckSearch& search) { search.window_low_ns = -5.5; }), first_entry));
+  EXPECT_NO_THROW(write_constraint_deck(with([](ConstraintDeckSearch& search) { search.window_low_ns = 2.499; }), first_entry));
   expect_error([&] { write_constraint_deck(with([](ConstraintDeckSearch& search) { search.window_low_ns = 2.5; }), first_entry); },
                "window_low_ns");
   expect_error([&] { write_constraint_deck(with([](ConstraintDeckSearch& search) { search.window_high_ns = 0; }), first_entry); },
                "window_high_ns");
-  EXPECT_NO_THROW(write_constraint_deck(with([](ConstraintDeckSearch& search) { search.bisection_steps = 19; }), first_entry));
+  EXPECT_NO_THROW(write_constraint_deck(with([](ConstraintDeckSearch& search) { search.bisection_steps = 16; }), first_entry));
+  expect_error([&] { write_constraint_deck(with([](ConstraintDeckSearch& search) { search.bisection_steps = 17; }), first_entry); },
+               "bisection_steps = 17 and 3 widenings are not in [1, 19] steps");
+  EXPECT_NO_THROW(write_constraint_deck(with([](ConstraintDeckSearch& search) {
+    search.bisection_steps = 19;
+    search.max_window_widenings = 0;
+  }), first_entry));
+  for (int widenings : {-1, 7})
+    expect_error([&] { write_constraint_deck(with([=](ConstraintDeckSearch& search) { search.max_window_widenings = widenings; }), first_entry); },
+                 "max_window_widenings");
+  for (int moves : {-1, 11})
+    expect_error([&] { write_constraint_deck(with([=](ConstraintDeckSearch& search) { search.max_reference_moves = moves; }), first_entry); },
+                 "max_reference_moves");
+  EXPECT_NO_THROW(write_constraint_deck(with([](ConstraintDeckSearch& search) { search.max_reference_moves = 10; }), first_entry));
   EXPECT_NO_THROW(write_constraint_deck(with([](ConstraintDeckSearch& search) { search.bisection_steps = 1; }), first_entry));
   expect_error([&] { write_constraint_deck(with([](ConstraintDeckSearch& search) { search.bisection_steps = 20; }), first_entry); },
                "bisection_steps");

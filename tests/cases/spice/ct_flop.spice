@@ -49,3 +49,22 @@ R1 n1 Q 80k
 .model ct_closed_high sw vt=0.9 vh=0.001 ron=10 roff=1e12
 .model ct_closed_low sw vt=-0.9 vh=0.001 ron=10 roff=1e12
 .ends
+
+* ct_flop_slow_master charges its master through 700 kohm, a time constant
+* of 0.7 ns with CM, and its output stage conducts in proportion to the
+* slave's distance from half vdd plus 0.1 V, so CLK to Q keeps falling for
+* nanoseconds as the data edge moves earlier while Q still swings rail to
+* rail.
+.subckt ct_flop_slow_master CLK D RESET_B VGND VNB VPB VPWR Q
+R2 D charge 700k
+S1 charge master VGND CLK ct_closed_low
+E1 copy VGND master VGND 1
+S2 copy slave CLK VGND ct_closed_high
+S3 slave VGND VGND RESET_B ct_closed_low
+CM master VGND 1f
+CS slave VGND 1f
+B1 n1 VGND V = V(VPWR,VGND) / (1 + exp(-(V(slave,VGND) - V(VPWR,VGND)/2) / 0.02))
+BQ n1 Q I = (V(n1,VGND) - V(Q,VGND)) * (abs(V(slave,VGND) - 0.9) + 0.1) / 80k
+.model ct_closed_high sw vt=0.9 vh=0.001 ron=10 roff=1e12
+.model ct_closed_low sw vt=-0.9 vh=0.001 ron=10 roff=1e12
+.ends
