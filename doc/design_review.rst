@@ -19,7 +19,7 @@ the first sweep of fa_1, R30 from the tests of step 2a, R31 from building step 2
 R33 to R35 from building step 3b, R36 to R38 and R41 to R45 from a third review of the landed combinational
 work, R51 to R54 from building step 4a, and R55 to R58 from building step 4b. R39 came from the third review and
 was built with step 4b. R59, R62 and R63 came from a fourth review of the landed sequential work and decide which
-cells a written library holds.
+cells a written library holds. R64 came from the same review and lets the constraint window follow the slews.
 Every later change to the architecture gets the same review.
 
 2. Findings
@@ -647,3 +647,28 @@ it.
        PathCommand.RowsApplyToTheLibraryOfTheirConfiguration (both orders), UnknownConfigurationNameFails;
        SignoffConfigurationRead.IncludedFilesAndVariablesAddUp and UndefinedVariableCycleOrBadLibFails. The
        flop batch run of the fourth review keeps sdfxtp_1 in the rc library.
+   * - R64
+     - [constraint] fixed the window at -1.5 to 2.5 ns with the reference run at 2.5 ns. At the slow corners the
+       data slew reaches 5.0 ns, a full ramp of 8.33 ns, and the kit's ss_n40C_1v60 tables put dfrtp_4 setup
+       fall at 2.935 ns and edfxtp_1 hold fall at -2.882 ns. The hold window never straddles, and the setup
+       reference is taken where CLK to Q is already pushed out, so the limit is too high and the result too
+       small while the direct check, sharing that reference, still passes.
+     - high
+     - The reference pair lies half a full data ramp beyond the window's high end and one ramp further out. It
+       must agree within a tenth of pushout_pct, or it moves out by one ramp, at most ``max_reference_moves``
+       times, and a reference never flat fails the point. An end that does not straddle moves out by the
+       window's width, at most ``max_window_widenings`` times a search, and a new high end takes a new
+       reference first. Each widening adds one bisection step at the same resolution, and the widest window must
+       fit ``max_steps``. The clock's low phase never shortens below the first window's. Every try, window and
+       reference offset is printed, read back against these rules, and kept in the database and the cell
+       report. No kit value chooses a window.
+     - ConstraintReferenceRead.ReferenceStillMovingMovesOut, ReferenceNeverFlatFails, FlatBoundJustEitherSide,
+       TrySequenceFaultsFail; ConstraintSearchRead.LowEndThatPassesWidensThenStraddles,
+       HighEndThatFailsWidensWithANewReference, UnequalWideningsInBothDirections,
+       WindowNeverStraddlingFailsAfterTheCount, WideningFaultsFail, StepsStandOnAReferenceBeyondTheirWindow;
+       ConstraintPlan.WideningDoublesTheWindowAtOneEnd, StepCountAgainstMaxSteps; ConstraintMeasure (ngspice
+       on made-up flops) LowEndThatPassesWidensThenStraddles, HoldWindowWidensAtItsHighEndWithANewReference,
+       ReferenceStillMovingMovesOut; Database.ConstraintPointsRoundTrip and
+       ConstraintPointWindowsAndReferenceChecked; CellReport.ConstraintWindowsAndReferenceOffsets. The
+       slow-window run in reports/summary.md: dfrtp_4 D setup and hold fall at ss_n40C_1v62 at (0.01, 5.0) ns,
+       and the tt points unchanged.

@@ -49,6 +49,14 @@ ConstraintSettings made_up_settings() {
   return settings;
 }
 
+// Both searches of one request, one session on one thread
+ConstraintOutcome measure_one(const LoadDelayCell& cell, const ConstraintRequest& request,
+                              const ConstraintSettings& settings, Cache& cache) {
+  return measure_constraints(cell, flop_arcs(), {request}, settings, CT_SOURCE_DIR "/decks/constraint.sp", cache,
+                             {"ngspice", 1})
+      .front();
+}
+
 const ConstraintSearch& search_of(const ConstraintOutcome& outcome, ConstraintCriterion criterion) {
   return criterion == ConstraintCriterion::pushout ? *outcome.pushout : *outcome.pass_fail;
 }
@@ -134,9 +142,7 @@ TEST(ConstraintMeasure, LowEndThatPassesWidensThenStraddles) {
   settings.window_low_ns = 0.02;
   Cache cache((folder / "cache").string(), "ngspice", false, folder.string());
   const ConstraintRequest request{"D", "setup_rising", false, 0.1, 0.1};
-  const std::vector<ConstraintOutcome> outcomes = measure_constraints(
-      cell, flop_arcs(), {request}, settings, CT_SOURCE_DIR "/decks/constraint.sp", cache, {"ngspice", 1});
-  const ConstraintOutcome& outcome = outcomes.front();
+  const ConstraintOutcome outcome = measure_one(cell, request, settings, cache);
   const double slack_ps = 1.0;
   const double unit_ps = plan_constraint_search(settings).unit_ns * 1000;
   for (const ConstraintSearch* search : {&*outcome.pushout, &*outcome.pass_fail}) {
@@ -150,11 +156,7 @@ TEST(ConstraintMeasure, LowEndThatPassesWidensThenStraddles) {
   EXPECT_LE(outcome.pushout->passing_offset_ns * 1000, 14.265 + unit_ps + slack_ps);
 
   settings.max_window_widenings = 0;
-  expect_error(
-      [&] {
-        measure_constraints(cell, flop_arcs(), {request}, settings, CT_SOURCE_DIR "/decks/constraint.sp", cache,
-                            {"ngspice", 1});
-      },
+  expect_error([&] { measure_one(cell, request, settings, cache); },
       "window [0.02, 2.5] ns does not straddle the boundary, the low end passes and the high end passes, after 0 of "
       "0 widenings");
 }
@@ -172,10 +174,7 @@ TEST(ConstraintMeasure, HoldWindowWidensAtItsHighEndWithANewReference) {
   settings.q_load_pf = 0.01;  // a CLK to Q of 0.55 ns, so that 1% lies well above the time step
   Cache cache((folder / "cache").string(), "ngspice", false, folder.string());
   const ConstraintRequest request{"D", "hold_rising", true, 0.1, 0.1};
-  const ConstraintOutcome outcome = measure_constraints(cell, flop_arcs(), {request}, settings,
-                                                        CT_SOURCE_DIR "/decks/constraint.sp", cache,
-                                                        {"ngspice", 1})
-                                        .front();
+  const ConstraintOutcome outcome = measure_one(cell, request, settings, cache);
   EXPECT_EQ(outcome.pushout->widenings, 1);
   EXPECT_DOUBLE_EQ(outcome.pushout->window_high_ns, 1.008);
   EXPECT_EQ(outcome.pass_fail->widenings, 1);
@@ -189,11 +188,7 @@ TEST(ConstraintMeasure, HoldWindowWidensAtItsHighEndWithANewReference) {
   settings.window_low_ns = -0.002;
   settings.window_high_ns = 0.001;
   settings.max_window_widenings = 1;
-  expect_error(
-      [&] {
-        measure_constraints(cell, flop_arcs(), {request}, settings, CT_SOURCE_DIR "/decks/constraint.sp", cache,
-                            {"ngspice", 1});
-      },
+  expect_error([&] { measure_one(cell, request, settings, cache); },
       "window [-0.002, 0.004] ns does not straddle the boundary, the low end fails and the high end fails, after 1 "
       "of 1 widenings");
 }
@@ -211,10 +206,7 @@ TEST(ConstraintMeasure, ReferenceStillMovingMovesOut) {
   settings.q_load_pf = 0.01;
   Cache cache((folder / "cache").string(), "ngspice", false, folder.string());
   const ConstraintRequest request{"D", "setup_rising", true, 0.1, 0.3};
-  const ConstraintOutcome outcome = measure_constraints(cell, flop_arcs(), {request}, settings,
-                                                        CT_SOURCE_DIR "/decks/constraint.sp", cache,
-                                                        {"ngspice", 1})
-                                        .front();
+  const ConstraintOutcome outcome = measure_one(cell, request, settings, cache);
   const ConstraintReference& reference = *outcome.reference;
   ASSERT_GE(reference.moves, 1);
   EXPECT_FALSE(reference.tries.front().flat);
@@ -225,11 +217,7 @@ TEST(ConstraintMeasure, ReferenceStillMovingMovesOut) {
   EXPECT_GT(100 * std::fabs(*first.far_clk_q_ns - *first.clk_q_ns) / *first.clk_q_ns, 1.0);
 
   settings.max_reference_moves = 0;
-  expect_error(
-      [&] {
-        measure_constraints(cell, flop_arcs(), {request}, settings, CT_SOURCE_DIR "/decks/constraint.sp", cache,
-                            {"ngspice", 1});
-      },
+  expect_error([&] { measure_one(cell, request, settings, cache); },
       "no flat reference at clock_slew_ns=0.1 data_slew_ns=0.3 after 0 moves");
 }
 

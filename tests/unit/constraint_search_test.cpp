@@ -679,6 +679,11 @@ TEST(ConstraintSearchRead, StepsStandOnAReferenceBeyondTheirWindow) {
       << message;
   // The pass-fail search may end below it, judged against an earlier try
   EXPECT_EQ(failure_of([&] { search_of(changed.all(), 0, ConstraintCriterion::pass_fail); }), "");
+  // The pushout search may not: its limit came from another reference
+  for (CtRecord& line : changed.pushout) line["reference_try"] = 0;
+  message = failure_of([&] { search_of(changed.all(), 0, ConstraintCriterion::pushout); });
+  EXPECT_NE(message.find("window 0 step 0: judged against reference try 0, not the last try 1"), std::string::npos)
+      << message;
 
   // The pushout search's last window judged against an earlier try
   changed = session;

@@ -111,9 +111,17 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    criteria. decks/constraint.sp holds one timing type and data edge a session. Clock pulse 0 stores the
    opposite of the value to be captured, with the other inputs held where D is captured. The offset runs from
    the data edge's 50% crossing to the clock's for setup, and from the clock's to the data edge's for hold, so
-   a larger offset always passes. A reference run at the window's high end gives the CLK to Q at the Q load of
-   [constraint] and the pushout limit above it. Each search then runs both ends of the window, which must
-   straddle the boundary, and halves the bracket to the resolution. Every step decides capture by the level
+   a larger offset always passes. A reference pair of runs gives the CLK to Q at the Q load of [constraint] and
+   the pushout limit above it. The pair lies half a full data ramp beyond the window's high end and one ramp
+   further out. It must agree within a tenth of pushout_pct, or it moves out by one ramp, at most
+   max_reference_moves times, and a point whose reference is never flat fails. Each search then runs both ends
+   of the window. Where they do not straddle the boundary, the end that fails to (the low end where both pass,
+   the high end where both fail) moves out by the window's width, at most max_window_widenings times, and a
+   new high end takes a new reference beyond it. A search whose window still does not straddle fails. The
+   bracket is then halved to the resolution, one step more for each widening. The clock's low phase before the
+   capturing edge lasts at least as long as with the first window, and grows with the offset beyond it, so a
+   data edge far from the clock never meets clock pulse 0. The windows and the reference offset used go into
+   the database and the cell report, and no kit value chooses them. Every step decides capture by the level
    of Q at the settle time, and measures CLK to Q only where Q took the captured value. A step passes the
    pushout search when its CLK to Q stays within the limit, and the pass-fail search when Q is captured. The
    settings are given in the table below. Both results, the CLK to Q at each, and the kit's value at the same
@@ -124,9 +132,11 @@ The flow runs as follows for one cell at one corner and one netlist kind:
 
    | key | value | meaning |
    |---|---|---|
-   | window_low_ns, window_high_ns | -1.5, 2.5 | offsets searched; the high end is the reference run's offset |
-   | resolution_ps | 1.0 | final bracket width at most (12 halvings to 0.977 ps) |
-   | max_steps | 16 | a plan that needs more halvings fails |
+   | window_low_ns, window_high_ns | -1.5, 2.5 | first window of offsets searched |
+   | resolution_ps | 1.0 | final bracket width at most (12 halvings to 0.977 ps in the first window) |
+   | max_steps | 16 | a plan whose widest window needs more halvings fails |
+   | max_window_widenings | 3 | times a search's window may widen by its own width (32 ns and 15 halvings at most) |
+   | max_reference_moves | 4 | times a reference pair may move out by one data ramp |
    | pushout_pct | 10 | CLK to Q may exceed the reference by this much, as the kit's violation_delay_degrade_pct |
    | liberty_criterion | pushout | the criterion that the Liberty will take |
    | q_load_pf | 0.005 | ideal capacitor on Q in every constraint run |
@@ -136,7 +146,7 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    --data-slew NS --corner C --kind K spec/defaults.toml spec/cells/CELL.toml` runs both searches of one point
    and checks them with decks/constraint_direct.sp, a second deck of direct runs at given offsets. It prints
    both results, the reference CLK to Q and the CLK to Q at each result, and fails unless the pushout limit is
-   1.1 times the CLK to Q of a direct loaded run at the window's high end (within 0.5%), the direct run at each
+   1.1 times the CLK to Q of a direct loaded run at the reference offset (within 0.5%), the direct run at each
    result captures, the pushout boundary lies within one resolution step below the pushout result, and a scan
    of offsets one step apart about the pass-fail result finds the same boundary within one step.
 7. `celltiming merge` (called by make) checks that the one-cell headers agree and writes build/lib/K/C.lib,

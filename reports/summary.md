@@ -31,6 +31,7 @@ The figures below come from these runs, each in a fresh clone on an 8-core machi
 | fourth-review combinational batch run | b3b95c4 and dd73983, 2026-12-21 | see section 11 | a21oi_2, mux2_8 and fa_1 at tt_025C_1v80 in both kinds, signed off with each cell's own kit median |
 | fourth-review two-core CI run | 3e16e03, 2026-12-21 | `taskset -c 6,7 bash .ci/run` with an empty HOME, beside the combinational batch run | the CI sample with the per-cell kit median after each `signoff run`: 35 min 56 s, SIGNOFF PASS twice |
 | second fourth-review two-core CI run | e2bf82b, 2026-12-21 | `taskset -c 0,1 bash .ci/run` with an empty HOME, beside the final CI run of ca93158 on the other six cores | the same sample: 40 min 12 s, SIGNOFF PASS twice |
+| slow-window run | 199626d, 2026-12-21 | `celltiming measure setup_hold` at six points of dfrtp_4 (rc) in the flop batch clone, see section 10 | the window and reference that follow the slews (R64), at ss_n40C_1v62 and at tt_025C_1v80 |
 
 ## 2. Kit medians of sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80
 
@@ -454,6 +455,26 @@ make now builds through a compiler cache that signoff's copy carries (R58). In t
 747 ctest cases, 99 sessions, 3,894 transients and 63.0 session-minutes (dfrtp_4's four points 31.7 to 32.3 s a
 session). Both verdicts were SIGNOFF PASS with the same medians. The ccache CI run, on the other six cores at the
 same time, took 29 min 39 s, with 79 s in `faults`.
+
+The window and its reference now follow the point's slews (R64). The reference pair lies half a full data ramp
+beyond the window's high end and one ramp further, an end that does not straddle moves out by the window's width,
+and a new high end takes a new reference. In the slow-window run at 199626d, `celltiming measure setup_hold` ran
+dfrtp_4 (rc) in the flop batch run's clone, built afresh at that commit. At tt_025C_1v80 the four points at
+(0.01, 0.01) ns gave the values of the table above to the last digit, with no widening and no move. The
+reference lay at 2508.3 ps, where the data ramp is 16.7 ps. At ss_n40C_1v62, D's falling edge at (0.01, 5.0) ns
+has a full data ramp of 8,333.3 ps, and both points passed every direct check.
+
+| point (rc, ss_n40C_1v62) | pushout (ps) | pass-fail (ps) | window (ps) | reference offset, CLK to Q (ps) | one ramp further (ps) | kit at ss_n40C_1v60 (ps) |
+|---|---|---|---|---|---|---|
+| setup fall | 2811.52 | 2796.88 | [-1500, 6500], high end widened once | 10666.7, 819.57 | 19000.0, 819.58 | 2935.34 |
+| hold fall | -2079.10 | -2636.72 | [-5500, 2500], low end widened once | 6666.7, 642.40 | 15000.0, 642.42 | -2242.87 |
+
+Neither reference moved: the pairs agreed within 0.02 ps, against the 1% that a tenth of pushout_pct allows. The
+pass-fail setup boundary lies at 2796.88 ps, above the first window's high end, so a reference at 2500 ps would
+not have captured at all. The setup session ran 38 transients in 192.9 s and the hold session 36 in 168.1 s,
+and each direct session 13 transients in 69.4 and 69.6 s. The kit's values are of the shipped corner at 1.60 V, a
+comparison and no gate: ours at 1.62 V lie 4.2% and 7.3% below them in magnitude by the pushout criterion that
+the kit states.
 
 ## 11. Kit median per cell
 
