@@ -189,9 +189,10 @@ foreach point {{POINTS}}
 
     * Timeline: pulse 0 high for a settle time, so that no data edge
     * comes near its rising edge, then pulse 1 crossing its threshold at
-    * capture_s a lead after the earliest data edge. The lead is the
-    * window's first high end or the offset, whichever is larger, so that
-    * the clock's low phase never shortens below the first window's.
+    * capture_s, lead_ns and the ramps after pulse 0 falls. lead_ns is the
+    * first window's high end or the offset, whichever is larger, so no
+    * data edge starts before pulse 0 falls and the clock's low phase
+    * never shortens below the first window's.
     let lead_ns = abs(offset_ns)
     if lead_ns lt window_high_base_ns
       let lead_ns = window_high_base_ns
@@ -217,7 +218,7 @@ foreach point {{POINTS}}
     let clock[13] = vdd
 
     * Data: setup moves to the captured level offset_ns before capture;
-    * hold moves there a lead ahead and away offset_ns after capture
+    * hold moves there lead_ns ahead and away offset_ns after capture
     let data_cross_s = capture_s - offset_ns * 1e-9
     let prepare_start_s = capture_s - (lead_ns + data_ramp_ns + prepare_ramp_ns + prepare_ramp_ns * prepare_share) * 1e-9
     if is_hold eq 1

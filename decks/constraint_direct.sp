@@ -48,7 +48,7 @@ let data_captured_v = {{DATA_CAPTURED_V}}
 let q_captured_v = {{Q_CAPTURED_V}}
 let is_hold = {{IS_HOLD}}
 
-* First window's high end, the shortest lead, and the time step of the
+* First window's high end, the shortest lead_ns, and the time step of the
 * search this deck checks
 let window_high_ns = {{WINDOW_HIGH_NS}}
 let q_load_pf = {{Q_LOAD_PF}}
@@ -104,8 +104,8 @@ foreach run {{RUNS}}
 
   * Timeline: pulse 0 high for a settle time, so that no data edge
   * comes near its rising edge, then pulse 1 crossing its threshold at
-  * capture_s a lead after the earliest data edge, the lead of
-  * constraint.sp at the same offset
+  * capture_s, lead_ns and the ramps after pulse 0 falls, as
+  * constraint.sp places it at the same offset
   let lead_ns = abs(offset_ns)
   if lead_ns lt window_high_ns
     let lead_ns = window_high_ns
@@ -131,7 +131,7 @@ foreach run {{RUNS}}
   let clock[13] = vdd
 
   * Data: setup moves to the captured level offset_ns before capture;
-  * hold moves there a lead ahead and away offset_ns after capture
+  * hold moves there lead_ns ahead and away offset_ns after capture
   let data_cross_s = capture_s - offset_ns * 1e-9
   let prepare_start_s = capture_s - (lead_ns + data_ramp_ns + prepare_ramp_ns + prepare_ramp_ns * prepare_share) * 1e-9
   if is_hold eq 1
