@@ -21,7 +21,7 @@ CMAKE_BUILD := build/cmake
 CELLTIMING  := $(CMAKE_BUILD)/celltiming
 SPEC        := spec/defaults.toml
 
-.PHONY: all binary fault-binary netlists lib check paths unit signoff histograms styles sample pending sessions test clean
+.PHONY: all binary fault-binary netlists lib check paths unit signoff histograms styles sample pending sessions budget test clean
 .DELETE_ON_ERROR:
 # Netlists come through a chain of pattern rules; make must not delete them
 .SECONDARY:
@@ -158,19 +158,34 @@ pending: | binary
 sessions: | binary
 	$(CELLTIMING) sessions --run build/run
 
+# Session-minutes of each CI unit against the ceiling that the run's own
+# minutes outside ngspice leave, from the step timings of make test
+CI_STEPS := build/reports/ci_steps.txt
+budget: | binary
+	$(CELLTIMING) budget --steps $(CI_STEPS) --run build/run \
+	  $(foreach config,$(SIGNOFF_CONFIGS),--signoff build/signoff/$(basename $(notdir $(config)))) \
+	  -o build/reports/ci_budget.md
+
 # Unit tests, the CI sample afresh, own checks, timed paths, the ngspice work
-# spent, the pending list, sign-off, histograms
+# spent, the pending list, sign-off, histograms, each step stamped with its
+# wall time into the log and $(CI_STEPS), and the budget of the run
+STEP := tools/ci_step.sh step $(CI_STEPS)
+CI_SAMPLE := CELLS_rc="$(CI_CELLS_rc)" CELLS_plain="$(CI_CELLS_plain)"
 test:
 	rm -rf build/netlists build/extract build/db build/lib build/reports build/run build/cache
-	$(MAKE) unit
-	$(MAKE) netlists
-	$(MAKE) lib FRESH=--fresh CELLS_rc="$(CI_CELLS_rc)" CELLS_plain="$(CI_CELLS_plain)"
-	$(MAKE) check CELLS_rc="$(CI_CELLS_rc)" CELLS_plain="$(CI_CELLS_plain)"
-	$(MAKE) paths CELLS_rc="$(CI_CELLS_rc)" CELLS_plain="$(CI_CELLS_plain)"
-	$(MAKE) sessions
-	$(MAKE) pending
-	$(MAKE) signoff
-	$(MAKE) histograms
+	tools/ci_step.sh begin $(CI_STEPS) $(JOBS)
+	$(STEP) binary     $(MAKE) binary
+	$(STEP) unit       $(MAKE) unit
+	$(STEP) netlists   $(MAKE) netlists
+	$(STEP) lib        $(MAKE) lib FRESH=--fresh $(CI_SAMPLE)
+	$(STEP) check      $(MAKE) check $(CI_SAMPLE)
+	$(STEP) paths      $(MAKE) paths $(CI_SAMPLE)
+	$(STEP) sessions   $(MAKE) sessions
+	$(STEP) pending    $(MAKE) pending
+	$(STEP) signoff    $(MAKE) signoff
+	$(STEP) histograms $(MAKE) histograms
+	tools/ci_step.sh end $(CI_STEPS)
+	$(MAKE) budget
 
 clean:
 	rm -rf build

@@ -13,6 +13,7 @@
 #include "netlist/kit_command.h"
 #include "netlist/netlist_command.h"
 #include "paths/path_command.h"
+#include "report/budget_command.h"
 #include "report/histogram_command.h"
 #include "report/kit_median_command.h"
 #include "report/sessions_command.h"
@@ -30,6 +31,7 @@ int main(int argc, char** argv) {
   ct::add_pending_subcommand(app);
   ct::add_paths_subcommand(app);
   ct::add_sessions_subcommand(app);
+  ct::add_budget_subcommand(app);
   app.require_subcommand(0, 1);
 
   for (int index = 0; index < argc; ++index) options.command_line += (index ? " " : "") + std::string(argv[index]);
