@@ -19,7 +19,7 @@ the first sweep of fa_1, R30 from the tests of step 2a, R31 from building step 2
 R33 to R35 from building step 3b, R36 to R38 and R41 to R45 from a third review of the landed combinational
 work, R51 to R54 from building step 4a, and R55 to R58 from building step 4b. R39 came from the third review and
 was built with step 4b. R59, R62 and R63 came from a fourth review of the landed sequential work and decide which
-cells a written library holds.
+cells a written library holds, and R60 from the same review measures the ceiling of CI's ngspice work.
 Every later change to the architecture gets the same review.
 
 2. Findings
@@ -225,7 +225,7 @@ it.
        for all ngspice work.
      - medium
      - dfrtp_4 carries the full constraint tables in CI, and edfxtp_1 (D, DE) and sdfxtp_1 (SCD, SCE) run at
-       single points. ngspice work in CI stays under 90 core-minutes, and CI prints what it spent.
+       single points. ngspice work in CI stays under the ceiling that R60 measures, and CI prints what it spent.
      - Not built yet (dfrtp_4 tables with step 4c, the single flop points with steps 4b and 4d). CI prints
        the time of each session but no total of transients and session-minutes yet.
    * - R21
@@ -617,6 +617,28 @@ it.
        LibraryCellWithoutRowsFails, CsvAtACornerWithoutKitTablesFails, ReportOfAnotherKindMissingOrGarbledFails,
        CommandExitsOneOnAMissAndNamesItsRow; the ctest make_signoff_judges_cell_medians. The flop batch run
        and the combinational batch run of the fourth review in reports/summary.md.
+   * - R60
+     - The plan held CI's ngspice work under 90 core-minutes. The two-core CI run of 586775b took 54 min 15 s
+       with 63.0 session-minutes, so 22.75 minutes went outside ngspice, and two cores then leave about
+       2 x (60 - 22.75) = 74.5 session-minutes. The pieces planned for CI (constraint tables, enable and scan
+       points, three cells for mapping in both kinds, a slow corner) add some 85 more at today's rates.
+     - medium
+     - The ceiling is measured from the last two-core run as 2 x (60 - the minutes outside ngspice), which are
+       the wall minutes less the session-minutes over two. ``make test`` stamps the wall seconds of each step
+       into the log and build/reports/ci_steps.txt, and ``celltiming budget`` writes the README's table of CI
+       units with their session-minutes, the minutes outside ngspice and the ceiling. A sample past the ceiling
+       is marked and fails nothing. The sessions of signoff's faults run in its copy, whose run folders are
+       removed, so they stay among the minutes outside ngspice. A growth past the ceiling lands with a cut that
+       leaves each gate carried by a CI unit, or with a cut of the minutes outside ngspice. The first such cut
+       is the build, the largest share: CLI11 is compiled once (CLI11_COMPILE) instead of in every file that
+       includes it.
+     - Unit tests CiBudget.CeilingOfAMadeUpRunByHand, SampleJustPastTheCeilingIsMarked and
+       SampleJustUnderTheCeilingIsNotMarked (0.02 session-minutes either side), FaultsOfASignoffRunAreNotCounted,
+       MissingOrGarbledStepsFail, MissingOrGarbledSignoffReportFails and
+       SubcommandWritesTheTableAndFailsOnAMissingInput. The two-core CI run of 18488be in the README's section
+       4.1: 37 min 19 s with 43.40 session-minutes, 15.61 minutes outside ngspice and a ceiling of 88.78
+       session-minutes. Held to two cores in a clean clone, ``make binary`` took 467 s at 18488be and 290 s at
+       08f3853.
    * - R62
      - At ss_100C_1v60 every cell measured so far misses the kit median by 13 to 19 points of model shift, so
        each would carry a ``present`` row, and merge.cpp then threw "every cell is left out": a batch run of

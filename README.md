@@ -14,7 +14,7 @@ Two commands do everything on a fresh machine, from the repository root:
 | command | what it does |
 |---|---|
 | `./setup.sh` | installs the Debian packages, builds, extracts the six mission cells and characterises the embedded default, sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80, from both netlist kinds, into build/lib/KIND/tt_025C_1v80.lib |
-| `make test` | unit tests, the CI sample characterised afresh, the project's own checks with the timed paths, the ngspice work spent, the list of unmet figures, `signoff run` on both CI configurations with each cell's own kit median judged after it, and the error histograms |
+| `make test` | unit tests, the CI sample characterised afresh, the project's own checks with the timed paths, the ngspice work spent, the list of unmet figures, `signoff run` on both CI configurations with each cell's own kit median judged after it, the error histograms, and the wall time of each step with the CI budget |
 
 `.ci/run` installs what the tests use and calls `make test`. After signoff, `make histograms` writes text and PNG
 histograms of the CI sample's errors against the kit's tables (from signoff's reference CSVs of the same run),
@@ -190,6 +190,8 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    seconds into its folder, and a transient is one "Doing analysis" line of its ngspice.log. A cache hit runs
    no ngspice and leaves no folder, so it is not counted. `make test` runs it after the timed paths, so CI
    prints the ngspice work that it spent.
+11. `celltiming budget` (`make budget`) writes the CI table of section 4.1 from the step timings of a
+   `make test` run, its run folders and signoff's report of each configuration. `make test` runs it last.
 
 Each combinational arc is written as the entry-wise slowest of its side states with no `when`, and each side
 state again as a conditional timing group with `when` and `sdf_cond`. A flop's held inputs are no condition of
@@ -219,8 +221,8 @@ by batch runs:
 `make signoff` runs `signoff run` and then `celltiming kit-median` on each configuration. The plain flop
 library leaves out sdfxtp_1, whose own median is past 25% (signoff/pending), and the rc one keeps it.
 
-The CI sample is held to the budget of the architecture's section 12: ngspice work under about 90
-core-minutes, so that CI ends within 60 minutes on a 2-core machine. `make sessions` prints what a run spent,
+The CI sample is held to the ngspice ceiling of the architecture's section 12, which is measured from a
+two-core run (R60) and given with the sample in section 4.1. `make sessions` prints what a run spent,
 which was 63.0 session-minutes in the ccache two-core CI run of reports/summary.md. mux2_8 stays out of CI,
 because its rc sweep alone spent 51 session-minutes in the batch run of reports/summary.md section 5. edfxtp_1 and sdfxtp_1 stay out of it; their
 D points run in the flop batch run. Held to two cores (`taskset -c 0,1`), a fresh
@@ -259,6 +261,57 @@ tree. The copy also carries the compiler cache of build/ccache, whose keys hold 
 so the fault's build compiles the patched file alone and links. On the clean project, where build/fault is not
 built, that command runs the project's own binary.
 
+### 4.1 The CI budget
+
+A run's minutes outside ngspice are its wall minutes less its session-minutes shared over its cores, and the
+ngspice ceiling is the session-minutes that would fill the rest of the statement's 60 minutes. On two cores
+it is 2 x (60 - the minutes outside ngspice). `make test` stamps the wall seconds of each of its steps into the
+log and into build/reports/ci_steps.txt (tools/ci_step.sh, with the package install timed from the start of
+`.ci/run`), and ends with `make budget`. There `celltiming budget` reads the stamps, the run folders that
+`make sessions` counts and signoff's report of each configuration, and writes the table below to
+build/reports/ci_budget.md. A sample past the ceiling is marked PAST THE CEILING and fails nothing, because
+CI is planned by count and never judged by a timed test. A missing or unreadable input fails the command.
+The sessions of signoff's planted faults run in signoff's own copy of the project, whose run folders are
+removed after the check, so they are not counted and their minutes stay among those outside ngspice.
+
+The table below comes from the two-core CI run of 18488be (`taskset -c 0,1 bash .ci/run` in a clean clone
+with an empty HOME, 37 min 19 s, SIGNOFF PASS twice), whose log was stamped line by line. It is renewed from
+a two-core run whenever the sample grows.
+
+| unit | kind | corner | sessions | session-minutes | budget |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__a21oi_2 | rc | tt_025C_1v80 | 40 | 14.61 | |
+| sky130_fd_sc_hd__dfrtp_4 | rc | tt_025C_1v80 | 13 | 11.10 | |
+| sky130_fd_sc_hd__a21oi_2 | plain | tt_025C_1v80 | 40 | 13.67 | |
+| paths | rc | tt_025C_1v80 | 4 | 3.48 | |
+| paths | plain | tt_025C_1v80 | 2 | 0.54 | |
+| faults of ci_rc | - | - | not found | not counted | run folders not kept by signoff, 92 s in its faults check |
+| sample | | | 99 | 43.40 | within the ceiling |
+| outside ngspice | | | | 15.61 | 37.31 wall less 43.40 / 2 |
+| ceiling | | | | 88.78 | 2 x (60 - 15.61) |
+
+The steps of the same run took the wall minutes below. The build is the largest share outside ngspice.
+
+| step | wall minutes | of which |
+|---|---|---|
+| tools/install_packages.sh | 0.00 | every package present, no output |
+| build (`make binary`) | 7.50 | celltiming_core 2.48, celltiming 0.22, unit_tests 4.78 |
+| ctest | 2.06 | |
+| netlists (Magic) | 0.07 | |
+| lib | 23.42 | a21oi_2 rc 8.47, dfrtp_4 rc 7.14, a21oi_2 plain 7.80 |
+| check | 0.02 | |
+| paths | 2.46 | |
+| sessions | 0.01 | |
+| pending | 0.01 | |
+| signoff | 1.75 | ci_rc 1.67 (faults 1.53), ci_plain 0.05, kit-median 0.02 |
+| histograms | 0.01 | |
+| total | 37.31 | |
+
+Every file that included CLI/CLI.hpp compiled CLI11's functions again, about 4 s each at -O3, and
+test_support.h brings CLI11 into every test file. Every target now builds with CLI11_COMPILE, and
+src/core/cli11_compiled.cpp compiles those functions once (R60). Held to two cores (`taskset -c 2,3`, a clean
+clone, an empty HOME), `make binary` took 467 s at 18488be and 290 s at 08f3853, the commit that made the cut.
+
 ## 5. Layout
 
 The repository is laid out as follows:
@@ -274,5 +327,5 @@ The repository is laid out as follows:
 | tests/ | unit tests, cases written here (with the timed paths in tests/cases/paths/), fixtures from elsewhere |
 | reports/ | summary.md with the committed results, benchmark.md with the cost of one sweep |
 | liberty/ | a small Liberty sample |
-| tools/ | the Debian package installer and the load-delay benchmark |
+| tools/ | the Debian package installer, the step timer of `make test` and the load-delay benchmark |
 | doc/ | design_review.rst, the table of design-review findings |
