@@ -639,7 +639,8 @@ it.
        SubcommandWritesTheTableAndFailsOnAMissingInput. The two-core CI run of 18488be in the README's section
        4.1: 37 min 19 s with 43.40 session-minutes, 15.61 minutes outside ngspice and a ceiling of 88.78
        session-minutes. Held to two cores in a clean clone, ``make binary`` took 467 s at 18488be and 290 s at
-       08f3853.
+       08f3853. The two-core CI run of 3c805c5, after the cut: 31 min 40 s with 41.20 session-minutes, 11.05
+       minutes outside ngspice and a ceiling of 97.90 session-minutes.
    * - R62
      - At ss_100C_1v60 every cell measured so far misses the kit median by 13 to 19 points of model shift, so
        each would carry a ``present`` row, and merge.cpp then threw "every cell is left out": a batch run of

@@ -284,43 +284,48 @@ CI is planned by count and never judged by a timed test. A missing or unreadable
 The sessions of signoff's planted faults run in signoff's own copy of the project, whose run folders are
 removed after the check, so they are not counted and their minutes stay among those outside ngspice.
 
-The table below comes from the two-core CI run of 18488be (`taskset -c 0,1 bash .ci/run` in a clean clone
-with an empty HOME, 37 min 19 s, SIGNOFF PASS twice), whose log was stamped line by line. It is renewed from
-a two-core run whenever the sample grows.
+The table below comes from the two-core CI run of 3c805c5 (`taskset -c 0,1 bash .ci/run` in a clean clone
+with an empty HOME, 31 min 40 s, 800 ctest cases, SIGNOFF PASS twice), as its `make budget` wrote it. It is
+renewed from a two-core run whenever the sample grows.
 
 | unit | kind | corner | sessions | session-minutes | budget |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_2 | rc | tt_025C_1v80 | 40 | 14.61 | |
-| sky130_fd_sc_hd__dfrtp_4 | rc | tt_025C_1v80 | 13 | 11.10 | |
-| sky130_fd_sc_hd__a21oi_2 | plain | tt_025C_1v80 | 40 | 13.67 | |
-| paths | rc | tt_025C_1v80 | 4 | 3.48 | |
-| paths | plain | tt_025C_1v80 | 2 | 0.54 | |
-| faults of ci_rc | - | - | not found | not counted | run folders not kept by signoff, 92 s in its faults check |
-| sample | | | 99 | 43.40 | within the ceiling |
-| outside ngspice | | | | 15.61 | 37.31 wall less 43.40 / 2 |
-| ceiling | | | | 88.78 | 2 x (60 - 15.61) |
+| sky130_fd_sc_hd__a21oi_2 | plain | tt_025C_1v80 | 40 | 12.43 | |
+| sky130_fd_sc_hd__a21oi_2 | rc | tt_025C_1v80 | 40 | 14.11 | |
+| sky130_fd_sc_hd__dfrtp_4 | rc | tt_025C_1v80 | 13 | 11.21 | |
+| paths | plain | tt_025C_1v80 | 2 | 0.49 | |
+| paths | rc | tt_025C_1v80 | 4 | 2.96 | |
+| faults of ci_rc | - | - | not found | not counted | run folders not kept by signoff, 84 s in its faults check |
+| sample | | | 99 | 41.20 | within the ceiling |
+| outside ngspice | | | | 11.05 | 31.65 wall less 41.20 / 2 |
+| ceiling | | | | 97.90 | 2 x (60 - 11.05) |
 
-The steps of the same run took the wall minutes below. The build is the largest share outside ngspice.
+The steps of the same run took the wall minutes below, beside those of the two-core CI run of 18488be (the
+same command, 37 min 19 s), whose log was stamped line by line before the cut.
 
-| step | wall minutes | of which |
+| step | wall minutes at 18488be | wall minutes at 3c805c5 |
 |---|---|---|
-| tools/install_packages.sh | 0.00 | every package present, no output |
-| build (`make binary`) | 7.50 | celltiming_core 2.48, celltiming 0.22, unit_tests 4.78 |
-| ctest | 2.06 | |
-| netlists (Magic) | 0.07 | |
-| lib | 23.42 | a21oi_2 rc 8.47, dfrtp_4 rc 7.14, a21oi_2 plain 7.80 |
-| check | 0.02 | |
-| paths | 2.46 | |
-| sessions | 0.01 | |
-| pending | 0.01 | |
-| signoff | 1.75 | ci_rc 1.67 (faults 1.53), ci_plain 0.05, kit-median 0.02 |
-| histograms | 0.01 | |
-| total | 37.31 | |
+| tools/install_packages.sh | 0.00 | 0.00 |
+| build (`make binary`) | 7.50 | 3.98 |
+| ctest | 2.06 | 1.28 |
+| netlists (Magic) | 0.07 | 0.06 |
+| lib | 23.42 | 22.56 |
+| check | 0.02 | 0.02 |
+| paths | 2.46 | 2.11 |
+| sessions and pending | 0.02 | 0.02 |
+| signoff | 1.75 | 1.61 |
+| histograms | 0.01 | 0.01 |
+| total | 37.31 | 31.65 |
+| outside ngspice | 15.61 | 11.05 |
+| ceiling (session-minutes) | 88.78 | 97.90 |
 
-Every file that included CLI/CLI.hpp compiled CLI11's functions again, about 4 s each at -O3, and
-test_support.h brings CLI11 into every test file. Every target now builds with CLI11_COMPILE, and
-src/core/cli11_compiled.cpp compiles those functions once (R60). Held to two cores (`taskset -c 2,3`, a clean
-clone, an empty HOME), `make binary` took 467 s at 18488be and 290 s at 08f3853, the commit that made the cut.
+The build was the largest share outside ngspice. Every file that included CLI/CLI.hpp compiled CLI11's
+functions again, about 4 s each at -O3, and test_support.h brings CLI11 into every test file. Every target now
+builds with CLI11_COMPILE, and src/core/cli11_compiled.cpp compiles those functions once (R60). Held to two
+cores (`taskset -c 2,3`, a clean clone, an empty HOME), `make binary` took 467 s at 18488be and 290 s at
+08f3853, the commit that made the cut. The run of 18488be shared the machine with other builds and ngspice
+runs on the other six cores, and the run of 3c805c5 did not, so part of the difference in ctest and lib is
+that load.
 
 ## 5. Layout
 

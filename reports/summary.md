@@ -32,6 +32,8 @@ The figures below come from these runs, each in a fresh clone on an 8-core machi
 | fourth-review two-core CI run | 3e16e03, 2026-12-21 | `taskset -c 6,7 bash .ci/run` with an empty HOME, beside the combinational batch run | the CI sample with the per-cell kit median after each `signoff run`: 35 min 56 s, SIGNOFF PASS twice |
 | second fourth-review two-core CI run | e2bf82b, 2026-12-21 | `taskset -c 0,1 bash .ci/run` with an empty HOME, beside the final CI run of ca93158 on the other six cores | the same sample: 40 min 12 s, SIGNOFF PASS twice |
 | slow-window run | 199626d, 2026-12-21 | `celltiming measure setup_hold` at six points of dfrtp_4 (rc) in the flop batch clone, see section 10 | the window and reference that follow the slews (R64), at ss_n40C_1v62 and at tt_025C_1v80 |
+| stamped two-core CI run | 18488be, 2026-12-21 | `taskset -c 0,1 bash .ci/run` with an empty HOME, its log stamped line by line, beside other builds and ngspice runs | the CI sample: 37 min 19 s, 43.40 session-minutes, 15.61 minutes outside ngspice (README section 4.1) |
+| ceiling two-core CI run | 3c805c5, 2026-12-21 | `taskset -c 0,1 bash .ci/run` with an empty HOME, on an otherwise idle machine | the same sample after the build cut of R60 and the window of R64: 31 min 40 s, 41.20 session-minutes, 11.05 minutes outside ngspice, SIGNOFF PASS twice (README section 4.1) |
 
 ## 2. Kit medians of sky130_fd_sc_hd__a21oi_2 at tt_025C_1v80
 
