@@ -693,6 +693,7 @@ it.
        ConstraintPlan.WideningDoublesTheWindowAtOneEnd, StepCountAgainstMaxSteps; ConstraintMeasure (ngspice
        on made-up flops) LowEndThatPassesWidensThenStraddles, HoldWindowWidensAtItsHighEndWithANewReference,
        ReferenceStillMovingMovesOut; Database.ConstraintPointsRoundTrip and
-       ConstraintPointWindowsAndReferenceChecked; CellReport.ConstraintWindowsAndReferenceOffsets. The
+       ConstraintPointWindowsAndReferenceChecked; CellReport.ConstraintWindowsAndReferenceOffsets;
+       DeckConstraint.LeadNeverShortensBelowTheFirstWindow, a check of the deck text. The
        slow-window run in reports/summary.md: dfrtp_4 D setup and hold fall at ss_n40C_1v62 at (0.01, 5.0) ns,
        and the tt points unchanged.

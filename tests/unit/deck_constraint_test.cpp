@@ -124,6 +124,29 @@ TEST(DeckConstraint, DirectRunsAtTheirOffsetsAndLoads) {
   EXPECT_FALSE(has(deck, "{{"));
 }
 
+// Both decks place capture_s by the same lead_ns: the offset, but never
+// less than the first window's high end, so the clock's low phase inside the
+// first window stays as it was and a direct run repeats a search step at
+// the same offset. The made-up flops of the session tests hold no state
+// across the low phase, so only the deck text shows the floor.
+TEST(DeckConstraint, LeadNeverShortensBelowTheFirstWindow) {
+  const std::string search = write_constraint_deck(dfrtp_4_inputs("constraint.sp", "hold_rising", true), first_entry);
+  const std::string direct = write_constraint_direct_deck(dfrtp_4_inputs("constraint_direct.sp", "hold_rising", true),
+                                                          {0.01, 0.5, true, true}, 0, {{2.5, 0.005}});
+  for (const auto& [deck, floor] : {std::pair{&search, "window_high_base_ns"}, std::pair{&direct, "window_high_ns"}}) {
+    const std::string rule = std::string("let lead_ns = abs(offset_ns)\n") + (deck == &search ? "    " : "  ") +
+                             "if lead_ns lt " + floor + "\n";
+    EXPECT_TRUE(has(*deck, rule)) << *deck;
+    EXPECT_TRUE(has(*deck, std::string("let lead_ns = ") + floor + "\n")) << *deck;
+    EXPECT_TRUE(has(*deck, "let capture_s = pulse_0_low_s + (clock_rise_ramp_ns + lead_ns + data_ramp_ns + 2 * "
+                           "prepare_ramp_ns) * 1e-9\n"));
+    EXPECT_TRUE(has(*deck, "let prepare_start_s = capture_s - (lead_ns + data_ramp_ns + prepare_ramp_ns + "
+                           "prepare_ramp_ns * prepare_share) * 1e-9\n"));
+  }
+  EXPECT_TRUE(has(direct, "let window_high_ns = 2.5\n"));
+  EXPECT_TRUE(has(search, "let window_high_base_ns = 2.5\n"));
+}
+
 // Refusals
 
 TEST(DeckConstraint, WrongStateOrTypeIsRefused) {
