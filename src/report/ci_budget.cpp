@@ -8,10 +8,10 @@
 #include <sstream>
 
 #include <fmt/format.h>
-#include <nlohmann/json.hpp>
 
 #include "core/text_file.h"
 #include "core/types.h"
+#include "report/signoff_report.h"
 
 namespace ct {
 
@@ -84,13 +84,8 @@ CiSteps read_ci_steps(const std::string& path) {
 
 SignoffTimes read_signoff_times(const std::string& folder) {
   const std::string path = folder + "/report.json";
-  nlohmann::ordered_json report;
-  try {
-    report = nlohmann::ordered_json::parse(read_text_file(path, "signoff report"));
-  } catch (const nlohmann::ordered_json::exception& error) {
-    throw Error("signoff report " + path + " does not read: " + error.what());
-  }
-  if (!report.is_object() || !report.contains("name") || !report["name"].is_string())
+  nlohmann::ordered_json report = read_signoff_report(path);
+  if (!report.contains("name") || !report["name"].is_string())
     throw Error("signoff report " + path + " has no name");
   if (!report.contains("checks") || !report["checks"].is_object() || report["checks"].empty())
     throw Error("signoff report " + path + " has no checks");

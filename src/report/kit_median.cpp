@@ -18,6 +18,7 @@
 #include "core/types.h"
 #include "liberty/parser.h"
 #include "liberty/signoff_config.h"
+#include "report/signoff_report.h"
 #include "spec/corners.h"
 #include "spec/defaults.h"
 
@@ -54,21 +55,16 @@ std::vector<std::string> library_cells(const SignoffCorner& corner) {
 }
 
 // Figures of signoff's report.json of the run
-nlohmann::json report_figures(const std::string& path) {
-  nlohmann::json report;
-  try {
-    report = nlohmann::json::parse(read_text_file(path, "signoff report"));
-  } catch (const nlohmann::json::exception& error) {
-    throw Error("signoff report " + path + " does not read: " + error.what());
-  }
-  if (!report.is_object() || !report.contains("figures") || !report["figures"].is_object())
+nlohmann::ordered_json report_figures(const std::string& path) {
+  nlohmann::ordered_json report = read_signoff_report(path);
+  if (!report.contains("figures") || !report["figures"].is_object())
     throw Error("signoff report " + path + " has no figures");
   return report["figures"];
 }
 
 // "extracted" or "plain", as signoff's figure kit_median_error_CORNER_KIND_pct
 // names the netlists it judged at the corner
-std::string judged_netlists(const nlohmann::json& figures, const std::string& corner, const std::string& path) {
+std::string judged_netlists(const nlohmann::ordered_json& figures, const std::string& corner, const std::string& path) {
   std::vector<std::string> kinds;
   for (const char* kind : {"extracted", "plain"})
     if (figures.contains("kit_median_error_" + corner + "_" + kind + "_pct")) kinds.push_back(kind);
