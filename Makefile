@@ -121,6 +121,8 @@ signoff: | binary
 # reference CSVs of the signoff runs just made, and at the unseen points
 HISTOGRAMS := build/reports/histograms
 HISTOGRAM_CORNER := tt_025C_1v80
+# Kinds whose sample holds a flop: the CI sample's plain kind holds none
+CONSTRAINT_KINDS ?= rc
 histograms:
 	$(CELLTIMING) histogram --title "Error against the kit's tables at $(HISTOGRAM_CORNER), percent" \
 	  --csv rc=build/signoff/ci_rc/models/reference.$(HISTOGRAM_CORNER).csv \
@@ -133,6 +135,12 @@ histograms:
 	  --paths rc=build/reports/paths/rc/$(HISTOGRAM_CORNER)/paths.csv \
 	  --paths plain=build/reports/paths/plain/$(HISTOGRAM_CORNER)/paths.csv \
 	  -o $(HISTOGRAMS)/paths_$(HISTOGRAM_CORNER).txt --png $(HISTOGRAMS)/paths_$(HISTOGRAM_CORNER).png
+	$(CELLTIMING) histogram --title "Error of the constraint tables at their judging pairs at $(HISTOGRAM_CORNER), ps" \
+	  $(foreach kind,$(CONSTRAINT_KINDS),--constraint-direct $(kind)=build/db/$(kind)/$(HISTOGRAM_CORNER)) \
+	  -o $(HISTOGRAMS)/constraint_direct_$(HISTOGRAM_CORNER).txt --png $(HISTOGRAMS)/constraint_direct_$(HISTOGRAM_CORNER).png
+	$(CELLTIMING) histogram --title "Error of the constraint tables against the kit's at $(HISTOGRAM_CORNER), ps" \
+	  $(foreach kind,$(CONSTRAINT_KINDS),--constraint-kit $(kind)=build/db/$(kind)/$(HISTOGRAM_CORNER)) \
+	  -o $(HISTOGRAMS)/constraint_kit_$(HISTOGRAM_CORNER).txt --png $(HISTOGRAMS)/constraint_kit_$(HISTOGRAM_CORNER).png
 
 # Kit medians of the other extraction styles, for reports/summary.md (not CI)
 STYLE_CELL := sky130_fd_sc_hd__a21oi_2

@@ -15,13 +15,20 @@
 * within a tenth of the pushout percentage, or the pair moves out by a
 * ramp. Every pair prints a reference line (try=0, 1, ...). Then each
 * search prints one line a step (pushout=1 the pushout criterion,
-* pushout=0 pass-fail). Its window's ends must straddle the boundary: an
-* end that does not is moved out by the window's width (window=0, 1, ...)
-* and both ends run again, and a new high end beyond the reference's
-* takes a new reference first. Offsets are counted in whole units of the
-* window over 2^bisection_steps (index, low_index and high_index, the
-* bracket before the step's decision), which print exactly where six
-* digits of a time would not. clk_q_ns is printed only where captured=1.
+* pushout=0 pass-fail). The first search of a point takes the Liberty's
+* criterion, the second the other one. A search starts in the full window
+* (start=0), in a bracket of +-bracket_half_ns around an earlier result
+* (start=1), or, for the hold agreement, next to the first search's bound
+* (start=2): below its failing offset where that step captured a late Q,
+* above its passing offset where CLK to Q there is past the pushout limit.
+* The window's ends must straddle the boundary. A bracket that does not
+* gives way to the full window, and otherwise the end that does not is
+* moved out by the window's width (window=0, 1, ...) and both ends run
+* again. A new high end beyond the reference's takes a new reference
+* first. Offsets are counted in whole units of the window over
+* 2^bisection_steps (index, low_index and high_index, the bracket before
+* the step's decision), which print exactly where six digits of a time
+* would not. clk_q_ns is printed only where captured=1.
 
 .lib "{{MODEL_LIB}}" {{SECTION}}
 .include "{{NETLIST}}"
@@ -68,6 +75,9 @@ let base_steps = {{BISECTION_STEPS}}
 let max_window_widenings = {{MAX_WINDOW_WIDENINGS}}
 let max_reference_moves = {{MAX_REFERENCE_MOVES}}
 let pushout_pct = {{PUSHOUT_PCT}}
+let first_pushout = {{FIRST_PUSHOUT}}
+let bracket_half_ns = {{BRACKET_HALF_NS}}
+let bracket_steps = {{BRACKET_STEPS}}
 let flat_pct = pushout_pct / 10
 let q_load_pf = {{Q_LOAD_PF}}
 
@@ -82,15 +92,28 @@ let settle_pct_of_vdd = {{SETTLE_PCT_OF_VDD}}
 let max_window_doublings = {{MAX_WINDOW_DOUBLINGS}}
 
 * Points: related_pin_transition, constrained_pin_transition, and the
-* searches each point runs. The lists are set entry by entry, because
-* ngspice 45 overwrote a vector made by compose after the first transient
-* and destroy all, and each holds one unused entry, because ngspice will
-* not index a vector of one value.
+* searches each point runs. second_searches is 0 (none), 1 (in full) or
+* 2 (only where the agreement rule asks). A centre point is an earlier
+* point whose result of the same search centres the bracket, -1 for the
+* full window, -2 for this point's first result and -3 for the value in
+* the centres list. The lists are set entry by entry, because ngspice 45
+* overwrote a vector made by compose after the first transient and
+* destroy all, and each holds one unused entry, because ngspice will not
+* index a vector of one value.
 let clock_slews_ns = vector({{POINT_SLOTS}})
 let data_slews_ns = vector({{POINT_SLOTS}})
-let pushout_searches = vector({{POINT_SLOTS}})
-let pass_fail_searches = vector({{POINT_SLOTS}})
+let second_searches = vector({{POINT_SLOTS}})
+let first_centre_points = vector({{POINT_SLOTS}})
+let first_centres_ns = vector({{POINT_SLOTS}})
+let second_centre_points = vector({{POINT_SLOTS}})
+let second_centres_ns = vector({{POINT_SLOTS}})
 {{POINT_VALUES}}
+* Results that centre later brackets
+let first_results_ns = vector({{POINT_SLOTS}})
+let first_found = 0 * vector({{POINT_SLOTS}})
+let second_results_ns = vector({{POINT_SLOTS}})
+let second_found = 0 * vector({{POINT_SLOTS}})
+
 foreach point {{POINTS}}
   let clock_slew_ns = clock_slews_ns[$point]
   let data_slew_ns = data_slews_ns[$point]
@@ -140,13 +163,19 @@ foreach point {{POINTS}}
   let difference_pct = 0
   let phase = 0
   let next_phase = 0
-  let search = 1
-  if pushout_searches[$point] eq 0
-    let search = 2
-  end
+  let search = 0
+  let begin = 0
+  let search_pushout = first_pushout
+  let run_second = 0
+  let start = 0
+  let centre_point = -1
+  let centre_ns = 0
   let window = 0
+  let widenings = 0
+  let moved = 0
   let window_low_ns = window_low_base_ns
   let window_high_ns = window_high_base_ns
+  let window_steps = base_steps
   let width_ns = 0
   let bisection_steps = base_steps
   let top_index = 2^base_steps
@@ -157,6 +186,12 @@ foreach point {{POINTS}}
   let low_index = 0
   let high_index = 0
   let low_passed = 0
+  let failing_captured = 0
+  let passing_clk_q_ns = 0
+  let first_passing_ns = 0
+  let first_failing_ns = 0
+  let first_failing_captured = 0
+  let first_passing_clk_q_ns = 0
   let offset_ns = 0
   let lead_ns = 0
   while phase lt 3
@@ -170,7 +205,7 @@ foreach point {{POINTS}}
       let offset_ns = reference_high_ns + reference_margin_ns + (reference_moves + 1) * data_ramp_ns
     end
     if phase eq 2
-      let bisection_steps = base_steps + window
+      let bisection_steps = window_steps
       let top_index = 2^bisection_steps
       let offset_unit_ns = (window_high_ns - window_low_ns) / top_index
       if step eq 0
@@ -264,7 +299,7 @@ foreach point {{POINTS}}
       meas tran clk_q TRIG v({{CLOCK}}) VAL=$&input_rise_v RISE=1 TD=$&pulse_1_start_s TARG v({{OUTPUT}}) VAL=$&output_{{Q_EDGE}}_v {{Q_EDGE}}=1 TD=$&pulse_1_start_s
       let clk_q_ns = clk_q * 1e9
       if phase eq 2
-        if search eq 1
+        if search_pushout eq 1
           if clk_q_ns gt pushout_limit_ns
             let passed = 0
           end
@@ -314,6 +349,9 @@ foreach point {{POINTS}}
         let pushout_limit_ns = near_clk_q_ns * (1 + pushout_pct / 100)
         echo CT point=$point reference=1 try=$&reference_try window_high_ns=$&reference_high_ns moves=$&reference_moves clock_slew_ns=$&clock_slew_ns data_slew_ns=$&data_slew_ns data_ramp_ns=$&data_ramp_ns offset_ns=$&near_offset_ns captured=1 clk_q_ns=$&near_clk_q_ns far_offset_ns=$&far_offset_ns far_captured=1 far_clk_q_ns=$&clk_q_ns flat=1 pushout_limit_ns=$&pushout_limit_ns settle_ns=$&settle_ns window_doublings=$&window_doublings step_ps=$&step_ps
         let next_phase = 2
+        if search eq 0
+          let begin = 1
+        end
       else
         if near_captured eq 1
           if captured eq 1
@@ -340,36 +378,57 @@ foreach point {{POINTS}}
 
     * Search step: print, then move the bracket or the window
     if phase eq 2
-      let pushout = 2 - search
+      let pushout = search_pushout
       if captured eq 1
-        echo CT point=$point pushout=$&pushout window=$&window window_low_ns=$&window_low_ns window_high_ns=$&window_high_ns reference_try=$&reference_try step=$&step index=$&index low_index=$&low_index high_index=$&high_index offset_ns=$&offset_ns captured=1 clk_q_ns=$&clk_q_ns passed=$&passed
+        echo CT point=$point pushout=$&pushout start=$&start window=$&window window_low_ns=$&window_low_ns window_high_ns=$&window_high_ns reference_try=$&reference_try step=$&step index=$&index low_index=$&low_index high_index=$&high_index offset_ns=$&offset_ns captured=1 clk_q_ns=$&clk_q_ns passed=$&passed
       else
-        echo CT point=$point pushout=$&pushout window=$&window window_low_ns=$&window_low_ns window_high_ns=$&window_high_ns reference_try=$&reference_try step=$&step index=$&index low_index=$&low_index high_index=$&high_index offset_ns=$&offset_ns captured=0 passed=0
+        echo CT point=$point pushout=$&pushout start=$&start window=$&window window_low_ns=$&window_low_ns window_high_ns=$&window_high_ns reference_try=$&reference_try step=$&step index=$&index low_index=$&low_index high_index=$&high_index offset_ns=$&offset_ns captured=0 passed=0
       end
       if step eq 0
         let low_passed = passed
+        let failing_captured = captured
       end
 
-      * Ends: straddling, or widened at the end that does not, or the
-      * search stops here and its reader fails it
+      * Ends: straddling, or the bracket gives way to the full window, or
+      * widened at the end that does not, or the search stops here and
+      * its reader fails it
       if step eq 1
+        if passed eq 1
+          let passing_clk_q_ns = clk_q_ns
+        end
         if low_passed eq 0
           if passed eq 1
             let last_step = bisection_steps + 1
           end
         end
         if low_passed eq passed
-          if window lt max_window_widenings
-            let width_ns = window_high_ns - window_low_ns
-            if passed eq 1
-              let window_low_ns = window_low_ns - width_ns
-            else
-              let window_high_ns = window_high_ns + width_ns
-              if window_high_ns gt reference_high_ns
-                let reference_high_ns = window_high_ns
-                let reference_moves = 0
-                let next_phase = 0
+          let moved = 0
+          if start eq 1
+            if window eq 0
+              let window_low_ns = window_low_base_ns
+              let window_high_ns = window_high_base_ns
+              let window_steps = base_steps
+              let moved = 1
+            end
+          end
+          if moved eq 0
+            if widenings lt max_window_widenings
+              let width_ns = window_high_ns - window_low_ns
+              if passed eq 1
+                let window_low_ns = window_low_ns - width_ns
+              else
+                let window_high_ns = window_high_ns + width_ns
               end
+              let window_steps = window_steps + 1
+              let widenings = widenings + 1
+              let moved = 1
+            end
+          end
+          if moved eq 1
+            if window_high_ns gt reference_high_ns
+              let reference_high_ns = window_high_ns
+              let reference_moves = 0
+              let next_phase = 0
             end
             let window = window + 1
             let step = -1
@@ -379,28 +438,127 @@ foreach point {{POINTS}}
       if step gt 1
         if passed eq 1
           let high_index = index
+          let passing_clk_q_ns = clk_q_ns
         else
           let low_index = index
+          let failing_captured = captured
         end
       end
       let step = step + 1
 
-      * Next search
+      * Search end: its bounds centre later brackets
       if step gt last_step
-        let search = search + 1
-        if search eq 2
-          if pass_fail_searches[$point] eq 0
-            let search = 3
+        if last_step gt 1
+          if search eq 1
+            let first_passing_ns = window_low_ns + high_index * offset_unit_ns
+            let first_failing_ns = window_low_ns + low_index * offset_unit_ns
+            let first_failing_captured = failing_captured
+            let first_passing_clk_q_ns = passing_clk_q_ns
+            let first_results_ns[$point] = first_passing_ns
+            let first_found[$point] = 1
+          else
+            let second_results_ns[$point] = window_low_ns + high_index * offset_unit_ns
+            let second_found[$point] = 1
           end
         end
-        if search eq 3
-          let next_phase = 3
+        let begin = 1
+      end
+    end
+
+    * Next search of the point. The second runs in full, or for the hold
+    * agreement only where the first search's bound leaves the other
+    * criterion open: a late but captured Q at the failing offset of a
+    * pushout search, a CLK to Q past the limit at the passing offset of a
+    * pass-fail search.
+    if begin eq 1
+      let begin = 0
+      let search = search + 1
+      let run_second = 0
+      if search eq 2
+        if second_searches[$point] eq 1
+          let run_second = 1
         end
-        let window = 0
+        if second_searches[$point] eq 2
+          if first_found[$point] eq 1
+            if first_pushout eq 1
+              if first_failing_captured eq 1
+                let run_second = 2
+              end
+            else
+              if first_passing_clk_q_ns gt pushout_limit_ns
+                let run_second = 3
+              end
+            end
+          end
+        end
+        if run_second eq 0
+          let search = 3
+        end
+      end
+      if search eq 3
+        let next_phase = 3
+      else
+        let search_pushout = first_pushout
+        let centre_point = first_centre_points[$point]
+        let centre_ns = first_centres_ns[$point]
+        if search eq 2
+          let search_pushout = 1 - first_pushout
+          let centre_point = second_centre_points[$point]
+          let centre_ns = second_centres_ns[$point]
+        end
+        let start = 0
+        if centre_point ge 0
+          if search eq 1
+            if first_found[centre_point] eq 1
+              let start = 1
+              let centre_ns = first_results_ns[centre_point]
+            end
+          else
+            if second_found[centre_point] eq 1
+              let start = 1
+              let centre_ns = second_results_ns[centre_point]
+            end
+          end
+        end
+        if centre_point eq -2
+          if first_found[$point] eq 1
+            let start = 1
+            let centre_ns = first_results_ns[$point]
+          end
+        end
+        if centre_point eq -3
+          let start = 1
+        end
         let window_low_ns = window_low_base_ns
         let window_high_ns = window_high_base_ns
+        let window_steps = base_steps
+        if start eq 1
+          let window_low_ns = centre_ns - bracket_half_ns
+          let window_high_ns = centre_ns + bracket_half_ns
+          let window_steps = bracket_steps
+        end
+        if run_second eq 2
+          let start = 2
+          let window_low_ns = first_failing_ns - 2 * bracket_half_ns
+          let window_high_ns = first_failing_ns
+          let window_steps = bracket_steps
+        end
+        if run_second eq 3
+          let start = 2
+          let window_low_ns = first_passing_ns
+          let window_high_ns = first_passing_ns + 2 * bracket_half_ns
+          let window_steps = bracket_steps
+        end
+        let window = 0
+        let widenings = 0
         let step = 0
         let last_step = 1
+        let next_phase = 2
+        if window_high_ns gt reference_high_ns
+          let reference_high_ns = window_high_ns
+          let reference_moves = 0
+          let next_phase = 0
+        end
       end
     end
     let phase = next_phase

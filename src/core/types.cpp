@@ -29,6 +29,16 @@ TimingSense timing_sense_from_liberty(const std::string& name) {
 
 bool MidpointCheck::passed() const { return std::fabs(table_ns - direct_ns) <= allowed_ns; }
 
+bool ConstraintCheckRecord::passed() const { return std::fabs(table_ns - direct_ns) <= allowed_ns; }
+
+const CriterionBoundRecord& ConstraintPointRecord::liberty() const {
+  const std::optional<CriterionBoundRecord>& bound = liberty_criterion == "pushout" ? pushout : pass_fail;
+  if (!bound)
+    throw Error("constraint point " + pin + " " + timing_type + " " + constraint + " has no bound of its Liberty "
+                "criterion " + liberty_criterion);
+  return *bound;
+}
+
 std::string ArcState::when() const {
   std::string text;
   for (const auto& [pin, level] : side) {

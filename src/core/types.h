@@ -115,8 +115,21 @@ struct PinCapacitanceRecord {
   std::string deck_hash;
 };
 
+// One criterion's bound at a constraint point: a search in full, a search
+// continued from the other criterion's bound (the hold agreement), or agreed
+// within the other search's last step, whose two ends then decide it too
+struct CriterionBoundRecord {
+  std::string how;           // searched | continued | agreed
+  double bound_ns = 0;       // passing bound
+  double clk_q_ns = 0;       // CLK to Q at that bound
+  double window_low_ns = 0;  // last window searched
+  double window_high_ns = 0;
+  int steps = 0;             // bisection steps of that window
+};
+
 // Setup or hold of one data edge at one point, searched by pass-fail and by
-// CLK to Q pushout; the Liberty takes the bound of liberty_criterion
+// CLK to Q pushout; the Liberty takes the bound of liberty_criterion, and
+// the other criterion is absent where it was not run
 struct ConstraintPointRecord {
   std::string pin;                          // D
   std::string related_pin;                  // CLK
@@ -130,20 +143,43 @@ struct ConstraintPointRecord {
   int reference_moves = 0;                  // data ramps it moved out
   double reference_clk_q_ns = 0;            // CLK to Q there, loaded
   double pushout_limit_ns = 0;              // reference_clk_q_ns * (1 + pushout_pct / 100)
-  double pushout_ns = 0;                    // passing bound of the pushout search
-  double pushout_clk_q_ns = 0;              // CLK to Q at that bound
-  double pushout_window_low_ns = 0;         // last window of the pushout search
-  double pushout_window_high_ns = 0;
-  double pass_fail_ns = 0;                  // passing bound of the pass-fail search
-  double pass_fail_clk_q_ns = 0;            // CLK to Q at that bound
-  double pass_fail_window_low_ns = 0;       // last window of the pass-fail search
-  double pass_fail_window_high_ns = 0;
-  double resolution_ns = 0;                 // final bracket width, the same in every window
-  int pushout_steps = 0;                    // bisection steps of the last window
-  int pass_fail_steps = 0;
+  std::optional<CriterionBoundRecord> pushout;
+  std::optional<CriterionBoundRecord> pass_fail;
+  double resolution_ns = 0;                 // final bracket width of the Liberty criterion's search
   std::string liberty_criterion;            // pushout | pass_fail
   std::optional<double> kit_ns;             // the kit's table value, where the point is on its grid
   std::optional<double> kit_violation_delay_degrade_pct;
+  const CriterionBoundRecord& liberty() const;  // throws where the Liberty criterion's bound is absent
+};
+
+// A constraint table against a direct search off its grid: a cell's centre
+// during refinement, or a judging pair of the settled table
+struct ConstraintCheckRecord {
+  double related_pin_transition_ns = 0;
+  double constrained_pin_transition_ns = 0;
+  double table_ns = 0;    // bilinear from the four surrounding entries
+  double direct_ns = 0;   // the Liberty criterion's search there
+  double allowed_ns = 0;  // the trigger at a centre, the whole bound at a judging pair
+  int round = 0;
+  std::optional<double> other_ns;  // the other criterion, at the judging pairs that run it
+  bool passed() const;
+};
+
+// One setup or hold table of a pin, its grid after refinement
+struct ConstraintTableRecord {
+  std::string pin;
+  std::string related_pin;
+  std::string timing_type;  // setup_rising | hold_rising
+  std::string constraint;   // rise_constraint | fall_constraint
+  std::string liberty_criterion;
+  bool settled = false;     // started from a settled grid of the control file
+  Table2D table;            // index_1 related_pin_transition, index_2 constrained_pin_transition
+  std::vector<ConstraintPointRecord> entries;  // row-major over the table
+  std::vector<ConstraintCheckRecord> centres;
+  std::vector<ConstraintCheckRecord> judging;
+  std::vector<std::string> added_points;
+  bool missed = false;
+  std::string miss;         // what missed, with its error
 };
 
 // One sensitising side state of an input -> output pair. A flop's arc

@@ -236,6 +236,36 @@ std::optional<double> optional_number_at(const json& node, const char* key) {
   return number_at(node, key);
 }
 
+json bound_to_json(const std::optional<CriterionBoundRecord>& bound) {
+  if (!bound) return nullptr;
+  return {{"how", bound->how},
+          {"bound_ns", bound->bound_ns},
+          {"clk_q_ns", bound->clk_q_ns},
+          {"window_low_ns", bound->window_low_ns},
+          {"window_high_ns", bound->window_high_ns},
+          {"steps", bound->steps}};
+}
+
+std::optional<CriterionBoundRecord> bound_from_json(const json& node, const char* key) {
+  const json& item = node.at(key);
+  if (item.is_null()) return std::nullopt;
+  CriterionBoundRecord bound;
+  bound.how = word_at(item, "how", {"searched", "continued", "agreed"});
+  bound.bound_ns = number_at(item, "bound_ns");
+  bound.clk_q_ns = number_at(item, "clk_q_ns");
+  bound.window_low_ns = number_at(item, "window_low_ns");
+  bound.window_high_ns = number_at(item, "window_high_ns");
+  bound.steps = count_at(item, "steps");
+  return bound;
+}
+
+void check_finite(const json& item, const std::string& name) {
+  for (const auto& [key, value] : item.items()) {
+    if (value.is_number_float() && !std::isfinite(value.get<double>())) throw Error(name + ": " + key + " is not finite");
+    if (value.is_object()) check_finite(value, name + " " + key);
+  }
+}
+
 json point_to_json(const ConstraintPointRecord& point) {
   json item = {{"pin", point.pin},
                {"related_pin", point.related_pin},
@@ -249,25 +279,15 @@ json point_to_json(const ConstraintPointRecord& point) {
                {"reference_moves", point.reference_moves},
                {"reference_clk_q_ns", point.reference_clk_q_ns},
                {"pushout_limit_ns", point.pushout_limit_ns},
-               {"pushout_ns", point.pushout_ns},
-               {"pushout_clk_q_ns", point.pushout_clk_q_ns},
-               {"pushout_window_low_ns", point.pushout_window_low_ns},
-               {"pushout_window_high_ns", point.pushout_window_high_ns},
-               {"pass_fail_ns", point.pass_fail_ns},
-               {"pass_fail_clk_q_ns", point.pass_fail_clk_q_ns},
-               {"pass_fail_window_low_ns", point.pass_fail_window_low_ns},
-               {"pass_fail_window_high_ns", point.pass_fail_window_high_ns},
+               {"pushout", bound_to_json(point.pushout)},
+               {"pass_fail", bound_to_json(point.pass_fail)},
                {"resolution_ns", point.resolution_ns},
-               {"pushout_steps", point.pushout_steps},
-               {"pass_fail_steps", point.pass_fail_steps},
                {"liberty_criterion", point.liberty_criterion},
                {"kit_ns", point.kit_ns ? json(*point.kit_ns) : json(nullptr)},
                {"kit_violation_delay_degrade_pct", point.kit_violation_delay_degrade_pct
                                                        ? json(*point.kit_violation_delay_degrade_pct)
                                                        : json(nullptr)}};
-  for (const auto& [key, value] : item.items())
-    if (value.is_number_float() && !std::isfinite(value.get<double>()))
-      throw Error(point_name(point) + ": " + key + " is not finite");
+  check_finite(item, point_name(point));
   return item;
 }
 
@@ -285,17 +305,9 @@ ConstraintPointRecord point_from_json(const json& node) {
   point.reference_moves = count_at(node, "reference_moves");
   point.reference_clk_q_ns = number_at(node, "reference_clk_q_ns");
   point.pushout_limit_ns = number_at(node, "pushout_limit_ns");
-  point.pushout_ns = number_at(node, "pushout_ns");
-  point.pushout_clk_q_ns = number_at(node, "pushout_clk_q_ns");
-  point.pushout_window_low_ns = number_at(node, "pushout_window_low_ns");
-  point.pushout_window_high_ns = number_at(node, "pushout_window_high_ns");
-  point.pass_fail_ns = number_at(node, "pass_fail_ns");
-  point.pass_fail_clk_q_ns = number_at(node, "pass_fail_clk_q_ns");
-  point.pass_fail_window_low_ns = number_at(node, "pass_fail_window_low_ns");
-  point.pass_fail_window_high_ns = number_at(node, "pass_fail_window_high_ns");
+  point.pushout = bound_from_json(node, "pushout");
+  point.pass_fail = bound_from_json(node, "pass_fail");
   point.resolution_ns = number_at(node, "resolution_ns");
-  point.pushout_steps = count_at(node, "pushout_steps");
-  point.pass_fail_steps = count_at(node, "pass_fail_steps");
   point.liberty_criterion = word_at(node, "liberty_criterion", {"pushout", "pass_fail"});
   point.kit_ns = optional_number_at(node, "kit_ns");
   point.kit_violation_delay_degrade_pct = optional_number_at(node, "kit_violation_delay_degrade_pct");
@@ -308,24 +320,122 @@ ConstraintPointRecord point_from_json(const json& node) {
                                  point.pushout_pct, limit_ns));
   if (!(point.resolution_ns > 0))
     throw FieldError(fmt::format("{}: resolution_ns {} is not positive", point_name(point), point.resolution_ns));
-  if (point.pushout_steps < 1 || point.pass_fail_steps < 1)
-    throw FieldError(fmt::format("{}: pushout_steps {} or pass_fail_steps {} is fewer than one", point_name(point),
-                                 point.pushout_steps, point.pass_fail_steps));
+  try {
+    point.liberty();
+  } catch (const Error& error) {
+    throw FieldError(error.what());
+  }
 
   // Each bound inside its window, and the reference beyond every window
-  const std::pair<const char*, std::array<double, 3>> searches[] = {
-      {"pushout", {point.pushout_window_low_ns, point.pushout_ns, point.pushout_window_high_ns}},
-      {"pass_fail", {point.pass_fail_window_low_ns, point.pass_fail_ns, point.pass_fail_window_high_ns}}};
-  for (const auto& [search, figures] : searches) {
-    const auto& [low_ns, bound_ns, high_ns] = figures;
-    if (!(low_ns < bound_ns && bound_ns <= high_ns))
-      throw FieldError(fmt::format("{}: {}_ns {} lies outside its window ({}, {}] ns", point_name(point), search,
-                                   bound_ns, low_ns, high_ns));
-    if (!(point.reference_offset_ns > high_ns))
+  const std::pair<const char*, const std::optional<CriterionBoundRecord>*> searches[] = {
+      {"pushout", &point.pushout}, {"pass_fail", &point.pass_fail}};
+  for (const auto& [search, bound] : searches) {
+    if (!*bound) continue;
+    const CriterionBoundRecord& figures = **bound;
+    if (figures.steps < 1)
+      throw FieldError(fmt::format("{}: {} steps {} is fewer than one", point_name(point), search, figures.steps));
+    if (!(figures.window_low_ns < figures.bound_ns && figures.bound_ns <= figures.window_high_ns))
+      throw FieldError(fmt::format("{}: {} bound_ns {} lies outside its window ({}, {}] ns", point_name(point),
+                                   search, figures.bound_ns, figures.window_low_ns, figures.window_high_ns));
+    if (!(point.reference_offset_ns > figures.window_high_ns))
       throw FieldError(fmt::format("{}: reference_offset_ns {} does not lie beyond the {} window's high end {} ns",
-                                   point_name(point), point.reference_offset_ns, search, high_ns));
+                                   point_name(point), point.reference_offset_ns, search, figures.window_high_ns));
   }
   return point;
+}
+
+// Constraint tables
+
+json check_record_to_json(const ConstraintCheckRecord& check) {
+  return {{"related_pin_transition_ns", check.related_pin_transition_ns},
+          {"constrained_pin_transition_ns", check.constrained_pin_transition_ns},
+          {"table_ns", check.table_ns},
+          {"direct_ns", check.direct_ns},
+          {"allowed_ns", check.allowed_ns},
+          {"round", check.round},
+          {"other_ns", check.other_ns ? json(*check.other_ns) : json(nullptr)}};
+}
+
+ConstraintCheckRecord check_record_from_json(const json& node) {
+  ConstraintCheckRecord check;
+  check.related_pin_transition_ns = number_at(node, "related_pin_transition_ns");
+  check.constrained_pin_transition_ns = number_at(node, "constrained_pin_transition_ns");
+  check.table_ns = number_at(node, "table_ns");
+  check.direct_ns = number_at(node, "direct_ns");
+  check.allowed_ns = number_at(node, "allowed_ns");
+  check.round = count_at(node, "round");
+  check.other_ns = optional_number_at(node, "other_ns");
+  if (!(check.allowed_ns > 0)) throw FieldError(fmt::format("constraint check: allowed_ns {} is not positive", check.allowed_ns));
+  return check;
+}
+
+json constraint_table_to_json(const ConstraintTableRecord& table) {
+  json entries = json::array(), centres = json::array(), judging = json::array();
+  for (const auto& entry : table.entries) entries.push_back(point_to_json(entry));
+  for (const auto& check : table.centres) centres.push_back(check_record_to_json(check));
+  for (const auto& check : table.judging) judging.push_back(check_record_to_json(check));
+  json item = {{"pin", table.pin},
+               {"related_pin", table.related_pin},
+               {"timing_type", table.timing_type},
+               {"constraint", table.constraint},
+               {"liberty_criterion", table.liberty_criterion},
+               {"settled", table.settled},
+               {"table", table_to_json(table.table)},
+               {"entries", entries},
+               {"centres", centres},
+               {"judging", judging},
+               {"added_points", table.added_points},
+               {"missed", table.missed},
+               {"miss", table.miss}};
+  check_finite(item, "constraint table " + table.pin + " " + table.timing_type + " " + table.constraint);
+  return item;
+}
+
+ConstraintTableRecord constraint_table_from_json(const json& node) {
+  ConstraintTableRecord table;
+  table.pin = node.at("pin").get<std::string>();
+  table.related_pin = node.at("related_pin").get<std::string>();
+  table.timing_type = word_at(node, "timing_type", {"setup_rising", "hold_rising"});
+  table.constraint = word_at(node, "constraint", {"rise_constraint", "fall_constraint"});
+  table.liberty_criterion = word_at(node, "liberty_criterion", {"pushout", "pass_fail"});
+  table.settled = node.at("settled").get<bool>();
+  table.table = table_from_json(node.at("table"));
+  for (const auto& item : node.at("entries")) table.entries.push_back(point_from_json(item));
+  for (const auto& item : node.at("centres")) table.centres.push_back(check_record_from_json(item));
+  for (const auto& item : node.at("judging")) table.judging.push_back(check_record_from_json(item));
+  table.added_points = node.at("added_points").get<std::vector<std::string>>();
+  table.missed = node.at("missed").get<bool>();
+  table.miss = node.at("miss").get<std::string>();
+  const std::string name = "constraint table " + table.pin + " " + table.timing_type + " " + table.constraint;
+
+  // Every entry once, in row-major order, with the table's value
+  const std::size_t columns = table.table.index_2.size();
+  if (table.entries.size() != table.table.values.size())
+    throw FieldError(fmt::format("{}: {} entries for {} table values", name, table.entries.size(),
+                                 table.table.values.size()));
+  for (std::size_t index = 0; index < table.entries.size(); ++index) {
+    const ConstraintPointRecord& entry = table.entries[index];
+    const std::size_t row = index / columns, column = index % columns;
+    if (entry.related_pin_transition_ns != table.table.index_1[row] ||
+        entry.constrained_pin_transition_ns != table.table.index_2[column] || entry.pin != table.pin ||
+        entry.timing_type != table.timing_type || entry.constraint != table.constraint ||
+        entry.liberty_criterion != table.liberty_criterion)
+      throw FieldError(fmt::format("{}: entry {} is not the table's entry ({}, {})", name, index,
+                                   table.table.index_1[row], table.table.index_2[column]));
+    if (entry.liberty().bound_ns != table.table.values[index])
+      throw FieldError(fmt::format("{}: value {} at ({}, {}) is not its entry's bound {}", name,
+                                   table.table.values[index], table.table.index_1[row], table.table.index_2[column],
+                                   entry.liberty().bound_ns));
+  }
+  if (table.missed && table.miss.empty()) throw FieldError(name + ": missed without saying what missed");
+  if (!table.missed && table.miss.size()) throw FieldError(name + ": a miss is given but missed is false");
+  if (!table.missed)
+    for (const auto& check : table.judging)
+      if (!check.passed())
+        throw FieldError(fmt::format("{}: judging pair ({}, {}) misses by {} ps, yet the table is not missed", name,
+                                     check.related_pin_transition_ns, check.constrained_pin_transition_ns,
+                                     1000 * std::fabs(check.table_ns - check.direct_ns)));
+  return table;
 }
 
 }  // namespace
@@ -352,6 +462,8 @@ void write_database(const CellRecord& record, const std::string& path) {
                                  {"deck_hash", pin.deck_hash}});
   json constraint_points = json::array();
   for (const auto& point : record.constraint_points) constraint_points.push_back(point_to_json(point));
+  json constraint_tables = json::array();
+  for (const auto& table : record.constraint_tables) constraint_tables.push_back(constraint_table_to_json(table));
   json unseen = json::array();
   for (const auto& check : record.unseen) {
     json item = check_to_json(check.point);
@@ -380,6 +492,7 @@ void write_database(const CellRecord& record, const std::string& path) {
                {"midpoints", midpoints},
                {"input_capacitance", input_capacitance},
                {"constraint_points", constraint_points},
+               {"constraint_tables", constraint_tables},
                {"unseen", unseen},
                {"unseen_rounds", record.unseen_rounds},
                {"missed", record.missed},
@@ -446,6 +559,10 @@ CellRecord read_database(const std::string& path) {
     if (!constraint_points.is_array())
       throw FieldError("\"constraint_points\" is not an array: " + constraint_points.dump());
     for (const auto& item : constraint_points) record.constraint_points.push_back(point_from_json(item));
+    const json& constraint_tables = root.at("constraint_tables");
+    if (!constraint_tables.is_array())
+      throw FieldError("\"constraint_tables\" is not an array: " + constraint_tables.dump());
+    for (const auto& item : constraint_tables) record.constraint_tables.push_back(constraint_table_from_json(item));
     for (const auto& item : root.at("unseen")) {
       UnseenCheck check;
       check.point = check_from_json(item);
@@ -494,6 +611,21 @@ std::string describe_miss(const CellRecord& record) {
                      "load {:.5g} pF: table {:.2f} ps, ngspice {:.2f} ps, bound {:.2f} ps",
                      where, miss.related_pin, miss.output_pin, miss.table, miss.when, miss.slew_ns,
                      miss.load_pf, 1000 * miss.table_ns, 1000 * miss.direct_ns, 1000 * record.worst_miss_bound_ns);
+}
+
+bool any_miss(const CellRecord& record) {
+  if (record.missed) return true;
+  for (const auto& table : record.constraint_tables)
+    if (table.missed) return true;
+  return false;
+}
+
+std::string describe_misses(const CellRecord& record) {
+  std::string text;
+  if (record.missed) text = describe_miss(record);
+  for (const auto& table : record.constraint_tables)
+    if (table.missed) text += (text.empty() ? "" : "; ") + table.miss;
+  return text;
 }
 
 }  // namespace ct

@@ -34,7 +34,8 @@ struct CellRecord {
   std::vector<MidpointCheck> midpoints;   // the midpoint check of every round
   std::vector<UnseenCheck> unseen;        // the points no refinement used, every unseen round
   std::vector<PinCapacitanceRecord> input_capacitance;  // every input pin, in pin order
-  std::vector<ConstraintPointRecord> constraint_points;  // empty for a cell without constraints
+  std::vector<ConstraintPointRecord> constraint_points;  // single points; empty where tables were searched
+  std::vector<ConstraintTableRecord> constraint_tables;  // empty for a cell without constraints
   int unseen_rounds = 0;
   bool missed = false;                    // a table still missing after the last round
   std::string miss_check;                 // "midpoint" or "unseen", when missed
@@ -56,5 +57,9 @@ void write_database(const CellRecord& record, const std::string& path);
 // terminal and the merge
 std::string describe_miss(const CellRecord& record);
 CellRecord read_database(const std::string& path);
+
+// A miss of a delay table or of a constraint table, and every miss in one line
+bool any_miss(const CellRecord& record);
+std::string describe_misses(const CellRecord& record);
 
 }  // namespace ct

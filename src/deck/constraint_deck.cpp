@@ -45,6 +45,11 @@ void check_search(const std::string& deck, const ConstraintDeckSearch& search) {
   if (search.bisection_steps < 1 || search.bisection_steps + search.max_window_widenings > kMaxDeckSteps)
     throw Error(fmt::format("{} deck: bisection_steps = {} and {} widenings are not in [1, {}] steps", deck,
                             search.bisection_steps, search.max_window_widenings, kMaxDeckSteps));
+  if (!(std::isfinite(search.bracket_half_ns) && search.bracket_half_ns > 0))
+    throw Error(fmt::format("{} deck: bracket_half_ns = {} is not positive", deck, search.bracket_half_ns));
+  if (search.bracket_steps < 1 || search.bracket_steps + search.max_window_widenings > kMaxDeckSteps)
+    throw Error(fmt::format("{} deck: bracket_steps = {} and {} widenings are not in [1, {}] steps", deck,
+                            search.bracket_steps, search.max_window_widenings, kMaxDeckSteps));
   if (!(search.pushout_pct > 0)) throw Error(fmt::format("{} deck: pushout_pct = {} is not positive", deck, search.pushout_pct));
   if (!(search.q_load_pf > 0)) throw Error(fmt::format("{} deck: q_load_pf = {} is not positive", deck, search.q_load_pf));
 }
@@ -95,6 +100,9 @@ std::map<std::string, std::string> constraint_fills(const std::string& deck, con
   fills["Q_LOAD_PF"] = spice_number(inputs.search.q_load_pf);
   fills["MAX_WINDOW_WIDENINGS"] = std::to_string(inputs.search.max_window_widenings);
   fills["MAX_REFERENCE_MOVES"] = std::to_string(inputs.search.max_reference_moves);
+  fills["FIRST_PUSHOUT"] = inputs.search.first_pushout ? "1" : "0";
+  fills["BRACKET_HALF_NS"] = spice_number(inputs.search.bracket_half_ns);
+  fills["BRACKET_STEPS"] = std::to_string(inputs.search.bracket_steps);
   return fills;
 }
 
@@ -115,6 +123,14 @@ std::string index_list(std::size_t count) {
 
 }  // namespace
 
+ConstraintDeckPoint deck_point(double clock_slew_ns, double data_slew_ns, SecondSearch second) {
+  ConstraintDeckPoint point;
+  point.clock_slew_ns = clock_slew_ns;
+  point.data_slew_ns = data_slew_ns;
+  point.second = second;
+  return point;
+}
+
 ConstraintLevels constraint_levels(const ArcState& state, const std::string& timing_type, bool data_rises) {
   ConstraintLevels levels;
   levels.data_captured = is_hold("constraint", timing_type) ? !data_rises : data_rises;
@@ -126,22 +142,54 @@ ConstraintLevels constraint_levels(const ArcState& state, const std::string& tim
 std::string write_constraint_deck(const ConstraintDeckInputs& inputs, const std::vector<ConstraintDeckPoint>& points) {
   std::map<std::string, std::string> fills = constraint_fills("constraint", inputs);
   if (points.empty()) throw Error("constraint deck: no point to search");
-  std::vector<double> clock_slews, data_slews, pushout, pass_fail;
-  for (const ConstraintDeckPoint& point : points) {
+  std::vector<double> clock_slews, data_slews, second, first_points, first_centres, second_points, second_centres;
+
+  // Centres in the deck's code: an earlier point, -1 the full window, -2
+  // this point's first result, -3 a value
+  auto centre_code = [&](const SearchCentre& centre, std::size_t index, bool first, std::vector<double>& codes,
+                         std::vector<double>& values) {
+    const std::string where = fmt::format("constraint deck: point {} {} search", index, first ? "first" : "second");
+    double code = -1, value = 0;
+    switch (centre.kind) {
+      case SearchCentre::Kind::full_window:
+        break;
+      case SearchCentre::Kind::point_result:
+        if (centre.point < 0 || static_cast<std::size_t>(centre.point) >= index)
+          throw Error(fmt::format("{}: centred on point {}, which is no earlier point", where, centre.point));
+        if (!first && points[centre.point].second == SecondSearch::none)
+          throw Error(fmt::format("{}: centred on point {}, which runs no second search", where, centre.point));
+        code = centre.point;
+        break;
+      case SearchCentre::Kind::first_result:
+        if (first) throw Error(where + ": centred on its own result");
+        code = -2;
+        break;
+      case SearchCentre::Kind::value:
+        if (!std::isfinite(centre.value_ns)) throw Error(where + ": centre is not finite");
+        code = -3;
+        value = centre.value_ns;
+        break;
+    }
+    codes.push_back(code);
+    values.push_back(value);
+  };
+  for (std::size_t index = 0; index < points.size(); ++index) {
+    const ConstraintDeckPoint& point = points[index];
     check_point("constraint", point);
-    if (!point.pushout && !point.pass_fail)
-      throw Error(fmt::format("constraint deck: point ({}, {}) ns runs no search", point.clock_slew_ns,
-                              point.data_slew_ns));
     clock_slews.push_back(point.clock_slew_ns);
     data_slews.push_back(point.data_slew_ns);
-    pushout.push_back(point.pushout ? 1 : 0);
-    pass_fail.push_back(point.pass_fail ? 1 : 0);
+    second.push_back(point.second == SecondSearch::none ? 0 : point.second == SecondSearch::full ? 1 : 2);
+    centre_code(point.first_centre, index, true, first_points, first_centres);
+    centre_code(point.second_centre, index, false, second_points, second_centres);
   }
   fills["POINT_SLOTS"] = std::to_string(points.size() + 1);
   fills["POINT_VALUES"] = vector_entries({{"clock_slews_ns", clock_slews},
                                           {"data_slews_ns", data_slews},
-                                          {"pushout_searches", pushout},
-                                          {"pass_fail_searches", pass_fail}});
+                                          {"second_searches", second},
+                                          {"first_centre_points", first_points},
+                                          {"first_centres_ns", first_centres},
+                                          {"second_centre_points", second_points},
+                                          {"second_centres_ns", second_centres}});
   fills["POINTS"] = index_list(points.size());
   return fill_template("constraint", inputs.cell.template_text, fills);
 }

@@ -137,4 +137,25 @@ void set_input_capacitance(CellModel& model, const std::vector<PinCapacitanceRec
     throw Error(model.name + ": capacitance search of " + search_of.begin()->first + ", which is no input pin");
 }
 
+void set_constraint_groups(CellModel& model, const std::vector<ConstraintTableRecord>& tables) {
+  for (const ConstraintTableRecord& table : tables) {
+    const std::string name = model.name + " pin " + table.pin + " " + table.timing_type + " " + table.constraint;
+    if (table.missed) throw Error(name + " missed, so it is not written: " + table.miss);
+    auto pin = std::find_if(model.pins.begin(), model.pins.end(),
+                            [&](const PinModel& candidate) { return candidate.name == table.pin; });
+    if (pin == model.pins.end() || pin->direction != "input") throw Error(name + ": no input pin " + table.pin);
+    auto group = std::find_if(pin->timing.begin(), pin->timing.end(), [&](const TimingGroup& candidate) {
+      return candidate.related_pin == table.related_pin && candidate.timing_type == table.timing_type;
+    });
+    if (group == pin->timing.end()) {
+      TimingGroup timing;
+      timing.related_pin = table.related_pin;
+      timing.timing_type = table.timing_type;
+      pin->timing.push_back(timing);
+      group = pin->timing.end() - 1;
+    }
+    if (!group->tables.emplace(table.constraint, table.table).second) throw Error(name + ": given twice");
+  }
+}
+
 }  // namespace ct

@@ -28,4 +28,10 @@ CellModel build_cell_model(const CellSpec& spec, double area_um2, const std::vec
 // search of a pin that is no input, or a pin searched twice.
 void set_input_capacitance(CellModel& model, const std::vector<PinCapacitanceRecord>& searches);
 
+// setup_rising and hold_rising groups of every input pin from its tables,
+// both data edges of a timing type in one group. Throws on a table of a pin
+// that is no input, a table given twice, and a missed table, which is never
+// written.
+void set_constraint_groups(CellModel& model, const std::vector<ConstraintTableRecord>& tables);
+
 }  // namespace ct

@@ -14,7 +14,7 @@
 #include "core/provenance.h"
 #include "db/database.h"
 #include "flow/cell_model.h"
-#include "flow/constraint_points.h"
+#include "flow/constraint_tables.h"
 #include "liberty/kit_reader.h"
 #include "liberty/writer.h"
 #include "logic/arcs.h"
@@ -135,9 +135,9 @@ void characterise(const CharacteriseOptions& options) {
   const std::vector<PinCapacitanceRecord> input_capacitance =
       measure_input_capacitance(request, control.cell.input_pins(), groups, options.input_cap_template,
                                 control.defaults.input_cap, cache, run);
-  const std::vector<ConstraintPointRecord> constraint_points =
-      control.cell.has_ff ? measure_data_pin_points(setup, options.constraint_template, cache)
-                          : std::vector<ConstraintPointRecord>{};
+  const std::vector<ConstraintTableRecord> constraint_tables =
+      control.cell.has_ff ? measure_data_pin_tables(setup, options.constraint_template, cache, {})
+                          : std::vector<ConstraintTableRecord>{};
 
   // Database, then the writers read it
   CellRecord record;
@@ -148,8 +148,14 @@ void characterise(const CharacteriseOptions& options) {
   record.provenance = run_provenance(options.command_line);
   record.model = build_cell_model(control.cell, area_um2, groups, measured.states, measured.grids, record.states);
   set_input_capacitance(record.model, input_capacitance);
+
+  // A missed constraint table leaves the cell a measured miss, written without it
+  std::vector<ConstraintTableRecord> written_tables;
+  for (const ConstraintTableRecord& table : constraint_tables)
+    if (!table.missed) written_tables.push_back(table);
+  set_constraint_groups(record.model, written_tables);
   record.input_capacitance = input_capacitance;
-  record.constraint_points = constraint_points;
+  record.constraint_tables = constraint_tables;
   record.added_points = measured.added_points;
   record.midpoints = measured.checks;
   record.unseen = measured.unseen;
@@ -175,9 +181,9 @@ void characterise(const CharacteriseOptions& options) {
             << database_path << ", " << liberty_path << ", " << report_path << "\n";
 
   // A measured miss is no error here: the merge fails on it unless signoff/pending holds a present row
-  if (stored.missed)
+  if (any_miss(stored))
     std::cout << "celltiming: " << options.cell << " " << options.corner << " " << options.kind << ": "
-              << describe_miss(stored) << "\n";
+              << describe_misses(stored) << "\n";
 }
 
 void add_characterise_options(CLI::App& app, CharacteriseOptions& options) {

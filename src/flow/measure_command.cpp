@@ -148,7 +148,7 @@ void run_setup_hold_check(SetupHoldRequest request) {
                         setup.request.cell / session.name)
                            .string();
   session.deck_text = write_constraint_direct_deck(
-      inputs, {constraint.clock_slew_ns, constraint.data_slew_ns, true, true}, reference.window_doublings, direct.runs);
+      inputs, deck_point(constraint.clock_slew_ns, constraint.data_slew_ns), reference.window_doublings, direct.runs);
   session.expected_keys = {"run", "offset_ns", "load_pf", "captured"};
   session.expected_lines = direct.runs.size();
   const SessionResult direct_result = run_sessions({session}, setup.run, &cache).front();

@@ -194,7 +194,7 @@ MergeResult merge_liberty_files(const MergeRequest& request) {
         throw Error(fmt::format("merge: {} holds {} kind {} at {}, not {} kind {} at {}", path, record.cell,
                                 record.kind, record.corner.name, cell->name(), request.kind, request.corner));
       input_cells.push_back(cell->name());
-      if (record.missed) misses[cell->name()] = describe_miss(record);
+      if (any_miss(record)) misses[cell->name()] = describe_misses(record);
     }
 
   // A corner left out whole writes nothing, and a library left from an

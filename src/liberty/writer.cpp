@@ -15,10 +15,20 @@ namespace ct {
 
 namespace {
 
-// Sizes (index_1, index_2) of the tables written, one template each
+// Sizes (index_1, index_2) of the tables written, one template each, the
+// delay tables' and the constraint tables' apart
 using TableSizes = std::set<std::pair<std::size_t, std::size_t>>;
+struct TemplateSizes {
+  TableSizes delay;
+  TableSizes constraint;
+};
 
 const char* const table_order[] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+const char* const constraint_order[] = {"rise_constraint", "fall_constraint"};
+
+bool is_constraint(const std::string& timing_type) {
+  return timing_type == "setup_rising" || timing_type == "hold_rising";
+}
 
 LibertyValue word(const std::string& text) { return {text, false}; }
 LibertyValue quoted(const std::string& text) { return {text, true}; }
@@ -55,7 +65,7 @@ void check_index(const std::string& where, const std::vector<double>& index) {
 }
 
 LibertyGroup table_group(const std::string& where, const std::string& table_name,
-                         const Table2D& table, TableSizes& sizes) {
+                         const Table2D& table, TableSizes& sizes, bool constraint) {
   check_index(where + " " + table_name + " index_1", table.index_1);
   check_index(where + " " + table_name + " index_2", table.index_2);
   std::size_t rows = table.index_1.size(), columns = table.index_2.size();
@@ -64,7 +74,8 @@ LibertyGroup table_group(const std::string& where, const std::string& table_name
                 " values for a " + std::to_string(rows) + " x " + std::to_string(columns) +
                 " index");
   sizes.insert({rows, columns});
-  LibertyGroup group = make_group(table_name, {word(delay_template_name(rows, columns))});
+  LibertyGroup group = make_group(table_name, {word(constraint ? constraint_template_name(rows, columns)
+                                                              : delay_template_name(rows, columns))});
   add_complex(group, "index_1", {quoted(number_list(table.index_1))});
   add_complex(group, "index_2", {quoted(number_list(table.index_2))});
   std::vector<LibertyValue> values;
@@ -78,29 +89,42 @@ LibertyGroup table_group(const std::string& where, const std::string& table_name
 }
 
 LibertyGroup timing_group(const std::string& where, const TimingGroup& timing,
-                          TableSizes& sizes) {
+                          TemplateSizes& sizes) {
+  const bool constraint = is_constraint(timing.timing_type);
   LibertyGroup group = make_group("timing", {});
   add_simple(group, "related_pin", quoted(timing.related_pin));
-  add_simple(group, "timing_sense", word(liberty_name(timing.timing_sense)));
+  if (!constraint) add_simple(group, "timing_sense", word(liberty_name(timing.timing_sense)));
   add_simple(group, "timing_type", word(timing.timing_type));
   if (!timing.when.empty()) add_simple(group, "when", quoted(timing.when));
   if (!timing.sdf_cond.empty()) add_simple(group, "sdf_cond", quoted(timing.sdf_cond));
   std::size_t written = 0;
-  for (const char* table_name : table_order) {
-    auto found = timing.tables.find(table_name);
-    if (found == timing.tables.end()) continue;
-    group.groups.push_back(table_group(where, table_name, found->second, sizes));
-    ++written;
+  if (constraint) {
+    for (const char* table_name : constraint_order) {
+      auto found = timing.tables.find(table_name);
+      if (found == timing.tables.end()) continue;
+      group.groups.push_back(table_group(where, table_name, found->second, sizes.constraint, true));
+      ++written;
+    }
+    if (written != timing.tables.size())
+      throw Error(where + ": " + timing.timing_type + " group holds a table other than rise_constraint and "
+                          "fall_constraint");
+  } else {
+    for (const char* table_name : table_order) {
+      auto found = timing.tables.find(table_name);
+      if (found == timing.tables.end()) continue;
+      group.groups.push_back(table_group(where, table_name, found->second, sizes.delay, false));
+      ++written;
+    }
+    if (written != timing.tables.size())
+      throw Error(where + ": timing group holds a table other than cell_rise, cell_fall, "
+                          "rise_transition, fall_transition");
   }
-  if (written != timing.tables.size())
-    throw Error(where + ": timing group holds a table other than cell_rise, cell_fall, "
-                        "rise_transition, fall_transition");
   if (written == 0) throw Error(where + ": timing group without tables");
   return group;
 }
 
 LibertyGroup pin_group(const CellModel& cell, const PinModel& pin,
-                       TableSizes& sizes) {
+                       TemplateSizes& sizes) {
   std::string where = "cell " + cell.name + " pin " + pin.name;
   if (pin.direction != "input" && pin.direction != "output")
     throw Error(where + ": direction \"" + pin.direction + "\" is neither input nor output");
@@ -116,16 +140,23 @@ LibertyGroup pin_group(const CellModel& cell, const PinModel& pin,
     if (!(pin.max_capacitance_pf > 0)) throw Error(where + ": output without max_capacitance");
     add_simple(group, "function", quoted(pin.function));
     add_simple(group, "max_capacitance", number(pin.max_capacitance_pf));
-    for (const auto& timing : pin.timing)
+    for (const auto& timing : pin.timing) {
+      if (is_constraint(timing.timing_type)) throw Error(where + ": a " + timing.timing_type + " group on an output");
       group.groups.push_back(timing_group(where + " related_pin " + timing.related_pin, timing,
                                           sizes));
+    }
   } else {
-    if (!pin.timing.empty()) throw Error(where + ": timing groups on an input pin are not written");
     if (!(pin.rise_capacitance_pf > 0) || !(pin.fall_capacitance_pf > 0) || !(pin.capacitance_pf > 0))
       throw Error(where + ": input without capacitance, rise_capacitance and fall_capacitance");
     add_simple(group, "capacitance", number(pin.capacitance_pf));
     add_simple(group, "rise_capacitance", number(pin.rise_capacitance_pf));
     add_simple(group, "fall_capacitance", number(pin.fall_capacitance_pf));
+    for (const auto& timing : pin.timing) {
+      if (!is_constraint(timing.timing_type))
+        throw Error(where + ": a " + timing.timing_type + " group on an input, where only setup_rising and "
+                            "hold_rising are written");
+      group.groups.push_back(timing_group(where + " related_pin " + timing.related_pin, timing, sizes));
+    }
   }
   return group;
 }
@@ -142,7 +173,7 @@ double pg_voltage(const PgPin& pg, const Corner& corner, const std::string& cell
               "\"");
 }
 
-LibertyGroup cell_group(const CellModel& cell, TableSizes& sizes) {
+LibertyGroup cell_group(const CellModel& cell, TemplateSizes& sizes) {
   if (cell.name.empty()) throw Error("cell model without a name");
   if (!(cell.area_um2 > 0)) throw Error("cell " + cell.name + ": no area");
   if (cell.pins.empty()) throw Error("cell " + cell.name + ": no pins");
@@ -183,6 +214,10 @@ std::string liberty_number_text(double number) {
 
 std::string delay_template_name(std::size_t index_1_size, std::size_t index_2_size) {
   return "delay_template_" + std::to_string(index_1_size) + "x" + std::to_string(index_2_size);
+}
+
+std::string constraint_template_name(std::size_t index_1_size, std::size_t index_2_size) {
+  return "constraint_template_" + std::to_string(index_1_size) + "x" + std::to_string(index_2_size);
 }
 
 LibertyGroup liberty_library(const std::string& library_name, const LibertyHeader& header,
@@ -239,18 +274,27 @@ LibertyGroup liberty_library(const std::string& library_name, const LibertyHeade
   library.groups.push_back(std::move(conditions));
 
   // Cells first, so that their table sizes name the templates
-  TableSizes sizes;
+  TemplateSizes sizes;
   std::vector<LibertyGroup> cell_groups;
   std::set<std::string> names;
   for (const auto& cell : cells) {
     if (!names.insert(cell.name).second) throw Error("cell " + cell.name + " given twice");
     cell_groups.push_back(cell_group(cell, sizes));
   }
-  for (const auto& [rows, columns] : sizes) {
+  for (const auto& [rows, columns] : sizes.delay) {
     LibertyGroup table_template =
         make_group("lu_table_template", {word(delay_template_name(rows, columns))});
     add_simple(table_template, "variable_1", word("input_net_transition"));
     add_simple(table_template, "variable_2", word("total_output_net_capacitance"));
+    add_complex(table_template, "index_1", {quoted(index_placeholder(rows))});
+    add_complex(table_template, "index_2", {quoted(index_placeholder(columns))});
+    library.groups.push_back(std::move(table_template));
+  }
+  for (const auto& [rows, columns] : sizes.constraint) {
+    LibertyGroup table_template =
+        make_group("lu_table_template", {word(constraint_template_name(rows, columns))});
+    add_simple(table_template, "variable_1", word("related_pin_transition"));
+    add_simple(table_template, "variable_2", word("constrained_pin_transition"));
     add_complex(table_template, "index_1", {quoted(index_placeholder(rows))});
     add_complex(table_template, "index_2", {quoted(index_placeholder(columns))});
     library.groups.push_back(std::move(table_template));

@@ -27,5 +27,6 @@ std::string liberty_number_text(double number);
 
 // Name of the lu_table_template of an n1 x n2 delay table: delay_template_7x7
 std::string delay_template_name(std::size_t index_1_size, std::size_t index_2_size);
+std::string constraint_template_name(std::size_t index_1_size, std::size_t index_2_size);
 
 }  // namespace ct

@@ -30,10 +30,20 @@ ConstraintDeckInputs constraint_deck_inputs(const LoadDelayCell& cell, const std
   ConstraintDeckInputs inputs;
   inputs.cell = cell_deck_inputs(cell, constraint_state(groups, request.pin), template_text);
   inputs.cell.settings = cell.flop_settings;
+  inputs.cell.settings.max_step_ps = settings.max_step_ps;
+  inputs.cell.settings.half_period_per_slew = settings.half_period_per_slew;
   inputs.timing_type = request.timing_type;
   inputs.data_rises = request.data_rises;
-  inputs.search = {plan.window_low_ns,  plan.window_high_ns, plan.steps, settings.pushout_pct, settings.q_load_pf,
-                   settings.max_window_widenings, settings.max_reference_moves};
+  inputs.search = {plan.window_low_ns,
+                   plan.window_high_ns,
+                   plan.steps,
+                   settings.pushout_pct,
+                   settings.q_load_pf,
+                   settings.max_window_widenings,
+                   settings.max_reference_moves,
+                   settings.liberty_criterion == ConstraintCriterion::pushout,
+                   plan.bracket_half_ns,
+                   plan.bracket_steps};
   return inputs;
 }
 
@@ -51,7 +61,7 @@ Session constraint_session(const LoadDelayCell& cell, const std::vector<ArcGroup
   session.name = session_name;
   session.run_folder =
       (fs::path(cell.run_root) / cell.netlist_kind / cell.corner.name / cell.cell / session_name).string();
-  session.deck_text = write_constraint_deck(inputs, {{request.clock_slew_ns, request.data_slew_ns, true, true}});
+  session.deck_text = write_constraint_deck(inputs, {deck_point(request.clock_slew_ns, request.data_slew_ns)});
   session.expected_keys = {"point"};
   session.expected_lines = kAnyLineCount;
 

@@ -145,6 +145,26 @@ ConstraintPlan ConstraintPlan::widened(bool low_end) const {
   return plan;
 }
 
+ConstraintPlan ConstraintPlan::first_window(const SearchStart& start) const {
+  if (start.kind == SearchStart::Kind::full_window) return *this;
+  if (!std::isfinite(start.centre_ns)) throw Error("constraint search: a start centre that is not finite");
+  ConstraintPlan plan = *this;
+  plan.widenings = 0;
+  plan.steps = bracket_steps;
+  plan.top_index = 1L << bracket_steps;
+  plan.window_low_ns = start.centre_ns - bracket_half_ns;
+  plan.window_high_ns = start.centre_ns + bracket_half_ns;
+  if (start.kind == SearchStart::Kind::below) {
+    plan.window_low_ns = start.centre_ns - 2 * bracket_half_ns;
+    plan.window_high_ns = start.centre_ns;
+  } else if (start.kind == SearchStart::Kind::above) {
+    plan.window_low_ns = start.centre_ns;
+    plan.window_high_ns = start.centre_ns + 2 * bracket_half_ns;
+  }
+  plan.unit_ns = (plan.window_high_ns - plan.window_low_ns) / static_cast<double>(plan.top_index);
+  return plan;
+}
+
 ConstraintPlan plan_constraint_search(const ConstraintSettings& settings) {
   check_constraint_settings(settings);
   ConstraintPlan plan;
@@ -155,6 +175,8 @@ ConstraintPlan plan_constraint_search(const ConstraintSettings& settings) {
   plan.unit_ns = (settings.window_high_ns - settings.window_low_ns) / static_cast<double>(plan.top_index);
   plan.max_window_widenings = settings.max_window_widenings;
   plan.max_reference_moves = settings.max_reference_moves;
+  plan.bracket_half_ns = settings.bracket_half_ps / 1000;
+  plan.bracket_steps = bisection_steps(0, 2 * settings.bracket_half_ps, settings.resolution_ps);
   return plan;
 }
 
@@ -328,11 +350,22 @@ ConstraintReference read_constraint_reference(const std::vector<CtRecord>& recor
 // Search steps
 // ---------------------------------------------------------------------------
 
+bool has_search_lines(const std::vector<CtRecord>& records, int point, ConstraintCriterion criterion) {
+  const bool pushout = criterion == ConstraintCriterion::pushout;
+  for (const CtRecord& record : records)
+    if (of_point(record, point) && !record.count("reference") &&
+        flag(record, "pushout", fmt::format("constraint point {}", point)) == pushout)
+      return true;
+  return false;
+}
+
 ConstraintSearch read_constraint_search(const std::vector<CtRecord>& records, int point,
                                         ConstraintCriterion criterion, const ConstraintPlan& plan,
-                                        const ConstraintReference& reference) {
+                                        const ConstraintReference& reference, const SearchStart& start) {
   const std::string name = fmt::format("constraint point {} {}", point, criterion_name(criterion));
   const bool pushout = criterion == ConstraintCriterion::pushout;
+  const bool bracket = start.kind == SearchStart::Kind::bracket;
+  const double start_code = start.kind == SearchStart::Kind::full_window ? 0 : bracket ? 1 : 2;
 
   // Lines of this search by window and step
   std::map<double, std::map<double, const CtRecord*>> by_window;
@@ -349,15 +382,15 @@ ConstraintSearch read_constraint_search(const std::vector<CtRecord>& records, in
   // Each window's lines, the windows before the last only their two ends
   std::vector<std::vector<PrintedStep>> windows;
   std::vector<ConstraintPlan> plans;
-  ConstraintPlan window_plan = plan;
+  ConstraintPlan window_plan = plan.first_window(start);
   for (const auto& [window_number, lines] : by_window) {
     const int window = static_cast<int>(windows.size());
     const std::string at_window = fmt::format("{} window {}", name, window);
     if (window_number != window)
       throw Error(fmt::format("{} window {}: found where window {} belongs", name, window_number, window));
-    if (window > plan.max_window_widenings)
-      throw Error(fmt::format("{}: widened {} times, more than max_window_widenings {}", at_window, window,
-                              plan.max_window_widenings));
+    if (window_plan.widenings > plan.max_window_widenings)
+      throw Error(fmt::format("{}: widened {} times, more than max_window_widenings {}", at_window,
+                              window_plan.widenings, plan.max_window_widenings));
 
     std::vector<PrintedStep> printed;
     for (const auto& [number, line] : lines) {
@@ -369,6 +402,10 @@ ConstraintSearch read_constraint_search(const std::vector<CtRecord>& records, in
     }
     if (printed.size() < 2)
       throw Error(fmt::format("{}: {} step line, fewer than the window's two ends", at_window, printed.size()));
+    for (const auto& [number, line] : lines)
+      if (required(*line, "start", at_window) != start_code)
+        throw Error(fmt::format("{} step {}: prints start={}, where the search starts with {}", at_window, number,
+                                required(*line, "start", at_window), start_code));
 
     // The window as the widenings give it
     for (const PrintedStep& line : printed)
@@ -402,11 +439,11 @@ ConstraintSearch read_constraint_search(const std::vector<CtRecord>& records, in
     }
     windows.push_back(printed);
     plans.push_back(window_plan);
-    if (!last) window_plan = window_plan.widened(low_passes);
+    if (!last) window_plan = bracket && window == 0 ? plan : window_plan.widened(low_passes);
   }
   const std::vector<PrintedStep>& printed = windows.back();
   const ConstraintPlan& final_plan = plans.back();
-  const std::string at_final = fmt::format("{} window {}", name, final_plan.widenings);
+  const std::string at_final = fmt::format("{} window {}", name, windows.size() - 1);
   const double top = static_cast<double>(final_plan.top_index);
 
   // Midpoints
@@ -444,17 +481,29 @@ ConstraintSearch read_constraint_search(const std::vector<CtRecord>& records, in
       trace.push_back(step);
     }
 
-  // The reference the last window stands on
-  const ConstraintReferenceTry& last_try = reference.tries.back();
-  if (pushout) {
-    for (const PrintedStep& line : printed)
-      if (line.step.reference_try != last_try.number)
-        throw Error(fmt::format("{} step {}: judged against reference try {}, not the last try {}", at_final,
-                                line.step.step, line.step.reference_try, last_try.number));
-    if (!matches_printed(final_plan.window_high_ns, reference.window_high_ns))
-      throw Error(fmt::format("{}: ends at {} ns, not at the high end {} ns that the reference lies beyond", at_final,
-                              final_plan.window_high_ns, reference.window_high_ns));
+  // Each step stands on the try printed last before it, as the deck runs
+  // them, so a search never takes a reference that a later widening replaced
+  std::vector<std::pair<std::size_t, int>> tries_at;
+  for (std::size_t position = 0; position < records.size(); ++position)
+    if (of_point(records[position], point) && records[position].count("reference"))
+      tries_at.emplace_back(position, static_cast<int>(required(records[position], "try", name)));
+  std::size_t window_index = 0;
+  for (const auto& [window_number, lines] : by_window) {
+    for (const auto& [number, line] : lines) {
+      const std::size_t position = static_cast<std::size_t>(line - records.data());
+      std::optional<int> latest;
+      for (const auto& [at, number_of_try] : tries_at)
+        if (at < position) latest = number_of_try;
+      const int judged = windows[window_index][static_cast<std::size_t>(number)].step.reference_try;
+      if (!latest || *latest != judged)
+        throw Error(fmt::format("{} window {} step {}: judged against reference try {}, where {} was printed last "
+                                "before it",
+                                name, window_index, number, judged,
+                                latest ? fmt::format("try {}", *latest) : std::string("no try")));
+    }
+    ++window_index;
   }
+  const int judged_try = printed.front().step.reference_try;
 
   // Bounds
   ConstraintSearch search;
@@ -467,9 +516,14 @@ ConstraintSearch read_constraint_search(const std::vector<CtRecord>& records, in
   search.window_low_ns = final_plan.window_low_ns;
   search.window_high_ns = final_plan.window_high_ns;
   search.widenings = final_plan.widenings;
+  search.start = start;
+  search.fell_back = bracket && windows.size() > 1;
   search.unit_ns = final_plan.unit_ns;
+  search.reference_try = judged_try;
+  search.pushout_limit_ns = *flat_try(reference, judged_try, at_final).pushout_limit_ns;
+  const int last_window = static_cast<int>(windows.size()) - 1;
   for (const ConstraintStep& step : trace) {
-    if (step.window != final_plan.widenings) continue;
+    if (step.window != last_window) continue;
     if (step.index == search.passing_index) search.clk_q_at_passing_ns = *step.clk_q_ns;
     if (step.index == search.failing_index) search.captured_at_failing = step.captured;
   }

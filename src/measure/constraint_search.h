@@ -14,6 +14,15 @@ namespace ct {
 // One search window, its offsets in whole units of its width over 2^steps.
 // A widening moves one end out by the window's width, so the unit stays
 // and the window gains one step.
+// Where a search begins: the full window, a bracket around a centre, or
+// the window of the hold agreement just below or above the other search's
+// bound (the anchor)
+struct SearchStart {
+  enum class Kind { full_window, bracket, below, above };
+  Kind kind = Kind::full_window;
+  double centre_ns = 0;  // bracket centre or anchor
+};
+
 struct ConstraintPlan {
   double window_low_ns;
   double window_high_ns;
@@ -23,8 +32,11 @@ struct ConstraintPlan {
   int widenings = 0;  // of the first window, to give this one
   int max_window_widenings = 0;
   int max_reference_moves = 0;
+  double bracket_half_ns = 0;
+  int bracket_steps = 0;
   double offset_ns(long index) const;
   ConstraintPlan widened(bool low_end) const;
+  ConstraintPlan first_window(const SearchStart& start) const;  // of a full-window plan
 };
 
 // The first window. Throws ct::Error on every fault of
@@ -110,6 +122,7 @@ struct ConstraintStep {
 
 struct ConstraintSearch {
   ConstraintCriterion criterion;
+  SearchStart start;
   double passing_offset_ns;
   double failing_offset_ns;
   long passing_index;
@@ -120,15 +133,21 @@ struct ConstraintSearch {
   double window_low_ns;        // the last window
   double window_high_ns;
   int widenings;
+  bool fell_back = false;      // a bracket that gave way to the full window
   double unit_ns;
+  int reference_try = 0;       // the flat try that the last window was judged against
+  double pushout_limit_ns = 0;  // of that try
   std::vector<ConstraintStep> trace;
 };
 
 // The step lines of one search of `point`, from the records of a whole
 // session: other points, the other criterion and reference lines are
-// skipped. A larger offset passes. Windows are numbered 0, 1, ... and each
-// is the one before widened at the end that failed to straddle: the low
-// end where both ends passed, the high end where both failed. Throws
+// skipped. A larger offset passes. Windows are numbered 0, 1, ... Window 0
+// is the start's; a bracket that does not straddle gives way to the full
+// window, and every other window is the one before widened at the end that
+// failed to straddle: the low end where both ends passed, the high end
+// where both failed. Each step prints the start (0 full window, 1 bracket,
+// 2 below or above an anchor). Throws
 // ct::Error naming the point, the criterion, the window and the step on
 // windows or steps not numbered 0, 1, ... once each, a missing or
 // non-finite key, captured or passed other than 0 or 1, a clk_q_ns missing
@@ -142,10 +161,14 @@ struct ConstraintSearch {
 // last window whose ends do not straddle, a midpoint count other than the
 // window's steps, an index off the bracket's midpoint, a printed bracket
 // other than the one before the step, an offset_ns other than the window's
-// offset at the index, and a pushout search whose last window is not
-// judged against the last try or ends below the reference's high end.
+// offset at the index, a printed start other than `start`'s, and a
+// pushout search whose last window is not judged against one try.
 ConstraintSearch read_constraint_search(const std::vector<CtRecord>& records, int point,
                                         ConstraintCriterion criterion, const ConstraintPlan& plan,
-                                        const ConstraintReference& reference);
+                                        const ConstraintReference& reference, const SearchStart& start = {});
+
+// Lines of `point` that belong to the search of `criterion`, for a
+// caller that asks whether the deck ran it at all
+bool has_search_lines(const std::vector<CtRecord>& records, int point, ConstraintCriterion criterion);
 
 }  // namespace ct

@@ -32,27 +32,44 @@ void print_table(std::ofstream& out, const std::string& name, const Table2D& tab
   }
 }
 
-// Setup and hold of every searched data edge, then the pushout percentage
+std::string bound_ps(const std::optional<CriterionBoundRecord>& bound) {
+  return bound ? fmt::format("{:.2f}", 1000 * bound->bound_ns) : "-";
+}
+
+std::string how_of(const std::optional<CriterionBoundRecord>& bound) { return bound ? bound->how : "not run"; }
+
+std::string clk_q_ps(const std::optional<CriterionBoundRecord>& bound) {
+  return bound ? fmt::format("{:.2f}", 1000 * bound->clk_q_ns) : "-";
+}
+
+std::string window_text(const std::optional<CriterionBoundRecord>& bound) {
+  return bound ? fmt::format("[{:.4f}, {:.4f}]", bound->window_low_ns, bound->window_high_ns) : "-";
+}
+
+// Setup and hold of every searched point, then the pushout percentage
 // against the kit's violation_delay_degrade_pct
-void write_constraint_points(std::ofstream& out, const std::vector<ConstraintPointRecord>& points) {
-  out << "\nSetup and hold at one point (ps, transitions ns): bisection by pushout and by pass-fail, and the kit's table value at "
-         "the same point beside them\n";
-  out << "  The kit's values are a comparison at this one point and no gate. The bound the Liberty takes is marked *.\n";
-  out << fmt::format("  {:<6} {:<11} {:<12} {:<15} {:>22} {:>26} {:>9}  {:>9}  {:>10} {:>9} {:>15} {:>9} {:>13} {:>15}\n",
-                     "pin", "related_pin", "timing_type", "constraint", "related_pin_transition",
-                     "constrained_pin_transition", "pushout", "pass_fail", "difference", "kit", "reference_clk_q",
-                     "limit", "pushout_clk_q", "pass_fail_clk_q");
+void write_constraint_points(std::ofstream& out, const std::string& title, const std::vector<ConstraintPointRecord>& points) {
+  out << "\n" << title << "\n";
+  out << "  The bound the Liberty takes is marked *. The other criterion is searched in full, continued from that bound "
+         "(hold agreement), agreed within its last step, or not run.\n";
+  out << fmt::format("  {:<6} {:<12} {:<15} {:>22} {:>26} {:>9}  {:>9}  {:>10} {:>10} {:>9} {:>15} {:>9} {:>13} {:>15}\n",
+                     "pin", "timing_type", "constraint", "related_pin_transition", "constrained_pin_transition",
+                     "pushout", "pass_fail", "difference", "other", "kit", "reference_clk_q", "limit", "pushout_clk_q",
+                     "pass_fail_clk_q");
   for (const auto& point : points) {
     const bool pushout_taken = point.liberty_criterion == "pushout";
-    out << fmt::format("  {:<6} {:<11} {:<12} {:<15} {:>22.7f} {:>26.7f} {:>9.2f}{} {:>9.2f}{} {:>10.2f} {:>9} {:>15.2f} "
-                       "{:>9.2f} {:>13.2f} {:>15.2f}\n",
-                       point.pin, point.related_pin, point.timing_type, point.constraint,
-                       point.related_pin_transition_ns, point.constrained_pin_transition_ns, 1000 * point.pushout_ns,
-                       pushout_taken ? "*" : " ", 1000 * point.pass_fail_ns, pushout_taken ? " " : "*",
-                       1000 * (point.pushout_ns - point.pass_fail_ns),
+    const std::string difference = point.pushout && point.pass_fail
+                                       ? fmt::format("{:.2f}", 1000 * (point.pushout->bound_ns - point.pass_fail->bound_ns))
+                                       : "-";
+    out << fmt::format("  {:<6} {:<12} {:<15} {:>22.7f} {:>26.7f} {:>9}{} {:>9}{} {:>10} {:>10} {:>9} {:>15.2f} "
+                       "{:>9.2f} {:>13} {:>15}\n",
+                       point.pin, point.timing_type, point.constraint, point.related_pin_transition_ns,
+                       point.constrained_pin_transition_ns, bound_ps(point.pushout), pushout_taken ? "*" : " ",
+                       bound_ps(point.pass_fail), pushout_taken ? " " : "*", difference,
+                       how_of(pushout_taken ? point.pass_fail : point.pushout),
                        point.kit_ns ? fmt::format("{:.2f}", 1000 * *point.kit_ns) : "-",
-                       1000 * point.reference_clk_q_ns, 1000 * point.pushout_limit_ns, 1000 * point.pushout_clk_q_ns,
-                       1000 * point.pass_fail_clk_q_ns);
+                       1000 * point.reference_clk_q_ns, 1000 * point.pushout_limit_ns, clk_q_ps(point.pushout),
+                       clk_q_ps(point.pass_fail));
   }
 
   // Percentages
@@ -77,7 +94,7 @@ void write_constraint_points(std::ofstream& out, const std::vector<ConstraintPoi
   }
 
   // Windows and reference offsets
-  out << "\nWindows and reference offsets of the same searches (ns): each window after widening, and the reference "
+  out << "\nWindows and reference offsets of the same searches (ns): each last window, and the reference "
          "offset with the data ramps it moved out\n";
   out << fmt::format("  {:<6} {:<12} {:<15} {:>22} {:>26} {:>10} {:>6} {:>20} {:>6} {:>20} {:>6}\n", "pin",
                      "timing_type", "constraint", "related_pin_transition", "constrained_pin_transition", "reference",
@@ -86,10 +103,54 @@ void write_constraint_points(std::ofstream& out, const std::vector<ConstraintPoi
     out << fmt::format("  {:<6} {:<12} {:<15} {:>22.7f} {:>26.7f} {:>10.4f} {:>6} {:>20} {:>6} {:>20} {:>6}\n",
                        point.pin, point.timing_type, point.constraint, point.related_pin_transition_ns,
                        point.constrained_pin_transition_ns, point.reference_offset_ns, point.reference_moves,
-                       fmt::format("[{:.4f}, {:.4f}]", point.pushout_window_low_ns, point.pushout_window_high_ns),
-                       point.pushout_steps,
-                       fmt::format("[{:.4f}, {:.4f}]", point.pass_fail_window_low_ns, point.pass_fail_window_high_ns),
-                       point.pass_fail_steps);
+                       window_text(point.pushout), point.pushout ? std::to_string(point.pushout->steps) : "-",
+                       window_text(point.pass_fail), point.pass_fail ? std::to_string(point.pass_fail->steps) : "-");
+}
+
+void write_checks(std::ofstream& out, const std::vector<ConstraintCheckRecord>& checks) {
+  out << fmt::format("    {:>22} {:>26} {:>10} {:>10} {:>9} {:>9} {:>6} {:>10}\n", "related_pin_transition",
+                     "constrained_pin_transition", "table", "direct", "error", "allowed", "round", "other");
+  for (const auto& check : checks)
+    out << fmt::format("    {:>22.7f} {:>26.7f} {:>10.2f} {:>10.2f} {:>9.2f} {:>9.2f} {:>6} {:>10}{}\n",
+                       check.related_pin_transition_ns, check.constrained_pin_transition_ns, 1000 * check.table_ns,
+                       1000 * check.direct_ns, 1000 * (check.table_ns - check.direct_ns), 1000 * check.allowed_ns,
+                       check.round, check.other_ns ? fmt::format("{:.2f}", 1000 * *check.other_ns) : "-",
+                       check.passed() ? "" : "  past");
+}
+
+void write_constraint_tables(std::ofstream& out, const std::vector<ConstraintTableRecord>& tables) {
+  for (const auto& table : tables) {
+    out << fmt::format("\nConstraint table {} {} {} of related_pin {} (ps; index_1 related_pin_transition, index_2 "
+                       "constrained_pin_transition, ns), by {}{}\n",
+                       table.pin, table.timing_type, table.constraint, table.related_pin, table.liberty_criterion,
+                       table.settled ? ", from the settled grid of the control file" : "");
+    out << "  index_2:      ";
+    for (double value : table.table.index_2) out << fmt::format(" {:>9.4f}", value);
+    out << "\n";
+    for (std::size_t row = 0; row < table.table.index_1.size(); ++row) {
+      out << fmt::format("  {:>12.4f}: ", table.table.index_1[row]);
+      for (std::size_t column = 0; column < table.table.index_2.size(); ++column)
+        out << fmt::format(" {:>9.2f}", 1000 * table.table.at(row, column));
+      out << "\n";
+    }
+    for (const auto& point : table.added_points) out << "  added " << point << "\n";
+    if (!table.centres.empty()) {
+      out << "  Interpolation cell centres against direct searches (refinement; a centre past allowed splits its "
+             "cell):\n";
+      write_checks(out, table.centres);
+    }
+    out << "  Judging pairs, one inside every interpolation cell, against direct searches (the 5 ps gate):\n";
+    write_checks(out, table.judging);
+    double worst_ps = 0;
+    for (const auto& check : table.judging) worst_ps = std::max(worst_ps, 1000 * std::fabs(check.table_ns - check.direct_ns));
+    out << fmt::format("  worst judging error {:.2f} ps at {} pairs; {}\n", worst_ps, table.judging.size(),
+                       table.missed ? "MISSED: " + table.miss : "within the bound");
+  }
+  std::vector<ConstraintPointRecord> entries;
+  for (const auto& table : tables) entries.insert(entries.end(), table.entries.begin(), table.entries.end());
+  if (!entries.empty())
+    write_constraint_points(out, "Setup and hold at every table entry (ps, transitions ns): both criteria where run, "
+                                 "and the kit's value where its grid holds the entry", entries);
 }
 
 }  // namespace
@@ -135,7 +196,11 @@ void write_cell_report(const std::string& path, const CellRecord& record, bool c
                        pin.rise.steps + pin.fall.steps);
   if (record.input_capacitance.empty()) out << "  none measured\n";
 
-  if (!record.constraint_points.empty()) write_constraint_points(out, record.constraint_points);
+  if (!record.constraint_points.empty())
+    write_constraint_points(out, "Setup and hold at one point (ps, transitions ns): bisection by pushout and by "
+                                 "pass-fail, and the kit's table value at the same point beside them",
+                            record.constraint_points);
+  if (!record.constraint_tables.empty()) write_constraint_tables(out, record.constraint_tables);
 
   // Midpoint check and the points it added
   out << "\nMidpoint check: each grid cell's midpoint run directly against the bilinear value of every table\n";

@@ -280,6 +280,40 @@ void plot_histograms_png(const std::string& title, const HistogramColumns& colum
     throw Error("gnuplot ran on " + script.string() + " but left no PNG " + png_path + ": " + output);
 }
 
+namespace {
+
+std::vector<std::string> database_paths(const std::string& db_folder) {
+  std::vector<std::string> paths;
+  std::error_code error;
+  for (const auto& entry : fs::directory_iterator(db_folder, error))
+    if (entry.path().extension() == ".json") paths.push_back(entry.path().string());
+  if (error) throw Error("cannot read database folder " + db_folder + ": " + error.message());
+  if (paths.empty()) throw Error("no cell database in " + db_folder);
+  std::sort(paths.begin(), paths.end());
+  return paths;
+}
+
+}  // namespace
+
+std::vector<double> read_constraint_direct_errors_ps(const std::string& db_folder) {
+  std::vector<double> errors_ps;
+  for (const auto& path : database_paths(db_folder))
+    for (const auto& table : read_database(path).constraint_tables)
+      for (const auto& check : table.judging) errors_ps.push_back(1000 * (check.table_ns - check.direct_ns));
+  if (errors_ps.empty()) throw Error("no constraint table with judging pairs in " + db_folder);
+  return errors_ps;
+}
+
+std::vector<double> read_constraint_kit_errors_ps(const std::string& db_folder) {
+  std::vector<double> errors_ps;
+  for (const auto& path : database_paths(db_folder))
+    for (const auto& table : read_database(path).constraint_tables)
+      for (const auto& entry : table.entries)
+        if (entry.kit_ns) errors_ps.push_back(1000 * (entry.liberty().bound_ns - *entry.kit_ns));
+  if (errors_ps.empty()) throw Error("no constraint table entry with a kit value in " + db_folder);
+  return errors_ps;
+}
+
 std::vector<double> read_unseen_errors_share(const std::string& db_folder) {
   std::vector<std::string> paths;
   std::error_code error;

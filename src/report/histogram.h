@@ -21,6 +21,8 @@ inline const std::vector<double> path_error_edges_pct = {-10, -8, -6, -4, -2, 0,
 // (5% or 2 ps, the larger); a delay can be near zero or negative there, so
 // a percentage of ngspice would not bin
 inline const std::vector<double> unseen_error_edges_share = {-1, -0.8, -0.6, -0.4, -0.2, 0, 0.2, 0.4, 0.6, 0.8, 1};
+inline const std::vector<double> constraint_direct_edges_ps = {-5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5};
+inline const std::vector<double> constraint_kit_edges_ps = {-100, -50, -25, -10, -5, 0, 5, 10, 25, 50, 100};
 
 // Bin i holds edges[i] <= value < edges[i + 1]
 struct Histogram {
@@ -55,6 +57,17 @@ std::vector<double> read_path_errors_pct(const std::string& csv_path);
 // does not read, a bound that is not positive or no unseen check throws
 // ct::Error.
 std::vector<double> read_unseen_errors_share(const std::string& db_folder);
+
+// Signed error in ps of every constraint table at its judging pairs,
+// 1000 * (table_ns - direct_ns), over the flop databases of the folder;
+// databases without constraint tables are passed over. No database, one
+// that does not read, or no judging pair in all of them throws ct::Error.
+std::vector<double> read_constraint_direct_errors_ps(const std::string& db_folder);
+
+// Signed error in ps of every constraint table entry that the kit's table
+// of the corner also holds, 1000 * (own - kit); no such entry in any
+// database throws ct::Error, as above.
+std::vector<double> read_constraint_kit_errors_ps(const std::string& db_folder);
 
 // Named histograms side by side, in the order given
 using HistogramColumns = std::vector<std::pair<std::string, Histogram>>;

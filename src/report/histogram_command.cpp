@@ -23,6 +23,8 @@ struct HistogramRequest {
   std::vector<std::string> csv_specs;  // --csv NAME=PATH, in the order given
   std::vector<std::string> unseen_specs;  // --unseen NAME=DB_FOLDER
   std::vector<std::string> path_specs;    // --paths NAME=PATH
+  std::vector<std::string> constraint_direct_specs;  // --constraint-direct NAME=DB_FOLDER
+  std::vector<std::string> constraint_kit_specs;     // --constraint-kit NAME=DB_FOLDER
   std::string output_path;             // -o
   std::string png_path;                // --png, "" when not given
 };
@@ -30,15 +32,18 @@ struct HistogramRequest {
 std::pair<std::string, std::string> name_and_path(const std::string& spec) {
   const std::size_t equals = spec.find('=');
   if (equals == std::string::npos || equals == 0 || equals + 1 == spec.size())
-    throw Error("--csv, --unseen and --paths want NAME=PATH, got '" + spec + "'");
+    throw Error("--csv, --unseen, --paths and --constraint-* want NAME=PATH, got '" + spec + "'");
   return {spec.substr(0, equals), spec.substr(equals + 1)};
 }
 
 void run_histogram(const HistogramRequest& request) {
   // Inputs
   // One kind of error a table, as the two kinds are binned apart
-  const int kinds = !request.csv_specs.empty() + !request.unseen_specs.empty() + !request.path_specs.empty();
-  if (kinds != 1) throw Error("give one of --csv, --unseen or --paths columns, not several or none");
+  const int kinds = !request.csv_specs.empty() + !request.unseen_specs.empty() + !request.path_specs.empty() +
+                    !request.constraint_direct_specs.empty() + !request.constraint_kit_specs.empty();
+  if (kinds != 1)
+    throw Error("give one of --csv, --unseen, --paths, --constraint-direct or --constraint-kit columns, not several "
+                "or none");
   HistogramColumns columns;
   std::set<std::string> names;
   for (const auto& spec : request.csv_specs) {
@@ -55,6 +60,16 @@ void run_histogram(const HistogramRequest& request) {
     const auto [name, path] = name_and_path(spec);
     if (!names.insert(name).second) throw Error("--paths name '" + name + "' is given twice");
     columns.emplace_back(name, bin_values(read_path_errors_pct(path), path_error_edges_pct));
+  }
+  for (const auto& spec : request.constraint_direct_specs) {
+    const auto [name, path] = name_and_path(spec);
+    if (!names.insert(name).second) throw Error("--constraint-direct name '" + name + "' is given twice");
+    columns.emplace_back(name, bin_values(read_constraint_direct_errors_ps(path), constraint_direct_edges_ps));
+  }
+  for (const auto& spec : request.constraint_kit_specs) {
+    const auto [name, path] = name_and_path(spec);
+    if (!names.insert(name).second) throw Error("--constraint-kit name '" + name + "' is given twice");
+    columns.emplace_back(name, bin_values(read_constraint_kit_errors_ps(path), constraint_kit_edges_ps));
   }
 
   // Text
@@ -84,6 +99,10 @@ void add_histogram_subcommand(CLI::App& app) {
       ->allow_extra_args(false);
   histogram->add_option("--paths", request->path_specs, "NAME=PATH of a celltiming paths CSV, one column each")
       ->allow_extra_args(false);
+  histogram->add_option("--constraint-direct", request->constraint_direct_specs,
+                        "NAME=DB_FOLDER of flop databases, their constraint tables at the judging pairs (ps)");
+  histogram->add_option("--constraint-kit", request->constraint_kit_specs,
+                        "NAME=DB_FOLDER of flop databases, their constraint entries against the kit (ps)");
   histogram->add_option("-o,--output", request->output_path, "Text table")->required();
   histogram->add_option("--png", request->png_path, "gnuplot PNG of the same histograms");
   histogram->callback([request]() { run_histogram(*request); });

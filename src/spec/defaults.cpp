@@ -168,7 +168,12 @@ std::optional<SettingFault> constraint_fault(const ConstraintSettings& settings)
                                                     {"window_high_ns", settings.window_high_ns},
                                                     {"resolution_ps", settings.resolution_ps},
                                                     {"pushout_pct", settings.pushout_pct},
-                                                    {"q_load_pf", settings.q_load_pf}};
+                                                    {"q_load_pf", settings.q_load_pf},
+                                                    {"bracket_half_ps", settings.bracket_half_ps},
+                                                    {"bound_ps", settings.bound_ps},
+                                                    {"share_of_bound", settings.share_of_bound},
+                                                    {"max_step_ps", settings.max_step_ps},
+                                                    {"half_period_per_slew", settings.half_period_per_slew}};
   for (const auto& [key, value] : numbers)
     if (!std::isfinite(value)) return SettingFault{key, fmt::format("must be finite, got {}", value)};
 
@@ -206,6 +211,37 @@ std::optional<SettingFault> constraint_fault(const ConstraintSettings& settings)
                                                  high_ps - low_ps, settings.max_window_widenings,
                                                  settings.resolution_ps, steps, settings.max_steps)};
 
+  // Brackets: both of their ends and the agreement windows keep the resolution
+  if (!(2 * settings.bracket_half_ps > settings.resolution_ps))
+    return SettingFault{"bracket_half_ps", fmt::format("must span more than resolution_ps {} both ways, got {}",
+                                                       settings.resolution_ps, settings.bracket_half_ps)};
+  const int bracket_steps =
+      bisection_steps(0, 2 * settings.bracket_half_ps, settings.resolution_ps) + settings.max_window_widenings;
+  if (bracket_steps > settings.max_steps)
+    return SettingFault{"max_steps", fmt::format("a bracket of {} ps widened {} times at {} ps needs {} bisection "
+                                                 "steps, more than {}",
+                                                 2 * settings.bracket_half_ps, settings.max_window_widenings,
+                                                 settings.resolution_ps, bracket_steps, settings.max_steps)};
+
+  // Transient
+  if (!(settings.max_step_ps > 0))
+    return SettingFault{"max_step_ps", fmt::format("must lie above 0, got {}", settings.max_step_ps)};
+  if (!(settings.half_period_per_slew > 0))
+    return SettingFault{"half_period_per_slew",
+                        fmt::format("must lie above 0, got {}", settings.half_period_per_slew)};
+
+  // Tables
+  if (!(settings.bound_ps > 0))
+    return SettingFault{"bound_ps", fmt::format("must lie above 0, got {}", settings.bound_ps)};
+  if (!(settings.share_of_bound > 0 && settings.share_of_bound <= 1))
+    return SettingFault{"share_of_bound", fmt::format("must lie in (0, 1], got {}", settings.share_of_bound)};
+  if (settings.max_axis_points < 2 || settings.max_axis_points > kMaxConstraintAxisPoints)
+    return SettingFault{"max_axis_points", fmt::format("must lie in [2, {}], got {}", kMaxConstraintAxisPoints,
+                                                       settings.max_axis_points)};
+  if (settings.other_judging_points < 0)
+    return SettingFault{"other_judging_points", fmt::format("must not be negative, got {}",
+                                                            settings.other_judging_points)};
+
   // Criteria and runs
   if (!(settings.pushout_pct > 0 && settings.pushout_pct <= 100))
     return SettingFault{"pushout_pct", fmt::format("must lie in (0, 100], got {}", settings.pushout_pct)};
@@ -238,6 +274,14 @@ ConstraintSettings read_constraint(SpecTable table) {
   settings.scan_steps = bounded_count(table, "scan_steps", 1, kMaxScanSteps);
   settings.max_window_widenings = bounded_count(table, "max_window_widenings", 0, kMaxWindowWidenings);
   settings.max_reference_moves = bounded_count(table, "max_reference_moves", 0, kMaxReferenceMoves);
+  settings.bracket_half_ps = table.number("bracket_half_ps");
+  settings.bound_ps = table.number("bound_ps");
+  settings.share_of_bound = table.number("share_of_bound");
+  settings.max_axis_points = bounded_count(table, "max_axis_points", 2, kMaxConstraintAxisPoints);
+  settings.judging_seed = bounded_count(table, "judging_seed", 0, 1000000);
+  settings.other_judging_points = bounded_count(table, "other_judging_points", 0, 1000);
+  settings.max_step_ps = table.number("max_step_ps");
+  settings.half_period_per_slew = table.number("half_period_per_slew");
   table.finish();
   if (const std::optional<SettingFault> fault = constraint_fault(settings)) table.fail_key(fault->key, fault->what);
   return settings;

@@ -193,17 +193,9 @@ ct::ConstraintPointRecord constraint_point(const std::string& timing_type, const
   point.reference_moves = 0;
   point.reference_clk_q_ns = 0.3;
   point.pushout_limit_ns = 0.33;
-  point.pushout_ns = 0.07425;
-  point.pushout_clk_q_ns = 0.3296;
-  point.pushout_window_low_ns = -1.5;
-  point.pushout_window_high_ns = 2.5;
-  point.pass_fail_ns = 0.0513;
-  point.pass_fail_clk_q_ns = 0.441;
-  point.pass_fail_window_low_ns = -1.5;
-  point.pass_fail_window_high_ns = 2.5;
+  point.pushout = ct::CriterionBoundRecord{"searched", 0.07425, 0.3296, -1.5, 2.5, 12};
+  point.pass_fail = ct::CriterionBoundRecord{"searched", 0.0513, 0.441, -1.5, 2.5, 12};
   point.resolution_ns = 0.0005;
-  point.pushout_steps = 12;
-  point.pass_fail_steps = 12;
   point.liberty_criterion = "pushout";
   point.kit_ns = 0.0605937;
   point.kit_violation_delay_degrade_pct = kit_pct;
@@ -220,49 +212,50 @@ std::string report_with_points(const std::vector<ct::ConstraintPointRecord>& poi
 
 TEST(CellReport, ConstraintPointRows) {
   ct::ConstraintPointRecord hold = constraint_point("hold_rising", "fall_constraint", 10);
-  hold.pushout_ns = -0.0281;
-  hold.pass_fail_ns = -0.0402;
-  hold.pass_fail_clk_q_ns = 0.4123;
+  hold.pushout->bound_ns = -0.0281;
+  hold.pass_fail->bound_ns = -0.0402;
+  hold.pass_fail->clk_q_ns = 0.4123;
+  hold.pushout->how = "continued";
   hold.liberty_criterion = "pass_fail";
   hold.kit_ns.reset();
   const std::string text = report_with_points({constraint_point("setup_rising", "rise_constraint", 10), hold});
   EXPECT_NE(text.find("  none measured\n\nSetup and hold at one point (ps, transitions ns): bisection by pushout and "
                       "by pass-fail, and the kit's table value at the same point beside them\n"
-                      "  The kit's values are a comparison at this one point and no gate. The bound the Liberty takes "
-                      "is marked *.\n"
-                      "  pin    related_pin timing_type  constraint      related_pin_transition "
-                      "constrained_pin_transition   pushout  pass_fail  difference       kit reference_clk_q     limit "
-                      "pushout_clk_q pass_fail_clk_q\n"),
+                      "  The bound the Liberty takes is marked *. The other criterion is searched in full, continued "
+                      "from that bound (hold agreement), agreed within its last step, or not run.\n"
+                      "  pin    timing_type  constraint      related_pin_transition constrained_pin_transition   "
+                      "pushout  pass_fail  difference      other       kit reference_clk_q     limit pushout_clk_q "
+                      "pass_fail_clk_q\n"),
             std::string::npos)
       << text;
-  // Pushout 74.25 ps taken, pass-fail 51.30 ps, kit 60.59 ps
-  EXPECT_NE(text.find("  D      CLK         setup_rising rise_constraint              0.0100000                  "
-                      "0.5000000     74.25*     51.30       22.95     60.59          300.00    330.00        329.60 "
-                      "         441.00\n"),
+  // Pushout 74.25 ps taken, pass-fail 51.30 ps searched in full, kit 60.59 ps
+  EXPECT_NE(text.find("  D      setup_rising rise_constraint              0.0100000                  0.5000000     "
+                      "74.25*     51.30       22.95   searched     60.59          300.00    330.00        329.60          "
+                      "441.00\n"),
             std::string::npos)
       << text;
-  // Pass-fail taken, no kit value
-  EXPECT_NE(text.find("  D      CLK         hold_rising  fall_constraint              0.0100000                  "
-                      "0.5000000    -28.10     -40.20*      12.10         -          300.00    330.00        329.60 "
-                      "         412.30\n"),
+  // Pass-fail taken, pushout continued from it, no kit value
+  EXPECT_NE(text.find("  D      hold_rising  fall_constraint              0.0100000                  0.5000000    "
+                      "-28.10     -40.20*      12.10  continued         -          300.00    330.00        329.60          "
+                      "412.30\n"),
             std::string::npos)
       << text;
 }
 
-// The windows after widening and the reference offset, one row a point:
-// the hold point widened its pushout window high and its pass-fail window
-// low, and its reference moved out twice beyond the widened high end
+// The last window of each search and the reference offset, one row a
+// point: the hold point's pushout window ends high and its pass-fail window
+// low, and its reference moved out twice beyond the higher end
 TEST(CellReport, ConstraintWindowsAndReferenceOffsets) {
   ct::ConstraintPointRecord hold = constraint_point("hold_rising", "fall_constraint", 10);
-  hold.pushout_window_high_ns = 6.5;
-  hold.pass_fail_window_low_ns = -5.5;
+  hold.pushout->window_high_ns = 6.5;
+  hold.pass_fail->window_low_ns = -5.5;
   hold.reference_offset_ns = 8.58333;
   hold.reference_moves = 2;
-  hold.pushout_steps = 13;
-  hold.pass_fail_steps = 13;
+  hold.pushout->steps = 13;
+  hold.pass_fail->steps = 13;
   const std::string text = report_with_points({constraint_point("setup_rising", "rise_constraint", 10), hold});
-  EXPECT_NE(text.find("\nWindows and reference offsets of the same searches (ns): each window after widening, and "
-                      "the reference offset with the data ramps it moved out\n"
+  EXPECT_NE(text.find("\nWindows and reference offsets of the same searches (ns): each last window, and the "
+                      "reference offset with the data ramps it moved out\n"
                       "  pin    timing_type  constraint      related_pin_transition constrained_pin_transition  "
                       "reference  moves       pushout window  steps     pass_fail window  steps\n"
                       "  D      setup_rising rise_constraint              0.0100000                  0.5000000     "
@@ -320,4 +313,117 @@ TEST(CellReport, KitStatesNoPercentage) {
   EXPECT_NE(text.find("and for 1 row the kit's constraint groups state violation_delay_degrade_pct 10, the same.\n"),
             std::string::npos)
       << text;
+}
+
+// Constraint tables
+namespace {
+
+ct::ConstraintCheckRecord constraint_check(double clock_slew_ns, double data_slew_ns, double table_ns,
+                                           double direct_ns, double allowed_ns) {
+  ct::ConstraintCheckRecord check;
+  check.related_pin_transition_ns = clock_slew_ns;
+  check.constrained_pin_transition_ns = data_slew_ns;
+  check.table_ns = table_ns;
+  check.direct_ns = direct_ns;
+  check.allowed_ns = allowed_ns;
+  return check;
+}
+
+// A 2 x 2 setup table by pushout. The entry (0.01, 0.5) ran no pass-fail search.
+ct::ConstraintTableRecord setup_table() {
+  ct::ConstraintTableRecord table;
+  table.pin = "D";
+  table.related_pin = "CLK";
+  table.timing_type = "setup_rising";
+  table.constraint = "rise_constraint";
+  table.liberty_criterion = "pushout";
+  table.table = {{0.01, 0.5}, {0.01, 0.5}, {0.07425, 0.1816, 0.0391, 0.1406}};
+  for (std::size_t index = 0; index < 4; ++index) {
+    ct::ConstraintPointRecord entry = constraint_point("setup_rising", "rise_constraint", 10);
+    entry.related_pin_transition_ns = table.table.index_1[index / 2];
+    entry.constrained_pin_transition_ns = table.table.index_2[index % 2];
+    entry.pushout->bound_ns = table.table.values[index];
+    table.entries.push_back(entry);
+  }
+  table.entries[1].pass_fail.reset();
+  table.entries[1].kit_ns.reset();
+  table.centres = {constraint_check(0.255, 0.255, 0.1089, 0.1103, 0.004)};
+  table.judging = {constraint_check(0.3127, 0.1846, 0.0895, 0.0869, 0.005)};
+  table.judging[0].other_ns = 0.0645;
+  return table;
+}
+
+std::string report_with_table(const ct::ConstraintTableRecord& table, const std::string& name) {
+  ct::CellRecord record = record_with_grid({0.1, 0.3, 0.5});
+  record.constraint_tables = {table};
+  return report_text(record, name);
+}
+
+}  // namespace
+
+TEST(CellReport, ConstraintTableValuesChecksAndEntries) {
+  const std::string text = report_with_table(setup_table(), "table.rpt");
+  EXPECT_NE(text.find("\nConstraint table D setup_rising rise_constraint of related_pin CLK (ps; index_1 "
+                      "related_pin_transition, index_2 constrained_pin_transition, ns), by pushout\n"
+                      "  index_2:          0.0100    0.5000\n"
+                      "        0.0100:      74.25    181.60\n"
+                      "        0.5000:      39.10    140.60\n"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("  Interpolation cell centres against direct searches (refinement; a centre past allowed splits "
+                      "its cell):\n"
+                      "    related_pin_transition constrained_pin_transition      table     direct     error   allowed "
+                      " round      other\n"
+                      "                 0.2550000                  0.2550000     108.90     110.30     -1.40      4.00 "
+                      "     0          -\n"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("                 0.3127000                  0.1846000      89.50      86.90      2.60      5.00 "
+                      "     0      64.50\n"
+                      "  worst judging error 2.60 ps at 1 pairs; within the bound\n"),
+            std::string::npos)
+      << text;
+  EXPECT_EQ(text.find("MISSED"), std::string::npos) << text;
+
+  // The entry without pass-fail: a dash for its bound, difference, CLK to Q, window and steps
+  EXPECT_NE(text.find("Setup and hold at every table entry (ps, transitions ns): both criteria where run, and the "
+                      "kit's value where its grid holds the entry\n"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("  D      setup_rising rise_constraint              0.0100000                  0.5000000    "
+                      "181.60*         -           -    not run         -          300.00    330.00        329.60       "
+                      "        -\n"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("  D      setup_rising rise_constraint              0.0100000                  0.5000000     "
+                      "2.9167      0    [-1.5000, 2.5000]     12                    -      -\n"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("  D      setup_rising rise_constraint              0.5000000                  0.5000000    "
+                      "140.60*     51.30       89.30   searched     60.59"),
+            std::string::npos)
+      << text;
+}
+
+TEST(CellReport, MissedConstraintTableSaysWhatMissed) {
+  ct::ConstraintTableRecord table = setup_table();
+  table.judging.push_back(constraint_check(0.1846, 0.3127, 0.1452, 0.139, 0.005));
+  table.missed = true;
+  table.miss = "D setup_rising rise_constraint: the judging pair (0.1846, 0.3127) ns misses by 6.20 ps, past 5 ps "
+               "(table 145.20 ps, direct search 139.00 ps)";
+  const std::string text = report_with_table(table, "table_missed.rpt");
+  EXPECT_NE(text.find("                 0.1846000                  0.3127000     145.20     139.00      6.20      5.00 "
+                      "     0          -  past\n"
+                      "  worst judging error 6.20 ps at 2 pairs; MISSED: D setup_rising rise_constraint: the judging "
+                      "pair (0.1846, 0.3127) ns misses by 6.20 ps, past 5 ps (table 145.20 ps, direct search 139.00 "
+                      "ps)\n"),
+            std::string::npos)
+      << text;
+  EXPECT_EQ(text.find("within the bound"), std::string::npos) << text;
+}
+
+TEST(CellReport, NoConstraintTableSectionWithoutTables) {
+  const std::string text = report_with_points({constraint_point("setup_rising", "rise_constraint", 10)});
+  EXPECT_EQ(text.find("Constraint table"), std::string::npos) << text;
+  EXPECT_EQ(text.find("Setup and hold at every table entry"), std::string::npos) << text;
 }

@@ -13,6 +13,7 @@
 #include "logic/function.h"
 #include "logic/sequential_arcs.h"
 #include "measure/constraint.h"
+#include "measure/constraint_table.h"
 #include "test_support.h"
 
 namespace fs = std::filesystem;
@@ -46,6 +47,10 @@ ConstraintSettings made_up_settings() {
   settings.liberty_criterion = ConstraintCriterion::pushout;
   settings.q_load_pf = 0.001;
   settings.scan_steps = 4;
+  // The made-up flops switch on ideal thresholds with no device to slow the
+  // simulator's steps, so their hand calculations hold at [clock_q]'s 1.97 ps
+  settings.max_step_ps = 1.97;
+  settings.half_period_per_slew = 2.0;
   return settings;
 }
 
@@ -227,7 +232,8 @@ TEST(ConstraintMeasure, ReferenceStillMovingMovesOut) {
 TEST(ConstraintMeasure, SecondPointAndLaterRunsKeepTheirValues) {
   const fs::path folder = ct::test::scratch("two_points");
   const LoadDelayCell cell = made_up_flop("ct_flop_offset", folder);
-  const ConstraintSettings settings = made_up_settings();
+  ConstraintSettings settings = made_up_settings();
+  settings.liberty_criterion = ConstraintCriterion::pass_fail;
   const ConstraintPlan plan = plan_constraint_search(settings);
   const ConstraintRequest request{"D", "setup_rising", true, 0.1, 0.1};
   const std::vector<ArcGroup> arcs = flop_arcs();
@@ -238,7 +244,7 @@ TEST(ConstraintMeasure, SecondPointAndLaterRunsKeepTheirValues) {
   search.run_folder = (folder / "search").string();
   search.deck_text = write_constraint_deck(
       constraint_deck_inputs(cell, arcs, request, settings, plan, read_deck_template(CT_SOURCE_DIR "/decks/constraint.sp")),
-      {{0.1, 0.1, false, true}, {0.1, 0.2, false, true}});
+      {deck_point(0.1, 0.1, SecondSearch::none), deck_point(0.1, 0.2, SecondSearch::none)});
   search.expected_keys = {"point"};
   search.expected_lines = kAnyLineCount;
   const SessionResult searched = run_session(search, "ngspice");
@@ -264,7 +270,7 @@ TEST(ConstraintMeasure, SecondPointAndLaterRunsKeepTheirValues) {
   direct.deck_text = write_constraint_direct_deck(
       constraint_deck_inputs(cell, arcs, request, settings, plan,
                              read_deck_template(CT_SOURCE_DIR "/decks/constraint_direct.sp")),
-      {0.1, 0.1, true, true}, 0, requested);
+      deck_point(0.1, 0.1), 0, requested);
   direct.expected_keys = {"run", "offset_ns", "load_pf", "captured"};
   direct.expected_lines = requested.size();
   const SessionResult ran = run_session(direct, "ngspice");
@@ -320,5 +326,67 @@ TEST(ConstraintMeasure, ReferenceOfOtherSlewsFails) {
     const std::string failure = failure_for(clock_slew_ns, data_slew_ns);
     EXPECT_NE(failure.find("the reference line gives slews (0.01, 0.5) ns"), std::string::npos) << failure;
     EXPECT_EQ(failure.find("no step lines"), std::string::npos) << failure;
+  }
+}
+
+// A hold table session on ct_flop_offset, whose bounds scale with the data
+// slew (hand calculation above): hold_rising of a rising D passes pass-fail
+// at 9.259 ps and pushout at 14.265 ps per 0.1 ns of data slew. Point 1
+// starts from point 0's result +-100 ps and straddles there; point 2, at
+// 1.5 ns (213.98 ps), lies past point 1's bracket and falls back to the full
+// window, and so does point 3 at 5 ns. Between the two bounds Q is captured
+// but late, so in pushout mode every point continues pass-fail below the
+// pushout bound, and in pass-fail mode CLK to Q at the pass-fail bound is
+// past the limit, so pushout continues above it. At 5 ns the bounds lie
+// 250 ps apart, more than the 200 ps window of a continuation, whose far
+// end then does not straddle and widens.
+TEST(ConstraintMeasure, TableSessionBracketsAndAgreesInBothModes) {
+  const fs::path folder = ct::test::scratch("table_session");
+  const LoadDelayCell cell = made_up_flop("ct_flop_offset", folder);
+  const double slope_v_per_ps_at_0_1 = 1.8 / (0.1 / 0.6) / 1000;
+  const double q_final_v = 0.9 * std::exp(1.1 * std::log(2.0)) / (std::exp(1.1 * std::log(2.0)) - 1);
+  const double pushout_v = 0.02 * -std::log(1.8 / q_final_v - 1);
+  const double pass_fail_per_0_1_ps = 0.1 / slope_v_per_ps_at_0_1;
+  const double pushout_per_0_1_ps = (0.1 + pushout_v) / slope_v_per_ps_at_0_1;
+  const double data_slews_ns[] = {0.1, 0.2, 1.5, 5.0};
+
+  for (ConstraintCriterion liberty : {ConstraintCriterion::pushout, ConstraintCriterion::pass_fail}) {
+    ConstraintSettings settings = made_up_settings();
+    settings.liberty_criterion = liberty;
+    const ConstraintPlan plan = plan_constraint_search(settings);
+    ConstraintPointSet set{"D", "hold_rising", true, {}, std::string("table_") + criterion_name(liberty)};
+    for (std::size_t index = 0; index < 4; ++index) {
+      ConstraintDeckPoint point = deck_point(0.1, data_slews_ns[index], SecondSearch::agreement);
+      if (index > 0) point.first_centre = {SearchCentre::Kind::point_result, static_cast<int>(index) - 1, 0};
+      set.points.push_back(point);
+    }
+    Cache cache((folder / "cache").string(), "ngspice", false, folder.string());
+    const std::vector<ConstraintPointResult> results =
+        measure_constraint_sets(cell, flop_arcs(), {set}, settings, CT_SOURCE_DIR "/decks/constraint.sp", cache,
+                                {"ngspice", 1})
+            .front();
+    ASSERT_EQ(results.size(), 4u);
+    const double unit_ps = 1000 * plan.unit_ns;
+    for (std::size_t index = 0; index < 4; ++index) {
+      const ConstraintPointResult& result = results[index];
+      const double scale = data_slews_ns[index] / 0.1;
+      // A slow data edge moves the master little a ps (0.7 mV at 1.5 ns), so
+      // the error of CLK to Q from the 2 ps time step moves the pushout
+      // bound: 216.0 against 213.99 ps at 1.5 ns and 726.2 against 713.3 ps
+      // at 5 ns. The bound is held to 2% of itself there.
+      const double slack_ps = index >= 2 ? 1.0 + 0.02 * pushout_per_0_1_ps * scale : 1.0;
+      const double pushout_ps = pushout_per_0_1_ps * scale, pass_fail_ps = pass_fail_per_0_1_ps * scale;
+      const bool pushout_first = liberty == ConstraintCriterion::pushout;
+      const ConstraintSearch& pushout = pushout_first ? result.liberty : *result.other;
+      const ConstraintSearch& pass_fail = pushout_first ? *result.other : result.liberty;
+      EXPECT_EQ(result.other_how, "continued") << index;
+      EXPECT_NEAR(1000 * pushout.passing_offset_ns, pushout_ps, unit_ps + slack_ps) << index;
+      EXPECT_NEAR(1000 * pass_fail.passing_offset_ns, pass_fail_ps, unit_ps + slack_ps) << index;
+      const SearchStart::Kind first_start = result.liberty.start.kind;
+      EXPECT_EQ(first_start, index == 0 ? SearchStart::Kind::full_window : SearchStart::Kind::bracket) << index;
+      EXPECT_EQ(result.liberty.fell_back, index >= 2) << index;
+      EXPECT_EQ(result.other->start.kind, pushout_first ? SearchStart::Kind::below : SearchStart::Kind::above) << index;
+      EXPECT_EQ(result.other->widenings, index == 3 ? 1 : 0) << index;
+    }
   }
 }

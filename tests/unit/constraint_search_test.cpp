@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <limits>
@@ -69,10 +70,14 @@ struct MadeUpSession {
   std::vector<CtRecord> reference;
   std::vector<CtRecord> pushout;
   std::vector<CtRecord> pass_fail;
+  // In the order that the deck printed them, which each line carries
   std::vector<CtRecord> all() const {
     std::vector<CtRecord> lines = reference;
     lines.insert(lines.end(), pushout.begin(), pushout.end());
     lines.insert(lines.end(), pass_fail.begin(), pass_fail.end());
+    std::stable_sort(lines.begin(), lines.end(),
+                     [](const CtRecord& a, const CtRecord& b) { return a.at("order") < b.at("order"); });
+    for (CtRecord& line : lines) line.erase("order");
     return lines;
   }
 };
@@ -80,6 +85,7 @@ struct MadeUpSession {
 MadeUpSession made_up_session(int point, const MadeUpPin& pin, const ConstraintPlan& plan = default_plan(),
                               int extra_midpoints = 0) {
   MadeUpSession session;
+  double order = 0;
   const double flat_pct = reference_flat_pct(kPushoutPct);
   double reference_high_ns = plan.window_high_ns;
   double limit_ns = 0;
@@ -116,6 +122,7 @@ MadeUpSession made_up_session(int point, const MadeUpPin& pin, const ConstraintP
         limit_ns = *near * (1 + kPushoutPct / 100);
         line["pushout_limit_ns"] = printed(limit_ns);
       }
+      line["order"] = order++;
       session.reference.push_back(line);
       if (flat) return true;
       if (moves == plan.max_reference_moves) return false;
@@ -136,6 +143,7 @@ MadeUpSession made_up_session(int point, const MadeUpPin& pin, const ConstraintP
         const bool passed = clk_q_ns && !(pushout && *clk_q_ns > limit_ns);
         CtRecord line = {{"point", point},
                          {"pushout", pushout ? 1 : 0},
+                         {"start", 0},
                          {"window", window.widenings},
                          {"window_low_ns", printed(window.window_low_ns)},
                          {"window_high_ns", printed(window.window_high_ns)},
@@ -148,6 +156,7 @@ MadeUpSession made_up_session(int point, const MadeUpPin& pin, const ConstraintP
                          {"captured", clk_q_ns ? 1 : 0},
                          {"passed", passed ? 1 : 0}};
         if (clk_q_ns) line["clk_q_ns"] = *clk_q_ns;
+        line["order"] = order++;
         lines.push_back(line);
         return passed;
       };
@@ -202,9 +211,10 @@ ConstraintSearch search_of(const std::vector<CtRecord>& records, int point, Cons
 std::string search_failure(const std::vector<CtRecord>& lines,
                            ConstraintCriterion criterion = ConstraintCriterion::pushout,
                            const MadeUpPin& pin = {0.0703, 0.0950}, const ConstraintPlan& plan = default_plan()) {
+  const std::vector<CtRecord> reference = made_up_session(0, pin, plan).reference;
   return failure_of([&] {
-    read_constraint_search(lines, 0, criterion, plan,
-                           read_constraint_reference(made_up_session(0, pin, plan).reference, 0, plan, kPushoutPct));
+    read_constraint_search(joined(reference, lines), 0, criterion, plan,
+                           read_constraint_reference(reference, 0, plan, kPushoutPct));
   });
 }
 
@@ -320,8 +330,8 @@ TEST(ConstraintPlan, HandBuiltSettingsChecked) {
       {[](ConstraintSettings& s) { s.window_low_ns = -2.5; }, "low at -high"},
       {[](ConstraintSettings& s) { s.window_low_ns = -5.5; s.max_window_widenings = 2; }, "low below -high"},
       {[](ConstraintSettings& s) { s.window_low_ns = 2.499; s.resolution_ps = 0.5; }, "low under high"},
-      {[](ConstraintSettings& s) { s.resolution_ps = 3999.9; }, "resolution under the window"},
-      {[](ConstraintSettings& s) { s.max_steps = 1; s.resolution_ps = 2000; s.max_window_widenings = 0; },
+      {[](ConstraintSettings& s) { s.resolution_ps = 3999.9; s.bracket_half_ps = 2000; }, "resolution under the window"},
+      {[](ConstraintSettings& s) { s.max_steps = 1; s.resolution_ps = 2000; s.max_window_widenings = 0; s.bracket_half_ps = 1001; },
        "max_steps 1"},
       {[](ConstraintSettings& s) { s.max_steps = 19; }, "max_steps 19"},
       {[](ConstraintSettings& s) { s.max_window_widenings = 0; }, "max_window_widenings 0"},
@@ -673,16 +683,13 @@ TEST(ConstraintSearchRead, StepsStandOnAReferenceBeyondTheirWindow) {
   later["far_offset_ns"] = printed(6.5 + kDataRampNs * 3 / 2);
   changed.reference.push_back(later);
   for (CtRecord& line : changed.pushout) line["reference_try"] = 1;
-  message = failure_of([&] { search_of(changed.all(), 0, ConstraintCriterion::pushout); });
-  EXPECT_NE(message.find("window 0: ends at 2.5 ns, not at the high end 6.5 ns that the reference lies beyond"),
-            std::string::npos)
-      << message;
-  // The pass-fail search may end below it, judged against an earlier try
-  EXPECT_EQ(failure_of([&] { search_of(changed.all(), 0, ConstraintCriterion::pass_fail); }), "");
-  // The pushout search may not: its limit came from another reference
+  // Both searches stand on it, since it was printed before their steps
+  EXPECT_EQ(failure_of([&] { search_of(changed.all(), 0, ConstraintCriterion::pushout); }), "");
+  // Not on the try that it replaced
   for (CtRecord& line : changed.pushout) line["reference_try"] = 0;
   message = failure_of([&] { search_of(changed.all(), 0, ConstraintCriterion::pushout); });
-  EXPECT_NE(message.find("window 0 step 0: judged against reference try 0, not the last try 1"), std::string::npos)
+  EXPECT_NE(message.find("window 0 step 0: judged against reference try 0, where try 1 was printed last before it"),
+            std::string::npos)
       << message;
 
   // The pushout search's last window judged against an earlier try

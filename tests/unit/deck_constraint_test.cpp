@@ -35,13 +35,13 @@ ConstraintDeckInputs dfrtp_4_inputs(const std::string& template_name, const std:
   cell.settings = {0.2, 1.0, 2.0, 10.0, 0.12, 1.97, 1.0, 3};
   inputs.timing_type = timing_type;
   inputs.data_rises = data_rises;
-  inputs.search = {-1.5, 2.5, 12, 10, 0.005, 3, 4};
+  inputs.search = {-1.5, 2.5, 12, 10, 0.005, 3, 4, true, 0.1, 8};
   return inputs;
 }
 
 bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
-const std::vector<ConstraintDeckPoint> first_entry = {{0.01, 0.01, true, true}};
+const std::vector<ConstraintDeckPoint> first_entry = {deck_point(0.01, 0.01)};
 
 }  // namespace
 
@@ -58,7 +58,7 @@ TEST(DeckConstraint, SetupRiseCapturesOneAfterStoringZero) {
   EXPECT_TRUE(has(deck, "\nCLOAD Q 0 0.005p\n"));
   EXPECT_TRUE(has(deck, "let clock_slews_ns = vector(2)\n"));
   EXPECT_TRUE(has(deck, "let clock_slews_ns[0] = 0.01\nlet data_slews_ns[0] = 0.01\n"
-                        "let pushout_searches[0] = 1\nlet pass_fail_searches[0] = 1\n"));
+                        "let second_searches[0] = 1\nlet first_centre_points[0] = -1\n"));
   EXPECT_TRUE(has(deck, "let window_low_base_ns = -1.5\nlet window_high_base_ns = 2.5\nlet base_steps = 12\n"
                         "let max_window_widenings = 3\nlet max_reference_moves = 4\nlet pushout_pct = 10\n"))
       << deck;
@@ -98,20 +98,31 @@ TEST(DeckConstraint, InvertingDataPinTurnsTheOutputOver) {
   EXPECT_FALSE(constraint_levels(inverted, "hold_rising", false).q_captured == constraint_levels(rising_edge_state("D"), "hold_rising", false).q_captured);
 }
 
+ConstraintDeckPoint later_point() {
+  ConstraintDeckPoint point = deck_point(1.5, 0.01, SecondSearch::agreement);
+  point.first_centre = {SearchCentre::Kind::point_result, 0, 0};
+  point.second_centre = {SearchCentre::Kind::value, 0, 0.25};
+  return point;
+}
+
 TEST(DeckConstraint, PointsListEverySearch) {
   const std::string deck = write_constraint_deck(dfrtp_4_inputs("constraint.sp", "setup_rising", true),
-                                                 {{0.01, 0.5, true, false}, {1.5, 0.01, false, true}});
-  EXPECT_TRUE(has(deck, "let pass_fail_searches = vector(3)\n"));
+                                                 {deck_point(0.01, 0.5, SecondSearch::none), later_point()});
+  EXPECT_TRUE(has(deck, "let second_searches = vector(3)\n"));
   EXPECT_TRUE(has(deck, "let clock_slews_ns[0] = 0.01\nlet clock_slews_ns[1] = 1.5\n"
                         "let data_slews_ns[0] = 0.5\nlet data_slews_ns[1] = 0.01\n"
-                        "let pushout_searches[0] = 1\nlet pushout_searches[1] = 0\n"
-                        "let pass_fail_searches[0] = 0\nlet pass_fail_searches[1] = 1\n"));
+                        "let second_searches[0] = 0\nlet second_searches[1] = 2\n"
+                        "let first_centre_points[0] = -1\nlet first_centre_points[1] = 0\n"
+                        "let first_centres_ns[0] = 0\nlet first_centres_ns[1] = 0\n"
+                        "let second_centre_points[0] = -1\nlet second_centre_points[1] = -3\n"
+                        "let second_centres_ns[0] = 0\nlet second_centres_ns[1] = 0.25\n"));
+  EXPECT_TRUE(has(deck, "let first_pushout = 1\nlet bracket_half_ns = 0.1\nlet bracket_steps = 8\n"));
   EXPECT_TRUE(has(deck, "foreach point 0 1\n"));
 }
 
 TEST(DeckConstraint, DirectRunsAtTheirOffsetsAndLoads) {
   const std::string deck = write_constraint_direct_deck(dfrtp_4_inputs("constraint_direct.sp", "hold_rising", false),
-                                                        {0.01, 0.5, true, true}, 1,
+                                                        deck_point(0.01, 0.5), 1,
                                                         {{2.5, 0.005}, {2.5, 0.0}, {-0.0400390625, 0.005}});
   EXPECT_EQ(deck.rfind("hold_rising of D on sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80, direct runs", 0), 0u);
   EXPECT_TRUE(has(deck, "let run_offsets_ns = vector(4)\nlet run_loads_pf = vector(4)\n")) << deck;
@@ -132,7 +143,7 @@ TEST(DeckConstraint, DirectRunsAtTheirOffsetsAndLoads) {
 TEST(DeckConstraint, LeadNeverShortensBelowTheFirstWindow) {
   const std::string search = write_constraint_deck(dfrtp_4_inputs("constraint.sp", "hold_rising", true), first_entry);
   const std::string direct = write_constraint_direct_deck(dfrtp_4_inputs("constraint_direct.sp", "hold_rising", true),
-                                                          {0.01, 0.5, true, true}, 0, {{2.5, 0.005}});
+                                                          deck_point(0.01, 0.5), 0, {{2.5, 0.005}});
   for (const auto& [deck, floor] : {std::pair{&search, "window_high_base_ns"}, std::pair{&direct, "window_high_ns"}}) {
     const std::string rule = std::string("let lead_ns = abs(offset_ns)\n") + (deck == &search ? "    " : "  ") +
                              "if lead_ns lt " + floor + "\n";
@@ -164,9 +175,20 @@ TEST(DeckConstraint, WrongStateOrTypeIsRefused) {
 TEST(DeckConstraint, PointFaultsAreRefused) {
   const ConstraintDeckInputs inputs = dfrtp_4_inputs("constraint.sp", "setup_rising", true);
   expect_error([&] { write_constraint_deck(inputs, {}); }, "no point");
-  expect_error([&] { write_constraint_deck(inputs, {{0.01, 0.01, false, false}}); }, "runs no search");
-  expect_error([&] { write_constraint_deck(inputs, {{0.0, 0.01, true, true}}); }, "not positive");
-  expect_error([&] { write_constraint_deck(inputs, {{0.01, -0.5, true, true}}); }, "not positive");
+  ConstraintDeckPoint later = deck_point(0.5, 0.01);
+  later.first_centre = {SearchCentre::Kind::point_result, 1, 0};
+  expect_error([&] { write_constraint_deck(inputs, {deck_point(0.01, 0.01), later}); }, "no earlier point");
+  later.first_centre = {SearchCentre::Kind::point_result, 0, 0};
+  EXPECT_NO_THROW(write_constraint_deck(inputs, {deck_point(0.01, 0.01), later}));
+  later.first_centre = {SearchCentre::Kind::first_result, 0, 0};
+  expect_error([&] { write_constraint_deck(inputs, {deck_point(0.01, 0.01), later}); }, "centred on its own result");
+  later.first_centre = {};
+  later.second_centre = {SearchCentre::Kind::point_result, 0, 0};
+  const ConstraintDeckPoint first_only = deck_point(0.01, 0.01, SecondSearch::none);
+  expect_error([&] { write_constraint_deck(inputs, {first_only, later}); }, "runs no second search");
+  EXPECT_NO_THROW(write_constraint_deck(inputs, {deck_point(0.01, 0.01), later}));
+  expect_error([&] { write_constraint_deck(inputs, {deck_point(0.0, 0.01)}); }, "not positive");
+  expect_error([&] { write_constraint_deck(inputs, {deck_point(0.01, -0.5)}); }, "not positive");
 }
 
 // Each bound just past its limit fails, and at its limit passes
@@ -209,13 +231,13 @@ TEST(DeckConstraint, SearchSettingsPastTheirLimitsAreRefused) {
 
 TEST(DeckConstraint, DirectRunFaultsAreRefused) {
   const ConstraintDeckInputs inputs = dfrtp_4_inputs("constraint_direct.sp", "setup_rising", true);
-  const ConstraintDeckPoint point{0.01, 0.01, true, true};
+  const ConstraintDeckPoint point = deck_point(0.01, 0.01);
   expect_error([&] { write_constraint_direct_deck(inputs, point, 0, {}); }, "no run");
   expect_error([&] { write_constraint_direct_deck(inputs, point, 0, {{0.1, -0.001}}); }, "out of range");
   expect_error([&] { write_constraint_direct_deck(inputs, point, -1, {{0.1, 0.005}}); }, "window_doublings");
   expect_error([&] { write_constraint_direct_deck(inputs, point, kMaxWindowDoublings + 1, {{0.1, 0.005}}); },
                "window_doublings");
   EXPECT_NO_THROW(write_constraint_direct_deck(inputs, point, kMaxWindowDoublings, {{0.1, 0.0}}));
-  expect_error([&] { write_constraint_direct_deck(inputs, {0.01, 0.0, true, true}, 0, {{0.1, 0.005}}); },
+  expect_error([&] { write_constraint_direct_deck(inputs, deck_point(0.01, 0.0), 0, {{0.1, 0.005}}); },
                "not positive");
 }

@@ -257,8 +257,41 @@ TEST(HistogramUnseen, MissingOrEmptyInputsFail) {
   ct::write_database(record, (folder / "cell.json").string());
   ct::test::expect_error([&] { ct::read_unseen_errors_share(folder.string()); }, "allowed_ns 0");
   const std::string output = " -o " + (folder / "histogram.txt").string();
-  ct::test::expect_error([&] { run_subcommand("--title t" + output); }, "one of --csv, --unseen or --paths");
+  ct::test::expect_error([&] { run_subcommand("--title t" + output); }, "one of --csv, --unseen, --paths, --constraint-direct or --constraint-kit");
   ct::test::expect_error(
       [&] { run_subcommand("--title t --csv rc=" + case_path("good.csv") + " --unseen rc=" + folder.string() + output); },
-      "one of --csv, --unseen or --paths");
+      "one of --csv, --unseen, --paths, --constraint-direct or --constraint-kit");
+}
+
+// Constraint errors in ps: the tables at their judging pairs, and the
+// entries that the kit's table also holds, from tests/cases/db/constraint_tables.json
+// (judging table 89.488 ps against 86.914 ps; entries 74.219 against 60.594
+// and 140.625 against 132.1 ps)
+TEST(HistogramConstraint, ErrorsAgainstDirectSearchesAndTheKit) {
+  const ct::test::fs::path folder = ct::test::scratch("constraint_histogram");
+  const ct::CellRecord record = ct::read_database(CT_SOURCE_DIR "/tests/cases/db/constraint_tables.json");
+  ct::write_database(record, (folder / "flop.json").string());
+  ct::write_database(ct::read_database(CT_SOURCE_DIR "/tests/cases/db/missed_valid.json"),
+                     (folder / "gate.json").string());
+  const std::vector<double> direct_ps = ct::read_constraint_direct_errors_ps(folder.string());
+  ASSERT_EQ(direct_ps.size(), 1u);
+  EXPECT_NEAR(direct_ps[0], 89.48828076192211 - 86.9140625, 1e-9);
+  const std::vector<double> kit_ps = ct::read_constraint_kit_errors_ps(folder.string());
+  ASSERT_EQ(kit_ps.size(), 2u);
+  EXPECT_NEAR(kit_ps[0], 74.21875 - 60.5937, 1e-9);
+  EXPECT_NEAR(kit_ps[1], 140.625 - 132.1, 1e-9);
+}
+
+TEST(HistogramConstraint, MissingOrEmptyInputsFail) {
+  const ct::test::fs::path folder = ct::test::scratch("constraint_histogram_empty");
+  ct::test::expect_error([&] { ct::read_constraint_direct_errors_ps(folder.string()); }, "no cell database");
+  ct::test::expect_error([&] { ct::read_constraint_kit_errors_ps((folder / "absent").string()); }, "cannot read");
+  ct::write_database(ct::read_database(CT_SOURCE_DIR "/tests/cases/db/missed_valid.json"),
+                     (folder / "gate.json").string());
+  ct::test::expect_error([&] { ct::read_constraint_direct_errors_ps(folder.string()); },
+                         "no constraint table with judging pairs");
+  ct::test::expect_error([&] { ct::read_constraint_kit_errors_ps(folder.string()); },
+                         "no constraint table entry with a kit value");
+  std::ofstream((folder / "garbled.json").string()) << "{";
+  ct::test::expect_error([&] { ct::read_constraint_direct_errors_ps(folder.string()); }, "garbled.json");
 }

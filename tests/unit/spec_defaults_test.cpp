@@ -257,8 +257,8 @@ TEST(SpecDefaults, ConstraintAtLimitsAccepted) {
        [](const ct::ConstraintSettings& s) { return s.window_low_ns == -5.5; }},
       {"resolution_ps = 0.1\nmax_window_widenings = 0",
        [](const ct::ConstraintSettings& s) { return s.resolution_ps == 0.1; }},
-      {"resolution_ps = 3999.9", [](const ct::ConstraintSettings& s) { return s.resolution_ps == 3999.9; }},
-      {"max_steps = 1\nresolution_ps = 2000\nmax_window_widenings = 0",
+      {"resolution_ps = 3999.9\nbracket_half_ps = 2000", [](const ct::ConstraintSettings& s) { return s.resolution_ps == 3999.9; }},
+      {"max_steps = 1\nresolution_ps = 2000\nmax_window_widenings = 0\nbracket_half_ps = 1001",
        [](const ct::ConstraintSettings& s) { return s.max_steps == 1; }},
       {"max_steps = 19", [](const ct::ConstraintSettings& s) { return s.max_steps == 19; }},
       {"max_steps = 15", [](const ct::ConstraintSettings& s) { return s.max_steps == 15; }},
@@ -273,7 +273,13 @@ TEST(SpecDefaults, ConstraintAtLimitsAccepted) {
        [](const ct::ConstraintSettings& s) { return s.liberty_criterion == ct::ConstraintCriterion::pass_fail; }},
       {"q_load_pf = 1e-6", [](const ct::ConstraintSettings& s) { return s.q_load_pf == 1e-6; }},
       {"scan_steps = 1", [](const ct::ConstraintSettings& s) { return s.scan_steps == 1; }},
-      {"scan_steps = 10", [](const ct::ConstraintSettings& s) { return s.scan_steps == 10; }}};
+      {"scan_steps = 10", [](const ct::ConstraintSettings& s) { return s.scan_steps == 10; }},
+      {"bracket_half_ps = 0.51", [](const ct::ConstraintSettings& s) { return s.bracket_half_ps == 0.51; }},
+      {"share_of_bound = 1", [](const ct::ConstraintSettings& s) { return s.share_of_bound == 1; }},
+      {"max_axis_points = 2", [](const ct::ConstraintSettings& s) { return s.max_axis_points == 2; }},
+      {"max_axis_points = 33", [](const ct::ConstraintSettings& s) { return s.max_axis_points == 33; }},
+      {"other_judging_points = 0", [](const ct::ConstraintSettings& s) { return s.other_judging_points == 0; }},
+      {"max_step_ps = 0.001", [](const ct::ConstraintSettings& s) { return s.max_step_ps == 0.001; }}};
   for (const auto& [lines, holds] : cases) {
     const std::string path = constraint_override(lines);
     ct::ConstraintSettings settings;
@@ -309,7 +315,18 @@ TEST(SpecDefaults, ConstraintPastLimitsFail) {
       {"scan_steps = 2.5", "constraint.scan_steps: must be a whole number"},
       {"window_high_ns = inf", "constraint.window_high_ns: must be finite"},
       {"resolution_ps = nan", "constraint.resolution_ps: must be finite"},
-      {"resolution_fs = 1", "constraint.resolution_fs: unknown key"}};
+      {"resolution_fs = 1", "constraint.resolution_fs: unknown key"},
+      {"bracket_half_ps = 0.5", "constraint.bracket_half_ps: must span more than resolution_ps 1 both ways"},
+      {"bracket_half_ps = 8192\nmax_steps = 16", "constraint.max_steps: a bracket of 16384 ps widened 3 times"},
+      {"bound_ps = 0", "constraint.bound_ps: must lie above 0"},
+      {"share_of_bound = 0", "constraint.share_of_bound: must lie in (0, 1]"},
+      {"share_of_bound = 1.001", "constraint.share_of_bound: must lie in (0, 1]"},
+      {"max_axis_points = 1", "constraint.max_axis_points: must lie in [2, 33]"},
+      {"max_axis_points = 34", "constraint.max_axis_points: must lie in [2, 33]"},
+      {"other_judging_points = -1", "constraint.other_judging_points: must lie in [0, 1000]"},
+      {"max_step_ps = 0", "constraint.max_step_ps: must lie above 0"},
+      {"half_period_per_slew = 0", "constraint.half_period_per_slew: must lie above 0"},
+      {"judging_seed = 0.5", "constraint.judging_seed: must be a whole number"}};
   for (const auto& [lines, expected] : cases) {
     const std::string message = constraint_failure(lines);
     EXPECT_NE(message.find(expected), std::string::npos) << lines << ": " << message;

@@ -1,0 +1,29 @@
+// ---------------------------------------------------------------------------
+// constraint_tables.h - setup and hold tables of a flop's data pin
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "db/database.h"
+#include "flow/characterise.h"
+#include "spice/cache.h"
+
+namespace ct {
+
+// A settled grid of one table: (timing_type, constraint) to (index_1, index_2)
+using SettledConstraintGrids = std::map<std::pair<std::string, std::string>, Grid>;
+
+// setup_rising and hold_rising of the data pin that the rising_edge arc
+// stores from, both data edges, each table from its settled grid where one
+// is given and from the grid corner's table otherwise, refined and judged
+// by refine_constraint_tables. The kit's value at each entry on its own
+// grid and its violation_delay_degrade_pct come from the corner's shipped
+// Liberty where there is one. Throws where the grid corner has no
+// constraint table of the pin, and on every failed search.
+std::vector<ConstraintTableRecord> measure_data_pin_tables(const CellSetup& setup, const std::string& template_path,
+                                                           Cache& cache, const SettledConstraintGrids& settled);
+
+}  // namespace ct
