@@ -69,7 +69,8 @@ netlists: $(foreach cell,$(ALL_CELLS),build/netlists/$(cell).netlist.json)
 # Characterisation: one unit a cell, corner and kind
 define unit
 build/lib/$(3)/$(2)/$(1).lib: build/netlists/$(1).netlist.json spec/cells/$(1).toml $(SPEC) corners.toml | binary
-	$(LAUNCH) $(CELLTIMING) -c $(1) --corner $(2) --kind $(3) -j $(JOBS) $(FRESH) $(SPEC) spec/cells/$(1).toml
+	$(LAUNCH) $(CELLTIMING) -c $(1) --corner $(2) --kind $(3) -j $(JOBS) $(FRESH) \
+	  $(if $(CONSTRAINT_TABLES),--constraint-tables $(CONSTRAINT_TABLES)) $(SPEC) spec/cells/$(1).toml
 endef
 $(foreach kind,$(KINDS),$(foreach cell,$(call cells_of,$(kind)),$(foreach corner,$(CORNERS),\
   $(eval $(call unit,$(cell),$(corner),$(kind))))))

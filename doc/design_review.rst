@@ -500,6 +500,35 @@ it.
        KitFile.MissingModelLibraryNamesIt, KitScripts.ExtractNokitNamesMissingFolder,
        KitScripts.ExtractNokitNamesMissingMagicrc, KitScripts.CheckOpNokitNamesMissingModelLibrary and
        KitScripts.NameNoKitPath.
+   * - R46
+     - Three halvings cannot settle a constraint table at the cold corner, and tt tables grow past the CI
+       count. A quadratic through the kit's dfrtp_4 D tables leaves the chord by 21.9 to 26.5 ps on
+       [0.5, 1.5] ns at tt, which settles near 7 x 7. At ss_n40C_1v60 the setup fall row runs 0.350, 1.752 and
+       2.935 ns, a chord error of 281 ps, and three halvings still leave about 7.5 ps at the cell centres.
+     - high
+     - Each interpolation cell's centre is searched directly, bracketed around the table's value there. A
+       centre that misses share_of_bound of bound_ps (0.8 of 5 ps) by e divides each of its cell's two
+       intervals into ceil(sqrt(e / 4 ps)) equal parts, an interval taking the largest count that its cells
+       ask, and the new entries and cells run in the next round. A cap of ``max_axis_points`` an axis
+       replaces a round limit, and a table whose split would pass it is a measured miss. The settled table is
+       judged at one fixed-seed pair inside every cell, never a centre, against the whole 5 ps. The other
+       criterion runs in full at the grid's first and last entries and at the judging pairs of the four corner
+       cells. A table of a settled grid runs no centre round.
+     - ConstraintRefine.SplitPartsFromTheCentreError, SplitAxisDividesEachIntervalEvenly,
+       CentreErrorsSplitTheirIntervals, SplitPastTheAxisCapIsAMeasuredMiss, SettledGridIsJudgedWithoutCentres,
+       JudgingPairJustInsideAndJustPastTheBound, LargerJudgingMissIsNamedInBothOrders,
+       JudgingPairsOnePerCellAndNoneOnARefinementPoint, EntriesStartFromTheirNeighbours and
+       BilinearLookupOfAConstraintTable; Database.ConstraintTableJudgingPairPastAllowedFails.
+   * - R47
+     - The hold agreement rule proves nothing when pass-fail is the Liberty's criterion. With pass-fail
+       searched, every failing step has captured=0 by definition, so the rule reports agreement at every
+       entry, while R19's 40 ps pushout against 10 ps pass-fail goes unprinted at 7 of the 9 entries.
+     - medium
+     - In pass-fail mode CLK to Q is measured at the passing step and compared with the pushout limit. Within
+       it the criteria agree, and past it a pushout search continues upward from that step in a window of the
+       bracket's width, widened at its failing end as any window is. The difference is printed.
+     - ConstraintMeasure.TableSessionBracketsAndAgreesInBothModes (ngspice on ct_flop_offset, whose
+       bounds lie 5 to 250 ps apart, in both modes, with a continuation that widens at 5 ns).
    * - R51
      - A flop's stored state at the start of a transient is whatever the DC operating point gives. In the
        first probe deck of dfrtp_4 (rc, tt, 0.01 ns clock slew) the operating point left Q high, so a

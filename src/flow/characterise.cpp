@@ -136,7 +136,8 @@ void characterise(const CharacteriseOptions& options) {
       measure_input_capacitance(request, control.cell.input_pins(), groups, options.input_cap_template,
                                 control.defaults.input_cap, cache, run);
   const std::vector<ConstraintTableRecord> constraint_tables =
-      control.cell.has_ff ? measure_data_pin_tables(setup, options.constraint_template, cache, {})
+      control.cell.has_ff ? measure_data_pin_tables(setup, options.constraint_template, cache, {},
+                                                    options.constraint_tables)
                           : std::vector<ConstraintTableRecord>{};
 
   // Database, then the writers read it
@@ -202,6 +203,9 @@ void add_characterise_options(CLI::App& app, CharacteriseOptions& options) {
   app.add_option("--clock-q-deck", options.clock_q_template, "Clock-to-Q deck template of a flop");
   app.add_option("--clear-deck", options.clear_template, "Clear deck template of a flop");
   app.add_option("--constraint-deck", options.constraint_template, "Setup and hold deck template of a flop");
+  app.add_option("--constraint-tables", options.constraint_tables,
+                 "Setup and hold tables of a flop to measure, as TIMING_TYPE/CONSTRAINT (default: all four)")
+      ->delimiter(',');
   app.add_option("input", options.control_files, "Control files, read in order (later keys override)");
 }
 

@@ -28,6 +28,7 @@ struct CharacteriseOptions {
   std::string clock_q_template = "decks/clock_q.sp";
   std::string clear_template = "decks/clear.sp";
   std::string constraint_template = "decks/constraint.sp";
+  std::vector<std::string> constraint_tables;  // TIMING_TYPE/CONSTRAINT; empty: all four of a flop
   unsigned jobs = 0;                        // 0: one session a core
   bool fresh = false;                       // ignore the cache
   std::string command_line;

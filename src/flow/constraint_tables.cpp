@@ -4,6 +4,7 @@
 #include "flow/constraint_tables.h"
 
 #include <optional>
+#include <set>
 
 #include "liberty/kit_reader.h"
 #include "measure/constraint_refine.h"
@@ -32,7 +33,14 @@ std::optional<double> kit_value(const Table2D& table, double clock_slew_ns, doub
 }  // namespace
 
 std::vector<ConstraintTableRecord> measure_data_pin_tables(const CellSetup& setup, const std::string& template_path,
-                                                           Cache& cache, const SettledConstraintGrids& settled) {
+                                                           Cache& cache, const SettledConstraintGrids& settled,
+                                                           const std::vector<std::string>& only) {
+  std::set<std::string> wanted(only.begin(), only.end());
+  for (const std::string& name : wanted)
+    if (name != "setup_rising/rise_constraint" && name != "setup_rising/fall_constraint" &&
+        name != "hold_rising/rise_constraint" && name != "hold_rising/fall_constraint")
+      throw Error("constraint table " + name + " is none of setup_rising or hold_rising with rise_constraint or "
+                  "fall_constraint");
   const std::string& cell = setup.request.cell;
   const ArcState* clocked = nullptr;
   for (const ArcGroup& group : setup.groups)
@@ -51,6 +59,9 @@ std::vector<ConstraintTableRecord> measure_data_pin_tables(const CellSetup& setu
   std::vector<ConstraintTableRequest> requests;
   for (const char* timing_type : kTimingTypes)
     for (bool data_rises : {true, false}) {
+      if (!wanted.empty() &&
+          !wanted.count(std::string(timing_type) + "/" + (data_rises ? "rise_constraint" : "fall_constraint")))
+        continue;
       ConstraintTableRequest request{state.data_pin, state.clock_pin, timing_type, data_rises, {}, {}, false};
       auto found = settled.find({timing_type, data_rises ? "rise_constraint" : "fall_constraint"});
       if (found != settled.end()) {

@@ -21,9 +21,13 @@ using SettledConstraintGrids = std::map<std::pair<std::string, std::string>, Gri
 // is given and from the grid corner's table otherwise, refined and judged
 // by refine_constraint_tables. The kit's value at each entry on its own
 // grid and its violation_delay_degrade_pct come from the corner's shipped
-// Liberty where there is one. Throws where the grid corner has no
-// constraint table of the pin, and on every failed search.
+// Liberty where there is one. `only` names the tables to measure as
+// TIMING_TYPE/CONSTRAINT (setup_rising/rise_constraint), all four where
+// empty. Throws on a name in `only` that is none of the four, where the
+// grid corner has no constraint table of the pin, and on every failed
+// search.
 std::vector<ConstraintTableRecord> measure_data_pin_tables(const CellSetup& setup, const std::string& template_path,
-                                                           Cache& cache, const SettledConstraintGrids& settled);
+                                                           Cache& cache, const SettledConstraintGrids& settled,
+                                                           const std::vector<std::string>& only = {});
 
 }  // namespace ct
