@@ -12,11 +12,20 @@
 
 namespace ct {
 
+const char* const kNetlistKinds[4] = {"rc", "plain", "c", "rc_all"};
+
 std::vector<std::string> CellSpec::input_pins() const {
   std::vector<std::string> inputs;
   for (const auto& pin : pins)
     if (pin.direction == "input") inputs.push_back(pin.name);
   return inputs;
+}
+
+const SettledDelayGrid* CellSpec::settled_delay_grid(const std::string& corner, const std::string& kind,
+                                                     const std::string& related_pin, const std::string& pin) const {
+  for (const auto& grid : settled_delay_grids)
+    if (grid.corner == corner && grid.kind == kind && grid.related_pin == related_pin && grid.pin == pin) return &grid;
+  return nullptr;
 }
 
 void check_cell_ports(const CellSpec& cell, const std::vector<std::string>& ports, const std::string& netlist) {
@@ -155,6 +164,92 @@ void check_ff(const CellSpec& cell, SpecTable& ff_table) {
   }
 }
 
+// Settled grids
+
+std::string one_of(SpecTable& table, const std::string& key, const std::vector<std::string>& words) {
+  const std::string word = table.string(key);
+  std::string list;
+  for (const auto& known : words) {
+    if (word == known) return word;
+    list += (list.empty() ? "" : ", ") + known;
+  }
+  table.fail_key(key, "\"" + word + "\" is not one of " + list);
+}
+
+std::vector<double> read_index(SpecTable& table, const std::string& key) {
+  const std::vector<double> index = table.numbers(key);
+  if (index.size() < 2) table.fail_key(key, "an index needs at least two points, found " + std::to_string(index.size()));
+  for (std::size_t point = 0; point < index.size(); ++point) {
+    if (!(index[point] > 0)) table.fail_key(key, "point " + std::to_string(point + 1) + " is not positive");
+    if (point > 0 && !(index[point] > index[point - 1]))
+      table.fail_key(key, "point " + std::to_string(point + 1) + " does not increase on the one before");
+  }
+  return index;
+}
+
+void require_pin(const CellSpec& cell, SpecTable& table, const std::string& key, const std::string& name,
+                 const std::string& direction) {
+  for (const auto& pin : cell.pins)
+    if (pin.name == name && pin.direction == direction) return;
+  table.fail_key(key, "\"" + name + "\" is not an " + direction + " pin of " + cell.name);
+}
+
+std::vector<std::string> kind_words() { return {std::begin(kNetlistKinds), std::end(kNetlistKinds)}; }
+
+SettledDelayGrid read_settled_delay_grid(const CellSpec& cell, SpecTable& table) {
+  SettledDelayGrid grid;
+  grid.corner = table.string("corner");
+  grid.kind = one_of(table, "kind", kind_words());
+  grid.related_pin = table.string("related_pin");
+  grid.pin = table.string("pin");
+  grid.index_1 = read_index(table, "index_1");
+  grid.index_2 = read_index(table, "index_2");
+  table.finish();
+  if (grid.corner.empty()) table.fail_key("corner", "empty corner");
+  require_pin(cell, table, "related_pin", grid.related_pin, "input");
+  require_pin(cell, table, "pin", grid.pin, "output");
+  return grid;
+}
+
+SettledConstraintGrid read_settled_constraint_grid(const CellSpec& cell, SpecTable& table) {
+  SettledConstraintGrid grid;
+  grid.corner = table.string("corner");
+  grid.kind = one_of(table, "kind", kind_words());
+  grid.pin = table.string("pin");
+  grid.related_pin = table.string("related_pin");
+  grid.timing_type = one_of(table, "timing_type", {"setup_rising", "hold_rising"});
+  grid.constraint = one_of(table, "constraint", {"rise_constraint", "fall_constraint"});
+  grid.index_1 = read_index(table, "index_1");
+  grid.index_2 = read_index(table, "index_2");
+  table.finish();
+  if (grid.corner.empty()) table.fail_key("corner", "empty corner");
+  require_pin(cell, table, "pin", grid.pin, "input");
+  require_pin(cell, table, "related_pin", grid.related_pin, "input");
+  return grid;
+}
+
+void read_settled_grids(CellSpec& cell, SpecTable& top) {
+  if (top.has("settled_delay_grid")) {
+    std::set<std::vector<std::string>> seen;
+    for (auto& table : top.tables("settled_delay_grid")) {
+      cell.settled_delay_grids.push_back(read_settled_delay_grid(cell, table));
+      const SettledDelayGrid& grid = cell.settled_delay_grids.back();
+      if (!seen.insert({grid.corner, grid.kind, grid.related_pin, grid.pin}).second)
+        table.fail(grid.related_pin + " -> " + grid.pin + " of " + grid.kind + " at " + grid.corner + " given twice");
+    }
+  }
+  if (top.has("settled_constraint_grid")) {
+    std::set<std::vector<std::string>> seen;
+    for (auto& table : top.tables("settled_constraint_grid")) {
+      cell.settled_constraint_grids.push_back(read_settled_constraint_grid(cell, table));
+      const SettledConstraintGrid& grid = cell.settled_constraint_grids.back();
+      if (!seen.insert({grid.corner, grid.kind, grid.pin, grid.related_pin, grid.timing_type, grid.constraint}).second)
+        table.fail(grid.pin + " " + grid.timing_type + " " + grid.constraint + " of related_pin " + grid.related_pin +
+                   " of " + grid.kind + " at " + grid.corner + " given twice");
+    }
+  }
+}
+
 }  // namespace
 
 CellSpec read_cell_spec(const std::vector<std::string>& paths) {
@@ -212,6 +307,7 @@ CellSpec read_cell_spec_tables(SpecTable& top) {
     if (!found) top.fail_key("pg_pin", std::string("no pg_pin of pg_type ") + pg_type);
   }
   check_functions(cell, pin_tables);
+  read_settled_grids(cell, top);
   return cell;
 }
 

@@ -33,13 +33,45 @@ struct FfSpec {
 constexpr const char* kStateVariable = "IQ";
 constexpr const char* kInvertedStateVariable = "IQ_N";
 
+// Netlist kinds that a settled grid may name
+extern const char* const kNetlistKinds[4];  // rc, plain, c, rc_all
+
+// [[settled_delay_grid]]: the refined grid of one pin pair's delay tables,
+// written by `celltiming settle` from a database
+struct SettledDelayGrid {
+  std::string corner;
+  std::string kind;
+  std::string related_pin;
+  std::string pin;                  // the output pin
+  std::vector<double> index_1;      // input_net_transition, ns
+  std::vector<double> index_2;      // total_output_net_capacitance, pF
+};
+
+// [[settled_constraint_grid]]: the grid of one setup or hold table
+struct SettledConstraintGrid {
+  std::string corner;
+  std::string kind;
+  std::string pin;                  // the constrained pin
+  std::string related_pin;
+  std::string timing_type;          // setup_rising | hold_rising
+  std::string constraint;           // rise_constraint | fall_constraint
+  std::vector<double> index_1;      // related_pin_transition, ns
+  std::vector<double> index_2;      // constrained_pin_transition, ns
+};
+
 struct CellSpec {
   std::string name;
   std::vector<PgPinSpec> pg_pins;  // file order
   std::vector<PinSpec> pins;       // file order
   bool has_ff = false;
   FfSpec ff;
+  std::vector<SettledDelayGrid> settled_delay_grids;            // file order
+  std::vector<SettledConstraintGrid> settled_constraint_grids;  // file order
   std::vector<std::string> input_pins() const;
+
+  // The settled grid of one pair at a corner and kind, or null
+  const SettledDelayGrid* settled_delay_grid(const std::string& corner, const std::string& kind,
+                                             const std::string& related_pin, const std::string& pin) const;
 };
 
 // Read spec/cells/CELL.toml (name, [[pg_pin]], [[pin]], and [ff] for a
@@ -53,6 +85,10 @@ struct CellSpec {
 // on a clocked_on that is not one input marked clock, a clock pin that is
 // not clocked_on, a next_state that does not parse or names anything but
 // the cell's data inputs and IQ, and a clear that names the clock or IQ.
+// [[settled_delay_grid]] and [[settled_constraint_grid]] fail on a repeated
+// key tuple, an unknown kind or timing type, a pin the file does not name
+// in that direction, and an index of fewer than two points, not strictly
+// increasing or not positive.
 CellSpec read_cell_spec(const std::vector<std::string>& paths);
 
 // The control file's pins and pg_pins against the netlist's subckt ports:

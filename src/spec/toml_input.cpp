@@ -131,6 +131,17 @@ bool SpecTable::boolean(const std::string& key) {
   return *node.value<bool>();
 }
 
+std::vector<double> SpecTable::numbers(const std::string& key) {
+  const toml::node& node = require(key);
+  if (!node.is_array()) fail_key(key, std::string("expected an array of numbers, found ") + type_name(node));
+  std::vector<double> values;
+  for (const auto& item : *node.as_array()) {
+    if (!item.is_number()) fail_key(key, std::string("expected an array of numbers, holding ") + type_name(item));
+    values.push_back(*item.value<double>());
+  }
+  return values;
+}
+
 SpecTable SpecTable::table(const std::string& key) {
   const toml::node& node = require(key);
   if (!node.is_table()) fail_key(key, std::string("expected a table, found ") + type_name(node));

@@ -33,6 +33,7 @@ class SpecTable {
   std::string string(const std::string& key);
   double number(const std::string& key);  // a TOML float or integer
   bool boolean(const std::string& key);
+  std::vector<double> numbers(const std::string& key);  // an array of floats or integers
   SpecTable table(const std::string& key);
   // An array of tables ([[pin]]); element n is named "key #n", from 1
   std::vector<SpecTable> tables(const std::string& key);

@@ -1,0 +1,11 @@
+# ---------------------------------------------------------------------------
+# settled_index_string.toml - an index holding a string
+# ---------------------------------------------------------------------------
+
+[[settled_delay_grid]]
+corner      = "tt_025C_1v80"
+kind        = "rc"
+related_pin = "A1"
+pin         = "Y"
+index_1     = [0.01, "1.5"]
+index_2     = [0.0005, 0.01]

@@ -1,0 +1,25 @@
+# ---------------------------------------------------------------------------
+# settled_repeated.toml - one pin pair settled twice at one corner and kind
+# ---------------------------------------------------------------------------
+
+[[settled_delay_grid]]
+corner      = "tt_025C_1v80"
+kind        = "rc"
+related_pin = "A1"
+pin         = "Y"
+index_1     = [0.01, 1.5]
+index_2     = [0.0005, 0.01]
+[[settled_delay_grid]]
+corner      = "tt_025C_1v80"
+kind        = "plain"
+related_pin = "A1"
+pin         = "Y"
+index_1     = [0.01, 1.5]
+index_2     = [0.0005, 0.01]
+[[settled_delay_grid]]
+corner      = "tt_025C_1v80"
+kind        = "rc"
+related_pin = "A1"
+pin         = "Y"
+index_1     = [0.01, 0.2, 1.5]
+index_2     = [0.0005, 0.01]
