@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "db/database.h"
 
+#include <algorithm>
 #include <array>
 #include <cmath>
 #include <filesystem>
@@ -343,6 +344,9 @@ void write_database(const CellRecord& record, const std::string& path) {
                       {"tables", tables_to_json(state.tables)}});
   json midpoints = json::array();
   for (const auto& check : record.midpoints) midpoints.push_back(check_to_json(check));
+  json settled = json::array();
+  for (const auto& [related_pin, output_pin] : record.settled)
+    settled.push_back({{"related_pin", related_pin}, {"output_pin", output_pin}});
   json input_capacitance = json::array();
   for (const auto& pin : record.input_capacitance)
     input_capacitance.push_back({{"pin", pin.pin},
@@ -377,6 +381,7 @@ void write_database(const CellRecord& record, const std::string& path) {
                {"model", model_to_json(record.model)},
                {"states", states},
                {"added_points", record.added_points},
+               {"settled_grids", settled},
                {"midpoints", midpoints},
                {"input_capacitance", input_capacitance},
                {"constraint_points", constraint_points},
@@ -432,6 +437,22 @@ CellRecord read_database(const std::string& path) {
       record.states.push_back(state);
     }
     record.added_points = root.at("added_points").get<std::vector<std::string>>();
+
+    // Settled pairs, each a pair of the states
+    const json& settled = root.at("settled_grids");
+    if (!settled.is_array()) throw FieldError("\"settled_grids\" is not an array: " + settled.dump());
+    for (const auto& item : settled) {
+      const std::pair<std::string, std::string> pins{item.at("related_pin").get<std::string>(),
+                                                     item.at("output_pin").get<std::string>()};
+      if (std::find(record.settled.begin(), record.settled.end(), pins) != record.settled.end())
+        throw FieldError("settled grid " + pins.first + " -> " + pins.second + " is listed twice");
+      bool measured = false;
+      for (const auto& state : record.states)
+        measured = measured || (state.related_pin == pins.first && state.output_pin == pins.second);
+      if (!measured)
+        throw FieldError("settled grid " + pins.first + " -> " + pins.second + " is no pair of the states");
+      record.settled.push_back(pins);
+    }
     for (const auto& item : root.at("midpoints")) record.midpoints.push_back(check_from_json(item));
     for (const auto& item : root.at("input_capacitance")) {
       PinCapacitanceRecord pin;
@@ -478,6 +499,40 @@ CellRecord read_database(const std::string& path) {
       throw Error("database " + path + ": miss_check is set but missed is false");
     }
     return record;
+  } catch (const nlohmann::json::exception& error) {
+    throw Error("database " + path + ": " + error.what());
+  } catch (const FieldError& error) {
+    throw Error("database " + path + ": " + error.what());
+  }
+}
+
+DatabaseGrids read_database_grids(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw Error("can't read database " + path);
+  try {
+    const json root = json::parse(in);
+    DatabaseGrids database;
+    database.cell = root.at("cell").get<std::string>();
+    database.kind = root.at("kind").get<std::string>();
+    database.corner = root.at("corner").at("name").get<std::string>();
+    database.provenance = root.at("provenance").get<std::string>();
+    const json& states = root.at("states");
+    if (!states.is_array() || states.empty()) throw FieldError("\"states\" is no list of measured states");
+    for (const auto& item : states) {
+      const std::pair<std::string, std::string> pins{item.at("related_pin").get<std::string>(),
+                                                     item.at("output_pin").get<std::string>()};
+      const std::map<std::string, Table2D> tables = tables_from_json(item.at("tables"));
+      if (tables.empty()) throw FieldError("a state of " + pins.first + " -> " + pins.second + " has no table");
+      for (const auto& [name, table] : tables) {
+        const Grid grid{table.index_1, table.index_2};
+        auto known = database.grids.emplace(pins, grid).first;
+        if (known->second.input_transition_ns != grid.input_transition_ns ||
+            known->second.output_load_pf != grid.output_load_pf)
+          throw FieldError(name + " of " + pins.first + " -> " + pins.second +
+                           " lies on another grid than the pair's other tables");
+      }
+    }
+    return database;
   } catch (const nlohmann::json::exception& error) {
     throw Error("database " + path + ": " + error.what());
   } catch (const FieldError& error) {

@@ -3,7 +3,9 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <map>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "core/types.h"
@@ -31,6 +33,7 @@ struct CellRecord {
   CellModel model;           // what the Liberty writer writes
   std::vector<StateRecord> states;
   std::vector<std::string> added_points;  // grid points the midpoint check added
+  std::vector<std::pair<std::string, std::string>> settled;  // (related_pin, output_pin) from a settled grid
   std::vector<MidpointCheck> midpoints;   // the midpoint check of every round
   std::vector<UnseenCheck> unseen;        // the points no refinement used, every unseen round
   std::vector<PinCapacitanceRecord> input_capacitance;  // every input pin, in pin order
@@ -46,7 +49,9 @@ struct CellRecord {
 // (kit_ns and kit_violation_delay_degrade_pct null where absent), "unseen"
 // (checks with regression_ns, null for a transition), "unseen_rounds",
 // "missed" (boolean), "miss_check" and "worst_miss" (the check with bound_ns,
-// null unless missed). A missing, wrongly typed or inconsistent key throws.
+// null unless missed), "settled_grids" (the pairs that started from a settled
+// grid, each a pair of the states and given once). A missing, wrongly typed
+// or inconsistent key throws.
 // A constraint point holding a number that is not finite is never written,
 // because JSON would store it as null.
 void write_database(const CellRecord& record, const std::string& path);
@@ -56,5 +61,20 @@ void write_database(const CellRecord& record, const std::string& path);
 // terminal and the merge
 std::string describe_miss(const CellRecord& record);
 CellRecord read_database(const std::string& path);
+
+// The final grid of every pin pair of a database, for `celltiming settle`
+struct DatabaseGrids {
+  std::string cell;
+  std::string kind;
+  std::string corner;
+  std::string provenance;
+  std::map<std::pair<std::string, std::string>, Grid> grids;  // (related_pin, output_pin)
+};
+
+// Reads only the keys that the grids need (cell, kind, corner name,
+// provenance and the states' tables), so that a database of an earlier
+// commit can be settled too. Throws ct::Error on a missing or garbled file,
+// a state without tables, or two tables of one pair on different grids.
+DatabaseGrids read_database_grids(const std::string& path);
 
 }  // namespace ct

@@ -3,12 +3,14 @@
 // ---------------------------------------------------------------------------
 #include "flow/characterise.h"
 
+#include <algorithm>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <memory>
 #include <thread>
 
+#include <fmt/format.h>
 #include <nlohmann/json.hpp>
 
 #include "core/provenance.h"
@@ -33,8 +35,6 @@ namespace ct {
 
 namespace {
 
-const char* kKinds[] = {"rc", "plain", "c", "rc_all"};
-
 CornerSpec find_corner(const std::vector<CornerSpec>& corners, const std::string& name) {
   for (const auto& corner : corners)
     if (corner.corner.name == name) return corner;
@@ -53,9 +53,26 @@ double extracted_area_um2(const std::string& netlist_json, const std::string& ce
 
 }  // namespace
 
+void check_settled_span(const SettledDelayGrid& settled, const Grid& shipped, const std::string& cell) {
+  const std::pair<const char*, std::pair<const std::vector<double>*, const std::vector<double>*>> axes[] = {
+      {"index_1", {&settled.index_1, &shipped.input_transition_ns}},
+      {"index_2", {&settled.index_2, &shipped.output_load_pf}}};
+  for (const auto& [name, axis] : axes) {
+    const auto& [own, kit] = axis;
+    if (kit->empty())
+      throw Error(cell + ": the shipped grid of " + settled.related_pin + " -> " + settled.pin + " has no " + name);
+    for (double end : {kit->front(), kit->back()})
+      if (std::find(own->begin(), own->end(), end) == own->end())
+        throw Error(fmt::format("{}: settled_delay_grid {} -> {} of {} at {}: {} does not hold the shipped grid's end "
+                                "{:g}, so it would not span the kit's range {:g} to {:g}",
+                                cell, settled.related_pin, settled.pin, settled.kind, settled.corner, name, end,
+                                kit->front(), kit->back()));
+  }
+}
+
 CellSetup set_up_cell(const CharacteriseOptions& options) {
   bool known_kind = false;
-  for (const char* kind : kKinds) known_kind = known_kind || options.kind == kind;
+  for (const char* kind : kNetlistKinds) known_kind = known_kind || options.kind == kind;
   if (!known_kind) throw Error("unknown netlist kind " + options.kind + " (rc, plain, c or rc_all)");
 
   // Control files and corner
@@ -111,8 +128,27 @@ CellSetup set_up_cell(const CharacteriseOptions& options) {
   request.header = grid_library.header();
   request.settings = control.defaults.load_delay;
   request.flop_settings = control.defaults.clock_q;
-  for (const auto& group : setup.groups)
-    request.grids[{group.related_pin, group.output_pin}] = kit_cell.grid(group.output_pin, group.related_pin);
+  for (const auto& group : setup.groups) {
+    const std::pair<std::string, std::string> pins{group.related_pin, group.output_pin};
+    if (request.grids.count(pins)) continue;
+    const Grid& shipped = kit_cell.grid(group.output_pin, group.related_pin);
+    const SettledDelayGrid* settled =
+        control.cell.settled_delay_grid(options.corner, options.kind, group.related_pin, group.output_pin);
+    if (!settled) {
+      request.grids[pins] = shipped;
+      continue;
+    }
+    check_settled_span(*settled, shipped, options.cell);
+    request.grids[pins] = {settled->index_1, settled->index_2};
+    request.settled.insert(pins);
+  }
+
+  // A settled grid of this run that no arc takes is a misnamed pair
+  for (const auto& grid : control.cell.settled_delay_grids)
+    if (grid.corner == options.corner && grid.kind == options.kind &&
+        !request.grids.count({grid.related_pin, grid.pin}))
+      throw Error(fmt::format("{}: settled_delay_grid {} -> {} of {} at {} names no timing arc", options.cell,
+                              grid.related_pin, grid.pin, grid.kind, grid.corner));
 
   setup.grid_cell = kit_cell;
   setup.run.simulator_command = control.defaults.simulator.command;
@@ -151,6 +187,7 @@ void characterise(const CharacteriseOptions& options) {
   record.input_capacitance = input_capacitance;
   record.constraint_points = constraint_points;
   record.added_points = measured.added_points;
+  record.settled = measured.settled;
   record.midpoints = measured.checks;
   record.unseen = measured.unseen;
   record.unseen_rounds = measured.unseen_rounds;

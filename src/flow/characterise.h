@@ -45,8 +45,15 @@ struct CellSetup {
   KitCell grid_cell;  // the cell in the shipped Liberty that gives the grids
 };
 
-// Reads and checks all of it; throws ct::Error naming what is missing
+// Reads and checks all of it; throws ct::Error naming what is missing. A
+// pair with a settled delay grid of the run's corner and kind starts from it
+// in place of the shipped grid, and is marked settled. A settled grid that
+// does not hold the shipped grid's first and last points on both axes, or
+// that names a pair without a timing arc, fails.
 CellSetup set_up_cell(const CharacteriseOptions& options);
+
+// The settled grid against the shipped one of its pair; throws ct::Error
+void check_settled_span(const SettledDelayGrid& settled, const Grid& shipped, const std::string& cell);
 
 // Measure, store the database, write the one-cell Liberty and the report.
 // Throws ct::Error on any failure; what other cells wrote is left alone.

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <map>
+#include <set>
 #include <string>
 #include <utility>
 #include <vector>
@@ -31,6 +32,7 @@ struct LoadDelayCell {
   Corner corner;
   LibertyHeader header;
   std::map<std::pair<std::string, std::string>, Grid> grids;  // (related_pin, output_pin)
+  std::set<std::pair<std::string, std::string>> settled;      // pairs whose grid is a settled one
   LoadDelaySettings settings;
   LoadDelaySettings flop_settings;   // [clock_q], for rising_edge and clear states
 };

@@ -150,6 +150,7 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
 RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std::vector<ArcGroup>& groups,
                                             const BlockMeasurer& measure, const RefineSettings& settings) {
   // Flat state list and the pin pairs that share a grid
+  RefinedLoadDelay result;
   std::vector<StateWork> states;
   std::vector<PairWork> pairs;
   std::map<PinPair, std::size_t> pair_of;
@@ -161,6 +162,18 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
         throw Error("refine: no grid for " + pins.first + " -> " + pins.second + " of " + cell.cell);
       pair_of[pins] = pairs.size();
       pairs.push_back({pins, grid->second, {}, {}, {}, {}, {}, false});
+
+      // A settled grid's midpoints were run when it settled, so its cells
+      // count as checked and round 0 only sweeps it
+      if (cell.settled.count(pins)) {
+        PairWork& pair = pairs.back();
+        const std::vector<double>& slews = pair.grid.input_transition_ns;
+        const std::vector<double>& loads = pair.grid.output_load_pf;
+        for (std::size_t row = 0; row + 1 < slews.size(); ++row)
+          for (std::size_t column = 0; column + 1 < loads.size(); ++column)
+            pair.checked.insert({slews[row], slews[row + 1], loads[column], loads[column + 1]});
+        result.settled.push_back(pins);
+      }
     }
     PairWork& pair = pairs[pair_of[pins]];
     std::vector<std::size_t> group_states;
@@ -171,8 +184,10 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
     }
     pair.groups.push_back(group_states);
   }
+  for (const auto& pins : cell.settled)
+    if (!pair_of.count(pins))
+      throw Error("refine: settled pair " + pins.first + " -> " + pins.second + " of " + cell.cell + " has no arc");
 
-  RefinedLoadDelay result;
   for (int round = 0;; ++round) {
     // Sweep: the whole grid first, then only the points a refinement added
     std::vector<LoadDelayBlock> sweeps;
@@ -258,7 +273,8 @@ RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std
         }
       }
     }
-    const std::vector<LoadDelayPoints> checked = measure(checks);
+    // Where every pair is settled there is no midpoint to run
+    const std::vector<LoadDelayPoints> checked = checks.empty() ? std::vector<LoadDelayPoints>{} : measure(checks);
     if (checked.size() != checks.size())
       throw Error(fmt::format("refine: {} midpoint checks of {} asked, {} returned", cell.cell, checks.size(),
                               checked.size()));

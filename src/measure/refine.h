@@ -22,6 +22,7 @@ struct RefinedLoadDelay {
   std::map<std::pair<std::string, std::string>, Grid> grids;   // (related_pin, output_pin)
   std::vector<MidpointCheck> checks;
   std::vector<std::string> added_points;                        // for the report
+  std::vector<std::pair<std::string, std::string>> settled;     // pairs that started from a settled grid
   int rounds = 0;
   std::vector<UnseenCheck> unseen;                              // every unseen round's checks
   int unseen_rounds = 0;                                        // unseen rounds run
@@ -45,7 +46,9 @@ using BlockMeasurer = std::function<std::vector<LoadDelayPoints>(const std::vect
 // still misses after max_rounds refinements, or an unseen point that misses
 // after the last unseen round, leaves the tables as swept. The result is
 // marked missed only where an error passes the bound itself; the trigger
-// (share_of_bound of it) decides where to split.
+// (share_of_bound of it) decides where to split. A pair of cell.settled
+// runs no midpoint of its starting grid, and an unseen miss may still split
+// it; the cells of such a split are checked at their midpoints as usual.
 RefinedLoadDelay measure_load_delay_refined(const LoadDelayCell& cell, const std::vector<ArcGroup>& groups,
                                             Cache& cache, const RunOptions& options,
                                             const RefineSettings& settings);

@@ -139,6 +139,11 @@ void write_cell_report(const std::string& path, const CellRecord& record, bool c
 
   // Midpoint check and the points it added
   out << "\nMidpoint check: each grid cell's midpoint run directly against the bilinear value of every table\n";
+  out << "  started from a settled grid of the control file, with no midpoint round of that grid:";
+  std::string settled;
+  for (const auto& [related_pin, output_pin] : record.settled)
+    settled += (settled.empty() ? " " : ", ") + related_pin + " -> " + output_pin;
+  out << (settled.empty() ? " none" : settled) << "\n";
   // The written tables' own checks are those at midpoints of the final
   // grid's cells; a check of a cell that was split later is left out
   std::map<std::pair<std::string, std::string>, const Table2D*> final_grid;

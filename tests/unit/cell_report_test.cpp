@@ -321,3 +321,15 @@ TEST(CellReport, KitStatesNoPercentage) {
             std::string::npos)
       << text;
 }
+
+TEST(CellReport, SettledPairsNamed) {
+  ct::CellRecord record = record_with_grid({0.1, 0.3, 0.5});
+  EXPECT_NE(report_text(record, "none.rpt")
+                .find("started from a settled grid of the control file, with no midpoint round of that grid: none\n"),
+            std::string::npos);
+  record.settled = {{"A1", "Y"}, {"B1", "Y"}};
+  EXPECT_NE(report_text(record, "two.rpt")
+                .find("started from a settled grid of the control file, with no midpoint round of that grid: "
+                      "A1 -> Y, B1 -> Y\n"),
+            std::string::npos);
+}

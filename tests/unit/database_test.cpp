@@ -502,3 +502,88 @@ TEST(Database, ConstraintPointWindowsAndReferenceChecked) {
                     "reference_offset_ns 2.50833 does not lie beyond the pass_fail window's high end 2.6 ns");
   EXPECT_NO_THROW(ct::read_database(changed_case("constraint_reference_just_beyond.json", set(1, "reference_offset_ns", 6.5001))));
 }
+
+// Pairs that started from a settled grid
+TEST(Database, SettledPairsRoundTrip) {
+  const std::string path = temporary_path("settled.json");
+  ct::CellRecord record = sample_record();
+  record.settled = {{"B1", "Y"}};
+  ct::write_database(record, path);
+  EXPECT_EQ(ct::read_database(path).settled, record.settled);
+  ct::write_database(sample_record(), path);
+  EXPECT_TRUE(ct::read_database(path).settled.empty());
+}
+
+TEST(Database, BadSettledPairsFail) {
+  const std::string path = temporary_path("settled_bad.json");
+  ct::write_database(sample_record(), path);
+  std::ifstream in(path);
+  const nlohmann::json good = nlohmann::json::parse(in);
+  const std::pair<std::function<void(nlohmann::json&)>, const char*> cases[] = {
+      {[](nlohmann::json& root) { root.erase("settled_grids"); }, "settled_grids"},
+      {[](nlohmann::json& root) { root["settled_grids"] = "B1"; }, "\"settled_grids\" is not an array"},
+      {[](nlohmann::json& root) { root["settled_grids"] = {{{"related_pin", "B1"}}}; }, "output_pin"},
+      {[](nlohmann::json& root) {
+         root["settled_grids"] = {{{"related_pin", "A1"}, {"output_pin", "Y"}}};
+       },
+       "settled grid A1 -> Y is no pair of the states"},
+      {[](nlohmann::json& root) {
+         root["settled_grids"] = {{{"related_pin", "B1"}, {"output_pin", "Y"}},
+                                  {{"related_pin", "B1"}, {"output_pin", "Y"}}};
+       },
+       "settled grid B1 -> Y is listed twice"}};
+  for (const auto& [change, expected] : cases) {
+    nlohmann::json root = good;
+    change(root);
+    std::ofstream(path) << root.dump(1);
+    ct::test::expect_error([&] { ct::read_database(path); }, expected);
+  }
+}
+
+// The grids that settle reads, from a database of any commit
+TEST(Database, GridsOfEveryPair) {
+  const std::string path = temporary_path("grids.json");
+  ct::CellRecord record = sample_record();
+  ct::StateRecord other = record.states.front();
+  other.related_pin = "A1";
+  other.tables["cell_fall"] = {{0.01, 0.05, 0.1}, {0.001, 0.01}, {1, 2, 3, 4, 5, 6}};
+  other.tables["fall_transition"] = other.tables["cell_fall"];
+  record.states.push_back(other);
+  ct::write_database(record, path);
+  const ct::DatabaseGrids grids = ct::read_database_grids(path);
+  EXPECT_EQ(grids.cell, "sky130_fd_sc_hd__a21oi_2");
+  EXPECT_EQ(grids.kind, "rc");
+  EXPECT_EQ(grids.corner, "tt_025C_1v80");
+  EXPECT_EQ(grids.provenance, "test");
+  ASSERT_EQ(grids.grids.size(), 2u);
+  EXPECT_EQ(grids.grids.at({"A1", "Y"}).input_transition_ns, (std::vector<double>{0.01, 0.05, 0.1}));
+  EXPECT_EQ(grids.grids.at({"B1", "Y"}).output_load_pf, (std::vector<double>{0.001, 0.01}));
+}
+
+TEST(Database, GridsOfABadDatabaseFail) {
+  const std::string path = temporary_path("grids_bad.json");
+  ct::test::expect_error([&] { ct::read_database_grids(path + ".absent"); }, "can't read database");
+  ct::test::expect_error([&] { ct::read_database_grids(CT_SOURCE_DIR "/tests/cases/db/garbled.json"); },
+                         "garbled.json");
+
+  ct::CellRecord record = sample_record();
+  ct::write_database(record, path);
+  std::ifstream in(path);
+  const nlohmann::json good = nlohmann::json::parse(in);
+  const std::pair<std::function<void(nlohmann::json&)>, const char*> cases[] = {
+      {[](nlohmann::json& root) { root.erase("provenance"); }, "provenance"},
+      {[](nlohmann::json& root) { root["states"] = nlohmann::json::array(); }, "no list of measured states"},
+      {[](nlohmann::json& root) { root["states"][0]["tables"] = nlohmann::json::object(); }, "has no table"},
+      {[](nlohmann::json& root) { root["states"][0]["tables"]["cell_fall"]["values"] = {1, 2, 3}; }, "3 values"},
+      {[](nlohmann::json& root) {
+         root["states"][0]["tables"]["fall_transition"] = root["states"][0]["tables"]["cell_fall"];
+         root["states"][0]["tables"]["fall_transition"]["index_1"] = {0.01, 0.2};
+       },
+       "fall_transition of B1 -> Y lies on another grid"}};
+  for (const auto& [change, expected] : cases) {
+    nlohmann::json root = good;
+    change(root);
+    std::ofstream(path) << root.dump(1);
+    ct::test::expect_error([&] { ct::read_database_grids(path); }, expected);
+  }
+}

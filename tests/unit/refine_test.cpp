@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <random>
@@ -676,4 +677,109 @@ TEST(RefineLastRound, CellWithinTheBoundIsNotCheckedAgain) {
   for (const auto& check : result.checks)
     rechecked += check.round > 0 && std::fabs(check.slew_ns - 0.1) < 1e-12 && std::fabs(check.load_pf - 0.0125) < 1e-12;
   EXPECT_EQ(rechecked, 0u);
+}
+
+// ---------------------------------------------------------------------------
+// Settled pairs
+// ---------------------------------------------------------------------------
+// A -> Y and B -> Y with the same cell_rise. Where B -> Y is settled, it
+// starts from the grid that A -> Y refines to on the 10 ps bump.
+
+namespace {
+
+ct::ArcGroup group_of(const std::string& related_pin, const std::string& side_pin) {
+  ct::ArcState state;
+  state.related_pin = related_pin;
+  state.output_pin = "Y";
+  state.sense = ct::TimingSense::positive_unate;
+  state.side = {{side_pin, true}};
+  return {related_pin, "Y", ct::TimingSense::positive_unate, {state}};
+}
+
+const ct::Grid kBumpSettled{{0.01, 0.05, 0.075, 0.1, 0.125, 0.15, 0.5}, {0.001, 0.003, 0.005, 0.0125, 0.02}};
+
+ct::RefinedLoadDelay refine_two_pairs(MadeUpMeasurer& measurer, bool settle_b, const ct::Grid& b_grid) {
+  ct::LoadDelayCell cell;
+  cell.cell = "made_up_and2";
+  cell.grids[{"A", "Y"}] = {kSlewsNs, kLoadsPf};
+  cell.grids[{"B", "Y"}] = b_grid;
+  if (settle_b) cell.settled.insert({"B", "Y"});
+  return ct::measure_load_delay_refined(cell, {group_of("A", "B"), group_of("B", "A")}, measurer.measurer(), {});
+}
+
+// Tags of the blocks run for one related pin, in call order
+std::vector<std::string> tags_of(const MadeUpMeasurer& measurer, const std::string& related_pin) {
+  std::vector<std::string> tags;
+  for (const auto& call : measurer.calls)
+    for (const auto& block : call)
+      if (block.state.related_pin == related_pin) tags.push_back(block.tag);
+  return tags;
+}
+
+bool is_midpoint_tag(const std::string& tag) { return tag.find("_check_") != std::string::npos; }
+
+}  // namespace
+
+TEST(RefineSettled, SettledPairRunsNoMidpointWhileTheOtherDoes) {
+  MadeUpMeasurer measurer{bumped({{0.05, 0.15, 0.010}}), nullptr, {}, nullptr};
+  const ct::RefinedLoadDelay result = refine_two_pairs(measurer, true, kBumpSettled);
+
+  // B -> Y: the whole grid once, then the unseen points
+  EXPECT_EQ(tags_of(measurer, "B"), (std::vector<std::string>{"", "u0_unseen"}));
+  for (const auto& check : result.checks) EXPECT_EQ(check.related_pin, "A");
+  expect_axis(result.grids.at({"B", "Y"}).input_transition_ns, kBumpSettled.input_transition_ns);
+  expect_axis(result.grids.at({"B", "Y"}).output_load_pf, kBumpSettled.output_load_pf);
+  EXPECT_EQ(result.settled, (std::vector<std::pair<std::string, std::string>>{{"B", "Y"}}));
+
+  // A -> Y refines as it does alone
+  const std::vector<std::string> a_tags = tags_of(measurer, "A");
+  EXPECT_GE(std::count_if(a_tags.begin(), a_tags.end(), is_midpoint_tag), 3);
+  EXPECT_EQ(failed_cells(result, 0), (std::set<std::pair<double, double>>{{0.1, 0.003}, {0.1, 0.0125}}));
+  expect_axis(result.grids.at({"A", "Y"}).input_transition_ns, kBumpSettled.input_transition_ns);
+  EXPECT_FALSE(result.missed);
+
+  // B's tables were judged at one unseen draw on the settled grid and passed
+  std::size_t b_unseen = 0;
+  for (const auto& check : result.unseen) b_unseen += check.point.related_pin == "B";
+  EXPECT_EQ(b_unseen, 6u * 4u * 4u);
+  EXPECT_EQ(result.unseen_rounds, 1);
+}
+
+TEST(RefineSettled, UnsettledPairsBothRunTheirMidpoints) {
+  MadeUpMeasurer measurer{bumped({{0.05, 0.15, 0.010}}), nullptr, {}, nullptr};
+  const ct::RefinedLoadDelay result = refine_two_pairs(measurer, false, {kSlewsNs, kLoadsPf});
+  for (const char* pin : {"A", "B"}) {
+    const std::vector<std::string> tags = tags_of(measurer, pin);
+    EXPECT_GE(std::count_if(tags.begin(), tags.end(), is_midpoint_tag), 3) << pin;
+  }
+  EXPECT_TRUE(result.settled.empty());
+}
+
+TEST(RefineSettled, UnseenMissStillSplitsASettledPair) {
+  // 3 ps on B's first unseen draw only, past the 2 ps floor everywhere
+  MadeUpMeasurer measurer{base_delay_ns, nullptr, {}, [](const ct::LoadDelayBlock& block, double, double) {
+                            return block.tag == "u0_unseen" && block.state.related_pin == "B" ? 0.003 : 0.0;
+                          }};
+  const ct::RefinedLoadDelay result = refine_two_pairs(measurer, true, {kSlewsNs, kLoadsPf});
+  EXPECT_FALSE(result.missed);
+  EXPECT_EQ(result.unseen_rounds, 2);
+  expect_axis(result.grids.at({"B", "Y"}).input_transition_ns, {0.01, 0.03, 0.05, 0.1, 0.15, 0.325, 0.5});
+  expect_axis(result.grids.at({"A", "Y"}).input_transition_ns, kSlewsNs);
+  ASSERT_FALSE(result.added_points.empty());
+  EXPECT_EQ(result.added_points.front(), "B -> Y: input_net_transition 0.03 ns (unseen round 0)");
+  // The cells of the split were never checked, so their midpoints run
+  const std::vector<std::string> b_tags = tags_of(measurer, "B");
+  EXPECT_EQ(b_tags.at(1), "u0_unseen");
+  EXPECT_EQ(b_tags.at(2), "r1_slews");
+  EXPECT_TRUE(std::any_of(b_tags.begin(), b_tags.end(), is_midpoint_tag));
+}
+
+TEST(RefineSettled, SettledPairWithoutArcFails) {
+  MadeUpMeasurer measurer{base_delay_ns, nullptr, {}, nullptr};
+  ct::LoadDelayCell cell;
+  cell.cell = "made_up_and2";
+  cell.grids[{"A", "Y"}] = {kSlewsNs, kLoadsPf};
+  cell.settled.insert({"C", "Y"});
+  ct::test::expect_error([&] { ct::measure_load_delay_refined(cell, {group_of("A", "B")}, measurer.measurer(), {}); },
+                         "settled pair C -> Y of made_up_and2 has no arc");
 }
