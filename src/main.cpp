@@ -8,6 +8,7 @@
 #include "core/types.h"
 #include "flow/characterise.h"
 #include "flow/measure_command.h"
+#include "flow/settle_command.h"
 #include "liberty/merge_command.h"
 #include "liberty/pending_command.h"
 #include "netlist/kit_command.h"
@@ -32,6 +33,7 @@ int main(int argc, char** argv) {
   ct::add_paths_subcommand(app);
   ct::add_sessions_subcommand(app);
   ct::add_budget_subcommand(app);
+  ct::add_settle_subcommand(app);
   app.require_subcommand(0, 1);
 
   for (int index = 0; index < argc; ++index) options.command_line += (index ? " " : "") + std::string(argv[index]);
