@@ -516,6 +516,7 @@ DatabaseGrids read_database_grids(const std::string& path) {
     database.kind = root.at("kind").get<std::string>();
     database.corner = root.at("corner").at("name").get<std::string>();
     database.provenance = root.at("provenance").get<std::string>();
+    database.missed = root.at("missed").get<bool>();
     const json& states = root.at("states");
     if (!states.is_array() || states.empty()) throw FieldError("\"states\" is no list of measured states");
     for (const auto& item : states) {

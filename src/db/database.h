@@ -68,11 +68,12 @@ struct DatabaseGrids {
   std::string kind;
   std::string corner;
   std::string provenance;
+  bool missed = false;
   std::map<std::pair<std::string, std::string>, Grid> grids;  // (related_pin, output_pin)
 };
 
 // Reads only the keys that the grids need (cell, kind, corner name,
-// provenance and the states' tables), so that a database of an earlier
+// provenance, missed and the states' tables), so that a database of an earlier
 // commit can be settled too. Throws ct::Error on a missing or garbled file,
 // a state without tables, or two tables of one pair on different grids.
 DatabaseGrids read_database_grids(const std::string& path);

@@ -116,6 +116,8 @@ std::string settled_control_text(const std::string& text, const DatabaseGrids& d
 
 void settle_control_file(const std::string& database_path, const std::string& control_path) {
   const DatabaseGrids database = read_database_grids(database_path);
+  if (database.missed)
+    throw Error("database " + database_path + " holds a measured miss, so its grids have not settled");
   const std::string text = read_text_file(control_path, "control file");
   const std::string settled = settled_control_text(text, database, database_path);
 

@@ -21,7 +21,8 @@ std::string provenance_commit(const std::string& provenance);
 std::string settled_control_text(const std::string& text, const DatabaseGrids& database,
                                  const std::string& database_label);
 
-// Rewrites `control_path` from the database at `database_path`. The new text
+// Rewrites `control_path` from the database at `database_path`, which must
+// hold no measured miss. The new text
 // is read back by the cell reader before it replaces the file, and must give
 // exactly the database's grids for its kind and corner and name the same
 // cell; anything else throws ct::Error and leaves the file as it was.

@@ -572,6 +572,7 @@ TEST(Database, GridsOfABadDatabaseFail) {
   const nlohmann::json good = nlohmann::json::parse(in);
   const std::pair<std::function<void(nlohmann::json&)>, const char*> cases[] = {
       {[](nlohmann::json& root) { root.erase("provenance"); }, "provenance"},
+      {[](nlohmann::json& root) { root["missed"] = "no"; }, "type must be boolean"},
       {[](nlohmann::json& root) { root["states"] = nlohmann::json::array(); }, "no list of measured states"},
       {[](nlohmann::json& root) { root["states"][0]["tables"] = nlohmann::json::object(); }, "has no table"},
       {[](nlohmann::json& root) { root["states"][0]["tables"]["cell_fall"]["values"] = {1, 2, 3}; }, "3 values"},

@@ -139,6 +139,20 @@ TEST_F(Settle, DatabaseOfAnotherCellFails) {
   EXPECT_EQ(read_text(control), original);
 }
 
+TEST_F(Settle, DatabaseWithAMissFails) {
+  ct::CellRecord record = rc_record();
+  record.missed = true;
+  record.miss_check = "unseen";
+  record.worst_miss = {"A1", "Y", "", "cell_fall", 0.03, 0.001, 0.050, 0.056, 0.0028, 1};
+  record.worst_miss_bound_ns = 0.0028;
+  ct::write_database(record, database);
+  const std::string control = control_copy("a21oi_2_blocks.toml");
+  const std::string original = read_text(control);
+  expect_error([&] { ct::settle_control_file(database, control); },
+               "database " + database + " holds a measured miss, so its grids have not settled");
+  EXPECT_EQ(read_text(control), original);
+}
+
 TEST_F(Settle, PairTheCellLacksFails) {
   ct::CellRecord record = rc_record();
   record.states.push_back(state_of("C1", {0.01, 1.5}, {0.0005, 0.2}));
