@@ -133,21 +133,14 @@ void settle_control_file(const std::string& database_path, const std::string& co
     if (cell.name != database.cell)
       throw Error(fmt::format("{} describes {}, but the database {} is of {}", control_path, cell.name,
                               database_path, database.cell));
-    std::size_t found = 0;
     for (const auto& grid : cell.settled_delay_grids) {
       if (grid.corner != database.corner || grid.kind != database.kind) continue;
-      ++found;
       auto measured = database.grids.find({grid.related_pin, grid.pin});
       if (measured == database.grids.end() || measured->second.input_transition_ns != grid.index_1 ||
           measured->second.output_load_pf != grid.index_2)
         throw Error(fmt::format("{}: settled_delay_grid {} -> {} of {} at {} is not the database's grid", control_path,
                                 grid.related_pin, grid.pin, grid.kind, grid.corner));
     }
-    if (found != database.grids.size())
-      throw Error(fmt::format("{}: {} settled delay grids of {} at {} after settling, {} in the database {}; an "
-                              "entry outside the generated block names the same kind and corner",
-                              control_path, found, database.kind, database.corner, database.grids.size(),
-                              database_path));
   } catch (...) {
     fs::remove(partial);
     throw;

@@ -22,10 +22,10 @@ std::string settled_control_text(const std::string& text, const DatabaseGrids& d
                                  const std::string& database_label);
 
 // Rewrites `control_path` from the database at `database_path`, which must
-// hold no measured miss. The new text
-// is read back by the cell reader before it replaces the file, and must give
-// exactly the database's grids for its kind and corner and name the same
-// cell; anything else throws ct::Error and leaves the file as it was.
+// hold no measured miss. The new text is read back by the cell reader before
+// it replaces the file. It must name the database's cell, and each of its
+// grids of the database's kind and corner must be the database's grid of
+// that pair; anything else throws ct::Error and leaves the file as it was.
 void settle_control_file(const std::string& database_path, const std::string& control_path);
 
 }  // namespace ct

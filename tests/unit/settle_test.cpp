@@ -169,6 +169,17 @@ TEST_F(Settle, HandEntryOfTheSameKindAndCornerFails) {
   EXPECT_EQ(read_text(control), original);
 }
 
+// A hand entry of a pair that the database does not hold passes the reader
+TEST_F(Settle, HandEntryOfAnotherPairFails) {
+  ct::CellRecord record = rc_record();
+  record.states.pop_back();  // A2
+  ct::write_database(record, database);
+  const std::string text = read_text(case_file("a21oi_2_hand_entry.toml"));
+  const std::string control = write_text("hand_a2.toml", replaced(text, "related_pin = \"A1\"", "related_pin = \"A2\""));
+  expect_error([&] { ct::settle_control_file(database, control); },
+               "hand_a2.toml: settled_delay_grid A2 -> Y of rc at tt_025C_1v80 is not the database's grid");
+}
+
 TEST_F(Settle, TwoBlocksOfOneKindAndCornerFail) {
   const std::string text = read_text(case_file("a21oi_2_blocks.toml"));
   const std::string block = text.substr(text.find("# Settled delay grids of rc"));
