@@ -73,6 +73,15 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    row is swept, from the second round on the load interval too. That share of 0.8 only decides where to
    split. After the third round the tables are written as swept, and they are marked missed in the database,
    with the worst error, only where a midpoint error passes the whole 5% or 2 ps.
+   A pin pair whose control file holds a `[[settled_delay_grid]]` of the run's corner and kind (corner, kind,
+   related_pin, the output `pin`, index_1 in ns and index_2 in pF) starts from that grid instead. Its midpoints
+   were run when it settled, so round 0 sweeps it and runs none of them, and step 4 judges it as any other
+   pair and may still split it. Note that step 4 draws its points from the grid and the seed alone, so on an
+   unchanged settled grid they are the points that judged the run that settled it. The grid must hold the shipped grid's first and last point on both axes, and
+   every index needs at least two positive, strictly increasing points. The database (`settled_grids`) and the
+   report name the pairs that started from a settled grid. `[[settled_constraint_grid]]` entries (pin,
+   related_pin, timing_type, constraint, index_1 of related_pin_transition and index_2 of
+   constrained_pin_transition) are read and checked the same way and are not used yet.
 4. The tables are then judged at unseen points, which no refinement used. Each interval of each axis of a pin
    pair gets one slew or load drawn from its middle 80% with a fixed seed ([refine] unseen_seed). Every state
    is run at all pairs of these values. Every written table, the conditional ones and the entry-wise slowest,
@@ -202,6 +211,10 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    prints the ngspice work that it spent.
 11. `celltiming budget` (`make budget`) writes the CI table of section 4.1 from the step timings of a
    `make test` run, its run folders and signoff's report of each configuration. `make test` runs it last.
+12. `celltiming settle --db build/db/K/C/CELL.json spec/cells/CELL.toml` writes the final grids of a database
+   without a measured miss into the cell's control file as its settled delay grids of kind K at corner C. It
+   replaces only the block that an earlier settle of the same kind and corner wrote, headed by a comment line
+   that names the database and its commit.
 
 Each combinational arc is written as the entry-wise slowest of its side states with no `when`, and each side
 state again as a conditional timing group with `when` and `sdf_cond`. A flop's held inputs are no condition of
@@ -243,8 +256,13 @@ That build is the cut that the architecture's section 12 asks for when a flop's 
 make builds through a compiler cache that signoff's copy carries, so the copy compiles only the patched file
 (R58), and the sample keeps both data edges of dfrtp_4's point. With it, two cores ran `.ci/run` in 54 min 15 s
 at 586775b (the ccache two-core CI run), with 7 s for the fault-1 build, and in 35 min 56 s at 3e16e03 (the
-fourth-review two-core CI run), which spent 43.28 session-minutes on the same 99 sessions against 63.0 before. The settled grids of the next step are
-the next cut. Held to four cores, b681ed4 (the capacitance CI run) took 18 min
+fourth-review two-core CI run), which spent 43.28 session-minutes on the same 99 sessions against 63.0 before. The control files now hold the
+settled grids of the batch runs below (item 12 of section 3). Run afresh on two cores at 590157f with `make lib
+CELLS=sky130_fd_sc_hd__a21oi_2 KINDS="rc plain" JOBS=2 FRESH=--fresh`, a21oi_2 took 13 sessions in each kind
+and 9.14 (rc) and 7.63 (plain) session-minutes, against 40 sessions and 16.46 and 13.37 session-minutes from
+the shipped grids at fd07371. Both runs wrote the same tables, and the unseen points passed in one round
+without a split. The machine ran other people's ngspice sessions during both, so the minutes carry that
+load. Held to four cores, b681ed4 (the capacitance CI run) took 18 min
 25 s, of which signoff's `faults` check took 208 s. a21oi_2 at the team's cold slow corner ss_n40C_1v62 (rc) is
 another batch run: `make lib CORNERS=ss_n40C_1v62 KINDS=rc` and then `make signoff
 SIGNOFF_CONFIGS=signoff/batch_ss_n40C_rc.toml`, where the kit ships no table, so no kit median is judged. The remaining corners are not characterised yet; they stand in signoff/pending
