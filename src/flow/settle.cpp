@@ -119,7 +119,9 @@ void settle_control_file(const std::string& database_path, const std::string& co
   if (database.missed)
     throw Error("database " + database_path + " holds a measured miss, so its grids have not settled");
   const std::string text = read_text_file(control_path, "control file");
-  const std::string settled = settled_control_text(text, database, database_path);
+  // The file's name alone, since the folder of a batch run is no part of the project
+  const std::string settled =
+      settled_control_text(text, database, std::filesystem::path(database_path).filename().string());
 
   // Written beside, read back and only then renamed over the file
   const std::string partial = control_path + ".partial";
