@@ -650,6 +650,17 @@ DatabaseGrids read_database_grids(const std::string& path) {
                            " lies on another grid than the pair's other tables");
       }
     }
+    if (root.contains("constraint_tables"))
+      for (const auto& item : root.at("constraint_tables")) {
+        const std::array<std::string, 4> key = {item.at("pin").get<std::string>(), item.at("related_pin").get<std::string>(),
+                                                item.at("timing_type").get<std::string>(),
+                                                item.at("constraint").get<std::string>()};
+        const Table2D table = table_from_json(item.at("table"));
+        if (!database.constraint_grids.emplace(key, Grid{table.index_1, table.index_2}).second)
+          throw FieldError("constraint table " + key[0] + " " + key[2] + " " + key[3] + " is given twice");
+        if (item.at("missed").get<bool>() && database.constraint_miss.empty())
+          database.constraint_miss = item.at("miss").get<std::string>();
+      }
     return database;
   } catch (const nlohmann::json::exception& error) {
     throw Error("database " + path + ": " + error.what());

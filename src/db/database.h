@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <array>
 #include <map>
 #include <string>
 #include <utility>
@@ -75,10 +76,14 @@ struct DatabaseGrids {
   std::string provenance;
   bool missed = false;
   std::map<std::pair<std::string, std::string>, Grid> grids;  // (related_pin, output_pin)
+  // (pin, related_pin, timing_type, constraint) of each constraint table
+  std::map<std::array<std::string, 4>, Grid> constraint_grids;
+  std::string constraint_miss;  // the first missed constraint table's miss, empty where none missed
 };
 
 // Reads only the keys that the grids need (cell, kind, corner name,
-// provenance, missed and the states' tables), so that a database of an earlier
+// provenance, missed, the states' tables and, where the key is present, the
+// constraint tables' grids and misses), so that a database of an earlier
 // commit can be settled too. Throws ct::Error on a missing or garbled file,
 // a state without tables, or two tables of one pair on different grids.
 DatabaseGrids read_database_grids(const std::string& path);

@@ -172,7 +172,8 @@ void characterise(const CharacteriseOptions& options) {
       measure_input_capacitance(request, control.cell.input_pins(), groups, options.input_cap_template,
                                 control.defaults.input_cap, cache, run);
   const std::vector<ConstraintTableRecord> constraint_tables =
-      control.cell.has_ff ? measure_data_pin_tables(setup, options.constraint_template, cache, {},
+      control.cell.has_ff ? measure_data_pin_tables(setup, options.constraint_template, cache,
+                                                    settled_constraint_grids(setup, options.corner, options.kind),
                                                     options.constraint_tables)
                           : std::vector<ConstraintTableRecord>{};
 

@@ -3,8 +3,11 @@
 // ---------------------------------------------------------------------------
 #include "flow/constraint_tables.h"
 
+#include <algorithm>
 #include <optional>
 #include <set>
+
+#include <fmt/format.h>
 
 #include "liberty/kit_reader.h"
 #include "measure/constraint_refine.h"
@@ -31,6 +34,27 @@ std::optional<double> kit_value(const Table2D& table, double clock_slew_ns, doub
 }
 
 }  // namespace
+
+SettledConstraintGrids settled_constraint_grids(const CellSetup& setup, const std::string& corner,
+                                                const std::string& kind) {
+  const std::string& cell = setup.control.cell.name;
+  SettledConstraintGrids grids;
+  for (const SettledConstraintGrid& settled : setup.control.cell.settled_constraint_grids) {
+    if (settled.corner != corner || settled.kind != kind) continue;
+    const KitConstraint& group = setup.grid_cell.constraint(settled.pin, settled.related_pin, settled.timing_type);
+    const Table2D& shipped = constraint_table(group, settled.constraint == "rise_constraint", cell);
+    const std::pair<const char*, std::pair<const std::vector<double>*, const std::vector<double>*>> axes[] = {
+        {"index_1", {&settled.index_1, &shipped.index_1}}, {"index_2", {&settled.index_2, &shipped.index_2}}};
+    for (const auto& [name, pair] : axes)
+      for (double end : {pair.second->front(), pair.second->back()})
+        if (std::find(pair.first->begin(), pair.first->end(), end) == pair.first->end())
+          throw Error(fmt::format("{}: settled_constraint_grid {} {} {} of {} at {}: {} does not hold the shipped "
+                                  "grid's end {:g}",
+                                  cell, settled.pin, settled.timing_type, settled.constraint, kind, corner, name, end));
+    grids[{settled.timing_type, settled.constraint}] = {settled.index_1, settled.index_2};
+  }
+  return grids;
+}
 
 std::vector<ConstraintTableRecord> measure_data_pin_tables(const CellSetup& setup, const std::string& template_path,
                                                            Cache& cache, const SettledConstraintGrids& settled,

@@ -16,6 +16,13 @@ namespace ct {
 // A settled grid of one table: (timing_type, constraint) to (index_1, index_2)
 using SettledConstraintGrids = std::map<std::pair<std::string, std::string>, Grid>;
 
+// The settled grid of each constraint table of the control files at a
+// corner and kind. Throws where one does not hold the grid corner's first and
+// last points on both axes, so it would not span the kit's range, or where
+// the grid corner has no such table.
+SettledConstraintGrids settled_constraint_grids(const CellSetup& setup, const std::string& corner,
+                                                const std::string& kind);
+
 // setup_rising and hold_rising of the data pin that the rising_edge arc
 // stores from, both data edges, each table from its settled grid where one
 // is given and from the grid corner's table otherwise, refined and judged

@@ -20,7 +20,9 @@ namespace ct {
 namespace {
 
 const char* const kEntryHeader = "[[settled_delay_grid]]";
-const char* const kEntryKeys[] = {"corner", "kind", "related_pin", "pin", "index_1", "index_2"};
+const char* const kConstraintHeader = "[[settled_constraint_grid]]";
+const char* const kEntryKeys[] = {"corner",      "kind",       "related_pin", "pin",
+                                  "timing_type", "constraint", "index_1",     "index_2"};
 
 // Lines with their line ends, so that joining them gives the text back
 std::vector<std::string> split_kept(const std::string& text) {
@@ -41,7 +43,7 @@ std::string marker_start(const std::string& kind, const std::string& corner) {
 
 bool is_entry_line(const std::string& line) {
   const std::string trimmed = trim_blanks(line);
-  if (trimmed == kEntryHeader) return true;
+  if (trimmed == kEntryHeader || trimmed == kConstraintHeader) return true;
   for (const char* key : kEntryKeys) {
     const std::string name(key);
     if (trimmed.compare(0, name.size(), name) != 0) continue;
@@ -67,6 +69,17 @@ std::string block_text(const DatabaseGrids& database, const std::string& databas
     text += fmt::format("kind        = \"{}\"\n", database.kind);
     text += fmt::format("related_pin = \"{}\"\n", pins.first);
     text += fmt::format("pin         = \"{}\"\n", pins.second);
+    text += fmt::format("index_1     = {}\n", index_text(grid.input_transition_ns));
+    text += fmt::format("index_2     = {}\n", index_text(grid.output_load_pf));
+  }
+  for (const auto& [key, grid] : database.constraint_grids) {
+    text += std::string(kConstraintHeader) + "\n";
+    text += fmt::format("corner      = \"{}\"\n", database.corner);
+    text += fmt::format("kind        = \"{}\"\n", database.kind);
+    text += fmt::format("pin         = \"{}\"\n", key[0]);
+    text += fmt::format("related_pin = \"{}\"\n", key[1]);
+    text += fmt::format("timing_type = \"{}\"\n", key[2]);
+    text += fmt::format("constraint  = \"{}\"\n", key[3]);
     text += fmt::format("index_1     = {}\n", index_text(grid.input_transition_ns));
     text += fmt::format("index_2     = {}\n", index_text(grid.output_load_pf));
   }
@@ -118,6 +131,9 @@ void settle_control_file(const std::string& database_path, const std::string& co
   const DatabaseGrids database = read_database_grids(database_path);
   if (database.missed)
     throw Error("database " + database_path + " holds a measured miss, so its grids have not settled");
+  if (!database.constraint_miss.empty())
+    throw Error("database " + database_path + " holds a missed constraint table, so its grids have not settled: " +
+                database.constraint_miss);
   const std::string text = read_text_file(control_path, "control file");
   // The file's name alone, since the folder of a batch run is no part of the project
   const std::string settled =
@@ -143,6 +159,20 @@ void settle_control_file(const std::string& database_path, const std::string& co
         throw Error(fmt::format("{}: settled_delay_grid {} -> {} of {} at {} is not the database's grid", control_path,
                                 grid.related_pin, grid.pin, grid.kind, grid.corner));
     }
+    std::size_t constraint_entries = 0;
+    for (const auto& grid : cell.settled_constraint_grids) {
+      if (grid.corner != database.corner || grid.kind != database.kind) continue;
+      ++constraint_entries;
+      auto measured = database.constraint_grids.find({grid.pin, grid.related_pin, grid.timing_type, grid.constraint});
+      if (measured == database.constraint_grids.end() || measured->second.input_transition_ns != grid.index_1 ||
+          measured->second.output_load_pf != grid.index_2)
+        throw Error(fmt::format("{}: settled_constraint_grid {} {} {} of {} at {} is not the database's grid",
+                                control_path, grid.pin, grid.timing_type, grid.constraint, grid.kind, grid.corner));
+    }
+    if (constraint_entries != database.constraint_grids.size())
+      throw Error(fmt::format("{}: {} settled_constraint_grid entries of {} at {} for the database's {} tables",
+                              control_path, constraint_entries, database.kind, database.corner,
+                              database.constraint_grids.size()));
   } catch (...) {
     fs::remove(partial);
     throw;

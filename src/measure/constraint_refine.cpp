@@ -263,13 +263,17 @@ std::vector<RefinedConstraintTable> refine_constraint_tables(const std::vector<C
       const std::vector<double> clocks = split_axis(table.clock_slews_ns, clock_parts);
       const std::vector<double> datas = split_axis(table.data_slews_ns, data_parts);
       if (static_cast<int>(std::max(clocks.size(), datas.size())) > settings.max_axis_points) {
+        // At the cap the trigger no longer splits; a centre within the
+        // bound leaves the table to its judging pairs, as at the delay tables
         work.done = true;
+        if (1000 * std::fabs(worst->table_ns - worst->direct_ns) <= settings.bound_ps) continue;
         table.missed = true;
-        table.miss = fmt::format("{}: the centre ({}, {}) ns misses by {:.2f} ps after round {}, and its split "
-                                 "would give {} x {} points, past max_axis_points {}",
+        table.miss = fmt::format("{}: the centre ({}, {}) ns misses by {:.2f} ps, past {} ps, after round {}, and its "
+                                 "split would give {} x {} points, past max_axis_points {}",
                                  table_name(table.request), worst->related_pin_transition_ns,
                                  worst->constrained_pin_transition_ns,
-                                 1000 * std::fabs(worst->table_ns - worst->direct_ns), round, clocks.size(),
+                                 1000 * std::fabs(worst->table_ns - worst->direct_ns), settings.bound_ps, round,
+                                 clocks.size(),
                                  datas.size(), settings.max_axis_points);
         continue;
       }

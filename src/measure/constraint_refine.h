@@ -48,8 +48,9 @@ struct RefinedConstraintTable {
 // interpolation cell's centre, bracketed around the table's value there,
 // and a centre missing share_of_bound of bound_ps by e divides each of its
 // cell's intervals into split_parts(e) parts; the new entries are swept and
-// the new cells' centres run, until no centre misses. A split that would
-// pass max_axis_points leaves the table a measured miss. Each table that
+// the new cells' centres run, until no centre misses. Where a split would
+// pass max_axis_points, a centre past bound_ps leaves the table a measured
+// miss, and one within it leaves the table as it is, to its judging pairs. Each table that
 // did not miss is then judged at one pair inside every cell, drawn with
 // judging_seed, against bound_ps; a pair past it makes a measured miss.
 // The other criterion runs in full at the first and last entries and at

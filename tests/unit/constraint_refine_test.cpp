@@ -173,8 +173,8 @@ TEST(ConstraintRefine, SplitPastTheAxisCapIsAMeasuredMiss) {
   const auto tables = refine_constraint_tables({shipped_request()}, fake.measurer(), settings_with_cap(8));
   const RefinedConstraintTable& table = tables.front();
   EXPECT_TRUE(table.missed);
-  EXPECT_NE(table.miss.find("misses by 50.00 ps after round 0, and its split would give 9 x 7 points, past "
-                            "max_axis_points 8"),
+  EXPECT_NE(table.miss.find("misses by 50.00 ps, past 5 ps, after round 0, and its split would give 9 x 7 points, "
+                            "past max_axis_points 8"),
             std::string::npos)
       << table.miss;
   EXPECT_TRUE(table.judging.empty());
@@ -182,6 +182,25 @@ TEST(ConstraintRefine, SplitPastTheAxisCapIsAMeasuredMiss) {
   // At 9 it splits and passes
   FakeMeasurer again;
   EXPECT_FALSE(refine_constraint_tables({shipped_request()}, again.measurer(), settings_with_cap(9)).front().missed);
+}
+
+// At the cap a centre past the trigger but within the bound stops the
+// refinement without a miss, and the judging pairs decide: a surface whose
+// shipped-grid centres miss by 4.5 ps against 4 ps, then 5.01 ps, at a cap of
+// 3 points an axis
+TEST(ConstraintRefine, CentreWithinTheBoundAtTheCapIsJudged) {
+  for (const double centre_error_ps : {4.5, 5.01}) {
+    FakeMeasurer fake;
+    // A bump at the centres alone: zero at every grid entry of the shipped grid
+    fake.surface = [centre_error_ps](double clock, double data) {
+      const bool centre = std::fabs(data - 0.255) < 1e-9 || std::fabs(data - 1.0) < 1e-9;
+      return 0.1 + 0.05 * clock + 0.3 * data - (centre ? centre_error_ps / 1000 : 0.0);
+    };
+    const auto table = refine_constraint_tables({shipped_request()}, fake.measurer(), settings_with_cap(3)).front();
+    EXPECT_EQ(table.missed, centre_error_ps > 5) << centre_error_ps << ": " << table.miss;
+    EXPECT_EQ(table.judging.empty(), centre_error_ps > 5) << centre_error_ps;
+    EXPECT_EQ(table.data_slews_ns.size(), 3u);
+  }
 }
 
 // A settled grid runs no centre round and is judged at once
