@@ -8,8 +8,10 @@ KINDS    ?= rc plain
 cells_of = $(or $(CELLS_$(1)),$(CELLS))
 
 # The CI sample: a21oi_2 in both kinds, dfrtp_4 from its Magic RC netlist
+# with the setup and hold tables of its falling data edge (README 4.1)
 CI_CELLS_rc    := sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__dfrtp_4
 CI_CELLS_plain := sky130_fd_sc_hd__a21oi_2
+CI_CONSTRAINT_TABLES := setup_rising/fall_constraint,hold_rising/fall_constraint
 # nproc alone also follows OMP_NUM_THREADS and OMP_THREAD_LIMIT, and a fault's
 # build under signoff ran with -j1 and took 7 minutes that way
 JOBS     ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
@@ -179,7 +181,7 @@ budget: | binary
 # spent, the pending list, sign-off, histograms, each step stamped with its
 # wall time into the log and $(CI_STEPS), and the budget of the run
 STEP := tools/ci_step.sh step $(CI_STEPS)
-CI_SAMPLE := CELLS_rc="$(CI_CELLS_rc)" CELLS_plain="$(CI_CELLS_plain)"
+CI_SAMPLE := CELLS_rc="$(CI_CELLS_rc)" CELLS_plain="$(CI_CELLS_plain)" CONSTRAINT_TABLES="$(CI_CONSTRAINT_TABLES)"
 test:
 	rm -rf build/netlists build/extract build/db build/lib build/reports build/run build/cache
 	tools/ci_step.sh begin $(CI_STEPS) $(JOBS)

@@ -10,6 +10,7 @@
 #include "logic/function.h"
 #include "logic/sequential_arcs.h"
 #include "spec/cell_spec.h"
+#include "test_support.h"
 
 namespace {
 
@@ -324,4 +325,55 @@ TEST(CellModel, FlopArcsWithoutConditionsAndItsFfGroup) {
   ASSERT_EQ(states.size(), 2u);
   EXPECT_EQ(states[0].timing_type, "rising_edge");
   EXPECT_EQ(states[1].timing_type, "clear");
+}
+
+// Constraint tables become one setup_rising and one hold_rising group on D,
+// each with both data edges; a missed table, one on no input pin and one
+// given twice fail
+TEST(CellModel, ConstraintGroupsFromTheirTables) {
+  ct::CellModel model;
+  model.name = "sky130_fd_sc_hd__dfrtp_4";
+  for (const char* name : {"CLK", "D"}) {
+    ct::PinModel pin;
+    pin.name = name;
+    pin.direction = "input";
+    model.pins.push_back(pin);
+  }
+  ct::PinModel output;
+  output.name = "Q";
+  output.direction = "output";
+  model.pins.push_back(output);
+  auto table = [](const char* timing_type, const char* constraint, double value) {
+    ct::ConstraintTableRecord record;
+    record.pin = "D";
+    record.related_pin = "CLK";
+    record.timing_type = timing_type;
+    record.constraint = constraint;
+    record.table = {{0.01, 0.5}, {0.01, 0.5}, {value, value + 0.1, value + 0.2, value + 0.3}};
+    return record;
+  };
+  const std::vector<ct::ConstraintTableRecord> tables = {
+      table("setup_rising", "rise_constraint", 0.06), table("setup_rising", "fall_constraint", 0.1),
+      table("hold_rising", "rise_constraint", -0.03), table("hold_rising", "fall_constraint", -0.04)};
+  ct::CellModel written = model;
+  ct::set_constraint_groups(written, tables);
+  const ct::PinModel& d = written.pins[1];
+  ASSERT_EQ(d.timing.size(), 2u);
+  EXPECT_EQ(d.timing[0].timing_type, "setup_rising");
+  EXPECT_EQ(d.timing[0].related_pin, "CLK");
+  EXPECT_DOUBLE_EQ(d.timing[0].tables.at("fall_constraint").values[0], 0.1);
+  EXPECT_DOUBLE_EQ(d.timing[1].tables.at("rise_constraint").values[3], -0.03 + 0.3);
+  EXPECT_TRUE(written.pins[0].timing.empty());
+
+  std::vector<ct::ConstraintTableRecord> missed = tables;
+  missed[2].missed = true;
+  missed[2].miss = "the judging pair (0.3, 0.2) ns misses by 5.01 ps";
+  ct::CellModel again = model;
+  ct::test::expect_error([&] { ct::set_constraint_groups(again, missed); }, "missed, so it is not written");
+  std::vector<ct::ConstraintTableRecord> on_output = {table("setup_rising", "rise_constraint", 0.06)};
+  on_output[0].pin = "Q";
+  again = model;
+  ct::test::expect_error([&] { ct::set_constraint_groups(again, on_output); }, "no input pin Q");
+  again = model;
+  ct::test::expect_error([&] { ct::set_constraint_groups(again, {tables[0], tables[0]}); }, "given twice");
 }

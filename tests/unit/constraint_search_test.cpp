@@ -83,7 +83,7 @@ struct MadeUpSession {
 };
 
 MadeUpSession made_up_session(int point, const MadeUpPin& pin, const ConstraintPlan& plan = default_plan(),
-                              int extra_midpoints = 0) {
+                              int extra_midpoints = 0, const SearchStart& start = {}) {
   MadeUpSession session;
   double order = 0;
   const double flat_pct = reference_flat_pct(kPushoutPct);
@@ -133,8 +133,12 @@ MadeUpSession made_up_session(int point, const MadeUpPin& pin, const ConstraintP
   for (ConstraintCriterion criterion : {ConstraintCriterion::pushout, ConstraintCriterion::pass_fail}) {
     const bool pushout = criterion == ConstraintCriterion::pushout;
     std::vector<CtRecord>& lines = pushout ? session.pushout : session.pass_fail;
-    ConstraintPlan window = plan;
-    for (;;) {
+    ConstraintPlan window = plan.first_window(start);
+    const double start_code = start.kind == SearchStart::Kind::full_window ? 0
+                              : start.kind == SearchStart::Kind::bracket   ? 1
+                                                                           : 2;
+    int window_number = 0;
+    for (;; ++window_number) {
       double low_index = 0;
       double high_index = static_cast<double>(window.top_index);
       auto run = [&](int step, double index) {
@@ -143,8 +147,8 @@ MadeUpSession made_up_session(int point, const MadeUpPin& pin, const ConstraintP
         const bool passed = clk_q_ns && !(pushout && *clk_q_ns > limit_ns);
         CtRecord line = {{"point", point},
                          {"pushout", pushout ? 1 : 0},
-                         {"start", 0},
-                         {"window", window.widenings},
+                         {"start", start_code},
+                         {"window", window_number},
                          {"window_low_ns", printed(window.window_low_ns)},
                          {"window_high_ns", printed(window.window_high_ns)},
                          {"reference_try", reference_try},
@@ -170,7 +174,12 @@ MadeUpSession made_up_session(int point, const MadeUpPin& pin, const ConstraintP
         }
         break;
       }
-      if (low_passes != high_passes || window.widenings == plan.max_window_widenings) break;
+      if (low_passes != high_passes) break;
+      if (start.kind == SearchStart::Kind::bracket && window_number == 0) {
+        window = plan;
+        continue;
+      }
+      if (window.widenings == plan.max_window_widenings) break;
       window = window.widened(low_passes);
       if (window.window_high_ns > reference_high_ns) {
         reference_high_ns = window.window_high_ns;
@@ -1072,4 +1081,74 @@ TEST(ConstraintReferenceRead, FaultsFail) {
   tries[1]["data_slew_ns"] = 0.25;
   EXPECT_NE(reference_failure(tries).find("try 1: data_slew_ns 0.25 differs from try 0's 0.5"), std::string::npos)
       << reference_failure(tries);
+}
+
+// ---------------------------------------------------------------------------
+// Brackets and agreement windows
+// ---------------------------------------------------------------------------
+
+// A bracket of +-100 ps around 0.09 ns straddles kSetupPin's pushout bound
+// at 0.0950 ns and halves 8 times, to 0.78 ps
+TEST(ConstraintSearchRead, BracketThatStraddlesIsBisected) {
+  const SearchStart start{SearchStart::Kind::bracket, 0.09};
+  const std::vector<CtRecord> lines = made_up_session(0, kSetupPin, default_plan(), 0, start).all();
+  const ConstraintSearch search =
+      read_constraint_search(lines, 0, ConstraintCriterion::pushout, default_plan(), reference_of(lines, 0), start);
+  EXPECT_FALSE(search.fell_back);
+  EXPECT_EQ(search.steps, 8);
+  EXPECT_NEAR(search.window_low_ns, -0.01, 1e-12);
+  EXPECT_NEAR(search.window_high_ns, 0.19, 1e-12);
+  EXPECT_NEAR(search.unit_ns, 0.2 / 256, 1e-12);
+  EXPECT_GE(search.passing_offset_ns, 0.0950 - search.unit_ns);
+  EXPECT_LE(search.passing_offset_ns, 0.0950 + 2 * search.unit_ns);
+}
+
+// Around 1.0 ns both ends pass, so the bracket gives way to the full window
+TEST(ConstraintSearchRead, BracketThatDoesNotStraddleFallsBackToTheFullWindow) {
+  const SearchStart start{SearchStart::Kind::bracket, 1.0};
+  const MadeUpSession session = made_up_session(0, kSetupPin, default_plan(), 0, start);
+  const std::vector<CtRecord> lines = session.all();
+  const ConstraintSearch search =
+      read_constraint_search(lines, 0, ConstraintCriterion::pushout, default_plan(), reference_of(lines, 0), start);
+  EXPECT_TRUE(search.fell_back);
+  EXPECT_EQ(search.steps, 12);
+  EXPECT_DOUBLE_EQ(search.window_low_ns, -1.5);
+  EXPECT_DOUBLE_EQ(search.window_high_ns, 2.5);
+  EXPECT_EQ(search.widenings, 0);
+
+  // The same lines read as a full-window search fail on their start
+  std::string message = failure_of([&] {
+    read_constraint_search(lines, 0, ConstraintCriterion::pushout, default_plan(), reference_of(lines, 0));
+  });
+  EXPECT_NE(message.find("prints start=1, where the search starts with 0"), std::string::npos) << message;
+
+  // A fallback window other than the full one fails
+  MadeUpSession changed = session;
+  for (CtRecord& line : changed.pushout)
+    if (line.at("window") == 1) line["window_low_ns"] = -0.2;
+  message = failure_of([&] {
+    read_constraint_search(changed.all(), 0, ConstraintCriterion::pushout, default_plan(),
+                           reference_of(changed.all(), 0), start);
+  });
+  EXPECT_NE(message.find("window 1 step 0: prints the window [-0.2, 2.5] ns, the widenings give [-1.5, 2.5] ns"),
+            std::string::npos)
+      << message;
+}
+
+// The agreement window below an anchor: pass-fail of kSetupPin at 0.0703 ns
+// lies 25.9 ps below an anchor at the pushout bound 0.0962 ns
+TEST(ConstraintSearchRead, AgreementWindowBelowTheAnchor) {
+  const SearchStart start{SearchStart::Kind::below, 0.0962};
+  const std::vector<CtRecord> lines = made_up_session(0, kSetupPin, default_plan(), 0, start).all();
+  const ConstraintSearch search =
+      read_constraint_search(lines, 0, ConstraintCriterion::pass_fail, default_plan(), reference_of(lines, 0), start);
+  EXPECT_NEAR(search.window_low_ns, 0.0962 - 0.2, 1e-12);
+  EXPECT_NEAR(search.window_high_ns, 0.0962, 1e-12);
+  EXPECT_GE(search.passing_offset_ns, 0.0703 - search.unit_ns);
+  EXPECT_LE(search.passing_offset_ns, 0.0703 + 2 * search.unit_ns);
+  const std::string message = failure_of([&] {
+    read_constraint_search(lines, 0, ConstraintCriterion::pass_fail, default_plan(), reference_of(lines, 0),
+                           {SearchStart::Kind::above, 0.0962});
+  });
+  EXPECT_NE(message.find("the widenings give [0.0962, 0.2962] ns"), std::string::npos) << message;
 }

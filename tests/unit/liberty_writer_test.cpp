@@ -273,6 +273,19 @@ ct::CellModel made_up_flop(const std::string& cell_name, const std::vector<std::
     pin.rise_capacitance_pf = 0.0019;
     pin.fall_capacitance_pf = 0.0017;
     pin.capacitance_pf = 0.0018;
+    if (name == "D") {
+      // Setup and hold on their own related_pin_transition x constrained_pin_transition grid
+      const ct::Grid constraint_grid{{0.01, 0.5, 1.5}, {0.01, 0.5, 1.5}};
+      for (const char* timing_type : {"setup_rising", "hold_rising"}) {
+        ct::TimingGroup constraint;
+        constraint.related_pin = "CLK";
+        constraint.timing_type = timing_type;
+        const double sign = std::string(timing_type) == "setup_rising" ? 1.0 : -1.0;
+        constraint.tables["rise_constraint"] = made_up_table(constraint_grid, sign * 0.06, 0.02);
+        constraint.tables["fall_constraint"] = made_up_table(constraint_grid, sign * 0.1, 0.03);
+        pin.timing.push_back(constraint);
+      }
+    }
     cell.pins.push_back(pin);
   }
   ct::PinModel output;
@@ -327,6 +340,46 @@ TEST(LibertyWriter, FfGroupOfEachNextState) {
   const std::string dfrtp = printed(made_up_flop("sky130_fd_sc_hd__dfrtp_4", {"CLK", "D", "RESET_B"}, "D", "!RESET_B", grid));
   EXPECT_NE(dfrtp.find("clear : \"!RESET_B\";"), std::string::npos) << dfrtp;
   EXPECT_NE(dfrtp.find("timing_type : clear;"), std::string::npos) << dfrtp;
+}
+
+// setup_rising and hold_rising groups on D: no timing_sense, their tables on
+// a constraint template of their own
+TEST(LibertyWriter, ConstraintGroupsOnTheDataPin) {
+  const ct::Grid grid{{0.01, 0.5, 1.5}, {0.0005, 0.01, 0.1}};
+  const std::string text = printed(made_up_flop("sky130_fd_sc_hd__dfrtp_4", {"CLK", "D", "RESET_B"}, "D", "!RESET_B", grid));
+  const std::size_t setup = text.find("timing_type : setup_rising;");
+  ASSERT_NE(setup, std::string::npos) << text;
+  EXPECT_NE(text.find("timing_type : hold_rising;"), std::string::npos) << text;
+  const std::size_t group = text.rfind("timing () {", setup);
+  EXPECT_EQ(text.substr(group, setup - group).find("timing_sense"), std::string::npos) << text.substr(group, setup - group);
+  EXPECT_NE(text.find("rise_constraint (constraint_template_3x3) {"), std::string::npos) << text;
+  EXPECT_NE(text.find("fall_constraint (constraint_template_3x3) {"), std::string::npos) << text;
+  EXPECT_NE(text.find("lu_table_template (constraint_template_3x3) {\n    variable_1 : related_pin_transition;\n"
+                      "    variable_2 : constrained_pin_transition;"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("lu_table_template (delay_template_3x3) {\n    variable_1 : input_net_transition;"),
+            std::string::npos)
+      << text;
+}
+
+TEST(LibertyWriter, ConstraintGroupsOutOfPlaceFail) {
+  const ct::Grid grid{{0.01, 0.5}, {0.0005, 0.01}};
+  const ct::CellModel cell = made_up_flop("sky130_fd_sc_hd__dfrtp_4", {"CLK", "D", "RESET_B"}, "D", "!RESET_B", grid);
+  auto pin_of = [](ct::CellModel& model, const std::string& name) -> ct::PinModel& {
+    for (auto& pin : model.pins)
+      if (pin.name == name) return pin;
+    throw ct::Error("no pin " + name);
+  };
+  ct::CellModel on_output = cell;
+  pin_of(on_output, "Q").timing.push_back(pin_of(on_output, "D").timing.front());
+  ct::test::expect_error([&] { printed(on_output); }, "a setup_rising group on an output");
+  ct::CellModel delay_on_input = cell;
+  pin_of(delay_on_input, "D").timing.push_back(pin_of(delay_on_input, "Q").timing.front());
+  ct::test::expect_error([&] { printed(delay_on_input); }, "a rising_edge group on an input");
+  ct::CellModel wrong_table = cell;
+  pin_of(wrong_table, "D").timing.front().tables["cell_rise"] = pin_of(wrong_table, "D").timing.front().tables.at("rise_constraint");
+  ct::test::expect_error([&] { printed(wrong_table); }, "holds a table other than rise_constraint and fall_constraint");
 }
 
 TEST(LibertyWriter, FfGroupWithoutItsFunctionsFails) {

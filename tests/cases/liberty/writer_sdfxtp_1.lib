@@ -39,6 +39,12 @@ library (celltiming_case_tt_025C_1v80) {
     index_1 ("1, 2, 3, 4, 5, 6, 7");
     index_2 ("1, 2, 3, 4, 5, 6, 7");
   }
+  lu_table_template (constraint_template_3x3) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3");
+    index_2 ("1, 2, 3");
+  }
   cell ("sky130_fd_sc_hd__sdfxtp_1") {
     area : 25;
     ff ("IQ", "IQ_N") {
@@ -79,6 +85,42 @@ library (celltiming_case_tt_025C_1v80) {
       capacitance : 0.0018;
       rise_capacitance : 0.0019;
       fall_capacitance : 0.0017;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.0627, 0.0725, 0.0925", \
+                  "0.1852, 0.195, 0.215", \
+                  "0.4352, 0.445, 0.465");
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.1028, 0.1175, 0.1475", \
+                  "0.2253, 0.24, 0.27", \
+                  "0.4753, 0.49, 0.52");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("-0.0573, -0.0475, -0.0275", \
+                  "0.0652, 0.075, 0.095", \
+                  "0.3152, 0.325, 0.345");
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("-0.0972, -0.0825, -0.0525", \
+                  "0.0253, 0.04, 0.07", \
+                  "0.2753, 0.29, 0.32");
+        }
+      }
     }
     pin ("SCD") {
       direction : input;

@@ -114,28 +114,47 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    unseen-point checks and the regression are those of the combinational tables. An input capacitance of a
    flop is searched with the clock low, the data pin storing 0 and the other inputs held as above, so that
    the stored value never changes.
-6. On a flop, the data pin that the rising_edge arc stores from (D on all three flops) is searched for
-   setup_rising and hold_rising at one point, the first entry of each axis of the shipped constraint grid
-   (related_pin_transition and constrained_pin_transition of 0.01 ns), for both data edges and by both
-   criteria. decks/constraint.sp holds one timing type and data edge a session. Clock pulse 0 stores the
+6. On a flop, the data pin that the rising_edge arc stores from (D on all three flops) gets setup_rising and
+   hold_rising tables for both data edges, with rise_constraint and fall_constraint on index_1
+   related_pin_transition and index_2 constrained_pin_transition. Each table starts from its settled grid in
+   the control file (`[[settled_constraint_grid]]` of the corner and kind) or else from the shipped grid of
+   the grid corner (vio_3_3_1). decks/constraint.sp runs one session a table. Clock pulse 0 stores the
    opposite of the value to be captured, with the other inputs held where D is captured. The offset runs from
    the data edge's 50% crossing to the clock's for setup, and from the clock's to the data edge's for hold, so
-   a larger offset always passes. A reference pair of runs gives the CLK to Q at the Q load of [constraint] and
-   the pushout limit above it. The pair lies half a full data ramp beyond the window's high end and one ramp
-   further out. It must agree within a tenth of pushout_pct, or it moves out by one ramp, at most
-   max_reference_moves times, and a point whose reference is never flat fails. Each search then runs both ends
-   of the window. Where they do not straddle the boundary, the end that fails to (the low end where both pass,
-   the high end where both fail) moves out by the window's width, at most max_window_widenings times, and a
-   new high end takes a new reference beyond it. A search whose window still does not straddle fails. The
-   bracket is then halved to the resolution, one step more for each widening. The clock's low phase before the
-   capturing edge lasts at least as long as with the first window, and grows with the offset beyond it, so a
-   data edge far from the clock never meets clock pulse 0. The windows and the reference offset used go into
-   the database and the cell report, and no kit value chooses them. Every step decides capture by the level
-   of Q at the settle time, and measures CLK to Q only where Q took the captured value. A step passes the
-   pushout search when its CLK to Q stays within the limit, and the pass-fail search when Q is captured. The
-   settings are given in the table below. Both results, the CLK to Q at each, and the kit's value at the same
-   point go into the database and the report, with the spec's percentage beside the kit's
-   violation_delay_degrade_pct. No setup or hold table is written yet (signoff/pending).
+   a larger offset always passes. Every point first takes a reference pair of runs, which gives the CLK to Q
+   at the Q load of [constraint] and the pushout limit above it. The pair lies half a full data ramp beyond
+   the window's high end and one ramp further out. It must agree within a tenth of pushout_pct, or it moves
+   out by one ramp, at most max_reference_moves times, and a point whose reference is never flat fails.
+
+   A search runs both ends of its window and then halves the bracket to the resolution. A table entry is
+   searched first in a bracket of bracket_half_ps either side of its neighbour's result (the entry above it,
+   or before it in the first row), because the kit's tables move about half as much along
+   related_pin_transition. A bracket whose ends do not straddle the boundary gives way to the full window.
+   There, and in any other window, the end that fails to straddle (the low end where both pass, the high end
+   where both fail) moves out by the window's width, at most max_window_widenings times, and a new high end
+   takes a new reference beyond it. A search whose window still does not straddle fails. Every step decides
+   capture by the level of Q at the settle time, and measures CLK to Q only where Q took the captured value.
+   A step passes the pushout search when its CLK to Q stays within the limit, and the pass-fail search when Q
+   is captured. The Liberty takes the criterion that liberty_criterion names. The other criterion runs in full
+   at the grid's first and last entries and at the judging pairs of the four corner cells. At every other hold entry the hold
+   agreement decides. With pushout in the Liberty, a failing last step that still captured (Q right but late)
+   continues the pass-fail search below that offset in a window of the bracket's width, and a failing step
+   that did not capture means the two criteria agree within the step. With pass-fail in the Liberty, a CLK to
+   Q past the limit at the passing offset continues a pushout search above it.
+
+   A table that did not start from a settled grid is refined. The centre of each interpolation cell is
+   searched in a bracket around the table's value there. A centre that misses the table by more than
+   share_of_bound of bound_ps, by e, divides both intervals of its cell into ceil(sqrt(e / 4 ps)) equal
+   parts, each interval by the largest count that its cells ask, and the new entries and cells run in the
+   next round. No axis grows past max_axis_points. Where a split would pass it, a centre past bound_ps makes
+   the table a measured miss and one within it stops the refinement. Each table is then judged at one
+   fixed-seed pair inside every interpolation cell, never a centre, against bound_ps, the specification's
+   5 ps against direct searches. A table that misses there, or at the cap, is not written, and the database
+   and the merge treat the cell as a measured miss, so a `present` row must name it. The database and the
+   cell report hold every entry with both criteria where run, the windows and reference offsets, each round's
+   centres, the judging pairs, the points added and the kit's value where its grid holds the entry. The
+   spec's percentage is printed beside the kit's violation_delay_degrade_pct. `celltiming settle` writes the
+   final grid of each table into the control file with the delay grids.
 
    The [constraint] table of spec/defaults.toml sets the search as follows.
 
@@ -147,9 +166,14 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    | max_window_widenings | 3 | times a search's window may widen by its own width (32 ns and 15 halvings at most) |
    | max_reference_moves | 4 | times a reference pair may move out by one data ramp |
    | pushout_pct | 10 | CLK to Q may exceed the reference by this much, as the kit's violation_delay_degrade_pct |
-   | liberty_criterion | pushout | the criterion that the Liberty will take |
+   | liberty_criterion | pushout | the criterion that the Liberty takes |
    | q_load_pf | 0.005 | ideal capacitor on Q in every constraint run |
    | scan_steps | 4 | direct runs either side of a pass-fail result in `celltiming measure setup_hold` |
+   | bracket_half_ps | 100 | a search from a neighbour's result runs this far either side (8 halvings) |
+   | bound_ps, share_of_bound | 5, 0.8 | the bound against direct searches, and the share of it that splits a cell |
+   | max_axis_points | 9 | largest count of points on a refined axis |
+   | judging_seed, other_judging_points | 1, 4 | seed of the judging pairs, and how many run the other criterion |
+   | max_step_ps, half_period_per_slew | 9.97, 1.0 | transient step cap and settle share of both constraint decks, in place of [clock_q]'s |
 
    `celltiming measure setup_hold -c CELL --pin D --type setup|hold --edge rise|fall --clock-slew NS
    --data-slew NS --corner C --kind K spec/defaults.toml spec/cells/CELL.toml` runs both searches of one point
