@@ -390,3 +390,54 @@ TEST(ConstraintMeasure, TableSessionBracketsAndAgreesInBothModes) {
     }
   }
 }
+
+// The reader holds the agreement rule against the lines that the deck
+// printed: a continuation that is missing where the failing step captured,
+// one printed where that step did not capture, and second-search lines of a
+// point that runs none each fail (one hold point of ct_flop_offset, whose
+// failing pushout step captures a late Q)
+TEST(ConstraintMeasure, AgreementContinuationMustMatchTheCapturedFlag) {
+  const fs::path folder = ct::test::scratch("agreement_lines");
+  const LoadDelayCell cell = made_up_flop("ct_flop_offset", folder);
+  const ConstraintSettings settings = made_up_settings();
+  const ConstraintPlan plan = plan_constraint_search(settings);
+  ConstraintPointSet set{"D", "hold_rising", true, {deck_point(0.1, 0.1, SecondSearch::agreement)}, "agreement"};
+  Session session;
+  session.name = "agreement";
+  session.run_folder = (folder / "agreement").string();
+  session.deck_text = write_constraint_deck(
+      constraint_deck_inputs(cell, flop_arcs(), {"D", "hold_rising", true, 0.1, 0.1}, settings, plan,
+                             read_deck_template(CT_SOURCE_DIR "/decks/constraint.sp")),
+      set.points);
+  session.expected_keys = {"point"};
+  session.expected_lines = kAnyLineCount;
+  const SessionResult result = run_session(session, "ngspice");
+  ASSERT_TRUE(result.ok) << result.failure;
+  const std::vector<ConstraintPointResult> read = read_constraint_set(result.records, set, plan, settings);
+  ASSERT_EQ(read.front().other_how, "continued");
+
+  // No continuation printed
+  std::vector<CtRecord> without;
+  for (const CtRecord& record : result.records)
+    if (record.count("reference") || record.at("pushout") == 1) without.push_back(record);
+  expect_error([&] { read_constraint_set(without, set, plan, settings); },
+               "the agreement rule asks for a continued search, and none was printed");
+
+  // The failing step made to not capture: the continuation is then one too many
+  std::vector<CtRecord> uncaptured = result.records;
+  const ConstraintSearch& pushout = read.front().liberty;
+  for (CtRecord& record : uncaptured)
+    if (!record.count("reference") && record.at("pushout") == 1 &&
+        record.at("window") == pushout.widenings && record.at("index") == pushout.failing_index) {
+      record["captured"] = 0;
+      record.erase("clk_q_ns");
+    }
+  expect_error([&] { read_constraint_set(uncaptured, set, plan, settings); },
+               "a continued search was printed where the agreement rule asks for none");
+
+  // A point that runs no second search
+  ConstraintPointSet first_only = set;
+  first_only.points.front().second = SecondSearch::none;
+  expect_error([&] { read_constraint_set(result.records, first_only, plan, settings); },
+               "pass_fail search lines printed for a point that runs none");
+}

@@ -356,6 +356,26 @@ TEST_F(LibertyMerge, MissedCellWithoutPresentRowFails) {
   EXPECT_FALSE(fs::exists(folder / "merged.lib"));
 }
 
+// A missed constraint table makes the cell a measured miss as a missed
+// delay table does, with its own miss named
+TEST_F(LibertyMerge, MissedConstraintTableFailsWithoutPresentRow) {
+  std::string a = write_cell("a.lib", made_up_cell("sky130_fd_sc_hd__dfrtp_4", 2, 2));
+  ct::CellRecord record = ct::read_database(database_path("sky130_fd_sc_hd__dfrtp_4"));
+  ct::ConstraintTableRecord table;
+  table.pin = "D";
+  table.related_pin = "CLK";
+  table.timing_type = "hold_rising";
+  table.constraint = "fall_constraint";
+  table.liberty_criterion = "pushout";
+  table.missed = true;
+  table.miss = "D hold_rising fall_constraint: the judging pair (0.3, 0.2) ns misses by 5.01 ps";
+  record.constraint_tables.push_back(table);
+  ct::write_database(record, database_path("sky130_fd_sc_hd__dfrtp_4"));
+  ct::test::expect_error([&] { ct::merge_liberty_files(request({a})); },
+                         "sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80: D hold_rising fall_constraint: the judging pair");
+  EXPECT_FALSE(fs::exists(folder / "merged.lib"));
+}
+
 TEST_F(LibertyMerge, EveryMissedCellIsNamed) {
   std::string a = write_cell("a.lib", made_up_cell("cell_a", 2, 2), corner("tt_025C_1v80", 1.8, 25), true);
   std::string b = write_cell("b.lib", made_up_cell("cell_b", 2, 2), corner("tt_025C_1v80", 1.8, 25), true);
