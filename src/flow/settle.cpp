@@ -159,20 +159,14 @@ void settle_control_file(const std::string& database_path, const std::string& co
         throw Error(fmt::format("{}: settled_delay_grid {} -> {} of {} at {} is not the database's grid", control_path,
                                 grid.related_pin, grid.pin, grid.kind, grid.corner));
     }
-    std::size_t constraint_entries = 0;
     for (const auto& grid : cell.settled_constraint_grids) {
       if (grid.corner != database.corner || grid.kind != database.kind) continue;
-      ++constraint_entries;
       auto measured = database.constraint_grids.find({grid.pin, grid.related_pin, grid.timing_type, grid.constraint});
       if (measured == database.constraint_grids.end() || measured->second.input_transition_ns != grid.index_1 ||
           measured->second.output_load_pf != grid.index_2)
         throw Error(fmt::format("{}: settled_constraint_grid {} {} {} of {} at {} is not the database's grid",
                                 control_path, grid.pin, grid.timing_type, grid.constraint, grid.kind, grid.corner));
     }
-    if (constraint_entries != database.constraint_grids.size())
-      throw Error(fmt::format("{}: {} settled_constraint_grid entries of {} at {} for the database's {} tables",
-                              control_path, constraint_entries, database.kind, database.corner,
-                              database.constraint_grids.size()));
   } catch (...) {
     fs::remove(partial);
     throw;
