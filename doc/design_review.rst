@@ -20,7 +20,8 @@ R33 to R35 from building step 3b, R36 to R38 and R41 to R45 from a third review 
 work, R51 to R54 from building step 4a, and R55 to R58 from building step 4b. R39 came from the third review and
 was built with step 4b. R59, R62 and R63 came from a fourth review of the landed sequential work and decide which
 cells a written library holds. R60 and R64 came from the same review: R60 measures the ceiling of CI's ngspice
-work, and R64 lets the constraint window follow the slews.
+work, and R64 lets the constraint window follow the slews. R46 and R47 were built with the constraint tables of
+step 4c, and R65 came from their first run.
 Every later change to the architecture gets the same review.
 
 2. Findings
@@ -145,7 +146,11 @@ it.
      - medium
      - The Liberty's criterion runs on every entry and the other criterion at a fixed list of points. Each
        search starts from its neighbour's result plus or minus 100 ps.
-     - Not built yet (the cuts of the constraint searches, step 4c).
+     - Built with the tables (R46): the entry above, or before it in the first row, centres the bracket, and
+       a bracket that does not straddle gives way to the full window. ConstraintRefine.
+       EntriesStartFromTheirNeighbours; ConstraintSearchRead.BracketThatStraddlesIsBisected and
+       BracketThatDoesNotStraddleFallsBackToTheFullWindow; ConstraintMeasure.
+       TableSessionBracketsAndAgreesInBothModes on ngspice.
    * - R12
      - Faults 3 and 4 would each rerun about 1,000 transients (about 57 minutes each), because no command
        measures a single point.
@@ -209,7 +214,9 @@ it.
      - high
      - A slew pair that refinement never used is run in each of the four interpolation cells of every
        constraint table, and a miss adds grid points.
-     - Not built yet (the constraint check against direct runs, step 4c).
+     - Built as R46 describes: one fixed-seed pair inside every cell of the settled grid, judged against 5 ps,
+       and a miss there is a measured miss rather than a split. ConstraintRefine.
+       JudgingPairsOnePerCellAndNoneOnARefinementPoint and JudgingPairJustInsideAndJustPastTheBound.
    * - R19
      - Every hold bisection ends one step wide, but the other criterion ran only at two entries and one point
        off the grid. At a middle entry a pushout hold of 40 ps against 10 ps by pass-fail is neither compared
@@ -218,8 +225,10 @@ it.
      - At every hold entry the captured flag of the final failing step decides. Captured=0 means that the
        criteria agree within the step, and captured=1 continues the pass-fail search from that step and prints
        the difference.
-     - Not built yet (the hold agreement at every entry, step 4c). A run over a full hold table with the
-       difference column in the report is planned to show it.
+     - Built. The continuation runs in a window of the bracket's width below the failing offset, and the
+       report's "other" column says searched, continued or agreed at every entry. ConstraintMeasure.
+       TableSessionBracketsAndAgreesInBothModes and AgreementContinuationMustMatchTheCapturedFlag. The
+       dfrtp_4 rc table run of reports/summary.md section 12 prints the difference at every hold entry.
    * - R20
      - The constraints of edfxtp_1 in CI need 36 searches for D, 72 for DE, 24 for the other criterion and 12
        at points off the grid. 144 searches of 9 transients at 3.4 s take 73 core-minutes, against 60 planned
@@ -263,8 +272,8 @@ it.
      - high
      - Constraint tables refine at the centres of interpolation cells for at most three rounds. A separate
        fixed-seed set with one pair in every final cell judges them.
-     - Not built yet (step 4c). The constraint check in CI and a unit test in which a refining pair cannot
-       enter the judging set are planned to show it.
+     - Built with R46's cap on the points of an axis in place of the round limit. ConstraintRefine.
+       JudgingPairsOnePerCellAndNoneOnARefinementPoint keeps centres out of the judging set.
    * - R24
      - The rising_edge and clear arcs of dfrtp_4 enter the written library at step 4a, while paths through
        flops were planned for step 5. Until then the path check is either an accuracy row in signoff/pending,
@@ -293,8 +302,10 @@ it.
      - medium
      - The continuation widens its failing end by the width of the bracket, then to the full window, before
        the straddle rule applies.
-     - Not built yet (step 4c). A step-reader test in which every failing step has captured=1 is planned to
-       show it.
+     - Built as a widening of the continuation's window by its own width, which doubles it at most
+       ``max_window_widenings`` times (to 1.6 ns below the bound) in place of one bracket's width and then the
+       full window. ConstraintMeasure.TableSessionBracketsAndAgreesInBothModes widens it at a 5 ns data slew,
+       where the two bounds lie 250 ps apart.
    * - R27
      - With ss_100C_1v60 added to the units of ``make lib`` on the first landing's flow, signoff's reference
        check gave a21oi_2 10.04% for rc (4,328 entries, signed -9.8%, cell_fall -14.8%) and 17.7% for plain
@@ -726,3 +737,17 @@ it.
        DeckConstraint.LeadNeverShortensBelowTheFirstWindow, a check of the deck text. The
        slow-window run in reports/summary.md: dfrtp_4 D setup and hold fall at ss_n40C_1v62 at (0.01, 5.0) ns,
        and the tt points unchanged.
+   * - R65
+     - With [clock_q]'s 1.97 ps step cap and two ramps of settle, a constraint transient of dfrtp_4 (rc, tt) at
+       1.5 ns slews took about 6 s, and a 3 x 3 table of searches about 15 minutes. A settled table of some 60
+       entries with its judging pairs then costs about an hour a table, past the CI ceiling for one flop.
+     - medium
+     - Both constraint decks take their step and settle share from [constraint] (max_step_ps 9.97,
+       max_step_per_slew 0.118, half_period_per_slew 1.0). Setup fall searches at (0.5, 0.5) and (1.5, 1.5) ns
+       gave the same bounds as with 1.97 ps and two ramps, with CLK to Q 0.18 ps longer, in 42% of the time.
+       At the shipped grids' 0.01 ns slews the share gives 1.967 ps. It was 0.12 at first, which gives exactly
+       2 ps there, and ngspice stopped edfxtp_1 (plain) with "timestep too small" as R52 describes. Each reference still checks that Q settles within 1% of vdd and doubles the settle
+       time where it does not. The made-up flops of the unit tests keep 1.97 ps, since their ideal switches
+       give the simulator nothing that shortens its steps.
+     - SpecDefaults.ConstraintAtLimitsAccepted and ConstraintPastLimitsFail; the dfrtp_4 table run of
+       reports/summary.md section 12. Only the two points above were compared; no table was run both ways.

@@ -31,6 +31,7 @@ ConstraintDeckInputs constraint_deck_inputs(const LoadDelayCell& cell, const std
   inputs.cell = cell_deck_inputs(cell, constraint_state(groups, request.pin), template_text);
   inputs.cell.settings = cell.flop_settings;
   inputs.cell.settings.max_step_ps = settings.max_step_ps;
+  inputs.cell.settings.max_step_per_slew = settings.max_step_per_slew;
   inputs.cell.settings.half_period_per_slew = settings.half_period_per_slew;
   inputs.timing_type = request.timing_type;
   inputs.data_rises = request.data_rises;

@@ -173,6 +173,7 @@ std::optional<SettingFault> constraint_fault(const ConstraintSettings& settings)
                                                     {"bound_ps", settings.bound_ps},
                                                     {"share_of_bound", settings.share_of_bound},
                                                     {"max_step_ps", settings.max_step_ps},
+                                                    {"max_step_per_slew", settings.max_step_per_slew},
                                                     {"half_period_per_slew", settings.half_period_per_slew}};
   for (const auto& [key, value] : numbers)
     if (!std::isfinite(value)) return SettingFault{key, fmt::format("must be finite, got {}", value)};
@@ -226,6 +227,8 @@ std::optional<SettingFault> constraint_fault(const ConstraintSettings& settings)
   // Transient
   if (!(settings.max_step_ps > 0))
     return SettingFault{"max_step_ps", fmt::format("must lie above 0, got {}", settings.max_step_ps)};
+  if (!(settings.max_step_per_slew > 0))
+    return SettingFault{"max_step_per_slew", fmt::format("must lie above 0, got {}", settings.max_step_per_slew)};
   if (!(settings.half_period_per_slew > 0))
     return SettingFault{"half_period_per_slew",
                         fmt::format("must lie above 0, got {}", settings.half_period_per_slew)};
@@ -281,6 +284,7 @@ ConstraintSettings read_constraint(SpecTable table) {
   settings.judging_seed = bounded_count(table, "judging_seed", 0, 1000000);
   settings.other_judging_points = bounded_count(table, "other_judging_points", 0, 1000);
   settings.max_step_ps = table.number("max_step_ps");
+  settings.max_step_per_slew = table.number("max_step_per_slew");
   settings.half_period_per_slew = table.number("half_period_per_slew");
   table.finish();
   if (const std::optional<SettingFault> fault = constraint_fault(settings)) table.fail_key(fault->key, fault->what);

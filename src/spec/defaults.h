@@ -96,6 +96,7 @@ struct ConstraintSettings {
   int judging_seed = 1;            // of the judging pairs, one inside every interpolation cell
   int other_judging_points = 4;    // judging pairs that also run the other criterion
   double max_step_ps = 9.97;       // in place of [clock_q]'s, in both constraint decks
+  double max_step_per_slew = 0.118;
   double half_period_per_slew = 1.0;
 };
 

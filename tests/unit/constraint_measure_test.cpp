@@ -50,6 +50,7 @@ ConstraintSettings made_up_settings() {
   // The made-up flops switch on ideal thresholds with no device to slow the
   // simulator's steps, so their hand calculations hold at [clock_q]'s 1.97 ps
   settings.max_step_ps = 1.97;
+  settings.max_step_per_slew = 0.12;
   settings.half_period_per_slew = 2.0;
   return settings;
 }

@@ -325,6 +325,7 @@ TEST(SpecDefaults, ConstraintPastLimitsFail) {
       {"max_axis_points = 34", "constraint.max_axis_points: must lie in [2, 33]"},
       {"other_judging_points = -1", "constraint.other_judging_points: must lie in [0, 1000]"},
       {"max_step_ps = 0", "constraint.max_step_ps: must lie above 0"},
+      {"max_step_per_slew = 0", "constraint.max_step_per_slew: must lie above 0"},
       {"half_period_per_slew = 0", "constraint.half_period_per_slew: must lie above 0"},
       {"judging_seed = 0.5", "constraint.judging_seed: must be a whole number"}};
   for (const auto& [lines, expected] : cases) {

@@ -173,7 +173,7 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    | bound_ps, share_of_bound | 5, 0.8 | the bound against direct searches, and the share of it that splits a cell |
    | max_axis_points | 9 | largest count of points on a refined axis |
    | judging_seed, other_judging_points | 1, 4 | seed of the judging pairs, and how many run the other criterion |
-   | max_step_ps, half_period_per_slew | 9.97, 1.0 | transient step cap and settle share of both constraint decks, in place of [clock_q]'s |
+   | max_step_ps, max_step_per_slew, half_period_per_slew | 9.97, 0.118, 1.0 | transient step (a share of the shortest ramp, capped) and settle share of both constraint decks, in place of [clock_q]'s |
 
    `celltiming measure setup_hold -c CELL --pin D --type setup|hold --edge rise|fall --clock-slew NS
    --data-slew NS --corner C --kind K spec/defaults.toml spec/cells/CELL.toml` runs both searches of one point
