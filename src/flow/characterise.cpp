@@ -157,6 +157,7 @@ CellSetup set_up_cell(const CharacteriseOptions& options) {
 }
 
 void characterise(const CharacteriseOptions& options) {
+  check_constraint_table_names(options.constraint_tables);
   const CellSetup setup = set_up_cell(options);
   const ControlFiles& control = setup.control;
   const CornerSpec& corner = setup.corner;
@@ -241,9 +242,19 @@ void add_characterise_options(CLI::App& app, CharacteriseOptions& options) {
   app.add_option("--clock-q-deck", options.clock_q_template, "Clock-to-Q deck template of a flop");
   app.add_option("--clear-deck", options.clear_template, "Clear deck template of a flop");
   app.add_option("--constraint-deck", options.constraint_template, "Setup and hold deck template of a flop");
-  app.add_option("--constraint-tables", options.constraint_tables,
-                 "Setup and hold tables of a flop to measure, as TIMING_TYPE/CONSTRAINT (default: all four)")
-      ->delimiter(',');
+  // One token split at commas, so that the control files after it stay positionals
+  app.add_option_function<std::string>(
+      "--constraint-tables",
+      [&options](const std::string& list) {
+        options.constraint_tables.clear();
+        std::size_t start = 0;
+        while (start <= list.size()) {
+          const std::size_t comma = std::min(list.find(',', start), list.size());
+          options.constraint_tables.push_back(list.substr(start, comma - start));
+          start = comma + 1;
+        }
+      },
+      "Setup and hold tables of a flop to measure, as TIMING_TYPE/CONSTRAINT,... (default: all four)");
   app.add_option("input", options.control_files, "Control files, read in order (later keys override)");
 }
 

@@ -35,6 +35,14 @@ std::optional<double> kit_value(const Table2D& table, double clock_slew_ns, doub
 
 }  // namespace
 
+void check_constraint_table_names(const std::vector<std::string>& names) {
+  for (const std::string& name : names)
+    if (name != "setup_rising/rise_constraint" && name != "setup_rising/fall_constraint" &&
+        name != "hold_rising/rise_constraint" && name != "hold_rising/fall_constraint")
+      throw Error("constraint table " + name + " is none of setup_rising or hold_rising with rise_constraint or "
+                  "fall_constraint");
+}
+
 SettledConstraintGrids settled_constraint_grids(const CellSetup& setup, const std::string& corner,
                                                 const std::string& kind) {
   const std::string& cell = setup.control.cell.name;
@@ -59,12 +67,8 @@ SettledConstraintGrids settled_constraint_grids(const CellSetup& setup, const st
 std::vector<ConstraintTableRecord> measure_data_pin_tables(const CellSetup& setup, const std::string& template_path,
                                                            Cache& cache, const SettledConstraintGrids& settled,
                                                            const std::vector<std::string>& only) {
+  check_constraint_table_names(only);
   std::set<std::string> wanted(only.begin(), only.end());
-  for (const std::string& name : wanted)
-    if (name != "setup_rising/rise_constraint" && name != "setup_rising/fall_constraint" &&
-        name != "hold_rising/rise_constraint" && name != "hold_rising/fall_constraint")
-      throw Error("constraint table " + name + " is none of setup_rising or hold_rising with rise_constraint or "
-                  "fall_constraint");
   const std::string& cell = setup.request.cell;
   const ArcState* clocked = nullptr;
   for (const ArcGroup& group : setup.groups)

@@ -16,6 +16,10 @@ namespace ct {
 // A settled grid of one table: (timing_type, constraint) to (index_1, index_2)
 using SettledConstraintGrids = std::map<std::pair<std::string, std::string>, Grid>;
 
+// Throws on a name that is none of setup_rising or hold_rising with
+// rise_constraint or fall_constraint, joined by a slash
+void check_constraint_table_names(const std::vector<std::string>& names);
+
 // The settled grid of each constraint table of the control files at a
 // corner and kind. Throws where one does not hold the grid corner's first and
 // last points on both axes, so it would not span the kit's range, or where

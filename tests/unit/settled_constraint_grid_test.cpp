@@ -7,6 +7,9 @@
 #include <string>
 #include <vector>
 
+#include <CLI/CLI.hpp>
+
+#include "flow/characterise.h"
 #include "flow/constraint_tables.h"
 #include "liberty/kit_reader.h"
 #include "spice/cache.h"
@@ -146,4 +149,22 @@ TEST(ConstraintTablesOptionNames, NameOutsideTheFourFails) {
                                  "hold_rising/rise_constraint", "hold_rising/fall_constraint"});
   },
                flop + " has no rising_edge arc");
+}
+
+// --constraint-tables takes one comma-separated token, so the control files
+// after it stay the positionals; a name outside the four fails before any run
+TEST(ConstraintTablesOptionNames, OptionKeepsTheControlFilesAfterIt) {
+  CLI::App app;
+  ct::CharacteriseOptions options;
+  ct::add_characterise_options(app, options);
+  app.parse(std::vector<std::string>{"spec/cells/sky130_fd_sc_hd__dfrtp_4.toml", "spec/defaults.toml",
+                                     "setup_rising/fall_constraint,hold_rising/fall_constraint", "--constraint-tables",
+                                     "rc", "--kind", "sky130_fd_sc_hd__dfrtp_4", "-c"});
+  EXPECT_EQ(options.constraint_tables,
+            (std::vector<std::string>{"setup_rising/fall_constraint", "hold_rising/fall_constraint"}));
+  EXPECT_EQ(options.control_files,
+            (std::vector<std::string>{"spec/defaults.toml", "spec/cells/sky130_fd_sc_hd__dfrtp_4.toml"}));
+  ct::test::expect_error([] { ct::check_constraint_table_names({"setup_rising/fall_constraint", ""}); },
+                         "constraint table  is none of");
+  EXPECT_NO_THROW(ct::check_constraint_table_names(options.constraint_tables));
 }
