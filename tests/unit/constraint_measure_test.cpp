@@ -436,9 +436,64 @@ TEST(ConstraintMeasure, AgreementContinuationMustMatchTheCapturedFlag) {
   expect_error([&] { read_constraint_set(uncaptured, set, plan, settings); },
                "a continued search was printed where the agreement rule asks for none");
 
+  // Without its continuation that point agrees within the step
+  std::vector<CtRecord> agreed;
+  for (const CtRecord& record : uncaptured)
+    if (record.count("reference") || record.at("pushout") == 1) agreed.push_back(record);
+  const ConstraintPointResult within = read_constraint_set(agreed, set, plan, settings).front();
+  EXPECT_EQ(within.other_how, "agreed");
+  const ConstraintPointRecord entry = constraint_point_record(within, "CLK", "hold_rising", true, settings, "D");
+  ASSERT_TRUE(entry.pass_fail.has_value());
+  EXPECT_EQ(entry.pass_fail->how, "agreed");
+  EXPECT_DOUBLE_EQ(entry.pass_fail->bound_ns, entry.pushout->bound_ns);
+
   // A point that runs no second search
   ConstraintPointSet first_only = set;
   first_only.points.front().second = SecondSearch::none;
   expect_error([&] { read_constraint_set(result.records, first_only, plan, settings); },
                "pass_fail search lines printed for a point that runs none");
+}
+
+// In pass-fail mode the rule reads CLK to Q at the passing offset: past the
+// limit a pushout search continues above it, and within it the criteria
+// agree, so the same lines with that CLK to Q made short read as agreed
+TEST(ConstraintMeasure, PassFailModeAgreementFollowsClkQAtThePassingOffset) {
+  const fs::path folder = ct::test::scratch("agreement_pass_fail");
+  const LoadDelayCell cell = made_up_flop("ct_flop_offset", folder);
+  ConstraintSettings settings = made_up_settings();
+  settings.liberty_criterion = ConstraintCriterion::pass_fail;
+  const ConstraintPlan plan = plan_constraint_search(settings);
+  ConstraintPointSet set{"D", "hold_rising", true, {deck_point(0.1, 0.1, SecondSearch::agreement)}, "pass_fail"};
+  Session session;
+  session.name = "pass_fail";
+  session.run_folder = (folder / "pass_fail").string();
+  session.deck_text = write_constraint_deck(
+      constraint_deck_inputs(cell, flop_arcs(), {"D", "hold_rising", true, 0.1, 0.1}, settings, plan,
+                             read_deck_template(CT_SOURCE_DIR "/decks/constraint.sp")),
+      set.points);
+  session.expected_keys = {"point"};
+  session.expected_lines = kAnyLineCount;
+  const SessionResult result = run_session(session, "ngspice");
+  ASSERT_TRUE(result.ok) << result.failure;
+  const ConstraintPointResult read = read_constraint_set(result.records, set, plan, settings).front();
+  ASSERT_EQ(read.other_how, "continued");
+  EXPECT_EQ(read.other->start.kind, SearchStart::Kind::above);
+  EXPECT_GT(read.liberty.clk_q_at_passing_ns, read.liberty.pushout_limit_ns);
+
+  // CLK to Q at the passing offset set within the limit, and no continuation
+  std::vector<CtRecord> within;
+  for (CtRecord record : result.records) {
+    if (!record.count("reference") && record.at("pushout") == 1) continue;
+    if (!record.count("reference") && record.at("index") == read.liberty.passing_index &&
+        record.at("window") == read.liberty.widenings)
+      record["clk_q_ns"] = read.reference.clk_q_ns;
+    within.push_back(record);
+  }
+  EXPECT_EQ(read_constraint_set(within, set, plan, settings).front().other_how, "agreed");
+  // and the continuation alone, with CLK to Q within the limit, is one too many
+  std::vector<CtRecord> extra = within;
+  for (const CtRecord& record : result.records)
+    if (!record.count("reference") && record.at("pushout") == 1) extra.push_back(record);
+  expect_error([&] { read_constraint_set(extra, set, plan, settings); },
+               "a continued search was printed where the agreement rule asks for none");
 }

@@ -203,6 +203,24 @@ TEST(ConstraintRefine, CentreWithinTheBoundAtTheCapIsJudged) {
   }
 }
 
+// At the cap, the larger of two centre misses names the table's miss, in
+// both orders (6 ps at the centre of data 0.255 ns, 7 ps at 1.0 ns, and the
+// other way round)
+TEST(ConstraintRefine, LargerCentreMissAtTheCapIsNamedInBothOrders) {
+  for (const auto& errors_ps : {std::pair{6.0, 7.0}, std::pair{7.0, 6.0}}) {
+    FakeMeasurer fake;
+    fake.surface = [errors_ps](double clock, double data) {
+      const double bump_ps = std::fabs(data - 0.255) < 1e-9 ? errors_ps.first
+                             : std::fabs(data - 1.0) < 1e-9 ? errors_ps.second
+                                                            : 0.0;
+      return 0.1 + 0.05 * clock + 0.3 * data - bump_ps / 1000;
+    };
+    const auto table = refine_constraint_tables({shipped_request()}, fake.measurer(), settings_with_cap(3)).front();
+    EXPECT_TRUE(table.missed);
+    EXPECT_NE(table.miss.find("misses by 7.00 ps, past 5 ps"), std::string::npos) << table.miss;
+  }
+}
+
 // A settled grid runs no centre round and is judged at once
 TEST(ConstraintRefine, SettledGridIsJudgedWithoutCentres) {
   FakeMeasurer fake;
