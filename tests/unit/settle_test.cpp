@@ -113,7 +113,7 @@ TEST_F(Settle, RewritesOnlyTheGeneratedBlock) {
   const std::string settled = read_text(control);
 
   // Every byte before and after the rc block as it was
-  const std::size_t block = original.find("# Settled delay grids of rc");
+  const std::size_t block = original.find("# Settled grids of rc");
   const std::size_t after = original.find("\n# Kept by hand");
   ASSERT_NE(block, std::string::npos);
   ASSERT_NE(after, std::string::npos);
@@ -219,7 +219,7 @@ TEST_F(Settle, HandEntryOfAnotherPairFails) {
 
 TEST_F(Settle, TwoBlocksOfOneKindAndCornerFail) {
   const std::string text = read_text(case_file("a21oi_2_blocks.toml"));
-  const std::string block = text.substr(text.find("# Settled delay grids of rc"));
+  const std::string block = text.substr(text.find("# Settled grids of rc"));
   const std::string control = write_text("twice.toml", text + "\n" + block.substr(0, block.find("\n\n") + 1));
   expect_error([&] { ct::settle_control_file(database, control); },
                "the control file holds two blocks of settled grids of rc at tt_025C_1v80 (lines 28 and 64)");
@@ -237,7 +237,7 @@ TEST_F(Settle, ConstraintTablesFollowTheDelayGrids) {
   const std::string settled = read_text(control);
 
   // The old block, constraint entry and all, gives way to the new one
-  const std::size_t block = original.find("# Settled delay grids of rc");
+  const std::size_t block = original.find("# Settled grids of rc");
   const std::size_t after = original.find("\n# Kept by hand");
   ASSERT_NE(block, std::string::npos);
   ASSERT_NE(after, std::string::npos);

@@ -236,9 +236,10 @@ The flow runs as follows for one cell at one corner and one netlist kind:
 11. `celltiming budget` (`make budget`) writes the CI table of section 4.1 from the step timings of a
    `make test` run, its run folders and signoff's report of each configuration. `make test` runs it last.
 12. `celltiming settle --db build/db/K/C/CELL.json spec/cells/CELL.toml` writes the final grids of a database
-   without a measured miss into the cell's control file as its settled delay grids of kind K at corner C. It
-   replaces only the block that an earlier settle of the same kind and corner wrote, headed by a comment line
-   that names the database and its commit.
+   without a measured miss into the cell's control file as its settled delay grids and, for a flop, its
+   settled constraint grids of kind K at corner C. It replaces only the block that an earlier settle of the
+   same kind and corner wrote, headed by a comment line that names the database file and its commit, and reads
+   the file back before it replaces it.
 
 Each combinational arc is written as the entry-wise slowest of its side states with no `when`, and each side
 state again as a conditional timing group with `when` and `sdf_cond`. A flop's held inputs are no condition of
@@ -253,8 +254,13 @@ CI extracts all six mission cells and checks their netlists. It characterises sk
 tt_025C_1v80 from both netlist kinds and sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80 from the Magic RC netlist
 (`CI_CELLS_rc` and `CI_CELLS_plain` of the Makefile). It times four paths in rc: a21oi_chain4 and a21oi_wire
 through a21oi_2 alone, and dfrtp_a21oi_dfrtp and dfrtp_clear_a21oi_dfrtp from dfrtp_4's clock and clear through
-three a21oi_2 to a second dfrtp_4's D pin. dfrtp_4's characterisation includes its D setup and hold at one
-point, both timing types and data edges, four sessions of both searches. The plain kind times the first two
+three a21oi_2 to a second dfrtp_4's D pin. Every table of the sample starts from its settled grid in the
+control files, so CI runs no midpoint or centre round unless an unseen point misses. dfrtp_4's
+characterisation includes the setup_rising and hold_rising tables of its falling data edge
+(`CI_CONSTRAINT_TABLES`), each judged at its judging pairs against 5 ps. That is the cut of the architecture's
+section 12 (one data edge in CI): the four tables of the table run (reports/summary.md section 12) spent 91.7
+session-minutes, past the ceiling of section 4.1 with the rest of the sample, and the falling edge's two
+spent 41.7 of them. The rising-edge tables are characterised and judged by the batch runs. The plain kind times the first two
 paths and names the flop paths as not run, because CI writes no plain dfrtp_4. The other cells are characterised at tt_025C_1v80 in both kinds only
 by batch runs:
 
