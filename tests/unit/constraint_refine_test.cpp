@@ -34,6 +34,8 @@ ConstraintTableRequest shipped_request(const std::string& timing_type = "setup_r
 struct FakeMeasurer {
   std::function<double(double, double)> surface = surface_ns;
   std::function<double(std::size_t)> judging_offset_ns = [](std::size_t) { return 0.0; };
+  std::function<double(const std::string&, double, double)> session_offset_ns = [](const std::string&, double,
+                                                                                     double) { return 0.0; };
   std::vector<ConstraintPointSet> asked;
 
   ConstraintSetMeasurer measurer() {
@@ -49,7 +51,8 @@ struct FakeMeasurer {
           result.clock_slew_ns = point.clock_slew_ns;
           result.data_slew_ns = point.data_slew_ns;
           result.liberty.passing_offset_ns =
-              surface(point.clock_slew_ns, point.data_slew_ns) + (judging ? judging_offset_ns(index) : 0.0);
+              surface(point.clock_slew_ns, point.data_slew_ns) + (judging ? judging_offset_ns(index) : 0.0) +
+              session_offset_ns(set.session_name, point.clock_slew_ns, point.data_slew_ns);
           if (point.second == SecondSearch::full) {
             result.other = result.liberty;
             result.other->passing_offset_ns -= 0.003;
@@ -219,6 +222,43 @@ TEST(ConstraintRefine, LargerCentreMissAtTheCapIsNamedInBothOrders) {
     EXPECT_TRUE(table.missed);
     EXPECT_NE(table.miss.find("misses by 7.00 ps, past 5 ps"), std::string::npos) << table.miss;
   }
+}
+
+// An interval takes the largest count that its cells ask, in both orders:
+// the round-0 centres of the first clock interval miss by 50 and 12 ps (4
+// and 2 parts), then by 12 and 50 ps, and every other point lies on a plane
+TEST(ConstraintRefine, IntervalTakesTheLargestCountOfItsCellsInBothOrders) {
+  for (const auto& errors_ps : {std::pair{50.0, 12.0}, std::pair{12.0, 50.0}}) {
+    FakeMeasurer fake;
+    fake.surface = [](double clock, double data) { return 0.1 + 0.05 * clock + 0.3 * data; };
+    fake.session_offset_ns = [errors_ps](const std::string& session, double clock, double data) {
+      if (session.find("r0_centres") == std::string::npos || std::fabs(clock - 0.255) > 1e-9) return 0.0;
+      if (std::fabs(data - 0.255) < 1e-9) return -errors_ps.first / 1000;
+      if (std::fabs(data - 1.0) < 1e-9) return -errors_ps.second / 1000;
+      return 0.0;
+    };
+    const auto table = refine_constraint_tables({shipped_request()}, fake.measurer(), settings_with_cap()).front();
+    EXPECT_FALSE(table.missed) << table.miss;
+    EXPECT_EQ(table.clock_slews_ns.size(), 6u) << errors_ps.first;  // 4 parts in [0.01, 0.5], none in [0.5, 1.5]
+    EXPECT_EQ(table.data_slews_ns.size(), 7u) << errors_ps.first;   // 4 and 2 parts, or 2 and 4
+  }
+}
+
+// The other criterion runs at the judging pairs of the four corner cells
+// of the table, here cells 0, 2, 6 and 8 of a 4 x 4 grid
+TEST(ConstraintRefine, OtherCriterionAtTheCornerCellsJudgingPairs) {
+  FakeMeasurer fake;
+  ConstraintTableRequest request = shipped_request();
+  request.clock_slews_ns = {0.01, 0.255, 0.5, 1.5};
+  request.data_slews_ns = {0.01, 0.255, 0.5, 1.5};
+  request.settled = true;
+  refine_constraint_tables({request}, fake.measurer(), settings_with_cap());
+  const ConstraintPointSet& judging = fake.asked.back();
+  ASSERT_EQ(judging.points.size(), 9u);
+  std::vector<std::size_t> others;
+  for (std::size_t index = 0; index < judging.points.size(); ++index)
+    if (judging.points[index].second == SecondSearch::full) others.push_back(index);
+  EXPECT_EQ(others, (std::vector<std::size_t>{0, 2, 6, 8}));
 }
 
 // A settled grid runs no centre round and is judged at once
