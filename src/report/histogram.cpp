@@ -315,16 +315,8 @@ std::vector<double> read_constraint_kit_errors_ps(const std::string& db_folder) 
 }
 
 std::vector<double> read_unseen_errors_share(const std::string& db_folder) {
-  std::vector<std::string> paths;
-  std::error_code error;
-  for (const auto& entry : fs::directory_iterator(db_folder, error))
-    if (entry.path().extension() == ".json") paths.push_back(entry.path().string());
-  if (error) throw Error("cannot read database folder " + db_folder + ": " + error.message());
-  if (paths.empty()) throw Error("no cell database in " + db_folder);
-  std::sort(paths.begin(), paths.end());
-
   std::vector<double> errors_share;
-  for (const auto& path : paths) {
+  for (const auto& path : database_paths(db_folder)) {
     const CellRecord record = read_database(path);
     std::map<std::pair<std::string, std::string>, int> last_round;
     for (const auto& check : record.unseen) {

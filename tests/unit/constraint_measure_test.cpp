@@ -392,6 +392,25 @@ TEST(ConstraintMeasure, TableSessionBracketsAndAgreesInBothModes) {
   }
 }
 
+namespace {
+
+// One session of `set`'s hold points on one thread, its records kept
+SessionResult run_hold_point(const LoadDelayCell& cell, const ConstraintPointSet& set,
+                             const ConstraintSettings& settings, const fs::path& folder) {
+  Session session;
+  session.name = set.session_name;
+  session.run_folder = (folder / set.session_name).string();
+  session.deck_text = write_constraint_deck(
+      constraint_deck_inputs(cell, flop_arcs(), {set.pin, set.timing_type, set.data_rises, 0.1, 0.1}, settings,
+                             plan_constraint_search(settings), read_deck_template(CT_SOURCE_DIR "/decks/constraint.sp")),
+      set.points);
+  session.expected_keys = {"point"};
+  session.expected_lines = kAnyLineCount;
+  return run_session(session, "ngspice");
+}
+
+}  // namespace
+
 // The reader holds the agreement rule against the lines that the deck
 // printed: a continuation that is missing where the failing step captured,
 // one printed where that step did not capture, and second-search lines of a
@@ -402,17 +421,9 @@ TEST(ConstraintMeasure, AgreementContinuationMustMatchTheCapturedFlag) {
   const LoadDelayCell cell = made_up_flop("ct_flop_offset", folder);
   const ConstraintSettings settings = made_up_settings();
   const ConstraintPlan plan = plan_constraint_search(settings);
-  ConstraintPointSet set{"D", "hold_rising", true, {deck_point(0.1, 0.1, SecondSearch::agreement)}, "agreement"};
-  Session session;
-  session.name = "agreement";
-  session.run_folder = (folder / "agreement").string();
-  session.deck_text = write_constraint_deck(
-      constraint_deck_inputs(cell, flop_arcs(), {"D", "hold_rising", true, 0.1, 0.1}, settings, plan,
-                             read_deck_template(CT_SOURCE_DIR "/decks/constraint.sp")),
-      set.points);
-  session.expected_keys = {"point"};
-  session.expected_lines = kAnyLineCount;
-  const SessionResult result = run_session(session, "ngspice");
+  const ConstraintPointSet set{"D", "hold_rising", true, {deck_point(0.1, 0.1, SecondSearch::agreement)},
+                               "agreement"};
+  const SessionResult result = run_hold_point(cell, set, settings, folder);
   ASSERT_TRUE(result.ok) << result.failure;
   const std::vector<ConstraintPointResult> read = read_constraint_set(result.records, set, plan, settings);
   ASSERT_EQ(read.front().other_how, "continued");
@@ -463,17 +474,9 @@ TEST(ConstraintMeasure, PassFailModeAgreementFollowsClkQAtThePassingOffset) {
   ConstraintSettings settings = made_up_settings();
   settings.liberty_criterion = ConstraintCriterion::pass_fail;
   const ConstraintPlan plan = plan_constraint_search(settings);
-  ConstraintPointSet set{"D", "hold_rising", true, {deck_point(0.1, 0.1, SecondSearch::agreement)}, "pass_fail"};
-  Session session;
-  session.name = "pass_fail";
-  session.run_folder = (folder / "pass_fail").string();
-  session.deck_text = write_constraint_deck(
-      constraint_deck_inputs(cell, flop_arcs(), {"D", "hold_rising", true, 0.1, 0.1}, settings, plan,
-                             read_deck_template(CT_SOURCE_DIR "/decks/constraint.sp")),
-      set.points);
-  session.expected_keys = {"point"};
-  session.expected_lines = kAnyLineCount;
-  const SessionResult result = run_session(session, "ngspice");
+  const ConstraintPointSet set{"D", "hold_rising", true, {deck_point(0.1, 0.1, SecondSearch::agreement)},
+                               "pass_fail"};
+  const SessionResult result = run_hold_point(cell, set, settings, folder);
   ASSERT_TRUE(result.ok) << result.failure;
   const ConstraintPointResult read = read_constraint_set(result.records, set, plan, settings).front();
   ASSERT_EQ(read.other_how, "continued");

@@ -106,13 +106,9 @@ class Settle : public ct::test::FolderTest {
 
 }  // namespace
 
-TEST_F(Settle, RewritesOnlyTheGeneratedBlock) {
-  const std::string original = blocks_text();
-  const std::string control = write_text("a21oi_2_blocks.toml", original);
-  ct::settle_control_file(database, control);
-  const std::string settled = read_text(control);
-
-  // Every byte before and after the rc block as it was
+// The text before the rc block and from the hand-kept part on unchanged,
+// and the block between them as expected
+void expect_block_replaced(const std::string& original, const std::string& settled, const std::string& expected) {
   const std::size_t block = original.find("# Settled grids of rc");
   const std::size_t after = original.find("\n# Kept by hand");
   ASSERT_NE(block, std::string::npos);
@@ -121,8 +117,19 @@ TEST_F(Settle, RewritesOnlyTheGeneratedBlock) {
   ASSERT_GE(settled.size(), head.size() + tail.size());
   EXPECT_EQ(settled.substr(0, head.size()), head);
   EXPECT_EQ(settled.substr(settled.size() - tail.size()), tail);
-  EXPECT_EQ(settled.substr(head.size(), settled.size() - head.size() - tail.size()),
-            replaced(read_text(case_file("rc_block.expected")), "@DATABASE@", std::filesystem::path(database).filename().string()));
+  EXPECT_EQ(settled.substr(head.size(), settled.size() - head.size() - tail.size()), expected);
+}
+
+TEST_F(Settle, RewritesOnlyTheGeneratedBlock) {
+  const std::string original = blocks_text();
+  const std::string control = write_text("a21oi_2_blocks.toml", original);
+  ct::settle_control_file(database, control);
+  const std::string settled = read_text(control);
+
+  // Every byte before and after the rc block as it was
+  expect_block_replaced(original, settled,
+                        replaced(read_text(case_file("rc_block.expected")), "@DATABASE@",
+                                 std::filesystem::path(database).filename().string()));
 
   // The reader takes the new grids and keeps the plain one
   const ct::CellSpec cell = ct::read_cell_spec({control});
@@ -237,17 +244,9 @@ TEST_F(Settle, ConstraintTablesFollowTheDelayGrids) {
   const std::string settled = read_text(control);
 
   // The old block, constraint entry and all, gives way to the new one
-  const std::size_t block = original.find("# Settled grids of rc");
-  const std::size_t after = original.find("\n# Kept by hand");
-  ASSERT_NE(block, std::string::npos);
-  ASSERT_NE(after, std::string::npos);
-  const std::string head = original.substr(0, block), tail = original.substr(after);
-  ASSERT_GE(settled.size(), head.size() + tail.size());
-  EXPECT_EQ(settled.substr(0, head.size()), head);
-  EXPECT_EQ(settled.substr(settled.size() - tail.size()), tail);
-  EXPECT_EQ(settled.substr(head.size(), settled.size() - head.size() - tail.size()),
-            replaced(read_text(case_file("dfrtp_4_rc_block.expected")), "@DATABASE@",
-                     fs::path(database).filename().string()));
+  expect_block_replaced(original, settled,
+                        replaced(read_text(case_file("dfrtp_4_rc_block.expected")), "@DATABASE@",
+                                 fs::path(database).filename().string()));
 
   // Read back, the rc grids are the database's and the plain one is kept
   const ct::CellSpec cell = ct::read_cell_spec({control});
