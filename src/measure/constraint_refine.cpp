@@ -151,8 +151,8 @@ std::vector<double> split_axis(const std::vector<double>& axis, const std::map<s
 
 std::vector<std::pair<double, double>> judging_pairs(const std::vector<double>& clock_slews_ns,
                                                      const std::vector<double>& data_slews_ns, int seed,
-                                                     std::size_t table_index) {
-  std::mt19937_64 generator(static_cast<std::uint64_t>(seed) * 1000003u + 7919u * table_index);
+                                                     std::size_t table_number) {
+  std::mt19937_64 generator(static_cast<std::uint64_t>(seed) * 1000003u + 7919u * table_number);
   const std::vector<double> clocks = unseen_axis_ns(clock_slews_ns, generator);
   const std::vector<double> datas = unseen_axis_ns(data_slews_ns, generator);
   std::vector<std::pair<double, double>> pairs;
@@ -263,16 +263,16 @@ std::vector<RefinedConstraintTable> refine_constraint_tables(const std::vector<C
       const std::vector<double> clocks = split_axis(table.clock_slews_ns, clock_parts);
       const std::vector<double> datas = split_axis(table.data_slews_ns, data_parts);
       if (static_cast<int>(std::max(clocks.size(), datas.size())) > settings.max_axis_points) {
-        // At the cap the trigger no longer splits; a centre within the
-        // bound leaves the table to its judging pairs, as at the delay tables
+        // A centre past the trigger at the cap is a miss, even within the
+        // bound: a dfrtp_4 table let through at 4.69 ps missed by 5.47 ps at
+        // a judging pair elsewhere in the same cell row
         work.done = true;
-        if (1000 * std::fabs(worst->table_ns - worst->direct_ns) <= settings.bound_ps) continue;
         table.missed = true;
-        table.miss = fmt::format("{}: the centre ({}, {}) ns misses by {:.2f} ps, past {} ps, after round {}, and its "
-                                 "split would give {} x {} points, past max_axis_points {}",
+        table.miss = fmt::format("{}: the centre ({}, {}) ns misses by {:.2f} ps, past {:.2f} ps, after round {}, and "
+                                 "its split would give {} x {} points, past max_axis_points {}",
                                  table_name(table.request), worst->related_pin_transition_ns,
                                  worst->constrained_pin_transition_ns,
-                                 1000 * std::fabs(worst->table_ns - worst->direct_ns), settings.bound_ps, round,
+                                 1000 * std::fabs(worst->table_ns - worst->direct_ns), trigger_ps, round,
                                  clocks.size(),
                                  datas.size(), settings.max_axis_points);
         continue;
@@ -302,8 +302,11 @@ std::vector<RefinedConstraintTable> refine_constraint_tables(const std::vector<C
     ConstraintPointSet set = empty_set(table.request, "judging");
     const std::size_t rows = table.clock_slews_ns.size() - 1, columns = table.data_slews_ns.size() - 1;
     const std::set<std::size_t> corners = {0, columns - 1, (rows - 1) * columns, rows * columns - 1};
+    // The draw follows the table, not its place among the tables measured
+    const std::size_t table_number =
+        (table.request.timing_type == "hold_rising" ? 2 : 0) + (table.request.data_rises ? 0 : 1);
     const std::vector<std::pair<double, double>> pairs =
-        judging_pairs(table.clock_slews_ns, table.data_slews_ns, settings.judging_seed, index);
+        judging_pairs(table.clock_slews_ns, table.data_slews_ns, settings.judging_seed, table_number);
     int others = 0;
     for (std::size_t pair = 0; pair < pairs.size(); ++pair) {
       ConstraintDeckPoint point = deck_point(pairs[pair].first, pairs[pair].second, SecondSearch::none);

@@ -48,11 +48,12 @@ struct RefinedConstraintTable {
 // interpolation cell's centre, bracketed around the table's value there,
 // and a centre missing share_of_bound of bound_ps by e divides each of its
 // cell's intervals into split_parts(e) parts; the new entries are swept and
-// the new cells' centres run, until no centre misses. Where a split would
-// pass max_axis_points, a centre past bound_ps leaves the table a measured
-// miss, and one within it leaves the table as it is, to its judging pairs. Each table that
+// the new cells' centres run, until no centre misses. A split that would
+// pass max_axis_points leaves the table a measured miss. Each table that
 // did not miss is then judged at one pair inside every cell, drawn with
-// judging_seed, against bound_ps; a pair past it makes a measured miss.
+// judging_seed and the table's timing type and data edge, so the same pairs
+// wherever the table is measured, against bound_ps; a pair past it makes a
+// measured miss.
 // The other criterion runs in full at the first and last entries and at
 // the judging pairs of the four corner cells, and at every other hold entry
 // by the agreement rule.
@@ -65,6 +66,6 @@ int split_parts(double error_ps, double trigger_ps);  // ceil(sqrt(e / trigger))
 std::vector<double> split_axis(const std::vector<double>& axis, const std::map<std::size_t, int>& parts);
 std::vector<std::pair<double, double>> judging_pairs(const std::vector<double>& clock_slews_ns,
                                                      const std::vector<double>& data_slews_ns, int seed,
-                                                     std::size_t table_index);
+                                                     std::size_t table_number);
 
 }  // namespace ct

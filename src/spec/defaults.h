@@ -92,7 +92,7 @@ struct ConstraintSettings {
   double bracket_half_ps = 100.0;  // a search from a neighbour's result runs this far either side
   double bound_ps = 5.0;           // tables against direct searches
   double share_of_bound = 0.8;     // a centre past this share of bound_ps splits its cell
-  int max_axis_points = 9;         // refinement stops here, and a table still missing is a miss
+  int max_axis_points = 17;        // refinement stops here, and a table still missing is a miss
   int judging_seed = 1;            // of the judging pairs, one inside every interpolation cell
   int other_judging_points = 4;    // judging pairs that also run the other criterion
   double max_step_ps = 9.97;       // in place of [clock_q]'s, in both constraint decks

@@ -176,8 +176,8 @@ TEST(ConstraintRefine, SplitPastTheAxisCapIsAMeasuredMiss) {
   const auto tables = refine_constraint_tables({shipped_request()}, fake.measurer(), settings_with_cap(8));
   const RefinedConstraintTable& table = tables.front();
   EXPECT_TRUE(table.missed);
-  EXPECT_NE(table.miss.find("misses by 50.00 ps, past 5 ps, after round 0, and its split would give 9 x 7 points, "
-                            "past max_axis_points 8"),
+  EXPECT_NE(table.miss.find("misses by 50.00 ps, past 4.00 ps, after round 0, and its split would give 9 x 7 "
+                            "points, past max_axis_points 8"),
             std::string::npos)
       << table.miss;
   EXPECT_TRUE(table.judging.empty());
@@ -187,12 +187,11 @@ TEST(ConstraintRefine, SplitPastTheAxisCapIsAMeasuredMiss) {
   EXPECT_FALSE(refine_constraint_tables({shipped_request()}, again.measurer(), settings_with_cap(9)).front().missed);
 }
 
-// At the cap a centre past the trigger but within the bound stops the
-// refinement without a miss, and the judging pairs decide: a surface whose
-// shipped-grid centres miss by 4.5 ps against 4 ps, then 5.01 ps, at a cap of
-// 3 points an axis
-TEST(ConstraintRefine, CentreWithinTheBoundAtTheCapIsJudged) {
-  for (const double centre_error_ps : {4.5, 5.01}) {
+// At the cap a centre past the trigger is a measured miss even within the
+// bound, and one within the trigger is not: centres that miss by 4.5 and by
+// 3.9 ps against 4 ps, at a cap of 3 points an axis
+TEST(ConstraintRefine, CentrePastTheTriggerAtTheCapIsAMiss) {
+  for (const double centre_error_ps : {4.5, 3.9}) {
     FakeMeasurer fake;
     // A bump at the centres alone: zero at every grid entry of the shipped grid
     fake.surface = [centre_error_ps](double clock, double data) {
@@ -200,9 +199,27 @@ TEST(ConstraintRefine, CentreWithinTheBoundAtTheCapIsJudged) {
       return 0.1 + 0.05 * clock + 0.3 * data - (centre ? centre_error_ps / 1000 : 0.0);
     };
     const auto table = refine_constraint_tables({shipped_request()}, fake.measurer(), settings_with_cap(3)).front();
-    EXPECT_EQ(table.missed, centre_error_ps > 5) << centre_error_ps << ": " << table.miss;
-    EXPECT_EQ(table.judging.empty(), centre_error_ps > 5) << centre_error_ps;
+    EXPECT_EQ(table.missed, centre_error_ps > 4) << centre_error_ps << ": " << table.miss;
+    EXPECT_EQ(table.judging.empty(), centre_error_ps > 4) << centre_error_ps;
     EXPECT_EQ(table.data_slews_ns.size(), 3u);
+  }
+}
+
+// The judging pairs follow the table's timing type and data edge, not its
+// place among the tables measured together
+TEST(ConstraintRefine, JudgingPairsFollowTheTableNotItsPlace) {
+  ConstraintTableRequest setup_fall = shipped_request();
+  setup_fall.data_rises = false;
+  setup_fall.settled = true;
+  ConstraintTableRequest hold_rise = shipped_request("hold_rising");
+  hold_rise.settled = true;
+  FakeMeasurer alone, together;
+  const auto first = refine_constraint_tables({setup_fall}, alone.measurer(), settings_with_cap()).front();
+  const auto second = refine_constraint_tables({hold_rise, setup_fall}, together.measurer(), settings_with_cap()).back();
+  ASSERT_EQ(first.judging.size(), second.judging.size());
+  for (std::size_t index = 0; index < first.judging.size(); ++index) {
+    EXPECT_EQ(first.judging[index].related_pin_transition_ns, second.judging[index].related_pin_transition_ns);
+    EXPECT_EQ(first.judging[index].constrained_pin_transition_ns, second.judging[index].constrained_pin_transition_ns);
   }
 }
 
@@ -220,7 +237,7 @@ TEST(ConstraintRefine, LargerCentreMissAtTheCapIsNamedInBothOrders) {
     };
     const auto table = refine_constraint_tables({shipped_request()}, fake.measurer(), settings_with_cap(3)).front();
     EXPECT_TRUE(table.missed);
-    EXPECT_NE(table.miss.find("misses by 7.00 ps, past 5 ps"), std::string::npos) << table.miss;
+    EXPECT_NE(table.miss.find("misses by 7.00 ps, past 4.00 ps"), std::string::npos) << table.miss;
   }
 }
 
