@@ -520,13 +520,20 @@ it.
      - Each interpolation cell's centre is searched directly, bracketed around the table's value there. A
        centre that misses share_of_bound of bound_ps (0.8 of 5 ps) by e divides each of its cell's two
        intervals into ceil(sqrt(e / 4 ps)) equal parts, an interval taking the largest count that its cells
-       ask, and the new entries and cells run in the next round. A cap of ``max_axis_points`` an axis
+       ask, and the new entries and cells run in the next round. A cap of ``max_axis_points`` (17) an axis
        replaces a round limit, and a table whose split would pass it is a measured miss. The settled table is
-       judged at one fixed-seed pair inside every cell, never a centre, against the whole 5 ps. The other
+       judged at one fixed-seed pair inside every cell, never a centre, against the whole 5 ps, drawn by the
+       table's timing type and data edge. A first build let a table at the cap through when its centres lay
+       between the trigger and the bound, and drew the pairs by the table's place among those measured. The
+       setup fall table of dfrtp_4 (rc, tt) stopped at 9 points with centres at 4.69 ps, passed its pairs at
+       3.13 ps, and then missed by 5.47 ps at (0.476, 0.726) ns in the CI run, which measured two tables and so
+       drew other pairs. Both are gone, and the cap was raised from 9. The other
        criterion runs in full at the grid's first and last entries and at the judging pairs of the four corner
        cells. A table of a settled grid runs no centre round.
      - ConstraintRefine.SplitPartsFromTheCentreError, SplitAxisDividesEachIntervalEvenly,
-       CentreErrorsSplitTheirIntervals, SplitPastTheAxisCapIsAMeasuredMiss, SettledGridIsJudgedWithoutCentres,
+       CentreErrorsSplitTheirIntervals, SplitPastTheAxisCapIsAMeasuredMiss, CentrePastTheTriggerAtTheCapIsAMiss,
+       JudgingPairsFollowTheTableNotItsPlace, IntervalTakesTheLargestCountOfItsCellsInBothOrders,
+       OtherCriterionAtTheCornerCellsJudgingPairs, SettledGridIsJudgedWithoutCentres,
        JudgingPairJustInsideAndJustPastTheBound, LargerJudgingMissIsNamedInBothOrders,
        JudgingPairsOnePerCellAndNoneOnARefinementPoint, EntriesStartFromTheirNeighbours and
        BilinearLookupOfAConstraintTable; Database.ConstraintTableJudgingPairPastAllowedFails.

@@ -146,10 +146,10 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    searched in a bracket around the table's value there. A centre that misses the table by more than
    share_of_bound of bound_ps, by e, divides both intervals of its cell into ceil(sqrt(e / 4 ps)) equal
    parts, each interval by the largest count that its cells ask, and the new entries and cells run in the
-   next round. No axis grows past max_axis_points. Where a split would pass it, a centre past bound_ps makes
-   the table a measured miss and one within it stops the refinement. Each table is then judged at one
-   fixed-seed pair inside every interpolation cell, never a centre, against bound_ps, the specification's
-   5 ps against direct searches. A table that misses there, or at the cap, is not written, and the database
+   next round. No axis grows past max_axis_points, and a table whose split would pass it is a measured miss.
+   Each table is then judged at one fixed-seed pair inside every interpolation cell, never a centre, against
+   bound_ps, the specification's 5 ps against direct searches. The draw follows the table's timing type and
+   data edge, so a table meets the same pairs whichever tables are measured with it. A table that misses there, or at the cap, is not written, and the database
    and the merge treat the cell as a measured miss, so a `present` row must name it. The database and the
    cell report hold every entry with both criteria where run, the windows and reference offsets, each round's
    centres, the judging pairs, the points added and the kit's value where its grid holds the entry. The
@@ -171,7 +171,7 @@ The flow runs as follows for one cell at one corner and one netlist kind:
    | scan_steps | 4 | direct runs either side of a pass-fail result in `celltiming measure setup_hold` |
    | bracket_half_ps | 100 | a search from a neighbour's result runs this far either side (8 halvings) |
    | bound_ps, share_of_bound | 5, 0.8 | the bound against direct searches, and the share of it that splits a cell |
-   | max_axis_points | 9 | largest count of points on a refined axis |
+   | max_axis_points | 17 | largest count of points on a refined axis |
    | judging_seed, other_judging_points | 1, 4 | seed of the judging pairs, and how many run the other criterion |
    | max_step_ps, max_step_per_slew, half_period_per_slew | 9.97, 0.118, 1.0 | transient step (a share of the shortest ramp, capped) and settle share of both constraint decks, in place of [clock_q]'s |
 
