@@ -132,7 +132,13 @@ bool matches_printed(double printed, double expected) {
   return std::fabs(printed - expected) <= kPrintedRelative * scale + kPrintedFloor;
 }
 
-double ConstraintPlan::offset_ns(long index) const { return window_low_ns + static_cast<double>(index) * unit_ns; }
+// The window's high end is returned as it is, since low + top * unit can land
+// a rounding error above it and fail the database's check that a bound lies
+// in its window (dfrtp_4 plain: -0.03339843749999999 against -0.0333984375)
+double ConstraintPlan::offset_ns(long index) const {
+  if (index == top_index) return window_high_ns;
+  return window_low_ns + static_cast<double>(index) * unit_ns;
+}
 
 ConstraintPlan ConstraintPlan::widened(bool low_end) const {
   ConstraintPlan plan = *this;

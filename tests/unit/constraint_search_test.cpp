@@ -1152,3 +1152,15 @@ TEST(ConstraintSearchRead, AgreementWindowBelowTheAnchor) {
   });
   EXPECT_NE(message.find("the widenings give [0.0962, 0.2962] ns"), std::string::npos) << message;
 }
+
+// The top index gives the window's high end exactly: below an anchor at
+// -0.0333984375 ns, low + 256 units lands at -0.03339843749999999, which a
+// database read then found past the window
+TEST(ConstraintPlan, TopIndexIsTheHighEndExactly) {
+  const ConstraintPlan window = default_plan().first_window({SearchStart::Kind::below, -0.0333984375});
+  ASSERT_EQ(window.top_index, 256);
+  EXPECT_NE(window.window_low_ns + 256 * window.unit_ns, window.window_high_ns) << "the case no longer rounds";
+  EXPECT_EQ(window.offset_ns(window.top_index), window.window_high_ns);
+  EXPECT_EQ(window.offset_ns(0), window.window_low_ns);
+  EXPECT_LE(window.offset_ns(window.top_index - 1), window.window_high_ns);
+}
