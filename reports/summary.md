@@ -22,7 +22,7 @@ The figures below come from these runs, each in a fresh clone on an 8-core machi
 | recorded path run | 4d6f99f, 2026-12-20 | `make paths KINDS=rc CORNERS=tt_025C_1v80 CELLS_rc=sky130_fd_sc_hd__a21oi_2 PATHS=a21oi_chain4`, then `tools/record_path_arrivals.sh a21oi_chain4 rc tt_025C_1v80` | the ngspice delays of a21oi_chain4 (rc) and the library read, in tests/cases/paths/ (section 8) |
 | flop two-core CI run | 966b17b, 2026-12-20 | `taskset -c 0,1 bash .ci/run` with an empty HOME | the same sample on two cores: 57 min 55 s, SIGNOFF PASS twice |
 | repair two-core CI run | ab22bd6, 2026-12-20 | `taskset -c 0,1 bash .ci/run` with an empty HOME | the same sample after the repairs of the third review (R36 to R45): 56 min 38 s, SIGNOFF PASS twice |
-| table run | e8f87b0, 2026-12-21 | see section 12 | the refined setup and hold tables of dfrtp_4 (rc) at tt_025C_1v80 and their settled grids |
+| table run | b62083f, 2026-12-21 | see section 12 | the refined setup and hold tables of dfrtp_4 (rc) at tt_025C_1v80 and their settled grids |
 | setup-hold batch run | 75e6574, 2026-12-21 | see section 10 | the D setup and hold of dfrtp_4, edfxtp_1 and sdfxtp_1 at one point, tt_025C_1v80, both netlist kinds, with the flops' other tables |
 | setup-hold two-core CI run | 75e6574, 2026-12-21 | `taskset -c 6,7 bash .ci/run` with an empty HOME, with the setup-hold batch run on the other six cores | the CI sample with dfrtp_4's D point and faults 1, 2 and 4: 62 min 7 s, SIGNOFF PASS twice |
 | ccache CI run | 586775b, 2026-12-21 | `taskset -c 0-5 bash .ci/run` with an empty HOME, beside the ccache two-core CI run | the same sample with the compiler cache of R58: 29 min 39 s, SIGNOFF PASS twice |
@@ -535,28 +535,31 @@ session on two cores is not steady from run to run.
 
 ## 12. Setup and hold tables of dfrtp_4 (rc)
 
-The table run characterised dfrtp_4 from its Magic RC netlist at tt_025C_1v80 with the binary of commit
-e8f87b0 on 2026-12-21 (`build/cmake/celltiming -c sky130_fd_sc_hd__dfrtp_4 --corner tt_025C_1v80 --kind rc -j 4`
-on a build folder of its own, four sessions at once). Each D table started from the shipped 3 x 3 grid and was
-refined by its centre errors until every centre lay within 4 ps or the next split would pass 9 points an axis,
-and each centre within the 5 ps bound stopped it there. Its grids are the settled grids of
-spec/cells/sky130_fd_sc_hd__dfrtp_4.toml (`celltiming settle`). The tables below come from its database.
+The table run characterised dfrtp_4 from its Magic RC netlist at tt_025C_1v80 with commit b62083f on
+2026-12-21 (`build/cmake/celltiming -c sky130_fd_sc_hd__dfrtp_4 --corner tt_025C_1v80 --kind rc -j 6` on a build
+folder of its own, with dfrtp_4's control file less its settled constraint grids). Each D table started from
+the shipped 3 x 3 grid and was refined by its centre errors until every centre lay within 4 ps, with at most
+17 points an axis. Its grids are the settled grids of spec/cells/sky130_fd_sc_hd__dfrtp_4.toml
+(`celltiming settle`). The table below comes from its database.
 
 | table | grid | centre rounds | points added | centres (worst error, ps) | judging pairs | worst judging error (ps) | kit entries | median of abs(own - kit) (ps) |
 |---|---|---|---|---|---|---|---|---|
 | setup_rising rise_constraint | 7 x 9 | 3 | 10 | 68 (11.72) | 48 | 2.34 | 9 | 12.5 |
-| setup_rising fall_constraint | 9 x 6 | 3 | 9 | 56 (13.28) | 40 | 3.13 | 9 | 33.1 |
+| setup_rising fall_constraint | 14 x 7 | 4 | 15 | 122 (13.28) | 78 | 2.34 | 9 | 33.1 |
 | hold_rising rise_constraint | 8 x 9 | 3 | 11 | 76 (7.81) | 56 | 1.56 | 9 | 12.7 |
 | hold_rising fall_constraint | 7 x 7 | 4 | 8 | 56 (6.25) | 36 | 3.12 | 9 | 24.4 |
 
 Every table passed the 5 ps gate at its judging pairs. The centre errors did not fall with the square of the
-step, because the returned bounds lie on a 0.78 or 0.98 ps grid and the last round's centres that asked for a
-split missed by 4.69 ps, six units of 0.78 ps. The kit column compares the nine entries that the kit's grid
-holds and is no gate. The other criterion at the first and last entries gave the following bounds (ps).
+step, because the returned bounds lie on a 0.78 or 0.98 ps grid, and the last centres that asked for a split
+missed by 4.69 ps, six units of 0.78 ps. Both intervals of such a cell are split, so the clock axis of the
+setup fall table grew to 14 points for a bend along constrained_pin_transition. An earlier run (e8f87b0) that
+let a table stop at 9 points with centres between the trigger and the bound passed its judging pairs at 3.13 ps,
+and then missed by 5.47 ps at other pairs in a CI run (R46). The kit column compares the nine entries that the
+kit's grid holds and is no gate. The other criterion at the first and last entries gave the bounds below (ps).
 
 | table | first entry, pushout | first entry, pass-fail | last entry, pushout | last entry, pass-fail |
 |---|---|---|---|---|
-| setup_rising rise_constraint | 70.31 | 47.66 | 146.09 | 128.13 |
+| setup_rising rise_constraint | 70.31 | 47.66 | 146.09 | 128.12 |
 | setup_rising fall_constraint | 117.19 | 105.47 | 488.48 | 476.76 |
 | hold_rising rise_constraint | -37.11 | -40.23 | -116.02 | -119.14 |
 | hold_rising fall_constraint | -39.06 | -71.09 | -372.46 | -418.55 |
@@ -566,9 +569,9 @@ At every hold entry the failing step of the pushout search still captured (Q rig
 search. The pushout bound lay above the pass-fail bound by 1.56 to 8.59 ps (median 3.13 ps) on the rising
 data edge and by 25.00 to 88.48 ps (median 34.37 ps) on the falling one. No hold entry agreed within the step.
 
-The searches spent 91.7 session-minutes in all (20.2 on setup_rising rise_constraint, 18.8 on fall_constraint,
-29.8 on hold_rising rise_constraint and 23.0 on fall_constraint), on a machine shared with other runs. The
-continuations of the hold entries took the largest share.
+The searches spent 118.6 session-minutes in all (23.0 on setup_rising rise_constraint, 36.9 on fall_constraint,
+34.0 on hold_rising rise_constraint and 24.7 on fall_constraint), refinement rounds included, on a machine
+shared with other runs.
 
 ## 13. Liberty sample
 
