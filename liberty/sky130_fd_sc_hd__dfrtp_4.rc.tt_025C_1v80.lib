@@ -1,8 +1,8 @@
 /*
  * Written by celltiming.
- * command: build/cmake/celltiming -c sky130_fd_sc_hd__dfrtp_4 --corner tt_025C_1v80 --kind rc -j 8 --fresh spec/defaults.toml spec/cells/sky130_fd_sc_hd__dfrtp_4.toml
- * commit: 56d6b71f8c14
- * date: 2026-12-20 20:14:57 UTC
+ * command: build/cmake/celltiming -c sky130_fd_sc_hd__dfrtp_4 --corner tt_025C_1v80 --kind rc -j 2 --fresh --constraint-tables setup_rising/fall_constraint,hold_rising/fall_constraint spec/defaults.toml spec/cells/sky130_fd_sc_hd__dfrtp_4.toml
+ * commit: 3e0485e8c40f
+ * date: 2026-12-21 20:57:46 UTC
  */
 library (celltiming_rc_tt_025C_1v80) {
   delay_model : table_lookup;
@@ -38,6 +38,18 @@ library (celltiming_rc_tt_025C_1v80) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("1, 2, 3, 4, 5, 6, 7");
+    index_2 ("1, 2, 3, 4, 5, 6, 7");
+  }
+  lu_table_template (constraint_template_7x7) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3, 4, 5, 6, 7");
+    index_2 ("1, 2, 3, 4, 5, 6, 7");
+  }
+  lu_table_template (constraint_template_14x7) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14");
     index_2 ("1, 2, 3, 4, 5, 6, 7");
   }
   cell ("sky130_fd_sc_hd__dfrtp_4") {
@@ -81,6 +93,43 @@ library (celltiming_rc_tt_025C_1v80) {
       capacitance : 0.0021779968;
       rise_capacitance : 0.00221763;
       fall_capacitance : 0.0021383636;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (constraint_template_14x7) {
+          index_1 ("0.01, 0.1325, 0.255, 0.31625, 0.3775, 0.43875, 0.5, 0.75, 0.875, 1, 1.125, 1.25, 1.375, 1.5");
+          index_2 ("0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+          values ("0.1171875, 0.17265625, 0.23046875, 0.33886719, 0.43261719, 0.51621094, 0.66113281", \
+                  "0.078125, 0.13359375, 0.19140625, 0.29824219, 0.39199219, 0.47402344, 0.61816406", \
+                  "0.0515625, 0.10703125, 0.1640625, 0.27011719, 0.36308594, 0.44511719, 0.58925781", \
+                  "0.04140625, 0.096875, 0.15390625, 0.25917969, 0.35214844, 0.43417969, 0.57832031", \
+                  "0.03203125, 0.0875, 0.14453125, 0.24980469, 0.34199219, 0.42402344, 0.56816406", \
+                  "0.02421875, 0.0796875, 0.13671875, 0.24121094, 0.33339844, 0.41542969, 0.55957031", \
+                  "0.0171875, 0.07265625, 0.1296875, 0.23339844, 0.32636719, 0.40761719, 0.55175781", \
+                  "-0.00625, 0.05, 0.10703125, 0.20996094, 0.30136719, 0.38261719, 0.52675781", \
+                  "-0.01484375, 0.04140625, 0.09765625, 0.20058594, 0.29199219, 0.37324219, 0.51738281", \
+                  "-0.02265625, 0.034375, 0.090625, 0.19277344, 0.28417969, 0.36542969, 0.50957031", \
+                  "-0.028125, 0.028125, 0.084375, 0.18652344, 0.27792969, 0.35917969, 0.50253906", \
+                  "-0.03359375, 0.0234375, 0.0796875, 0.18105469, 0.27246094, 0.35371094, 0.49707031", \
+                  "-0.0375, 0.01875, 0.075, 0.17714844, 0.26777344, 0.34902344, 0.49238281", \
+                  "-0.04140625, 0.015625, 0.071875, 0.17324219, 0.26386719, 0.34511719, 0.48847656");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
+          index_2 ("0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+          values ("-0.0390625, -0.0953125, -0.15, -0.24296875, -0.31953125, -0.38515625, -0.49511719", \
+                  "-0.01953125, -0.075, -0.1296875, -0.2234375, -0.3015625, -0.36875, -0.48339844", \
+                  "-0.00234375, -0.05703125, -0.1125, -0.20625, -0.28515625, -0.3546875, -0.47324219", \
+                  "0.025, -0.03125, -0.0859375, -0.18046875, -0.2609375, -0.33125, -0.45371094", \
+                  "0.059375, 0.00234375, -0.05234375, -0.146875, -0.228125, -0.29921875, -0.42480469", \
+                  "0.09765625, 0.040625, -0.0140625, -0.109375, -0.190625, -0.26328125, -0.38964844", \
+                  "0.11484375, 0.05859375, 0.00390625, -0.090625, -0.17265625, -0.2453125, -0.37246094");
+        }
+      }
     }
     pin ("RESET_B") {
       direction : input;

@@ -258,9 +258,13 @@ three a21oi_2 to a second dfrtp_4's D pin. Every table of the sample starts from
 control files, so CI runs no midpoint or centre round unless an unseen point misses. dfrtp_4's
 characterisation includes the setup_rising and hold_rising tables of its falling data edge
 (`CI_CONSTRAINT_TABLES`), each judged at its judging pairs against 5 ps. That is the cut of the architecture's
-section 12 (one data edge in CI): the four tables of the table run (reports/summary.md section 12) spent 91.7
-session-minutes, past the ceiling of section 4.1 with the rest of the sample, and the falling edge's two
-spent 41.7 of them. The rising-edge tables are characterised and judged by the batch runs. The plain kind times the first two
+section 12 (one data edge in CI). The four tables of the table run (reports/summary.md section 12) spent 118.6
+session-minutes with their refinement rounds, and the two falling-edge tables on their settled grids spent
+29.3 of the 52.94 session-minutes of the two-core CI run of section 4.1. At the same rates a search, the
+rising-edge tables (63 and 72 entries, 48 and 56 judging pairs) would add about 30, some 83 of the 91.24
+session-minutes that the run leaves, or about 56 minutes of wall time on two cores against the statement's 60
+and the plan's 45.
+The rising-edge tables are characterised and judged by the batch runs. The plain kind times the first two
 paths and names the flop paths as not run, because CI writes no plain dfrtp_4. The other cells are characterised at tt_025C_1v80 in both kinds only
 by batch runs:
 
@@ -276,9 +280,9 @@ library leaves out sdfxtp_1, whose own median is past 25% (signoff/pending), and
 
 The CI sample is held to the ngspice ceiling of the architecture's section 12, which is measured from a
 two-core run (R60) and given with the sample in section 4.1. `make sessions` prints what a run spent,
-which was 63.0 session-minutes in the ccache two-core CI run of reports/summary.md. mux2_8 stays out of CI,
+which was 52.94 session-minutes in the two-core CI run of 3e0485e (section 4.1). mux2_8 stays out of CI,
 because its rc sweep alone spent 51 session-minutes in the batch run of reports/summary.md section 5. edfxtp_1 and sdfxtp_1 stay out of it; their
-D points run in the flop batch run. Held to two cores (`taskset -c 0,1`), a fresh
+D tables run in the flop batch run. Held to two cores (`taskset -c 0,1`), a fresh
 clone ran `.ci/run` in 25 min 45 s at c470ba3 (the path CI run, with a batch run on the other six cores) and
 in 56 min 38 s at ab22bd6 (the repair two-core CI run). With dfrtp_4's D point and faults 1 and 4 added, it
 took 62 min 7 s at 75e6574 (the setup-hold two-core CI run), of which the fault-1 copy's build took 4 min 24 s.
@@ -332,40 +336,44 @@ CI is planned by count and never judged by a timed test. A missing or unreadable
 The sessions of signoff's planted faults run in signoff's own copy of the project, whose run folders are
 removed after the check, so they are not counted and their minutes stay among those outside ngspice.
 
-The table below comes from the two-core CI run of 3c805c5 (`taskset -c 0,1 bash .ci/run` in a clean clone
-with an empty HOME, 31 min 40 s, 800 ctest cases, SIGNOFF PASS twice), as its `make budget` wrote it. It is
-renewed from a two-core run whenever the sample grows.
+The table below comes from the two-core CI run of 3e0485e (`taskset -c 0,1 bash .ci/run` in a clean clone
+with an empty HOME, 40 min 51 s, 885 ctest cases, SIGNOFF PASS twice), as its `make budget` wrote it, while
+batch runs used the other six cores. It is renewed from a two-core run whenever the sample grows.
 
 | unit | kind | corner | sessions | session-minutes | budget |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_2 | plain | tt_025C_1v80 | 40 | 12.43 | |
-| sky130_fd_sc_hd__a21oi_2 | rc | tt_025C_1v80 | 40 | 14.11 | |
-| sky130_fd_sc_hd__dfrtp_4 | rc | tt_025C_1v80 | 13 | 11.21 | |
-| paths | plain | tt_025C_1v80 | 2 | 0.49 | |
-| paths | rc | tt_025C_1v80 | 4 | 2.96 | |
-| faults of ci_rc | - | - | not found | not counted | run folders not kept by signoff, 84 s in its faults check |
-| sample | | | 99 | 41.20 | within the ceiling |
-| outside ngspice | | | | 11.05 | 31.65 wall less 41.20 / 2 |
-| ceiling | | | | 97.90 | 2 x (60 - 11.05) |
+| sky130_fd_sc_hd__a21oi_2 | plain | tt_025C_1v80 | 13 | 4.74 | |
+| sky130_fd_sc_hd__a21oi_2 | rc | tt_025C_1v80 | 13 | 9.44 | |
+| sky130_fd_sc_hd__dfrtp_4 | rc | tt_025C_1v80 | 11 | 35.31 | |
+| paths | plain | tt_025C_1v80 | 2 | 0.38 | |
+| paths | rc | tt_025C_1v80 | 4 | 3.07 | |
+| faults of ci_rc | - | - | not found | not counted | run folders not kept by signoff, 80 s in its faults check |
+| sample | | | 43 | 52.94 | within the ceiling |
+| outside ngspice | | | | 14.38 | 40.85 wall less 52.94 / 2 |
+| ceiling | | | | 91.24 | 2 x (60 - 14.38) |
 
-The steps of the same run took the wall minutes below, beside those of the two-core CI run of 18488be (the
-same command, 37 min 19 s), whose log was stamped line by line before the cut.
+The settled grids took a21oi_2 from 40 sessions a kind to 13, and its two units from 26.54 to 14.18
+session-minutes against the run of 3c805c5. dfrtp_4's unit holds its two falling-edge D tables in four
+sessions: the 98 entries of setup_rising fall_constraint took 644.7 s and its 78 judging pairs 335.4 s, and
+the 49 entries of hold_rising fall_constraint took 610.5 s and its 36 pairs 168.0 s. The steps took the wall
+minutes below, beside those of the run of 3c805c5 and of the two-core CI run of 18488be (the same command,
+37 min 19 s), whose log was stamped line by line before the build was cut.
 
-| step | wall minutes at 18488be | wall minutes at 3c805c5 |
-|---|---|---|
-| tools/install_packages.sh | 0.00 | 0.00 |
-| build (`make binary`) | 7.50 | 3.98 |
-| ctest | 2.06 | 1.28 |
-| netlists (Magic) | 0.07 | 0.06 |
-| lib | 23.42 | 22.56 |
-| check | 0.02 | 0.02 |
-| paths | 2.46 | 2.11 |
-| sessions and pending | 0.02 | 0.02 |
-| signoff | 1.75 | 1.61 |
-| histograms | 0.01 | 0.01 |
-| total | 37.31 | 31.65 |
-| outside ngspice | 15.61 | 11.05 |
-| ceiling (session-minutes) | 88.78 | 97.90 |
+| step | wall minutes at 18488be | wall minutes at 3c805c5 | wall minutes at 3e0485e |
+|---|---|---|---|
+| tools/install_packages.sh | 0.00 | 0.00 | 0.00 |
+| build (`make binary`) | 7.50 | 3.98 | 6.21 |
+| ctest | 2.06 | 1.28 | 1.78 |
+| netlists (Magic) | 0.07 | 0.06 | 0.08 |
+| lib | 23.42 | 22.56 | 29.14 |
+| check | 0.02 | 0.02 | 0.02 |
+| paths | 2.46 | 2.11 | 2.10 |
+| sessions and pending | 0.02 | 0.02 | 0.02 |
+| signoff | 1.75 | 1.61 | 1.48 |
+| histograms | 0.01 | 0.01 | 0.01 |
+| total | 37.31 | 31.65 | 40.85 |
+| outside ngspice | 15.61 | 11.05 | 14.38 |
+| ceiling (session-minutes) | 88.78 | 97.90 | 91.24 |
 
 The build was the largest share outside ngspice. Every file that included CLI/CLI.hpp compiled CLI11's
 functions again, about 4 s each at -O3, and test_support.h brings CLI11 into every test file. Every target now

@@ -573,11 +573,37 @@ The searches spent 118.6 session-minutes in all (23.0 on setup_rising rise_const
 34.0 on hold_rising rise_constraint and 24.7 on fall_constraint), refinement rounds included, on a machine
 shared with other runs.
 
+The batch runs of the other flops and kinds (commit 36a0223 for edfxtp_1, 9cdfa46 for dfrtp_4 plain, `make -j3
+lib ... JOBS=2` in clones of their own on six cores) refined every table the same way. Every table below
+passed the 5 ps gate. The last column gives, at the hold entries other than the first and last, how many
+continued the pass-fail search and how far the pushout bound lay above the pass-fail one (ps).
+
+| cell | kind | table | grid | judging pairs | worst judging error (ps) | median of abs(own - kit) (ps) | hold agreement |
+|---|---|---|---|---|---|---|---|
+| dfrtp_4 | plain | setup_rising rise_constraint | 10 x 10 | 81 | 2.34 | 53.7 | - |
+| dfrtp_4 | plain | setup_rising fall_constraint | 7 x 9 | 48 | 2.34 | 35.1 | - |
+| dfrtp_4 | plain | hold_rising rise_constraint | 9 x 9 | 64 | 2.34 | 40.7 | 79 continued, 0.78 to 7.81 |
+| dfrtp_4 | plain | hold_rising fall_constraint | 6 x 13 | 60 | 3.13 | 45.7 | 76 continued, 13.28 to 50.20 |
+| edfxtp_1 | rc | setup_rising rise_constraint | 6 x 9 | 40 | 3.13 | 9.8 | - |
+| edfxtp_1 | rc | setup_rising fall_constraint | 9 x 10 | 72 | 3.13 | 99.5 | - |
+| edfxtp_1 | rc | hold_rising rise_constraint | 6 x 17 | 80 | 2.34 | 12.9 | 100 continued, 3.12 to 14.26 |
+| edfxtp_1 | rc | hold_rising fall_constraint | 8 x 7 | 42 | 3.13 | 72.5 | 54 continued, 4.69 to 17.38 |
+| edfxtp_1 | plain | setup_rising rise_constraint | 10 x 12 | 99 | 2.34 | 64.1 | - |
+| edfxtp_1 | plain | setup_rising fall_constraint | 9 x 14 | 104 | 2.34 | 69.5 | - |
+| edfxtp_1 | plain | hold_rising rise_constraint | 9 x 8 | 56 | 3.13 | 64.1 | 70 continued, 1.56 to 13.28 |
+| edfxtp_1 | plain | hold_rising fall_constraint | 8 x 7 | 42 | 4.69 | 58.1 | 54 continued, 5.47 to 22.07 |
+
+The plain tables lie 35 to 70 ps from the kit's in median, and edfxtp_1's falling-edge rc tables 72 and 100 ps,
+against 10 to 33 ps for dfrtp_4 and the rising edges in rc. Nothing here judges against the kit, so this is
+a figure to follow up, not a miss. The tables of sdfxtp_1 in both kinds were still running when this
+summary was written, and signoff has not been run on the flop batch libraries with their tables.
+
 ## 13. Liberty sample
 
 liberty/sky130_fd_sc_hd__a21oi_2.rc.tt_025C_1v80.lib is the one-cell library of the third batch run, with the
-input capacitances of section 7, and liberty/sky130_fd_sc_hd__dfrtp_4.rc.tt_025C_1v80.lib that of the flop CI
-run, each copied as `make sample` copies it; the first lines of each name the command and commit that wrote it.
+input capacitances of section 7, and liberty/sky130_fd_sc_hd__dfrtp_4.rc.tt_025C_1v80.lib that of the two-core CI
+run of 3e0485e, with the setup_rising and hold_rising tables of D's falling edge, each copied as `make sample`
+copies it; the first lines of each name the command and commit that wrote it.
 
 ## 14. Not reported yet
 
