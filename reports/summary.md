@@ -573,7 +573,7 @@ The searches spent 118.6 session-minutes in all (23.0 on setup_rising rise_const
 34.0 on hold_rising rise_constraint and 24.7 on fall_constraint), refinement rounds included, on a machine
 shared with other runs.
 
-The batch runs of the other flops and kinds (commit 36a0223 for edfxtp_1, 9cdfa46 for dfrtp_4 plain, `make -j3
+The batch runs of the other flops and kinds (commit 36a0223 for edfxtp_1, 9cdfa46 for dfrtp_4 and sdfxtp_1 plain, `make -j3
 lib ... JOBS=2` in clones of their own on six cores) refined every table the same way. Every table below
 passed the 5 ps gate. The last column gives, at the hold entries other than the first and last, how many
 continued the pass-fail search and how far the pushout bound lay above the pass-fail one (ps).
@@ -592,10 +592,15 @@ continued the pass-fail search and how far the pushout bound lay above the pass-
 | edfxtp_1 | plain | setup_rising fall_constraint | 9 x 14 | 104 | 2.34 | 69.5 | - |
 | edfxtp_1 | plain | hold_rising rise_constraint | 9 x 8 | 56 | 3.13 | 64.1 | 70 continued, 1.56 to 13.28 |
 | edfxtp_1 | plain | hold_rising fall_constraint | 8 x 7 | 42 | 4.69 | 58.1 | 54 continued, 5.47 to 22.07 |
+| sdfxtp_1 | plain | setup_rising rise_constraint | 10 x 10 | 81 | 1.56 | 36.8 | - |
+| sdfxtp_1 | plain | setup_rising fall_constraint | 9 x 11 | 80 | 3.12 | 58.7 | - |
+| sdfxtp_1 | plain | hold_rising rise_constraint | 9 x 7 | 48 | 3.13 | 47.3 | 61 continued, 1.56 to 16.41 |
+| sdfxtp_1 | plain | hold_rising fall_constraint | 11 x 8 | 70 | 3.13 | 50.1 | 86 continued, 8.59 to 43.16 |
 
 The plain tables lie 35 to 70 ps from the kit's in median, and edfxtp_1's falling-edge rc tables 72 and 100 ps,
 against 10 to 33 ps for dfrtp_4 and the rising edges in rc. Nothing here judges against the kit, so this is
-a figure to follow up, not a miss. The tables of sdfxtp_1 in both kinds were still running when this
+a figure to follow up, not a miss. sdfxtp_1 plain stays out of the plain library by its present row (its
+delay median, section 11), though its tables passed. The tables of sdfxtp_1 (rc) were still running when this
 summary was written, and signoff has not been run on the flop batch libraries with their tables.
 
 ## 13. Liberty sample
