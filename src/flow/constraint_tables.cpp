@@ -59,7 +59,7 @@ SettledConstraintGrids settled_constraint_grids(const CellSetup& setup, const st
           throw Error(fmt::format("{}: settled_constraint_grid {} {} {} of {} at {}: {} does not hold the shipped "
                                   "grid's end {:g}",
                                   cell, settled.pin, settled.timing_type, settled.constraint, kind, corner, name, end));
-    grids[{settled.timing_type, settled.constraint}] = {settled.index_1, settled.index_2};
+    grids[{settled.pin, settled.timing_type, settled.constraint}] = {settled.index_1, settled.index_2};
   }
   return grids;
 }
@@ -77,6 +77,13 @@ std::vector<ConstraintTableRecord> measure_data_pin_tables(const CellSetup& setu
   if (!clocked) throw Error(cell + " has no rising_edge arc, so no data pin to constrain");
   const ArcState& state = *clocked;
 
+  // A settled grid of another pin would otherwise stand for nothing, or for D's table
+  for (const auto& [key, grid] : settled)
+    if (key[0] != state.data_pin)
+      throw Error(fmt::format("{}: settled_constraint_grid of pin {} {} {} names no table: the tables measured are "
+                              "those of the data pin {}",
+                              cell, key[0], key[1], key[2], state.data_pin));
+
   // The kit's own tables where the corner is shipped
   std::optional<KitCell> kit_cell;
   const std::string& kit_lib = setup.corner.corner.kit_lib;
@@ -91,7 +98,7 @@ std::vector<ConstraintTableRecord> measure_data_pin_tables(const CellSetup& setu
           !wanted.count(std::string(timing_type) + "/" + (data_rises ? "rise_constraint" : "fall_constraint")))
         continue;
       ConstraintTableRequest request{state.data_pin, state.clock_pin, timing_type, data_rises, {}, {}, false};
-      auto found = settled.find({timing_type, data_rises ? "rise_constraint" : "fall_constraint"});
+      auto found = settled.find({state.data_pin, timing_type, data_rises ? "rise_constraint" : "fall_constraint"});
       if (found != settled.end()) {
         request.clock_slews_ns = found->second.input_transition_ns;
         request.data_slews_ns = found->second.output_load_pf;

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <array>
 #include <map>
 #include <string>
 #include <vector>
@@ -13,8 +14,8 @@
 
 namespace ct {
 
-// A settled grid of one table: (timing_type, constraint) to (index_1, index_2)
-using SettledConstraintGrids = std::map<std::pair<std::string, std::string>, Grid>;
+// A settled grid of one table: (pin, timing_type, constraint) to (index_1, index_2)
+using SettledConstraintGrids = std::map<std::array<std::string, 3>, Grid>;
 
 // Throws on a name that is none of setup_rising or hold_rising with
 // rise_constraint or fall_constraint, joined by a slash
@@ -34,7 +35,8 @@ SettledConstraintGrids settled_constraint_grids(const CellSetup& setup, const st
 // grid and its violation_delay_degrade_pct come from the corner's shipped
 // Liberty where there is one. `only` names the tables to measure as
 // TIMING_TYPE/CONSTRAINT (setup_rising/rise_constraint), all four where
-// empty. Throws on a name in `only` that is none of the four, where the
+// empty. Throws on a name in `only` that is none of the four, on a settled
+// grid of a pin other than the data pin, where the
 // grid corner has no constraint table of the pin, and on every failed
 // search.
 std::vector<ConstraintTableRecord> measure_data_pin_tables(const CellSetup& setup, const std::string& template_path,

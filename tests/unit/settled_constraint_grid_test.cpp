@@ -74,10 +74,10 @@ TEST(SettledConstraintGrid, GridHoldingBothEndsIsReturned) {
                 settled_of("hold_rising", "fall_constraint", {0.01, 1.5}, {0.005, 0.01, 1.5, 2.0})});
   const ct::SettledConstraintGrids grids = ct::settled_constraint_grids(setup, "tt_025C_1v80", "rc");
   ASSERT_EQ(grids.size(), 2u);
-  const ct::Grid& setup_rise = grids.at({"setup_rising", "rise_constraint"});
+  const ct::Grid& setup_rise = grids.at({"D", "setup_rising", "rise_constraint"});
   EXPECT_EQ(setup_rise.input_transition_ns, (std::vector<double>{0.01, 0.2, 0.5, 1.5}));
   EXPECT_EQ(setup_rise.output_load_pf, (std::vector<double>{0.01, 0.5, 0.9, 1.5}));
-  const ct::Grid& hold_fall = grids.at({"hold_rising", "fall_constraint"});
+  const ct::Grid& hold_fall = grids.at({"D", "hold_rising", "fall_constraint"});
   EXPECT_EQ(hold_fall.input_transition_ns, (std::vector<double>{0.01, 1.5}));
   EXPECT_EQ(hold_fall.output_load_pf, (std::vector<double>{0.005, 0.01, 1.5, 2.0}));
 }
@@ -117,7 +117,7 @@ TEST(SettledConstraintGrid, GridOfAnotherCornerOrKindIsLeftOut) {
 
   const ct::SettledConstraintGrids plain = ct::settled_constraint_grids(setup, "tt_025C_1v80", "plain");
   ASSERT_EQ(plain.size(), 1u);
-  EXPECT_EQ(plain.at({"setup_rising", "rise_constraint"}).input_transition_ns,
+  EXPECT_EQ(plain.at({"D", "setup_rising", "rise_constraint"}).input_transition_ns,
             (std::vector<double>{0.01, 0.7, 1.5}));
 }
 
@@ -167,4 +167,23 @@ TEST(ConstraintTablesOptionNames, OptionKeepsTheControlFilesAfterIt) {
   ct::test::expect_error([] { ct::check_constraint_table_names({"setup_rising/fall_constraint", ""}); },
                          "constraint table  is none of");
   EXPECT_NO_THROW(ct::check_constraint_table_names(options.constraint_tables));
+}
+
+// A settled grid of a pin other than the data pin fails before any run,
+// where it would otherwise have stood for D's table of the same type and edge
+TEST(ConstraintTablesOptionNames, SettledGridOfAnotherPinFails) {
+  ct::CellSetup setup = setup_of({});
+  ct::ArcState clocked;
+  clocked.related_pin = "CLK";
+  clocked.output_pin = "Q";
+  clocked.timing_type = "rising_edge";
+  clocked.clock_pin = "CLK";
+  clocked.data_pin = "D";
+  setup.groups.push_back({"CLK", "Q", ct::TimingSense::non_unate, {clocked}});
+  const std::string folder = ct::test::scratch("cache_pin").string();
+  ct::Cache cache(folder, "ngspice", false, CT_SOURCE_DIR);
+  ct::SettledConstraintGrids settled;
+  settled[{"RESET_B", "setup_rising", "rise_constraint"}] = {{0.01, 1.5}, {0.01, 1.5}};
+  expect_error([&] { ct::measure_data_pin_tables(setup, "", cache, settled, {"setup_rising/rise_constraint"}); },
+               "settled_constraint_grid of pin RESET_B setup_rising rise_constraint names no table");
 }
